@@ -1,0 +1,13 @@
+// ---------------------------------------------------------------------------
+// lib.rs   sunode crate root
+// ---------------------------------------------------------------------------
+
+pub mod deck;
+pub mod graph;
+pub mod liberty;
+pub mod logic;
+pub mod measure;
+pub mod netlist;
+pub mod report;
+pub mod sim;
+pub mod spec;

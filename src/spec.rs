@@ -1,0 +1,166 @@
+// ---------------------------------------------------------------------------
+// spec.rs   run specification
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Spec {
+    pub kit: Kit,
+    pub cells: Vec<String>,
+    pub variant: Vec<String>,
+    pub corner: Vec<Corner>,
+    pub grid: Grid,
+    pub qcrit: Qcrit,
+    pub constraint: Constraint,
+    pub reduce: Reduce,
+    pub pool: Pool,
+    /// Folder for Liberty and build products, relative to the project root.
+    pub out: PathBuf,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Kit {
+    pub models: PathBuf,
+    pub netlist: PathBuf,
+    pub layout: String,
+    pub liberty_header: String,
+    pub supply: Vec<String>,
+    pub ground: Vec<String>,
+    /// Well pin to the rail that biases it.
+    pub wells: BTreeMap<String, String>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Grid {
+    /// Input slew index in ns.
+    pub slew: Vec<f64>,
+    pub load_points: usize,
+    pub load_points_max: usize,
+    /// Smallest load of every index, in pF.
+    pub load_min: f64,
+    /// Slew index of constraint tables, in ns.
+    pub constraint_slew: Vec<f64>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Qcrit {
+    pub tau_rise: f64,
+    pub tau_fall: f64,
+    pub temps: Vec<f64>,
+    pub q_min: f64,
+    pub q_max: f64,
+    pub steps: usize,
+    pub tolerance: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Constraint {
+    pub steps: usize,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Reduce {
+    pub depth: usize,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Pool {
+    pub jobs: usize,
+}
+
+/// Expands `$PDK_ROOT` and other environment variables in a path.
+pub fn expand(path: &Path) -> Result<PathBuf> {
+    let text = path.to_string_lossy();
+    let mut out = String::new();
+    let mut rest = text.as_ref();
+    while let Some(start) = rest.find('$') {
+        out.push_str(&rest[..start]);
+        let tail = &rest[start + 1..];
+        let (name, after) = if let Some(inner) = tail.strip_prefix('{') {
+            let end = inner.find('}').context("unclosed ${ in path")?;
+            (&inner[..end], &inner[end + 1..])
+        } else {
+            let end = tail.find(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).unwrap_or(tail.len());
+            (&tail[..end], &tail[end..])
+        };
+        let value = std::env::var(name).with_context(|| format!("{} names ${}, which is not set", text, name))?;
+        out.push_str(&value);
+        rest = after;
+    }
+    out.push_str(rest);
+    Ok(PathBuf::from(out))
+}
+
+impl Spec {
+    pub fn read(path: &Path) -> Result<Spec> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        let spec: Spec = toml::from_str(&text).with_context(|| format!("{}", path.display()))?;
+        spec.check().with_context(|| format!("{}", path.display()))?;
+        Ok(spec)
+    }
+
+    fn check(&self) -> Result<()> {
+        if self.cells.is_empty() {
+            bail!("no cells");
+        }
+        if self.corner.is_empty() {
+            bail!("no corner");
+        }
+        if self.grid.slew.len() < 2 || self.grid.slew.windows(2).any(|pair| pair[1] <= pair[0]) {
+            bail!("grid.slew must rise and hold two points or more");
+        }
+        if self.grid.load_points < 2 || self.grid.load_points > self.grid.load_points_max {
+            bail!("grid.load_points must lie between 2 and grid.load_points_max");
+        }
+        if self.constraint.steps == 0 || self.pool.jobs == 0 {
+            bail!("constraint.steps and pool.jobs must be positive");
+        }
+        for variant in &self.variant {
+            if variant != "plain" && variant != "extracted" {
+                bail!("variant '{}' is neither plain nor extracted", variant);
+            }
+        }
+        Ok(())
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&Corner> {
+        self.corner.iter().find(|corner| corner.name == name).with_context(|| format!("no corner {}", name))
+    }
+
+    pub fn models(&self) -> Result<PathBuf> {
+        expand(&self.kit.models)
+    }
+
+    pub fn netlist(&self) -> Result<PathBuf> {
+        expand(&self.kit.netlist)
+    }
+
+    pub fn liberty_header(&self, corner: &Corner) -> Result<PathBuf> {
+        expand(Path::new(&self.kit.liberty_header.replace("{corner}", &corner.name)))
+    }
+
+    pub fn layout(&self, cell: &str) -> Result<PathBuf> {
+        expand(Path::new(&self.kit.layout.replace("{cell}", cell)))
+    }
+}
