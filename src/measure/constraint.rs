@@ -1,3 +1,3 @@
 // ---------------------------------------------------------------------------
-// measure.rs   tables, bisections and pin capacitance
+// constraint.rs   setup, hold, recovery, removal and pulse-width searches
 // ---------------------------------------------------------------------------
