@@ -1,0 +1,196 @@
+// ---------------------------------------------------------------------------
+// switch.rs   switch-level evaluation of a cell
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+
+use crate::graph::levels::Levels;
+use crate::graph::{Graph, NetId};
+use crate::netlist::Polarity;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Value {
+    Zero,
+    One,
+    X,
+}
+
+impl Value {
+    pub fn from_bool(level: bool) -> Value {
+        if level {
+            Value::One
+        } else {
+            Value::Zero
+        }
+    }
+
+    pub fn known(self) -> Option<bool> {
+        match self {
+            Value::Zero => Some(false),
+            Value::One => Some(true),
+            Value::X => None,
+        }
+    }
+}
+
+/// Passes over the levels before a cell that still moves is called unstable.
+const MAX_PASSES: usize = 64;
+
+/// Net values of a cell, evaluated component by component in level order.
+/// A net with no conducting path to a rail or input keeps its value, and a
+/// net pulled to both is X. Feedback nets carry the previous pass's value.
+#[derive(Clone)]
+pub struct Switch<'g> {
+    graph: &'g Graph,
+    order: Vec<usize>,
+    pub values: Vec<Value>,
+}
+
+impl<'g> Switch<'g> {
+    pub fn new(graph: &'g Graph, levels: &Levels) -> Switch<'g> {
+        let mut order: Vec<usize> = (0..graph.dcccs.len()).collect();
+        order.sort_by_key(|&id| (levels.level[id], id));
+        let mut values = vec![Value::X; graph.nets.len()];
+        for &net in &graph.ground {
+            values[net] = Value::Zero;
+        }
+        for &net in &graph.supply {
+            values[net] = Value::One;
+        }
+        Switch { graph, order, values }
+    }
+
+    pub fn get(&self, name: &str) -> Value {
+        self.graph.net(name).map(|net| self.values[net]).unwrap_or(Value::X)
+    }
+
+    pub fn set(&mut self, name: &str, value: Value) {
+        if let Some(net) = self.graph.net(name) {
+            self.values[net] = value;
+        }
+    }
+
+    /// Applies input levels and settles. Returns false when the cell did not
+    /// settle, in which case the nets still moving are left at X.
+    pub fn apply(&mut self, inputs: &BTreeMap<String, bool>) -> bool {
+        for (name, level) in inputs {
+            self.set(name, Value::from_bool(*level));
+        }
+        for _ in 0..MAX_PASSES {
+            let before = self.values.clone();
+            for index in 0..self.order.len() {
+                self.evaluate(self.order[index]);
+            }
+            if before == self.values {
+                return true;
+            }
+        }
+        let before = self.values.clone();
+        for index in 0..self.order.len() {
+            self.evaluate(self.order[index]);
+        }
+        for (net, value) in before.iter().enumerate() {
+            if self.values[net] != *value {
+                self.values[net] = Value::X;
+            }
+        }
+        false
+    }
+
+    fn conducts(&self, polarity: Polarity, gate: NetId) -> Value {
+        match (polarity, self.values[gate]) {
+            (Polarity::N, Value::One) | (Polarity::P, Value::Zero) => Value::One,
+            (Polarity::N, Value::Zero) | (Polarity::P, Value::One) => Value::Zero,
+            _ => Value::X,
+        }
+    }
+
+    /// Sources are nets outside the component (rails and input ports) with a
+    /// known value; the component's own nets take their value from them.
+    fn evaluate(&mut self, id: usize) {
+        let dccc = &self.graph.dcccs[id];
+        let local: BTreeMap<NetId, usize> = dccc.nets.iter().enumerate().map(|(index, &net)| (net, index)).collect();
+        let count = dccc.nets.len();
+
+        // Reach of a one and a zero, through sure and possible channels
+        let reach = |sure_only: bool, level: Value| -> Vec<bool> {
+            let mut reached = vec![false; count];
+            let mut changed = true;
+            while changed {
+                changed = false;
+                for &index in &dccc.channels {
+                    let channel = &self.graph.channels[index];
+                    let on = self.conducts(channel.polarity, channel.gate);
+                    if on == Value::Zero || (sure_only && on == Value::X) {
+                        continue;
+                    }
+                    for (from, to) in [(channel.a, channel.b), (channel.b, channel.a)] {
+                        let Some(&target) = local.get(&to) else { continue };
+                        if reached[target] {
+                            continue;
+                        }
+                        let source = match local.get(&from) {
+                            Some(&inner) => reached[inner],
+                            None => self.values[from] == level || (!sure_only && self.values[from] == Value::X),
+                        };
+                        if source {
+                            reached[target] = true;
+                            changed = true;
+                        }
+                    }
+                }
+            }
+            reached
+        };
+        let sure_one = reach(true, Value::One);
+        let sure_zero = reach(true, Value::Zero);
+        let maybe_one = reach(false, Value::One);
+        let maybe_zero = reach(false, Value::Zero);
+
+        // Floating nets share charge with the floating nets they touch
+        let mut floating_group: Vec<usize> = (0..count).collect();
+        for &index in &dccc.channels {
+            let channel = &self.graph.channels[index];
+            if self.conducts(channel.polarity, channel.gate) == Value::Zero {
+                continue;
+            }
+            if let (Some(&a), Some(&b)) = (local.get(&channel.a), local.get(&channel.b)) {
+                let (ra, rb) = (root(&mut floating_group, a), root(&mut floating_group, b));
+                floating_group[ra.max(rb)] = ra.min(rb);
+            }
+        }
+        let mut group_value: BTreeMap<usize, Value> = BTreeMap::new();
+        for index in 0..count {
+            if !maybe_one[index] && !maybe_zero[index] {
+                let group = root(&mut floating_group, index);
+                let old = self.values[dccc.nets[index]];
+                group_value.entry(group).and_modify(|value| if *value != old { *value = Value::X }).or_insert(old);
+            }
+        }
+
+        let mut next = Vec::with_capacity(count);
+        for index in 0..count {
+            let value = if sure_one[index] && !maybe_zero[index] {
+                Value::One
+            } else if sure_zero[index] && !maybe_one[index] {
+                Value::Zero
+            } else if !maybe_one[index] && !maybe_zero[index] {
+                group_value[&root(&mut floating_group, index)]
+            } else {
+                Value::X
+            };
+            next.push(value);
+        }
+        for (index, value) in next.into_iter().enumerate() {
+            self.values[dccc.nets[index]] = value;
+        }
+    }
+}
+
+fn root(parent: &mut [usize], mut node: usize) -> usize {
+    while parent[node] != node {
+        parent[node] = parent[parent[node]];
+        node = parent[node];
+    }
+    node
+}
