@@ -1,0 +1,32 @@
+# ---------------------------------------------------------------------------
+# Makefile   sunode build, characterisation and tests
+# ---------------------------------------------------------------------------
+
+SPEC    ?= specs/hd_sample.toml
+SUNODE  := target/release/sunode
+CARGO   ?= cargo
+
+.PHONY: build characterise test unit pending clean
+
+build:
+	$(CARGO) build --release --locked
+
+# Main job: characterise the sample library into build/
+characterise: build
+	$(SUNODE) characterise --spec $(SPEC)
+
+unit:
+	$(CARGO) test --release --locked
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Test command: unit tests, the sample and its sign-off; the open rows are
+# printed whatever the verdict
+test: unit characterise
+	@status=0; signoff run signoff/hd_sample_plain.toml || status=$$?; \
+	$(MAKE) -s pending; exit $$status
+
+clean:
+	rm -rf build

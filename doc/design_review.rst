@@ -1,0 +1,126 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   review findings and the tests that cover them
+.. ---------------------------------------------------------------------------
+
+=====================
+sunode design review
+=====================
+
+1. Findings
+===========
+
+The review of the plan found the faults below. Each row gives the case that
+fails, its severity, the change made to the design, and the test or run that
+covers it now. A row whose cover arrives with a later part of the release says
+so, and the part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - dfrtp_4's slave transmission gate (X19, X31) joins the master
+       inverter's output a_761_289# to the slave node a_1108_47#, so master
+       and slave share one DCCC and one strongly connected component of three
+       DCCCs. A loop taken as a whole component makes the flip-flop a latch.
+     - high
+     - A storage loop is one elementary cycle closed by one broken feedback
+       edge. Roles come from switch-level behaviour, not from structure.
+     - ``tests/graph.rs`` (``dfrtp_4_is_one_component_with_two_loops``) and
+       ``tests/logic.rs`` (``dfrtp_4_is_a_flip_flop_with_clear``). The
+       sdfxtp_1 and edfxtp_1 tests come with the other five cells.
+   * - L1
+     - A failed measurement inside a ``.control`` bisection reads as false,
+       so a search walks to a wrong answer, exits 0 and is cached.
+     - high
+     - Every step prints its values by name. The Rust side checks each step,
+       repeats each decision and fails the run on any error line.
+     - ``src/sim.rs`` tests (failed measurement, missing value and garbled
+       value line give an error and no cache entry) and the bisection replay
+       tests in ``src/measure/constraint.rs``. The charge search is not
+       built yet.
+   * - L2, B3
+     - sunode's own Magic extraction is not the netlist that ``signoff``
+       simulates with ``parasitics = "c"``, and the difference eats into the
+       5% arc bound.
+     - high
+     - A test compares sunode's extraction with the netlist that
+       ``signoff extract`` writes: same devices, every net within 1%.
+     - Not built yet (extraction, listed in ``signoff/pending``).
+   * - B1, L3
+     - The CI budget undercounted constraints, twins and faults.
+     - high
+     - Fixed subsets for twins, off-grid points and paths, a fixed step count,
+       faults in one configuration, and a time measured on two cores.
+     - ``.ci/run`` timed under ``taskset -c 0,1``, with the figure in the
+       README.
+   * - O2
+     - One pass criterion for every constraint makes latch setup track the
+       offset and leaves removal with no passing end.
+     - high
+     - A criterion for each check (flip-flop setup and recovery, flip-flop
+       hold, latch setup, latch hold, removal, pulse width).
+     - The dfrtp_4 constraint tests: at the reported setup, hold, recovery
+       and removal the cell passes and 30% short it fails, in a second run.
+       The latch criteria come with dlxtp_1.
+   * - O3
+     - Removing gate-off devices whose junctions load a switching net made
+       dlxtp_1's D to Q 4.9% fast at tt and 6.1% fast at ss_n40C_1v60.
+     - high
+     - Such devices are kept with the gate tied off.
+     - Not built yet (reduction, listed in ``signoff/pending``).
+   * - B4
+     - The doubled-length fault moves both the charge search and its
+       0.95 Q and 1.05 Q check, so a self-consistent new charge passes.
+     - high
+     - Every charge is committed in the cell's report, and a fresh run must
+       lie within ``qcrit.tolerance`` of it.
+     - Not built yet (critical charge and its faults, listed in
+       ``signoff/pending``).
+   * - B2
+     - On the plain netlist dfrtp_4's CLK to Q rise was 33% from the kit on
+       one table, so the 25% median may be missed.
+     - high
+     - No change to the bound. The median is measured on the whole sample,
+       and a cell that misses is left out and listed by name with its median.
+     - ``signoff run signoff/hd_sample_plain.toml`` (reference check) in CI.
+   * - O4
+     - No rule produced a clock gate, so dlclkp_1 would read as a latch.
+     - medium
+     - A ``latch_posedge`` clock-gate rule.
+     - Not built yet (dlclkp_1, listed in ``signoff/pending``).
+   * - O5
+     - A static boolean difference with free state writes false ``when``
+       attributes and two-way clear arcs.
+     - medium
+     - Clock, enable, clear, preset and state stay in the sequential group;
+       ``when`` ranges over the other data pins; asynchronous arcs carry only
+       the forced edge.
+     - ``tests/logic.rs`` (``dfrtp_4_arcs``: no ``when`` on CLK to Q, the
+       clear arc with the falling edge only). The arc-set comparison against
+       the shipped Liberty for all six cells comes with them.
+   * - B5
+     - The sample had no unate clock arc on which to plant the inverted
+       sense.
+     - medium
+     - dlclkp_1 joins the plain sample and the fault goes on CLK to GCLK.
+     - Not built yet (dlclkp_1 and the fault, listed in ``signoff/pending``).
+   * - L4
+     - One load index cannot fit every cell and corner, and a fixed 8 ns deck
+       cannot hold the last interval at ss_n40C_1v60.
+     - medium
+     - A load index per cell and corner from a pre-sweep, and a stop time per
+       point with a settling check.
+     - The load pre-sweep and the unsettled-point test of the table deck.
+       The ss_n40C_1v60 run comes with the release corners.
+   * - L5
+     - The cache key ignored model files that the library includes and the
+       ``.spiceinit``.
+     - medium
+     - The key covers the include closure and the ``.spiceinit`` text.
+     - ``src/sim.rs`` test in which a changed included file misses.
