@@ -1,0 +1,3 @@
+* Slow corner of the pool test library
+.param cload=1.2p
+.include "../parts/rc.spice"
