@@ -154,7 +154,7 @@ mod tests {
         assert_eq!(table.expression(), "(D&!SCE) | (SCD&SCE)");
         let difference = table.difference(2);
         assert_eq!(difference.vars, vars(&["D", "SCD"]));
-        assert_eq!(difference.expression(), "(!D&SCD) | (D&!SCD)");
+        assert_eq!(difference.expression(), "(D&!SCD) | (!D&SCD)");
         assert_eq!(table.difference(0).expression(), "!SCE");
     }
 
