@@ -1,0 +1,34 @@
+# sunode
+
+sunode characterises sequential standard cells from their transistor netlists. It reads a cell's SPICE subcircuit, builds the MOS graph and its direct-current-connected components (DCCC) as defined in Tuning Methods for Characterizing Complicated Functionality Circuits, section 2, finds the storage loops, pins and timing arcs by switch-level behaviour, proves every arc in ngspice and writes NLDM Liberty. The plan is kept in the team's architecture document; the review of it is in `doc/design_review.rst`.
+
+## 1. Commands
+
+Two commands do all of the set-up. The first runs the main job, which characterises the sample specification `specs/hd_sample.toml` into `build/hd_sample/`. The second runs the tests: unit tests, the sample characterisation and its sign-off, and prints the open rows of `signoff/pending`.
+
+```sh
+make characterise
+make test
+```
+
+`sunode arcs CELL` prints a cell's DCCCs, levels, broken feedback edges, loops, pins and arcs without running a simulation. `sunode --help` lists the other subcommands.
+
+## 2. Tools
+
+The tools below must be on `PATH`. They come with the machine image and no registry serves them, so `.ci/run` stops with a message naming any that is missing.
+
+| Tool      | Use                                                          |
+|-----------|--------------------------------------------------------------|
+| `ngspice` | every simulation (version 45 here)                           |
+| `sta`     | OpenSTA, which reads the written Liberty in the tests        |
+| `yosys`   | reads the written Liberty in the tests                       |
+| `magic`   | layout extraction (with the extracted netlists)              |
+| `signoff` | the project's sign-off                                       |
+
+`signoff` is the sign-off tool that this project needs. `signoff run signoff/hd_sample_plain.toml` simulates the written Liberty again and judges it; only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The files under `signoff/*.limits.toml` are the specification's locked limits and are never edited.
+
+The process kit is read where it lies, under `$PDK_ROOT/sky130A` (models from `libs.tech/combined`, cells from `libs.ref/sky130_fd_sc_hd`). The Rust toolchain is taken from `RUSTUP_HOME` (`/root/.rustup` on this machine); `.ci/run` keeps `CARGO_HOME` inside the clone and installs `make` and `rsync` from Debian's packages where they are missing.
+
+## 3. Continuous integration
+
+`.ci/run` is the CI entry. It checks the tools, then calls `make test`, and must end within 60 minutes on two cores.
