@@ -1,0 +1,788 @@
+// ---------------------------------------------------------------------------
+// compare.rs   discovered arcs against a shipped Liberty
+// ---------------------------------------------------------------------------
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt;
+use std::path::Path;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::logic;
+use crate::report::TextTable;
+
+/// The metadata of one `timing` group, the only part of a Liberty that the
+/// comparison reads.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct ArcKey {
+    pub related_pin: String,
+    pub pin: String,
+    pub timing_type: String,
+    pub timing_sense: Option<String>,
+    pub when: Option<String>,
+}
+
+// ---------------------------------------------------------------------------
+// Liberty arc reader
+// ---------------------------------------------------------------------------
+
+const TIMING_TYPES: &[&str] = &[
+    "combinational",
+    "combinational_rise",
+    "combinational_fall",
+    "three_state_enable",
+    "three_state_enable_rise",
+    "three_state_enable_fall",
+    "three_state_disable",
+    "three_state_disable_rise",
+    "three_state_disable_fall",
+    "rising_edge",
+    "falling_edge",
+    "preset",
+    "clear",
+    "setup_rising",
+    "setup_falling",
+    "hold_rising",
+    "hold_falling",
+    "recovery_rising",
+    "recovery_falling",
+    "removal_rising",
+    "removal_falling",
+    "skew_rising",
+    "skew_falling",
+    "min_pulse_width",
+    "minimum_period",
+    "max_clock_tree_path",
+    "min_clock_tree_path",
+    "non_seq_setup_rising",
+    "non_seq_setup_falling",
+    "non_seq_hold_rising",
+    "non_seq_hold_falling",
+    "nochange_high_high",
+    "nochange_high_low",
+    "nochange_low_high",
+    "nochange_low_low",
+];
+
+const TIMING_SENSES: &[&str] = &["positive_unate", "negative_unate", "non_unate"];
+
+/// The arcs of `cell` in a Liberty file, one per related pin of every
+/// `timing` group of every `pin` group. The whole file is scanned for
+/// balanced groups, but only the four arc attributes of the cell's timing
+/// groups are interpreted.
+pub fn liberty_arcs(path: &Path, cell: &str) -> Result<Vec<ArcKey>> {
+    let bytes = std::fs::read(path).with_context(|| format!("cannot read Liberty file {}", path.display()))?;
+    read_arcs(&bytes, cell).with_context(|| format!("Liberty file {}", path.display()))
+}
+
+enum Kind {
+    Cell,
+    Pin(Vec<String>),
+    Timing(Timing),
+    Other,
+}
+
+struct Group {
+    name: String,
+    line: usize,
+    kind: Kind,
+}
+
+#[derive(Default)]
+struct Timing {
+    line: usize,
+    related_pin: Option<String>,
+    timing_type: Option<String>,
+    timing_sense: Option<String>,
+    when: Option<String>,
+}
+
+fn read_arcs(bytes: &[u8], cell: &str) -> Result<Vec<ArcKey>> {
+    let mut scanner = Scanner { text: bytes, at: 0, line: 1 };
+    let mut stack: Vec<Group> = Vec::new();
+    let mut found: Option<usize> = None;
+    let mut arcs = Vec::new();
+
+    loop {
+        scanner.skip_blank()?;
+        let Some(next) = scanner.peek() else { break };
+        let line = scanner.line;
+
+        // Group end
+        if next == b'}' {
+            scanner.at += 1;
+            let group = stack.pop().ok_or_else(|| anyhow!("line {line}: `}}` closes no group"))?;
+            if let Kind::Timing(timing) = group.kind {
+                let pins = match stack.last().map(|parent| &parent.kind) {
+                    Some(Kind::Pin(pins)) => pins.clone(),
+                    _ => unreachable!("timing groups are only tracked inside pin groups"),
+                };
+                arcs.extend(timing_arcs(&pins, timing)?);
+            }
+            continue;
+        }
+
+        let name = scanner.word();
+        if name.is_empty() {
+            bail!("line {line}: cannot read `{}`", scanner.rest_of_line());
+        }
+        scanner.skip_blank()?;
+        match scanner.peek() {
+            // Simple attribute
+            Some(b':') => {
+                scanner.at += 1;
+                let value = scanner.simple_value(&name, line)?;
+                if let Some(Group { kind: Kind::Timing(timing), .. }) = stack.last_mut() {
+                    let slot = match name.as_str() {
+                        "related_pin" => &mut timing.related_pin,
+                        "timing_type" => &mut timing.timing_type,
+                        "timing_sense" => &mut timing.timing_sense,
+                        "when" => &mut timing.when,
+                        _ => continue,
+                    };
+                    if slot.is_some() {
+                        bail!("line {line}: second `{name}` in the timing group of line {}", timing.line);
+                    }
+                    *slot = Some(attribute_text(&name, &value, line)?);
+                }
+            }
+
+            // Group head or complex attribute
+            Some(b'(') => {
+                scanner.at += 1;
+                let arguments = scanner.arguments(&name, line)?;
+                scanner.skip_blank()?;
+                match scanner.peek() {
+                    Some(b';') => scanner.at += 1,
+                    Some(b'{') => {
+                        scanner.at += 1;
+                        let in_cell = stack.iter().any(|group| matches!(group.kind, Kind::Cell));
+                        let kind = match (name.as_str(), stack.last().map(|parent| &parent.kind)) {
+                            ("cell", _) if !in_cell && split_arguments(&arguments).first().map(String::as_str) == Some(cell) => {
+                                if let Some(first) = found {
+                                    bail!("line {line}: cell {cell} is given a second time, first at line {first}");
+                                }
+                                found = Some(line);
+                                Kind::Cell
+                            }
+                            ("pin", _) if in_cell => {
+                                let pins = split_arguments(&arguments);
+                                if pins.is_empty() {
+                                    bail!("line {line}: pin group has no name");
+                                }
+                                Kind::Pin(pins)
+                            }
+                            ("timing", Some(Kind::Pin(_))) => Kind::Timing(Timing { line, ..Timing::default() }),
+                            _ => Kind::Other,
+                        };
+                        stack.push(Group { name, line, kind });
+                    }
+                    // Liberty lets the semicolon after a complex attribute go.
+                    _ => {}
+                }
+            }
+
+            Some(_) | None => bail!("line {line}: `{name}` is followed by neither `:` nor `(`"),
+        }
+    }
+
+    if let Some(open) = stack.last() {
+        bail!("line {}: group `{}` is never closed", open.line, open.name);
+    }
+    if found.is_none() {
+        bail!("cell {cell} is not in the file");
+    }
+    Ok(arcs)
+}
+
+fn timing_arcs(pins: &[String], timing: Timing) -> Result<Vec<ArcKey>> {
+    let line = timing.line;
+    let related = timing.related_pin.ok_or_else(|| anyhow!("line {line}: timing group has no related_pin"))?;
+    let related: Vec<&str> = related.split_whitespace().collect();
+    if related.is_empty() {
+        bail!("line {line}: timing group has an empty related_pin");
+    }
+    // Liberty's default when timing_type is left out.
+    let timing_type = timing.timing_type.unwrap_or_else(|| "combinational".to_string());
+
+    let mut arcs = Vec::new();
+    for pin in pins {
+        for related_pin in &related {
+            arcs.push(ArcKey {
+                related_pin: related_pin.to_string(),
+                pin: pin.clone(),
+                timing_type: timing_type.clone(),
+                timing_sense: timing.timing_sense.clone(),
+                when: timing.when.clone(),
+            });
+        }
+    }
+    Ok(arcs)
+}
+
+/// The text of one of the four arc attributes, checked against its syntax.
+fn attribute_text(name: &str, value: &str, line: usize) -> Result<String> {
+    let text = if let Some(inner) = value.strip_prefix('"') {
+        match inner.strip_suffix('"') {
+            Some(inner) if !inner.contains('"') => inner.trim().to_string(),
+            _ => bail!("line {line}: cannot read {name} value `{value}`"),
+        }
+    } else if value.contains(char::is_whitespace) || value.contains('"') {
+        bail!("line {line}: cannot read {name} value `{value}`");
+    } else {
+        value.to_string()
+    };
+    if text.is_empty() {
+        bail!("line {line}: {name} is empty");
+    }
+
+    match name {
+        "timing_type" if !TIMING_TYPES.contains(&text.as_str()) => bail!("line {line}: unknown timing_type `{text}`"),
+        "timing_sense" if !TIMING_SENSES.contains(&text.as_str()) => bail!("line {line}: unknown timing_sense `{text}`"),
+        "when" => {
+            parse_when(&text).with_context(|| format!("line {line}: cannot read when `{text}`"))?;
+        }
+        _ => {}
+    }
+    Ok(text)
+}
+
+fn split_arguments(arguments: &str) -> Vec<String> {
+    arguments
+        .split(',')
+        .map(|part| part.trim().trim_matches('"').trim().to_string())
+        .filter(|part| !part.is_empty())
+        .collect()
+}
+
+// ---------------------------------------------------------------------------
+// Scanner
+// ---------------------------------------------------------------------------
+
+struct Scanner<'a> {
+    text: &'a [u8],
+    at: usize,
+    line: usize,
+}
+
+impl Scanner<'_> {
+    fn peek(&self) -> Option<u8> {
+        self.text.get(self.at).copied()
+    }
+
+    fn advance(&mut self) -> Option<u8> {
+        let byte = self.peek()?;
+        self.at += 1;
+        if byte == b'\n' {
+            self.line += 1;
+        }
+        Some(byte)
+    }
+
+    /// Spaces, newlines, `/* */` comments and backslash line continuations.
+    fn skip_blank(&mut self) -> Result<()> {
+        while let Some(byte) = self.peek() {
+            match byte {
+                b' ' | b'\t' | b'\r' | b'\n' => {
+                    self.advance();
+                }
+                b'\\' if matches!(self.text.get(self.at + 1..self.at + 2), Some(b"\n")) => {
+                    self.advance();
+                    self.advance();
+                }
+                b'\\' if matches!(self.text.get(self.at + 1..self.at + 3), Some(b"\r\n")) => {
+                    self.at += 2;
+                    self.advance();
+                }
+                b'/' if self.text.get(self.at + 1) == Some(&b'*') => self.comment()?,
+                _ => break,
+            }
+        }
+        Ok(())
+    }
+
+    fn comment(&mut self) -> Result<()> {
+        let line = self.line;
+        self.at += 2;
+        loop {
+            match self.advance() {
+                Some(b'*') if self.peek() == Some(b'/') => {
+                    self.at += 1;
+                    return Ok(());
+                }
+                Some(_) => {}
+                None => bail!("line {line}: comment is never closed"),
+            }
+        }
+    }
+
+    fn quoted(&mut self) -> Result<()> {
+        let line = self.line;
+        self.at += 1;
+        loop {
+            match self.advance() {
+                Some(b'"') => return Ok(()),
+                Some(b'\\') => {
+                    self.advance();
+                }
+                // A string may continue on the next line only after a backslash.
+                Some(b'\n') | None => bail!("line {line}: quoted string is not closed on its line"),
+                Some(_) => {}
+            }
+        }
+    }
+
+    fn word(&mut self) -> String {
+        let start = self.at;
+        while let Some(byte) = self.peek() {
+            if byte.is_ascii_whitespace() || b"(){}:;\",\\".contains(&byte) {
+                break;
+            }
+            self.at += 1;
+        }
+        String::from_utf8_lossy(&self.text[start..self.at]).into_owned()
+    }
+
+    /// Text after `:` up to the semicolon or the end of the line. A value
+    /// that runs into a brace or the end of the file is unreadable.
+    fn simple_value(&mut self, name: &str, line: usize) -> Result<String> {
+        let mut value = Vec::new();
+        loop {
+            match self.peek() {
+                Some(b';') => {
+                    self.at += 1;
+                    break;
+                }
+                Some(b'"') => {
+                    let start = self.at;
+                    self.quoted()?;
+                    value.extend_from_slice(&self.text[start..self.at]);
+                }
+                Some(b'/') if self.text.get(self.at + 1) == Some(&b'*') => self.comment()?,
+                // Some kit files end simple attributes at the newline.
+                Some(b'\n') if !value.iter().all(u8::is_ascii_whitespace) => break,
+                Some(b'\n' | b'{' | b'}') | None => bail!("line {line}: attribute `{name}` has no value or no closing `;`"),
+                Some(byte) => {
+                    value.push(byte);
+                    self.at += 1;
+                }
+            }
+        }
+        let value = String::from_utf8_lossy(&value).trim().to_string();
+        if value.is_empty() {
+            bail!("line {line}: attribute `{name}` has no value");
+        }
+        Ok(value)
+    }
+
+    /// Text between the parentheses of a group head or complex attribute.
+    fn arguments(&mut self, name: &str, line: usize) -> Result<String> {
+        let start = self.at;
+        loop {
+            match self.peek() {
+                Some(b')') => {
+                    let text = String::from_utf8_lossy(&self.text[start..self.at]).into_owned();
+                    self.at += 1;
+                    return Ok(text);
+                }
+                Some(b'"') => self.quoted()?,
+                Some(b'(' | b'{' | b'}' | b';') | None => bail!("line {line}: `{name} (` is never closed"),
+                Some(_) => {
+                    self.advance();
+                }
+            }
+        }
+    }
+
+    fn rest_of_line(&self) -> String {
+        let end = self.text[self.at..].iter().position(|&byte| byte == b'\n').map_or(self.text.len(), |offset| self.at + offset);
+        String::from_utf8_lossy(&self.text[self.at..end]).trim().to_string()
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Discovered arcs
+// ---------------------------------------------------------------------------
+
+pub fn discovered_arcs(cell: &logic::Cell) -> Vec<ArcKey> {
+    cell.arcs
+        .iter()
+        .map(|arc| ArcKey {
+            related_pin: arc.related_pin.clone(),
+            pin: arc.pin.clone(),
+            timing_type: arc.timing_type.liberty().to_string(),
+            timing_sense: arc.sense.map(|sense| sense.liberty().to_string()),
+            when: arc.when.clone(),
+        })
+        .collect()
+}
+
+// ---------------------------------------------------------------------------
+// When expressions
+// ---------------------------------------------------------------------------
+//
+// Liberty precedence, tightest first: `!` and postfix `'`, then `^`, then
+// `&`, `*` or plain juxtaposition, then `|` and `+`.
+
+/// Most variables that two `when`s may have between them.
+const MOST_WHEN_VARIABLES: usize = 16;
+
+#[derive(Clone, Debug)]
+enum Expression {
+    Constant(bool),
+    Variable(String),
+    Not(Box<Expression>),
+    And(Box<Expression>, Box<Expression>),
+    Or(Box<Expression>, Box<Expression>),
+    Xor(Box<Expression>, Box<Expression>),
+}
+
+impl Expression {
+    fn variables(&self, into: &mut BTreeSet<String>) {
+        match self {
+            Expression::Constant(_) => {}
+            Expression::Variable(name) => {
+                into.insert(name.clone());
+            }
+            Expression::Not(inner) => inner.variables(into),
+            Expression::And(left, right) | Expression::Or(left, right) | Expression::Xor(left, right) => {
+                left.variables(into);
+                right.variables(into);
+            }
+        }
+    }
+
+    fn eval(&self, levels: &BTreeMap<&str, bool>) -> bool {
+        match self {
+            Expression::Constant(value) => *value,
+            Expression::Variable(name) => levels[name.as_str()],
+            Expression::Not(inner) => !inner.eval(levels),
+            Expression::And(left, right) => left.eval(levels) && right.eval(levels),
+            Expression::Or(left, right) => left.eval(levels) || right.eval(levels),
+            Expression::Xor(left, right) => left.eval(levels) != right.eval(levels),
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+enum Token {
+    Name(String),
+    Constant(bool),
+    Not,
+    Prime,
+    And,
+    Or,
+    Xor,
+    Open,
+    Close,
+}
+
+fn tokens(text: &str) -> Result<Vec<Token>> {
+    let mut out = Vec::new();
+    let mut chars = text.chars().peekable();
+    while let Some(&symbol) = chars.peek() {
+        let token = match symbol {
+            ' ' | '\t' => {
+                chars.next();
+                continue;
+            }
+            '!' => Token::Not,
+            '\'' => Token::Prime,
+            '&' | '*' => Token::And,
+            '|' | '+' => Token::Or,
+            '^' => Token::Xor,
+            '(' => Token::Open,
+            ')' => Token::Close,
+            symbol if symbol.is_ascii_alphanumeric() || symbol == '_' => {
+                let mut name = String::new();
+                while let Some(&next) = chars.peek() {
+                    if next.is_ascii_alphanumeric() || "_[].".contains(next) {
+                        name.push(next);
+                        chars.next();
+                    } else {
+                        break;
+                    }
+                }
+                out.push(match name.as_str() {
+                    "0" => Token::Constant(false),
+                    "1" => Token::Constant(true),
+                    _ => Token::Name(name),
+                });
+                continue;
+            }
+            other => bail!("unexpected `{other}`"),
+        };
+        chars.next();
+        out.push(token);
+    }
+    Ok(out)
+}
+
+struct Parser {
+    tokens: Vec<Token>,
+    at: usize,
+}
+
+impl Parser {
+    fn peek(&self) -> Option<&Token> {
+        self.tokens.get(self.at)
+    }
+
+    fn or(&mut self) -> Result<Expression> {
+        let mut left = self.and()?;
+        while self.peek() == Some(&Token::Or) {
+            self.at += 1;
+            left = Expression::Or(Box::new(left), Box::new(self.and()?));
+        }
+        Ok(left)
+    }
+
+    fn and(&mut self) -> Result<Expression> {
+        let mut left = self.xor()?;
+        loop {
+            match self.peek() {
+                Some(Token::And) => self.at += 1,
+                // Two operands side by side are ANDed.
+                Some(Token::Name(_) | Token::Constant(_) | Token::Not | Token::Open) => {}
+                _ => break,
+            }
+            left = Expression::And(Box::new(left), Box::new(self.xor()?));
+        }
+        Ok(left)
+    }
+
+    fn xor(&mut self) -> Result<Expression> {
+        let mut left = self.unary()?;
+        while self.peek() == Some(&Token::Xor) {
+            self.at += 1;
+            left = Expression::Xor(Box::new(left), Box::new(self.unary()?));
+        }
+        Ok(left)
+    }
+
+    fn unary(&mut self) -> Result<Expression> {
+        if self.peek() == Some(&Token::Not) {
+            self.at += 1;
+            return Ok(Expression::Not(Box::new(self.unary()?)));
+        }
+        let mut operand = match self.tokens.get(self.at).cloned() {
+            Some(Token::Name(name)) => Expression::Variable(name),
+            Some(Token::Constant(value)) => Expression::Constant(value),
+            Some(Token::Open) => {
+                self.at += 1;
+                let inner = self.or()?;
+                if self.peek() != Some(&Token::Close) {
+                    bail!("`(` is never closed");
+                }
+                inner
+            }
+            Some(other) => bail!("operand expected, found {other:?}"),
+            None => bail!("operand expected at the end"),
+        };
+        self.at += 1;
+        while self.peek() == Some(&Token::Prime) {
+            self.at += 1;
+            operand = Expression::Not(Box::new(operand));
+        }
+        Ok(operand)
+    }
+}
+
+fn parse_when(text: &str) -> Result<Expression> {
+    let mut parser = Parser { tokens: tokens(text)?, at: 0 };
+    let expression = parser.or()?;
+    if let Some(extra) = parser.peek() {
+        bail!("unexpected {extra:?} after the expression");
+    }
+    Ok(expression)
+}
+
+/// Whether two Liberty `when` strings are the same boolean function, over
+/// every level of the variables of both.
+pub fn same_function(left: &str, right: &str) -> Result<bool> {
+    let left = parse_when(left).with_context(|| format!("cannot read when `{left}`"))?;
+    let right = parse_when(right).with_context(|| format!("cannot read when `{right}`"))?;
+    let mut names = BTreeSet::new();
+    left.variables(&mut names);
+    right.variables(&mut names);
+    if names.len() > MOST_WHEN_VARIABLES {
+        bail!("{} variables in two whens, more than the {MOST_WHEN_VARIABLES} that are compared", names.len());
+    }
+
+    let names: Vec<&str> = names.iter().map(String::as_str).collect();
+    for row in 0..1usize << names.len() {
+        let levels: BTreeMap<&str, bool> = names.iter().enumerate().map(|(bit, &name)| (name, row >> bit & 1 == 1)).collect();
+        if left.eval(&levels) != right.eval(&levels) {
+            return Ok(false);
+        }
+    }
+    Ok(true)
+}
+
+/// A missing `when` is the constant 1. A `when` that cannot be read matches
+/// nothing, so it always ends up in a finding.
+fn same_when(left: &Option<String>, right: &Option<String>) -> bool {
+    let left = left.as_deref().unwrap_or("1");
+    let right = right.as_deref().unwrap_or("1");
+    same_function(left, right).unwrap_or(false)
+}
+
+// ---------------------------------------------------------------------------
+// Differences
+// ---------------------------------------------------------------------------
+
+/// One difference between the two arc sets. With both sides present the arcs
+/// share related pin, pin and timing type but differ in sense or `when`.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Finding {
+    pub discovered: Option<ArcKey>,
+    pub shipped: Option<ArcKey>,
+}
+
+impl Finding {
+    fn key(&self) -> &ArcKey {
+        self.discovered.as_ref().or(self.shipped.as_ref()).expect("a finding has at least one side")
+    }
+
+    /// Related pin, pin and timing type in the order a library engineer says them.
+    pub fn arc(&self) -> String {
+        arc_name(self.key())
+    }
+
+    /// The finding as one sentence, such as "shipped has hold_rising D to CLK
+    /// when SCE; discovered has it with no when".
+    pub fn text(&self) -> String {
+        match (&self.discovered, &self.shipped) {
+            (Some(discovered), None) => format!("discovered has {}; shipped has no such arc", full_name(discovered)),
+            (None, Some(shipped)) => format!("shipped has {}; discovered has no such arc", full_name(shipped)),
+            (Some(discovered), Some(shipped)) => {
+                let sense = discovered.timing_sense != shipped.timing_sense;
+                let when = !same_when(&discovered.when, &shipped.when);
+                format!(
+                    "shipped has {} {}; discovered has it {}",
+                    arc_name(shipped),
+                    attributes(shipped, sense, when),
+                    attributes(discovered, sense, when)
+                )
+            }
+            (None, None) => unreachable!("a finding has at least one side"),
+        }
+    }
+}
+
+impl fmt::Display for Finding {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        formatter.write_str(&self.text())
+    }
+}
+
+fn arc_name(key: &ArcKey) -> String {
+    let kind = key.timing_type.as_str();
+    let check = ["setup", "hold", "recovery", "removal", "skew", "non_seq", "nochange"].iter().any(|prefix| kind.starts_with(prefix));
+    let width = kind == "min_pulse_width" || kind == "minimum_period";
+    if width && key.pin == key.related_pin {
+        format!("{kind} on {}", key.pin)
+    } else if check || width {
+        format!("{kind} {} to {}", key.pin, key.related_pin)
+    } else {
+        format!("{kind} {} to {}", key.related_pin, key.pin)
+    }
+}
+
+fn full_name(key: &ArcKey) -> String {
+    let mut text = arc_name(key);
+    if let Some(sense) = &key.timing_sense {
+        text.push_str(&format!(" as {sense}"));
+    }
+    if let Some(when) = &key.when {
+        text.push_str(&format!(" when {when}"));
+    }
+    text
+}
+
+fn attributes(key: &ArcKey, sense: bool, when: bool) -> String {
+    let sense_text = key.timing_sense.as_ref().map_or("with no sense".to_string(), |sense| format!("as {sense}"));
+    let when_text = key.when.as_ref().map_or("with no when".to_string(), |when| format!("when {when}"));
+    match (sense, when) {
+        (true, true) if key.timing_sense.is_none() && key.when.is_none() => "with no sense and no when".to_string(),
+        (true, true) if key.timing_sense.is_none() => format!("{sense_text}, {when_text}"),
+        (true, true) => format!("{sense_text} {when_text}"),
+        (true, false) => sense_text,
+        _ => when_text,
+    }
+}
+
+/// Arcs found in only one of the two sets, and arcs that agree on related
+/// pin, pin and timing type but not on sense or `when`. Swapping the two
+/// arguments swaps the sides of every finding and nothing else.
+pub fn differences(discovered: &[ArcKey], shipped: &[ArcKey]) -> Vec<Finding> {
+    type Base = (String, String, String);
+    let mut groups: BTreeMap<Base, (Vec<ArcKey>, Vec<ArcKey>)> = BTreeMap::new();
+    for arc in discovered {
+        groups.entry((arc.related_pin.clone(), arc.pin.clone(), arc.timing_type.clone())).or_default().0.push(arc.clone());
+    }
+    for arc in shipped {
+        groups.entry((arc.related_pin.clone(), arc.pin.clone(), arc.timing_type.clone())).or_default().1.push(arc.clone());
+    }
+
+    let mut findings = Vec::new();
+    for (_, (mut ours, mut theirs)) in groups {
+        // Matching pairs
+        ours.sort();
+        theirs.sort();
+        let mut index = 0;
+        while index < ours.len() {
+            let arc = &ours[index];
+            let partner = theirs.iter().position(|other| other.timing_sense == arc.timing_sense && same_when(&arc.when, &other.when));
+            match partner {
+                Some(at) => {
+                    theirs.remove(at);
+                    ours.remove(index);
+                }
+                None => index += 1,
+            }
+        }
+
+        // Differing pairs, then arcs on one side only
+        let mut theirs = theirs.into_iter();
+        for arc in ours {
+            findings.push(Finding { discovered: Some(arc), shipped: theirs.next() });
+        }
+        for arc in theirs {
+            findings.push(Finding { discovered: None, shipped: Some(arc) });
+        }
+    }
+    findings
+}
+
+// ---------------------------------------------------------------------------
+// Report table
+// ---------------------------------------------------------------------------
+
+/// Markdown for a report: one sentence and, when there are findings, a table
+/// with the arc and what each side has of it.
+pub fn findings_table(cell: &str, findings: &[Finding]) -> String {
+    if findings.is_empty() {
+        return format!("Cell {cell} has the same arcs as the shipped Liberty.\n");
+    }
+
+    let count = match findings.len() {
+        1 => "one arc difference".to_string(),
+        count => format!("{count} arc differences"),
+    };
+    let mut out = format!("Cell {cell} has {count} between the discovered arc set and the shipped Liberty.\n\n");
+    let mut table = TextTable::new(&["Arc", "Discovered", "Shipped"]);
+    for finding in findings {
+        table.row(vec![finding.arc(), side(&finding.discovered), side(&finding.shipped)]);
+    }
+    out.push_str(&table.markdown());
+    out
+}
+
+fn side(key: &Option<ArcKey>) -> String {
+    let Some(key) = key else { return "absent".to_string() };
+    let mut parts: Vec<String> = key.timing_sense.iter().cloned().collect();
+    parts.push(key.when.as_ref().map_or("no when".to_string(), |when| format!("when {when}")));
+    // A bar inside a cell would end it.
+    parts.join(", ").replace('|', "\\|")
+}

@@ -1,0 +1,21 @@
+/* A when with an unclosed parenthesis on line 9. */
+library (garbled) {
+    cell ("test_dff") {
+        pin ("D") {
+            direction : input;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                when : "!(SCE & D";
+            }
+        }
+        pin ("Q") {
+            direction : output;
+            timing () {
+                related_pin : "CLK";
+                timing_type : rising_edge;
+                timing_sense : non_unate;
+            }
+        }
+    }
+}
