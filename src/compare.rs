@@ -714,7 +714,7 @@ fn attributes(key: &ArcKey, sense: bool, when: bool) -> String {
 
 /// Arcs found in only one of the two sets, and arcs that agree on related
 /// pin, pin and timing type but not on sense or `when`. Swapping the two
-/// arguments swaps the sides of every finding and nothing else.
+/// arguments swaps the two sides of every finding.
 pub fn differences(discovered: &[ArcKey], shipped: &[ArcKey]) -> Vec<Finding> {
     type Base = (String, String, String);
     let mut groups: BTreeMap<Base, (Vec<ArcKey>, Vec<ArcKey>)> = BTreeMap::new();
