@@ -8,6 +8,7 @@ use std::process::ExitCode;
 use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 
+use sunode::compare;
 use sunode::logic;
 use sunode::netlist;
 use sunode::report;
@@ -30,6 +31,44 @@ enum Command {
         /// Cell names; every cell of the specification when none is given
         cells: Vec<String>,
     },
+    /// Compare a cell's arc set with the kit's shipped Liberty on arc metadata only.
+    Compare {
+        #[arg(long, default_value = "specs/hd_sample.toml")]
+        spec: PathBuf,
+        /// Corner whose kit Liberty is read
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        /// Read the arcs from this written Liberty instead of recognising them
+        #[arg(long)]
+        liberty: Option<PathBuf>,
+        /// Cell names; every cell of the specification when none is given
+        cells: Vec<String>,
+    },
+}
+
+fn compare(spec: &PathBuf, corner: &str, liberty: Option<&PathBuf>, cells: &[String]) -> Result<()> {
+    let spec = Spec::read(spec)?;
+    let corner = spec.corner(corner)?.clone();
+    let shipped_path = spec.liberty_header(&corner)?;
+    let cells = if cells.is_empty() { spec.cells.clone() } else { cells.to_vec() };
+    let mut differ = 0;
+    for name in &cells {
+        let discovered = match liberty {
+            Some(path) => compare::liberty_arcs(path, name)?,
+            None => {
+                let subckt = netlist::read_file(&spec.netlist()?, name)?;
+                let (_, _, cell) = logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
+                    .with_context(|| format!("recognising {}", name))?;
+                compare::discovered_arcs(&cell)
+            }
+        };
+        let shipped = compare::liberty_arcs(&shipped_path, name)?;
+        let findings = compare::differences(&discovered, &shipped);
+        differ += findings.len();
+        println!("{}", compare::findings_table(name, &findings));
+    }
+    eprintln!("sunode: {} cells compared with {}, {} differences", cells.len(), shipped_path.display(), differ);
+    Ok(())
 }
 
 fn arcs(spec: &PathBuf, cells: &[String]) -> Result<()> {
@@ -49,6 +88,7 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Command::Arcs { spec, cells } => arcs(spec, cells),
+        Command::Compare { spec, corner, liberty, cells } => compare(spec, corner, liberty.as_ref(), cells),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
