@@ -124,3 +124,101 @@ so, and the part is listed in ``signoff/pending``.
      - medium
      - The key covers the include closure and the ``.spiceinit`` text.
      - ``src/sim.rs`` test in which a changed included file misses.
+
+2. Review of the recognition changes
+=====================================
+
+Three changes to the plan were reviewed by a reviewer with no part in them:
+every table carries all side states that sensitise it and the slowest delay or
+largest constraint among them is written; the depth-first search that breaks
+feedback edges starts from the DCCC nearest the inputs; and switch-level
+evaluation runs component by component in level order to a fixed point. The
+reviewer ran ``sunode arcs`` on dfrtp_4, dfstp_2 and sdfxtp_1 and then on the
+68 flip-flops, latches and clock gates of the kit netlist. The table below
+gives the findings and what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - edfxtp_1 has two broken edges that carry the same net (a_791_264#),
+       so two probes sit on one net and one loop never holds; recognition
+       stops at "one clock for 2 of 3 loops". edfxbp_1 and the sedfxtp cells
+       fail the same way.
+     - high
+     - Key loops and probes by the net carried, not by the edge.
+     - Not built yet. The edfxtp_1 row of ``signoff/pending`` stands for it.
+   * - R2
+     - With R1 mended, edfxtp_1's DE=0 rows select the hold path, so the
+       series test and the output-function sequence start from an unknown
+       state. Recognition assumes that every data row writes the state.
+     - high
+     - Test the series order over all data rows and seed the state before
+       rows that hold.
+     - Not built yet, with R1.
+   * - R3
+     - edfxtp_1's DE setup and hold have cases where a passing check makes no
+       output edge (DE falling stores IQ), so no vector is built.
+     - high
+     - Add constraint vectors whose pass keeps the stored value with no
+       glitch, judged like removal.
+     - Not built yet, with R1.
+   * - R4
+     - dfrtp_4's RESET_B pulse at CLK high can clear the slave but not the
+       closed master, so Q falls and comes back after release. A deck that
+       only times the falling crossing would pass it.
+     - medium
+     - The pulse-width criterion also requires the output to hold the forced
+       value after release.
+     - The RESET_B pulse-width search and its 30%-short test at both clock
+       levels.
+   * - R5
+     - dfbbp_1, dfbbn and sdfbb cells stop at "loop 0 is opened by both CLK
+       and RESET_B", because SET_B dominates RESET_B.
+     - medium
+     - Test forcing with the other asynchronous candidates inactive and
+       record which pin dominates.
+     - Not in the first release's cells; named here only.
+   * - R6
+     - Several side states per table multiply decks: sdfxtp_1 has 4 vectors
+       for each CLK to Q table and 8 for each clock pulse width.
+     - medium
+     - The slowest side state of a delay table is chosen by a probe at one
+       point; constraints search every side state at each point.
+     - ``.ci/run`` timed on two cores, with the figure in the README.
+   * - R7
+     - Ties in the search start were broken by device names. Renamed devices
+       changed the broken nets in 12 of 40 permutations of dfrtp_4, and the
+       reverse-order test could not show it because the graph sorts devices
+       by name first.
+     - low
+     - Ties are broken on structure (input ports seen, channel count) and
+       successors are visited in the same order.
+     - ``tests/graph.rs``
+       (``dfrtp_4_reads_the_same_under_renamed_devices``, 40 fixed-seed
+       renamings; it failed before the change).
+   * - R8
+     - A cell that does not settle at switch level was not reported.
+     - low
+     - Vector replay fails when the cell does not settle.
+     - ``src/logic/switch.rs`` (``ring_of_three_stages_does_not_settle``).
+   * - R9
+     - The vector replay ran only the passing order, so a vector that does not
+       sensitise its check would still be searched.
+     - low
+     - Constraint vectors are replayed with the two edges swapped and must
+       end differently.
+     - The dfrtp_4 recognition tests, which build and replay every vector.
+   * - R10
+     - Delay arcs are built for the first output only, so dfxbp_1 and
+       dfrbp_1 would lack CLK to Q_N.
+     - low
+     - Build the delay arcs of every output.
+     - Not in the first release's cells (each has one output); named here
+       only.

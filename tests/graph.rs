@@ -103,3 +103,34 @@ fn dfrtp_4_reads_the_same_in_reverse_order() {
     assert_eq!(view(&first, &a), view(&second, &b));
     assert_eq!(view(&first, &a), view(&build(&forward), &levels::analyse(&build(&forward))));
 }
+
+#[test]
+fn dfrtp_4_reads_the_same_under_renamed_devices() {
+    let forward = netlist::read_file(&kit_netlist(), "sky130_fd_sc_hd__dfrtp_4").unwrap();
+    let view = |subckt: &Subckt| {
+        let graph = build(subckt);
+        let found = levels::analyse(&graph);
+        let broken: Vec<Vec<String>> = found.broken.iter().map(|edge| names(&graph, &edge.nets)).collect();
+        let mut levels: Vec<(Vec<String>, usize)> =
+            graph.dcccs.iter().zip(&found.level).map(|(dccc, level)| (names(&graph, &dccc.nets), *level)).collect();
+        levels.sort();
+        (broken, levels)
+    };
+    let reference = view(&forward);
+
+    // Fixed-seed shuffles of the device names
+    let mut seed: u64 = 0x5eed;
+    for _ in 0..40 {
+        let mut renamed = forward.clone();
+        let count = renamed.devices.len();
+        let mut numbers: Vec<usize> = (0..count).collect();
+        for index in (1..count).rev() {
+            seed = seed.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
+            numbers.swap(index, (seed >> 33) as usize % (index + 1));
+        }
+        for (device, number) in renamed.devices.iter_mut().zip(numbers) {
+            device.name = format!("X{}", number);
+        }
+        assert_eq!(view(&renamed), reference);
+    }
+}

@@ -88,6 +88,13 @@ pub fn analyse(graph: &Graph) -> Levels {
         }
     }
 
+    // Rank for ties: entry distance, then structure, then device names, so
+    // that a renaming extraction breaks the same edges
+    let rank = structural_rank(graph, &entry, &inputs);
+    for list in successors.iter_mut() {
+        list.sort_by_key(|&index| rank[edges[index].to]);
+    }
+
     // Strongly connected components
     let component_of = tarjan(count, &edges, &successors);
     let mut members: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
@@ -104,7 +111,7 @@ pub fn analyse(graph: &Graph) -> Levels {
     let mut loops = Vec::new();
     for ids in &components {
         let inside: BTreeSet<usize> = ids.iter().copied().collect();
-        let start = *ids.iter().min_by_key(|&&id| (entry[id], id)).expect("component has members");
+        let start = *ids.iter().min_by_key(|&&id| rank[id]).expect("component has members");
         let mut state = vec![0u8; count];
         let mut parent: Vec<Option<usize>> = vec![None; count];
         dfs(start, &inside, &edges, &successors, &mut state, &mut parent, &mut |edge_index| {
@@ -144,6 +151,23 @@ pub fn analyse(graph: &Graph) -> Levels {
     }
 
     Levels { edges, components, broken, loops, level, entry }
+}
+
+/// Position of every DCCC when sorted by entry distance, then by input ports
+/// seen (more first), channel count (more first) and first device name.
+fn structural_rank(graph: &Graph, entry: &[usize], inputs: &BTreeSet<NetId>) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..graph.dcccs.len()).collect();
+    let key = |id: usize| {
+        let dccc = &graph.dcccs[id];
+        let ports: Vec<&str> = dccc.inputs.iter().filter(|net| inputs.contains(net)).map(|&net| graph.name(net)).collect();
+        (entry[id], std::cmp::Reverse(ports.len()), std::cmp::Reverse(dccc.channels.len()), ports)
+    };
+    order.sort_by(|&left, &right| key(left).cmp(&key(right)).then(left.cmp(&right)));
+    let mut rank = vec![0; order.len()];
+    for (position, id) in order.into_iter().enumerate() {
+        rank[id] = position;
+    }
+    rank
 }
 
 fn dfs(

@@ -853,33 +853,55 @@ impl Arcs<'_, '_> {
 
     /// Replays a vector at switch level: the preamble must give the stated
     /// output, and the event the stated answer.
+    ///
+    /// A constraint vector is also replayed with its two edges swapped, which
+    /// must give another output, so that it really sensitises the check.
     fn check(&self, arc: &Arc, vector: &Vector) -> Result<()> {
-        let mut switch = Switch::new(self.machine.graph, self.machine.levels);
-        for levels in vector.preamble.iter().chain([&vector.start]) {
-            switch.apply(levels);
-        }
         let label = || format!("{} to {} {}", arc.related_pin, arc.pin, arc.timing_type.liberty());
-        if switch.get(&vector.output).known() != Some(vector.output_before) {
-            bail!("{}: the preamble leaves {} at {:?}, not {}", label(), vector.output, switch.get(&vector.output), vector.output_before as u8);
-        }
-        let mut events: Vec<(String, bool)> = vec![(vector.related.clone(), vector.related_edge.to_level())];
-        match (&vector.constrained, arc.timing_type) {
-            (Some((pin, edge)), TimingType::SetupRising | TimingType::SetupFalling | TimingType::RecoveryRising | TimingType::RecoveryFalling) => {
-                events.insert(0, (pin.clone(), edge.to_level()));
+        let replay = |events: &[(String, bool)]| -> Result<Value> {
+            let mut switch = Switch::new(self.machine.graph, self.machine.levels);
+            for levels in vector.preamble.iter().chain([&vector.start]) {
+                if !switch.apply(levels) {
+                    bail!("{}: the cell does not settle at switch level in the preamble", label());
+                }
             }
-            (Some((pin, edge)), _) => events.push((pin.clone(), edge.to_level())),
-            (None, TimingType::MinPulseWidth) => events.push((vector.related.clone(), !vector.related_edge.to_level())),
-            (None, _) => {}
-        }
-        for (pin, level) in events {
-            switch.apply(&BTreeMap::from([(pin, level)]));
-        }
-        let expected = match vector.output_edge {
+            if switch.get(&vector.output).known() != Some(vector.output_before) {
+                bail!("{}: the preamble leaves {} at {:?}, not {}", label(), vector.output, switch.get(&vector.output), vector.output_before as u8);
+            }
+            for (pin, level) in events {
+                if !switch.apply(&BTreeMap::from([(pin.clone(), *level)])) {
+                    bail!("{}: the cell does not settle at switch level after {} goes to {}", label(), pin, *level as u8);
+                }
+            }
+            Ok(switch.get(&vector.output))
+        };
+
+        let related = (vector.related.clone(), vector.related_edge.to_level());
+        let (passing, failing) = match (&vector.constrained, arc.timing_type) {
+            (Some((pin, edge)), TimingType::SetupRising | TimingType::SetupFalling | TimingType::RecoveryRising | TimingType::RecoveryFalling) => {
+                let constrained = (pin.clone(), edge.to_level());
+                (vec![constrained.clone(), related.clone()], Some(vec![related, constrained]))
+            }
+            (Some((pin, edge)), _) => {
+                let constrained = (pin.clone(), edge.to_level());
+                (vec![related.clone(), constrained.clone()], Some(vec![constrained, related]))
+            }
+            (None, TimingType::MinPulseWidth) => (vec![related.clone(), (vector.related.clone(), !vector.related_edge.to_level())], None),
+            (None, _) => (vec![related], None),
+        };
+
+        let expected = Value::from_bool(match vector.output_edge {
             Some(edge) => edge.to_level(),
             None => vector.output_before,
-        };
-        if switch.get(&vector.output).known() != Some(expected) {
-            bail!("{}: the event leaves {} at {:?}, not {}", label(), vector.output, switch.get(&vector.output), expected as u8);
+        });
+        let seen = replay(&passing)?;
+        if seen != expected {
+            bail!("{}: the event leaves {} at {:?}, not {:?}", label(), vector.output, seen, expected);
+        }
+        if let Some(failing) = failing {
+            if replay(&failing)? == expected {
+                bail!("{}: {} ends the same with the edges in either order, so the vector does not sensitise the check", label(), vector.output);
+            }
         }
         Ok(())
     }

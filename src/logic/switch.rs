@@ -194,3 +194,31 @@ fn root(parent: &mut [usize], mut node: usize) -> usize {
     }
     node
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::graph::{levels, Graph};
+    use crate::netlist;
+
+    #[test]
+    fn ring_of_three_stages_does_not_settle() {
+        let mut text = String::from(".subckt ring EN VGND VPWR\n");
+        // A NAND with EN closes the ring, so it starts once EN rises
+        text.push_str("XP0 n0 EN VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15\nXP1 n0 n2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15\n");
+        text.push_str("XN0 n0 EN m0 VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\nXN1 m0 n2 VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n");
+        for (index, (input, output)) in [("n0", "n1"), ("n1", "n2")].iter().enumerate() {
+            text.push_str(&format!("XPI{} {} {} VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15\n", index, output, input));
+            text.push_str(&format!("XNI{} {} {} VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", index, output, input));
+        }
+        text.push_str(".ends\n");
+        let subckt = netlist::parse(&text, std::path::Path::new("ring.spice"), "ring").unwrap();
+        let graph = Graph::build(&subckt, &["VPWR".into()], &["VGND".into()]).unwrap();
+        let found = levels::analyse(&graph);
+        let mut switch = Switch::new(&graph, &found);
+        assert!(switch.apply(&BTreeMap::from([("EN".to_string(), false)])));
+        assert_eq!(switch.get("n2"), Value::One);
+        assert!(!switch.apply(&BTreeMap::from([("EN".to_string(), true)])));
+        assert_eq!(switch.get("n2"), Value::X);
+    }
+}
