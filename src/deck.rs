@@ -1,3 +1,386 @@
 // ---------------------------------------------------------------------------
 // deck.rs   SPICE deck templates filled for one analysis
 // ---------------------------------------------------------------------------
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write;
+use std::path::PathBuf;
+
+use anyhow::{bail, Context, Result};
+
+use crate::logic::{Edge, Levels, Vector};
+use crate::netlist::Subckt;
+use crate::spec::{Corner, Spec};
+
+pub const PROOF: &str = include_str!("../decks/proof.sp");
+pub const TABLE: &str = include_str!("../decks/table.sp");
+pub const PRESWEEP: &str = include_str!("../decks/presweep.sp");
+pub const PINCAP: &str = include_str!("../decks/pincap.sp");
+
+// ---------------------------------------------------------------------------
+// Template filler
+// ---------------------------------------------------------------------------
+
+/// Replaces every `{{key}}` of `template` with its value. A key that the
+/// template does not hold, a key given twice and a placeholder without a
+/// value are errors. Values are not scanned again.
+pub fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
+    let mut table: BTreeMap<&str, &str> = BTreeMap::new();
+    for (key, value) in values {
+        if table.insert(key, value.as_str()).is_some() {
+            bail!("template key {} is given twice", key);
+        }
+    }
+
+    let mut used: BTreeSet<&str> = BTreeSet::new();
+    let mut out = String::with_capacity(template.len() + 1024);
+    let mut rest = template;
+    while let Some(open) = rest.find("{{") {
+        out.push_str(&rest[..open]);
+        let after = &rest[open + 2..];
+        let close = after.find("}}").with_context(|| {
+            format!("unclosed placeholder at '{}'", after.lines().next().unwrap_or(""))
+        })?;
+        let key = after[..close].trim();
+        let value = table.get_key_value(key).with_context(|| format!("placeholder {{{{{}}}}} has no value", key))?;
+        used.insert(value.0);
+        out.push_str(value.1);
+        rest = &after[close + 2..];
+    }
+    out.push_str(rest);
+
+    let unknown: Vec<&str> = table.keys().filter(|key| !used.contains(*key)).copied().collect();
+    if !unknown.is_empty() {
+        bail!("template has no placeholder for {}", unknown.join(", "));
+    }
+    Ok(out)
+}
+
+/// A number as ngspice reads it, in plain SI units.
+pub fn number(value: f64) -> String {
+    format!("{:e}", value)
+}
+
+/// Rounds a time in seconds to whole femtoseconds, so that sums of
+/// settling times print as written.
+pub fn femtoseconds(seconds: f64) -> f64 {
+    (seconds * 1e15).round() / 1e15
+}
+
+/// `.param` lines, one a name.
+pub fn params(values: &[(&str, f64)]) -> String {
+    let mut out = String::new();
+    for (name, value) in values {
+        writeln!(out, ".param {}={}", name, number(*value)).unwrap();
+    }
+    out
+}
+
+// ---------------------------------------------------------------------------
+// Testbench header
+// ---------------------------------------------------------------------------
+
+/// The cell and corner that every deck of one run shares.
+#[derive(Clone, Debug)]
+pub struct Bench<'a> {
+    pub subckt: &'a Subckt,
+    pub models: PathBuf,
+    pub section: String,
+    pub vdd: f64,
+    pub temp: f64,
+    /// Rail ports of the cell with their voltage, in port order.
+    pub rails: Vec<(String, f64)>,
+}
+
+impl<'a> Bench<'a> {
+    pub fn new(spec: &Spec, corner: &Corner, subckt: &'a Subckt) -> Result<Bench<'a>> {
+        let models = spec.models()?;
+        let level = |net: &str| -> Option<f64> {
+            if spec.kit.supply.iter().any(|name| name == net) {
+                Some(corner.vdd)
+            } else if spec.kit.ground.iter().any(|name| name == net) {
+                Some(0.0)
+            } else {
+                None
+            }
+        };
+
+        let mut rails = Vec::new();
+        for port in &subckt.ports {
+            if let Some(volts) = level(port) {
+                rails.push((port.clone(), volts));
+            } else if let Some(bias) = spec.kit.wells.get(port) {
+                let volts = level(bias).with_context(|| {
+                    format!("well pin {} of {} is biased at {}, which is neither supply nor ground", port, subckt.name, bias)
+                })?;
+                rails.push((port.clone(), volts));
+            }
+        }
+        if !rails.iter().any(|(_, volts)| *volts == 0.0) || !rails.iter().any(|(_, volts)| *volts == corner.vdd) {
+            bail!("{} has no supply or no ground port among {}", subckt.name, subckt.ports.join(" "));
+        }
+
+        Ok(Bench {
+            subckt,
+            models,
+            section: corner.process.clone(),
+            vdd: corner.vdd,
+            temp: corner.temp,
+            rails,
+        })
+    }
+
+    pub fn is_rail(&self, port: &str) -> bool {
+        self.rails.iter().any(|(name, _)| name == port)
+    }
+
+    /// Model library, options, rail sources, the cell's subcircuit and its
+    /// instance, whose nets carry the port names.
+    pub fn header(&self) -> String {
+        let mut out = String::new();
+        writeln!(out, "* cell {}, read from {}", self.subckt.name, self.subckt.file.display()).unwrap();
+        writeln!(out, ".lib {} {}", self.models.display(), self.section).unwrap();
+        writeln!(out, ".temp {}", self.temp).unwrap();
+        writeln!(out, ".options reltol=1e-4").unwrap();
+        writeln!(out).unwrap();
+        for (port, volts) in &self.rails {
+            writeln!(out, "V{} {} 0 {}", port, port, number(*volts)).unwrap();
+        }
+        writeln!(out).unwrap();
+        out.push_str(self.subckt.text.trim_end());
+        out.push('\n');
+        writeln!(out, "Xcell {} {}", self.subckt.ports.join(" "), self.subckt.name).unwrap();
+        out
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Stimulus
+// ---------------------------------------------------------------------------
+
+/// Hold of each vector and ramp of the preamble's changes, in seconds.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Timing {
+    pub settle: f64,
+    pub step: f64,
+}
+
+/// Settling times taken from dfrtp_4 runs at tt_025C_1v80.
+pub const TIMING: Timing = Timing { settle: 1.0e-9, step: 20e-12 };
+
+/// One input edge whose time and full-swing duration are `.param`
+/// expressions, so that `alterparam` and `reset` can move them.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Ramp {
+    pub pin: String,
+    pub edge: Edge,
+    pub at: String,
+    pub duration: String,
+}
+
+/// One corner of a piecewise-linear source: a time in seconds or a
+/// parameter expression, and a level.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Time {
+    Fixed(f64),
+    Param(String),
+}
+
+/// Piecewise-linear input sources: each preamble vector held for
+/// `timing.settle`, then the start vector, then the parametrised ramps.
+#[derive(Clone, Debug)]
+pub struct Stimulus {
+    pub vdd: f64,
+    pub timing: Timing,
+    pub pins: Vec<String>,
+    /// Preamble vectors followed by the start vector.
+    pub vectors: Vec<Levels>,
+    pub ramps: Vec<Ramp>,
+}
+
+impl Stimulus {
+    pub fn new(preamble: &[Levels], start: &Levels, vdd: f64, timing: Timing) -> Result<Stimulus> {
+        let pins: Vec<String> = start.keys().cloned().collect();
+        if pins.is_empty() {
+            bail!("start vector drives no pin");
+        }
+        for (index, vector) in preamble.iter().enumerate() {
+            let these: Vec<&String> = vector.keys().collect();
+            if these != pins.iter().collect::<Vec<_>>() {
+                bail!("preamble vector {} drives {:?}, the start vector {:?}", index, these, pins);
+            }
+        }
+        let mut vectors = preamble.to_vec();
+        vectors.push(start.clone());
+        Ok(Stimulus { vdd, timing, pins, vectors, ramps: Vec::new() })
+    }
+
+    /// The vector's stimulus with its related pin's edge at `tedge`,
+    /// lasting `tramp`.
+    pub fn from_vector(vector: &Vector, vdd: f64, timing: Timing) -> Result<Stimulus> {
+        let mut stimulus = Stimulus::new(&vector.preamble, &vector.start, vdd, timing)?;
+        stimulus.ramp(&vector.related, vector.related_edge, "tedge", "tramp")?;
+        Ok(stimulus)
+    }
+
+    /// Adds an edge of `pin`. Edges of one pin must be added in time order
+    /// and alternate.
+    pub fn ramp(&mut self, pin: &str, edge: Edge, at: &str, duration: &str) -> Result<()> {
+        let before = match self.ramps.iter().rev().find(|ramp| ramp.pin == pin) {
+            Some(last) => last.edge.to_level(),
+            None => *self.vectors.last().unwrap().get(pin).with_context(|| format!("{} is not driven", pin))?,
+        };
+        if before == edge.to_level() {
+            bail!("{} is already {} before its {} edge", pin, u8::from(before), edge.name());
+        }
+        self.ramps.push(Ramp { pin: pin.to_string(), edge, at: at.to_string(), duration: duration.to_string() });
+        Ok(())
+    }
+
+    /// Time at which the start vector has settled, the earliest that a
+    /// ramp may begin.
+    pub fn ready(&self) -> f64 {
+        femtoseconds(self.vectors.len() as f64 * self.timing.settle)
+    }
+
+    /// Corners of one pin's source in order.
+    pub fn points(&self, pin: &str) -> Vec<(Time, f64)> {
+        let volts = |level: bool| if level { self.vdd } else { 0.0 };
+        let mut level = self.vectors[0][pin];
+        let mut points = vec![(Time::Fixed(0.0), volts(level))];
+        for (index, vector) in self.vectors.iter().enumerate().skip(1) {
+            if vector[pin] != level {
+                let at = index as f64 * self.timing.settle;
+                points.push((Time::Fixed(femtoseconds(at)), volts(level)));
+                level = vector[pin];
+                points.push((Time::Fixed(femtoseconds(at + self.timing.step)), volts(level)));
+            }
+        }
+        for ramp in self.ramps.iter().filter(|ramp| ramp.pin == pin) {
+            points.push((Time::Param(ramp.at.clone()), volts(level)));
+            level = ramp.edge.to_level();
+            points.push((Time::Param(format!("({})+({})", ramp.at, ramp.duration)), volts(level)));
+        }
+        points
+    }
+
+    /// One voltage source `V<pin>` a driven pin.
+    pub fn sources(&self) -> String {
+        let mut out = String::new();
+        for pin in &self.pins {
+            let corners: Vec<String> = self
+                .points(pin)
+                .into_iter()
+                .map(|(time, volts)| match time {
+                    Time::Fixed(at) => format!("{} {}", number(at), number(volts)),
+                    Time::Param(expression) => format!("{{{}}} {}", expression, number(volts)),
+                })
+                .collect();
+            writeln!(out, "V{} {} 0 PWL({})", pin, pin, corners.join(" ")).unwrap();
+        }
+        out
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn fill_replaces_every_placeholder() {
+        let text = fill("title {{name}}\nV1 a 0 {{ volts }}\nR1 a b {r}\n", &[("name", "one".into()), ("volts", "1.8".into())]).unwrap();
+        assert_eq!(text, "title one\nV1 a 0 1.8\nR1 a b {r}\n");
+    }
+
+    #[test]
+    fn fill_rejects_unknown_key_and_leftover() {
+        let unknown = fill("title {{name}}\n", &[("name", "one".into()), ("load", "1f".into())]).unwrap_err();
+        assert!(unknown.to_string().contains("load"), "{}", unknown);
+        let leftover = fill("title {{name}} {{load}}\n", &[("name", "one".into())]).unwrap_err();
+        assert!(leftover.to_string().contains("{{load}}"), "{}", leftover);
+        assert!(fill("title {{name\n", &[("name", "one".into())]).is_err());
+        assert!(fill("title {{name}}\n", &[("name", "one".into()), ("name", "two".into())]).is_err());
+    }
+
+    #[test]
+    fn values_are_not_filled_again() {
+        let text = fill("{{a}} {{b}}", &[("a", "{{b}}".into()), ("b", "x".into())]).unwrap();
+        assert_eq!(text, "{{b}} x");
+    }
+
+    #[test]
+    fn templates_open_with_a_title() {
+        for template in [PROOF, TABLE, PRESWEEP, PINCAP] {
+            let first = template.lines().next().unwrap();
+            assert!(first.starts_with("sunode "), "{}", first);
+            assert!(template.trim_end().ends_with(".end"));
+        }
+    }
+
+    fn levels(pairs: &[(&str, bool)]) -> Levels {
+        pairs.iter().map(|(pin, level)| (pin.to_string(), *level)).collect()
+    }
+
+    /// dfrtp_4 CLK to Q rise: store 0, raise D, then clock.
+    pub(crate) fn dfrtp_clk_rise() -> Vector {
+        let before = |clk| levels(&[("CLK", clk), ("D", false), ("RESET_B", true)]);
+        Vector {
+            preamble: vec![before(false), before(true), before(false)],
+            start: levels(&[("CLK", false), ("D", true), ("RESET_B", true)]),
+            related: "CLK".into(),
+            related_edge: Edge::Rise,
+            constrained: None,
+            output: "Q".into(),
+            output_edge: Some(Edge::Rise),
+            output_before: false,
+        }
+    }
+
+    #[test]
+    fn dfrtp_stimulus_times() {
+        let timing = Timing { settle: 1e-9, step: 20e-12 };
+        let stimulus = Stimulus::from_vector(&dfrtp_clk_rise(), 1.8, timing).unwrap();
+        assert_eq!(stimulus.ready(), 4e-9);
+
+        let fixed = |at: f64, volts: f64| (Time::Fixed(at), volts);
+        let param = |at: &str, volts: f64| (Time::Param(at.to_string()), volts);
+        assert_eq!(
+            stimulus.points("CLK"),
+            vec![
+                fixed(0.0, 0.0),
+                fixed(1e-9, 0.0),
+                fixed(1.02e-9, 1.8),
+                fixed(2e-9, 1.8),
+                fixed(2.02e-9, 0.0),
+                param("tedge", 0.0),
+                param("(tedge)+(tramp)", 1.8),
+            ]
+        );
+        assert_eq!(stimulus.points("D"), vec![fixed(0.0, 0.0), fixed(3e-9, 0.0), fixed(3.02e-9, 1.8)]);
+        assert_eq!(stimulus.points("RESET_B"), vec![fixed(0.0, 1.8)]);
+
+        let sources = stimulus.sources();
+        assert!(sources.contains("VCLK CLK 0 PWL(0e0 0e0 1e-9 0e0 1.02e-9 1.8e0 2e-9 1.8e0 2.02e-9 0e0 {tedge} 0e0 {(tedge)+(tramp)} 1.8e0)"), "{}", sources);
+        assert!(sources.contains("VD D 0 PWL(0e0 0e0 3e-9 0e0 3.02e-9 1.8e0)"), "{}", sources);
+        assert!(sources.contains("VRESET_B RESET_B 0 PWL(0e0 1.8e0)"), "{}", sources);
+    }
+
+    #[test]
+    fn stimulus_rejects_bad_vectors() {
+        let mut vector = dfrtp_clk_rise();
+        vector.related_edge = Edge::Fall;
+        assert!(Stimulus::from_vector(&vector, 1.8, TIMING).is_err());
+
+        let mut vector = dfrtp_clk_rise();
+        vector.preamble[1].remove("D");
+        assert!(Stimulus::from_vector(&vector, 1.8, TIMING).is_err());
+
+        let mut vector = dfrtp_clk_rise();
+        vector.related = "SET_B".into();
+        assert!(Stimulus::from_vector(&vector, 1.8, TIMING).is_err());
+
+        let mut stimulus = Stimulus::from_vector(&dfrtp_clk_rise(), 1.8, TIMING).unwrap();
+        assert!(stimulus.ramp("CLK", Edge::Rise, "tlate", "tramp").is_err());
+        stimulus.ramp("CLK", Edge::Fall, "tlate", "tramp").unwrap();
+    }
+}

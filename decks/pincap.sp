@@ -1,0 +1,3 @@
+sunode pincap: {{title}}
+{{header}}
+.end

@@ -1,0 +1,3 @@
+sunode presweep: {{title}}
+{{header}}
+.end

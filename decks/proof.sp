@@ -1,0 +1,19 @@
+sunode arc proof: {{title}}
+{{header}}
+{{params}}
+{{stimulus}}
+Cload {{output}} 0 {cload}
+
+.control
+save v({{output}})
+tran {{step}} {{stop}}
+meas tran before find v({{output}}) at={{before}}
+meas tran after find v({{output}}) at={{stop}}
+meas tran lowest min v({{output}}) from={{before}} to={{stop}}
+meas tran highest max v({{output}}) from={{before}} to={{stop}}
+echo "value: before = $&before"
+echo "value: after = $&after"
+echo "value: lowest = $&lowest"
+echo "value: highest = $&highest"
+.endc
+.end

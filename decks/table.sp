@@ -1,0 +1,3 @@
+sunode table: {{title}}
+{{header}}
+.end
