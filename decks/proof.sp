@@ -6,7 +6,8 @@ Cload {{output}} 0 {cload}
 
 .control
 save v({{output}})
-tran {{step}} {{stop}}
+* The analysis runs 1 ps past the stop time, so that a level can be read at it.
+tran {{step}} {{end}} 0 {{tmax}}
 meas tran before find v({{output}}) at={{before}}
 meas tran after find v({{output}}) at={{stop}}
 meas tran lowest min v({{output}}) from={{before}} to={{stop}}

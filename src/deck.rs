@@ -56,9 +56,11 @@ pub fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
     Ok(out)
 }
 
-/// A number as ngspice reads it, in plain SI units.
+/// A number as ngspice reads it, in plain SI units, to 12 significant
+/// digits so that sums print as written.
 pub fn number(value: f64) -> String {
-    format!("{:e}", value)
+    let rounded: f64 = format!("{:.11e}", value).parse().unwrap_or(value);
+    format!("{:e}", rounded)
 }
 
 /// Rounds a time in seconds to whole femtoseconds, so that sums of
@@ -141,7 +143,7 @@ impl<'a> Bench<'a> {
         writeln!(out, "* cell {}, read from {}", self.subckt.name, self.subckt.file.display()).unwrap();
         writeln!(out, ".lib {} {}", self.models.display(), self.section).unwrap();
         writeln!(out, ".temp {}", self.temp).unwrap();
-        writeln!(out, ".options reltol=1e-4").unwrap();
+        writeln!(out, ".options reltol=1e-6 trtol=1").unwrap();
         writeln!(out).unwrap();
         for (port, volts) in &self.rails {
             writeln!(out, "V{} {} 0 {}", port, port, number(*volts)).unwrap();
@@ -158,15 +160,16 @@ impl<'a> Bench<'a> {
 // Stimulus
 // ---------------------------------------------------------------------------
 
-/// Hold of each vector and ramp of the preamble's changes, in seconds.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Timing {
-    pub settle: f64,
-    pub step: f64,
-}
+/// Ramp of every preamble change, in seconds.
+pub const PREAMBLE_STEP: f64 = 20e-12;
 
-/// Settling times taken from dfrtp_4 runs at tt_025C_1v80.
-pub const TIMING: Timing = Timing { settle: 1.0e-9, step: 20e-12 };
+/// Hold of each vector for an output whose transition is expected to last
+/// `transition` seconds. A flip-flop's internal nodes settle well inside
+/// 1 ns at tt_025C_1v80; the rest covers the output's own swing under
+/// load, which the preamble may switch.
+pub fn settle_time(transition: f64) -> f64 {
+    femtoseconds(1e-9 + 4.0 * transition.max(0.0))
+}
 
 /// One input edge whose time and full-swing duration are `.param`
 /// expressions, so that `alterparam` and `reset` can move them.
@@ -178,20 +181,31 @@ pub struct Ramp {
     pub duration: String,
 }
 
-/// One corner of a piecewise-linear source: a time in seconds or a
-/// parameter expression, and a level.
+/// Time of one corner of a piecewise-linear source.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Time {
-    Fixed(f64),
+    /// `vectors` times the `settle` parameter plus `offset` seconds.
+    Held { vectors: usize, offset: f64 },
+    /// A `.param` expression.
     Param(String),
 }
 
-/// Piecewise-linear input sources: each preamble vector held for
-/// `timing.settle`, then the start vector, then the parametrised ramps.
+impl Time {
+    fn spice(&self) -> String {
+        match self {
+            Time::Held { vectors: 0, offset } => number(*offset),
+            Time::Held { vectors, offset } if *offset == 0.0 => format!("{{{}*settle}}", vectors),
+            Time::Held { vectors, offset } => format!("{{{}*settle+{}}}", vectors, number(*offset)),
+            Time::Param(expression) => format!("{{{}}}", expression),
+        }
+    }
+}
+
+/// Piecewise-linear input sources: each preamble vector held for the
+/// `settle` parameter, then the start vector, then the parametrised ramps.
 #[derive(Clone, Debug)]
 pub struct Stimulus {
     pub vdd: f64,
-    pub timing: Timing,
     pub pins: Vec<String>,
     /// Preamble vectors followed by the start vector.
     pub vectors: Vec<Levels>,
@@ -199,7 +213,7 @@ pub struct Stimulus {
 }
 
 impl Stimulus {
-    pub fn new(preamble: &[Levels], start: &Levels, vdd: f64, timing: Timing) -> Result<Stimulus> {
+    pub fn new(preamble: &[Levels], start: &Levels, vdd: f64) -> Result<Stimulus> {
         let pins: Vec<String> = start.keys().cloned().collect();
         if pins.is_empty() {
             bail!("start vector drives no pin");
@@ -212,13 +226,13 @@ impl Stimulus {
         }
         let mut vectors = preamble.to_vec();
         vectors.push(start.clone());
-        Ok(Stimulus { vdd, timing, pins, vectors, ramps: Vec::new() })
+        Ok(Stimulus { vdd, pins, vectors, ramps: Vec::new() })
     }
 
     /// The vector's stimulus with its related pin's edge at `tedge`,
     /// lasting `tramp`.
-    pub fn from_vector(vector: &Vector, vdd: f64, timing: Timing) -> Result<Stimulus> {
-        let mut stimulus = Stimulus::new(&vector.preamble, &vector.start, vdd, timing)?;
+    pub fn from_vector(vector: &Vector, vdd: f64) -> Result<Stimulus> {
+        let mut stimulus = Stimulus::new(&vector.preamble, &vector.start, vdd)?;
         stimulus.ramp(&vector.related, vector.related_edge, "tedge", "tramp")?;
         Ok(stimulus)
     }
@@ -237,23 +251,27 @@ impl Stimulus {
         Ok(())
     }
 
-    /// Time at which the start vector has settled, the earliest that a
-    /// ramp may begin.
-    pub fn ready(&self) -> f64 {
-        femtoseconds(self.vectors.len() as f64 * self.timing.settle)
+    /// Settling times from zero to the end of the start vector, the
+    /// earliest that a ramp may begin.
+    pub fn held(&self) -> usize {
+        self.vectors.len()
+    }
+
+    /// Time at which the start vector has settled, for a given hold.
+    pub fn ready(&self, settle: f64) -> f64 {
+        femtoseconds(self.held() as f64 * settle)
     }
 
     /// Corners of one pin's source in order.
     pub fn points(&self, pin: &str) -> Vec<(Time, f64)> {
         let volts = |level: bool| if level { self.vdd } else { 0.0 };
         let mut level = self.vectors[0][pin];
-        let mut points = vec![(Time::Fixed(0.0), volts(level))];
+        let mut points = vec![(Time::Held { vectors: 0, offset: 0.0 }, volts(level))];
         for (index, vector) in self.vectors.iter().enumerate().skip(1) {
             if vector[pin] != level {
-                let at = index as f64 * self.timing.settle;
-                points.push((Time::Fixed(femtoseconds(at)), volts(level)));
+                points.push((Time::Held { vectors: index, offset: 0.0 }, volts(level)));
                 level = vector[pin];
-                points.push((Time::Fixed(femtoseconds(at + self.timing.step)), volts(level)));
+                points.push((Time::Held { vectors: index, offset: PREAMBLE_STEP }, volts(level)));
             }
         }
         for ramp in self.ramps.iter().filter(|ramp| ramp.pin == pin) {
@@ -268,14 +286,8 @@ impl Stimulus {
     pub fn sources(&self) -> String {
         let mut out = String::new();
         for pin in &self.pins {
-            let corners: Vec<String> = self
-                .points(pin)
-                .into_iter()
-                .map(|(time, volts)| match time {
-                    Time::Fixed(at) => format!("{} {}", number(at), number(volts)),
-                    Time::Param(expression) => format!("{{{}}} {}", expression, number(volts)),
-                })
-                .collect();
+            let corners: Vec<String> =
+                self.points(pin).iter().map(|(time, volts)| format!("{} {}", time.spice(), number(*volts))).collect();
             writeln!(out, "V{} {} 0 PWL({})", pin, pin, corners.join(" ")).unwrap();
         }
         out
@@ -338,30 +350,31 @@ mod tests {
 
     #[test]
     fn dfrtp_stimulus_times() {
-        let timing = Timing { settle: 1e-9, step: 20e-12 };
-        let stimulus = Stimulus::from_vector(&dfrtp_clk_rise(), 1.8, timing).unwrap();
-        assert_eq!(stimulus.ready(), 4e-9);
+        let stimulus = Stimulus::from_vector(&dfrtp_clk_rise(), 1.8).unwrap();
+        assert_eq!(stimulus.held(), 4);
+        assert_eq!(stimulus.ready(2.5e-9), 10e-9);
 
-        let fixed = |at: f64, volts: f64| (Time::Fixed(at), volts);
+        let held = |vectors: usize, offset: f64, volts: f64| (Time::Held { vectors, offset }, volts);
         let param = |at: &str, volts: f64| (Time::Param(at.to_string()), volts);
         assert_eq!(
             stimulus.points("CLK"),
             vec![
-                fixed(0.0, 0.0),
-                fixed(1e-9, 0.0),
-                fixed(1.02e-9, 1.8),
-                fixed(2e-9, 1.8),
-                fixed(2.02e-9, 0.0),
+                held(0, 0.0, 0.0),
+                held(1, 0.0, 0.0),
+                held(1, 20e-12, 1.8),
+                held(2, 0.0, 1.8),
+                held(2, 20e-12, 0.0),
                 param("tedge", 0.0),
                 param("(tedge)+(tramp)", 1.8),
             ]
         );
-        assert_eq!(stimulus.points("D"), vec![fixed(0.0, 0.0), fixed(3e-9, 0.0), fixed(3.02e-9, 1.8)]);
-        assert_eq!(stimulus.points("RESET_B"), vec![fixed(0.0, 1.8)]);
+        assert_eq!(stimulus.points("D"), vec![held(0, 0.0, 0.0), held(3, 0.0, 0.0), held(3, 20e-12, 1.8)]);
+        assert_eq!(stimulus.points("RESET_B"), vec![held(0, 0.0, 1.8)]);
 
         let sources = stimulus.sources();
-        assert!(sources.contains("VCLK CLK 0 PWL(0e0 0e0 1e-9 0e0 1.02e-9 1.8e0 2e-9 1.8e0 2.02e-9 0e0 {tedge} 0e0 {(tedge)+(tramp)} 1.8e0)"), "{}", sources);
-        assert!(sources.contains("VD D 0 PWL(0e0 0e0 3e-9 0e0 3.02e-9 1.8e0)"), "{}", sources);
+        let clk = "VCLK CLK 0 PWL(0e0 0e0 {1*settle} 0e0 {1*settle+2e-11} 1.8e0 {2*settle} 1.8e0 {2*settle+2e-11} 0e0 {tedge} 0e0 {(tedge)+(tramp)} 1.8e0)";
+        assert!(sources.contains(clk), "{}", sources);
+        assert!(sources.contains("VD D 0 PWL(0e0 0e0 {3*settle} 0e0 {3*settle+2e-11} 1.8e0)"), "{}", sources);
         assert!(sources.contains("VRESET_B RESET_B 0 PWL(0e0 1.8e0)"), "{}", sources);
     }
 
@@ -369,17 +382,17 @@ mod tests {
     fn stimulus_rejects_bad_vectors() {
         let mut vector = dfrtp_clk_rise();
         vector.related_edge = Edge::Fall;
-        assert!(Stimulus::from_vector(&vector, 1.8, TIMING).is_err());
+        assert!(Stimulus::from_vector(&vector, 1.8).is_err());
 
         let mut vector = dfrtp_clk_rise();
         vector.preamble[1].remove("D");
-        assert!(Stimulus::from_vector(&vector, 1.8, TIMING).is_err());
+        assert!(Stimulus::from_vector(&vector, 1.8).is_err());
 
         let mut vector = dfrtp_clk_rise();
         vector.related = "SET_B".into();
-        assert!(Stimulus::from_vector(&vector, 1.8, TIMING).is_err());
+        assert!(Stimulus::from_vector(&vector, 1.8).is_err());
 
-        let mut stimulus = Stimulus::from_vector(&dfrtp_clk_rise(), 1.8, TIMING).unwrap();
+        let mut stimulus = Stimulus::from_vector(&dfrtp_clk_rise(), 1.8).unwrap();
         assert!(stimulus.ramp("CLK", Edge::Rise, "tlate", "tramp").is_err());
         stimulus.ramp("CLK", Edge::Fall, "tlate", "tramp").unwrap();
     }
