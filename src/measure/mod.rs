@@ -705,13 +705,17 @@ pub fn load_index(pool: &Pool, bench: &Bench, header: &Header, grid: &Grid, requ
         let job = sweep_job(bench, header, &label, &request.vector, &points, Sweep::Presweep)?;
         runs.push((job, &request.vector, points.as_slice(), Sweep::Presweep));
     }
-    let mut last = f64::INFINITY;
+    let mut crossings = Vec::new();
     for (result, request) in run_sweeps(pool, runs, bench.vdd).into_iter().zip(requests) {
         let slews: Vec<f64> = result?.iter().map(|point| point.slew).collect();
-        let load = crossing_load(&loads, &slews, header.default_max_transition).with_context(|| request.label.clone())?;
-        last = last.min(load);
+        crossings.push(crossing_load(&loads, &slews, header.default_max_transition).with_context(|| request.label.clone())?);
     }
-    log_index(grid.load_min, last, grid.load_points)
+    log_index(grid.load_min, least(&crossings)?, grid.load_points)
+}
+
+/// The least of the arcs' crossing loads, which no table may pass.
+pub fn least(loads: &[f64]) -> Result<f64> {
+    loads.iter().copied().min_by(f64::total_cmp).context("no crossing load")
 }
 
 // ---------------------------------------------------------------------------
@@ -795,7 +799,7 @@ mod tests {
     use super::*;
     use crate::netlist;
     use crate::spec::Spec;
-    use std::path::{Path, PathBuf};
+    use std::path::PathBuf;
 
     fn levels(pairs: &[(&str, bool)]) -> Levels {
         pairs.iter().map(|(pin, level)| (pin.to_string(), *level)).collect()
@@ -834,51 +838,382 @@ mod tests {
         Kit { spec, subckt, header }
     }
 
-    fn pool(kit: &Kit, name: &str) -> Pool {
-        let folder = root().join("build/test").join(name);
-        let corner = &kit.spec.corner[0];
-        Pool::new(&folder, kit.spec.pool.jobs, &kit.spec.models().unwrap(), &corner.process).unwrap()
+    fn case(name: &str) -> PathBuf {
+        root().join("tests/cases/decks").join(name)
+    }
+
+    fn header() -> Header {
+        Header {
+            library: "test".into(),
+            time_unit: "1ns".into(),
+            voltage_unit: "1V".into(),
+            current_unit: "1mA".into(),
+            leakage_power_unit: "1nW".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            capacitive_load_unit: (1.0, "pf".into()),
+            input_threshold_rise: 0.5,
+            input_threshold_fall: 0.5,
+            output_threshold_rise: 0.5,
+            output_threshold_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_lower_fall: 0.2,
+            slew_upper_rise: 0.8,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+            default_max_transition: 1.5,
+            nom_process: 1.0,
+            nom_voltage: 1.8,
+            nom_temperature: 25.0,
+            operating_conditions: "test".into(),
+            operating_process: 1.0,
+            operating_voltage: 1.8,
+            operating_temperature: 25.0,
+            voltage_map: vec![("VPWR".into(), 1.8), ("VGND".into(), 0.0)],
+        }
+    }
+
+    fn values(pairs: &[(&str, f64)]) -> Values {
+        pairs.iter().map(|(name, value)| (name.to_string(), *value)).collect()
+    }
+
+    // -----------------------------------------------------------------------
+    // Thresholds and proof
+    // -----------------------------------------------------------------------
+
+    #[test]
+    fn ramp_covers_the_full_swing() {
+        let thresholds = Thresholds::new(&header(), Edge::Rise, Edge::Fall).unwrap();
+        assert!((thresholds.ramp(0.3) - 0.5e-9).abs() < 1e-21);
+
+        let mut skewed = header();
+        skewed.slew_lower_fall = 0.1;
+        skewed.slew_upper_fall = 0.9;
+        let thresholds = Thresholds::new(&skewed, Edge::Fall, Edge::Rise).unwrap();
+        assert!((thresholds.ramp(0.4) - 0.5e-9).abs() < 1e-21);
+        assert!((thresholds.output_span() - 0.6).abs() < 1e-12);
     }
 
     #[test]
-    #[ignore]
-    fn scratch_dfrtp() {
-        let kit = kit();
-        let bench = Bench::new(&kit.spec, &kit.spec.corner[0], &kit.subckt).unwrap();
-        let pool = pool(&kit, "scratch");
-        let requests: Vec<Request> = [Edge::Rise, Edge::Fall]
-            .iter()
-            .map(|&edge| Request { label: format!("dfrtp_4 CLK Q {}", edge.name()), vector: dfrtp_clk(edge) })
-            .collect();
-        let start = std::time::Instant::now();
-        for request in &requests {
-            let proof = prove(&pool, &bench, &kit.header, &request.label, &request.vector, 0.1, 0.05).unwrap();
-            println!("{} proved {} {}", request.label, proof.proved, proof);
-        }
-        println!("proofs {:?}", start.elapsed());
-        let index = load_index(&pool, &bench, &kit.header, &kit.spec.grid, &requests).unwrap();
-        println!("index {:?} {:?}", index, start.elapsed());
-        let refined = refined_tables(&pool, &bench, &kit.header, &kit.spec.grid, &requests, &kit.spec.grid.slew, &index);
-        for (request, result) in requests.iter().zip(refined) {
-            let refined = result.unwrap();
-            println!("{} rounds {} delay worst {} slew worst {}", request.label, refined.rounds, refined.delay_worst, refined.slew_worst);
-            println!("slews {:?}\nloads {:?}", refined.tables.delay.index_1, refined.tables.delay.index_2);
-            for row in &refined.tables.delay.values { println!("d {:?}", row); }
-            for row in &refined.tables.slew.values { println!("s {:?}", row); }
-        }
-        println!("all {:?}", start.elapsed());
+    fn garbled_thresholds_fail() {
+        let mut header = header();
+        header.slew_lower_rise = 0.8;
+        header.slew_upper_rise = 0.2;
+        assert!(Thresholds::new(&header, Edge::Rise, Edge::Fall).is_err());
+        let mut header = self::header();
+        header.output_threshold_fall = 50.0;
+        assert!(Thresholds::new(&header, Edge::Rise, Edge::Fall).is_err());
+        let mut header = self::header();
+        header.slew_derate = 0.0;
+        assert!(Thresholds::new(&header, Edge::Rise, Edge::Rise).is_err());
     }
 
     #[test]
-    #[ignore]
-    fn scratch_write() {
+    fn proof_bands() {
+        let rise = dfrtp_clk(Edge::Rise);
+        let run = |before: f64, after: f64| read_proof(&values(&[("before", before), ("after", after), ("lowest", 0.0), ("highest", 1.8)]), &rise, 1.8).unwrap();
+        assert!(run(0.18, 1.62).proved);
+        assert!(!run(0.181, 1.7).proved);
+        assert!(!run(0.0, 1.619).proved);
+        assert!(!run(1.8, 0.0).proved);
+
+        let fall = dfrtp_clk(Edge::Fall);
+        let run = |before: f64, after: f64| read_proof(&values(&[("before", before), ("after", after), ("lowest", 0.0), ("highest", 1.8)]), &fall, 1.8).unwrap();
+        assert!(run(1.62, 0.18).proved);
+        assert!(!run(1.619, 0.0).proved);
+        assert!(!run(1.8, 0.181).proved);
+        assert!(!run(0.0, 1.8).proved);
+        assert!(run(1.0, 1.0).to_string().contains("1.000 V at the edge"));
+
+        let missing = values(&[("before", 0.0), ("after", 1.8), ("lowest", 0.0)]);
+        assert!(read_proof(&missing, &rise, 1.8).is_err());
+        let garbled = values(&[("before", f64::NAN), ("after", 1.8), ("lowest", 0.0), ("highest", 1.8)]);
+        assert!(read_proof(&garbled, &rise, 1.8).is_err());
+    }
+
+    // -----------------------------------------------------------------------
+    // Sweep output
+    // -----------------------------------------------------------------------
+
+    fn two_points() -> Vec<Point> {
+        vec![Point { slew: 0.1, load: 0.001 }, Point { slew: 0.1, load: 0.01 }]
+    }
+
+    fn sweep_values() -> Values {
+        values(&[
+            ("delay_0", 3.0e-10),
+            ("slew_0", 4.0e-11),
+            ("start_0", 1e-6),
+            ("end_0", 1.8),
+            ("stop_0", 1.2e-8),
+            ("delay_1", 3.5e-10),
+            ("slew_1", 9.0e-11),
+            ("start_1", -1e-6),
+            ("end_1", 1.79),
+            ("stop_1", 1.3e-8),
+        ])
+    }
+
+    #[test]
+    fn sweep_values_are_read_in_ns() {
+        let found = read_sweep(&sweep_values(), &dfrtp_clk(Edge::Rise), &two_points(), 1.8, Sweep::Table).unwrap();
+        assert_eq!(found.len(), 2);
+        assert!((found[1].delay - 0.35).abs() < 1e-12 && (found[1].slew - 0.09).abs() < 1e-12);
+    }
+
+    #[test]
+    fn missing_or_implausible_points_fail() {
+        let rise = dfrtp_clk(Edge::Rise);
+        for name in ["delay_1", "slew_1", "start_1", "end_1", "stop_1"] {
+            let mut values = sweep_values();
+            values.remove(name);
+            let error = read_sweep(&values, &rise, &two_points(), 1.8, Sweep::Table).unwrap_err();
+            assert!(format!("{:#}", error).contains(name), "{:#}", error);
+        }
+        for (name, bad) in [("slew_0", 0.0), ("slew_1", -1e-12), ("delay_0", f64::INFINITY), ("slew_1", f64::NAN)] {
+            let mut values = sweep_values();
+            values.insert(name.into(), bad);
+            assert!(read_sweep(&values, &rise, &two_points(), 1.8, Sweep::Table).is_err(), "{} = {}", name, bad);
+        }
+        let mut negative = sweep_values();
+        negative.insert("delay_0".into(), -2e-11);
+        assert!(read_sweep(&negative, &rise, &two_points(), 1.8, Sweep::Table).is_ok());
+    }
+
+    #[test]
+    fn unsettled_points_fail() {
+        let rise = dfrtp_clk(Edge::Rise);
+        let read = |name: &str, level: f64| {
+            let mut values = sweep_values();
+            values.insert(name.into(), level);
+            read_sweep(&values, &rise, &two_points(), 1.8, Sweep::Table)
+        };
+        assert!(read("end_1", 1.765).is_ok());
+        let late = read("end_1", 1.763).unwrap_err();
+        assert!(format!("{:#}", late).contains("not settled"), "{:#}", late);
+        assert!(read("start_0", 0.035).is_ok());
+        assert!(read("start_0", 0.037).is_err());
+
+        let fall = dfrtp_clk(Edge::Fall);
+        let mut values = sweep_values();
+        for index in 0..2 {
+            values.insert(format!("start_{}", index), 1.8);
+            values.insert(format!("end_{}", index), 0.0);
+        }
+        assert!(read_sweep(&values, &fall, &two_points(), 1.8, Sweep::Table).is_ok());
+        values.insert("end_0".into(), 0.037);
+        assert!(read_sweep(&values, &fall, &two_points(), 1.8, Sweep::Table).is_err());
+    }
+
+    #[test]
+    fn presweep_needs_no_delay() {
+        let mut values = sweep_values();
+        values.remove("delay_0");
+        values.remove("delay_1");
+        let found = read_sweep(&values, &dfrtp_clk(Edge::Rise), &two_points(), 1.8, Sweep::Presweep).unwrap();
+        assert!(found[0].delay.is_nan());
+        assert!(read_sweep(&values, &dfrtp_clk(Edge::Rise), &two_points(), 1.8, Sweep::Table).is_err());
+    }
+
+    /// A stand-in for ngspice that prints one of the case files, run through
+    /// the pool as a real run would be.
+    fn replay(name: &str, output: &str) -> Result<Vec<Measured>> {
+        use std::os::unix::fs::PermissionsExt;
+        let folder = tempfile::tempdir().unwrap();
+        let program = folder.path().join("ngspice");
+        let script = format!(
+            "#!/bin/sh\nif [ \"$1\" = -v ]; then echo '** ngspice-45 : Circuit level simulation program'; exit 0; fi\ncat '{}'\n",
+            case(output).display()
+        );
+        std::fs::write(&program, script).unwrap();
+        std::fs::set_permissions(&program, std::fs::Permissions::from_mode(0o755)).unwrap();
+        let pool = Pool::with_search_path(&folder.path().join(name), 1, &case("empty.lib"), "tt", folder.path().as_os_str()).unwrap();
+
+        let subckt = netlist::read_file(&case("capacitor.spice"), "captest").unwrap();
+        let bench = test_bench(&subckt);
+        let vector = dfrtp_clk(Edge::Rise);
+        let points = two_points();
+        let job = sweep_job(&bench, &header(), name, &vector, &points, Sweep::Table).unwrap();
+        run_sweeps(&pool, vec![(job, &vector, &points, Sweep::Table)], 1.8).pop().unwrap()
+    }
+
+    #[test]
+    fn deck_output_with_a_missing_or_failed_point_fails() {
+        let found = replay("whole", "table_whole.log").unwrap();
+        assert!((found[1].delay - 0.28897).abs() < 1e-9, "{:?}", found);
+        assert!(replay("missing", "table_missing_point.log").is_err());
+        let failed = replay("failed", "table_failed_point.log").unwrap_err();
+        assert!(format!("{:#}", failed).contains("failed"), "{:#}", failed);
+        let late = replay("unsettled", "table_unsettled_point.log").unwrap_err();
+        assert!(format!("{:#}", late).contains("not settled"), "{:#}", late);
+    }
+
+    // -----------------------------------------------------------------------
+    // Tables and points between points
+    // -----------------------------------------------------------------------
+
+    #[test]
+    fn tables_are_rows_of_slew() {
+        let measured: Vec<Measured> = (0..6).map(|index| Measured { delay: index as f64, slew: 10.0 + index as f64 }).collect();
+        let tables = tables(&[0.1, 0.2], &[0.01, 0.02, 0.04], &measured).unwrap();
+        assert_eq!(tables.delay.values, vec![vec![0.0, 1.0, 2.0], vec![3.0, 4.0, 5.0]]);
+        assert_eq!(tables.slew.values[1][0], 13.0);
+        assert!(super::tables(&[0.1, 0.2], &[0.01, 0.02], &measured).is_err());
+        let points = grid_points(&[0.1, 0.2], &[0.01, 0.02, 0.04]);
+        assert_eq!(points[4], Point { slew: 0.2, load: 0.02 });
+    }
+
+    #[test]
+    fn check_cells_cover_diagonal_and_last_intervals() {
+        let cells = check_cells(7, 7);
+        assert_eq!(cells.len(), 16);
+        assert!(cells.contains(&(2, 2)) && cells.contains(&(5, 0)) && cells.contains(&(0, 5)) && cells.contains(&(5, 5)));
+        assert!(!cells.contains(&(1, 2)));
+        assert_eq!(check_cells(2, 2), vec![(0, 0)]);
+        assert_eq!(check_cells(3, 2), vec![(0, 0), (1, 0)]);
+        assert!(check_cells(1, 5).is_empty());
+    }
+
+    #[test]
+    fn miss_limits() {
+        let miss = |simulated: f64, interpolated: f64| Miss { slew: 0.1, load: 0.01, simulated, interpolated };
+        assert!(!miss(1.0, 1.0499).exceeds());
+        assert!(miss(1.0, 1.0501).exceeds());
+        assert!(!miss(0.01, 0.0119).exceeds());
+        assert!(miss(0.01, 0.0121).exceeds());
+        assert!(miss(0.01, 0.0079).exceeds());
+    }
+
+    #[test]
+    fn worst_miss_in_either_order() {
+        let small = Miss { slew: 0.1, load: 0.01, simulated: 1.0, interpolated: 1.01 };
+        let large = Miss { slew: 0.2, load: 0.02, simulated: 0.1, interpolated: 0.104 };
+        assert_eq!(worst(&[small, large]), Some(large));
+        assert_eq!(worst(&[large, small]), Some(large));
+        assert_eq!(worst(&[]), None);
+    }
+
+    #[test]
+    fn additions_keep_within_the_limit() {
+        let slews = [0.1, 0.2, 0.4];
+        let loads = [0.01, 0.02, 0.04, 0.08];
+        let (slew_add, load_add) = additions(&slews, &loads, &[(1, 2), (0, 0)], 12);
+        assert_eq!(slew_add, vec![0.15000000000000002, 0.30000000000000004]);
+        assert_eq!(load_add, vec![0.015, 0.06]);
+        let (slew_add, load_add) = additions(&slews, &loads, &[(1, 2), (0, 0)], 4);
+        assert_eq!(slew_add.len(), 1);
+        assert!(load_add.is_empty());
+        assert_eq!(merged(&loads, &[0.06, 0.015]), vec![0.01, 0.015, 0.02, 0.04, 0.06, 0.08]);
+    }
+
+    // -----------------------------------------------------------------------
+    // Load index
+    // -----------------------------------------------------------------------
+
+    #[test]
+    fn presweep_loads_double() {
+        let loads = presweep_loads(0.0005).unwrap();
+        assert_eq!(loads.len(), 14);
+        assert!((loads[13] - 4.096).abs() < 1e-12);
+        assert!(presweep_loads(0.0).is_err());
+        assert!(presweep_loads(9.0).is_err());
+    }
+
+    #[test]
+    fn crossing_between_loads() {
+        let loads = [0.1, 0.2, 0.4, 0.8];
+        assert!((crossing_load(&loads, &[0.2, 0.4, 1.0, 2.0], 1.5).unwrap() - 0.6).abs() < 1e-12);
+        assert!((crossing_load(&loads, &[0.2, 0.4, 1.5, 2.0], 1.5).unwrap() - 0.4).abs() < 1e-12);
+        assert!(crossing_load(&loads, &[0.2, 0.4, 1.0, 1.49], 1.5).is_err());
+        assert!(crossing_load(&loads, &[1.5, 1.6, 1.7, 1.8], 1.5).is_err());
+        assert!(crossing_load(&loads, &[0.2, 0.4], 1.5).is_err());
+    }
+
+    #[test]
+    fn index_ends_at_the_least_crossing() {
+        assert_eq!(least(&[0.5, 0.3]).unwrap(), 0.3);
+        assert_eq!(least(&[0.3, 0.5]).unwrap(), 0.3);
+        assert!(least(&[]).is_err());
+    }
+
+    #[test]
+    fn log_index_spacing() {
+        let index = log_index(0.0005, 0.5, 4).unwrap();
+        assert_eq!(index, vec![0.0005, 0.005, 0.05, 0.5]);
+        assert!(log_index(0.5, 0.5, 4).is_err());
+        assert!(log_index(0.0005, 0.5, 1).is_err());
+    }
+
+    // -----------------------------------------------------------------------
+    // Pin capacitance
+    // -----------------------------------------------------------------------
+
+    fn test_bench(subckt: &netlist::Subckt) -> Bench<'_> {
+        Bench {
+            subckt,
+            models: case("empty.lib"),
+            section: "tt".into(),
+            vdd: 1.8,
+            temp: 25.0,
+            rails: vec![("VGND".into(), 0.0), ("VPWR".into(), 1.8)],
+        }
+    }
+
+    #[test]
+    fn pin_capacitance_of_plain_capacitors() {
+        let subckt = netlist::read_file(&case("capacitor.spice"), "captest").unwrap();
+        let bench = test_bench(&subckt);
+        let folder = tempfile::tempdir().unwrap();
+        let pool = Pool::new(folder.path(), 1, &case("empty.lib"), "tt").unwrap();
+        let others = levels(&[("B", true)]);
+
+        // 3 fF to ground and 2 fF to the held input B
+        let found = pin_capacitance(&pool, &bench, &header(), "captest A", "A", &others, 0.1).unwrap();
+        assert!((found.rise - 0.005).abs() < 0.005 * 0.01, "{:?}", found);
+        assert!((found.fall - 0.005).abs() < 0.005 * 0.01, "{:?}", found);
+        assert!(pin_capacitance(&pool, &bench, &header(), "captest B", "B", &levels(&[("B", true)]), 0.1).is_err());
+    }
+
+    #[test]
+    fn pin_charge_limits() {
+        let read = |charge: f64, swing: f64| read_pincap(&values(&[("rise_charge", 9e-15), ("rise_swing", 1.8), ("fall_charge", charge), ("fall_swing", swing)]), 1.8);
+        let found = read(9e-15, 1.8).unwrap();
+        assert!((found.rise - 0.005).abs() < 1e-12 && (found.fall - 0.005).abs() < 1e-12);
+        assert!(read(9e-15, 1.765).is_ok());
+        assert!(read(9e-15, 1.763).is_err());
+        assert!(read(-9e-15, 1.8).is_err());
+        assert!(read(0.0, 1.8).is_err());
+        assert!(read_pincap(&values(&[("rise_charge", 9e-15), ("rise_swing", 1.8), ("fall_charge", 9e-15)]), 1.8).is_err());
+    }
+
+    // -----------------------------------------------------------------------
+    // dfrtp_4 in ngspice
+    // -----------------------------------------------------------------------
+
+    #[test]
+    fn dfrtp_clk_to_q_rise() {
         let kit = kit();
         let bench = Bench::new(&kit.spec, &kit.spec.corner[0], &kit.subckt).unwrap();
-        let points: Vec<Point> = [(1.5, 0.0005), (1.28768575, 0.0005), (1.0753715, 0.0005), (0.01, 0.0005), (0.01, 0.0007786500000000001), (0.01, 0.0168), (0.122474, 0.0005), (0.122474, 0.0168), (1.5, 0.5669)]
-            .iter().map(|&(slew, load)| Point { slew, load }).collect();
-        for edge in [Edge::Rise, Edge::Fall] {
-            let job = sweep_job(&bench, &kit.header, "scratch", &dfrtp_clk(edge), &points, Sweep::Table).unwrap();
-            std::fs::write(root().join(format!("build/x/table_{}.sp", edge.name())), job.deck).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let pool = Pool::new(folder.path(), 2, &kit.spec.models().unwrap(), &kit.spec.corner[0].process).unwrap();
+        let vector = dfrtp_clk(Edge::Rise);
+        let slews = [0.0230506, 0.282311];
+        let loads = [0.0016146, 0.0543723];
+        let points = grid_points(&slews, &loads);
+
+        // Proof and table run side by side.
+        let proof = proof_job(&bench, &kit.header, "dfrtp_4 CLK Q rise proof", &vector, 0.122474, 0.0168).unwrap();
+        let table = sweep_job(&bench, &kit.header, "dfrtp_4 CLK Q rise", &vector, &points, Sweep::Table).unwrap();
+        let mut results = pool.run(vec![proof, table]).into_iter();
+        let proof = read_proof(&results.next().unwrap().unwrap(), &vector, bench.vdd).unwrap();
+        assert!(proof.proved, "{}", proof);
+        let measured = read_sweep(&results.next().unwrap().unwrap(), &vector, &points, bench.vdd, Sweep::Table).unwrap();
+        let tables = tables(&slews, &loads, &measured).unwrap();
+
+        for row in 0..2 {
+            let delay = &tables.delay.values[row];
+            let slew = &tables.slew.values[row];
+            assert!(delay[0] > 0.0 && delay[1] > delay[0], "{:?}", tables.delay);
+            assert!(slew[0] > 0.0 && slew[1] > slew[0], "{:?}", tables.slew);
         }
     }
 }
