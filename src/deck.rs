@@ -38,9 +38,9 @@ pub fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
     while let Some(open) = rest.find("{{") {
         out.push_str(&rest[..open]);
         let after = &rest[open + 2..];
-        let close = after.find("}}").with_context(|| {
-            format!("unclosed placeholder at '{}'", after.lines().next().unwrap_or(""))
-        })?;
+        let close = after
+            .find("}}")
+            .with_context(|| format!("unclosed placeholder at '{}'", after.lines().next().unwrap_or("")))?;
         let key = after[..close].trim();
         let value = table.get_key_value(key).with_context(|| format!("placeholder {{{{{}}}}} has no value", key))?;
         used.insert(value.0);
@@ -113,7 +113,10 @@ impl<'a> Bench<'a> {
                 rails.push((port.clone(), volts));
             } else if let Some(bias) = spec.kit.wells.get(port) {
                 let volts = level(bias).with_context(|| {
-                    format!("well pin {} of {} is biased at {}, which is neither supply nor ground", port, subckt.name, bias)
+                    format!(
+                        "well pin {} of {} is biased at {}, which is neither supply nor ground",
+                        port, subckt.name, bias
+                    )
                 })?;
                 rails.push((port.clone(), volts));
             }
@@ -122,14 +125,7 @@ impl<'a> Bench<'a> {
             bail!("{} has no supply or no ground port among {}", subckt.name, subckt.ports.join(" "));
         }
 
-        Ok(Bench {
-            subckt,
-            models,
-            section: corner.process.clone(),
-            vdd: corner.vdd,
-            temp: corner.temp,
-            rails,
-        })
+        Ok(Bench { subckt, models, section: corner.process.clone(), vdd: corner.vdd, temp: corner.temp, rails })
     }
 
     pub fn is_rail(&self, port: &str) -> bool {
@@ -300,7 +296,11 @@ mod tests {
 
     #[test]
     fn fill_replaces_every_placeholder() {
-        let text = fill("title {{name}}\nV1 a 0 {{ volts }}\nR1 a b {r}\n", &[("name", "one".into()), ("volts", "1.8".into())]).unwrap();
+        let text = fill(
+            "title {{name}}\nV1 a 0 {{ volts }}\nR1 a b {r}\n",
+            &[("name", "one".into()), ("volts", "1.8".into())],
+        )
+        .unwrap();
         assert_eq!(text, "title one\nV1 a 0 1.8\nR1 a b {r}\n");
     }
 
@@ -395,5 +395,30 @@ mod tests {
         let mut stimulus = Stimulus::from_vector(&dfrtp_clk_rise(), 1.8).unwrap();
         assert!(stimulus.ramp("CLK", Edge::Rise, "tlate", "tramp").is_err());
         stimulus.ramp("CLK", Edge::Fall, "tlate", "tramp").unwrap();
+    }
+
+    #[test]
+    fn bench_rails_and_instance() {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let spec = Spec::read(&root.join("specs/hd_sample.toml")).unwrap();
+        let subckt = crate::netlist::read_file(&spec.netlist().unwrap(), "sky130_fd_sc_hd__dfrtp_4").unwrap();
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let rails: Vec<(&str, f64)> = bench.rails.iter().map(|(name, volts)| (name.as_str(), *volts)).collect();
+        assert_eq!(rails, vec![("VGND", 0.0), ("VNB", 0.0), ("VPB", 1.8), ("VPWR", 1.8)]);
+        assert!(bench.is_rail("VPB") && !bench.is_rail("CLK"));
+
+        let header = bench.header();
+        assert!(header.contains(" tt\n.temp 25\n"), "{}", header);
+        assert!(header.contains("VVPB VPB 0 1.8e0\n"), "{}", header);
+        assert!(header.contains("Xcell CLK D RESET_B VGND VNB VPB VPWR Q sky130_fd_sc_hd__dfrtp_4\n"), "{}", header);
+        assert!(header.contains(".subckt sky130_fd_sc_hd__dfrtp_4 CLK D RESET_B VGND VNB VPB VPWR Q\n"));
+
+        let mut wrong = spec.clone();
+        wrong.kit.wells.insert("VPB".into(), "VDDIO".into());
+        assert!(Bench::new(&wrong, &spec.corner[0], &subckt).is_err());
+        let mut no_ground = spec.clone();
+        no_ground.kit.ground = vec!["GND".into()];
+        no_ground.kit.wells.remove("VNB");
+        assert!(Bench::new(&no_ground, &spec.corner[0], &subckt).is_err());
     }
 }

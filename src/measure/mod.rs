@@ -88,7 +88,12 @@ impl Thresholds {
 
         let inside = |value: f64| value > 0.0 && value < 1.0;
         if !(inside(thresholds.input) && inside(thresholds.output)) {
-            bail!("{}: delay thresholds {} and {} must lie between 0 and 1", header.library, thresholds.input, thresholds.output);
+            bail!(
+                "{}: delay thresholds {} and {} must lie between 0 and 1",
+                header.library,
+                thresholds.input,
+                thresholds.output
+            );
         }
         for (low, high) in [(input_lower, input_upper), (lower, upper)] {
             if !(inside(low) && inside(high) && low < high) {
@@ -180,7 +185,10 @@ pub fn proof_job(bench: &Bench, header: &Header, label: &str, vector: &Vector, s
         &[
             ("title", label.to_string()),
             ("header", bench.header()),
-            ("params", deck::params(&[("settle", settle), ("tedge", edge_at), ("tramp", ramp), ("cload", load * 1e-12)])),
+            (
+                "params",
+                deck::params(&[("settle", settle), ("tedge", edge_at), ("tramp", ramp), ("cload", load * 1e-12)]),
+            ),
             ("stimulus", stimulus.sources()),
             ("output", vector.output.clone()),
             ("step", deck::number(STEP)),
@@ -212,7 +220,15 @@ pub fn read_proof(values: &Values, vector: &Vector, vdd: f64) -> Result<Proof> {
 /// Simulates the vector once; the arc is proved when its output moves from
 /// within 10% of one rail to within 10% of the other in the vector's
 /// direction before the window ends.
-pub fn prove(pool: &Pool, bench: &Bench, header: &Header, label: &str, vector: &Vector, slew: f64, load: f64) -> Result<Proof> {
+pub fn prove(
+    pool: &Pool,
+    bench: &Bench,
+    header: &Header,
+    label: &str,
+    vector: &Vector,
+    slew: f64,
+    load: f64,
+) -> Result<Proof> {
     let job = proof_job(bench, header, label, vector, slew, load)?;
     let values = pool.run(vec![job]).pop().context("the pool returned no result")?;
     read_proof(&values.with_context(|| format!("proof of {}", label))?, vector, bench.vdd)
@@ -258,7 +274,14 @@ impl Sweep {
 }
 
 /// One ngspice run over `points` in order, each with its own stop time.
-pub fn sweep_job(bench: &Bench, header: &Header, label: &str, vector: &Vector, points: &[Point], sweep: Sweep) -> Result<Job> {
+pub fn sweep_job(
+    bench: &Bench,
+    header: &Header,
+    label: &str,
+    vector: &Vector,
+    points: &[Point],
+    sweep: Sweep,
+) -> Result<Job> {
     if points.is_empty() {
         bail!("{}: no points to simulate", label);
     }
@@ -346,7 +369,13 @@ pub fn read_sweep(values: &Values, vector: &Vector, points: &[Point], vdd: f64, 
         let end = get("end")?;
         let stop = get("stop")?;
         if (end - rail(edge.to_level(), vdd)).abs() > band {
-            bail!("{}: {} was at {:.4} V at the stop time {:.4} ns, not settled within 2% of its rail", place(), vector.output, end, stop * 1e9);
+            bail!(
+                "{}: {} was at {:.4} V at the stop time {:.4} ns, not settled within 2% of its rail",
+                place(),
+                vector.output,
+                end,
+                stop * 1e9
+            );
         }
         let slew = get("slew")? * 1e9;
         if slew <= 0.0 {
@@ -404,7 +433,15 @@ pub fn tables(slews: &[f64], loads: &[f64], measured: &[Measured]) -> Result<Tab
 }
 
 /// Runs the whole table of one arc and output edge in one ngspice process.
-pub fn delay_table(pool: &Pool, bench: &Bench, header: &Header, label: &str, vector: &Vector, slews: &[f64], loads: &[f64]) -> Result<Tables> {
+pub fn delay_table(
+    pool: &Pool,
+    bench: &Bench,
+    header: &Header,
+    label: &str,
+    vector: &Vector,
+    slews: &[f64],
+    loads: &[f64],
+) -> Result<Tables> {
     let points = grid_points(slews, loads);
     let job = sweep_job(bench, header, label, vector, &points, Sweep::Table)?;
     let measured = run_sweeps(pool, vec![(job, vector, &points, Sweep::Table)], bench.vdd).pop().unwrap()?;
@@ -543,7 +580,15 @@ pub struct Request {
 /// its off-grid check deck; where a check misses by more than 5% or 2 ps,
 /// the interval's midpoint joins the axis and the table is run again, up
 /// to `grid.load_points_max` points an axis.
-pub fn refined_tables(pool: &Pool, bench: &Bench, header: &Header, grid: &Grid, requests: &[Request], slews: &[f64], loads: &[f64]) -> Vec<Result<Refined>> {
+pub fn refined_tables(
+    pool: &Pool,
+    bench: &Bench,
+    header: &Header,
+    grid: &Grid,
+    requests: &[Request],
+    slews: &[f64],
+    loads: &[f64],
+) -> Vec<Result<Refined>> {
     struct State {
         slews: Vec<f64>,
         loads: Vec<f64>,
@@ -585,7 +630,14 @@ pub fn refined_tables(pool: &Pool, bench: &Bench, header: &Header, grid: &Grid, 
         for (slot, &index) in open.iter().enumerate() {
             let request = &requests[index];
             let table = sweep_job(bench, header, &request.label, &request.vector, &grids[slot], Sweep::Table);
-            let check = sweep_job(bench, header, &format!("{} check", request.label), &request.vector, &centres[slot], Sweep::Table);
+            let check = sweep_job(
+                bench,
+                header,
+                &format!("{} check", request.label),
+                &request.vector,
+                &centres[slot],
+                Sweep::Table,
+            );
             match (table, check) {
                 (Ok(table), Ok(check)) => {
                     runs.push((table, &request.vector, grids[slot].as_slice(), Sweep::Table));
@@ -667,10 +719,20 @@ pub fn crossing_load(loads: &[f64], slews: &[f64], limit: f64) -> Result<f64> {
         bail!("{} loads for {} slews", loads.len(), slews.len());
     }
     if slews[0] >= limit {
-        bail!("the output slew is already {:.4} ns at the smallest load {} pF, above the limit {} ns", slews[0], loads[0], limit);
+        bail!(
+            "the output slew is already {:.4} ns at the smallest load {} pF, above the limit {} ns",
+            slews[0],
+            loads[0],
+            limit
+        );
     }
     let above = slews.iter().position(|&slew| slew >= limit).with_context(|| {
-        format!("the output slew reaches only {:.4} ns at {} pF, below the limit {} ns", slews[slews.len() - 1], loads[loads.len() - 1], limit)
+        format!(
+            "the output slew reaches only {:.4} ns at {} pF, below the limit {} ns",
+            slews[slews.len() - 1],
+            loads[loads.len() - 1],
+            limit
+        )
     })?;
     let (low, high) = (above - 1, above);
     let fraction = (limit - slews[low]) / (slews[high] - slews[low]);
@@ -708,7 +770,8 @@ pub fn load_index(pool: &Pool, bench: &Bench, header: &Header, grid: &Grid, requ
     let mut crossings = Vec::new();
     for (result, request) in run_sweeps(pool, runs, bench.vdd).into_iter().zip(requests) {
         let slews: Vec<f64> = result?.iter().map(|point| point.slew).collect();
-        crossings.push(crossing_load(&loads, &slews, header.default_max_transition).with_context(|| request.label.clone())?);
+        crossings
+            .push(crossing_load(&loads, &slews, header.default_max_transition).with_context(|| request.label.clone())?);
     }
     log_index(grid.load_min, least(&crossings)?, grid.load_points)
 }
@@ -754,7 +817,10 @@ pub fn pincap_job(bench: &Bench, header: &Header, label: &str, pin: &str, others
         &[
             ("title", label.to_string()),
             ("header", bench.header()),
-            ("params", deck::params(&[("settle", settle), ("trise", rise), ("tup", up), ("tfall", fall), ("tdown", down)])),
+            (
+                "params",
+                deck::params(&[("settle", settle), ("trise", rise), ("tup", up), ("tfall", fall), ("tdown", down)]),
+            ),
             ("stimulus", stimulus.sources()),
             ("pin", pin.to_string()),
             ("step", deck::number(STEP)),
@@ -788,7 +854,15 @@ pub fn read_pincap(values: &Values, vdd: f64) -> Result<PinCapacitance> {
     Ok(PinCapacitance { rise: found[0], fall: found[1] })
 }
 
-pub fn pin_capacitance(pool: &Pool, bench: &Bench, header: &Header, label: &str, pin: &str, others: &Levels, slew: f64) -> Result<PinCapacitance> {
+pub fn pin_capacitance(
+    pool: &Pool,
+    bench: &Bench,
+    header: &Header,
+    label: &str,
+    pin: &str,
+    others: &Levels,
+    slew: f64,
+) -> Result<PinCapacitance> {
     let job = pincap_job(bench, header, label, pin, others, slew)?;
     let values = pool.run(vec![job]).pop().context("the pool returned no result")?;
     read_pincap(&values.with_context(|| format!("capacitance of {}", pin))?, bench.vdd)
@@ -910,14 +984,20 @@ mod tests {
     #[test]
     fn proof_bands() {
         let rise = dfrtp_clk(Edge::Rise);
-        let run = |before: f64, after: f64| read_proof(&values(&[("before", before), ("after", after), ("lowest", 0.0), ("highest", 1.8)]), &rise, 1.8).unwrap();
+        let run = |before: f64, after: f64| {
+            read_proof(&values(&[("before", before), ("after", after), ("lowest", 0.0), ("highest", 1.8)]), &rise, 1.8)
+                .unwrap()
+        };
         assert!(run(0.18, 1.62).proved);
         assert!(!run(0.181, 1.7).proved);
         assert!(!run(0.0, 1.619).proved);
         assert!(!run(1.8, 0.0).proved);
 
         let fall = dfrtp_clk(Edge::Fall);
-        let run = |before: f64, after: f64| read_proof(&values(&[("before", before), ("after", after), ("lowest", 0.0), ("highest", 1.8)]), &fall, 1.8).unwrap();
+        let run = |before: f64, after: f64| {
+            read_proof(&values(&[("before", before), ("after", after), ("lowest", 0.0), ("highest", 1.8)]), &fall, 1.8)
+                .unwrap()
+        };
         assert!(run(1.62, 0.18).proved);
         assert!(!run(1.619, 0.0).proved);
         assert!(!run(1.8, 0.181).proved);
@@ -1026,7 +1106,9 @@ mod tests {
         );
         std::fs::write(&program, script).unwrap();
         std::fs::set_permissions(&program, std::fs::Permissions::from_mode(0o755)).unwrap();
-        let pool = Pool::with_search_path(&folder.path().join(name), 1, &case("empty.lib"), "tt", folder.path().as_os_str()).unwrap();
+        let pool =
+            Pool::with_search_path(&folder.path().join(name), 1, &case("empty.lib"), "tt", folder.path().as_os_str())
+                .unwrap();
 
         let subckt = netlist::read_file(&case("capacitor.spice"), "captest").unwrap();
         let bench = test_bench(&subckt);
@@ -1053,7 +1135,8 @@ mod tests {
 
     #[test]
     fn tables_are_rows_of_slew() {
-        let measured: Vec<Measured> = (0..6).map(|index| Measured { delay: index as f64, slew: 10.0 + index as f64 }).collect();
+        let measured: Vec<Measured> =
+            (0..6).map(|index| Measured { delay: index as f64, slew: 10.0 + index as f64 }).collect();
         let tables = tables(&[0.1, 0.2], &[0.01, 0.02, 0.04], &measured).unwrap();
         assert_eq!(tables.delay.values, vec![vec![0.0, 1.0, 2.0], vec![3.0, 4.0, 5.0]]);
         assert_eq!(tables.slew.values[1][0], 13.0);
@@ -1066,7 +1149,9 @@ mod tests {
     fn check_cells_cover_diagonal_and_last_intervals() {
         let cells = check_cells(7, 7);
         assert_eq!(cells.len(), 16);
-        assert!(cells.contains(&(2, 2)) && cells.contains(&(5, 0)) && cells.contains(&(0, 5)) && cells.contains(&(5, 5)));
+        assert!(
+            cells.contains(&(2, 2)) && cells.contains(&(5, 0)) && cells.contains(&(0, 5)) && cells.contains(&(5, 5))
+        );
         assert!(!cells.contains(&(1, 2)));
         assert_eq!(check_cells(2, 2), vec![(0, 0)]);
         assert_eq!(check_cells(3, 2), vec![(0, 0), (1, 0)]);
@@ -1175,14 +1260,21 @@ mod tests {
 
     #[test]
     fn pin_charge_limits() {
-        let read = |charge: f64, swing: f64| read_pincap(&values(&[("rise_charge", 9e-15), ("rise_swing", 1.8), ("fall_charge", charge), ("fall_swing", swing)]), 1.8);
+        let read = |charge: f64, swing: f64| {
+            read_pincap(
+                &values(&[("rise_charge", 9e-15), ("rise_swing", 1.8), ("fall_charge", charge), ("fall_swing", swing)]),
+                1.8,
+            )
+        };
         let found = read(9e-15, 1.8).unwrap();
         assert!((found.rise - 0.005).abs() < 1e-12 && (found.fall - 0.005).abs() < 1e-12);
         assert!(read(9e-15, 1.765).is_ok());
         assert!(read(9e-15, 1.763).is_err());
         assert!(read(-9e-15, 1.8).is_err());
         assert!(read(0.0, 1.8).is_err());
-        assert!(read_pincap(&values(&[("rise_charge", 9e-15), ("rise_swing", 1.8), ("fall_charge", 9e-15)]), 1.8).is_err());
+        assert!(
+            read_pincap(&values(&[("rise_charge", 9e-15), ("rise_swing", 1.8), ("fall_charge", 9e-15)]), 1.8).is_err()
+        );
     }
 
     // -----------------------------------------------------------------------
@@ -1206,7 +1298,8 @@ mod tests {
         let mut results = pool.run(vec![proof, table]).into_iter();
         let proof = read_proof(&results.next().unwrap().unwrap(), &vector, bench.vdd).unwrap();
         assert!(proof.proved, "{}", proof);
-        let measured = read_sweep(&results.next().unwrap().unwrap(), &vector, &points, bench.vdd, Sweep::Table).unwrap();
+        let measured =
+            read_sweep(&results.next().unwrap().unwrap(), &vector, &points, bench.vdd, Sweep::Table).unwrap();
         let tables = tables(&slews, &loads, &measured).unwrap();
 
         for row in 0..2 {
