@@ -36,8 +36,9 @@ pub const PRESWEEP_LOAD_LIMIT: f64 = 8.0;
 
 // Transient settings, in seconds. Steps may grow to 100 ps between events.
 // With reltol=1e-6 and trtol=1 in the header, dfrtp_4's delays and slews
-// then stay within 0.1 ps of a run held to 1 ps steps, at a sixth of its
-// cost; reltol=1e-4 gave slews up to 30 ps off at the smallest loads.
+// then stay within 0.1 ps of a run held to 1 ps steps, in a twentieth of
+// the time. With reltol=1e-4 the slews at the smallest loads were up to
+// 55 ps off, enough to trip the interpolation check.
 const STEP: f64 = 5e-12;
 const MAX_STEP: f64 = 100e-12;
 const MARGIN: f64 = 0.5e-9;
