@@ -2,6 +2,7 @@
 // lib.rs   sunode crate root
 // ---------------------------------------------------------------------------
 
+pub mod characterise;
 pub mod compare;
 pub mod deck;
 pub mod graph;

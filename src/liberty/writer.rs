@@ -149,72 +149,7 @@ impl Pin {
     }
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum TimingType {
-    Combinational,
-    RisingEdge,
-    FallingEdge,
-    Clear,
-    Preset,
-    SetupRising,
-    SetupFalling,
-    HoldRising,
-    HoldFalling,
-    RecoveryRising,
-    RecoveryFalling,
-    RemovalRising,
-    RemovalFalling,
-    MinPulseWidth,
-}
-
-impl TimingType {
-    pub fn liberty(self) -> &'static str {
-        match self {
-            TimingType::Combinational => "combinational",
-            TimingType::RisingEdge => "rising_edge",
-            TimingType::FallingEdge => "falling_edge",
-            TimingType::Clear => "clear",
-            TimingType::Preset => "preset",
-            TimingType::SetupRising => "setup_rising",
-            TimingType::SetupFalling => "setup_falling",
-            TimingType::HoldRising => "hold_rising",
-            TimingType::HoldFalling => "hold_falling",
-            TimingType::RecoveryRising => "recovery_rising",
-            TimingType::RecoveryFalling => "recovery_falling",
-            TimingType::RemovalRising => "removal_rising",
-            TimingType::RemovalFalling => "removal_falling",
-            TimingType::MinPulseWidth => "min_pulse_width",
-        }
-    }
-
-    pub fn is_constraint(self) -> bool {
-        !matches!(
-            self,
-            TimingType::Combinational
-                | TimingType::RisingEdge
-                | TimingType::FallingEdge
-                | TimingType::Clear
-                | TimingType::Preset
-        )
-    }
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum TimingSense {
-    PositiveUnate,
-    NegativeUnate,
-    NonUnate,
-}
-
-impl TimingSense {
-    pub fn liberty(self) -> &'static str {
-        match self {
-            TimingSense::PositiveUnate => "positive_unate",
-            TimingSense::NegativeUnate => "negative_unate",
-            TimingSense::NonUnate => "non_unate",
-        }
-    }
-}
+pub use crate::logic::{Sense as TimingSense, TimingType};
 
 /// One `timing` group. Delay and transition tables are indexed by input
 /// transition (index_1, ns) and output load (index_2, pF). Constraint tables
@@ -735,7 +670,7 @@ fn check_timing(timing: &Timing, signals: &HashSet<&str>) -> Result<()> {
     let constraints: Vec<_> =
         timing.constraint_tables().into_iter().filter_map(|(name, table)| table.map(|table| (name, table))).collect();
 
-    if timing.timing_type.is_constraint() {
+    if !timing.timing_type.is_delay() {
         if let Some((name, _)) = delays.first() {
             bail!("a constraint arc cannot carry {name}");
         }
