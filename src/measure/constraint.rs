@@ -1,3 +1,897 @@
 // ---------------------------------------------------------------------------
 // constraint.rs   setup, hold, recovery, removal and pulse-width searches
 // ---------------------------------------------------------------------------
+
+use std::collections::BTreeSet;
+use std::fmt::Write;
+
+use anyhow::{bail, ensure, Context, Result};
+
+use crate::deck::{self, Bench, Stimulus, Time};
+use crate::liberty::header::Header;
+use crate::logic::{Arc, Edge, Sequential, TimingType, Vector};
+use crate::netlist::Subckt;
+use crate::sim::{Job, Pool, Values};
+use crate::spec::{Corner, Spec};
+
+pub const CONSTRAINT: &str = include_str!("../../decks/constraint.sp");
+pub const PULSE: &str = include_str!("../../decks/pulse.sp");
+
+// ---------------------------------------------------------------------------
+// Limits
+// ---------------------------------------------------------------------------
+
+/// Growth of the delay over the reference that still passes.
+pub const PUSH_OUT: f64 = 0.10;
+/// Largest excursion of the output, as a share of the swing.
+pub const GLITCH: f64 = 0.10;
+/// Distance from the rail, as a share of the swing, of a settled output.
+pub const SETTLED: f64 = 0.10;
+/// The glitch window of an output edge opens once the output is this close
+/// to its new rail, so that the edge's own tail is not taken for a glitch.
+pub const ARRIVED: f64 = 0.05;
+
+/// Distance of each bracket end beyond both full ramps, in seconds.
+pub const REACH: f64 = 0.5e-9;
+/// Time left for the output after the later ramp ends, in seconds.
+pub const WINDOW: f64 = 2e-9;
+/// Transient step and largest internal step, in seconds.
+pub const STEP: f64 = 10e-12;
+
+// ---------------------------------------------------------------------------
+// Checks and their pass criteria
+// ---------------------------------------------------------------------------
+
+/// Flip-flop checks; the latch criteria are not written yet.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Check {
+    Setup,
+    Hold,
+    Recovery,
+    Removal,
+    PulseWidth,
+}
+
+impl Check {
+    pub fn of(timing_type: TimingType) -> Result<Check> {
+        Ok(match timing_type {
+            TimingType::SetupRising | TimingType::SetupFalling => Check::Setup,
+            TimingType::HoldRising | TimingType::HoldFalling => Check::Hold,
+            TimingType::RecoveryRising | TimingType::RecoveryFalling => Check::Recovery,
+            TimingType::RemovalRising | TimingType::RemovalFalling => Check::Removal,
+            TimingType::MinPulseWidth => Check::PulseWidth,
+            other => bail!("{} is not a constraint", other.liberty()),
+        })
+    }
+
+    /// Setup and recovery count the offset from the constrained edge
+    /// forward to the related edge; hold and removal the other way.
+    pub fn leads(self) -> bool {
+        matches!(self, Check::Setup | Check::Recovery)
+    }
+
+    pub fn counts_glitch(self) -> bool {
+        matches!(self, Check::Hold | Check::Removal | Check::PulseWidth)
+    }
+}
+
+/// Values that one transient of a search prints.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Run {
+    /// Offset or pulse width, in seconds.
+    pub quantity: f64,
+    /// Output voltage before the first measured ramp.
+    pub initial: f64,
+    /// Output voltage at the stop time.
+    pub last: f64,
+    /// Seconds from the reference edge to the output's last crossing.
+    pub delay: Option<f64>,
+    /// Largest distance in volts of the output from its rail.
+    pub excursion: Option<f64>,
+    /// The deck's own decision.
+    pub pass: bool,
+}
+
+/// Pass criterion of one check and one vector.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Criterion {
+    pub check: Check,
+    pub vdd: f64,
+    /// Output level before the measured ramps.
+    pub before: bool,
+    /// Output level that a passing run ends at.
+    pub after: bool,
+    /// The output makes an edge whose delay counts.
+    pub timed: bool,
+}
+
+impl Criterion {
+    pub fn new(check: Check, vector: &Vector, vdd: f64) -> Result<Criterion> {
+        ensure!(vdd > 0.0, "supply {} V is not positive", vdd);
+        let timed = vector.output_edge.is_some();
+        match check {
+            Check::Removal if timed => bail!("a removal vector keeps the forced level on {}, so it has no output edge", vector.output),
+            Check::Setup | Check::Recovery | Check::PulseWidth if !timed => {
+                bail!("a {:?} vector needs an output edge on {}", check, vector.output)
+            }
+            _ => {}
+        }
+        if let Some(edge) = vector.output_edge {
+            ensure!(edge.to_level() != vector.output_before, "{} is already {} before its {} edge", vector.output, u8::from(vector.output_before), edge.name());
+        }
+        let after = vector.output_edge.map_or(vector.output_before, Edge::to_level);
+        Ok(Criterion { check, vdd, before: vector.output_before, after, timed })
+    }
+
+    fn rail(&self, level: bool) -> f64 {
+        if level {
+            self.vdd
+        } else {
+            0.0
+        }
+    }
+
+    /// A run that did not start from the old output level has a broken
+    /// preamble, which is an error rather than a failing step.
+    pub fn started(&self, run: &Run) -> Result<()> {
+        let distance = (run.initial - self.rail(self.before)).abs();
+        ensure!(
+            distance <= SETTLED * self.vdd,
+            "output starts at {:.4} V, {:.4} V from its old rail",
+            run.initial,
+            distance
+        );
+        Ok(())
+    }
+
+    pub fn passes(&self, run: &Run, reference: Option<f64>) -> Result<bool> {
+        let mut pass = (run.last - self.rail(self.after)).abs() <= SETTLED * self.vdd;
+        if self.timed {
+            let delay = run.delay.context("no delay printed")?;
+            let reference = reference.context("no reference delay")?;
+            ensure!(reference > 0.0, "reference delay {:e} s is not positive", reference);
+            pass &= delay <= (1.0 + PUSH_OUT) * reference;
+        }
+        if self.check.counts_glitch() {
+            let excursion = run.excursion.context("no excursion printed")?;
+            pass &= excursion <= GLITCH * self.vdd;
+        }
+        Ok(pass)
+    }
+
+    /// Names that each run prints after its point and label.
+    pub fn fields(&self, quantity: &str) -> Vec<String> {
+        let mut fields = vec![quantity.to_string(), "initial".into(), "final".into()];
+        if self.timed {
+            fields.push("delay".into());
+        }
+        if self.check.counts_glitch() {
+            fields.push("excursion".into());
+        }
+        fields.push("pass".into());
+        fields
+    }
+
+    /// Control lines that measure one run and decide it as `passes` does.
+    /// The deck provides `base`, `tref`, `tstop`, `run` and `reference`.
+    pub fn deck_lines(&self, output: &str, threshold: f64) -> String {
+        let probe = format!("v({})", output);
+        let rail = deck::number(self.rail(self.after));
+        let band = deck::number(SETTLED * self.vdd);
+        let mut out = String::new();
+
+        writeln!(out, "    meas tran initial find {} at=$&base", probe).unwrap();
+        writeln!(out, "    let tail = {}[length(time) - 1]", probe).unwrap();
+        let mut terms = vec![format!("(abs(tail - {}) le {})", rail, band)];
+
+        // Delay to the last crossing, or to the stop time when the output
+        // never crossed, so that no measurement can fail
+        if self.timed {
+            let (compare, direction) = if self.after { ("gt", "rise") } else { ("lt", "fall") };
+            let level = deck::number(threshold);
+            writeln!(out, "    let crossed = vecmax(({} {} {}) * (time ge base))", probe, compare, level).unwrap();
+            writeln!(out, "    if crossed gt 0").unwrap();
+            writeln!(out, "      meas tran arrival when {}={} {}=last from=$&base", probe, level, direction).unwrap();
+            writeln!(out, "    else").unwrap();
+            writeln!(out, "      let arrival = tstop").unwrap();
+            writeln!(out, "    end").unwrap();
+            writeln!(out, "    let delay = arrival - tref").unwrap();
+            writeln!(out, "    if run lt 0").unwrap();
+            writeln!(out, "      let const.reference = delay").unwrap();
+            writeln!(out, "    end").unwrap();
+            terms.push(format!("(delay le {} * reference)", deck::number(1.0 + PUSH_OUT)));
+        }
+
+        // Excursion from the rail, after an output edge has arrived
+        if self.check.counts_glitch() {
+            let distance = format!("abs({} - {})", probe, rail);
+            if self.timed {
+                writeln!(out, "    let near = ({} le {}) * (time ge base)", distance, deck::number(ARRIVED * self.vdd)).unwrap();
+                writeln!(out, "    let arrived = time[length(time) - 1]").unwrap();
+                writeln!(out, "    if vecmax(near) gt 0").unwrap();
+                writeln!(out, "      let arrived = vecmin(time + 1 - near)").unwrap();
+                writeln!(out, "    end").unwrap();
+                writeln!(out, "    let excursion = vecmax({} * (time ge arrived))", distance).unwrap();
+            } else {
+                writeln!(out, "    let excursion = vecmax({} * (time ge base))", distance).unwrap();
+            }
+            terms.push(format!("(excursion le {})", deck::number(GLITCH * self.vdd)));
+        }
+
+        writeln!(out, "    let pass = {}", terms.join(" * ")).unwrap();
+        out
+    }
+
+    /// Echo lines of one run, named as `Run::read` expects.
+    pub fn deck_report(&self, quantity: &str) -> String {
+        let mut out = String::new();
+        for field in self.fields(quantity) {
+            let vector = match field.as_str() {
+                "initial" => "initial",
+                "final" => "tail",
+                "delay" => "delay",
+                "excursion" => "excursion",
+                "pass" => "pass",
+                _ => "try",
+            };
+            writeln!(out, "    echo \"value: p{{$&point}}_{{$label}}_{} = $&{}\"", field, vector).unwrap();
+        }
+        out.trim_end().to_string()
+    }
+}
+
+impl Run {
+    /// Reads the run printed under `prefix` (point and label).
+    pub fn read(values: &Values, prefix: &str, quantity: &str, criterion: &Criterion) -> Result<Run> {
+        let get = |field: &str| -> Result<f64> {
+            let name = format!("{}_{}", prefix, field);
+            let value = *values.get(&name).with_context(|| format!("{} was not printed", name))?;
+            ensure!(value.is_finite(), "{} is {}", name, value);
+            Ok(value)
+        };
+        let pass = get("pass")?;
+        ensure!(pass == 0.0 || pass == 1.0, "{}_pass is {}, neither 0 nor 1", prefix, pass);
+        Ok(Run {
+            quantity: get(quantity)?,
+            initial: get("initial")?,
+            last: get("final")?,
+            delay: if criterion.timed { Some(get("delay")?) } else { None },
+            excursion: if criterion.check.counts_glitch() { Some(get("excursion")?) } else { None },
+            pass: pass == 1.0,
+        })
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Bisection replay
+// ---------------------------------------------------------------------------
+
+/// Passing (long) and failing (short) ends of a search, in seconds.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bracket {
+    pub long: f64,
+    pub short: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum End {
+    Long,
+    Short,
+}
+
+/// Result of one search point.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Answer {
+    /// Offset or width of the last passing run, in seconds.
+    pub value: f64,
+    /// Delay of the long run, in seconds, where the criterion counts one.
+    pub reference: Option<f64>,
+    /// Set when every step failed (the answer is the long end) or every
+    /// step passed (the answer lies one step from the short end).
+    pub edge: Option<End>,
+}
+
+pub fn labels(steps: usize) -> Vec<String> {
+    let mut labels = vec!["long".to_string(), "short".to_string()];
+    labels.extend((1..=steps).map(|step| format!("step_{}", step)));
+    labels
+}
+
+/// Every name that one point of a search prints.
+pub fn names(point: &str, quantity: &str, steps: usize, criterion: &Criterion) -> Vec<String> {
+    let mut names = Vec::new();
+    for label in labels(steps) {
+        for field in criterion.fields(quantity) {
+            names.push(format!("{}_{}_{}", point, label, field));
+        }
+    }
+    names
+}
+
+/// Repeats a search from the values that its deck printed. Every run must
+/// be present, start from the old output level, sit at the offset that the
+/// decisions before it give and carry the decision that the criterion
+/// gives; the answer is the replay's, never the deck's.
+pub fn replay(values: &Values, point: &str, quantity: &str, bracket: Bracket, steps: usize, criterion: &Criterion) -> Result<Answer> {
+    ensure!(bracket.long > bracket.short, "{}: long end {:e} s is not above short end {:e} s", point, bracket.long, bracket.short);
+    ensure!(steps > 0, "{}: no bisection steps", point);
+    let span = bracket.long - bracket.short;
+    let tolerance = 1e-5 * span;
+
+    let read = |label: &str, at: f64| -> Result<Run> {
+        let run = Run::read(values, &format!("{}_{}", point, label), quantity, criterion)?;
+        ensure!(
+            (run.quantity - at).abs() <= tolerance,
+            "{} {} ran at {:e} s, the search gives {:e} s",
+            label,
+            quantity,
+            run.quantity,
+            at
+        );
+        criterion.started(&run).with_context(|| label.to_string())?;
+        Ok(run)
+    };
+    let decide = |label: &str, run: &Run, reference: Option<f64>| -> Result<bool> {
+        let pass = criterion.passes(run, reference).with_context(|| label.to_string())?;
+        ensure!(
+            pass == run.pass,
+            "{}: the deck decided {} and the replay {}",
+            label,
+            verdict(run.pass),
+            verdict(pass)
+        );
+        Ok(pass)
+    };
+
+    let result = (|| -> Result<Answer> {
+        // Bracket ends
+        let long = read("long", bracket.long)?;
+        let reference = if criterion.timed { long.delay } else { None };
+        if !decide("long", &long, reference)? {
+            bail!("the bracket does not bracket: the long {} {:e} s fails", quantity, bracket.long);
+        }
+        let short = read("short", bracket.short)?;
+        if decide("short", &short, reference)? {
+            bail!("the bracket does not bracket: the short {} {:e} s passes", quantity, bracket.short);
+        }
+
+        // Bisection steps
+        let (mut good, mut bad) = (bracket.long, bracket.short);
+        for step in 1..=steps {
+            let label = format!("step_{}", step);
+            let at = (good + bad) / 2.0;
+            let run = read(&label, at)?;
+            if decide(&label, &run, reference)? {
+                good = at;
+            } else {
+                bad = at;
+            }
+        }
+        let extra = format!("{}_step_{}_{}", point, steps + 1, quantity);
+        ensure!(!values.contains_key(&extra), "{} was printed, beyond the {} steps", extra, steps);
+
+        let edge = if good == bracket.long {
+            Some(End::Long)
+        } else if bad == bracket.short {
+            Some(End::Short)
+        } else {
+            None
+        };
+        Ok(Answer { value: good, reference, edge })
+    })();
+    result.with_context(|| format!("search {}", point))
+}
+
+fn verdict(pass: bool) -> &'static str {
+    if pass {
+        "pass"
+    } else {
+        "fail"
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Ramps
+// ---------------------------------------------------------------------------
+
+/// Full-swing duration in seconds of an input edge whose library slew is
+/// `slew` ns.
+pub fn ramp(header: &Header, edge: Edge, slew: f64) -> Result<f64> {
+    ensure!(slew > 0.0, "slew {} ns is not positive", slew);
+    let span = match edge {
+        Edge::Rise => header.slew_upper_rise - header.slew_lower_rise,
+        Edge::Fall => header.slew_upper_fall - header.slew_lower_fall,
+    };
+    ensure!(span > 0.0 && span <= 1.0, "slew thresholds of the {} edge span {}", edge.name(), span);
+    ensure!(header.slew_derate > 0.0, "slew derate {} is not positive", header.slew_derate);
+    Ok(slew * 1e-9 * header.slew_derate / span)
+}
+
+/// Share of the full ramp, from its start, at which an input edge crosses
+/// its threshold.
+pub fn lead(header: &Header, edge: Edge) -> f64 {
+    match edge {
+        Edge::Rise => header.input_threshold_rise,
+        Edge::Fall => 1.0 - header.input_threshold_fall,
+    }
+}
+
+fn output_threshold(header: &Header, edge: Edge, vdd: f64) -> f64 {
+    match edge {
+        Edge::Rise => header.output_threshold_rise * vdd,
+        Edge::Fall => header.output_threshold_fall * vdd,
+    }
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|value| deck::number(*value)).collect::<Vec<_>>().join(" ")
+}
+
+fn level_before(vector: &Vector, pin: &str) -> Result<bool> {
+    vector.start.get(pin).copied().with_context(|| format!("{} is not driven by the start vector", pin))
+}
+
+// ---------------------------------------------------------------------------
+// Searches
+// ---------------------------------------------------------------------------
+
+/// One point of a table: library slews in ns and the bracket in seconds.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Point {
+    pub related_slew: f64,
+    /// None for a pulse width, whose only slew is its pin's own.
+    pub constrained_slew: Option<f64>,
+    pub bracket: Bracket,
+}
+
+/// One constraint table and the ngspice job that searches it.
+#[derive(Clone, Debug)]
+pub struct Search {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: TimingType,
+    /// rise_constraint or fall_constraint; for a pulse width, Rise is the
+    /// high pulse.
+    pub edge: Edge,
+    pub criterion: Criterion,
+    pub quantity: &'static str,
+    pub steps: usize,
+    pub points: Vec<Point>,
+    pub job: Job,
+}
+
+/// A finished table. Indexes are library slews in ns: index_1 the related
+/// pin's, index_2 the constrained pin's (empty for a pulse width).
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConstraintTable {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: TimingType,
+    pub edge: Edge,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    /// Row-major over index_1, then index_2.
+    pub answers: Vec<Answer>,
+}
+
+impl ConstraintTable {
+    /// Values in ns, in the order of `answers`.
+    pub fn values(&self) -> Vec<f64> {
+        self.answers.iter().map(|answer| answer.value * 1e9).collect()
+    }
+}
+
+impl Search {
+    /// Builds the search of one table of `arc`: `edge` picks the table and
+    /// `vector` is the one that the arc holds for it.
+    pub fn new(arc: &Arc, edge: Edge, vector: &Vector, bench: &Bench, header: &Header, spec: &Spec) -> Result<Search> {
+        let check = Check::of(arc.timing_type)?;
+        let criterion = Criterion::new(check, vector, bench.vdd)?;
+        let slews = &spec.grid.constraint_slew;
+        ensure!(!slews.is_empty(), "grid.constraint_slew is empty");
+        ensure!(spec.constraint.steps > 0, "constraint.steps is zero");
+        ensure!(bench.subckt.ports.iter().any(|port| *port == vector.output), "{} is no port of {}", vector.output, bench.subckt.name);
+        let output_edge = vector.output_edge.unwrap_or(if vector.output_before { Edge::Fall } else { Edge::Rise });
+        let threshold = output_threshold(header, output_edge, bench.vdd);
+        let title = format!("{} {} {} of {} against {}", bench.subckt.name, arc.timing_type.liberty(), edge.name(), arc.pin, arc.related_pin);
+        let stimulus = Stimulus::new(&vector.preamble, &vector.start, bench.vdd, deck::TIMING)?;
+
+        let (quantity, points, deck) = if check == Check::PulseWidth {
+            ensure!(vector.constrained.is_none(), "a pulse-width vector has no constrained pin");
+            ensure!(vector.related == arc.pin, "the pulse of {} is driven on {}", arc.pin, vector.related);
+            pulse_deck(&title, edge, vector, stimulus, bench, header, spec, &criterion, threshold)?
+        } else {
+            let (pin, constrained_edge) = vector.constrained.clone().context("a constraint vector needs a constrained pin")?;
+            ensure!(pin == arc.pin && vector.related == arc.related_pin, "vector constrains {} against {}, the arc {} against {}", pin, vector.related, arc.pin, arc.related_pin);
+            ensure!(constrained_edge == edge, "the {} table needs a {} edge on {}, the vector makes a {} edge", edge.name(), edge.name(), pin, constrained_edge.name());
+            constraint_deck(&title, check, constrained_edge, vector, stimulus, bench, header, spec, &criterion, threshold)?
+        };
+
+        let mut expect = Vec::new();
+        for index in 0..points.len() {
+            expect.extend(names(&format!("p{}", index), quantity, spec.constraint.steps, &criterion));
+        }
+        Ok(Search {
+            pin: arc.pin.clone(),
+            related_pin: arc.related_pin.clone(),
+            timing_type: arc.timing_type,
+            edge,
+            criterion,
+            quantity,
+            steps: spec.constraint.steps,
+            points,
+            job: Job { label: title, deck, expect },
+        })
+    }
+
+    /// Replays every point from the job's values.
+    pub fn read(&self, values: &Values) -> Result<ConstraintTable> {
+        let expected: BTreeSet<String> = self.job.expect.iter().cloned().collect();
+        if let Some(stray) = values.keys().find(|name| !expected.contains(*name)) {
+            bail!("{}: {} was printed and not expected", self.job.label, stray);
+        }
+
+        let mut answers = Vec::new();
+        for (index, point) in self.points.iter().enumerate() {
+            let answer = replay(values, &format!("p{}", index), self.quantity, point.bracket, self.steps, &self.criterion)
+                .with_context(|| format!("{}, slews {:?}", self.job.label, (point.related_slew, point.constrained_slew)))?;
+            answers.push(answer);
+        }
+
+        let mut index_1: Vec<f64> = Vec::new();
+        let mut index_2: Vec<f64> = Vec::new();
+        for point in &self.points {
+            if !index_1.contains(&point.related_slew) {
+                index_1.push(point.related_slew);
+            }
+            if let Some(slew) = point.constrained_slew {
+                if !index_2.contains(&slew) {
+                    index_2.push(slew);
+                }
+            }
+        }
+        Ok(ConstraintTable {
+            pin: self.pin.clone(),
+            related_pin: self.related_pin.clone(),
+            timing_type: self.timing_type,
+            edge: self.edge,
+            index_1,
+            index_2,
+            answers,
+        })
+    }
+}
+
+/// Setup, hold, recovery or removal deck over the whole slew grid.
+#[allow(clippy::too_many_arguments)]
+fn constraint_deck(
+    title: &str,
+    check: Check,
+    constrained_edge: Edge,
+    vector: &Vector,
+    mut stimulus: Stimulus,
+    bench: &Bench,
+    header: &Header,
+    spec: &Spec,
+    criterion: &Criterion,
+    threshold: f64,
+) -> Result<(&'static str, Vec<Point>, String)> {
+    let (pin, _) = vector.constrained.clone().unwrap();
+    ensure!(level_before(vector, &pin)? != constrained_edge.to_level(), "{} is already {} before its {} edge", pin, u8::from(constrained_edge.to_level()), constrained_edge.name());
+    ensure!(level_before(vector, &vector.related)? != vector.related_edge.to_level(), "{} is already {} before its {} edge", vector.related, u8::from(vector.related_edge.to_level()), vector.related_edge.name());
+    let base = stimulus.ready();
+    let sign = if check.leads() { "-" } else { "+" };
+
+    // Both ends lie REACH beyond both full ramps, and the earliest ramp of
+    // either end starts at `base`
+    let slews = &spec.grid.constraint_slew;
+    let mut points = Vec::new();
+    let (mut related_ramps, mut constrained_ramps, mut related_times) = (Vec::new(), Vec::new(), Vec::new());
+    for &related_slew in slews {
+        for &constrained_slew in slews {
+            let related_ramp = ramp(header, vector.related_edge, related_slew)?;
+            let constrained_ramp = ramp(header, constrained_edge, constrained_slew)?;
+            let reach = deck::femtoseconds(REACH + related_ramp + constrained_ramp);
+            related_ramps.push(related_ramp);
+            constrained_ramps.push(constrained_ramp);
+            related_times.push(deck::femtoseconds(base + reach + constrained_ramp));
+            points.push(Point { related_slew, constrained_slew: Some(constrained_slew), bracket: Bracket { long: reach, short: -reach } });
+        }
+    }
+
+    stimulus.ramp(&vector.related, vector.related_edge, &format!("tclk-{}*rrel", lead(header, vector.related_edge)), "rrel")?;
+    stimulus.ramp(&pin, constrained_edge, &format!("tclk{}offset-{}*rcon", sign, lead(header, constrained_edge)), "rcon")?;
+
+    let first = points[0];
+    let params = deck::params(&[
+        ("cload", spec.grid.load_min * 1e-12),
+        ("rrel", related_ramps[0]),
+        ("rcon", constrained_ramps[0]),
+        ("tclk", related_times[0]),
+        ("offset", first.bracket.long),
+    ]);
+    let longs: Vec<f64> = points.iter().map(|point| point.bracket.long).collect();
+    let shorts: Vec<f64> = points.iter().map(|point| point.bracket.short).collect();
+    let text = deck::fill(
+        CONSTRAINT,
+        &[
+            ("title", title.to_string()),
+            ("header", bench.header()),
+            ("params", params),
+            ("stimulus", stimulus.sources()),
+            ("output", vector.output.clone()),
+            ("related_ramps", list(&related_ramps)),
+            ("constrained_ramps", list(&constrained_ramps)),
+            ("related_times", list(&related_times)),
+            ("long_ends", list(&longs)),
+            ("short_ends", list(&shorts)),
+            ("base", deck::number(base)),
+            ("window", deck::number(WINDOW)),
+            ("steps", spec.constraint.steps.to_string()),
+            ("points", points.len().to_string()),
+            ("constrained_time", format!("tclk {} try", sign)),
+            ("step", deck::number(STEP)),
+            ("measure", criterion.deck_lines(&vector.output, threshold)),
+            ("report", criterion.deck_report("offset")),
+        ],
+    )?;
+    Ok(("offset", points, text))
+}
+
+/// Pulse-width deck over the pin's own slews. The pulse source is written
+/// here rather than by `Stimulus`, because a pulse narrower than its ramps
+/// must be cut to a triangle that never reaches the far rail.
+#[allow(clippy::too_many_arguments)]
+fn pulse_deck(
+    title: &str,
+    first_edge: Edge,
+    vector: &Vector,
+    stimulus: Stimulus,
+    bench: &Bench,
+    header: &Header,
+    spec: &Spec,
+    criterion: &Criterion,
+    threshold: f64,
+) -> Result<(&'static str, Vec<Point>, String)> {
+    let pin = vector.related.clone();
+    ensure!(level_before(vector, &pin)? != first_edge.to_level(), "{} is already {} before its pulse", pin, u8::from(first_edge.to_level()));
+    let second_edge = first_edge.opposite();
+    let base = stimulus.ready();
+
+    let slews = &spec.grid.constraint_slew;
+    let mut points = Vec::new();
+    let (mut first_ramps, mut second_ramps, mut edge_times) = (Vec::new(), Vec::new(), Vec::new());
+    for &slew in slews {
+        let first_ramp = ramp(header, first_edge, slew)?;
+        let second_ramp = ramp(header, second_edge, slew)?;
+        first_ramps.push(first_ramp);
+        second_ramps.push(second_ramp);
+        edge_times.push(deck::femtoseconds(base + first_ramp));
+        let long = deck::femtoseconds(REACH + first_ramp + second_ramp);
+        points.push(Point { related_slew: slew, constrained_slew: None, bracket: Bracket { long, short: 0.0 } });
+    }
+
+    // Sources: the pulse pin's preamble points, then its cut pulse
+    let volts = |level: bool| deck::number(if level { bench.vdd } else { 0.0 });
+    let rest = volts(!first_edge.to_level());
+    let crest = if first_edge.to_level() { format!("{{crest*{}}}", deck::number(bench.vdd)) } else { format!("{{(1-crest)*{}}}", deck::number(bench.vdd)) };
+    let mut sources = String::new();
+    for driven in &stimulus.pins {
+        let mut corners: Vec<String> = stimulus
+            .points(driven)
+            .into_iter()
+            .map(|(time, level)| match time {
+                Time::Fixed(at) => format!("{} {}", deck::number(at), deck::number(level)),
+                Time::Param(expression) => format!("{{{}}} {}", expression, deck::number(level)),
+            })
+            .collect();
+        if *driven == pin {
+            corners.push(format!("{{pulse_start}} {}", rest));
+            corners.push(format!("{{pulse_start+crest*ramp1}} {}", crest));
+            corners.push(format!("{{max(pulse_end-crest*ramp2, pulse_start+crest*ramp1+1e-15)}} {}", crest));
+            corners.push(format!("{{max(pulse_end, pulse_start+crest*ramp1+2e-15)}} {}", rest));
+        }
+        writeln!(sources, "V{} {} 0 PWL({})", driven, driven, corners.join(" ")).unwrap();
+    }
+
+    let reference_time = if vector.related_edge == first_edge {
+        "tedge".to_string()
+    } else {
+        "tedge + try".to_string()
+    };
+    let params = deck::params(&[
+        ("cload", spec.grid.load_min * 1e-12),
+        ("ramp1", first_ramps[0]),
+        ("ramp2", second_ramps[0]),
+        ("tedge", edge_times[0]),
+        ("width", points[0].bracket.long),
+    ]);
+    let longs: Vec<f64> = points.iter().map(|point| point.bracket.long).collect();
+    let shorts: Vec<f64> = points.iter().map(|point| point.bracket.short).collect();
+    let text = deck::fill(
+        PULSE,
+        &[
+            ("title", title.to_string()),
+            ("header", bench.header()),
+            ("params", params),
+            ("first_lead", lead(header, first_edge).to_string()),
+            ("second_tail", (1.0 - lead(header, second_edge)).to_string()),
+            ("stimulus", sources),
+            ("output", vector.output.clone()),
+            ("first_ramps", list(&first_ramps)),
+            ("second_ramps", list(&second_ramps)),
+            ("edge_times", list(&edge_times)),
+            ("long_ends", list(&longs)),
+            ("short_ends", list(&shorts)),
+            ("base", deck::number(base)),
+            ("window", deck::number(WINDOW)),
+            ("steps", spec.constraint.steps.to_string()),
+            ("points", points.len().to_string()),
+            ("reference_time", reference_time),
+            ("step", deck::number(STEP)),
+            ("measure", criterion.deck_lines(&vector.output, threshold)),
+            ("report", criterion.deck_report("width")),
+        ],
+    )?;
+    Ok(("width", points, text))
+}
+
+// ---------------------------------------------------------------------------
+// Entry point
+// ---------------------------------------------------------------------------
+
+/// Searches every constraint table of `arcs` (delay arcs are passed over)
+/// in one batch on the pool. Any failed search fails the call, and the
+/// error lists each failure.
+pub fn measure(sequential: &Sequential, arcs: &[Arc], subckt: &Subckt, pool: &Pool, header: &Header, spec: &Spec, corner: &Corner) -> Result<Vec<ConstraintTable>> {
+    if let Sequential::Latch { .. } = sequential {
+        bail!("{}: latch constraints have no criteria yet", subckt.name);
+    }
+    let bench = Bench::new(spec, corner, subckt)?;
+    let mut searches = Vec::new();
+    for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
+        for (edge, vector) in &arc.tables {
+            searches.push(Search::new(arc, *edge, vector, &bench, header, spec)?);
+        }
+    }
+
+    let results = pool.run(searches.iter().map(|search| search.job.clone()).collect());
+    ensure!(results.len() == searches.len(), "the pool returned {} results for {} jobs", results.len(), searches.len());
+    let mut tables = Vec::new();
+    let mut failures = Vec::new();
+    for (search, result) in searches.iter().zip(results) {
+        match result.and_then(|values| search.read(&values)) {
+            Ok(table) => tables.push(table),
+            Err(error) => failures.push(format!("{}: {:#}", search.job.label, error)),
+        }
+    }
+    if !failures.is_empty() {
+        bail!("{} of {} constraint searches failed:\n{}", failures.len(), searches.len(), failures.join("\n"));
+    }
+    Ok(tables)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::logic::{Levels, Sense};
+    use std::path::Path;
+
+    fn levels(clk: bool, d: bool, reset: bool) -> Levels {
+        [("CLK", clk), ("D", d), ("RESET_B", reset)].iter().map(|(pin, level)| (pin.to_string(), *level)).collect()
+    }
+
+    fn header() -> Header {
+        Header {
+            library: "sky130_fd_sc_hd__tt_025C_1v80".into(),
+            time_unit: "1ns".into(),
+            voltage_unit: "1V".into(),
+            current_unit: "1mA".into(),
+            leakage_power_unit: "1nW".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            capacitive_load_unit: (1.0, "pf".into()),
+            input_threshold_rise: 0.5,
+            input_threshold_fall: 0.5,
+            output_threshold_rise: 0.5,
+            output_threshold_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_lower_fall: 0.2,
+            slew_upper_rise: 0.8,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+            default_max_transition: 1.5,
+            nom_process: 1.0,
+            nom_voltage: 1.8,
+            nom_temperature: 25.0,
+            operating_conditions: "tt_025C_1v80".into(),
+            voltage_map: vec![],
+        }
+    }
+
+    fn constraint_vector(preamble: Vec<Levels>, start: Levels, pin: &str, edge: Edge, output_before: bool, output_edge: Option<Edge>) -> Vector {
+        Vector {
+            preamble,
+            start,
+            related: "CLK".into(),
+            related_edge: Edge::Rise,
+            constrained: Some((pin.into(), edge)),
+            output: "Q".into(),
+            output_edge,
+            output_before,
+        }
+    }
+
+    fn arc(pin: &str, related_pin: &str, timing_type: TimingType, tables: Vec<(Edge, Vector)>) -> Arc {
+        Arc { pin: pin.into(), related_pin: related_pin.into(), timing_type, sense: None::<Sense>, when: None, tables }
+    }
+
+    /// dfrtp_4 constraint arcs, built by hand until recognition writes them.
+    fn dfrtp_arcs() -> Vec<Arc> {
+        let (low, high) = (false, true);
+        let capture = |d| vec![levels(low, d, high), levels(high, d, high), levels(low, d, high)];
+        let clear = |d| vec![levels(low, d, low), levels(low, d, high)];
+
+        // Setup: the clock takes the new D, so the output follows
+        let setup_rise = constraint_vector(capture(low), levels(low, low, high), "D", Edge::Rise, low, Some(Edge::Rise));
+        let setup_fall = constraint_vector(capture(high), levels(low, high, high), "D", Edge::Fall, high, Some(Edge::Fall));
+
+        // Hold: the clock takes the old D, which the output had not held
+        let hold_rise = constraint_vector(capture(high), levels(low, low, high), "D", Edge::Rise, high, Some(Edge::Fall));
+        let hold_fall = constraint_vector(clear(low), levels(low, high, high), "D", Edge::Fall, low, Some(Edge::Rise));
+
+        // Recovery and removal: D is 1 while the clear lets go
+        let cleared = vec![levels(low, high, low)];
+        let recovery = constraint_vector(cleared.clone(), levels(low, high, low), "RESET_B", Edge::Rise, low, Some(Edge::Rise));
+        let removal = constraint_vector(cleared, levels(low, high, low), "RESET_B", Edge::Rise, low, None);
+
+        // Pulses: a high clock pulse takes D on its first edge, a low one on
+        // its second; the clear pulse comes with the clock high
+        let pulse = |preamble: Vec<Levels>, start: Levels, related: &str, related_edge: Edge, output_before: bool, output_edge: Edge| Vector {
+            preamble,
+            start,
+            related: related.into(),
+            related_edge,
+            constrained: None,
+            output: "Q".into(),
+            output_edge: Some(output_edge),
+            output_before,
+        };
+        let clock_high = pulse(vec![levels(low, high, low)], levels(low, high, high), "CLK", Edge::Rise, low, Edge::Rise);
+        let clock_low = pulse(vec![levels(low, low, low), levels(high, low, high)], levels(high, high, high), "CLK", Edge::Rise, low, Edge::Rise);
+        let clear_low = pulse(capture(high), levels(high, high, high), "RESET_B", Edge::Fall, high, Edge::Fall);
+
+        vec![
+            arc("D", "CLK", TimingType::SetupRising, vec![(Edge::Rise, setup_rise), (Edge::Fall, setup_fall)]),
+            arc("D", "CLK", TimingType::HoldRising, vec![(Edge::Rise, hold_rise), (Edge::Fall, hold_fall)]),
+            arc("RESET_B", "CLK", TimingType::RecoveryRising, vec![(Edge::Rise, recovery)]),
+            arc("RESET_B", "CLK", TimingType::RemovalRising, vec![(Edge::Rise, removal)]),
+            arc("CLK", "CLK", TimingType::MinPulseWidth, vec![(Edge::Rise, clock_high), (Edge::Fall, clock_low)]),
+            arc("RESET_B", "RESET_B", TimingType::MinPulseWidth, vec![(Edge::Fall, clear_low)]),
+        ]
+    }
+
+    fn sample() -> (Spec, Subckt) {
+        let spec = Spec::read(Path::new("specs/hd_sample.toml")).unwrap();
+        let subckt = crate::netlist::read_file(&spec.netlist().unwrap(), "sky130_fd_sc_hd__dfrtp_4").unwrap();
+        (spec, subckt)
+    }
+
+    #[test]
+    #[ignore]
+    fn write_decks() {
+        let (mut spec, subckt) = sample();
+        if let Ok(slews) = std::env::var("SLEWS") {
+            spec.grid.constraint_slew = slews.split(',').map(|slew| slew.parse().unwrap()).collect();
+        }
+        let corner = spec.corner[0].clone();
+        let bench = Bench::new(&spec, &corner, &subckt).unwrap();
+        std::fs::create_dir_all("build/decks").unwrap();
+        for arc in dfrtp_arcs() {
+            for (edge, vector) in &arc.tables {
+                let search = Search::new(&arc, *edge, vector, &bench, &header(), &spec).unwrap();
+                let name = format!("build/decks/{}_{}_{}.sp", arc.pin, arc.timing_type.liberty(), edge.name());
+                std::fs::write(&name, &search.job.deck).unwrap();
+            }
+        }
+    }
+}

@@ -1,0 +1,92 @@
+sunode pulse width: {{title}}
+* ---------------------------------------------------------------------------
+* pulse.sp   pulse-width bisection over one table
+* ---------------------------------------------------------------------------
+{{header}}
+{{params}}
+.param pulse_start = {tedge - {{first_lead}}*ramp1}
+.param pulse_end = {tedge + width + {{second_tail}}*ramp2}
+.param crest = {min(1, (pulse_end - pulse_start) / (ramp1 + ramp2))}
+{{stimulus}}
+Cload {{output}} 0 {cload}
+.save v({{output}})
+
+.control
+setplot const
+
+* Table points. Each list ends in an unused 0, because ngspice cannot
+* index a vector of length one.
+compose first_ramps values {{first_ramps}} 0
+compose second_ramps values {{second_ramps}} 0
+compose edge_times values {{edge_times}} 0
+compose long_ends values {{long_ends}} 0
+compose short_ends values {{short_ends}} 0
+let base = {{base}}
+let window = {{window}}
+let steps = {{steps}}
+
+* Loop state lives in the const plot, which destroy all keeps
+let ramp1 = 0
+let ramp2 = 0
+let tedge = 0
+let tref = 0
+let tstop = 0
+let good = 0
+let bad = 0
+let try = 0
+let reference = 0
+let run = 0
+let point = 0
+
+while point lt {{points}}
+  let const.ramp1 = first_ramps[point]
+  let const.ramp2 = second_ramps[point]
+  let const.tedge = edge_times[point]
+  alterparam ramp1 = $&ramp1
+  alterparam ramp2 = $&ramp2
+  alterparam tedge = $&tedge
+  let const.good = long_ends[point]
+  let const.bad = short_ends[point]
+  let const.reference = 0
+
+  * Long end, short end, then the bisection steps
+  let const.run = -1
+  while run le steps
+    if run lt 0
+      let const.try = good
+      set label = long
+    else
+      if run eq 0
+        let const.try = bad
+        set label = short
+      else
+        let const.try = (good + bad) / 2
+        set label = step_{$&run}
+      end
+    end
+    alterparam width = $&try
+    reset
+
+    * Stop after the second ramp and the output window
+    let const.tref = {{reference_time}}
+    let const.tstop = tedge + try + {{second_tail}} * ramp2 + window
+    tran {{step}} $&tstop
+
+{{measure}}
+
+{{report}}
+
+    if run gt 0
+      if pass
+        let const.good = try
+      else
+        let const.bad = try
+      end
+    end
+    let const.run = run + 1
+    destroy all
+  end
+  let const.point = point + 1
+end
+.endc
+.end
