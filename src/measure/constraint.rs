@@ -740,20 +740,27 @@ fn pulse_deck(
 // Entry point
 // ---------------------------------------------------------------------------
 
+/// One search for each constraint table of `arcs`; delay arcs are passed
+/// over.
+pub fn searches(sequential: &Sequential, arcs: &[Arc], bench: &Bench, header: &Header, spec: &Spec) -> Result<Vec<Search>> {
+    if let Sequential::Latch { .. } = sequential {
+        bail!("{}: latch constraints have no criteria yet", bench.subckt.name);
+    }
+    let mut searches = Vec::new();
+    for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
+        for (edge, vector) in &arc.tables {
+            searches.push(Search::new(arc, *edge, vector, bench, header, spec)?);
+        }
+    }
+    Ok(searches)
+}
+
 /// Searches every constraint table of `arcs` (delay arcs are passed over)
 /// in one batch on the pool. Any failed search fails the call, and the
 /// error lists each failure.
 pub fn measure(sequential: &Sequential, arcs: &[Arc], subckt: &Subckt, pool: &Pool, header: &Header, spec: &Spec, corner: &Corner) -> Result<Vec<ConstraintTable>> {
-    if let Sequential::Latch { .. } = sequential {
-        bail!("{}: latch constraints have no criteria yet", subckt.name);
-    }
     let bench = Bench::new(spec, corner, subckt)?;
-    let mut searches = Vec::new();
-    for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
-        for (edge, vector) in &arc.tables {
-            searches.push(Search::new(arc, *edge, vector, &bench, header, spec)?);
-        }
-    }
+    let searches = searches(sequential, arcs, &bench, header, spec)?;
 
     let results = pool.run(searches.iter().map(|search| search.job.clone()).collect());
     ensure!(results.len() == searches.len(), "the pool returned {} results for {} jobs", results.len(), searches.len());
@@ -868,6 +875,364 @@ mod tests {
             arc("CLK", "CLK", TimingType::MinPulseWidth, vec![(Edge::Rise, clock_high), (Edge::Fall, clock_low)]),
             arc("RESET_B", "RESET_B", TimingType::MinPulseWidth, vec![(Edge::Fall, clear_low)]),
         ]
+    }
+
+    // -----------------------------------------------------------------------
+    // Synthetic deck output
+    // -----------------------------------------------------------------------
+
+    const VDD: f64 = 1.8;
+    const PICO: f64 = 1e-12;
+
+    fn setup_criterion() -> Criterion {
+        Criterion { check: Check::Setup, vdd: VDD, before: false, after: true, timed: true }
+    }
+
+    fn hold_criterion() -> Criterion {
+        Criterion { check: Check::Hold, vdd: VDD, before: true, after: false, timed: true }
+    }
+
+    fn removal_criterion() -> Criterion {
+        Criterion { check: Check::Removal, vdd: VDD, before: false, after: false, timed: false }
+    }
+
+    /// A setup-like cell: the output rises 200 ps after the clock when the
+    /// offset is at least `edge`, 300 ps after it within 20 ps short of
+    /// that, and never below.
+    fn cell_model(edge: f64) -> impl Fn(f64) -> Run {
+        move |offset| {
+            let (last, delay) = if offset >= edge {
+                (VDD, 200.0 * PICO)
+            } else if offset >= edge - 20.0 * PICO {
+                (VDD, 300.0 * PICO)
+            } else {
+                (0.0, 2000.0 * PICO)
+            };
+            Run { quantity: offset, initial: 0.0, last, delay: Some(delay), excursion: Some(0.0), pass: false }
+        }
+    }
+
+    fn put(values: &mut Values, prefix: &str, criterion: &Criterion, run: &Run, pass: bool) {
+        values.insert(format!("{}_offset", prefix), run.quantity);
+        values.insert(format!("{}_initial", prefix), run.initial);
+        values.insert(format!("{}_final", prefix), run.last);
+        if criterion.timed {
+            values.insert(format!("{}_delay", prefix), run.delay.unwrap());
+        }
+        if criterion.check.counts_glitch() {
+            values.insert(format!("{}_excursion", prefix), run.excursion.unwrap());
+        }
+        values.insert(format!("{}_pass", prefix), if pass { 1.0 } else { 0.0 });
+    }
+
+    /// What a correct deck prints for point p0.
+    fn synthetic(criterion: &Criterion, bracket: Bracket, steps: usize, model: impl Fn(f64) -> Run) -> Values {
+        let mut values = Values::new();
+        let long = model(bracket.long);
+        let reference = long.delay;
+        put(&mut values, "p0_long", criterion, &long, criterion.passes(&long, reference).unwrap());
+        let short = model(bracket.short);
+        put(&mut values, "p0_short", criterion, &short, criterion.passes(&short, reference).unwrap());
+        let (mut good, mut bad) = (bracket.long, bracket.short);
+        for step in 1..=steps {
+            let at = (good + bad) / 2.0;
+            let run = model(at);
+            let pass = criterion.passes(&run, reference).unwrap();
+            put(&mut values, &format!("p0_step_{}", step), criterion, &run, pass);
+            if pass {
+                good = at;
+            } else {
+                bad = at;
+            }
+        }
+        values
+    }
+
+    const BRACKET: Bracket = Bracket { long: 512.0 * PICO, short: -512.0 * PICO };
+
+    fn error_of(values: &Values, steps: usize) -> String {
+        format!("{:#}", replay(values, "p0", "offset", BRACKET, steps, &setup_criterion()).unwrap_err())
+    }
+
+    // -----------------------------------------------------------------------
+    // Replay
+    // -----------------------------------------------------------------------
+
+    #[test]
+    fn replay_finds_the_edge_within_one_step() {
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        let answer = replay(&values, "p0", "offset", BRACKET, 9, &setup_criterion()).unwrap();
+        assert_eq!(answer.edge, None);
+        assert_eq!(answer.reference, Some(200.0 * PICO));
+        assert!(answer.value >= 101.0 * PICO && answer.value < 103.0 * PICO, "{:e}", answer.value);
+    }
+
+    #[test]
+    fn replay_honours_the_step_count() {
+        for steps in [1, 4, 9] {
+            let values = synthetic(&setup_criterion(), BRACKET, steps, cell_model(101.0 * PICO));
+            let answer = replay(&values, "p0", "offset", BRACKET, steps, &setup_criterion()).unwrap();
+            let resolution = 1024.0 * PICO / f64::powi(2.0, steps as i32);
+            assert!(answer.value - 101.0 * PICO < resolution, "{} steps: {:e}", steps, answer.value);
+        }
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        assert!(error_of(&values, 8).contains("p0_step_9_offset was printed"), "{}", error_of(&values, 8));
+        assert!(error_of(&values, 10).contains("p0_step_10_pass was not printed"), "{}", error_of(&values, 10));
+    }
+
+    #[test]
+    fn replay_rejects_a_deck_decision_that_differs() {
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        let flipped = 1.0 - values["p0_step_4_pass"];
+        values.insert("p0_step_4_pass".into(), flipped);
+        let error = error_of(&values, 9);
+        assert!(error.contains("step_4: the deck decided"), "{}", error);
+
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        values.insert("p0_long_pass".into(), 0.0);
+        assert!(error_of(&values, 9).contains("long: the deck decided fail and the replay pass"));
+    }
+
+    #[test]
+    fn replay_rejects_a_missing_step() {
+        for field in ["offset", "initial", "final", "delay", "pass"] {
+            let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+            values.remove(&format!("p0_step_6_{}", field));
+            let error = error_of(&values, 9);
+            assert!(error.contains(&format!("p0_step_6_{} was not printed", field)), "{}", error);
+        }
+    }
+
+    #[test]
+    fn replay_rejects_an_offset_that_does_not_follow() {
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        let moved = values["p0_step_3_offset"] + 1.0 * PICO;
+        values.insert("p0_step_3_offset".into(), moved);
+        assert!(error_of(&values, 9).contains("step_3 offset ran at"));
+
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        values.insert("p0_short_offset".into(), -500.0 * PICO);
+        assert!(error_of(&values, 9).contains("short offset ran at"));
+    }
+
+    #[test]
+    fn replay_rejects_a_bracket_that_does_not_bracket() {
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(600.0 * PICO));
+        assert!(error_of(&values, 9).contains("the long offset 5.12e-10 s fails"), "{}", error_of(&values, 9));
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(-600.0 * PICO));
+        assert!(error_of(&values, 9).contains("the short offset -5.12e-10 s passes"), "{}", error_of(&values, 9));
+    }
+
+    #[test]
+    fn replay_reports_an_answer_at_the_bracket_edge() {
+        // Every step fails: the answer is the long end itself
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(511.5 * PICO));
+        let answer = replay(&values, "p0", "offset", BRACKET, 9, &setup_criterion()).unwrap();
+        assert_eq!(answer.edge, Some(End::Long));
+        assert_eq!(answer.value, BRACKET.long);
+
+        // Every step passes: the answer is one step above the short end
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(-511.5 * PICO));
+        let answer = replay(&values, "p0", "offset", BRACKET, 9, &setup_criterion()).unwrap();
+        assert_eq!(answer.edge, Some(End::Short));
+        assert!((answer.value - (BRACKET.short + 2.0 * PICO)).abs() < 1e-6 * PICO, "{:e}", answer.value);
+    }
+
+    #[test]
+    fn replay_rejects_a_broken_preamble_and_garbled_values() {
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        values.insert("p0_step_2_initial".into(), 0.19 * VDD);
+        assert!(error_of(&values, 9).contains("output starts at"));
+
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        values.insert("p0_step_2_pass".into(), 0.5);
+        assert!(error_of(&values, 9).contains("neither 0 nor 1"));
+
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        values.insert("p0_step_5_delay".into(), f64::NAN);
+        assert!(error_of(&values, 9).contains("p0_step_5_delay is NaN"));
+
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        let reversed = Bracket { long: BRACKET.short, short: BRACKET.long };
+        assert!(replay(&values, "p0", "offset", reversed, 9, &setup_criterion()).is_err());
+        assert!(replay(&values, "p0", "offset", BRACKET, 0, &setup_criterion()).is_err());
+    }
+
+    #[test]
+    fn replay_of_an_untimed_removal() {
+        let criterion = removal_criterion();
+        let model = |offset: f64| Run {
+            quantity: offset,
+            initial: 0.0,
+            last: if offset >= 40.0 * PICO { 0.0 } else { VDD },
+            delay: None,
+            excursion: Some(if offset >= 40.0 * PICO { 0.01 } else { VDD }),
+            pass: false,
+        };
+        let values = synthetic(&criterion, BRACKET, 9, model);
+        assert!(!values.contains_key("p0_long_delay"));
+        let answer = replay(&values, "p0", "offset", BRACKET, 9, &criterion).unwrap();
+        assert_eq!(answer.reference, None);
+        assert!(answer.value >= 40.0 * PICO && answer.value < 42.0 * PICO);
+    }
+
+    // -----------------------------------------------------------------------
+    // Criteria at their limits
+    // -----------------------------------------------------------------------
+
+    fn run(last: f64, delay: Option<f64>, excursion: Option<f64>) -> Run {
+        Run { quantity: 0.0, initial: 0.0, last, delay, excursion, pass: false }
+    }
+
+    #[test]
+    fn push_out_limit_in_both_orders() {
+        let criterion = setup_criterion();
+        let reference = Some(200.0 * PICO);
+        assert!(criterion.passes(&run(VDD, Some(219.9 * PICO), None), reference).unwrap());
+        assert!(!criterion.passes(&run(VDD, Some(220.1 * PICO), None), reference).unwrap());
+        assert!(criterion.passes(&run(VDD, Some(180.0 * PICO), None), Some(240.0 * PICO)).unwrap());
+        assert!(!criterion.passes(&run(VDD, Some(240.0 * PICO), None), Some(180.0 * PICO)).unwrap());
+    }
+
+    #[test]
+    fn settled_level_limit_on_both_rails() {
+        let rising = setup_criterion();
+        let reference = Some(200.0 * PICO);
+        assert!(rising.passes(&run(0.901 * VDD, Some(200.0 * PICO), None), reference).unwrap());
+        assert!(!rising.passes(&run(0.899 * VDD, Some(200.0 * PICO), None), reference).unwrap());
+        let falling = Criterion { before: true, after: false, ..rising };
+        assert!(falling.passes(&run(0.099 * VDD, Some(200.0 * PICO), None), reference).unwrap());
+        assert!(!falling.passes(&run(0.101 * VDD, Some(200.0 * PICO), None), reference).unwrap());
+    }
+
+    #[test]
+    fn hold_limits() {
+        let criterion = hold_criterion();
+        let reference = Some(200.0 * PICO);
+        let inside = run(0.0, Some(219.9 * PICO), Some(0.099 * VDD));
+        assert!(criterion.passes(&inside, reference).unwrap());
+        assert!(!criterion.passes(&Run { excursion: Some(0.101 * VDD), ..inside }, reference).unwrap());
+        assert!(!criterion.passes(&Run { delay: Some(220.1 * PICO), ..inside }, reference).unwrap());
+        assert!(!criterion.passes(&Run { last: 0.101 * VDD, ..inside }, reference).unwrap());
+        assert!(criterion.passes(&Run { last: 0.099 * VDD, ..inside }, reference).unwrap());
+    }
+
+    #[test]
+    fn removal_limits() {
+        let criterion = removal_criterion();
+        assert!(criterion.passes(&run(0.0, None, Some(0.099 * VDD)), None).unwrap());
+        assert!(!criterion.passes(&run(0.0, None, Some(0.101 * VDD)), None).unwrap());
+        assert!(!criterion.passes(&run(0.101 * VDD, None, Some(0.0)), None).unwrap());
+        assert!(criterion.passes(&run(0.099 * VDD, None, Some(0.0)), None).unwrap());
+    }
+
+    #[test]
+    fn pulse_width_limits() {
+        let criterion = Criterion { check: Check::PulseWidth, vdd: VDD, before: true, after: false, timed: true };
+        let reference = Some(200.0 * PICO);
+        let inside = run(0.099 * VDD, Some(219.9 * PICO), Some(0.099 * VDD));
+        assert!(criterion.passes(&inside, reference).unwrap());
+        assert!(!criterion.passes(&Run { last: 0.101 * VDD, ..inside }, reference).unwrap());
+        assert!(!criterion.passes(&Run { delay: Some(220.1 * PICO), ..inside }, reference).unwrap());
+        assert!(!criterion.passes(&Run { excursion: Some(0.101 * VDD), ..inside }, reference).unwrap());
+    }
+
+    #[test]
+    fn criteria_refuse_missing_values() {
+        let timed = setup_criterion();
+        assert!(timed.passes(&run(VDD, None, None), Some(200.0 * PICO)).is_err());
+        assert!(timed.passes(&run(VDD, Some(200.0 * PICO), None), None).is_err());
+        assert!(timed.passes(&run(VDD, Some(200.0 * PICO), None), Some(0.0)).is_err());
+        assert!(hold_criterion().passes(&run(0.0, Some(200.0 * PICO), None), Some(200.0 * PICO)).is_err());
+        assert!(removal_criterion().passes(&run(0.0, None, None), None).is_err());
+    }
+
+    #[test]
+    fn start_level_limit() {
+        let criterion = hold_criterion();
+        let at = |initial: f64| Run { initial, ..run(0.0, None, None) };
+        assert!(criterion.started(&at(0.901 * VDD)).is_ok());
+        assert!(criterion.started(&at(0.899 * VDD)).is_err());
+        assert!(removal_criterion().started(&at(0.099 * VDD)).is_ok());
+        assert!(removal_criterion().started(&at(0.101 * VDD)).is_err());
+    }
+
+    #[test]
+    fn criteria_follow_the_vector() {
+        let arcs = dfrtp_arcs();
+        let setup = &arcs[0].tables[0].1;
+        assert!(Criterion::new(Check::Setup, setup, VDD).unwrap().timed);
+        assert!(Criterion::new(Check::Removal, setup, VDD).is_err());
+        let removal = &arcs[3].tables[0].1;
+        assert!(!Criterion::new(Check::Removal, removal, VDD).unwrap().timed);
+        assert!(Criterion::new(Check::Setup, removal, VDD).is_err());
+        assert!(Criterion::new(Check::Recovery, removal, VDD).is_err());
+        assert!(Criterion::new(Check::Setup, setup, 0.0).is_err());
+        let mut wrong = setup.clone();
+        wrong.output_before = true;
+        assert!(Criterion::new(Check::Setup, &wrong, VDD).is_err());
+        assert!(Check::of(TimingType::RisingEdge).is_err());
+    }
+
+    // -----------------------------------------------------------------------
+    // Decks
+    // -----------------------------------------------------------------------
+
+    #[test]
+    fn searches_cover_the_grid() {
+        let (spec, subckt) = sample();
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let sequential = Sequential::Ff { clocked_on: "CLK".into(), next_state: "D".into(), clear: Some("!RESET_B".into()), preset: None };
+        let found = searches(&sequential, &dfrtp_arcs(), &bench, &header(), &spec).unwrap();
+        assert_eq!(found.len(), 9);
+        let slews = spec.grid.constraint_slew.len();
+        for search in &found {
+            let points = if search.timing_type == TimingType::MinPulseWidth { slews } else { slews * slews };
+            assert_eq!(search.points.len(), points, "{}", search.job.label);
+            let runs = points * (spec.constraint.steps + 2);
+            assert_eq!(search.job.expect.len(), runs * search.criterion.fields(search.quantity).len());
+            assert!(search.job.deck.starts_with("sunode "));
+            assert!(!search.job.deck.contains("{{"));
+            for point in &search.points {
+                assert!(point.bracket.long > point.bracket.short);
+            }
+        }
+
+        let latch = Sequential::Latch { enable: "GATE".into(), data_in: "D".into(), clear: None, preset: None };
+        assert!(searches(&latch, &dfrtp_arcs(), &bench, &header(), &spec).is_err());
+    }
+
+    #[test]
+    fn search_refuses_a_vector_for_another_table() {
+        let (spec, subckt) = sample();
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let arcs = dfrtp_arcs();
+        let setup = &arcs[0];
+        assert!(Search::new(setup, Edge::Fall, &setup.tables[0].1, &bench, &header(), &spec).is_err());
+        let mut swapped = setup.tables[0].1.clone();
+        swapped.start.insert("D".into(), true);
+        assert!(Search::new(setup, Edge::Rise, &swapped, &bench, &header(), &spec).is_err());
+        let pulse = &arcs[4];
+        let mut high = pulse.tables[0].1.clone();
+        high.start.insert("CLK".into(), true);
+        assert!(Search::new(pulse, Edge::Rise, &high, &bench, &header(), &spec).is_err());
+    }
+
+    #[test]
+    fn stray_names_fail_the_table() {
+        let (mut spec, subckt) = sample();
+        spec.grid.constraint_slew = vec![0.01];
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let arcs = dfrtp_arcs();
+        let search = Search::new(&arcs[0], Edge::Rise, &arcs[0].tables[0].1, &bench, &header(), &spec).unwrap();
+        let reach = search.points[0].bracket.long;
+        let model = cell_model(37.0 * PICO);
+        let mut values = synthetic(&search.criterion, search.points[0].bracket, spec.constraint.steps, model);
+        let table = search.read(&values).unwrap();
+        assert_eq!(table.values().len(), 1);
+        assert!(reach > 0.0);
+        values.insert("p1_long_offset".into(), reach);
+        assert!(search.read(&values).is_err());
     }
 
     fn sample() -> (Spec, Subckt) {
