@@ -66,9 +66,7 @@ while point lt {{points}}
     reset
 
     * Stop after the later ramp and the output window
-    let const.tcon = {{constrained_time}}
-    let const.tref = tclk
-    let const.tstop = window + ((tclk + rrel) + (tcon + rcon) + abs((tclk + rrel) - (tcon + rcon))) / 2
+{{timing}}
     tran {{step}} $&tstop
 
 {{measure}}

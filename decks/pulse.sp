@@ -68,8 +68,7 @@ while point lt {{points}}
     reset
 
     * Stop after the second ramp and the output window
-    let const.tref = {{reference_time}}
-    let const.tstop = tedge + try + {{second_tail}} * ramp2 + window
+{{timing}}
     tran {{step}} $&tstop
 
 {{measure}}

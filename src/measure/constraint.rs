@@ -423,8 +423,10 @@ fn output_threshold(header: &Header, edge: Edge, vdd: f64) -> f64 {
     }
 }
 
+/// Values for `compose`, each in parentheses, because ngspice reads a
+/// negative entry after another as a subtraction.
 fn list(values: &[f64]) -> String {
-    values.iter().map(|value| deck::number(*value)).collect::<Vec<_>>().join(" ")
+    values.iter().map(|value| format!("({})", deck::number(*value))).collect::<Vec<_>>().join(" ")
 }
 
 fn level_before(vector: &Vector, pin: &str) -> Result<bool> {
@@ -435,13 +437,15 @@ fn level_before(vector: &Vector, pin: &str) -> Result<bool> {
 // Searches
 // ---------------------------------------------------------------------------
 
-/// One point of a table: library slews in ns and the bracket in seconds.
-#[derive(Clone, Copy, Debug, PartialEq)]
+/// One point of a table: library slews in ns, the bracket in seconds and
+/// the deck parameters that the point sets.
+#[derive(Clone, Debug, PartialEq)]
 pub struct Point {
     pub related_slew: f64,
     /// None for a pulse width, whose only slew is its pin's own.
     pub constrained_slew: Option<f64>,
     pub bracket: Bracket,
+    pub params: Vec<(&'static str, f64)>,
 }
 
 /// One constraint table and the ngspice job that searches it.
@@ -457,6 +461,13 @@ pub struct Search {
     pub quantity: &'static str,
     pub steps: usize,
     pub points: Vec<Point>,
+    /// Time in seconds at which the output's old level is read.
+    pub base: f64,
+    /// Control lines that place the stop time and reference edge of a run
+    /// at `try`, and those that measure, decide and print it.
+    pub timing: String,
+    pub measure: String,
+    pub report: String,
     pub job: Job,
 }
 
@@ -495,16 +506,18 @@ impl Search {
         let threshold = output_threshold(header, output_edge, bench.vdd);
         let title = format!("{} {} {} of {} against {}", bench.subckt.name, arc.timing_type.liberty(), edge.name(), arc.pin, arc.related_pin);
         let stimulus = Stimulus::new(&vector.preamble, &vector.start, bench.vdd, deck::TIMING)?;
+        let base = stimulus.ready();
 
-        let (quantity, points, deck) = if check == Check::PulseWidth {
+        let measure = criterion.deck_lines(&vector.output, threshold);
+        let (quantity, points, timing, deck) = if check == Check::PulseWidth {
             ensure!(vector.constrained.is_none(), "a pulse-width vector has no constrained pin");
             ensure!(vector.related == arc.pin, "the pulse of {} is driven on {}", arc.pin, vector.related);
-            pulse_deck(&title, edge, vector, stimulus, bench, header, spec, &criterion, threshold)?
+            pulse_deck(&title, edge, vector, stimulus, bench, header, spec, &criterion, &measure)?
         } else {
             let (pin, constrained_edge) = vector.constrained.clone().context("a constraint vector needs a constrained pin")?;
             ensure!(pin == arc.pin && vector.related == arc.related_pin, "vector constrains {} against {}, the arc {} against {}", pin, vector.related, arc.pin, arc.related_pin);
             ensure!(constrained_edge == edge, "the {} table needs a {} edge on {}, the vector makes a {} edge", edge.name(), edge.name(), pin, constrained_edge.name());
-            constraint_deck(&title, check, constrained_edge, vector, stimulus, bench, header, spec, &criterion, threshold)?
+            constraint_deck(&title, check, constrained_edge, vector, stimulus, bench, header, spec, &criterion, &measure)?
         };
 
         let mut expect = Vec::new();
@@ -520,6 +533,10 @@ impl Search {
             quantity,
             steps: spec.constraint.steps,
             points,
+            base,
+            timing,
+            measure,
+            report: criterion.deck_report(quantity),
             job: Job { label: title, deck, expect },
         })
     }
@@ -574,8 +591,8 @@ fn constraint_deck(
     header: &Header,
     spec: &Spec,
     criterion: &Criterion,
-    threshold: f64,
-) -> Result<(&'static str, Vec<Point>, String)> {
+    measure: &str,
+) -> Result<(&'static str, Vec<Point>, String, String)> {
     let (pin, _) = vector.constrained.clone().unwrap();
     ensure!(level_before(vector, &pin)? != constrained_edge.to_level(), "{} is already {} before its {} edge", pin, u8::from(constrained_edge.to_level()), constrained_edge.name());
     ensure!(level_before(vector, &vector.related)? != vector.related_edge.to_level(), "{} is already {} before its {} edge", vector.related, u8::from(vector.related_edge.to_level()), vector.related_edge.name());
@@ -594,15 +611,27 @@ fn constraint_deck(
             let reach = deck::femtoseconds(REACH + related_ramp + constrained_ramp);
             related_ramps.push(related_ramp);
             constrained_ramps.push(constrained_ramp);
-            related_times.push(deck::femtoseconds(base + reach + constrained_ramp));
-            points.push(Point { related_slew, constrained_slew: Some(constrained_slew), bracket: Bracket { long: reach, short: -reach } });
+            let time = deck::femtoseconds(base + reach + constrained_ramp);
+            related_times.push(time);
+            points.push(Point {
+                related_slew,
+                constrained_slew: Some(constrained_slew),
+                bracket: Bracket { long: reach, short: -reach },
+                params: vec![("rrel", related_ramp), ("rcon", constrained_ramp), ("tclk", time)],
+            });
         }
     }
 
     stimulus.ramp(&vector.related, vector.related_edge, &format!("tclk-{}*rrel", lead(header, vector.related_edge)), "rrel")?;
     stimulus.ramp(&pin, constrained_edge, &format!("tclk{}offset-{}*rcon", sign, lead(header, constrained_edge)), "rcon")?;
 
-    let first = points[0];
+    // Each run stops after the later ramp and the output window
+    let timing = format!(
+        "    let const.tcon = tclk {} try\n    let const.tref = tclk\n    let const.tstop = window + ((tclk + rrel) + (tcon + rcon) + abs((tclk + rrel) - (tcon + rcon))) / 2",
+        sign
+    );
+
+    let first = points[0].clone();
     let params = deck::params(&[
         ("cload", spec.grid.load_min * 1e-12),
         ("rrel", related_ramps[0]),
@@ -629,13 +658,13 @@ fn constraint_deck(
             ("window", deck::number(WINDOW)),
             ("steps", spec.constraint.steps.to_string()),
             ("points", points.len().to_string()),
-            ("constrained_time", format!("tclk {} try", sign)),
+            ("timing", timing.clone()),
             ("step", deck::number(STEP)),
-            ("measure", criterion.deck_lines(&vector.output, threshold)),
+            ("measure", measure.to_string()),
             ("report", criterion.deck_report("offset")),
         ],
     )?;
-    Ok(("offset", points, text))
+    Ok(("offset", points, timing, text))
 }
 
 /// Pulse-width deck over the pin's own slews. The pulse source is written
@@ -651,8 +680,8 @@ fn pulse_deck(
     header: &Header,
     spec: &Spec,
     criterion: &Criterion,
-    threshold: f64,
-) -> Result<(&'static str, Vec<Point>, String)> {
+    measure: &str,
+) -> Result<(&'static str, Vec<Point>, String, String)> {
     let pin = vector.related.clone();
     ensure!(level_before(vector, &pin)? != first_edge.to_level(), "{} is already {} before its pulse", pin, u8::from(first_edge.to_level()));
     let second_edge = first_edge.opposite();
@@ -666,9 +695,15 @@ fn pulse_deck(
         let second_ramp = ramp(header, second_edge, slew)?;
         first_ramps.push(first_ramp);
         second_ramps.push(second_ramp);
-        edge_times.push(deck::femtoseconds(base + first_ramp));
+        let time = deck::femtoseconds(base + first_ramp);
+        edge_times.push(time);
         let long = deck::femtoseconds(REACH + first_ramp + second_ramp);
-        points.push(Point { related_slew: slew, constrained_slew: None, bracket: Bracket { long, short: 0.0 } });
+        points.push(Point {
+            related_slew: slew,
+            constrained_slew: None,
+            bracket: Bracket { long, short: 0.0 },
+            params: vec![("ramp1", first_ramp), ("ramp2", second_ramp), ("tedge", time)],
+        });
     }
 
     // Sources: the pulse pin's preamble points, then its cut pulse
@@ -694,11 +729,13 @@ fn pulse_deck(
         writeln!(sources, "V{} {} 0 PWL({})", driven, driven, corners.join(" ")).unwrap();
     }
 
-    let reference_time = if vector.related_edge == first_edge {
-        "tedge".to_string()
-    } else {
-        "tedge + try".to_string()
-    };
+    // Each run stops after the second ramp and the output window
+    let reference_time = if vector.related_edge == first_edge { "tedge" } else { "tedge + try" };
+    let timing = format!(
+        "    let const.tref = {}\n    let const.tstop = tedge + try + {} * ramp2 + window",
+        reference_time,
+        1.0 - lead(header, second_edge)
+    );
     let params = deck::params(&[
         ("cload", spec.grid.load_min * 1e-12),
         ("ramp1", first_ramps[0]),
@@ -727,13 +764,13 @@ fn pulse_deck(
             ("window", deck::number(WINDOW)),
             ("steps", spec.constraint.steps.to_string()),
             ("points", points.len().to_string()),
-            ("reference_time", reference_time),
+            ("timing", timing.clone()),
             ("step", deck::number(STEP)),
-            ("measure", criterion.deck_lines(&vector.output, threshold)),
+            ("measure", measure.to_string()),
             ("report", criterion.deck_report("width")),
         ],
     )?;
-    Ok(("width", points, text))
+    Ok(("width", points, timing, text))
 }
 
 // ---------------------------------------------------------------------------
@@ -1241,6 +1278,49 @@ mod tests {
         (spec, subckt)
     }
 
+    const SPOT: &str = include_str!("../../tests/cases/constraints/spot.sp");
+
+    /// A deck that is not the bisection: the long end of one point, then
+    /// each of `tries`, printed as long and spot_0, spot_1 and so on.
+    fn spot_job(search: &Search, point: usize, tries: &[f64]) -> Job {
+        let netlist = search.job.deck.split_once('\n').unwrap().1.split("\n.control\n").next().unwrap();
+        let params = &search.points[point].params;
+        let mut state: Vec<&str> = params.iter().map(|(name, _)| *name).collect();
+        state.extend(["tcon", "tref", "tstop", "try", "reference"]);
+        let state: String = state.iter().map(|name| format!("let {} = 0\n", name)).collect();
+        let point_params: String = params.iter().map(|(name, value)| format!("let const.{0} = {1}\nalterparam {0} = {1}\n", name, deck::number(*value))).collect();
+        let mut all = vec![search.points[point].bracket.long];
+        all.extend_from_slice(tries);
+        let deck = deck::fill(
+            SPOT,
+            &[
+                ("title", search.job.label.clone()),
+                ("netlist", netlist.to_string()),
+                ("base", deck::number(search.base)),
+                ("window", deck::number(WINDOW)),
+                ("state", state),
+                ("point", point.to_string()),
+                ("point_params", point_params),
+                ("tries", list(&all)),
+                ("spots", tries.len().to_string()),
+                ("quantity", search.quantity.to_string()),
+                ("timing", search.timing.clone()),
+                ("step", deck::number(STEP)),
+                ("measure", search.measure.clone()),
+                ("report", search.report.clone()),
+            ],
+        )
+        .unwrap();
+        let mut expect = Vec::new();
+        let labels = std::iter::once("long".to_string()).chain((0..tries.len()).map(|index| format!("spot_{}", index)));
+        for label in labels {
+            for field in search.criterion.fields(search.quantity) {
+                expect.push(format!("p{}_{}_{}", point, label, field));
+            }
+        }
+        Job { label: format!("spot check of {}", search.job.label), deck, expect }
+    }
+
     #[test]
     #[ignore]
     fn write_decks() {
@@ -1256,6 +1336,10 @@ mod tests {
                 let search = Search::new(&arc, *edge, vector, &bench, &header(), &spec).unwrap();
                 let name = format!("build/decks/{}_{}_{}.sp", arc.pin, arc.timing_type.liberty(), edge.name());
                 std::fs::write(&name, &search.job.deck).unwrap();
+                if let Ok(tries) = std::env::var(format!("SPOT_{}_{}_{}", arc.pin, arc.timing_type.liberty(), edge.name())) {
+                    let tries: Vec<f64> = tries.split(',').map(|value| value.parse().unwrap()).collect();
+                    std::fs::write(name.replace(".sp", ".spot.sp"), spot_job(&search, 0, &tries).deck).unwrap();
+                }
             }
         }
     }
