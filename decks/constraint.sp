@@ -67,7 +67,7 @@ while point lt {{points}}
 
     * Stop after the later ramp and the output window
 {{timing}}
-    tran {{step}} $&tstop
+    tran {{step}} $&tstop 0 {{tmax}}
 
 {{measure}}
 

@@ -69,7 +69,7 @@ while point lt {{points}}
 
     * Stop after the second ramp and the output window
 {{timing}}
-    tran {{step}} $&tstop
+    tran {{step}} $&tstop 0 {{tmax}}
 
 {{measure}}
 

@@ -7,7 +7,7 @@ use std::fmt::Write;
 
 use anyhow::{bail, ensure, Context, Result};
 
-use crate::deck::{self, Bench, Stimulus, Time};
+use crate::deck::{self, Bench, Stimulus};
 use crate::liberty::header::Header;
 use crate::logic::{Arc, Edge, Sequential, TimingType, Vector};
 use crate::netlist::Subckt;
@@ -36,7 +36,8 @@ pub const REACH: f64 = 0.5e-9;
 /// Time left for the output after the later ramp ends, in seconds.
 pub const WINDOW: f64 = 2e-9;
 /// Transient step and largest internal step, in seconds.
-pub const STEP: f64 = 10e-12;
+pub const STEP: f64 = 5e-12;
+pub const MAX_STEP: f64 = 100e-12;
 
 // ---------------------------------------------------------------------------
 // Checks and their pass criteria
@@ -505,19 +506,20 @@ impl Search {
         let output_edge = vector.output_edge.unwrap_or(if vector.output_before { Edge::Fall } else { Edge::Rise });
         let threshold = output_threshold(header, output_edge, bench.vdd);
         let title = format!("{} {} {} of {} against {}", bench.subckt.name, arc.timing_type.liberty(), edge.name(), arc.pin, arc.related_pin);
-        let stimulus = Stimulus::new(&vector.preamble, &vector.start, bench.vdd, deck::TIMING)?;
-        let base = stimulus.ready();
+        let stimulus = Stimulus::new(&vector.preamble, &vector.start, bench.vdd)?;
+        let settle = deck::settle_time(header.default_max_transition * 1e-9);
+        let base = stimulus.ready(settle);
 
         let measure = criterion.deck_lines(&vector.output, threshold);
         let (quantity, points, timing, deck) = if check == Check::PulseWidth {
             ensure!(vector.constrained.is_none(), "a pulse-width vector has no constrained pin");
             ensure!(vector.related == arc.pin, "the pulse of {} is driven on {}", arc.pin, vector.related);
-            pulse_deck(&title, edge, vector, stimulus, bench, header, spec, &criterion, &measure)?
+            pulse_deck(&title, edge, vector, stimulus, settle, bench, header, spec, &criterion, &measure)?
         } else {
             let (pin, constrained_edge) = vector.constrained.clone().context("a constraint vector needs a constrained pin")?;
             ensure!(pin == arc.pin && vector.related == arc.related_pin, "vector constrains {} against {}, the arc {} against {}", pin, vector.related, arc.pin, arc.related_pin);
             ensure!(constrained_edge == edge, "the {} table needs a {} edge on {}, the vector makes a {} edge", edge.name(), edge.name(), pin, constrained_edge.name());
-            constraint_deck(&title, check, constrained_edge, vector, stimulus, bench, header, spec, &criterion, &measure)?
+            constraint_deck(&title, check, constrained_edge, vector, stimulus, settle, bench, header, spec, &criterion, &measure)?
         };
 
         let mut expect = Vec::new();
@@ -587,6 +589,7 @@ fn constraint_deck(
     constrained_edge: Edge,
     vector: &Vector,
     mut stimulus: Stimulus,
+    settle: f64,
     bench: &Bench,
     header: &Header,
     spec: &Spec,
@@ -596,7 +599,7 @@ fn constraint_deck(
     let (pin, _) = vector.constrained.clone().unwrap();
     ensure!(level_before(vector, &pin)? != constrained_edge.to_level(), "{} is already {} before its {} edge", pin, u8::from(constrained_edge.to_level()), constrained_edge.name());
     ensure!(level_before(vector, &vector.related)? != vector.related_edge.to_level(), "{} is already {} before its {} edge", vector.related, u8::from(vector.related_edge.to_level()), vector.related_edge.name());
-    let base = stimulus.ready();
+    let base = stimulus.ready(settle);
     let sign = if check.leads() { "-" } else { "+" };
 
     // Both ends lie REACH beyond both full ramps, and the earliest ramp of
@@ -633,6 +636,7 @@ fn constraint_deck(
 
     let first = points[0].clone();
     let params = deck::params(&[
+        ("settle", settle),
         ("cload", spec.grid.load_min * 1e-12),
         ("rrel", related_ramps[0]),
         ("rcon", constrained_ramps[0]),
@@ -660,6 +664,7 @@ fn constraint_deck(
             ("points", points.len().to_string()),
             ("timing", timing.clone()),
             ("step", deck::number(STEP)),
+            ("tmax", deck::number(MAX_STEP)),
             ("measure", measure.to_string()),
             ("report", criterion.deck_report("offset")),
         ],
@@ -676,6 +681,7 @@ fn pulse_deck(
     first_edge: Edge,
     vector: &Vector,
     stimulus: Stimulus,
+    settle: f64,
     bench: &Bench,
     header: &Header,
     spec: &Spec,
@@ -685,7 +691,7 @@ fn pulse_deck(
     let pin = vector.related.clone();
     ensure!(level_before(vector, &pin)? != first_edge.to_level(), "{} is already {} before its pulse", pin, u8::from(first_edge.to_level()));
     let second_edge = first_edge.opposite();
-    let base = stimulus.ready();
+    let base = stimulus.ready(settle);
 
     let slews = &spec.grid.constraint_slew;
     let mut points = Vec::new();
@@ -710,24 +716,26 @@ fn pulse_deck(
     let volts = |level: bool| deck::number(if level { bench.vdd } else { 0.0 });
     let rest = volts(!first_edge.to_level());
     let crest = if first_edge.to_level() { format!("{{crest*{}}}", deck::number(bench.vdd)) } else { format!("{{(1-crest)*{}}}", deck::number(bench.vdd)) };
+    let pulse = [
+        format!("{{pulse_start}} {}", rest),
+        format!("{{pulse_start+crest*ramp1}} {}", crest),
+        format!("{{max(pulse_end-crest*ramp2, pulse_start+crest*ramp1+1e-15)}} {}", crest),
+        format!("{{max(pulse_end, pulse_start+crest*ramp1+2e-15)}} {}", rest),
+    ]
+    .join(" ");
+    let opening = format!("V{} {} 0 PWL(", pin, pin);
     let mut sources = String::new();
-    for driven in &stimulus.pins {
-        let mut corners: Vec<String> = stimulus
-            .points(driven)
-            .into_iter()
-            .map(|(time, level)| match time {
-                Time::Fixed(at) => format!("{} {}", deck::number(at), deck::number(level)),
-                Time::Param(expression) => format!("{{{}}} {}", expression, deck::number(level)),
-            })
-            .collect();
-        if *driven == pin {
-            corners.push(format!("{{pulse_start}} {}", rest));
-            corners.push(format!("{{pulse_start+crest*ramp1}} {}", crest));
-            corners.push(format!("{{max(pulse_end-crest*ramp2, pulse_start+crest*ramp1+1e-15)}} {}", crest));
-            corners.push(format!("{{max(pulse_end, pulse_start+crest*ramp1+2e-15)}} {}", rest));
+    let mut found = false;
+    for line in stimulus.sources().lines() {
+        match line.strip_prefix(&opening).and_then(|corners| corners.strip_suffix(')')) {
+            Some(corners) => {
+                writeln!(sources, "{}{} {})", opening, corners, pulse).unwrap();
+                found = true;
+            }
+            None => writeln!(sources, "{}", line).unwrap(),
         }
-        writeln!(sources, "V{} {} 0 PWL({})", driven, driven, corners.join(" ")).unwrap();
     }
+    ensure!(found, "no source of {} among the stimulus", pin);
 
     // Each run stops after the second ramp and the output window
     let reference_time = if vector.related_edge == first_edge { "tedge" } else { "tedge + try" };
@@ -737,6 +745,7 @@ fn pulse_deck(
         1.0 - lead(header, second_edge)
     );
     let params = deck::params(&[
+        ("settle", settle),
         ("cload", spec.grid.load_min * 1e-12),
         ("ramp1", first_ramps[0]),
         ("ramp2", second_ramps[0]),
@@ -766,6 +775,7 @@ fn pulse_deck(
             ("points", points.len().to_string()),
             ("timing", timing.clone()),
             ("step", deck::number(STEP)),
+            ("tmax", deck::number(MAX_STEP)),
             ("measure", measure.to_string()),
             ("report", criterion.deck_report("width")),
         ],
@@ -819,6 +829,7 @@ pub fn measure(sequential: &Sequential, arcs: &[Arc], subckt: &Subckt, pool: &Po
 mod tests {
     use super::*;
     use crate::logic::{Levels, Sense};
+    use crate::sim::Pool;
     use std::path::Path;
 
     fn levels(clk: bool, d: bool, reset: bool) -> Levels {
@@ -826,30 +837,8 @@ mod tests {
     }
 
     fn header() -> Header {
-        Header {
-            library: "sky130_fd_sc_hd__tt_025C_1v80".into(),
-            time_unit: "1ns".into(),
-            voltage_unit: "1V".into(),
-            current_unit: "1mA".into(),
-            leakage_power_unit: "1nW".into(),
-            pulling_resistance_unit: "1kohm".into(),
-            capacitive_load_unit: (1.0, "pf".into()),
-            input_threshold_rise: 0.5,
-            input_threshold_fall: 0.5,
-            output_threshold_rise: 0.5,
-            output_threshold_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_lower_fall: 0.2,
-            slew_upper_rise: 0.8,
-            slew_upper_fall: 0.8,
-            slew_derate: 1.0,
-            default_max_transition: 1.5,
-            nom_process: 1.0,
-            nom_voltage: 1.8,
-            nom_temperature: 25.0,
-            operating_conditions: "tt_025C_1v80".into(),
-            voltage_map: vec![],
-        }
+        let spec = Spec::read(Path::new("specs/hd_sample.toml")).unwrap();
+        Header::read(&spec.liberty_header(&spec.corner[0]).unwrap()).unwrap()
     }
 
     fn constraint_vector(preamble: Vec<Levels>, start: Levels, pin: &str, edge: Edge, output_before: bool, output_edge: Option<Edge>) -> Vector {
@@ -1306,6 +1295,7 @@ mod tests {
                 ("quantity", search.quantity.to_string()),
                 ("timing", search.timing.clone()),
                 ("step", deck::number(STEP)),
+            ("tmax", deck::number(MAX_STEP)),
                 ("measure", search.measure.clone()),
                 ("report", search.report.clone()),
             ],
@@ -1321,26 +1311,84 @@ mod tests {
         Job { label: format!("spot check of {}", search.job.label), deck, expect }
     }
 
+    // -----------------------------------------------------------------------
+    // dfrtp_4 in ngspice
+    // -----------------------------------------------------------------------
+
+    fn pool(spec: &Spec, root: &Path) -> Pool {
+        Pool::new(root, spec.pool.jobs, &spec.models().unwrap(), &spec.corner[0].process).unwrap()
+    }
+
+    /// Runs the bisection at the smallest slews, then a separate deck at
+    /// each answer and 30% short of it: the first must pass, the second
+    /// fail, by the criterion on that deck's own reference.
+    #[test]
+    fn dfrtp_passes_at_each_answer_and_fails_short_of_it() {
+        let (mut spec, subckt) = sample();
+        spec.grid.constraint_slew.truncate(1);
+        let header = header();
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let arcs = dfrtp_arcs();
+        let picked = [(0, Edge::Rise), (1, Edge::Rise), (2, Edge::Rise), (3, Edge::Rise), (5, Edge::Fall)];
+        let searches: Vec<Search> = picked
+            .iter()
+            .map(|(index, edge)| {
+                let arc = &arcs[*index];
+                let vector = &arc.tables.iter().find(|(table, _)| table == edge).unwrap().1;
+                Search::new(arc, *edge, vector, &bench, &header, &spec).unwrap()
+            })
+            .collect();
+        let folder = tempfile::tempdir().unwrap();
+        let pool = pool(&spec, folder.path());
+
+        let results = pool.run(searches.iter().map(|search| search.job.clone()).collect());
+        let answers: Vec<Answer> = searches
+            .iter()
+            .zip(results)
+            .map(|(search, result)| search.read(&result.unwrap()).unwrap().answers[0])
+            .collect();
+
+        let spots: Vec<Job> = searches
+            .iter()
+            .zip(&answers)
+            .map(|(search, answer)| {
+                assert_eq!(answer.edge, None, "{}: {:?}", search.job.label, answer);
+                let short = answer.value - 0.3 * answer.value.abs();
+                assert!(answer.value - short > 4e-12, "{}: 30% of {:e} s is within two steps", search.job.label, answer.value);
+                spot_job(search, 0, &[answer.value, short])
+            })
+            .collect();
+        let results = pool.run(spots);
+        for ((search, answer), result) in searches.iter().zip(&answers).zip(results) {
+            let values = result.unwrap();
+            let criterion = &search.criterion;
+            let long = Run::read(&values, "p0_long", search.quantity, criterion).unwrap();
+            let reference = long.delay;
+            for (label, expected) in [("p0_spot_0", true), ("p0_spot_1", false)] {
+                let run = Run::read(&values, label, search.quantity, criterion).unwrap();
+                criterion.started(&run).unwrap();
+                let pass = criterion.passes(&run, reference).unwrap();
+                assert_eq!(pass, run.pass, "{} {}: deck and criterion differ", search.job.label, label);
+                assert_eq!(pass, expected, "{} {} at {:e} s (answer {:e} s): {:?}", search.job.label, label, run.quantity, answer.value, run);
+            }
+        }
+    }
+
+    /// Every table of dfrtp_4 on the full grid, about five core minutes.
+    /// Run with --ignored --nocapture for the figures.
     #[test]
     #[ignore]
-    fn write_decks() {
-        let (mut spec, subckt) = sample();
-        if let Ok(slews) = std::env::var("SLEWS") {
-            spec.grid.constraint_slew = slews.split(',').map(|slew| slew.parse().unwrap()).collect();
-        }
-        let corner = spec.corner[0].clone();
-        let bench = Bench::new(&spec, &corner, &subckt).unwrap();
-        std::fs::create_dir_all("build/decks").unwrap();
-        for arc in dfrtp_arcs() {
-            for (edge, vector) in &arc.tables {
-                let search = Search::new(&arc, *edge, vector, &bench, &header(), &spec).unwrap();
-                let name = format!("build/decks/{}_{}_{}.sp", arc.pin, arc.timing_type.liberty(), edge.name());
-                std::fs::write(&name, &search.job.deck).unwrap();
-                if let Ok(tries) = std::env::var(format!("SPOT_{}_{}_{}", arc.pin, arc.timing_type.liberty(), edge.name())) {
-                    let tries: Vec<f64> = tries.split(',').map(|value| value.parse().unwrap()).collect();
-                    std::fs::write(name.replace(".sp", ".spot.sp"), spot_job(&search, 0, &tries).deck).unwrap();
-                }
-            }
+    fn dfrtp_full_set() {
+        let (spec, subckt) = sample();
+        let folder = tempfile::tempdir().unwrap();
+        let pool = pool(&spec, folder.path());
+        let sequential = Sequential::Ff { clocked_on: "CLK".into(), next_state: "D".into(), clear: Some("!RESET_B".into()), preset: None };
+        let started = std::time::Instant::now();
+        let tables = measure(&sequential, &dfrtp_arcs(), &subckt, &pool, &header(), &spec, &spec.corner[0]).unwrap();
+        println!("{} tables in {:.0} s on {} workers", tables.len(), started.elapsed().as_secs_f64(), spec.pool.jobs);
+        for table in &tables {
+            let edges: Vec<String> = table.answers.iter().map(|answer| format!("{:?}", answer.edge)).collect();
+            println!("{} {} {} {}: {:.4?} {:?}", table.pin, table.related_pin, table.timing_type.liberty(), table.edge.name(), table.values(), edges);
         }
     }
 }

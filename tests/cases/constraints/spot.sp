@@ -25,7 +25,7 @@ while run lt {{spots}}
   alterparam {{quantity}} = $&try
   reset
 {{timing}}
-  tran {{step}} $&tstop
+  tran {{step}} $&tstop 0 {{tmax}}
 
 {{measure}}
 
