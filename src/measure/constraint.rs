@@ -9,6 +9,7 @@ use anyhow::{bail, ensure, Context, Result};
 
 use crate::deck::{self, Bench, Stimulus};
 use crate::liberty::header::Header;
+use crate::liberty::table::Table;
 use crate::logic::{Arc, Edge, Sequential, TimingType, Vector};
 use crate::netlist::Subckt;
 use crate::sim::{Job, Pool, Values};
@@ -43,7 +44,7 @@ pub const MAX_STEP: f64 = 100e-12;
 // Checks and their pass criteria
 // ---------------------------------------------------------------------------
 
-/// Flip-flop checks; the latch criteria are not written yet.
+/// Checks of flip-flops. Latch criteria are not written yet.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Check {
     Setup,
@@ -275,7 +276,7 @@ pub struct Bracket {
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum End {
+pub enum BracketEnd {
     Long,
     Short,
 }
@@ -289,7 +290,7 @@ pub struct Answer {
     pub reference: Option<f64>,
     /// Set when every step failed (the answer is the long end) or every
     /// step passed (the answer lies one step from the short end).
-    pub edge: Option<End>,
+    pub edge: Option<BracketEnd>,
 }
 
 pub fn labels(steps: usize) -> Vec<String> {
@@ -312,7 +313,9 @@ pub fn names(point: &str, quantity: &str, steps: usize, criterion: &Criterion) -
 /// Repeats a search from the values that its deck printed. Every run must
 /// be present, start from the old output level, sit at the offset that the
 /// decisions before it give and carry the decision that the criterion
-/// gives; the answer is the replay's, never the deck's.
+/// gives. The answer is the replay's, never the deck's. Values are printed
+/// to six digits, so a run within that of a limit can be decided apart,
+/// which fails the table.
 pub fn replay(values: &Values, point: &str, quantity: &str, bracket: Bracket, steps: usize, criterion: &Criterion) -> Result<Answer> {
     ensure!(bracket.long > bracket.short, "{}: long end {:e} s is not above short end {:e} s", point, bracket.long, bracket.short);
     ensure!(steps > 0, "{}: no bisection steps", point);
@@ -372,9 +375,9 @@ pub fn replay(values: &Values, point: &str, quantity: &str, bracket: Bracket, st
         ensure!(!values.contains_key(&extra), "{} was printed, beyond the {} steps", extra, steps);
 
         let edge = if good == bracket.long {
-            Some(End::Long)
+            Some(BracketEnd::Long)
         } else if bad == bracket.short {
-            Some(End::Short)
+            Some(BracketEnd::Short)
         } else {
             None
         };
@@ -455,8 +458,8 @@ pub struct Search {
     pub pin: String,
     pub related_pin: String,
     pub timing_type: TimingType,
-    /// rise_constraint or fall_constraint; for a pulse width, Rise is the
-    /// high pulse.
+    /// Rise for rise_constraint and Fall for fall_constraint. Of a pulse
+    /// width, Rise is the high pulse.
     pub edge: Edge,
     pub criterion: Criterion,
     pub quantity: &'static str,
@@ -490,6 +493,17 @@ impl ConstraintTable {
     /// Values in ns, in the order of `answers`.
     pub fn values(&self) -> Vec<f64> {
         self.answers.iter().map(|answer| answer.value * 1e9).collect()
+    }
+
+    /// The Liberty table, in ns.
+    pub fn table(&self) -> Result<Table> {
+        let values = self.values();
+        if self.index_2.is_empty() {
+            return Table::new_1d(self.index_1.clone(), values);
+        }
+        ensure!(values.len() == self.index_1.len() * self.index_2.len(), "{} values for a {} by {} table", values.len(), self.index_1.len(), self.index_2.len());
+        let rows = values.chunks(self.index_2.len()).map(<[f64]>::to_vec).collect();
+        Table::new(self.index_1.clone(), self.index_2.clone(), rows)
     }
 }
 
@@ -634,14 +648,13 @@ fn constraint_deck(
         sign
     );
 
-    let first = points[0].clone();
     let params = deck::params(&[
         ("settle", settle),
         ("cload", spec.grid.load_min * 1e-12),
         ("rrel", related_ramps[0]),
         ("rcon", constrained_ramps[0]),
         ("tclk", related_times[0]),
-        ("offset", first.bracket.long),
+        ("offset", points[0].bracket.long),
     ]);
     let longs: Vec<f64> = points.iter().map(|point| point.bracket.long).collect();
     let shorts: Vec<f64> = points.iter().map(|point| point.bracket.short).collect();
@@ -787,7 +800,7 @@ fn pulse_deck(
 // Entry point
 // ---------------------------------------------------------------------------
 
-/// One search for each constraint table of `arcs`; delay arcs are passed
+/// One search for each constraint table of `arcs`. Delay arcs are passed
 /// over.
 pub fn searches(sequential: &Sequential, arcs: &[Arc], bench: &Bench, header: &Header, spec: &Spec) -> Result<Vec<Search>> {
     if let Sequential::Latch { .. } = sequential {
@@ -1054,13 +1067,13 @@ mod tests {
         // Every step fails: the answer is the long end itself
         let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(511.5 * PICO));
         let answer = replay(&values, "p0", "offset", BRACKET, 9, &setup_criterion()).unwrap();
-        assert_eq!(answer.edge, Some(End::Long));
+        assert_eq!(answer.edge, Some(BracketEnd::Long));
         assert_eq!(answer.value, BRACKET.long);
 
         // Every step passes: the answer is one step above the short end
         let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(-511.5 * PICO));
         let answer = replay(&values, "p0", "offset", BRACKET, 9, &setup_criterion()).unwrap();
-        assert_eq!(answer.edge, Some(End::Short));
+        assert_eq!(answer.edge, Some(BracketEnd::Short));
         assert!((answer.value - (BRACKET.short + 2.0 * PICO)).abs() < 1e-6 * PICO, "{:e}", answer.value);
     }
 
@@ -1256,6 +1269,9 @@ mod tests {
         let mut values = synthetic(&search.criterion, search.points[0].bracket, spec.constraint.steps, model);
         let table = search.read(&values).unwrap();
         assert_eq!(table.values().len(), 1);
+        let liberty = table.table().unwrap();
+        assert_eq!((liberty.index_1.clone(), liberty.index_2.clone()), (vec![0.01], vec![0.01]));
+        assert!((liberty.values[0][0] - table.answers[0].value * 1e9).abs() < 1e-12);
         assert!(reach > 0.0);
         values.insert("p1_long_offset".into(), reach);
         assert!(search.read(&values).is_err());
