@@ -86,7 +86,8 @@ pub struct Run {
     pub initial: f64,
     /// Output voltage at the stop time.
     pub last: f64,
-    /// Seconds from the reference edge to the output's last crossing.
+    /// Seconds from the reference edge to the output's last crossing, or
+    /// to the stop time when it never crossed.
     pub delay: Option<f64>,
     /// Largest distance in volts of the output from its rail.
     pub excursion: Option<f64>,
