@@ -1,3 +1,1411 @@
 // ---------------------------------------------------------------------------
 // constraint.rs   setup, hold, recovery, removal and pulse-width searches
 // ---------------------------------------------------------------------------
+
+use std::collections::BTreeSet;
+use std::fmt::Write;
+
+use anyhow::{bail, ensure, Context, Result};
+
+use crate::deck::{self, Bench, Stimulus};
+use crate::liberty::header::Header;
+use crate::liberty::table::Table;
+use crate::logic::{Arc, Edge, Sequential, TimingType, Vector};
+use crate::netlist::Subckt;
+use crate::sim::{Job, Pool, Values};
+use crate::spec::{Corner, Spec};
+
+pub const CONSTRAINT: &str = include_str!("../../decks/constraint.sp");
+pub const PULSE: &str = include_str!("../../decks/pulse.sp");
+
+// ---------------------------------------------------------------------------
+// Limits
+// ---------------------------------------------------------------------------
+
+/// Growth of the delay over the reference that still passes.
+pub const PUSH_OUT: f64 = 0.10;
+/// Largest excursion of the output, as a share of the swing.
+pub const GLITCH: f64 = 0.10;
+/// Distance from the rail, as a share of the swing, of a settled output.
+pub const SETTLED: f64 = 0.10;
+/// The glitch window of an output edge opens once the output is this close
+/// to its new rail, so that the edge's own tail is not taken for a glitch.
+pub const ARRIVED: f64 = 0.05;
+
+/// Distance of each bracket end beyond both full ramps, in seconds.
+pub const REACH: f64 = 0.5e-9;
+/// Time left for the output after the later ramp ends, in seconds.
+pub const WINDOW: f64 = 2e-9;
+/// Transient step and largest internal step, in seconds.
+pub const STEP: f64 = 5e-12;
+pub const MAX_STEP: f64 = 100e-12;
+
+// ---------------------------------------------------------------------------
+// Checks and their pass criteria
+// ---------------------------------------------------------------------------
+
+/// Checks of flip-flops. Latch criteria are not written yet.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Check {
+    Setup,
+    Hold,
+    Recovery,
+    Removal,
+    PulseWidth,
+}
+
+impl Check {
+    pub fn of(timing_type: TimingType) -> Result<Check> {
+        Ok(match timing_type {
+            TimingType::SetupRising | TimingType::SetupFalling => Check::Setup,
+            TimingType::HoldRising | TimingType::HoldFalling => Check::Hold,
+            TimingType::RecoveryRising | TimingType::RecoveryFalling => Check::Recovery,
+            TimingType::RemovalRising | TimingType::RemovalFalling => Check::Removal,
+            TimingType::MinPulseWidth => Check::PulseWidth,
+            other => bail!("{} is not a constraint", other.liberty()),
+        })
+    }
+
+    /// Setup and recovery count the offset from the constrained edge
+    /// forward to the related edge; hold and removal the other way.
+    pub fn leads(self) -> bool {
+        matches!(self, Check::Setup | Check::Recovery)
+    }
+
+    pub fn counts_glitch(self) -> bool {
+        matches!(self, Check::Hold | Check::Removal | Check::PulseWidth)
+    }
+}
+
+/// Values that one transient of a search prints.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Run {
+    /// Offset or pulse width, in seconds.
+    pub quantity: f64,
+    /// Output voltage before the first measured ramp.
+    pub initial: f64,
+    /// Output voltage at the stop time.
+    pub last: f64,
+    /// Seconds from the reference edge to the output's last crossing, or
+    /// to the stop time when it never crossed.
+    pub delay: Option<f64>,
+    /// Largest distance in volts of the output from its rail.
+    pub excursion: Option<f64>,
+    /// The deck's own decision.
+    pub pass: bool,
+}
+
+/// Pass criterion of one check and one vector.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Criterion {
+    pub check: Check,
+    pub vdd: f64,
+    /// Output level before the measured ramps.
+    pub before: bool,
+    /// Output level that a passing run ends at.
+    pub after: bool,
+    /// The output makes an edge whose delay counts.
+    pub timed: bool,
+}
+
+impl Criterion {
+    pub fn new(check: Check, vector: &Vector, vdd: f64) -> Result<Criterion> {
+        ensure!(vdd > 0.0, "supply {} V is not positive", vdd);
+        let timed = vector.output_edge.is_some();
+        match check {
+            Check::Removal if timed => bail!("a removal vector keeps the forced level on {}, so it has no output edge", vector.output),
+            Check::Setup | Check::Recovery | Check::PulseWidth if !timed => {
+                bail!("a {:?} vector needs an output edge on {}", check, vector.output)
+            }
+            _ => {}
+        }
+        if let Some(edge) = vector.output_edge {
+            ensure!(edge.to_level() != vector.output_before, "{} is already {} before its {} edge", vector.output, u8::from(vector.output_before), edge.name());
+        }
+        let after = vector.output_edge.map_or(vector.output_before, Edge::to_level);
+        Ok(Criterion { check, vdd, before: vector.output_before, after, timed })
+    }
+
+    fn rail(&self, level: bool) -> f64 {
+        if level {
+            self.vdd
+        } else {
+            0.0
+        }
+    }
+
+    /// A run that did not start from the old output level has a broken
+    /// preamble, which is an error rather than a failing step.
+    pub fn started(&self, run: &Run) -> Result<()> {
+        let distance = (run.initial - self.rail(self.before)).abs();
+        ensure!(
+            distance <= SETTLED * self.vdd,
+            "output starts at {:.4} V, {:.4} V from its old rail",
+            run.initial,
+            distance
+        );
+        Ok(())
+    }
+
+    pub fn passes(&self, run: &Run, reference: Option<f64>) -> Result<bool> {
+        let mut pass = (run.last - self.rail(self.after)).abs() <= SETTLED * self.vdd;
+        if self.timed {
+            let delay = run.delay.context("no delay printed")?;
+            let reference = reference.context("no reference delay")?;
+            ensure!(reference > 0.0, "reference delay {:e} s is not positive", reference);
+            pass &= delay <= (1.0 + PUSH_OUT) * reference;
+        }
+        if self.check.counts_glitch() {
+            let excursion = run.excursion.context("no excursion printed")?;
+            pass &= excursion <= GLITCH * self.vdd;
+        }
+        Ok(pass)
+    }
+
+    /// Names that each run prints after its point and label.
+    pub fn fields(&self, quantity: &str) -> Vec<String> {
+        let mut fields = vec![quantity.to_string(), "initial".into(), "final".into()];
+        if self.timed {
+            fields.push("delay".into());
+        }
+        if self.check.counts_glitch() {
+            fields.push("excursion".into());
+        }
+        fields.push("pass".into());
+        fields
+    }
+
+    /// Control lines that measure one run and decide it as `passes` does.
+    /// The deck provides `base`, `tref`, `tstop`, `run` and `reference`.
+    pub fn deck_lines(&self, output: &str, threshold: f64) -> String {
+        let probe = format!("v({})", output);
+        let rail = deck::number(self.rail(self.after));
+        let band = deck::number(SETTLED * self.vdd);
+        let mut out = String::new();
+
+        writeln!(out, "    meas tran initial find {} at=$&base", probe).unwrap();
+        writeln!(out, "    let tail = {}[length(time) - 1]", probe).unwrap();
+        let mut terms = vec![format!("(abs(tail - {}) le {})", rail, band)];
+
+        // Delay to the last crossing, or to the stop time when the output
+        // never crossed, so that no measurement can fail
+        if self.timed {
+            let (compare, direction) = if self.after { ("gt", "rise") } else { ("lt", "fall") };
+            let level = deck::number(threshold);
+            writeln!(out, "    let crossed = vecmax(({} {} {}) * (time ge base))", probe, compare, level).unwrap();
+            writeln!(out, "    if crossed gt 0").unwrap();
+            writeln!(out, "      meas tran arrival when {}={} {}=last from=$&base", probe, level, direction).unwrap();
+            writeln!(out, "    else").unwrap();
+            writeln!(out, "      let arrival = tstop").unwrap();
+            writeln!(out, "    end").unwrap();
+            writeln!(out, "    let delay = arrival - tref").unwrap();
+            writeln!(out, "    if run lt 0").unwrap();
+            writeln!(out, "      let const.reference = delay").unwrap();
+            writeln!(out, "    end").unwrap();
+            terms.push(format!("(delay le {} * reference)", deck::number(1.0 + PUSH_OUT)));
+        }
+
+        // Excursion from the rail, after an output edge has arrived
+        if self.check.counts_glitch() {
+            let distance = format!("abs({} - {})", probe, rail);
+            if self.timed {
+                writeln!(out, "    let near = ({} le {}) * (time ge base)", distance, deck::number(ARRIVED * self.vdd)).unwrap();
+                writeln!(out, "    let arrived = time[length(time) - 1]").unwrap();
+                writeln!(out, "    if vecmax(near) gt 0").unwrap();
+                writeln!(out, "      let arrived = vecmin(time + 1 - near)").unwrap();
+                writeln!(out, "    end").unwrap();
+                writeln!(out, "    let excursion = vecmax({} * (time ge arrived))", distance).unwrap();
+            } else {
+                writeln!(out, "    let excursion = vecmax({} * (time ge base))", distance).unwrap();
+            }
+            terms.push(format!("(excursion le {})", deck::number(GLITCH * self.vdd)));
+        }
+
+        writeln!(out, "    let pass = {}", terms.join(" * ")).unwrap();
+        out
+    }
+
+    /// Echo lines of one run, named as `Run::read` expects.
+    pub fn deck_report(&self, quantity: &str) -> String {
+        let mut out = String::new();
+        for field in self.fields(quantity) {
+            let vector = match field.as_str() {
+                "initial" => "initial",
+                "final" => "tail",
+                "delay" => "delay",
+                "excursion" => "excursion",
+                "pass" => "pass",
+                _ => "try",
+            };
+            writeln!(out, "    echo \"value: p{{$&point}}_{{$label}}_{} = $&{}\"", field, vector).unwrap();
+        }
+        out.trim_end().to_string()
+    }
+}
+
+impl Run {
+    /// Reads the run printed under `prefix` (point and label).
+    pub fn read(values: &Values, prefix: &str, quantity: &str, criterion: &Criterion) -> Result<Run> {
+        let get = |field: &str| -> Result<f64> {
+            let name = format!("{}_{}", prefix, field);
+            let value = *values.get(&name).with_context(|| format!("{} was not printed", name))?;
+            ensure!(value.is_finite(), "{} is {}", name, value);
+            Ok(value)
+        };
+        let pass = get("pass")?;
+        ensure!(pass == 0.0 || pass == 1.0, "{}_pass is {}, neither 0 nor 1", prefix, pass);
+        Ok(Run {
+            quantity: get(quantity)?,
+            initial: get("initial")?,
+            last: get("final")?,
+            delay: if criterion.timed { Some(get("delay")?) } else { None },
+            excursion: if criterion.check.counts_glitch() { Some(get("excursion")?) } else { None },
+            pass: pass == 1.0,
+        })
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Bisection replay
+// ---------------------------------------------------------------------------
+
+/// Passing (long) and failing (short) ends of a search, in seconds.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bracket {
+    pub long: f64,
+    pub short: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum BracketEnd {
+    Long,
+    Short,
+}
+
+/// Result of one search point.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Answer {
+    /// Offset or width of the last passing run, in seconds.
+    pub value: f64,
+    /// Delay of the long run, in seconds, where the criterion counts one.
+    pub reference: Option<f64>,
+    /// Set when every step failed (the answer is the long end) or every
+    /// step passed (the answer lies one step from the short end).
+    pub edge: Option<BracketEnd>,
+}
+
+pub fn labels(steps: usize) -> Vec<String> {
+    let mut labels = vec!["long".to_string(), "short".to_string()];
+    labels.extend((1..=steps).map(|step| format!("step_{}", step)));
+    labels
+}
+
+/// Every name that one point of a search prints.
+pub fn names(point: &str, quantity: &str, steps: usize, criterion: &Criterion) -> Vec<String> {
+    let mut names = Vec::new();
+    for label in labels(steps) {
+        for field in criterion.fields(quantity) {
+            names.push(format!("{}_{}_{}", point, label, field));
+        }
+    }
+    names
+}
+
+/// Repeats a search from the values that its deck printed. Every run must
+/// be present, start from the old output level, sit at the offset that the
+/// decisions before it give and carry the decision that the criterion
+/// gives. The answer is the replay's, never the deck's. Values are printed
+/// to six digits, so a run within that of a limit can be decided apart,
+/// which fails the table.
+pub fn replay(values: &Values, point: &str, quantity: &str, bracket: Bracket, steps: usize, criterion: &Criterion) -> Result<Answer> {
+    ensure!(bracket.long > bracket.short, "{}: long end {:e} s is not above short end {:e} s", point, bracket.long, bracket.short);
+    ensure!(steps > 0, "{}: no bisection steps", point);
+    let span = bracket.long - bracket.short;
+    let tolerance = 1e-5 * span;
+
+    let read = |label: &str, at: f64| -> Result<Run> {
+        let run = Run::read(values, &format!("{}_{}", point, label), quantity, criterion)?;
+        ensure!(
+            (run.quantity - at).abs() <= tolerance,
+            "{} {} ran at {:e} s, the search gives {:e} s",
+            label,
+            quantity,
+            run.quantity,
+            at
+        );
+        criterion.started(&run).with_context(|| label.to_string())?;
+        Ok(run)
+    };
+    let decide = |label: &str, run: &Run, reference: Option<f64>| -> Result<bool> {
+        let pass = criterion.passes(run, reference).with_context(|| label.to_string())?;
+        ensure!(
+            pass == run.pass,
+            "{}: the deck decided {} and the replay {}",
+            label,
+            verdict(run.pass),
+            verdict(pass)
+        );
+        Ok(pass)
+    };
+
+    let result = (|| -> Result<Answer> {
+        // Bracket ends
+        let long = read("long", bracket.long)?;
+        let reference = if criterion.timed { long.delay } else { None };
+        if !decide("long", &long, reference)? {
+            bail!("the bracket does not bracket: the long {} {:e} s fails", quantity, bracket.long);
+        }
+        let short = read("short", bracket.short)?;
+        if decide("short", &short, reference)? {
+            bail!("the bracket does not bracket: the short {} {:e} s passes", quantity, bracket.short);
+        }
+
+        // Bisection steps
+        let (mut good, mut bad) = (bracket.long, bracket.short);
+        for step in 1..=steps {
+            let label = format!("step_{}", step);
+            let at = (good + bad) / 2.0;
+            let run = read(&label, at)?;
+            if decide(&label, &run, reference)? {
+                good = at;
+            } else {
+                bad = at;
+            }
+        }
+        let extra = format!("{}_step_{}_{}", point, steps + 1, quantity);
+        ensure!(!values.contains_key(&extra), "{} was printed, beyond the {} steps", extra, steps);
+
+        let edge = if good == bracket.long {
+            Some(BracketEnd::Long)
+        } else if bad == bracket.short {
+            Some(BracketEnd::Short)
+        } else {
+            None
+        };
+        Ok(Answer { value: good, reference, edge })
+    })();
+    result.with_context(|| format!("search {}", point))
+}
+
+fn verdict(pass: bool) -> &'static str {
+    if pass {
+        "pass"
+    } else {
+        "fail"
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Ramps
+// ---------------------------------------------------------------------------
+
+/// Full-swing duration in seconds of an input edge whose library slew is
+/// `slew` ns.
+pub fn ramp(header: &Header, edge: Edge, slew: f64) -> Result<f64> {
+    ensure!(slew > 0.0, "slew {} ns is not positive", slew);
+    let span = match edge {
+        Edge::Rise => header.slew_upper_rise - header.slew_lower_rise,
+        Edge::Fall => header.slew_upper_fall - header.slew_lower_fall,
+    };
+    ensure!(span > 0.0 && span <= 1.0, "slew thresholds of the {} edge span {}", edge.name(), span);
+    ensure!(header.slew_derate > 0.0, "slew derate {} is not positive", header.slew_derate);
+    Ok(slew * 1e-9 * header.slew_derate / span)
+}
+
+/// Share of the full ramp, from its start, at which an input edge crosses
+/// its threshold.
+pub fn lead(header: &Header, edge: Edge) -> f64 {
+    match edge {
+        Edge::Rise => header.input_threshold_rise,
+        Edge::Fall => 1.0 - header.input_threshold_fall,
+    }
+}
+
+fn output_threshold(header: &Header, edge: Edge, vdd: f64) -> f64 {
+    match edge {
+        Edge::Rise => header.output_threshold_rise * vdd,
+        Edge::Fall => header.output_threshold_fall * vdd,
+    }
+}
+
+/// Values for `compose`, each in parentheses, because ngspice reads a
+/// negative entry after another as a subtraction.
+fn list(values: &[f64]) -> String {
+    values.iter().map(|value| format!("({})", deck::number(*value))).collect::<Vec<_>>().join(" ")
+}
+
+fn level_before(vector: &Vector, pin: &str) -> Result<bool> {
+    vector.start.get(pin).copied().with_context(|| format!("{} is not driven by the start vector", pin))
+}
+
+// ---------------------------------------------------------------------------
+// Searches
+// ---------------------------------------------------------------------------
+
+/// One point of a table: library slews in ns, the bracket in seconds and
+/// the deck parameters that the point sets.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Point {
+    pub related_slew: f64,
+    /// None for a pulse width, whose only slew is its pin's own.
+    pub constrained_slew: Option<f64>,
+    pub bracket: Bracket,
+    pub params: Vec<(&'static str, f64)>,
+}
+
+/// One constraint table and the ngspice job that searches it.
+#[derive(Clone, Debug)]
+pub struct Search {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: TimingType,
+    /// Rise for rise_constraint and Fall for fall_constraint. Of a pulse
+    /// width, Rise is the high pulse.
+    pub edge: Edge,
+    pub criterion: Criterion,
+    pub quantity: &'static str,
+    pub steps: usize,
+    pub points: Vec<Point>,
+    /// Time in seconds at which the output's old level is read.
+    pub base: f64,
+    /// Control lines that place the stop time and reference edge of a run
+    /// at `try`, and those that measure, decide and print it.
+    pub timing: String,
+    pub measure: String,
+    pub report: String,
+    pub job: Job,
+}
+
+/// A finished table. Indexes are library slews in ns: index_1 the related
+/// pin's, index_2 the constrained pin's (empty for a pulse width).
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConstraintTable {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: TimingType,
+    pub edge: Edge,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    /// Row-major over index_1, then index_2.
+    pub answers: Vec<Answer>,
+}
+
+impl ConstraintTable {
+    /// Values in ns, in the order of `answers`.
+    pub fn values(&self) -> Vec<f64> {
+        self.answers.iter().map(|answer| answer.value * 1e9).collect()
+    }
+
+    /// The Liberty table, in ns.
+    pub fn table(&self) -> Result<Table> {
+        let values = self.values();
+        if self.index_2.is_empty() {
+            return Table::new_1d(self.index_1.clone(), values);
+        }
+        ensure!(values.len() == self.index_1.len() * self.index_2.len(), "{} values for a {} by {} table", values.len(), self.index_1.len(), self.index_2.len());
+        let rows = values.chunks(self.index_2.len()).map(<[f64]>::to_vec).collect();
+        Table::new(self.index_1.clone(), self.index_2.clone(), rows)
+    }
+}
+
+impl Search {
+    /// Builds the search of one table of `arc`: `edge` picks the table and
+    /// `vector` is the one that the arc holds for it.
+    pub fn new(arc: &Arc, edge: Edge, vector: &Vector, bench: &Bench, header: &Header, spec: &Spec) -> Result<Search> {
+        let check = Check::of(arc.timing_type)?;
+        let criterion = Criterion::new(check, vector, bench.vdd)?;
+        let slews = &spec.grid.constraint_slew;
+        ensure!(!slews.is_empty(), "grid.constraint_slew is empty");
+        ensure!(spec.constraint.steps > 0, "constraint.steps is zero");
+        ensure!(bench.subckt.ports.iter().any(|port| *port == vector.output), "{} is no port of {}", vector.output, bench.subckt.name);
+        let output_edge = vector.output_edge.unwrap_or(if vector.output_before { Edge::Fall } else { Edge::Rise });
+        let threshold = output_threshold(header, output_edge, bench.vdd);
+        let title = format!("{} {} {} of {} against {}", bench.subckt.name, arc.timing_type.liberty(), edge.name(), arc.pin, arc.related_pin);
+        let stimulus = Stimulus::new(&vector.preamble, &vector.start, bench.vdd)?;
+        let settle = deck::settle_time(header.default_max_transition * 1e-9);
+        let base = stimulus.ready(settle);
+
+        let measure = criterion.deck_lines(&vector.output, threshold);
+        let (quantity, points, timing, deck) = if check == Check::PulseWidth {
+            ensure!(vector.constrained.is_none(), "a pulse-width vector has no constrained pin");
+            ensure!(vector.related == arc.pin, "the pulse of {} is driven on {}", arc.pin, vector.related);
+            pulse_deck(&title, edge, vector, stimulus, settle, bench, header, spec, &criterion, &measure)?
+        } else {
+            let (pin, constrained_edge) = vector.constrained.clone().context("a constraint vector needs a constrained pin")?;
+            ensure!(pin == arc.pin && vector.related == arc.related_pin, "vector constrains {} against {}, the arc {} against {}", pin, vector.related, arc.pin, arc.related_pin);
+            ensure!(constrained_edge == edge, "the {} table needs a {} edge on {}, the vector makes a {} edge", edge.name(), edge.name(), pin, constrained_edge.name());
+            constraint_deck(&title, check, constrained_edge, vector, stimulus, settle, bench, header, spec, &criterion, &measure)?
+        };
+
+        let mut expect = Vec::new();
+        for index in 0..points.len() {
+            expect.extend(names(&format!("p{}", index), quantity, spec.constraint.steps, &criterion));
+        }
+        Ok(Search {
+            pin: arc.pin.clone(),
+            related_pin: arc.related_pin.clone(),
+            timing_type: arc.timing_type,
+            edge,
+            criterion,
+            quantity,
+            steps: spec.constraint.steps,
+            points,
+            base,
+            timing,
+            measure,
+            report: criterion.deck_report(quantity),
+            job: Job { label: title, deck, expect },
+        })
+    }
+
+    /// Replays every point from the job's values.
+    pub fn read(&self, values: &Values) -> Result<ConstraintTable> {
+        let expected: BTreeSet<String> = self.job.expect.iter().cloned().collect();
+        if let Some(stray) = values.keys().find(|name| !expected.contains(*name)) {
+            bail!("{}: {} was printed and not expected", self.job.label, stray);
+        }
+
+        let mut answers = Vec::new();
+        for (index, point) in self.points.iter().enumerate() {
+            let answer = replay(values, &format!("p{}", index), self.quantity, point.bracket, self.steps, &self.criterion)
+                .with_context(|| format!("{}, slews {:?}", self.job.label, (point.related_slew, point.constrained_slew)))?;
+            answers.push(answer);
+        }
+
+        let mut index_1: Vec<f64> = Vec::new();
+        let mut index_2: Vec<f64> = Vec::new();
+        for point in &self.points {
+            if !index_1.contains(&point.related_slew) {
+                index_1.push(point.related_slew);
+            }
+            if let Some(slew) = point.constrained_slew {
+                if !index_2.contains(&slew) {
+                    index_2.push(slew);
+                }
+            }
+        }
+        Ok(ConstraintTable {
+            pin: self.pin.clone(),
+            related_pin: self.related_pin.clone(),
+            timing_type: self.timing_type,
+            edge: self.edge,
+            index_1,
+            index_2,
+            answers,
+        })
+    }
+}
+
+/// Setup, hold, recovery or removal deck over the whole slew grid.
+#[allow(clippy::too_many_arguments)]
+fn constraint_deck(
+    title: &str,
+    check: Check,
+    constrained_edge: Edge,
+    vector: &Vector,
+    mut stimulus: Stimulus,
+    settle: f64,
+    bench: &Bench,
+    header: &Header,
+    spec: &Spec,
+    criterion: &Criterion,
+    measure: &str,
+) -> Result<(&'static str, Vec<Point>, String, String)> {
+    let (pin, _) = vector.constrained.clone().unwrap();
+    ensure!(level_before(vector, &pin)? != constrained_edge.to_level(), "{} is already {} before its {} edge", pin, u8::from(constrained_edge.to_level()), constrained_edge.name());
+    ensure!(level_before(vector, &vector.related)? != vector.related_edge.to_level(), "{} is already {} before its {} edge", vector.related, u8::from(vector.related_edge.to_level()), vector.related_edge.name());
+    let base = stimulus.ready(settle);
+    let sign = if check.leads() { "-" } else { "+" };
+
+    // Both ends lie REACH beyond both full ramps, and the earliest ramp of
+    // either end starts at `base`
+    let slews = &spec.grid.constraint_slew;
+    let mut points = Vec::new();
+    let (mut related_ramps, mut constrained_ramps, mut related_times) = (Vec::new(), Vec::new(), Vec::new());
+    for &related_slew in slews {
+        for &constrained_slew in slews {
+            let related_ramp = ramp(header, vector.related_edge, related_slew)?;
+            let constrained_ramp = ramp(header, constrained_edge, constrained_slew)?;
+            let reach = deck::femtoseconds(REACH + related_ramp + constrained_ramp);
+            related_ramps.push(related_ramp);
+            constrained_ramps.push(constrained_ramp);
+            let time = deck::femtoseconds(base + reach + constrained_ramp);
+            related_times.push(time);
+            points.push(Point {
+                related_slew,
+                constrained_slew: Some(constrained_slew),
+                bracket: Bracket { long: reach, short: -reach },
+                params: vec![("rrel", related_ramp), ("rcon", constrained_ramp), ("tclk", time)],
+            });
+        }
+    }
+
+    stimulus.ramp(&vector.related, vector.related_edge, &format!("tclk-{}*rrel", lead(header, vector.related_edge)), "rrel")?;
+    stimulus.ramp(&pin, constrained_edge, &format!("tclk{}offset-{}*rcon", sign, lead(header, constrained_edge)), "rcon")?;
+
+    // Each run stops after the later ramp and the output window
+    let timing = format!(
+        "    let const.tcon = tclk {} try\n    let const.tref = tclk\n    let const.tstop = window + ((tclk + rrel) + (tcon + rcon) + abs((tclk + rrel) - (tcon + rcon))) / 2",
+        sign
+    );
+
+    let params = deck::params(&[
+        ("settle", settle),
+        ("cload", spec.grid.load_min * 1e-12),
+        ("rrel", related_ramps[0]),
+        ("rcon", constrained_ramps[0]),
+        ("tclk", related_times[0]),
+        ("offset", points[0].bracket.long),
+    ]);
+    let longs: Vec<f64> = points.iter().map(|point| point.bracket.long).collect();
+    let shorts: Vec<f64> = points.iter().map(|point| point.bracket.short).collect();
+    let text = deck::fill(
+        CONSTRAINT,
+        &[
+            ("title", title.to_string()),
+            ("header", bench.header()),
+            ("params", params),
+            ("stimulus", stimulus.sources()),
+            ("output", vector.output.clone()),
+            ("related_ramps", list(&related_ramps)),
+            ("constrained_ramps", list(&constrained_ramps)),
+            ("related_times", list(&related_times)),
+            ("long_ends", list(&longs)),
+            ("short_ends", list(&shorts)),
+            ("base", deck::number(base)),
+            ("window", deck::number(WINDOW)),
+            ("steps", spec.constraint.steps.to_string()),
+            ("points", points.len().to_string()),
+            ("timing", timing.clone()),
+            ("step", deck::number(STEP)),
+            ("tmax", deck::number(MAX_STEP)),
+            ("measure", measure.to_string()),
+            ("report", criterion.deck_report("offset")),
+        ],
+    )?;
+    Ok(("offset", points, timing, text))
+}
+
+/// Pulse-width deck over the pin's own slews. The pulse source is written
+/// here rather than by `Stimulus`, because a pulse narrower than its ramps
+/// must be cut to a triangle that never reaches the far rail.
+#[allow(clippy::too_many_arguments)]
+fn pulse_deck(
+    title: &str,
+    first_edge: Edge,
+    vector: &Vector,
+    stimulus: Stimulus,
+    settle: f64,
+    bench: &Bench,
+    header: &Header,
+    spec: &Spec,
+    criterion: &Criterion,
+    measure: &str,
+) -> Result<(&'static str, Vec<Point>, String, String)> {
+    let pin = vector.related.clone();
+    ensure!(level_before(vector, &pin)? != first_edge.to_level(), "{} is already {} before its pulse", pin, u8::from(first_edge.to_level()));
+    let second_edge = first_edge.opposite();
+    let base = stimulus.ready(settle);
+
+    let slews = &spec.grid.constraint_slew;
+    let mut points = Vec::new();
+    let (mut first_ramps, mut second_ramps, mut edge_times) = (Vec::new(), Vec::new(), Vec::new());
+    for &slew in slews {
+        let first_ramp = ramp(header, first_edge, slew)?;
+        let second_ramp = ramp(header, second_edge, slew)?;
+        first_ramps.push(first_ramp);
+        second_ramps.push(second_ramp);
+        let time = deck::femtoseconds(base + first_ramp);
+        edge_times.push(time);
+        let long = deck::femtoseconds(REACH + first_ramp + second_ramp);
+        points.push(Point {
+            related_slew: slew,
+            constrained_slew: None,
+            bracket: Bracket { long, short: 0.0 },
+            params: vec![("ramp1", first_ramp), ("ramp2", second_ramp), ("tedge", time)],
+        });
+    }
+
+    // Sources: the pulse pin's preamble points, then its cut pulse
+    let volts = |level: bool| deck::number(if level { bench.vdd } else { 0.0 });
+    let rest = volts(!first_edge.to_level());
+    let crest = if first_edge.to_level() { format!("{{crest*{}}}", deck::number(bench.vdd)) } else { format!("{{(1-crest)*{}}}", deck::number(bench.vdd)) };
+    let pulse = [
+        format!("{{pulse_start}} {}", rest),
+        format!("{{pulse_start+crest*ramp1}} {}", crest),
+        format!("{{max(pulse_end-crest*ramp2, pulse_start+crest*ramp1+1e-15)}} {}", crest),
+        format!("{{max(pulse_end, pulse_start+crest*ramp1+2e-15)}} {}", rest),
+    ]
+    .join(" ");
+    let opening = format!("V{} {} 0 PWL(", pin, pin);
+    let mut sources = String::new();
+    let mut found = false;
+    for line in stimulus.sources().lines() {
+        match line.strip_prefix(&opening).and_then(|corners| corners.strip_suffix(')')) {
+            Some(corners) => {
+                writeln!(sources, "{}{} {})", opening, corners, pulse).unwrap();
+                found = true;
+            }
+            None => writeln!(sources, "{}", line).unwrap(),
+        }
+    }
+    ensure!(found, "no source of {} among the stimulus", pin);
+
+    // Each run stops after the second ramp and the output window
+    let reference_time = if vector.related_edge == first_edge { "tedge" } else { "tedge + try" };
+    let timing = format!(
+        "    let const.tref = {}\n    let const.tstop = tedge + try + {} * ramp2 + window",
+        reference_time,
+        1.0 - lead(header, second_edge)
+    );
+    let params = deck::params(&[
+        ("settle", settle),
+        ("cload", spec.grid.load_min * 1e-12),
+        ("ramp1", first_ramps[0]),
+        ("ramp2", second_ramps[0]),
+        ("tedge", edge_times[0]),
+        ("width", points[0].bracket.long),
+    ]);
+    let longs: Vec<f64> = points.iter().map(|point| point.bracket.long).collect();
+    let shorts: Vec<f64> = points.iter().map(|point| point.bracket.short).collect();
+    let text = deck::fill(
+        PULSE,
+        &[
+            ("title", title.to_string()),
+            ("header", bench.header()),
+            ("params", params),
+            ("first_lead", lead(header, first_edge).to_string()),
+            ("second_tail", (1.0 - lead(header, second_edge)).to_string()),
+            ("stimulus", sources),
+            ("output", vector.output.clone()),
+            ("first_ramps", list(&first_ramps)),
+            ("second_ramps", list(&second_ramps)),
+            ("edge_times", list(&edge_times)),
+            ("long_ends", list(&longs)),
+            ("short_ends", list(&shorts)),
+            ("base", deck::number(base)),
+            ("window", deck::number(WINDOW)),
+            ("steps", spec.constraint.steps.to_string()),
+            ("points", points.len().to_string()),
+            ("timing", timing.clone()),
+            ("step", deck::number(STEP)),
+            ("tmax", deck::number(MAX_STEP)),
+            ("measure", measure.to_string()),
+            ("report", criterion.deck_report("width")),
+        ],
+    )?;
+    Ok(("width", points, timing, text))
+}
+
+// ---------------------------------------------------------------------------
+// Entry point
+// ---------------------------------------------------------------------------
+
+/// One search for each constraint table of `arcs`. Delay arcs are passed
+/// over.
+pub fn searches(sequential: &Sequential, arcs: &[Arc], bench: &Bench, header: &Header, spec: &Spec) -> Result<Vec<Search>> {
+    if let Sequential::Latch { .. } = sequential {
+        bail!("{}: latch constraints have no criteria yet", bench.subckt.name);
+    }
+    let mut searches = Vec::new();
+    for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
+        for (edge, vector) in &arc.tables {
+            searches.push(Search::new(arc, *edge, vector, bench, header, spec)?);
+        }
+    }
+    Ok(searches)
+}
+
+/// Searches every constraint table of `arcs` (delay arcs are passed over)
+/// in one batch on the pool. Any failed search fails the call, and the
+/// error lists each failure.
+pub fn measure(sequential: &Sequential, arcs: &[Arc], subckt: &Subckt, pool: &Pool, header: &Header, spec: &Spec, corner: &Corner) -> Result<Vec<ConstraintTable>> {
+    let bench = Bench::new(spec, corner, subckt)?;
+    let searches = searches(sequential, arcs, &bench, header, spec)?;
+
+    let results = pool.run(searches.iter().map(|search| search.job.clone()).collect());
+    ensure!(results.len() == searches.len(), "the pool returned {} results for {} jobs", results.len(), searches.len());
+    let mut tables = Vec::new();
+    let mut failures = Vec::new();
+    for (search, result) in searches.iter().zip(results) {
+        match result.and_then(|values| search.read(&values)) {
+            Ok(table) => tables.push(table),
+            Err(error) => failures.push(format!("{}: {:#}", search.job.label, error)),
+        }
+    }
+    if !failures.is_empty() {
+        bail!("{} of {} constraint searches failed:\n{}", failures.len(), searches.len(), failures.join("\n"));
+    }
+    Ok(tables)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::logic::{Levels, Sense};
+    use crate::sim::Pool;
+    use std::path::Path;
+
+    fn levels(clk: bool, d: bool, reset: bool) -> Levels {
+        [("CLK", clk), ("D", d), ("RESET_B", reset)].iter().map(|(pin, level)| (pin.to_string(), *level)).collect()
+    }
+
+    fn header() -> Header {
+        let spec = Spec::read(Path::new("specs/hd_sample.toml")).unwrap();
+        Header::read(&spec.liberty_header(&spec.corner[0]).unwrap()).unwrap()
+    }
+
+    fn constraint_vector(preamble: Vec<Levels>, start: Levels, pin: &str, edge: Edge, output_before: bool, output_edge: Option<Edge>) -> Vector {
+        Vector {
+            preamble,
+            start,
+            related: "CLK".into(),
+            related_edge: Edge::Rise,
+            constrained: Some((pin.into(), edge)),
+            output: "Q".into(),
+            output_edge,
+            output_before,
+        }
+    }
+
+    fn arc(pin: &str, related_pin: &str, timing_type: TimingType, tables: Vec<(Edge, Vector)>) -> Arc {
+        Arc { pin: pin.into(), related_pin: related_pin.into(), timing_type, sense: None::<Sense>, when: None, tables }
+    }
+
+    /// dfrtp_4 constraint arcs, built by hand until recognition writes them.
+    fn dfrtp_arcs() -> Vec<Arc> {
+        let (low, high) = (false, true);
+        let capture = |d| vec![levels(low, d, high), levels(high, d, high), levels(low, d, high)];
+        let clear = |d| vec![levels(low, d, low), levels(low, d, high)];
+
+        // Setup: the clock takes the new D, so the output follows
+        let setup_rise = constraint_vector(capture(low), levels(low, low, high), "D", Edge::Rise, low, Some(Edge::Rise));
+        let setup_fall = constraint_vector(capture(high), levels(low, high, high), "D", Edge::Fall, high, Some(Edge::Fall));
+
+        // Hold: the clock takes the old D, which the output had not held
+        let hold_rise = constraint_vector(capture(high), levels(low, low, high), "D", Edge::Rise, high, Some(Edge::Fall));
+        let hold_fall = constraint_vector(clear(low), levels(low, high, high), "D", Edge::Fall, low, Some(Edge::Rise));
+
+        // Recovery and removal: D is 1 while the clear lets go
+        let cleared = vec![levels(low, high, low)];
+        let recovery = constraint_vector(cleared.clone(), levels(low, high, low), "RESET_B", Edge::Rise, low, Some(Edge::Rise));
+        let removal = constraint_vector(cleared, levels(low, high, low), "RESET_B", Edge::Rise, low, None);
+
+        // Pulses: a high clock pulse takes D on its first edge, a low one on
+        // its second; the clear pulse comes with the clock high
+        let pulse = |preamble: Vec<Levels>, start: Levels, related: &str, related_edge: Edge, output_before: bool, output_edge: Edge| Vector {
+            preamble,
+            start,
+            related: related.into(),
+            related_edge,
+            constrained: None,
+            output: "Q".into(),
+            output_edge: Some(output_edge),
+            output_before,
+        };
+        let clock_high = pulse(vec![levels(low, high, low)], levels(low, high, high), "CLK", Edge::Rise, low, Edge::Rise);
+        let clock_low = pulse(vec![levels(low, low, low), levels(high, low, high)], levels(high, high, high), "CLK", Edge::Rise, low, Edge::Rise);
+        let clear_low = pulse(capture(high), levels(high, high, high), "RESET_B", Edge::Fall, high, Edge::Fall);
+
+        vec![
+            arc("D", "CLK", TimingType::SetupRising, vec![(Edge::Rise, setup_rise), (Edge::Fall, setup_fall)]),
+            arc("D", "CLK", TimingType::HoldRising, vec![(Edge::Rise, hold_rise), (Edge::Fall, hold_fall)]),
+            arc("RESET_B", "CLK", TimingType::RecoveryRising, vec![(Edge::Rise, recovery)]),
+            arc("RESET_B", "CLK", TimingType::RemovalRising, vec![(Edge::Rise, removal)]),
+            arc("CLK", "CLK", TimingType::MinPulseWidth, vec![(Edge::Rise, clock_high), (Edge::Fall, clock_low)]),
+            arc("RESET_B", "RESET_B", TimingType::MinPulseWidth, vec![(Edge::Fall, clear_low)]),
+        ]
+    }
+
+    // -----------------------------------------------------------------------
+    // Synthetic deck output
+    // -----------------------------------------------------------------------
+
+    const VDD: f64 = 1.8;
+    const PICO: f64 = 1e-12;
+
+    fn setup_criterion() -> Criterion {
+        Criterion { check: Check::Setup, vdd: VDD, before: false, after: true, timed: true }
+    }
+
+    fn hold_criterion() -> Criterion {
+        Criterion { check: Check::Hold, vdd: VDD, before: true, after: false, timed: true }
+    }
+
+    fn removal_criterion() -> Criterion {
+        Criterion { check: Check::Removal, vdd: VDD, before: false, after: false, timed: false }
+    }
+
+    /// A setup-like cell: the output rises 200 ps after the clock when the
+    /// offset is at least `edge`, 300 ps after it within 20 ps short of
+    /// that, and never below.
+    fn cell_model(edge: f64) -> impl Fn(f64) -> Run {
+        move |offset| {
+            let (last, delay) = if offset >= edge {
+                (VDD, 200.0 * PICO)
+            } else if offset >= edge - 20.0 * PICO {
+                (VDD, 300.0 * PICO)
+            } else {
+                (0.0, 2000.0 * PICO)
+            };
+            Run { quantity: offset, initial: 0.0, last, delay: Some(delay), excursion: Some(0.0), pass: false }
+        }
+    }
+
+    fn put(values: &mut Values, prefix: &str, criterion: &Criterion, run: &Run, pass: bool) {
+        values.insert(format!("{}_offset", prefix), run.quantity);
+        values.insert(format!("{}_initial", prefix), run.initial);
+        values.insert(format!("{}_final", prefix), run.last);
+        if criterion.timed {
+            values.insert(format!("{}_delay", prefix), run.delay.unwrap());
+        }
+        if criterion.check.counts_glitch() {
+            values.insert(format!("{}_excursion", prefix), run.excursion.unwrap());
+        }
+        values.insert(format!("{}_pass", prefix), if pass { 1.0 } else { 0.0 });
+    }
+
+    /// What a correct deck prints for point p0.
+    fn synthetic(criterion: &Criterion, bracket: Bracket, steps: usize, model: impl Fn(f64) -> Run) -> Values {
+        let mut values = Values::new();
+        let long = model(bracket.long);
+        let reference = long.delay;
+        put(&mut values, "p0_long", criterion, &long, criterion.passes(&long, reference).unwrap());
+        let short = model(bracket.short);
+        put(&mut values, "p0_short", criterion, &short, criterion.passes(&short, reference).unwrap());
+        let (mut good, mut bad) = (bracket.long, bracket.short);
+        for step in 1..=steps {
+            let at = (good + bad) / 2.0;
+            let run = model(at);
+            let pass = criterion.passes(&run, reference).unwrap();
+            put(&mut values, &format!("p0_step_{}", step), criterion, &run, pass);
+            if pass {
+                good = at;
+            } else {
+                bad = at;
+            }
+        }
+        values
+    }
+
+    const BRACKET: Bracket = Bracket { long: 512.0 * PICO, short: -512.0 * PICO };
+
+    fn error_of(values: &Values, steps: usize) -> String {
+        format!("{:#}", replay(values, "p0", "offset", BRACKET, steps, &setup_criterion()).unwrap_err())
+    }
+
+    // -----------------------------------------------------------------------
+    // Replay
+    // -----------------------------------------------------------------------
+
+    #[test]
+    fn replay_finds_the_edge_within_one_step() {
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        let answer = replay(&values, "p0", "offset", BRACKET, 9, &setup_criterion()).unwrap();
+        assert_eq!(answer.edge, None);
+        assert_eq!(answer.reference, Some(200.0 * PICO));
+        assert!(answer.value >= 101.0 * PICO && answer.value < 103.0 * PICO, "{:e}", answer.value);
+    }
+
+    #[test]
+    fn replay_honours_the_step_count() {
+        for steps in [1, 4, 9] {
+            let values = synthetic(&setup_criterion(), BRACKET, steps, cell_model(101.0 * PICO));
+            let answer = replay(&values, "p0", "offset", BRACKET, steps, &setup_criterion()).unwrap();
+            let resolution = 1024.0 * PICO / f64::powi(2.0, steps as i32);
+            assert!(answer.value - 101.0 * PICO < resolution, "{} steps: {:e}", steps, answer.value);
+        }
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        assert!(error_of(&values, 8).contains("p0_step_9_offset was printed"), "{}", error_of(&values, 8));
+        assert!(error_of(&values, 10).contains("p0_step_10_pass was not printed"), "{}", error_of(&values, 10));
+    }
+
+    #[test]
+    fn replay_rejects_a_deck_decision_that_differs() {
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        let flipped = 1.0 - values["p0_step_4_pass"];
+        values.insert("p0_step_4_pass".into(), flipped);
+        let error = error_of(&values, 9);
+        assert!(error.contains("step_4: the deck decided"), "{}", error);
+
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        values.insert("p0_long_pass".into(), 0.0);
+        assert!(error_of(&values, 9).contains("long: the deck decided fail and the replay pass"));
+    }
+
+    #[test]
+    fn replay_rejects_a_missing_step() {
+        for field in ["offset", "initial", "final", "delay", "pass"] {
+            let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+            values.remove(&format!("p0_step_6_{}", field));
+            let error = error_of(&values, 9);
+            assert!(error.contains(&format!("p0_step_6_{} was not printed", field)), "{}", error);
+        }
+    }
+
+    #[test]
+    fn replay_rejects_an_offset_that_does_not_follow() {
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        let moved = values["p0_step_3_offset"] + 1.0 * PICO;
+        values.insert("p0_step_3_offset".into(), moved);
+        assert!(error_of(&values, 9).contains("step_3 offset ran at"));
+
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        values.insert("p0_short_offset".into(), -500.0 * PICO);
+        assert!(error_of(&values, 9).contains("short offset ran at"));
+    }
+
+    #[test]
+    fn replay_rejects_a_bracket_that_does_not_bracket() {
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(600.0 * PICO));
+        assert!(error_of(&values, 9).contains("the long offset 5.12e-10 s fails"), "{}", error_of(&values, 9));
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(-600.0 * PICO));
+        assert!(error_of(&values, 9).contains("the short offset -5.12e-10 s passes"), "{}", error_of(&values, 9));
+    }
+
+    #[test]
+    fn replay_reports_an_answer_at_the_bracket_edge() {
+        // Every step fails: the answer is the long end itself
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(511.5 * PICO));
+        let answer = replay(&values, "p0", "offset", BRACKET, 9, &setup_criterion()).unwrap();
+        assert_eq!(answer.edge, Some(BracketEnd::Long));
+        assert_eq!(answer.value, BRACKET.long);
+
+        // Every step passes: the answer is one step above the short end
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(-511.5 * PICO));
+        let answer = replay(&values, "p0", "offset", BRACKET, 9, &setup_criterion()).unwrap();
+        assert_eq!(answer.edge, Some(BracketEnd::Short));
+        assert!((answer.value - (BRACKET.short + 2.0 * PICO)).abs() < 1e-6 * PICO, "{:e}", answer.value);
+    }
+
+    #[test]
+    fn replay_rejects_a_broken_preamble_and_garbled_values() {
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        values.insert("p0_step_2_initial".into(), 0.19 * VDD);
+        assert!(error_of(&values, 9).contains("output starts at"));
+
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        values.insert("p0_step_2_pass".into(), 0.5);
+        assert!(error_of(&values, 9).contains("neither 0 nor 1"));
+
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        values.insert("p0_step_5_delay".into(), f64::NAN);
+        assert!(error_of(&values, 9).contains("p0_step_5_delay is NaN"));
+
+        let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        let reversed = Bracket { long: BRACKET.short, short: BRACKET.long };
+        assert!(replay(&values, "p0", "offset", reversed, 9, &setup_criterion()).is_err());
+        assert!(replay(&values, "p0", "offset", BRACKET, 0, &setup_criterion()).is_err());
+    }
+
+    #[test]
+    fn replay_of_an_untimed_removal() {
+        let criterion = removal_criterion();
+        let model = |offset: f64| Run {
+            quantity: offset,
+            initial: 0.0,
+            last: if offset >= 40.0 * PICO { 0.0 } else { VDD },
+            delay: None,
+            excursion: Some(if offset >= 40.0 * PICO { 0.01 } else { VDD }),
+            pass: false,
+        };
+        let values = synthetic(&criterion, BRACKET, 9, model);
+        assert!(!values.contains_key("p0_long_delay"));
+        let answer = replay(&values, "p0", "offset", BRACKET, 9, &criterion).unwrap();
+        assert_eq!(answer.reference, None);
+        assert!(answer.value >= 40.0 * PICO && answer.value < 42.0 * PICO);
+    }
+
+    // -----------------------------------------------------------------------
+    // Criteria at their limits
+    // -----------------------------------------------------------------------
+
+    fn run(last: f64, delay: Option<f64>, excursion: Option<f64>) -> Run {
+        Run { quantity: 0.0, initial: 0.0, last, delay, excursion, pass: false }
+    }
+
+    #[test]
+    fn push_out_limit_in_both_orders() {
+        let criterion = setup_criterion();
+        let reference = Some(200.0 * PICO);
+        assert!(criterion.passes(&run(VDD, Some(219.9 * PICO), None), reference).unwrap());
+        assert!(!criterion.passes(&run(VDD, Some(220.1 * PICO), None), reference).unwrap());
+        assert!(criterion.passes(&run(VDD, Some(180.0 * PICO), None), Some(240.0 * PICO)).unwrap());
+        assert!(!criterion.passes(&run(VDD, Some(240.0 * PICO), None), Some(180.0 * PICO)).unwrap());
+    }
+
+    #[test]
+    fn settled_level_limit_on_both_rails() {
+        let rising = setup_criterion();
+        let reference = Some(200.0 * PICO);
+        assert!(rising.passes(&run(0.901 * VDD, Some(200.0 * PICO), None), reference).unwrap());
+        assert!(!rising.passes(&run(0.899 * VDD, Some(200.0 * PICO), None), reference).unwrap());
+        let falling = Criterion { before: true, after: false, ..rising };
+        assert!(falling.passes(&run(0.099 * VDD, Some(200.0 * PICO), None), reference).unwrap());
+        assert!(!falling.passes(&run(0.101 * VDD, Some(200.0 * PICO), None), reference).unwrap());
+    }
+
+    #[test]
+    fn hold_limits() {
+        let criterion = hold_criterion();
+        let reference = Some(200.0 * PICO);
+        let inside = run(0.0, Some(219.9 * PICO), Some(0.099 * VDD));
+        assert!(criterion.passes(&inside, reference).unwrap());
+        assert!(!criterion.passes(&Run { excursion: Some(0.101 * VDD), ..inside }, reference).unwrap());
+        assert!(!criterion.passes(&Run { delay: Some(220.1 * PICO), ..inside }, reference).unwrap());
+        assert!(!criterion.passes(&Run { last: 0.101 * VDD, ..inside }, reference).unwrap());
+        assert!(criterion.passes(&Run { last: 0.099 * VDD, ..inside }, reference).unwrap());
+    }
+
+    #[test]
+    fn removal_limits() {
+        let criterion = removal_criterion();
+        assert!(criterion.passes(&run(0.0, None, Some(0.099 * VDD)), None).unwrap());
+        assert!(!criterion.passes(&run(0.0, None, Some(0.101 * VDD)), None).unwrap());
+        assert!(!criterion.passes(&run(0.101 * VDD, None, Some(0.0)), None).unwrap());
+        assert!(criterion.passes(&run(0.099 * VDD, None, Some(0.0)), None).unwrap());
+    }
+
+    #[test]
+    fn pulse_width_limits() {
+        let criterion = Criterion { check: Check::PulseWidth, vdd: VDD, before: true, after: false, timed: true };
+        let reference = Some(200.0 * PICO);
+        let inside = run(0.099 * VDD, Some(219.9 * PICO), Some(0.099 * VDD));
+        assert!(criterion.passes(&inside, reference).unwrap());
+        assert!(!criterion.passes(&Run { last: 0.101 * VDD, ..inside }, reference).unwrap());
+        assert!(!criterion.passes(&Run { delay: Some(220.1 * PICO), ..inside }, reference).unwrap());
+        assert!(!criterion.passes(&Run { excursion: Some(0.101 * VDD), ..inside }, reference).unwrap());
+    }
+
+    #[test]
+    fn criteria_refuse_missing_values() {
+        let timed = setup_criterion();
+        assert!(timed.passes(&run(VDD, None, None), Some(200.0 * PICO)).is_err());
+        assert!(timed.passes(&run(VDD, Some(200.0 * PICO), None), None).is_err());
+        assert!(timed.passes(&run(VDD, Some(200.0 * PICO), None), Some(0.0)).is_err());
+        assert!(hold_criterion().passes(&run(0.0, Some(200.0 * PICO), None), Some(200.0 * PICO)).is_err());
+        assert!(removal_criterion().passes(&run(0.0, None, None), None).is_err());
+    }
+
+    #[test]
+    fn start_level_limit() {
+        let criterion = hold_criterion();
+        let at = |initial: f64| Run { initial, ..run(0.0, None, None) };
+        assert!(criterion.started(&at(0.901 * VDD)).is_ok());
+        assert!(criterion.started(&at(0.899 * VDD)).is_err());
+        assert!(removal_criterion().started(&at(0.099 * VDD)).is_ok());
+        assert!(removal_criterion().started(&at(0.101 * VDD)).is_err());
+    }
+
+    #[test]
+    fn criteria_follow_the_vector() {
+        let arcs = dfrtp_arcs();
+        let setup = &arcs[0].tables[0].1;
+        assert!(Criterion::new(Check::Setup, setup, VDD).unwrap().timed);
+        assert!(Criterion::new(Check::Removal, setup, VDD).is_err());
+        let removal = &arcs[3].tables[0].1;
+        assert!(!Criterion::new(Check::Removal, removal, VDD).unwrap().timed);
+        assert!(Criterion::new(Check::Setup, removal, VDD).is_err());
+        assert!(Criterion::new(Check::Recovery, removal, VDD).is_err());
+        assert!(Criterion::new(Check::Setup, setup, 0.0).is_err());
+        let mut wrong = setup.clone();
+        wrong.output_before = true;
+        assert!(Criterion::new(Check::Setup, &wrong, VDD).is_err());
+        assert!(Check::of(TimingType::RisingEdge).is_err());
+    }
+
+    // -----------------------------------------------------------------------
+    // Decks
+    // -----------------------------------------------------------------------
+
+    #[test]
+    fn searches_cover_the_grid() {
+        let (spec, subckt) = sample();
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let sequential = Sequential::Ff { clocked_on: "CLK".into(), next_state: "D".into(), clear: Some("!RESET_B".into()), preset: None };
+        let found = searches(&sequential, &dfrtp_arcs(), &bench, &header(), &spec).unwrap();
+        assert_eq!(found.len(), 9);
+        let slews = spec.grid.constraint_slew.len();
+        for search in &found {
+            let points = if search.timing_type == TimingType::MinPulseWidth { slews } else { slews * slews };
+            assert_eq!(search.points.len(), points, "{}", search.job.label);
+            let runs = points * (spec.constraint.steps + 2);
+            assert_eq!(search.job.expect.len(), runs * search.criterion.fields(search.quantity).len());
+            assert!(search.job.deck.starts_with("sunode "));
+            assert!(!search.job.deck.contains("{{"));
+            for point in &search.points {
+                assert!(point.bracket.long > point.bracket.short);
+            }
+        }
+
+        let latch = Sequential::Latch { enable: "GATE".into(), data_in: "D".into(), clear: None, preset: None };
+        assert!(searches(&latch, &dfrtp_arcs(), &bench, &header(), &spec).is_err());
+    }
+
+    #[test]
+    fn search_refuses_a_vector_for_another_table() {
+        let (spec, subckt) = sample();
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let arcs = dfrtp_arcs();
+        let setup = &arcs[0];
+        assert!(Search::new(setup, Edge::Fall, &setup.tables[0].1, &bench, &header(), &spec).is_err());
+        let mut swapped = setup.tables[0].1.clone();
+        swapped.start.insert("D".into(), true);
+        assert!(Search::new(setup, Edge::Rise, &swapped, &bench, &header(), &spec).is_err());
+        let pulse = &arcs[4];
+        let mut high = pulse.tables[0].1.clone();
+        high.start.insert("CLK".into(), true);
+        assert!(Search::new(pulse, Edge::Rise, &high, &bench, &header(), &spec).is_err());
+    }
+
+    #[test]
+    fn stray_names_fail_the_table() {
+        let (mut spec, subckt) = sample();
+        spec.grid.constraint_slew = vec![0.01];
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let arcs = dfrtp_arcs();
+        let search = Search::new(&arcs[0], Edge::Rise, &arcs[0].tables[0].1, &bench, &header(), &spec).unwrap();
+        let reach = search.points[0].bracket.long;
+        let model = cell_model(37.0 * PICO);
+        let mut values = synthetic(&search.criterion, search.points[0].bracket, spec.constraint.steps, model);
+        let table = search.read(&values).unwrap();
+        assert_eq!(table.values().len(), 1);
+        let liberty = table.table().unwrap();
+        assert_eq!((liberty.index_1.clone(), liberty.index_2.clone()), (vec![0.01], vec![0.01]));
+        assert!((liberty.values[0][0] - table.answers[0].value * 1e9).abs() < 1e-12);
+        assert!(reach > 0.0);
+        values.insert("p1_long_offset".into(), reach);
+        assert!(search.read(&values).is_err());
+    }
+
+    fn sample() -> (Spec, Subckt) {
+        let spec = Spec::read(Path::new("specs/hd_sample.toml")).unwrap();
+        let subckt = crate::netlist::read_file(&spec.netlist().unwrap(), "sky130_fd_sc_hd__dfrtp_4").unwrap();
+        (spec, subckt)
+    }
+
+    const SPOT: &str = include_str!("../../tests/cases/constraints/spot.sp");
+
+    /// A deck that is not the bisection: the long end of one point, then
+    /// each of `tries`, printed as long and spot_0, spot_1 and so on.
+    fn spot_job(search: &Search, point: usize, tries: &[f64]) -> Job {
+        let netlist = search.job.deck.split_once('\n').unwrap().1.split("\n.control\n").next().unwrap();
+        let params = &search.points[point].params;
+        let mut state: Vec<&str> = params.iter().map(|(name, _)| *name).collect();
+        state.extend(["tcon", "tref", "tstop", "try", "reference"]);
+        let state: String = state.iter().map(|name| format!("let {} = 0\n", name)).collect();
+        let point_params: String = params.iter().map(|(name, value)| format!("let const.{0} = {1}\nalterparam {0} = {1}\n", name, deck::number(*value))).collect();
+        let mut all = vec![search.points[point].bracket.long];
+        all.extend_from_slice(tries);
+        let deck = deck::fill(
+            SPOT,
+            &[
+                ("title", search.job.label.clone()),
+                ("netlist", netlist.to_string()),
+                ("base", deck::number(search.base)),
+                ("window", deck::number(WINDOW)),
+                ("state", state),
+                ("point", point.to_string()),
+                ("point_params", point_params),
+                ("tries", list(&all)),
+                ("spots", tries.len().to_string()),
+                ("quantity", search.quantity.to_string()),
+                ("timing", search.timing.clone()),
+                ("step", deck::number(STEP)),
+            ("tmax", deck::number(MAX_STEP)),
+                ("measure", search.measure.clone()),
+                ("report", search.report.clone()),
+            ],
+        )
+        .unwrap();
+        let mut expect = Vec::new();
+        let labels = std::iter::once("long".to_string()).chain((0..tries.len()).map(|index| format!("spot_{}", index)));
+        for label in labels {
+            for field in search.criterion.fields(search.quantity) {
+                expect.push(format!("p{}_{}_{}", point, label, field));
+            }
+        }
+        Job { label: format!("spot check of {}", search.job.label), deck, expect }
+    }
+
+    // -----------------------------------------------------------------------
+    // dfrtp_4 in ngspice
+    // -----------------------------------------------------------------------
+
+    fn pool(spec: &Spec, root: &Path) -> Pool {
+        Pool::new(root, spec.pool.jobs, &spec.models().unwrap(), &spec.corner[0].process).unwrap()
+    }
+
+    /// Runs the bisection at the smallest slews, then a separate deck at
+    /// each answer and 30% short of it: the first must pass, the second
+    /// fail, by the criterion on that deck's own reference.
+    #[test]
+    fn dfrtp_passes_at_each_answer_and_fails_short_of_it() {
+        let (mut spec, subckt) = sample();
+        spec.grid.constraint_slew.truncate(1);
+        let header = header();
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let arcs = dfrtp_arcs();
+        let picked = [(0, Edge::Rise), (1, Edge::Rise), (2, Edge::Rise), (3, Edge::Rise), (5, Edge::Fall)];
+        let searches: Vec<Search> = picked
+            .iter()
+            .map(|(index, edge)| {
+                let arc = &arcs[*index];
+                let vector = &arc.tables.iter().find(|(table, _)| table == edge).unwrap().1;
+                Search::new(arc, *edge, vector, &bench, &header, &spec).unwrap()
+            })
+            .collect();
+        let folder = tempfile::tempdir().unwrap();
+        let pool = pool(&spec, folder.path());
+
+        let results = pool.run(searches.iter().map(|search| search.job.clone()).collect());
+        let answers: Vec<Answer> = searches
+            .iter()
+            .zip(results)
+            .map(|(search, result)| search.read(&result.unwrap()).unwrap().answers[0])
+            .collect();
+
+        let spots: Vec<Job> = searches
+            .iter()
+            .zip(&answers)
+            .map(|(search, answer)| {
+                assert_eq!(answer.edge, None, "{}: {:?}", search.job.label, answer);
+                let short = answer.value - 0.3 * answer.value.abs();
+                assert!(answer.value - short > 4e-12, "{}: 30% of {:e} s is within two steps", search.job.label, answer.value);
+                spot_job(search, 0, &[answer.value, short])
+            })
+            .collect();
+        let results = pool.run(spots);
+        for ((search, answer), result) in searches.iter().zip(&answers).zip(results) {
+            let values = result.unwrap();
+            let criterion = &search.criterion;
+            let long = Run::read(&values, "p0_long", search.quantity, criterion).unwrap();
+            let reference = long.delay;
+            for (label, expected) in [("p0_spot_0", true), ("p0_spot_1", false)] {
+                let run = Run::read(&values, label, search.quantity, criterion).unwrap();
+                criterion.started(&run).unwrap();
+                let pass = criterion.passes(&run, reference).unwrap();
+                assert_eq!(pass, run.pass, "{} {}: deck and criterion differ", search.job.label, label);
+                assert_eq!(pass, expected, "{} {} at {:e} s (answer {:e} s): {:?}", search.job.label, label, run.quantity, answer.value, run);
+            }
+        }
+    }
+
+    /// Every table of dfrtp_4 on the full grid, about five core minutes.
+    /// Run with --ignored --nocapture for the figures.
+    #[test]
+    #[ignore]
+    fn dfrtp_full_set() {
+        let (spec, subckt) = sample();
+        let folder = tempfile::tempdir().unwrap();
+        let pool = pool(&spec, folder.path());
+        let sequential = Sequential::Ff { clocked_on: "CLK".into(), next_state: "D".into(), clear: Some("!RESET_B".into()), preset: None };
+        let started = std::time::Instant::now();
+        let tables = measure(&sequential, &dfrtp_arcs(), &subckt, &pool, &header(), &spec, &spec.corner[0]).unwrap();
+        println!("{} tables in {:.0} s on {} workers", tables.len(), started.elapsed().as_secs_f64(), spec.pool.jobs);
+        for table in &tables {
+            let edges: Vec<String> = table.answers.iter().map(|answer| format!("{:?}", answer.edge)).collect();
+            println!("{} {} {} {}: {:.4?} {:?}", table.pin, table.related_pin, table.timing_type.liberty(), table.edge.name(), table.values(), edges);
+        }
+    }
+}
