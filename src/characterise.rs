@@ -10,7 +10,7 @@ use anyhow::{bail, Context, Result};
 use crate::deck::Bench;
 use crate::liberty::header::Header;
 use crate::liberty::writer::{self, Direction, PgPin, PgType, StateGroup, Timing};
-use crate::liberty::{area, table::Table};
+use crate::liberty::area;
 use crate::logic::{self, Arc, Cell, Edge, PinRole, Sequential, Vector};
 use crate::measure::{self, constraint, Request};
 use crate::netlist;
@@ -189,16 +189,6 @@ struct Measured {
     max_load: f64,
 }
 
-fn constraint_table(found: &constraint::ConstraintTable) -> Result<Table> {
-    let values: Vec<f64> = found.values().iter().map(|seconds| seconds * 1e9).collect();
-    if found.index_2.is_empty() {
-        Table::new_1d(found.index_1.clone(), values)
-    } else {
-        let rows = values.chunks(found.index_2.len()).map(|row| row.to_vec()).collect();
-        Table::new(found.index_1.clone(), found.index_2.clone(), rows)
-    }
-}
-
 fn liberty_cell(cell: &Cell, area: f64, measured: &Measured, max_transition: f64) -> Result<writer::Cell> {
     let (power, ground) = rail_names(cell);
     let mut pins = Vec::new();
@@ -240,7 +230,7 @@ fn liberty_cell(cell: &Cell, area: f64, measured: &Measured, max_transition: f64
                 }
             } else {
                 for found in measured.constraints.iter().filter(|found| found.pin == arc.pin && found.related_pin == arc.related_pin && found.timing_type == arc.timing_type) {
-                    let table = constraint_table(found)?;
+                    let table = found.table()?;
                     match found.edge {
                         Edge::Rise => timing.rise_constraint = Some(table),
                         Edge::Fall => timing.fall_constraint = Some(table),
@@ -328,7 +318,7 @@ fn cell_at_corner(spec: &Spec, corner: &Corner, header: &Header, pool: &Pool, na
     eprintln!("sunode: {}: constraint and pulse-width searches", name);
     let constraints = constraint::measure(&cell.sequential, &cell.arcs, &subckt, pool, header, spec, corner)?;
     for found in &constraints {
-        let values: Vec<String> = found.values().iter().map(|seconds| format!("{:.1}", seconds * 1e12)).collect();
+        let values: Vec<String> = found.values().iter().map(|ns| format!("{:.1}", ns * 1e3)).collect();
         report.constraints.push((format!("{} {} to {} {}", found.timing_type.liberty(), found.related_pin, found.pin, found.edge.name()), values.join(" ")));
     }
 

@@ -8,6 +8,7 @@ use std::process::ExitCode;
 use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 
+use sunode::characterise;
 use sunode::compare;
 use sunode::logic;
 use sunode::netlist;
@@ -31,6 +32,17 @@ enum Command {
         /// Cell names; every cell of the specification when none is given
         cells: Vec<String>,
     },
+    /// Characterise every cell of a specification at every corner and write Liberty.
+    Characterise {
+        #[arg(long, default_value = "specs/hd_sample.toml")]
+        spec: PathBuf,
+        /// ngspice processes at once, in place of the specification's pool.jobs
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Where to write the run report, in place of OUT/report.md
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
     /// Compare a cell's arc set with the kit's shipped Liberty on arc metadata only.
     Compare {
         #[arg(long, default_value = "specs/hd_sample.toml")]
@@ -44,6 +56,28 @@ enum Command {
         /// Cell names; every cell of the specification when none is given
         cells: Vec<String>,
     },
+}
+
+fn characterise(spec_path: &PathBuf, jobs: Option<usize>, report: Option<&PathBuf>) -> Result<()> {
+    let mut spec = Spec::read(spec_path)?;
+    if let Some(jobs) = jobs {
+        anyhow::ensure!(jobs > 0, "--jobs must be positive");
+        spec.pool.jobs = jobs;
+    }
+    let started = std::time::Instant::now();
+    let outcome = characterise::run(&spec, spec_path)?;
+    let text = characterise::report_text(spec_path, &outcome);
+    let report = report.cloned().unwrap_or_else(|| spec.out.join("report.md"));
+    if let Some(parent) = report.parent() {
+        std::fs::create_dir_all(parent)?;
+    }
+    std::fs::write(&report, text).with_context(|| format!("writing {}", report.display()))?;
+    eprintln!("sunode: wrote {}", report.display());
+    for entry in &outcome.left_out {
+        eprintln!("sunode: left out of the Liberty: {}: {}", entry.what, entry.why);
+    }
+    eprintln!("sunode: characterised in {:.0} s", started.elapsed().as_secs_f64());
+    Ok(())
 }
 
 fn compare(spec: &PathBuf, corner: &str, liberty: Option<&PathBuf>, cells: &[String]) -> Result<()> {
@@ -88,6 +122,7 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Command::Arcs { spec, cells } => arcs(spec, cells),
+        Command::Characterise { spec, jobs, report } => characterise(spec, *jobs, report.as_ref()),
         Command::Compare { spec, corner, liberty, cells } => compare(spec, corner, liberty.as_ref(), cells),
     };
     match result {

@@ -809,11 +809,35 @@ pub fn searches(sequential: &Sequential, arcs: &[Arc], bench: &Bench, header: &H
     }
     let mut searches = Vec::new();
     for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
-        for (edge, vector) in &arc.tables {
-            searches.push(Search::new(arc, *edge, vector, bench, header, spec)?);
+        for (edge, vectors) in &arc.tables {
+            for vector in vectors {
+                searches.push(Search::new(arc, *edge, vector, bench, header, spec)?);
+            }
         }
     }
     Ok(searches)
+}
+
+/// Merges the searches of one table's side states: at each point the largest
+/// requirement, which is the one a timer must meet whatever the state.
+pub fn worst_of(tables: Vec<ConstraintTable>) -> Result<ConstraintTable> {
+    let mut tables = tables.into_iter();
+    let mut worst = tables.next().context("no side state was searched")?;
+    for table in tables {
+        ensure!(
+            table.pin == worst.pin && table.related_pin == worst.related_pin && table.timing_type == worst.timing_type && table.edge == worst.edge,
+            "side states of different tables cannot be merged"
+        );
+        ensure!(table.index_1 == worst.index_1 && table.index_2 == worst.index_2, "side states were searched on different grids");
+        ensure!(table.answers.len() == worst.answers.len(), "side states have different point counts");
+        for (kept, answer) in worst.answers.iter_mut().zip(table.answers) {
+            ensure!(kept.value.is_finite() && answer.value.is_finite(), "a side state gave no number");
+            if answer.value > kept.value {
+                *kept = answer;
+            }
+        }
+    }
+    Ok(worst)
 }
 
 /// Searches every constraint table of `arcs` (delay arcs are passed over)
@@ -836,7 +860,19 @@ pub fn measure(sequential: &Sequential, arcs: &[Arc], subckt: &Subckt, pool: &Po
     if !failures.is_empty() {
         bail!("{} of {} constraint searches failed:\n{}", failures.len(), searches.len(), failures.join("\n"));
     }
-    Ok(tables)
+
+    // One table for each arc and edge, the worst side state at each point
+    let mut groups: Vec<Vec<ConstraintTable>> = Vec::new();
+    for table in tables {
+        match groups.iter_mut().find(|group| {
+            let first = &group[0];
+            first.pin == table.pin && first.related_pin == table.related_pin && first.timing_type == table.timing_type && first.edge == table.edge
+        }) {
+            Some(group) => group.push(table),
+            None => groups.push(vec![table]),
+        }
+    }
+    groups.into_iter().map(worst_of).collect()
 }
 
 #[cfg(test)]
@@ -845,6 +881,32 @@ mod tests {
     use crate::logic::{Levels, Sense};
     use crate::sim::Pool;
     use std::path::Path;
+
+    fn answers(values: &[f64]) -> ConstraintTable {
+        ConstraintTable {
+            pin: "D".into(),
+            related_pin: "CLK".into(),
+            timing_type: TimingType::SetupRising,
+            edge: Edge::Rise,
+            index_1: vec![0.01, 0.5],
+            index_2: Vec::new(),
+            answers: values.iter().map(|&value| Answer { value, reference: None, edge: None }).collect(),
+        }
+    }
+
+    #[test]
+    fn side_states_merge_to_the_largest_in_either_order() {
+        let (low, high) = (answers(&[10e-12, -5e-12]), answers(&[12e-12, -7e-12]));
+        let merged = worst_of(vec![low.clone(), high.clone()]).unwrap();
+        assert_eq!(merged.values(), vec![0.012, -0.005]);
+        let merged = worst_of(vec![high, low.clone()]).unwrap();
+        assert_eq!(merged.values(), vec![0.012, -0.005]);
+        assert!(worst_of(Vec::new()).is_err());
+        let mut other = low.clone();
+        other.edge = Edge::Fall;
+        assert!(worst_of(vec![low.clone(), other]).is_err());
+        assert!(worst_of(vec![low, answers(&[f64::NAN, 0.0])]).is_err());
+    }
 
     fn levels(clk: bool, d: bool, reset: bool) -> Levels {
         [("CLK", clk), ("D", d), ("RESET_B", reset)].iter().map(|(pin, level)| (pin.to_string(), *level)).collect()

@@ -1121,12 +1121,12 @@ mod tests {
 
     #[test]
     fn deck_output_with_a_missing_or_failed_point_fails() {
-        let found = replay("whole", "table_whole.log").unwrap();
+        let found = replay("whole", "table_whole.out").unwrap();
         assert!((found[1].delay - 0.28897).abs() < 1e-9, "{:?}", found);
-        assert!(replay("missing", "table_missing_point.log").is_err());
-        let failed = replay("failed", "table_failed_point.log").unwrap_err();
+        assert!(replay("missing", "table_missing_point.out").is_err());
+        let failed = replay("failed", "table_failed_point.out").unwrap_err();
         assert!(format!("{:#}", failed).contains("failed"), "{:#}", failed);
-        let late = replay("unsettled", "table_unsettled_point.log").unwrap_err();
+        let late = replay("unsettled", "table_unsettled_point.out").unwrap_err();
         assert!(format!("{:#}", late).contains("not settled"), "{:#}", late);
     }
 
