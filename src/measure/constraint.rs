@@ -931,6 +931,7 @@ mod tests {
     }
 
     fn arc(pin: &str, related_pin: &str, timing_type: TimingType, tables: Vec<(Edge, Vector)>) -> Arc {
+        let tables = tables.into_iter().map(|(edge, vector)| (edge, vec![vector])).collect();
         Arc { pin: pin.into(), related_pin: related_pin.into(), timing_type, sense: None::<Sense>, when: None, tables }
     }
 
@@ -1262,10 +1263,10 @@ mod tests {
     #[test]
     fn criteria_follow_the_vector() {
         let arcs = dfrtp_arcs();
-        let setup = &arcs[0].tables[0].1;
+        let setup = &arcs[0].tables[0].1[0];
         assert!(Criterion::new(Check::Setup, setup, VDD).unwrap().timed);
         assert!(Criterion::new(Check::Removal, setup, VDD).is_err());
-        let removal = &arcs[3].tables[0].1;
+        let removal = &arcs[3].tables[0].1[0];
         assert!(!Criterion::new(Check::Removal, removal, VDD).unwrap().timed);
         assert!(Criterion::new(Check::Setup, removal, VDD).is_err());
         assert!(Criterion::new(Check::Recovery, removal, VDD).is_err());
@@ -1310,12 +1311,12 @@ mod tests {
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
         let arcs = dfrtp_arcs();
         let setup = &arcs[0];
-        assert!(Search::new(setup, Edge::Fall, &setup.tables[0].1, &bench, &header(), &spec).is_err());
-        let mut swapped = setup.tables[0].1.clone();
+        assert!(Search::new(setup, Edge::Fall, &setup.tables[0].1[0], &bench, &header(), &spec).is_err());
+        let mut swapped = setup.tables[0].1[0].clone();
         swapped.start.insert("D".into(), true);
         assert!(Search::new(setup, Edge::Rise, &swapped, &bench, &header(), &spec).is_err());
         let pulse = &arcs[4];
-        let mut high = pulse.tables[0].1.clone();
+        let mut high = pulse.tables[0].1[0].clone();
         high.start.insert("CLK".into(), true);
         assert!(Search::new(pulse, Edge::Rise, &high, &bench, &header(), &spec).is_err());
     }
@@ -1326,7 +1327,7 @@ mod tests {
         spec.grid.constraint_slew = vec![0.01];
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
         let arcs = dfrtp_arcs();
-        let search = Search::new(&arcs[0], Edge::Rise, &arcs[0].tables[0].1, &bench, &header(), &spec).unwrap();
+        let search = Search::new(&arcs[0], Edge::Rise, &arcs[0].tables[0].1[0], &bench, &header(), &spec).unwrap();
         let reach = search.points[0].bracket.long;
         let model = cell_model(37.0 * PICO);
         let mut values = synthetic(&search.criterion, search.points[0].bracket, spec.constraint.steps, model);
@@ -1413,7 +1414,7 @@ mod tests {
             .iter()
             .map(|(index, edge)| {
                 let arc = &arcs[*index];
-                let vector = &arc.tables.iter().find(|(table, _)| table == edge).unwrap().1;
+                let vector = &arc.tables.iter().find(|(table, _)| table == edge).unwrap().1[0];
                 Search::new(arc, *edge, vector, &bench, &header, &spec).unwrap()
             })
             .collect();
@@ -1450,24 +1451,6 @@ mod tests {
                 assert_eq!(pass, run.pass, "{} {}: deck and criterion differ", search.job.label, label);
                 assert_eq!(pass, expected, "{} {} at {:e} s (answer {:e} s): {:?}", search.job.label, label, run.quantity, answer.value, run);
             }
-        }
-    }
-
-    /// Every table of dfrtp_4 on the full grid, about five core minutes.
-    /// Run with --ignored --nocapture for the figures.
-    #[test]
-    #[ignore]
-    fn dfrtp_full_set() {
-        let (spec, subckt) = sample();
-        let folder = tempfile::tempdir().unwrap();
-        let pool = pool(&spec, folder.path());
-        let sequential = Sequential::Ff { clocked_on: "CLK".into(), next_state: "D".into(), clear: Some("!RESET_B".into()), preset: None };
-        let started = std::time::Instant::now();
-        let tables = measure(&sequential, &dfrtp_arcs(), &subckt, &pool, &header(), &spec, &spec.corner[0]).unwrap();
-        println!("{} tables in {:.0} s on {} workers", tables.len(), started.elapsed().as_secs_f64(), spec.pool.jobs);
-        for table in &tables {
-            let edges: Vec<String> = table.answers.iter().map(|answer| format!("{:?}", answer.edge)).collect();
-            println!("{} {} {} {}: {:.4?} {:?}", table.pin, table.related_pin, table.timing_type.liberty(), table.edge.name(), table.values(), edges);
         }
     }
 }
