@@ -6,12 +6,13 @@ Cload {{output}} 0 {cload}
 
 .control
 save v({{related}}) v({{output}})
-compose ramps values {{ramps}}
-compose loads values {{loads}}
+* A trailing 0 keeps a one-point sweep a vector; ngspice will not index a scalar
+compose ramps values {{ramps}} 0
+compose loads values {{loads}} 0
 
 * Vectors carried from point to point are made before the first analysis,
 * because a vector made later belongs to that analysis' plot and is lost.
-let points = length(ramps)
+let points = length(ramps) - 1
 let expect_delay = {{delay_guess}}
 let expect_transition = {{transition_guess}}
 let last_ramp = ramps[0]

@@ -8,9 +8,9 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 
 use crate::deck::Bench;
+use crate::liberty::area;
 use crate::liberty::header::Header;
 use crate::liberty::writer::{self, Direction, PgPin, PgType, StateGroup, Timing};
-use crate::liberty::area;
 use crate::logic::{self, Arc, Cell, Edge, PinRole, Sequential, Vector};
 use crate::measure::{self, constraint, Request};
 use crate::netlist;
@@ -35,7 +35,7 @@ pub struct CellReport {
     pub loads: Vec<f64>,
     pub side_states: Vec<(String, String)>,
     pub refinement: Vec<(String, usize, usize, String, String)>,
-    pub constraints: Vec<(String, String)>,
+    pub constraints: Vec<(String, String, String)>,
     pub capacitance: Vec<(String, f64, f64)>,
 }
 
@@ -46,16 +46,28 @@ pub struct Outcome {
 }
 
 fn library_name(spec_path: &Path) -> String {
-    let stem = spec_path.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_else(|| "library".into());
+    let stem = spec_path
+        .file_stem()
+        .map(|stem| stem.to_string_lossy().to_string())
+        .unwrap_or_else(|| "library".into());
     format!("sunode_{}", stem)
 }
 
 pub fn liberty_path(spec: &Spec, spec_path: &Path, corner: &Corner) -> PathBuf {
-    spec.out.join("lib").join(format!("{}__{}.lib", library_name(spec_path), corner.name))
+    spec.out
+        .join("lib")
+        .join(format!("{}__{}.lib", library_name(spec_path), corner.name))
 }
 
 fn arc_label(cell: &str, arc: &Arc, edge: Edge) -> String {
-    format!("{} {} to {} {} {}", cell, arc.related_pin, arc.pin, arc.timing_type.liberty(), edge.name())
+    format!(
+        "{} {} to {} {} {}",
+        cell,
+        arc.related_pin,
+        arc.pin,
+        arc.timing_type.liberty(),
+        edge.name()
+    )
 }
 
 // ---------------------------------------------------------------------------
@@ -64,7 +76,15 @@ fn arc_label(cell: &str, arc: &Arc, edge: Edge) -> String {
 
 /// Proves every side state of every delay table. A table keeps the states
 /// that proved; a table left with none is left out with what was seen.
-fn prove(pool: &Pool, bench: &Bench, header: &Header, spec: &Spec, cell: &mut Cell, report: &mut CellReport, left_out: &mut Vec<LeftOut>) -> Result<()> {
+fn prove(
+    pool: &Pool,
+    bench: &Bench,
+    header: &Header,
+    spec: &Spec,
+    cell: &mut Cell,
+    report: &mut CellReport,
+    left_out: &mut Vec<LeftOut>,
+) -> Result<()> {
     let slew = measure::middle(&spec.grid.slew)?;
     let load = spec.grid.load_min * 32.0;
     let mut jobs = Vec::new();
@@ -75,8 +95,14 @@ fn prove(pool: &Pool, bench: &Bench, header: &Header, spec: &Spec, cell: &mut Ce
         }
         for (table_index, (edge, vectors)) in arc.tables.iter().enumerate() {
             for (vector_index, vector) in vectors.iter().enumerate() {
-                let label = format!("{} proof {}", arc_label(&cell.name, arc, *edge), vector_index);
-                jobs.push(measure::proof_job(bench, header, &label, vector, slew, load)?);
+                let label = format!(
+                    "{} proof {}",
+                    arc_label(&cell.name, arc, *edge),
+                    vector_index
+                );
+                jobs.push(measure::proof_job(
+                    bench, header, &label, vector, slew, load,
+                )?);
                 places.push((arc_index, table_index, vector_index, label));
             }
         }
@@ -85,11 +111,21 @@ fn prove(pool: &Pool, bench: &Bench, header: &Header, spec: &Spec, cell: &mut Ce
     let mut failed: BTreeMap<(usize, usize), Vec<usize>> = BTreeMap::new();
     for ((arc_index, table_index, vector_index, label), result) in places.into_iter().zip(results) {
         let vector = &cell.arcs[arc_index].tables[table_index].1[vector_index];
-        let proof = measure::read_proof(&result?, vector, bench.vdd).with_context(|| label.clone())?;
-        report.proofs.push((label.clone(), vector_text(vector), proof.proved));
+        let proof =
+            measure::read_proof(&result?, vector, bench.vdd).with_context(|| label.clone())?;
+        report
+            .proofs
+            .push((label.clone(), vector_text(vector), proof.proved));
         if !proof.proved {
-            left_out.push(LeftOut { cell: cell.name.clone(), what: format!("{} ({})", label, vector_text(vector)), why: format!("not proved: {}", proof) });
-            failed.entry((arc_index, table_index)).or_default().push(vector_index);
+            left_out.push(LeftOut {
+                cell: cell.name.clone(),
+                what: format!("{} ({})", label, vector_text(vector)),
+                why: format!("not proved: {}", proof),
+            });
+            failed
+                .entry((arc_index, table_index))
+                .or_default()
+                .push(vector_index);
         }
     }
     for ((arc_index, table_index), vectors) in failed.into_iter().rev() {
@@ -107,11 +143,27 @@ fn prove(pool: &Pool, bench: &Bench, header: &Header, spec: &Spec, cell: &mut Ce
 
 /// Picks the slowest side state of each delay table by one run at the
 /// middle of the grid.
-fn slowest(pool: &Pool, bench: &Bench, header: &Header, spec: &Spec, loads: &[f64], cell: &Cell, report: &mut CellReport) -> Result<Vec<(usize, Edge, Vector)>> {
-    let point = measure::Point { slew: measure::middle(&spec.grid.slew)?, load: measure::middle(loads)? };
+fn slowest(
+    pool: &Pool,
+    bench: &Bench,
+    header: &Header,
+    spec: &Spec,
+    loads: &[f64],
+    cell: &Cell,
+    report: &mut CellReport,
+) -> Result<Vec<(usize, Edge, Vector)>> {
+    let point = measure::Point {
+        slew: measure::middle(&spec.grid.slew)?,
+        load: measure::middle(loads)?,
+    };
     let mut chosen = Vec::new();
     let mut probes = Vec::new();
-    for (arc_index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.timing_type.is_delay()) {
+    for (arc_index, arc) in cell
+        .arcs
+        .iter()
+        .enumerate()
+        .filter(|(_, arc)| arc.timing_type.is_delay())
+    {
         for (edge, vectors) in &arc.tables {
             if vectors.len() == 1 {
                 chosen.push((arc_index, *edge, vectors[0].clone()));
@@ -121,7 +173,16 @@ fn slowest(pool: &Pool, bench: &Bench, header: &Header, spec: &Spec, loads: &[f6
             let jobs = vectors
                 .iter()
                 .enumerate()
-                .map(|(index, vector)| measure::sweep_job(bench, header, &format!("{} side state {}", label, index), vector, &[point], measure::Sweep::Table))
+                .map(|(index, vector)| {
+                    measure::sweep_job(
+                        bench,
+                        header,
+                        &format!("{} side state {}", label, index),
+                        vector,
+                        &[point],
+                        measure::Sweep::Table,
+                    )
+                })
                 .collect::<Result<Vec<_>>>()?;
             probes.push((arc_index, *edge, label, jobs));
         }
@@ -129,15 +190,34 @@ fn slowest(pool: &Pool, bench: &Bench, header: &Header, spec: &Spec, loads: &[f6
     let all: Vec<_> = probes.iter().flat_map(|(.., jobs)| jobs.clone()).collect();
     let mut results = pool.run(all).into_iter();
     for (arc_index, edge, label, jobs) in probes {
-        let vectors = &cell.arcs[arc_index].tables.iter().find(|(found, _)| *found == edge).expect("table").1;
+        let vectors = &cell.arcs[arc_index]
+            .tables
+            .iter()
+            .find(|(found, _)| *found == edge)
+            .expect("table")
+            .1;
         let mut delays = Vec::new();
         for (vector, _) in vectors.iter().zip(&jobs) {
-            let values = results.next().context("the pool returned too few results")??;
-            let measured = measure::read_sweep(&values, vector, &[point], bench.vdd, measure::Sweep::Table).with_context(|| label.clone())?;
+            let values = results
+                .next()
+                .context("the pool returned too few results")??;
+            let measured =
+                measure::read_sweep(&values, vector, &[point], bench.vdd, measure::Sweep::Table)
+                    .with_context(|| label.clone())?;
             delays.push(measured[0].delay);
         }
         let index = slowest_index(&delays).context("no side state")?;
-        report.side_states.push((label, format!("{} of {} ({:.1} ps at {:.3} ns, {:.4} pF)", vector_text(&vectors[index]), vectors.len(), delays[index] * 1e3, point.slew, point.load)));
+        report.side_states.push((
+            label,
+            format!(
+                "{} of {} ({:.1} ps at {:.3} ns, {:.4} pF)",
+                vector_text(&vectors[index]),
+                vectors.len(),
+                delays[index] * 1e3,
+                point.slew,
+                point.load
+            ),
+        ));
         chosen.push((arc_index, edge, vectors[index].clone()));
     }
     Ok(chosen)
@@ -172,13 +252,22 @@ fn pg_pins(cell: &Cell) -> Vec<PgPin> {
                 PinRole::Pwell => PgType::Pwell,
                 _ => return None,
             };
-            Some(PgPin { name: pin.name.clone(), pg_type, voltage_name: pin.name.clone() })
+            Some(PgPin {
+                name: pin.name.clone(),
+                pg_type,
+                voltage_name: pin.name.clone(),
+            })
         })
         .collect()
 }
 
 fn rail_names(cell: &Cell) -> (Option<String>, Option<String>) {
-    let find = |role| cell.pins.iter().find(|pin| pin.role == role).map(|pin| pin.name.clone());
+    let find = |role| {
+        cell.pins
+            .iter()
+            .find(|pin| pin.role == role)
+            .map(|pin| pin.name.clone())
+    };
     (find(PinRole::PrimaryPower), find(PinRole::PrimaryGround))
 }
 
@@ -189,16 +278,32 @@ struct Measured {
     max_load: f64,
 }
 
-fn liberty_cell(cell: &Cell, area: f64, measured: &Measured, max_transition: f64) -> Result<writer::Cell> {
+fn liberty_cell(
+    cell: &Cell,
+    area: f64,
+    measured: &Measured,
+    max_transition: f64,
+) -> Result<writer::Cell> {
     let (power, ground) = rail_names(cell);
     let mut pins = Vec::new();
-    for pin in cell.pins.iter().filter(|pin| matches!(pin.role, PinRole::Input | PinRole::Output)) {
-        let direction = if pin.role == PinRole::Input { Direction::Input } else { Direction::Output };
+    for pin in cell
+        .pins
+        .iter()
+        .filter(|pin| matches!(pin.role, PinRole::Input | PinRole::Output))
+    {
+        let direction = if pin.role == PinRole::Input {
+            Direction::Input
+        } else {
+            Direction::Output
+        };
         let mut out = writer::Pin::new(&pin.name, direction);
         out.related_power_pin = power.clone();
         out.related_ground_pin = ground.clone();
         if pin.role == PinRole::Input {
-            let found = measured.capacitance.get(&pin.name).with_context(|| format!("no capacitance for {}", pin.name))?;
+            let found = measured
+                .capacitance
+                .get(&pin.name)
+                .with_context(|| format!("no capacitance for {}", pin.name))?;
             out.rise_capacitance = Some(found.rise);
             out.fall_capacitance = Some(found.fall);
             out.capacitance = Some(0.5 * (found.rise + found.fall));
@@ -210,13 +315,20 @@ fn liberty_cell(cell: &Cell, area: f64, measured: &Measured, max_transition: f64
             out.max_transition = Some(max_transition);
         }
 
-        for (arc_index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.pin == pin.name) {
+        for (arc_index, arc) in cell
+            .arcs
+            .iter()
+            .enumerate()
+            .filter(|(_, arc)| arc.pin == pin.name)
+        {
             let mut timing = Timing::new(&arc.related_pin, arc.timing_type);
             timing.timing_sense = arc.sense;
             timing.when = arc.when.clone();
             if arc.timing_type.is_delay() {
                 for (edge, _) in &arc.tables {
-                    let Some(tables) = measured.delay.get(&(arc_index, *edge)) else { continue };
+                    let Some(tables) = measured.delay.get(&(arc_index, *edge)) else {
+                        continue;
+                    };
                     match edge {
                         Edge::Rise => {
                             timing.cell_rise = Some(tables.delay.clone());
@@ -229,7 +341,11 @@ fn liberty_cell(cell: &Cell, area: f64, measured: &Measured, max_transition: f64
                     }
                 }
             } else {
-                for found in measured.constraints.iter().filter(|found| found.pin == arc.pin && found.related_pin == arc.related_pin && found.timing_type == arc.timing_type) {
+                for found in measured.constraints.iter().filter(|found| {
+                    found.pin == arc.pin
+                        && found.related_pin == arc.related_pin
+                        && found.timing_type == arc.timing_type
+                }) {
                     let table = found.table()?;
                     match found.edge {
                         Edge::Rise => timing.rise_constraint = Some(table),
@@ -237,7 +353,10 @@ fn liberty_cell(cell: &Cell, area: f64, measured: &Measured, max_transition: f64
                     }
                 }
             }
-            let empty = timing.cell_rise.is_none() && timing.cell_fall.is_none() && timing.rise_constraint.is_none() && timing.fall_constraint.is_none();
+            let empty = timing.cell_rise.is_none()
+                && timing.cell_fall.is_none()
+                && timing.rise_constraint.is_none()
+                && timing.fall_constraint.is_none();
             if !empty {
                 out.timing.push(timing);
             }
@@ -246,7 +365,12 @@ fn liberty_cell(cell: &Cell, area: f64, measured: &Measured, max_transition: f64
     }
 
     let state = match &cell.sequential {
-        Sequential::Ff { clocked_on, next_state, clear, preset } => StateGroup::Ff(writer::Ff {
+        Sequential::Ff {
+            clocked_on,
+            next_state,
+            clear,
+            preset,
+        } => StateGroup::Ff(writer::Ff {
             state: "IQ".into(),
             state_inverted: "IQ_N".into(),
             clocked_on: clocked_on.clone(),
@@ -254,7 +378,12 @@ fn liberty_cell(cell: &Cell, area: f64, measured: &Measured, max_transition: f64
             clear: clear.clone(),
             preset: preset.clone(),
         }),
-        Sequential::Latch { enable, data_in, clear, preset } => StateGroup::Latch(writer::Latch {
+        Sequential::Latch {
+            enable,
+            data_in,
+            clear,
+            preset,
+        } => StateGroup::Latch(writer::Latch {
             state: "IQ".into(),
             state_inverted: "IQ_N".into(),
             enable: enable.clone(),
@@ -263,20 +392,48 @@ fn liberty_cell(cell: &Cell, area: f64, measured: &Measured, max_transition: f64
             preset: preset.clone(),
         }),
     };
-    Ok(writer::Cell { name: cell.name.clone(), area, clock_gating_integrated_cell: None, pg_pins: pg_pins(cell), state: Some(state), pins })
+    Ok(writer::Cell {
+        name: cell.name.clone(),
+        area,
+        clock_gating_integrated_cell: None,
+        pg_pins: pg_pins(cell),
+        state: Some(state),
+        pins,
+    })
 }
 
 // ---------------------------------------------------------------------------
 // One cell at one corner
 // ---------------------------------------------------------------------------
 
-fn cell_at_corner(spec: &Spec, corner: &Corner, header: &Header, pool: &Pool, name: &str, left_out: &mut Vec<LeftOut>) -> Result<(writer::Cell, CellReport)> {
+fn cell_at_corner(
+    spec: &Spec,
+    corner: &Corner,
+    header: &Header,
+    pool: &Pool,
+    name: &str,
+    left_out: &mut Vec<LeftOut>,
+) -> Result<(writer::Cell, CellReport)> {
     let subckt = netlist::read_file(&spec.netlist()?, name)?;
-    let (_, _, mut cell) = logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells).with_context(|| format!("recognising {}", name))?;
+    let (_, _, mut cell) =
+        logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
+            .with_context(|| format!("recognising {}", name))?;
     let bench = Bench::new(spec, corner, &subckt)?;
-    let mut report = CellReport { name: name.to_string(), ..Default::default() };
+    let mut report = CellReport {
+        name: name.to_string(),
+        ..Default::default()
+    };
 
-    eprintln!("sunode: {} at {}: proving {} delay tables", name, corner.name, cell.arcs.iter().filter(|arc| arc.timing_type.is_delay()).map(|arc| arc.tables.len()).sum::<usize>());
+    eprintln!(
+        "sunode: {} at {}: proving {} delay tables",
+        name,
+        corner.name,
+        cell.arcs
+            .iter()
+            .filter(|arc| arc.timing_type.is_delay())
+            .map(|arc| arc.tables.len())
+            .sum::<usize>()
+    );
     prove(pool, &bench, header, spec, &mut cell, &mut report, left_out)?;
     if !cell.arcs.iter().any(|arc| arc.timing_type.is_delay()) {
         bail!("{}: no delay arc was proved", name);
@@ -287,7 +444,12 @@ fn cell_at_corner(spec: &Spec, corner: &Corner, header: &Header, pool: &Pool, na
         .arcs
         .iter()
         .filter(|arc| arc.timing_type.is_delay())
-        .flat_map(|arc| arc.tables.iter().map(move |(edge, vectors)| Request { label: arc_label(name, arc, *edge), vector: vectors[0].clone() }))
+        .flat_map(|arc| {
+            arc.tables.iter().map(move |(edge, vectors)| Request {
+                label: arc_label(name, arc, *edge),
+                vector: vectors[0].clone(),
+            })
+        })
         .collect();
     eprintln!("sunode: {}: load pre-sweep", name);
     let loads = measure::load_index(pool, &bench, header, &spec.grid, &requests)?;
@@ -297,12 +459,24 @@ fn cell_at_corner(spec: &Spec, corner: &Corner, header: &Header, pool: &Pool, na
     let chosen = slowest(pool, &bench, header, spec, &loads, &cell, &mut report)?;
     let requests: Vec<Request> = chosen
         .iter()
-        .map(|(arc_index, edge, vector)| Request { label: arc_label(name, &cell.arcs[*arc_index], *edge), vector: vector.clone() })
+        .map(|(arc_index, edge, vector)| Request {
+            label: arc_label(name, &cell.arcs[*arc_index], *edge),
+            vector: vector.clone(),
+        })
         .collect();
     eprintln!("sunode: {}: {} delay and slew tables", name, requests.len());
-    let refined = measure::refined_tables(pool, &bench, header, &spec.grid, &requests, &spec.grid.slew, &loads);
+    let refined = measure::refined_tables(
+        pool,
+        &bench,
+        header,
+        &spec.grid,
+        &requests,
+        &spec.grid.slew,
+        &loads,
+    );
     let mut delay = BTreeMap::new();
-    for ((arc_index, edge, _), (request, result)) in chosen.iter().zip(requests.iter().zip(refined)) {
+    for ((arc_index, edge, _), (request, result)) in chosen.iter().zip(requests.iter().zip(refined))
+    {
         let found = result.with_context(|| request.label.clone())?;
         report.refinement.push((
             request.label.clone(),
@@ -316,40 +490,106 @@ fn cell_at_corner(spec: &Spec, corner: &Corner, header: &Header, pool: &Pool, na
 
     // Constraints and pulse widths
     eprintln!("sunode: {}: constraint and pulse-width searches", name);
-    let constraints = constraint::measure(&cell.sequential, &cell.arcs, &subckt, pool, header, spec, corner)?;
-    for found in &constraints {
-        let values: Vec<String> = found.values().iter().map(|ns| format!("{:.1}", ns * 1e3)).collect();
-        report.constraints.push((format!("{} {} to {} {}", found.timing_type.liberty(), found.related_pin, found.pin, found.edge.name()), values.join(" ")));
+    let constraints = constraint::measure(
+        &cell.sequential,
+        &cell.arcs,
+        &subckt,
+        pool,
+        header,
+        spec,
+        corner,
+    )?;
+    let text = |table: &constraint::ConstraintTable| {
+        table
+            .values()
+            .iter()
+            .map(|ns| format!("{:.1}", ns * 1e3))
+            .collect::<Vec<_>>()
+            .join(" ")
+    };
+    for searched in &constraints {
+        let found = &searched.worst;
+        let label = format!(
+            "{} {} to {} {}",
+            found.timing_type.liberty(),
+            found.related_pin,
+            found.pin,
+            found.edge.name()
+        );
+        report
+            .constraints
+            .push((label.clone(), "worst".into(), text(found)));
+        if searched.side_states.len() > 1 {
+            for (state, table) in &searched.side_states {
+                report
+                    .constraints
+                    .push((label.clone(), state.clone(), text(table)));
+            }
+        }
     }
+    let constraints: Vec<constraint::ConstraintTable> = constraints
+        .into_iter()
+        .map(|searched| searched.worst)
+        .collect();
 
     // Pin capacitance, other inputs at the clock arc's start
     let slew = measure::middle(&spec.grid.slew)?;
-    let quiet = cell.arcs.iter().find(|arc| arc.timing_type.is_delay()).and_then(|arc| arc.tables.first()).map(|(_, vectors)| vectors[0].start.clone()).context("no vector")?;
+    let quiet = cell
+        .arcs
+        .iter()
+        .find(|arc| arc.timing_type.is_delay())
+        .and_then(|arc| arc.tables.first())
+        .map(|(_, vectors)| vectors[0].start.clone())
+        .context("no vector")?;
     let mut capacitance = BTreeMap::new();
-    let inputs: Vec<String> = cell.pins.iter().filter(|pin| pin.role == PinRole::Input).map(|pin| pin.name.clone()).collect();
+    let inputs: Vec<String> = cell
+        .pins
+        .iter()
+        .filter(|pin| pin.role == PinRole::Input)
+        .map(|pin| pin.name.clone())
+        .collect();
     let jobs = inputs
         .iter()
         .map(|pin| {
             let mut others = quiet.clone();
             others.remove(pin);
-            measure::pincap_job(&bench, header, &format!("{} {} capacitance", name, pin), pin, &others, slew)
+            measure::pincap_job(
+                &bench,
+                header,
+                &format!("{} {} capacitance", name, pin),
+                pin,
+                &others,
+                slew,
+            )
         })
         .collect::<Result<Vec<_>>>()?;
     for (pin, result) in inputs.iter().zip(pool.run(jobs)) {
-        let found = measure::read_pincap(&result?, bench.vdd).with_context(|| format!("{} capacitance", pin))?;
-        report.capacitance.push((pin.clone(), found.rise, found.fall));
+        let found = measure::read_pincap(&result?, bench.vdd)
+            .with_context(|| format!("{} capacitance", pin))?;
+        report
+            .capacitance
+            .push((pin.clone(), found.rise, found.fall));
         capacitance.insert(pin.clone(), found);
     }
 
     let area = area::cell_area(&spec.layout(name)?)?;
     let max_load = *loads.last().context("empty load index")?;
-    let measured = Measured { delay, constraints, capacitance, max_load };
+    let measured = Measured {
+        delay,
+        constraints,
+        capacitance,
+        max_load,
+    };
     let written = liberty_cell(&cell, area, &measured, header.default_max_transition)?;
     Ok((written, report))
 }
 
 pub fn run(spec: &Spec, spec_path: &Path) -> Result<Outcome> {
-    let mut outcome = Outcome { liberty: Vec::new(), left_out: Vec::new(), reports: Vec::new() };
+    let mut outcome = Outcome {
+        liberty: Vec::new(),
+        left_out: Vec::new(),
+        reports: Vec::new(),
+    };
     for corner in &spec.corner {
         let header = Header::read(&spec.liberty_header(corner)?)?;
         let root = spec.out.join("sim").join(&corner.name);
@@ -363,8 +603,15 @@ pub fn run(spec: &Spec, spec_path: &Path) -> Result<Outcome> {
                     reports.push(report);
                 }
                 Err(error) => {
-                    eprintln!("sunode: {} at {} is left out: {:#}", name, corner.name, error);
-                    outcome.left_out.push(LeftOut { cell: name.clone(), what: format!("{} at {}", name, corner.name), why: format!("{:#}", error) });
+                    eprintln!(
+                        "sunode: {} at {} is left out: {:#}",
+                        name, corner.name, error
+                    );
+                    outcome.left_out.push(LeftOut {
+                        cell: name.clone(),
+                        what: format!("{} at {}", name, corner.name),
+                        why: format!("{:#}", error),
+                    });
                 }
             }
         }
@@ -393,17 +640,29 @@ pub fn run(spec: &Spec, spec_path: &Path) -> Result<Outcome> {
 
 pub fn report_text(spec_path: &Path, outcome: &Outcome) -> String {
     let mut out = format!("# Characterisation of {}\n\n", spec_path.display());
-    out.push_str(&format!("This report is generated by `sunode characterise --spec {}`.\n", spec_path.display()));
+    out.push_str(&format!(
+        "This report is generated by `sunode characterise --spec {}`.\n",
+        spec_path.display()
+    ));
     for (corner, cells) in &outcome.reports {
         for cell in cells {
             out.push_str(&format!("\n## {} at {}\n\n", cell.name, corner));
             out.push_str("Every side state of every delay table was proved in ngspice at the middle slew and a load of 32 times the smallest.\n\n");
             let mut table = TextTable::new(&["proof", "side state", "proved"]);
             for (label, state, proved) in &cell.proofs {
-                table.row(vec![label.clone(), state.clone(), if *proved { "yes".into() } else { "no".into() }]);
+                table.row(vec![
+                    label.clone(),
+                    state.clone(),
+                    if *proved { "yes".into() } else { "no".into() },
+                ]);
             }
             out.push_str(&table.markdown());
-            out.push_str(&format!("\nThe load index runs over {} points from {:.4} pF to {:.4} pF.\n", cell.loads.len(), cell.loads.first().unwrap_or(&0.0), cell.loads.last().unwrap_or(&0.0)));
+            out.push_str(&format!(
+                "\nThe load index runs over {} points from {:.4} pF to {:.4} pF.\n",
+                cell.loads.len(),
+                cell.loads.first().unwrap_or(&0.0),
+                cell.loads.last().unwrap_or(&0.0)
+            ));
             if !cell.side_states.is_empty() {
                 out.push_str("\nThe slowest side state was chosen for each table below.\n\n");
                 let mut table = TextTable::new(&["table", "slowest side state"]);
@@ -413,21 +672,39 @@ pub fn report_text(spec_path: &Path, outcome: &Outcome) -> String {
                 out.push_str(&table.markdown());
             }
             out.push_str("\nEach delay and slew table was checked against direct runs at interval centres; the worst misses are below.\n\n");
-            let mut table = TextTable::new(&["table", "slews", "loads", "worst delay miss", "worst slew miss"]);
+            let mut table = TextTable::new(&[
+                "table",
+                "slews",
+                "loads",
+                "worst delay miss",
+                "worst slew miss",
+            ]);
             for (label, slews, loads, delay, slew) in &cell.refinement {
-                table.row(vec![label.clone(), slews.to_string(), loads.to_string(), delay.clone(), slew.clone()]);
+                table.row(vec![
+                    label.clone(),
+                    slews.to_string(),
+                    loads.to_string(),
+                    delay.clone(),
+                    slew.clone(),
+                ]);
             }
             out.push_str(&table.markdown());
-            out.push_str("\nThe constraint tables, in ps, row by row, are below.\n\n");
-            let mut table = TextTable::new(&["constraint", "values (ps)"]);
-            for (label, values) in &cell.constraints {
-                table.row(vec![label.clone(), values.clone()]);
+            out.push_str("\nThe constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.\n\n");
+            let mut table = TextTable::new(&["constraint", "side state", "values (ps)"]);
+            for (label, state, values) in &cell.constraints {
+                table.row(vec![label.clone(), state.clone(), values.clone()]);
             }
             out.push_str(&table.markdown());
-            out.push_str("\nPin capacitance is the charge drawn from the driving source over the swing.\n\n");
+            out.push_str(
+                "\nPin capacitance is the charge drawn from the driving source over the swing.\n\n",
+            );
             let mut table = TextTable::new(&["pin", "rise (fF)", "fall (fF)"]);
             for (pin, rise, fall) in &cell.capacitance {
-                table.row(vec![pin.clone(), format!("{:.3}", rise * 1e3), format!("{:.3}", fall * 1e3)]);
+                table.row(vec![
+                    pin.clone(),
+                    format!("{:.3}", rise * 1e3),
+                    format!("{:.3}", fall * 1e3),
+                ]);
             }
             out.push_str(&table.markdown());
         }
@@ -436,7 +713,11 @@ pub fn report_text(spec_path: &Path, outcome: &Outcome) -> String {
         out.push_str("\n## Left out\n\nThe parts below are not in the written Liberty.\n\n");
         let mut table = TextTable::new(&["cell", "part", "reason"]);
         for entry in &outcome.left_out {
-            table.row(vec![entry.cell.clone(), entry.what.clone(), entry.why.clone()]);
+            table.row(vec![
+                entry.cell.clone(),
+                entry.what.clone(),
+                entry.why.clone(),
+            ]);
         }
         out.push_str(&table.markdown());
     }

@@ -71,7 +71,8 @@ const TIMING_SENSES: &[&str] = &["positive_unate", "negative_unate", "non_unate"
 /// balanced groups, but only the four arc attributes of the cell's timing
 /// groups are interpreted.
 pub fn liberty_arcs(path: &Path, cell: &str) -> Result<Vec<ArcKey>> {
-    let bytes = std::fs::read(path).with_context(|| format!("cannot read Liberty file {}", path.display()))?;
+    let bytes = std::fs::read(path)
+        .with_context(|| format!("cannot read Liberty file {}", path.display()))?;
     read_arcs(&bytes, cell).with_context(|| format!("Liberty file {}", path.display()))
 }
 
@@ -98,7 +99,11 @@ struct Timing {
 }
 
 fn read_arcs(bytes: &[u8], cell: &str) -> Result<Vec<ArcKey>> {
-    let mut scanner = Scanner { text: bytes, at: 0, line: 1 };
+    let mut scanner = Scanner {
+        text: bytes,
+        at: 0,
+        line: 1,
+    };
     let mut stack: Vec<Group> = Vec::new();
     let mut found: Option<usize> = None;
     let mut arcs = Vec::new();
@@ -111,7 +116,9 @@ fn read_arcs(bytes: &[u8], cell: &str) -> Result<Vec<ArcKey>> {
         // Group end
         if next == b'}' {
             scanner.at += 1;
-            let group = stack.pop().ok_or_else(|| anyhow!("line {line}: `}}` closes no group"))?;
+            let group = stack
+                .pop()
+                .ok_or_else(|| anyhow!("line {line}: `}}` closes no group"))?;
             if let Kind::Timing(timing) = group.kind {
                 let pins = match stack.last().map(|parent| &parent.kind) {
                     Some(Kind::Pin(pins)) => pins.clone(),
@@ -132,7 +139,11 @@ fn read_arcs(bytes: &[u8], cell: &str) -> Result<Vec<ArcKey>> {
             Some(b':') => {
                 scanner.at += 1;
                 let value = scanner.simple_value(&name, line)?;
-                if let Some(Group { kind: Kind::Timing(timing), .. }) = stack.last_mut() {
+                if let Some(Group {
+                    kind: Kind::Timing(timing),
+                    ..
+                }) = stack.last_mut()
+                {
                     let slot = match name.as_str() {
                         "related_pin" => &mut timing.related_pin,
                         "timing_type" => &mut timing.timing_type,
@@ -141,7 +152,10 @@ fn read_arcs(bytes: &[u8], cell: &str) -> Result<Vec<ArcKey>> {
                         _ => continue,
                     };
                     if slot.is_some() {
-                        bail!("line {line}: second `{name}` in the timing group of line {}", timing.line);
+                        bail!(
+                            "line {line}: second `{name}` in the timing group of line {}",
+                            timing.line
+                        );
                     }
                     *slot = Some(attribute_text(&name, &value, line)?);
                 }
@@ -158,7 +172,11 @@ fn read_arcs(bytes: &[u8], cell: &str) -> Result<Vec<ArcKey>> {
                         scanner.at += 1;
                         let in_cell = stack.iter().any(|group| matches!(group.kind, Kind::Cell));
                         let kind = match (name.as_str(), stack.last().map(|parent| &parent.kind)) {
-                            ("cell", _) if !in_cell && split_arguments(&arguments).first().map(String::as_str) == Some(cell) => {
+                            ("cell", _)
+                                if !in_cell
+                                    && split_arguments(&arguments).first().map(String::as_str)
+                                        == Some(cell) =>
+                            {
                                 if let Some(first) = found {
                                     bail!("line {line}: cell {cell} is given a second time, first at line {first}");
                                 }
@@ -172,7 +190,10 @@ fn read_arcs(bytes: &[u8], cell: &str) -> Result<Vec<ArcKey>> {
                                 }
                                 Kind::Pin(pins)
                             }
-                            ("timing", Some(Kind::Pin(_))) => Kind::Timing(Timing { line, ..Timing::default() }),
+                            ("timing", Some(Kind::Pin(_))) => Kind::Timing(Timing {
+                                line,
+                                ..Timing::default()
+                            }),
                             _ => Kind::Other,
                         };
                         stack.push(Group { name, line, kind });
@@ -197,13 +218,17 @@ fn read_arcs(bytes: &[u8], cell: &str) -> Result<Vec<ArcKey>> {
 
 fn timing_arcs(pins: &[String], timing: Timing) -> Result<Vec<ArcKey>> {
     let line = timing.line;
-    let related = timing.related_pin.ok_or_else(|| anyhow!("line {line}: timing group has no related_pin"))?;
+    let related = timing
+        .related_pin
+        .ok_or_else(|| anyhow!("line {line}: timing group has no related_pin"))?;
     let related: Vec<&str> = related.split_whitespace().collect();
     if related.is_empty() {
         bail!("line {line}: timing group has an empty related_pin");
     }
     // Liberty's default when timing_type is left out.
-    let timing_type = timing.timing_type.unwrap_or_else(|| "combinational".to_string());
+    let timing_type = timing
+        .timing_type
+        .unwrap_or_else(|| "combinational".to_string());
 
     let mut arcs = Vec::new();
     for pin in pins {
@@ -237,8 +262,12 @@ fn attribute_text(name: &str, value: &str, line: usize) -> Result<String> {
     }
 
     match name {
-        "timing_type" if !TIMING_TYPES.contains(&text.as_str()) => bail!("line {line}: unknown timing_type `{text}`"),
-        "timing_sense" if !TIMING_SENSES.contains(&text.as_str()) => bail!("line {line}: unknown timing_sense `{text}`"),
+        "timing_type" if !TIMING_TYPES.contains(&text.as_str()) => {
+            bail!("line {line}: unknown timing_type `{text}`")
+        }
+        "timing_sense" if !TIMING_SENSES.contains(&text.as_str()) => {
+            bail!("line {line}: unknown timing_sense `{text}`")
+        }
         "when" => {
             parse_when(&text).with_context(|| format!("line {line}: cannot read when `{text}`"))?;
         }
@@ -361,7 +390,9 @@ impl Scanner<'_> {
                 Some(b'/') if self.text.get(self.at + 1) == Some(&b'*') => self.comment()?,
                 // Some kit files end simple attributes at the newline.
                 Some(b'\n') if !value.iter().all(u8::is_ascii_whitespace) => break,
-                Some(b'\n' | b'{' | b'}') | None => bail!("line {line}: attribute `{name}` has no value or no closing `;`"),
+                Some(b'\n' | b'{' | b'}') | None => {
+                    bail!("line {line}: attribute `{name}` has no value or no closing `;`")
+                }
                 Some(byte) => {
                     value.push(byte);
                     self.at += 1;
@@ -386,7 +417,9 @@ impl Scanner<'_> {
                     return Ok(text);
                 }
                 Some(b'"') => self.quoted()?,
-                Some(b'(' | b'{' | b'}' | b';') | None => bail!("line {line}: `{name} (` is never closed"),
+                Some(b'(' | b'{' | b'}' | b';') | None => {
+                    bail!("line {line}: `{name} (` is never closed")
+                }
                 Some(_) => {
                     self.advance();
                 }
@@ -395,8 +428,13 @@ impl Scanner<'_> {
     }
 
     fn rest_of_line(&self) -> String {
-        let end = self.text[self.at..].iter().position(|&byte| byte == b'\n').map_or(self.text.len(), |offset| self.at + offset);
-        String::from_utf8_lossy(&self.text[self.at..end]).trim().to_string()
+        let end = self.text[self.at..]
+            .iter()
+            .position(|&byte| byte == b'\n')
+            .map_or(self.text.len(), |offset| self.at + offset);
+        String::from_utf8_lossy(&self.text[self.at..end])
+            .trim()
+            .to_string()
     }
 }
 
@@ -445,7 +483,9 @@ impl Expression {
                 into.insert(name.clone());
             }
             Expression::Not(inner) => inner.variables(into),
-            Expression::And(left, right) | Expression::Or(left, right) | Expression::Xor(left, right) => {
+            Expression::And(left, right)
+            | Expression::Or(left, right)
+            | Expression::Xor(left, right) => {
                 left.variables(into);
                 right.variables(into);
             }
@@ -589,7 +629,10 @@ impl Parser {
 }
 
 fn parse_when(text: &str) -> Result<Expression> {
-    let mut parser = Parser { tokens: tokens(text)?, at: 0 };
+    let mut parser = Parser {
+        tokens: tokens(text)?,
+        at: 0,
+    };
     let expression = parser.or()?;
     if let Some(extra) = parser.peek() {
         bail!("unexpected {extra:?} after the expression");
@@ -606,12 +649,19 @@ pub fn same_function(left: &str, right: &str) -> Result<bool> {
     left.variables(&mut names);
     right.variables(&mut names);
     if names.len() > MOST_WHEN_VARIABLES {
-        bail!("{} variables in two whens, more than the {MOST_WHEN_VARIABLES} that are compared", names.len());
+        bail!(
+            "{} variables in two whens, more than the {MOST_WHEN_VARIABLES} that are compared",
+            names.len()
+        );
     }
 
     let names: Vec<&str> = names.iter().map(String::as_str).collect();
     for row in 0..1usize << names.len() {
-        let levels: BTreeMap<&str, bool> = names.iter().enumerate().map(|(bit, &name)| (name, row >> bit & 1 == 1)).collect();
+        let levels: BTreeMap<&str, bool> = names
+            .iter()
+            .enumerate()
+            .map(|(bit, &name)| (name, row >> bit & 1 == 1))
+            .collect();
         if left.eval(&levels) != right.eval(&levels) {
             return Ok(false);
         }
@@ -641,7 +691,10 @@ pub struct Finding {
 
 impl Finding {
     fn key(&self) -> &ArcKey {
-        self.discovered.as_ref().or(self.shipped.as_ref()).expect("a finding has at least one side")
+        self.discovered
+            .as_ref()
+            .or(self.shipped.as_ref())
+            .expect("a finding has at least one side")
     }
 
     /// Related pin, pin and timing type in the order a library engineer says them.
@@ -653,8 +706,14 @@ impl Finding {
     /// when SCE; discovered has it with no when".
     pub fn text(&self) -> String {
         match (&self.discovered, &self.shipped) {
-            (Some(discovered), None) => format!("discovered has {}; shipped has no such arc", full_name(discovered)),
-            (None, Some(shipped)) => format!("shipped has {}; discovered has no such arc", full_name(shipped)),
+            (Some(discovered), None) => format!(
+                "discovered has {}; shipped has no such arc",
+                full_name(discovered)
+            ),
+            (None, Some(shipped)) => format!(
+                "shipped has {}; discovered has no such arc",
+                full_name(shipped)
+            ),
             (Some(discovered), Some(shipped)) => {
                 let sense = discovered.timing_sense != shipped.timing_sense;
                 let when = !same_when(&discovered.when, &shipped.when);
@@ -678,7 +737,11 @@ impl fmt::Display for Finding {
 
 fn arc_name(key: &ArcKey) -> String {
     let kind = key.timing_type.as_str();
-    let check = ["setup", "hold", "recovery", "removal", "skew", "non_seq", "nochange"].iter().any(|prefix| kind.starts_with(prefix));
+    let check = [
+        "setup", "hold", "recovery", "removal", "skew", "non_seq", "nochange",
+    ]
+    .iter()
+    .any(|prefix| kind.starts_with(prefix));
     let width = kind == "min_pulse_width" || kind == "minimum_period";
     if width && key.pin == key.related_pin {
         format!("{kind} on {}", key.pin)
@@ -701,10 +764,18 @@ fn full_name(key: &ArcKey) -> String {
 }
 
 fn attributes(key: &ArcKey, sense: bool, when: bool) -> String {
-    let sense_text = key.timing_sense.as_ref().map_or("with no sense".to_string(), |sense| format!("as {sense}"));
-    let when_text = key.when.as_ref().map_or("with no when".to_string(), |when| format!("when {when}"));
+    let sense_text = key
+        .timing_sense
+        .as_ref()
+        .map_or("with no sense".to_string(), |sense| format!("as {sense}"));
+    let when_text = key
+        .when
+        .as_ref()
+        .map_or("with no when".to_string(), |when| format!("when {when}"));
     match (sense, when) {
-        (true, true) if key.timing_sense.is_none() && key.when.is_none() => "with no sense and no when".to_string(),
+        (true, true) if key.timing_sense.is_none() && key.when.is_none() => {
+            "with no sense and no when".to_string()
+        }
         (true, true) if key.timing_sense.is_none() => format!("{sense_text}, {when_text}"),
         (true, true) => format!("{sense_text} {when_text}"),
         (true, false) => sense_text,
@@ -719,10 +790,26 @@ pub fn differences(discovered: &[ArcKey], shipped: &[ArcKey]) -> Vec<Finding> {
     type Base = (String, String, String);
     let mut groups: BTreeMap<Base, (Vec<ArcKey>, Vec<ArcKey>)> = BTreeMap::new();
     for arc in discovered {
-        groups.entry((arc.related_pin.clone(), arc.pin.clone(), arc.timing_type.clone())).or_default().0.push(arc.clone());
+        groups
+            .entry((
+                arc.related_pin.clone(),
+                arc.pin.clone(),
+                arc.timing_type.clone(),
+            ))
+            .or_default()
+            .0
+            .push(arc.clone());
     }
     for arc in shipped {
-        groups.entry((arc.related_pin.clone(), arc.pin.clone(), arc.timing_type.clone())).or_default().1.push(arc.clone());
+        groups
+            .entry((
+                arc.related_pin.clone(),
+                arc.pin.clone(),
+                arc.timing_type.clone(),
+            ))
+            .or_default()
+            .1
+            .push(arc.clone());
     }
 
     let mut findings = Vec::new();
@@ -733,7 +820,9 @@ pub fn differences(discovered: &[ArcKey], shipped: &[ArcKey]) -> Vec<Finding> {
         let mut index = 0;
         while index < ours.len() {
             let arc = &ours[index];
-            let partner = theirs.iter().position(|other| other.timing_sense == arc.timing_sense && same_when(&arc.when, &other.when));
+            let partner = theirs.iter().position(|other| {
+                other.timing_sense == arc.timing_sense && same_when(&arc.when, &other.when)
+            });
             match partner {
                 Some(at) => {
                     theirs.remove(at);
@@ -746,10 +835,16 @@ pub fn differences(discovered: &[ArcKey], shipped: &[ArcKey]) -> Vec<Finding> {
         // Differing pairs, then arcs on one side only
         let mut theirs = theirs.into_iter();
         for arc in ours {
-            findings.push(Finding { discovered: Some(arc), shipped: theirs.next() });
+            findings.push(Finding {
+                discovered: Some(arc),
+                shipped: theirs.next(),
+            });
         }
         for arc in theirs {
-            findings.push(Finding { discovered: None, shipped: Some(arc) });
+            findings.push(Finding {
+                discovered: None,
+                shipped: Some(arc),
+            });
         }
     }
     findings
@@ -770,19 +865,31 @@ pub fn findings_table(cell: &str, findings: &[Finding]) -> String {
         1 => "one arc difference".to_string(),
         count => format!("{count} arc differences"),
     };
-    let mut out = format!("Cell {cell} has {count} between the discovered arc set and the shipped Liberty.\n\n");
+    let mut out = format!(
+        "Cell {cell} has {count} between the discovered arc set and the shipped Liberty.\n\n"
+    );
     let mut table = TextTable::new(&["Arc", "Discovered", "Shipped"]);
     for finding in findings {
-        table.row(vec![finding.arc(), side(&finding.discovered), side(&finding.shipped)]);
+        table.row(vec![
+            finding.arc(),
+            side(&finding.discovered),
+            side(&finding.shipped),
+        ]);
     }
     out.push_str(&table.markdown());
     out
 }
 
 fn side(key: &Option<ArcKey>) -> String {
-    let Some(key) = key else { return "absent".to_string() };
+    let Some(key) = key else {
+        return "absent".to_string();
+    };
     let mut parts: Vec<String> = key.timing_sense.iter().cloned().collect();
-    parts.push(key.when.as_ref().map_or("no when".to_string(), |when| format!("when {when}")));
+    parts.push(
+        key.when
+            .as_ref()
+            .map_or("no when".to_string(), |when| format!("when {when}")),
+    );
     // A bar inside a cell would end it.
     parts.join(", ").replace('|', "\\|")
 }

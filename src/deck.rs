@@ -38,18 +38,27 @@ pub fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
     while let Some(open) = rest.find("{{") {
         out.push_str(&rest[..open]);
         let after = &rest[open + 2..];
-        let close = after
-            .find("}}")
-            .with_context(|| format!("unclosed placeholder at '{}'", after.lines().next().unwrap_or("")))?;
+        let close = after.find("}}").with_context(|| {
+            format!(
+                "unclosed placeholder at '{}'",
+                after.lines().next().unwrap_or("")
+            )
+        })?;
         let key = after[..close].trim();
-        let value = table.get_key_value(key).with_context(|| format!("placeholder {{{{{}}}}} has no value", key))?;
+        let value = table
+            .get_key_value(key)
+            .with_context(|| format!("placeholder {{{{{}}}}} has no value", key))?;
         used.insert(value.0);
         out.push_str(value.1);
         rest = &after[close + 2..];
     }
     out.push_str(rest);
 
-    let unknown: Vec<&str> = table.keys().filter(|key| !used.contains(*key)).copied().collect();
+    let unknown: Vec<&str> = table
+        .keys()
+        .filter(|key| !used.contains(*key))
+        .copied()
+        .collect();
     if !unknown.is_empty() {
         bail!("template has no placeholder for {}", unknown.join(", "));
     }
@@ -121,11 +130,24 @@ impl<'a> Bench<'a> {
                 rails.push((port.clone(), volts));
             }
         }
-        if !rails.iter().any(|(_, volts)| *volts == 0.0) || !rails.iter().any(|(_, volts)| *volts == corner.vdd) {
-            bail!("{} has no supply or no ground port among {}", subckt.name, subckt.ports.join(" "));
+        if !rails.iter().any(|(_, volts)| *volts == 0.0)
+            || !rails.iter().any(|(_, volts)| *volts == corner.vdd)
+        {
+            bail!(
+                "{} has no supply or no ground port among {}",
+                subckt.name,
+                subckt.ports.join(" ")
+            );
         }
 
-        Ok(Bench { subckt, models, section: corner.process.clone(), vdd: corner.vdd, temp: corner.temp, rails })
+        Ok(Bench {
+            subckt,
+            models,
+            section: corner.process.clone(),
+            vdd: corner.vdd,
+            temp: corner.temp,
+            rails,
+        })
     }
 
     pub fn is_rail(&self, port: &str) -> bool {
@@ -136,7 +158,13 @@ impl<'a> Bench<'a> {
     /// instance, whose nets carry the port names.
     pub fn header(&self) -> String {
         let mut out = String::new();
-        writeln!(out, "* cell {}, read from {}", self.subckt.name, self.subckt.file.display()).unwrap();
+        writeln!(
+            out,
+            "* cell {}, read from {}",
+            self.subckt.name,
+            self.subckt.file.display()
+        )
+        .unwrap();
         writeln!(out, ".lib {} {}", self.models.display(), self.section).unwrap();
         writeln!(out, ".temp {}", self.temp).unwrap();
         writeln!(out, ".options reltol=1e-6 trtol=1").unwrap();
@@ -147,7 +175,13 @@ impl<'a> Bench<'a> {
         writeln!(out).unwrap();
         out.push_str(self.subckt.text.trim_end());
         out.push('\n');
-        writeln!(out, "Xcell {} {}", self.subckt.ports.join(" "), self.subckt.name).unwrap();
+        writeln!(
+            out,
+            "Xcell {} {}",
+            self.subckt.ports.join(" "),
+            self.subckt.name
+        )
+        .unwrap();
         out
     }
 }
@@ -217,12 +251,22 @@ impl Stimulus {
         for (index, vector) in preamble.iter().enumerate() {
             let these: Vec<&String> = vector.keys().collect();
             if these != pins.iter().collect::<Vec<_>>() {
-                bail!("preamble vector {} drives {:?}, the start vector {:?}", index, these, pins);
+                bail!(
+                    "preamble vector {} drives {:?}, the start vector {:?}",
+                    index,
+                    these,
+                    pins
+                );
             }
         }
         let mut vectors = preamble.to_vec();
         vectors.push(start.clone());
-        Ok(Stimulus { vdd, pins, vectors, ramps: Vec::new() })
+        Ok(Stimulus {
+            vdd,
+            pins,
+            vectors,
+            ramps: Vec::new(),
+        })
     }
 
     /// The vector's stimulus with its related pin's edge at `tedge`,
@@ -238,12 +282,27 @@ impl Stimulus {
     pub fn ramp(&mut self, pin: &str, edge: Edge, at: &str, duration: &str) -> Result<()> {
         let before = match self.ramps.iter().rev().find(|ramp| ramp.pin == pin) {
             Some(last) => last.edge.to_level(),
-            None => *self.vectors.last().unwrap().get(pin).with_context(|| format!("{} is not driven", pin))?,
+            None => *self
+                .vectors
+                .last()
+                .unwrap()
+                .get(pin)
+                .with_context(|| format!("{} is not driven", pin))?,
         };
         if before == edge.to_level() {
-            bail!("{} is already {} before its {} edge", pin, u8::from(before), edge.name());
+            bail!(
+                "{} is already {} before its {} edge",
+                pin,
+                u8::from(before),
+                edge.name()
+            );
         }
-        self.ramps.push(Ramp { pin: pin.to_string(), edge, at: at.to_string(), duration: duration.to_string() });
+        self.ramps.push(Ramp {
+            pin: pin.to_string(),
+            edge,
+            at: at.to_string(),
+            duration: duration.to_string(),
+        });
         Ok(())
     }
 
@@ -262,18 +321,39 @@ impl Stimulus {
     pub fn points(&self, pin: &str) -> Vec<(Time, f64)> {
         let volts = |level: bool| if level { self.vdd } else { 0.0 };
         let mut level = self.vectors[0][pin];
-        let mut points = vec![(Time::Held { vectors: 0, offset: 0.0 }, volts(level))];
+        let mut points = vec![(
+            Time::Held {
+                vectors: 0,
+                offset: 0.0,
+            },
+            volts(level),
+        )];
         for (index, vector) in self.vectors.iter().enumerate().skip(1) {
             if vector[pin] != level {
-                points.push((Time::Held { vectors: index, offset: 0.0 }, volts(level)));
+                points.push((
+                    Time::Held {
+                        vectors: index,
+                        offset: 0.0,
+                    },
+                    volts(level),
+                ));
                 level = vector[pin];
-                points.push((Time::Held { vectors: index, offset: PREAMBLE_STEP }, volts(level)));
+                points.push((
+                    Time::Held {
+                        vectors: index,
+                        offset: PREAMBLE_STEP,
+                    },
+                    volts(level),
+                ));
             }
         }
         for ramp in self.ramps.iter().filter(|ramp| ramp.pin == pin) {
             points.push((Time::Param(ramp.at.clone()), volts(level)));
             level = ramp.edge.to_level();
-            points.push((Time::Param(format!("({})+({})", ramp.at, ramp.duration)), volts(level)));
+            points.push((
+                Time::Param(format!("({})+({})", ramp.at, ramp.duration)),
+                volts(level),
+            ));
         }
         points
     }
@@ -282,8 +362,11 @@ impl Stimulus {
     pub fn sources(&self) -> String {
         let mut out = String::new();
         for pin in &self.pins {
-            let corners: Vec<String> =
-                self.points(pin).iter().map(|(time, volts)| format!("{} {}", time.spice(), number(*volts))).collect();
+            let corners: Vec<String> = self
+                .points(pin)
+                .iter()
+                .map(|(time, volts)| format!("{} {}", time.spice(), number(*volts)))
+                .collect();
             writeln!(out, "V{} {} 0 PWL({})", pin, pin, corners.join(" ")).unwrap();
         }
         out
@@ -306,12 +389,20 @@ mod tests {
 
     #[test]
     fn fill_rejects_unknown_key_and_leftover() {
-        let unknown = fill("title {{name}}\n", &[("name", "one".into()), ("load", "1f".into())]).unwrap_err();
+        let unknown = fill(
+            "title {{name}}\n",
+            &[("name", "one".into()), ("load", "1f".into())],
+        )
+        .unwrap_err();
         assert!(unknown.to_string().contains("load"), "{}", unknown);
         let leftover = fill("title {{name}} {{load}}\n", &[("name", "one".into())]).unwrap_err();
         assert!(leftover.to_string().contains("{{load}}"), "{}", leftover);
         assert!(fill("title {{name\n", &[("name", "one".into())]).is_err());
-        assert!(fill("title {{name}}\n", &[("name", "one".into()), ("name", "two".into())]).is_err());
+        assert!(fill(
+            "title {{name}}\n",
+            &[("name", "one".into()), ("name", "two".into())]
+        )
+        .is_err());
     }
 
     #[test]
@@ -330,7 +421,10 @@ mod tests {
     }
 
     fn levels(pairs: &[(&str, bool)]) -> Levels {
-        pairs.iter().map(|(pin, level)| (pin.to_string(), *level)).collect()
+        pairs
+            .iter()
+            .map(|(pin, level)| (pin.to_string(), *level))
+            .collect()
     }
 
     /// dfrtp_4 CLK to Q rise: store 0, raise D, then clock.
@@ -354,7 +448,8 @@ mod tests {
         assert_eq!(stimulus.held(), 4);
         assert_eq!(stimulus.ready(2.5e-9), 10e-9);
 
-        let held = |vectors: usize, offset: f64, volts: f64| (Time::Held { vectors, offset }, volts);
+        let held =
+            |vectors: usize, offset: f64, volts: f64| (Time::Held { vectors, offset }, volts);
         let param = |at: &str, volts: f64| (Time::Param(at.to_string()), volts);
         assert_eq!(
             stimulus.points("CLK"),
@@ -368,14 +463,25 @@ mod tests {
                 param("(tedge)+(tramp)", 1.8),
             ]
         );
-        assert_eq!(stimulus.points("D"), vec![held(0, 0.0, 0.0), held(3, 0.0, 0.0), held(3, 20e-12, 1.8)]);
+        assert_eq!(
+            stimulus.points("D"),
+            vec![held(0, 0.0, 0.0), held(3, 0.0, 0.0), held(3, 20e-12, 1.8)]
+        );
         assert_eq!(stimulus.points("RESET_B"), vec![held(0, 0.0, 1.8)]);
 
         let sources = stimulus.sources();
         let clk = "VCLK CLK 0 PWL(0e0 0e0 {1*settle} 0e0 {1*settle+2e-11} 1.8e0 {2*settle} 1.8e0 {2*settle+2e-11} 0e0 {tedge} 0e0 {(tedge)+(tramp)} 1.8e0)";
         assert!(sources.contains(clk), "{}", sources);
-        assert!(sources.contains("VD D 0 PWL(0e0 0e0 {3*settle} 0e0 {3*settle+2e-11} 1.8e0)"), "{}", sources);
-        assert!(sources.contains("VRESET_B RESET_B 0 PWL(0e0 1.8e0)"), "{}", sources);
+        assert!(
+            sources.contains("VD D 0 PWL(0e0 0e0 {3*settle} 0e0 {3*settle+2e-11} 1.8e0)"),
+            "{}",
+            sources
+        );
+        assert!(
+            sources.contains("VRESET_B RESET_B 0 PWL(0e0 1.8e0)"),
+            "{}",
+            sources
+        );
     }
 
     #[test]
@@ -401,17 +507,32 @@ mod tests {
     fn bench_rails_and_instance() {
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
         let spec = Spec::read(&root.join("specs/hd_sample.toml")).unwrap();
-        let subckt = crate::netlist::read_file(&spec.netlist().unwrap(), "sky130_fd_sc_hd__dfrtp_4").unwrap();
+        let subckt =
+            crate::netlist::read_file(&spec.netlist().unwrap(), "sky130_fd_sc_hd__dfrtp_4")
+                .unwrap();
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
-        let rails: Vec<(&str, f64)> = bench.rails.iter().map(|(name, volts)| (name.as_str(), *volts)).collect();
-        assert_eq!(rails, vec![("VGND", 0.0), ("VNB", 0.0), ("VPB", 1.8), ("VPWR", 1.8)]);
+        let rails: Vec<(&str, f64)> = bench
+            .rails
+            .iter()
+            .map(|(name, volts)| (name.as_str(), *volts))
+            .collect();
+        assert_eq!(
+            rails,
+            vec![("VGND", 0.0), ("VNB", 0.0), ("VPB", 1.8), ("VPWR", 1.8)]
+        );
         assert!(bench.is_rail("VPB") && !bench.is_rail("CLK"));
 
         let header = bench.header();
         assert!(header.contains(" tt\n.temp 25\n"), "{}", header);
         assert!(header.contains("VVPB VPB 0 1.8e0\n"), "{}", header);
-        assert!(header.contains("Xcell CLK D RESET_B VGND VNB VPB VPWR Q sky130_fd_sc_hd__dfrtp_4\n"), "{}", header);
-        assert!(header.contains(".subckt sky130_fd_sc_hd__dfrtp_4 CLK D RESET_B VGND VNB VPB VPWR Q\n"));
+        assert!(
+            header.contains("Xcell CLK D RESET_B VGND VNB VPB VPWR Q sky130_fd_sc_hd__dfrtp_4\n"),
+            "{}",
+            header
+        );
+        assert!(
+            header.contains(".subckt sky130_fd_sc_hd__dfrtp_4 CLK D RESET_B VGND VNB VPB VPWR Q\n")
+        );
 
         let mut wrong = spec.clone();
         wrong.kit.wells.insert("VPB".into(), "VDDIO".into());

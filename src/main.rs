@@ -16,7 +16,11 @@ use sunode::report;
 use sunode::spec::Spec;
 
 #[derive(Parser)]
-#[command(name = "sunode", version, about = "Characterises sequential cells from their transistor netlists")]
+#[command(
+    name = "sunode",
+    version,
+    about = "Characterises sequential cells from their transistor netlists"
+)]
 struct Cli {
     #[command(subcommand)]
     command: Command,
@@ -67,32 +71,50 @@ fn characterise(spec_path: &PathBuf, jobs: Option<usize>, report: Option<&PathBu
     let started = std::time::Instant::now();
     let outcome = characterise::run(&spec, spec_path)?;
     let text = characterise::report_text(spec_path, &outcome);
-    let report = report.cloned().unwrap_or_else(|| spec.out.join("report.md"));
+    let report = report
+        .cloned()
+        .unwrap_or_else(|| spec.out.join("report.md"));
     if let Some(parent) = report.parent() {
         std::fs::create_dir_all(parent)?;
     }
     std::fs::write(&report, text).with_context(|| format!("writing {}", report.display()))?;
     eprintln!("sunode: wrote {}", report.display());
     for entry in &outcome.left_out {
-        eprintln!("sunode: left out of the Liberty: {}: {}", entry.what, entry.why);
+        eprintln!(
+            "sunode: left out of the Liberty: {}: {}",
+            entry.what, entry.why
+        );
     }
-    eprintln!("sunode: characterised in {:.0} s", started.elapsed().as_secs_f64());
+    eprintln!(
+        "sunode: characterised in {:.0} s",
+        started.elapsed().as_secs_f64()
+    );
     Ok(())
 }
 
-fn compare(spec: &PathBuf, corner: &str, liberty: Option<&PathBuf>, cells: &[String]) -> Result<()> {
+fn compare(
+    spec: &PathBuf,
+    corner: &str,
+    liberty: Option<&PathBuf>,
+    cells: &[String],
+) -> Result<()> {
     let spec = Spec::read(spec)?;
     let corner = spec.corner(corner)?.clone();
     let shipped_path = spec.liberty_header(&corner)?;
-    let cells = if cells.is_empty() { spec.cells.clone() } else { cells.to_vec() };
+    let cells = if cells.is_empty() {
+        spec.cells.clone()
+    } else {
+        cells.to_vec()
+    };
     let mut differ = 0;
     for name in &cells {
         let discovered = match liberty {
             Some(path) => compare::liberty_arcs(path, name)?,
             None => {
                 let subckt = netlist::read_file(&spec.netlist()?, name)?;
-                let (_, _, cell) = logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
-                    .with_context(|| format!("recognising {}", name))?;
+                let (_, _, cell) =
+                    logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
+                        .with_context(|| format!("recognising {}", name))?;
                 compare::discovered_arcs(&cell)
             }
         };
@@ -101,17 +123,27 @@ fn compare(spec: &PathBuf, corner: &str, liberty: Option<&PathBuf>, cells: &[Str
         differ += findings.len();
         println!("{}", compare::findings_table(name, &findings));
     }
-    eprintln!("sunode: {} cells compared with {}, {} differences", cells.len(), shipped_path.display(), differ);
+    eprintln!(
+        "sunode: {} cells compared with {}, {} differences",
+        cells.len(),
+        shipped_path.display(),
+        differ
+    );
     Ok(())
 }
 
 fn arcs(spec: &PathBuf, cells: &[String]) -> Result<()> {
     let spec = Spec::read(spec)?;
-    let cells = if cells.is_empty() { spec.cells.clone() } else { cells.to_vec() };
+    let cells = if cells.is_empty() {
+        spec.cells.clone()
+    } else {
+        cells.to_vec()
+    };
     for name in &cells {
         let subckt = netlist::read_file(&spec.netlist()?, name)?;
-        let (graph, levels, cell) = logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
-            .with_context(|| format!("recognising {}", name))?;
+        let (graph, levels, cell) =
+            logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
+                .with_context(|| format!("recognising {}", name))?;
         print!("{}", report::structure(&graph, &levels, &cell));
         println!();
     }
@@ -123,7 +155,12 @@ fn main() -> ExitCode {
     let result = match &cli.command {
         Command::Arcs { spec, cells } => arcs(spec, cells),
         Command::Characterise { spec, jobs, report } => characterise(spec, *jobs, report.as_ref()),
-        Command::Compare { spec, corner, liberty, cells } => compare(spec, corner, liberty.as_ref(), cells),
+        Command::Compare {
+            spec,
+            corner,
+            liberty,
+            cells,
+        } => compare(spec, corner, liberty.as_ref(), cells),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -61,9 +61,23 @@ pub struct Subckt {
 impl Subckt {
     pub fn mos(&self) -> impl Iterator<Item = (&Device, Polarity, [&str; 4])> {
         self.devices.iter().filter_map(|device| match &device.kind {
-            DeviceKind::Mos { polarity, drain, gate, source, bulk, .. } => {
-                Some((device, *polarity, [drain.as_str(), gate.as_str(), source.as_str(), bulk.as_str()]))
-            }
+            DeviceKind::Mos {
+                polarity,
+                drain,
+                gate,
+                source,
+                bulk,
+                ..
+            } => Some((
+                device,
+                *polarity,
+                [
+                    drain.as_str(),
+                    gate.as_str(),
+                    source.as_str(),
+                    bulk.as_str(),
+                ],
+            )),
             _ => None,
         })
     }
@@ -79,8 +93,13 @@ pub fn parse_number(word: &str) -> Option<f64> {
     let split = lower
         .char_indices()
         .find(|&(index, c)| {
-            !(c.is_ascii_digit() || c == '.' || c == '+' || c == '-'
-                || (c == 'e' && lower[index + 1..].starts_with(|n: char| n.is_ascii_digit() || n == '-' || n == '+')))
+            !(c.is_ascii_digit()
+                || c == '.'
+                || c == '+'
+                || c == '-'
+                || (c == 'e'
+                    && lower[index + 1..]
+                        .starts_with(|n: char| n.is_ascii_digit() || n == '-' || n == '+')))
         })
         .map(|(index, _)| index)
         .unwrap_or(lower.len());
@@ -172,7 +191,11 @@ pub fn parse(text: &str, file: &Path, cell: &str) -> Result<Subckt> {
         let first_lower = first.to_ascii_lowercase();
 
         if !inside {
-            if first_lower == ".subckt" && words.get(1).is_some_and(|name| name.eq_ignore_ascii_case(cell)) {
+            if first_lower == ".subckt"
+                && words
+                    .get(1)
+                    .is_some_and(|name| name.eq_ignore_ascii_case(cell))
+            {
                 if found.is_some() {
                     bail!("{}: subcircuit {} is defined twice", place(number), cell);
                 }
@@ -209,11 +232,23 @@ pub fn parse(text: &str, file: &Path, cell: &str) -> Result<Subckt> {
             continue;
         }
         if first.starts_with('.') {
-            bail!("{}: '{}' is not read inside a cell subcircuit", place(number), first);
+            bail!(
+                "{}: '{}' is not read inside a cell subcircuit",
+                place(number),
+                first
+            );
         }
-        let device = parse_device(&words).map_err(|why| anyhow::anyhow!("{}: {}: {}", place(number), why, line.trim()))?;
-        let device = Device { line: number, ..device };
-        found.as_mut().expect("inside a subcircuit").devices.push(device);
+        let device = parse_device(&words)
+            .map_err(|why| anyhow::anyhow!("{}: {}: {}", place(number), why, line.trim()))?;
+        let device = Device {
+            line: number,
+            ..device
+        };
+        found
+            .as_mut()
+            .expect("inside a subcircuit")
+            .devices
+            .push(device);
     }
 
     let Some(subckt) = found else {
@@ -244,12 +279,22 @@ fn parse_device(words: &[&str]) -> Result<Device, String> {
     let name = words[0].to_string();
     let kind = match name.chars().next().map(|c| c.to_ascii_lowercase()) {
         Some('x') | Some('m') => {
-            let positional: Vec<&str> = words[1..].iter().take_while(|w| !w.contains('=')).copied().collect();
+            let positional: Vec<&str> = words[1..]
+                .iter()
+                .take_while(|w| !w.contains('='))
+                .copied()
+                .collect();
             let params = parameters(&words[1 + positional.len()..])?;
             let Some((model, nodes)) = positional.split_last() else {
                 return Err("device has no model".into());
             };
-            let get = |key: &str, default: f64| params.iter().find(|(k, _)| k == key).map(|(_, v)| *v).unwrap_or(default);
+            let get = |key: &str, default: f64| {
+                params
+                    .iter()
+                    .find(|(k, _)| k == key)
+                    .map(|(_, v)| *v)
+                    .unwrap_or(default)
+            };
             if let Some(polarity) = mos_polarity(model) {
                 if nodes.len() != 4 {
                     return Err(format!("MOS device needs 4 nodes, found {}", nodes.len()));
@@ -273,9 +318,17 @@ fn parse_device(words: &[&str]) -> Result<Device, String> {
                     nf: get("nf", 1.0),
                 }
             } else if is_resistor_model(model) && nodes.len() >= 2 {
-                DeviceKind::Resistor { a: nodes[0].to_string(), b: nodes[1].to_string(), ohms: get("r", 0.0) }
+                DeviceKind::Resistor {
+                    a: nodes[0].to_string(),
+                    b: nodes[1].to_string(),
+                    ohms: get("r", 0.0),
+                }
             } else if is_capacitor_model(model) && nodes.len() >= 2 {
-                DeviceKind::Capacitor { a: nodes[0].to_string(), b: nodes[1].to_string(), farads: get("c", 0.0) }
+                DeviceKind::Capacitor {
+                    a: nodes[0].to_string(),
+                    b: nodes[1].to_string(),
+                    farads: get("c", 0.0),
+                }
             } else {
                 return Err(format!("unknown device model '{}'", model));
             }
@@ -285,18 +338,30 @@ fn parse_device(words: &[&str]) -> Result<Device, String> {
                 return Err("two nodes and a value are needed".into());
             }
             let value = parse_number(words[3])
-                .or_else(|| parameters(&words[3..4]).ok().and_then(|p| p.first().map(|(_, v)| *v)))
+                .or_else(|| {
+                    parameters(&words[3..4])
+                        .ok()
+                        .and_then(|p| p.first().map(|(_, v)| *v))
+                })
                 .ok_or_else(|| format!("unreadable value '{}'", words[3]))?;
             let (a, b) = (words[1].to_string(), words[2].to_string());
             if name.starts_with(['r', 'R']) {
                 DeviceKind::Resistor { a, b, ohms: value }
             } else {
-                DeviceKind::Capacitor { a, b, farads: value }
+                DeviceKind::Capacitor {
+                    a,
+                    b,
+                    farads: value,
+                }
             }
         }
         _ => return Err(format!("unknown device '{}'", name)),
     };
-    Ok(Device { name, kind, line: 0 })
+    Ok(Device {
+        name,
+        kind,
+        line: 0,
+    })
 }
 
 #[cfg(test)]
@@ -320,7 +385,13 @@ mod tests {
         assert_eq!(subckt.ports, vec!["A", "Y", "VGND", "VPWR"]);
         assert_eq!(subckt.devices.len(), 3);
         match &subckt.devices[0].kind {
-            DeviceKind::Mos { polarity, w, mult, nf, .. } => {
+            DeviceKind::Mos {
+                polarity,
+                w,
+                mult,
+                nf,
+                ..
+            } => {
                 assert_eq!(*polarity, Polarity::N);
                 assert!((w - 0.42).abs() < 1e-12);
                 assert_eq!(*mult, 2.0);
@@ -338,19 +409,33 @@ mod tests {
     #[test]
     fn unknown_model_names_the_line() {
         let text = ".subckt cell A Y\nX0 Y A VGND VGND sky130_fd_pr__diode w=1u l=1u\n.ends\n";
-        let error = parse(text, Path::new("t.spice"), "cell").unwrap_err().to_string();
+        let error = parse(text, Path::new("t.spice"), "cell")
+            .unwrap_err()
+            .to_string();
         assert!(error.contains("t.spice:2"), "{}", error);
         assert!(error.contains("unknown device model"), "{}", error);
     }
 
     #[test]
     fn garbled_and_missing() {
-        let garbled = ".subckt cell A Y\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=4x2u l=1u\n.ends\n";
-        assert!(parse(garbled, Path::new("g.spice"), "cell").unwrap_err().to_string().contains("g.spice:2"));
+        let garbled =
+            ".subckt cell A Y\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=4x2u l=1u\n.ends\n";
+        assert!(parse(garbled, Path::new("g.spice"), "cell")
+            .unwrap_err()
+            .to_string()
+            .contains("g.spice:2"));
         let short = ".subckt cell A Y\nX0 Y A VGND sky130_fd_pr__nfet_01v8 w=1u l=1u\n.ends\n";
         assert!(parse(short, Path::new("s.spice"), "cell").is_err());
-        assert!(parse(".subckt other A\n.ends\n", Path::new("m.spice"), "cell").unwrap_err().to_string().contains("no subcircuit"));
+        assert!(
+            parse(".subckt other A\n.ends\n", Path::new("m.spice"), "cell")
+                .unwrap_err()
+                .to_string()
+                .contains("no subcircuit")
+        );
         let open = ".subckt cell A Y\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=1u l=1u\n";
-        assert!(parse(open, Path::new("o.spice"), "cell").unwrap_err().to_string().contains(".ends"));
+        assert!(parse(open, Path::new("o.spice"), "cell")
+            .unwrap_err()
+            .to_string()
+            .contains(".ends"));
     }
 }

@@ -10,7 +10,10 @@ pub struct TextTable {
 
 impl TextTable {
     pub fn new(headers: &[&str]) -> TextTable {
-        TextTable { headers: headers.iter().map(|h| h.to_string()).collect(), rows: Vec::new() }
+        TextTable {
+            headers: headers.iter().map(|h| h.to_string()).collect(),
+            rows: Vec::new(),
+        }
     }
 
     pub fn row(&mut self, cells: Vec<String>) -> &mut TextTable {
@@ -57,7 +60,10 @@ impl TextTable {
             out.push('\n');
         };
         line(&self.headers, &mut out);
-        line(&widths.iter().map(|w| "-".repeat(*w)).collect::<Vec<_>>(), &mut out);
+        line(
+            &widths.iter().map(|w| "-".repeat(*w)).collect::<Vec<_>>(),
+            &mut out,
+        );
         for row in &self.rows {
             line(row, &mut out);
         }
@@ -100,13 +106,21 @@ mod tests {
     #[test]
     fn columns_align() {
         let mut table = TextTable::new(&["pin", "cap"]);
-        table.row(vec!["CLK".into(), "1.5".into()]).row(vec!["RESET_B".into(), "12.25".into()]);
+        table
+            .row(vec!["CLK".into(), "1.5".into()])
+            .row(vec!["RESET_B".into(), "12.25".into()]);
         let text = table.render();
         let lines: Vec<&str> = text.lines().collect();
         assert_eq!(lines[0], "pin      cap");
         assert_eq!(lines[2], "CLK        1.5");
         assert_eq!(lines[3], "RESET_B  12.25");
-        assert!(table.markdown().starts_with("| pin     | cap   |\n|---------|-------|"), "{}", table.markdown());
+        assert!(
+            table
+                .markdown()
+                .starts_with("| pin     | cap   |\n|---------|-------|"),
+            "{}",
+            table.markdown()
+        );
     }
 }
 
@@ -119,16 +133,27 @@ use crate::graph::Graph;
 use crate::logic::{Cell, Sequential, Vector};
 
 fn net_list(graph: &Graph, nets: &[usize]) -> String {
-    nets.iter().map(|&net| graph.name(net)).collect::<Vec<_>>().join(" ")
+    nets.iter()
+        .map(|&net| graph.name(net))
+        .collect::<Vec<_>>()
+        .join(" ")
 }
 
 fn levels_text(levels: &crate::logic::Levels) -> String {
-    levels.iter().map(|(name, level)| format!("{}={}", name, *level as u8)).collect::<Vec<_>>().join(" ")
+    levels
+        .iter()
+        .map(|(name, level)| format!("{}={}", name, *level as u8))
+        .collect::<Vec<_>>()
+        .join(" ")
 }
 
 pub fn vector_text(vector: &Vector) -> String {
     let mut text = levels_text(&vector.start);
-    text.push_str(&format!(", {} {}", vector.related, vector.related_edge.name()));
+    text.push_str(&format!(
+        ", {} {}",
+        vector.related,
+        vector.related_edge.name()
+    ));
     if let Some((pin, edge)) = &vector.constrained {
         text.push_str(&format!(", {} {}", pin, edge.name()));
     }
@@ -153,8 +178,18 @@ pub fn structure(graph: &Graph, levels: &Levels, cell: &Cell) -> String {
 
     let mut table = TextTable::new(&["broken edge", "net", "loop", "storage nets"]);
     for (edge, found) in levels.broken.iter().zip(&levels.loops) {
-        let members = found.dcccs.iter().map(|id| format!("D{}", id)).collect::<Vec<_>>().join(" ");
-        table.row(vec![format!("D{} -> D{}", edge.from, edge.to), net_list(graph, &edge.nets), members, net_list(graph, &found.nets)]);
+        let members = found
+            .dcccs
+            .iter()
+            .map(|id| format!("D{}", id))
+            .collect::<Vec<_>>()
+            .join(" ");
+        table.row(vec![
+            format!("D{} -> D{}", edge.from, edge.to),
+            net_list(graph, &edge.nets),
+            members,
+            net_list(graph, &found.nets),
+        ]);
     }
     out.push('\n');
     out.push_str(&table.render());
@@ -182,8 +217,16 @@ pub fn structure(graph: &Graph, levels: &Levels, cell: &Cell) -> String {
 
     out.push('\n');
     match &cell.sequential {
-        Sequential::Ff { clocked_on, next_state, clear, preset } => {
-            out.push_str(&format!("ff (IQ, IQ_N): clocked_on \"{}\", next_state \"{}\"", clocked_on, next_state));
+        Sequential::Ff {
+            clocked_on,
+            next_state,
+            clear,
+            preset,
+        } => {
+            out.push_str(&format!(
+                "ff (IQ, IQ_N): clocked_on \"{}\", next_state \"{}\"",
+                clocked_on, next_state
+            ));
             if let Some(clear) = clear {
                 out.push_str(&format!(", clear \"{}\"", clear));
             }
@@ -191,18 +234,33 @@ pub fn structure(graph: &Graph, levels: &Levels, cell: &Cell) -> String {
                 out.push_str(&format!(", preset \"{}\"", preset));
             }
         }
-        Sequential::Latch { enable, data_in, .. } => out.push_str(&format!("latch (IQ, IQ_N): enable \"{}\", data_in \"{}\"", enable, data_in)),
+        Sequential::Latch {
+            enable, data_in, ..
+        } => out.push_str(&format!(
+            "latch (IQ, IQ_N): enable \"{}\", data_in \"{}\"",
+            enable, data_in
+        )),
     }
     out.push_str("\n\n");
 
-    let mut table = TextTable::new(&["pin", "related", "timing_type", "sense", "when", "table", "side states"]);
+    let mut table = TextTable::new(&[
+        "pin",
+        "related",
+        "timing_type",
+        "sense",
+        "when",
+        "table",
+        "side states",
+    ]);
     for arc in &cell.arcs {
         for (edge, vectors) in &arc.tables {
             table.row(vec![
                 arc.pin.clone(),
                 arc.related_pin.clone(),
                 arc.timing_type.liberty().into(),
-                arc.sense.map(|sense| sense.liberty().to_string()).unwrap_or_default(),
+                arc.sense
+                    .map(|sense| sense.liberty().to_string())
+                    .unwrap_or_default(),
                 arc.when.clone().unwrap_or_default(),
                 edge.name().into(),
                 vectors.len().to_string(),

@@ -80,7 +80,13 @@ impl Pool {
     }
 
     /// Same as `new`, with ngspice looked up in `search` instead of `$PATH`.
-    pub fn with_search_path(root: &Path, jobs: usize, models: &Path, section: &str, search: &OsStr) -> Result<Pool> {
+    pub fn with_search_path(
+        root: &Path,
+        jobs: usize,
+        models: &Path,
+        section: &str,
+        search: &OsStr,
+    ) -> Result<Pool> {
         if jobs == 0 {
             bail!("the simulation pool needs at least one worker");
         }
@@ -99,7 +105,8 @@ impl Pool {
         let mut workers = Vec::new();
         for index in 0..jobs {
             let folder = root.join(format!("worker-{}", index));
-            fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+            fs::create_dir_all(&folder)
+                .with_context(|| format!("creating {}", folder.display()))?;
             let init = folder.join(".spiceinit");
             fs::write(&init, SPICEINIT).with_context(|| format!("writing {}", init.display()))?;
             workers.push(folder);
@@ -114,7 +121,14 @@ impl Pool {
             digest(SPICEINIT.as_bytes()),
             models_hash
         );
-        Ok(Pool { program, workers, cache, failed: root.join("failed"), stamp, stats: Stats::default() })
+        Ok(Pool {
+            program,
+            workers,
+            cache,
+            failed: root.join("failed"),
+            stamp,
+            stats: Stats::default(),
+        })
     }
 
     /// Deck text as it is run and hashed, with the pool's stamp after the title line.
@@ -139,7 +153,10 @@ fn locate(program: &str, search: &OsStr) -> Option<PathBuf> {
     std::env::split_paths(search)
         .filter(|folder| !folder.as_os_str().is_empty())
         .map(|folder| folder.join(program))
-        .find(|path| fs::metadata(path).is_ok_and(|meta| meta.is_file() && meta.permissions().mode() & 0o111 != 0))
+        .find(|path| {
+            fs::metadata(path)
+                .is_ok_and(|meta| meta.is_file() && meta.permissions().mode() & 0o111 != 0)
+        })
 }
 
 fn describe_search(search: &OsStr) -> String {
@@ -188,14 +205,27 @@ struct Reference {
 fn closure_hash(models: &Path, section: &str) -> Result<String> {
     let mut files: BTreeMap<PathBuf, Vec<u8>> = BTreeMap::new();
     let mut reached: BTreeSet<(PathBuf, String)> = BTreeSet::new();
-    let mut queue = vec![Reference { path: models.to_path_buf(), section: Some(section.to_string()), origin: None }];
+    let mut queue = vec![Reference {
+        path: models.to_path_buf(),
+        section: Some(section.to_string()),
+        origin: None,
+    }];
 
     while let Some(reference) = queue.pop() {
         let real = fs::canonicalize(&reference.path).map_err(|error| match &reference.origin {
-            Some(origin) => anyhow!("{} (named at {}) cannot be read: {}", reference.path.display(), origin, error),
+            Some(origin) => anyhow!(
+                "{} (named at {}) cannot be read: {}",
+                reference.path.display(),
+                origin,
+                error
+            ),
             None => anyhow!("{} cannot be read: {}", reference.path.display(), error),
         })?;
-        let part = reference.section.as_deref().map(str::to_ascii_lowercase).unwrap_or_default();
+        let part = reference
+            .section
+            .as_deref()
+            .map(str::to_ascii_lowercase)
+            .unwrap_or_default();
         if !reached.insert((real.clone(), part)) {
             continue;
         }
@@ -204,7 +234,11 @@ fn closure_hash(models: &Path, section: &str) -> Result<String> {
             files.insert(real.clone(), bytes);
         }
         let text = String::from_utf8_lossy(&files[&real]).into_owned();
-        queue.extend(references(&text, &reference.path, reference.section.as_deref())?);
+        queue.extend(references(
+            &text,
+            &reference.path,
+            reference.section.as_deref(),
+        )?);
     }
 
     let mut hasher = Sha256::new();
@@ -261,14 +295,26 @@ fn references(text: &str, path: &Path, section: Option<&str>) -> Result<Vec<Refe
         // Files reached
         let origin = Some(format!("{}:{}", path.display(), number + 1));
         if command.starts_with(".inc") && words.len() >= 2 {
-            found.push(Reference { path: folder.join(&words[1]), section: None, origin });
+            found.push(Reference {
+                path: folder.join(&words[1]),
+                section: None,
+                origin,
+            });
         } else if command == ".lib" && words.len() >= 3 {
-            found.push(Reference { path: folder.join(&words[1]), section: Some(words[2].clone()), origin });
+            found.push(Reference {
+                path: folder.join(&words[1]),
+                section: Some(words[2].clone()),
+                origin,
+            });
         }
     }
 
     if !section_seen {
-        bail!("{} has no section {}", path.display(), section.unwrap_or_default());
+        bail!(
+            "{} has no section {}",
+            path.display(),
+            section.unwrap_or_default()
+        );
     }
     Ok(found)
 }
@@ -331,7 +377,9 @@ fn format_entry(values: &Values) -> String {
 }
 
 fn parse_entry(text: &str) -> std::result::Result<Values, String> {
-    let body = text.strip_suffix('\n').ok_or("it does not end with a newline")?;
+    let body = text
+        .strip_suffix('\n')
+        .ok_or("it does not end with a newline")?;
     let mut lines: Vec<&str> = body.split('\n').collect();
     let last = lines.pop().unwrap_or_default();
     let count: usize = last
@@ -341,12 +389,20 @@ fn parse_entry(text: &str) -> std::result::Result<Values, String> {
 
     let mut values = Values::new();
     for line in lines {
-        let (name, number) = line.split_once(" = ").ok_or_else(|| format!("line '{}' is not name = number", line))?;
-        let number: f64 = number.parse().map_err(|_| format!("line '{}' is not name = number", line))?;
+        let (name, number) = line
+            .split_once(" = ")
+            .ok_or_else(|| format!("line '{}' is not name = number", line))?;
+        let number: f64 = number
+            .parse()
+            .map_err(|_| format!("line '{}' is not name = number", line))?;
         values.insert(name.to_string(), number);
     }
     if values.len() != count {
-        return Err(format!("it holds {} values where its count line says {}", values.len(), count));
+        return Err(format!(
+            "it holds {} values where its count line says {}",
+            values.len(),
+            count
+        ));
     }
     Ok(values)
 }
@@ -359,8 +415,10 @@ fn store_entry(path: &Path, values: &Values) -> Result<()> {
     let name = path.file_name().unwrap_or_default().to_string_lossy();
     let serial = TEMPORARY.fetch_add(1, Ordering::Relaxed);
     let temporary = path.with_file_name(format!(".{}.{}.{}.tmp", name, std::process::id(), serial));
-    fs::write(&temporary, format_entry(values)).with_context(|| format!("writing {}", temporary.display()))?;
-    fs::rename(&temporary, path).with_context(|| format!("renaming {} to {}", temporary.display(), path.display()))
+    fs::write(&temporary, format_entry(values))
+        .with_context(|| format!("writing {}", temporary.display()))?;
+    fs::rename(&temporary, path)
+        .with_context(|| format!("renaming {} to {}", temporary.display(), path.display()))
 }
 
 // ---------------------------------------------------------------------------
@@ -393,7 +451,9 @@ fn error_line(line: &str) -> bool {
     let text = line.trim().to_ascii_lowercase();
     text.starts_with("error")
         || ERROR_MARKS.iter().any(|mark| text.contains(mark))
-        || text.strip_suffix("failed").is_some_and(|head| head.trim_end().ends_with('='))
+        || text
+            .strip_suffix("failed")
+            .is_some_and(|head| head.trim_end().ends_with('='))
 }
 
 /// `value: NAME = NUMBER`, or `Err` for a line that starts like one and does not parse.
@@ -406,13 +466,21 @@ fn value_line(line: &str) -> Option<std::result::Result<(String, f64), ()>> {
         if name.is_empty() || name.contains(char::is_whitespace) {
             return None;
         }
-        number.trim().parse::<f64>().ok().map(|number| (name.to_string(), number))
+        number
+            .trim()
+            .parse::<f64>()
+            .ok()
+            .map(|number| (name.to_string(), number))
     });
     Some(parsed.ok_or(()))
 }
 
 /// Values of a finished run, or the reasons that it failed.
-fn judge(exit: Option<i32>, lines: &[String], expect: &[String]) -> std::result::Result<Values, String> {
+fn judge(
+    exit: Option<i32>,
+    lines: &[String],
+    expect: &[String],
+) -> std::result::Result<Values, String> {
     let mut problems = Vec::new();
     match exit {
         Some(0) => {}
@@ -509,7 +577,10 @@ impl Pool {
         });
 
         progress.finish();
-        results.into_iter().map(|result| result.expect("every job reports once")).collect()
+        results
+            .into_iter()
+            .map(|result| result.expect("every job reports once"))
+            .collect()
     }
 
     fn job(&self, folder: &Path, job: &Job, events: &mpsc::Sender<Event>) -> Result<Values> {
@@ -538,15 +609,22 @@ impl Pool {
 
         // ngspice run
         let deck_path = folder.join(DECK);
-        fs::write(&deck_path, &deck).with_context(|| format!("{}: writing {}", job.label, deck_path.display()))?;
+        fs::write(&deck_path, &deck)
+            .with_context(|| format!("{}: writing {}", job.label, deck_path.display()))?;
         Stats::count(&self.stats.runs);
-        let (exit, lines) = self
-            .launch(folder)
-            .with_context(|| format!("{}: running {} in {}", job.label, self.program.display(), folder.display()))?;
+        let (exit, lines) = self.launch(folder).with_context(|| {
+            format!(
+                "{}: running {} in {}",
+                job.label,
+                self.program.display(),
+                folder.display()
+            )
+        })?;
 
         match judge(exit, &lines, &job.expect) {
             Ok(values) => {
-                store_entry(&entry, &values).with_context(|| format!("{}: storing its cache entry", job.label))?;
+                store_entry(&entry, &values)
+                    .with_context(|| format!("{}: storing its cache entry", job.label))?;
                 Ok(values)
             }
             Err(reason) => Err(self.failure(job, &key, &deck, &lines, &reason)),
@@ -556,7 +634,8 @@ impl Pool {
     /// Runs `ngspice -b` on the folder's deck and returns its exit code and output lines.
     fn launch(&self, folder: &Path) -> Result<(Option<i32>, Vec<String>)> {
         let log_path = folder.join(LOG);
-        let log = File::create(&log_path).with_context(|| format!("creating {}", log_path.display()))?;
+        let log =
+            File::create(&log_path).with_context(|| format!("creating {}", log_path.display()))?;
         let mut child = Command::new(&self.program)
             .arg("-b")
             .arg(DECK)
@@ -570,14 +649,20 @@ impl Pool {
 
         // Both streams are read line by line so that a block of stdout never splits a
         // line around a message on stderr.
-        let shared = Mutex::new(Output { log: LineWriter::new(log), lines: Vec::new(), error: None });
+        let shared = Mutex::new(Output {
+            log: LineWriter::new(log),
+            lines: Vec::new(),
+            error: None,
+        });
         std::thread::scope(|scope| {
             scope.spawn(|| copy_lines(stderr, &shared));
             copy_lines(stdout, &shared);
         });
         let status = child.wait()?;
 
-        let output = shared.into_inner().map_err(|_| anyhow!("output reader panicked"))?;
+        let output = shared
+            .into_inner()
+            .map_err(|_| anyhow!("output reader panicked"))?;
         if let Some(error) = output.error {
             return Err(error).with_context(|| format!("writing {}", log_path.display()));
         }
@@ -585,14 +670,35 @@ impl Pool {
     }
 
     /// Keeps the deck and log of a failed run and builds its error.
-    fn failure(&self, job: &Job, key: &str, deck: &str, lines: &[String], reason: &str) -> anyhow::Error {
-        let kept = self.failed.join(format!("{}-{}", folder_name(&job.label), &key[..12]));
+    fn failure(
+        &self,
+        job: &Job,
+        key: &str,
+        deck: &str,
+        lines: &[String],
+        reason: &str,
+    ) -> anyhow::Error {
+        let kept = self
+            .failed
+            .join(format!("{}-{}", folder_name(&job.label), &key[..12]));
         let saved = fs::create_dir_all(&kept)
             .and_then(|_| fs::write(kept.join(DECK), deck))
-            .and_then(|_| fs::write(kept.join(LOG), lines.iter().map(|line| format!("{}\n", line)).collect::<String>()));
+            .and_then(|_| {
+                fs::write(
+                    kept.join(LOG),
+                    lines
+                        .iter()
+                        .map(|line| format!("{}\n", line))
+                        .collect::<String>(),
+                )
+            });
         let place = match saved {
             Ok(()) => format!("deck and log kept in {}", kept.display()),
-            Err(error) => format!("deck and log could not be kept in {} ({})", kept.display(), error),
+            Err(error) => format!(
+                "deck and log could not be kept in {} ({})",
+                kept.display(),
+                error
+            ),
         };
         let mut tail: Vec<String> = lines
             .iter()
@@ -602,7 +708,14 @@ impl Pool {
             .map(|line| format!("    | {}", line))
             .collect();
         tail.reverse();
-        anyhow!("{}: ngspice run failed: {}\n  {}\n  last lines of {}:\n{}", job.label, reason, place, LOG, tail.join("\n"))
+        anyhow!(
+            "{}: ngspice run failed: {}\n  {}\n  last lines of {}:\n{}",
+            job.label,
+            reason,
+            place,
+            LOG,
+            tail.join("\n")
+        )
     }
 }
 
@@ -623,8 +736,12 @@ fn copy_lines(stream: impl Read, shared: &Mutex<Output>) {
             Ok(0) | Err(_) => return,
             Ok(_) => {}
         }
-        let line = String::from_utf8_lossy(&buffer).trim_end_matches(['\n', '\r']).to_string();
-        let mut output = shared.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        let line = String::from_utf8_lossy(&buffer)
+            .trim_end_matches(['\n', '\r'])
+            .to_string();
+        let mut output = shared
+            .lock()
+            .unwrap_or_else(|poisoned| poisoned.into_inner());
         if output.error.is_none() {
             if let Err(error) = writeln!(output.log, "{}", line) {
                 output.error = Some(error);
@@ -637,7 +754,13 @@ fn copy_lines(stream: impl Read, shared: &Mutex<Output>) {
 fn folder_name(label: &str) -> String {
     label
         .chars()
-        .map(|c| if c.is_ascii_alphanumeric() || c == '-' || c == '_' || c == '.' { c } else { '_' })
+        .map(|c| {
+            if c.is_ascii_alphanumeric() || c == '-' || c == '_' || c == '.' {
+                c
+            } else {
+                '_'
+            }
+        })
         .take(80)
         .collect()
 }
@@ -661,9 +784,10 @@ impl Progress {
     fn new(total: usize, stats: &Stats) -> Progress {
         let bar = (total > 0 && std::io::stderr().is_terminal()).then(|| {
             let bar = ProgressBar::new(total as u64);
-            let style = ProgressStyle::with_template("sim [{bar:30}] {pos}/{len} eta {eta} {wide_msg}")
-                .expect("fixed template")
-                .progress_chars("=> ");
+            let style =
+                ProgressStyle::with_template("sim [{bar:30}] {pos}/{len} eta {eta} {wide_msg}")
+                    .expect("fixed template")
+                    .progress_chars("=> ");
             bar.set_style(style);
             bar.enable_steady_tick(Duration::from_millis(500));
             bar
@@ -738,7 +862,13 @@ mod tests {
     fn library(folder: &Path) -> PathBuf {
         let source = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sim");
         let target = folder.join("lib");
-        for name in ["models.lib", "broken.lib", "corners/tt.spice", "corners/ss.spice", "parts/rc.spice"] {
+        for name in [
+            "models.lib",
+            "broken.lib",
+            "corners/tt.spice",
+            "corners/ss.spice",
+            "parts/rc.spice",
+        ] {
             let path = target.join(name);
             fs::create_dir_all(path.parent().unwrap()).unwrap();
             fs::copy(source.join(name), &path).unwrap();
@@ -765,7 +895,11 @@ mod tests {
     }
 
     fn job(label: &str, deck: String, expect: &[&str]) -> Job {
-        Job { label: label.to_string(), deck, expect: expect.iter().map(|name| name.to_string()).collect() }
+        Job {
+            label: label.to_string(),
+            deck,
+            expect: expect.iter().map(|name| name.to_string()).collect(),
+        }
     }
 
     fn entries(root: &Path) -> usize {
@@ -787,7 +921,8 @@ mod tests {
         let root = folder.path().join("sim");
         let pool = Pool::new(&root, 2, &models, "tt").unwrap();
         for worker in 0..2 {
-            let init = fs::read_to_string(root.join(format!("worker-{}/.spiceinit", worker))).unwrap();
+            let init =
+                fs::read_to_string(root.join(format!("worker-{}/.spiceinit", worker))).unwrap();
             assert_eq!(init, SPICEINIT);
         }
 
@@ -798,14 +933,27 @@ mod tests {
 
         let second = pool.run(vec![job("rc", rc_deck(&models, "0.9"), &["d_0_0"])]);
         assert_eq!(second[0].as_ref().unwrap()["d_0_0"], delay);
-        assert!(!root.join("worker-0").join(LOG).exists() && !root.join("worker-1").join(LOG).exists());
-        assert_eq!((count(&pool.stats.hits), count(&pool.stats.misses), count(&pool.stats.runs)), (1, 1, 1));
+        assert!(
+            !root.join("worker-0").join(LOG).exists() && !root.join("worker-1").join(LOG).exists()
+        );
+        assert_eq!(
+            (
+                count(&pool.stats.hits),
+                count(&pool.stats.misses),
+                count(&pool.stats.runs)
+            ),
+            (1, 1, 1)
+        );
 
         // stamp after the title line
         let stamped = pool.stamped(&rc_deck(&models, "0.9"));
         let lines: Vec<&str> = stamped.lines().collect();
         assert_eq!(lines[0], "rc stage through the test library");
-        assert!(lines[1].starts_with("* sunode ngspice    ngspice-"), "{}", lines[1]);
+        assert!(
+            lines[1].starts_with("* sunode ngspice    ngspice-"),
+            "{}",
+            lines[1]
+        );
         assert!(lines[2].starts_with("* sunode spiceinit  sha256 "));
         assert!(lines[3].starts_with("* sunode models     sha256 "));
         assert!(lines[4].starts_with(".lib "));
@@ -822,7 +970,10 @@ mod tests {
         assert_eq!(deck.len(), changed.len());
         assert_ne!(pool.key(&deck), pool.key(&changed));
 
-        let results = pool.run(vec![job("rc", deck, &["d_0_0"]), job("rc longer", changed, &["d_0_0"])]);
+        let results = pool.run(vec![
+            job("rc", deck, &["d_0_0"]),
+            job("rc longer", changed, &["d_0_0"]),
+        ]);
         assert!(results.iter().all(|result| result.is_ok()));
         assert_eq!((count(&pool.stats.hits), count(&pool.stats.runs)), (0, 2));
         assert_eq!(entries(&root), 2);
@@ -851,7 +1002,10 @@ mod tests {
         let changed = Pool::new(&root, 1, &models, "tt").unwrap();
         assert_ne!(changed.key(&deck), first.key(&deck));
         assert!(changed.run(vec![job("rc", deck, &["d_0_0"])])[0].is_ok());
-        assert_eq!((count(&changed.stats.hits), count(&changed.stats.runs)), (0, 1));
+        assert_eq!(
+            (count(&changed.stats.hits), count(&changed.stats.runs)),
+            (0, 1)
+        );
     }
 
     #[test]
@@ -861,19 +1015,30 @@ mod tests {
         let root = folder.path().join("sim");
         let pool = Pool::new(&root, 1, &models, "tt").unwrap();
         let deck = rc_deck(&models, "0.9");
-        let expected = pool.run(vec![job("rc", deck.clone(), &["d_0_0"])]).remove(0).unwrap();
+        let expected = pool
+            .run(vec![job("rc", deck.clone(), &["d_0_0"])])
+            .remove(0)
+            .unwrap();
 
         let entry = pool.entry(&pool.key(&deck));
         let text = fs::read_to_string(&entry).unwrap();
         assert!(text.ends_with("end 1\n"), "{}", text);
         fs::write(&entry, &text[..text.len() - 3]).unwrap();
 
-        let again = pool.run(vec![job("rc", deck.clone(), &["d_0_0"])]).remove(0).unwrap();
+        let again = pool
+            .run(vec![job("rc", deck.clone(), &["d_0_0"])])
+            .remove(0)
+            .unwrap();
         assert_eq!(again, expected);
-        assert_eq!((count(&pool.stats.truncated), count(&pool.stats.runs)), (1, 2));
+        assert_eq!(
+            (count(&pool.stats.truncated), count(&pool.stats.runs)),
+            (1, 2)
+        );
         assert_eq!(fs::read_to_string(&entry).unwrap(), text);
 
-        pool.run(vec![job("rc", deck, &["d_0_0"])]).remove(0).unwrap();
+        pool.run(vec![job("rc", deck, &["d_0_0"])])
+            .remove(0)
+            .unwrap();
         assert_eq!((count(&pool.stats.hits), count(&pool.stats.runs)), (1, 2));
     }
 
@@ -908,19 +1073,44 @@ mod tests {
             .map(|(_, result)| format!("{:#}", result.as_ref().unwrap_err()))
             .collect();
         assert!(results[2].is_ok());
-        assert!(errors[0].starts_with("failed meas: ") && errors[0].contains("failed!"), "{}", errors[0]);
+        assert!(
+            errors[0].starts_with("failed meas: ") && errors[0].contains("failed!"),
+            "{}",
+            errors[0]
+        );
         assert!(errors[0].contains("no such variable"), "{}", errors[0]);
-        assert!(errors[1].starts_with("missing value: ") && errors[1].contains("no value for d_0_1"), "{}", errors[1]);
-        assert!(errors[2].starts_with("garbled value: ") && errors[2].contains("garbled value line"), "{}", errors[2]);
-        assert!(errors[3].starts_with("exit status: ") && errors[3].contains("status 3"), "{}", errors[3]);
-        assert!(errors.iter().all(|error| error.contains("last lines of ngspice.log")));
+        assert!(
+            errors[1].starts_with("missing value: ") && errors[1].contains("no value for d_0_1"),
+            "{}",
+            errors[1]
+        );
+        assert!(
+            errors[2].starts_with("garbled value: ") && errors[2].contains("garbled value line"),
+            "{}",
+            errors[2]
+        );
+        assert!(
+            errors[3].starts_with("exit status: ") && errors[3].contains("status 3"),
+            "{}",
+            errors[3]
+        );
+        assert!(errors
+            .iter()
+            .all(|error| error.contains("last lines of ngspice.log")));
 
         assert_eq!(entries(&root), 1);
         assert_eq!(count(&pool.stats.failures), 4);
-        let kept: Vec<PathBuf> = fs::read_dir(root.join("failed")).unwrap().map(|entry| entry.unwrap().path()).collect();
+        let kept: Vec<PathBuf> = fs::read_dir(root.join("failed"))
+            .unwrap()
+            .map(|entry| entry.unwrap().path())
+            .collect();
         assert_eq!(kept.len(), 4);
         for place in kept {
-            assert!(place.join(DECK).is_file() && place.join(LOG).is_file(), "{}", place.display());
+            assert!(
+                place.join(DECK).is_file() && place.join(LOG).is_file(),
+                "{}",
+                place.display()
+            );
         }
     }
 
@@ -929,10 +1119,24 @@ mod tests {
         let folder = tempfile::tempdir().unwrap();
         let models = library(folder.path());
         let root = folder.path().join("sim");
-        let error = Pool::with_search_path(&root, 1, &models, "tt", OsStr::new("")).err().unwrap().to_string();
-        assert!(error.contains("ngspice is not on PATH (PATH is empty)"), "{}", error);
-        let error = Pool::with_search_path(&root, 1, &models, "tt", folder.path().as_os_str()).err().unwrap().to_string();
-        assert!(error.contains("ngspice is not on PATH (searched "), "{}", error);
+        let error = Pool::with_search_path(&root, 1, &models, "tt", OsStr::new(""))
+            .err()
+            .unwrap()
+            .to_string();
+        assert!(
+            error.contains("ngspice is not on PATH (PATH is empty)"),
+            "{}",
+            error
+        );
+        let error = Pool::with_search_path(&root, 1, &models, "tt", folder.path().as_os_str())
+            .err()
+            .unwrap()
+            .to_string();
+        assert!(
+            error.contains("ngspice is not on PATH (searched "),
+            "{}",
+            error
+        );
     }
 
     #[test]
@@ -942,10 +1146,19 @@ mod tests {
         let root = folder.path().join("sim");
         let broken = models.with_file_name("broken.lib");
         let error = format!("{:#}", Pool::new(&root, 1, &broken, "tt").err().unwrap());
-        assert!(error.contains("corners/absent.spice (named at ") && error.contains("broken.lib:4"), "{}", error);
+        assert!(
+            error.contains("corners/absent.spice (named at ") && error.contains("broken.lib:4"),
+            "{}",
+            error
+        );
         let error = format!("{:#}", Pool::new(&root, 1, &models, "ff").err().unwrap());
         assert!(error.contains("has no section ff"), "{}", error);
-        let error = format!("{:#}", Pool::new(&root, 1, &models.with_file_name("none.lib"), "tt").err().unwrap());
+        let error = format!(
+            "{:#}",
+            Pool::new(&root, 1, &models.with_file_name("none.lib"), "tt")
+                .err()
+                .unwrap()
+        );
         assert!(error.contains("none.lib cannot be read"), "{}", error);
     }
 
@@ -984,13 +1197,33 @@ mod tests {
         let lines = |text: &str| text.lines().map(str::to_string).collect::<Vec<String>>();
         let expect = vec!["a".to_string(), "b".to_string()];
 
-        let values = judge(Some(0), &lines("Note: x\nvalue: a = 6.93567E-10\nvalue: b = -2\n"), &expect).unwrap();
+        let values = judge(
+            Some(0),
+            &lines("Note: x\nvalue: a = 6.93567E-10\nvalue: b = -2\n"),
+            &expect,
+        )
+        .unwrap();
         assert_eq!(values["a"], 6.93567e-10);
         assert_eq!(values["b"], -2.0);
 
-        let reason = judge(Some(0), &lines("value: a = 1\nvalue: a = 2\nvalue: b = nan\n"), &expect).unwrap_err();
-        assert!(reason.contains("a printed 2 times") && reason.contains("b = NaN is not a finite number"), "{}", reason);
-        let reason = judge(Some(0), &lines("value: a = 1\n\"value: b = 0 1 2\"\n"), &expect).unwrap_err();
+        let reason = judge(
+            Some(0),
+            &lines("value: a = 1\nvalue: a = 2\nvalue: b = nan\n"),
+            &expect,
+        )
+        .unwrap_err();
+        assert!(
+            reason.contains("a printed 2 times")
+                && reason.contains("b = NaN is not a finite number"),
+            "{}",
+            reason
+        );
+        let reason = judge(
+            Some(0),
+            &lines("value: a = 1\n\"value: b = 0 1 2\"\n"),
+            &expect,
+        )
+        .unwrap_err();
         assert!(reason.contains("garbled value line"), "{}", reason);
         let reason = judge(None, &lines("value: a = 1\nvalue: b = 1\n"), &expect).unwrap_err();
         assert!(reason.contains("killed by a signal"), "{}", reason);
@@ -998,7 +1231,12 @@ mod tests {
 
     #[test]
     fn entries_round_trip_and_damage_is_found() {
-        let values: Values = [("d_0_0".to_string(), 6.935673e-10), ("q".to_string(), -1.0 / 3.0)].into_iter().collect();
+        let values: Values = [
+            ("d_0_0".to_string(), 6.935673e-10),
+            ("q".to_string(), -1.0 / 3.0),
+        ]
+        .into_iter()
+        .collect();
         let text = format_entry(&values);
         assert_eq!(parse_entry(&text).unwrap(), values);
         assert_eq!(parse_entry("end 0\n").unwrap(), Values::new());
@@ -1010,8 +1248,14 @@ mod tests {
 
     #[test]
     fn spice_words() {
-        assert_eq!(words(".include \"a b/c.spice\" $ note"), vec![".include", "a b/c.spice"]);
-        assert_eq!(words("  .LIB 'x.lib'  tt ; note"), vec![".LIB", "x.lib", "tt"]);
+        assert_eq!(
+            words(".include \"a b/c.spice\" $ note"),
+            vec![".include", "a b/c.spice"]
+        );
+        assert_eq!(
+            words("  .LIB 'x.lib'  tt ; note"),
+            vec![".LIB", "x.lib", "tt"]
+        );
         assert!(words("   ").is_empty());
     }
 }

@@ -101,10 +101,13 @@ pub fn expand(path: &Path) -> Result<PathBuf> {
             let end = inner.find('}').context("unclosed ${ in path")?;
             (&inner[..end], &inner[end + 1..])
         } else {
-            let end = tail.find(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).unwrap_or(tail.len());
+            let end = tail
+                .find(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
+                .unwrap_or(tail.len());
             (&tail[..end], &tail[end..])
         };
-        let value = std::env::var(name).with_context(|| format!("{} names ${}, which is not set", text, name))?;
+        let value = std::env::var(name)
+            .with_context(|| format!("{} names ${}, which is not set", text, name))?;
         out.push_str(&value);
         rest = after;
     }
@@ -114,9 +117,11 @@ pub fn expand(path: &Path) -> Result<PathBuf> {
 
 impl Spec {
     pub fn read(path: &Path) -> Result<Spec> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        let text =
+            std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
         let spec: Spec = toml::from_str(&text).with_context(|| format!("{}", path.display()))?;
-        spec.check().with_context(|| format!("{}", path.display()))?;
+        spec.check()
+            .with_context(|| format!("{}", path.display()))?;
         Ok(spec)
     }
 
@@ -145,7 +150,10 @@ impl Spec {
     }
 
     pub fn corner(&self, name: &str) -> Result<&Corner> {
-        self.corner.iter().find(|corner| corner.name == name).with_context(|| format!("no corner {}", name))
+        self.corner
+            .iter()
+            .find(|corner| corner.name == name)
+            .with_context(|| format!("no corner {}", name))
     }
 
     pub fn models(&self) -> Result<PathBuf> {
@@ -157,7 +165,9 @@ impl Spec {
     }
 
     pub fn liberty_header(&self, corner: &Corner) -> Result<PathBuf> {
-        expand(Path::new(&self.kit.liberty_header.replace("{corner}", &corner.name)))
+        expand(Path::new(
+            &self.kit.liberty_header.replace("{corner}", &corner.name),
+        ))
     }
 
     pub fn layout(&self, cell: &str) -> Result<PathBuf> {

@@ -5,22 +5,34 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use sunode::compare::{differences, discovered_arcs, findings_table, liberty_arcs, same_function, ArcKey, Finding};
+use sunode::compare::{
+    differences, discovered_arcs, findings_table, liberty_arcs, same_function, ArcKey, Finding,
+};
 use sunode::liberty::header::Header;
 use sunode::liberty::table::Table;
 use sunode::liberty::writer::{self, Direction, Library, Pin, Timing, TimingSense, TimingType};
 use sunode::{logic, netlist};
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/compare").join(name)
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases/compare")
+        .join(name)
 }
 
 fn kit(relative: &str) -> PathBuf {
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the process kits");
-    Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd").join(relative)
+    Path::new(&root)
+        .join("sky130A/libs.ref/sky130_fd_sc_hd")
+        .join(relative)
 }
 
-fn arc(related_pin: &str, pin: &str, timing_type: &str, sense: Option<&str>, when: Option<&str>) -> ArcKey {
+fn arc(
+    related_pin: &str,
+    pin: &str,
+    timing_type: &str,
+    sense: Option<&str>,
+    when: Option<&str>,
+) -> ArcKey {
     ArcKey {
         related_pin: related_pin.to_string(),
         pin: pin.to_string(),
@@ -42,9 +54,17 @@ fn texts(findings: &[Finding]) -> Vec<String> {
 
 #[test]
 fn dfrtp_4_against_the_kit_tt_liberty() {
-    let subckt = netlist::read_file(&kit("spice/sky130_fd_sc_hd.spice"), "sky130_fd_sc_hd__dfrtp_4").unwrap();
-    let wells = BTreeMap::from([("VPB".to_string(), "VPWR".to_string()), ("VNB".to_string(), "VGND".to_string())]);
-    let (_, _, cell) = logic::read_cell(&subckt, &["VPWR".into()], &["VGND".into()], &wells).unwrap();
+    let subckt = netlist::read_file(
+        &kit("spice/sky130_fd_sc_hd.spice"),
+        "sky130_fd_sc_hd__dfrtp_4",
+    )
+    .unwrap();
+    let wells = BTreeMap::from([
+        ("VPB".to_string(), "VPWR".to_string()),
+        ("VNB".to_string(), "VGND".to_string()),
+    ]);
+    let (_, _, cell) =
+        logic::read_cell(&subckt, &["VPWR".into()], &["VGND".into()], &wells).unwrap();
 
     let discovered = discovered_arcs(&cell);
     let shipped = liberty_arcs(&kit("lib/sky130_fd_sc_hd__tt_025C_1v80.lib"), &cell.name).unwrap();
@@ -54,7 +74,10 @@ fn dfrtp_4_against_the_kit_tt_liberty() {
     let findings = differences(&discovered, &shipped);
     println!("{}", findings_table(&cell.name, &findings));
     assert_eq!(texts(&findings), Vec::<String>::new());
-    assert_eq!(texts(&differences(&shipped, &discovered)), Vec::<String>::new());
+    assert_eq!(
+        texts(&differences(&shipped, &discovered)),
+        Vec::<String>::new()
+    );
 }
 
 // ---------------------------------------------------------------------------
@@ -82,15 +105,34 @@ fn written_liberty_is_read() {
 
     let latch = liberty_arcs(&case("written.lib"), "test_dlxtp").unwrap();
     assert_eq!(latch.len(), 5);
-    assert!(latch.contains(&arc("D", "Q", "combinational", Some("positive_unate"), None)));
+    assert!(latch.contains(&arc(
+        "D",
+        "Q",
+        "combinational",
+        Some("positive_unate"),
+        None
+    )));
 }
 
 #[test]
 fn library_from_the_writer_reads_back() {
-    let header = Header::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/header_good.lib")).unwrap();
+    let header = Header::read(
+        &Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/header_good.lib"),
+    )
+    .unwrap();
     // Made-up table values; only the arc metadata is read back.
-    let constraint = Table::new(vec![0.01, 0.5], vec![0.01, 0.5], vec![vec![0.1, 0.2], vec![0.15, 0.25]]).unwrap();
-    let delay = Table::new(vec![0.01, 0.5], vec![0.001, 0.05], vec![vec![0.3, 0.5], vec![0.4, 0.6]]).unwrap();
+    let constraint = Table::new(
+        vec![0.01, 0.5],
+        vec![0.01, 0.5],
+        vec![vec![0.1, 0.2], vec![0.15, 0.25]],
+    )
+    .unwrap();
+    let delay = Table::new(
+        vec![0.01, 0.5],
+        vec![0.001, 0.05],
+        vec![vec![0.3, 0.5], vec![0.4, 0.6]],
+    )
+    .unwrap();
 
     let mut enable = Pin::new("DE", Direction::Input);
     let mut setup = Timing::new("CLK", TimingType::SetupRising);
@@ -111,16 +153,29 @@ fn library_from_the_writer_reads_back() {
         clock_gating_integrated_cell: None,
         pg_pins: Vec::new(),
         state: None,
-        pins: vec![Pin::new("CLK", Direction::Input), Pin::new("D", Direction::Input), enable, output],
+        pins: vec![
+            Pin::new("CLK", Direction::Input),
+            Pin::new("D", Direction::Input),
+            enable,
+            output,
+        ],
     };
-    let library = Library { name: "round_trip".to_string(), header, specification: "a test library".to_string(), cells: vec![cell] };
+    let library = Library {
+        name: "round_trip".to_string(),
+        header,
+        specification: "a test library".to_string(),
+        cells: vec![cell],
+    };
     let dir = tempfile::tempdir().unwrap();
     let path = dir.path().join("round_trip.lib");
     writer::write_file(&library, &path).unwrap();
 
     assert_eq!(
         liberty_arcs(&path, "test_edfxtp").unwrap(),
-        vec![arc("CLK", "DE", "setup_rising", None, Some("D ^ Q")), arc("CLK", "Q", "rising_edge", Some("non_unate"), None)]
+        vec![
+            arc("CLK", "DE", "setup_rising", None, Some("D ^ Q")),
+            arc("CLK", "Q", "rising_edge", Some("non_unate"), None)
+        ]
     );
 }
 
@@ -173,8 +228,20 @@ fn differing_when_is_one_finding_in_both_orders() {
 
 #[test]
 fn differing_sense_is_one_finding_in_both_orders() {
-    let discovered = vec![arc("CLK", "GCLK", "combinational", Some("positive_unate"), None)];
-    let shipped = vec![arc("CLK", "GCLK", "combinational", Some("negative_unate"), None)];
+    let discovered = vec![arc(
+        "CLK",
+        "GCLK",
+        "combinational",
+        Some("positive_unate"),
+        None,
+    )];
+    let shipped = vec![arc(
+        "CLK",
+        "GCLK",
+        "combinational",
+        Some("negative_unate"),
+        None,
+    )];
     assert_eq!(
         texts(&differences(&discovered, &shipped)),
         vec!["shipped has combinational CLK to GCLK as negative_unate; discovered has it as positive_unate"]
@@ -189,7 +256,13 @@ fn differing_sense_is_one_finding_in_both_orders() {
 fn when_in_other_syntax_is_no_finding() {
     let discovered = vec![
         arc("CLK", "D", "setup_rising", None, Some("D&!SCE")),
-        arc("CLK", "SCD", "setup_rising", None, Some("(SCD&SCE) | (D&!SCE)")),
+        arc(
+            "CLK",
+            "SCD",
+            "setup_rising",
+            None,
+            Some("(SCD&SCE) | (D&!SCE)"),
+        ),
     ];
     let shipped = vec![
         arc("CLK", "SCD", "setup_rising", None, Some("SCE SCD + SCE'D")),
@@ -258,7 +331,12 @@ fn unreadable_when_is_a_finding_even_against_itself() {
 fn when_variable_limit() {
     let names: Vec<String> = (0..17).map(|index| format!("V{index}")).collect();
     let sixteen = names[..16].join(" & ");
-    let reversed = names[..16].iter().rev().cloned().collect::<Vec<_>>().join(" & ");
+    let reversed = names[..16]
+        .iter()
+        .rev()
+        .cloned()
+        .collect::<Vec<_>>()
+        .join(" & ");
     assert!(same_function(&sixteen, &reversed).unwrap());
     let seventeen = names.join(" & ");
     let error = same_function(&seventeen, &sixteen).unwrap_err();
@@ -278,7 +356,10 @@ fn missing_when_equals_constant_one() {
 
 #[test]
 fn findings_table_for_a_report() {
-    let discovered = vec![arc("CLK", "D", "setup_rising", None, Some("A | B")), arc("CLK", "Q", "rising_edge", Some("non_unate"), None)];
+    let discovered = vec![
+        arc("CLK", "D", "setup_rising", None, Some("A | B")),
+        arc("CLK", "Q", "rising_edge", Some("non_unate"), None),
+    ];
     let shipped = vec![arc("CLK", "D", "setup_rising", None, None)];
     let findings = differences(&discovered, &shipped);
     let text = findings_table("test_dff", &findings);
@@ -288,10 +369,16 @@ fn findings_table_for_a_report() {
     assert_eq!(lines[1], "");
     assert!(lines[2].starts_with("| Arc "), "{text}");
     assert!(text.contains("when A \\| B"), "{text}");
-    assert!(text.contains("| rising_edge CLK to Q ") && text.contains("| absent "), "{text}");
+    assert!(
+        text.contains("| rising_edge CLK to Q ") && text.contains("| absent "),
+        "{text}"
+    );
     assert_eq!(lines.len(), 6);
 
-    assert_eq!(findings_table("test_dff", &[]), "Cell test_dff has the same arcs as the shipped Liberty.\n");
+    assert_eq!(
+        findings_table("test_dff", &[]),
+        "Cell test_dff has the same arcs as the shipped Liberty.\n"
+    );
 }
 
 // ---------------------------------------------------------------------------
@@ -301,25 +388,47 @@ fn findings_table_for_a_report() {
 #[test]
 fn missing_cell_fails() {
     let error = liberty_arcs(&case("written.lib"), "nocell").unwrap_err();
-    assert!(format!("{error:#}").contains("cell nocell is not in the file"), "{error:#}");
-    let error = liberty_arcs(&kit("lib/sky130_fd_sc_hd__tt_025C_1v80.lib"), "sky130_fd_sc_hd__nocell").unwrap_err();
-    assert!(format!("{error:#}").contains("cell sky130_fd_sc_hd__nocell is not in the file"), "{error:#}");
+    assert!(
+        format!("{error:#}").contains("cell nocell is not in the file"),
+        "{error:#}"
+    );
+    let error = liberty_arcs(
+        &kit("lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
+        "sky130_fd_sc_hd__nocell",
+    )
+    .unwrap_err();
+    assert!(
+        format!("{error:#}").contains("cell sky130_fd_sc_hd__nocell is not in the file"),
+        "{error:#}"
+    );
 }
 
 #[test]
 fn missing_file_fails() {
     let error = liberty_arcs(&case("nofile.lib"), "test_sdfrtp").unwrap_err();
-    assert!(format!("{error:#}").contains("cannot read Liberty file"), "{error:#}");
+    assert!(
+        format!("{error:#}").contains("cannot read Liberty file"),
+        "{error:#}"
+    );
 }
 
 #[test]
 fn garbled_files_fail_with_the_line() {
     for (file, expected) in [
-        ("garbled_unclosed.lib", "line 2: group `library` is never closed"),
+        (
+            "garbled_unclosed.lib",
+            "line 2: group `library` is never closed",
+        ),
         ("garbled_brace.lib", "line 21: `}` closes no group"),
-        ("garbled_sense.lib", "line 16: unknown timing_sense `sideways`"),
+        (
+            "garbled_sense.lib",
+            "line 16: unknown timing_sense `sideways`",
+        ),
         ("garbled_when.lib", "line 9: cannot read when `!(SCE & D`"),
-        ("garbled_attribute.lib", "line 9: `when` is followed by neither"),
+        (
+            "garbled_attribute.lib",
+            "line 9: `when` is followed by neither",
+        ),
         ("garbled_string.lib", "line 9: quoted string is not closed"),
     ] {
         let error = liberty_arcs(&case(file), "test_dff").unwrap_err();

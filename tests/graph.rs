@@ -8,7 +8,9 @@ use sunode::graph::{levels, Graph};
 use sunode::netlist::{self, Subckt};
 
 fn case(name: &str, cell: &str) -> Subckt {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/graph").join(name);
+    let path = Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases/graph")
+        .join(name);
     netlist::read_file(&path, cell).unwrap()
 }
 
@@ -22,7 +24,10 @@ fn build(subckt: &Subckt) -> Graph {
 }
 
 fn names(graph: &Graph, nets: &[usize]) -> Vec<String> {
-    let mut names: Vec<String> = nets.iter().map(|&net| graph.name(net).to_string()).collect();
+    let mut names: Vec<String> = nets
+        .iter()
+        .map(|&net| graph.name(net).to_string())
+        .collect();
     names.sort();
     names
 }
@@ -80,11 +85,33 @@ fn dfrtp_4_is_one_component_with_two_loops() {
     assert_eq!(found.components.len(), 1);
     assert_eq!(found.components[0].len(), 3);
     assert_eq!(found.loops.len(), 2);
-    let loops: Vec<Vec<String>> = found.loops.iter().map(|found| names(&graph, &found.nets)).collect();
-    assert!(loops.contains(&vec!["a_543_47#".to_string(), "a_761_289#".to_string()]), "{:?}", loops);
-    assert!(loops.contains(&vec!["a_1108_47#".to_string(), "a_1283_21#".to_string()]), "{:?}", loops);
-    let broken: Vec<Vec<String>> = found.broken.iter().map(|edge| names(&graph, &edge.nets)).collect();
-    assert_eq!(broken, vec![vec!["a_761_289#".to_string()], vec!["a_1283_21#".to_string()]]);
+    let loops: Vec<Vec<String>> = found
+        .loops
+        .iter()
+        .map(|found| names(&graph, &found.nets))
+        .collect();
+    assert!(
+        loops.contains(&vec!["a_543_47#".to_string(), "a_761_289#".to_string()]),
+        "{:?}",
+        loops
+    );
+    assert!(
+        loops.contains(&vec!["a_1108_47#".to_string(), "a_1283_21#".to_string()]),
+        "{:?}",
+        loops
+    );
+    let broken: Vec<Vec<String>> = found
+        .broken
+        .iter()
+        .map(|edge| names(&graph, &edge.nets))
+        .collect();
+    assert_eq!(
+        broken,
+        vec![
+            vec!["a_761_289#".to_string()],
+            vec!["a_1283_21#".to_string()]
+        ]
+    );
 }
 
 #[test]
@@ -95,13 +122,24 @@ fn dfrtp_4_reads_the_same_in_reverse_order() {
     let (first, second) = (build(&forward), build(&reverse));
     let (a, b) = (levels::analyse(&first), levels::analyse(&second));
     let view = |graph: &Graph, found: &levels::Levels| {
-        let broken: Vec<Vec<String>> = found.broken.iter().map(|edge| names(graph, &edge.nets)).collect();
-        let levels: Vec<(Vec<String>, usize)> =
-            graph.dcccs.iter().zip(&found.level).map(|(dccc, level)| (names(graph, &dccc.nets), *level)).collect();
+        let broken: Vec<Vec<String>> = found
+            .broken
+            .iter()
+            .map(|edge| names(graph, &edge.nets))
+            .collect();
+        let levels: Vec<(Vec<String>, usize)> = graph
+            .dcccs
+            .iter()
+            .zip(&found.level)
+            .map(|(dccc, level)| (names(graph, &dccc.nets), *level))
+            .collect();
         (broken, levels)
     };
     assert_eq!(view(&first, &a), view(&second, &b));
-    assert_eq!(view(&first, &a), view(&build(&forward), &levels::analyse(&build(&forward))));
+    assert_eq!(
+        view(&first, &a),
+        view(&build(&forward), &levels::analyse(&build(&forward)))
+    );
 }
 
 #[test]
@@ -110,9 +148,17 @@ fn dfrtp_4_reads_the_same_under_renamed_devices() {
     let view = |subckt: &Subckt| {
         let graph = build(subckt);
         let found = levels::analyse(&graph);
-        let broken: Vec<Vec<String>> = found.broken.iter().map(|edge| names(&graph, &edge.nets)).collect();
-        let mut levels: Vec<(Vec<String>, usize)> =
-            graph.dcccs.iter().zip(&found.level).map(|(dccc, level)| (names(&graph, &dccc.nets), *level)).collect();
+        let broken: Vec<Vec<String>> = found
+            .broken
+            .iter()
+            .map(|edge| names(&graph, &edge.nets))
+            .collect();
+        let mut levels: Vec<(Vec<String>, usize)> = graph
+            .dcccs
+            .iter()
+            .zip(&found.level)
+            .map(|(dccc, level)| (names(&graph, &dccc.nets), *level))
+            .collect();
         levels.sort();
         (broken, levels)
     };
@@ -125,7 +171,9 @@ fn dfrtp_4_reads_the_same_under_renamed_devices() {
         let count = renamed.devices.len();
         let mut numbers: Vec<usize> = (0..count).collect();
         for index in (1..count).rev() {
-            seed = seed.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
+            seed = seed
+                .wrapping_mul(6364136223846793005)
+                .wrapping_add(1442695040888963407);
             numbers.swap(index, (seed >> 33) as usize % (index + 1));
         }
         for (device, number) in renamed.devices.iter_mut().zip(numbers) {

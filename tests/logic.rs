@@ -8,18 +8,32 @@ use std::path::Path;
 use sunode::logic::{self, Edge, InputFunction, PinRole, Sense, Sequential, TimingType};
 use sunode::netlist;
 
-fn dfrtp_4() -> (sunode::graph::Graph, sunode::graph::levels::Levels, logic::Cell) {
+fn dfrtp_4() -> (
+    sunode::graph::Graph,
+    sunode::graph::levels::Levels,
+    logic::Cell,
+) {
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the process kits");
-    let path = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+    let path =
+        Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
     let subckt = netlist::read_file(&path, "sky130_fd_sc_hd__dfrtp_4").unwrap();
-    let wells = BTreeMap::from([("VPB".to_string(), "VPWR".to_string()), ("VNB".to_string(), "VGND".to_string())]);
+    let wells = BTreeMap::from([
+        ("VPB".to_string(), "VPWR".to_string()),
+        ("VNB".to_string(), "VGND".to_string()),
+    ]);
     logic::read_cell(&subckt, &["VPWR".into()], &["VGND".into()], &wells).unwrap()
 }
 
 #[test]
 fn dfrtp_4_pins() {
     let (_, _, cell) = dfrtp_4();
-    let role = |name: &str| cell.pins.iter().find(|pin| pin.name == name).unwrap().clone();
+    let role = |name: &str| {
+        cell.pins
+            .iter()
+            .find(|pin| pin.name == name)
+            .unwrap()
+            .clone()
+    };
     assert_eq!(role("VPWR").role, PinRole::PrimaryPower);
     assert_eq!(role("VGND").role, PinRole::PrimaryGround);
     assert_eq!(role("VPB").role, PinRole::Nwell);
@@ -37,35 +51,122 @@ fn dfrtp_4_is_a_flip_flop_with_clear() {
     assert_eq!(levels.components.len(), 1);
     assert_eq!(levels.loops.len(), 2);
     for found in &levels.loops {
-        assert_eq!(found.nets.len(), 2, "{:?}", found.nets.iter().map(|&n| graph.name(n)).collect::<Vec<_>>());
+        assert_eq!(
+            found.nets.len(),
+            2,
+            "{:?}",
+            found
+                .nets
+                .iter()
+                .map(|&n| graph.name(n))
+                .collect::<Vec<_>>()
+        );
     }
     assert_eq!(
         cell.sequential,
-        Sequential::Ff { clocked_on: "CLK".into(), next_state: "D".into(), clear: Some("!RESET_B".into()), preset: None }
+        Sequential::Ff {
+            clocked_on: "CLK".into(),
+            next_state: "D".into(),
+            clear: Some("!RESET_B".into()),
+            preset: None
+        }
     );
 }
 
 #[test]
 fn dfrtp_4_arcs() {
     let (_, _, cell) = dfrtp_4();
-    let listed: Vec<(String, String, TimingType, Option<Sense>, Option<String>, Vec<Edge>)> = cell
+    let listed: Vec<(
+        String,
+        String,
+        TimingType,
+        Option<Sense>,
+        Option<String>,
+        Vec<Edge>,
+    )> = cell
         .arcs
         .iter()
-        .map(|arc| (arc.related_pin.clone(), arc.pin.clone(), arc.timing_type, arc.sense, arc.when.clone(), arc.tables.iter().map(|t| t.0).collect()))
+        .map(|arc| {
+            (
+                arc.related_pin.clone(),
+                arc.pin.clone(),
+                arc.timing_type,
+                arc.sense,
+                arc.when.clone(),
+                arc.tables.iter().map(|t| t.0).collect(),
+            )
+        })
         .collect();
     let expected = vec![
-        ("CLK", "Q", TimingType::RisingEdge, Some(Sense::NonUnate), vec![Edge::Rise, Edge::Fall]),
-        ("RESET_B", "Q", TimingType::Clear, Some(Sense::PositiveUnate), vec![Edge::Fall]),
-        ("CLK", "D", TimingType::SetupRising, None, vec![Edge::Rise, Edge::Fall]),
-        ("CLK", "D", TimingType::HoldRising, None, vec![Edge::Rise, Edge::Fall]),
-        ("CLK", "RESET_B", TimingType::RecoveryRising, None, vec![Edge::Rise]),
-        ("CLK", "RESET_B", TimingType::RemovalRising, None, vec![Edge::Rise]),
-        ("CLK", "CLK", TimingType::MinPulseWidth, None, vec![Edge::Rise, Edge::Fall]),
-        ("RESET_B", "RESET_B", TimingType::MinPulseWidth, None, vec![Edge::Fall]),
+        (
+            "CLK",
+            "Q",
+            TimingType::RisingEdge,
+            Some(Sense::NonUnate),
+            vec![Edge::Rise, Edge::Fall],
+        ),
+        (
+            "RESET_B",
+            "Q",
+            TimingType::Clear,
+            Some(Sense::PositiveUnate),
+            vec![Edge::Fall],
+        ),
+        (
+            "CLK",
+            "D",
+            TimingType::SetupRising,
+            None,
+            vec![Edge::Rise, Edge::Fall],
+        ),
+        (
+            "CLK",
+            "D",
+            TimingType::HoldRising,
+            None,
+            vec![Edge::Rise, Edge::Fall],
+        ),
+        (
+            "CLK",
+            "RESET_B",
+            TimingType::RecoveryRising,
+            None,
+            vec![Edge::Rise],
+        ),
+        (
+            "CLK",
+            "RESET_B",
+            TimingType::RemovalRising,
+            None,
+            vec![Edge::Rise],
+        ),
+        (
+            "CLK",
+            "CLK",
+            TimingType::MinPulseWidth,
+            None,
+            vec![Edge::Rise, Edge::Fall],
+        ),
+        (
+            "RESET_B",
+            "RESET_B",
+            TimingType::MinPulseWidth,
+            None,
+            vec![Edge::Fall],
+        ),
     ];
     let expected: Vec<_> = expected
         .into_iter()
-        .map(|(related, pin, kind, sense, edges)| (related.to_string(), pin.to_string(), kind, sense, None, edges))
+        .map(|(related, pin, kind, sense, edges)| {
+            (
+                related.to_string(),
+                pin.to_string(),
+                kind,
+                sense,
+                None,
+                edges,
+            )
+        })
         .collect();
     assert_eq!(listed, expected);
 }
@@ -73,19 +174,32 @@ fn dfrtp_4_arcs() {
 #[test]
 fn dfrtp_4_clear_pulse_is_tried_at_both_clock_levels() {
     let (_, _, cell) = dfrtp_4();
-    let pulse = cell.arcs.iter().find(|arc| arc.timing_type == TimingType::MinPulseWidth && arc.pin == "RESET_B").unwrap();
-    let levels: Vec<bool> = pulse.tables[0].1.iter().map(|vector| vector.start["CLK"]).collect();
+    let pulse = cell
+        .arcs
+        .iter()
+        .find(|arc| arc.timing_type == TimingType::MinPulseWidth && arc.pin == "RESET_B")
+        .unwrap();
+    let levels: Vec<bool> = pulse.tables[0]
+        .1
+        .iter()
+        .map(|vector| vector.start["CLK"])
+        .collect();
     assert!(levels.contains(&true) && levels.contains(&false));
 }
 
 #[test]
 fn recognition_is_the_same_in_reverse_order() {
     let root = std::env::var("PDK_ROOT").unwrap();
-    let path = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+    let path =
+        Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
     let mut subckt = netlist::read_file(&path, "sky130_fd_sc_hd__dfrtp_4").unwrap();
     subckt.devices.reverse();
-    let wells = BTreeMap::from([("VPB".to_string(), "VPWR".to_string()), ("VNB".to_string(), "VGND".to_string())]);
-    let (_, _, reversed) = logic::read_cell(&subckt, &["VPWR".into()], &["VGND".into()], &wells).unwrap();
+    let wells = BTreeMap::from([
+        ("VPB".to_string(), "VPWR".to_string()),
+        ("VNB".to_string(), "VGND".to_string()),
+    ]);
+    let (_, _, reversed) =
+        logic::read_cell(&subckt, &["VPWR".into()], &["VGND".into()], &wells).unwrap();
     let (_, _, forward) = dfrtp_4();
     assert_eq!(reversed.arcs, forward.arcs);
     assert_eq!(reversed.sequential, forward.sequential);
@@ -94,7 +208,8 @@ fn recognition_is_the_same_in_reverse_order() {
 #[test]
 fn unbiased_well_pin_fails() {
     let root = std::env::var("PDK_ROOT").unwrap();
-    let path = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+    let path =
+        Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
     let subckt = netlist::read_file(&path, "sky130_fd_sc_hd__dfrtp_4").unwrap();
     let wells = BTreeMap::from([("VPB".to_string(), "VPWR".to_string())]);
     let error = logic::read_cell(&subckt, &["VPWR".into()], &["VGND".into()], &wells).unwrap_err();

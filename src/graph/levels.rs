@@ -43,7 +43,9 @@ pub fn input_ports(graph: &Graph) -> Vec<NetId> {
         .ports
         .iter()
         .copied()
-        .filter(|net| !graph.in_chain(*net) && !graph.owner.contains_key(net) && gates.contains(net))
+        .filter(|net| {
+            !graph.in_chain(*net) && !graph.owner.contains_key(net) && gates.contains(net)
+        })
         .collect()
 }
 
@@ -61,7 +63,11 @@ pub fn analyse(graph: &Graph) -> Levels {
     }
     let edges: Vec<DriveEdge> = carried
         .into_iter()
-        .map(|((from, to), nets)| DriveEdge { from, to, nets: nets.into_iter().collect() })
+        .map(|((from, to), nets)| DriveEdge {
+            from,
+            to,
+            nets: nets.into_iter().collect(),
+        })
         .collect();
     let mut successors: Vec<Vec<usize>> = vec![Vec::new(); count];
     for (index, edge) in edges.iter().enumerate() {
@@ -103,7 +109,12 @@ pub fn analyse(graph: &Graph) -> Levels {
     }
     let components: Vec<Vec<usize>> = members
         .into_values()
-        .filter(|ids| ids.len() > 1 || edges.iter().any(|edge| edge.from == ids[0] && edge.to == ids[0]))
+        .filter(|ids| {
+            ids.len() > 1
+                || edges
+                    .iter()
+                    .any(|edge| edge.from == ids[0] && edge.to == ids[0])
+        })
         .collect();
 
     // Break cycles inside each component
@@ -111,17 +122,31 @@ pub fn analyse(graph: &Graph) -> Levels {
     let mut loops = Vec::new();
     for ids in &components {
         let inside: BTreeSet<usize> = ids.iter().copied().collect();
-        let start = *ids.iter().min_by_key(|&&id| rank[id]).expect("component has members");
+        let start = *ids
+            .iter()
+            .min_by_key(|&&id| rank[id])
+            .expect("component has members");
         let mut state = vec![0u8; count];
         let mut parent: Vec<Option<usize>> = vec![None; count];
-        dfs(start, &inside, &edges, &successors, &mut state, &mut parent, &mut |edge_index| {
-            broken_index.push(edge_index);
-        });
+        dfs(
+            start,
+            &inside,
+            &edges,
+            &successors,
+            &mut state,
+            &mut parent,
+            &mut |edge_index| {
+                broken_index.push(edge_index);
+            },
+        );
         for &index in broken_index.iter().skip(loops.len()) {
             loops.push(cycle_of(&edges, &parent, index));
         }
     }
-    let broken: Vec<DriveEdge> = broken_index.iter().map(|&index| edges[index].clone()).collect();
+    let broken: Vec<DriveEdge> = broken_index
+        .iter()
+        .map(|&index| edges[index].clone())
+        .collect();
 
     // Longest path on what is left
     let cut: BTreeSet<usize> = broken_index.iter().copied().collect();
@@ -150,7 +175,14 @@ pub fn analyse(graph: &Graph) -> Levels {
         }
     }
 
-    Levels { edges, components, broken, loops, level, entry }
+    Levels {
+        edges,
+        components,
+        broken,
+        loops,
+        level,
+        entry,
+    }
 }
 
 /// Position of every DCCC when sorted by entry distance, then by input ports
@@ -159,8 +191,18 @@ fn structural_rank(graph: &Graph, entry: &[usize], inputs: &BTreeSet<NetId>) -> 
     let mut order: Vec<usize> = (0..graph.dcccs.len()).collect();
     let key = |id: usize| {
         let dccc = &graph.dcccs[id];
-        let ports: Vec<&str> = dccc.inputs.iter().filter(|net| inputs.contains(net)).map(|&net| graph.name(net)).collect();
-        (entry[id], std::cmp::Reverse(ports.len()), std::cmp::Reverse(dccc.channels.len()), ports)
+        let ports: Vec<&str> = dccc
+            .inputs
+            .iter()
+            .filter(|net| inputs.contains(net))
+            .map(|&net| graph.name(net))
+            .collect();
+        (
+            entry[id],
+            std::cmp::Reverse(ports.len()),
+            std::cmp::Reverse(dccc.channels.len()),
+            ports,
+        )
     };
     order.sort_by(|&left, &right| key(left).cmp(&key(right)).then(left.cmp(&right)));
     let mut rank = vec![0; order.len()];
@@ -212,7 +254,10 @@ fn cycle_of(edges: &[DriveEdge], parent: &[Option<usize>], back: usize) -> Loop 
     let mut dcccs: Vec<usize> = path.iter().map(|&index| edges[index].from).collect();
     dcccs.sort_unstable();
     dcccs.dedup();
-    let mut nets: Vec<NetId> = path.iter().flat_map(|&index| edges[index].nets.iter().copied()).collect();
+    let mut nets: Vec<NetId> = path
+        .iter()
+        .flat_map(|&index| edges[index].nets.iter().copied())
+        .collect();
     nets.sort_unstable();
     nets.dedup();
     Loop { dcccs, nets }

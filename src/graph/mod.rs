@@ -64,7 +64,10 @@ pub fn natural_order(left: &str, right: &str) -> Ordering {
                 digits.push(c);
             } else {
                 if !digits.is_empty() {
-                    parts.push((std::mem::take(&mut letters), digits.parse().unwrap_or(u64::MAX)));
+                    parts.push((
+                        std::mem::take(&mut letters),
+                        digits.parse().unwrap_or(u64::MAX),
+                    ));
                     digits.clear();
                 }
                 letters.push(c);
@@ -115,13 +118,33 @@ impl Graph {
         devices.sort_by(|left, right| natural_order(&left.name, &right.name));
         for device in devices {
             match &device.kind {
-                DeviceKind::Mos { polarity, drain, gate, source, bulk, .. } => {
+                DeviceKind::Mos {
+                    polarity,
+                    drain,
+                    gate,
+                    source,
+                    bulk,
+                    ..
+                } => {
                     let (drain, source) = (intern(drain), intern(source));
-                    let (a, b) = if drain <= source { (drain, source) } else { (source, drain) };
-                    channels.push(Channel { device: device.name.clone(), polarity: *polarity, a, b, gate: intern(gate), bulk: intern(bulk) });
+                    let (a, b) = if drain <= source {
+                        (drain, source)
+                    } else {
+                        (source, drain)
+                    };
+                    channels.push(Channel {
+                        device: device.name.clone(),
+                        polarity: *polarity,
+                        a,
+                        b,
+                        gate: intern(gate),
+                        bulk: intern(bulk),
+                    });
                 }
                 DeviceKind::Resistor { a, b, .. } => resistors.push((intern(a), intern(b))),
-                DeviceKind::Capacitor { a, b, farads } => capacitors.push((intern(a), intern(b), *farads)),
+                DeviceKind::Capacitor { a, b, farads } => {
+                    capacitors.push((intern(a), intern(b), *farads))
+                }
             }
         }
 
@@ -130,7 +153,12 @@ impl Graph {
             for name in names {
                 match index.get(name) {
                     Some(&id) => found.push(id),
-                    None => bail!("{}: {} net {} is not in the subcircuit", subckt.name, what, name),
+                    None => bail!(
+                        "{}: {} net {} is not in the subcircuit",
+                        subckt.name,
+                        what,
+                        name
+                    ),
                 }
             }
             Ok(found)
@@ -138,7 +166,11 @@ impl Graph {
         let ground = grow_chain(&seed(ground, "ground")?, &resistors);
         let supply = grow_chain(&seed(supply, "supply")?, &resistors);
         if let Some(net) = ground.intersection(&supply).next() {
-            bail!("{}: net {} lies in both the supply and the ground chain", subckt.name, nets[*net]);
+            bail!(
+                "{}: net {} lies in both the supply and the ground chain",
+                subckt.name,
+                nets[*net]
+            );
         }
 
         let mut graph = Graph {
@@ -199,7 +231,9 @@ impl Graph {
                     for next in edges_at.get(&net).into_iter().flatten() {
                         let seen = match *next {
                             Edge::Channel(index) => std::mem::replace(&mut taken[index], true),
-                            Edge::Resistor(index) => std::mem::replace(&mut resistor_taken[index], true),
+                            Edge::Resistor(index) => {
+                                std::mem::replace(&mut resistor_taken[index], true)
+                            }
                         };
                         if !seen {
                             queue.push_back(*next);
@@ -214,9 +248,18 @@ impl Graph {
 
         let gates: BTreeSet<NetId> = self.channels.iter().map(|channel| channel.gate).collect();
         for (id, dccc) in self.dcccs.iter_mut().enumerate() {
-            let inputs: BTreeSet<NetId> = dccc.channels.iter().map(|&index| self.channels[index].gate).collect();
+            let inputs: BTreeSet<NetId> = dccc
+                .channels
+                .iter()
+                .map(|&index| self.channels[index].gate)
+                .collect();
             dccc.inputs = inputs.into_iter().collect();
-            dccc.outputs = dccc.nets.iter().copied().filter(|net| gates.contains(net) || self.ports.contains(net)).collect();
+            dccc.outputs = dccc
+                .nets
+                .iter()
+                .copied()
+                .filter(|net| gates.contains(net) || self.ports.contains(net))
+                .collect();
             for &net in &dccc.nets {
                 self.owner.insert(net, id);
             }

@@ -13,12 +13,16 @@ const LAMBDA_UM: &[(&str, f64)] = &[("sky130A", 0.01)];
 /// Area in square microns of the `FIXED_BBOX` outline of a Magic `.mag`
 /// file, whose coordinates are in lambda scaled by the file's `magscale`.
 pub fn cell_area(mag: &Path) -> Result<f64> {
-    let text = std::fs::read_to_string(mag).with_context(|| format!("cannot read Magic layout {}", mag.display()))?;
+    let text = std::fs::read_to_string(mag)
+        .with_context(|| format!("cannot read Magic layout {}", mag.display()))?;
     outline_area(&text).map_err(|error| anyhow!("Magic layout {}: {error}", mag.display()))
 }
 
 fn outline_area(text: &str) -> Result<f64> {
-    let mut lines = text.lines().enumerate().map(|(index, line)| (index + 1, line.trim()));
+    let mut lines = text
+        .lines()
+        .enumerate()
+        .map(|(index, line)| (index + 1, line.trim()));
 
     match lines.next() {
         Some((_, "magic")) => {}
@@ -44,7 +48,10 @@ fn outline_area(text: &str) -> Result<f64> {
                 if numerator <= 0 || denominator <= 0 {
                     bail!("line {number}: magscale must be positive, found `{line}`");
                 }
-                if scale.replace(numerator as f64 / denominator as f64).is_some() {
+                if scale
+                    .replace(numerator as f64 / denominator as f64)
+                    .is_some()
+                {
                     bail!("line {number}: a second `magscale` line");
                 }
             }
@@ -79,7 +86,8 @@ fn outline_area(text: &str) -> Result<f64> {
 }
 
 fn integer(word: &str, line: usize) -> Result<i64> {
-    word.parse().map_err(|_| anyhow!("line {line}: `{word}` is not an integer"))
+    word.parse()
+        .map_err(|_| anyhow!("line {line}: `{word}` is not an integer"))
 }
 
 #[cfg(test)]
@@ -89,12 +97,16 @@ mod tests {
     use super::*;
 
     fn case(name: &str) -> PathBuf {
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(name)
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/liberty")
+            .join(name)
     }
 
     fn hd(folder: &str) -> PathBuf {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the kit");
-        PathBuf::from(root).join("sky130A/libs.ref/sky130_fd_sc_hd").join(folder)
+        PathBuf::from(root)
+            .join("sky130A/libs.ref/sky130_fd_sc_hd")
+            .join(folder)
     }
 
     /// `SIZE w BY h` of one macro of a LEF file.
@@ -121,7 +133,10 @@ mod tests {
         let cell = "sky130_fd_sc_hd__dfrtp_4";
         let area = cell_area(&hd("mag").join(format!("{cell}.mag"))).unwrap();
         let (width, height) = lef_size(&hd("lef").join("sky130_fd_sc_hd.lef"), cell);
-        assert!((area - width * height).abs() < 1e-9, "{area} against {width} x {height}");
+        assert!(
+            (area - width * height).abs() < 1e-9,
+            "{area} against {width} x {height}"
+        );
         // 2116 x 544 half-lambda units of 0.005 um
         assert!((area - 28.7776).abs() < 1e-9, "{area}");
     }
@@ -135,9 +150,16 @@ mod tests {
 
     #[test]
     fn garbled_or_missing_outline_fails() {
-        let error = cell_area(&case("bbox_garbled.mag")).unwrap_err().to_string();
-        assert!(error.contains("line 6") && error.contains("21l6"), "{error}");
-        let error = cell_area(&case("bbox_missing.mag")).unwrap_err().to_string();
+        let error = cell_area(&case("bbox_garbled.mag"))
+            .unwrap_err()
+            .to_string();
+        assert!(
+            error.contains("line 6") && error.contains("21l6"),
+            "{error}"
+        );
+        let error = cell_area(&case("bbox_missing.mag"))
+            .unwrap_err()
+            .to_string();
         assert!(error.contains("FIXED_BBOX"), "{error}");
         assert!(cell_area(&case("no_such_cell.mag")).is_err());
     }

@@ -74,7 +74,11 @@ impl Header {
 
     fn from_group(library: &Group) -> Result<Header> {
         if library.kind != "library" {
-            bail!("line {}: the file starts with `{}`, not a `library` group", library.line, library.kind);
+            bail!(
+                "line {}: the file starts with `{}`, not a `library` group",
+                library.line,
+                library.kind
+            );
         }
         let name = library
             .args
@@ -87,7 +91,10 @@ impl Header {
         let capacitive_load_unit = {
             let complex = attributes.complex("capacitive_load_unit")?;
             if complex.args.len() != 2 {
-                bail!("line {}: capacitive_load_unit needs a factor and a unit", complex.line);
+                bail!(
+                    "line {}: capacitive_load_unit needs a factor and a unit",
+                    complex.line
+                );
             }
             let factor = number(&complex.args[0], "capacitive_load_unit", complex.line)?;
             (factor, complex.args[1].to_ascii_lowercase())
@@ -104,9 +111,16 @@ impl Header {
         let conditions = Attributes { group: conditions };
 
         let mut voltage_map = Vec::new();
-        for complex in library.complex.iter().filter(|complex| complex.name == "voltage_map") {
+        for complex in library
+            .complex
+            .iter()
+            .filter(|complex| complex.name == "voltage_map")
+        {
             if complex.args.len() != 2 {
-                bail!("line {}: voltage_map needs a name and a voltage", complex.line);
+                bail!(
+                    "line {}: voltage_map needs a name and a voltage",
+                    complex.line
+                );
             }
             let volts = number(&complex.args[1], "voltage_map", complex.line)?;
             voltage_map.push((complex.args[0].clone(), volts));
@@ -143,11 +157,16 @@ impl Header {
             voltage_map,
         };
 
-        if header.slew_lower_rise >= header.slew_upper_rise || header.slew_lower_fall >= header.slew_upper_fall {
+        if header.slew_lower_rise >= header.slew_upper_rise
+            || header.slew_lower_fall >= header.slew_upper_fall
+        {
             bail!("slew_lower_threshold_pct is not below slew_upper_threshold_pct");
         }
         if header.slew_derate <= 0.0 {
-            bail!("slew_derate_from_library is {}, which must be above 0", header.slew_derate);
+            bail!(
+                "slew_derate_from_library is {}, which must be above 0",
+                header.slew_derate
+            );
         }
 
         // Values to ns and V; the capacitance unit is checked here because
@@ -174,12 +193,18 @@ impl Header {
 /// symbol is `symbol` (s, v or f, lower case).
 fn unit_scale(text: &str, symbol: &str, attribute: &str) -> Result<f64> {
     let lower = text.trim().to_ascii_lowercase();
-    let split = lower.find(|c: char| c.is_ascii_alphabetic()).unwrap_or(lower.len());
+    let split = lower
+        .find(|c: char| c.is_ascii_alphabetic())
+        .unwrap_or(lower.len());
     let (count, unit) = lower.split_at(split);
 
-    let count: f64 = count.trim().parse().map_err(|_| anyhow!("{attribute} `{text}` does not start with a number"))?;
-    let prefix =
-        unit.strip_suffix(symbol).ok_or_else(|| anyhow!("{attribute} `{text}` is not a unit of `{symbol}`"))?;
+    let count: f64 = count
+        .trim()
+        .parse()
+        .map_err(|_| anyhow!("{attribute} `{text}` does not start with a number"))?;
+    let prefix = unit
+        .strip_suffix(symbol)
+        .ok_or_else(|| anyhow!("{attribute} `{text}` is not a unit of `{symbol}`"))?;
     let scale = match prefix {
         "" => 1.0,
         "k" => 1e3,
@@ -213,19 +238,35 @@ struct Attributes<'a> {
 
 impl Attributes<'_> {
     fn simple(&self, name: &str) -> Result<&Simple> {
-        let mut found = self.group.simple.iter().filter(|simple| simple.name == name);
+        let mut found = self
+            .group
+            .simple
+            .iter()
+            .filter(|simple| simple.name == name);
         let first = found.next().ok_or_else(|| self.missing(name))?;
         if let Some(second) = found.next() {
-            bail!("line {}: {name} is given again after line {}", second.line, first.line);
+            bail!(
+                "line {}: {name} is given again after line {}",
+                second.line,
+                first.line
+            );
         }
         Ok(first)
     }
 
     fn complex(&self, name: &str) -> Result<&Complex> {
-        let mut found = self.group.complex.iter().filter(|complex| complex.name == name);
+        let mut found = self
+            .group
+            .complex
+            .iter()
+            .filter(|complex| complex.name == name);
         let first = found.next().ok_or_else(|| self.missing(name))?;
         if let Some(second) = found.next() {
-            bail!("line {}: {name} is given again after line {}", second.line, first.line);
+            bail!(
+                "line {}: {name} is given again after line {}",
+                second.line,
+                first.line
+            );
         }
         Ok(first)
     }
@@ -314,26 +355,37 @@ struct Token {
 }
 
 fn read_until_first_cell(path: &Path) -> Result<HeaderText> {
-    let file = File::open(path).with_context(|| format!("cannot open Liberty file {}", path.display()))?;
+    let file =
+        File::open(path).with_context(|| format!("cannot open Liberty file {}", path.display()))?;
     let mut text = String::new();
     for line in BufReader::new(file).lines() {
         let line = line.with_context(|| format!("cannot read Liberty file {}", path.display()))?;
         if starts_cell_group(&line) {
-            return Ok(HeaderText { text, stopped_at_cell: true });
+            return Ok(HeaderText {
+                text,
+                stopped_at_cell: true,
+            });
         }
         text.push_str(&line);
         text.push('\n');
     }
-    Ok(HeaderText { text, stopped_at_cell: false })
+    Ok(HeaderText {
+        text,
+        stopped_at_cell: false,
+    })
 }
 
 fn starts_cell_group(line: &str) -> bool {
-    line.trim_start().strip_prefix("cell").is_some_and(|rest| rest.trim_start().starts_with('('))
+    line.trim_start()
+        .strip_prefix("cell")
+        .is_some_and(|rest| rest.trim_start().starts_with('('))
 }
 
 /// True when only blanks are left before the end of the line.
 fn ends_line(rest: &[char]) -> bool {
-    rest.iter().take_while(|c| **c != '\n').all(|c| c.is_whitespace())
+    rest.iter()
+        .take_while(|c| **c != '\n')
+        .all(|c| c.is_whitespace())
 }
 
 fn tokenize(text: &str) -> Result<Vec<Token>> {
@@ -388,10 +440,18 @@ fn tokenize(text: &str) -> Result<Vec<Token>> {
                     at += 1;
                 }
                 at += 1;
-                tokens.push(Token { kind: Kind::Quoted, text: value, line: start });
+                tokens.push(Token {
+                    kind: Kind::Quoted,
+                    text: value,
+                    line: start,
+                });
             }
             '(' | ')' | '{' | '}' | ':' | ';' | ',' => {
-                tokens.push(Token { kind: Kind::Mark(c), text: c.to_string(), line });
+                tokens.push(Token {
+                    kind: Kind::Mark(c),
+                    text: c.to_string(),
+                    line,
+                });
                 at += 1;
             }
             _ => {
@@ -406,7 +466,11 @@ fn tokenize(text: &str) -> Result<Vec<Token>> {
                     word.push(next);
                     at += 1;
                 }
-                tokens.push(Token { kind: Kind::Word, text: word, line });
+                tokens.push(Token {
+                    kind: Kind::Word,
+                    text: word,
+                    line,
+                });
             }
         }
     }
@@ -417,23 +481,38 @@ fn tokenize(text: &str) -> Result<Vec<Token>> {
 /// library group is left open at the end and that is accepted.
 fn parse(text: &str, stopped_at_cell: bool) -> Result<Group> {
     let tokens = tokenize(text)?;
-    let mut parser = Parser { tokens: &tokens, at: 0 };
+    let mut parser = Parser {
+        tokens: &tokens,
+        at: 0,
+    };
 
-    let first = parser.peek().ok_or_else(|| anyhow!("the file holds no Liberty statement"))?;
+    let first = parser
+        .peek()
+        .ok_or_else(|| anyhow!("the file holds no Liberty statement"))?;
     let line = first.line;
     let kind = parser.word()?;
     parser.expect('(')?;
     let args = parser.arguments()?;
     parser.expect('{')?;
 
-    let mut library = Group { kind, args, line, simple: Vec::new(), complex: Vec::new(), groups: Vec::new() };
+    let mut library = Group {
+        kind,
+        args,
+        line,
+        simple: Vec::new(),
+        complex: Vec::new(),
+        groups: Vec::new(),
+    };
     let closed = parser.body(&mut library)?;
     if !closed && !stopped_at_cell {
         bail!("line {line}: the library group is not closed");
     }
     if closed {
         if let Some(extra) = parser.peek() {
-            bail!("line {}: text after the end of the library group", extra.line);
+            bail!(
+                "line {}: text after the end of the library group",
+                extra.line
+            );
         }
     }
     Ok(library)
@@ -462,8 +541,16 @@ impl Parser<'_> {
     fn word(&mut self) -> Result<String> {
         let end = self.last_line();
         match self.next() {
-            Some(Token { kind: Kind::Word, text, .. }) => Ok(text.clone()),
-            Some(token) => bail!("line {}: expected a name, found `{}`", token.line, token.text),
+            Some(Token {
+                kind: Kind::Word,
+                text,
+                ..
+            }) => Ok(text.clone()),
+            Some(token) => bail!(
+                "line {}: expected a name, found `{}`",
+                token.line,
+                token.text
+            ),
             None => bail!("line {end}: the file ends where a name is expected"),
         }
     }
@@ -471,8 +558,15 @@ impl Parser<'_> {
     fn expect(&mut self, mark: char) -> Result<()> {
         let end = self.last_line();
         match self.next() {
-            Some(Token { kind: Kind::Mark(found), .. }) if *found == mark => Ok(()),
-            Some(token) => bail!("line {}: expected `{mark}`, found `{}`", token.line, token.text),
+            Some(Token {
+                kind: Kind::Mark(found),
+                ..
+            }) if *found == mark => Ok(()),
+            Some(token) => bail!(
+                "line {}: expected `{mark}`, found `{}`",
+                token.line,
+                token.text
+            ),
             None => bail!("line {end}: the file ends where `{mark}` is expected"),
         }
     }
@@ -484,7 +578,9 @@ impl Parser<'_> {
         let mut quoted = false;
         loop {
             let end = self.last_line();
-            let token = self.next().ok_or_else(|| anyhow!("line {end}: the file ends inside an argument list"))?;
+            let token = self
+                .next()
+                .ok_or_else(|| anyhow!("line {end}: the file ends inside an argument list"))?;
             match &token.kind {
                 Kind::Mark(')') => {
                     if !current.is_empty() || quoted || !args.is_empty() {
@@ -496,7 +592,10 @@ impl Parser<'_> {
                     args.push(std::mem::take(&mut current));
                     quoted = false;
                 }
-                Kind::Mark(other) => bail!("line {}: unexpected `{other}` in an argument list", token.line),
+                Kind::Mark(other) => bail!(
+                    "line {}: unexpected `{other}` in an argument list",
+                    token.line
+                ),
                 Kind::Quoted => {
                     current.push_str(&token.text);
                     quoted = true;
@@ -530,7 +629,9 @@ impl Parser<'_> {
             let line = token.line;
             let name = self.word()?;
             let end = self.last_line();
-            let mark = self.next().ok_or_else(|| anyhow!("line {end}: the file ends after `{name}`"))?;
+            let mark = self
+                .next()
+                .ok_or_else(|| anyhow!("line {end}: the file ends after `{name}`"))?;
             match mark.kind {
                 Kind::Mark(':') => {
                     let value = self.simple_value(line)?;
@@ -539,7 +640,10 @@ impl Parser<'_> {
                 Kind::Mark('(') => {
                     let args = self.arguments()?;
                     match self.peek() {
-                        Some(Token { kind: Kind::Mark('{'), .. }) => {
+                        Some(Token {
+                            kind: Kind::Mark('{'),
+                            ..
+                        }) => {
                             self.at += 1;
                             let mut inner = Group {
                                 kind: name,
@@ -554,16 +658,29 @@ impl Parser<'_> {
                             }
                             group.groups.push(inner);
                         }
-                        Some(Token { kind: Kind::Mark(';'), .. }) => {
+                        Some(Token {
+                            kind: Kind::Mark(';'),
+                            ..
+                        }) => {
                             self.at += 1;
                             group.complex.push(Complex { name, args, line });
                         }
-                        Some(next) if next.line != line => group.complex.push(Complex { name, args, line }),
-                        Some(next) => bail!("line {}: unexpected `{}` after `{name}(...)`", next.line, next.text),
+                        Some(next) if next.line != line => {
+                            group.complex.push(Complex { name, args, line })
+                        }
+                        Some(next) => bail!(
+                            "line {}: unexpected `{}` after `{name}(...)`",
+                            next.line,
+                            next.text
+                        ),
                         None => group.complex.push(Complex { name, args, line }),
                     }
                 }
-                _ => bail!("line {}: expected `:` or `(` after `{name}`, found `{}`", mark.line, mark.text),
+                _ => bail!(
+                    "line {}: expected `:` or `(` after `{name}`, found `{}`",
+                    mark.line,
+                    mark.text
+                ),
             }
         }
     }
@@ -583,7 +700,11 @@ impl Parser<'_> {
                 }
                 Kind::Mark('}') => break,
                 Kind::Mark('{') | Kind::Mark('(') | Kind::Mark(')') | Kind::Mark(':') => {
-                    bail!("line {}: unexpected `{}` in a simple attribute", token.line, token.text)
+                    bail!(
+                        "line {}: unexpected `{}` in a simple attribute",
+                        token.line,
+                        token.text
+                    )
                 }
                 _ => {
                     parts.push(token.text.clone());
@@ -606,11 +727,14 @@ mod tests {
 
     fn kit_tt() -> PathBuf {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the kit");
-        PathBuf::from(root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+        PathBuf::from(root)
+            .join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
     }
 
     fn case(name: &str) -> PathBuf {
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(name)
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/liberty")
+            .join(name)
     }
 
     fn close(a: f64, b: f64) -> bool {
@@ -656,8 +780,14 @@ mod tests {
         assert!(close(header.nom_voltage, 1.8));
         assert!(close(header.nom_temperature, 25.0));
         assert_eq!(header.voltage_map.len(), 8);
-        assert!(header.voltage_map.iter().any(|(name, volts)| name == "VPWR" && close(*volts, 1.8)));
-        assert!(header.voltage_map.iter().any(|(name, volts)| name == "VGND" && *volts == 0.0));
+        assert!(header
+            .voltage_map
+            .iter()
+            .any(|(name, volts)| name == "VPWR" && close(*volts, 1.8)));
+        assert!(header
+            .voltage_map
+            .iter()
+            .any(|(name, volts)| name == "VGND" && *volts == 0.0));
     }
 
     #[test]
@@ -679,7 +809,11 @@ mod tests {
         assert!(close(header.operating_process, 1.5));
         assert!(close(header.operating_temperature, -40.0));
         assert!(close(header.pf_per_capacitive_unit().unwrap(), 1e-3));
-        let names: Vec<&str> = header.voltage_map.iter().map(|(name, _)| name.as_str()).collect();
+        let names: Vec<&str> = header
+            .voltage_map
+            .iter()
+            .map(|(name, _)| name.as_str())
+            .collect();
         assert_eq!(names, ["VDD", "VSS"]);
         assert!(close(header.voltage_map[0].1, 1.65));
         assert_eq!(header.voltage_map[1].1, 0.0);
@@ -687,13 +821,20 @@ mod tests {
 
     #[test]
     fn garbled_number_names_its_line() {
-        let error = Header::read(&case("header_garbled.lib")).unwrap_err().to_string();
-        assert!(error.contains("line 20") && error.contains("slew_derate_from_library"), "{error}");
+        let error = Header::read(&case("header_garbled.lib"))
+            .unwrap_err()
+            .to_string();
+        assert!(
+            error.contains("line 20") && error.contains("slew_derate_from_library"),
+            "{error}"
+        );
     }
 
     #[test]
     fn missing_attribute_is_named() {
-        let error = Header::read(&case("header_missing.lib")).unwrap_err().to_string();
+        let error = Header::read(&case("header_missing.lib"))
+            .unwrap_err()
+            .to_string();
         assert!(error.contains("`nom_voltage`"), "{error}");
     }
 
@@ -704,15 +845,24 @@ mod tests {
         assert!(error.contains("`nom_voltage`"), "{error}");
 
         let text = read_until_first_cell(&kit_tt()).unwrap().text;
-        let line = 1 + text.lines().position(|line| line.contains("slew_derate_from_library")).unwrap();
+        let line = 1 + text
+            .lines()
+            .position(|line| line.contains("slew_derate_from_library"))
+            .unwrap();
         let (_dir, path) = edited_kit(|text| {
-            text.replace("slew_derate_from_library : 1.0000000000", "slew_derate_from_library : 1,0000000000")
+            text.replace(
+                "slew_derate_from_library : 1.0000000000",
+                "slew_derate_from_library : 1,0000000000",
+            )
         });
         let error = Header::read(&path).unwrap_err().to_string();
         assert!(error.contains(&format!("line {line}")), "{error}");
 
         let (_dir, path) = edited_kit(|text| {
-            text.replace("operating_conditions (\"tt_025C_1v80\")", "operating_conditions (\"tt_other\")")
+            text.replace(
+                "operating_conditions (\"tt_025C_1v80\")",
+                "operating_conditions (\"tt_other\")",
+            )
         });
         let error = Header::read(&path).unwrap_err().to_string();
         assert!(error.contains("tt_025C_1v80"), "{error}");
@@ -723,8 +873,14 @@ mod tests {
         let good = std::fs::read_to_string(case("header_good.lib")).unwrap();
         let dir = tempfile::tempdir().unwrap();
         for (from, to) in [
-            ("input_threshold_pct_rise : 45;", "input_threshold_pct_rise : 100.001;"),
-            ("input_threshold_pct_rise : 45;", "input_threshold_pct_rise : -0.001;"),
+            (
+                "input_threshold_pct_rise : 45;",
+                "input_threshold_pct_rise : 100.001;",
+            ),
+            (
+                "input_threshold_pct_rise : 45;",
+                "input_threshold_pct_rise : -0.001;",
+            ),
         ] {
             let path = dir.path().join("edited.lib");
             std::fs::write(&path, good.replace(from, to)).unwrap();
@@ -732,9 +888,18 @@ mod tests {
             assert!(error.contains("input_threshold_pct_rise"), "{error}");
         }
         let path = dir.path().join("edited.lib");
-        std::fs::write(&path, good.replace("input_threshold_pct_rise : 45;", "input_threshold_pct_rise : 100;"))
-            .unwrap();
-        assert!(close(Header::read(&path).unwrap().input_threshold_rise, 1.0));
+        std::fs::write(
+            &path,
+            good.replace(
+                "input_threshold_pct_rise : 45;",
+                "input_threshold_pct_rise : 100;",
+            ),
+        )
+        .unwrap();
+        assert!(close(
+            Header::read(&path).unwrap().input_threshold_rise,
+            1.0
+        ));
     }
 
     #[test]

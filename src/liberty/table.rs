@@ -22,18 +22,31 @@ impl Table {
 
         let columns = index_2.len().max(1);
         if values.len() != index_1.len() {
-            bail!("table has {} rows of values for {} points of index_1", values.len(), index_1.len());
+            bail!(
+                "table has {} rows of values for {} points of index_1",
+                values.len(),
+                index_1.len()
+            );
         }
         for (row, line) in values.iter().enumerate() {
             if line.len() != columns {
-                bail!("table row {} has {} values where {} are expected", row + 1, line.len(), columns);
+                bail!(
+                    "table row {} has {} values where {} are expected",
+                    row + 1,
+                    line.len(),
+                    columns
+                );
             }
             if let Some(bad) = line.iter().find(|value| !value.is_finite()) {
                 bail!("table row {} holds the value {}", row + 1, bad);
             }
         }
 
-        Ok(Table { index_1, index_2, values })
+        Ok(Table {
+            index_1,
+            index_2,
+            values,
+        })
     }
 
     /// One-dimensional table over `index_1`.
@@ -73,7 +86,10 @@ impl Table {
         let y01 = self.values[row][column + 1];
         let y10 = self.values[row + 1][column];
         let y11 = self.values[row + 1][column + 1];
-        (1.0 - dx) * (1.0 - dy) * y00 + dx * (1.0 - dy) * y10 + dx * dy * y11 + (1.0 - dx) * dy * y01
+        (1.0 - dx) * (1.0 - dy) * y00
+            + dx * (1.0 - dy) * y10
+            + dx * dy * y11
+            + (1.0 - dx) * dy * y01
     }
 }
 
@@ -90,7 +106,11 @@ fn check_index(name: &str, index: &[f64]) -> Result<()> {
     }
     for pair in index.windows(2) {
         if pair[1] <= pair[0] {
-            bail!("table {name} does not rise: {} is followed by {}", pair[0], pair[1]);
+            bail!(
+                "table {name} does not rise: {} is followed by {}",
+                pair[0],
+                pair[1]
+            );
         }
     }
     Ok(())
@@ -126,13 +146,23 @@ mod tests {
     fn rejects_falling_and_repeated_index() {
         assert!(Table::new_1d(vec![0.1, 0.05], vec![1.0, 2.0]).is_err());
         assert!(Table::new_1d(vec![0.1, 0.1], vec![1.0, 2.0]).is_err());
-        assert!(Table::new(vec![0.1, 0.2], vec![0.3, 0.2], vec![vec![1.0, 2.0], vec![3.0, 4.0]]).is_err());
+        assert!(Table::new(
+            vec![0.1, 0.2],
+            vec![0.3, 0.2],
+            vec![vec![1.0, 2.0], vec![3.0, 4.0]]
+        )
+        .is_err());
     }
 
     #[test]
     fn rejects_mismatched_shapes() {
         assert!(Table::new(vec![0.1, 0.2], vec![0.1, 0.2], vec![vec![1.0, 2.0]]).is_err());
-        assert!(Table::new(vec![0.1, 0.2], vec![0.1, 0.2], vec![vec![1.0, 2.0], vec![3.0]]).is_err());
+        assert!(Table::new(
+            vec![0.1, 0.2],
+            vec![0.1, 0.2],
+            vec![vec![1.0, 2.0], vec![3.0]]
+        )
+        .is_err());
         assert!(Table::new(vec![0.1, 0.2], vec![], vec![vec![1.0, 2.0], vec![3.0, 4.0]]).is_err());
         assert!(Table::new(vec![], vec![], vec![]).is_err());
     }
@@ -145,9 +175,12 @@ mod tests {
 
     #[test]
     fn grid_points_are_returned_as_stored() {
-        let table =
-            Table::new(vec![0.1, 0.2, 0.4], vec![0.01, 0.02], vec![vec![1.0, 2.0], vec![3.0, 5.0], vec![7.0, 11.0]])
-                .unwrap();
+        let table = Table::new(
+            vec![0.1, 0.2, 0.4],
+            vec![0.01, 0.02],
+            vec![vec![1.0, 2.0], vec![3.0, 5.0], vec![7.0, 11.0]],
+        )
+        .unwrap();
         for (i, x) in table.index_1.iter().enumerate() {
             for (j, y) in table.index_2.iter().enumerate() {
                 assert!((table.lookup(*x, *y) - table.values[i][j]).abs() < 1e-12);
@@ -173,13 +206,20 @@ mod tests {
         Table::new(
             vec![0.1, 0.3, 0.7],
             vec![0.01, 0.05, 0.15],
-            vec![vec![1.0, 2.0, 4.0], vec![3.0, 5.0, 8.0], vec![6.0, 9.0, 15.0]],
+            vec![
+                vec![1.0, 2.0, 4.0],
+                vec![3.0, 5.0, 8.0],
+                vec![6.0, 9.0, 15.0],
+            ],
         )
         .unwrap()
     }
 
     fn assert_near(found: f64, expected: f64) {
-        assert!((found - expected).abs() < 1e-12, "found {found}, expected {expected}");
+        assert!(
+            (found - expected).abs() < 1e-12,
+            "found {found}, expected {expected}"
+        );
     }
 
     #[test]

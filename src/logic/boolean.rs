@@ -31,7 +31,13 @@ impl TruthTable {
 
     /// f(x=0) xor f(x=1), as a function of the other variables.
     pub fn difference(&self, var: usize) -> TruthTable {
-        let vars: Vec<String> = self.vars.iter().enumerate().filter(|&(index, _)| index != var).map(|(_, name)| name.clone()).collect();
+        let vars: Vec<String> = self
+            .vars
+            .iter()
+            .enumerate()
+            .filter(|&(index, _)| index != var)
+            .map(|(_, name)| name.clone())
+            .collect();
         TruthTable::from_fn(vars, |bits| {
             let mut row = 0usize;
             let mut slot = 0;
@@ -49,7 +55,10 @@ impl TruthTable {
     }
 
     pub fn eval(&self, bits: &[bool]) -> bool {
-        let row = bits.iter().enumerate().fold(0usize, |row, (index, &bit)| row | (bit as usize) << index);
+        let row = bits
+            .iter()
+            .enumerate()
+            .fold(0usize, |row, (index, &bit)| row | (bit as usize) << index);
         self.rows[row]
     }
 
@@ -66,7 +75,13 @@ impl TruthTable {
             .map(|cube| {
                 let literals: Vec<String> = (0..self.vars.len())
                     .filter(|&bit| cube.mask >> bit & 1 == 0)
-                    .map(|bit| if cube.value >> bit & 1 == 1 { self.vars[bit].clone() } else { format!("!{}", self.vars[bit]) })
+                    .map(|bit| {
+                        if cube.value >> bit & 1 == 1 {
+                            self.vars[bit].clone()
+                        } else {
+                            format!("!{}", self.vars[bit])
+                        }
+                    })
                     .collect();
                 literals.join("&")
             })
@@ -74,7 +89,17 @@ impl TruthTable {
         if terms.len() == 1 {
             terms[0].clone()
         } else {
-            terms.iter().map(|term| if term.contains('&') { format!("({})", term) } else { term.clone() }).collect::<Vec<_>>().join(" | ")
+            terms
+                .iter()
+                .map(|term| {
+                    if term.contains('&') {
+                        format!("({})", term)
+                    } else {
+                        term.clone()
+                    }
+                })
+                .collect::<Vec<_>>()
+                .join(" | ")
         }
     }
 }
@@ -94,7 +119,13 @@ impl Cube {
 
 fn minimal_cover(table: &TruthTable) -> Vec<Cube> {
     // Prime implicants by merging cubes
-    let mut current: Vec<Cube> = (0..table.rows.len()).filter(|&row| table.rows[row]).map(|row| Cube { value: row, mask: 0 }).collect();
+    let mut current: Vec<Cube> = (0..table.rows.len())
+        .filter(|&row| table.rows[row])
+        .map(|row| Cube {
+            value: row,
+            mask: 0,
+        })
+        .collect();
     let mut primes: Vec<Cube> = Vec::new();
     while !current.is_empty() {
         let mut merged = vec![false; current.len()];
@@ -106,7 +137,10 @@ fn minimal_cover(table: &TruthTable) -> Vec<Cube> {
                 if a.mask == b.mask && differ.count_ones() == 1 {
                     merged[i] = true;
                     merged[j] = true;
-                    let cube = Cube { value: a.value & !differ, mask: a.mask | differ };
+                    let cube = Cube {
+                        value: a.value & !differ,
+                        mask: a.mask | differ,
+                    };
                     if !next.contains(&cube) {
                         next.push(cube);
                     }
@@ -122,11 +156,27 @@ fn minimal_cover(table: &TruthTable) -> Vec<Cube> {
     }
 
     // Greedy cover, largest cubes first, in a fixed order
-    primes.sort_by_key(|cube| (std::cmp::Reverse(cube.mask.count_ones()), cube.value, cube.mask));
-    let mut left: Vec<usize> = (0..table.rows.len()).filter(|&row| table.rows[row]).collect();
+    primes.sort_by_key(|cube| {
+        (
+            std::cmp::Reverse(cube.mask.count_ones()),
+            cube.value,
+            cube.mask,
+        )
+    });
+    let mut left: Vec<usize> = (0..table.rows.len())
+        .filter(|&row| table.rows[row])
+        .collect();
     let mut cover = Vec::new();
     while !left.is_empty() {
-        let best = *primes.iter().max_by_key(|cube| (left.iter().filter(|&&row| cube.covers(row)).count(), std::cmp::Reverse(**cube))).expect("primes cover the ones");
+        let best = *primes
+            .iter()
+            .max_by_key(|cube| {
+                (
+                    left.iter().filter(|&&row| cube.covers(row)).count(),
+                    std::cmp::Reverse(**cube),
+                )
+            })
+            .expect("primes cover the ones");
         left.retain(|&row| !best.covers(row));
         cover.push(best);
     }
@@ -144,13 +194,22 @@ mod tests {
 
     #[test]
     fn single_variable_and_inversion() {
-        assert_eq!(TruthTable::from_fn(vars(&["D"]), |b| b[0]).expression(), "D");
-        assert_eq!(TruthTable::from_fn(vars(&["D"]), |b| !b[0]).expression(), "!D");
+        assert_eq!(
+            TruthTable::from_fn(vars(&["D"]), |b| b[0]).expression(),
+            "D"
+        );
+        assert_eq!(
+            TruthTable::from_fn(vars(&["D"]), |b| !b[0]).expression(),
+            "!D"
+        );
     }
 
     #[test]
     fn scan_mux() {
-        let table = TruthTable::from_fn(vars(&["D", "SCD", "SCE"]), |b| if b[2] { b[1] } else { b[0] });
+        let table = TruthTable::from_fn(
+            vars(&["D", "SCD", "SCE"]),
+            |b| if b[2] { b[1] } else { b[0] },
+        );
         assert_eq!(table.expression(), "(D&!SCE) | (SCD&SCE)");
         let difference = table.difference(2);
         assert_eq!(difference.vars, vars(&["D", "SCD"]));
@@ -160,7 +219,15 @@ mod tests {
 
     #[test]
     fn constants() {
-        assert_eq!(TruthTable::from_fn(vars(&["A"]), |_| true).expression(), "1");
-        assert_eq!(TruthTable::from_fn(vars(&["A", "B"]), |b| b[0]).difference(0).is_const(), Some(true));
+        assert_eq!(
+            TruthTable::from_fn(vars(&["A"]), |_| true).expression(),
+            "1"
+        );
+        assert_eq!(
+            TruthTable::from_fn(vars(&["A", "B"]), |b| b[0])
+                .difference(0)
+                .is_const(),
+            Some(true)
+        );
     }
 }

@@ -114,7 +114,14 @@ impl TimingType {
     }
 
     pub fn is_delay(self) -> bool {
-        matches!(self, TimingType::Combinational | TimingType::RisingEdge | TimingType::FallingEdge | TimingType::Clear | TimingType::Preset)
+        matches!(
+            self,
+            TimingType::Combinational
+                | TimingType::RisingEdge
+                | TimingType::FallingEdge
+                | TimingType::Clear
+                | TimingType::Preset
+        )
     }
 }
 
@@ -204,12 +211,21 @@ const MAX_INPUTS: usize = 6;
 // Pins
 // ---------------------------------------------------------------------------
 
-pub fn classify_pins(graph: &Graph, subckt: &Subckt, wells: &BTreeMap<String, String>) -> Result<Vec<Pin>> {
+pub fn classify_pins(
+    graph: &Graph,
+    subckt: &Subckt,
+    wells: &BTreeMap<String, String>,
+) -> Result<Vec<Pin>> {
     let mut pins = Vec::new();
     for name in &subckt.ports {
         let net = graph.net(name).context("port without a net")?;
         let gates = graph.channels.iter().any(|channel| channel.gate == net);
-        let bulks: Vec<Polarity> = graph.channels.iter().filter(|channel| channel.bulk == net).map(|channel| channel.polarity).collect();
+        let bulks: Vec<Polarity> = graph
+            .channels
+            .iter()
+            .filter(|channel| channel.bulk == net)
+            .map(|channel| channel.polarity)
+            .collect();
         let (role, bias) = if graph.ground.contains(&net) {
             (PinRole::PrimaryGround, None)
         } else if graph.supply.contains(&net) {
@@ -224,14 +240,28 @@ pub fn classify_pins(graph: &Graph, subckt: &Subckt, wells: &BTreeMap<String, St
             } else if bulks.iter().all(|&polarity| polarity == Polarity::N) {
                 PinRole::Pwell
             } else {
-                bail!("{}: port {} is the bulk of both n- and p-channel devices", subckt.name, name);
+                bail!(
+                    "{}: port {} is the bulk of both n- and p-channel devices",
+                    subckt.name,
+                    name
+                );
             };
-            let rail = wells.get(name).with_context(|| format!("{}: well pin {} has no bias in kit.wells", subckt.name, name))?;
+            let rail = wells.get(name).with_context(|| {
+                format!(
+                    "{}: well pin {} has no bias in kit.wells",
+                    subckt.name, name
+                )
+            })?;
             (role, Some(rail.clone()))
         } else {
             bail!("{}: port {} reaches no device", subckt.name, name);
         };
-        pins.push(Pin { name: name.clone(), role, function: None, bias });
+        pins.push(Pin {
+            name: name.clone(),
+            role,
+            function: None,
+            bias,
+        });
     }
     Ok(pins)
 }
@@ -251,12 +281,25 @@ pub struct Machine<'g> {
 
 impl<'g> Machine<'g> {
     pub fn new(graph: &'g Graph, levels: &'g GraphLevels, inputs: Vec<String>) -> Machine<'g> {
-        let probes = levels.broken.iter().map(|edge| graph.name(edge.nets[0]).to_string()).collect();
-        Machine { graph, levels, inputs, probes }
+        let probes = levels
+            .broken
+            .iter()
+            .map(|edge| graph.name(edge.nets[0]).to_string())
+            .collect();
+        Machine {
+            graph,
+            levels,
+            inputs,
+            probes,
+        }
     }
 
     pub fn vector(&self, row: usize) -> Levels {
-        self.inputs.iter().enumerate().map(|(bit, name)| (name.clone(), row >> bit & 1 == 1)).collect()
+        self.inputs
+            .iter()
+            .enumerate()
+            .map(|(bit, name)| (name.clone(), row >> bit & 1 == 1))
+            .collect()
     }
 
     /// Settles `inputs` from loop states `states` on every broken net.
@@ -285,22 +328,33 @@ impl<'g> Machine<'g> {
     }
 
     fn states(&self, row: usize) -> Vec<bool> {
-        (0..self.probes.len()).map(|bit| row >> bit & 1 == 1).collect()
+        (0..self.probes.len())
+            .map(|bit| row >> bit & 1 == 1)
+            .collect()
     }
 
     /// Loop `index` keeps its state under `inputs`, whatever the states.
     pub fn holds(&self, index: usize, inputs: &Levels) -> bool {
         (0..self.state_rows()).all(|row| {
             let states = self.states(row);
-            self.settle_from(inputs, &states).get(&self.probes[index]) == Value::from_bool(states[index])
+            self.settle_from(inputs, &states).get(&self.probes[index])
+                == Value::from_bool(states[index])
         })
     }
 
     /// The one value loop `index` takes under `inputs` from every state.
     pub fn forced(&self, index: usize, inputs: &Levels) -> Option<bool> {
-        let values: Vec<Value> = (0..self.state_rows()).map(|row| self.settle_from(inputs, &self.states(row)).get(&self.probes[index])).collect();
+        let values: Vec<Value> = (0..self.state_rows())
+            .map(|row| {
+                self.settle_from(inputs, &self.states(row))
+                    .get(&self.probes[index])
+            })
+            .collect();
         let first = values[0].known()?;
-        values.iter().all(|&value| value == values[0]).then_some(first)
+        values
+            .iter()
+            .all(|&value| value == values[0])
+            .then_some(first)
     }
 
     /// Whether loop `index`, under `inputs`, follows the state of loop `other`.
@@ -328,18 +382,39 @@ struct Async {
 }
 
 /// Roles and arcs of a flip-flop, found by behaviour at switch level.
-pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BTreeMap<String, String>) -> Result<Cell> {
+pub fn recognise(
+    subckt: &Subckt,
+    graph: &Graph,
+    found: &GraphLevels,
+    wells: &BTreeMap<String, String>,
+) -> Result<Cell> {
     let mut pins = classify_pins(graph, subckt, wells)?;
-    let inputs: Vec<String> = pins.iter().filter(|pin| pin.role == PinRole::Input).map(|pin| pin.name.clone()).collect();
-    let outputs: Vec<String> = pins.iter().filter(|pin| pin.role == PinRole::Output).map(|pin| pin.name.clone()).collect();
+    let inputs: Vec<String> = pins
+        .iter()
+        .filter(|pin| pin.role == PinRole::Input)
+        .map(|pin| pin.name.clone())
+        .collect();
+    let outputs: Vec<String> = pins
+        .iter()
+        .filter(|pin| pin.role == PinRole::Output)
+        .map(|pin| pin.name.clone())
+        .collect();
     if inputs.is_empty() || outputs.is_empty() {
         bail!("{}: no signal input or no output", subckt.name);
     }
     if inputs.len() > MAX_INPUTS {
-        bail!("{}: {} signal inputs, more than the {} that are evaluated exhaustively", subckt.name, inputs.len(), MAX_INPUTS);
+        bail!(
+            "{}: {} signal inputs, more than the {} that are evaluated exhaustively",
+            subckt.name,
+            inputs.len(),
+            MAX_INPUTS
+        );
     }
     if found.loops.is_empty() {
-        bail!("{}: no storage loop, so the cell is combinational", subckt.name);
+        bail!(
+            "{}: no storage loop, so the cell is combinational",
+            subckt.name
+        );
     }
     let machine = Machine::new(graph, found, inputs.clone());
     let rows = 1usize << inputs.len();
@@ -350,7 +425,10 @@ pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BT
     for (bit, pin) in inputs.iter().enumerate() {
         for level in [false, true] {
             for index in 0..loops {
-                let values: Vec<Option<bool>> = (0..rows).filter(|row| (row >> bit & 1 == 1) == level).map(|row| machine.forced(index, &machine.vector(row))).collect();
+                let values: Vec<Option<bool>> = (0..rows)
+                    .filter(|row| (row >> bit & 1 == 1) == level)
+                    .map(|row| machine.forced(index, &machine.vector(row)))
+                    .collect();
                 if let Some(Some(value)) = values.first() {
                     if values.iter().all(|v| *v == Some(*value)) {
                         asyncs.push((pin.clone(), level, index, *value));
@@ -365,13 +443,33 @@ pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BT
         names
     };
     for name in &async_pins {
-        let levels: Vec<bool> = asyncs.iter().filter(|entry| &entry.0 == name).map(|entry| entry.1).collect();
+        let levels: Vec<bool> = asyncs
+            .iter()
+            .filter(|entry| &entry.0 == name)
+            .map(|entry| entry.1)
+            .collect();
         if levels.contains(&true) && levels.contains(&false) {
             bail!("{}: pin {} forces a loop at both levels", subckt.name, name);
         }
     }
-    let inactive: Levels = async_pins.iter().map(|name| (name.clone(), !asyncs.iter().find(|entry| &entry.0 == name).expect("listed").1)).collect();
-    let quiet = |row: usize| inactive.iter().all(|(name, level)| machine.vector(row)[name] == *level);
+    let inactive: Levels = async_pins
+        .iter()
+        .map(|name| {
+            (
+                name.clone(),
+                !asyncs
+                    .iter()
+                    .find(|entry| &entry.0 == name)
+                    .expect("listed")
+                    .1,
+            )
+        })
+        .collect();
+    let quiet = |row: usize| {
+        inactive
+            .iter()
+            .all(|(name, level)| machine.vector(row)[name] == *level)
+    };
 
     // Clocks open a loop at one level and close it at the other
     let mut open_level: BTreeMap<usize, (String, bool)> = BTreeMap::new();
@@ -382,12 +480,19 @@ pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BT
         for index in 0..loops {
             for row in (0..rows).filter(|&row| quiet(row) && row >> bit & 1 == 0) {
                 let (low, high) = (machine.vector(row), machine.vector(row | 1 << bit));
-                let (holds_low, holds_high) = (machine.holds(index, &low), machine.holds(index, &high));
+                let (holds_low, holds_high) =
+                    (machine.holds(index, &low), machine.holds(index, &high));
                 if holds_low != holds_high {
                     let level = holds_low;
                     if let Some((other, _)) = open_level.get(&index) {
                         if other != pin {
-                            bail!("{}: loop {} is opened by both {} and {}", subckt.name, index, other, pin);
+                            bail!(
+                                "{}: loop {} is opened by both {} and {}",
+                                subckt.name,
+                                index,
+                                other,
+                                pin
+                            );
                         }
                     }
                     open_level.insert(index, (pin.clone(), level));
@@ -402,14 +507,28 @@ pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BT
         names
     };
     if clocks.len() != 1 || open_level.len() != loops {
-        bail!("{}: expected one clock opening every loop, found clocks {:?} for {} of {} loops", subckt.name, clocks, open_level.len(), loops);
+        bail!(
+            "{}: expected one clock opening every loop, found clocks {:?} for {} of {} loops",
+            subckt.name,
+            clocks,
+            open_level.len(),
+            loops
+        );
     }
     let clock = clocks[0].clone();
-    let data: Vec<String> = inputs.iter().filter(|pin| **pin != clock && !async_pins.contains(pin)).cloned().collect();
+    let data: Vec<String> = inputs
+        .iter()
+        .filter(|pin| **pin != clock && !async_pins.contains(pin))
+        .cloned()
+        .collect();
 
     // Master and slave
     if loops != 2 {
-        bail!("{}: {} loops; only the two-loop flip-flop is recognised so far", subckt.name, loops);
+        bail!(
+            "{}: {} loops; only the two-loop flip-flop is recognised so far",
+            subckt.name,
+            loops
+        );
     }
     let base = |clock_level: bool| -> Levels {
         let mut levels = inactive.clone();
@@ -431,7 +550,10 @@ pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BT
     };
     let open_master = open_level[&master].1;
     if open_level[&slave].1 == open_master {
-        bail!("{}: both loops open at the same clock level, which is no edge-triggered flip-flop", subckt.name);
+        bail!(
+            "{}: both loops open at the same clock level, which is no edge-triggered flip-flop",
+            subckt.name
+        );
     }
 
     // Capture sequences
@@ -445,11 +567,19 @@ pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BT
         levels
     };
     let data_rows = 1usize << data.len();
-    let data_vector = |row: usize| -> Levels { data.iter().enumerate().map(|(bit, name)| (name.clone(), row >> bit & 1 == 1)).collect() };
+    let data_vector = |row: usize| -> Levels {
+        data.iter()
+            .enumerate()
+            .map(|(bit, name)| (name.clone(), row >> bit & 1 == 1))
+            .collect()
+    };
     let closed = !open_master;
     let output = outputs[0].clone();
     let read = |switch: &Switch, name: &str| -> Result<bool> {
-        switch.get(name).known().with_context(|| format!("{}: output {} is X at switch level", subckt.name, name))
+        switch
+            .get(name)
+            .known()
+            .with_context(|| format!("{}: output {} is X at switch level", subckt.name, name))
     };
 
     // Next state by IQ, the first output's value before the edge
@@ -458,7 +588,11 @@ pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BT
         for state in [false, true] {
             let mut seeds = Vec::new();
             for seed in 0..data_rows {
-                let sequence = [with(closed, &data_vector(seed), &[]), with(open_master, &data_vector(seed), &[]), with(closed, &data_vector(seed), &[])];
+                let sequence = [
+                    with(closed, &data_vector(seed), &[]),
+                    with(open_master, &data_vector(seed), &[]),
+                    with(closed, &data_vector(seed), &[]),
+                ];
                 let switch = machine.run(&sequence.iter().collect::<Vec<_>>());
                 if switch.get(&output).known() == Some(state) {
                     seeds.push(seed);
@@ -477,7 +611,10 @@ pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BT
         }
     }
     if next.len() != 2 * data_rows {
-        bail!("{}: some stored values cannot be reached by capturing data", subckt.name);
+        bail!(
+            "{}: some stored values cannot be reached by capturing data",
+            subckt.name
+        );
     }
     let uses_state = (0..data_rows).any(|row| next[&(row, false)] != next[&(row, true)]);
     let mut vars = data.clone();
@@ -495,7 +632,11 @@ pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BT
         let mut same = true;
         let mut opposite = true;
         for (&(row, _), _) in next.iter() {
-            let sequence = [with(closed, &data_vector(row), &[]), with(open_master, &data_vector(row), &[]), with(closed, &data_vector(row), &[])];
+            let sequence = [
+                with(closed, &data_vector(row), &[]),
+                with(open_master, &data_vector(row), &[]),
+                with(closed, &data_vector(row), &[]),
+            ];
             let switch = machine.run(&sequence.iter().collect::<Vec<_>>());
             let (first, this) = (read(&switch, &output)?, read(&switch, name)?);
             same &= first == this;
@@ -504,7 +645,11 @@ pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BT
         let function = match (same, opposite) {
             (true, false) => "IQ",
             (false, true) => "IQ_N",
-            _ => bail!("{}: output {} is not a function of the stored state", subckt.name, name),
+            _ => bail!(
+                "{}: output {} is not a function of the stored state",
+                subckt.name,
+                name
+            ),
         };
         functions.insert(name.clone(), function.to_string());
     }
@@ -521,10 +666,26 @@ pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BT
         }
         let switch = machine.run(&[&levels]);
         let value = read(&switch, &output)?;
-        forcing.push(Async { pin: name.clone(), active, output: value });
+        forcing.push(Async {
+            pin: name.clone(),
+            active,
+            output: value,
+        });
     }
-    let clear = forcing.iter().find(|entry| !entry.output).map(|entry| if entry.active { entry.pin.clone() } else { format!("!{}", entry.pin) });
-    let preset = forcing.iter().find(|entry| entry.output).map(|entry| if entry.active { entry.pin.clone() } else { format!("!{}", entry.pin) });
+    let clear = forcing.iter().find(|entry| !entry.output).map(|entry| {
+        if entry.active {
+            entry.pin.clone()
+        } else {
+            format!("!{}", entry.pin)
+        }
+    });
+    let preset = forcing.iter().find(|entry| entry.output).map(|entry| {
+        if entry.active {
+            entry.pin.clone()
+        } else {
+            format!("!{}", entry.pin)
+        }
+    });
     if forcing.len() > clear.iter().count() + preset.iter().count() {
         bail!("{}: more than one clear or preset pin", subckt.name);
     }
@@ -533,14 +694,22 @@ pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BT
         pin.function = Some(if pin.name == clock {
             InputFunction::Clock
         } else if let Some(entry) = forcing.iter().find(|entry| entry.pin == pin.name) {
-            if entry.output { InputFunction::Preset } else { InputFunction::Clear }
+            if entry.output {
+                InputFunction::Preset
+            } else {
+                InputFunction::Clear
+            }
         } else {
             InputFunction::Data
         });
     }
 
     let sequential = Sequential::Ff {
-        clocked_on: if open_master { format!("!{}", clock) } else { clock.clone() },
+        clocked_on: if open_master {
+            format!("!{}", clock)
+        } else {
+            clock.clone()
+        },
         next_state: next_state.expression(),
         clear,
         preset,
@@ -559,7 +728,13 @@ pub fn recognise(subckt: &Subckt, graph: &Graph, found: &GraphLevels, wells: &BT
     }
     .build()?;
 
-    Ok(Cell { name: subckt.name.clone(), pins, sequential, functions, arcs })
+    Ok(Cell {
+        name: subckt.name.clone(),
+        pins,
+        sequential,
+        functions,
+        arcs,
+    })
 }
 
 // ---------------------------------------------------------------------------
@@ -592,19 +767,30 @@ impl Arcs<'_, '_> {
     }
 
     fn capture_edge(&self) -> Edge {
-        if self.open_master { Edge::Fall } else { Edge::Rise }
+        if self.open_master {
+            Edge::Fall
+        } else {
+            Edge::Rise
+        }
     }
 
     /// Data that stores `state` whatever was stored before.
     fn seed(&self, state: bool) -> Option<usize> {
-        (0..1usize << self.data.len()).find(|&row| self.next[&(row, false)] == state && self.next[&(row, true)] == state)
+        (0..1usize << self.data.len())
+            .find(|&row| self.next[&(row, false)] == state && self.next[&(row, true)] == state)
     }
 
     /// Sequence that leaves `state` stored with the clock after its capture edge.
     fn store(&self, state: bool) -> Result<Vec<Levels>> {
-        let row = self.seed(state).context("no data stores this value unconditionally")?;
+        let row = self
+            .seed(state)
+            .context("no data stores this value unconditionally")?;
         let closed = !self.open_master;
-        Ok(vec![self.levels(closed, row, &[]), self.levels(self.open_master, row, &[]), self.levels(closed, row, &[])])
+        Ok(vec![
+            self.levels(closed, row, &[]),
+            self.levels(self.open_master, row, &[]),
+            self.levels(closed, row, &[]),
+        ])
     }
 
     fn data_rows(&self) -> usize {
@@ -615,14 +801,22 @@ impl Arcs<'_, '_> {
         let mut arcs = Vec::new();
         let closed = !self.open_master;
         let capture = self.capture_edge();
-        let timing_suffix = |rising: TimingType, falling: TimingType| if capture == Edge::Rise { rising } else { falling };
+        let timing_suffix = |rising: TimingType, falling: TimingType| {
+            if capture == Edge::Rise {
+                rising
+            } else {
+                falling
+            }
+        };
 
         // Clock to output
         let mut tables = Vec::new();
         for edge in [Edge::Rise, Edge::Fall] {
             let before = !edge.to_level();
             let mut vectors = Vec::new();
-            for row in (0..self.data_rows()).filter(|&row| self.next[&(row, before)] == edge.to_level()) {
+            for row in
+                (0..self.data_rows()).filter(|&row| self.next[&(row, before)] == edge.to_level())
+            {
                 let mut preamble = self.store(before)?;
                 preamble.push(self.levels(closed, row, &[]));
                 vectors.push(Vector {
@@ -670,8 +864,16 @@ impl Arcs<'_, '_> {
             arcs.push(Arc {
                 pin: self.output.to_string(),
                 related_pin: entry.pin.clone(),
-                timing_type: if entry.output { TimingType::Preset } else { TimingType::Clear },
-                sense: Some(if entry.active == entry.output { Sense::PositiveUnate } else { Sense::NegativeUnate }),
+                timing_type: if entry.output {
+                    TimingType::Preset
+                } else {
+                    TimingType::Clear
+                },
+                sense: Some(if entry.active == entry.output {
+                    Sense::PositiveUnate
+                } else {
+                    Sense::NegativeUnate
+                }),
                 when: None,
                 tables: vec![(edge, vectors)],
             });
@@ -690,7 +892,8 @@ impl Arcs<'_, '_> {
                 for row in (0..self.data_rows()).filter(|&row| (row >> bit & 1 == 1) == old) {
                     let changed = row ^ (1 << bit);
                     for state in [false, true] {
-                        let (before, after) = (self.next[&(row, state)], self.next[&(changed, state)]);
+                        let (before, after) =
+                            (self.next[&(row, state)], self.next[&(changed, state)]);
                         if before == after {
                             continue;
                         }
@@ -751,24 +954,49 @@ impl Arcs<'_, '_> {
         for entry in self.forcing {
             let release = if entry.active { Edge::Fall } else { Edge::Rise };
             let mut vectors = Vec::new();
-            for row in (0..self.data_rows()).filter(|&row| self.next[&(row, entry.output)] != entry.output) {
+            // Two histories: from the operating point, where a floating node
+            // inside the master keeps its leakage level, and after a clock
+            // pulse under the forced state, which charges it. In dfrtp_4 the
+            // first needs the longer removal.
+            for row in
+                (0..self.data_rows()).filter(|&row| self.next[&(row, entry.output)] != entry.output)
+            {
                 let asserted = [(entry.pin.as_str(), entry.active)];
-                vectors.push(Vector {
-                    preamble: vec![self.levels(closed, row, &asserted)],
-                    start: self.levels(self.open_master, row, &asserted),
-                    related: self.clock.to_string(),
-                    related_edge: capture,
-                    constrained: Some((entry.pin.clone(), release)),
-                    output: self.output.to_string(),
-                    output_edge: Some(if entry.output { Edge::Fall } else { Edge::Rise }),
-                    output_before: entry.output,
-                });
+                for preamble in [Vec::new(), vec![self.levels(closed, row, &asserted)]] {
+                    vectors.push(Vector {
+                        preamble,
+                        start: self.levels(self.open_master, row, &asserted),
+                        related: self.clock.to_string(),
+                        related_edge: capture,
+                        constrained: Some((entry.pin.clone(), release)),
+                        output: self.output.to_string(),
+                        output_edge: Some(if entry.output { Edge::Fall } else { Edge::Rise }),
+                        output_before: entry.output,
+                    });
+                }
             }
             for (timing_type, output_edge) in [
-                (timing_suffix(TimingType::RecoveryRising, TimingType::RecoveryFalling), true),
-                (timing_suffix(TimingType::RemovalRising, TimingType::RemovalFalling), false),
+                (
+                    timing_suffix(TimingType::RecoveryRising, TimingType::RecoveryFalling),
+                    true,
+                ),
+                (
+                    timing_suffix(TimingType::RemovalRising, TimingType::RemovalFalling),
+                    false,
+                ),
             ] {
-                let vectors = vectors.iter().cloned().map(|vector| Vector { output_edge: if output_edge { vector.output_edge } else { None }, ..vector }).collect();
+                let vectors = vectors
+                    .iter()
+                    .cloned()
+                    .map(|vector| Vector {
+                        output_edge: if output_edge {
+                            vector.output_edge
+                        } else {
+                            None
+                        },
+                        ..vector
+                    })
+                    .collect();
                 arcs.push(Arc {
                     pin: entry.pin.clone(),
                     related_pin: self.clock.to_string(),
@@ -841,7 +1069,12 @@ impl Arcs<'_, '_> {
         for arc in &arcs {
             for (_, vectors) in &arc.tables {
                 if vectors.is_empty() {
-                    bail!("{} to {} {}: no side state sensitises it", arc.related_pin, arc.pin, arc.timing_type.liberty());
+                    bail!(
+                        "{} to {} {}: no side state sensitises it",
+                        arc.related_pin,
+                        arc.pin,
+                        arc.timing_type.liberty()
+                    );
                 }
                 for vector in vectors {
                     self.check(arc, vector)?;
@@ -857,20 +1090,41 @@ impl Arcs<'_, '_> {
     /// A constraint vector is also replayed with its two edges swapped, which
     /// must give another output, so that it really sensitises the check.
     fn check(&self, arc: &Arc, vector: &Vector) -> Result<()> {
-        let label = || format!("{} to {} {}", arc.related_pin, arc.pin, arc.timing_type.liberty());
+        let label = || {
+            format!(
+                "{} to {} {}",
+                arc.related_pin,
+                arc.pin,
+                arc.timing_type.liberty()
+            )
+        };
         let replay = |events: &[(String, bool)]| -> Result<Value> {
             let mut switch = Switch::new(self.machine.graph, self.machine.levels);
             for levels in vector.preamble.iter().chain([&vector.start]) {
                 if !switch.apply(levels) {
-                    bail!("{}: the cell does not settle at switch level in the preamble", label());
+                    bail!(
+                        "{}: the cell does not settle at switch level in the preamble",
+                        label()
+                    );
                 }
             }
             if switch.get(&vector.output).known() != Some(vector.output_before) {
-                bail!("{}: the preamble leaves {} at {:?}, not {}", label(), vector.output, switch.get(&vector.output), vector.output_before as u8);
+                bail!(
+                    "{}: the preamble leaves {} at {:?}, not {}",
+                    label(),
+                    vector.output,
+                    switch.get(&vector.output),
+                    vector.output_before as u8
+                );
             }
             for (pin, level) in events {
                 if !switch.apply(&BTreeMap::from([(pin.clone(), *level)])) {
-                    bail!("{}: the cell does not settle at switch level after {} goes to {}", label(), pin, *level as u8);
+                    bail!(
+                        "{}: the cell does not settle at switch level after {} goes to {}",
+                        label(),
+                        pin,
+                        *level as u8
+                    );
                 }
             }
             Ok(switch.get(&vector.output))
@@ -878,15 +1132,33 @@ impl Arcs<'_, '_> {
 
         let related = (vector.related.clone(), vector.related_edge.to_level());
         let (passing, failing) = match (&vector.constrained, arc.timing_type) {
-            (Some((pin, edge)), TimingType::SetupRising | TimingType::SetupFalling | TimingType::RecoveryRising | TimingType::RecoveryFalling) => {
+            (
+                Some((pin, edge)),
+                TimingType::SetupRising
+                | TimingType::SetupFalling
+                | TimingType::RecoveryRising
+                | TimingType::RecoveryFalling,
+            ) => {
                 let constrained = (pin.clone(), edge.to_level());
-                (vec![constrained.clone(), related.clone()], Some(vec![related, constrained]))
+                (
+                    vec![constrained.clone(), related.clone()],
+                    Some(vec![related, constrained]),
+                )
             }
             (Some((pin, edge)), _) => {
                 let constrained = (pin.clone(), edge.to_level());
-                (vec![related.clone(), constrained.clone()], Some(vec![constrained, related]))
+                (
+                    vec![related.clone(), constrained.clone()],
+                    Some(vec![constrained, related]),
+                )
             }
-            (None, TimingType::MinPulseWidth) => (vec![related.clone(), (vector.related.clone(), !vector.related_edge.to_level())], None),
+            (None, TimingType::MinPulseWidth) => (
+                vec![
+                    related.clone(),
+                    (vector.related.clone(), !vector.related_edge.to_level()),
+                ],
+                None,
+            ),
             (None, _) => (vec![related], None),
         };
 
@@ -896,7 +1168,13 @@ impl Arcs<'_, '_> {
         });
         let seen = replay(&passing)?;
         if seen != expected {
-            bail!("{}: the event leaves {} at {:?}, not {:?}", label(), vector.output, seen, expected);
+            bail!(
+                "{}: the event leaves {} at {:?}, not {:?}",
+                label(),
+                vector.output,
+                seen,
+                expected
+            );
         }
         if let Some(failing) = failing {
             if replay(&failing)? == expected {
@@ -909,7 +1187,12 @@ impl Arcs<'_, '_> {
     /// The `when` of a data pin's constraint: where the pin changes the next
     /// state, over the other data pins, with the state left out.
     fn when(&self, difference: &TruthTable) -> Option<String> {
-        let data_vars: Vec<String> = difference.vars.iter().filter(|name| *name != "IQ").cloned().collect();
+        let data_vars: Vec<String> = difference
+            .vars
+            .iter()
+            .filter(|name| *name != "IQ")
+            .cloned()
+            .collect();
         let state_bit = difference.vars.iter().position(|name| name == "IQ");
         let reduced = TruthTable::from_fn(data_vars, |bits| match state_bit {
             None => difference.eval(bits),
@@ -927,7 +1210,12 @@ impl Arcs<'_, '_> {
 }
 
 /// Graph, levels and recognition of one cell.
-pub fn read_cell(subckt: &Subckt, supply: &[String], ground: &[String], wells: &BTreeMap<String, String>) -> Result<(Graph, GraphLevels, Cell)> {
+pub fn read_cell(
+    subckt: &Subckt,
+    supply: &[String],
+    ground: &[String],
+    wells: &BTreeMap<String, String>,
+) -> Result<(Graph, GraphLevels, Cell)> {
     let graph = Graph::build(subckt, supply, ground)?;
     let found = levels::analyse(&graph);
     let cell = recognise(subckt, &graph, &found, wells)?;

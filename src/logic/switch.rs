@@ -57,11 +57,18 @@ impl<'g> Switch<'g> {
         for &net in &graph.supply {
             values[net] = Value::One;
         }
-        Switch { graph, order, values }
+        Switch {
+            graph,
+            order,
+            values,
+        }
     }
 
     pub fn get(&self, name: &str) -> Value {
-        self.graph.net(name).map(|net| self.values[net]).unwrap_or(Value::X)
+        self.graph
+            .net(name)
+            .map(|net| self.values[net])
+            .unwrap_or(Value::X)
     }
 
     pub fn set(&mut self, name: &str, value: Value) {
@@ -109,7 +116,12 @@ impl<'g> Switch<'g> {
     /// known value; the component's own nets take their value from them.
     fn evaluate(&mut self, id: usize) {
         let dccc = &self.graph.dcccs[id];
-        let local: BTreeMap<NetId, usize> = dccc.nets.iter().enumerate().map(|(index, &net)| (net, index)).collect();
+        let local: BTreeMap<NetId, usize> = dccc
+            .nets
+            .iter()
+            .enumerate()
+            .map(|(index, &net)| (net, index))
+            .collect();
         let count = dccc.nets.len();
 
         // Reach of a one and a zero, through sure and possible channels
@@ -125,13 +137,18 @@ impl<'g> Switch<'g> {
                         continue;
                     }
                     for (from, to) in [(channel.a, channel.b), (channel.b, channel.a)] {
-                        let Some(&target) = local.get(&to) else { continue };
+                        let Some(&target) = local.get(&to) else {
+                            continue;
+                        };
                         if reached[target] {
                             continue;
                         }
                         let source = match local.get(&from) {
                             Some(&inner) => reached[inner],
-                            None => self.values[from] == level || (!sure_only && self.values[from] == Value::X),
+                            None => {
+                                self.values[from] == level
+                                    || (!sure_only && self.values[from] == Value::X)
+                            }
                         };
                         if source {
                             reached[target] = true;
@@ -164,7 +181,14 @@ impl<'g> Switch<'g> {
             if !maybe_one[index] && !maybe_zero[index] {
                 let group = root(&mut floating_group, index);
                 let old = self.values[dccc.nets[index]];
-                group_value.entry(group).and_modify(|value| if *value != old { *value = Value::X }).or_insert(old);
+                group_value
+                    .entry(group)
+                    .and_modify(|value| {
+                        if *value != old {
+                            *value = Value::X
+                        }
+                    })
+                    .or_insert(old);
             }
         }
 
@@ -208,8 +232,14 @@ mod tests {
         text.push_str("XP0 n0 EN VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15\nXP1 n0 n2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15\n");
         text.push_str("XN0 n0 EN m0 VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\nXN1 m0 n2 VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n");
         for (index, (input, output)) in [("n0", "n1"), ("n1", "n2")].iter().enumerate() {
-            text.push_str(&format!("XPI{} {} {} VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15\n", index, output, input));
-            text.push_str(&format!("XNI{} {} {} VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", index, output, input));
+            text.push_str(&format!(
+                "XPI{} {} {} VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15\n",
+                index, output, input
+            ));
+            text.push_str(&format!(
+                "XNI{} {} {} VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n",
+                index, output, input
+            ));
         }
         text.push_str(".ends\n");
         let subckt = netlist::parse(&text, std::path::Path::new("ring.spice"), "ring").unwrap();

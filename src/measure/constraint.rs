@@ -113,17 +113,38 @@ impl Criterion {
         ensure!(vdd > 0.0, "supply {} V is not positive", vdd);
         let timed = vector.output_edge.is_some();
         match check {
-            Check::Removal if timed => bail!("a removal vector keeps the forced level on {}, so it has no output edge", vector.output),
+            Check::Removal if timed => bail!(
+                "a removal vector keeps the forced level on {}, so it has no output edge",
+                vector.output
+            ),
             Check::Setup | Check::Recovery | Check::PulseWidth if !timed => {
-                bail!("a {:?} vector needs an output edge on {}", check, vector.output)
+                bail!(
+                    "a {:?} vector needs an output edge on {}",
+                    check,
+                    vector.output
+                )
             }
             _ => {}
         }
         if let Some(edge) = vector.output_edge {
-            ensure!(edge.to_level() != vector.output_before, "{} is already {} before its {} edge", vector.output, u8::from(vector.output_before), edge.name());
+            ensure!(
+                edge.to_level() != vector.output_before,
+                "{} is already {} before its {} edge",
+                vector.output,
+                u8::from(vector.output_before),
+                edge.name()
+            );
         }
-        let after = vector.output_edge.map_or(vector.output_before, Edge::to_level);
-        Ok(Criterion { check, vdd, before: vector.output_before, after, timed })
+        let after = vector
+            .output_edge
+            .map_or(vector.output_before, Edge::to_level);
+        Ok(Criterion {
+            check,
+            vdd,
+            before: vector.output_before,
+            after,
+            timed,
+        })
     }
 
     fn rail(&self, level: bool) -> f64 {
@@ -152,7 +173,11 @@ impl Criterion {
         if self.timed {
             let delay = run.delay.context("no delay printed")?;
             let reference = reference.context("no reference delay")?;
-            ensure!(reference > 0.0, "reference delay {:e} s is not positive", reference);
+            ensure!(
+                reference > 0.0,
+                "reference delay {:e} s is not positive",
+                reference
+            );
             pass &= delay <= (1.0 + PUSH_OUT) * reference;
         }
         if self.check.counts_glitch() {
@@ -190,11 +215,25 @@ impl Criterion {
         // Delay to the last crossing, or to the stop time when the output
         // never crossed, so that no measurement can fail
         if self.timed {
-            let (compare, direction) = if self.after { ("gt", "rise") } else { ("lt", "fall") };
+            let (compare, direction) = if self.after {
+                ("gt", "rise")
+            } else {
+                ("lt", "fall")
+            };
             let level = deck::number(threshold);
-            writeln!(out, "    let crossed = vecmax(({} {} {}) * (time ge base))", probe, compare, level).unwrap();
+            writeln!(
+                out,
+                "    let crossed = vecmax(({} {} {}) * (time ge base))",
+                probe, compare, level
+            )
+            .unwrap();
             writeln!(out, "    if crossed gt 0").unwrap();
-            writeln!(out, "      meas tran arrival when {}={} {}=last from=$&base", probe, level, direction).unwrap();
+            writeln!(
+                out,
+                "      meas tran arrival when {}={} {}=last from=$&base",
+                probe, level, direction
+            )
+            .unwrap();
             writeln!(out, "    else").unwrap();
             writeln!(out, "      let arrival = tstop").unwrap();
             writeln!(out, "    end").unwrap();
@@ -202,23 +241,45 @@ impl Criterion {
             writeln!(out, "    if run lt 0").unwrap();
             writeln!(out, "      let const.reference = delay").unwrap();
             writeln!(out, "    end").unwrap();
-            terms.push(format!("(delay le {} * reference)", deck::number(1.0 + PUSH_OUT)));
+            terms.push(format!(
+                "(delay le {} * reference)",
+                deck::number(1.0 + PUSH_OUT)
+            ));
         }
 
         // Excursion from the rail, after an output edge has arrived
         if self.check.counts_glitch() {
             let distance = format!("abs({} - {})", probe, rail);
             if self.timed {
-                writeln!(out, "    let near = ({} le {}) * (time ge base)", distance, deck::number(ARRIVED * self.vdd)).unwrap();
+                writeln!(
+                    out,
+                    "    let near = ({} le {}) * (time ge base)",
+                    distance,
+                    deck::number(ARRIVED * self.vdd)
+                )
+                .unwrap();
                 writeln!(out, "    let arrived = time[length(time) - 1]").unwrap();
                 writeln!(out, "    if vecmax(near) gt 0").unwrap();
                 writeln!(out, "      let arrived = vecmin(time + 1 - near)").unwrap();
                 writeln!(out, "    end").unwrap();
-                writeln!(out, "    let excursion = vecmax({} * (time ge arrived))", distance).unwrap();
+                writeln!(
+                    out,
+                    "    let excursion = vecmax({} * (time ge arrived))",
+                    distance
+                )
+                .unwrap();
             } else {
-                writeln!(out, "    let excursion = vecmax({} * (time ge base))", distance).unwrap();
+                writeln!(
+                    out,
+                    "    let excursion = vecmax({} * (time ge base))",
+                    distance
+                )
+                .unwrap();
             }
-            terms.push(format!("(excursion le {})", deck::number(GLITCH * self.vdd)));
+            terms.push(format!(
+                "(excursion le {})",
+                deck::number(GLITCH * self.vdd)
+            ));
         }
 
         writeln!(out, "    let pass = {}", terms.join(" * ")).unwrap();
@@ -237,7 +298,12 @@ impl Criterion {
                 "pass" => "pass",
                 _ => "try",
             };
-            writeln!(out, "    echo \"value: p{{$&point}}_{{$label}}_{} = $&{}\"", field, vector).unwrap();
+            writeln!(
+                out,
+                "    echo \"value: p{{$&point}}_{{$label}}_{} = $&{}\"",
+                field, vector
+            )
+            .unwrap();
         }
         out.trim_end().to_string()
     }
@@ -245,21 +311,41 @@ impl Criterion {
 
 impl Run {
     /// Reads the run printed under `prefix` (point and label).
-    pub fn read(values: &Values, prefix: &str, quantity: &str, criterion: &Criterion) -> Result<Run> {
+    pub fn read(
+        values: &Values,
+        prefix: &str,
+        quantity: &str,
+        criterion: &Criterion,
+    ) -> Result<Run> {
         let get = |field: &str| -> Result<f64> {
             let name = format!("{}_{}", prefix, field);
-            let value = *values.get(&name).with_context(|| format!("{} was not printed", name))?;
+            let value = *values
+                .get(&name)
+                .with_context(|| format!("{} was not printed", name))?;
             ensure!(value.is_finite(), "{} is {}", name, value);
             Ok(value)
         };
         let pass = get("pass")?;
-        ensure!(pass == 0.0 || pass == 1.0, "{}_pass is {}, neither 0 nor 1", prefix, pass);
+        ensure!(
+            pass == 0.0 || pass == 1.0,
+            "{}_pass is {}, neither 0 nor 1",
+            prefix,
+            pass
+        );
         Ok(Run {
             quantity: get(quantity)?,
             initial: get("initial")?,
             last: get("final")?,
-            delay: if criterion.timed { Some(get("delay")?) } else { None },
-            excursion: if criterion.check.counts_glitch() { Some(get("excursion")?) } else { None },
+            delay: if criterion.timed {
+                Some(get("delay")?)
+            } else {
+                None
+            },
+            excursion: if criterion.check.counts_glitch() {
+                Some(get("excursion")?)
+            } else {
+                None
+            },
             pass: pass == 1.0,
         })
     }
@@ -317,8 +403,21 @@ pub fn names(point: &str, quantity: &str, steps: usize, criterion: &Criterion) -
 /// gives. The answer is the replay's, never the deck's. Values are printed
 /// to six digits, so a run within that of a limit can be decided apart,
 /// which fails the table.
-pub fn replay(values: &Values, point: &str, quantity: &str, bracket: Bracket, steps: usize, criterion: &Criterion) -> Result<Answer> {
-    ensure!(bracket.long > bracket.short, "{}: long end {:e} s is not above short end {:e} s", point, bracket.long, bracket.short);
+pub fn replay(
+    values: &Values,
+    point: &str,
+    quantity: &str,
+    bracket: Bracket,
+    steps: usize,
+    criterion: &Criterion,
+) -> Result<Answer> {
+    ensure!(
+        bracket.long > bracket.short,
+        "{}: long end {:e} s is not above short end {:e} s",
+        point,
+        bracket.long,
+        bracket.short
+    );
     ensure!(steps > 0, "{}: no bisection steps", point);
     let span = bracket.long - bracket.short;
     let tolerance = 1e-5 * span;
@@ -337,7 +436,9 @@ pub fn replay(values: &Values, point: &str, quantity: &str, bracket: Bracket, st
         Ok(run)
     };
     let decide = |label: &str, run: &Run, reference: Option<f64>| -> Result<bool> {
-        let pass = criterion.passes(run, reference).with_context(|| label.to_string())?;
+        let pass = criterion
+            .passes(run, reference)
+            .with_context(|| label.to_string())?;
         ensure!(
             pass == run.pass,
             "{}: the deck decided {} and the replay {}",
@@ -353,11 +454,19 @@ pub fn replay(values: &Values, point: &str, quantity: &str, bracket: Bracket, st
         let long = read("long", bracket.long)?;
         let reference = if criterion.timed { long.delay } else { None };
         if !decide("long", &long, reference)? {
-            bail!("the bracket does not bracket: the long {} {:e} s fails", quantity, bracket.long);
+            bail!(
+                "the bracket does not bracket: the long {} {:e} s fails",
+                quantity,
+                bracket.long
+            );
         }
         let short = read("short", bracket.short)?;
         if decide("short", &short, reference)? {
-            bail!("the bracket does not bracket: the short {} {:e} s passes", quantity, bracket.short);
+            bail!(
+                "the bracket does not bracket: the short {} {:e} s passes",
+                quantity,
+                bracket.short
+            );
         }
 
         // Bisection steps
@@ -373,7 +482,12 @@ pub fn replay(values: &Values, point: &str, quantity: &str, bracket: Bracket, st
             }
         }
         let extra = format!("{}_step_{}_{}", point, steps + 1, quantity);
-        ensure!(!values.contains_key(&extra), "{} was printed, beyond the {} steps", extra, steps);
+        ensure!(
+            !values.contains_key(&extra),
+            "{} was printed, beyond the {} steps",
+            extra,
+            steps
+        );
 
         let edge = if good == bracket.long {
             Some(BracketEnd::Long)
@@ -382,7 +496,11 @@ pub fn replay(values: &Values, point: &str, quantity: &str, bracket: Bracket, st
         } else {
             None
         };
-        Ok(Answer { value: good, reference, edge })
+        Ok(Answer {
+            value: good,
+            reference,
+            edge,
+        })
     })();
     result.with_context(|| format!("search {}", point))
 }
@@ -407,8 +525,17 @@ pub fn ramp(header: &Header, edge: Edge, slew: f64) -> Result<f64> {
         Edge::Rise => header.slew_upper_rise - header.slew_lower_rise,
         Edge::Fall => header.slew_upper_fall - header.slew_lower_fall,
     };
-    ensure!(span > 0.0 && span <= 1.0, "slew thresholds of the {} edge span {}", edge.name(), span);
-    ensure!(header.slew_derate > 0.0, "slew derate {} is not positive", header.slew_derate);
+    ensure!(
+        span > 0.0 && span <= 1.0,
+        "slew thresholds of the {} edge span {}",
+        edge.name(),
+        span
+    );
+    ensure!(
+        header.slew_derate > 0.0,
+        "slew derate {} is not positive",
+        header.slew_derate
+    );
     Ok(slew * 1e-9 * header.slew_derate / span)
 }
 
@@ -431,11 +558,19 @@ fn output_threshold(header: &Header, edge: Edge, vdd: f64) -> f64 {
 /// Values for `compose`, each in parentheses, because ngspice reads a
 /// negative entry after another as a subtraction.
 fn list(values: &[f64]) -> String {
-    values.iter().map(|value| format!("({})", deck::number(*value))).collect::<Vec<_>>().join(" ")
+    values
+        .iter()
+        .map(|value| format!("({})", deck::number(*value)))
+        .collect::<Vec<_>>()
+        .join(" ")
 }
 
 fn level_before(vector: &Vector, pin: &str) -> Result<bool> {
-    vector.start.get(pin).copied().with_context(|| format!("{} is not driven by the start vector", pin))
+    vector
+        .start
+        .get(pin)
+        .copied()
+        .with_context(|| format!("{} is not driven by the start vector", pin))
 }
 
 // ---------------------------------------------------------------------------
@@ -474,6 +609,8 @@ pub struct Search {
     pub measure: String,
     pub report: String,
     pub job: Job,
+    /// Start levels and edges of the searched vector, for reports.
+    pub side_state: String,
 }
 
 /// A finished table. Indexes are library slews in ns: index_1 the related
@@ -493,7 +630,10 @@ pub struct ConstraintTable {
 impl ConstraintTable {
     /// Values in ns, in the order of `answers`.
     pub fn values(&self) -> Vec<f64> {
-        self.answers.iter().map(|answer| answer.value * 1e9).collect()
+        self.answers
+            .iter()
+            .map(|answer| answer.value * 1e9)
+            .collect()
     }
 
     /// The Liberty table, in ns.
@@ -502,8 +642,17 @@ impl ConstraintTable {
         if self.index_2.is_empty() {
             return Table::new_1d(self.index_1.clone(), values);
         }
-        ensure!(values.len() == self.index_1.len() * self.index_2.len(), "{} values for a {} by {} table", values.len(), self.index_1.len(), self.index_2.len());
-        let rows = values.chunks(self.index_2.len()).map(<[f64]>::to_vec).collect();
+        ensure!(
+            values.len() == self.index_1.len() * self.index_2.len(),
+            "{} values for a {} by {} table",
+            values.len(),
+            self.index_1.len(),
+            self.index_2.len()
+        );
+        let rows = values
+            .chunks(self.index_2.len())
+            .map(<[f64]>::to_vec)
+            .collect();
         Table::new(self.index_1.clone(), self.index_2.clone(), rows)
     }
 }
@@ -511,37 +660,105 @@ impl ConstraintTable {
 impl Search {
     /// Builds the search of one table of `arc`: `edge` picks the table and
     /// `vector` is the one that the arc holds for it.
-    pub fn new(arc: &Arc, edge: Edge, vector: &Vector, bench: &Bench, header: &Header, spec: &Spec) -> Result<Search> {
+    pub fn new(
+        arc: &Arc,
+        edge: Edge,
+        vector: &Vector,
+        bench: &Bench,
+        header: &Header,
+        spec: &Spec,
+    ) -> Result<Search> {
         let check = Check::of(arc.timing_type)?;
         let criterion = Criterion::new(check, vector, bench.vdd)?;
         let slews = &spec.grid.constraint_slew;
         ensure!(!slews.is_empty(), "grid.constraint_slew is empty");
         ensure!(spec.constraint.steps > 0, "constraint.steps is zero");
-        ensure!(bench.subckt.ports.iter().any(|port| *port == vector.output), "{} is no port of {}", vector.output, bench.subckt.name);
-        let output_edge = vector.output_edge.unwrap_or(if vector.output_before { Edge::Fall } else { Edge::Rise });
+        ensure!(
+            bench.subckt.ports.iter().any(|port| *port == vector.output),
+            "{} is no port of {}",
+            vector.output,
+            bench.subckt.name
+        );
+        let output_edge = vector.output_edge.unwrap_or(if vector.output_before {
+            Edge::Fall
+        } else {
+            Edge::Rise
+        });
         let threshold = output_threshold(header, output_edge, bench.vdd);
-        let title = format!("{} {} {} of {} against {}", bench.subckt.name, arc.timing_type.liberty(), edge.name(), arc.pin, arc.related_pin);
+        let title = format!(
+            "{} {} {} of {} against {}",
+            bench.subckt.name,
+            arc.timing_type.liberty(),
+            edge.name(),
+            arc.pin,
+            arc.related_pin
+        );
         let stimulus = Stimulus::new(&vector.preamble, &vector.start, bench.vdd)?;
         let settle = deck::settle_time(header.default_max_transition * 1e-9);
         let base = stimulus.ready(settle);
 
         let measure = criterion.deck_lines(&vector.output, threshold);
         let (quantity, points, timing, deck) = if check == Check::PulseWidth {
-            ensure!(vector.constrained.is_none(), "a pulse-width vector has no constrained pin");
-            ensure!(vector.related == arc.pin, "the pulse of {} is driven on {}", arc.pin, vector.related);
-            pulse_deck(&title, edge, vector, stimulus, settle, bench, header, spec, &criterion, &measure)?
+            ensure!(
+                vector.constrained.is_none(),
+                "a pulse-width vector has no constrained pin"
+            );
+            ensure!(
+                vector.related == arc.pin,
+                "the pulse of {} is driven on {}",
+                arc.pin,
+                vector.related
+            );
+            pulse_deck(
+                &title, edge, vector, stimulus, settle, bench, header, spec, &criterion, &measure,
+            )?
         } else {
-            let (pin, constrained_edge) = vector.constrained.clone().context("a constraint vector needs a constrained pin")?;
-            ensure!(pin == arc.pin && vector.related == arc.related_pin, "vector constrains {} against {}, the arc {} against {}", pin, vector.related, arc.pin, arc.related_pin);
-            ensure!(constrained_edge == edge, "the {} table needs a {} edge on {}, the vector makes a {} edge", edge.name(), edge.name(), pin, constrained_edge.name());
-            constraint_deck(&title, check, constrained_edge, vector, stimulus, settle, bench, header, spec, &criterion, &measure)?
+            let (pin, constrained_edge) = vector
+                .constrained
+                .clone()
+                .context("a constraint vector needs a constrained pin")?;
+            ensure!(
+                pin == arc.pin && vector.related == arc.related_pin,
+                "vector constrains {} against {}, the arc {} against {}",
+                pin,
+                vector.related,
+                arc.pin,
+                arc.related_pin
+            );
+            ensure!(
+                constrained_edge == edge,
+                "the {} table needs a {} edge on {}, the vector makes a {} edge",
+                edge.name(),
+                edge.name(),
+                pin,
+                constrained_edge.name()
+            );
+            constraint_deck(
+                &title,
+                check,
+                constrained_edge,
+                vector,
+                stimulus,
+                settle,
+                bench,
+                header,
+                spec,
+                &criterion,
+                &measure,
+            )?
         };
 
         let mut expect = Vec::new();
         for index in 0..points.len() {
-            expect.extend(names(&format!("p{}", index), quantity, spec.constraint.steps, &criterion));
+            expect.extend(names(
+                &format!("p{}", index),
+                quantity,
+                spec.constraint.steps,
+                &criterion,
+            ));
         }
         Ok(Search {
+            side_state: crate::report::vector_text(vector),
             pin: arc.pin.clone(),
             related_pin: arc.related_pin.clone(),
             timing_type: arc.timing_type,
@@ -554,7 +771,11 @@ impl Search {
             timing,
             measure,
             report: criterion.deck_report(quantity),
-            job: Job { label: title, deck, expect },
+            job: Job {
+                label: title,
+                deck,
+                expect,
+            },
         })
     }
 
@@ -567,8 +788,21 @@ impl Search {
 
         let mut answers = Vec::new();
         for (index, point) in self.points.iter().enumerate() {
-            let answer = replay(values, &format!("p{}", index), self.quantity, point.bracket, self.steps, &self.criterion)
-                .with_context(|| format!("{}, slews {:?}", self.job.label, (point.related_slew, point.constrained_slew)))?;
+            let answer = replay(
+                values,
+                &format!("p{}", index),
+                self.quantity,
+                point.bracket,
+                self.steps,
+                &self.criterion,
+            )
+            .with_context(|| {
+                format!(
+                    "{}, slews {:?}",
+                    self.job.label,
+                    (point.related_slew, point.constrained_slew)
+                )
+            })?;
             answers.push(answer);
         }
 
@@ -612,8 +846,20 @@ fn constraint_deck(
     measure: &str,
 ) -> Result<(&'static str, Vec<Point>, String, String)> {
     let (pin, _) = vector.constrained.clone().unwrap();
-    ensure!(level_before(vector, &pin)? != constrained_edge.to_level(), "{} is already {} before its {} edge", pin, u8::from(constrained_edge.to_level()), constrained_edge.name());
-    ensure!(level_before(vector, &vector.related)? != vector.related_edge.to_level(), "{} is already {} before its {} edge", vector.related, u8::from(vector.related_edge.to_level()), vector.related_edge.name());
+    ensure!(
+        level_before(vector, &pin)? != constrained_edge.to_level(),
+        "{} is already {} before its {} edge",
+        pin,
+        u8::from(constrained_edge.to_level()),
+        constrained_edge.name()
+    );
+    ensure!(
+        level_before(vector, &vector.related)? != vector.related_edge.to_level(),
+        "{} is already {} before its {} edge",
+        vector.related,
+        u8::from(vector.related_edge.to_level()),
+        vector.related_edge.name()
+    );
     let base = stimulus.ready(settle);
     let sign = if check.leads() { "-" } else { "+" };
 
@@ -621,7 +867,8 @@ fn constraint_deck(
     // either end starts at `base`
     let slews = &spec.grid.constraint_slew;
     let mut points = Vec::new();
-    let (mut related_ramps, mut constrained_ramps, mut related_times) = (Vec::new(), Vec::new(), Vec::new());
+    let (mut related_ramps, mut constrained_ramps, mut related_times) =
+        (Vec::new(), Vec::new(), Vec::new());
     for &related_slew in slews {
         for &constrained_slew in slews {
             let related_ramp = ramp(header, vector.related_edge, related_slew)?;
@@ -634,14 +881,31 @@ fn constraint_deck(
             points.push(Point {
                 related_slew,
                 constrained_slew: Some(constrained_slew),
-                bracket: Bracket { long: reach, short: -reach },
-                params: vec![("rrel", related_ramp), ("rcon", constrained_ramp), ("tclk", time)],
+                bracket: Bracket {
+                    long: reach,
+                    short: -reach,
+                },
+                params: vec![
+                    ("rrel", related_ramp),
+                    ("rcon", constrained_ramp),
+                    ("tclk", time),
+                ],
             });
         }
     }
 
-    stimulus.ramp(&vector.related, vector.related_edge, &format!("tclk-{}*rrel", lead(header, vector.related_edge)), "rrel")?;
-    stimulus.ramp(&pin, constrained_edge, &format!("tclk{}offset-{}*rcon", sign, lead(header, constrained_edge)), "rcon")?;
+    stimulus.ramp(
+        &vector.related,
+        vector.related_edge,
+        &format!("tclk-{}*rrel", lead(header, vector.related_edge)),
+        "rrel",
+    )?;
+    stimulus.ramp(
+        &pin,
+        constrained_edge,
+        &format!("tclk{}offset-{}*rcon", sign, lead(header, constrained_edge)),
+        "rcon",
+    )?;
 
     // Each run stops after the later ramp and the output window
     let timing = format!(
@@ -703,7 +967,12 @@ fn pulse_deck(
     measure: &str,
 ) -> Result<(&'static str, Vec<Point>, String, String)> {
     let pin = vector.related.clone();
-    ensure!(level_before(vector, &pin)? != first_edge.to_level(), "{} is already {} before its pulse", pin, u8::from(first_edge.to_level()));
+    ensure!(
+        level_before(vector, &pin)? != first_edge.to_level(),
+        "{} is already {} before its pulse",
+        pin,
+        u8::from(first_edge.to_level())
+    );
     let second_edge = first_edge.opposite();
     let base = stimulus.ready(settle);
 
@@ -722,18 +991,29 @@ fn pulse_deck(
             related_slew: slew,
             constrained_slew: None,
             bracket: Bracket { long, short: 0.0 },
-            params: vec![("ramp1", first_ramp), ("ramp2", second_ramp), ("tedge", time)],
+            params: vec![
+                ("ramp1", first_ramp),
+                ("ramp2", second_ramp),
+                ("tedge", time),
+            ],
         });
     }
 
     // Sources: the pulse pin's preamble points, then its cut pulse
     let volts = |level: bool| deck::number(if level { bench.vdd } else { 0.0 });
     let rest = volts(!first_edge.to_level());
-    let crest = if first_edge.to_level() { format!("{{crest*{}}}", deck::number(bench.vdd)) } else { format!("{{(1-crest)*{}}}", deck::number(bench.vdd)) };
+    let crest = if first_edge.to_level() {
+        format!("{{crest*{}}}", deck::number(bench.vdd))
+    } else {
+        format!("{{(1-crest)*{}}}", deck::number(bench.vdd))
+    };
     let pulse = [
         format!("{{pulse_start}} {}", rest),
         format!("{{pulse_start+crest*ramp1}} {}", crest),
-        format!("{{max(pulse_end-crest*ramp2, pulse_start+crest*ramp1+1e-15)}} {}", crest),
+        format!(
+            "{{max(pulse_end-crest*ramp2, pulse_start+crest*ramp1+1e-15)}} {}",
+            crest
+        ),
         format!("{{max(pulse_end, pulse_start+crest*ramp1+2e-15)}} {}", rest),
     ]
     .join(" ");
@@ -741,7 +1021,10 @@ fn pulse_deck(
     let mut sources = String::new();
     let mut found = false;
     for line in stimulus.sources().lines() {
-        match line.strip_prefix(&opening).and_then(|corners| corners.strip_suffix(')')) {
+        match line
+            .strip_prefix(&opening)
+            .and_then(|corners| corners.strip_suffix(')'))
+        {
             Some(corners) => {
                 writeln!(sources, "{}{} {})", opening, corners, pulse).unwrap();
                 found = true;
@@ -752,7 +1035,11 @@ fn pulse_deck(
     ensure!(found, "no source of {} among the stimulus", pin);
 
     // Each run stops after the second ramp and the output window
-    let reference_time = if vector.related_edge == first_edge { "tedge" } else { "tedge + try" };
+    let reference_time = if vector.related_edge == first_edge {
+        "tedge"
+    } else {
+        "tedge + try"
+    };
     let timing = format!(
         "    let const.tref = {}\n    let const.tstop = tedge + try + {} * ramp2 + window",
         reference_time,
@@ -803,9 +1090,18 @@ fn pulse_deck(
 
 /// One search for each constraint table of `arcs`. Delay arcs are passed
 /// over.
-pub fn searches(sequential: &Sequential, arcs: &[Arc], bench: &Bench, header: &Header, spec: &Spec) -> Result<Vec<Search>> {
+pub fn searches(
+    sequential: &Sequential,
+    arcs: &[Arc],
+    bench: &Bench,
+    header: &Header,
+    spec: &Spec,
+) -> Result<Vec<Search>> {
     if let Sequential::Latch { .. } = sequential {
-        bail!("{}: latch constraints have no criteria yet", bench.subckt.name);
+        bail!(
+            "{}: latch constraints have no criteria yet",
+            bench.subckt.name
+        );
     }
     let mut searches = Vec::new();
     for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
@@ -825,13 +1121,25 @@ pub fn worst_of(tables: Vec<ConstraintTable>) -> Result<ConstraintTable> {
     let mut worst = tables.next().context("no side state was searched")?;
     for table in tables {
         ensure!(
-            table.pin == worst.pin && table.related_pin == worst.related_pin && table.timing_type == worst.timing_type && table.edge == worst.edge,
+            table.pin == worst.pin
+                && table.related_pin == worst.related_pin
+                && table.timing_type == worst.timing_type
+                && table.edge == worst.edge,
             "side states of different tables cannot be merged"
         );
-        ensure!(table.index_1 == worst.index_1 && table.index_2 == worst.index_2, "side states were searched on different grids");
-        ensure!(table.answers.len() == worst.answers.len(), "side states have different point counts");
+        ensure!(
+            table.index_1 == worst.index_1 && table.index_2 == worst.index_2,
+            "side states were searched on different grids"
+        );
+        ensure!(
+            table.answers.len() == worst.answers.len(),
+            "side states have different point counts"
+        );
         for (kept, answer) in worst.answers.iter_mut().zip(table.answers) {
-            ensure!(kept.value.is_finite() && answer.value.is_finite(), "a side state gave no number");
+            ensure!(
+                kept.value.is_finite() && answer.value.is_finite(),
+                "a side state gave no number"
+            );
             if answer.value > kept.value {
                 *kept = answer;
             }
@@ -843,12 +1151,25 @@ pub fn worst_of(tables: Vec<ConstraintTable>) -> Result<ConstraintTable> {
 /// Searches every constraint table of `arcs` (delay arcs are passed over)
 /// in one batch on the pool. Any failed search fails the call, and the
 /// error lists each failure.
-pub fn measure(sequential: &Sequential, arcs: &[Arc], subckt: &Subckt, pool: &Pool, header: &Header, spec: &Spec, corner: &Corner) -> Result<Vec<ConstraintTable>> {
+pub fn measure(
+    sequential: &Sequential,
+    arcs: &[Arc],
+    subckt: &Subckt,
+    pool: &Pool,
+    header: &Header,
+    spec: &Spec,
+    corner: &Corner,
+) -> Result<Vec<Searched>> {
     let bench = Bench::new(spec, corner, subckt)?;
     let searches = searches(sequential, arcs, &bench, header, spec)?;
 
     let results = pool.run(searches.iter().map(|search| search.job.clone()).collect());
-    ensure!(results.len() == searches.len(), "the pool returned {} results for {} jobs", results.len(), searches.len());
+    ensure!(
+        results.len() == searches.len(),
+        "the pool returned {} results for {} jobs",
+        results.len(),
+        searches.len()
+    );
     let mut tables = Vec::new();
     let mut failures = Vec::new();
     for (search, result) in searches.iter().zip(results) {
@@ -858,21 +1179,42 @@ pub fn measure(sequential: &Sequential, arcs: &[Arc], subckt: &Subckt, pool: &Po
         }
     }
     if !failures.is_empty() {
-        bail!("{} of {} constraint searches failed:\n{}", failures.len(), searches.len(), failures.join("\n"));
+        bail!(
+            "{} of {} constraint searches failed:\n{}",
+            failures.len(),
+            searches.len(),
+            failures.join("\n")
+        );
     }
 
     // One table for each arc and edge, the worst side state at each point
-    let mut groups: Vec<Vec<ConstraintTable>> = Vec::new();
-    for table in tables {
+    let mut groups: Vec<Vec<(String, ConstraintTable)>> = Vec::new();
+    for (search, table) in searches.iter().zip(tables) {
         match groups.iter_mut().find(|group| {
-            let first = &group[0];
-            first.pin == table.pin && first.related_pin == table.related_pin && first.timing_type == table.timing_type && first.edge == table.edge
+            let first = &group[0].1;
+            first.pin == table.pin
+                && first.related_pin == table.related_pin
+                && first.timing_type == table.timing_type
+                && first.edge == table.edge
         }) {
-            Some(group) => group.push(table),
-            None => groups.push(vec![table]),
+            Some(group) => group.push((search.side_state.clone(), table)),
+            None => groups.push(vec![(search.side_state.clone(), table)]),
         }
     }
-    groups.into_iter().map(worst_of).collect()
+    groups
+        .into_iter()
+        .map(|side_states| {
+            let worst = worst_of(side_states.iter().map(|(_, table)| table.clone()).collect())?;
+            Ok(Searched { worst, side_states })
+        })
+        .collect()
+}
+
+/// A table with the search of each side state that it covers.
+#[derive(Clone, Debug)]
+pub struct Searched {
+    pub worst: ConstraintTable,
+    pub side_states: Vec<(String, ConstraintTable)>,
 }
 
 #[cfg(test)]
@@ -890,7 +1232,14 @@ mod tests {
             edge: Edge::Rise,
             index_1: vec![0.01, 0.5],
             index_2: Vec::new(),
-            answers: values.iter().map(|&value| Answer { value, reference: None, edge: None }).collect(),
+            answers: values
+                .iter()
+                .map(|&value| Answer {
+                    value,
+                    reference: None,
+                    edge: None,
+                })
+                .collect(),
         }
     }
 
@@ -909,7 +1258,10 @@ mod tests {
     }
 
     fn levels(clk: bool, d: bool, reset: bool) -> Levels {
-        [("CLK", clk), ("D", d), ("RESET_B", reset)].iter().map(|(pin, level)| (pin.to_string(), *level)).collect()
+        [("CLK", clk), ("D", d), ("RESET_B", reset)]
+            .iter()
+            .map(|(pin, level)| (pin.to_string(), *level))
+            .collect()
     }
 
     fn header() -> Header {
@@ -917,7 +1269,14 @@ mod tests {
         Header::read(&spec.liberty_header(&spec.corner[0]).unwrap()).unwrap()
     }
 
-    fn constraint_vector(preamble: Vec<Levels>, start: Levels, pin: &str, edge: Edge, output_before: bool, output_edge: Option<Edge>) -> Vector {
+    fn constraint_vector(
+        preamble: Vec<Levels>,
+        start: Levels,
+        pin: &str,
+        edge: Edge,
+        output_before: bool,
+        output_edge: Option<Edge>,
+    ) -> Vector {
         Vector {
             preamble,
             start,
@@ -930,33 +1289,101 @@ mod tests {
         }
     }
 
-    fn arc(pin: &str, related_pin: &str, timing_type: TimingType, tables: Vec<(Edge, Vector)>) -> Arc {
-        let tables = tables.into_iter().map(|(edge, vector)| (edge, vec![vector])).collect();
-        Arc { pin: pin.into(), related_pin: related_pin.into(), timing_type, sense: None::<Sense>, when: None, tables }
+    fn arc(
+        pin: &str,
+        related_pin: &str,
+        timing_type: TimingType,
+        tables: Vec<(Edge, Vector)>,
+    ) -> Arc {
+        let tables = tables
+            .into_iter()
+            .map(|(edge, vector)| (edge, vec![vector]))
+            .collect();
+        Arc {
+            pin: pin.into(),
+            related_pin: related_pin.into(),
+            timing_type,
+            sense: None::<Sense>,
+            when: None,
+            tables,
+        }
     }
 
     /// dfrtp_4 constraint arcs, built by hand until recognition writes them.
     fn dfrtp_arcs() -> Vec<Arc> {
         let (low, high) = (false, true);
-        let capture = |d| vec![levels(low, d, high), levels(high, d, high), levels(low, d, high)];
+        let capture = |d| {
+            vec![
+                levels(low, d, high),
+                levels(high, d, high),
+                levels(low, d, high),
+            ]
+        };
         let clear = |d| vec![levels(low, d, low), levels(low, d, high)];
 
         // Setup: the clock takes the new D, so the output follows
-        let setup_rise = constraint_vector(capture(low), levels(low, low, high), "D", Edge::Rise, low, Some(Edge::Rise));
-        let setup_fall = constraint_vector(capture(high), levels(low, high, high), "D", Edge::Fall, high, Some(Edge::Fall));
+        let setup_rise = constraint_vector(
+            capture(low),
+            levels(low, low, high),
+            "D",
+            Edge::Rise,
+            low,
+            Some(Edge::Rise),
+        );
+        let setup_fall = constraint_vector(
+            capture(high),
+            levels(low, high, high),
+            "D",
+            Edge::Fall,
+            high,
+            Some(Edge::Fall),
+        );
 
         // Hold: the clock takes the old D, which the output had not held
-        let hold_rise = constraint_vector(capture(high), levels(low, low, high), "D", Edge::Rise, high, Some(Edge::Fall));
-        let hold_fall = constraint_vector(clear(low), levels(low, high, high), "D", Edge::Fall, low, Some(Edge::Rise));
+        let hold_rise = constraint_vector(
+            capture(high),
+            levels(low, low, high),
+            "D",
+            Edge::Rise,
+            high,
+            Some(Edge::Fall),
+        );
+        let hold_fall = constraint_vector(
+            clear(low),
+            levels(low, high, high),
+            "D",
+            Edge::Fall,
+            low,
+            Some(Edge::Rise),
+        );
 
         // Recovery and removal: D is 1 while the clear lets go
         let cleared = vec![levels(low, high, low)];
-        let recovery = constraint_vector(cleared.clone(), levels(low, high, low), "RESET_B", Edge::Rise, low, Some(Edge::Rise));
-        let removal = constraint_vector(cleared, levels(low, high, low), "RESET_B", Edge::Rise, low, None);
+        let recovery = constraint_vector(
+            cleared.clone(),
+            levels(low, high, low),
+            "RESET_B",
+            Edge::Rise,
+            low,
+            Some(Edge::Rise),
+        );
+        let removal = constraint_vector(
+            cleared,
+            levels(low, high, low),
+            "RESET_B",
+            Edge::Rise,
+            low,
+            None,
+        );
 
         // Pulses: a high clock pulse takes D on its first edge, a low one on
         // its second; the clear pulse comes with the clock high
-        let pulse = |preamble: Vec<Levels>, start: Levels, related: &str, related_edge: Edge, output_before: bool, output_edge: Edge| Vector {
+        let pulse = |preamble: Vec<Levels>,
+                     start: Levels,
+                     related: &str,
+                     related_edge: Edge,
+                     output_before: bool,
+                     output_edge: Edge| Vector {
             preamble,
             start,
             related: related.into(),
@@ -966,17 +1393,68 @@ mod tests {
             output_edge: Some(output_edge),
             output_before,
         };
-        let clock_high = pulse(vec![levels(low, high, low)], levels(low, high, high), "CLK", Edge::Rise, low, Edge::Rise);
-        let clock_low = pulse(vec![levels(low, low, low), levels(high, low, high)], levels(high, high, high), "CLK", Edge::Rise, low, Edge::Rise);
-        let clear_low = pulse(capture(high), levels(high, high, high), "RESET_B", Edge::Fall, high, Edge::Fall);
+        let clock_high = pulse(
+            vec![levels(low, high, low)],
+            levels(low, high, high),
+            "CLK",
+            Edge::Rise,
+            low,
+            Edge::Rise,
+        );
+        let clock_low = pulse(
+            vec![levels(low, low, low), levels(high, low, high)],
+            levels(high, high, high),
+            "CLK",
+            Edge::Rise,
+            low,
+            Edge::Rise,
+        );
+        let clear_low = pulse(
+            capture(high),
+            levels(high, high, high),
+            "RESET_B",
+            Edge::Fall,
+            high,
+            Edge::Fall,
+        );
 
         vec![
-            arc("D", "CLK", TimingType::SetupRising, vec![(Edge::Rise, setup_rise), (Edge::Fall, setup_fall)]),
-            arc("D", "CLK", TimingType::HoldRising, vec![(Edge::Rise, hold_rise), (Edge::Fall, hold_fall)]),
-            arc("RESET_B", "CLK", TimingType::RecoveryRising, vec![(Edge::Rise, recovery)]),
-            arc("RESET_B", "CLK", TimingType::RemovalRising, vec![(Edge::Rise, removal)]),
-            arc("CLK", "CLK", TimingType::MinPulseWidth, vec![(Edge::Rise, clock_high), (Edge::Fall, clock_low)]),
-            arc("RESET_B", "RESET_B", TimingType::MinPulseWidth, vec![(Edge::Fall, clear_low)]),
+            arc(
+                "D",
+                "CLK",
+                TimingType::SetupRising,
+                vec![(Edge::Rise, setup_rise), (Edge::Fall, setup_fall)],
+            ),
+            arc(
+                "D",
+                "CLK",
+                TimingType::HoldRising,
+                vec![(Edge::Rise, hold_rise), (Edge::Fall, hold_fall)],
+            ),
+            arc(
+                "RESET_B",
+                "CLK",
+                TimingType::RecoveryRising,
+                vec![(Edge::Rise, recovery)],
+            ),
+            arc(
+                "RESET_B",
+                "CLK",
+                TimingType::RemovalRising,
+                vec![(Edge::Rise, removal)],
+            ),
+            arc(
+                "CLK",
+                "CLK",
+                TimingType::MinPulseWidth,
+                vec![(Edge::Rise, clock_high), (Edge::Fall, clock_low)],
+            ),
+            arc(
+                "RESET_B",
+                "RESET_B",
+                TimingType::MinPulseWidth,
+                vec![(Edge::Fall, clear_low)],
+            ),
         ]
     }
 
@@ -988,15 +1466,33 @@ mod tests {
     const PICO: f64 = 1e-12;
 
     fn setup_criterion() -> Criterion {
-        Criterion { check: Check::Setup, vdd: VDD, before: false, after: true, timed: true }
+        Criterion {
+            check: Check::Setup,
+            vdd: VDD,
+            before: false,
+            after: true,
+            timed: true,
+        }
     }
 
     fn hold_criterion() -> Criterion {
-        Criterion { check: Check::Hold, vdd: VDD, before: true, after: false, timed: true }
+        Criterion {
+            check: Check::Hold,
+            vdd: VDD,
+            before: true,
+            after: false,
+            timed: true,
+        }
     }
 
     fn removal_criterion() -> Criterion {
-        Criterion { check: Check::Removal, vdd: VDD, before: false, after: false, timed: false }
+        Criterion {
+            check: Check::Removal,
+            vdd: VDD,
+            before: false,
+            after: false,
+            timed: false,
+        }
     }
 
     /// A setup-like cell: the output rises 200 ps after the clock when the
@@ -1011,7 +1507,14 @@ mod tests {
             } else {
                 (0.0, 2000.0 * PICO)
             };
-            Run { quantity: offset, initial: 0.0, last, delay: Some(delay), excursion: Some(0.0), pass: false }
+            Run {
+                quantity: offset,
+                initial: 0.0,
+                last,
+                delay: Some(delay),
+                excursion: Some(0.0),
+                pass: false,
+            }
         }
     }
 
@@ -1029,19 +1532,42 @@ mod tests {
     }
 
     /// What a correct deck prints for point p0.
-    fn synthetic(criterion: &Criterion, bracket: Bracket, steps: usize, model: impl Fn(f64) -> Run) -> Values {
+    fn synthetic(
+        criterion: &Criterion,
+        bracket: Bracket,
+        steps: usize,
+        model: impl Fn(f64) -> Run,
+    ) -> Values {
         let mut values = Values::new();
         let long = model(bracket.long);
         let reference = long.delay;
-        put(&mut values, "p0_long", criterion, &long, criterion.passes(&long, reference).unwrap());
+        put(
+            &mut values,
+            "p0_long",
+            criterion,
+            &long,
+            criterion.passes(&long, reference).unwrap(),
+        );
         let short = model(bracket.short);
-        put(&mut values, "p0_short", criterion, &short, criterion.passes(&short, reference).unwrap());
+        put(
+            &mut values,
+            "p0_short",
+            criterion,
+            &short,
+            criterion.passes(&short, reference).unwrap(),
+        );
         let (mut good, mut bad) = (bracket.long, bracket.short);
         for step in 1..=steps {
             let at = (good + bad) / 2.0;
             let run = model(at);
             let pass = criterion.passes(&run, reference).unwrap();
-            put(&mut values, &format!("p0_step_{}", step), criterion, &run, pass);
+            put(
+                &mut values,
+                &format!("p0_step_{}", step),
+                criterion,
+                &run,
+                pass,
+            );
             if pass {
                 good = at;
             } else {
@@ -1051,10 +1577,16 @@ mod tests {
         values
     }
 
-    const BRACKET: Bracket = Bracket { long: 512.0 * PICO, short: -512.0 * PICO };
+    const BRACKET: Bracket = Bracket {
+        long: 512.0 * PICO,
+        short: -512.0 * PICO,
+    };
 
     fn error_of(values: &Values, steps: usize) -> String {
-        format!("{:#}", replay(values, "p0", "offset", BRACKET, steps, &setup_criterion()).unwrap_err())
+        format!(
+            "{:#}",
+            replay(values, "p0", "offset", BRACKET, steps, &setup_criterion()).unwrap_err()
+        )
     }
 
     // -----------------------------------------------------------------------
@@ -1067,20 +1599,38 @@ mod tests {
         let answer = replay(&values, "p0", "offset", BRACKET, 9, &setup_criterion()).unwrap();
         assert_eq!(answer.edge, None);
         assert_eq!(answer.reference, Some(200.0 * PICO));
-        assert!(answer.value >= 101.0 * PICO && answer.value < 103.0 * PICO, "{:e}", answer.value);
+        assert!(
+            answer.value >= 101.0 * PICO && answer.value < 103.0 * PICO,
+            "{:e}",
+            answer.value
+        );
     }
 
     #[test]
     fn replay_honours_the_step_count() {
         for steps in [1, 4, 9] {
             let values = synthetic(&setup_criterion(), BRACKET, steps, cell_model(101.0 * PICO));
-            let answer = replay(&values, "p0", "offset", BRACKET, steps, &setup_criterion()).unwrap();
+            let answer =
+                replay(&values, "p0", "offset", BRACKET, steps, &setup_criterion()).unwrap();
             let resolution = 1024.0 * PICO / f64::powi(2.0, steps as i32);
-            assert!(answer.value - 101.0 * PICO < resolution, "{} steps: {:e}", steps, answer.value);
+            assert!(
+                answer.value - 101.0 * PICO < resolution,
+                "{} steps: {:e}",
+                steps,
+                answer.value
+            );
         }
         let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
-        assert!(error_of(&values, 8).contains("p0_step_9_offset was printed"), "{}", error_of(&values, 8));
-        assert!(error_of(&values, 10).contains("p0_step_10_pass was not printed"), "{}", error_of(&values, 10));
+        assert!(
+            error_of(&values, 8).contains("p0_step_9_offset was printed"),
+            "{}",
+            error_of(&values, 8)
+        );
+        assert!(
+            error_of(&values, 10).contains("p0_step_10_pass was not printed"),
+            "{}",
+            error_of(&values, 10)
+        );
     }
 
     #[test]
@@ -1102,7 +1652,11 @@ mod tests {
             let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
             values.remove(&format!("p0_step_6_{}", field));
             let error = error_of(&values, 9);
-            assert!(error.contains(&format!("p0_step_6_{} was not printed", field)), "{}", error);
+            assert!(
+                error.contains(&format!("p0_step_6_{} was not printed", field)),
+                "{}",
+                error
+            );
         }
     }
 
@@ -1121,9 +1675,17 @@ mod tests {
     #[test]
     fn replay_rejects_a_bracket_that_does_not_bracket() {
         let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(600.0 * PICO));
-        assert!(error_of(&values, 9).contains("the long offset 5.12e-10 s fails"), "{}", error_of(&values, 9));
+        assert!(
+            error_of(&values, 9).contains("the long offset 5.12e-10 s fails"),
+            "{}",
+            error_of(&values, 9)
+        );
         let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(-600.0 * PICO));
-        assert!(error_of(&values, 9).contains("the short offset -5.12e-10 s passes"), "{}", error_of(&values, 9));
+        assert!(
+            error_of(&values, 9).contains("the short offset -5.12e-10 s passes"),
+            "{}",
+            error_of(&values, 9)
+        );
     }
 
     #[test]
@@ -1138,7 +1700,11 @@ mod tests {
         let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(-511.5 * PICO));
         let answer = replay(&values, "p0", "offset", BRACKET, 9, &setup_criterion()).unwrap();
         assert_eq!(answer.edge, Some(BracketEnd::Short));
-        assert!((answer.value - (BRACKET.short + 2.0 * PICO)).abs() < 1e-6 * PICO, "{:e}", answer.value);
+        assert!(
+            (answer.value - (BRACKET.short + 2.0 * PICO)).abs() < 1e-6 * PICO,
+            "{:e}",
+            answer.value
+        );
     }
 
     #[test]
@@ -1156,7 +1722,10 @@ mod tests {
         assert!(error_of(&values, 9).contains("p0_step_5_delay is NaN"));
 
         let values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
-        let reversed = Bracket { long: BRACKET.short, short: BRACKET.long };
+        let reversed = Bracket {
+            long: BRACKET.short,
+            short: BRACKET.long,
+        };
         assert!(replay(&values, "p0", "offset", reversed, 9, &setup_criterion()).is_err());
         assert!(replay(&values, "p0", "offset", BRACKET, 0, &setup_criterion()).is_err());
     }
@@ -1184,28 +1753,55 @@ mod tests {
     // -----------------------------------------------------------------------
 
     fn run(last: f64, delay: Option<f64>, excursion: Option<f64>) -> Run {
-        Run { quantity: 0.0, initial: 0.0, last, delay, excursion, pass: false }
+        Run {
+            quantity: 0.0,
+            initial: 0.0,
+            last,
+            delay,
+            excursion,
+            pass: false,
+        }
     }
 
     #[test]
     fn push_out_limit_in_both_orders() {
         let criterion = setup_criterion();
         let reference = Some(200.0 * PICO);
-        assert!(criterion.passes(&run(VDD, Some(219.9 * PICO), None), reference).unwrap());
-        assert!(!criterion.passes(&run(VDD, Some(220.1 * PICO), None), reference).unwrap());
-        assert!(criterion.passes(&run(VDD, Some(180.0 * PICO), None), Some(240.0 * PICO)).unwrap());
-        assert!(!criterion.passes(&run(VDD, Some(240.0 * PICO), None), Some(180.0 * PICO)).unwrap());
+        assert!(criterion
+            .passes(&run(VDD, Some(219.9 * PICO), None), reference)
+            .unwrap());
+        assert!(!criterion
+            .passes(&run(VDD, Some(220.1 * PICO), None), reference)
+            .unwrap());
+        assert!(criterion
+            .passes(&run(VDD, Some(180.0 * PICO), None), Some(240.0 * PICO))
+            .unwrap());
+        assert!(!criterion
+            .passes(&run(VDD, Some(240.0 * PICO), None), Some(180.0 * PICO))
+            .unwrap());
     }
 
     #[test]
     fn settled_level_limit_on_both_rails() {
         let rising = setup_criterion();
         let reference = Some(200.0 * PICO);
-        assert!(rising.passes(&run(0.901 * VDD, Some(200.0 * PICO), None), reference).unwrap());
-        assert!(!rising.passes(&run(0.899 * VDD, Some(200.0 * PICO), None), reference).unwrap());
-        let falling = Criterion { before: true, after: false, ..rising };
-        assert!(falling.passes(&run(0.099 * VDD, Some(200.0 * PICO), None), reference).unwrap());
-        assert!(!falling.passes(&run(0.101 * VDD, Some(200.0 * PICO), None), reference).unwrap());
+        assert!(rising
+            .passes(&run(0.901 * VDD, Some(200.0 * PICO), None), reference)
+            .unwrap());
+        assert!(!rising
+            .passes(&run(0.899 * VDD, Some(200.0 * PICO), None), reference)
+            .unwrap());
+        let falling = Criterion {
+            before: true,
+            after: false,
+            ..rising
+        };
+        assert!(falling
+            .passes(&run(0.099 * VDD, Some(200.0 * PICO), None), reference)
+            .unwrap());
+        assert!(!falling
+            .passes(&run(0.101 * VDD, Some(200.0 * PICO), None), reference)
+            .unwrap());
     }
 
     #[test]
@@ -1214,46 +1810,129 @@ mod tests {
         let reference = Some(200.0 * PICO);
         let inside = run(0.0, Some(219.9 * PICO), Some(0.099 * VDD));
         assert!(criterion.passes(&inside, reference).unwrap());
-        assert!(!criterion.passes(&Run { excursion: Some(0.101 * VDD), ..inside }, reference).unwrap());
-        assert!(!criterion.passes(&Run { delay: Some(220.1 * PICO), ..inside }, reference).unwrap());
-        assert!(!criterion.passes(&Run { last: 0.101 * VDD, ..inside }, reference).unwrap());
-        assert!(criterion.passes(&Run { last: 0.099 * VDD, ..inside }, reference).unwrap());
+        assert!(!criterion
+            .passes(
+                &Run {
+                    excursion: Some(0.101 * VDD),
+                    ..inside
+                },
+                reference
+            )
+            .unwrap());
+        assert!(!criterion
+            .passes(
+                &Run {
+                    delay: Some(220.1 * PICO),
+                    ..inside
+                },
+                reference
+            )
+            .unwrap());
+        assert!(!criterion
+            .passes(
+                &Run {
+                    last: 0.101 * VDD,
+                    ..inside
+                },
+                reference
+            )
+            .unwrap());
+        assert!(criterion
+            .passes(
+                &Run {
+                    last: 0.099 * VDD,
+                    ..inside
+                },
+                reference
+            )
+            .unwrap());
     }
 
     #[test]
     fn removal_limits() {
         let criterion = removal_criterion();
-        assert!(criterion.passes(&run(0.0, None, Some(0.099 * VDD)), None).unwrap());
-        assert!(!criterion.passes(&run(0.0, None, Some(0.101 * VDD)), None).unwrap());
-        assert!(!criterion.passes(&run(0.101 * VDD, None, Some(0.0)), None).unwrap());
-        assert!(criterion.passes(&run(0.099 * VDD, None, Some(0.0)), None).unwrap());
+        assert!(criterion
+            .passes(&run(0.0, None, Some(0.099 * VDD)), None)
+            .unwrap());
+        assert!(!criterion
+            .passes(&run(0.0, None, Some(0.101 * VDD)), None)
+            .unwrap());
+        assert!(!criterion
+            .passes(&run(0.101 * VDD, None, Some(0.0)), None)
+            .unwrap());
+        assert!(criterion
+            .passes(&run(0.099 * VDD, None, Some(0.0)), None)
+            .unwrap());
     }
 
     #[test]
     fn pulse_width_limits() {
-        let criterion = Criterion { check: Check::PulseWidth, vdd: VDD, before: true, after: false, timed: true };
+        let criterion = Criterion {
+            check: Check::PulseWidth,
+            vdd: VDD,
+            before: true,
+            after: false,
+            timed: true,
+        };
         let reference = Some(200.0 * PICO);
         let inside = run(0.099 * VDD, Some(219.9 * PICO), Some(0.099 * VDD));
         assert!(criterion.passes(&inside, reference).unwrap());
-        assert!(!criterion.passes(&Run { last: 0.101 * VDD, ..inside }, reference).unwrap());
-        assert!(!criterion.passes(&Run { delay: Some(220.1 * PICO), ..inside }, reference).unwrap());
-        assert!(!criterion.passes(&Run { excursion: Some(0.101 * VDD), ..inside }, reference).unwrap());
+        assert!(!criterion
+            .passes(
+                &Run {
+                    last: 0.101 * VDD,
+                    ..inside
+                },
+                reference
+            )
+            .unwrap());
+        assert!(!criterion
+            .passes(
+                &Run {
+                    delay: Some(220.1 * PICO),
+                    ..inside
+                },
+                reference
+            )
+            .unwrap());
+        assert!(!criterion
+            .passes(
+                &Run {
+                    excursion: Some(0.101 * VDD),
+                    ..inside
+                },
+                reference
+            )
+            .unwrap());
     }
 
     #[test]
     fn criteria_refuse_missing_values() {
         let timed = setup_criterion();
-        assert!(timed.passes(&run(VDD, None, None), Some(200.0 * PICO)).is_err());
-        assert!(timed.passes(&run(VDD, Some(200.0 * PICO), None), None).is_err());
-        assert!(timed.passes(&run(VDD, Some(200.0 * PICO), None), Some(0.0)).is_err());
-        assert!(hold_criterion().passes(&run(0.0, Some(200.0 * PICO), None), Some(200.0 * PICO)).is_err());
-        assert!(removal_criterion().passes(&run(0.0, None, None), None).is_err());
+        assert!(timed
+            .passes(&run(VDD, None, None), Some(200.0 * PICO))
+            .is_err());
+        assert!(timed
+            .passes(&run(VDD, Some(200.0 * PICO), None), None)
+            .is_err());
+        assert!(timed
+            .passes(&run(VDD, Some(200.0 * PICO), None), Some(0.0))
+            .is_err());
+        assert!(hold_criterion()
+            .passes(&run(0.0, Some(200.0 * PICO), None), Some(200.0 * PICO))
+            .is_err());
+        assert!(removal_criterion()
+            .passes(&run(0.0, None, None), None)
+            .is_err());
     }
 
     #[test]
     fn start_level_limit() {
         let criterion = hold_criterion();
-        let at = |initial: f64| Run { initial, ..run(0.0, None, None) };
+        let at = |initial: f64| Run {
+            initial,
+            ..run(0.0, None, None)
+        };
         assert!(criterion.started(&at(0.901 * VDD)).is_ok());
         assert!(criterion.started(&at(0.899 * VDD)).is_err());
         assert!(removal_criterion().started(&at(0.099 * VDD)).is_ok());
@@ -1285,15 +1964,27 @@ mod tests {
     fn searches_cover_the_grid() {
         let (spec, subckt) = sample();
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
-        let sequential = Sequential::Ff { clocked_on: "CLK".into(), next_state: "D".into(), clear: Some("!RESET_B".into()), preset: None };
+        let sequential = Sequential::Ff {
+            clocked_on: "CLK".into(),
+            next_state: "D".into(),
+            clear: Some("!RESET_B".into()),
+            preset: None,
+        };
         let found = searches(&sequential, &dfrtp_arcs(), &bench, &header(), &spec).unwrap();
         assert_eq!(found.len(), 9);
         let slews = spec.grid.constraint_slew.len();
         for search in &found {
-            let points = if search.timing_type == TimingType::MinPulseWidth { slews } else { slews * slews };
+            let points = if search.timing_type == TimingType::MinPulseWidth {
+                slews
+            } else {
+                slews * slews
+            };
             assert_eq!(search.points.len(), points, "{}", search.job.label);
             let runs = points * (spec.constraint.steps + 2);
-            assert_eq!(search.job.expect.len(), runs * search.criterion.fields(search.quantity).len());
+            assert_eq!(
+                search.job.expect.len(),
+                runs * search.criterion.fields(search.quantity).len()
+            );
             assert!(search.job.deck.starts_with("sunode "));
             assert!(!search.job.deck.contains("{{"));
             for point in &search.points {
@@ -1301,7 +1992,12 @@ mod tests {
             }
         }
 
-        let latch = Sequential::Latch { enable: "GATE".into(), data_in: "D".into(), clear: None, preset: None };
+        let latch = Sequential::Latch {
+            enable: "GATE".into(),
+            data_in: "D".into(),
+            clear: None,
+            preset: None,
+        };
         assert!(searches(&latch, &dfrtp_arcs(), &bench, &header(), &spec).is_err());
     }
 
@@ -1311,7 +2007,15 @@ mod tests {
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
         let arcs = dfrtp_arcs();
         let setup = &arcs[0];
-        assert!(Search::new(setup, Edge::Fall, &setup.tables[0].1[0], &bench, &header(), &spec).is_err());
+        assert!(Search::new(
+            setup,
+            Edge::Fall,
+            &setup.tables[0].1[0],
+            &bench,
+            &header(),
+            &spec
+        )
+        .is_err());
         let mut swapped = setup.tables[0].1[0].clone();
         swapped.start.insert("D".into(), true);
         assert!(Search::new(setup, Edge::Rise, &swapped, &bench, &header(), &spec).is_err());
@@ -1327,14 +2031,30 @@ mod tests {
         spec.grid.constraint_slew = vec![0.01];
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
         let arcs = dfrtp_arcs();
-        let search = Search::new(&arcs[0], Edge::Rise, &arcs[0].tables[0].1[0], &bench, &header(), &spec).unwrap();
+        let search = Search::new(
+            &arcs[0],
+            Edge::Rise,
+            &arcs[0].tables[0].1[0],
+            &bench,
+            &header(),
+            &spec,
+        )
+        .unwrap();
         let reach = search.points[0].bracket.long;
         let model = cell_model(37.0 * PICO);
-        let mut values = synthetic(&search.criterion, search.points[0].bracket, spec.constraint.steps, model);
+        let mut values = synthetic(
+            &search.criterion,
+            search.points[0].bracket,
+            spec.constraint.steps,
+            model,
+        );
         let table = search.read(&values).unwrap();
         assert_eq!(table.values().len(), 1);
         let liberty = table.table().unwrap();
-        assert_eq!((liberty.index_1.clone(), liberty.index_2.clone()), (vec![0.01], vec![0.01]));
+        assert_eq!(
+            (liberty.index_1.clone(), liberty.index_2.clone()),
+            (vec![0.01], vec![0.01])
+        );
         assert!((liberty.values[0][0] - table.answers[0].value * 1e9).abs() < 1e-12);
         assert!(reach > 0.0);
         values.insert("p1_long_offset".into(), reach);
@@ -1343,7 +2063,9 @@ mod tests {
 
     fn sample() -> (Spec, Subckt) {
         let spec = Spec::read(Path::new("specs/hd_sample.toml")).unwrap();
-        let subckt = crate::netlist::read_file(&spec.netlist().unwrap(), "sky130_fd_sc_hd__dfrtp_4").unwrap();
+        let subckt =
+            crate::netlist::read_file(&spec.netlist().unwrap(), "sky130_fd_sc_hd__dfrtp_4")
+                .unwrap();
         (spec, subckt)
     }
 
@@ -1352,12 +2074,32 @@ mod tests {
     /// A deck that is not the bisection: the long end of one point, then
     /// each of `tries`, printed as long and spot_0, spot_1 and so on.
     fn spot_job(search: &Search, point: usize, tries: &[f64]) -> Job {
-        let netlist = search.job.deck.split_once('\n').unwrap().1.split("\n.control\n").next().unwrap();
+        let netlist = search
+            .job
+            .deck
+            .split_once('\n')
+            .unwrap()
+            .1
+            .split("\n.control\n")
+            .next()
+            .unwrap();
         let params = &search.points[point].params;
         let mut state: Vec<&str> = params.iter().map(|(name, _)| *name).collect();
         state.extend(["tcon", "tref", "tstop", "try", "reference"]);
-        let state: String = state.iter().map(|name| format!("let {} = 0\n", name)).collect();
-        let point_params: String = params.iter().map(|(name, value)| format!("let const.{0} = {1}\nalterparam {0} = {1}\n", name, deck::number(*value))).collect();
+        let state: String = state
+            .iter()
+            .map(|name| format!("let {} = 0\n", name))
+            .collect();
+        let point_params: String = params
+            .iter()
+            .map(|(name, value)| {
+                format!(
+                    "let const.{0} = {1}\nalterparam {0} = {1}\n",
+                    name,
+                    deck::number(*value)
+                )
+            })
+            .collect();
         let mut all = vec![search.points[point].bracket.long];
         all.extend_from_slice(tries);
         let deck = deck::fill(
@@ -1375,20 +2117,25 @@ mod tests {
                 ("quantity", search.quantity.to_string()),
                 ("timing", search.timing.clone()),
                 ("step", deck::number(STEP)),
-            ("tmax", deck::number(MAX_STEP)),
+                ("tmax", deck::number(MAX_STEP)),
                 ("measure", search.measure.clone()),
                 ("report", search.report.clone()),
             ],
         )
         .unwrap();
         let mut expect = Vec::new();
-        let labels = std::iter::once("long".to_string()).chain((0..tries.len()).map(|index| format!("spot_{}", index)));
+        let labels = std::iter::once("long".to_string())
+            .chain((0..tries.len()).map(|index| format!("spot_{}", index)));
         for label in labels {
             for field in search.criterion.fields(search.quantity) {
                 expect.push(format!("p{}_{}_{}", point, label, field));
             }
         }
-        Job { label: format!("spot check of {}", search.job.label), deck, expect }
+        Job {
+            label: format!("spot check of {}", search.job.label),
+            deck,
+            expect,
+        }
     }
 
     // -----------------------------------------------------------------------
@@ -1396,7 +2143,13 @@ mod tests {
     // -----------------------------------------------------------------------
 
     fn pool(spec: &Spec, root: &Path) -> Pool {
-        Pool::new(root, spec.pool.jobs, &spec.models().unwrap(), &spec.corner[0].process).unwrap()
+        Pool::new(
+            root,
+            spec.pool.jobs,
+            &spec.models().unwrap(),
+            &spec.corner[0].process,
+        )
+        .unwrap()
     }
 
     /// Runs the bisection at the smallest slews, then a separate deck at
@@ -1409,12 +2162,23 @@ mod tests {
         let header = header();
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
         let arcs = dfrtp_arcs();
-        let picked = [(0, Edge::Rise), (1, Edge::Rise), (2, Edge::Rise), (3, Edge::Rise), (5, Edge::Fall)];
+        let picked = [
+            (0, Edge::Rise),
+            (1, Edge::Rise),
+            (2, Edge::Rise),
+            (3, Edge::Rise),
+            (5, Edge::Fall),
+        ];
         let searches: Vec<Search> = picked
             .iter()
             .map(|(index, edge)| {
                 let arc = &arcs[*index];
-                let vector = &arc.tables.iter().find(|(table, _)| table == edge).unwrap().1[0];
+                let vector = &arc
+                    .tables
+                    .iter()
+                    .find(|(table, _)| table == edge)
+                    .unwrap()
+                    .1[0];
                 Search::new(arc, *edge, vector, &bench, &header, &spec).unwrap()
             })
             .collect();
@@ -1434,7 +2198,12 @@ mod tests {
             .map(|(search, answer)| {
                 assert_eq!(answer.edge, None, "{}: {:?}", search.job.label, answer);
                 let short = answer.value - 0.3 * answer.value.abs();
-                assert!(answer.value - short > 4e-12, "{}: 30% of {:e} s is within two steps", search.job.label, answer.value);
+                assert!(
+                    answer.value - short > 4e-12,
+                    "{}: 30% of {:e} s is within two steps",
+                    search.job.label,
+                    answer.value
+                );
                 spot_job(search, 0, &[answer.value, short])
             })
             .collect();
@@ -1448,8 +2217,16 @@ mod tests {
                 let run = Run::read(&values, label, search.quantity, criterion).unwrap();
                 criterion.started(&run).unwrap();
                 let pass = criterion.passes(&run, reference).unwrap();
-                assert_eq!(pass, run.pass, "{} {}: deck and criterion differ", search.job.label, label);
-                assert_eq!(pass, expected, "{} {} at {:e} s (answer {:e} s): {:?}", search.job.label, label, run.quantity, answer.value, run);
+                assert_eq!(
+                    pass, run.pass,
+                    "{} {}: deck and criterion differ",
+                    search.job.label, label
+                );
+                assert_eq!(
+                    pass, expected,
+                    "{} {} at {:e} s (answer {:e} s): {:?}",
+                    search.job.label, label, run.quantity, answer.value, run
+                );
             }
         }
     }

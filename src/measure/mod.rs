@@ -98,11 +98,20 @@ impl Thresholds {
         }
         for (low, high) in [(input_lower, input_upper), (lower, upper)] {
             if !(inside(low) && inside(high) && low < high) {
-                bail!("{}: slew thresholds {} to {} do not rise inside the swing", header.library, low, high);
+                bail!(
+                    "{}: slew thresholds {} to {} do not rise inside the swing",
+                    header.library,
+                    low,
+                    high
+                );
             }
         }
         if !(thresholds.derate > 0.0 && thresholds.derate.is_finite()) {
-            bail!("{}: slew_derate_from_library is {}", header.library, thresholds.derate);
+            bail!(
+                "{}: slew_derate_from_library is {}",
+                header.library,
+                thresholds.derate
+            );
         }
         Ok(thresholds)
     }
@@ -120,9 +129,16 @@ impl Thresholds {
 }
 
 fn output_edge(vector: &Vector) -> Result<Edge> {
-    let edge = vector.output_edge.with_context(|| format!("the vector of {} gives no output edge", vector.output))?;
+    let edge = vector
+        .output_edge
+        .with_context(|| format!("the vector of {} gives no output edge", vector.output))?;
     if vector.output_before == edge.to_level() {
-        bail!("{} is already {} before its {} edge", vector.output, u8::from(vector.output_before), edge.name());
+        bail!(
+            "{} is already {} before its {} edge",
+            vector.output,
+            u8::from(vector.output_before),
+            edge.name()
+        );
     }
     Ok(edge)
 }
@@ -136,7 +152,9 @@ fn rail(level: bool, vdd: f64) -> f64 {
 }
 
 fn value(values: &Values, name: &str) -> Result<f64> {
-    let found = *values.get(name).with_context(|| format!("the run printed no {}", name))?;
+    let found = *values
+        .get(name)
+        .with_context(|| format!("the run printed no {}", name))?;
     if !found.is_finite() {
         bail!("{} = {} is not a number", name, found);
     }
@@ -170,7 +188,14 @@ impl fmt::Display for Proof {
 }
 
 /// Deck of one proof run at `slew` ns and `load` pF.
-pub fn proof_job(bench: &Bench, header: &Header, label: &str, vector: &Vector, slew: f64, load: f64) -> Result<Job> {
+pub fn proof_job(
+    bench: &Bench,
+    header: &Header,
+    label: &str,
+    vector: &Vector,
+    slew: f64,
+    load: f64,
+) -> Result<Job> {
     let edge = output_edge(vector)?;
     let thresholds = Thresholds::new(header, vector.related_edge, edge)?;
     let stimulus = Stimulus::from_vector(vector, bench.vdd)?;
@@ -188,7 +213,12 @@ pub fn proof_job(bench: &Bench, header: &Header, label: &str, vector: &Vector, s
             ("header", bench.header()),
             (
                 "params",
-                deck::params(&[("settle", settle), ("tedge", edge_at), ("tramp", ramp), ("cload", load * 1e-12)]),
+                deck::params(&[
+                    ("settle", settle),
+                    ("tedge", edge_at),
+                    ("tramp", ramp),
+                    ("cload", load * 1e-12),
+                ]),
             ),
             ("stimulus", stimulus.sources()),
             ("output", vector.output.clone()),
@@ -199,8 +229,14 @@ pub fn proof_job(bench: &Bench, header: &Header, label: &str, vector: &Vector, s
             ("end", deck::number(stop + 1e-12)),
         ],
     )?;
-    let expect = ["before", "after", "lowest", "highest"].map(String::from).to_vec();
-    Ok(Job { label: label.to_string(), deck: text, expect })
+    let expect = ["before", "after", "lowest", "highest"]
+        .map(String::from)
+        .to_vec();
+    Ok(Job {
+        label: label.to_string(),
+        deck: text,
+        expect,
+    })
 }
 
 pub fn read_proof(values: &Values, vector: &Vector, vdd: f64) -> Result<Proof> {
@@ -215,7 +251,10 @@ pub fn read_proof(values: &Values, vector: &Vector, vdd: f64) -> Result<Proof> {
     let band = PROOF_BAND * vdd;
     let starts = (proof.before - rail(vector.output_before, vdd)).abs() <= band;
     let ends = (proof.after - rail(edge.to_level(), vdd)).abs() <= band;
-    Ok(Proof { proved: starts && ends, ..proof })
+    Ok(Proof {
+        proved: starts && ends,
+        ..proof
+    })
 }
 
 /// Simulates the vector once; the arc is proved when its output moves from
@@ -231,8 +270,15 @@ pub fn prove(
     load: f64,
 ) -> Result<Proof> {
     let job = proof_job(bench, header, label, vector, slew, load)?;
-    let values = pool.run(vec![job]).pop().context("the pool returned no result")?;
-    read_proof(&values.with_context(|| format!("proof of {}", label))?, vector, bench.vdd)
+    let values = pool
+        .run(vec![job])
+        .pop()
+        .context("the pool returned no result")?;
+    read_proof(
+        &values.with_context(|| format!("proof of {}", label))?,
+        vector,
+        bench.vdd,
+    )
 }
 
 /// Middle point of an index, for proofs.
@@ -286,8 +332,16 @@ pub fn sweep_job(
     if points.is_empty() {
         bail!("{}: no points to simulate", label);
     }
-    if let Some(bad) = points.iter().find(|point| !(point.slew > 0.0 && point.load > 0.0)) {
-        bail!("{}: slew {} ns and load {} pF must both be positive", label, bad.slew, bad.load);
+    if let Some(bad) = points
+        .iter()
+        .find(|point| !(point.slew > 0.0 && point.load > 0.0))
+    {
+        bail!(
+            "{}: slew {} ns and load {} pF must both be positive",
+            label,
+            bad.slew,
+            bad.load
+        );
     }
     let edge = output_edge(vector)?;
     let thresholds = Thresholds::new(header, vector.related_edge, edge)?;
@@ -296,8 +350,14 @@ pub fn sweep_job(
     // The first point's stop time comes from the header's largest transition.
     let guess = header.default_max_transition * 1e-9;
     let settle = deck::settle_time(guess);
-    let ramps: Vec<String> = points.iter().map(|point| deck::number(thresholds.ramp(point.slew))).collect();
-    let loads: Vec<String> = points.iter().map(|point| deck::number(point.load * 1e-12)).collect();
+    let ramps: Vec<String> = points
+        .iter()
+        .map(|point| deck::number(thresholds.ramp(point.slew)))
+        .collect();
+    let loads: Vec<String> = points
+        .iter()
+        .map(|point| deck::number(point.load * 1e-12))
+        .collect();
     let volts = |fraction: f64| deck::number(fraction * bench.vdd);
 
     let template = match sweep {
@@ -326,7 +386,10 @@ pub fn sweep_job(
             ("delay_guess", deck::number(guess)),
             ("transition_guess", deck::number(guess)),
             ("settle_base", deck::number(deck::settle_time(0.0))),
-            ("settle_factor", deck::number((deck::settle_time(1e-9) - deck::settle_time(0.0)) / 1e-9)),
+            (
+                "settle_factor",
+                deck::number((deck::settle_time(1e-9) - deck::settle_time(0.0)) / 1e-9),
+            ),
             ("held", stimulus.held().to_string()),
             ("margin", deck::number(MARGIN)),
             ("step", deck::number(STEP)),
@@ -348,24 +411,44 @@ pub fn sweep_job(
             expect.push(format!("{}_{}", name, index));
         }
     }
-    Ok(Job { label: label.to_string(), deck: text, expect })
+    Ok(Job {
+        label: label.to_string(),
+        deck: text,
+        expect,
+    })
 }
 
 /// Checks every point of a sweep run and returns its delays and slews in
 /// ns (delays are NaN for a pre-sweep). A point that is missing, whose
 /// output had not settled at the edge or by its stop time, whose slew is
 /// not positive or whose delay is not finite fails the run.
-pub fn read_sweep(values: &Values, vector: &Vector, points: &[Point], vdd: f64, sweep: Sweep) -> Result<Vec<Measured>> {
+pub fn read_sweep(
+    values: &Values,
+    vector: &Vector,
+    points: &[Point],
+    vdd: f64,
+    sweep: Sweep,
+) -> Result<Vec<Measured>> {
     let edge = output_edge(vector)?;
     let band = SETTLE_BAND * vdd;
     let mut measured = Vec::with_capacity(points.len());
     for (index, point) in points.iter().enumerate() {
-        let place = || format!("point {} (slew {} ns, load {} pF)", index, point.slew, point.load);
+        let place = || {
+            format!(
+                "point {} (slew {} ns, load {} pF)",
+                index, point.slew, point.load
+            )
+        };
         let get = |name: &str| value(values, &format!("{}_{}", name, index)).with_context(place);
 
         let start = get("start")?;
         if (start - rail(vector.output_before, vdd)).abs() > band {
-            bail!("{}: {} was at {:.4} V when the edge began, outside 2% of its rail", place(), vector.output, start);
+            bail!(
+                "{}: {} was at {:.4} V when the edge began, outside 2% of its rail",
+                place(),
+                vector.output,
+                start
+            );
         }
         let end = get("end")?;
         let stop = get("stop")?;
@@ -391,7 +474,11 @@ pub fn read_sweep(values: &Values, vector: &Vector, points: &[Point], vdd: f64, 
     Ok(measured)
 }
 
-fn run_sweeps(pool: &Pool, runs: Vec<(Job, &Vector, &[Point], Sweep)>, vdd: f64) -> Vec<Result<Vec<Measured>>> {
+fn run_sweeps(
+    pool: &Pool,
+    runs: Vec<(Job, &Vector, &[Point], Sweep)>,
+    vdd: f64,
+) -> Vec<Result<Vec<Measured>>> {
     let jobs: Vec<Job> = runs.iter().map(|(job, ..)| job.clone()).collect();
     let results = pool.run(jobs);
     runs.iter()
@@ -417,15 +504,26 @@ pub struct Tables {
 
 /// Every slew by every load, slews outer.
 pub fn grid_points(slews: &[f64], loads: &[f64]) -> Vec<Point> {
-    slews.iter().flat_map(|&slew| loads.iter().map(move |&load| Point { slew, load })).collect()
+    slews
+        .iter()
+        .flat_map(|&slew| loads.iter().map(move |&load| Point { slew, load }))
+        .collect()
 }
 
 pub fn tables(slews: &[f64], loads: &[f64], measured: &[Measured]) -> Result<Tables> {
     if measured.len() != slews.len() * loads.len() {
-        bail!("{} measured points for a {} by {} table", measured.len(), slews.len(), loads.len());
+        bail!(
+            "{} measured points for a {} by {} table",
+            measured.len(),
+            slews.len(),
+            loads.len()
+        );
     }
     let rows = |pick: fn(&Measured) -> f64| -> Vec<Vec<f64>> {
-        measured.chunks(loads.len()).map(|row| row.iter().map(pick).collect()).collect()
+        measured
+            .chunks(loads.len())
+            .map(|row| row.iter().map(pick).collect())
+            .collect()
     };
     Ok(Tables {
         delay: Table::new(slews.to_vec(), loads.to_vec(), rows(|point| point.delay))?,
@@ -445,7 +543,9 @@ pub fn delay_table(
 ) -> Result<Tables> {
     let points = grid_points(slews, loads);
     let job = sweep_job(bench, header, label, vector, &points, Sweep::Table)?;
-    let measured = run_sweeps(pool, vec![(job, vector, &points, Sweep::Table)], bench.vdd).pop().unwrap()?;
+    let measured = run_sweeps(pool, vec![(job, vector, &points, Sweep::Table)], bench.vdd)
+        .pop()
+        .unwrap()?;
     tables(slews, loads, &measured)
 }
 
@@ -496,10 +596,13 @@ impl fmt::Display for Miss {
 
 /// The miss with the largest share of its allowance; the earlier one on ties.
 pub fn worst(misses: &[Miss]) -> Option<Miss> {
-    misses.iter().copied().fold(None, |worst, miss| match worst {
-        Some(found) if found.share() >= miss.share() => Some(found),
-        _ => Some(miss),
-    })
+    misses
+        .iter()
+        .copied()
+        .fold(None, |worst, miss| match worst {
+            Some(found) if found.share() >= miss.share() => Some(found),
+            _ => Some(miss),
+        })
 }
 
 /// Grid intervals to check, as (slew interval, load interval): the
@@ -537,21 +640,40 @@ pub struct Refined {
 }
 
 /// Off-grid misses of both tables at the centres of `cells`.
-pub fn misses(tables: &Tables, cells: &[(usize, usize)], measured: &[Measured]) -> (Vec<Miss>, Vec<Miss>) {
+pub fn misses(
+    tables: &Tables,
+    cells: &[(usize, usize)],
+    measured: &[Measured],
+) -> (Vec<Miss>, Vec<Miss>) {
     let mut delay = Vec::new();
     let mut slew = Vec::new();
     for (&(row, column), found) in cells.iter().zip(measured) {
         let x = centre(&tables.delay.index_1, row);
         let y = centre(&tables.delay.index_2, column);
-        delay.push(Miss { slew: x, load: y, simulated: found.delay, interpolated: tables.delay.lookup(x, y) });
-        slew.push(Miss { slew: x, load: y, simulated: found.slew, interpolated: tables.slew.lookup(x, y) });
+        delay.push(Miss {
+            slew: x,
+            load: y,
+            simulated: found.delay,
+            interpolated: tables.delay.lookup(x, y),
+        });
+        slew.push(Miss {
+            slew: x,
+            load: y,
+            simulated: found.slew,
+            interpolated: tables.slew.lookup(x, y),
+        });
     }
     (delay, slew)
 }
 
 /// Midpoints to add to each axis for the cells that miss, keeping each
 /// axis within `most` points.
-pub fn additions(slews: &[f64], loads: &[f64], failing: &[(usize, usize)], most: usize) -> (Vec<f64>, Vec<f64>) {
+pub fn additions(
+    slews: &[f64],
+    loads: &[f64],
+    failing: &[(usize, usize)],
+    most: usize,
+) -> (Vec<f64>, Vec<f64>) {
     let mut rows = BTreeSet::new();
     let mut columns = BTreeSet::new();
     for &(row, column) in failing {
@@ -559,8 +681,16 @@ pub fn additions(slews: &[f64], loads: &[f64], failing: &[(usize, usize)], most:
         columns.insert(column);
     }
     let room = |length: usize| most.saturating_sub(length);
-    let slew_add = rows.into_iter().take(room(slews.len())).map(|row| centre(slews, row)).collect();
-    let load_add = columns.into_iter().take(room(loads.len())).map(|column| centre(loads, column)).collect();
+    let slew_add = rows
+        .into_iter()
+        .take(room(slews.len()))
+        .map(|row| centre(slews, row))
+        .collect();
+    let load_add = columns
+        .into_iter()
+        .take(room(loads.len()))
+        .map(|column| centre(loads, column))
+        .collect();
     (slew_add, load_add)
 }
 
@@ -598,14 +728,21 @@ pub fn refined_tables(
     }
     let mut states: Vec<State> = requests
         .iter()
-        .map(|_| State { slews: slews.to_vec(), loads: loads.to_vec(), rounds: 0, result: None })
+        .map(|_| State {
+            slews: slews.to_vec(),
+            loads: loads.to_vec(),
+            rounds: 0,
+            result: None,
+        })
         .collect();
 
     // Every round adds a point to an axis or finishes the table, so the
     // count of rounds is bounded by the room on both axes.
     let most_rounds = 1 + 2 * grid.load_points_max;
     for _ in 0..most_rounds {
-        let open: Vec<usize> = (0..states.len()).filter(|&index| states[index].result.is_none()).collect();
+        let open: Vec<usize> = (0..states.len())
+            .filter(|&index| states[index].result.is_none())
+            .collect();
         if open.is_empty() {
             break;
         }
@@ -621,7 +758,10 @@ pub fn refined_tables(
             centres.push(
                 these
                     .iter()
-                    .map(|&(row, column)| Point { slew: centre(&state.slews, row), load: centre(&state.loads, column) })
+                    .map(|&(row, column)| Point {
+                        slew: centre(&state.slews, row),
+                        load: centre(&state.loads, column),
+                    })
                     .collect::<Vec<_>>(),
             );
             cells.push(these);
@@ -630,7 +770,14 @@ pub fn refined_tables(
         let mut built: Vec<Result<()>> = Vec::new();
         for (slot, &index) in open.iter().enumerate() {
             let request = &requests[index];
-            let table = sweep_job(bench, header, &request.label, &request.vector, &grids[slot], Sweep::Table);
+            let table = sweep_job(
+                bench,
+                header,
+                &request.label,
+                &request.vector,
+                &grids[slot],
+                Sweep::Table,
+            );
             let check = sweep_job(
                 bench,
                 header,
@@ -642,7 +789,12 @@ pub fn refined_tables(
             match (table, check) {
                 (Ok(table), Ok(check)) => {
                     runs.push((table, &request.vector, grids[slot].as_slice(), Sweep::Table));
-                    runs.push((check, &request.vector, centres[slot].as_slice(), Sweep::Table));
+                    runs.push((
+                        check,
+                        &request.vector,
+                        centres[slot].as_slice(),
+                        Sweep::Table,
+                    ));
                     built.push(Ok(()));
                 }
                 (Err(error), _) | (_, Err(error)) => built.push(Err(error)),
@@ -664,7 +816,10 @@ pub fn refined_tables(
                 let checked = check_run?;
                 let (delay, slew) = misses(&tables, &cells[slot], &checked);
                 let (Some(delay_worst), Some(slew_worst)) = (worst(&delay), worst(&slew)) else {
-                    bail!("{}: the table has no interval to check", requests[index].label);
+                    bail!(
+                        "{}: the table has no interval to check",
+                        requests[index].label
+                    );
                 };
                 let failing: Vec<(usize, usize)> = cells[slot]
                     .iter()
@@ -672,9 +827,15 @@ pub fn refined_tables(
                     .filter(|(_, (delay, slew))| delay.exceeds() || slew.exceeds())
                     .map(|(cell, _)| *cell)
                     .collect();
-                let (slew_add, load_add) = additions(&state.slews, &state.loads, &failing, grid.load_points_max);
+                let (slew_add, load_add) =
+                    additions(&state.slews, &state.loads, &failing, grid.load_points_max);
                 if slew_add.is_empty() && load_add.is_empty() {
-                    return Ok(Some(Refined { tables, delay_worst, slew_worst, rounds: state.rounds }));
+                    return Ok(Some(Refined {
+                        tables,
+                        delay_worst,
+                        slew_worst,
+                        rounds: state.rounds,
+                    }));
                 }
                 state.slews = merged(&state.slews, &slew_add);
                 state.loads = merged(&state.loads, &load_add);
@@ -692,7 +853,12 @@ pub fn refined_tables(
         .into_iter()
         .zip(requests)
         .map(|(state, request)| {
-            state.result.unwrap_or_else(|| Err(anyhow::anyhow!("{}: table refinement did not finish", request.label)))
+            state.result.unwrap_or_else(|| {
+                Err(anyhow::anyhow!(
+                    "{}: table refinement did not finish",
+                    request.label
+                ))
+            })
         })
         .collect()
 }
@@ -704,7 +870,11 @@ pub fn refined_tables(
 /// Loads of the pre-sweep in pF, doubling from `first`.
 pub fn presweep_loads(first: f64) -> Result<Vec<f64>> {
     if !(first > 0.0 && first < PRESWEEP_LOAD_LIMIT) {
-        bail!("grid.load_min {} pF must lie between 0 and {} pF", first, PRESWEEP_LOAD_LIMIT);
+        bail!(
+            "grid.load_min {} pF must lie between 0 and {} pF",
+            first,
+            PRESWEEP_LOAD_LIMIT
+        );
     }
     let mut loads = vec![first];
     while loads.last().unwrap() * 2.0 <= PRESWEEP_LOAD_LIMIT {
@@ -727,14 +897,17 @@ pub fn crossing_load(loads: &[f64], slews: &[f64], limit: f64) -> Result<f64> {
             limit
         );
     }
-    let above = slews.iter().position(|&slew| slew >= limit).with_context(|| {
-        format!(
-            "the output slew reaches only {:.4} ns at {} pF, below the limit {} ns",
-            slews[slews.len() - 1],
-            loads[loads.len() - 1],
-            limit
-        )
-    })?;
+    let above = slews
+        .iter()
+        .position(|&slew| slew >= limit)
+        .with_context(|| {
+            format!(
+                "the output slew reaches only {:.4} ns at {} pF, below the limit {} ns",
+                slews[slews.len() - 1],
+                loads[loads.len() - 1],
+                limit
+            )
+        })?;
     let (low, high) = (above - 1, above);
     let fraction = (limit - slews[low]) / (slews[high] - slews[low]);
     Ok(loads[low] + fraction * (loads[high] - loads[low]))
@@ -743,18 +916,33 @@ pub fn crossing_load(loads: &[f64], slews: &[f64], limit: f64) -> Result<f64> {
 /// `points` loads from `first` to `last`, evenly spaced in log.
 pub fn log_index(first: f64, last: f64, points: usize) -> Result<Vec<f64>> {
     if points < 2 || !(first > 0.0 && last > first) {
-        bail!("a load index needs two points or more from {} to a larger {} pF", first, last);
+        bail!(
+            "a load index needs two points or more from {} to a larger {} pF",
+            first,
+            last
+        );
     }
     let ratio = (last / first).ln() / (points - 1) as f64;
-    let mut index: Vec<f64> = (0..points).map(|step| first * (ratio * step as f64).exp()).collect();
+    let mut index: Vec<f64> = (0..points)
+        .map(|step| first * (ratio * step as f64).exp())
+        .collect();
     index[points - 1] = last;
-    Ok(index.into_iter().map(|load| (load * 1e7).round() / 1e7).collect())
+    Ok(index
+        .into_iter()
+        .map(|load| (load * 1e7).round() / 1e7)
+        .collect())
 }
 
 /// The cell's load index in pF: from `grid.load_min` to the smallest load
 /// at which any of the given arcs' output slew reaches the header's
 /// `default_max_transition`, at the smallest input slew.
-pub fn load_index(pool: &Pool, bench: &Bench, header: &Header, grid: &Grid, requests: &[Request]) -> Result<Vec<f64>> {
+pub fn load_index(
+    pool: &Pool,
+    bench: &Bench,
+    header: &Header,
+    grid: &Grid,
+    requests: &[Request],
+) -> Result<Vec<f64>> {
     if requests.is_empty() {
         bail!("no arc to pre-sweep");
     }
@@ -765,21 +953,34 @@ pub fn load_index(pool: &Pool, bench: &Bench, header: &Header, grid: &Grid, requ
     let mut runs = Vec::new();
     for request in requests {
         let label = format!("{} pre-sweep", request.label);
-        let job = sweep_job(bench, header, &label, &request.vector, &points, Sweep::Presweep)?;
+        let job = sweep_job(
+            bench,
+            header,
+            &label,
+            &request.vector,
+            &points,
+            Sweep::Presweep,
+        )?;
         runs.push((job, &request.vector, points.as_slice(), Sweep::Presweep));
     }
     let mut crossings = Vec::new();
     for (result, request) in run_sweeps(pool, runs, bench.vdd).into_iter().zip(requests) {
         let slews: Vec<f64> = result?.iter().map(|point| point.slew).collect();
-        crossings
-            .push(crossing_load(&loads, &slews, header.default_max_transition).with_context(|| request.label.clone())?);
+        crossings.push(
+            crossing_load(&loads, &slews, header.default_max_transition)
+                .with_context(|| request.label.clone())?,
+        );
     }
     log_index(grid.load_min, least(&crossings)?, grid.load_points)
 }
 
 /// The least of the arcs' crossing loads, which no table may pass.
 pub fn least(loads: &[f64]) -> Result<f64> {
-    loads.iter().copied().min_by(f64::total_cmp).context("no crossing load")
+    loads
+        .iter()
+        .copied()
+        .min_by(f64::total_cmp)
+        .context("no crossing load")
 }
 
 // ---------------------------------------------------------------------------
@@ -795,9 +996,20 @@ pub struct PinCapacitance {
 
 /// Deck that raises and then lowers `pin` with a ramp of library slew
 /// `slew` ns, the other inputs held at `others` and the outputs open.
-pub fn pincap_job(bench: &Bench, header: &Header, label: &str, pin: &str, others: &Levels, slew: f64) -> Result<Job> {
+pub fn pincap_job(
+    bench: &Bench,
+    header: &Header,
+    label: &str,
+    pin: &str,
+    others: &Levels,
+    slew: f64,
+) -> Result<Job> {
     if others.contains_key(pin) {
-        bail!("{}: {} is both the measured pin and a held input", label, pin);
+        bail!(
+            "{}: {} is both the measured pin and a held input",
+            label,
+            pin
+        );
     }
     let mut start = others.clone();
     start.insert(pin.to_string(), false);
@@ -820,7 +1032,13 @@ pub fn pincap_job(bench: &Bench, header: &Header, label: &str, pin: &str, others
             ("header", bench.header()),
             (
                 "params",
-                deck::params(&[("settle", settle), ("trise", rise), ("tup", up), ("tfall", fall), ("tdown", down)]),
+                deck::params(&[
+                    ("settle", settle),
+                    ("trise", rise),
+                    ("tup", up),
+                    ("tfall", fall),
+                    ("tdown", down),
+                ]),
             ),
             ("stimulus", stimulus.sources()),
             ("pin", pin.to_string()),
@@ -833,8 +1051,14 @@ pub fn pincap_job(bench: &Bench, header: &Header, label: &str, pin: &str, others
             ("fall_to", deck::number(fall_to)),
         ],
     )?;
-    let expect = ["rise_charge", "rise_swing", "fall_charge", "fall_swing"].map(String::from).to_vec();
-    Ok(Job { label: label.to_string(), deck: text, expect })
+    let expect = ["rise_charge", "rise_swing", "fall_charge", "fall_swing"]
+        .map(String::from)
+        .to_vec();
+    Ok(Job {
+        label: label.to_string(),
+        deck: text,
+        expect,
+    })
 }
 
 /// Charge over swing for each edge. Both swings must cover the supply to
@@ -845,14 +1069,26 @@ pub fn read_pincap(values: &Values, vdd: f64) -> Result<PinCapacitance> {
         let charge = value(values, &format!("{}_charge", edge))?;
         let swing = value(values, &format!("{}_swing", edge))?;
         if (swing - vdd).abs() > SETTLE_BAND * vdd {
-            bail!("the {} edge swung {:.4} V, not the supply {} V", edge, swing, vdd);
+            bail!(
+                "the {} edge swung {:.4} V, not the supply {} V",
+                edge,
+                swing,
+                vdd
+            );
         }
         if charge <= 0.0 {
-            bail!("the {} edge drew a charge of {:e} C, which is not positive", edge, charge);
+            bail!(
+                "the {} edge drew a charge of {:e} C, which is not positive",
+                edge,
+                charge
+            );
         }
         found[slot] = charge / swing * 1e12;
     }
-    Ok(PinCapacitance { rise: found[0], fall: found[1] })
+    Ok(PinCapacitance {
+        rise: found[0],
+        fall: found[1],
+    })
 }
 
 pub fn pin_capacitance(
@@ -865,8 +1101,14 @@ pub fn pin_capacitance(
     slew: f64,
 ) -> Result<PinCapacitance> {
     let job = pincap_job(bench, header, label, pin, others, slew)?;
-    let values = pool.run(vec![job]).pop().context("the pool returned no result")?;
-    read_pincap(&values.with_context(|| format!("capacitance of {}", pin))?, bench.vdd)
+    let values = pool
+        .run(vec![job])
+        .pop()
+        .context("the pool returned no result")?;
+    read_pincap(
+        &values.with_context(|| format!("capacitance of {}", pin))?,
+        bench.vdd,
+    )
 }
 
 #[cfg(test)]
@@ -877,7 +1119,10 @@ mod tests {
     use std::path::PathBuf;
 
     fn levels(pairs: &[(&str, bool)]) -> Levels {
-        pairs.iter().map(|(pin, level)| (pin.to_string(), *level)).collect()
+        pairs
+            .iter()
+            .map(|(pin, level)| (pin.to_string(), *level))
+            .collect()
     }
 
     /// dfrtp_4 CLK to Q: store the opposite value, set D, then clock.
@@ -908,9 +1153,14 @@ mod tests {
 
     fn kit() -> Kit {
         let spec = Spec::read(&root().join("specs/hd_sample.toml")).unwrap();
-        let subckt = netlist::read_file(&spec.netlist().unwrap(), "sky130_fd_sc_hd__dfrtp_4").unwrap();
+        let subckt =
+            netlist::read_file(&spec.netlist().unwrap(), "sky130_fd_sc_hd__dfrtp_4").unwrap();
         let header = Header::read(&spec.liberty_header(&spec.corner[0]).unwrap()).unwrap();
-        Kit { spec, subckt, header }
+        Kit {
+            spec,
+            subckt,
+            header,
+        }
     }
 
     fn case(name: &str) -> PathBuf {
@@ -948,7 +1198,10 @@ mod tests {
     }
 
     fn values(pairs: &[(&str, f64)]) -> Values {
-        pairs.iter().map(|(name, value)| (name.to_string(), *value)).collect()
+        pairs
+            .iter()
+            .map(|(name, value)| (name.to_string(), *value))
+            .collect()
     }
 
     // -----------------------------------------------------------------------
@@ -986,8 +1239,17 @@ mod tests {
     fn proof_bands() {
         let rise = dfrtp_clk(Edge::Rise);
         let run = |before: f64, after: f64| {
-            read_proof(&values(&[("before", before), ("after", after), ("lowest", 0.0), ("highest", 1.8)]), &rise, 1.8)
-                .unwrap()
+            read_proof(
+                &values(&[
+                    ("before", before),
+                    ("after", after),
+                    ("lowest", 0.0),
+                    ("highest", 1.8),
+                ]),
+                &rise,
+                1.8,
+            )
+            .unwrap()
         };
         assert!(run(0.18, 1.62).proved);
         assert!(!run(0.181, 1.7).proved);
@@ -996,8 +1258,17 @@ mod tests {
 
         let fall = dfrtp_clk(Edge::Fall);
         let run = |before: f64, after: f64| {
-            read_proof(&values(&[("before", before), ("after", after), ("lowest", 0.0), ("highest", 1.8)]), &fall, 1.8)
-                .unwrap()
+            read_proof(
+                &values(&[
+                    ("before", before),
+                    ("after", after),
+                    ("lowest", 0.0),
+                    ("highest", 1.8),
+                ]),
+                &fall,
+                1.8,
+            )
+            .unwrap()
         };
         assert!(run(1.62, 0.18).proved);
         assert!(!run(1.619, 0.0).proved);
@@ -1007,7 +1278,12 @@ mod tests {
 
         let missing = values(&[("before", 0.0), ("after", 1.8), ("lowest", 0.0)]);
         assert!(read_proof(&missing, &rise, 1.8).is_err());
-        let garbled = values(&[("before", f64::NAN), ("after", 1.8), ("lowest", 0.0), ("highest", 1.8)]);
+        let garbled = values(&[
+            ("before", f64::NAN),
+            ("after", 1.8),
+            ("lowest", 0.0),
+            ("highest", 1.8),
+        ]);
         assert!(read_proof(&garbled, &rise, 1.8).is_err());
     }
 
@@ -1016,7 +1292,16 @@ mod tests {
     // -----------------------------------------------------------------------
 
     fn two_points() -> Vec<Point> {
-        vec![Point { slew: 0.1, load: 0.001 }, Point { slew: 0.1, load: 0.01 }]
+        vec![
+            Point {
+                slew: 0.1,
+                load: 0.001,
+            },
+            Point {
+                slew: 0.1,
+                load: 0.01,
+            },
+        ]
     }
 
     fn sweep_values() -> Values {
@@ -1036,7 +1321,14 @@ mod tests {
 
     #[test]
     fn sweep_values_are_read_in_ns() {
-        let found = read_sweep(&sweep_values(), &dfrtp_clk(Edge::Rise), &two_points(), 1.8, Sweep::Table).unwrap();
+        let found = read_sweep(
+            &sweep_values(),
+            &dfrtp_clk(Edge::Rise),
+            &two_points(),
+            1.8,
+            Sweep::Table,
+        )
+        .unwrap();
         assert_eq!(found.len(), 2);
         assert!((found[1].delay - 0.35).abs() < 1e-12 && (found[1].slew - 0.09).abs() < 1e-12);
     }
@@ -1050,10 +1342,20 @@ mod tests {
             let error = read_sweep(&values, &rise, &two_points(), 1.8, Sweep::Table).unwrap_err();
             assert!(format!("{:#}", error).contains(name), "{:#}", error);
         }
-        for (name, bad) in [("slew_0", 0.0), ("slew_1", -1e-12), ("delay_0", f64::INFINITY), ("slew_1", f64::NAN)] {
+        for (name, bad) in [
+            ("slew_0", 0.0),
+            ("slew_1", -1e-12),
+            ("delay_0", f64::INFINITY),
+            ("slew_1", f64::NAN),
+        ] {
             let mut values = sweep_values();
             values.insert(name.into(), bad);
-            assert!(read_sweep(&values, &rise, &two_points(), 1.8, Sweep::Table).is_err(), "{} = {}", name, bad);
+            assert!(
+                read_sweep(&values, &rise, &two_points(), 1.8, Sweep::Table).is_err(),
+                "{} = {}",
+                name,
+                bad
+            );
         }
         let mut negative = sweep_values();
         negative.insert("delay_0".into(), -2e-11);
@@ -1090,9 +1392,23 @@ mod tests {
         let mut values = sweep_values();
         values.remove("delay_0");
         values.remove("delay_1");
-        let found = read_sweep(&values, &dfrtp_clk(Edge::Rise), &two_points(), 1.8, Sweep::Presweep).unwrap();
+        let found = read_sweep(
+            &values,
+            &dfrtp_clk(Edge::Rise),
+            &two_points(),
+            1.8,
+            Sweep::Presweep,
+        )
+        .unwrap();
         assert!(found[0].delay.is_nan());
-        assert!(read_sweep(&values, &dfrtp_clk(Edge::Rise), &two_points(), 1.8, Sweep::Table).is_err());
+        assert!(read_sweep(
+            &values,
+            &dfrtp_clk(Edge::Rise),
+            &two_points(),
+            1.8,
+            Sweep::Table
+        )
+        .is_err());
     }
 
     /// A stand-in for ngspice that prints one of the case files, run through
@@ -1107,16 +1423,23 @@ mod tests {
         );
         std::fs::write(&program, script).unwrap();
         std::fs::set_permissions(&program, std::fs::Permissions::from_mode(0o755)).unwrap();
-        let pool =
-            Pool::with_search_path(&folder.path().join(name), 1, &case("empty.lib"), "tt", folder.path().as_os_str())
-                .unwrap();
+        let pool = Pool::with_search_path(
+            &folder.path().join(name),
+            1,
+            &case("empty.lib"),
+            "tt",
+            folder.path().as_os_str(),
+        )
+        .unwrap();
 
         let subckt = netlist::read_file(&case("capacitor.spice"), "captest").unwrap();
         let bench = test_bench(&subckt);
         let vector = dfrtp_clk(Edge::Rise);
         let points = two_points();
         let job = sweep_job(&bench, &header(), name, &vector, &points, Sweep::Table).unwrap();
-        run_sweeps(&pool, vec![(job, &vector, &points, Sweep::Table)], 1.8).pop().unwrap()
+        run_sweeps(&pool, vec![(job, &vector, &points, Sweep::Table)], 1.8)
+            .pop()
+            .unwrap()
     }
 
     #[test]
@@ -1136,14 +1459,27 @@ mod tests {
 
     #[test]
     fn tables_are_rows_of_slew() {
-        let measured: Vec<Measured> =
-            (0..6).map(|index| Measured { delay: index as f64, slew: 10.0 + index as f64 }).collect();
+        let measured: Vec<Measured> = (0..6)
+            .map(|index| Measured {
+                delay: index as f64,
+                slew: 10.0 + index as f64,
+            })
+            .collect();
         let tables = tables(&[0.1, 0.2], &[0.01, 0.02, 0.04], &measured).unwrap();
-        assert_eq!(tables.delay.values, vec![vec![0.0, 1.0, 2.0], vec![3.0, 4.0, 5.0]]);
+        assert_eq!(
+            tables.delay.values,
+            vec![vec![0.0, 1.0, 2.0], vec![3.0, 4.0, 5.0]]
+        );
         assert_eq!(tables.slew.values[1][0], 13.0);
         assert!(super::tables(&[0.1, 0.2], &[0.01, 0.02], &measured).is_err());
         let points = grid_points(&[0.1, 0.2], &[0.01, 0.02, 0.04]);
-        assert_eq!(points[4], Point { slew: 0.2, load: 0.02 });
+        assert_eq!(
+            points[4],
+            Point {
+                slew: 0.2,
+                load: 0.02
+            }
+        );
     }
 
     #[test]
@@ -1151,7 +1487,10 @@ mod tests {
         let cells = check_cells(7, 7);
         assert_eq!(cells.len(), 16);
         assert!(
-            cells.contains(&(2, 2)) && cells.contains(&(5, 0)) && cells.contains(&(0, 5)) && cells.contains(&(5, 5))
+            cells.contains(&(2, 2))
+                && cells.contains(&(5, 0))
+                && cells.contains(&(0, 5))
+                && cells.contains(&(5, 5))
         );
         assert!(!cells.contains(&(1, 2)));
         assert_eq!(check_cells(2, 2), vec![(0, 0)]);
@@ -1161,7 +1500,12 @@ mod tests {
 
     #[test]
     fn miss_limits() {
-        let miss = |simulated: f64, interpolated: f64| Miss { slew: 0.1, load: 0.01, simulated, interpolated };
+        let miss = |simulated: f64, interpolated: f64| Miss {
+            slew: 0.1,
+            load: 0.01,
+            simulated,
+            interpolated,
+        };
         assert!(!miss(1.0, 1.0499).exceeds());
         assert!(miss(1.0, 1.0501).exceeds());
         assert!(!miss(0.01, 0.0119).exceeds());
@@ -1171,8 +1515,18 @@ mod tests {
 
     #[test]
     fn worst_miss_in_either_order() {
-        let small = Miss { slew: 0.1, load: 0.01, simulated: 1.0, interpolated: 1.01 };
-        let large = Miss { slew: 0.2, load: 0.02, simulated: 0.1, interpolated: 0.104 };
+        let small = Miss {
+            slew: 0.1,
+            load: 0.01,
+            simulated: 1.0,
+            interpolated: 1.01,
+        };
+        let large = Miss {
+            slew: 0.2,
+            load: 0.02,
+            simulated: 0.1,
+            interpolated: 0.104,
+        };
         assert_eq!(worst(&[small, large]), Some(large));
         assert_eq!(worst(&[large, small]), Some(large));
         assert_eq!(worst(&[]), None);
@@ -1188,7 +1542,10 @@ mod tests {
         let (slew_add, load_add) = additions(&slews, &loads, &[(1, 2), (0, 0)], 4);
         assert_eq!(slew_add.len(), 1);
         assert!(load_add.is_empty());
-        assert_eq!(merged(&loads, &[0.06, 0.015]), vec![0.01, 0.015, 0.02, 0.04, 0.06, 0.08]);
+        assert_eq!(
+            merged(&loads, &[0.06, 0.015]),
+            vec![0.01, 0.015, 0.02, 0.04, 0.06, 0.08]
+        );
     }
 
     // -----------------------------------------------------------------------
@@ -1253,17 +1610,32 @@ mod tests {
         let others = levels(&[("B", true)]);
 
         // 3 fF to ground and 2 fF to the held input B
-        let found = pin_capacitance(&pool, &bench, &header(), "captest A", "A", &others, 0.1).unwrap();
+        let found =
+            pin_capacitance(&pool, &bench, &header(), "captest A", "A", &others, 0.1).unwrap();
         assert!((found.rise - 0.005).abs() < 0.005 * 0.01, "{:?}", found);
         assert!((found.fall - 0.005).abs() < 0.005 * 0.01, "{:?}", found);
-        assert!(pin_capacitance(&pool, &bench, &header(), "captest B", "B", &levels(&[("B", true)]), 0.1).is_err());
+        assert!(pin_capacitance(
+            &pool,
+            &bench,
+            &header(),
+            "captest B",
+            "B",
+            &levels(&[("B", true)]),
+            0.1
+        )
+        .is_err());
     }
 
     #[test]
     fn pin_charge_limits() {
         let read = |charge: f64, swing: f64| {
             read_pincap(
-                &values(&[("rise_charge", 9e-15), ("rise_swing", 1.8), ("fall_charge", charge), ("fall_swing", swing)]),
+                &values(&[
+                    ("rise_charge", 9e-15),
+                    ("rise_swing", 1.8),
+                    ("fall_charge", charge),
+                    ("fall_swing", swing),
+                ]),
                 1.8,
             )
         };
@@ -1273,9 +1645,15 @@ mod tests {
         assert!(read(9e-15, 1.763).is_err());
         assert!(read(-9e-15, 1.8).is_err());
         assert!(read(0.0, 1.8).is_err());
-        assert!(
-            read_pincap(&values(&[("rise_charge", 9e-15), ("rise_swing", 1.8), ("fall_charge", 9e-15)]), 1.8).is_err()
-        );
+        assert!(read_pincap(
+            &values(&[
+                ("rise_charge", 9e-15),
+                ("rise_swing", 1.8),
+                ("fall_charge", 9e-15)
+            ]),
+            1.8
+        )
+        .is_err());
     }
 
     // -----------------------------------------------------------------------
@@ -1287,20 +1665,48 @@ mod tests {
         let kit = kit();
         let bench = Bench::new(&kit.spec, &kit.spec.corner[0], &kit.subckt).unwrap();
         let folder = tempfile::tempdir().unwrap();
-        let pool = Pool::new(folder.path(), 2, &kit.spec.models().unwrap(), &kit.spec.corner[0].process).unwrap();
+        let pool = Pool::new(
+            folder.path(),
+            2,
+            &kit.spec.models().unwrap(),
+            &kit.spec.corner[0].process,
+        )
+        .unwrap();
         let vector = dfrtp_clk(Edge::Rise);
         let slews = [0.0230506, 0.282311];
         let loads = [0.0016146, 0.0543723];
         let points = grid_points(&slews, &loads);
 
         // Proof and table run side by side.
-        let proof = proof_job(&bench, &kit.header, "dfrtp_4 CLK Q rise proof", &vector, 0.122474, 0.0168).unwrap();
-        let table = sweep_job(&bench, &kit.header, "dfrtp_4 CLK Q rise", &vector, &points, Sweep::Table).unwrap();
+        let proof = proof_job(
+            &bench,
+            &kit.header,
+            "dfrtp_4 CLK Q rise proof",
+            &vector,
+            0.122474,
+            0.0168,
+        )
+        .unwrap();
+        let table = sweep_job(
+            &bench,
+            &kit.header,
+            "dfrtp_4 CLK Q rise",
+            &vector,
+            &points,
+            Sweep::Table,
+        )
+        .unwrap();
         let mut results = pool.run(vec![proof, table]).into_iter();
         let proof = read_proof(&results.next().unwrap().unwrap(), &vector, bench.vdd).unwrap();
         assert!(proof.proved, "{}", proof);
-        let measured =
-            read_sweep(&results.next().unwrap().unwrap(), &vector, &points, bench.vdd, Sweep::Table).unwrap();
+        let measured = read_sweep(
+            &results.next().unwrap().unwrap(),
+            &vector,
+            &points,
+            bench.vdd,
+            Sweep::Table,
+        )
+        .unwrap();
         let tables = tables(&slews, &loads, &measured).unwrap();
 
         for row in 0..2 {
