@@ -6,7 +6,7 @@ SPEC    ?= specs/hd_sample.toml
 SUNODE  := target/release/sunode
 CARGO   ?= cargo
 
-.PHONY: build characterise test unit pending clean
+.PHONY: build characterise sample test unit pending clean
 
 build:
 	$(CARGO) build --release --locked
@@ -14,6 +14,11 @@ build:
 # Main job: characterise the sample library into build/
 characterise: build
 	$(SUNODE) characterise --spec $(SPEC)
+
+# Refresh the committed Liberty sample and run report from the last run
+sample: characterise
+	cp build/hd_sample/lib/sunode_hd_sample__tt_025C_1v80.lib lib/
+	cp build/hd_sample/report.md reports/hd_sample_tt_025C_1v80.md
 
 unit:
 	$(CARGO) test --release --locked

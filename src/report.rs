@@ -149,13 +149,14 @@ fn levels_text(levels: &crate::logic::Levels) -> String {
 
 pub fn vector_text(vector: &Vector) -> String {
     let mut text = levels_text(&vector.start);
-    text.push_str(&format!(
-        ", {} {}",
-        vector.related,
-        vector.related_edge.name()
-    ));
+    text.push_str(&format!(", {} {}", vector.related, vector.related_edge.name()));
     if let Some((pin, edge)) = &vector.constrained {
         text.push_str(&format!(", {} {}", pin, edge.name()));
+    }
+    match vector.preamble.len() {
+        0 => text.push_str(", from the operating point"),
+        1 => text.push_str(", after 1 preamble vector"),
+        count => text.push_str(&format!(", after {} preamble vectors", count)),
     }
     text
 }

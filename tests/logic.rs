@@ -215,3 +215,13 @@ fn unbiased_well_pin_fails() {
     let error = logic::read_cell(&subckt, &["VPWR".into()], &["VGND".into()], &wells).unwrap_err();
     assert!(error.to_string().contains("VNB"), "{}", error);
 }
+
+#[test]
+fn dfrtp_4_removal_is_searched_from_both_histories() {
+    let (_, _, cell) = dfrtp_4();
+    for kind in [TimingType::RemovalRising, TimingType::RecoveryRising] {
+        let arc = cell.arcs.iter().find(|arc| arc.timing_type == kind).unwrap();
+        let preambles: Vec<usize> = arc.tables[0].1.iter().map(|vector| vector.preamble.len()).collect();
+        assert_eq!(preambles, vec![0, 1], "{:?}", kind);
+    }
+}
