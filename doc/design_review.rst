@@ -222,3 +222,59 @@ gives the findings and what was done with each.
      - Build the delay arcs of every output.
      - Not in the first release's cells (each has one output); named here
        only.
+
+3. Cases from the second review of the plan
+===========================================
+
+A second review read the plan and raised the two cases below without
+simulating them. Each was checked with the shortest run that shows it, at
+tt_025C_1v80.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - dlclkp_1's enable setup against rising CLK has no usable criterion.
+       The latch row cannot apply, because GCLK is held low while the latch
+       is open, and the flip-flop row accepts a disable that lets a runt
+       GCLK pulse through before the latch node falls.
+     - high
+     - A clock-gate setup criterion: when disabling, GCLK must stay below 10%
+       of the swing through the high clock phase; when enabling, GCLK must
+       give a full pulse with clock-to-output at most 10% over the
+       reference.
+     - Not built yet. dlclkp_1 is not recognised so far, so nothing was
+       simulated; the rule stands in the ``sunode:constraint:clock_gate_setup``
+       row of ``signoff/pending``.
+   * - S2
+     - One constraint table covers side states with different limits, and
+       one searched vector may be the easier one. In dfrtp_4 the RESET_B
+       pulse width needs 253.1 ps with CLK low and 205.2 ps with CLK high
+       (slew 10 ps), and the CLK high pulse 120.8 ps when storing 0 against
+       113.5 ps when storing 1.
+     - high
+     - Every table carries each side state that sensitises it (clock level,
+       other data and stored state); each is searched and the largest value
+       at each point is written. The run report lists every side state.
+     - ``make characterise`` (run report ``reports/hd_sample_tt_025C_1v80.md``),
+       ``tests/logic.rs`` (``dfrtp_4_clear_pulse_is_tried_at_both_clock_levels``)
+       and ``side_states_merge_to_the_largest_in_either_order`` in
+       ``src/measure/constraint.rs``. sdfxtp_1's SCE and edfxtp_1's DE come
+       with those cells.
+   * - S3
+     - dfrtp_4's removal depends on the history of a floating node between
+       X10 and X16 in the master. After a clock pulse under reset it is
+       charged, and RESET_B released 268.9 ps after CLK (CLK slew 10 ps,
+       RESET_B slew 500 ps) passes. From the operating point it is not, and
+       the cell fails up to about 282 ps. ``signoff run`` found this.
+     - high
+     - Recovery and removal are searched from both histories and the worst
+       is written (332.2 ps at that point).
+     - ``signoff run signoff/hd_sample_plain.toml`` (arcs check) and
+       ``tests/logic.rs`` (``dfrtp_4_removal_is_searched_from_both_histories``).
