@@ -17,11 +17,14 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 
 The load index runs over 7 points from 0.0005 pF to 0.5671 pF.
 
-The slowest side state was chosen for each table below.
+A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the slowest delay with its slew.
 
-| table                                            | slowest side state                                                                                 |
-|--------------------------------------------------|----------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall | CLK=0 D=1 RESET_B=1, RESET_B fall, after 3 preamble vectors of 4 (315.1 ps at 0.122 ns, 0.0168 pF) |
+| table                                                         | side state                                                                                         |
+|---------------------------------------------------------------|----------------------------------------------------------------------------------------------------|
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall              | CLK=0 D=1 RESET_B=1, RESET_B fall, after 3 preamble vectors of 4 (315.1 ps at 0.122 ns, 0.0168 pF) |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 0 | CLK=0 D=0 RESET_B=1, RESET_B fall, after 3 preamble vectors: slowest at 12 of 49 points            |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 2 | CLK=1 D=0 RESET_B=1, RESET_B fall, after 3 preamble vectors: slowest at 18 of 49 points            |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 3 | CLK=1 D=1 RESET_B=1, RESET_B fall, after 3 preamble vectors: slowest at 3 of 49 points             |
 
 Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
 
