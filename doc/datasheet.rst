@@ -1,0 +1,163 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   sunode method and measured figures
+.. ---------------------------------------------------------------------------
+
+==================
+sunode datasheet
+==================
+
+1. Design
+=========
+
+sunode reads one sequential cell's SPICE subcircuit and nothing else about
+its function. The stages below run in order, each in its own module, and each
+reads only what the stage before it wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Module
+     - Result
+   * - Netlist
+     - ``netlist``
+     - devices, nets and ports; continuation lines, SI suffixes, ``m``,
+       ``mult`` and ``nf`` are read, and an unknown model names its line
+   * - Graph
+     - ``graph``
+     - MOS graph, supply and ground chains grown through resistor edges, and
+       the DCCCs
+   * - Levels
+     - ``graph::levels``
+     - drive graph, strongly connected components, broken feedback edges,
+       one loop for each broken edge, and levels
+   * - Recognise
+     - ``logic``
+     - pins, roles, the ``ff`` group, and every arc with its side states
+   * - Decks
+     - ``deck`` and ``decks/``
+     - ngspice decks filled from templates
+   * - Simulate
+     - ``sim``
+     - values of each run, cached by the hash of the stamped deck
+   * - Measure
+     - ``measure``, ``measure::constraint``
+     - delay and slew tables, constraint tables, pin capacitance
+   * - Write
+     - ``liberty``, ``characterise``, ``report``
+     - Liberty and the run report
+
+2. Recognition
+==============
+
+A DCCC is grown from one channel edge and takes every edge at each of its
+nets except the supply and ground chain nets, as in Tuning Methods for
+Characterizing Complicated Functionality Circuits, section 2. Inside each
+strongly connected component a depth-first search breaks the edges that close
+cycles. It starts from the DCCC nearest the input ports; ties go to the DCCC
+that sees more input ports and then more channels, so a renaming extraction
+breaks the same edges. Each broken edge closes one elementary cycle, whose
+nets are one loop's storage nets.
+
+Roles are found at switch level. The cell is evaluated DCCC by DCCC in level
+order to a fixed point; a net with no conducting path keeps its value and a
+net pulled to both rails is X. A pin that forces a loop whatever else is an
+asynchronous clear or preset, a pin that opens a loop at one level and closes
+it at the other is the clock, and the loop that follows the other is the
+slave. The recognised structure of dfrtp_4 is given below (``sunode arcs``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - dfrtp_4
+   * - DCCCs
+     - 6, of which 3 form one strongly connected component
+   * - Loops
+     - master a_543_47# and a_761_289#, slave a_1108_47# and a_1283_21#
+   * - ``ff``
+     - ``clocked_on "CLK"``, ``next_state "D"``, ``clear "!RESET_B"``
+   * - Arcs
+     - CLK to Q ``rising_edge``; RESET_B to Q ``clear`` (fall only,
+       ``positive_unate``); setup, hold, recovery, removal; pulse widths of
+       CLK high, CLK low and RESET_B low
+
+Every vector is replayed at switch level before it is simulated, and a
+constraint vector must end differently with its two edges swapped.
+
+3. Characterisation
+===================
+
+Every side state of every delay table is proved in ngspice: the output must
+move from within 10% of one rail to within 10% of the other. The load index
+of each cell runs from 0.5 fF to the load at which the output transition
+reaches the header's ``default_max_transition``, found by a pre-sweep at the
+smallest slew. A table is then swept over the slew and load index in one
+ngspice process, checked by direct runs at the centres of the diagonal
+intervals and of the last intervals of both axes, and given extra index
+points where the bilinear value misses by more than 5% or 2 ps. Where a table
+has several side states, each point keeps the slowest.
+
+Constraints are found by bisection with ``constraint.steps`` steps after a
+long and a short run. Every run prints its values by name, and the Rust side
+repeats each decision and fails the search on any mismatch or missing value.
+Each check has its own pass criterion, given in the table below. Every side
+state is searched (for recovery and removal also from the operating point,
+because a floating node in dfrtp_4's master changes the answer), and the
+largest value at each point is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Passes when
+   * - setup, recovery
+     - the output takes the new value and clock-to-output is at most 10% over
+       the long run's
+   * - hold
+     - the output takes the old value with no glitch beyond 10% of the swing
+       and clock-to-output at most 10% over the long run's
+   * - removal
+     - the output stays at the forced value with no glitch beyond 10%
+   * - pulse width
+     - the cell captures or clears as with a long pulse, within 10% push-out
+       and with no glitch
+
+Pin capacitance is the charge drawn from the driving source over the swing,
+for rise and fall, with the other inputs held at the clock arc's start.
+
+4. Measured figures
+===================
+
+The figures below come from ``make test`` on the sample specification
+``specs/hd_sample.toml`` (dfrtp_4, kit SPICE netlist, tt_025C_1v80). The run
+report is ``reports/hd_sample_tt_025C_1v80.md`` and the sign-off figures are
+those of ``signoff run signoff/hd_sample_plain.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - sign-off verdict
+     - SIGNOFF PASS
+     - ``signoff run signoff/hd_sample_plain.toml``
+   * - kit median error, delays and slews (limit 25%)
+     - 20.8%
+     - same, figure ``kit_median_error_tt_025C_1v80_plain_pct``
+   * - worst interpolation miss, CLK to Q delay
+     - 8.97 ps (1.90%)
+     - ``make characterise``, run report
+   * - worst interpolation miss, RESET_B to Q delay
+     - 20.52 ps (2.65%)
+     - same
+   * - worst interpolation miss, slew
+     - 6.35 ps (4.27%), RESET_B to Q
+     - same
+   * - pin capacitance, CLK, D, RESET_B
+     - 1.33, 1.09, 1.89 fF
+     - same
+
+The capacitances are below the kit's, because the kit's SPICE netlist has no
+wiring or junction parasitics.
