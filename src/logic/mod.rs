@@ -793,6 +793,31 @@ impl Arcs<'_, '_> {
         ])
     }
 
+    /// A clock event from `state` stored, with `row` on the data pins and the
+    /// clock at `clock_level` before `related_edge`.
+    fn clocked(
+        &self,
+        state: bool,
+        row: usize,
+        clock_level: bool,
+        related_edge: Edge,
+        constrained: Option<(String, Edge)>,
+        output_after: bool,
+    ) -> Result<Vector> {
+        let mut preamble = self.store(state)?;
+        preamble.push(self.levels(!self.open_master, row, &[]));
+        Ok(Vector {
+            preamble,
+            start: self.levels(clock_level, row, &[]),
+            related: self.clock.to_string(),
+            related_edge,
+            constrained,
+            output: self.output.to_string(),
+            output_edge: Some(if output_after { Edge::Rise } else { Edge::Fall }),
+            output_before: state,
+        })
+    }
+
     fn data_rows(&self) -> usize {
         1usize << self.data.len()
     }
@@ -817,18 +842,7 @@ impl Arcs<'_, '_> {
             for row in
                 (0..self.data_rows()).filter(|&row| self.next[&(row, before)] == edge.to_level())
             {
-                let mut preamble = self.store(before)?;
-                preamble.push(self.levels(closed, row, &[]));
-                vectors.push(Vector {
-                    preamble,
-                    start: self.levels(self.open_master, row, &[]),
-                    related: self.clock.to_string(),
-                    related_edge: capture,
-                    constrained: None,
-                    output: self.output.to_string(),
-                    output_edge: Some(edge),
-                    output_before: before,
-                });
+                vectors.push(self.clocked(before, row, self.open_master, capture, None, edge.to_level())?);
             }
             tables.push((edge, vectors));
         }
@@ -898,34 +912,13 @@ impl Arcs<'_, '_> {
                             continue;
                         }
                         // Setup: a pass stores the new data, a miss keeps the old state
+                        let constrained = Some((pin.clone(), edge));
                         if before == state {
-                            let mut preamble = self.store(state)?;
-                            preamble.push(self.levels(closed, row, &[]));
-                            setup_vectors.push(Vector {
-                                preamble,
-                                start: self.levels(self.open_master, row, &[]),
-                                related: self.clock.to_string(),
-                                related_edge: capture,
-                                constrained: Some((pin.clone(), edge)),
-                                output: self.output.to_string(),
-                                output_edge: Some(if after { Edge::Rise } else { Edge::Fall }),
-                                output_before: state,
-                            });
+                            setup_vectors.push(self.clocked(state, row, self.open_master, capture, constrained.clone(), after)?);
                         }
                         // Hold: a pass stores the old data over the opposite state
                         if before != state {
-                            let mut preamble = self.store(state)?;
-                            preamble.push(self.levels(closed, row, &[]));
-                            hold_vectors.push(Vector {
-                                preamble,
-                                start: self.levels(self.open_master, row, &[]),
-                                related: self.clock.to_string(),
-                                related_edge: capture,
-                                constrained: Some((pin.clone(), edge)),
-                                output: self.output.to_string(),
-                                output_edge: Some(if before { Edge::Rise } else { Edge::Fall }),
-                                output_before: state,
-                            });
+                            hold_vectors.push(self.clocked(state, row, self.open_master, capture, constrained, before)?);
                         }
                     }
                 }
@@ -1015,18 +1008,7 @@ impl Arcs<'_, '_> {
             let mut vectors = Vec::new();
             for state in [false, true] {
                 for row in (0..self.data_rows()).filter(|&row| self.next[&(row, state)] != state) {
-                    let mut preamble = self.store(state)?;
-                    preamble.push(self.levels(closed, row, &[]));
-                    vectors.push(Vector {
-                        preamble,
-                        start: self.levels(start_level, row, &[]),
-                        related: self.clock.to_string(),
-                        related_edge: first,
-                        constrained: None,
-                        output: self.output.to_string(),
-                        output_edge: Some(if state { Edge::Fall } else { Edge::Rise }),
-                        output_before: state,
-                    });
+                    vectors.push(self.clocked(state, row, start_level, first, None, !state)?);
                 }
             }
             tables.push((first, vectors));
