@@ -414,11 +414,20 @@ fn liberty_cell(
             clear: clear.clone(),
             preset: preset.clone(),
         }),
+        Sequential::ClockGate { clock, enable, .. } => StateGroup::Statetable(writer::Statetable {
+            inputs: vec![clock.clone(), enable.clone()],
+            internal: vec!["M0".into()],
+            rows: vec!["L L : - : L".into(), "L H : - : H".into(), "H - : - : N".into()],
+        }),
+    };
+    let clock_gating = match &cell.sequential {
+        Sequential::ClockGate { .. } => Some("latch_posedge".to_string()),
+        _ => None,
     };
     Ok(writer::Cell {
         name: cell.name.clone(),
         area,
-        clock_gating_integrated_cell: None,
+        clock_gating_integrated_cell: clock_gating,
         pg_pins: pg_pins(cell),
         state: Some(state),
         pins,

@@ -241,6 +241,10 @@ pub fn structure(graph: &Graph, levels: &Levels, cell: &Cell) -> String {
             "latch (IQ, IQ_N): enable \"{}\", data_in \"{}\"",
             enable, data_in
         )),
+        Sequential::ClockGate { clock, enable, output } => out.push_str(&format!(
+            "clock gate latch_posedge: {} = {} & latched {}",
+            output, clock, enable
+        )),
     }
     out.push_str("\n\n");
 

@@ -73,6 +73,13 @@ pub enum Sequential {
         clear: Option<String>,
         preset: Option<String>,
     },
+    /// Integrated clock gate whose latch is open while `clock` is low and
+    /// whose output is the clock ANDed with the latched enable.
+    ClockGate {
+        clock: String,
+        enable: String,
+        output: String,
+    },
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
