@@ -282,17 +282,21 @@ pub struct Machine<'g> {
     pub graph: &'g Graph,
     pub levels: &'g GraphLevels,
     pub inputs: Vec<String>,
-    /// Net that each loop's broken edge carries, sampled as its state.
+    /// Nets that the broken edges carry, one state variable each. Two broken
+    /// edges can carry one net (edfxtp_1's slave output feeds both its slave
+    /// and the hold mux), so the nets are kept once.
     pub probes: Vec<String>,
 }
 
 impl<'g> Machine<'g> {
     pub fn new(graph: &'g Graph, levels: &'g GraphLevels, inputs: Vec<String>) -> Machine<'g> {
-        let probes = levels
-            .broken
-            .iter()
-            .map(|edge| graph.name(edge.nets[0]).to_string())
-            .collect();
+        let mut probes: Vec<String> = Vec::new();
+        for edge in &levels.broken {
+            let name = graph.name(edge.nets[0]).to_string();
+            if !probes.contains(&name) {
+                probes.push(name);
+            }
+        }
         Machine {
             graph,
             levels,
@@ -309,13 +313,11 @@ impl<'g> Machine<'g> {
             .collect()
     }
 
-    /// Settles `inputs` from loop states `states` on every broken net.
+    /// Settles `inputs` from `states` on the probe nets.
     pub fn settle_from(&self, inputs: &Levels, states: &[bool]) -> Switch<'g> {
         let mut switch = Switch::new(self.graph, self.levels);
-        for (edge, &state) in self.levels.broken.iter().zip(states) {
-            for &net in &edge.nets {
-                switch.values[net] = Value::from_bool(state);
-            }
+        for (name, &state) in self.probes.iter().zip(states) {
+            switch.set(name, Value::from_bool(state));
         }
         switch.apply(inputs);
         switch
@@ -388,7 +390,16 @@ struct Async {
     output: bool,
 }
 
-/// Roles and arcs of a flip-flop, found by behaviour at switch level.
+/// What the loops make of the cell.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Kind {
+    FlipFlop,
+    Latch,
+    ClockGate,
+}
+
+/// Roles and arcs of a flip-flop, latch or clock gate, found by behaviour
+/// at switch level.
 pub fn recognise(
     subckt: &Subckt,
     graph: &Graph,
@@ -425,7 +436,7 @@ pub fn recognise(
     }
     let machine = Machine::new(graph, found, inputs.clone());
     let rows = 1usize << inputs.len();
-    let loops = found.loops.len();
+    let loops = machine.probes.len();
 
     // Asynchronous pins force a loop at either clock level
     let mut asyncs: Vec<(String, bool, usize, bool)> = Vec::new();
@@ -444,11 +455,8 @@ pub fn recognise(
             }
         }
     }
-    let async_pins: Vec<String> = {
-        let mut names: Vec<String> = asyncs.iter().map(|entry| entry.0.clone()).collect();
-        names.dedup();
-        names
-    };
+    let mut async_pins: Vec<String> = asyncs.iter().map(|entry| entry.0.clone()).collect();
+    async_pins.dedup();
     for name in &async_pins {
         let levels: Vec<bool> = asyncs
             .iter()
@@ -490,7 +498,6 @@ pub fn recognise(
                 let (holds_low, holds_high) =
                     (machine.holds(index, &low), machine.holds(index, &high));
                 if holds_low != holds_high {
-                    let level = holds_low;
                     if let Some((other, _)) = open_level.get(&index) {
                         if other != pin {
                             bail!(
@@ -502,17 +509,14 @@ pub fn recognise(
                             );
                         }
                     }
-                    open_level.insert(index, (pin.clone(), level));
+                    open_level.insert(index, (pin.clone(), holds_low));
                 }
             }
         }
     }
-    let clocks: Vec<String> = {
-        let mut names: Vec<String> = open_level.values().map(|(name, _)| name.clone()).collect();
-        names.sort();
-        names.dedup();
-        names
-    };
+    let mut clocks: Vec<String> = open_level.values().map(|(name, _)| name.clone()).collect();
+    clocks.sort();
+    clocks.dedup();
     if clocks.len() != 1 || open_level.len() != loops {
         bail!(
             "{}: expected one clock opening every loop, found clocks {:?} for {} of {} loops",
@@ -528,51 +532,6 @@ pub fn recognise(
         .filter(|pin| **pin != clock && !async_pins.contains(pin))
         .cloned()
         .collect();
-
-    // Master and slave
-    if loops != 2 {
-        bail!(
-            "{}: {} loops; only the two-loop flip-flop is recognised so far",
-            subckt.name,
-            loops
-        );
-    }
-    let base = |clock_level: bool| -> Levels {
-        let mut levels = inactive.clone();
-        levels.insert(clock.clone(), clock_level);
-        for pin in &data {
-            levels.insert(pin.clone(), false);
-        }
-        levels
-    };
-    let (master, slave) = {
-        let (a, b) = (0usize, 1usize);
-        let a_follows_b = machine.follows(a, b, &base(open_level[&a].1));
-        let b_follows_a = machine.follows(b, a, &base(open_level[&b].1));
-        match (a_follows_b, b_follows_a) {
-            (false, true) => (a, b),
-            (true, false) => (b, a),
-            _ => bail!("{}: the two loops are not in series", subckt.name),
-        }
-    };
-    let open_master = open_level[&master].1;
-    if open_level[&slave].1 == open_master {
-        bail!(
-            "{}: both loops open at the same clock level, which is no edge-triggered flip-flop",
-            subckt.name
-        );
-    }
-
-    // Capture sequences
-    let with = |clock_level: bool, data_levels: &Levels, extra: &[(&str, bool)]| -> Levels {
-        let mut levels = inactive.clone();
-        levels.insert(clock.clone(), clock_level);
-        levels.extend(data_levels.iter().map(|(k, v)| (k.clone(), *v)));
-        for (name, level) in extra {
-            levels.insert(name.to_string(), *level);
-        }
-        levels
-    };
     let data_rows = 1usize << data.len();
     let data_vector = |row: usize| -> Levels {
         data.iter()
@@ -580,7 +539,12 @@ pub fn recognise(
             .map(|(bit, name)| (name.clone(), row >> bit & 1 == 1))
             .collect()
     };
-    let closed = !open_master;
+    let with = |clock_level: bool, row: usize| -> Levels {
+        let mut levels = inactive.clone();
+        levels.insert(clock.clone(), clock_level);
+        levels.extend(data_vector(row));
+        levels
+    };
     let output = outputs[0].clone();
     let read = |switch: &Switch, name: &str| -> Result<bool> {
         switch
@@ -589,112 +553,165 @@ pub fn recognise(
             .with_context(|| format!("{}: output {} is X at switch level", subckt.name, name))
     };
 
-    // Next state by IQ, the first output's value before the edge
-    let mut next: BTreeMap<(usize, bool), bool> = BTreeMap::new();
-    for row in 0..data_rows {
-        for state in [false, true] {
-            let mut seeds = Vec::new();
-            for seed in 0..data_rows {
-                let sequence = [
-                    with(closed, &data_vector(seed), &[]),
-                    with(open_master, &data_vector(seed), &[]),
-                    with(closed, &data_vector(seed), &[]),
-                ];
-                let switch = machine.run(&sequence.iter().collect::<Vec<_>>());
-                if switch.get(&output).known() == Some(state) {
-                    seeds.push(seed);
-                }
+    // Which loop opens first; the one that captures is the master
+    let (kind, open_master) = match loops {
+        2 => {
+            let follows_always = |index: usize, other: usize| {
+                (0..data_rows)
+                    .all(|row| machine.follows(index, other, &with(open_level[&index].1, row)))
+            };
+            let master = match (follows_always(0, 1), follows_always(1, 0)) {
+                (false, true) => 0,
+                (true, false) => 1,
+                _ => bail!("{}: the two loops are not in series", subckt.name),
+            };
+            let slave = 1 - master;
+            if open_level[&slave].1 == open_level[&master].1 {
+                bail!("{}: both loops open at the same clock level, which is no edge-triggered flip-flop", subckt.name);
             }
-            let Some(&seed) = seeds.first() else { continue };
-            let sequence = [
-                with(closed, &data_vector(seed), &[]),
-                with(open_master, &data_vector(seed), &[]),
-                with(closed, &data_vector(seed), &[]),
-                with(open_master, &data_vector(row), &[]),
-                with(closed, &data_vector(row), &[]),
-            ];
-            let switch = machine.run(&sequence.iter().collect::<Vec<_>>());
-            next.insert((row, state), read(&switch, &output)?);
+            (Kind::FlipFlop, open_level[&master].1)
+        }
+        1 => {
+            // A clock gate's output is low while its latch is open and
+            // follows the latch while it is closed
+            let open = open_level[&0].1;
+            let mut gated = true;
+            for row in 0..data_rows {
+                let transparent = machine.run(&[&with(open, row)]);
+                let closed = machine.run(&[&with(open, row), &with(!open, row)]);
+                gated &= transparent.get(&output) == Value::Zero
+                    && closed.get(&output).known().is_some();
+            }
+            let kind = if gated && outputs.len() == 1 && !open {
+                Kind::ClockGate
+            } else {
+                Kind::Latch
+            };
+            (kind, open)
+        }
+        count => bail!(
+            "{}: {} storage loops, which no rule reads",
+            subckt.name,
+            count
+        ),
+    };
+    let closed = !open_master;
+
+    // Data that stores each value whatever was stored
+    let capture = |seed: usize, row: usize| -> Vec<Levels> {
+        vec![
+            with(closed, seed),
+            with(open_master, seed),
+            with(closed, seed),
+            with(open_master, row),
+            with(closed, row),
+        ]
+    };
+    let mut seeds: BTreeMap<bool, usize> = BTreeMap::new();
+    for seed in 0..data_rows {
+        let sequence = [
+            with(closed, seed),
+            with(open_master, seed),
+            with(closed, seed),
+        ];
+        if let Some(value) = machine
+            .run(&sequence.iter().collect::<Vec<_>>())
+            .get(&output)
+            .known()
+        {
+            seeds.entry(value).or_insert(seed);
         }
     }
-    if next.len() != 2 * data_rows {
+    if seeds.len() != 2 && kind != Kind::ClockGate {
         bail!(
             "{}: some stored values cannot be reached by capturing data",
             subckt.name
         );
     }
-    let uses_state = (0..data_rows).any(|row| next[&(row, false)] != next[&(row, true)]);
+
+    // Next state by IQ, the first output's value before the capture
+    let mut next: BTreeMap<(usize, bool), bool> = BTreeMap::new();
+    if kind != Kind::ClockGate {
+        for row in 0..data_rows {
+            for state in [false, true] {
+                let sequence = capture(seeds[&state], row);
+                let switch = machine.run(&sequence.iter().collect::<Vec<_>>());
+                next.insert((row, state), read(&switch, &output)?);
+            }
+        }
+    }
+    let uses_state = (0..data_rows).any(|row| next.get(&(row, false)) != next.get(&(row, true)));
     let mut vars = data.clone();
     if uses_state {
         vars.push("IQ".into());
     }
     let next_state = TruthTable::from_fn(vars.clone(), |bits| {
         let row = (0..data.len()).fold(0usize, |row, bit| row | (bits[bit] as usize) << bit);
-        next[&(row, uses_state && bits[data.len()])]
+        *next
+            .get(&(row, uses_state && bits[data.len()]))
+            .unwrap_or(&false)
     });
 
     // Output functions, relative to the first output
     let mut functions = BTreeMap::new();
-    for name in &outputs {
-        let mut same = true;
-        let mut opposite = true;
-        for (&(row, _), _) in next.iter() {
-            let sequence = [
-                with(closed, &data_vector(row), &[]),
-                with(open_master, &data_vector(row), &[]),
-                with(closed, &data_vector(row), &[]),
-            ];
-            let switch = machine.run(&sequence.iter().collect::<Vec<_>>());
-            let (first, this) = (read(&switch, &output)?, read(&switch, name)?);
-            same &= first == this;
-            opposite &= first != this;
+    if kind == Kind::ClockGate {
+        functions.insert(output.clone(), format!("{} & M0", clock));
+    } else {
+        for name in &outputs {
+            let mut same = true;
+            let mut opposite = true;
+            for state in [false, true] {
+                for row in 0..data_rows {
+                    let sequence = capture(seeds[&state], row);
+                    let switch = machine.run(&sequence.iter().collect::<Vec<_>>());
+                    let (first, this) = (read(&switch, &output)?, read(&switch, name)?);
+                    same &= first == this;
+                    opposite &= first != this;
+                }
+            }
+            let function = match (same, opposite) {
+                (true, false) => "IQ",
+                (false, true) => "IQ_N",
+                _ => bail!(
+                    "{}: output {} is not a function of the stored state",
+                    subckt.name,
+                    name
+                ),
+            };
+            functions.insert(name.clone(), function.to_string());
         }
-        let function = match (same, opposite) {
-            (true, false) => "IQ",
-            (false, true) => "IQ_N",
-            _ => bail!(
-                "{}: output {} is not a function of the stored state",
-                subckt.name,
-                name
-            ),
-        };
-        functions.insert(name.clone(), function.to_string());
     }
 
     // Forced output of each asynchronous pin
     let mut forcing: Vec<Async> = Vec::new();
     for name in &async_pins {
         let active = !inactive[name];
-        let mut levels = inactive.clone();
+        let mut levels = with(closed, 0);
         levels.insert(name.clone(), active);
-        levels.insert(clock.clone(), closed);
-        for pin in &data {
-            levels.insert(pin.clone(), false);
-        }
-        let switch = machine.run(&[&levels]);
-        let value = read(&switch, &output)?;
+        let value = read(&machine.run(&[&levels]), &output)?;
         forcing.push(Async {
             pin: name.clone(),
             active,
             output: value,
         });
     }
-    let clear = forcing.iter().find(|entry| !entry.output).map(|entry| {
+    let named = |entry: &Async| {
         if entry.active {
             entry.pin.clone()
         } else {
             format!("!{}", entry.pin)
         }
-    });
-    let preset = forcing.iter().find(|entry| entry.output).map(|entry| {
-        if entry.active {
-            entry.pin.clone()
-        } else {
-            format!("!{}", entry.pin)
-        }
-    });
+    };
+    let clear = forcing.iter().find(|entry| !entry.output).map(named);
+    let preset = forcing.iter().find(|entry| entry.output).map(named);
     if forcing.len() > clear.iter().count() + preset.iter().count() {
         bail!("{}: more than one clear or preset pin", subckt.name);
+    }
+    if kind == Kind::ClockGate && !forcing.is_empty() {
+        bail!(
+            "{}: a clock gate with a clear or preset is not read",
+            subckt.name
+        );
     }
 
     for pin in pins.iter_mut().filter(|pin| pin.role == PinRole::Input) {
@@ -711,25 +728,52 @@ pub fn recognise(
         });
     }
 
-    let sequential = Sequential::Ff {
-        clocked_on: if open_master {
-            format!("!{}", clock)
-        } else {
+    let level_name = |level: bool| {
+        if level {
             clock.clone()
+        } else {
+            format!("!{}", clock)
+        }
+    };
+    let sequential = match kind {
+        Kind::FlipFlop => Sequential::Ff {
+            clocked_on: level_name(closed),
+            next_state: next_state.expression(),
+            clear,
+            preset,
         },
-        next_state: next_state.expression(),
-        clear,
-        preset,
+        Kind::Latch => Sequential::Latch {
+            enable: level_name(open_master),
+            data_in: next_state.expression(),
+            clear,
+            preset,
+        },
+        Kind::ClockGate => {
+            if data.len() != 1 {
+                bail!(
+                    "{}: a clock gate with {} enable pins is not read",
+                    subckt.name,
+                    data.len()
+                );
+            }
+            Sequential::ClockGate {
+                clock: clock.clone(),
+                enable: data[0].clone(),
+                output: output.clone(),
+            }
+        }
     };
 
     let arcs = Arcs {
         machine: &machine,
+        kind,
         clock: &clock,
         open_master,
         data: &data,
         inactive: &inactive,
         next: &next,
         next_state: &next_state,
+        seeds: &seeds,
         output: &output,
         forcing: &forcing,
     }
@@ -750,14 +794,24 @@ pub fn recognise(
 
 struct Arcs<'a, 'g> {
     machine: &'a Machine<'g>,
+    kind: Kind,
     clock: &'a str,
     open_master: bool,
     data: &'a [String],
     inactive: &'a Levels,
     next: &'a BTreeMap<(usize, bool), bool>,
     next_state: &'a TruthTable,
+    seeds: &'a BTreeMap<bool, usize>,
     output: &'a str,
     forcing: &'a [Async],
+}
+
+fn edge_to(level: bool) -> Edge {
+    if level {
+        Edge::Rise
+    } else {
+        Edge::Fall
+    }
 }
 
 impl Arcs<'_, '_> {
@@ -773,25 +827,18 @@ impl Arcs<'_, '_> {
         levels
     }
 
-    fn capture_edge(&self) -> Edge {
-        if self.open_master {
-            Edge::Fall
-        } else {
-            Edge::Rise
-        }
+    /// Edge of the clock that closes the master: the capture edge of a
+    /// flip-flop, the closing edge of a latch.
+    fn closing_edge(&self) -> Edge {
+        edge_to(!self.open_master)
     }
 
-    /// Data that stores `state` whatever was stored before.
-    fn seed(&self, state: bool) -> Option<usize> {
-        (0..1usize << self.data.len())
-            .find(|&row| self.next[&(row, false)] == state && self.next[&(row, true)] == state)
-    }
-
-    /// Sequence that leaves `state` stored with the clock after its capture edge.
+    /// Sequence that leaves `state` stored with the clock closed.
     fn store(&self, state: bool) -> Result<Vec<Levels>> {
-        let row = self
-            .seed(state)
-            .context("no data stores this value unconditionally")?;
+        let row = *self
+            .seeds
+            .get(&state)
+            .context("no data stores this value")?;
         let closed = !self.open_master;
         Ok(vec![
             self.levels(closed, row, &[]),
@@ -809,7 +856,7 @@ impl Arcs<'_, '_> {
         clock_level: bool,
         related_edge: Edge,
         constrained: Option<(String, Edge)>,
-        output_after: bool,
+        output_after: Option<bool>,
     ) -> Result<Vector> {
         let mut preamble = self.store(state)?;
         preamble.push(self.levels(!self.open_master, row, &[]));
@@ -820,7 +867,7 @@ impl Arcs<'_, '_> {
             related_edge,
             constrained,
             output: self.output.to_string(),
-            output_edge: Some(if output_after { Edge::Rise } else { Edge::Fall }),
+            output_edge: output_after.filter(|after| *after != state).map(edge_to),
             output_before: state,
         })
     }
@@ -829,232 +876,32 @@ impl Arcs<'_, '_> {
         1usize << self.data.len()
     }
 
+    fn arc(
+        &self,
+        pin: &str,
+        related: &str,
+        timing_type: TimingType,
+        sense: Option<Sense>,
+        when: Option<String>,
+        tables: Vec<(Edge, Vec<Vector>)>,
+    ) -> Arc {
+        Arc {
+            pin: pin.to_string(),
+            related_pin: related.to_string(),
+            timing_type,
+            sense,
+            when,
+            tables,
+        }
+    }
+
     fn build(&self) -> Result<Vec<Arc>> {
-        let mut arcs = Vec::new();
-        let closed = !self.open_master;
-        let capture = self.capture_edge();
-        let timing_suffix = |rising: TimingType, falling: TimingType| {
-            if capture == Edge::Rise {
-                rising
-            } else {
-                falling
-            }
+        let mut arcs = match self.kind {
+            Kind::FlipFlop => self.flip_flop()?,
+            Kind::Latch => self.latch()?,
+            Kind::ClockGate => self.clock_gate(),
         };
-
-        // Clock to output
-        let mut tables = Vec::new();
-        for edge in [Edge::Rise, Edge::Fall] {
-            let before = !edge.to_level();
-            let mut vectors = Vec::new();
-            for row in
-                (0..self.data_rows()).filter(|&row| self.next[&(row, before)] == edge.to_level())
-            {
-                vectors.push(self.clocked(before, row, self.open_master, capture, None, edge.to_level())?);
-            }
-            tables.push((edge, vectors));
-        }
-        arcs.push(Arc {
-            pin: self.output.to_string(),
-            related_pin: self.clock.to_string(),
-            timing_type: timing_suffix(TimingType::RisingEdge, TimingType::FallingEdge),
-            sense: Some(Sense::NonUnate),
-            when: None,
-            tables,
-        });
-
-        // Clear and preset to output
-        for entry in self.forcing {
-            let edge = if entry.output { Edge::Rise } else { Edge::Fall };
-            let assert_edge = if entry.active { Edge::Rise } else { Edge::Fall };
-            let mut vectors = Vec::new();
-            for clock_level in [false, true] {
-                for row in 0..self.data_rows() {
-                    let preamble = self.store(!entry.output)?;
-                    vectors.push(Vector {
-                        preamble,
-                        start: self.levels(clock_level, row, &[]),
-                        related: entry.pin.clone(),
-                        related_edge: assert_edge,
-                        constrained: None,
-                        output: self.output.to_string(),
-                        output_edge: Some(edge),
-                        output_before: !entry.output,
-                    });
-                }
-            }
-            arcs.push(Arc {
-                pin: self.output.to_string(),
-                related_pin: entry.pin.clone(),
-                timing_type: if entry.output {
-                    TimingType::Preset
-                } else {
-                    TimingType::Clear
-                },
-                sense: Some(if entry.active == entry.output {
-                    Sense::PositiveUnate
-                } else {
-                    Sense::NegativeUnate
-                }),
-                when: None,
-                tables: vec![(edge, vectors)],
-            });
-        }
-
-        // Setup and hold of each data pin
-        for (bit, pin) in self.data.iter().enumerate() {
-            let difference = self.next_state.difference(bit);
-            let when = self.when(&difference);
-            let mut setup = Vec::new();
-            let mut hold = Vec::new();
-            for edge in [Edge::Rise, Edge::Fall] {
-                let old = !edge.to_level();
-                let mut setup_vectors = Vec::new();
-                let mut hold_vectors = Vec::new();
-                for row in (0..self.data_rows()).filter(|&row| (row >> bit & 1 == 1) == old) {
-                    let changed = row ^ (1 << bit);
-                    for state in [false, true] {
-                        let (before, after) =
-                            (self.next[&(row, state)], self.next[&(changed, state)]);
-                        if before == after {
-                            continue;
-                        }
-                        // Setup: a pass stores the new data, a miss keeps the old state
-                        let constrained = Some((pin.clone(), edge));
-                        if before == state {
-                            setup_vectors.push(self.clocked(state, row, self.open_master, capture, constrained.clone(), after)?);
-                        }
-                        // Hold: a pass stores the old data over the opposite state
-                        if before != state {
-                            hold_vectors.push(self.clocked(state, row, self.open_master, capture, constrained, before)?);
-                        }
-                    }
-                }
-                setup.push((edge, setup_vectors));
-                hold.push((edge, hold_vectors));
-            }
-            arcs.push(Arc {
-                pin: pin.clone(),
-                related_pin: self.clock.to_string(),
-                timing_type: timing_suffix(TimingType::SetupRising, TimingType::SetupFalling),
-                sense: None,
-                when: when.clone(),
-                tables: setup,
-            });
-            arcs.push(Arc {
-                pin: pin.clone(),
-                related_pin: self.clock.to_string(),
-                timing_type: timing_suffix(TimingType::HoldRising, TimingType::HoldFalling),
-                sense: None,
-                when,
-                tables: hold,
-            });
-        }
-
-        // Recovery and removal of each asynchronous pin
-        for entry in self.forcing {
-            let release = if entry.active { Edge::Fall } else { Edge::Rise };
-            let mut vectors = Vec::new();
-            // Two histories: from the operating point, where a floating node
-            // inside the master keeps its leakage level, and after a clock
-            // pulse under the forced state, which charges it. In dfrtp_4 the
-            // first needs the longer removal.
-            for row in
-                (0..self.data_rows()).filter(|&row| self.next[&(row, entry.output)] != entry.output)
-            {
-                let asserted = [(entry.pin.as_str(), entry.active)];
-                for preamble in [Vec::new(), vec![self.levels(closed, row, &asserted)]] {
-                    vectors.push(Vector {
-                        preamble,
-                        start: self.levels(self.open_master, row, &asserted),
-                        related: self.clock.to_string(),
-                        related_edge: capture,
-                        constrained: Some((entry.pin.clone(), release)),
-                        output: self.output.to_string(),
-                        output_edge: Some(if entry.output { Edge::Fall } else { Edge::Rise }),
-                        output_before: entry.output,
-                    });
-                }
-            }
-            for (timing_type, output_edge) in [
-                (
-                    timing_suffix(TimingType::RecoveryRising, TimingType::RecoveryFalling),
-                    true,
-                ),
-                (
-                    timing_suffix(TimingType::RemovalRising, TimingType::RemovalFalling),
-                    false,
-                ),
-            ] {
-                let vectors = vectors
-                    .iter()
-                    .cloned()
-                    .map(|vector| Vector {
-                        output_edge: if output_edge {
-                            vector.output_edge
-                        } else {
-                            None
-                        },
-                        ..vector
-                    })
-                    .collect();
-                arcs.push(Arc {
-                    pin: entry.pin.clone(),
-                    related_pin: self.clock.to_string(),
-                    timing_type,
-                    sense: None,
-                    when: None,
-                    tables: vec![(release, vectors)],
-                });
-            }
-        }
-
-        // Pulse widths: the clock's two levels, then each asynchronous pin's active level
-        let mut tables = Vec::new();
-        for first in [Edge::Rise, Edge::Fall] {
-            let start_level = !first.to_level();
-            let mut vectors = Vec::new();
-            for state in [false, true] {
-                for row in (0..self.data_rows()).filter(|&row| self.next[&(row, state)] != state) {
-                    vectors.push(self.clocked(state, row, start_level, first, None, !state)?);
-                }
-            }
-            tables.push((first, vectors));
-        }
-        arcs.push(Arc {
-            pin: self.clock.to_string(),
-            related_pin: self.clock.to_string(),
-            timing_type: TimingType::MinPulseWidth,
-            sense: None,
-            when: None,
-            tables,
-        });
-        for entry in self.forcing {
-            let assert_edge = if entry.active { Edge::Rise } else { Edge::Fall };
-            let mut vectors = Vec::new();
-            for clock_level in [false, true] {
-                for row in 0..self.data_rows() {
-                    vectors.push(Vector {
-                        preamble: self.store(!entry.output)?,
-                        start: self.levels(clock_level, row, &[]),
-                        related: entry.pin.clone(),
-                        related_edge: assert_edge,
-                        constrained: None,
-                        output: self.output.to_string(),
-                        output_edge: Some(if entry.output { Edge::Rise } else { Edge::Fall }),
-                        output_before: !entry.output,
-                    });
-                }
-            }
-            arcs.push(Arc {
-                pin: entry.pin.clone(),
-                related_pin: entry.pin.clone(),
-                timing_type: TimingType::MinPulseWidth,
-                sense: None,
-                when: None,
-                tables: vec![(assert_edge, vectors)],
-            });
-        }
-
+        arcs.extend(self.asynchronous()?);
         for arc in &arcs {
             for (_, vectors) in &arc.tables {
                 if vectors.is_empty() {
@@ -1069,6 +916,519 @@ impl Arcs<'_, '_> {
                     self.check(arc, vector)?;
                 }
             }
+        }
+        Ok(arcs)
+    }
+
+    /// Setup and hold vectors of data pin `bit` for a `constrained` edge
+    /// against the closing edge. A setup pass stores the new data and a hold
+    /// pass the old; where no stored state shows that as an output edge, the
+    /// vectors whose pass keeps the output are used instead.
+    fn setup_and_hold(
+        &self,
+        bit: usize,
+        edge: Edge,
+        clock_level: bool,
+    ) -> Result<(Vec<Vector>, Vec<Vector>)> {
+        let pin = &self.data[bit];
+        let old = !edge.to_level();
+        let mut setup = (Vec::new(), Vec::new());
+        let mut hold = (Vec::new(), Vec::new());
+        for row in (0..self.data_rows()).filter(|&row| (row >> bit & 1 == 1) == old) {
+            let changed = row ^ (1 << bit);
+            for state in [false, true] {
+                let (before, after) = (self.next[&(row, state)], self.next[&(changed, state)]);
+                if before == after {
+                    continue;
+                }
+                let state = if self.kind == Kind::Latch {
+                    before
+                } else {
+                    state
+                };
+                let constrained = Some((pin.clone(), edge));
+                let setup_vector = self.clocked(
+                    state,
+                    row,
+                    self.open_master,
+                    self.closing_edge(),
+                    constrained.clone(),
+                    Some(after),
+                )?;
+                let hold_vector = self.clocked(
+                    state,
+                    row,
+                    self.open_master,
+                    self.closing_edge(),
+                    constrained,
+                    Some(before),
+                )?;
+                for (vector, into) in [(setup_vector, &mut setup), (hold_vector, &mut hold)] {
+                    let list = if vector.output_edge.is_some() {
+                        &mut into.0
+                    } else {
+                        &mut into.1
+                    };
+                    if !list.contains(&vector) {
+                        list.push(vector);
+                    }
+                }
+            }
+        }
+        let _ = clock_level;
+        let pick =
+            |(edged, kept): (Vec<Vector>, Vec<Vector>)| if edged.is_empty() { kept } else { edged };
+        Ok((pick(setup), pick(hold)))
+    }
+
+    fn constraints(&self, setup_type: TimingType, hold_type: TimingType) -> Result<Vec<Arc>> {
+        let mut arcs = Vec::new();
+        for (bit, pin) in self.data.iter().enumerate() {
+            let when = self.when(&self.next_state.difference(bit));
+            let mut setup = Vec::new();
+            let mut hold = Vec::new();
+            for edge in [Edge::Rise, Edge::Fall] {
+                let (setup_vectors, hold_vectors) =
+                    self.setup_and_hold(bit, edge, self.open_master)?;
+                setup.push((edge, setup_vectors));
+                hold.push((edge, hold_vectors));
+            }
+            arcs.push(self.arc(pin, self.clock, setup_type, None, when.clone(), setup));
+            arcs.push(self.arc(pin, self.clock, hold_type, None, when, hold));
+        }
+        Ok(arcs)
+    }
+
+    fn flip_flop(&self) -> Result<Vec<Arc>> {
+        let capture = self.closing_edge();
+        let rising = capture == Edge::Rise;
+        let mut arcs = Vec::new();
+
+        // Clock to output
+        let mut tables = Vec::new();
+        for edge in [Edge::Rise, Edge::Fall] {
+            let before = !edge.to_level();
+            let mut vectors = Vec::new();
+            for row in
+                (0..self.data_rows()).filter(|&row| self.next[&(row, before)] == edge.to_level())
+            {
+                vectors.push(self.clocked(
+                    before,
+                    row,
+                    self.open_master,
+                    capture,
+                    None,
+                    Some(edge.to_level()),
+                )?);
+            }
+            tables.push((edge, vectors));
+        }
+        let edge_type = if rising {
+            TimingType::RisingEdge
+        } else {
+            TimingType::FallingEdge
+        };
+        arcs.push(self.arc(
+            self.output,
+            self.clock,
+            edge_type,
+            Some(Sense::NonUnate),
+            None,
+            tables,
+        ));
+
+        // Setup and hold
+        let (setup, hold) = if rising {
+            (TimingType::SetupRising, TimingType::HoldRising)
+        } else {
+            (TimingType::SetupFalling, TimingType::HoldFalling)
+        };
+        arcs.extend(self.constraints(setup, hold)?);
+
+        // Clock pulse widths: a pulse of either level must capture
+        let mut tables = Vec::new();
+        for first in [Edge::Rise, Edge::Fall] {
+            let start_level = !first.to_level();
+            let mut vectors = Vec::new();
+            for state in [false, true] {
+                for row in (0..self.data_rows()).filter(|&row| self.next[&(row, state)] != state) {
+                    vectors.push(self.clocked(
+                        state,
+                        row,
+                        start_level,
+                        first,
+                        None,
+                        Some(!state),
+                    )?);
+                }
+            }
+            tables.push((first, vectors));
+        }
+        arcs.push(self.arc(
+            self.clock,
+            self.clock,
+            TimingType::MinPulseWidth,
+            None,
+            None,
+            tables,
+        ));
+        Ok(arcs)
+    }
+
+    fn latch(&self) -> Result<Vec<Arc>> {
+        let open = self.open_master;
+        let mut arcs = Vec::new();
+
+        // Data to output while transparent
+        for (bit, pin) in self.data.iter().enumerate() {
+            let mut rising = true;
+            let mut falling = true;
+            let mut tables = Vec::new();
+            for edge in [Edge::Rise, Edge::Fall] {
+                let mut vectors = Vec::new();
+                for row in
+                    (0..self.data_rows()).filter(|&row| (row >> bit & 1 == 1) != edge.to_level())
+                {
+                    let changed = row ^ (1 << bit);
+                    let (before, after) = (self.next[&(row, false)], self.next[&(changed, false)]);
+                    if before == after {
+                        continue;
+                    }
+                    rising &= after == edge.to_level();
+                    falling &= after != edge.to_level();
+                    vectors.push(Vector {
+                        preamble: vec![self.levels(open, row, &[])],
+                        start: self.levels(open, row, &[]),
+                        related: pin.clone(),
+                        related_edge: edge,
+                        constrained: None,
+                        output: self.output.to_string(),
+                        output_edge: Some(edge_to(after)),
+                        output_before: before,
+                    });
+                }
+                tables.push(vectors);
+            }
+            let sense = match (rising, falling) {
+                (true, false) => Sense::PositiveUnate,
+                (false, true) => Sense::NegativeUnate,
+                _ => Sense::NonUnate,
+            };
+
+            // Tables are keyed by the output edge
+            let mut by_output: Vec<(Edge, Vec<Vector>)> =
+                vec![(Edge::Rise, Vec::new()), (Edge::Fall, Vec::new())];
+            for vector in tables.into_iter().flatten() {
+                let index = if vector.output_edge == Some(Edge::Rise) {
+                    0
+                } else {
+                    1
+                };
+                by_output[index].1.push(vector);
+            }
+            arcs.push(self.arc(
+                self.output,
+                pin,
+                TimingType::Combinational,
+                Some(sense),
+                None,
+                by_output,
+            ));
+        }
+
+        // Enable to output, on the opening edge
+        let mut tables = Vec::new();
+        for edge in [Edge::Rise, Edge::Fall] {
+            let before = !edge.to_level();
+            let mut vectors = Vec::new();
+            for row in
+                (0..self.data_rows()).filter(|&row| self.next[&(row, before)] == edge.to_level())
+            {
+                vectors.push(self.clocked(
+                    before,
+                    row,
+                    !open,
+                    edge_to(open),
+                    None,
+                    Some(edge.to_level()),
+                )?);
+            }
+            tables.push((edge, vectors));
+        }
+        let opening = if open {
+            TimingType::RisingEdge
+        } else {
+            TimingType::FallingEdge
+        };
+        arcs.push(self.arc(
+            self.output,
+            self.clock,
+            opening,
+            Some(Sense::NonUnate),
+            None,
+            tables,
+        ));
+
+        // Setup and hold on the closing edge
+        let (setup, hold) = if open {
+            (TimingType::SetupFalling, TimingType::HoldFalling)
+        } else {
+            (TimingType::SetupRising, TimingType::HoldRising)
+        };
+        arcs.extend(self.constraints(setup, hold)?);
+
+        // Pulse width of the open level
+        let mut vectors = Vec::new();
+        for state in [false, true] {
+            for row in (0..self.data_rows()).filter(|&row| self.next[&(row, state)] != state) {
+                vectors.push(self.clocked(state, row, !open, edge_to(open), None, Some(!state))?);
+            }
+        }
+        arcs.push(self.arc(
+            self.clock,
+            self.clock,
+            TimingType::MinPulseWidth,
+            None,
+            None,
+            vec![(edge_to(open), vectors)],
+        ));
+        Ok(arcs)
+    }
+
+    fn clock_gate(&self) -> Vec<Arc> {
+        let enable = &self.data[0];
+        let (clock, output) = (self.clock.to_string(), self.output.to_string());
+        let at = |clock: bool, enable_level: bool| self.levels(clock, enable_level as usize, &[]);
+        let vector = |preamble: Vec<Levels>,
+                      start: Levels,
+                      related_edge: Edge,
+                      constrained: Option<Edge>,
+                      output_edge: Option<Edge>,
+                      output_before: bool| Vector {
+            preamble,
+            start,
+            related: clock.clone(),
+            related_edge,
+            constrained: constrained.map(|edge| (enable.clone(), edge)),
+            output: output.clone(),
+            output_edge,
+            output_before,
+        };
+        let mut arcs = Vec::new();
+
+        // Clock to gated clock, with the enable latched high
+        let rise = vector(
+            vec![at(false, true)],
+            at(false, true),
+            Edge::Rise,
+            None,
+            Some(Edge::Rise),
+            false,
+        );
+        let fall: Vec<Vector> = [false, true]
+            .iter()
+            .map(|&level| {
+                vector(
+                    vec![at(false, true), at(true, true)],
+                    at(true, level),
+                    Edge::Fall,
+                    None,
+                    Some(Edge::Fall),
+                    true,
+                )
+            })
+            .collect();
+        arcs.push(self.arc(
+            &output,
+            &clock,
+            TimingType::Combinational,
+            Some(Sense::PositiveUnate),
+            None,
+            vec![(Edge::Rise, vec![rise]), (Edge::Fall, fall)],
+        ));
+
+        // Enable setup and hold on the rising clock
+        let enabling = vector(
+            vec![at(false, false)],
+            at(false, false),
+            Edge::Rise,
+            Some(Edge::Rise),
+            Some(Edge::Rise),
+            false,
+        );
+        let disabling = vector(
+            vec![at(false, true)],
+            at(false, true),
+            Edge::Rise,
+            Some(Edge::Fall),
+            None,
+            false,
+        );
+        arcs.push(self.arc(
+            enable,
+            &clock,
+            TimingType::SetupRising,
+            None,
+            None,
+            vec![(Edge::Rise, vec![enabling]), (Edge::Fall, vec![disabling])],
+        ));
+        let late_rise = vector(
+            vec![at(false, false)],
+            at(false, false),
+            Edge::Rise,
+            Some(Edge::Rise),
+            None,
+            false,
+        );
+        let late_fall = vector(
+            vec![at(false, true)],
+            at(false, true),
+            Edge::Rise,
+            Some(Edge::Fall),
+            Some(Edge::Rise),
+            false,
+        );
+        arcs.push(self.arc(
+            enable,
+            &clock,
+            TimingType::HoldRising,
+            None,
+            None,
+            vec![(Edge::Rise, vec![late_rise]), (Edge::Fall, vec![late_fall])],
+        ));
+
+        // Clock pulse widths with the enable latched high
+        let high = vector(
+            vec![at(false, true)],
+            at(false, true),
+            Edge::Rise,
+            None,
+            Some(Edge::Rise),
+            false,
+        );
+        let low = vector(
+            vec![at(false, true), at(true, true)],
+            at(true, true),
+            Edge::Fall,
+            None,
+            Some(Edge::Fall),
+            true,
+        );
+        arcs.push(self.arc(
+            &clock,
+            &clock,
+            TimingType::MinPulseWidth,
+            None,
+            None,
+            vec![(Edge::Rise, vec![high]), (Edge::Fall, vec![low])],
+        ));
+        arcs
+    }
+
+    /// Clear and preset arcs, with recovery, removal and the active pulse.
+    fn asynchronous(&self) -> Result<Vec<Arc>> {
+        let mut arcs = Vec::new();
+        let capture = self.closing_edge();
+        let rising = capture == Edge::Rise;
+        for entry in self.forcing {
+            let edge = edge_to(entry.output);
+            let assert_edge = edge_to(entry.active);
+            let release = edge_to(!entry.active);
+            let mut vectors = Vec::new();
+            for clock_level in [false, true] {
+                for row in 0..self.data_rows() {
+                    vectors.push(Vector {
+                        preamble: self.store(!entry.output)?,
+                        start: self.levels(clock_level, row, &[]),
+                        related: entry.pin.clone(),
+                        related_edge: assert_edge,
+                        constrained: None,
+                        output: self.output.to_string(),
+                        output_edge: Some(edge),
+                        output_before: !entry.output,
+                    });
+                }
+            }
+            let kind = if entry.output {
+                TimingType::Preset
+            } else {
+                TimingType::Clear
+            };
+            let sense = if entry.active == entry.output {
+                Sense::PositiveUnate
+            } else {
+                Sense::NegativeUnate
+            };
+            arcs.push(self.arc(
+                self.output,
+                &entry.pin,
+                kind,
+                Some(sense),
+                None,
+                vec![(edge, vectors.clone())],
+            ));
+
+            // Two histories: from the operating point, where a floating node
+            // inside the master keeps its leakage level, and after a clock
+            // pulse under the forced state, which charges it. In dfrtp_4 the
+            // first needs the longer removal.
+            let mut releases = Vec::new();
+            for row in
+                (0..self.data_rows()).filter(|&row| self.next[&(row, entry.output)] != entry.output)
+            {
+                let asserted = [(entry.pin.as_str(), entry.active)];
+                for preamble in [
+                    Vec::new(),
+                    vec![self.levels(!self.open_master, row, &asserted)],
+                ] {
+                    releases.push(Vector {
+                        preamble,
+                        start: self.levels(self.open_master, row, &asserted),
+                        related: self.clock.to_string(),
+                        related_edge: capture,
+                        constrained: Some((entry.pin.clone(), release)),
+                        output: self.output.to_string(),
+                        output_edge: Some(edge_to(!entry.output)),
+                        output_before: entry.output,
+                    });
+                }
+            }
+            let (recovery, removal) = if rising {
+                (TimingType::RecoveryRising, TimingType::RemovalRising)
+            } else {
+                (TimingType::RecoveryFalling, TimingType::RemovalFalling)
+            };
+            arcs.push(self.arc(
+                &entry.pin,
+                self.clock,
+                recovery,
+                None,
+                None,
+                vec![(release, releases.clone())],
+            ));
+            let kept = releases
+                .into_iter()
+                .map(|vector| Vector {
+                    output_edge: None,
+                    ..vector
+                })
+                .collect();
+            arcs.push(self.arc(
+                &entry.pin,
+                self.clock,
+                removal,
+                None,
+                None,
+                vec![(release, kept)],
+            ));
+            arcs.push(self.arc(
+                &entry.pin,
+                &entry.pin,
+                TimingType::MinPulseWidth,
+                None,
+                None,
+                vec![(assert_edge, vectors)],
+            ));
         }
         Ok(arcs)
     }
@@ -1120,38 +1480,41 @@ impl Arcs<'_, '_> {
         };
 
         let related = (vector.related.clone(), vector.related_edge.to_level());
-        let (passing, failing) = match (&vector.constrained, arc.timing_type) {
-            (
-                Some((pin, edge)),
-                TimingType::SetupRising
+        let leads = matches!(
+            arc.timing_type,
+            TimingType::SetupRising
                 | TimingType::SetupFalling
                 | TimingType::RecoveryRising
-                | TimingType::RecoveryFalling,
-            ) => {
+                | TimingType::RecoveryFalling
+        );
+        let (passing, failing) = match &vector.constrained {
+            Some((pin, edge)) => {
                 let constrained = (pin.clone(), edge.to_level());
+                let (first, second) = if leads {
+                    (constrained, related)
+                } else {
+                    (related, constrained)
+                };
                 (
-                    vec![constrained.clone(), related.clone()],
-                    Some(vec![related, constrained]),
+                    vec![first.clone(), second.clone()],
+                    Some(vec![second, first]),
                 )
             }
-            (Some((pin, edge)), _) => {
-                let constrained = (pin.clone(), edge.to_level());
-                (
-                    vec![related.clone(), constrained.clone()],
-                    Some(vec![constrained, related]),
-                )
-            }
-            (None, TimingType::MinPulseWidth) => (
+            None if arc.timing_type == TimingType::MinPulseWidth => (
                 vec![
                     related.clone(),
                     (vector.related.clone(), !vector.related_edge.to_level()),
                 ],
                 None,
             ),
-            (None, _) => (vec![related], None),
+            None => (vec![related], None),
         };
 
+        // A clock gate's output follows the clock back at the end of a pulse
+        let pulse_returns =
+            self.kind == Kind::ClockGate && arc.timing_type == TimingType::MinPulseWidth;
         let expected = Value::from_bool(match vector.output_edge {
+            Some(_) if pulse_returns => vector.output_before,
             Some(edge) => edge.to_level(),
             None => vector.output_before,
         });
@@ -1167,7 +1530,11 @@ impl Arcs<'_, '_> {
         }
         if let Some(failing) = failing {
             if replay(&failing)? == expected {
-                bail!("{}: {} ends the same with the edges in either order, so the vector does not sensitise the check", label(), vector.output);
+                bail!(
+                    "{}: {} ends the same with the edges in either order, so the vector does not sensitise the check",
+                    label(),
+                    vector.output
+                );
             }
         }
         Ok(())
