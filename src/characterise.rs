@@ -346,6 +346,25 @@ fn liberty_cell(
             out.max_transition = Some(max_transition);
         }
 
+        // Clock-gate roles, and the gated clock as a function of the latch
+        if let Sequential::ClockGate {
+            clock,
+            enable,
+            output,
+        } = &cell.sequential
+        {
+            out.clock_gate = if pin.name == *clock {
+                Some(writer::ClockGatePin::Clock)
+            } else if pin.name == *enable {
+                Some(writer::ClockGatePin::Enable)
+            } else if pin.name == *output {
+                out.state_function = out.function.take();
+                Some(writer::ClockGatePin::Out)
+            } else {
+                None
+            };
+        }
+
         for (arc_index, arc) in cell
             .arcs
             .iter()
@@ -393,6 +412,11 @@ fn liberty_cell(
             }
         }
         pins.push(out);
+    }
+    if let Sequential::ClockGate { .. } = &cell.sequential {
+        let mut node = writer::Pin::new("M0", Direction::Internal);
+        node.internal_node = Some("M0".into());
+        pins.push(node);
     }
 
     let state = match &cell.sequential {

@@ -236,3 +236,256 @@ fn dfrtp_4_removal_is_searched_from_both_histories() {
         assert_eq!(preambles, vec![0, 1], "{:?}", kind);
     }
 }
+
+fn kit_cell(name: &str) -> logic::Cell {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the process kits");
+    let path =
+        Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+    let subckt = netlist::read_file(&path, name).unwrap();
+    let wells = BTreeMap::from([
+        ("VPB".to_string(), "VPWR".to_string()),
+        ("VNB".to_string(), "VGND".to_string()),
+    ]);
+    logic::read_cell(&subckt, &["VPWR".into()], &["VGND".into()], &wells)
+        .unwrap()
+        .2
+}
+
+fn arc_keys(
+    cell: &logic::Cell,
+) -> Vec<(String, String, TimingType, Option<Sense>, Option<String>)> {
+    let mut keys: Vec<_> = cell
+        .arcs
+        .iter()
+        .map(|arc| {
+            (
+                arc.related_pin.clone(),
+                arc.pin.clone(),
+                arc.timing_type,
+                arc.sense,
+                arc.when.clone(),
+            )
+        })
+        .collect();
+    keys.sort();
+    keys
+}
+
+fn key(
+    related: &str,
+    pin: &str,
+    kind: TimingType,
+    sense: Option<Sense>,
+    when: Option<&str>,
+) -> (String, String, TimingType, Option<Sense>, Option<String>) {
+    (
+        related.into(),
+        pin.into(),
+        kind,
+        sense,
+        when.map(String::from),
+    )
+}
+
+#[test]
+fn sdfxtp_1_is_a_scan_flip_flop_with_two_loops() {
+    let cell = kit_cell("sky130_fd_sc_hd__sdfxtp_1");
+    assert_eq!(
+        cell.sequential,
+        Sequential::Ff {
+            clocked_on: "CLK".into(),
+            next_state: "(D&!SCE) | (SCD&SCE)".into(),
+            clear: None,
+            preset: None
+        }
+    );
+    let keys = arc_keys(&cell);
+    assert!(keys.contains(&key(
+        "CLK",
+        "D",
+        TimingType::SetupRising,
+        None,
+        Some("!SCE")
+    )));
+    assert!(keys.contains(&key(
+        "CLK",
+        "SCD",
+        TimingType::HoldRising,
+        None,
+        Some("SCE")
+    )));
+    assert!(keys.contains(&key(
+        "CLK",
+        "SCE",
+        TimingType::SetupRising,
+        None,
+        Some("(D&!SCD) | (!D&SCD)")
+    )));
+    assert!(keys.contains(&key(
+        "CLK",
+        "Q",
+        TimingType::RisingEdge,
+        Some(Sense::NonUnate),
+        None
+    )));
+    // Capturing 1 and capturing 0 through SCE are both searched
+    let sce = cell
+        .arcs
+        .iter()
+        .find(|arc| arc.pin == "SCE" && arc.timing_type == TimingType::SetupRising)
+        .unwrap();
+    for (_, vectors) in &sce.tables {
+        assert_eq!(vectors.len(), 2);
+    }
+}
+
+#[test]
+fn edfxtp_1_feeds_its_state_back_through_the_hold_mux() {
+    let root = std::env::var("PDK_ROOT").unwrap();
+    let path =
+        Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+    let subckt = netlist::read_file(&path, "sky130_fd_sc_hd__edfxtp_1").unwrap();
+    let wells = BTreeMap::from([
+        ("VPB".to_string(), "VPWR".to_string()),
+        ("VNB".to_string(), "VGND".to_string()),
+    ]);
+    let (_, levels, cell) =
+        logic::read_cell(&subckt, &["VPWR".into()], &["VGND".into()], &wells).unwrap();
+    // Three broken edges, two of them on the slave's output net
+    assert_eq!(levels.broken.len(), 3);
+    assert_eq!(
+        cell.sequential,
+        Sequential::Ff {
+            clocked_on: "CLK".into(),
+            next_state: "(D&DE) | (!DE&IQ)".into(),
+            clear: None,
+            preset: None
+        }
+    );
+    let keys = arc_keys(&cell);
+    assert!(keys.contains(&key("CLK", "D", TimingType::SetupRising, None, Some("DE"))));
+    assert!(keys.contains(&key("CLK", "DE", TimingType::HoldRising, None, None)));
+    // DE's tables hold both stored states, and some passes keep the output
+    let de = cell
+        .arcs
+        .iter()
+        .find(|arc| arc.pin == "DE" && arc.timing_type == TimingType::SetupRising)
+        .unwrap();
+    assert!(de.tables.iter().all(|(_, vectors)| vectors.len() == 2));
+}
+
+#[test]
+fn dlxtp_1_is_a_transparent_high_latch() {
+    let cell = kit_cell("sky130_fd_sc_hd__dlxtp_1");
+    assert_eq!(
+        cell.sequential,
+        Sequential::Latch {
+            enable: "GATE".into(),
+            data_in: "D".into(),
+            clear: None,
+            preset: None
+        }
+    );
+    assert_eq!(arc_keys(&cell), {
+        let mut expected = vec![
+            key(
+                "D",
+                "Q",
+                TimingType::Combinational,
+                Some(Sense::PositiveUnate),
+                None,
+            ),
+            key(
+                "GATE",
+                "Q",
+                TimingType::RisingEdge,
+                Some(Sense::NonUnate),
+                None,
+            ),
+            key("GATE", "D", TimingType::SetupFalling, None, None),
+            key("GATE", "D", TimingType::HoldFalling, None, None),
+            key("GATE", "GATE", TimingType::MinPulseWidth, None, None),
+        ];
+        expected.sort();
+        expected
+    });
+    // A latch hold keeps the captured value, so it has no output edge
+    let hold = cell
+        .arcs
+        .iter()
+        .find(|arc| arc.timing_type == TimingType::HoldFalling)
+        .unwrap();
+    assert!(hold
+        .tables
+        .iter()
+        .all(|(_, vectors)| vectors.iter().all(|vector| vector.output_edge.is_none())));
+}
+
+#[test]
+fn dlclkp_1_is_a_latch_posedge_clock_gate() {
+    let cell = kit_cell("sky130_fd_sc_hd__dlclkp_1");
+    assert_eq!(
+        cell.sequential,
+        Sequential::ClockGate {
+            clock: "CLK".into(),
+            enable: "GATE".into(),
+            output: "GCLK".into()
+        }
+    );
+    assert_eq!(arc_keys(&cell), {
+        let mut expected = vec![
+            key(
+                "CLK",
+                "GCLK",
+                TimingType::Combinational,
+                Some(Sense::PositiveUnate),
+                None,
+            ),
+            key("CLK", "GATE", TimingType::SetupRising, None, None),
+            key("CLK", "GATE", TimingType::HoldRising, None, None),
+            key("CLK", "CLK", TimingType::MinPulseWidth, None, None),
+        ];
+        expected.sort();
+        expected
+    });
+    // Disabling setup passes only when GCLK stays low
+    let setup = cell
+        .arcs
+        .iter()
+        .find(|arc| arc.timing_type == TimingType::SetupRising)
+        .unwrap();
+    let disabling = &setup
+        .tables
+        .iter()
+        .find(|(edge, _)| *edge == Edge::Fall)
+        .unwrap()
+        .1[0];
+    assert_eq!(disabling.output_edge, None);
+    assert!(!disabling.output_before);
+}
+
+#[test]
+fn preset_and_clear_arcs_have_one_edge_each() {
+    let preset = kit_cell("sky130_fd_sc_hd__dfstp_2");
+    let arc = preset
+        .arcs
+        .iter()
+        .find(|arc| arc.timing_type == TimingType::Preset)
+        .unwrap();
+    assert_eq!(arc.sense, Some(Sense::NegativeUnate));
+    assert_eq!(
+        arc.tables.iter().map(|table| table.0).collect::<Vec<_>>(),
+        vec![Edge::Rise]
+    );
+    let (_, _, clear) = dfrtp_4();
+    let arc = clear
+        .arcs
+        .iter()
+        .find(|arc| arc.timing_type == TimingType::Clear)
+        .unwrap();
+    assert_eq!(arc.sense, Some(Sense::PositiveUnate));
+    assert_eq!(
+        arc.tables.iter().map(|table| table.0).collect::<Vec<_>>(),
+        vec![Edge::Fall]
+    );
+}
