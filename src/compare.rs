@@ -2,14 +2,16 @@
 // compare.rs   discovered arcs against a shipped Liberty
 // ---------------------------------------------------------------------------
 
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::{BTreeMap, BTreeSet, VecDeque};
 use std::fmt;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::logic;
+use crate::netlist;
 use crate::report::TextTable;
+use crate::spec::Spec;
 
 /// The metadata of one `timing` group, the only part of a Liberty that the
 /// comparison reads.
@@ -871,9 +873,9 @@ pub fn findings_table(cell: &str, findings: &[Finding]) -> String {
     let mut table = TextTable::new(&["Arc", "Discovered", "Shipped"]);
     for finding in findings {
         table.row(vec![
-            finding.arc(),
-            side(&finding.discovered),
-            side(&finding.shipped),
+            escape(&finding.arc()),
+            escape(&side(&finding.discovered)),
+            escape(&side(&finding.shipped)),
         ]);
     }
     out.push_str(&table.markdown());
@@ -890,6 +892,640 @@ fn side(key: &Option<ArcKey>) -> String {
             .as_ref()
             .map_or("no when".to_string(), |when| format!("when {when}")),
     );
-    // A bar inside a cell would end it.
-    parts.join(", ").replace('|', "\\|")
+    parts.join(", ")
+}
+
+/// A bar inside a table cell would end it.
+fn escape(text: &str) -> String {
+    text.replace('|', "\\|")
+}
+
+// ---------------------------------------------------------------------------
+// Comparison over a specification
+// ---------------------------------------------------------------------------
+
+/// Specification, corner, arc source and cells of one comparison, as its
+/// command line gives them.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Scope {
+    pub spec: PathBuf,
+    pub corner: String,
+    /// Written Liberty read in place of recognition
+    pub liberty: Option<PathBuf>,
+    /// Every cell of the specification when empty
+    pub cells: Vec<String>,
+}
+
+impl Scope {
+    /// The scope with its relative paths taken from `root`.
+    pub fn resolved(&self, root: &Path) -> Scope {
+        Scope {
+            spec: root.join(&self.spec),
+            liberty: self.liberty.as_ref().map(|path| root.join(path)),
+            ..self.clone()
+        }
+    }
+
+    /// The `sunode compare` command that writes this scope's report to `report`.
+    pub fn command(&self, report: &Path) -> Result<String> {
+        let mut words = vec![
+            "sunode".to_string(),
+            "compare".to_string(),
+            "--spec".to_string(),
+            word(&self.spec.to_string_lossy())?,
+            "--corner".to_string(),
+            word(&self.corner)?,
+        ];
+        if let Some(liberty) = &self.liberty {
+            words.push("--liberty".to_string());
+            words.push(word(&liberty.to_string_lossy())?);
+        }
+        words.push("--write".to_string());
+        words.push(word(&report.to_string_lossy())?);
+        for cell in &self.cells {
+            words.push(word(cell)?);
+        }
+        Ok(words.join(" "))
+    }
+
+    /// The scope of a command that `command` wrote.
+    pub fn from_command(text: &str) -> Result<Scope> {
+        let mut words = text.split_whitespace();
+        if words.next() != Some("sunode") || words.next() != Some("compare") {
+            bail!("`{text}` is not a sunode compare command");
+        }
+        let mut spec = None;
+        let mut corner = None;
+        let mut liberty = None;
+        let mut report = None;
+        let mut cells = Vec::new();
+        while let Some(word) = words.next() {
+            let slot = match word {
+                "--spec" => &mut spec,
+                "--corner" => &mut corner,
+                "--liberty" => &mut liberty,
+                "--write" => &mut report,
+                flag if flag.starts_with('-') => bail!("`{text}` has the unknown option {flag}"),
+                cell => {
+                    cells.push(cell.to_string());
+                    continue;
+                }
+            };
+            let value = words
+                .next()
+                .ok_or_else(|| anyhow!("`{text}` gives no value to {word}"))?;
+            if slot.replace(value.to_string()).is_some() {
+                bail!("`{text}` gives {word} twice");
+            }
+        }
+        let (Some(spec), Some(corner), Some(_)) = (spec, corner, report) else {
+            bail!("`{text}` lacks one of --spec, --corner and --write");
+        };
+        Ok(Scope {
+            spec: PathBuf::from(spec),
+            corner,
+            liberty: liberty.map(PathBuf::from),
+            cells,
+        })
+    }
+}
+
+/// The report's command line is split at blanks, so it cannot carry them.
+fn word(text: &str) -> Result<String> {
+    if text.is_empty() || text.contains(char::is_whitespace) || text.contains('`') {
+        bail!("`{text}` cannot stand in a report's command line");
+    }
+    Ok(text.to_string())
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Outcome {
+    Compared(Vec<Finding>),
+    /// Recognition failed with this error text
+    Unrecognised(String),
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct CellOutcome {
+    pub cell: String,
+    pub outcome: Outcome,
+}
+
+impl CellOutcome {
+    /// The findings as the report lists them.
+    pub fn entries(&self) -> Vec<Entry> {
+        match &self.outcome {
+            Outcome::Compared(findings) => findings.iter().map(Entry::from_finding).collect(),
+            Outcome::Unrecognised(error) => vec![Entry::Unrecognised(error.clone())],
+        }
+    }
+}
+
+pub struct Comparison {
+    /// Kit Liberty that was read
+    pub shipped: PathBuf,
+    pub cells: Vec<CellOutcome>,
+}
+
+/// Compares every cell of the scope with the kit Liberty of its corner. A
+/// cell that recognition rejects is an outcome of its own; a file that cannot
+/// be read fails the whole comparison.
+pub fn run(scope: &Scope) -> Result<Comparison> {
+    let spec = Spec::read(&scope.spec)?;
+    let corner = spec.corner(&scope.corner)?.clone();
+    let shipped_path = spec.liberty_header(&corner)?;
+    let names = if scope.cells.is_empty() {
+        spec.cells.clone()
+    } else {
+        scope.cells.clone()
+    };
+    let mut seen = BTreeSet::new();
+    let mut cells = Vec::new();
+    for name in names {
+        if !seen.insert(name.clone()) {
+            bail!("cell {name} is named twice");
+        }
+        let shipped = liberty_arcs(&shipped_path, &name)?;
+        let discovered = match &scope.liberty {
+            Some(path) => Ok(liberty_arcs(path, &name)?),
+            None => {
+                let subckt = netlist::read_file(&spec.netlist()?, &name)?;
+                logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
+                    .map(|(_, _, cell)| discovered_arcs(&cell))
+            }
+        };
+        let outcome = match discovered {
+            Ok(arcs) => Outcome::Compared(differences(&arcs, &shipped)),
+            Err(error) => Outcome::Unrecognised(one_line(&format!("{error:#}"))),
+        };
+        cells.push(CellOutcome {
+            cell: name,
+            outcome,
+        });
+    }
+    Ok(Comparison {
+        shipped: shipped_path,
+        cells,
+    })
+}
+
+fn one_line(text: &str) -> String {
+    text.split_whitespace().collect::<Vec<_>>().join(" ")
+}
+
+// ---------------------------------------------------------------------------
+// Findings report
+// ---------------------------------------------------------------------------
+
+/// Reason that a rewrite gives to a finding the report did not list.
+pub const NOT_EXPLAINED: &str = "not yet explained";
+
+const TITLE: &str = "# Arc findings of ";
+const COMMAND_START: &str = "This report is generated by `";
+const ARC_HEADER: [&str; 4] = ["Arc", "Discovered", "Shipped", "Reason"];
+const ERROR_HEADER: [&str; 2] = ["Recognition error", "Reason"];
+
+/// A finding as the report lists it. Its text is its key, so a rewrite can
+/// find the reason again.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Entry {
+    Arc {
+        arc: String,
+        discovered: String,
+        shipped: String,
+    },
+    Unrecognised(String),
+}
+
+impl Entry {
+    pub fn from_finding(finding: &Finding) -> Entry {
+        Entry::Arc {
+            arc: finding.arc(),
+            discovered: side(&finding.discovered),
+            shipped: side(&finding.shipped),
+        }
+    }
+}
+
+impl fmt::Display for Entry {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            Entry::Arc {
+                arc,
+                discovered,
+                shipped,
+            } => write!(
+                formatter,
+                "{arc}, discovered {discovered}, shipped {shipped}"
+            ),
+            Entry::Unrecognised(error) => write!(formatter, "recognition fails: {error}"),
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Listed {
+    pub entry: Entry,
+    pub reason: String,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct ReportCell {
+    pub cell: String,
+    pub listed: Vec<Listed>,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Report {
+    pub scope: Scope,
+    pub cells: Vec<ReportCell>,
+}
+
+fn unexplained(reason: &str) -> bool {
+    reason
+        .trim()
+        .trim_end_matches('.')
+        .eq_ignore_ascii_case(NOT_EXPLAINED)
+}
+
+/// The report for `comparison`, with the reason that `old` gives each finding
+/// that it still lists and `NOT_EXPLAINED` for the others.
+pub fn report_text(
+    scope: &Scope,
+    report: &Path,
+    comparison: &Comparison,
+    old: Option<&Report>,
+) -> Result<String> {
+    let mut reasons: BTreeMap<(String, Entry), VecDeque<String>> = BTreeMap::new();
+    for cell in old.iter().flat_map(|old| &old.cells) {
+        for listed in &cell.listed {
+            reasons
+                .entry((cell.cell.clone(), listed.entry.clone()))
+                .or_default()
+                .push_back(listed.reason.clone());
+        }
+    }
+
+    // Introduction
+    let spec = scope.spec.to_string_lossy();
+    let command = scope.command(report)?;
+    let source = match &scope.liberty {
+        Some(path) => format!(
+            "The arc set of each cell in the written Liberty {}",
+            path.display()
+        ),
+        None => "The arc set that recognition finds in each cell's kit netlist".to_string(),
+    };
+    let mut out = format!("{TITLE}{spec}\n\n{COMMAND_START}{command}`.\n\n");
+    out.push_str(&format!(
+        "{source} is compared with the kit's shipped Liberty at {corner} (the file that \
+         `kit.liberty_header` of {spec} names) on related pin, pin, timing type, sense and \
+         `when`. Only the arc metadata of the shipped Liberty is read. Every difference is a \
+         finding, and a cell that cannot be recognised is a finding with its error text.\n\n",
+        corner = scope.corner
+    ));
+    out.push_str(&format!(
+        "The reasons are not generated. A rewrite keeps the reason of every finding that is \
+         still found, and a new finding gets the reason \"{NOT_EXPLAINED}\". \
+         `sunode compare --check {report}` repeats the comparison and fails on a finding that \
+         is not listed here, on a listed finding that is no longer found and on a reason that \
+         is {NOT_EXPLAINED}.\n",
+        report = report.display()
+    ));
+
+    // One section per cell
+    for (index, cell) in comparison.cells.iter().enumerate() {
+        let name = &cell.cell;
+        out.push_str(&format!("\n## {}. {name}\n\n", index + 1));
+        let mut reason = |entry: &Entry| {
+            reasons
+                .get_mut(&(name.clone(), entry.clone()))
+                .and_then(VecDeque::pop_front)
+                .unwrap_or_else(|| NOT_EXPLAINED.to_string())
+        };
+        match &cell.outcome {
+            Outcome::Compared(findings) if findings.is_empty() => {
+                out.push_str(&format!("{}\n", same_arcs(name)));
+            }
+            Outcome::Compared(findings) => {
+                let count = match findings.len() {
+                    1 => "one arc difference".to_string(),
+                    count => format!("{count} arc differences"),
+                };
+                out.push_str(&format!(
+                    "Cell {name} has {count} with the shipped Liberty, given below with their reasons.\n\n"
+                ));
+                let mut table = TextTable::new(&ARC_HEADER);
+                for entry in cell.entries() {
+                    let Entry::Arc {
+                        arc,
+                        discovered,
+                        shipped,
+                    } = &entry
+                    else {
+                        unreachable!("compared cells list arcs")
+                    };
+                    table.row(vec![
+                        escape(arc),
+                        escape(discovered),
+                        escape(shipped),
+                        escape(&reason(&entry)),
+                    ]);
+                }
+                out.push_str(&table.markdown());
+            }
+            Outcome::Unrecognised(error) => {
+                out.push_str(&format!(
+                    "Recognition of {name} fails, so its arcs are not compared. The error is given below with its reason.\n\n"
+                ));
+                let mut table = TextTable::new(&ERROR_HEADER);
+                let entry = Entry::Unrecognised(error.clone());
+                table.row(vec![escape(error), escape(&reason(&entry))]);
+                out.push_str(&table.markdown());
+            }
+        }
+    }
+    Ok(out)
+}
+
+fn same_arcs(cell: &str) -> String {
+    format!("Cell {cell} has the same arcs as the shipped Liberty.")
+}
+
+pub fn read_report(path: &Path) -> Result<Report> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("cannot read findings report {}", path.display()))?;
+    parse_report(&text).with_context(|| format!("findings report {}", path.display()))
+}
+
+/// Reads a report back. Anything that `report_text` would not have written
+/// around the tables, a table of another shape, a row with an empty column or
+/// a cell given twice fails.
+pub fn parse_report(text: &str) -> Result<Report> {
+    let lines: Vec<(usize, &str)> = text
+        .lines()
+        .enumerate()
+        .map(|(index, line)| (index + 1, line.trim_end()))
+        .collect();
+
+    // Title and command
+    match lines.first() {
+        Some((_, line)) if line.starts_with(TITLE) => {}
+        Some((_, line)) => bail!("line 1: `{line}` is not the report's title"),
+        None => bail!("the report is empty"),
+    }
+    let mut scope = None;
+    let mut at = 1;
+    while at < lines.len() && !lines[at].1.starts_with("## ") {
+        let (number, line) = lines[at];
+        if let Some(command) = line.strip_prefix(COMMAND_START) {
+            let command = command
+                .strip_suffix("`.")
+                .ok_or_else(|| anyhow!("line {number}: the command is not closed by `."))?;
+            if scope.is_some() {
+                bail!("line {number}: a second command");
+            }
+            scope = Some(Scope::from_command(command).with_context(|| format!("line {number}"))?);
+        } else if line.starts_with('|') || line.starts_with('#') {
+            bail!("line {number}: `{line}` stands before the first cell");
+        }
+        at += 1;
+    }
+    let scope = scope.ok_or_else(|| anyhow!("no line gives the command that wrote the report"))?;
+
+    // Cell sections
+    let mut cells: Vec<ReportCell> = Vec::new();
+    while at < lines.len() {
+        let (number, heading) = lines[at];
+        let expected = format!("## {}. ", cells.len() + 1);
+        let cell = heading
+            .strip_prefix(&expected)
+            .filter(|cell| !cell.is_empty() && !cell.contains(char::is_whitespace))
+            .ok_or_else(|| anyhow!("line {number}: `{heading}` is not a heading `{expected}CELL`"))?
+            .to_string();
+        if cells.iter().any(|other| other.cell == cell) {
+            bail!("line {number}: cell {cell} is given a second time");
+        }
+        at += 1;
+
+        let end = lines[at..]
+            .iter()
+            .position(|(_, line)| line.starts_with('#'))
+            .map_or(lines.len(), |offset| at + offset);
+        let listed = read_section(&cell, number, &lines[at..end])?;
+        cells.push(ReportCell { cell, listed });
+        at = end;
+    }
+    if cells.is_empty() {
+        bail!("the report lists no cell");
+    }
+    Ok(Report { scope, cells })
+}
+
+fn read_section(cell: &str, heading: usize, lines: &[(usize, &str)]) -> Result<Vec<Listed>> {
+    let same = same_arcs(cell);
+    let mut said_same = false;
+    let mut tables = Vec::new();
+    let mut at = 0;
+    while at < lines.len() {
+        let (number, line) = lines[at];
+        if line.starts_with('|') {
+            let length = lines[at..]
+                .iter()
+                .position(|(_, line)| !line.starts_with('|'))
+                .unwrap_or(lines.len() - at);
+            tables.push(read_table(&lines[at..at + length])?);
+            at += length;
+            continue;
+        }
+        if line == same {
+            said_same = true;
+        } else if line.starts_with("Cell ") && line.contains(" the same arcs ") {
+            bail!("line {number}: `{line}` names another cell");
+        }
+        at += 1;
+    }
+
+    match (said_same, tables.len()) {
+        (true, 0) => Ok(Vec::new()),
+        (false, 1) => Ok(tables.pop().unwrap_or_default()),
+        (true, _) => bail!("section of line {heading}: cell {cell} has the same arcs and a table"),
+        (false, 0) => {
+            bail!("section of line {heading}: cell {cell} has neither a table nor the same arcs")
+        }
+        (false, count) => bail!("section of line {heading}: cell {cell} has {count} tables"),
+    }
+}
+
+fn read_table(lines: &[(usize, &str)]) -> Result<Vec<Listed>> {
+    let (number, header) = lines[0];
+    let header = split_row(number, header)?;
+    let arcs = header == ARC_HEADER;
+    if !arcs && header != ERROR_HEADER {
+        bail!("line {number}: a table headed {header:?}");
+    }
+    let rule = lines.get(1).map(|(_, line)| *line).unwrap_or("");
+    if !rule.starts_with('|') || !rule.chars().all(|symbol| "|-: ".contains(symbol)) {
+        bail!(
+            "line {}: the table's header has no rule below it",
+            number + 1
+        );
+    }
+    if lines.len() < 3 {
+        bail!("line {number}: a table with no rows");
+    }
+    if !arcs && lines.len() > 3 {
+        bail!("line {number}: a recognition error table with more than one row");
+    }
+
+    let mut listed = Vec::new();
+    for &(number, line) in &lines[2..] {
+        let columns = split_row(number, line)?;
+        if columns.len() != header.len() {
+            bail!(
+                "line {number}: {} columns under a header of {}",
+                columns.len(),
+                header.len()
+            );
+        }
+        if let Some(empty) = columns.iter().position(String::is_empty) {
+            bail!("line {number}: the {} column is empty", header[empty]);
+        }
+        let mut columns = columns.into_iter();
+        let mut next = || columns.next().unwrap_or_default();
+        let entry = if arcs {
+            Entry::Arc {
+                arc: next(),
+                discovered: next(),
+                shipped: next(),
+            }
+        } else {
+            Entry::Unrecognised(next())
+        };
+        listed.push(Listed {
+            entry,
+            reason: next(),
+        });
+    }
+    Ok(listed)
+}
+
+/// The columns of a Markdown table row, with `\|` read as a bar.
+fn split_row(number: usize, line: &str) -> Result<Vec<String>> {
+    let inner = line
+        .strip_prefix('|')
+        .and_then(|line| line.strip_suffix('|'))
+        .filter(|inner| !inner.ends_with('\\'))
+        .ok_or_else(|| anyhow!("line {number}: `{line}` is not a table row"))?;
+    let mut columns = vec![String::new()];
+    let mut chars = inner.chars().peekable();
+    while let Some(symbol) = chars.next() {
+        match symbol {
+            '\\' if chars.peek() == Some(&'|') => {
+                chars.next();
+                columns.last_mut().unwrap().push('|');
+            }
+            '|' => columns.push(String::new()),
+            other => columns.last_mut().unwrap().push(other),
+        }
+    }
+    Ok(columns
+        .into_iter()
+        .map(|column| column.trim().to_string())
+        .collect())
+}
+
+// ---------------------------------------------------------------------------
+// Report check
+// ---------------------------------------------------------------------------
+
+/// Outcome of a check: one line per cell that matches its section, and one
+/// problem per finding that does not.
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub struct Check {
+    pub lines: Vec<String>,
+    pub problems: Vec<String>,
+}
+
+impl Check {
+    pub fn passed(&self) -> bool {
+        self.problems.is_empty()
+    }
+}
+
+/// Holds a fresh comparison against the report. Findings are matched by their
+/// text, whatever their order, and a finding listed twice must be found twice.
+pub fn check(report: &Report, cells: &[CellOutcome]) -> Check {
+    let mut result = Check::default();
+
+    for fresh in cells {
+        let name = &fresh.cell;
+        let Some(section) = report.cells.iter().find(|section| &section.cell == name) else {
+            for entry in fresh.entries() {
+                result.problems.push(format!(
+                    "{name}: not listed, as the report has no section for the cell: {entry}"
+                ));
+            }
+            continue;
+        };
+
+        let mut listed: BTreeMap<&Entry, Vec<&str>> = BTreeMap::new();
+        for row in &section.listed {
+            listed.entry(&row.entry).or_default().push(&row.reason);
+        }
+        let entries = fresh.entries();
+        let mut found: BTreeMap<&Entry, usize> = BTreeMap::new();
+        for entry in &entries {
+            *found.entry(entry).or_default() += 1;
+        }
+
+        let before = result.problems.len();
+        for (entry, count) in &found {
+            let reasons = listed.get(entry).map_or(&[][..], Vec::as_slice);
+            for _ in reasons.len()..*count {
+                result.problems.push(format!("{name}: not listed: {entry}"));
+            }
+            for reason in reasons.iter().take(*count) {
+                if unexplained(reason) {
+                    result
+                        .problems
+                        .push(format!("{name}: {NOT_EXPLAINED}: {entry}"));
+                }
+            }
+        }
+        for (entry, reasons) in &listed {
+            let count = found.get(entry).copied().unwrap_or(0);
+            for _ in count..reasons.len() {
+                result
+                    .problems
+                    .push(format!("{name}: listed but no longer found: {entry}"));
+            }
+        }
+
+        if result.problems.len() == before {
+            result.lines.push(match &fresh.outcome {
+                Outcome::Compared(findings) if findings.is_empty() => {
+                    format!("{name}: same arcs as the shipped Liberty")
+                }
+                Outcome::Compared(findings) => {
+                    format!(
+                        "{name}: {} differences, listed with reasons",
+                        findings.len()
+                    )
+                }
+                Outcome::Unrecognised(_) => format!("{name}: recognition fails as listed"),
+            });
+        }
+    }
+
+    for section in &report.cells {
+        if !cells.iter().any(|fresh| fresh.cell == section.cell) {
+            result.problems.push(format!(
+                "{}: listed but not compared, with {} findings",
+                section.cell,
+                section.listed.len()
+            ));
+        }
+    }
+    result
 }

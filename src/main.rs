@@ -57,6 +57,13 @@ enum Command {
         /// Read the arcs from this written Liberty instead of recognising them
         #[arg(long)]
         liberty: Option<PathBuf>,
+        /// Write the findings report, keeping the reasons of the one already there
+        #[arg(long, conflicts_with = "check")]
+        write: Option<PathBuf>,
+        /// Repeat the comparison of a findings report and fail on any unlisted,
+        /// stale or unexplained finding
+        #[arg(long, conflicts_with_all = ["spec", "corner", "liberty", "cells"])]
+        check: Option<PathBuf>,
         /// Cell names; every cell of the specification when none is given
         cells: Vec<String>,
     },
@@ -92,42 +99,82 @@ fn characterise(spec_path: &PathBuf, jobs: Option<usize>, report: Option<&PathBu
     Ok(())
 }
 
-fn compare(
-    spec: &PathBuf,
-    corner: &str,
-    liberty: Option<&PathBuf>,
-    cells: &[String],
-) -> Result<()> {
-    let spec = Spec::read(spec)?;
-    let corner = spec.corner(corner)?.clone();
-    let shipped_path = spec.liberty_header(&corner)?;
-    let cells = if cells.is_empty() {
-        spec.cells.clone()
-    } else {
-        cells.to_vec()
-    };
+fn compare(scope: &compare::Scope) -> Result<()> {
+    let comparison = compare::run(scope)?;
     let mut differ = 0;
-    for name in &cells {
-        let discovered = match liberty {
-            Some(path) => compare::liberty_arcs(path, name)?,
-            None => {
-                let subckt = netlist::read_file(&spec.netlist()?, name)?;
-                let (_, _, cell) =
-                    logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
-                        .with_context(|| format!("recognising {}", name))?;
-                compare::discovered_arcs(&cell)
+    let mut failed = Vec::new();
+    for cell in &comparison.cells {
+        match &cell.outcome {
+            compare::Outcome::Compared(findings) => {
+                differ += findings.len();
+                println!("{}", compare::findings_table(&cell.cell, findings));
             }
-        };
-        let shipped = compare::liberty_arcs(&shipped_path, name)?;
-        let findings = compare::differences(&discovered, &shipped);
-        differ += findings.len();
-        println!("{}", compare::findings_table(name, &findings));
+            compare::Outcome::Unrecognised(error) => {
+                println!("Recognition of {} fails: {}\n", cell.cell, error);
+                failed.push(cell.cell.clone());
+            }
+        }
     }
     eprintln!(
         "sunode: {} cells compared with {}, {} differences",
-        cells.len(),
-        shipped_path.display(),
+        comparison.cells.len(),
+        comparison.shipped.display(),
         differ
+    );
+    anyhow::ensure!(
+        failed.is_empty(),
+        "recognition fails for {}",
+        failed.join(", ")
+    );
+    Ok(())
+}
+
+fn write_findings(scope: &compare::Scope, path: &PathBuf) -> Result<()> {
+    // Read the old reasons first, so that a garbled report stops the rewrite.
+    let old = match std::fs::read_to_string(path) {
+        Ok(text) => Some(
+            compare::parse_report(&text)
+                .with_context(|| format!("keeping the reasons of {}", path.display()))?,
+        ),
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => None,
+        Err(error) => return Err(error).with_context(|| format!("reading {}", path.display())),
+    };
+    let comparison = compare::run(scope)?;
+    let text = compare::report_text(scope, path, &comparison, old.as_ref())?;
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent)?;
+    }
+    std::fs::write(path, &text).with_context(|| format!("writing {}", path.display()))?;
+
+    let report = compare::parse_report(&text)?;
+    let listed: Vec<&compare::Listed> = report.cells.iter().flat_map(|cell| &cell.listed).collect();
+    let unexplained = listed
+        .iter()
+        .filter(|row| row.reason == compare::NOT_EXPLAINED)
+        .count();
+    eprintln!(
+        "sunode: wrote {}, {} cells, {} findings, {} {}",
+        path.display(),
+        report.cells.len(),
+        listed.len(),
+        unexplained,
+        compare::NOT_EXPLAINED
+    );
+    Ok(())
+}
+
+fn check_findings(path: &PathBuf) -> Result<()> {
+    let report = compare::read_report(path)?;
+    let comparison = compare::run(&report.scope)?;
+    let check = compare::check(&report, &comparison.cells);
+    for line in check.lines.iter().chain(&check.problems) {
+        println!("{line}");
+    }
+    anyhow::ensure!(
+        check.passed(),
+        "{} findings of {} fail the check",
+        check.problems.len(),
+        path.display()
     );
     Ok(())
 }
@@ -159,8 +206,22 @@ fn main() -> ExitCode {
             spec,
             corner,
             liberty,
+            write,
+            check,
             cells,
-        } => compare(spec, corner, liberty.as_ref(), cells),
+        } => {
+            let scope = compare::Scope {
+                spec: spec.clone(),
+                corner: corner.clone(),
+                liberty: liberty.clone(),
+                cells: cells.clone(),
+            };
+            match (write, check) {
+                (_, Some(report)) => check_findings(report),
+                (Some(report), None) => write_findings(&scope, report),
+                (None, None) => compare(&scope),
+            }
+        }
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
