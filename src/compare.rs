@@ -1027,9 +1027,8 @@ pub struct Comparison {
     pub cells: Vec<CellOutcome>,
 }
 
-/// Compares every cell of the scope with the kit Liberty of its corner. A
-/// cell that recognition rejects is an outcome of its own; a file that cannot
-/// be read fails the whole comparison.
+/// A cell that recognition rejects is an outcome of its own, but a file that
+/// cannot be read fails the whole comparison.
 pub fn run(scope: &Scope) -> Result<Comparison> {
     let spec = Spec::read(&scope.spec)?;
     let corner = spec.corner(&scope.corner)?.clone();
@@ -1258,9 +1257,9 @@ pub fn read_report(path: &Path) -> Result<Report> {
     parse_report(&text).with_context(|| format!("findings report {}", path.display()))
 }
 
-/// Reads a report back. Anything that `report_text` would not have written
-/// around the tables, a table of another shape, a row with an empty column or
-/// a cell given twice fails.
+/// Reads a report back. Prose between the tables is free, but a missing title
+/// or command, a misnumbered heading, a table of another shape, a row with an
+/// empty column and a cell given twice all fail.
 pub fn parse_report(text: &str) -> Result<Report> {
     let lines: Vec<(usize, &str)> = text
         .lines()
@@ -1461,10 +1460,11 @@ pub fn check(report: &Report, cells: &[CellOutcome]) -> Check {
     for fresh in cells {
         let name = &fresh.cell;
         let Some(section) = report.cells.iter().find(|section| &section.cell == name) else {
+            result.problems.push(format!(
+                "{name}: compared, but the report has no section for it"
+            ));
             for entry in fresh.entries() {
-                result.problems.push(format!(
-                    "{name}: not listed, as the report has no section for the cell: {entry}"
-                ));
+                result.problems.push(format!("{name}: not listed: {entry}"));
             }
             continue;
         };
