@@ -25,27 +25,20 @@ Cell sky130_fd_sc_hd__sdfxtp_1 has 6 arc differences with the shipped Liberty, g
 
 ## 3. sky130_fd_sc_hd__edfxtp_1
 
-Recognition of sky130_fd_sc_hd__edfxtp_1 fails, so its arcs are not compared. The error is given below with its reason.
+Cell sky130_fd_sc_hd__edfxtp_1 has 2 arc differences with the shipped Liberty, given below with their reasons.
 
-| Recognition error                                                                                       | Reason                                                                                                                                                                          |
-|---------------------------------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__edfxtp_1: expected one clock opening every loop, found clocks ["CLK"] for 2 of 3 loops | Recognition finds three loops, of which CLK opens only two, and has no rule yet for the enable flip-flop. That rule is being built, and this report is rewritten when it lands. |
+| Arc                   | Discovered | Shipped | Reason                                                                                                                                                                                                                                                                                |
+|-----------------------|------------|---------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| hold_rising D to CLK  | when DE    | no when | The kit writes no `when` on the constraints of edfxtp_1. The discovered `when` is the boolean difference of next_state (D&DE) \| (!DE&IQ) with respect to D, taken over the other data pins with the stored state left out, so it says that D sets the next state only while DE is 1. |
+| setup_rising D to CLK | when DE    | no when | The kit writes no `when` on the constraints of edfxtp_1. The discovered `when` is the boolean difference of next_state (D&DE) \| (!DE&IQ) with respect to D, taken over the other data pins with the stored state left out, so it says that D sets the next state only while DE is 1. |
 
 ## 4. sky130_fd_sc_hd__dlxtp_1
 
-Recognition of sky130_fd_sc_hd__dlxtp_1 fails, so its arcs are not compared. The error is given below with its reason.
-
-| Recognition error                                                                   | Reason                                                                                                                              |
-|-------------------------------------------------------------------------------------|-------------------------------------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__dlxtp_1: 1 loops; only the two-loop flip-flop is recognised so far | Recognition has only the two-loop flip-flop rule so far. The latch rule is being built, and this report is rewritten when it lands. |
+Cell sky130_fd_sc_hd__dlxtp_1 has the same arcs as the shipped Liberty.
 
 ## 5. sky130_fd_sc_hd__dlclkp_1
 
-Recognition of sky130_fd_sc_hd__dlclkp_1 fails, so its arcs are not compared. The error is given below with its reason.
-
-| Recognition error                                                                    | Reason                                                                                                                                                 |
-|--------------------------------------------------------------------------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__dlclkp_1: 1 loops; only the two-loop flip-flop is recognised so far | Recognition has only the two-loop flip-flop rule so far. The latch_posedge clock-gate rule is being built, and this report is rewritten when it lands. |
+Cell sky130_fd_sc_hd__dlclkp_1 has the same arcs as the shipped Liberty.
 
 ## 6. sky130_fd_sc_hd__dfstp_2
 
