@@ -6,7 +6,7 @@ SPEC    ?= specs/hd_sample.toml
 SUNODE  := target/release/sunode
 CARGO   ?= cargo
 
-.PHONY: build characterise sample test unit pending clean
+.PHONY: build characterise sample test unit pending release-plain-tt clean
 
 build:
 	$(CARGO) build --release --locked
@@ -23,8 +23,22 @@ sample: characterise
 unit:
 	$(CARGO) test --release --locked
 
+# Release library at tt, six cells, outside CI; its sign-off summary is committed
+release-plain-tt: build
+	$(SUNODE) characterise --spec specs/hd_seq.toml --report reports/hd_seq_tt_025C_1v80.md
+	@status=0; signoff run signoff/hd_seq_plain.toml || status=$$?; \
+	python3 scripts/signoff_summary.py build/signoff/hd_seq_plain/report.json "make release-plain-tt" \
+	    > reports/hd_seq_plain_signoff.md; exit $$status
+
 pending:
-	@echo "signoff/pending:"
+	@echo "signoff/# Release library at tt, six cells, outside CI; its sign-off summary is committed
+release-plain-tt: build
+	$(SUNODE) characterise --spec specs/hd_seq.toml --report reports/hd_seq_tt_025C_1v80.md
+	@status=0; signoff run signoff/hd_seq_plain.toml || status=$$?; \
+	python3 scripts/signoff_summary.py build/signoff/hd_seq_plain/report.json "make release-plain-tt" \
+	    > reports/hd_seq_plain_signoff.md; exit $$status
+
+pending:"
 	@cat signoff/pending
 
 # Test command: unit tests, the sample and its sign-off; the open rows are
