@@ -226,10 +226,18 @@ fn slowest(
 /// Takes each point of `measured` whose delay is above the table's, with
 /// its slew, so that a table holds the slowest side state point by point.
 /// Returns how many points were taken.
-pub fn slowest_points(tables: &mut measure::Tables, measured: &[measure::Measured]) -> Result<usize> {
+pub fn slowest_points(
+    tables: &mut measure::Tables,
+    measured: &[measure::Measured],
+) -> Result<usize> {
     let columns = tables.delay.index_2.len();
     if measured.len() != tables.delay.index_1.len() * columns {
-        bail!("{} points for a {} by {} table", measured.len(), tables.delay.index_1.len(), columns);
+        bail!(
+            "{} points for a {} by {} table",
+            measured.len(),
+            tables.delay.index_1.len(),
+            columns
+        );
     }
     let mut taken = 0;
     for (index, point) in measured.iter().enumerate() {
@@ -417,7 +425,11 @@ fn liberty_cell(
         Sequential::ClockGate { clock, enable, .. } => StateGroup::Statetable(writer::Statetable {
             inputs: vec![clock.clone(), enable.clone()],
             internal: vec!["M0".into()],
-            rows: vec!["L L : - : L".into(), "L H : - : H".into(), "H - : - : N".into()],
+            rows: vec![
+                "L L : - : L".into(),
+                "L H : - : H".into(),
+                "H - : - : N".into(),
+            ],
         }),
     };
     let clock_gating = match &cell.sequential {
@@ -523,22 +535,47 @@ fn cell_at_corner(
     // Other side states on the final grids; each point keeps the slowest
     let mut others = Vec::new();
     for ((arc_index, edge, chosen_vector), request) in chosen.iter().zip(&requests) {
-        let vectors = &cell.arcs[*arc_index].tables.iter().find(|(found, _)| found == edge).expect("table").1;
+        let vectors = &cell.arcs[*arc_index]
+            .tables
+            .iter()
+            .find(|(found, _)| found == edge)
+            .expect("table")
+            .1;
         let tables = &delay[&(*arc_index, *edge)];
         let points = measure::grid_points(&tables.delay.index_1, &tables.delay.index_2);
-        for (index, vector) in vectors.iter().enumerate().filter(|(_, vector)| *vector != chosen_vector) {
+        for (index, vector) in vectors
+            .iter()
+            .enumerate()
+            .filter(|(_, vector)| *vector != chosen_vector)
+        {
             let label = format!("{} side state {}", request.label, index);
-            let job = measure::sweep_job(&bench, header, &label, vector, &points, measure::Sweep::Table)?;
+            let job = measure::sweep_job(
+                &bench,
+                header,
+                &label,
+                vector,
+                &points,
+                measure::Sweep::Table,
+            )?;
             others.push((*arc_index, *edge, vector.clone(), points.clone(), job));
         }
     }
     let results = pool.run(others.iter().map(|other| other.4.clone()).collect());
     for ((arc_index, edge, vector, points, job), result) in others.into_iter().zip(results) {
-        let measured = measure::read_sweep(&result?, &vector, &points, bench.vdd, measure::Sweep::Table)
-            .with_context(|| job.label.clone())?;
+        let measured =
+            measure::read_sweep(&result?, &vector, &points, bench.vdd, measure::Sweep::Table)
+                .with_context(|| job.label.clone())?;
         let tables = delay.get_mut(&(arc_index, edge)).expect("chosen table");
         let taken = slowest_points(tables, &measured)?;
-        report.side_states.push((job.label.clone(), format!("{}: slowest at {} of {} points", vector_text(&vector), taken, points.len())));
+        report.side_states.push((
+            job.label.clone(),
+            format!(
+                "{}: slowest at {} of {} points",
+                vector_text(&vector),
+                taken,
+                points.len()
+            ),
+        ));
     }
 
     // Constraints and pulse widths
@@ -783,13 +820,25 @@ mod tests {
 
     fn tables(delays: [f64; 4], slews: [f64; 4]) -> measure::Tables {
         let table = |values: [f64; 4]| {
-            crate::liberty::table::Table::new(vec![0.01, 0.1], vec![0.001, 0.01], vec![vec![values[0], values[1]], vec![values[2], values[3]]]).unwrap()
+            crate::liberty::table::Table::new(
+                vec![0.01, 0.1],
+                vec![0.001, 0.01],
+                vec![vec![values[0], values[1]], vec![values[2], values[3]]],
+            )
+            .unwrap()
         };
-        measure::Tables { delay: table(delays), slew: table(slews) }
+        measure::Tables {
+            delay: table(delays),
+            slew: table(slews),
+        }
     }
 
     fn measured(delays: [f64; 4], slews: [f64; 4]) -> Vec<measure::Measured> {
-        delays.iter().zip(slews).map(|(&delay, slew)| measure::Measured { delay, slew }).collect()
+        delays
+            .iter()
+            .zip(slews)
+            .map(|(&delay, slew)| measure::Measured { delay, slew })
+            .collect()
     }
 
     #[test]
@@ -799,7 +848,10 @@ mod tests {
         let mut first = tables(a, a_slew);
         assert_eq!(slowest_points(&mut first, &measured(b, b_slew)).unwrap(), 2);
         let mut second = tables(b, b_slew);
-        assert_eq!(slowest_points(&mut second, &measured(a, a_slew)).unwrap(), 2);
+        assert_eq!(
+            slowest_points(&mut second, &measured(a, a_slew)).unwrap(),
+            2
+        );
         assert_eq!(first.delay.values, vec![vec![0.11, 0.20], vec![0.31, 0.40]]);
         assert_eq!(first.delay.values, second.delay.values);
         assert_eq!(first.slew.values, vec![vec![0.05, 0.02], vec![0.07, 0.04]]);

@@ -149,7 +149,11 @@ fn levels_text(levels: &crate::logic::Levels) -> String {
 
 pub fn vector_text(vector: &Vector) -> String {
     let mut text = levels_text(&vector.start);
-    text.push_str(&format!(", {} {}", vector.related, vector.related_edge.name()));
+    text.push_str(&format!(
+        ", {} {}",
+        vector.related,
+        vector.related_edge.name()
+    ));
     if let Some((pin, edge)) = &vector.constrained {
         text.push_str(&format!(", {} {}", pin, edge.name()));
     }
@@ -241,7 +245,11 @@ pub fn structure(graph: &Graph, levels: &Levels, cell: &Cell) -> String {
             "latch (IQ, IQ_N): enable \"{}\", data_in \"{}\"",
             enable, data_in
         )),
-        Sequential::ClockGate { clock, enable, output } => out.push_str(&format!(
+        Sequential::ClockGate {
+            clock,
+            enable,
+            output,
+        } => out.push_str(&format!(
             "clock gate latch_posedge: {} = {} & latched {}",
             output, clock, enable
         )),

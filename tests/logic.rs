@@ -220,8 +220,16 @@ fn unbiased_well_pin_fails() {
 fn dfrtp_4_removal_is_searched_from_both_histories() {
     let (_, _, cell) = dfrtp_4();
     for kind in [TimingType::RemovalRising, TimingType::RecoveryRising] {
-        let arc = cell.arcs.iter().find(|arc| arc.timing_type == kind).unwrap();
-        let preambles: Vec<usize> = arc.tables[0].1.iter().map(|vector| vector.preamble.len()).collect();
+        let arc = cell
+            .arcs
+            .iter()
+            .find(|arc| arc.timing_type == kind)
+            .unwrap();
+        let preambles: Vec<usize> = arc.tables[0]
+            .1
+            .iter()
+            .map(|vector| vector.preamble.len())
+            .collect();
         assert_eq!(preambles, vec![0, 1], "{:?}", kind);
     }
 }

@@ -849,7 +849,14 @@ impl Arcs<'_, '_> {
             for row in
                 (0..self.data_rows()).filter(|&row| self.next[&(row, before)] == edge.to_level())
             {
-                vectors.push(self.clocked(before, row, self.open_master, capture, None, edge.to_level())?);
+                vectors.push(self.clocked(
+                    before,
+                    row,
+                    self.open_master,
+                    capture,
+                    None,
+                    edge.to_level(),
+                )?);
             }
             tables.push((edge, vectors));
         }
@@ -921,11 +928,25 @@ impl Arcs<'_, '_> {
                         // Setup: a pass stores the new data, a miss keeps the old state
                         let constrained = Some((pin.clone(), edge));
                         if before == state {
-                            setup_vectors.push(self.clocked(state, row, self.open_master, capture, constrained.clone(), after)?);
+                            setup_vectors.push(self.clocked(
+                                state,
+                                row,
+                                self.open_master,
+                                capture,
+                                constrained.clone(),
+                                after,
+                            )?);
                         }
                         // Hold: a pass stores the old data over the opposite state
                         if before != state {
-                            hold_vectors.push(self.clocked(state, row, self.open_master, capture, constrained, before)?);
+                            hold_vectors.push(self.clocked(
+                                state,
+                                row,
+                                self.open_master,
+                                capture,
+                                constrained,
+                                before,
+                            )?);
                         }
                     }
                 }

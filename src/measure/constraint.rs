@@ -44,7 +44,6 @@ pub const MAX_STEP: f64 = 100e-12;
 // Checks and their pass criteria
 // ---------------------------------------------------------------------------
 
-/// Checks of flip-flops. Latch criteria are not written yet.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Check {
     Setup,
@@ -71,10 +70,38 @@ impl Check {
     pub fn leads(self) -> bool {
         matches!(self, Check::Setup | Check::Recovery)
     }
+}
 
-    pub fn counts_glitch(self) -> bool {
-        matches!(self, Check::Hold | Check::Removal | Check::PulseWidth)
+/// Storage of the cell. Timing types alone do not tell a latch or a clock
+/// gate from a flip-flop, and each has its own criteria.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Storage {
+    FlipFlop,
+    Latch,
+    ClockGate,
+}
+
+impl Storage {
+    pub fn of(sequential: &Sequential) -> Storage {
+        match sequential {
+            Sequential::Ff { .. } => Storage::FlipFlop,
+            Sequential::Latch { .. } => Storage::Latch,
+            Sequential::ClockGate { .. } => Storage::ClockGate,
+        }
     }
+}
+
+/// What a passing run does at the output.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Rule {
+    /// The output makes its edge within the push-out. With `clean`, it
+    /// also makes no excursion once it has arrived.
+    Edge { clean: bool },
+    /// The output keeps its old level with no glitch.
+    Steady,
+    /// The output follows both edges of a pulse: it reaches the far rail
+    /// and comes back within the push-out.
+    Follow,
 }
 
 /// Values that one transient of a search prints.
@@ -91,6 +118,8 @@ pub struct Run {
     pub delay: Option<f64>,
     /// Largest distance in volts of the output from its rail.
     pub excursion: Option<f64>,
+    /// Largest distance in volts of the output from its old rail.
+    pub peak: Option<f64>,
     /// The deck's own decision.
     pub pass: bool,
 }
@@ -99,33 +128,17 @@ pub struct Run {
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Criterion {
     pub check: Check,
+    pub rule: Rule,
     pub vdd: f64,
     /// Output level before the measured ramps.
     pub before: bool,
     /// Output level that a passing run ends at.
     pub after: bool,
-    /// The output makes an edge whose delay counts.
-    pub timed: bool,
 }
 
 impl Criterion {
-    pub fn new(check: Check, vector: &Vector, vdd: f64) -> Result<Criterion> {
+    pub fn new(check: Check, storage: Storage, vector: &Vector, vdd: f64) -> Result<Criterion> {
         ensure!(vdd > 0.0, "supply {} V is not positive", vdd);
-        let timed = vector.output_edge.is_some();
-        match check {
-            Check::Removal if timed => bail!(
-                "a removal vector keeps the forced level on {}, so it has no output edge",
-                vector.output
-            ),
-            Check::Setup | Check::Recovery | Check::PulseWidth if !timed => {
-                bail!(
-                    "a {:?} vector needs an output edge on {}",
-                    check,
-                    vector.output
-                )
-            }
-            _ => {}
-        }
         if let Some(edge) = vector.output_edge {
             ensure!(
                 edge.to_level() != vector.output_before,
@@ -135,16 +148,64 @@ impl Criterion {
                 edge.name()
             );
         }
-        let after = vector
-            .output_edge
-            .map_or(vector.output_before, Edge::to_level);
+
+        // A gated clock returns to its old level after a clock pulse, so
+        // the vector may name the edge that answers the first clock edge
+        // or none at all
+        let rule = match (check, storage, vector.output_edge) {
+            (Check::PulseWidth, Storage::ClockGate, _) => Rule::Follow,
+            (Check::PulseWidth, _, None) => bail!(
+                "a pulse-width vector needs an output edge on {}",
+                vector.output
+            ),
+            (Check::Removal, _, Some(_)) => bail!(
+                "a removal vector keeps the forced level on {}, so it has no output edge",
+                vector.output
+            ),
+            (_, _, None) => Rule::Steady,
+            (Check::Setup | Check::Recovery, Storage::FlipFlop, Some(_)) => {
+                Rule::Edge { clean: false }
+            }
+            (_, _, Some(_)) => Rule::Edge { clean: true },
+        };
+        let after = match rule {
+            Rule::Edge { .. } => vector.output_edge.map(Edge::to_level).unwrap(),
+            Rule::Steady | Rule::Follow => vector.output_before,
+        };
         Ok(Criterion {
             check,
+            rule,
             vdd,
             before: vector.output_before,
             after,
-            timed,
         })
+    }
+
+    /// The output makes an edge whose delay counts.
+    pub fn timed(&self) -> bool {
+        self.rule != Rule::Steady
+    }
+
+    pub fn counts_glitch(&self) -> bool {
+        matches!(self.rule, Rule::Steady | Rule::Edge { clean: true })
+    }
+
+    pub fn counts_peak(&self) -> bool {
+        self.rule == Rule::Follow
+    }
+
+    /// Edge of the output whose delay counts, or that a glitch would make.
+    pub fn output_edge(&self) -> Edge {
+        let rising = match self.rule {
+            Rule::Edge { .. } => self.after,
+            Rule::Steady => !self.before,
+            Rule::Follow => self.before,
+        };
+        if rising {
+            Edge::Rise
+        } else {
+            Edge::Fall
+        }
     }
 
     fn rail(&self, level: bool) -> f64 {
@@ -170,7 +231,7 @@ impl Criterion {
 
     pub fn passes(&self, run: &Run, reference: Option<f64>) -> Result<bool> {
         let mut pass = (run.last - self.rail(self.after)).abs() <= SETTLED * self.vdd;
-        if self.timed {
+        if self.timed() {
             let delay = run.delay.context("no delay printed")?;
             let reference = reference.context("no reference delay")?;
             ensure!(
@@ -180,9 +241,13 @@ impl Criterion {
             );
             pass &= delay <= (1.0 + PUSH_OUT) * reference;
         }
-        if self.check.counts_glitch() {
+        if self.counts_glitch() {
             let excursion = run.excursion.context("no excursion printed")?;
             pass &= excursion <= GLITCH * self.vdd;
+        }
+        if self.counts_peak() {
+            let peak = run.peak.context("no peak printed")?;
+            pass &= peak >= (1.0 - SETTLED) * self.vdd;
         }
         Ok(pass)
     }
@@ -190,11 +255,14 @@ impl Criterion {
     /// Names that each run prints after its point and label.
     pub fn fields(&self, quantity: &str) -> Vec<String> {
         let mut fields = vec![quantity.to_string(), "initial".into(), "final".into()];
-        if self.timed {
+        if self.timed() {
             fields.push("delay".into());
         }
-        if self.check.counts_glitch() {
+        if self.counts_glitch() {
             fields.push("excursion".into());
+        }
+        if self.counts_peak() {
+            fields.push("peak".into());
         }
         fields.push("pass".into());
         fields
@@ -212,21 +280,38 @@ impl Criterion {
         writeln!(out, "    let tail = {}[length(time) - 1]", probe).unwrap();
         let mut terms = vec![format!("(abs(tail - {}) le {})", rail, band)];
 
-        // Delay to the last crossing, or to the stop time when the output
-        // never crossed, so that no measurement can fail
-        if self.timed {
-            let (compare, direction) = if self.after {
-                ("gt", "rise")
+        // Delay to the last crossing towards the final rail, or to the stop
+        // time when the output never crossed, so that no measurement can
+        // fail. A pulse counts only once it has crossed to the far side
+        // and is back at the end.
+        if self.timed() {
+            let (toward, away, direction) = if self.after {
+                ("gt", "lt", "rise")
             } else {
-                ("lt", "fall")
+                ("lt", "gt", "fall")
             };
             let level = deck::number(threshold);
-            writeln!(
-                out,
-                "    let crossed = vecmax(({} {} {}) * (time ge base))",
-                probe, compare, level
-            )
-            .unwrap();
+            if self.counts_peak() {
+                writeln!(
+                    out,
+                    "    let beyond = vecmax(({} {} {}) * (time ge base))",
+                    probe, away, level
+                )
+                .unwrap();
+                writeln!(
+                    out,
+                    "    let crossed = beyond * (tail {} {})",
+                    toward, level
+                )
+                .unwrap();
+            } else {
+                writeln!(
+                    out,
+                    "    let crossed = vecmax(({} {} {}) * (time ge base))",
+                    probe, toward, level
+                )
+                .unwrap();
+            }
             writeln!(out, "    if crossed gt 0").unwrap();
             writeln!(
                 out,
@@ -248,9 +333,9 @@ impl Criterion {
         }
 
         // Excursion from the rail, after an output edge has arrived
-        if self.check.counts_glitch() {
+        if self.counts_glitch() {
             let distance = format!("abs({} - {})", probe, rail);
-            if self.timed {
+            if self.timed() {
                 writeln!(
                     out,
                     "    let near = ({} le {}) * (time ge base)",
@@ -282,6 +367,21 @@ impl Criterion {
             ));
         }
 
+        // Swing of a pulse away from the old rail
+        if self.counts_peak() {
+            writeln!(
+                out,
+                "    let peak = vecmax(abs({} - {}) * (time ge base))",
+                probe,
+                deck::number(self.rail(self.before))
+            )
+            .unwrap();
+            terms.push(format!(
+                "(peak ge {})",
+                deck::number((1.0 - SETTLED) * self.vdd)
+            ));
+        }
+
         writeln!(out, "    let pass = {}", terms.join(" * ")).unwrap();
         out
     }
@@ -295,6 +395,7 @@ impl Criterion {
                 "final" => "tail",
                 "delay" => "delay",
                 "excursion" => "excursion",
+                "peak" => "peak",
                 "pass" => "pass",
                 _ => "try",
             };
@@ -325,6 +426,13 @@ impl Run {
             ensure!(value.is_finite(), "{} is {}", name, value);
             Ok(value)
         };
+        let optional = |wanted: bool, field: &str| -> Result<Option<f64>> {
+            if wanted {
+                get(field).map(Some)
+            } else {
+                Ok(None)
+            }
+        };
         let pass = get("pass")?;
         ensure!(
             pass == 0.0 || pass == 1.0,
@@ -336,16 +444,9 @@ impl Run {
             quantity: get(quantity)?,
             initial: get("initial")?,
             last: get("final")?,
-            delay: if criterion.timed {
-                Some(get("delay")?)
-            } else {
-                None
-            },
-            excursion: if criterion.check.counts_glitch() {
-                Some(get("excursion")?)
-            } else {
-                None
-            },
+            delay: optional(criterion.timed(), "delay")?,
+            excursion: optional(criterion.counts_glitch(), "excursion")?,
+            peak: optional(criterion.counts_peak(), "peak")?,
             pass: pass == 1.0,
         })
     }
@@ -452,7 +553,7 @@ pub fn replay(
     let result = (|| -> Result<Answer> {
         // Bracket ends
         let long = read("long", bracket.long)?;
-        let reference = if criterion.timed { long.delay } else { None };
+        let reference = if criterion.timed() { long.delay } else { None };
         if !decide("long", &long, reference)? {
             bail!(
                 "the bracket does not bracket: the long {} {:e} s fails",
@@ -573,6 +674,60 @@ fn level_before(vector: &Vector, pin: &str) -> Result<bool> {
         .with_context(|| format!("{} is not driven by the start vector", pin))
 }
 
+/// Pins of a latch or clock-gate vector against the sequential group.
+fn roles(sequential: &Sequential, check: Check, edge: Edge, vector: &Vector) -> Result<()> {
+    match sequential {
+        Sequential::Ff { .. } => {}
+        Sequential::Latch { enable, .. } => {
+            ensure!(
+                vector.related == *enable,
+                "a latch check runs against its enable {}, the vector against {}",
+                enable,
+                vector.related
+            );
+        }
+        Sequential::ClockGate { clock, output, .. } => {
+            ensure!(
+                vector.related == *clock && vector.output == *output,
+                "a clock-gate check drives {} and reads {}, the vector drives {} and reads {}",
+                clock,
+                output,
+                vector.related,
+                vector.output
+            );
+
+            // The gated clock must follow the clock: high pulse from low,
+            // low pulse from high
+            if check == Check::PulseWidth {
+                ensure!(
+                    vector.output_before == level_before(vector, clock)?
+                        && vector.output_edge.map_or(true, |answer| answer == edge),
+                    "{} does not follow {} in the {} pulse",
+                    output,
+                    clock,
+                    if edge.to_level() { "high" } else { "low" }
+                );
+                return Ok(());
+            }
+
+            // A runt counts only while the clock is high, so the clock
+            // rises and stays high to the end of the run
+            ensure!(
+                vector.related_edge == Edge::Rise,
+                "a clock-gate check runs against the rising edge of {}",
+                clock
+            );
+            ensure!(
+                !vector.output_before,
+                "{} is high before {} rises",
+                output,
+                clock
+            );
+        }
+    }
+    Ok(())
+}
+
 // ---------------------------------------------------------------------------
 // Searches
 // ---------------------------------------------------------------------------
@@ -591,6 +746,7 @@ pub struct Point {
 /// One constraint table and the ngspice job that searches it.
 #[derive(Clone, Debug)]
 pub struct Search {
+    pub storage: Storage,
     pub pin: String,
     pub related_pin: String,
     pub timing_type: TimingType,
@@ -661,6 +817,7 @@ impl Search {
     /// Builds the search of one table of `arc`: `edge` picks the table and
     /// `vector` is the one that the arc holds for it.
     pub fn new(
+        sequential: &Sequential,
         arc: &Arc,
         edge: Edge,
         vector: &Vector,
@@ -669,7 +826,8 @@ impl Search {
         spec: &Spec,
     ) -> Result<Search> {
         let check = Check::of(arc.timing_type)?;
-        let criterion = Criterion::new(check, vector, bench.vdd)?;
+        let storage = Storage::of(sequential);
+        let criterion = Criterion::new(check, storage, vector, bench.vdd)?;
         let slews = &spec.grid.constraint_slew;
         ensure!(!slews.is_empty(), "grid.constraint_slew is empty");
         ensure!(spec.constraint.steps > 0, "constraint.steps is zero");
@@ -679,12 +837,8 @@ impl Search {
             vector.output,
             bench.subckt.name
         );
-        let output_edge = vector.output_edge.unwrap_or(if vector.output_before {
-            Edge::Fall
-        } else {
-            Edge::Rise
-        });
-        let threshold = output_threshold(header, output_edge, bench.vdd);
+        roles(sequential, check, edge, vector)?;
+        let threshold = output_threshold(header, criterion.output_edge(), bench.vdd);
         let title = format!(
             "{} {} {} of {} against {}",
             bench.subckt.name,
@@ -733,10 +887,18 @@ impl Search {
                 pin,
                 constrained_edge.name()
             );
+            // A latch's setup delay runs from the data edge, because the
+            // output follows data while the latch is open
+            let reference = if storage == Storage::Latch && check == Check::Setup {
+                "tcon"
+            } else {
+                "tclk"
+            };
             constraint_deck(
                 &title,
                 check,
                 constrained_edge,
+                reference,
                 vector,
                 stimulus,
                 settle,
@@ -759,6 +921,7 @@ impl Search {
         }
         Ok(Search {
             side_state: crate::report::vector_text(vector),
+            storage,
             pin: arc.pin.clone(),
             related_pin: arc.related_pin.clone(),
             timing_type: arc.timing_type,
@@ -836,6 +999,7 @@ fn constraint_deck(
     title: &str,
     check: Check,
     constrained_edge: Edge,
+    reference: &str,
     vector: &Vector,
     mut stimulus: Stimulus,
     settle: f64,
@@ -909,8 +1073,8 @@ fn constraint_deck(
 
     // Each run stops after the later ramp and the output window
     let timing = format!(
-        "    let const.tcon = tclk {} try\n    let const.tref = tclk\n    let const.tstop = window + ((tclk + rrel) + (tcon + rcon) + abs((tclk + rrel) - (tcon + rcon))) / 2",
-        sign
+        "    let const.tcon = tclk {} try\n    let const.tref = {}\n    let const.tstop = window + ((tclk + rrel) + (tcon + rcon) + abs((tclk + rrel) - (tcon + rcon))) / 2",
+        sign, reference
     );
 
     let params = deck::params(&[
@@ -1035,7 +1199,7 @@ fn pulse_deck(
     ensure!(found, "no source of {} among the stimulus", pin);
 
     // Each run stops after the second ramp and the output window
-    let reference_time = if vector.related_edge == first_edge {
+    let reference_time = if vector.related_edge == first_edge && criterion.rule != Rule::Follow {
         "tedge"
     } else {
         "tedge + try"
@@ -1097,17 +1261,13 @@ pub fn searches(
     header: &Header,
     spec: &Spec,
 ) -> Result<Vec<Search>> {
-    if let Sequential::Latch { .. } = sequential {
-        bail!(
-            "{}: latch constraints have no criteria yet",
-            bench.subckt.name
-        );
-    }
     let mut searches = Vec::new();
     for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
         for (edge, vectors) in &arc.tables {
             for vector in vectors {
-                searches.push(Search::new(arc, *edge, vector, bench, header, spec)?);
+                searches.push(Search::new(
+                    sequential, arc, *edge, vector, bench, header, spec,
+                )?);
             }
         }
     }
@@ -1309,6 +1469,15 @@ mod tests {
         }
     }
 
+    fn dfrtp() -> Sequential {
+        Sequential::Ff {
+            clocked_on: "CLK".into(),
+            next_state: "D".into(),
+            clear: Some("!RESET_B".into()),
+            preset: None,
+        }
+    }
+
     /// dfrtp_4 constraint arcs, built by hand until recognition writes them.
     fn dfrtp_arcs() -> Vec<Arc> {
         let (low, high) = (false, true);
@@ -1468,30 +1637,30 @@ mod tests {
     fn setup_criterion() -> Criterion {
         Criterion {
             check: Check::Setup,
+            rule: Rule::Edge { clean: false },
             vdd: VDD,
             before: false,
             after: true,
-            timed: true,
         }
     }
 
     fn hold_criterion() -> Criterion {
         Criterion {
             check: Check::Hold,
+            rule: Rule::Edge { clean: true },
             vdd: VDD,
             before: true,
             after: false,
-            timed: true,
         }
     }
 
     fn removal_criterion() -> Criterion {
         Criterion {
             check: Check::Removal,
+            rule: Rule::Steady,
             vdd: VDD,
             before: false,
             after: false,
-            timed: false,
         }
     }
 
@@ -1513,6 +1682,7 @@ mod tests {
                 last,
                 delay: Some(delay),
                 excursion: Some(0.0),
+                peak: None,
                 pass: false,
             }
         }
@@ -1522,11 +1692,14 @@ mod tests {
         values.insert(format!("{}_offset", prefix), run.quantity);
         values.insert(format!("{}_initial", prefix), run.initial);
         values.insert(format!("{}_final", prefix), run.last);
-        if criterion.timed {
+        if criterion.timed() {
             values.insert(format!("{}_delay", prefix), run.delay.unwrap());
         }
-        if criterion.check.counts_glitch() {
+        if criterion.counts_glitch() {
             values.insert(format!("{}_excursion", prefix), run.excursion.unwrap());
+        }
+        if criterion.counts_peak() {
+            values.insert(format!("{}_peak", prefix), run.peak.unwrap());
         }
         values.insert(format!("{}_pass", prefix), if pass { 1.0 } else { 0.0 });
     }
@@ -1739,6 +1912,7 @@ mod tests {
             last: if offset >= 40.0 * PICO { 0.0 } else { VDD },
             delay: None,
             excursion: Some(if offset >= 40.0 * PICO { 0.01 } else { VDD }),
+            peak: None,
             pass: false,
         };
         let values = synthetic(&criterion, BRACKET, 9, model);
@@ -1759,6 +1933,7 @@ mod tests {
             last,
             delay,
             excursion,
+            peak: None,
             pass: false,
         }
     }
@@ -1869,10 +2044,10 @@ mod tests {
     fn pulse_width_limits() {
         let criterion = Criterion {
             check: Check::PulseWidth,
+            rule: Rule::Edge { clean: true },
             vdd: VDD,
             before: true,
             after: false,
-            timed: true,
         };
         let reference = Some(200.0 * PICO);
         let inside = run(0.099 * VDD, Some(219.9 * PICO), Some(0.099 * VDD));
@@ -1941,18 +2116,31 @@ mod tests {
 
     #[test]
     fn criteria_follow_the_vector() {
+        let flop = Storage::FlipFlop;
         let arcs = dfrtp_arcs();
         let setup = &arcs[0].tables[0].1[0];
-        assert!(Criterion::new(Check::Setup, setup, VDD).unwrap().timed);
-        assert!(Criterion::new(Check::Removal, setup, VDD).is_err());
+        let found = Criterion::new(Check::Setup, flop, setup, VDD).unwrap();
+        assert_eq!(found.rule, Rule::Edge { clean: false });
+        assert!(found.timed() && !found.counts_glitch());
+        let hold = &arcs[1].tables[0].1[0];
+        let found = Criterion::new(Check::Hold, flop, hold, VDD).unwrap();
+        assert_eq!(found.rule, Rule::Edge { clean: true });
+        assert!(Criterion::new(Check::Removal, flop, setup, VDD).is_err());
+
+        // No output edge: judged as a removal, whatever the check
         let removal = &arcs[3].tables[0].1[0];
-        assert!(!Criterion::new(Check::Removal, removal, VDD).unwrap().timed);
-        assert!(Criterion::new(Check::Setup, removal, VDD).is_err());
-        assert!(Criterion::new(Check::Recovery, removal, VDD).is_err());
-        assert!(Criterion::new(Check::Setup, setup, 0.0).is_err());
+        for check in [Check::Removal, Check::Setup, Check::Hold, Check::Recovery] {
+            let found = Criterion::new(check, flop, removal, VDD).unwrap();
+            assert_eq!(found.rule, Rule::Steady, "{:?}", check);
+            assert!(!found.timed() && found.counts_glitch() && !found.after);
+        }
+        assert!(Criterion::new(Check::PulseWidth, flop, removal, VDD).is_err());
+        assert!(Criterion::new(Check::PulseWidth, Storage::Latch, removal, VDD).is_err());
+
+        assert!(Criterion::new(Check::Setup, flop, setup, 0.0).is_err());
         let mut wrong = setup.clone();
         wrong.output_before = true;
-        assert!(Criterion::new(Check::Setup, &wrong, VDD).is_err());
+        assert!(Criterion::new(Check::Setup, flop, &wrong, VDD).is_err());
         assert!(Check::of(TimingType::RisingEdge).is_err());
     }
 
@@ -1964,13 +2152,7 @@ mod tests {
     fn searches_cover_the_grid() {
         let (spec, subckt) = sample();
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
-        let sequential = Sequential::Ff {
-            clocked_on: "CLK".into(),
-            next_state: "D".into(),
-            clear: Some("!RESET_B".into()),
-            preset: None,
-        };
-        let found = searches(&sequential, &dfrtp_arcs(), &bench, &header(), &spec).unwrap();
+        let found = searches(&dfrtp(), &dfrtp_arcs(), &bench, &header(), &spec).unwrap();
         assert_eq!(found.len(), 9);
         let slews = spec.grid.constraint_slew.len();
         for search in &found {
@@ -1991,14 +2173,6 @@ mod tests {
                 assert!(point.bracket.long > point.bracket.short);
             }
         }
-
-        let latch = Sequential::Latch {
-            enable: "GATE".into(),
-            data_in: "D".into(),
-            clear: None,
-            preset: None,
-        };
-        assert!(searches(&latch, &dfrtp_arcs(), &bench, &header(), &spec).is_err());
     }
 
     #[test]
@@ -2008,6 +2182,7 @@ mod tests {
         let arcs = dfrtp_arcs();
         let setup = &arcs[0];
         assert!(Search::new(
+            &dfrtp(),
             setup,
             Edge::Fall,
             &setup.tables[0].1[0],
@@ -2018,11 +2193,20 @@ mod tests {
         .is_err());
         let mut swapped = setup.tables[0].1[0].clone();
         swapped.start.insert("D".into(), true);
-        assert!(Search::new(setup, Edge::Rise, &swapped, &bench, &header(), &spec).is_err());
+        assert!(Search::new(
+            &dfrtp(),
+            setup,
+            Edge::Rise,
+            &swapped,
+            &bench,
+            &header(),
+            &spec
+        )
+        .is_err());
         let pulse = &arcs[4];
         let mut high = pulse.tables[0].1[0].clone();
         high.start.insert("CLK".into(), true);
-        assert!(Search::new(pulse, Edge::Rise, &high, &bench, &header(), &spec).is_err());
+        assert!(Search::new(&dfrtp(), pulse, Edge::Rise, &high, &bench, &header(), &spec).is_err());
     }
 
     #[test]
@@ -2032,6 +2216,7 @@ mod tests {
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
         let arcs = dfrtp_arcs();
         let search = Search::new(
+            &dfrtp(),
             &arcs[0],
             Edge::Rise,
             &arcs[0].tables[0].1[0],
@@ -2179,7 +2364,7 @@ mod tests {
                     .find(|(table, _)| table == edge)
                     .unwrap()
                     .1[0];
-                Search::new(arc, *edge, vector, &bench, &header, &spec).unwrap()
+                Search::new(&dfrtp(), arc, *edge, vector, &bench, &header, &spec).unwrap()
             })
             .collect();
         let folder = tempfile::tempdir().unwrap();
