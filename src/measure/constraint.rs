@@ -1627,6 +1627,142 @@ mod tests {
         ]
     }
 
+    fn pins(pairs: &[(&str, bool)]) -> Levels {
+        pairs
+            .iter()
+            .map(|(pin, level)| (pin.to_string(), *level))
+            .collect()
+    }
+
+    fn dlxtp() -> Sequential {
+        Sequential::Latch {
+            enable: "GATE".into(),
+            data_in: "D".into(),
+            clear: None,
+            preset: None,
+        }
+    }
+
+    /// dlxtp_1 constraint arcs as recognition will write them: setup and
+    /// hold of D on the falling GATE, then the high GATE pulse.
+    fn dlxtp_arcs() -> Vec<Arc> {
+        let open = |d: bool| pins(&[("D", d), ("GATE", true)]);
+        let closing = |edge: Edge, output_edge: Option<Edge>| {
+            let old = !edge.to_level();
+            Vector {
+                preamble: vec![open(old)],
+                start: open(old),
+                related: "GATE".into(),
+                related_edge: Edge::Fall,
+                constrained: Some(("D".into(), edge)),
+                output: "Q".into(),
+                output_edge,
+                output_before: old,
+            }
+        };
+        let pulse = |edge: Edge| {
+            let old = !edge.to_level();
+            Vector {
+                preamble: vec![open(old), pins(&[("D", old), ("GATE", false)])],
+                start: pins(&[("D", !old), ("GATE", false)]),
+                related: "GATE".into(),
+                related_edge: Edge::Rise,
+                constrained: None,
+                output: "Q".into(),
+                output_edge: Some(edge),
+                output_before: old,
+            }
+        };
+        vec![
+            arc(
+                "D",
+                "GATE",
+                TimingType::SetupFalling,
+                vec![
+                    (Edge::Rise, closing(Edge::Rise, Some(Edge::Rise))),
+                    (Edge::Fall, closing(Edge::Fall, Some(Edge::Fall))),
+                ],
+            ),
+            arc(
+                "D",
+                "GATE",
+                TimingType::HoldFalling,
+                vec![
+                    (Edge::Rise, closing(Edge::Rise, None)),
+                    (Edge::Fall, closing(Edge::Fall, None)),
+                ],
+            ),
+            Arc {
+                tables: vec![(Edge::Rise, vec![pulse(Edge::Rise), pulse(Edge::Fall)])],
+                ..arc("GATE", "GATE", TimingType::MinPulseWidth, Vec::new())
+            },
+        ]
+    }
+
+    fn dlclkp() -> Sequential {
+        Sequential::ClockGate {
+            clock: "CLK".into(),
+            enable: "GATE".into(),
+            output: "GCLK".into(),
+        }
+    }
+
+    /// dlclkp_1 constraint arcs as recognition will write them: setup and
+    /// hold of GATE on the rising CLK, then both CLK pulses with GATE
+    /// latched at 1.
+    fn dlclkp_arcs() -> Vec<Arc> {
+        let levels = |clk: bool, gate: bool| pins(&[("CLK", clk), ("GATE", gate)]);
+        let gate = |edge: Edge, output_edge: Option<Edge>| Vector {
+            preamble: vec![levels(false, !edge.to_level())],
+            start: levels(false, !edge.to_level()),
+            related: "CLK".into(),
+            related_edge: Edge::Rise,
+            constrained: Some(("GATE".into(), edge)),
+            output: "GCLK".into(),
+            output_edge,
+            output_before: false,
+        };
+        let pulse = |first: Edge| Vector {
+            preamble: vec![levels(false, true)],
+            start: levels(!first.to_level(), true),
+            related: "CLK".into(),
+            related_edge: first,
+            constrained: None,
+            output: "GCLK".into(),
+            output_edge: Some(first),
+            output_before: !first.to_level(),
+        };
+        vec![
+            arc(
+                "GATE",
+                "CLK",
+                TimingType::SetupRising,
+                vec![
+                    (Edge::Rise, gate(Edge::Rise, Some(Edge::Rise))),
+                    (Edge::Fall, gate(Edge::Fall, None)),
+                ],
+            ),
+            arc(
+                "GATE",
+                "CLK",
+                TimingType::HoldRising,
+                vec![
+                    (Edge::Rise, gate(Edge::Rise, None)),
+                    (Edge::Fall, gate(Edge::Fall, Some(Edge::Rise))),
+                ],
+            ),
+            arc(
+                "CLK",
+                "CLK",
+                TimingType::MinPulseWidth,
+                vec![
+                    (Edge::Rise, pulse(Edge::Rise)),
+                    (Edge::Fall, pulse(Edge::Fall)),
+                ],
+            ),
+        ]
+    }
+
     // -----------------------------------------------------------------------
     // Synthetic deck output
     // -----------------------------------------------------------------------
@@ -2145,6 +2281,319 @@ mod tests {
     }
 
     // -----------------------------------------------------------------------
+    // Latch and clock-gate criteria
+    // -----------------------------------------------------------------------
+
+    fn criterion_of(storage: Storage, arcs: &[Arc], index: usize, edge: Edge) -> Criterion {
+        let arc = &arcs[index];
+        let vector = &arc
+            .tables
+            .iter()
+            .find(|(table, _)| *table == edge)
+            .unwrap()
+            .1[0];
+        Criterion::new(Check::of(arc.timing_type).unwrap(), storage, vector, VDD).unwrap()
+    }
+
+    fn latch(index: usize, edge: Edge) -> Criterion {
+        criterion_of(Storage::Latch, &dlxtp_arcs(), index, edge)
+    }
+
+    fn gate(index: usize, edge: Edge) -> Criterion {
+        criterion_of(Storage::ClockGate, &dlclkp_arcs(), index, edge)
+    }
+
+    fn full(last: f64, delay: Option<f64>, excursion: Option<f64>, peak: Option<f64>) -> Run {
+        Run {
+            peak,
+            ..run(last, delay, excursion)
+        }
+    }
+
+    #[test]
+    fn storage_and_rule_of_each_vector() {
+        assert_eq!(Storage::of(&dfrtp()), Storage::FlipFlop);
+        assert_eq!(Storage::of(&dlxtp()), Storage::Latch);
+        assert_eq!(Storage::of(&dlclkp()), Storage::ClockGate);
+
+        let clean = Rule::Edge { clean: true };
+        let expected = [
+            (latch(0, Edge::Rise), clean, false, true, Edge::Rise),
+            (latch(0, Edge::Fall), clean, true, false, Edge::Fall),
+            (latch(1, Edge::Rise), Rule::Steady, false, false, Edge::Rise),
+            (latch(1, Edge::Fall), Rule::Steady, true, true, Edge::Fall),
+            (latch(2, Edge::Rise), clean, false, true, Edge::Rise),
+            (gate(0, Edge::Rise), clean, false, true, Edge::Rise),
+            (gate(0, Edge::Fall), Rule::Steady, false, false, Edge::Rise),
+            (gate(1, Edge::Rise), Rule::Steady, false, false, Edge::Rise),
+            (gate(1, Edge::Fall), clean, false, true, Edge::Rise),
+            (gate(2, Edge::Rise), Rule::Follow, false, false, Edge::Fall),
+            (gate(2, Edge::Fall), Rule::Follow, true, true, Edge::Rise),
+        ];
+        for (index, (criterion, rule, before, after, edge)) in expected.iter().enumerate() {
+            assert_eq!(
+                (criterion.rule, criterion.before, criterion.after),
+                (*rule, *before, *after),
+                "{}",
+                index
+            );
+            assert_eq!(criterion.output_edge(), *edge, "{}", index);
+        }
+
+        // A gated-clock pulse may name no output edge; a flop or latch pulse must
+        let mut pulse = dlclkp_arcs()[2].tables[0].1[0].clone();
+        pulse.output_edge = None;
+        let found = Criterion::new(Check::PulseWidth, Storage::ClockGate, &pulse, VDD).unwrap();
+        assert_eq!(found.rule, Rule::Follow);
+        assert!(Criterion::new(Check::PulseWidth, Storage::Latch, &pulse, VDD).is_err());
+        assert!(Criterion::new(Check::PulseWidth, Storage::FlipFlop, &pulse, VDD).is_err());
+    }
+
+    #[test]
+    fn latch_setup_limits() {
+        let criterion = latch(0, Edge::Rise);
+        let reference = Some(200.0 * PICO);
+        let inside = run(0.901 * VDD, Some(219.9 * PICO), Some(0.099 * VDD));
+        assert!(criterion.passes(&inside, reference).unwrap());
+        for past in [
+            Run {
+                last: 0.899 * VDD,
+                ..inside
+            },
+            Run {
+                delay: Some(220.1 * PICO),
+                ..inside
+            },
+            Run {
+                excursion: Some(0.101 * VDD),
+                ..inside
+            },
+        ] {
+            assert!(!criterion.passes(&past, reference).unwrap(), "{:?}", past);
+        }
+        assert!(criterion.passes(&inside, None).is_err());
+        for missing in [
+            Run {
+                delay: None,
+                ..inside
+            },
+            Run {
+                excursion: None,
+                ..inside
+            },
+        ] {
+            assert!(criterion.passes(&missing, reference).is_err());
+        }
+
+        // Falling data: the same bounds from the other rail
+        let falling = latch(0, Edge::Fall);
+        let inside = run(0.099 * VDD, Some(219.9 * PICO), Some(0.099 * VDD));
+        assert!(falling.passes(&inside, reference).unwrap());
+        let past = Run {
+            last: 0.101 * VDD,
+            ..inside
+        };
+        assert!(!falling.passes(&past, reference).unwrap());
+    }
+
+    /// Latch hold and the clock-gate cases that must keep GCLK low.
+    #[test]
+    fn steady_limits() {
+        for criterion in [
+            latch(1, Edge::Rise),
+            latch(1, Edge::Fall),
+            gate(0, Edge::Fall),
+            gate(1, Edge::Rise),
+        ] {
+            let rail = if criterion.before { VDD } else { 0.0 };
+            let inward = if criterion.before { -1.0 } else { 1.0 };
+            let inside = run(rail + inward * 0.099 * VDD, None, Some(0.099 * VDD));
+            assert!(criterion.passes(&inside, None).unwrap(), "{:?}", criterion);
+            let drifted = Run {
+                last: rail + inward * 0.101 * VDD,
+                ..inside
+            };
+            assert!(
+                !criterion.passes(&drifted, None).unwrap(),
+                "{:?}",
+                criterion
+            );
+            let glitched = Run {
+                excursion: Some(0.101 * VDD),
+                ..inside
+            };
+            assert!(
+                !criterion.passes(&glitched, None).unwrap(),
+                "{:?}",
+                criterion
+            );
+            let missing = Run {
+                excursion: None,
+                ..inside
+            };
+            assert!(criterion.passes(&missing, None).is_err());
+        }
+    }
+
+    /// Enabling setup and disabling hold: a full GCLK edge with no dip.
+    #[test]
+    fn clock_gate_edge_limits() {
+        let reference = Some(60.0 * PICO);
+        for criterion in [gate(0, Edge::Rise), gate(1, Edge::Fall)] {
+            let inside = run(0.901 * VDD, Some(65.9 * PICO), Some(0.099 * VDD));
+            assert!(criterion.passes(&inside, reference).unwrap());
+            for past in [
+                Run {
+                    last: 0.899 * VDD,
+                    ..inside
+                },
+                Run {
+                    delay: Some(66.1 * PICO),
+                    ..inside
+                },
+                Run {
+                    excursion: Some(0.101 * VDD),
+                    ..inside
+                },
+            ] {
+                assert!(!criterion.passes(&past, reference).unwrap(), "{:?}", past);
+            }
+            let missing = Run {
+                excursion: None,
+                ..inside
+            };
+            assert!(criterion.passes(&missing, reference).is_err());
+            let missing = Run {
+                delay: None,
+                ..inside
+            };
+            assert!(criterion.passes(&missing, reference).is_err());
+        }
+    }
+
+    #[test]
+    fn clock_gate_pulse_limits() {
+        let reference = Some(60.0 * PICO);
+        for criterion in [gate(2, Edge::Rise), gate(2, Edge::Fall)] {
+            let rail = if criterion.before { VDD } else { 0.0 };
+            let inward = if criterion.before { -1.0 } else { 1.0 };
+            let inside = full(
+                rail + inward * 0.099 * VDD,
+                Some(65.9 * PICO),
+                None,
+                Some(0.901 * VDD),
+            );
+            assert!(criterion.passes(&inside, reference).unwrap());
+            for past in [
+                Run {
+                    last: rail + inward * 0.101 * VDD,
+                    ..inside
+                },
+                Run {
+                    delay: Some(66.1 * PICO),
+                    ..inside
+                },
+                Run {
+                    peak: Some(0.899 * VDD),
+                    ..inside
+                },
+            ] {
+                assert!(!criterion.passes(&past, reference).unwrap(), "{:?}", past);
+            }
+            for missing in [
+                Run {
+                    peak: None,
+                    ..inside
+                },
+                Run {
+                    delay: None,
+                    ..inside
+                },
+            ] {
+                assert!(criterion.passes(&missing, reference).is_err());
+            }
+            assert!(criterion.passes(&inside, None).is_err());
+        }
+    }
+
+    /// GATE falls so close to the rising CLK that GCLK starts to rise and
+    /// falls back to 0. Its final level alone would pass.
+    #[test]
+    fn runt_fails_the_disabling_criterion() {
+        let criterion = gate(0, Edge::Fall);
+        let runt = run(0.0, None, Some(0.5 * VDD));
+        assert!(runt.last.abs() <= SETTLED * VDD);
+        assert!(!criterion.passes(&runt, None).unwrap());
+
+        // Clean from 60 ps, runts from 20 ps, GCLK follows CLK below that
+        let model = |offset: f64| {
+            let (last, excursion) = if offset >= 60.0 * PICO {
+                (0.0, 0.01)
+            } else if offset >= 20.0 * PICO {
+                (0.0, 0.6 * VDD)
+            } else {
+                (VDD, VDD)
+            };
+            Run {
+                quantity: offset,
+                ..run(last, None, Some(excursion))
+            }
+        };
+        let values = synthetic(&criterion, BRACKET, 9, model);
+        let answer = replay(&values, "p0", "offset", BRACKET, 9, &criterion).unwrap();
+        assert!(
+            answer.value >= 60.0 * PICO && answer.value < 62.0 * PICO,
+            "{:e}",
+            answer.value
+        );
+    }
+
+    #[test]
+    fn replay_of_a_gated_clock_pulse() {
+        let criterion = gate(2, Edge::Rise);
+        let bracket = Bracket {
+            long: 512.0 * PICO,
+            short: 0.0,
+        };
+
+        // Full pulse from 50 ps, pushed out from 40 ps, a runt below
+        let model = |width: f64| {
+            let (delay, peak) = if width >= 50.0 * PICO {
+                (60.0 * PICO, VDD)
+            } else if width >= 40.0 * PICO {
+                (70.0 * PICO, 0.95 * VDD)
+            } else {
+                (2000.0 * PICO, 0.5 * VDD)
+            };
+            Run {
+                quantity: width,
+                ..full(0.0, Some(delay), None, Some(peak))
+            }
+        };
+        let values = synthetic(&criterion, bracket, 9, model);
+        assert!(!values.contains_key("p0_long_excursion"));
+        let answer = replay(&values, "p0", "offset", bracket, 9, &criterion).unwrap();
+        assert_eq!(answer.reference, Some(60.0 * PICO));
+        assert!(
+            answer.value >= 50.0 * PICO && answer.value < 51.0 * PICO,
+            "{:e}",
+            answer.value
+        );
+
+        let mut missing = values.clone();
+        missing.remove("p0_step_3_peak");
+        let error = format!(
+            "{:#}",
+            replay(&missing, "p0", "offset", bracket, 9, &criterion).unwrap_err()
+        );
+        assert!(
+            error.contains("p0_step_3_peak was not printed"),
+            "{}",
+            error
+        );
+    }
+
+    // -----------------------------------------------------------------------
     // Decks
     // -----------------------------------------------------------------------
 
@@ -2173,6 +2622,100 @@ mod tests {
                 assert!(point.bracket.long > point.bracket.short);
             }
         }
+    }
+
+    fn grid_and_counts(search: &Search, spec: &Spec) {
+        let slews = spec.grid.constraint_slew.len();
+        let points = if search.timing_type == TimingType::MinPulseWidth {
+            slews
+        } else {
+            slews * slews
+        };
+        assert_eq!(search.points.len(), points, "{}", search.job.label);
+        let runs = points * (spec.constraint.steps + 2);
+        assert_eq!(
+            search.job.expect.len(),
+            runs * search.criterion.fields(search.quantity).len()
+        );
+        assert!(!search.job.deck.contains("{{"));
+    }
+
+    #[test]
+    fn latch_searches_time_setup_from_data() {
+        let (spec, subckt) = sample_cell("sky130_fd_sc_hd__dlxtp_1");
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let found = searches(&dlxtp(), &dlxtp_arcs(), &bench, &header(), &spec).unwrap();
+        assert_eq!(found.len(), 6);
+        for search in &found {
+            grid_and_counts(search, &spec);
+            let reference = match search.timing_type {
+                TimingType::SetupFalling => "let const.tref = tcon\n",
+                TimingType::HoldFalling => "let const.tref = tclk\n",
+                _ => "let const.tref = tedge\n",
+            };
+            assert!(search.timing.contains(reference), "{}", search.timing);
+        }
+
+        // Against the wrong pin, or a flop's vectors on a latch
+        let mut arcs = dlxtp_arcs();
+        arcs[0].tables[0].1[0].related = "D".into();
+        let error = searches(&dlxtp(), &arcs, &bench, &header(), &spec).unwrap_err();
+        assert!(
+            error.to_string().contains("against its enable GATE"),
+            "{}",
+            error
+        );
+        let (spec, subckt) = sample();
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        assert!(searches(&dlxtp(), &dfrtp_arcs(), &bench, &header(), &spec).is_err());
+    }
+
+    #[test]
+    fn clock_gate_searches_keep_the_clock_high() {
+        let (spec, subckt) = sample_cell("sky130_fd_sc_hd__dlclkp_1");
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let found = searches(&dlclkp(), &dlclkp_arcs(), &bench, &header(), &spec).unwrap();
+        assert_eq!(found.len(), 6);
+        for search in &found {
+            grid_and_counts(search, &spec);
+            let clock = search
+                .job
+                .deck
+                .lines()
+                .find(|line| line.starts_with("VCLK CLK 0 PWL("))
+                .unwrap();
+            if search.timing_type == TimingType::MinPulseWidth {
+                assert!(search.timing.contains("let const.tref = tedge + try\n"));
+                assert!(search.measure.contains("let peak = "));
+            } else {
+                assert!(clock.ends_with(" 1.8e0)"), "{}", clock);
+                assert!(search.timing.contains("let const.tref = tclk\n"));
+            }
+        }
+
+        // CLK falling, GCLK not following its pulse, or the wrong output
+        let arcs = dlclkp_arcs();
+        let mut falling = arcs.clone();
+        let vector = &mut falling[0].tables[1].1[0];
+        vector.related_edge = Edge::Fall;
+        vector.start.insert("CLK".into(), true);
+        vector.preamble[0].insert("CLK".into(), true);
+        let error = searches(&dlclkp(), &falling, &bench, &header(), &spec).unwrap_err();
+        assert!(
+            error.to_string().contains("rising edge of CLK"),
+            "{}",
+            error
+        );
+        let mut stuck = arcs.clone();
+        let vector = &mut stuck[2].tables[0].1[0];
+        vector.output_before = true;
+        vector.output_edge = Some(Edge::Fall);
+        let error = searches(&dlclkp(), &stuck, &bench, &header(), &spec).unwrap_err();
+        assert!(error.to_string().contains("does not follow"), "{}", error);
+        let mut other = arcs;
+        other[1].tables[0].1[0].output = "CLK".into();
+        let error = searches(&dlclkp(), &other, &bench, &header(), &spec).unwrap_err();
+        assert!(error.to_string().contains("reads GCLK"), "{}", error);
     }
 
     #[test]
@@ -2247,10 +2790,12 @@ mod tests {
     }
 
     fn sample() -> (Spec, Subckt) {
+        sample_cell("sky130_fd_sc_hd__dfrtp_4")
+    }
+
+    fn sample_cell(cell: &str) -> (Spec, Subckt) {
         let spec = Spec::read(Path::new("specs/hd_sample.toml")).unwrap();
-        let subckt =
-            crate::netlist::read_file(&spec.netlist().unwrap(), "sky130_fd_sc_hd__dfrtp_4")
-                .unwrap();
+        let subckt = crate::netlist::read_file(&spec.netlist().unwrap(), cell).unwrap();
         (spec, subckt)
     }
 
@@ -2337,23 +2882,29 @@ mod tests {
         .unwrap()
     }
 
-    /// Runs the bisection at the smallest slews, then a separate deck at
-    /// each answer and 30% short of it: the first must pass, the second
-    /// fail, by the criterion on that deck's own reference.
-    #[test]
-    fn dfrtp_passes_at_each_answer_and_fails_short_of_it() {
-        let (mut spec, subckt) = sample();
+    /// ngspice tests of this module take turns, so that at most one pool
+    /// of `pool.jobs` processes runs at a time.
+    static NGSPICE: std::sync::Mutex<()> = std::sync::Mutex::new(());
+
+    /// Runs the bisection of each picked table at the smallest slews, then
+    /// a separate deck at each answer and 30% short of it: the first must
+    /// pass, the second fail, by the criterion on that deck's own
+    /// reference. Then runs `more` offsets of each search in another deck
+    /// and returns each search's answer and those runs.
+    fn passes_at_each_answer_and_fails_short_of_it(
+        cell: &str,
+        sequential: &Sequential,
+        arcs: &[Arc],
+        picked: &[(usize, Edge)],
+        more: impl Fn(usize, &Answer) -> Vec<f64>,
+    ) -> Vec<(Search, Answer, Vec<Run>)> {
+        let _turn = NGSPICE
+            .lock()
+            .unwrap_or_else(|poisoned| poisoned.into_inner());
+        let (mut spec, subckt) = sample_cell(cell);
         spec.grid.constraint_slew.truncate(1);
         let header = header();
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
-        let arcs = dfrtp_arcs();
-        let picked = [
-            (0, Edge::Rise),
-            (1, Edge::Rise),
-            (2, Edge::Rise),
-            (3, Edge::Rise),
-            (5, Edge::Fall),
-        ];
         let searches: Vec<Search> = picked
             .iter()
             .map(|(index, edge)| {
@@ -2364,7 +2915,7 @@ mod tests {
                     .find(|(table, _)| table == edge)
                     .unwrap()
                     .1[0];
-                Search::new(&dfrtp(), arc, *edge, vector, &bench, &header, &spec).unwrap()
+                Search::new(sequential, arc, *edge, vector, &bench, &header, &spec).unwrap()
             })
             .collect();
         let folder = tempfile::tempdir().unwrap();
@@ -2380,7 +2931,8 @@ mod tests {
         let spots: Vec<Job> = searches
             .iter()
             .zip(&answers)
-            .map(|(search, answer)| {
+            .enumerate()
+            .map(|(index, (search, answer))| {
                 assert_eq!(answer.edge, None, "{}: {:?}", search.job.label, answer);
                 let short = answer.value - 0.3 * answer.value.abs();
                 assert!(
@@ -2389,17 +2941,25 @@ mod tests {
                     search.job.label,
                     answer.value
                 );
-                spot_job(search, 0, &[answer.value, short])
+                let mut tries = vec![answer.value, short];
+                tries.extend(more(index, answer));
+                spot_job(search, 0, &tries)
             })
             .collect();
         let results = pool.run(spots);
-        for ((search, answer), result) in searches.iter().zip(&answers).zip(results) {
+        let mut found = Vec::new();
+        for ((search, answer), result) in searches.into_iter().zip(answers).zip(results) {
             let values = result.unwrap();
             let criterion = &search.criterion;
             let long = Run::read(&values, "p0_long", search.quantity, criterion).unwrap();
             let reference = long.delay;
-            for (label, expected) in [("p0_spot_0", true), ("p0_spot_1", false)] {
-                let run = Run::read(&values, label, search.quantity, criterion).unwrap();
+            let mut runs = Vec::new();
+            for spot in 0.. {
+                let label = format!("p0_spot_{}", spot);
+                if !values.contains_key(&format!("{}_pass", label)) {
+                    break;
+                }
+                let run = Run::read(&values, &label, search.quantity, criterion).unwrap();
                 criterion.started(&run).unwrap();
                 let pass = criterion.passes(&run, reference).unwrap();
                 assert_eq!(
@@ -2407,12 +2967,107 @@ mod tests {
                     "{} {}: deck and criterion differ",
                     search.job.label, label
                 );
+                runs.push(run);
+            }
+            for (run, expected) in runs.iter().zip([true, false]) {
                 assert_eq!(
-                    pass, expected,
-                    "{} {} at {:e} s (answer {:e} s): {:?}",
-                    search.job.label, label, run.quantity, answer.value, run
+                    run.pass, expected,
+                    "{} at {:e} s (answer {:e} s): {:?}",
+                    search.job.label, run.quantity, answer.value, run
                 );
             }
+            eprintln!(
+                "{}: {:.1} ps, reference {:?}, 30% short {:?}",
+                search.job.label,
+                answer.value * 1e12,
+                answer.reference,
+                runs[1]
+            );
+            found.push((search, answer, runs));
         }
+        found
+    }
+
+    fn no_more(_: usize, _: &Answer) -> Vec<f64> {
+        Vec::new()
+    }
+
+    #[test]
+    fn dfrtp_passes_at_each_answer_and_fails_short_of_it() {
+        let picked = [
+            (0, Edge::Rise),
+            (1, Edge::Rise),
+            (2, Edge::Rise),
+            (3, Edge::Rise),
+            (5, Edge::Fall),
+        ];
+        let found = passes_at_each_answer_and_fails_short_of_it(
+            "sky130_fd_sc_hd__dfrtp_4",
+            &dfrtp(),
+            &dfrtp_arcs(),
+            &picked,
+            no_more,
+        );
+        assert_eq!(found.len(), picked.len());
+    }
+
+    #[test]
+    fn dlxtp_passes_at_each_answer_and_fails_short_of_it() {
+        let picked = [(0, Edge::Rise), (1, Edge::Rise), (2, Edge::Rise)];
+        let found = passes_at_each_answer_and_fails_short_of_it(
+            "sky130_fd_sc_hd__dlxtp_1",
+            &dlxtp(),
+            &dlxtp_arcs(),
+            &picked,
+            no_more,
+        );
+
+        // Setup delay runs from D: the long run gives the transparent
+        // delay, and the short run keeps the old value
+        let (search, setup, runs) = &found[0];
+        assert_eq!(search.timing.matches("let const.tref = tcon").count(), 1);
+        let transparent = setup.reference.unwrap();
+        assert!(transparent > 0.0 && transparent < search.points[0].bracket.long);
+        assert!(runs[1].last.abs() <= SETTLED * VDD, "{:?}", runs[1]);
+    }
+
+    /// Also runs the disabling setup at 1 ps steps below its answer, where
+    /// GCLK gives runts that fall back to 0 while CLK is high. A check of
+    /// the final level alone would pass them.
+    #[test]
+    fn dlclkp_passes_at_each_answer_and_fails_short_of_it() {
+        let picked = [
+            (0, Edge::Rise),
+            (0, Edge::Fall),
+            (1, Edge::Rise),
+            (1, Edge::Fall),
+            (2, Edge::Rise),
+            (2, Edge::Fall),
+        ];
+        let found = passes_at_each_answer_and_fails_short_of_it(
+            "sky130_fd_sc_hd__dlclkp_1",
+            &dlclkp(),
+            &dlclkp_arcs(),
+            &picked,
+            |index, answer| match index {
+                1 => (1..=12)
+                    .map(|step| answer.value - f64::from(step) * PICO)
+                    .collect(),
+                _ => Vec::new(),
+            },
+        );
+        assert_eq!(found.len(), picked.len());
+
+        let (search, _, runs) = &found[1];
+        assert_eq!(search.criterion.rule, Rule::Steady);
+        let runts: Vec<&Run> = runs[2..]
+            .iter()
+            .filter(|run| run.last.abs() <= SETTLED * VDD && run.excursion.unwrap() > GLITCH * VDD)
+            .collect();
+        for run in &runts {
+            assert!(!run.pass, "{:?}", run);
+            eprintln!("runt at {:.1} ps: {:?}", run.quantity * 1e12, run);
+        }
+        assert!(!runts.is_empty(), "no runt below the answer: {:?}", runs);
     }
 }
