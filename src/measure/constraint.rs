@@ -701,7 +701,7 @@ fn roles(sequential: &Sequential, check: Check, edge: Edge, vector: &Vector) -> 
             if check == Check::PulseWidth {
                 ensure!(
                     vector.output_before == level_before(vector, clock)?
-                        && vector.output_edge.map_or(true, |answer| answer == edge),
+                        && vector.output_edge.is_none_or(|answer| answer == edge),
                     "{} does not follow {} in the {} pulse",
                     output,
                     clock,
@@ -832,7 +832,7 @@ impl Search {
         ensure!(!slews.is_empty(), "grid.constraint_slew is empty");
         ensure!(spec.constraint.steps > 0, "constraint.steps is zero");
         ensure!(
-            bench.subckt.ports.iter().any(|port| *port == vector.output),
+            bench.subckt.ports.contains(&vector.output),
             "{} is no port of {}",
             vector.output,
             bench.subckt.name
@@ -1198,7 +1198,8 @@ fn pulse_deck(
     }
     ensure!(found, "no source of {} among the stimulus", pin);
 
-    // Each run stops after the second ramp and the output window
+    // Each run stops after the second ramp and the output window. A gated
+    // clock is timed on its return, which answers the second edge.
     let reference_time = if vector.related_edge == first_edge && criterion.rule != Rule::Follow {
         "tedge"
     } else {
