@@ -44,7 +44,6 @@ pub const MAX_STEP: f64 = 100e-12;
 // Checks and their pass criteria
 // ---------------------------------------------------------------------------
 
-/// Checks of flip-flops. Latch criteria are not written yet.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Check {
     Setup,
@@ -71,10 +70,38 @@ impl Check {
     pub fn leads(self) -> bool {
         matches!(self, Check::Setup | Check::Recovery)
     }
+}
 
-    pub fn counts_glitch(self) -> bool {
-        matches!(self, Check::Hold | Check::Removal | Check::PulseWidth)
+/// Storage of the cell. Timing types alone do not tell a latch or a clock
+/// gate from a flip-flop, and each has its own criteria.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Storage {
+    FlipFlop,
+    Latch,
+    ClockGate,
+}
+
+impl Storage {
+    pub fn of(sequential: &Sequential) -> Storage {
+        match sequential {
+            Sequential::Ff { .. } => Storage::FlipFlop,
+            Sequential::Latch { .. } => Storage::Latch,
+            Sequential::ClockGate { .. } => Storage::ClockGate,
+        }
     }
+}
+
+/// What a passing run does at the output.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Rule {
+    /// The output makes its edge within the push-out. With `clean`, it
+    /// also makes no excursion once it has arrived.
+    Edge { clean: bool },
+    /// The output keeps its old level with no glitch.
+    Steady,
+    /// The output follows both edges of a pulse: it reaches the far rail
+    /// and comes back within the push-out.
+    Follow,
 }
 
 /// Values that one transient of a search prints.
@@ -91,6 +118,8 @@ pub struct Run {
     pub delay: Option<f64>,
     /// Largest distance in volts of the output from its rail.
     pub excursion: Option<f64>,
+    /// Largest distance in volts of the output from its old rail.
+    pub peak: Option<f64>,
     /// The deck's own decision.
     pub pass: bool,
 }
@@ -99,33 +128,17 @@ pub struct Run {
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Criterion {
     pub check: Check,
+    pub rule: Rule,
     pub vdd: f64,
     /// Output level before the measured ramps.
     pub before: bool,
     /// Output level that a passing run ends at.
     pub after: bool,
-    /// The output makes an edge whose delay counts.
-    pub timed: bool,
 }
 
 impl Criterion {
-    pub fn new(check: Check, vector: &Vector, vdd: f64) -> Result<Criterion> {
+    pub fn new(check: Check, storage: Storage, vector: &Vector, vdd: f64) -> Result<Criterion> {
         ensure!(vdd > 0.0, "supply {} V is not positive", vdd);
-        let timed = vector.output_edge.is_some();
-        match check {
-            Check::Removal if timed => bail!(
-                "a removal vector keeps the forced level on {}, so it has no output edge",
-                vector.output
-            ),
-            Check::Setup | Check::Recovery | Check::PulseWidth if !timed => {
-                bail!(
-                    "a {:?} vector needs an output edge on {}",
-                    check,
-                    vector.output
-                )
-            }
-            _ => {}
-        }
         if let Some(edge) = vector.output_edge {
             ensure!(
                 edge.to_level() != vector.output_before,
@@ -135,16 +148,64 @@ impl Criterion {
                 edge.name()
             );
         }
-        let after = vector
-            .output_edge
-            .map_or(vector.output_before, Edge::to_level);
+
+        // A gated clock returns to its old level after a clock pulse, so
+        // the vector may name the edge that answers the first clock edge
+        // or none at all
+        let rule = match (check, storage, vector.output_edge) {
+            (Check::PulseWidth, Storage::ClockGate, _) => Rule::Follow,
+            (Check::PulseWidth, _, None) => bail!(
+                "a pulse-width vector needs an output edge on {}",
+                vector.output
+            ),
+            (Check::Removal, _, Some(_)) => bail!(
+                "a removal vector keeps the forced level on {}, so it has no output edge",
+                vector.output
+            ),
+            (_, _, None) => Rule::Steady,
+            (Check::Setup | Check::Recovery, Storage::FlipFlop, Some(_)) => {
+                Rule::Edge { clean: false }
+            }
+            (_, _, Some(_)) => Rule::Edge { clean: true },
+        };
+        let after = match rule {
+            Rule::Edge { .. } => vector.output_edge.map(Edge::to_level).unwrap(),
+            Rule::Steady | Rule::Follow => vector.output_before,
+        };
         Ok(Criterion {
             check,
+            rule,
             vdd,
             before: vector.output_before,
             after,
-            timed,
         })
+    }
+
+    /// The output makes an edge whose delay counts.
+    pub fn timed(&self) -> bool {
+        self.rule != Rule::Steady
+    }
+
+    pub fn counts_glitch(&self) -> bool {
+        matches!(self.rule, Rule::Steady | Rule::Edge { clean: true })
+    }
+
+    pub fn counts_peak(&self) -> bool {
+        self.rule == Rule::Follow
+    }
+
+    /// Edge of the output whose delay counts, or that a glitch would make.
+    pub fn output_edge(&self) -> Edge {
+        let rising = match self.rule {
+            Rule::Edge { .. } => self.after,
+            Rule::Steady => !self.before,
+            Rule::Follow => self.before,
+        };
+        if rising {
+            Edge::Rise
+        } else {
+            Edge::Fall
+        }
     }
 
     fn rail(&self, level: bool) -> f64 {
@@ -170,7 +231,7 @@ impl Criterion {
 
     pub fn passes(&self, run: &Run, reference: Option<f64>) -> Result<bool> {
         let mut pass = (run.last - self.rail(self.after)).abs() <= SETTLED * self.vdd;
-        if self.timed {
+        if self.timed() {
             let delay = run.delay.context("no delay printed")?;
             let reference = reference.context("no reference delay")?;
             ensure!(
@@ -180,9 +241,13 @@ impl Criterion {
             );
             pass &= delay <= (1.0 + PUSH_OUT) * reference;
         }
-        if self.check.counts_glitch() {
+        if self.counts_glitch() {
             let excursion = run.excursion.context("no excursion printed")?;
             pass &= excursion <= GLITCH * self.vdd;
+        }
+        if self.counts_peak() {
+            let peak = run.peak.context("no peak printed")?;
+            pass &= peak >= (1.0 - SETTLED) * self.vdd;
         }
         Ok(pass)
     }
@@ -190,11 +255,14 @@ impl Criterion {
     /// Names that each run prints after its point and label.
     pub fn fields(&self, quantity: &str) -> Vec<String> {
         let mut fields = vec![quantity.to_string(), "initial".into(), "final".into()];
-        if self.timed {
+        if self.timed() {
             fields.push("delay".into());
         }
-        if self.check.counts_glitch() {
+        if self.counts_glitch() {
             fields.push("excursion".into());
+        }
+        if self.counts_peak() {
+            fields.push("peak".into());
         }
         fields.push("pass".into());
         fields
@@ -212,21 +280,38 @@ impl Criterion {
         writeln!(out, "    let tail = {}[length(time) - 1]", probe).unwrap();
         let mut terms = vec![format!("(abs(tail - {}) le {})", rail, band)];
 
-        // Delay to the last crossing, or to the stop time when the output
-        // never crossed, so that no measurement can fail
-        if self.timed {
-            let (compare, direction) = if self.after {
-                ("gt", "rise")
+        // Delay to the last crossing towards the final rail, or to the stop
+        // time when the output never crossed, so that no measurement can
+        // fail. A pulse counts only once it has crossed to the far side
+        // and is back at the end.
+        if self.timed() {
+            let (toward, away, direction) = if self.after {
+                ("gt", "lt", "rise")
             } else {
-                ("lt", "fall")
+                ("lt", "gt", "fall")
             };
             let level = deck::number(threshold);
-            writeln!(
-                out,
-                "    let crossed = vecmax(({} {} {}) * (time ge base))",
-                probe, compare, level
-            )
-            .unwrap();
+            if self.counts_peak() {
+                writeln!(
+                    out,
+                    "    let beyond = vecmax(({} {} {}) * (time ge base))",
+                    probe, away, level
+                )
+                .unwrap();
+                writeln!(
+                    out,
+                    "    let crossed = beyond * (tail {} {})",
+                    toward, level
+                )
+                .unwrap();
+            } else {
+                writeln!(
+                    out,
+                    "    let crossed = vecmax(({} {} {}) * (time ge base))",
+                    probe, toward, level
+                )
+                .unwrap();
+            }
             writeln!(out, "    if crossed gt 0").unwrap();
             writeln!(
                 out,
@@ -248,9 +333,9 @@ impl Criterion {
         }
 
         // Excursion from the rail, after an output edge has arrived
-        if self.check.counts_glitch() {
+        if self.counts_glitch() {
             let distance = format!("abs({} - {})", probe, rail);
-            if self.timed {
+            if self.timed() {
                 writeln!(
                     out,
                     "    let near = ({} le {}) * (time ge base)",
@@ -282,6 +367,21 @@ impl Criterion {
             ));
         }
 
+        // Swing of a pulse away from the old rail
+        if self.counts_peak() {
+            writeln!(
+                out,
+                "    let peak = vecmax(abs({} - {}) * (time ge base))",
+                probe,
+                deck::number(self.rail(self.before))
+            )
+            .unwrap();
+            terms.push(format!(
+                "(peak ge {})",
+                deck::number((1.0 - SETTLED) * self.vdd)
+            ));
+        }
+
         writeln!(out, "    let pass = {}", terms.join(" * ")).unwrap();
         out
     }
@@ -295,6 +395,7 @@ impl Criterion {
                 "final" => "tail",
                 "delay" => "delay",
                 "excursion" => "excursion",
+                "peak" => "peak",
                 "pass" => "pass",
                 _ => "try",
             };
@@ -325,6 +426,13 @@ impl Run {
             ensure!(value.is_finite(), "{} is {}", name, value);
             Ok(value)
         };
+        let optional = |wanted: bool, field: &str| -> Result<Option<f64>> {
+            if wanted {
+                get(field).map(Some)
+            } else {
+                Ok(None)
+            }
+        };
         let pass = get("pass")?;
         ensure!(
             pass == 0.0 || pass == 1.0,
@@ -336,16 +444,9 @@ impl Run {
             quantity: get(quantity)?,
             initial: get("initial")?,
             last: get("final")?,
-            delay: if criterion.timed {
-                Some(get("delay")?)
-            } else {
-                None
-            },
-            excursion: if criterion.check.counts_glitch() {
-                Some(get("excursion")?)
-            } else {
-                None
-            },
+            delay: optional(criterion.timed(), "delay")?,
+            excursion: optional(criterion.counts_glitch(), "excursion")?,
+            peak: optional(criterion.counts_peak(), "peak")?,
             pass: pass == 1.0,
         })
     }
@@ -452,7 +553,7 @@ pub fn replay(
     let result = (|| -> Result<Answer> {
         // Bracket ends
         let long = read("long", bracket.long)?;
-        let reference = if criterion.timed { long.delay } else { None };
+        let reference = if criterion.timed() { long.delay } else { None };
         if !decide("long", &long, reference)? {
             bail!(
                 "the bracket does not bracket: the long {} {:e} s fails",
@@ -573,6 +674,60 @@ fn level_before(vector: &Vector, pin: &str) -> Result<bool> {
         .with_context(|| format!("{} is not driven by the start vector", pin))
 }
 
+/// Pins of a latch or clock-gate vector against the sequential group.
+fn roles(sequential: &Sequential, check: Check, edge: Edge, vector: &Vector) -> Result<()> {
+    match sequential {
+        Sequential::Ff { .. } => {}
+        Sequential::Latch { enable, .. } => {
+            ensure!(
+                vector.related == *enable,
+                "a latch check runs against its enable {}, the vector against {}",
+                enable,
+                vector.related
+            );
+        }
+        Sequential::ClockGate { clock, output, .. } => {
+            ensure!(
+                vector.related == *clock && vector.output == *output,
+                "a clock-gate check drives {} and reads {}, the vector drives {} and reads {}",
+                clock,
+                output,
+                vector.related,
+                vector.output
+            );
+
+            // The gated clock must follow the clock: high pulse from low,
+            // low pulse from high
+            if check == Check::PulseWidth {
+                ensure!(
+                    vector.output_before == level_before(vector, clock)?
+                        && vector.output_edge.is_none_or(|answer| answer == edge),
+                    "{} does not follow {} in the {} pulse",
+                    output,
+                    clock,
+                    if edge.to_level() { "high" } else { "low" }
+                );
+                return Ok(());
+            }
+
+            // A runt counts only while the clock is high, so the clock
+            // rises and stays high to the end of the run
+            ensure!(
+                vector.related_edge == Edge::Rise,
+                "a clock-gate check runs against the rising edge of {}",
+                clock
+            );
+            ensure!(
+                !vector.output_before,
+                "{} is high before {} rises",
+                output,
+                clock
+            );
+        }
+    }
+    Ok(())
+}
+
 // ---------------------------------------------------------------------------
 // Searches
 // ---------------------------------------------------------------------------
@@ -591,6 +746,7 @@ pub struct Point {
 /// One constraint table and the ngspice job that searches it.
 #[derive(Clone, Debug)]
 pub struct Search {
+    pub storage: Storage,
     pub pin: String,
     pub related_pin: String,
     pub timing_type: TimingType,
@@ -661,6 +817,7 @@ impl Search {
     /// Builds the search of one table of `arc`: `edge` picks the table and
     /// `vector` is the one that the arc holds for it.
     pub fn new(
+        sequential: &Sequential,
         arc: &Arc,
         edge: Edge,
         vector: &Vector,
@@ -669,22 +826,19 @@ impl Search {
         spec: &Spec,
     ) -> Result<Search> {
         let check = Check::of(arc.timing_type)?;
-        let criterion = Criterion::new(check, vector, bench.vdd)?;
+        let storage = Storage::of(sequential);
+        let criterion = Criterion::new(check, storage, vector, bench.vdd)?;
         let slews = &spec.grid.constraint_slew;
         ensure!(!slews.is_empty(), "grid.constraint_slew is empty");
         ensure!(spec.constraint.steps > 0, "constraint.steps is zero");
         ensure!(
-            bench.subckt.ports.iter().any(|port| *port == vector.output),
+            bench.subckt.ports.contains(&vector.output),
             "{} is no port of {}",
             vector.output,
             bench.subckt.name
         );
-        let output_edge = vector.output_edge.unwrap_or(if vector.output_before {
-            Edge::Fall
-        } else {
-            Edge::Rise
-        });
-        let threshold = output_threshold(header, output_edge, bench.vdd);
+        roles(sequential, check, edge, vector)?;
+        let threshold = output_threshold(header, criterion.output_edge(), bench.vdd);
         let title = format!(
             "{} {} {} of {} against {}",
             bench.subckt.name,
@@ -733,10 +887,18 @@ impl Search {
                 pin,
                 constrained_edge.name()
             );
+            // A latch's setup delay runs from the data edge, because the
+            // output follows data while the latch is open
+            let reference = if storage == Storage::Latch && check == Check::Setup {
+                "tcon"
+            } else {
+                "tclk"
+            };
             constraint_deck(
                 &title,
                 check,
                 constrained_edge,
+                reference,
                 vector,
                 stimulus,
                 settle,
@@ -759,6 +921,7 @@ impl Search {
         }
         Ok(Search {
             side_state: crate::report::vector_text(vector),
+            storage,
             pin: arc.pin.clone(),
             related_pin: arc.related_pin.clone(),
             timing_type: arc.timing_type,
@@ -836,6 +999,7 @@ fn constraint_deck(
     title: &str,
     check: Check,
     constrained_edge: Edge,
+    reference: &str,
     vector: &Vector,
     mut stimulus: Stimulus,
     settle: f64,
@@ -909,8 +1073,8 @@ fn constraint_deck(
 
     // Each run stops after the later ramp and the output window
     let timing = format!(
-        "    let const.tcon = tclk {} try\n    let const.tref = tclk\n    let const.tstop = window + ((tclk + rrel) + (tcon + rcon) + abs((tclk + rrel) - (tcon + rcon))) / 2",
-        sign
+        "    let const.tcon = tclk {} try\n    let const.tref = {}\n    let const.tstop = window + ((tclk + rrel) + (tcon + rcon) + abs((tclk + rrel) - (tcon + rcon))) / 2",
+        sign, reference
     );
 
     let params = deck::params(&[
@@ -1034,8 +1198,9 @@ fn pulse_deck(
     }
     ensure!(found, "no source of {} among the stimulus", pin);
 
-    // Each run stops after the second ramp and the output window
-    let reference_time = if vector.related_edge == first_edge {
+    // Each run stops after the second ramp and the output window. A gated
+    // clock is timed on its return, which answers the second edge.
+    let reference_time = if vector.related_edge == first_edge && criterion.rule != Rule::Follow {
         "tedge"
     } else {
         "tedge + try"
@@ -1097,17 +1262,13 @@ pub fn searches(
     header: &Header,
     spec: &Spec,
 ) -> Result<Vec<Search>> {
-    if let Sequential::Latch { .. } = sequential {
-        bail!(
-            "{}: latch constraints have no criteria yet",
-            bench.subckt.name
-        );
-    }
     let mut searches = Vec::new();
     for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
         for (edge, vectors) in &arc.tables {
             for vector in vectors {
-                searches.push(Search::new(arc, *edge, vector, bench, header, spec)?);
+                searches.push(Search::new(
+                    sequential, arc, *edge, vector, bench, header, spec,
+                )?);
             }
         }
     }
@@ -1309,6 +1470,15 @@ mod tests {
         }
     }
 
+    fn dfrtp() -> Sequential {
+        Sequential::Ff {
+            clocked_on: "CLK".into(),
+            next_state: "D".into(),
+            clear: Some("!RESET_B".into()),
+            preset: None,
+        }
+    }
+
     /// dfrtp_4 constraint arcs, built by hand until recognition writes them.
     fn dfrtp_arcs() -> Vec<Arc> {
         let (low, high) = (false, true);
@@ -1458,6 +1628,142 @@ mod tests {
         ]
     }
 
+    fn pins(pairs: &[(&str, bool)]) -> Levels {
+        pairs
+            .iter()
+            .map(|(pin, level)| (pin.to_string(), *level))
+            .collect()
+    }
+
+    fn dlxtp() -> Sequential {
+        Sequential::Latch {
+            enable: "GATE".into(),
+            data_in: "D".into(),
+            clear: None,
+            preset: None,
+        }
+    }
+
+    /// dlxtp_1 constraint arcs as recognition will write them: setup and
+    /// hold of D on the falling GATE, then the high GATE pulse.
+    fn dlxtp_arcs() -> Vec<Arc> {
+        let open = |d: bool| pins(&[("D", d), ("GATE", true)]);
+        let closing = |edge: Edge, output_edge: Option<Edge>| {
+            let old = !edge.to_level();
+            Vector {
+                preamble: vec![open(old)],
+                start: open(old),
+                related: "GATE".into(),
+                related_edge: Edge::Fall,
+                constrained: Some(("D".into(), edge)),
+                output: "Q".into(),
+                output_edge,
+                output_before: old,
+            }
+        };
+        let pulse = |edge: Edge| {
+            let old = !edge.to_level();
+            Vector {
+                preamble: vec![open(old), pins(&[("D", old), ("GATE", false)])],
+                start: pins(&[("D", !old), ("GATE", false)]),
+                related: "GATE".into(),
+                related_edge: Edge::Rise,
+                constrained: None,
+                output: "Q".into(),
+                output_edge: Some(edge),
+                output_before: old,
+            }
+        };
+        vec![
+            arc(
+                "D",
+                "GATE",
+                TimingType::SetupFalling,
+                vec![
+                    (Edge::Rise, closing(Edge::Rise, Some(Edge::Rise))),
+                    (Edge::Fall, closing(Edge::Fall, Some(Edge::Fall))),
+                ],
+            ),
+            arc(
+                "D",
+                "GATE",
+                TimingType::HoldFalling,
+                vec![
+                    (Edge::Rise, closing(Edge::Rise, None)),
+                    (Edge::Fall, closing(Edge::Fall, None)),
+                ],
+            ),
+            Arc {
+                tables: vec![(Edge::Rise, vec![pulse(Edge::Rise), pulse(Edge::Fall)])],
+                ..arc("GATE", "GATE", TimingType::MinPulseWidth, Vec::new())
+            },
+        ]
+    }
+
+    fn dlclkp() -> Sequential {
+        Sequential::ClockGate {
+            clock: "CLK".into(),
+            enable: "GATE".into(),
+            output: "GCLK".into(),
+        }
+    }
+
+    /// dlclkp_1 constraint arcs as recognition will write them: setup and
+    /// hold of GATE on the rising CLK, then both CLK pulses with GATE
+    /// latched at 1.
+    fn dlclkp_arcs() -> Vec<Arc> {
+        let levels = |clk: bool, gate: bool| pins(&[("CLK", clk), ("GATE", gate)]);
+        let gate = |edge: Edge, output_edge: Option<Edge>| Vector {
+            preamble: vec![levels(false, !edge.to_level())],
+            start: levels(false, !edge.to_level()),
+            related: "CLK".into(),
+            related_edge: Edge::Rise,
+            constrained: Some(("GATE".into(), edge)),
+            output: "GCLK".into(),
+            output_edge,
+            output_before: false,
+        };
+        let pulse = |first: Edge| Vector {
+            preamble: vec![levels(false, true)],
+            start: levels(!first.to_level(), true),
+            related: "CLK".into(),
+            related_edge: first,
+            constrained: None,
+            output: "GCLK".into(),
+            output_edge: Some(first),
+            output_before: !first.to_level(),
+        };
+        vec![
+            arc(
+                "GATE",
+                "CLK",
+                TimingType::SetupRising,
+                vec![
+                    (Edge::Rise, gate(Edge::Rise, Some(Edge::Rise))),
+                    (Edge::Fall, gate(Edge::Fall, None)),
+                ],
+            ),
+            arc(
+                "GATE",
+                "CLK",
+                TimingType::HoldRising,
+                vec![
+                    (Edge::Rise, gate(Edge::Rise, None)),
+                    (Edge::Fall, gate(Edge::Fall, Some(Edge::Rise))),
+                ],
+            ),
+            arc(
+                "CLK",
+                "CLK",
+                TimingType::MinPulseWidth,
+                vec![
+                    (Edge::Rise, pulse(Edge::Rise)),
+                    (Edge::Fall, pulse(Edge::Fall)),
+                ],
+            ),
+        ]
+    }
+
     // -----------------------------------------------------------------------
     // Synthetic deck output
     // -----------------------------------------------------------------------
@@ -1468,30 +1774,30 @@ mod tests {
     fn setup_criterion() -> Criterion {
         Criterion {
             check: Check::Setup,
+            rule: Rule::Edge { clean: false },
             vdd: VDD,
             before: false,
             after: true,
-            timed: true,
         }
     }
 
     fn hold_criterion() -> Criterion {
         Criterion {
             check: Check::Hold,
+            rule: Rule::Edge { clean: true },
             vdd: VDD,
             before: true,
             after: false,
-            timed: true,
         }
     }
 
     fn removal_criterion() -> Criterion {
         Criterion {
             check: Check::Removal,
+            rule: Rule::Steady,
             vdd: VDD,
             before: false,
             after: false,
-            timed: false,
         }
     }
 
@@ -1513,6 +1819,7 @@ mod tests {
                 last,
                 delay: Some(delay),
                 excursion: Some(0.0),
+                peak: None,
                 pass: false,
             }
         }
@@ -1522,11 +1829,14 @@ mod tests {
         values.insert(format!("{}_offset", prefix), run.quantity);
         values.insert(format!("{}_initial", prefix), run.initial);
         values.insert(format!("{}_final", prefix), run.last);
-        if criterion.timed {
+        if criterion.timed() {
             values.insert(format!("{}_delay", prefix), run.delay.unwrap());
         }
-        if criterion.check.counts_glitch() {
+        if criterion.counts_glitch() {
             values.insert(format!("{}_excursion", prefix), run.excursion.unwrap());
+        }
+        if criterion.counts_peak() {
+            values.insert(format!("{}_peak", prefix), run.peak.unwrap());
         }
         values.insert(format!("{}_pass", prefix), if pass { 1.0 } else { 0.0 });
     }
@@ -1739,6 +2049,7 @@ mod tests {
             last: if offset >= 40.0 * PICO { 0.0 } else { VDD },
             delay: None,
             excursion: Some(if offset >= 40.0 * PICO { 0.01 } else { VDD }),
+            peak: None,
             pass: false,
         };
         let values = synthetic(&criterion, BRACKET, 9, model);
@@ -1759,6 +2070,7 @@ mod tests {
             last,
             delay,
             excursion,
+            peak: None,
             pass: false,
         }
     }
@@ -1869,10 +2181,10 @@ mod tests {
     fn pulse_width_limits() {
         let criterion = Criterion {
             check: Check::PulseWidth,
+            rule: Rule::Edge { clean: true },
             vdd: VDD,
             before: true,
             after: false,
-            timed: true,
         };
         let reference = Some(200.0 * PICO);
         let inside = run(0.099 * VDD, Some(219.9 * PICO), Some(0.099 * VDD));
@@ -1941,19 +2253,345 @@ mod tests {
 
     #[test]
     fn criteria_follow_the_vector() {
+        let flop = Storage::FlipFlop;
         let arcs = dfrtp_arcs();
         let setup = &arcs[0].tables[0].1[0];
-        assert!(Criterion::new(Check::Setup, setup, VDD).unwrap().timed);
-        assert!(Criterion::new(Check::Removal, setup, VDD).is_err());
+        let found = Criterion::new(Check::Setup, flop, setup, VDD).unwrap();
+        assert_eq!(found.rule, Rule::Edge { clean: false });
+        assert!(found.timed() && !found.counts_glitch());
+        let hold = &arcs[1].tables[0].1[0];
+        let found = Criterion::new(Check::Hold, flop, hold, VDD).unwrap();
+        assert_eq!(found.rule, Rule::Edge { clean: true });
+        assert!(Criterion::new(Check::Removal, flop, setup, VDD).is_err());
+
+        // No output edge: judged as a removal, whatever the check
         let removal = &arcs[3].tables[0].1[0];
-        assert!(!Criterion::new(Check::Removal, removal, VDD).unwrap().timed);
-        assert!(Criterion::new(Check::Setup, removal, VDD).is_err());
-        assert!(Criterion::new(Check::Recovery, removal, VDD).is_err());
-        assert!(Criterion::new(Check::Setup, setup, 0.0).is_err());
+        for check in [Check::Removal, Check::Setup, Check::Hold, Check::Recovery] {
+            let found = Criterion::new(check, flop, removal, VDD).unwrap();
+            assert_eq!(found.rule, Rule::Steady, "{:?}", check);
+            assert!(!found.timed() && found.counts_glitch() && !found.after);
+        }
+        assert!(Criterion::new(Check::PulseWidth, flop, removal, VDD).is_err());
+        assert!(Criterion::new(Check::PulseWidth, Storage::Latch, removal, VDD).is_err());
+
+        assert!(Criterion::new(Check::Setup, flop, setup, 0.0).is_err());
         let mut wrong = setup.clone();
         wrong.output_before = true;
-        assert!(Criterion::new(Check::Setup, &wrong, VDD).is_err());
+        assert!(Criterion::new(Check::Setup, flop, &wrong, VDD).is_err());
         assert!(Check::of(TimingType::RisingEdge).is_err());
+    }
+
+    // -----------------------------------------------------------------------
+    // Latch and clock-gate criteria
+    // -----------------------------------------------------------------------
+
+    fn criterion_of(storage: Storage, arcs: &[Arc], index: usize, edge: Edge) -> Criterion {
+        let arc = &arcs[index];
+        let vector = &arc
+            .tables
+            .iter()
+            .find(|(table, _)| *table == edge)
+            .unwrap()
+            .1[0];
+        Criterion::new(Check::of(arc.timing_type).unwrap(), storage, vector, VDD).unwrap()
+    }
+
+    fn latch(index: usize, edge: Edge) -> Criterion {
+        criterion_of(Storage::Latch, &dlxtp_arcs(), index, edge)
+    }
+
+    fn gate(index: usize, edge: Edge) -> Criterion {
+        criterion_of(Storage::ClockGate, &dlclkp_arcs(), index, edge)
+    }
+
+    fn full(last: f64, delay: Option<f64>, excursion: Option<f64>, peak: Option<f64>) -> Run {
+        Run {
+            peak,
+            ..run(last, delay, excursion)
+        }
+    }
+
+    #[test]
+    fn storage_and_rule_of_each_vector() {
+        assert_eq!(Storage::of(&dfrtp()), Storage::FlipFlop);
+        assert_eq!(Storage::of(&dlxtp()), Storage::Latch);
+        assert_eq!(Storage::of(&dlclkp()), Storage::ClockGate);
+
+        let clean = Rule::Edge { clean: true };
+        let expected = [
+            (latch(0, Edge::Rise), clean, false, true, Edge::Rise),
+            (latch(0, Edge::Fall), clean, true, false, Edge::Fall),
+            (latch(1, Edge::Rise), Rule::Steady, false, false, Edge::Rise),
+            (latch(1, Edge::Fall), Rule::Steady, true, true, Edge::Fall),
+            (latch(2, Edge::Rise), clean, false, true, Edge::Rise),
+            (gate(0, Edge::Rise), clean, false, true, Edge::Rise),
+            (gate(0, Edge::Fall), Rule::Steady, false, false, Edge::Rise),
+            (gate(1, Edge::Rise), Rule::Steady, false, false, Edge::Rise),
+            (gate(1, Edge::Fall), clean, false, true, Edge::Rise),
+            (gate(2, Edge::Rise), Rule::Follow, false, false, Edge::Fall),
+            (gate(2, Edge::Fall), Rule::Follow, true, true, Edge::Rise),
+        ];
+        for (index, (criterion, rule, before, after, edge)) in expected.iter().enumerate() {
+            assert_eq!(
+                (criterion.rule, criterion.before, criterion.after),
+                (*rule, *before, *after),
+                "{}",
+                index
+            );
+            assert_eq!(criterion.output_edge(), *edge, "{}", index);
+        }
+
+        // A gated-clock pulse may name no output edge; a flop or latch pulse must
+        let mut pulse = dlclkp_arcs()[2].tables[0].1[0].clone();
+        pulse.output_edge = None;
+        let found = Criterion::new(Check::PulseWidth, Storage::ClockGate, &pulse, VDD).unwrap();
+        assert_eq!(found.rule, Rule::Follow);
+        assert!(Criterion::new(Check::PulseWidth, Storage::Latch, &pulse, VDD).is_err());
+        assert!(Criterion::new(Check::PulseWidth, Storage::FlipFlop, &pulse, VDD).is_err());
+    }
+
+    #[test]
+    fn latch_setup_limits() {
+        let criterion = latch(0, Edge::Rise);
+        let reference = Some(200.0 * PICO);
+        let inside = run(0.901 * VDD, Some(219.9 * PICO), Some(0.099 * VDD));
+        assert!(criterion.passes(&inside, reference).unwrap());
+        for past in [
+            Run {
+                last: 0.899 * VDD,
+                ..inside
+            },
+            Run {
+                delay: Some(220.1 * PICO),
+                ..inside
+            },
+            Run {
+                excursion: Some(0.101 * VDD),
+                ..inside
+            },
+        ] {
+            assert!(!criterion.passes(&past, reference).unwrap(), "{:?}", past);
+        }
+        assert!(criterion.passes(&inside, None).is_err());
+        for missing in [
+            Run {
+                delay: None,
+                ..inside
+            },
+            Run {
+                excursion: None,
+                ..inside
+            },
+        ] {
+            assert!(criterion.passes(&missing, reference).is_err());
+        }
+
+        // Falling data: the same bounds from the other rail
+        let falling = latch(0, Edge::Fall);
+        let inside = run(0.099 * VDD, Some(219.9 * PICO), Some(0.099 * VDD));
+        assert!(falling.passes(&inside, reference).unwrap());
+        let past = Run {
+            last: 0.101 * VDD,
+            ..inside
+        };
+        assert!(!falling.passes(&past, reference).unwrap());
+    }
+
+    /// Latch hold and the clock-gate cases that must keep GCLK low.
+    #[test]
+    fn steady_limits() {
+        for criterion in [
+            latch(1, Edge::Rise),
+            latch(1, Edge::Fall),
+            gate(0, Edge::Fall),
+            gate(1, Edge::Rise),
+        ] {
+            let rail = if criterion.before { VDD } else { 0.0 };
+            let inward = if criterion.before { -1.0 } else { 1.0 };
+            let inside = run(rail + inward * 0.099 * VDD, None, Some(0.099 * VDD));
+            assert!(criterion.passes(&inside, None).unwrap(), "{:?}", criterion);
+            let drifted = Run {
+                last: rail + inward * 0.101 * VDD,
+                ..inside
+            };
+            assert!(
+                !criterion.passes(&drifted, None).unwrap(),
+                "{:?}",
+                criterion
+            );
+            let glitched = Run {
+                excursion: Some(0.101 * VDD),
+                ..inside
+            };
+            assert!(
+                !criterion.passes(&glitched, None).unwrap(),
+                "{:?}",
+                criterion
+            );
+            let missing = Run {
+                excursion: None,
+                ..inside
+            };
+            assert!(criterion.passes(&missing, None).is_err());
+        }
+    }
+
+    /// Enabling setup and disabling hold: a full GCLK edge with no dip.
+    #[test]
+    fn clock_gate_edge_limits() {
+        let reference = Some(60.0 * PICO);
+        for criterion in [gate(0, Edge::Rise), gate(1, Edge::Fall)] {
+            let inside = run(0.901 * VDD, Some(65.9 * PICO), Some(0.099 * VDD));
+            assert!(criterion.passes(&inside, reference).unwrap());
+            for past in [
+                Run {
+                    last: 0.899 * VDD,
+                    ..inside
+                },
+                Run {
+                    delay: Some(66.1 * PICO),
+                    ..inside
+                },
+                Run {
+                    excursion: Some(0.101 * VDD),
+                    ..inside
+                },
+            ] {
+                assert!(!criterion.passes(&past, reference).unwrap(), "{:?}", past);
+            }
+            let missing = Run {
+                excursion: None,
+                ..inside
+            };
+            assert!(criterion.passes(&missing, reference).is_err());
+            let missing = Run {
+                delay: None,
+                ..inside
+            };
+            assert!(criterion.passes(&missing, reference).is_err());
+        }
+    }
+
+    #[test]
+    fn clock_gate_pulse_limits() {
+        let reference = Some(60.0 * PICO);
+        for criterion in [gate(2, Edge::Rise), gate(2, Edge::Fall)] {
+            let rail = if criterion.before { VDD } else { 0.0 };
+            let inward = if criterion.before { -1.0 } else { 1.0 };
+            let inside = full(
+                rail + inward * 0.099 * VDD,
+                Some(65.9 * PICO),
+                None,
+                Some(0.901 * VDD),
+            );
+            assert!(criterion.passes(&inside, reference).unwrap());
+            for past in [
+                Run {
+                    last: rail + inward * 0.101 * VDD,
+                    ..inside
+                },
+                Run {
+                    delay: Some(66.1 * PICO),
+                    ..inside
+                },
+                Run {
+                    peak: Some(0.899 * VDD),
+                    ..inside
+                },
+            ] {
+                assert!(!criterion.passes(&past, reference).unwrap(), "{:?}", past);
+            }
+            for missing in [
+                Run {
+                    peak: None,
+                    ..inside
+                },
+                Run {
+                    delay: None,
+                    ..inside
+                },
+            ] {
+                assert!(criterion.passes(&missing, reference).is_err());
+            }
+            assert!(criterion.passes(&inside, None).is_err());
+        }
+    }
+
+    /// GATE falls so close to the rising CLK that GCLK starts to rise and
+    /// falls back to 0. Its final level alone would pass.
+    #[test]
+    fn runt_fails_the_disabling_criterion() {
+        let criterion = gate(0, Edge::Fall);
+        let runt = run(0.0, None, Some(0.5 * VDD));
+        assert!(runt.last.abs() <= SETTLED * VDD);
+        assert!(!criterion.passes(&runt, None).unwrap());
+
+        // Clean from 60 ps, runts from 20 ps, GCLK follows CLK below that
+        let model = |offset: f64| {
+            let (last, excursion) = if offset >= 60.0 * PICO {
+                (0.0, 0.01)
+            } else if offset >= 20.0 * PICO {
+                (0.0, 0.6 * VDD)
+            } else {
+                (VDD, VDD)
+            };
+            Run {
+                quantity: offset,
+                ..run(last, None, Some(excursion))
+            }
+        };
+        let values = synthetic(&criterion, BRACKET, 9, model);
+        let answer = replay(&values, "p0", "offset", BRACKET, 9, &criterion).unwrap();
+        assert!(
+            answer.value >= 60.0 * PICO && answer.value < 62.0 * PICO,
+            "{:e}",
+            answer.value
+        );
+    }
+
+    #[test]
+    fn replay_of_a_gated_clock_pulse() {
+        let criterion = gate(2, Edge::Rise);
+        let bracket = Bracket {
+            long: 512.0 * PICO,
+            short: 0.0,
+        };
+
+        // Full pulse from 50 ps, pushed out from 40 ps, a runt below
+        let model = |width: f64| {
+            let (delay, peak) = if width >= 50.0 * PICO {
+                (60.0 * PICO, VDD)
+            } else if width >= 40.0 * PICO {
+                (70.0 * PICO, 0.95 * VDD)
+            } else {
+                (2000.0 * PICO, 0.5 * VDD)
+            };
+            Run {
+                quantity: width,
+                ..full(0.0, Some(delay), None, Some(peak))
+            }
+        };
+        let values = synthetic(&criterion, bracket, 9, model);
+        assert!(!values.contains_key("p0_long_excursion"));
+        let answer = replay(&values, "p0", "offset", bracket, 9, &criterion).unwrap();
+        assert_eq!(answer.reference, Some(60.0 * PICO));
+        assert!(
+            answer.value >= 50.0 * PICO && answer.value < 51.0 * PICO,
+            "{:e}",
+            answer.value
+        );
+
+        let mut missing = values.clone();
+        missing.remove("p0_step_3_peak");
+        let error = format!(
+            "{:#}",
+            replay(&missing, "p0", "offset", bracket, 9, &criterion).unwrap_err()
+        );
+        assert!(
+            error.contains("p0_step_3_peak was not printed"),
+            "{}",
+            error
+        );
     }
 
     // -----------------------------------------------------------------------
@@ -1964,13 +2602,7 @@ mod tests {
     fn searches_cover_the_grid() {
         let (spec, subckt) = sample();
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
-        let sequential = Sequential::Ff {
-            clocked_on: "CLK".into(),
-            next_state: "D".into(),
-            clear: Some("!RESET_B".into()),
-            preset: None,
-        };
-        let found = searches(&sequential, &dfrtp_arcs(), &bench, &header(), &spec).unwrap();
+        let found = searches(&dfrtp(), &dfrtp_arcs(), &bench, &header(), &spec).unwrap();
         assert_eq!(found.len(), 9);
         let slews = spec.grid.constraint_slew.len();
         for search in &found {
@@ -1991,14 +2623,100 @@ mod tests {
                 assert!(point.bracket.long > point.bracket.short);
             }
         }
+    }
 
-        let latch = Sequential::Latch {
-            enable: "GATE".into(),
-            data_in: "D".into(),
-            clear: None,
-            preset: None,
+    fn grid_and_counts(search: &Search, spec: &Spec) {
+        let slews = spec.grid.constraint_slew.len();
+        let points = if search.timing_type == TimingType::MinPulseWidth {
+            slews
+        } else {
+            slews * slews
         };
-        assert!(searches(&latch, &dfrtp_arcs(), &bench, &header(), &spec).is_err());
+        assert_eq!(search.points.len(), points, "{}", search.job.label);
+        let runs = points * (spec.constraint.steps + 2);
+        assert_eq!(
+            search.job.expect.len(),
+            runs * search.criterion.fields(search.quantity).len()
+        );
+        assert!(!search.job.deck.contains("{{"));
+    }
+
+    #[test]
+    fn latch_searches_time_setup_from_data() {
+        let (spec, subckt) = sample_cell("sky130_fd_sc_hd__dlxtp_1");
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let found = searches(&dlxtp(), &dlxtp_arcs(), &bench, &header(), &spec).unwrap();
+        assert_eq!(found.len(), 6);
+        for search in &found {
+            grid_and_counts(search, &spec);
+            let reference = match search.timing_type {
+                TimingType::SetupFalling => "let const.tref = tcon\n",
+                TimingType::HoldFalling => "let const.tref = tclk\n",
+                _ => "let const.tref = tedge\n",
+            };
+            assert!(search.timing.contains(reference), "{}", search.timing);
+        }
+
+        // Against the wrong pin, or a flop's vectors on a latch
+        let mut arcs = dlxtp_arcs();
+        arcs[0].tables[0].1[0].related = "D".into();
+        let error = searches(&dlxtp(), &arcs, &bench, &header(), &spec).unwrap_err();
+        assert!(
+            error.to_string().contains("against its enable GATE"),
+            "{}",
+            error
+        );
+        let (spec, subckt) = sample();
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        assert!(searches(&dlxtp(), &dfrtp_arcs(), &bench, &header(), &spec).is_err());
+    }
+
+    #[test]
+    fn clock_gate_searches_keep_the_clock_high() {
+        let (spec, subckt) = sample_cell("sky130_fd_sc_hd__dlclkp_1");
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let found = searches(&dlclkp(), &dlclkp_arcs(), &bench, &header(), &spec).unwrap();
+        assert_eq!(found.len(), 6);
+        for search in &found {
+            grid_and_counts(search, &spec);
+            let clock = search
+                .job
+                .deck
+                .lines()
+                .find(|line| line.starts_with("VCLK CLK 0 PWL("))
+                .unwrap();
+            if search.timing_type == TimingType::MinPulseWidth {
+                assert!(search.timing.contains("let const.tref = tedge + try\n"));
+                assert!(search.measure.contains("let peak = "));
+            } else {
+                assert!(clock.ends_with(" 1.8e0)"), "{}", clock);
+                assert!(search.timing.contains("let const.tref = tclk\n"));
+            }
+        }
+
+        // CLK falling, GCLK not following its pulse, or the wrong output
+        let arcs = dlclkp_arcs();
+        let mut falling = arcs.clone();
+        let vector = &mut falling[0].tables[1].1[0];
+        vector.related_edge = Edge::Fall;
+        vector.start.insert("CLK".into(), true);
+        vector.preamble[0].insert("CLK".into(), true);
+        let error = searches(&dlclkp(), &falling, &bench, &header(), &spec).unwrap_err();
+        assert!(
+            error.to_string().contains("rising edge of CLK"),
+            "{}",
+            error
+        );
+        let mut stuck = arcs.clone();
+        let vector = &mut stuck[2].tables[0].1[0];
+        vector.output_before = true;
+        vector.output_edge = Some(Edge::Fall);
+        let error = searches(&dlclkp(), &stuck, &bench, &header(), &spec).unwrap_err();
+        assert!(error.to_string().contains("does not follow"), "{}", error);
+        let mut other = arcs;
+        other[1].tables[0].1[0].output = "CLK".into();
+        let error = searches(&dlclkp(), &other, &bench, &header(), &spec).unwrap_err();
+        assert!(error.to_string().contains("reads GCLK"), "{}", error);
     }
 
     #[test]
@@ -2008,6 +2726,7 @@ mod tests {
         let arcs = dfrtp_arcs();
         let setup = &arcs[0];
         assert!(Search::new(
+            &dfrtp(),
             setup,
             Edge::Fall,
             &setup.tables[0].1[0],
@@ -2018,11 +2737,20 @@ mod tests {
         .is_err());
         let mut swapped = setup.tables[0].1[0].clone();
         swapped.start.insert("D".into(), true);
-        assert!(Search::new(setup, Edge::Rise, &swapped, &bench, &header(), &spec).is_err());
+        assert!(Search::new(
+            &dfrtp(),
+            setup,
+            Edge::Rise,
+            &swapped,
+            &bench,
+            &header(),
+            &spec
+        )
+        .is_err());
         let pulse = &arcs[4];
         let mut high = pulse.tables[0].1[0].clone();
         high.start.insert("CLK".into(), true);
-        assert!(Search::new(pulse, Edge::Rise, &high, &bench, &header(), &spec).is_err());
+        assert!(Search::new(&dfrtp(), pulse, Edge::Rise, &high, &bench, &header(), &spec).is_err());
     }
 
     #[test]
@@ -2032,6 +2760,7 @@ mod tests {
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
         let arcs = dfrtp_arcs();
         let search = Search::new(
+            &dfrtp(),
             &arcs[0],
             Edge::Rise,
             &arcs[0].tables[0].1[0],
@@ -2062,10 +2791,12 @@ mod tests {
     }
 
     fn sample() -> (Spec, Subckt) {
+        sample_cell("sky130_fd_sc_hd__dfrtp_4")
+    }
+
+    fn sample_cell(cell: &str) -> (Spec, Subckt) {
         let spec = Spec::read(Path::new("specs/hd_sample.toml")).unwrap();
-        let subckt =
-            crate::netlist::read_file(&spec.netlist().unwrap(), "sky130_fd_sc_hd__dfrtp_4")
-                .unwrap();
+        let subckt = crate::netlist::read_file(&spec.netlist().unwrap(), cell).unwrap();
         (spec, subckt)
     }
 
@@ -2152,23 +2883,29 @@ mod tests {
         .unwrap()
     }
 
-    /// Runs the bisection at the smallest slews, then a separate deck at
-    /// each answer and 30% short of it: the first must pass, the second
-    /// fail, by the criterion on that deck's own reference.
-    #[test]
-    fn dfrtp_passes_at_each_answer_and_fails_short_of_it() {
-        let (mut spec, subckt) = sample();
+    /// ngspice tests of this module take turns, so that at most one pool
+    /// of `pool.jobs` processes runs at a time.
+    static NGSPICE: std::sync::Mutex<()> = std::sync::Mutex::new(());
+
+    /// Runs the bisection of each picked table at the smallest slews, then
+    /// a separate deck at each answer and 30% short of it: the first must
+    /// pass, the second fail, by the criterion on that deck's own
+    /// reference. Then runs `more` offsets of each search in another deck
+    /// and returns each search's answer and those runs.
+    fn passes_at_each_answer_and_fails_short_of_it(
+        cell: &str,
+        sequential: &Sequential,
+        arcs: &[Arc],
+        picked: &[(usize, Edge)],
+        more: impl Fn(usize, &Answer) -> Vec<f64>,
+    ) -> Vec<(Search, Answer, Vec<Run>)> {
+        let _turn = NGSPICE
+            .lock()
+            .unwrap_or_else(|poisoned| poisoned.into_inner());
+        let (mut spec, subckt) = sample_cell(cell);
         spec.grid.constraint_slew.truncate(1);
         let header = header();
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
-        let arcs = dfrtp_arcs();
-        let picked = [
-            (0, Edge::Rise),
-            (1, Edge::Rise),
-            (2, Edge::Rise),
-            (3, Edge::Rise),
-            (5, Edge::Fall),
-        ];
         let searches: Vec<Search> = picked
             .iter()
             .map(|(index, edge)| {
@@ -2179,7 +2916,7 @@ mod tests {
                     .find(|(table, _)| table == edge)
                     .unwrap()
                     .1[0];
-                Search::new(arc, *edge, vector, &bench, &header, &spec).unwrap()
+                Search::new(sequential, arc, *edge, vector, &bench, &header, &spec).unwrap()
             })
             .collect();
         let folder = tempfile::tempdir().unwrap();
@@ -2195,7 +2932,8 @@ mod tests {
         let spots: Vec<Job> = searches
             .iter()
             .zip(&answers)
-            .map(|(search, answer)| {
+            .enumerate()
+            .map(|(index, (search, answer))| {
                 assert_eq!(answer.edge, None, "{}: {:?}", search.job.label, answer);
                 let short = answer.value - 0.3 * answer.value.abs();
                 assert!(
@@ -2204,17 +2942,25 @@ mod tests {
                     search.job.label,
                     answer.value
                 );
-                spot_job(search, 0, &[answer.value, short])
+                let mut tries = vec![answer.value, short];
+                tries.extend(more(index, answer));
+                spot_job(search, 0, &tries)
             })
             .collect();
         let results = pool.run(spots);
-        for ((search, answer), result) in searches.iter().zip(&answers).zip(results) {
+        let mut found = Vec::new();
+        for ((search, answer), result) in searches.into_iter().zip(answers).zip(results) {
             let values = result.unwrap();
             let criterion = &search.criterion;
             let long = Run::read(&values, "p0_long", search.quantity, criterion).unwrap();
             let reference = long.delay;
-            for (label, expected) in [("p0_spot_0", true), ("p0_spot_1", false)] {
-                let run = Run::read(&values, label, search.quantity, criterion).unwrap();
+            let mut runs = Vec::new();
+            for spot in 0.. {
+                let label = format!("p0_spot_{}", spot);
+                if !values.contains_key(&format!("{}_pass", label)) {
+                    break;
+                }
+                let run = Run::read(&values, &label, search.quantity, criterion).unwrap();
                 criterion.started(&run).unwrap();
                 let pass = criterion.passes(&run, reference).unwrap();
                 assert_eq!(
@@ -2222,12 +2968,107 @@ mod tests {
                     "{} {}: deck and criterion differ",
                     search.job.label, label
                 );
+                runs.push(run);
+            }
+            for (run, expected) in runs.iter().zip([true, false]) {
                 assert_eq!(
-                    pass, expected,
-                    "{} {} at {:e} s (answer {:e} s): {:?}",
-                    search.job.label, label, run.quantity, answer.value, run
+                    run.pass, expected,
+                    "{} at {:e} s (answer {:e} s): {:?}",
+                    search.job.label, run.quantity, answer.value, run
                 );
             }
+            eprintln!(
+                "{}: {:.1} ps, reference {:?}, 30% short {:?}",
+                search.job.label,
+                answer.value * 1e12,
+                answer.reference,
+                runs[1]
+            );
+            found.push((search, answer, runs));
         }
+        found
+    }
+
+    fn no_more(_: usize, _: &Answer) -> Vec<f64> {
+        Vec::new()
+    }
+
+    #[test]
+    fn dfrtp_passes_at_each_answer_and_fails_short_of_it() {
+        let picked = [
+            (0, Edge::Rise),
+            (1, Edge::Rise),
+            (2, Edge::Rise),
+            (3, Edge::Rise),
+            (5, Edge::Fall),
+        ];
+        let found = passes_at_each_answer_and_fails_short_of_it(
+            "sky130_fd_sc_hd__dfrtp_4",
+            &dfrtp(),
+            &dfrtp_arcs(),
+            &picked,
+            no_more,
+        );
+        assert_eq!(found.len(), picked.len());
+    }
+
+    #[test]
+    fn dlxtp_passes_at_each_answer_and_fails_short_of_it() {
+        let picked = [(0, Edge::Rise), (1, Edge::Rise), (2, Edge::Rise)];
+        let found = passes_at_each_answer_and_fails_short_of_it(
+            "sky130_fd_sc_hd__dlxtp_1",
+            &dlxtp(),
+            &dlxtp_arcs(),
+            &picked,
+            no_more,
+        );
+
+        // Setup delay runs from D: the long run gives the transparent
+        // delay, and the short run keeps the old value
+        let (search, setup, runs) = &found[0];
+        assert_eq!(search.timing.matches("let const.tref = tcon").count(), 1);
+        let transparent = setup.reference.unwrap();
+        assert!(transparent > 0.0 && transparent < search.points[0].bracket.long);
+        assert!(runs[1].last.abs() <= SETTLED * VDD, "{:?}", runs[1]);
+    }
+
+    /// Also runs the disabling setup at 1 ps steps below its answer, where
+    /// GCLK gives runts that fall back to 0 while CLK is high. A check of
+    /// the final level alone would pass them.
+    #[test]
+    fn dlclkp_passes_at_each_answer_and_fails_short_of_it() {
+        let picked = [
+            (0, Edge::Rise),
+            (0, Edge::Fall),
+            (1, Edge::Rise),
+            (1, Edge::Fall),
+            (2, Edge::Rise),
+            (2, Edge::Fall),
+        ];
+        let found = passes_at_each_answer_and_fails_short_of_it(
+            "sky130_fd_sc_hd__dlclkp_1",
+            &dlclkp(),
+            &dlclkp_arcs(),
+            &picked,
+            |index, answer| match index {
+                1 => (1..=12)
+                    .map(|step| answer.value - f64::from(step) * PICO)
+                    .collect(),
+                _ => Vec::new(),
+            },
+        );
+        assert_eq!(found.len(), picked.len());
+
+        let (search, _, runs) = &found[1];
+        assert_eq!(search.criterion.rule, Rule::Steady);
+        let runts: Vec<&Run> = runs[2..]
+            .iter()
+            .filter(|run| run.last.abs() <= SETTLED * VDD && run.excursion.unwrap() > GLITCH * VDD)
+            .collect();
+        for run in &runts {
+            assert!(!run.pass, "{:?}", run);
+            eprintln!("runt at {:.1} ps: {:?}", run.quantity * 1e12, run);
+        }
+        assert!(!runts.is_empty(), "no runt below the answer: {:?}", runs);
     }
 }
