@@ -157,6 +157,10 @@ pub fn vector_text(vector: &Vector) -> String {
     if let Some((pin, edge)) = &vector.constrained {
         text.push_str(&format!(", {} {}", pin, edge.name()));
     }
+    match vector.output_edge {
+        Some(edge) => text.push_str(&format!(", {} {} to {}", vector.output, vector.output_before as u8, edge.to_level() as u8)),
+        None => text.push_str(&format!(", {} stays {}", vector.output, vector.output_before as u8)),
+    }
     match vector.preamble.len() {
         0 => text.push_str(", from the operating point"),
         1 => text.push_str(", after 1 preamble vector"),

@@ -1314,13 +1314,23 @@ impl Arcs<'_, '_> {
             Some(Edge::Fall),
             true,
         );
+        // A low pulse must also be long enough for the latch to take a new
+        // enable, which shows on the gated clock at the closing edge
+        let taking = vector(
+            vec![at(false, false), at(true, false)],
+            at(true, true),
+            Edge::Fall,
+            None,
+            Some(Edge::Rise),
+            false,
+        );
         arcs.push(self.arc(
             &clock,
             &clock,
             TimingType::MinPulseWidth,
             None,
             None,
-            vec![(Edge::Rise, vec![high]), (Edge::Fall, vec![low])],
+            vec![(Edge::Rise, vec![high]), (Edge::Fall, vec![low, taking])],
         ));
         arcs
     }
@@ -1514,7 +1524,7 @@ impl Arcs<'_, '_> {
         let pulse_returns =
             self.kind == Kind::ClockGate && arc.timing_type == TimingType::MinPulseWidth;
         let expected = Value::from_bool(match vector.output_edge {
-            Some(_) if pulse_returns => vector.output_before,
+            Some(edge) if pulse_returns && edge == vector.related_edge => vector.output_before,
             Some(edge) => edge.to_level(),
             None => vector.output_before,
         });

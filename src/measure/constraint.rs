@@ -153,6 +153,11 @@ impl Criterion {
         // the vector may name the edge that answers the first clock edge
         // or none at all
         let rule = match (check, storage, vector.output_edge) {
+            // A low clock pulse that must let the latch take a new enable
+            // answers only at its closing edge, like a capture
+            (Check::PulseWidth, Storage::ClockGate, Some(edge)) if edge != vector.related_edge => {
+                Rule::Edge { clean: true }
+            }
             (Check::PulseWidth, Storage::ClockGate, _) => Rule::Follow,
             (Check::PulseWidth, _, None) => bail!(
                 "a pulse-width vector needs an output edge on {}",
@@ -697,8 +702,14 @@ fn roles(sequential: &Sequential, check: Check, edge: Edge, vector: &Vector) -> 
             );
 
             // The gated clock must follow the clock: high pulse from low,
-            // low pulse from high
+            // low pulse from high. A low pulse that lets the latch take a
+            // new enable starts with the gated clock low and ends with it
+            // high.
             if check == Check::PulseWidth {
+                let taking = edge == Edge::Fall && !vector.output_before && vector.output_edge == Some(Edge::Rise);
+                if taking {
+                    return Ok(());
+                }
                 ensure!(
                     vector.output_before == level_before(vector, clock)?
                         && vector.output_edge.is_none_or(|answer| answer == edge),
@@ -865,6 +876,7 @@ impl Search {
             );
             pulse_deck(
                 &title, edge, vector, stimulus, settle, bench, header, spec, &criterion, &measure,
+                storage,
             )?
         } else {
             let (pin, constrained_edge) = vector
@@ -1129,6 +1141,7 @@ fn pulse_deck(
     spec: &Spec,
     criterion: &Criterion,
     measure: &str,
+    storage: Storage,
 ) -> Result<(&'static str, Vec<Point>, String, String)> {
     let pin = vector.related.clone();
     ensure!(
@@ -1200,7 +1213,8 @@ fn pulse_deck(
 
     // Each run stops after the second ramp and the output window. A gated
     // clock is timed on its return, which answers the second edge.
-    let reference_time = if vector.related_edge == first_edge && criterion.rule != Rule::Follow {
+    let captures_late = vector.output_edge.is_some_and(|edge| edge != first_edge) && storage == Storage::ClockGate;
+    let reference_time = if vector.related_edge == first_edge && criterion.rule != Rule::Follow && !captures_late {
         "tedge"
     } else {
         "tedge + try"
