@@ -5,6 +5,8 @@
 SPEC    ?= specs/hd_sample.toml
 SUNODE  := target/release/sunode
 CARGO   ?= cargo
+JOBS    ?=
+JOBFLAG := $(if $(JOBS),--jobs $(JOBS))
 
 .PHONY: build characterise sample test unit pending release-plain-tt clean
 
@@ -13,7 +15,7 @@ build:
 
 # Main job: characterise the sample library into build/
 characterise: build
-	$(SUNODE) characterise --spec $(SPEC)
+	$(SUNODE) characterise --spec $(SPEC) $(JOBFLAG)
 
 # Refresh the committed Liberty sample and run report from the last run
 sample: characterise
@@ -25,20 +27,13 @@ unit:
 
 # Release library at tt, six cells, outside CI; its sign-off summary is committed
 release-plain-tt: build
-	$(SUNODE) characterise --spec specs/hd_seq.toml --report reports/hd_seq_tt_025C_1v80.md
+	$(SUNODE) characterise --spec specs/hd_seq.toml $(JOBFLAG) --report reports/hd_seq_tt_025C_1v80.md
 	@status=0; signoff run signoff/hd_seq_plain.toml || status=$$?; \
 	python3 scripts/signoff_summary.py build/signoff/hd_seq_plain/report.json "make release-plain-tt" \
 	    > reports/hd_seq_plain_signoff.md; exit $$status
 
 pending:
-	@echo "signoff/# Release library at tt, six cells, outside CI; its sign-off summary is committed
-release-plain-tt: build
-	$(SUNODE) characterise --spec specs/hd_seq.toml --report reports/hd_seq_tt_025C_1v80.md
-	@status=0; signoff run signoff/hd_seq_plain.toml || status=$$?; \
-	python3 scripts/signoff_summary.py build/signoff/hd_seq_plain/report.json "make release-plain-tt" \
-	    > reports/hd_seq_plain_signoff.md; exit $$status
-
-pending:"
+	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # Test command: unit tests, the sample and its sign-off; the open rows are
