@@ -32,8 +32,9 @@ so, and the part is listed in ``signoff/pending``.
      - A storage loop is one elementary cycle closed by one broken feedback
        edge. Roles come from switch-level behaviour, not from structure.
      - ``tests/graph.rs`` (``dfrtp_4_is_one_component_with_two_loops``) and
-       ``tests/logic.rs`` (``dfrtp_4_is_a_flip_flop_with_clear``). The
-       sdfxtp_1 and edfxtp_1 tests come with the other five cells.
+       ``tests/logic.rs`` (``dfrtp_4_is_a_flip_flop_with_clear``,
+       ``sdfxtp_1_is_a_scan_flip_flop_with_two_loops``,
+       ``edfxtp_1_feeds_its_state_back_through_the_hold_mux``).
    * - L1
      - A failed measurement inside a ``.control`` bisection reads as false,
        so a search walks to a wrong answer, exits 0 and is cached.
@@ -66,8 +67,11 @@ so, and the part is listed in ``signoff/pending``.
      - A criterion for each check (flip-flop setup and recovery, flip-flop
        hold, latch setup, latch hold, removal, pulse width).
      - The dfrtp_4 constraint tests: at the reported setup, hold, recovery
-       and removal the cell passes and 30% short it fails, in a second run.
-       The latch criteria come with dlxtp_1.
+       and removal the cell passes and 30% short it fails, in a second run
+       (``dfrtp_passes_at_each_answer_and_fails_short_of_it``), and the same
+       for dlxtp_1's setup and hold on the closing edge
+       (``dlxtp_passes_at_each_answer_and_fails_short_of_it``), both in
+       ``src/measure/constraint.rs``.
    * - O3
      - Removing gate-off devices whose junctions load a switching net made
        dlxtp_1's D to Q 4.9% fast at tt and 6.1% fast at ss_n40C_1v60.
@@ -93,7 +97,10 @@ so, and the part is listed in ``signoff/pending``.
      - No rule produced a clock gate, so dlclkp_1 would read as a latch.
      - medium
      - A ``latch_posedge`` clock-gate rule.
-     - Not built yet (dlclkp_1, listed in ``signoff/pending``).
+     - ``tests/logic.rs`` (``dlclkp_1_is_a_latch_posedge_clock_gate``: a
+       ``statetable``, the clock-gate pin attributes and CLK to GCLK
+       ``combinational`` ``positive_unate``), and dlclkp_1 signed off in
+       ``signoff/hd_sample_plain.toml``.
    * - O5
      - A static boolean difference with free state writes false ``when``
        attributes and two-way clear arcs.
@@ -102,14 +109,17 @@ so, and the part is listed in ``signoff/pending``.
        ``when`` ranges over the other data pins; asynchronous arcs carry only
        the forced edge.
      - ``tests/logic.rs`` (``dfrtp_4_arcs``: no ``when`` on CLK to Q, the
-       clear arc with the falling edge only). The arc-set comparison against
-       the shipped Liberty for all six cells comes with them.
+       clear arc with the falling edge only), the committed
+       ``reports/arc_findings.md`` of all six cells and its check in
+       ``tests/compare.rs`` (``committed_findings_report_holds``).
    * - B5
      - The sample had no unate clock arc on which to plant the inverted
        sense.
      - medium
      - dlclkp_1 joins the plain sample and the fault goes on CLK to GCLK.
-     - Not built yet (dlclkp_1 and the fault, listed in ``signoff/pending``).
+     - The ``inverted_clock_gate_sense`` fault of
+       ``signoff/hd_sample_plain.toml``, caught by ``signoff``'s liberty
+       check in CI.
    * - L4
      - One load index cannot fit every cell and corner, and a fixed 8 ns deck
        cannot hold the last interval at ss_n40C_1v60.
@@ -153,7 +163,9 @@ gives the findings and what was done with each.
        fail the same way.
      - high
      - Key loops and probes by the net carried, not by the edge.
-     - Not built yet. The edfxtp_1 row of ``signoff/pending`` stands for it.
+     - Probes are one per net carried. ``tests/logic.rs``
+       (``edfxtp_1_feeds_its_state_back_through_the_hold_mux``: three broken
+       edges, two loops, an ``ff`` group).
    * - R2
      - With R1 mended, edfxtp_1's DE=0 rows select the hold path, so the
        series test and the output-function sequence start from an unknown
@@ -161,14 +173,17 @@ gives the findings and what was done with each.
      - high
      - Test the series order over all data rows and seed the state before
        rows that hold.
-     - Not built yet, with R1.
+     - The series order is tested over all data rows and every capture
+       starts from a seeded state; same test as R1.
    * - R3
      - edfxtp_1's DE setup and hold have cases where a passing check makes no
        output edge (DE falling stores IQ), so no vector is built.
      - high
      - Add constraint vectors whose pass keeps the stored value with no
        glitch, judged like removal.
-     - Not built yet, with R1.
+     - Where no stored state shows a pass as an output edge, the vectors
+       whose pass keeps the output are used and judged with the steady
+       criterion; same test as R1 (DE's tables hold both stored states).
    * - R4
      - dfrtp_4's RESET_B pulse at CLK high can clear the slave but not the
        closed master, so Q falls and comes back after release. A deck that
@@ -249,9 +264,12 @@ tt_025C_1v80.
        of the swing through the high clock phase; when enabling, GCLK must
        give a full pulse with clock-to-output at most 10% over the
        reference.
-     - Not built yet. dlclkp_1 is not recognised so far, so nothing was
-       simulated; the rule stands in the ``sunode:constraint:clock_gate_setup``
-       row of ``signoff/pending``.
+     - ``runt_fails_the_disabling_criterion`` and
+       ``dlclkp_passes_at_each_answer_and_fails_short_of_it`` in
+       ``src/measure/constraint.rs``. In ngspice at tt, disabling offsets
+       just below the found 116.7 ps gave runt GCLK pulses of 0.19 V to
+       1.04 V that fell back while CLK was high, and every one failed the
+       new criterion.
    * - S2
      - One constraint table covers side states with different limits, and
        one searched vector may be the easier one. In dfrtp_4 the RESET_B
@@ -278,3 +296,15 @@ tt_025C_1v80.
        is written (332.2 ps at that point).
      - ``signoff run signoff/hd_sample_plain.toml`` (arcs check) and
        ``tests/logic.rs`` (``dfrtp_4_removal_is_searched_from_both_histories``).
+   * - S4
+     - dlclkp_1's CLK low pulse was searched only with the enable already
+       latched high, where GCLK just follows CLK and 62.5 ps sufficed (CLK
+       slew 10 ps). A low pulse must also let the latch take a new enable,
+       and from GATE=1 with 0 latched the cell still failed at 65.6 ps.
+       ``signoff run`` found this.
+     - high
+     - The low-pulse table also searches the vector in which the latch takes
+       a new enable and GCLK rises at the closing edge; the worst (136.5 ps)
+       is written.
+     - ``signoff run signoff/hd_sample_plain.toml`` (arcs check) and the run
+       report ``reports/hd_sample_tt_025C_1v80.md``.
