@@ -130,9 +130,10 @@ for rise and fall, with the other inputs held at the clock arc's start.
 ===================
 
 The figures below come from ``make test`` on the sample specification
-``specs/hd_sample.toml`` (dfrtp_4, kit SPICE netlist, tt_025C_1v80). The run
-report is ``reports/hd_sample_tt_025C_1v80.md`` and the sign-off figures are
-those of ``signoff run signoff/hd_sample_plain.toml``.
+``specs/hd_sample.toml`` (dfrtp_4, dlxtp_1 and dlclkp_1 on the kit's SPICE
+netlists at tt_025C_1v80). The run report is
+``reports/hd_sample_tt_025C_1v80.md`` and the sign-off figures are those of
+``signoff run signoff/hd_sample_plain.toml`` on the same Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -140,23 +141,26 @@ those of ``signoff run signoff/hd_sample_plain.toml``.
    * - Figure
      - Value
      - Run
-   * - sign-off verdict
+   * - sign-off verdict, both planted faults caught
      - SIGNOFF PASS
      - ``signoff run signoff/hd_sample_plain.toml``
    * - kit median error, delays and slews (limit 25%)
-     - 20.8%
+     - 19.2%
      - same, figure ``kit_median_error_tt_025C_1v80_plain_pct``
-   * - worst interpolation miss, CLK to Q delay
-     - 8.97 ps (1.90%)
+   * - worst interpolation miss of a delay
+     - 20.52 ps (2.65%), dfrtp_4 RESET_B to Q
      - ``make characterise``, run report
-   * - worst interpolation miss, RESET_B to Q delay
-     - 20.52 ps (2.65%)
+   * - worst interpolation miss of a slew
+     - 6.35 ps (4.27%), dfrtp_4 RESET_B to Q
      - same
-   * - worst interpolation miss, slew
-     - 6.35 ps (4.27%), RESET_B to Q
-     - same
-   * - pin capacitance, CLK, D, RESET_B
+   * - pin capacitance, dfrtp_4 CLK, D, RESET_B
      - 1.33, 1.09, 1.89 fF
+     - same
+   * - pin capacitance, dlxtp_1 D, GATE
+     - 1.33, 1.33 fF
+     - same
+   * - pin capacitance, dlclkp_1 CLK, GATE
+     - 2.64, 1.28 fF
      - same
 
 The capacitances are below the kit's, because the kit's SPICE netlist has no

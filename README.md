@@ -11,7 +11,17 @@ make characterise
 make test
 ```
 
-`sunode arcs CELL` prints a cell's DCCCs, levels, broken feedback edges, loops, pins and arcs without running a simulation. `sunode --help` lists the other subcommands.
+The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (transparent-high latch) and __dlclkp_1 (integrated clock gate) on the kit's SPICE netlists at tt_025C_1v80. The other subcommands and targets are listed below.
+
+| Command                                              | Does                                                                                   |
+|------------------------------------------------------|----------------------------------------------------------------------------------------|
+| `sunode arcs CELL`                                   | prints a cell's DCCCs, levels, broken feedback edges, loops, pins and arcs; no simulation |
+| `sunode compare --spec specs/hd_seq.toml --write F`  | writes the arc-set findings against the kit Liberty, keeping the reasons already in F   |
+| `sunode compare --check reports/arc_findings.md`     | fails on any finding that the committed report does not list, or lists and is gone       |
+| `make sample`                                        | refreshes the committed Liberty sample in `lib/` and its run report in `reports/`       |
+| `make release-plain-tt JOBS=6`                       | characterises the six release cells at tt and signs them off, outside CI               |
+
+`sunode --help` and `sunode SUBCOMMAND --help` give the options.
 
 ## 2. Tools
 
