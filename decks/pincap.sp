@@ -1,4 +1,7 @@
 sunode pin capacitance: {{title}}
+* ---------------------------------------------------------------------------
+* pincap.sp   pin capacitance from the driving charge
+* ---------------------------------------------------------------------------
 {{header}}
 {{params}}
 {{stimulus}}

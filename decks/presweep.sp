@@ -1,4 +1,7 @@
 sunode load pre-sweep: {{title}}
+* ---------------------------------------------------------------------------
+* presweep.sp   load pre-sweep up to the largest transition
+* ---------------------------------------------------------------------------
 {{header}}
 {{params}}
 {{stimulus}}

@@ -1,4 +1,7 @@
 sunode arc proof: {{title}}
+* ---------------------------------------------------------------------------
+* proof.sp   one proof run of an arc
+* ---------------------------------------------------------------------------
 {{header}}
 {{params}}
 {{stimulus}}

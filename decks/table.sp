@@ -1,4 +1,7 @@
 sunode delay and slew table: {{title}}
+* ---------------------------------------------------------------------------
+* table.sp   delay and slew sweep over one table
+* ---------------------------------------------------------------------------
 {{header}}
 {{params}}
 {{stimulus}}

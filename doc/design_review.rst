@@ -138,12 +138,12 @@ so, and the part is listed in ``signoff/pending``.
 2. Review of the recognition changes
 =====================================
 
-Three changes to the plan were reviewed by a reviewer with no part in them:
+A separate review with no part in the design read three changes to the plan:
 every table carries all side states that sensitise it and the slowest delay or
 largest constraint among them is written; the depth-first search that breaks
 feedback edges starts from the DCCC nearest the inputs; and switch-level
 evaluation runs component by component in level order to a fixed point. The
-reviewer ran ``sunode arcs`` on dfrtp_4, dfstp_2 and sdfxtp_1 and then on the
+review ran ``sunode arcs`` on dfrtp_4, dfstp_2 and sdfxtp_1 and then on the
 68 flip-flops, latches and clock gates of the kit netlist. The table below
 gives the findings and what was done with each.
 

@@ -158,8 +158,16 @@ pub fn vector_text(vector: &Vector) -> String {
         text.push_str(&format!(", {} {}", pin, edge.name()));
     }
     match vector.output_edge {
-        Some(edge) => text.push_str(&format!(", {} {} to {}", vector.output, vector.output_before as u8, edge.to_level() as u8)),
-        None => text.push_str(&format!(", {} stays {}", vector.output, vector.output_before as u8)),
+        Some(edge) => text.push_str(&format!(
+            ", {} {} to {}",
+            vector.output,
+            vector.output_before as u8,
+            edge.to_level() as u8
+        )),
+        None => text.push_str(&format!(
+            ", {} stays {}",
+            vector.output, vector.output_before as u8
+        )),
     }
     match vector.preamble.len() {
         0 => text.push_str(", from the operating point"),

@@ -924,12 +924,7 @@ impl Arcs<'_, '_> {
     /// against the closing edge. A setup pass stores the new data and a hold
     /// pass the old; where no stored state shows that as an output edge, the
     /// vectors whose pass keeps the output are used instead.
-    fn setup_and_hold(
-        &self,
-        bit: usize,
-        edge: Edge,
-        clock_level: bool,
-    ) -> Result<(Vec<Vector>, Vec<Vector>)> {
+    fn setup_and_hold(&self, bit: usize, edge: Edge) -> Result<(Vec<Vector>, Vec<Vector>)> {
         let pin = &self.data[bit];
         let old = !edge.to_level();
         let mut setup = (Vec::new(), Vec::new());
@@ -975,7 +970,6 @@ impl Arcs<'_, '_> {
                 }
             }
         }
-        let _ = clock_level;
         let pick =
             |(edged, kept): (Vec<Vector>, Vec<Vector>)| if edged.is_empty() { kept } else { edged };
         Ok((pick(setup), pick(hold)))
@@ -988,8 +982,7 @@ impl Arcs<'_, '_> {
             let mut setup = Vec::new();
             let mut hold = Vec::new();
             for edge in [Edge::Rise, Edge::Fall] {
-                let (setup_vectors, hold_vectors) =
-                    self.setup_and_hold(bit, edge, self.open_master)?;
+                let (setup_vectors, hold_vectors) = self.setup_and_hold(bit, edge)?;
                 setup.push((edge, setup_vectors));
                 hold.push((edge, hold_vectors));
             }
@@ -999,12 +992,9 @@ impl Arcs<'_, '_> {
         Ok(arcs)
     }
 
-    fn flip_flop(&self) -> Result<Vec<Arc>> {
-        let capture = self.closing_edge();
-        let rising = capture == Edge::Rise;
-        let mut arcs = Vec::new();
-
-        // Clock to output
+    /// The clock-to-output arc: from each stored value, data that changes
+    /// the output, the clock at `start_level` and then its `related_edge`.
+    fn clock_to_output(&self, start_level: bool, related_edge: Edge) -> Result<Arc> {
         let mut tables = Vec::new();
         for edge in [Edge::Rise, Edge::Fall] {
             let before = !edge.to_level();
@@ -1015,35 +1005,44 @@ impl Arcs<'_, '_> {
                 vectors.push(self.clocked(
                     before,
                     row,
-                    self.open_master,
-                    capture,
+                    start_level,
+                    related_edge,
                     None,
                     Some(edge.to_level()),
                 )?);
             }
             tables.push((edge, vectors));
         }
-        let edge_type = if rising {
+        let kind = if related_edge == Edge::Rise {
             TimingType::RisingEdge
         } else {
             TimingType::FallingEdge
         };
-        arcs.push(self.arc(
+        Ok(self.arc(
             self.output,
             self.clock,
-            edge_type,
+            kind,
             Some(Sense::NonUnate),
             None,
             tables,
-        ));
+        ))
+    }
 
-        // Setup and hold
-        let (setup, hold) = if rising {
-            (TimingType::SetupRising, TimingType::HoldRising)
+    /// Setup and hold of every data pin against the closing edge.
+    fn checks_on_closing_edge(&self) -> Result<Vec<Arc>> {
+        if self.closing_edge() == Edge::Rise {
+            self.constraints(TimingType::SetupRising, TimingType::HoldRising)
         } else {
-            (TimingType::SetupFalling, TimingType::HoldFalling)
-        };
-        arcs.extend(self.constraints(setup, hold)?);
+            self.constraints(TimingType::SetupFalling, TimingType::HoldFalling)
+        }
+    }
+
+    fn flip_flop(&self) -> Result<Vec<Arc>> {
+        let capture = self.closing_edge();
+        let mut arcs = Vec::new();
+
+        arcs.push(self.clock_to_output(self.open_master, capture)?);
+        arcs.extend(self.checks_on_closing_edge()?);
 
         // Clock pulse widths: a pulse of either level must capture
         let mut tables = Vec::new();
@@ -1136,46 +1135,9 @@ impl Arcs<'_, '_> {
             ));
         }
 
-        // Enable to output, on the opening edge
-        let mut tables = Vec::new();
-        for edge in [Edge::Rise, Edge::Fall] {
-            let before = !edge.to_level();
-            let mut vectors = Vec::new();
-            for row in
-                (0..self.data_rows()).filter(|&row| self.next[&(row, before)] == edge.to_level())
-            {
-                vectors.push(self.clocked(
-                    before,
-                    row,
-                    !open,
-                    edge_to(open),
-                    None,
-                    Some(edge.to_level()),
-                )?);
-            }
-            tables.push((edge, vectors));
-        }
-        let opening = if open {
-            TimingType::RisingEdge
-        } else {
-            TimingType::FallingEdge
-        };
-        arcs.push(self.arc(
-            self.output,
-            self.clock,
-            opening,
-            Some(Sense::NonUnate),
-            None,
-            tables,
-        ));
-
-        // Setup and hold on the closing edge
-        let (setup, hold) = if open {
-            (TimingType::SetupFalling, TimingType::HoldFalling)
-        } else {
-            (TimingType::SetupRising, TimingType::HoldRising)
-        };
-        arcs.extend(self.constraints(setup, hold)?);
+        // Enable to output on the opening edge, then the closing-edge checks
+        arcs.push(self.clock_to_output(!open, edge_to(open))?);
+        arcs.extend(self.checks_on_closing_edge()?);
 
         // Pulse width of the open level
         let mut vectors = Vec::new();

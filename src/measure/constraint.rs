@@ -706,7 +706,9 @@ fn roles(sequential: &Sequential, check: Check, edge: Edge, vector: &Vector) -> 
             // new enable starts with the gated clock low and ends with it
             // high.
             if check == Check::PulseWidth {
-                let taking = edge == Edge::Fall && !vector.output_before && vector.output_edge == Some(Edge::Rise);
+                let taking = edge == Edge::Fall
+                    && !vector.output_before
+                    && vector.output_edge == Some(Edge::Rise);
                 if taking {
                     return Ok(());
                 }
@@ -1213,12 +1215,14 @@ fn pulse_deck(
 
     // Each run stops after the second ramp and the output window. A gated
     // clock is timed on its return, which answers the second edge.
-    let captures_late = vector.output_edge.is_some_and(|edge| edge != first_edge) && storage == Storage::ClockGate;
-    let reference_time = if vector.related_edge == first_edge && criterion.rule != Rule::Follow && !captures_late {
-        "tedge"
-    } else {
-        "tedge + try"
-    };
+    let captures_late =
+        vector.output_edge.is_some_and(|edge| edge != first_edge) && storage == Storage::ClockGate;
+    let reference_time =
+        if vector.related_edge == first_edge && criterion.rule != Rule::Follow && !captures_late {
+            "tedge"
+        } else {
+            "tedge + try"
+        };
     let timing = format!(
         "    let const.tref = {}\n    let const.tstop = tedge + try + {} * ramp2 + window",
         reference_time,
@@ -1493,7 +1497,7 @@ mod tests {
         }
     }
 
-    /// dfrtp_4 constraint arcs, built by hand until recognition writes them.
+    /// dfrtp_4 constraint arcs, written out in the test apart from recognition.
     fn dfrtp_arcs() -> Vec<Arc> {
         let (low, high) = (false, true);
         let capture = |d| {
