@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// logic.rs   recognition of dfrtp_4 from the kit netlist
+// logic.rs   recognition of the release cells from the kit netlist
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
