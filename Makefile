@@ -29,7 +29,7 @@ unit:
 release-plain-tt: build
 	$(SUNODE) characterise --spec specs/hd_seq.toml $(JOBFLAG) --report reports/hd_seq_tt_025C_1v80.md
 	@status=0; signoff run signoff/hd_seq_plain.toml || status=$$?; \
-	python3 scripts/signoff_summary.py build/signoff/hd_seq_plain/report.json "make release-plain-tt" \
+	python3 scripts/signoff_summary.py build/signoff/hd_seq_plain/report.json "signoff run signoff/hd_seq_plain.toml" \
 	    > reports/hd_seq_plain_signoff.md; exit $$status
 
 pending:

@@ -43,12 +43,16 @@ The process kit is read where it lies, under `$PDK_ROOT/sky130A` (models from `l
 
 `.ci/run` is the CI entry. It checks the tools, then calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of one timed run: `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `184a119` of this repository. That run ended in SIGNOFF PASS.
+The table below gives the steps of one timed run: `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `2d0d7cd` of this repository, with the sample of three cells and both planted faults. The other six cores of the machine were running the release characterisation at the same time. That run ended in SIGNOFF PASS.
 
 | Step                                              | Minutes |
 |---------------------------------------------------|---------|
-| release build of the crate and its tests          | 1.6     |
-| unit and integration tests (ngspice tests within) | 1.1     |
-| characterisation of `specs/hd_sample.toml`        | 6.2     |
-| `signoff run signoff/hd_sample_plain.toml`        | 0.3     |
-| total, with tool checks                           | 9.0     |
+| release build of the crate and its tests          | 1.7     |
+| unit and integration tests (ngspice tests within) | 2.2     |
+| characterisation of `specs/hd_sample.toml`        | 13.0    |
+| `signoff run signoff/hd_sample_plain.toml`, with the two faults | 0.9 |
+| total, with tool checks                           | 17.8    |
+
+## 4. Release library
+
+`make release-plain-tt JOBS=6` characterises the six cells of the first release (`specs/hd_seq.toml`) at tt_025C_1v80 and runs `signoff run signoff/hd_seq_plain.toml`. Its run report is `reports/hd_seq_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_plain_signoff.md`: SIGNOFF OPEN, with every arc of the six cells passing and only the four other corners open, and a kit median error of 20.2% on delays and slews (limit 25%). The characterisation took 1,140 s on six workers.
