@@ -10,6 +10,7 @@ pub mod liberty;
 pub mod logic;
 pub mod measure;
 pub mod netlist;
+pub mod offgrid;
 pub mod report;
 pub mod sim;
 pub mod spec;

@@ -12,6 +12,7 @@ use sunode::characterise;
 use sunode::compare;
 use sunode::logic;
 use sunode::netlist;
+use sunode::offgrid;
 use sunode::report;
 use sunode::spec::Spec;
 
@@ -66,6 +67,18 @@ enum Command {
         check: Option<PathBuf>,
         /// Cell names; every cell of the specification when none is given
         cells: Vec<String>,
+    },
+    /// Check every delay and slew table of a written Liberty against direct
+    /// ngspice runs at points off its grid.
+    Offgrid {
+        #[arg(long, default_value = "specs/hd_sample.toml")]
+        spec: PathBuf,
+        /// Written Liberty to check, in place of every corner's under OUT/lib
+        #[arg(long)]
+        liberty: Option<PathBuf>,
+        /// ngspice processes at once, in place of the specification's pool.jobs
+        #[arg(long)]
+        jobs: Option<usize>,
     },
 }
 
@@ -179,6 +192,55 @@ fn check_findings(path: &PathBuf) -> Result<()> {
     Ok(())
 }
 
+fn offgrid(spec_path: &PathBuf, liberty: Option<&PathBuf>, jobs: Option<usize>) -> Result<()> {
+    let mut spec = Spec::read(spec_path)?;
+    if let Some(jobs) = jobs {
+        anyhow::ensure!(jobs > 0, "--jobs must be positive");
+        spec.pool.jobs = jobs;
+    }
+    let started = std::time::Instant::now();
+    let gates = offgrid::run(&spec, spec_path, liberty.map(PathBuf::as_path))?;
+
+    let mut command = format!("sunode offgrid --spec {}", spec_path.display());
+    if let Some(path) = liberty {
+        command.push_str(&format!(" --liberty {}", path.display()));
+    }
+    for gate in &gates {
+        println!("{} at {}\n", gate.liberty.display(), gate.corner);
+        print!("{}", gate.table().render());
+        println!();
+        print!("{}", gate.summary().render());
+        println!();
+        for (table, error) in gate.failed_runs() {
+            println!("{} {}: {}", table.label(), table.kind.name(), error);
+        }
+    }
+    let report = spec.out.join("offgrid.md");
+    std::fs::create_dir_all(&spec.out)?;
+    std::fs::write(&report, offgrid::markdown(&command, &gates))
+        .with_context(|| format!("writing {}", report.display()))?;
+    eprintln!(
+        "sunode: wrote {}, checked in {:.0} s",
+        report.display(),
+        started.elapsed().as_secs_f64()
+    );
+
+    let tables: Vec<&offgrid::TableCheck> = gates.iter().flat_map(|gate| &gate.tables).collect();
+    let missed = tables
+        .iter()
+        .filter(|table| matches!(&table.outcome, Ok(verdict) if !verdict.passed()))
+        .count();
+    let failed = tables.iter().filter(|table| table.outcome.is_err()).count();
+    anyhow::ensure!(
+        gates.iter().all(offgrid::Gate::passed),
+        "off-grid check fails: {} of {} tables miss the bound and {} could not be run",
+        missed,
+        tables.len(),
+        failed
+    );
+    Ok(())
+}
+
 fn arcs(spec: &PathBuf, cells: &[String]) -> Result<()> {
     let spec = Spec::read(spec)?;
     let cells = if cells.is_empty() {
@@ -202,6 +264,11 @@ fn main() -> ExitCode {
     let result = match &cli.command {
         Command::Arcs { spec, cells } => arcs(spec, cells),
         Command::Characterise { spec, jobs, report } => characterise(spec, *jobs, report.as_ref()),
+        Command::Offgrid {
+            spec,
+            liberty,
+            jobs,
+        } => offgrid(spec, liberty.as_ref(), *jobs),
         Command::Compare {
             spec,
             corner,

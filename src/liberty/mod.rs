@@ -1,8 +1,9 @@
 // ---------------------------------------------------------------------------
-// liberty/mod.rs   Liberty header reader and library writer
+// liberty/mod.rs   Liberty header, tables, writer and reader
 // ---------------------------------------------------------------------------
 
 pub mod area;
 pub mod header;
+pub mod reader;
 pub mod table;
 pub mod writer;
