@@ -452,8 +452,8 @@ pub fn markdown(command: &str, gates: &[Gate]) -> String {
 /// Runs of the tables of one timing group and output edge.
 struct Group {
     label: String,
-    /// Table checks in `Gate::tables`, with their own points.
-    slots: Vec<(usize, Vec<Point>)>,
+    /// Table checks in `Gate::tables`, with their tables and own points.
+    slots: Vec<(usize, Table, Vec<Point>)>,
     vectors: Vec<Vector>,
     points: Vec<Point>,
     first_job: usize,
@@ -579,14 +579,15 @@ pub fn check(spec: &Spec, corner: &Corner, liberty: &Path, library: &Library, po
                         let mut slots = Vec::new();
                         let mut union: Vec<Point> = Vec::new();
                         for (offset, kind) in kinds.iter().enumerate() {
-                            let own = points(kind.table(timing).expect("table"))
-                                .with_context(|| format!("{} table", kind.name()))?;
+                            let table = kind.table(timing).expect("table");
+                            let own =
+                                points(table).with_context(|| format!("{} table", kind.name()))?;
                             for point in &own {
                                 if !union.contains(point) {
                                     union.push(*point);
                                 }
                             }
-                            slots.push((first_slot + offset, own));
+                            slots.push((first_slot + offset, table.clone(), own));
                         }
 
                         let first_job = jobs.len();
@@ -640,7 +641,7 @@ pub fn check(spec: &Spec, corner: &Corner, liberty: &Path, library: &Library, po
             slowest(&states)
         })();
 
-        for (slot, own) in &group.slots {
+        for (slot, table, own) in &group.slots {
             let table_check = &mut tables[*slot];
             let outcome = measured
                 .as_ref()
@@ -656,7 +657,6 @@ pub fn check(spec: &Spec, corner: &Corner, liberty: &Path, library: &Library, po
                                 .map(|index| table_check.kind.value(&measured[index]))
                         })
                         .collect();
-                    let table = table_of(library, table_check)?;
                     Verdict::new(judge(table, own, &direct)?)
                 });
             table_check.outcome = outcome.map_err(|error| format!("{:#}", error));
@@ -668,25 +668,6 @@ pub fn check(spec: &Spec, corner: &Corner, liberty: &Path, library: &Library, po
         corner: corner.name.clone(),
         tables,
     }
-}
-
-/// The written table that a check belongs to.
-fn table_of<'a>(library: &'a Library, table_check: &TableCheck) -> Result<&'a Table> {
-    library
-        .cells
-        .iter()
-        .filter(|cell| cell.name == table_check.cell)
-        .flat_map(|cell| &cell.pins)
-        .flat_map(|pin| pin.timing.iter().map(move |timing| (pin, timing)))
-        .find(|(pin, timing)| arc_text(&pin.name, timing) == table_check.arc)
-        .and_then(|(_, timing)| table_check.kind.table(timing))
-        .with_context(|| {
-            format!(
-                "{} has no {} table",
-                table_check.label(),
-                table_check.kind.name()
-            )
-        })
 }
 
 // ---------------------------------------------------------------------------
