@@ -569,6 +569,12 @@ fn unknown_cell_and_arc_fail_the_gate() {
     let error = gate.tables[0].outcome.as_ref().unwrap_err();
     assert!(error.contains("timing_sense"), "{error}");
 
+    // A Liberty with no delay table has nothing to pass
+    let mut library = clock_to_q_rise();
+    library.cells[0].pins[0].timing.clear();
+    let gate = offgrid::check(&spec, corner, Path::new("sample.lib"), &library, &pool);
+    assert!(gate.tables.is_empty() && !gate.passed());
+
     let mut library = clock_to_q_rise();
     library.name = "sunode_hd_sample__nokit_corner".into();
     assert!(offgrid::corner_of(&spec, &library).is_err());
