@@ -482,7 +482,7 @@ fn cell_at_corner(
     name: &str,
     left_out: &mut Vec<LeftOut>,
 ) -> Result<(writer::Cell, CellReport)> {
-    let subckt = netlist::read_file(&spec.netlist()?, name)?;
+    let subckt = netlist::read_file(&spec.cell_netlist(name)?, name)?;
     let (_, _, mut cell) =
         logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
             .with_context(|| format!("recognising {}", name))?;

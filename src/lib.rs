@@ -5,6 +5,7 @@
 pub mod characterise;
 pub mod compare;
 pub mod deck;
+pub mod extract;
 pub mod graph;
 pub mod liberty;
 pub mod logic;

@@ -10,6 +10,7 @@ use clap::{Parser, Subcommand};
 
 use sunode::characterise;
 use sunode::compare;
+use sunode::extract;
 use sunode::logic;
 use sunode::netlist;
 use sunode::report;
@@ -64,6 +65,13 @@ enum Command {
         /// stale or unexplained finding
         #[arg(long, conflicts_with_all = ["spec", "corner", "liberty", "cells"])]
         check: Option<PathBuf>,
+        /// Cell names; every cell of the specification when none is given
+        cells: Vec<String>,
+    },
+    /// Extract cells from the kit's layout with Magic, capacitance only, into OUT/extract/.
+    Extract {
+        #[arg(long, default_value = "specs/hd_sample.toml")]
+        spec: PathBuf,
         /// Cell names; every cell of the specification when none is given
         cells: Vec<String>,
     },
@@ -187,7 +195,7 @@ fn arcs(spec: &PathBuf, cells: &[String]) -> Result<()> {
         cells.to_vec()
     };
     for name in &cells {
-        let subckt = netlist::read_file(&spec.netlist()?, name)?;
+        let subckt = netlist::read_file(&spec.cell_netlist(name)?, name)?;
         let (graph, levels, cell) =
             logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
                 .with_context(|| format!("recognising {}", name))?;
@@ -197,10 +205,30 @@ fn arcs(spec: &PathBuf, cells: &[String]) -> Result<()> {
     Ok(())
 }
 
+fn extract(spec: &PathBuf, cells: &[String]) -> Result<()> {
+    let spec = Spec::read(spec)?;
+    let cells = if cells.is_empty() {
+        spec.cells.clone()
+    } else {
+        cells.to_vec()
+    };
+    for done in extract::run(&spec, &cells)? {
+        eprintln!(
+            "sunode: wrote {}, {} transistors, {} capacitors, Magic {:.2} s",
+            done.netlist.display(),
+            done.transistors,
+            done.capacitors,
+            done.seconds
+        );
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Command::Arcs { spec, cells } => arcs(spec, cells),
+        Command::Extract { spec, cells } => extract(spec, cells),
         Command::Characterise { spec, jobs, report } => characterise(spec, *jobs, report.as_ref()),
         Command::Compare {
             spec,

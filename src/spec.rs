@@ -89,6 +89,15 @@ pub struct Pool {
     pub jobs: usize,
 }
 
+/// Which netlist of each cell the characterisation reads.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Variant {
+    /// The kit's SPICE subcircuit.
+    Plain,
+    /// sunode's own Magic extraction, written to OUT/extract/{cell}.spice.
+    Extracted,
+}
+
 /// Expands `$PDK_ROOT` and other environment variables in a path.
 pub fn expand(path: &Path) -> Result<PathBuf> {
     let text = path.to_string_lossy();
@@ -141,11 +150,7 @@ impl Spec {
         if self.constraint.steps == 0 || self.pool.jobs == 0 {
             bail!("constraint.steps and pool.jobs must be positive");
         }
-        for variant in &self.variant {
-            if variant != "plain" && variant != "extracted" {
-                bail!("variant '{}' is neither plain nor extracted", variant);
-            }
-        }
+        self.netlist_variant()?;
         Ok(())
     }
 
@@ -160,8 +165,49 @@ impl Spec {
         expand(&self.kit.models)
     }
 
+    /// The kit's plain netlist file, whatever the variant.
     pub fn netlist(&self) -> Result<PathBuf> {
         expand(&self.kit.netlist)
+    }
+
+    /// One library is written for each specification, so `variant` must hold
+    /// exactly one entry.
+    pub fn netlist_variant(&self) -> Result<Variant> {
+        match self.variant.as_slice() {
+            [one] if one == "plain" => Ok(Variant::Plain),
+            [one] if one == "extracted" => Ok(Variant::Extracted),
+            [one] => bail!("variant '{}' is neither plain nor extracted", one),
+            _ => bail!(
+                "variant must hold exactly one of \"plain\" and \"extracted\", found {:?}",
+                self.variant
+            ),
+        }
+    }
+
+    /// Where `sunode extract` writes a cell's extracted netlist.
+    pub fn extracted_netlist(&self, cell: &str) -> PathBuf {
+        self.out.join("extract").join(format!("{}.spice", cell))
+    }
+
+    /// The netlist file that holds the cell for this specification's variant.
+    /// An extracted netlist must have been written by `sunode extract` before.
+    pub fn cell_netlist(&self, cell: &str) -> Result<PathBuf> {
+        match self.netlist_variant()? {
+            Variant::Plain => self.netlist(),
+            Variant::Extracted => {
+                let path = self.extracted_netlist(cell);
+                if !path.is_file() {
+                    bail!(
+                        "{} has no extracted netlist {}; run `sunode extract --spec SPEC {}` \
+                         with this specification first",
+                        cell,
+                        path.display(),
+                        cell
+                    );
+                }
+                Ok(path)
+            }
+        }
     }
 
     pub fn liberty_header(&self, corner: &Corner) -> Result<PathBuf> {
@@ -172,5 +218,58 @@ impl Spec {
 
     pub fn layout(&self, cell: &str) -> Result<PathBuf> {
         expand(Path::new(&self.kit.layout.replace("{cell}", cell)))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sample(variant: &str) -> Result<Spec> {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("specs/hd_sample.toml");
+        let text = std::fs::read_to_string(path)?
+            .replace("variant = [\"plain\"]", &format!("variant = {}", variant));
+        let spec: Spec = toml::from_str(&text)?;
+        spec.check()?;
+        Ok(spec)
+    }
+
+    #[test]
+    fn one_variant_a_specification() {
+        assert_eq!(
+            sample("[\"plain\"]").unwrap().netlist_variant().unwrap(),
+            Variant::Plain
+        );
+        assert_eq!(
+            sample("[\"extracted\"]")
+                .unwrap()
+                .netlist_variant()
+                .unwrap(),
+            Variant::Extracted
+        );
+        for wrong in [
+            "[]",
+            "[\"plain\", \"extracted\"]",
+            "[\"extracted\", \"plain\"]",
+        ] {
+            let error = sample(wrong).unwrap_err().to_string();
+            assert!(error.contains("exactly one"), "{}: {}", wrong, error);
+        }
+        let error = sample("[\"nokit\"]").unwrap_err().to_string();
+        assert!(error.contains("neither plain nor extracted"), "{}", error);
+    }
+
+    #[test]
+    fn extracted_netlist_lies_in_the_output_folder() {
+        let mut spec = sample("[\"extracted\"]").unwrap();
+        spec.out = PathBuf::from("build/nowhere");
+        let cell = "sky130_fd_sc_hd__dfrtp_4";
+        assert_eq!(
+            spec.extracted_netlist(cell),
+            Path::new("build/nowhere/extract/sky130_fd_sc_hd__dfrtp_4.spice")
+        );
+        let error = spec.cell_netlist(cell).unwrap_err().to_string();
+        assert!(error.contains("run `sunode extract"), "{}", error);
+        assert!(error.contains("build/nowhere/extract"), "{}", error);
     }
 }
