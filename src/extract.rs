@@ -90,6 +90,11 @@ impl Extractor {
         scratch: &Path,
         output: &Path,
     ) -> Result<Extraction> {
+        // A failed run must not leave an older netlist for characterisation to read
+        if output.exists() {
+            std::fs::remove_file(output)
+                .with_context(|| format!("removing the old {}", output.display()))?;
+        }
         if !layout.is_file() {
             bail!("{}: no layout {}", cell, layout.display());
         }

@@ -86,13 +86,14 @@ fn dfrtp_4_matches_signoff_extract() {
     let comparison = extract::compare(&ours, &reference).unwrap();
     let largest = comparison.largest().unwrap();
     println!(
-        "{}: {} transistors matched, largest net difference {} at {:.4} fF against {:.4} fF ({:.4}%), Magic {:.2} s",
+        "{}: {} transistors matched, largest net difference at {}: {:.5} fF against {:.5} fF, \
+         {:.1e} relative; Magic {:.2} s",
         CELL,
         comparison.matched_devices,
         largest.net,
         largest.ours * 1e15,
         largest.reference * 1e15,
-        largest.difference() * 100.0,
+        largest.difference(),
         done.seconds
     );
     let problems = comparison.problems(CAPACITANCE_LIMIT);
@@ -150,12 +151,11 @@ fn extracted_netlist_keeps_device_parameters() {
 
 fn failure(case: &str) -> String {
     let folder = scratch();
-    let error = run(
-        &root().join("tests/cases/extract").join(case),
-        folder.path(),
-    )
-    .unwrap_err();
-    assert!(!folder.path().join(format!("{}.spice", CELL)).exists());
+    let output = folder.path().join(format!("{}.spice", CELL));
+    std::fs::write(&output, "* netlist of an earlier run\n").unwrap();
+    let layout = root().join("tests/cases/extract").join(case);
+    let error = run(&layout, folder.path()).unwrap_err();
+    assert!(!output.exists());
     format!("{:#}", error)
 }
 
