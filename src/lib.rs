@@ -11,6 +11,7 @@ pub mod logic;
 pub mod measure;
 pub mod netlist;
 pub mod offgrid;
+pub mod qcrit;
 pub mod report;
 pub mod sim;
 pub mod spec;

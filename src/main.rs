@@ -13,7 +13,9 @@ use sunode::compare;
 use sunode::logic;
 use sunode::netlist;
 use sunode::offgrid;
+use sunode::qcrit;
 use sunode::report;
+use sunode::sim::Pool;
 use sunode::spec::Spec;
 
 #[derive(Parser)]
@@ -79,6 +81,23 @@ enum Command {
         /// ngspice processes at once, in place of the specification's pool.jobs
         #[arg(long)]
         jobs: Option<usize>,
+    },
+    /// Measure the critical charge of every storage net, then write the
+    /// reports or check a fresh run against the committed ones.
+    Qcrit {
+        #[arg(long, default_value = "specs/hd_sample.toml")]
+        spec: PathBuf,
+        /// Cell names; every cell of the specification when none is given
+        cells: Vec<String>,
+        /// ngspice processes at once, in place of the specification's pool.jobs
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Write one report a cell, CELL.md, into this folder
+        #[arg(long, conflicts_with = "check")]
+        write: Option<PathBuf>,
+        /// Compare every charge with the reports in this folder
+        #[arg(long)]
+        check: Option<PathBuf>,
     },
 }
 
@@ -241,6 +260,107 @@ fn offgrid(spec_path: &PathBuf, liberty: Option<&PathBuf>, jobs: Option<usize>) 
     Ok(())
 }
 
+fn qcrit(
+    spec_path: &PathBuf,
+    cells: &[String],
+    jobs: Option<usize>,
+    write: Option<&PathBuf>,
+    check: Option<&PathBuf>,
+) -> Result<()> {
+    let mut spec = Spec::read(spec_path)?;
+    if let Some(jobs) = jobs {
+        anyhow::ensure!(jobs > 0, "--jobs must be positive");
+        spec.pool.jobs = jobs;
+    }
+    let cells = if cells.is_empty() {
+        spec.cells.clone()
+    } else {
+        cells.to_vec()
+    };
+    let corner = qcrit::corner(&spec)?;
+    let started = std::time::Instant::now();
+    let root = spec.out.join("qcrit").join("sim").join(&corner.name);
+    let pool = Pool::new(&root, spec.pool.jobs, &spec.models()?, &corner.process)?;
+    println!(
+        "critical charge at {} ({} V): {}",
+        corner.name,
+        corner.vdd,
+        qcrit::constants_line(&spec.qcrit)
+    );
+    let results = qcrit::measure(&spec, corner, &cells, &pool);
+    let seconds = started.elapsed().as_secs_f64();
+
+    // Per cell: summary, then the report written or compared
+    let mut failed = Vec::new();
+    for (cell, result) in &results {
+        println!();
+        let charges = match result {
+            Ok(charges) => charges,
+            Err(error) => {
+                println!("{}: failed\n{:#}", cell, error);
+                failed.push(cell.clone());
+                continue;
+            }
+        };
+        let driven = charges
+            .rows
+            .iter()
+            .filter(|row| row.verdict == qcrit::Verdict::Driven)
+            .count();
+        println!(
+            "{}: {} cases, {} held, {} driven, every full-netlist check passed",
+            cell,
+            charges.rows.len(),
+            charges.rows.len() - driven,
+            driven
+        );
+        print!("{}", qcrit::summary(charges, &spec.qcrit.temps));
+
+        if let Some(folder) = write {
+            let mut command = format!("sunode qcrit --spec {}", spec_path.display());
+            for name in &cells {
+                command.push(' ');
+                command.push_str(name);
+            }
+            command.push_str(&format!(" --write {}", folder.display()));
+            std::fs::create_dir_all(folder)?;
+            let path = folder.join(format!("{}.md", cell));
+            std::fs::write(&path, qcrit::report_text(&command, &spec, corner, charges))
+                .with_context(|| format!("writing {}", path.display()))?;
+            println!("wrote {}", path.display());
+        }
+        if let Some(folder) = check {
+            let path = folder.join(format!("{}.md", cell));
+            let problems = qcrit::check_against(&path, charges, &spec.qcrit);
+            if problems.is_empty() {
+                println!(
+                    "{}: every case within qcrit.tolerance of {}",
+                    cell,
+                    path.display()
+                );
+            } else {
+                for problem in &problems {
+                    println!("{}: {}", cell, problem);
+                }
+                failed.push(cell.clone());
+            }
+        }
+    }
+    eprintln!(
+        "sunode: critical charge of {} cells in {:.0} s, {} decks run, {} from cache",
+        results.len(),
+        seconds,
+        pool.stats.runs.load(std::sync::atomic::Ordering::Relaxed),
+        pool.stats.hits.load(std::sync::atomic::Ordering::Relaxed)
+    );
+    anyhow::ensure!(
+        failed.is_empty(),
+        "critical charge fails for {}",
+        failed.join(", ")
+    );
+    Ok(())
+}
+
 fn arcs(spec: &PathBuf, cells: &[String]) -> Result<()> {
     let spec = Spec::read(spec)?;
     let cells = if cells.is_empty() {
@@ -269,6 +389,13 @@ fn main() -> ExitCode {
             liberty,
             jobs,
         } => offgrid(spec, liberty.as_ref(), *jobs),
+        Command::Qcrit {
+            spec,
+            cells,
+            jobs,
+            write,
+            check,
+        } => qcrit(spec, cells, *jobs, write.as_ref(), check.as_ref()),
         Command::Compare {
             spec,
             corner,

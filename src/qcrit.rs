@@ -1,0 +1,1591 @@
+// ---------------------------------------------------------------------------
+// qcrit.rs   critical charge of every storage net
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::Path;
+
+use anyhow::{bail, ensure, Context, Result};
+
+use crate::deck::{self, Bench, Stimulus, PREAMBLE_STEP};
+use crate::graph::levels::Levels as GraphLevels;
+use crate::graph::Graph;
+use crate::logic::{self, Cell, Edge, InputFunction, Levels, Machine, PinRole, Sequential};
+use crate::netlist::{self, DeviceKind, Subckt};
+use crate::report::TextTable;
+use crate::sim::{Job, Pool, Values};
+use crate::spec::{Corner, Qcrit, Spec};
+
+pub const SEARCH: &str = include_str!("../decks/qcrit.sp");
+pub const CHECK: &str = include_str!("../decks/qcrit_check.sp");
+
+/// Flips are judged this long after the pulse starts.
+pub const SAMPLE_DELAY: f64 = 5e-9;
+/// The full-netlist check runs just below and just above the found charge.
+pub const CHECK_BELOW: f64 = 0.95;
+pub const CHECK_ABOVE: f64 = 1.05;
+/// Largest relative error of the charge integrated from the source current.
+pub const INJECTED_LIMIT: f64 = 0.01;
+/// Net that the pulse source returns its current through, a port of the copy.
+pub const RETURN: &str = "qcrit_return";
+
+const FEMTO: f64 = 1e-15;
+const SETTLE: f64 = 2e-9;
+const MAX_STEP: f64 = 10e-12;
+const BREAKPOINTS: usize = 40;
+const BREAKPOINTS_PER_TAU: f64 = 5.0;
+const PRINT_STEP: f64 = 10e-12;
+const STOP_MARGIN: f64 = 10e-12;
+const FAR: f64 = 1e-6;
+const LONGEST_SEQUENCE: usize = 4;
+const SETTLED: f64 = 0.1;
+const CHARGE_MATCH: f64 = 1e-5;
+const TEMPERATURE_MATCH: f64 = 1e-3;
+
+// ---------------------------------------------------------------------------
+// Pulse
+// ---------------------------------------------------------------------------
+
+/// Peak factor I0 of the double-exponential pulse that carries `charge`:
+/// I(t) = I0 * (exp(-t/tau_fall) - exp(-t/tau_rise)), whose integral is
+/// I0 * (tau_fall - tau_rise).
+pub fn amplitude(charge: f64, tau_rise: f64, tau_fall: f64) -> Result<f64> {
+    ensure!(
+        tau_rise > 0.0 && tau_fall > tau_rise,
+        "pulse needs 0 < tau_rise < tau_fall, got {:e} s and {:e} s",
+        tau_rise,
+        tau_fall
+    );
+    Ok(charge / (tau_fall - tau_rise))
+}
+
+/// The pulse source, written inside the cell's copy. Its charge is the
+/// `qinj` parameter in fC. It pulls current out of a net that holds 1 and
+/// pushes it into a net that holds 0, always through the return port.
+pub fn source_line(net: &str, value: bool) -> String {
+    let (from, to) = if value { (net, RETURN) } else { (RETURN, net) };
+    format!(
+        "Iqcrit {} {} EXP(0 {{qinj*{}/(qcrit_tau_fall-qcrit_tau_rise)}} {{tpulse}} {{qcrit_tau_rise}} {{tpulse}} {{qcrit_tau_fall}})",
+        from,
+        to,
+        deck::number(FEMTO)
+    )
+}
+
+/// Sign of the return source's integrated current for a pulse at a net
+/// that holds `value`.
+fn injected_sign(value: bool) -> f64 {
+    if value {
+        1.0
+    } else {
+        -1.0
+    }
+}
+
+fn check_plan(plan: &Qcrit) -> Result<()> {
+    amplitude(1.0, plan.tau_rise, plan.tau_fall)?;
+    ensure!(
+        plan.q_min > 0.0 && plan.q_max > plan.q_min,
+        "qcrit needs 0 < q_min < q_max, got {:e} C and {:e} C",
+        plan.q_min,
+        plan.q_max
+    );
+    ensure!(plan.steps > 0, "qcrit.steps must be positive");
+    ensure!(!plan.temps.is_empty(), "qcrit.temps is empty");
+    ensure!(
+        plan.tolerance > 0.0 && plan.tolerance < 1.0,
+        "qcrit.tolerance {} must lie between 0 and 1",
+        plan.tolerance
+    );
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Storage nets and their settings
+// ---------------------------------------------------------------------------
+
+/// Storage nets of every loop, in loop order, each once.
+pub fn storage_nets(graph: &Graph, levels: &GraphLevels) -> Vec<String> {
+    let mut nets: Vec<String> = Vec::new();
+    for cycle in &levels.loops {
+        for &net in &cycle.nets {
+            let name = graph.name(net).to_string();
+            if !nets.contains(&name) {
+                nets.push(name);
+            }
+        }
+    }
+    nets
+}
+
+/// Input sequence that leaves a storage net at `value` with the clock at
+/// either level.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Setting {
+    pub net: String,
+    pub value: bool,
+    pub clock: String,
+    /// Preamble vectors and the start vector. The clock then moves to the
+    /// phase under test, where the start vector does not already hold it.
+    pub sequence: Vec<Levels>,
+    pub output: String,
+    /// Output level before the pulse, with the clock low and high.
+    pub output_levels: [bool; 2],
+}
+
+impl Setting {
+    fn settled_clock(&self) -> bool {
+        self.sequence.last().expect("a sequence is never empty")[&self.clock]
+    }
+
+    fn output_level(&self, clock: bool) -> bool {
+        self.output_levels[usize::from(clock)]
+    }
+}
+
+/// Inactive level of a clear or preset pin, from the sequential group.
+fn inactive_level(cell: &Cell, pin: &str) -> Result<bool> {
+    let (clear, preset) = match &cell.sequential {
+        Sequential::Ff { clear, preset, .. } | Sequential::Latch { clear, preset, .. } => {
+            (clear.clone(), preset.clone())
+        }
+        Sequential::ClockGate { .. } => (None, None),
+    };
+    for name in [clear, preset].into_iter().flatten() {
+        if name == pin {
+            return Ok(false);
+        }
+        if name.strip_prefix('!') == Some(pin) {
+            return Ok(true);
+        }
+    }
+    bail!(
+        "{}: {} is a clear or preset pin that the sequential group does not name",
+        cell.name,
+        pin
+    )
+}
+
+/// Finds at switch level the shortest clocking sequence, with every clear
+/// and preset inactive and the data held, that leaves `net` at `value`,
+/// every storage net and the output known, with the clock at either level.
+pub fn setting(
+    graph: &Graph,
+    levels: &GraphLevels,
+    cell: &Cell,
+    net: &str,
+    value: bool,
+) -> Result<Setting> {
+    let storage = storage_nets(graph, levels);
+    ensure!(
+        storage.iter().any(|name| name == net),
+        "{}: {} is not a storage net (storage nets: {})",
+        cell.name,
+        net,
+        storage.join(" ")
+    );
+
+    // Pin roles
+    let inputs: Vec<&logic::Pin> = cell
+        .pins
+        .iter()
+        .filter(|pin| pin.role == PinRole::Input)
+        .collect();
+    let clocks: Vec<&str> = inputs
+        .iter()
+        .filter(|pin| pin.function == Some(InputFunction::Clock))
+        .map(|pin| pin.name.as_str())
+        .collect();
+    ensure!(
+        clocks.len() == 1,
+        "{}: expected one clock pin, found {:?}",
+        cell.name,
+        clocks
+    );
+    let clock = clocks[0].to_string();
+    let output = cell
+        .pins
+        .iter()
+        .find(|pin| pin.role == PinRole::Output)
+        .with_context(|| format!("{}: no output pin", cell.name))?
+        .name
+        .clone();
+    let mut quiet = Levels::new();
+    let mut data = Vec::new();
+    for pin in &inputs {
+        match pin.function {
+            Some(InputFunction::Clear) | Some(InputFunction::Preset) => {
+                quiet.insert(pin.name.clone(), inactive_level(cell, &pin.name)?);
+            }
+            Some(InputFunction::Data) => data.push(pin.name.clone()),
+            Some(InputFunction::Clock) => {}
+            None => bail!("{}: input {} has no function", cell.name, pin.name),
+        }
+    }
+    let vector = |clock_level: bool, row: usize| -> Levels {
+        let mut levels = quiet.clone();
+        levels.insert(clock.clone(), clock_level);
+        for (bit, name) in data.iter().enumerate() {
+            levels.insert(name.clone(), row >> bit & 1 == 1);
+        }
+        levels
+    };
+
+    let machine = Machine::new(
+        graph,
+        levels,
+        inputs.iter().map(|pin| pin.name.clone()).collect(),
+    );
+    for length in 1..=LONGEST_SEQUENCE {
+        for row in 0..1usize << data.len() {
+            for first in [false, true] {
+                let sequence: Vec<Levels> = (0..length)
+                    .map(|index| vector(first ^ (index % 2 == 1), row))
+                    .collect();
+                let mut output_levels = [false; 2];
+                let mut found = true;
+                for clock_level in [false, true] {
+                    let mut steps: Vec<&Levels> = sequence.iter().collect();
+                    let phase = vector(clock_level, row);
+                    steps.push(&phase);
+                    let switch = machine.run(&steps);
+                    let known = storage
+                        .iter()
+                        .all(|name| switch.get(name).known().is_some());
+                    match (known, switch.get(net).known(), switch.get(&output).known()) {
+                        (true, Some(level), Some(out)) if level == value => {
+                            output_levels[usize::from(clock_level)] = out;
+                        }
+                        _ => found = false,
+                    }
+                }
+                if found {
+                    return Ok(Setting {
+                        net: net.to_string(),
+                        value,
+                        clock,
+                        sequence,
+                        output,
+                        output_levels,
+                    });
+                }
+            }
+        }
+    }
+    bail!(
+        "{}: no clocking sequence of up to {} vectors leaves {} at {} with {} at both levels",
+        cell.name,
+        LONGEST_SEQUENCE,
+        net,
+        u8::from(value),
+        clock
+    )
+}
+
+// ---------------------------------------------------------------------------
+// Cell copy with the source inside
+// ---------------------------------------------------------------------------
+
+fn terminals(kind: &DeviceKind) -> Vec<&str> {
+    match kind {
+        DeviceKind::Mos {
+            drain,
+            gate,
+            source,
+            bulk,
+            ..
+        } => vec![drain, gate, source, bulk],
+        DeviceKind::Resistor { a, b, .. } | DeviceKind::Capacitor { a, b, .. } => vec![a, b],
+    }
+}
+
+/// Copy of the cell's subcircuit, named NAME_qcrit, with the pulse source
+/// at `net` inside it. The net, unless it is a port already, and the return
+/// net become ports, so that the deck can probe the one and measure the
+/// current of the other.
+pub fn injected(subckt: &Subckt, net: &str, value: bool) -> Result<Subckt> {
+    ensure!(
+        subckt
+            .devices
+            .iter()
+            .any(|device| terminals(&device.kind).contains(&net)),
+        "{} has no net {}",
+        subckt.name,
+        net
+    );
+    ensure!(
+        !subckt.ports.iter().any(|port| port == RETURN),
+        "{} already has a port {}",
+        subckt.name,
+        RETURN
+    );
+
+    let lines: Vec<&str> = subckt.text.lines().collect();
+    let first = lines
+        .first()
+        .map(|line| line.split_whitespace().collect::<Vec<_>>());
+    let Some(words) = first.filter(|words| {
+        words.len() >= 2 + subckt.ports.len() && words[0].eq_ignore_ascii_case(".subckt")
+    }) else {
+        bail!(
+            "{}: the kept text does not open with its .subckt line",
+            subckt.name
+        );
+    };
+    let close = lines
+        .iter()
+        .rposition(|line| {
+            line.split_whitespace()
+                .next()
+                .is_some_and(|word| word.eq_ignore_ascii_case(".ends"))
+        })
+        .with_context(|| format!("{}: the kept text has no .ends", subckt.name))?;
+
+    let name = format!("{}_qcrit", subckt.name);
+    let mut ports = subckt.ports.clone();
+    if !ports.iter().any(|port| port == net) {
+        ports.push(net.to_string());
+    }
+    ports.push(RETURN.to_string());
+    let mut opening = vec![".subckt".to_string(), name.clone()];
+    opening.extend(ports.iter().cloned());
+    opening.extend(
+        words[2 + subckt.ports.len()..]
+            .iter()
+            .map(|word| word.to_string()),
+    );
+
+    let mut text = opening.join(" ");
+    text.push('\n');
+    for line in &lines[1..close] {
+        text.push_str(line);
+        text.push('\n');
+    }
+    text.push_str(&source_line(net, value));
+    text.push('\n');
+    for line in &lines[close..] {
+        text.push_str(line);
+        text.push('\n');
+    }
+
+    Ok(Subckt {
+        name,
+        ports,
+        devices: subckt.devices.clone(),
+        text,
+        file: subckt.file.clone(),
+    })
+}
+
+// ---------------------------------------------------------------------------
+// Deck timing, measurements and printed steps
+// ---------------------------------------------------------------------------
+
+struct Timing {
+    ready: f64,
+    pulse: f64,
+    sample: f64,
+    stop: f64,
+}
+
+fn timing(setting: &Setting) -> Timing {
+    let ready = deck::femtoseconds(setting.sequence.len() as f64 * SETTLE);
+    let pulse = deck::femtoseconds(ready + SETTLE);
+    let sample = deck::femtoseconds(pulse + SAMPLE_DELAY);
+    Timing {
+        ready,
+        pulse,
+        sample,
+        stop: deck::femtoseconds(sample + STOP_MARGIN),
+    }
+}
+
+/// Time at which the clock leaves the start vector's level for `clock`:
+/// never within the run when the start vector holds it already.
+fn phase_time(setting: &Setting, timing: &Timing, clock: bool) -> f64 {
+    if setting.settled_clock() == clock {
+        FAR
+    } else {
+        timing.ready
+    }
+}
+
+fn stimulus(setting: &Setting, vdd: f64) -> Result<Stimulus> {
+    let (start, preamble) = setting
+        .sequence
+        .split_last()
+        .context("empty setting sequence")?;
+    let mut stimulus = Stimulus::new(preamble, start, vdd)?;
+    let edge = if setting.settled_clock() {
+        Edge::Fall
+    } else {
+        Edge::Rise
+    };
+    stimulus.ramp(&setting.clock, edge, "tphase", "tramp")?;
+    Ok(stimulus)
+}
+
+fn params(setting: &Setting, timing: &Timing, plan: &Qcrit, charge: f64) -> String {
+    deck::params(&[
+        ("settle", SETTLE),
+        ("tramp", PREAMBLE_STEP),
+        ("tphase", phase_time(setting, timing, false)),
+        ("tpulse", timing.pulse),
+        ("qinj", charge),
+        ("qcrit_tau_rise", plan.tau_rise),
+        ("qcrit_tau_fall", plan.tau_fall),
+    ])
+}
+
+/// Zero source whose corners force time points over the pulse's rising
+/// edge. ngspice steps to every corner of a PWL source, so the edge is
+/// resolved without a small step limit over the whole run, and the charge
+/// that reaches the circuit stays within the check's 1%.
+fn breakpoints(plan: &Qcrit) -> String {
+    let corners: Vec<String> = (1..=BREAKPOINTS)
+        .map(|index| {
+            format!(
+                "{{tpulse+{}}} 0",
+                deck::number(index as f64 * plan.tau_rise / BREAKPOINTS_PER_TAU)
+            )
+        })
+        .collect();
+    format!(
+        "Vqcrit_grid qcrit_grid 0 PWL(0 0 {{tpulse}} 0 {})",
+        corners.join(" ")
+    )
+}
+
+/// Values in parentheses for `compose`, because ngspice reads a negative
+/// entry after another as a subtraction.
+fn list(values: &[f64]) -> String {
+    values
+        .iter()
+        .map(|value| format!("({})", deck::number(*value)))
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+const FIELDS: [(&str, &str); 5] = [
+    ("net_before", "net_before"),
+    ("output_before", "output_before"),
+    ("net_after", "net_after"),
+    ("output_after", "output_after"),
+    ("temperature", "temperature_now"),
+];
+
+fn measure_lines(setting: &Setting, indent: &str) -> String {
+    let mut out = String::new();
+    for (vector, probe, at) in [
+        ("net_before", &setting.net, "tpulse"),
+        ("output_before", &setting.output, "tpulse"),
+        ("net_after", &setting.net, "tsample"),
+        ("output_after", &setting.output, "tsample"),
+        ("temperature_now", &"qcrit_temper".to_string(), "tpulse"),
+    ] {
+        writeln!(
+            out,
+            "{}meas tran {} find v({}) at=$&{}",
+            indent, vector, probe, at
+        )
+        .unwrap();
+    }
+    out.trim_end().to_string()
+}
+
+fn report_lines(prefix: &str, indent: &str) -> String {
+    let mut out = String::new();
+    for (field, vector) in FIELDS {
+        writeln!(
+            out,
+            "{}echo \"value: {}_{} = $&{}\"",
+            indent, prefix, field, vector
+        )
+        .unwrap();
+    }
+    out.trim_end().to_string()
+}
+
+/// One transient as printed: its charge in fC, the storage net's and the
+/// output's voltages at the pulse start and at the sample time, and the
+/// circuit temperature.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Step {
+    pub charge: f64,
+    pub net_before: f64,
+    pub output_before: f64,
+    pub net_after: f64,
+    pub output_after: f64,
+    pub temperature: f64,
+}
+
+fn value(values: &Values, name: &str) -> Result<f64> {
+    let value = *values
+        .get(name)
+        .with_context(|| format!("{} was not printed", name))?;
+    ensure!(value.is_finite(), "{} is {}", name, value);
+    Ok(value)
+}
+
+impl Step {
+    pub fn read(values: &Values, prefix: &str) -> Result<Step> {
+        let get = |field: &str| value(values, &format!("{}_{}", prefix, field));
+        Ok(Step {
+            charge: get("charge")?,
+            net_before: get("net_before")?,
+            output_before: get("output_before")?,
+            net_after: get("net_after")?,
+            output_after: get("output_after")?,
+            temperature: get("temperature")?,
+        })
+    }
+
+    /// The step ran at `temperature` from a settled state: the net at
+    /// `value` and the output at `output`, each within a tenth of the supply
+    /// of its rail when the pulse starts.
+    pub fn started(&self, value: bool, output: bool, temperature: f64, vdd: f64) -> Result<()> {
+        ensure!(
+            (self.temperature - temperature).abs() <= TEMPERATURE_MATCH,
+            "ran at {} C, not {} C",
+            self.temperature,
+            temperature
+        );
+        let rail = |level: bool| if level { vdd } else { 0.0 };
+        ensure!(
+            (self.net_before - rail(value)).abs() <= SETTLED * vdd,
+            "the storage net is at {} V when the pulse starts, not settled at {}",
+            self.net_before,
+            u8::from(value)
+        );
+        ensure!(
+            (self.output_before - rail(output)).abs() <= SETTLED * vdd,
+            "the output is at {} V when the pulse starts, not settled at {}",
+            self.output_before,
+            u8::from(output)
+        );
+        Ok(())
+    }
+}
+
+/// The held value has flipped when, at the sample time, the storage net
+/// and the output both lie past the midpoint on the side opposite to their
+/// levels before the pulse.
+pub fn flipped(step: &Step, value: bool, output: bool, vdd: f64) -> bool {
+    let half = vdd / 2.0;
+    let past = |volts: f64, before: bool| {
+        if before {
+            volts < half
+        } else {
+            volts > half
+        }
+    };
+    past(step.net_after, value) && past(step.output_after, output)
+}
+
+fn matches(printed: f64, wanted: f64) -> bool {
+    (printed - wanted).abs() <= CHARGE_MATCH * wanted.abs()
+}
+
+fn temperature_name(temp: f64) -> String {
+    format!("{}", temp)
+}
+
+fn clock_name(clock: bool) -> &'static str {
+    if clock {
+        "high"
+    } else {
+        "low"
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Search deck and its replay
+// ---------------------------------------------------------------------------
+
+/// The search of one storage net and value: every temperature of `plan`,
+/// the clock low and then high, the bracket ends and `plan.steps`
+/// bisection steps on a log scale, in one ngspice process.
+pub fn search_job(label: &str, bench: &Bench, setting: &Setting, plan: &Qcrit) -> Result<Job> {
+    check_plan(plan)?;
+    let timing = timing(setting);
+    let stimulus = stimulus(setting, bench.vdd)?;
+    let sign = |level: bool| if level { -1.0 } else { 1.0 };
+    let prefix = "t{$&tindex}_p{$&phase}_s{$&run}";
+
+    let text = deck::fill(
+        SEARCH,
+        &[
+            ("title", label.to_string()),
+            ("header", bench.header()),
+            ("params", params(setting, &timing, plan, plan.q_min / FEMTO)),
+            ("stimulus", stimulus.sources()),
+            ("breakpoints", breakpoints(plan)),
+            ("return", RETURN.to_string()),
+            ("net", setting.net.clone()),
+            ("output", setting.output.clone()),
+            ("temperatures", list(&plan.temps)),
+            ("temperature_count", plan.temps.len().to_string()),
+            (
+                "phase_times",
+                list(&[
+                    phase_time(setting, &timing, false),
+                    phase_time(setting, &timing, true),
+                ]),
+            ),
+            (
+                "output_signs",
+                list(&[
+                    sign(setting.output_level(false)),
+                    sign(setting.output_level(true)),
+                ]),
+            ),
+            ("net_sign", deck::number(sign(setting.value))),
+            ("half", deck::number(bench.vdd / 2.0)),
+            ("q_min", deck::number(plan.q_min / FEMTO)),
+            ("q_max", deck::number(plan.q_max / FEMTO)),
+            ("steps", plan.steps.to_string()),
+            ("tpulse", deck::number(timing.pulse)),
+            ("tsample", deck::number(timing.sample)),
+            ("step", deck::number(PRINT_STEP)),
+            ("tstop", deck::number(timing.stop)),
+            ("tmax", deck::number(MAX_STEP)),
+            ("measure", measure_lines(setting, "      ")),
+            ("report", report_lines(prefix, "      ")),
+        ],
+    )?;
+
+    // Each phase prints its first step and its run count whatever happens
+    let mut expect = Vec::new();
+    for index in 0..plan.temps.len() {
+        for phase in 0..2 {
+            let head = format!("t{}_p{}", index, phase);
+            for field in ["charge", "flip"]
+                .into_iter()
+                .chain(FIELDS.iter().map(|(field, _)| *field))
+            {
+                expect.push(format!("{}_s0_{}", head, field));
+            }
+            expect.push(format!("{}_runs", head));
+        }
+    }
+    Ok(Job {
+        label: label.to_string(),
+        deck: text,
+        expect,
+    })
+}
+
+/// Result of one search: the critical charge in fC, or driven when the net
+/// does not flip at q_max.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Verdict {
+    Charge(f64),
+    Driven,
+}
+
+/// One searched case of a net and value.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Found {
+    pub temp: f64,
+    pub clock: bool,
+    pub verdict: Verdict,
+}
+
+fn run_count(values: &Values, name: &str) -> Result<usize> {
+    let runs = value(values, name)?;
+    ensure!(
+        runs >= 0.0 && runs.fract() == 0.0,
+        "{} is {}, not a count",
+        name,
+        runs
+    );
+    Ok(runs as usize)
+}
+
+/// Repeats every search from the values that its deck printed. Each step
+/// must be present, start settled at its temperature, run at the charge
+/// that the decisions before it give and carry the deck's decision, which
+/// the replay makes again from the printed voltages. The verdict is the
+/// replay's. A flip at q_min is an error.
+pub fn replay(values: &Values, setting: &Setting, plan: &Qcrit, vdd: f64) -> Result<Vec<Found>> {
+    check_plan(plan)?;
+    let (q_min, q_max) = (plan.q_min / FEMTO, plan.q_max / FEMTO);
+    let mut found = Vec::new();
+    for (index, &temp) in plan.temps.iter().enumerate() {
+        for clock in [false, true] {
+            let head = format!("t{}_p{}", index, u8::from(clock));
+            let output = setting.output_level(clock);
+            let verdict = (|| -> Result<Verdict> {
+                let runs = run_count(values, &format!("{}_runs", head))?;
+                let decide = |run: usize, at: f64| -> Result<bool> {
+                    let label = format!("{}_s{}", head, run);
+                    let result = (|| -> Result<bool> {
+                        ensure!(
+                            run < runs,
+                            "step {} lies beyond the {} runs printed",
+                            run,
+                            runs
+                        );
+                        let step = Step::read(values, &label)?;
+                        ensure!(
+                            matches(step.charge, at),
+                            "ran at {} fC, the search gives {} fC",
+                            step.charge,
+                            at
+                        );
+                        step.started(setting.value, output, temp, vdd)?;
+                        let flip = flipped(&step, setting.value, output, vdd);
+                        let printed = value(values, &format!("{}_flip", label))?;
+                        ensure!(
+                            printed == 0.0 || printed == 1.0,
+                            "its flip is {}, neither 0 nor 1",
+                            printed
+                        );
+                        ensure!(
+                            (printed == 1.0) == flip,
+                            "the deck decided {} and the replay {}",
+                            flip_word(printed == 1.0),
+                            flip_word(flip)
+                        );
+                        Ok(flip)
+                    })();
+                    result.with_context(|| format!("step {}", run))
+                };
+                let beyond = |count: usize| -> Result<()> {
+                    ensure!(
+                        runs == count,
+                        "{} runs printed where the search makes {}",
+                        runs,
+                        count
+                    );
+                    let extra = format!("{}_s{}_charge", head, count);
+                    ensure!(
+                        !values.contains_key(&extra),
+                        "{} was printed beyond the search",
+                        extra
+                    );
+                    Ok(())
+                };
+
+                // Bracket
+                if decide(0, q_min)? {
+                    bail!(
+                        "the net flips at q_min {} fC, so the bracket holds no critical charge",
+                        q_min
+                    );
+                }
+                if !decide(1, q_max)? {
+                    beyond(2)?;
+                    return Ok(Verdict::Driven);
+                }
+
+                // Bisection on a log scale
+                let (mut low, mut high) = (q_min, q_max);
+                for run in 2..plan.steps + 2 {
+                    let at = (low * high).sqrt();
+                    if decide(run, at)? {
+                        high = at;
+                    } else {
+                        low = at;
+                    }
+                }
+                beyond(plan.steps + 2)?;
+                Ok(Verdict::Charge((low * high).sqrt()))
+            })()
+            .with_context(|| {
+                format!(
+                    "{} at {}, clock {}, {} C",
+                    setting.net,
+                    u8::from(setting.value),
+                    clock_name(clock),
+                    temperature_name(temp)
+                )
+            })?;
+            found.push(Found {
+                temp,
+                clock,
+                verdict,
+            });
+        }
+    }
+    Ok(found)
+}
+
+fn flip_word(flip: bool) -> &'static str {
+    if flip {
+        "flip"
+    } else {
+        "no flip"
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Full-netlist check
+// ---------------------------------------------------------------------------
+
+/// One run of the check: the charge in fC, whether it flipped, and the
+/// charge integrated from the source current, in fC.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct CheckRun {
+    pub charge: f64,
+    pub flipped: bool,
+    pub injected: f64,
+}
+
+impl CheckRun {
+    pub fn injected_error(&self) -> f64 {
+        (self.injected / self.charge - 1.0).abs()
+    }
+}
+
+/// Charges of the check runs of one found case, each with the flip it must
+/// show: none at 0.95 Q and one at 1.05 Q, or none at q_max where driven.
+pub fn check_charges(found: &Found, plan: &Qcrit) -> Vec<(f64, bool)> {
+    match found.verdict {
+        Verdict::Charge(charge) => {
+            vec![(CHECK_BELOW * charge, false), (CHECK_ABOVE * charge, true)]
+        }
+        Verdict::Driven => vec![(plan.q_max / FEMTO, false)],
+    }
+}
+
+pub fn check_job(
+    label: &str,
+    bench: &Bench,
+    setting: &Setting,
+    plan: &Qcrit,
+    found: &[Found],
+) -> Result<Job> {
+    check_plan(plan)?;
+    ensure!(!found.is_empty(), "{}: nothing to check", label);
+    let timing = timing(setting);
+    let stimulus = stimulus(setting, bench.vdd)?;
+    let (mut temperatures, mut phase_times, mut charges) = (Vec::new(), Vec::new(), Vec::new());
+    for case in found {
+        for (charge, _) in check_charges(case, plan) {
+            temperatures.push(case.temp);
+            phase_times.push(phase_time(setting, &timing, case.clock));
+            charges.push(charge);
+        }
+    }
+
+    let text = deck::fill(
+        CHECK,
+        &[
+            ("title", label.to_string()),
+            ("header", bench.header()),
+            ("params", params(setting, &timing, plan, charges[0])),
+            ("stimulus", stimulus.sources()),
+            ("breakpoints", breakpoints(plan)),
+            ("return", RETURN.to_string()),
+            ("net", setting.net.clone()),
+            ("output", setting.output.clone()),
+            ("temperatures", list(&temperatures)),
+            ("phase_times", list(&phase_times)),
+            ("charges", list(&charges)),
+            ("runs", charges.len().to_string()),
+            ("tpulse", deck::number(timing.pulse)),
+            ("tsample", deck::number(timing.sample)),
+            ("step", deck::number(PRINT_STEP)),
+            ("tstop", deck::number(timing.stop)),
+            ("tmax", deck::number(MAX_STEP)),
+            ("measure", measure_lines(setting, "  ")),
+            ("report", report_lines("r{$&run}", "  ")),
+        ],
+    )?;
+    let mut expect = Vec::new();
+    for run in 0..charges.len() {
+        for field in ["charge", "injected"]
+            .into_iter()
+            .chain(FIELDS.iter().map(|(field, _)| *field))
+        {
+            expect.push(format!("r{}_{}", run, field));
+        }
+    }
+    Ok(Job {
+        label: label.to_string(),
+        deck: text,
+        expect,
+    })
+}
+
+/// Judges the check runs: each must start settled at its temperature, run
+/// at its charge, flip as its case demands and inject its charge within
+/// 1%. Returns the runs of each case in `found` order.
+pub fn confirm(
+    values: &Values,
+    setting: &Setting,
+    plan: &Qcrit,
+    vdd: f64,
+    found: &[Found],
+) -> Result<Vec<Vec<CheckRun>>> {
+    let mut problems = Vec::new();
+    let mut checked = Vec::new();
+    let mut run = 0;
+    for case in found {
+        let output = setting.output_level(case.clock);
+        let mut runs = Vec::new();
+        for (charge, flip) in check_charges(case, plan) {
+            let label = format!("r{}", run);
+            run += 1;
+            let result = (|| -> Result<CheckRun> {
+                let step = Step::read(values, &label)?;
+                ensure!(
+                    matches(step.charge, charge),
+                    "ran at {} fC, the check asks for {} fC",
+                    step.charge,
+                    charge
+                );
+                step.started(setting.value, output, case.temp, vdd)?;
+                let raw = value(values, &format!("{}_injected", label))?;
+                let checked = CheckRun {
+                    charge,
+                    flipped: flipped(&step, setting.value, output, vdd),
+                    injected: injected_sign(setting.value) * raw / FEMTO,
+                };
+                ensure!(
+                    checked.injected_error() <= INJECTED_LIMIT,
+                    "injected charge {:.4} fC from the source current is {:.2}% off the pulse's {:.4} fC, beyond {}%",
+                    checked.injected,
+                    100.0 * checked.injected_error(),
+                    charge,
+                    100.0 * INJECTED_LIMIT
+                );
+                ensure!(
+                    checked.flipped == flip,
+                    "{} at {:.4} fC where the search found {}",
+                    flip_word(checked.flipped),
+                    charge,
+                    verdict_text(case.verdict)
+                );
+                Ok(checked)
+            })();
+            match result {
+                Ok(checked) => runs.push(checked),
+                Err(error) => problems.push(format!(
+                    "{} at {}, clock {}, {} C: full-netlist check: {:#}",
+                    setting.net,
+                    u8::from(setting.value),
+                    clock_name(case.clock),
+                    temperature_name(case.temp),
+                    error
+                )),
+            }
+        }
+        checked.push(runs);
+    }
+    let extra = format!("r{}_charge", run);
+    if values.contains_key(&extra) {
+        problems.push(format!("{} was printed beyond the check runs", extra));
+    }
+    if !problems.is_empty() {
+        bail!("{}", problems.join("\n"));
+    }
+    Ok(checked)
+}
+
+fn verdict_text(verdict: Verdict) -> String {
+    match verdict {
+        Verdict::Charge(charge) => format!("{:.4} fC", charge),
+        Verdict::Driven => "driven".to_string(),
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Cells
+// ---------------------------------------------------------------------------
+
+/// One case of a cell: net, stored value, clock level and temperature.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Key {
+    pub net: String,
+    pub value: bool,
+    pub clock: bool,
+    pub temp: String,
+}
+
+impl Key {
+    pub fn text(&self) -> String {
+        format!(
+            "{} at {}, clock {}, {} C",
+            self.net,
+            u8::from(self.value),
+            clock_name(self.clock),
+            self.temp
+        )
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub key: Key,
+    pub verdict: Verdict,
+    pub checks: Vec<CheckRun>,
+}
+
+/// Every case of one cell, in net, value, temperature and clock order.
+#[derive(Clone, Debug)]
+pub struct Charges {
+    pub cell: String,
+    pub rows: Vec<Row>,
+}
+
+/// The corner of the charge search: the first at the tt process.
+pub fn corner(spec: &Spec) -> Result<&Corner> {
+    spec.corner
+        .iter()
+        .find(|corner| corner.process == "tt")
+        .context(
+            "the critical charge runs at the tt process, and the specification has no tt corner",
+        )
+}
+
+struct Prepared {
+    cell: usize,
+    setting: Setting,
+    copy: Subckt,
+}
+
+fn prepare(spec: &Spec, name: &str) -> Result<Vec<(Setting, Subckt)>> {
+    let subckt = netlist::read_file(&spec.netlist()?, name)?;
+    let (graph, levels, cell) =
+        logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
+            .with_context(|| format!("recognising {}", name))?;
+    let nets = storage_nets(&graph, &levels);
+    ensure!(!nets.is_empty(), "{} has no storage net", name);
+    let mut cases = Vec::new();
+    for net in &nets {
+        for value in [false, true] {
+            let setting = setting(&graph, &levels, &cell, net, value)?;
+            cases.push((setting, injected(&subckt, net, value)?));
+        }
+    }
+    Ok(cases)
+}
+
+fn label(cell: &str, setting: &Setting, what: &str) -> String {
+    format!(
+        "{} {} {}={}",
+        what,
+        cell,
+        setting.net,
+        u8::from(setting.value)
+    )
+}
+
+/// Searches and checks every storage net of `cells` at `corner`, two
+/// batches on the pool. Each cell's result is an error when any of its
+/// runs, replays or checks fails.
+pub fn measure(
+    spec: &Spec,
+    corner: &Corner,
+    cells: &[String],
+    pool: &Pool,
+) -> Vec<(String, Result<Charges>)> {
+    let plan = &spec.qcrit;
+    let mut failed: Vec<Vec<String>> = vec![Vec::new(); cells.len()];
+    if let Err(error) = check_plan(plan) {
+        return cells
+            .iter()
+            .map(|cell| (cell.clone(), Err(anyhow::anyhow!("{:#}", error))))
+            .collect();
+    }
+
+    // Settings and searches
+    let mut prepared = Vec::new();
+    for (index, name) in cells.iter().enumerate() {
+        match prepare(spec, name) {
+            Ok(cases) => prepared.extend(cases.into_iter().map(|(setting, copy)| Prepared {
+                cell: index,
+                setting,
+                copy,
+            })),
+            Err(error) => failed[index].push(format!("{:#}", error)),
+        }
+    }
+    let mut searches = Vec::new();
+    let mut searched = Vec::new();
+    for (index, case) in prepared.iter().enumerate() {
+        let label = label(&cells[case.cell], &case.setting, "qcrit");
+        match Bench::new(spec, corner, &case.copy)
+            .and_then(|bench| search_job(&label, &bench, &case.setting, plan))
+        {
+            Ok(job) => {
+                searches.push(job);
+                searched.push(index);
+            }
+            Err(error) => failed[case.cell].push(format!("{}: {:#}", label, error)),
+        }
+    }
+    let results = pool.run(searches);
+
+    // Replays and checks
+    let mut found: BTreeMap<usize, Vec<Found>> = BTreeMap::new();
+    let mut checks = Vec::new();
+    let mut checked = Vec::new();
+    for (index, result) in searched.into_iter().zip(results) {
+        let case = &prepared[index];
+        let replayed = result
+            .and_then(|values| replay(&values, &case.setting, plan, corner.vdd))
+            .with_context(|| label(&cells[case.cell], &case.setting, "search"));
+        let cases = match replayed {
+            Ok(cases) => cases,
+            Err(error) => {
+                failed[case.cell].push(format!("{:#}", error));
+                continue;
+            }
+        };
+        let label = label(&cells[case.cell], &case.setting, "qcrit check");
+        match Bench::new(spec, corner, &case.copy)
+            .and_then(|bench| check_job(&label, &bench, &case.setting, plan, &cases))
+        {
+            Ok(job) => {
+                checks.push(job);
+                checked.push(index);
+            }
+            Err(error) => failed[case.cell].push(format!("{}: {:#}", label, error)),
+        }
+        found.insert(index, cases);
+    }
+    let results = pool.run(checks);
+
+    let mut rows: Vec<Vec<Row>> = vec![Vec::new(); cells.len()];
+    for (index, result) in checked.into_iter().zip(results) {
+        let case = &prepared[index];
+        let cases = &found[&index];
+        let confirmed = result
+            .and_then(|values| confirm(&values, &case.setting, plan, corner.vdd, cases))
+            .with_context(|| label(&cells[case.cell], &case.setting, "check"));
+        match confirmed {
+            Ok(runs) => {
+                for (one, checks) in cases.iter().zip(runs) {
+                    rows[case.cell].push(Row {
+                        key: Key {
+                            net: case.setting.net.clone(),
+                            value: case.setting.value,
+                            clock: one.clock,
+                            temp: temperature_name(one.temp),
+                        },
+                        verdict: one.verdict,
+                        checks,
+                    });
+                }
+            }
+            Err(error) => failed[case.cell].push(format!("{:#}", error)),
+        }
+    }
+
+    cells
+        .iter()
+        .enumerate()
+        .map(|(index, name)| {
+            let result = if failed[index].is_empty() {
+                Ok(Charges {
+                    cell: name.clone(),
+                    rows: std::mem::take(&mut rows[index]),
+                })
+            } else {
+                Err(anyhow::anyhow!("{}", failed[index].join("\n")))
+            };
+            (name.clone(), result)
+        })
+        .collect()
+}
+
+// ---------------------------------------------------------------------------
+// Report
+// ---------------------------------------------------------------------------
+
+const CHARGE_HEADERS: [&str; 7] = [
+    "Net",
+    "Stored",
+    "Clock",
+    "Temp (C)",
+    "Qcrit (fC)",
+    "Full-netlist check",
+    "Injected error (%)",
+];
+const CONSTANT_HEADERS: [&str; 2] = ["Constant", "Value"];
+const DRIVEN: &str = "driven";
+
+/// Number to nine significant digits, without trailing zeros.
+fn short(value: f64) -> String {
+    let rounded: f64 = format!("{:.8e}", value).parse().unwrap_or(value);
+    format!("{}", rounded)
+}
+
+fn constants(plan: &Qcrit) -> Vec<(&'static str, String)> {
+    vec![
+        ("tau_rise", format!("{} ps", short(plan.tau_rise * 1e12))),
+        ("tau_fall", format!("{} ps", short(plan.tau_fall * 1e12))),
+        ("q_min", format!("{} fC", short(plan.q_min / FEMTO))),
+        ("q_max", format!("{} fC", short(plan.q_max / FEMTO))),
+        ("steps", plan.steps.to_string()),
+    ]
+}
+
+/// One line of the pulse constants for the terminal.
+pub fn constants_line(plan: &Qcrit) -> String {
+    constants(plan)
+        .iter()
+        .map(|(name, value)| format!("{} {}", name, value))
+        .collect::<Vec<_>>()
+        .join(", ")
+}
+
+fn check_text(row: &Row) -> String {
+    match row.verdict {
+        Verdict::Charge(_) => {
+            let word = |flip: bool| if flip { "flipped" } else { "held" };
+            let parts: Vec<String> = row
+                .checks
+                .iter()
+                .map(|run| {
+                    let share = if run.charge < charge_of(row) {
+                        "0.95 Q"
+                    } else {
+                        "1.05 Q"
+                    };
+                    format!("{} at {}", word(run.flipped), share)
+                })
+                .collect();
+            parts.join(", ")
+        }
+        Verdict::Driven => "held at q_max".to_string(),
+    }
+}
+
+fn charge_of(row: &Row) -> f64 {
+    match row.verdict {
+        Verdict::Charge(charge) => charge,
+        Verdict::Driven => f64::INFINITY,
+    }
+}
+
+fn worst_injected(row: &Row) -> f64 {
+    row.checks
+        .iter()
+        .map(CheckRun::injected_error)
+        .fold(0.0, f64::max)
+}
+
+pub fn charge_text(verdict: Verdict) -> String {
+    match verdict {
+        Verdict::Charge(charge) => format!("{:.4}", charge),
+        Verdict::Driven => DRIVEN.to_string(),
+    }
+}
+
+/// The committed report of one cell.
+pub fn report_text(command: &str, spec: &Spec, corner: &Corner, charges: &Charges) -> String {
+    let plan = &spec.qcrit;
+    let mut out = format!("# Critical charge of {}\n\n", charges.cell);
+    writeln!(
+        out,
+        "This report is generated by `{}`. A change that moves a charge must commit the report made by the same command, and `--check` compares a fresh run with it within `qcrit.tolerance` ({}%).",
+        command,
+        short(100.0 * plan.tolerance)
+    )
+    .unwrap();
+
+    out.push_str("\n## 1. Pulse\n\n");
+    out.push_str(
+        "A double-exponential current pulse, I(t) = Q / (tau_fall - tau_rise) * (exp(-t/tau_fall) - exp(-t/tau_rise)), is injected at one storage net. It discharges a net that holds 1 and charges a net that holds 0. The charge is searched by bisection on a log scale between q_min and q_max. The pulse constants are listed below.\n\n",
+    );
+    let mut table = TextTable::new(&CONSTANT_HEADERS);
+    for (name, value) in constants(plan) {
+        table.row(vec![name.to_string(), value]);
+    }
+    out.push_str(&table.markdown());
+
+    out.push_str("\n## 2. Conditions\n\n");
+    writeln!(
+        out,
+        "The cell is read from `{}` and simulated whole, at {} ({} process, {} V). Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least {} ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past {} V on the far side {} ns after the pulse starts. A net that does not flip at q_max is driven in that phase.",
+        spec.kit.netlist.display(),
+        corner.name,
+        corner.process,
+        short(corner.vdd),
+        short(SETTLE * 1e9),
+        short(corner.vdd / 2.0),
+        short(SAMPLE_DELAY * 1e9)
+    )
+    .unwrap();
+
+    out.push_str("\n## 3. Critical charge\n\n");
+    out.push_str(
+        "The table below gives the critical charge of each case with its full-netlist check. Every found charge was run again at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.\n\n",
+    );
+    let mut table = TextTable::new(&CHARGE_HEADERS);
+    for row in &charges.rows {
+        table.row(vec![
+            row.key.net.clone(),
+            u8::from(row.key.value).to_string(),
+            clock_name(row.key.clock).to_string(),
+            row.key.temp.clone(),
+            charge_text(row.verdict),
+            check_text(row),
+            format!("{:.3}", 100.0 * worst_injected(row)),
+        ]);
+    }
+    out.push_str(&table.markdown());
+    out
+}
+
+/// Terminal summary of one cell: charge by case, temperatures across.
+pub fn summary(charges: &Charges, temps: &[f64]) -> String {
+    let names: Vec<String> = temps
+        .iter()
+        .map(|temp| format!("{} C", temperature_name(*temp)))
+        .collect();
+    let mut headers = vec!["net", "stored", "clock"];
+    headers.extend(names.iter().map(String::as_str));
+    let mut table = TextTable::new(&headers);
+    let mut keys: Vec<(String, bool, bool)> = Vec::new();
+    for row in &charges.rows {
+        let key = (row.key.net.clone(), row.key.value, row.key.clock);
+        if !keys.contains(&key) {
+            keys.push(key);
+        }
+    }
+    for (net, value, clock) in keys {
+        let mut cells = vec![
+            net.clone(),
+            u8::from(value).to_string(),
+            clock_name(clock).to_string(),
+        ];
+        for temp in temps {
+            let text = charges
+                .rows
+                .iter()
+                .find(|row| {
+                    row.key.net == net
+                        && row.key.value == value
+                        && row.key.clock == clock
+                        && row.key.temp == temperature_name(*temp)
+                })
+                .map(|row| charge_text(row.verdict))
+                .unwrap_or_default();
+            cells.push(text);
+        }
+        table.row(cells);
+    }
+    table.render()
+}
+
+/// A committed report as read back.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Committed {
+    pub cell: String,
+    pub constants: BTreeMap<String, String>,
+    pub rows: BTreeMap<Key, Verdict>,
+}
+
+fn cells_of(line: &str) -> Option<Vec<String>> {
+    let inner = line.trim().strip_prefix('|')?.strip_suffix('|')?;
+    Some(
+        inner
+            .split('|')
+            .map(|cell| cell.trim().to_string())
+            .collect(),
+    )
+}
+
+/// Rows of the table whose header is `headers`, each of that width.
+fn table_rows(text: &str, headers: &[&str]) -> Result<Vec<(usize, Vec<String>)>> {
+    let lines: Vec<&str> = text.lines().collect();
+    let start = lines
+        .iter()
+        .position(|line| cells_of(line).is_some_and(|cells| cells == headers))
+        .with_context(|| format!("no table headed {}", headers.join(" | ")))?;
+    let rule = lines.get(start + 1).copied().unwrap_or_default();
+    ensure!(
+        cells_of(rule).is_some_and(|cells| cells.len() == headers.len()
+            && cells
+                .iter()
+                .all(|cell| !cell.is_empty() && cell.chars().all(|c| c == '-'))),
+        "line {}: the table headed {} has no rule under its header",
+        start + 2,
+        headers[0]
+    );
+    let mut rows = Vec::new();
+    for (offset, line) in lines[start + 2..].iter().enumerate() {
+        if line.trim().is_empty() {
+            break;
+        }
+        let number = start + 3 + offset;
+        let cells = cells_of(line)
+            .with_context(|| format!("line {}: '{}' is not a table row", number, line))?;
+        ensure!(
+            cells.len() == headers.len(),
+            "line {}: {} cells where the table has {}",
+            number,
+            cells.len(),
+            headers.len()
+        );
+        rows.push((number, cells));
+    }
+    ensure!(!rows.is_empty(), "the table headed {} is empty", headers[0]);
+    Ok(rows)
+}
+
+pub fn parse_report(text: &str) -> Result<Committed> {
+    let cell = text
+        .lines()
+        .next()
+        .and_then(|line| line.strip_prefix("# Critical charge of "))
+        .map(str::trim)
+        .filter(|name| !name.is_empty() && !name.contains(char::is_whitespace))
+        .context("the first line is not '# Critical charge of CELL'")?
+        .to_string();
+
+    let mut constants = BTreeMap::new();
+    for (number, cells) in table_rows(text, &CONSTANT_HEADERS)? {
+        ensure!(
+            constants
+                .insert(cells[0].clone(), cells[1].clone())
+                .is_none(),
+            "line {}: constant {} is given twice",
+            number,
+            cells[0]
+        );
+    }
+
+    let mut rows = BTreeMap::new();
+    for (number, cells) in table_rows(text, &CHARGE_HEADERS)? {
+        let result = (|| -> Result<(Key, Verdict)> {
+            ensure!(!cells[0].is_empty(), "no net");
+            let value = match cells[1].as_str() {
+                "0" => false,
+                "1" => true,
+                other => bail!("stored value '{}' is neither 0 nor 1", other),
+            };
+            let clock = match cells[2].as_str() {
+                "low" => false,
+                "high" => true,
+                other => bail!("clock '{}' is neither low nor high", other),
+            };
+            let temp: f64 = cells[3]
+                .parse()
+                .ok()
+                .filter(|temp: &f64| temp.is_finite())
+                .with_context(|| format!("temperature '{}' is not a number", cells[3]))?;
+            let verdict = if cells[4] == DRIVEN {
+                Verdict::Driven
+            } else {
+                let charge: f64 = cells[4]
+                    .parse()
+                    .ok()
+                    .filter(|charge: &f64| charge.is_finite() && *charge > 0.0)
+                    .with_context(|| {
+                        format!(
+                            "charge '{}' is neither a positive number nor driven",
+                            cells[4]
+                        )
+                    })?;
+                Verdict::Charge(charge)
+            };
+            Ok((
+                Key {
+                    net: cells[0].clone(),
+                    value,
+                    clock,
+                    temp: temperature_name(temp),
+                },
+                verdict,
+            ))
+        })();
+        let (key, verdict) = result.with_context(|| format!("line {}", number))?;
+        let text = key.text();
+        ensure!(
+            rows.insert(key, verdict).is_none(),
+            "line {}: {} is given twice",
+            number,
+            text
+        );
+    }
+    Ok(Committed {
+        cell,
+        constants,
+        rows,
+    })
+}
+
+/// A fresh charge lies within `tolerance` of its committed reference,
+/// relative to the reference.
+pub fn within(reference: f64, fresh: f64, tolerance: f64) -> bool {
+    reference > 0.0 && (fresh - reference).abs() <= tolerance * reference
+}
+
+/// Differences between a fresh run and the committed report: pulse
+/// constants, cases on one side only, driven verdicts that differ and
+/// charges beyond `qcrit.tolerance`. Empty when the run matches.
+pub fn compare(committed: &Committed, fresh: &Charges, plan: &Qcrit) -> Vec<String> {
+    let mut problems = Vec::new();
+    if committed.cell != fresh.cell {
+        problems.push(format!(
+            "the committed report is of {}, not {}",
+            committed.cell, fresh.cell
+        ));
+    }
+    for (name, value) in constants(plan) {
+        match committed.constants.get(name) {
+            Some(text) if *text == value => {}
+            Some(text) => problems.push(format!(
+                "the committed report was made with {} {}, the specification gives {}",
+                name, text, value
+            )),
+            None => problems.push(format!("the committed report gives no {}", name)),
+        }
+    }
+
+    let mut seen = Vec::new();
+    for row in &fresh.rows {
+        seen.push(&row.key);
+        let case = row.key.text();
+        match (committed.rows.get(&row.key), row.verdict) {
+            (None, _) => problems.push(format!("{}: missing from the committed report", case)),
+            (Some(Verdict::Driven), Verdict::Driven) => {}
+            (Some(Verdict::Driven), Verdict::Charge(charge)) => problems.push(format!(
+                "{}: flips at {:.4} fC where the committed report has it driven",
+                case, charge
+            )),
+            (Some(Verdict::Charge(reference)), Verdict::Driven) => problems.push(format!(
+                "{}: driven where the committed report has {:.4} fC",
+                case, reference
+            )),
+            (Some(Verdict::Charge(reference)), Verdict::Charge(charge)) => {
+                if !within(*reference, charge, plan.tolerance) {
+                    problems.push(format!(
+                        "{}: {:.4} fC against {:.4} fC committed, {:.2}% off, beyond qcrit.tolerance of {}%",
+                        case,
+                        charge,
+                        reference,
+                        100.0 * (charge - reference).abs() / reference,
+                        short(100.0 * plan.tolerance)
+                    ));
+                }
+            }
+        }
+    }
+    for key in committed.rows.keys() {
+        if !seen.contains(&key) {
+            problems.push(format!(
+                "{}: in the committed report but not measured",
+                key.text()
+            ));
+        }
+    }
+    problems
+}
+
+/// Reads the committed report at `path` and compares a fresh run with it.
+/// A missing or garbled report is one problem.
+pub fn check_against(path: &Path, fresh: &Charges, plan: &Qcrit) -> Vec<String> {
+    std::fs::read_to_string(path)
+        .with_context(|| format!("reading the committed report {}", path.display()))
+        .and_then(|text| parse_report(&text).with_context(|| format!("{}", path.display())))
+        .map(|committed| compare(&committed, fresh, plan))
+        .unwrap_or_else(|error| vec![format!("{:#}", error)])
+}

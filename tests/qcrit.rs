@@ -1,0 +1,845 @@
+// ---------------------------------------------------------------------------
+// qcrit.rs   critical-charge pulse, search, check and report tests
+// ---------------------------------------------------------------------------
+
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use sunode::deck::Bench;
+use sunode::logic::{self, Levels};
+use sunode::netlist;
+use sunode::qcrit::{self, Charges, CheckRun, Found, Key, Row, Setting, Step, Verdict, RETURN};
+use sunode::sim::{Job, Pool, Values};
+use sunode::spec::{Qcrit, Spec};
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases/qcrit").join(name)
+}
+
+fn spec() -> Spec {
+    Spec::read(&root().join("specs/hd_sample.toml")).unwrap()
+}
+
+/// One temperature keeps the ngspice tests short.
+fn plan() -> Qcrit {
+    Qcrit {
+        tau_rise: 5e-12,
+        tau_fall: 150e-12,
+        temps: vec![25.0],
+        q_min: 0.1e-15,
+        q_max: 200e-15,
+        steps: 14,
+        tolerance: 0.02,
+    }
+}
+
+fn capacitor(name: &str) -> netlist::Subckt {
+    netlist::read_file(&case("capacitor.spice"), name).unwrap()
+}
+
+/// OUT of a capacitor cell at `value`, clock low throughout the preamble.
+fn capacitor_setting(value: bool) -> Setting {
+    Setting {
+        net: "OUT".into(),
+        value,
+        clock: "CLK".into(),
+        sequence: vec![Levels::from([("CLK".to_string(), false)])],
+        output: "OUT".into(),
+        output_levels: [value, value],
+    }
+}
+
+/// One worker a test, so that the ngspice tests together use three cores.
+fn pool(folder: &Path) -> Pool {
+    let spec = spec();
+    Pool::new(folder, 1, &spec.models().unwrap(), "tt").unwrap()
+}
+
+fn capacitor_job(cell: &str, setting: &Setting, plan: &Qcrit, check: Option<&[Found]>) -> Job {
+    let spec = spec();
+    let copy = qcrit::injected(&capacitor(cell), &setting.net, setting.value).unwrap();
+    let bench = Bench::new(&spec, &spec.corner[0], &copy).unwrap();
+    match check {
+        None => qcrit::search_job(cell, &bench, setting, plan).unwrap(),
+        Some(found) => qcrit::check_job(cell, &bench, setting, plan, found).unwrap(),
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Pulse
+// ---------------------------------------------------------------------------
+
+#[test]
+fn amplitude_by_hand() {
+    // 10 fC over tau_fall - tau_rise = 145 ps gives I0 = 68.9655 uA
+    let amplitude = qcrit::amplitude(10e-15, 5e-12, 150e-12).unwrap();
+    assert!((amplitude - 68.965_517e-6).abs() < 1e-11, "{}", amplitude);
+    assert!(qcrit::amplitude(10e-15, 150e-12, 5e-12).is_err());
+    assert!(qcrit::amplitude(10e-15, 0.0, 150e-12).is_err());
+}
+
+#[test]
+fn source_direction_follows_the_stored_value() {
+    let discharge = qcrit::source_line("a_543_47#", true);
+    assert!(
+        discharge.starts_with(&format!("Iqcrit a_543_47# {} EXP(0 ", RETURN)),
+        "{}",
+        discharge
+    );
+    let charge = qcrit::source_line("a_543_47#", false);
+    assert!(
+        charge.starts_with(&format!("Iqcrit {} a_543_47# EXP(0 ", RETURN)),
+        "{}",
+        charge
+    );
+}
+
+/// 5 fC into 10 fF: the charge integrated from the source current must be
+/// I0 * (tau_fall - tau_rise) = 34.4828 uA * 145 ps = 5 fC, and the
+/// capacitor must move by Q / C = 0.5 V, in both directions.
+#[test]
+fn pulse_into_a_capacitor() {
+    let folder = tempfile::tempdir().unwrap();
+    let pool = pool(folder.path());
+    let mut plan = plan();
+    plan.q_max = 5e-15;
+    let driven = [Found {
+        temp: 25.0,
+        clock: false,
+        verdict: Verdict::Driven,
+    }];
+    let jobs = vec![
+        capacitor_job("qcrit_low", &capacitor_setting(false), &plan, Some(&driven)),
+        capacitor_job("qcrit_high", &capacitor_setting(true), &plan, Some(&driven)),
+    ];
+    let results = pool.run(jobs);
+
+    let hand = qcrit::amplitude(5e-15, 5e-12, 150e-12).unwrap() * (150e-12 - 5e-12);
+    assert!((hand - 5e-15).abs() < 1e-24);
+    for (result, sign) in results.into_iter().zip([-1.0, 1.0]) {
+        let values = result.unwrap();
+        let injected = values["r0_injected"];
+        assert!(
+            (injected - sign * hand).abs() <= 0.01 * hand,
+            "integrated {} C against {} C",
+            injected,
+            sign * hand
+        );
+        let swing = values["r0_net_after"] - values["r0_net_before"];
+        assert!(
+            (swing + sign * 0.5).abs() <= 0.005,
+            "the capacitor moved {} V",
+            swing
+        );
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Search on capacitor cells
+// ---------------------------------------------------------------------------
+
+#[test]
+fn searches_on_capacitors() {
+    let folder = tempfile::tempdir().unwrap();
+    let pool = pool(folder.path());
+    let plan = plan();
+    let cells = [
+        ("qcrit_low", false),
+        ("qcrit_high", true),
+        ("qcrit_driven", false),
+        ("qcrit_tiny", false),
+    ];
+    let jobs: Vec<Job> = cells
+        .iter()
+        .map(|(cell, value)| capacitor_job(cell, &capacitor_setting(*value), &plan, None))
+        .collect();
+    let results = pool.run(jobs);
+    let replayed: Vec<_> = results
+        .into_iter()
+        .zip(cells)
+        .map(|(result, (_, value))| {
+            qcrit::replay(&result.unwrap(), &capacitor_setting(value), &plan, 1.8)
+        })
+        .collect();
+
+    // 10 fF crosses 0.9 V at 9 fC, at either clock level
+    for found in replayed[..2].iter() {
+        let found = found.as_ref().unwrap();
+        assert_eq!(found.len(), 2);
+        for case in found {
+            match case.verdict {
+                Verdict::Charge(charge) => {
+                    assert!((charge - 9.0).abs() < 0.02, "{}", charge)
+                }
+                Verdict::Driven => panic!("{:?}", case),
+            }
+        }
+    }
+
+    // Pulled back through 10 kohm before the sample: no flip, so driven
+    let driven = replayed[2].as_ref().unwrap();
+    assert!(driven.iter().all(|case| case.verdict == Verdict::Driven));
+
+    // 0.05 fF flips at q_min
+    let error = format!("{:#}", replayed[3].as_ref().unwrap_err());
+    assert!(error.contains("flips at q_min"), "{}", error);
+
+    // The full-netlist check holds 9 fC and the driven verdict
+    let low = replayed[0].as_ref().unwrap().clone();
+    let checks = pool.run(vec![
+        capacitor_job("qcrit_low", &capacitor_setting(false), &plan, Some(&low)),
+        capacitor_job(
+            "qcrit_driven",
+            &capacitor_setting(false),
+            &plan,
+            Some(driven),
+        ),
+    ]);
+    let confirmed = qcrit::confirm(
+        checks[0].as_ref().unwrap(),
+        &capacitor_setting(false),
+        &plan,
+        1.8,
+        &low,
+    )
+    .unwrap();
+    assert_eq!(confirmed.len(), 2);
+    for runs in &confirmed {
+        assert_eq!(runs.len(), 2);
+        assert!(!runs[0].flipped && runs[1].flipped);
+        assert!(runs.iter().all(|run| run.injected_error() < 0.01));
+    }
+    let confirmed = qcrit::confirm(
+        checks[1].as_ref().unwrap(),
+        &capacitor_setting(false),
+        &plan,
+        1.8,
+        driven,
+    )
+    .unwrap();
+    assert!(confirmed
+        .iter()
+        .all(|runs| runs.len() == 1 && !runs[0].flipped));
+}
+
+#[test]
+fn failed_or_missing_step_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let pool = pool(folder.path());
+    let plan = plan();
+    let setting = capacitor_setting(false);
+    let job = capacitor_job("qcrit_low", &setting, &plan, None);
+
+    // A measurement that fails in step 3 only
+    let mut failed = job.clone();
+    failed.label = "failed step".into();
+    failed.deck = job.deck.replacen(
+        "\n      let flip =",
+        "\n      if run eq 3\n        meas tran net_after find v(OUT) at=1\n      end\n      let flip =",
+        1,
+    );
+    assert_ne!(failed.deck, job.deck);
+
+    // Step 5 prints no charge
+    let mut missing = job.clone();
+    missing.label = "missing step".into();
+    let line = "      echo \"value: t{$&tindex}_p{$&phase}_s{$&run}_charge = $&try\"\n";
+    missing.deck = job.deck.replacen(
+        line,
+        &format!("      if run ne 5\n  {}      end\n", line),
+        1,
+    );
+    assert_ne!(missing.deck, job.deck);
+
+    let results = pool.run(vec![failed, missing]);
+    let error = format!("{:#}", results[0].as_ref().unwrap_err());
+    assert!(
+        error.contains("meas tran net_after find v(out) at=1 failed!"),
+        "{}",
+        error
+    );
+    assert_eq!(
+        fs::read_dir(folder.path().join("cache")).unwrap().count(),
+        1
+    );
+
+    let error = format!(
+        "{:#}",
+        qcrit::replay(results[1].as_ref().unwrap(), &setting, &plan, 1.8).unwrap_err()
+    );
+    assert!(
+        error.contains("step 5") && error.contains("t0_p0_s5_charge was not printed"),
+        "{}",
+        error
+    );
+}
+
+// ---------------------------------------------------------------------------
+// Replay on printed values
+// ---------------------------------------------------------------------------
+
+/// Values that the search deck would print for a net that flips from
+/// `threshold` fC up, rounded to six digits as ngspice echoes them.
+fn printed(threshold: f64, setting: &Setting, plan: &Qcrit) -> Values {
+    let six = |value: f64| -> f64 { format!("{:.5e}", value).parse().unwrap() };
+    let rail = |level: bool| if level { 1.8 } else { 0.0 };
+    let (q_min, q_max) = (plan.q_min * 1e15, plan.q_max * 1e15);
+    let mut values = Values::new();
+    for (index, temp) in plan.temps.iter().enumerate() {
+        for phase in 0..2usize {
+            let output = setting.output_levels[phase];
+            let (mut low, mut high) = (q_min, q_max);
+            let mut run = 0;
+            loop {
+                let at = match run {
+                    0 => q_min,
+                    1 => q_max,
+                    _ => (low * high).sqrt(),
+                };
+                let flip = at >= threshold;
+                let head = format!("t{}_p{}_s{}", index, phase, run);
+                for (field, value) in [
+                    ("charge", six(at)),
+                    ("net_before", rail(setting.value)),
+                    ("output_before", rail(output)),
+                    ("net_after", rail(setting.value ^ flip)),
+                    ("output_after", rail(output ^ flip)),
+                    ("temperature", *temp),
+                    ("flip", if flip { 1.0 } else { 0.0 }),
+                ] {
+                    values.insert(format!("{}_{}", head, field), value);
+                }
+                run += 1;
+                let stop = (run == 1 && flip) || (run == 2 && !flip);
+                if run > 2 {
+                    if flip {
+                        high = at;
+                    } else {
+                        low = at;
+                    }
+                }
+                if stop || run == plan.steps + 2 {
+                    break;
+                }
+            }
+            values.insert(format!("t{}_p{}_runs", index, phase), run as f64);
+        }
+    }
+    values
+}
+
+fn dfrtp_setting() -> Setting {
+    let levels = |clock: bool| {
+        Levels::from([
+            ("CLK".to_string(), clock),
+            ("D".to_string(), true),
+            ("RESET_B".to_string(), true),
+        ])
+    };
+    Setting {
+        net: "a_1108_47#".into(),
+        value: true,
+        clock: "CLK".into(),
+        sequence: vec![levels(false), levels(true)],
+        output: "Q".into(),
+        output_levels: [true, true],
+    }
+}
+
+fn three_temperatures() -> Qcrit {
+    Qcrit {
+        temps: vec![-40.0, 25.0, 125.0],
+        ..plan()
+    }
+}
+
+#[test]
+fn replay_finds_the_threshold() {
+    let plan = three_temperatures();
+    let setting = dfrtp_setting();
+    let found = qcrit::replay(&printed(12.5, &setting, &plan), &setting, &plan, 1.8).unwrap();
+    assert_eq!(found.len(), 6);
+    for case in &found {
+        match case.verdict {
+            Verdict::Charge(charge) => assert!((charge / 12.5 - 1.0).abs() < 1e-3, "{}", charge),
+            Verdict::Driven => panic!("{:?}", case),
+        }
+    }
+    assert_eq!(
+        found
+            .iter()
+            .map(|case| (case.temp, case.clock))
+            .collect::<Vec<_>>(),
+        vec![
+            (-40.0, false),
+            (-40.0, true),
+            (25.0, false),
+            (25.0, true),
+            (125.0, false),
+            (125.0, true)
+        ]
+    );
+}
+
+#[test]
+fn bracket_ends() {
+    let plan = three_temperatures();
+    let setting = dfrtp_setting();
+
+    let driven = qcrit::replay(&printed(500.0, &setting, &plan), &setting, &plan, 1.8).unwrap();
+    assert!(driven.iter().all(|case| case.verdict == Verdict::Driven));
+
+    let error = qcrit::replay(&printed(0.05, &setting, &plan), &setting, &plan, 1.8).unwrap_err();
+    assert!(
+        format!("{:#}", error).contains("flips at q_min"),
+        "{:#}",
+        error
+    );
+
+    // q_max itself flips; a hair above does not
+    let at_max = qcrit::replay(&printed(200.0, &setting, &plan), &setting, &plan, 1.8).unwrap();
+    assert!(at_max
+        .iter()
+        .all(|case| matches!(case.verdict, Verdict::Charge(charge) if charge > 199.0)));
+}
+
+#[test]
+fn replay_rejects_tampered_output() {
+    let plan = three_temperatures();
+    let setting = dfrtp_setting();
+    let good = printed(12.5, &setting, &plan);
+    let fails = |values: &Values, wanted: &str| {
+        let error = format!(
+            "{:#}",
+            qcrit::replay(values, &setting, &plan, 1.8).unwrap_err()
+        );
+        assert!(error.contains(wanted), "{} lacks {}", error, wanted);
+    };
+
+    let mut missing = good.clone();
+    missing.remove("t1_p0_s7_net_after");
+    fails(&missing, "t1_p0_s7_net_after was not printed");
+
+    let mut decided = good.clone();
+    let flip = decided["t0_p1_s4_flip"];
+    decided.insert("t0_p1_s4_flip".into(), 1.0 - flip);
+    fails(&decided, "the deck decided");
+
+    let mut moved = good.clone();
+    let charge = moved["t2_p0_s9_charge"];
+    moved.insert("t2_p0_s9_charge".into(), charge * 1.001);
+    fails(&moved, "the search gives");
+
+    let mut extra = good.clone();
+    extra.insert("t0_p0_s16_charge".into(), 1.0);
+    fails(&extra, "beyond the search");
+
+    let mut short = good.clone();
+    short.insert("t0_p0_runs".into(), 10.0);
+    fails(&short, "beyond the 10 runs printed");
+
+    let mut cold = good.clone();
+    cold.insert("t0_p0_s3_temperature".into(), 27.0);
+    fails(&cold, "ran at 27 C, not -40 C");
+
+    let mut unsettled = good.clone();
+    unsettled.insert("t1_p1_s0_net_before".into(), 1.5);
+    fails(&unsettled, "not settled at 1");
+
+    let mut nan = good;
+    nan.insert("t1_p1_s2_output_after".into(), f64::NAN);
+    fails(&nan, "is NaN");
+}
+
+// ---------------------------------------------------------------------------
+// Flip decision
+// ---------------------------------------------------------------------------
+
+fn step(net_after: f64, output_after: f64) -> Step {
+    Step {
+        charge: 10.0,
+        net_before: 1.8,
+        output_before: 1.8,
+        net_after,
+        output_after,
+        temperature: 25.0,
+    }
+}
+
+#[test]
+fn flip_needs_net_and_output_past_the_midpoint() {
+    assert!(qcrit::flipped(&step(0.1, 0.0), true, true, 1.8));
+    // the net has recovered by the sample time
+    assert!(!qcrit::flipped(&step(1.7, 0.0), true, true, 1.8));
+    // the output has not followed
+    assert!(!qcrit::flipped(&step(0.1, 1.7), true, true, 1.8));
+    // exactly at the midpoint is not past it
+    assert!(!qcrit::flipped(&step(0.9, 0.0), true, true, 1.8));
+    assert!(qcrit::flipped(&step(0.899, 0.0), true, true, 1.8));
+    // a net at 0 with an output at 1 flips upward and downward
+    let rising = Step {
+        net_before: 0.0,
+        ..step(1.0, 0.8)
+    };
+    assert!(qcrit::flipped(&rising, false, true, 1.8));
+    assert!(!qcrit::flipped(&rising, false, false, 1.8));
+}
+
+// ---------------------------------------------------------------------------
+// Settings and the cell copy
+// ---------------------------------------------------------------------------
+
+fn dfrtp_4() -> (
+    netlist::Subckt,
+    sunode::graph::Graph,
+    sunode::graph::levels::Levels,
+    logic::Cell,
+) {
+    let spec = spec();
+    let subckt = netlist::read_file(&spec.netlist().unwrap(), "sky130_fd_sc_hd__dfrtp_4").unwrap();
+    let (graph, levels, cell) =
+        logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells).unwrap();
+    (subckt, graph, levels, cell)
+}
+
+#[test]
+fn dfrtp_4_settings() {
+    let (_, graph, levels, cell) = dfrtp_4();
+    let mut nets = qcrit::storage_nets(&graph, &levels);
+    nets.sort();
+    assert_eq!(
+        nets,
+        vec!["a_1108_47#", "a_1283_21#", "a_543_47#", "a_761_289#"]
+    );
+
+    // Q follows the slave net a_1108_47# in either phase
+    for value in [false, true] {
+        let setting = qcrit::setting(&graph, &levels, &cell, "a_1108_47#", value).unwrap();
+        assert_eq!(setting.output, "Q");
+        assert_eq!(setting.output_levels, [value, value]);
+        assert!(setting.sequence.iter().all(|vector| vector["RESET_B"]));
+        assert!(setting.sequence.iter().all(|vector| vector["D"] == value));
+        assert!(setting.sequence.len() >= 2, "{:?}", setting.sequence);
+    }
+    for net in &nets {
+        for value in [false, true] {
+            qcrit::setting(&graph, &levels, &cell, net, value).unwrap();
+        }
+    }
+    assert!(qcrit::setting(&graph, &levels, &cell, "a_27_47#", true).is_err());
+}
+
+#[test]
+fn copy_carries_the_source_inside() {
+    let (subckt, ..) = dfrtp_4();
+    let copy = qcrit::injected(&subckt, "a_543_47#", true).unwrap();
+    assert_eq!(copy.name, "sky130_fd_sc_hd__dfrtp_4_qcrit");
+    assert_eq!(
+        copy.ports.join(" "),
+        format!("CLK D RESET_B VGND VNB VPB VPWR Q a_543_47# {}", RETURN)
+    );
+    let lines: Vec<&str> = copy.text.lines().collect();
+    assert_eq!(
+        lines[0],
+        format!(
+            ".subckt sky130_fd_sc_hd__dfrtp_4_qcrit CLK D RESET_B VGND VNB VPB VPWR Q a_543_47# {}",
+            RETURN
+        )
+    );
+    assert_eq!(
+        lines[lines.len() - 2],
+        qcrit::source_line("a_543_47#", true)
+    );
+    assert_eq!(lines[lines.len() - 1], ".ends");
+    assert_eq!(lines.len(), subckt.text.lines().count() + 1);
+
+    // a port already reached from outside is not added twice
+    let port = qcrit::injected(&capacitor("qcrit_low"), "OUT", false).unwrap();
+    assert_eq!(
+        port.ports.join(" "),
+        format!("CLK VGND VPWR OUT {}", RETURN)
+    );
+
+    let error = qcrit::injected(&subckt, "a_999_1#", true).unwrap_err();
+    assert!(error.to_string().contains("no net a_999_1#"), "{}", error);
+}
+
+#[test]
+fn search_deck_is_complete() {
+    let job = capacitor_job(
+        "qcrit_low",
+        &capacitor_setting(false),
+        &three_temperatures(),
+        None,
+    );
+    assert!(job.deck.starts_with("sunode critical charge: qcrit_low\n"));
+    assert!(job
+        .deck
+        .contains("compose temperatures values (-4e1) (2.5e1) (1.25e2) 0\n"));
+    assert!(job.deck.contains("let last = 14 + 1\n"));
+    assert!(!job.deck.contains("{{"));
+    assert_eq!(job.expect.len(), 3 * 2 * 8);
+    assert!(job.expect.contains(&"t2_p1_runs".to_string()));
+    assert!(job.expect.contains(&"t0_p0_s0_flip".to_string()));
+}
+
+// ---------------------------------------------------------------------------
+// Tolerance and the committed report
+// ---------------------------------------------------------------------------
+
+#[test]
+fn tolerance_in_both_orders() {
+    assert!(qcrit::within(100.0, 101.99, 0.02));
+    assert!(!qcrit::within(100.0, 102.01, 0.02));
+    assert!(qcrit::within(100.0, 98.01, 0.02));
+    assert!(!qcrit::within(100.0, 97.99, 0.02));
+    // the reference sets the scale
+    assert!(qcrit::within(101.99, 100.0, 0.02));
+    assert!(!qcrit::within(102.05, 100.0, 0.02));
+    assert!(!qcrit::within(0.0, 0.0, 0.02));
+}
+
+fn key(net: &str, value: bool, clock: bool, temp: &str) -> Key {
+    Key {
+        net: net.into(),
+        value,
+        clock,
+        temp: temp.into(),
+    }
+}
+
+fn row(key: Key, verdict: Verdict) -> Row {
+    let checks = match verdict {
+        Verdict::Charge(charge) => vec![
+            CheckRun {
+                charge: 0.95 * charge,
+                flipped: false,
+                injected: 0.95 * charge * 1.0002,
+            },
+            CheckRun {
+                charge: 1.05 * charge,
+                flipped: true,
+                injected: 1.05 * charge * 0.9999,
+            },
+        ],
+        Verdict::Driven => vec![CheckRun {
+            charge: 200.0,
+            flipped: false,
+            injected: 199.99,
+        }],
+    };
+    Row {
+        key,
+        verdict,
+        checks,
+    }
+}
+
+fn charges() -> Charges {
+    Charges {
+        cell: "sky130_fd_sc_hd__dfrtp_4".into(),
+        rows: vec![
+            row(key("a_543_47#", true, false, "-40"), Verdict::Driven),
+            row(key("a_543_47#", true, true, "-40"), Verdict::Charge(21.5)),
+            row(
+                key("a_1108_47#", false, false, "125"),
+                Verdict::Charge(0.1234),
+            ),
+            row(key("a_1108_47#", false, true, "125"), Verdict::Driven),
+        ],
+    }
+}
+
+fn report() -> String {
+    let spec = spec();
+    qcrit::report_text(
+        "sunode qcrit --spec specs/hd_sample.toml sky130_fd_sc_hd__dfrtp_4 --write reports/qcrit",
+        &spec,
+        &spec.corner[0],
+        &charges(),
+    )
+}
+
+#[test]
+fn report_reads_back() {
+    let text = report();
+    assert_eq!(text, fs::read_to_string(case("committed.md")).unwrap());
+    assert!(text.contains("| tau_rise | 5 ps   |"), "{}", text);
+    let committed = qcrit::parse_report(&text).unwrap();
+    assert_eq!(committed.cell, "sky130_fd_sc_hd__dfrtp_4");
+    assert_eq!(committed.rows.len(), 4);
+    assert_eq!(
+        committed.rows[&key("a_1108_47#", false, false, "125")],
+        Verdict::Charge(0.1234)
+    );
+    assert_eq!(
+        committed.rows[&key("a_543_47#", true, false, "-40")],
+        Verdict::Driven
+    );
+    assert!(qcrit::compare(&committed, &charges(), &spec().qcrit).is_empty());
+}
+
+fn with_charge(index: usize, verdict: Verdict) -> Charges {
+    let mut fresh = charges();
+    fresh.rows[index].verdict = verdict;
+    fresh
+}
+
+#[test]
+fn comparison_with_the_committed_report() {
+    let committed = qcrit::parse_report(&report()).unwrap();
+    let plan = spec().qcrit;
+    let problems = |fresh: &Charges| qcrit::compare(&committed, fresh, &plan);
+
+    // 21.5 fC committed: 1.99% either way passes, 2.01% fails
+    assert!(problems(&with_charge(1, Verdict::Charge(21.5 * 1.0199))).is_empty());
+    assert!(problems(&with_charge(1, Verdict::Charge(21.5 * 0.9801))).is_empty());
+    let high = problems(&with_charge(1, Verdict::Charge(21.5 * 1.0201)));
+    assert_eq!(high.len(), 1, "{:?}", high);
+    assert!(high[0].contains("beyond qcrit.tolerance"), "{}", high[0]);
+    assert_eq!(
+        problems(&with_charge(1, Verdict::Charge(21.5 * 0.9799))).len(),
+        1
+    );
+
+    // driven must match driven
+    let driven = problems(&with_charge(1, Verdict::Driven));
+    assert!(driven[0].contains("driven where the committed report has 21.5000 fC"));
+    let flipped = problems(&with_charge(0, Verdict::Charge(150.0)));
+    assert!(flipped[0].contains("where the committed report has it driven"));
+
+    // a case on one side only
+    let mut fewer = charges();
+    fewer.rows.pop();
+    let gone = problems(&fewer);
+    assert!(
+        gone[0].contains("in the committed report but not measured"),
+        "{:?}",
+        gone
+    );
+    let mut more = charges();
+    more.rows
+        .push(row(key("a_761_289#", true, true, "25"), Verdict::Driven));
+    assert!(problems(&more)[0].contains("missing from the committed report"));
+
+    // a report made with other pulse constants
+    let mut other = plan.clone();
+    other.tau_fall = 300e-12;
+    let constants = qcrit::compare(&committed, &charges(), &other);
+    assert!(constants[0].contains("tau_fall 150 ps"), "{:?}", constants);
+}
+
+#[test]
+fn committed_charge_in_the_other_order() {
+    // the fresh run is the lower charge here: 21.5 committed as 21.93 fails
+    let text = report().replace("|    21.5000 |", "|    21.9400 |");
+    let committed = qcrit::parse_report(&text).unwrap();
+    let problems = qcrit::compare(&committed, &charges(), &spec().qcrit);
+    assert_eq!(problems.len(), 1, "{:?}", problems);
+    let text = report().replace("|    21.5000 |", "|    21.9000 |");
+    let committed = qcrit::parse_report(&text).unwrap();
+    assert!(qcrit::compare(&committed, &charges(), &spec().qcrit).is_empty());
+}
+
+#[test]
+fn garbled_or_missing_report_fails() {
+    let good = report();
+    for (from, to, wanted) in [
+        (
+            "|    21.5000 |",
+            "|    21.5x00 |",
+            "neither a positive number nor driven",
+        ),
+        (
+            "|    21.5000 |",
+            "|    -1.0000 |",
+            "neither a positive number nor driven",
+        ),
+        (
+            "| high  |      -40 |",
+            "| hi    |      -40 |",
+            "neither low nor high",
+        ),
+        (
+            "|      1 | high  |",
+            "|      2 | high  |",
+            "neither 0 nor 1",
+        ),
+        (
+            "|      -40 |    21.5000",
+            "|      cold |    21.5000",
+            "is not a number",
+        ),
+        ("| Temp (C) |", "| Temp     |", "no table headed Net"),
+        ("| Constant |", "| Name     |", "no table headed Constant"),
+        ("# Critical charge of", "# Charge of", "first line"),
+        (
+            "| held at q_max                     |",
+            "| held at q_max |  |",
+            "8 cells",
+        ),
+    ] {
+        assert!(good.contains(from), "{}", from);
+        let text = good.replacen(from, to, 1);
+        let error = format!("{:#}", qcrit::parse_report(&text).unwrap_err());
+        assert!(error.contains(wanted), "{} lacks {}", error, wanted);
+    }
+
+    // a row given twice
+    let line = good
+        .lines()
+        .find(|line| line.contains("21.5000"))
+        .unwrap()
+        .to_string();
+    let twice = good.replacen(&line, &format!("{}\n{}", line, line), 1);
+    let error = format!("{:#}", qcrit::parse_report(&twice).unwrap_err());
+    assert!(error.contains("given twice"), "{}", error);
+
+    // no rows at all
+    let body: String = good
+        .lines()
+        .filter(|line| !line.starts_with("| a_"))
+        .map(|line| format!("{}\n", line))
+        .collect();
+    let error = format!("{:#}", qcrit::parse_report(&body).unwrap_err());
+    assert!(error.contains("is empty"), "{}", error);
+
+    // a missing file is a failed check, not a pass
+    let folder = tempfile::tempdir().unwrap();
+    let problems =
+        qcrit::check_against(&folder.path().join("absent.md"), &charges(), &spec().qcrit);
+    assert_eq!(problems.len(), 1);
+    assert!(
+        problems[0].contains("reading the committed report"),
+        "{:?}",
+        problems
+    );
+    let path = folder.path().join("garbled.md");
+    fs::write(&path, good.replacen("|    21.5000 |", "|    lots |", 1)).unwrap();
+    assert_eq!(
+        qcrit::check_against(&path, &charges(), &spec().qcrit).len(),
+        1
+    );
+    fs::write(&path, &good).unwrap();
+    assert!(qcrit::check_against(&path, &charges(), &spec().qcrit).is_empty());
+}
+
+#[test]
+fn corner_is_the_tt_one() {
+    let mut spec = spec();
+    assert_eq!(qcrit::corner(&spec).unwrap().name, "tt_025C_1v80");
+    spec.corner[0].process = "ss".into();
+    assert!(qcrit::corner(&spec).is_err());
+}
+
+#[test]
+fn constants_on_the_terminal() {
+    assert_eq!(
+        qcrit::constants_line(&spec().qcrit),
+        "tau_rise 5 ps, tau_fall 150 ps, q_min 0.1 fC, q_max 200 fC, steps 14"
+    );
+}
