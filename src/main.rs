@@ -272,6 +272,7 @@ fn qcrit(
         anyhow::ensure!(jobs > 0, "--jobs must be positive");
         spec.pool.jobs = jobs;
     }
+    let named = cells;
     let cells = if cells.is_empty() {
         spec.cells.clone()
     } else {
@@ -318,7 +319,7 @@ fn qcrit(
 
         if let Some(folder) = write {
             let mut command = format!("sunode qcrit --spec {}", spec_path.display());
-            for name in &cells {
+            for name in named {
                 command.push(' ');
                 command.push_str(name);
             }
