@@ -416,6 +416,14 @@ fn stimulus(setting: &Setting, vdd: f64) -> Result<Stimulus> {
         .sequence
         .split_last()
         .context("empty setting sequence")?;
+    ensure!(
+        setting
+            .sequence
+            .iter()
+            .all(|vector| vector.contains_key(&setting.clock)),
+        "the setting sequence does not drive the clock {}",
+        setting.clock
+    );
     let mut stimulus = Stimulus::new(preamble, start, vdd)?;
     let edge = if setting.settled_clock() {
         Edge::Fall
@@ -478,11 +486,11 @@ const FIELDS: [(&str, &str); 5] = [
 fn measure_lines(setting: &Setting, indent: &str) -> String {
     let mut out = String::new();
     for (vector, probe, at) in [
-        ("net_before", &setting.net, "tpulse"),
-        ("output_before", &setting.output, "tpulse"),
-        ("net_after", &setting.net, "tsample"),
-        ("output_after", &setting.output, "tsample"),
-        ("temperature_now", &"qcrit_temper".to_string(), "tpulse"),
+        ("net_before", setting.net.as_str(), "tpulse"),
+        ("output_before", setting.output.as_str(), "tpulse"),
+        ("net_after", setting.net.as_str(), "tsample"),
+        ("output_after", setting.output.as_str(), "tsample"),
+        ("temperature_now", "qcrit_temper", "tpulse"),
     ] {
         writeln!(
             out,
