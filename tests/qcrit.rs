@@ -74,7 +74,7 @@ fn capacitor_job(cell: &str, setting: &Setting, plan: &Qcrit, check: Option<&[Fo
 // ---------------------------------------------------------------------------
 
 #[test]
-fn amplitude_by_hand() {
+fn amplitude_of_a_10_fc_pulse() {
     // 10 fC over tau_fall - tau_rise = 145 ps gives I0 = 68.9655 uA
     let amplitude = qcrit::amplitude(10e-15, 5e-12, 150e-12).unwrap();
     assert!((amplitude - 68.965_517e-6).abs() < 1e-11, "{}", amplitude);
@@ -118,16 +118,16 @@ fn pulse_into_a_capacitor() {
     ];
     let results = pool.run(jobs);
 
-    let hand = qcrit::amplitude(5e-15, 5e-12, 150e-12).unwrap() * (150e-12 - 5e-12);
-    assert!((hand - 5e-15).abs() < 1e-24);
+    let expected = qcrit::amplitude(5e-15, 5e-12, 150e-12).unwrap() * (150e-12 - 5e-12);
+    assert!((expected - 5e-15).abs() < 1e-24);
     for (result, sign) in results.into_iter().zip([-1.0, 1.0]) {
         let values = result.unwrap();
         let injected = values["r0_injected"];
         assert!(
-            (injected - sign * hand).abs() <= 0.01 * hand,
+            (injected - sign * expected).abs() <= 0.01 * expected,
             "integrated {} C against {} C",
             injected,
-            sign * hand
+            sign * expected
         );
         let swing = values["r0_net_after"] - values["r0_net_before"];
         assert!(
