@@ -8,19 +8,23 @@ CARGO   ?= cargo
 JOBS    ?=
 JOBFLAG := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: build characterise sample test unit pending release-plain-tt clean
+.PHONY: build characterise sample test unit pending release-plain-tt release-extracted-tt release-qcrit clean
 
 build:
 	$(CARGO) build --release --locked
 
-# Main job: characterise the sample library into build/
+# Main job: characterise the sample library, plain and extracted, into build/
 characterise: build
 	$(SUNODE) characterise --spec $(SPEC) $(JOBFLAG)
+	$(SUNODE) extract --spec specs/hd_sample_extracted.toml
+	$(SUNODE) characterise --spec specs/hd_sample_extracted.toml $(JOBFLAG)
 
 # Refresh the committed Liberty sample and run report from the last run
 sample: characterise
 	cp build/hd_sample/lib/sunode_hd_sample__tt_025C_1v80.lib lib/
 	cp build/hd_sample/report.md reports/hd_sample_tt_025C_1v80.md
+	cp build/hd_sample_extracted/lib/sunode_hd_sample_extracted__tt_025C_1v80.lib lib/
+	cp build/hd_sample_extracted/report.md reports/hd_sample_extracted_tt_025C_1v80.md
 
 unit:
 	$(CARGO) test --release --locked
@@ -32,14 +36,34 @@ release-plain-tt: build
 	python3 scripts/signoff_summary.py build/signoff/hd_seq_plain/report.json "signoff run signoff/hd_seq_plain.toml" \
 	    > reports/hd_seq_plain_signoff.md; exit $$status
 
+# The same six cells on sunode's own extraction
+release-extracted-tt: build
+	$(SUNODE) extract --spec specs/hd_seq_extracted.toml
+	$(SUNODE) characterise --spec specs/hd_seq_extracted.toml $(JOBFLAG) --report reports/hd_seq_extracted_tt_025C_1v80.md
+	@status=0; signoff run signoff/hd_seq_extracted.toml || status=$$?; \
+	python3 scripts/signoff_summary.py build/signoff/hd_seq_extracted/report.json "signoff run signoff/hd_seq_extracted.toml" \
+	    > reports/hd_seq_extracted_signoff.md; exit $$status
+
+# Critical charge of the six cells, plain and extracted, outside CI
+release-qcrit: build
+	$(SUNODE) qcrit --spec specs/hd_seq.toml $(JOBFLAG) --write reports/qcrit
+	$(SUNODE) extract --spec specs/hd_seq_extracted.toml
+	$(SUNODE) qcrit --spec specs/hd_seq_extracted.toml $(JOBFLAG) --write reports/qcrit/extracted
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Test command: unit tests, the sample and its sign-off; the open rows are
-# printed whatever the verdict
+# Test command: unit tests, the sample, the off-grid gate, dfrtp_4's critical
+# charges against the committed report and both sign-offs;
+# the open rows are printed whatever the verdicts
 test: unit characterise
-	@status=0; signoff run signoff/hd_sample_plain.toml || status=$$?; \
+	@status=0; \
+	$(SUNODE) offgrid --spec $(SPEC) $(JOBFLAG) || status=1; \
+	$(SUNODE) offgrid --spec specs/hd_sample_extracted.toml $(JOBFLAG) || status=1; \
+	$(SUNODE) qcrit --spec $(SPEC) sky130_fd_sc_hd__dfrtp_4 $(JOBFLAG) --check reports/qcrit || status=1; \
+	signoff run signoff/hd_sample_plain.toml || status=1; \
+	signoff run signoff/hd_sample_extracted.toml || status=1; \
 	$(MAKE) -s pending; exit $$status
 
 clean:

@@ -45,7 +45,9 @@ while k < points
   let settle = {{settle_base}} + {{settle_factor}} * expect_transition
   let tedge = {{held}} * settle
   let tstop = tedge + ramp + expect_delay + 2 * expect_transition + {{margin}}
-  let tend = tstop + 1e-12
+  * $& prints six digits, so the end must clear the stop time by a share of
+  * it; 1 ps alone is lost in the rounding once the stop time nears 1 us
+  let tend = tstop * 1.001 + 1e-12
 
   alterparam settle = $&settle
   alterparam tedge = $&tedge

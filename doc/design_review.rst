@@ -43,8 +43,9 @@ so, and the part is listed in ``signoff/pending``.
        repeats each decision and fails the run on any error line.
      - ``src/sim.rs`` tests (failed measurement, missing value and garbled
        value line give an error and no cache entry) and the bisection replay
-       tests in ``src/measure/constraint.rs``. The charge search is not
-       built yet.
+       tests in ``src/measure/constraint.rs``, and for the charge search
+       ``failed_or_missing_step_fails`` and ``replay_rejects_tampered_output``
+       in ``tests/qcrit.rs``.
    * - L2, B3
      - sunode's own Magic extraction is not the netlist that ``signoff``
        simulates with ``parasitics = "c"``, and the difference eats into the
@@ -52,7 +53,10 @@ so, and the part is listed in ``signoff/pending``.
      - high
      - A test compares sunode's extraction with the netlist that
        ``signoff extract`` writes: same devices, every net within 1%.
-     - Not built yet (extraction, listed in ``signoff/pending``).
+     - ``tests/extract.rs`` (``dfrtp_4_matches_signoff_extract``: the same 34
+       transistors and every net within 1%; the largest difference found was
+       rounding, 3e-16 relative), and the extracted sample signed off in CI
+       (``signoff/hd_sample_extracted.toml``).
    * - B1, L3
      - The CI budget undercounted constraints, twins and faults.
      - high
@@ -84,8 +88,10 @@ so, and the part is listed in ``signoff/pending``.
      - high
      - Every charge is committed in the cell's report, and a fresh run must
        lie within ``qcrit.tolerance`` of it.
-     - Not built yet (critical charge and its faults, listed in
-       ``signoff/pending``).
+     - ``sunode qcrit --check reports/qcrit`` on dfrtp_4 in CI, and the
+       ``doubled_restore_length`` fault of ``signoff/hd_sample_plain.toml``:
+       doubling X0's length moves a_1108_47#'s charge at 1 by 9.3% to 14.2%
+       against the committed report, beyond the 2% tolerance.
    * - B2
      - On the plain netlist dfrtp_4's CLK to Q rise was 33% from the kit on
        one table, so the 25% median may be missed.
@@ -126,8 +132,10 @@ so, and the part is listed in ``signoff/pending``.
      - medium
      - A load index per cell and corner from a pre-sweep, and a stop time per
        point with a settling check.
-     - The load pre-sweep and the unsettled-point test of the table deck.
-       The ss_n40C_1v60 run comes with the release corners.
+     - The load pre-sweep, the unsettled-point test of the table deck, and
+       the off-grid gate (``sunode offgrid``, ``tests/offgrid.rs``) in CI on
+       every table of both samples. The ss_n40C_1v60 run comes with the
+       release corners, which are not built yet.
    * - L5
      - The cache key ignored model files that the library includes and the
        ``.spiceinit``.

@@ -223,37 +223,6 @@ fn slowest(
     Ok(chosen)
 }
 
-/// Takes each point of `measured` whose delay is above the table's, with
-/// its slew, so that a table holds the slowest side state point by point.
-/// Returns how many points were taken.
-pub fn slowest_points(
-    tables: &mut measure::Tables,
-    measured: &[measure::Measured],
-) -> Result<usize> {
-    let columns = tables.delay.index_2.len();
-    if measured.len() != tables.delay.index_1.len() * columns {
-        bail!(
-            "{} points for a {} by {} table",
-            measured.len(),
-            tables.delay.index_1.len(),
-            columns
-        );
-    }
-    let mut taken = 0;
-    for (index, point) in measured.iter().enumerate() {
-        let (row, column) = (index / columns, index % columns);
-        if !point.delay.is_finite() || !point.slew.is_finite() {
-            bail!("point {} of a side state has no number", index);
-        }
-        if point.delay > tables.delay.values[row][column] {
-            tables.delay.values[row][column] = point.delay;
-            tables.slew.values[row][column] = point.slew;
-            taken += 1;
-        }
-    }
-    Ok(taken)
-}
-
 /// Index of the largest delay; the first of equal ones.
 pub fn slowest_index(delays: &[f64]) -> Option<usize> {
     let mut best: Option<usize> = None;
@@ -556,7 +525,8 @@ fn cell_at_corner(
         delay.insert((*arc_index, *edge), found.tables);
     }
 
-    // Other side states on the final grids; each point keeps the slowest
+    // Other side states on the final grids; each point keeps the largest
+    // delay and the largest slew
     let mut others = Vec::new();
     for ((arc_index, edge, chosen_vector), request) in chosen.iter().zip(&requests) {
         let vectors = &cell.arcs[*arc_index]
@@ -585,21 +555,36 @@ fn cell_at_corner(
         }
     }
     let results = pool.run(others.iter().map(|other| other.4.clone()).collect());
+    let mut states: BTreeMap<(usize, Edge), Vec<Vec<measure::Measured>>> = BTreeMap::new();
     for ((arc_index, edge, vector, points, job), result) in others.into_iter().zip(results) {
-        let measured =
-            measure::read_sweep(&result?, &vector, &points, bench.vdd, measure::Sweep::Table)
-                .with_context(|| job.label.clone())?;
-        let tables = delay.get_mut(&(arc_index, edge)).expect("chosen table");
-        let taken = slowest_points(tables, &measured)?;
+        let measured = measure::read_sweep(&result?, &vector, &points, bench.vdd, measure::Sweep::Table)
+            .with_context(|| job.label.clone())?;
+        let tables = &delay[&(arc_index, edge)];
+        let slower = measured
+            .iter()
+            .zip(tables.delay.values.iter().flatten())
+            .filter(|(point, chosen)| point.delay > **chosen)
+            .count();
         report.side_states.push((
             job.label.clone(),
-            format!(
-                "{}: slowest at {} of {} points",
-                vector_text(&vector),
-                taken,
-                points.len()
-            ),
+            format!("{}: slower than the probed state at {} of {} points", vector_text(&vector), slower, points.len()),
         ));
+        states.entry((arc_index, edge)).or_default().push(measured);
+    }
+    for ((arc_index, edge), mut measured) in states {
+        let tables = delay.get_mut(&(arc_index, edge)).expect("chosen table");
+        let chosen: Vec<measure::Measured> = tables
+            .delay
+            .values
+            .iter()
+            .flatten()
+            .zip(tables.slew.values.iter().flatten())
+            .map(|(&delay, &slew)| measure::Measured { delay, slew })
+            .collect();
+        measured.push(chosen);
+        let worst = measure::worst_of_states(&measured)?;
+        let (slews, loads) = (tables.delay.index_1.clone(), tables.delay.index_2.clone());
+        *tables = measure::tables(&slews, &loads, &worst)?;
     }
 
     // Constraints and pulse widths
@@ -778,7 +763,7 @@ pub fn report_text(spec_path: &Path, outcome: &Outcome) -> String {
                 cell.loads.last().unwrap_or(&0.0)
             ));
             if !cell.side_states.is_empty() {
-                out.push_str("\nA delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the slowest delay with its slew.\n\n");
+                out.push_str("\nA delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.\n\n");
                 let mut table = TextTable::new(&["table", "side state"]);
                 for (label, state) in &cell.side_states {
                     table.row(vec![label.clone(), state.clone()]);
@@ -841,48 +826,6 @@ pub fn report_text(spec_path: &Path, outcome: &Outcome) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    fn tables(delays: [f64; 4], slews: [f64; 4]) -> measure::Tables {
-        let table = |values: [f64; 4]| {
-            crate::liberty::table::Table::new(
-                vec![0.01, 0.1],
-                vec![0.001, 0.01],
-                vec![vec![values[0], values[1]], vec![values[2], values[3]]],
-            )
-            .unwrap()
-        };
-        measure::Tables {
-            delay: table(delays),
-            slew: table(slews),
-        }
-    }
-
-    fn measured(delays: [f64; 4], slews: [f64; 4]) -> Vec<measure::Measured> {
-        delays
-            .iter()
-            .zip(slews)
-            .map(|(&delay, slew)| measure::Measured { delay, slew })
-            .collect()
-    }
-
-    #[test]
-    fn slowest_points_merge_in_either_order() {
-        let (a, a_slew) = ([0.10, 0.20, 0.30, 0.40], [0.01, 0.02, 0.03, 0.04]);
-        let (b, b_slew) = ([0.11, 0.19, 0.31, 0.39], [0.05, 0.06, 0.07, 0.08]);
-        let mut first = tables(a, a_slew);
-        assert_eq!(slowest_points(&mut first, &measured(b, b_slew)).unwrap(), 2);
-        let mut second = tables(b, b_slew);
-        assert_eq!(
-            slowest_points(&mut second, &measured(a, a_slew)).unwrap(),
-            2
-        );
-        assert_eq!(first.delay.values, vec![vec![0.11, 0.20], vec![0.31, 0.40]]);
-        assert_eq!(first.delay.values, second.delay.values);
-        assert_eq!(first.slew.values, vec![vec![0.05, 0.02], vec![0.07, 0.04]]);
-        assert_eq!(first.slew.values, second.slew.values);
-        assert!(slowest_points(&mut first, &measured(b, b_slew)[..3]).is_err());
-        assert!(slowest_points(&mut first, &measured([0.1, f64::NAN, 0.1, 0.1], a_slew)).is_err());
-    }
 
     #[test]
     fn slowest_picks_the_largest_in_either_order() {

@@ -1048,7 +1048,7 @@ pub fn run(scope: &Scope) -> Result<Comparison> {
         let discovered = match &scope.liberty {
             Some(path) => Ok(liberty_arcs(path, &name)?),
             None => {
-                let subckt = netlist::read_file(&spec.netlist()?, &name)?;
+                let subckt = netlist::read_file(&spec.cell_netlist(&name)?, &name)?;
                 logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
                     .map(|(_, _, cell)| discovered_arcs(&cell))
             }

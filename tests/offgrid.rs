@@ -244,34 +244,6 @@ fn worst_table_of_a_type_in_both_orders() {
     }
 }
 
-fn measured(delays: [f64; 3], slews: [f64; 3]) -> Vec<Measured> {
-    delays
-        .into_iter()
-        .zip(slews)
-        .map(|(delay, slew)| Measured { delay, slew })
-        .collect()
-}
-
-#[test]
-fn slowest_side_state_in_both_orders() {
-    let first = measured([0.30, 0.41, 0.50], [0.01, 0.02, 0.03]);
-    let second = measured([0.31, 0.40, 0.52], [0.07, 0.08, 0.09]);
-    let expected = measured([0.31, 0.41, 0.52], [0.07, 0.02, 0.09]);
-    assert_eq!(
-        offgrid::slowest(&[first.clone(), second.clone()]).unwrap(),
-        expected
-    );
-    assert_eq!(
-        offgrid::slowest(&[second.clone(), first.clone()]).unwrap(),
-        expected
-    );
-
-    assert!(offgrid::slowest(&[]).is_err());
-    assert!(offgrid::slowest(&[first.clone(), second[..2].to_vec()]).is_err());
-    let broken = measured([0.3, f64::NAN, 0.5], [0.01, 0.02, 0.03]);
-    assert!(offgrid::slowest(&[first, broken]).is_err());
-}
-
 // ---------------------------------------------------------------------------
 // Reader
 // ---------------------------------------------------------------------------

@@ -4,7 +4,7 @@ sunode characterises sequential standard cells from their transistor netlists. I
 
 ## 1. Commands
 
-Two commands do all of the set-up. The first runs the main job, which characterises the sample specification `specs/hd_sample.toml` into `build/hd_sample/`. The second runs the tests: unit tests, the sample characterisation and its sign-off, and prints the open rows of `signoff/pending`.
+Two commands do all of the set-up. The first runs the main job, which characterises the sample specification `specs/hd_sample.toml` into `build/hd_sample/`, extracts dfrtp_4 with sunode's own Magic script and characterises it again from that netlist (`specs/hd_sample_extracted.toml`, into `build/hd_sample_extracted/`). The second runs the tests: unit tests, both characterisations, the off-grid gate on every table of both, both sign-offs, and prints the open rows of `signoff/pending`.
 
 ```sh
 make characterise
@@ -18,8 +18,11 @@ The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (tra
 | `sunode arcs CELL`                                   | prints a cell's DCCCs, levels, broken feedback edges, loops, pins and arcs; no simulation |
 | `sunode compare --spec specs/hd_seq.toml --write F`  | writes the arc-set findings against the kit Liberty, keeping the reasons already in F   |
 | `sunode compare --check reports/arc_findings.md`     | fails on any finding that the committed report does not list, or lists and is gone       |
-| `make sample`                                        | refreshes the committed Liberty sample in `lib/` and its run report in `reports/`       |
+| `sunode extract --spec SPEC [CELL ...]`              | extracts cells from the kit's layout with Magic, capacitance only, into OUT/extract/    |
+| `sunode offgrid --spec SPEC`                         | the off-grid gate: direct ngspice runs at interval centres and last intervals of every table, within 5% or 2 ps |
+| `make sample`                                        | refreshes the committed Liberty samples in `lib/` and their run reports in `reports/`   |
 | `make release-plain-tt JOBS=6`                       | characterises the six release cells at tt and signs them off, outside CI               |
+| `make release-extracted-tt JOBS=6`                   | the same on sunode's own extraction of the six cells                                   |
 
 `sunode --help` and `sunode SUBCOMMAND --help` give the options.
 

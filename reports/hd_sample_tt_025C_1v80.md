@@ -17,14 +17,14 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 
 The load index runs over 7 points from 0.0005 pF to 0.5671 pF.
 
-A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the slowest delay with its slew.
+A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.
 
-| table                                                         | side state                                                                                                   |
-|---------------------------------------------------------------|--------------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall              | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors of 4 (315.1 ps at 0.122 ns, 0.0168 pF) |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 0 | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slowest at 12 of 49 points            |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 2 | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slowest at 18 of 49 points            |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 3 | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slowest at 3 of 49 points             |
+| table                                                         | side state                                                                                                             |
+|---------------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------|
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall              | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors of 4 (315.1 ps at 0.122 ns, 0.0168 pF)           |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 0 | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 12 of 49 points |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 2 | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 18 of 49 points |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 3 | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 18 of 49 points |
 
 Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
 
@@ -121,12 +121,12 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 
 The load index runs over 7 points from 0.0005 pF to 0.1422 pF.
 
-A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the slowest delay with its slew.
+A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.
 
-| table                                                                 | side state                                                                                           |
-|-----------------------------------------------------------------------|------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall              | CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors of 2 (151.8 ps at 0.122 ns, 0.0084 pF) |
-| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall side state 0 | CLK=1 GATE=0, CLK fall, GCLK 1 to 0, after 2 preamble vectors: slowest at 18 of 49 points            |
+| table                                                                 | side state                                                                                                     |
+|-----------------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------|
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall              | CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors of 2 (151.8 ps at 0.122 ns, 0.0084 pF)           |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall side state 0 | CLK=1 GATE=0, CLK fall, GCLK 1 to 0, after 2 preamble vectors: slower than the probed state at 18 of 49 points |
 
 Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
 
