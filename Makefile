@@ -19,12 +19,16 @@ characterise: build
 	$(SUNODE) extract --spec specs/hd_sample_extracted.toml
 	$(SUNODE) characterise --spec specs/hd_sample_extracted.toml $(JOBFLAG)
 
-# Refresh the committed Liberty sample and run report from the last run
+# Refresh the committed Liberty samples, run reports and off-grid reports
 sample: characterise
 	cp build/hd_sample/lib/sunode_hd_sample__tt_025C_1v80.lib lib/
 	cp build/hd_sample/report.md reports/hd_sample_tt_025C_1v80.md
 	cp build/hd_sample_extracted/lib/sunode_hd_sample_extracted__tt_025C_1v80.lib lib/
 	cp build/hd_sample_extracted/report.md reports/hd_sample_extracted_tt_025C_1v80.md
+	$(SUNODE) offgrid --spec $(SPEC) $(JOBFLAG)
+	$(SUNODE) offgrid --spec specs/hd_sample_extracted.toml $(JOBFLAG)
+	cp build/hd_sample/offgrid.md reports/hd_sample_offgrid.md
+	cp build/hd_sample_extracted/offgrid.md reports/hd_sample_extracted_offgrid.md
 
 unit:
 	$(CARGO) test --release --locked

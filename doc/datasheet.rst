@@ -46,6 +46,12 @@ reads only what the stage before it wrote.
    * - Write
      - ``liberty``, ``characterise``, ``report``
      - Liberty and the run report
+   * - Extract
+     - ``extract``
+     - capacitance-only netlist from the kit's layout, through Magic
+   * - Check
+     - ``offgrid``, ``compare``, ``qcrit``
+     - off-grid gate, arc findings against the kit, critical charge
 
 2. Recognition
 ==============
@@ -126,7 +132,46 @@ largest value at each point is written.
 Pin capacitance is the charge drawn from the driving source over the swing,
 for rise and fall, with the other inputs held at the clock arc's start.
 
-4. Measured figures
+4. Extraction
+=============
+
+``sunode extract`` runs Magic in batch mode with the sky130A technology on a
+copy of the kit's layout and writes a capacitance-only netlist with the kit's
+ports in their order (script ``scripts/extract.tcl``). The netlist is read by
+the same reader, graph and recognition as the kit's, and a run specification
+with ``variant = ["extracted"]`` characterises it. dfrtp_4 extracts to 34
+transistors and 118 capacitors. Against the netlist that ``signoff extract``
+writes, every device and every net's total capacitance agree, the largest
+difference being rounding (``tests/extract.rs``, limit 1%).
+
+5. Off-grid gate
+================
+
+``sunode offgrid`` checks every delay and slew table of a written Liberty at
+points the table does not hold: the centre of each interval on the diagonal,
+and the centre of the last interval of each axis with the other axis at its
+first, middle and last point. Each point is simulated directly in every side
+state of the table, and the table value, interpolated as OpenSTA does, must lie
+within 5% or 2 ps of the largest. The gate runs in CI on both samples and
+fails CI when a table misses. Where a table has several side states, the
+characterisation keeps the largest delay and, apart from it, the largest slew
+at each point; taking the slew of the slowest state alone made dfrtp_4's
+extracted clear arc miss the gate by 12.6% where the slowest state changes.
+
+6. Critical charge
+==================
+
+``sunode qcrit`` injects a double-exponential current pulse (tau_rise 5 ps,
+tau_fall 150 ps) at each storage net of each loop, for both stored values,
+both clock levels and at -40, 25 and 125 C, and finds the charge that flips
+the net and the output by a logarithmic bisection of 14 steps between 0.1 fC
+and 200 fC. A net that does not flip at 200 fC is reported as driven in that
+phase. Every decision is repeated in Rust from the printed voltages, and every
+result is run again at 0.95 Q and 1.05 Q with the injected charge integrated
+from the source current (within 1%). The reports under ``reports/qcrit/`` are
+committed, and CI compares a fresh dfrtp_4 run with its report within 2%.
+
+7. Measured figures
 ===================
 
 The figures below come from ``make test`` on the sample specification
@@ -161,6 +206,22 @@ netlists at tt_025C_1v80). The run report is
      - same
    * - pin capacitance, dlclkp_1 CLK, GATE
      - 2.64, 1.28 fF
+     - same
+   * - kit median error on sunode's extraction, dfrtp_4 (limit 10%)
+     - 2.9%
+     - ``signoff run signoff/hd_sample_extracted.toml``
+   * - worst off-grid error, plain sample
+     - 3.40%, dlclkp_1 CLK to GCLK cell_rise (bound 7.62 ps)
+     - ``sunode offgrid --spec specs/hd_sample.toml``
+   * - worst off-grid error, extracted dfrtp_4
+     - 3.34%, RESET_B to Q fall_transition (bound 5.49 ps)
+     - ``sunode offgrid --spec specs/hd_sample_extracted.toml``
+   * - dfrtp_4 critical charge, lowest and highest found
+     - 9.62 fC (a_543_47# at 1, clock high, -40 C), 133.1 fC (a_1108_47# at
+       0, clock high, 125 C); 20 of 48 cases driven
+     - ``sunode qcrit --spec specs/hd_sample.toml --write reports/qcrit``
+   * - largest injected-charge error
+     - 0.008%
      - same
 
 The capacitances are below the kit's, because the kit's SPICE netlist has no
