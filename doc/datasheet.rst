@@ -208,7 +208,7 @@ netlists at tt_025C_1v80). The run report is
      - 2.64, 1.28 fF
      - same
    * - kit median error on sunode's extraction, dfrtp_4 (limit 10%)
-     - 2.9%
+     - 2.8%
      - ``signoff run signoff/hd_sample_extracted.toml``
    * - worst off-grid error, plain sample
      - 3.40%, dlclkp_1 CLK to GCLK cell_rise (bound 7.62 ps)

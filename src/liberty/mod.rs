@@ -4,6 +4,7 @@
 
 pub mod area;
 pub mod header;
+mod lexer;
 pub mod reader;
 pub mod table;
 pub mod writer;

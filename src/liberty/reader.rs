@@ -7,6 +7,7 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::header::Header;
+use super::lexer::{tokenize, Kind, Token};
 use super::table::Table;
 use crate::logic::{Sense, TimingType};
 
@@ -369,19 +370,6 @@ fn numbers(text: &str, line: usize, scale: f64) -> Result<Vec<f64>> {
 // Liberty syntax
 // ---------------------------------------------------------------------------
 
-#[derive(Debug, PartialEq)]
-enum Kind {
-    Word,
-    Quoted,
-    Mark(char),
-}
-
-#[derive(Debug)]
-struct Token {
-    kind: Kind,
-    text: String,
-    line: usize,
-}
 
 struct Group {
     kind: String,
@@ -416,95 +404,6 @@ enum Statement {
     Group(Group),
 }
 
-fn tokenize(text: &str) -> Result<Vec<Token>> {
-    let chars: Vec<char> = text.chars().collect();
-    let mut tokens = Vec::new();
-    let mut line = 1;
-    let mut at = 0;
-    let ends_line = |from: usize| {
-        chars[from..]
-            .iter()
-            .take_while(|c| **c != '\n')
-            .all(|c| c.is_whitespace())
-    };
-
-    while at < chars.len() {
-        let c = chars[at];
-        match c {
-            '\n' => {
-                line += 1;
-                at += 1;
-            }
-            // Line continuation
-            '\\' if ends_line(at + 1) => at += 1,
-            c if c.is_whitespace() => at += 1,
-            '/' if chars.get(at + 1) == Some(&'*') => {
-                let start = line;
-                at += 2;
-                loop {
-                    match chars.get(at) {
-                        None => bail!("line {start}: comment is not closed"),
-                        Some('*') if chars.get(at + 1) == Some(&'/') => {
-                            at += 2;
-                            break;
-                        }
-                        Some('\n') => line += 1,
-                        _ => {}
-                    }
-                    at += 1;
-                }
-            }
-            '"' => {
-                let mut value = String::new();
-                at += 1;
-                loop {
-                    match chars.get(at) {
-                        Some('"') => break,
-                        Some('\n') | None => bail!("line {line}: string is not closed on its line"),
-                        Some(other) => value.push(*other),
-                    }
-                    at += 1;
-                }
-                at += 1;
-                tokens.push(Token {
-                    kind: Kind::Quoted,
-                    text: value,
-                    line,
-                });
-            }
-            '(' | ')' | '{' | '}' | ':' | ';' | ',' => {
-                tokens.push(Token {
-                    kind: Kind::Mark(c),
-                    text: c.to_string(),
-                    line,
-                });
-                at += 1;
-            }
-            _ => {
-                let mut word = String::new();
-                while let Some(&next) = chars.get(at) {
-                    if next.is_whitespace()
-                        || "(){}:;,\"\\".contains(next)
-                        || (next == '/' && chars.get(at + 1) == Some(&'*'))
-                    {
-                        break;
-                    }
-                    word.push(next);
-                    at += 1;
-                }
-                if word.is_empty() {
-                    bail!("line {line}: stray `{c}`");
-                }
-                tokens.push(Token {
-                    kind: Kind::Word,
-                    text: word,
-                    line,
-                });
-            }
-        }
-    }
-    Ok(tokens)
-}
 
 struct Parser<'a> {
     tokens: &'a [Token],

@@ -4,7 +4,7 @@ sunode characterises sequential standard cells from their transistor netlists. I
 
 ## 1. Commands
 
-Two commands do all of the set-up. The first runs the main job, which characterises the sample specification `specs/hd_sample.toml` into `build/hd_sample/`, extracts dfrtp_4 with sunode's own Magic script and characterises it again from that netlist (`specs/hd_sample_extracted.toml`, into `build/hd_sample_extracted/`). The second runs the tests: unit tests, both characterisations, the off-grid gate on every table of both, both sign-offs, and prints the open rows of `signoff/pending`.
+Two commands do all of the set-up. The first runs the main job, which characterises the sample specification `specs/hd_sample.toml` into `build/hd_sample/`, extracts dfrtp_4 with sunode's own Magic script and characterises it again from that netlist (`specs/hd_sample_extracted.toml`, into `build/hd_sample_extracted/`). The second runs the tests: unit tests, both characterisations, the off-grid gate on every table of both, dfrtp_4's critical charges against `reports/qcrit/`, both sign-offs with the four planted faults, and prints the open rows of `signoff/pending`.
 
 ```sh
 make characterise
@@ -20,9 +20,11 @@ The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (tra
 | `sunode compare --check reports/arc_findings.md`     | fails on any finding that the committed report does not list, or lists and is gone       |
 | `sunode extract --spec SPEC [CELL ...]`              | extracts cells from the kit's layout with Magic, capacitance only, into OUT/extract/    |
 | `sunode offgrid --spec SPEC`                         | the off-grid gate: direct ngspice runs at interval centres and last intervals of every table, within 5% or 2 ps |
+| `sunode qcrit --spec SPEC [CELL ...] --check DIR`    | measures the critical charge of every storage net and compares it with the committed reports |
 | `make sample`                                        | refreshes the committed Liberty samples in `lib/` and their run reports in `reports/`   |
 | `make release-plain-tt JOBS=6`                       | characterises the six release cells at tt and signs them off, outside CI               |
 | `make release-extracted-tt JOBS=6`                   | the same on sunode's own extraction of the six cells                                   |
+| `make release-qcrit JOBS=6`                          | writes the critical-charge reports of the six cells, plain and extracted               |
 
 `sunode --help` and `sunode SUBCOMMAND --help` give the options.
 
@@ -55,6 +57,19 @@ The table below gives the steps of one timed run: `taskset -c 0,1 bash .ci/run` 
 | characterisation of `specs/hd_sample.toml`        | 13.0    |
 | `signoff run signoff/hd_sample_plain.toml`, with the two faults | 0.9 |
 | total, with tool checks                           | 17.8    |
+
+The off-grid gate prints the worst error of each table type. The figures below are those of `sunode offgrid` on the two samples at commit `305010b` (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger.
+
+| Sample    | Type            | Worst table                   | Error            |
+|-----------|-----------------|-------------------------------|------------------|
+| plain     | cell_rise       | dlclkp_1 CLK to GCLK          | 5.17 ps (3.40%)  |
+| plain     | cell_fall       | dlxtp_1 GATE to Q             | 4.79 ps (2.14%)  |
+| plain     | rise_transition | dlclkp_1 CLK to GCLK          | 0.57 ps (1.69%)  |
+| plain     | fall_transition | dfrtp_4 RESET_B to Q          | 4.54 ps (3.12%)  |
+| extracted | cell_rise       | dfrtp_4 CLK to Q              | 7.39 ps (1.31%)  |
+| extracted | cell_fall       | dfrtp_4 RESET_B to Q          | 15.55 ps (2.03%) |
+| extracted | rise_transition | dfrtp_4 CLK to Q              | 0.46 ps (0.66%)  |
+| extracted | fall_transition | dfrtp_4 RESET_B to Q          | 3.67 ps (3.34%)  |
 
 ## 4. Release library
 
