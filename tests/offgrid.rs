@@ -10,7 +10,7 @@ use sunode::liberty::reader::{self, Library};
 use sunode::liberty::table::Table;
 use sunode::liberty::writer::{self, Direction, PgPin, PgType, Pin, Timing};
 use sunode::logic::{Sense, TimingType};
-use sunode::measure::{Measured, Point};
+use sunode::measure::Point;
 use sunode::offgrid::{self, Check, Kind, TableCheck, Verdict};
 use sunode::sim::Pool;
 use sunode::spec::Spec;
