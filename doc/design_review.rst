@@ -316,3 +316,41 @@ tt_025C_1v80.
        is written.
      - ``signoff run signoff/hd_sample_plain.toml`` (arcs check) and the run
        report ``reports/hd_sample_tt_025C_1v80.md``.
+
+4. Faults found by the gates
+============================
+
+The project's own gates and runs found the faults below after the reviews.
+Each was mended at its cause and is covered as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - dfrtp_4's clear arc on its extracted netlist kept, at each grid point,
+       the slowest side state's delay with that state's slew. Where the
+       slowest state changes between points the slew jumps, and the off-grid
+       gate found fall_transition 8.89 ps (12.6%) off at 1.0754 ns and
+       0.5 fF, against a 3.52 ps bound.
+     - high
+     - Each point keeps the largest delay and, apart from it, the largest
+       slew of all side states, in the characterisation and in the gate.
+     - ``sunode offgrid --spec specs/hd_sample_extracted.toml`` in CI (now
+       3.34% at worst on that table) and ``worst_of_states_in_both_orders``
+       in ``src/measure/mod.rs``.
+   * - G2
+     - ``$&`` prints six significant digits, so a transient whose end was set
+       1 ps past its stop time ended before it once the stop time neared
+       1 us. The load pre-sweep of sdfxtp_1 and edfxtp_1 on their extracted
+       netlists failed at its 4 pF point, and both cells were left out of the
+       extracted release run.
+     - high
+     - The end clears the stop time by 0.1% of it as well
+       (``decks/presweep.sp``, ``decks/table.sp``).
+     - ``make release-extracted-tt``, whose report lists any cell left out.
