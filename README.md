@@ -74,3 +74,7 @@ The off-grid gate prints the worst error of each table type. The figures below a
 ## 4. Release library
 
 `make release-plain-tt JOBS=6` characterises the six cells of the first release (`specs/hd_seq.toml`) at tt_025C_1v80 and runs `signoff run signoff/hd_seq_plain.toml`. Its run report is `reports/hd_seq_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_plain_signoff.md`: SIGNOFF OPEN, with every arc of the six cells passing and only the four other corners open, and a kit median error of 20.2% on delays and slews (limit 25%). The characterisation took 1,140 s on six workers.
+
+`make release-extracted-tt JOBS=3` does the same on sunode's own extraction of the six cells (`specs/hd_seq_extracted.toml`). Its run report is `reports/hd_seq_extracted_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_extracted_signoff.md`: SIGNOFF OPEN, every arc of the six cells passing, only the four other corners open, and a kit median error of 5.1% (limit 10%). The characterisation took 2,134 s on three workers.
+
+`make release-qcrit JOBS=3` writes the critical-charge reports of the six cells, on the kit netlists under `reports/qcrit/` and on sunode's extraction under `reports/qcrit/extracted/`. Every found charge passed its full-netlist check at 0.95 Q and 1.05 Q and its injected-charge check.
