@@ -271,6 +271,7 @@ pub fn netlist_text(
         layout.display()
     );
     let mut subcircuits = 0;
+    let mut capacitors: Vec<Vec<String>> = Vec::new();
     for line in magic.lines() {
         let trimmed = line.trim_end();
         if trimmed.starts_with('*') || trimmed.is_empty() {
@@ -283,8 +284,26 @@ pub fn netlist_text(
             Some(index) => trimmed[..index].trim_end(),
             None => trimmed,
         };
+
+        // Magic lists the capacitors in an order that changes from run to
+        // run, so they are written sorted and renumbered; otherwise every
+        // deck that inlines the cell would miss the simulation cache
+        let words: Vec<String> = kept.split_whitespace().map(String::from).collect();
+        if words.len() == 4 && words[0].starts_with(['C', 'c']) {
+            capacitors.push(words[1..].to_vec());
+            continue;
+        }
+        if kept.to_ascii_lowercase().starts_with(".ends") {
+            capacitors.sort();
+            for (index, capacitor) in capacitors.drain(..).enumerate() {
+                out.push_str(&format!("C{} {}\n", index, capacitor.join(" ")));
+            }
+        }
         out.push_str(kept);
         out.push('\n');
+    }
+    if !capacitors.is_empty() {
+        bail!("{}: Magic's netlist has capacitors after its .ends", cell);
     }
     if subcircuits != 1 {
         bail!(
@@ -614,6 +633,17 @@ pub fn compare(ours: &Subckt, reference: &Subckt) -> Result<NetlistComparison> {
 
 #[cfg(test)]
 mod tests {
+
+    #[test]
+    fn capacitors_are_written_in_one_order() {
+        let layout = Path::new("cell.mag");
+        let first = ".subckt cell A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nC0 A Y 0.1f\nC1 Y VGND 0.2f\n.ends\n";
+        let second = ".subckt cell A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nC0 Y VGND 0.2f\nC1 A Y 0.1f\n.ends\n";
+        let (one, two) = (netlist_text(first, "cell", layout, None).unwrap(), netlist_text(second, "cell", layout, None).unwrap());
+        assert_eq!(one, two);
+        assert!(one.contains("C0 A Y 0.1f\nC1 Y VGND 0.2f\n.ends"), "{}", one);
+    }
+
     use super::*;
 
     fn cell(text: &str) -> Subckt {
