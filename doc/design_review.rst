@@ -354,3 +354,15 @@ Each was mended at its cause and is covered as the last column says.
      - The end clears the stop time by 0.1% of it as well
        (``decks/presweep.sp``, ``decks/table.sp``).
      - ``make release-extracted-tt``, whose report lists any cell left out.
+   * - G3
+     - Magic lists an extraction's capacitors in an order that changes from
+       run to run. Every deck that inlines the extracted cell then missed the
+       simulation cache, and the inverted-sense fault, whose build
+       characterised both samples again, took CI past 60 minutes on two
+       cores.
+     - medium
+     - The extraction writes its capacitors sorted and renumbered, and that
+       fault's build characterises the plain sample, the one that holds
+       dlclkp_1.
+     - ``capacitors_are_written_in_one_order`` in ``src/extract.rs`` and the
+       CI time in the README.
