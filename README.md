@@ -48,15 +48,19 @@ The process kit is read where it lies, under `$PDK_ROOT/sky130A` (models from `l
 
 `.ci/run` is the CI entry. It checks the tools, then calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of one timed run: `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `2d0d7cd` of this repository, with the sample of three cells and both planted faults. The other six cores of the machine were running the release characterisation at the same time. That run ended in SIGNOFF PASS.
+The table below gives the steps of one timed run: `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `edada09` of this repository, with both samples, the off-grid gate, the critical-charge check and the four planted faults. The whole run took 36.2 minutes. Its last step, the sign-off of the extracted sample, stopped with SIGNOFF ERROR because a process left over from an earlier, stopped run had written into that clone's `build/signoff/hd_sample_extracted/`; run again in the same clone after that folder was removed, it ended SIGNOFF PASS in 8.5 s, and the plain sample's sign-off ended SIGNOFF PASS with its four faults caught.
 
-| Step                                              | Minutes |
-|---------------------------------------------------|---------|
-| release build of the crate and its tests          | 1.7     |
-| unit and integration tests (ngspice tests within) | 2.2     |
-| characterisation of `specs/hd_sample.toml`        | 13.0    |
-| `signoff run signoff/hd_sample_plain.toml`, with the two faults | 0.9 |
-| total, with tool checks                           | 17.8    |
+| Step                                                        | Minutes |
+|-------------------------------------------------------------|---------|
+| release build of the crate and its tests                    | 1.8     |
+| unit and integration tests (ngspice tests within)           | 3.0     |
+| characterisation of `specs/hd_sample.toml`                  | 11.5    |
+| Magic extraction and characterisation of the extracted sample | 7.8   |
+| off-grid gate on both samples                               | 1.7     |
+| critical charge of dfrtp_4 against `reports/qcrit/`         | 3.5     |
+| `signoff run signoff/hd_sample_plain.toml`, four faults     | 6.9     |
+| `signoff run signoff/hd_sample_extracted.toml`              | 0.2     |
+| total, with tool checks and downloads                       | 36.4    |
 
 The off-grid gate prints the worst error of each table type. The figures below are those of `sunode offgrid` on the two samples at commit `305010b` (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger.
 
