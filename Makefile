@@ -31,6 +31,7 @@ sample: characterise
 	cp build/hd_sample_extracted/offgrid.md reports/hd_sample_extracted_offgrid.md
 
 unit:
+	$(CARGO) fmt --check
 	$(CARGO) test --release --locked
 
 # Release library at tt, six cells, outside CI; its sign-off summary is committed

@@ -557,8 +557,9 @@ fn cell_at_corner(
     let results = pool.run(others.iter().map(|other| other.4.clone()).collect());
     let mut states: BTreeMap<(usize, Edge), Vec<Vec<measure::Measured>>> = BTreeMap::new();
     for ((arc_index, edge, vector, points, job), result) in others.into_iter().zip(results) {
-        let measured = measure::read_sweep(&result?, &vector, &points, bench.vdd, measure::Sweep::Table)
-            .with_context(|| job.label.clone())?;
+        let measured =
+            measure::read_sweep(&result?, &vector, &points, bench.vdd, measure::Sweep::Table)
+                .with_context(|| job.label.clone())?;
         let tables = &delay[&(arc_index, edge)];
         let slower = measured
             .iter()
@@ -567,7 +568,12 @@ fn cell_at_corner(
             .count();
         report.side_states.push((
             job.label.clone(),
-            format!("{}: slower than the probed state at {} of {} points", vector_text(&vector), slower, points.len()),
+            format!(
+                "{}: slower than the probed state at {} of {} points",
+                vector_text(&vector),
+                slower,
+                points.len()
+            ),
         ));
         states.entry((arc_index, edge)).or_default().push(measured);
     }

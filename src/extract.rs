@@ -639,9 +639,16 @@ mod tests {
         let layout = Path::new("cell.mag");
         let first = ".subckt cell A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nC0 A Y 0.1f\nC1 Y VGND 0.2f\n.ends\n";
         let second = ".subckt cell A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nC0 Y VGND 0.2f\nC1 A Y 0.1f\n.ends\n";
-        let (one, two) = (netlist_text(first, "cell", layout, None).unwrap(), netlist_text(second, "cell", layout, None).unwrap());
+        let (one, two) = (
+            netlist_text(first, "cell", layout, None).unwrap(),
+            netlist_text(second, "cell", layout, None).unwrap(),
+        );
         assert_eq!(one, two);
-        assert!(one.contains("C0 A Y 0.1f\nC1 Y VGND 0.2f\n.ends"), "{}", one);
+        assert!(
+            one.contains("C0 A Y 0.1f\nC1 Y VGND 0.2f\n.ends"),
+            "{}",
+            one
+        );
     }
 
     use super::*;

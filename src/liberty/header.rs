@@ -342,7 +342,6 @@ struct Complex {
     line: usize,
 }
 
-
 fn read_until_first_cell(path: &Path) -> Result<HeaderText> {
     let file =
         File::open(path).with_context(|| format!("cannot open Liberty file {}", path.display()))?;
@@ -369,8 +368,6 @@ fn starts_cell_group(line: &str) -> bool {
         .strip_prefix("cell")
         .is_some_and(|rest| rest.trim_start().starts_with('('))
 }
-
-
 
 /// Parses the library group. When the text was cut at the first cell, the
 /// library group is left open at the end and that is accepted.

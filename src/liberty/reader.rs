@@ -370,7 +370,6 @@ fn numbers(text: &str, line: usize, scale: f64) -> Result<Vec<f64>> {
 // Liberty syntax
 // ---------------------------------------------------------------------------
 
-
 struct Group {
     kind: String,
     args: Vec<String>,
@@ -403,7 +402,6 @@ enum Statement {
     Complex(Complex),
     Group(Group),
 }
-
 
 struct Parser<'a> {
     tokens: &'a [Token],

@@ -510,11 +510,18 @@ pub struct Tables {
 pub fn worst_of_states(states: &[Vec<Measured>]) -> Result<Vec<Measured>> {
     let first = states.first().context("no side state was run")?;
     if let Some(other) = states.iter().find(|state| state.len() != first.len()) {
-        bail!("side states hold {} and {} points", first.len(), other.len());
+        bail!(
+            "side states hold {} and {} points",
+            first.len(),
+            other.len()
+        );
     }
     let mut worst = Vec::with_capacity(first.len());
     for index in 0..first.len() {
-        let mut kept = Measured { delay: f64::NEG_INFINITY, slew: f64::NEG_INFINITY };
+        let mut kept = Measured {
+            delay: f64::NEG_INFINITY,
+            slew: f64::NEG_INFINITY,
+        };
         for state in states {
             let point = state[index];
             if !(point.delay.is_finite() && point.slew.is_finite()) {
@@ -1142,13 +1149,23 @@ mod tests {
     #[test]
     fn worst_of_states_in_both_orders() {
         let state = |delays: [f64; 3], slews: [f64; 3]| -> Vec<super::Measured> {
-            delays.into_iter().zip(slews).map(|(delay, slew)| super::Measured { delay, slew }).collect()
+            delays
+                .into_iter()
+                .zip(slews)
+                .map(|(delay, slew)| super::Measured { delay, slew })
+                .collect()
         };
         let first = state([0.30, 0.41, 0.50], [0.01, 0.08, 0.03]);
         let second = state([0.31, 0.40, 0.52], [0.07, 0.02, 0.02]);
         let expected = state([0.31, 0.41, 0.52], [0.07, 0.08, 0.03]);
-        assert_eq!(super::worst_of_states(&[first.clone(), second.clone()]).unwrap(), expected);
-        assert_eq!(super::worst_of_states(&[second.clone(), first.clone()]).unwrap(), expected);
+        assert_eq!(
+            super::worst_of_states(&[first.clone(), second.clone()]).unwrap(),
+            expected
+        );
+        assert_eq!(
+            super::worst_of_states(&[second.clone(), first.clone()]).unwrap(),
+            expected
+        );
         assert!(super::worst_of_states(&[]).is_err());
         assert!(super::worst_of_states(&[first.clone(), second[..2].to_vec()]).is_err());
         let broken = state([0.3, f64::NAN, 0.5], [0.01, 0.02, 0.03]);
