@@ -2,6 +2,10 @@ sunode constraint: {{title}}
 * ---------------------------------------------------------------------------
 * constraint.sp   offset bisection over one constraint table
 * ---------------------------------------------------------------------------
+* The pass criterion of each run reads base, tref, tstop, run,
+* reference, try, point and label, and defines pass with the values that
+* it prints. run is -1 for the long end, 0 for the short end and the step
+* number after that; the long end's delay becomes reference.
 {{header}}
 {{params}}
 {{stimulus}}
@@ -23,10 +27,10 @@ let window = {{window}}
 let steps = {{steps}}
 
 * Loop state lives in the const plot, which destroy all keeps
-let rrel = 0
-let rcon = 0
-let tclk = 0
-let tcon = 0
+let related_ramp = 0
+let constrained_ramp = 0
+let related_time = 0
+let constrained_time = 0
 let tref = 0
 let tstop = 0
 let good = 0
@@ -37,12 +41,12 @@ let run = 0
 let point = 0
 
 while point lt {{points}}
-  let const.rrel = related_ramps[point]
-  let const.rcon = constrained_ramps[point]
-  let const.tclk = related_times[point]
-  alterparam rrel = $&rrel
-  alterparam rcon = $&rcon
-  alterparam tclk = $&tclk
+  let const.related_ramp = related_ramps[point]
+  let const.constrained_ramp = constrained_ramps[point]
+  let const.related_time = related_times[point]
+  alterparam related_ramp = $&related_ramp
+  alterparam constrained_ramp = $&constrained_ramp
+  alterparam related_time = $&related_time
   let const.good = long_ends[point]
   let const.bad = short_ends[point]
   let const.reference = 0
@@ -66,12 +70,12 @@ while point lt {{points}}
     reset
 
     * Stop after the later ramp and the output window
-{{timing}}
+    let const.constrained_time = related_time {{sign}} try
+    let const.tref = {{reference}}
+    let const.tstop = window + ((related_time + related_ramp) + (constrained_time + constrained_ramp) + abs((related_time + related_ramp) - (constrained_time + constrained_ramp))) / 2
     tran {{step}} $&tstop 0 {{tmax}}
 
 {{measure}}
-
-{{report}}
 
     if run gt 0
       if pass

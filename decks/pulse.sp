@@ -2,11 +2,15 @@ sunode pulse width: {{title}}
 * ---------------------------------------------------------------------------
 * pulse.sp   pulse-width bisection over one table
 * ---------------------------------------------------------------------------
+* The pass criterion of each run reads base, tref, tstop, run,
+* reference, try, point and label, and defines pass with the values that
+* it prints. run is -1 for the long end, 0 for the short end and the step
+* number after that; the long end's delay becomes reference.
 {{header}}
 {{params}}
-.param pulse_start = {tedge - {{first_lead}}*ramp1}
-.param pulse_end = {tedge + width + {{second_tail}}*ramp2}
-.param crest = {min(1, (pulse_end - pulse_start) / (ramp1 + ramp2))}
+.param pulse_start = {tedge - {{first_lead}}*first_ramp}
+.param pulse_end = {tedge + width + {{second_tail}}*second_ramp}
+.param crest = {min(1, (pulse_end - pulse_start) / (first_ramp + second_ramp))}
 {{stimulus}}
 Cload {{output}} 0 {cload}
 .save v({{output}})
@@ -26,8 +30,8 @@ let window = {{window}}
 let steps = {{steps}}
 
 * Loop state lives in the const plot, which destroy all keeps
-let ramp1 = 0
-let ramp2 = 0
+let first_ramp = 0
+let second_ramp = 0
 let tedge = 0
 let tref = 0
 let tstop = 0
@@ -39,11 +43,11 @@ let run = 0
 let point = 0
 
 while point lt {{points}}
-  let const.ramp1 = first_ramps[point]
-  let const.ramp2 = second_ramps[point]
+  let const.first_ramp = first_ramps[point]
+  let const.second_ramp = second_ramps[point]
   let const.tedge = edge_times[point]
-  alterparam ramp1 = $&ramp1
-  alterparam ramp2 = $&ramp2
+  alterparam first_ramp = $&first_ramp
+  alterparam second_ramp = $&second_ramp
   alterparam tedge = $&tedge
   let const.good = long_ends[point]
   let const.bad = short_ends[point]
@@ -68,12 +72,11 @@ while point lt {{points}}
     reset
 
     * Stop after the second ramp and the output window
-{{timing}}
+    let const.tref = {{reference}}
+    let const.tstop = tedge + try + {{second_tail}} * second_ramp + window
     tran {{step}} $&tstop 0 {{tmax}}
 
 {{measure}}
-
-{{report}}
 
     if run gt 0
       if pass

@@ -29,7 +29,7 @@ let tsample = {{tsample}}
 
 * Loop state lives in the const plot, which destroy all keeps
 let temperature = 0
-let tindex = 0
+let temperature_index = 0
 let phase = 0
 let tphase = 0
 let output_sign = 0
@@ -39,8 +39,8 @@ let try = 0
 let run = 0
 let stop = 0
 
-while tindex lt {{temperature_count}}
-  let const.temperature = temperatures[tindex]
+while temperature_index lt {{temperature_count}}
+  let const.temperature = temperatures[temperature_index]
   let const.phase = 0
   while phase lt 2
     let const.tphase = phase_times[phase]
@@ -62,17 +62,15 @@ while tindex lt {{temperature_count}}
           let const.try = sqrt(low * high)
         end
       end
-      alterparam qinj = $&try
+      alterparam pulse_charge = $&try
       reset
       option temp = $&temperature
       tran {{step}} {{tstop}} 0 {{tmax}}
 
 {{measure}}
       let flip = (net_sign * (net_after - half) gt 0) * (output_sign * (output_after - half) gt 0)
-
-      echo "value: t{$&tindex}_p{$&phase}_s{$&run}_charge = $&try"
-{{report}}
-      echo "value: t{$&tindex}_p{$&phase}_s{$&run}_flip = $&flip"
+      echo "value: t{$&temperature_index}_p{$&phase}_s{$&run}_charge = $&try"
+      echo "value: t{$&temperature_index}_p{$&phase}_s{$&run}_flip = $&flip"
 
       * A flip at q_min or none at q_max ends this phase
       if run eq 0
@@ -95,10 +93,10 @@ while tindex lt {{temperature_count}}
       let const.run = run + 1
       destroy all
     end
-    echo "value: t{$&tindex}_p{$&phase}_runs = $&run"
+    echo "value: t{$&temperature_index}_p{$&phase}_runs = $&run"
     let const.phase = phase + 1
   end
-  let const.tindex = tindex + 1
+  let const.temperature_index = temperature_index + 1
 end
 .endc
 .end

@@ -32,16 +32,14 @@ while run lt {{runs}}
   let const.tphase = phase_times[run]
   let const.try = charges[run]
   alterparam tphase = $&tphase
-  alterparam qinj = $&try
+  alterparam pulse_charge = $&try
   reset
   option temp = $&temperature
   tran {{step}} {{tstop}} 0 {{tmax}}
 
 {{measure}}
   meas tran injected integ i(Vqcrit_return) from=0 to=$&tsample
-
   echo "value: r{$&run}_charge = $&try"
-{{report}}
   echo "value: r{$&run}_injected = $&injected"
   let const.run = run + 1
   destroy all

@@ -78,6 +78,16 @@ pub fn femtoseconds(seconds: f64) -> f64 {
     (seconds * 1e15).round() / 1e15
 }
 
+/// Values for `compose`, each in parentheses, because ngspice reads a
+/// negative entry after another as a subtraction.
+pub fn list(values: &[f64]) -> String {
+    values
+        .iter()
+        .map(|value| format!("({})", number(*value)))
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
 /// `.param` lines, one a name.
 pub fn params(values: &[(&str, f64)]) -> String {
     let mut out = String::new();

@@ -19,6 +19,7 @@ use crate::spec::{Corner, Qcrit, Spec};
 
 pub const SEARCH: &str = include_str!("../decks/qcrit.sp");
 pub const CHECK: &str = include_str!("../decks/qcrit_check.sp");
+pub const LEVELS: &str = include_str!("../decks/qcrit_levels.sp");
 
 /// Flips are judged this long after the pulse starts.
 pub const SAMPLE_DELAY: f64 = 5e-9;
@@ -61,12 +62,12 @@ pub fn amplitude(charge: f64, tau_rise: f64, tau_fall: f64) -> Result<f64> {
 }
 
 /// The pulse source, written inside the cell's copy. Its charge is the
-/// `qinj` parameter in fC. It pulls current out of a net that holds 1 and
+/// `pulse_charge` parameter in fC. It pulls current out of a net that holds 1 and
 /// pushes it into a net that holds 0, always through the return port.
 pub fn source_line(net: &str, value: bool) -> String {
     let (from, to) = if value { (net, RETURN) } else { (RETURN, net) };
     format!(
-        "Iqcrit {} {} EXP(0 {{qinj*{}/(qcrit_tau_fall-qcrit_tau_rise)}} {{tpulse}} {{qcrit_tau_rise}} {{tpulse}} {{qcrit_tau_fall}})",
+        "Iqcrit {} {} EXP(0 {{pulse_charge*{}/(qcrit_tau_fall-qcrit_tau_rise)}} {{tpulse}} {{qcrit_tau_rise}} {{tpulse}} {{qcrit_tau_fall}})",
         from,
         to,
         deck::number(FEMTO)
@@ -440,7 +441,7 @@ fn params(setting: &Setting, timing: &Timing, plan: &Qcrit, charge: f64) -> Stri
         ("tramp", PREAMBLE_STEP),
         ("tphase", phase_time(setting, timing, false)),
         ("tpulse", timing.pulse),
-        ("qinj", charge),
+        ("pulse_charge", charge),
         ("qcrit_tau_rise", plan.tau_rise),
         ("qcrit_tau_fall", plan.tau_fall),
     ])
@@ -465,54 +466,26 @@ fn breakpoints(plan: &Qcrit) -> String {
     )
 }
 
-/// Values in parentheses for `compose`, because ngspice reads a negative
-/// entry after another as a subtraction.
-fn list(values: &[f64]) -> String {
-    values
-        .iter()
-        .map(|value| format!("({})", deck::number(*value)))
-        .collect::<Vec<_>>()
-        .join(" ")
-}
-
-const FIELDS: [(&str, &str); 5] = [
-    ("net_before", "net_before"),
-    ("output_before", "output_before"),
-    ("net_after", "net_after"),
-    ("output_after", "output_after"),
-    ("temperature", "temperature_now"),
+/// Names that the level snippet prints after each run's prefix.
+const FIELDS: [&str; 5] = [
+    "net_before",
+    "output_before",
+    "net_after",
+    "output_after",
+    "temperature",
 ];
 
-fn measure_lines(setting: &Setting, indent: &str) -> String {
-    let mut out = String::new();
-    for (vector, probe, at) in [
-        ("net_before", setting.net.as_str(), "tpulse"),
-        ("output_before", setting.output.as_str(), "tpulse"),
-        ("net_after", setting.net.as_str(), "tsample"),
-        ("output_after", setting.output.as_str(), "tsample"),
-        ("temperature_now", "qcrit_temper", "tpulse"),
-    ] {
-        writeln!(
-            out,
-            "{}meas tran {} find v({}) at=$&{}",
-            indent, vector, probe, at
-        )
-        .unwrap();
-    }
-    out.trim_end().to_string()
-}
-
-fn report_lines(prefix: &str, indent: &str) -> String {
-    let mut out = String::new();
-    for (field, vector) in FIELDS {
-        writeln!(
-            out,
-            "{}echo \"value: {}_{} = $&{}\"",
-            indent, prefix, field, vector
-        )
-        .unwrap();
-    }
-    out.trim_end().to_string()
+/// Control lines that read the storage net and the output at the pulse
+/// and at the sample time, and print them under `prefix`.
+fn levels(setting: &Setting, prefix: &str) -> Result<String> {
+    deck::fill(
+        LEVELS,
+        &[
+            ("net", setting.net.clone()),
+            ("output", setting.output.clone()),
+            ("prefix", prefix.to_string()),
+        ],
+    )
 }
 
 /// One transient as printed: its charge in fC, the storage net's and the
@@ -619,7 +592,7 @@ pub fn search_job(label: &str, bench: &Bench, setting: &Setting, plan: &Qcrit) -
     let timing = timing(setting);
     let stimulus = stimulus(setting, bench.vdd)?;
     let sign = |level: bool| if level { -1.0 } else { 1.0 };
-    let prefix = "t{$&tindex}_p{$&phase}_s{$&run}";
+    let prefix = "t{$&temperature_index}_p{$&phase}_s{$&run}";
 
     let text = deck::fill(
         SEARCH,
@@ -632,18 +605,18 @@ pub fn search_job(label: &str, bench: &Bench, setting: &Setting, plan: &Qcrit) -
             ("return", RETURN.to_string()),
             ("net", setting.net.clone()),
             ("output", setting.output.clone()),
-            ("temperatures", list(&plan.temps)),
+            ("temperatures", deck::list(&plan.temps)),
             ("temperature_count", plan.temps.len().to_string()),
             (
                 "phase_times",
-                list(&[
+                deck::list(&[
                     phase_time(setting, &timing, false),
                     phase_time(setting, &timing, true),
                 ]),
             ),
             (
                 "output_signs",
-                list(&[
+                deck::list(&[
                     sign(setting.output_level(false)),
                     sign(setting.output_level(true)),
                 ]),
@@ -658,8 +631,7 @@ pub fn search_job(label: &str, bench: &Bench, setting: &Setting, plan: &Qcrit) -
             ("step", deck::number(PRINT_STEP)),
             ("tstop", deck::number(timing.stop)),
             ("tmax", deck::number(MAX_STEP)),
-            ("measure", measure_lines(setting, "      ")),
-            ("report", report_lines(prefix, "      ")),
+            ("measure", levels(setting, prefix)?),
         ],
     )?;
 
@@ -668,10 +640,7 @@ pub fn search_job(label: &str, bench: &Bench, setting: &Setting, plan: &Qcrit) -
     for index in 0..plan.temps.len() {
         for phase in 0..2 {
             let head = format!("t{}_p{}", index, phase);
-            for field in ["charge", "flip"]
-                .into_iter()
-                .chain(FIELDS.iter().map(|(field, _)| *field))
-            {
+            for field in ["charge", "flip"].into_iter().chain(FIELDS) {
                 expect.push(format!("{}_s0_{}", head, field));
             }
             expect.push(format!("{}_runs", head));
@@ -889,25 +858,21 @@ pub fn check_job(
             ("return", RETURN.to_string()),
             ("net", setting.net.clone()),
             ("output", setting.output.clone()),
-            ("temperatures", list(&temperatures)),
-            ("phase_times", list(&phase_times)),
-            ("charges", list(&charges)),
+            ("temperatures", deck::list(&temperatures)),
+            ("phase_times", deck::list(&phase_times)),
+            ("charges", deck::list(&charges)),
             ("runs", charges.len().to_string()),
             ("tpulse", deck::number(timing.pulse)),
             ("tsample", deck::number(timing.sample)),
             ("step", deck::number(PRINT_STEP)),
             ("tstop", deck::number(timing.stop)),
             ("tmax", deck::number(MAX_STEP)),
-            ("measure", measure_lines(setting, "  ")),
-            ("report", report_lines("r{$&run}", "  ")),
+            ("measure", levels(setting, "r{$&run}")?),
         ],
     )?;
     let mut expect = Vec::new();
     for run in 0..charges.len() {
-        for field in ["charge", "injected"]
-            .into_iter()
-            .chain(FIELDS.iter().map(|(field, _)| *field))
-        {
+        for field in ["charge", "injected"].into_iter().chain(FIELDS) {
             expect.push(format!("r{}_{}", run, field));
         }
     }

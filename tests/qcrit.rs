@@ -247,7 +247,7 @@ fn failed_or_missing_step_fails() {
     // Step 5 prints no charge
     let mut missing = job.clone();
     missing.label = "missing step".into();
-    let line = "      echo \"value: t{$&tindex}_p{$&phase}_s{$&run}_charge = $&try\"\n";
+    let line = "      echo \"value: t{$&temperature_index}_p{$&phase}_s{$&run}_charge = $&try\"\n";
     missing.deck = job.deck.replacen(
         line,
         &format!("      if run ne 5\n  {}      end\n", line),

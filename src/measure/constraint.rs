@@ -17,6 +17,10 @@ use crate::spec::{Corner, Spec};
 
 pub const CONSTRAINT: &str = include_str!("../../decks/constraint.sp");
 pub const PULSE: &str = include_str!("../../decks/pulse.sp");
+pub const EDGE: &str = include_str!("../../decks/criteria/edge.sp");
+pub const CLEAN_EDGE: &str = include_str!("../../decks/criteria/clean_edge.sp");
+pub const STEADY: &str = include_str!("../../decks/criteria/steady.sp");
+pub const FOLLOW: &str = include_str!("../../decks/criteria/follow.sp");
 
 // ---------------------------------------------------------------------------
 // Limits
@@ -273,145 +277,54 @@ impl Criterion {
         fields
     }
 
-    /// Control lines that measure one run and decide it as `passes` does.
-    /// The deck provides `base`, `tref`, `tstop`, `run` and `reference`.
-    pub fn deck_lines(&self, output: &str, threshold: f64) -> String {
-        let probe = format!("v({})", output);
-        let rail = deck::number(self.rail(self.after));
-        let band = deck::number(SETTLED * self.vdd);
-        let mut out = String::new();
+    /// Snippet of `decks/criteria/` that measures and decides one run.
+    pub fn template(&self) -> &'static str {
+        match self.rule {
+            Rule::Edge { clean: false } => EDGE,
+            Rule::Edge { clean: true } => CLEAN_EDGE,
+            Rule::Steady => STEADY,
+            Rule::Follow => FOLLOW,
+        }
+    }
 
-        writeln!(out, "    meas tran initial find {} at=$&base", probe).unwrap();
-        writeln!(out, "    let tail = {}[length(time) - 1]", probe).unwrap();
-        let mut terms = vec![format!("(abs(tail - {}) le {})", rail, band)];
+    /// Control lines that measure one run, decide it as `passes` does and
+    /// print it as `Run::read` expects.
+    pub fn measurement(&self, output: &str, threshold: f64, quantity: &str) -> Result<String> {
+        let mut values = vec![
+            ("output", output.to_string()),
+            ("rail", deck::number(self.rail(self.after))),
+            ("band", deck::number(SETTLED * self.vdd)),
+            ("quantity", quantity.to_string()),
+        ];
 
-        // Delay to the last crossing towards the final rail, or to the stop
-        // time when the output never crossed, so that no measurement can
-        // fail. A pulse counts only once it has crossed to the far side
-        // and is back at the end.
+        // Arrival towards the final rail
         if self.timed() {
             let (toward, away, direction) = if self.after {
                 ("gt", "lt", "rise")
             } else {
                 ("lt", "gt", "fall")
             };
-            let level = deck::number(threshold);
+            values.push(("toward", toward.to_string()));
+            values.push(("level", deck::number(threshold)));
+            values.push(("direction", direction.to_string()));
+            values.push(("push_out", deck::number(1.0 + PUSH_OUT)));
             if self.counts_peak() {
-                writeln!(
-                    out,
-                    "    let beyond = vecmax(({} {} {}) * (time ge base))",
-                    probe, away, level
-                )
-                .unwrap();
-                writeln!(
-                    out,
-                    "    let crossed = beyond * (tail {} {})",
-                    toward, level
-                )
-                .unwrap();
-            } else {
-                writeln!(
-                    out,
-                    "    let crossed = vecmax(({} {} {}) * (time ge base))",
-                    probe, toward, level
-                )
-                .unwrap();
+                values.push(("away", away.to_string()));
             }
-            writeln!(out, "    if crossed gt 0").unwrap();
-            writeln!(
-                out,
-                "      meas tran arrival when {}={} {}=last from=$&base",
-                probe, level, direction
-            )
-            .unwrap();
-            writeln!(out, "    else").unwrap();
-            writeln!(out, "      let arrival = tstop").unwrap();
-            writeln!(out, "    end").unwrap();
-            writeln!(out, "    let delay = arrival - tref").unwrap();
-            writeln!(out, "    if run lt 0").unwrap();
-            writeln!(out, "      let const.reference = delay").unwrap();
-            writeln!(out, "    end").unwrap();
-            terms.push(format!(
-                "(delay le {} * reference)",
-                deck::number(1.0 + PUSH_OUT)
-            ));
         }
 
-        // Excursion from the rail, after an output edge has arrived
+        // Glitch and swing limits
         if self.counts_glitch() {
-            let distance = format!("abs({} - {})", probe, rail);
+            values.push(("glitch", deck::number(GLITCH * self.vdd)));
             if self.timed() {
-                writeln!(
-                    out,
-                    "    let near = ({} le {}) * (time ge base)",
-                    distance,
-                    deck::number(ARRIVED * self.vdd)
-                )
-                .unwrap();
-                writeln!(out, "    let arrived = time[length(time) - 1]").unwrap();
-                writeln!(out, "    if vecmax(near) gt 0").unwrap();
-                writeln!(out, "      let arrived = vecmin(time + 1 - near)").unwrap();
-                writeln!(out, "    end").unwrap();
-                writeln!(
-                    out,
-                    "    let excursion = vecmax({} * (time ge arrived))",
-                    distance
-                )
-                .unwrap();
-            } else {
-                writeln!(
-                    out,
-                    "    let excursion = vecmax({} * (time ge base))",
-                    distance
-                )
-                .unwrap();
+                values.push(("arrived", deck::number(ARRIVED * self.vdd)));
             }
-            terms.push(format!(
-                "(excursion le {})",
-                deck::number(GLITCH * self.vdd)
-            ));
         }
-
-        // Swing of a pulse away from the old rail
         if self.counts_peak() {
-            writeln!(
-                out,
-                "    let peak = vecmax(abs({} - {}) * (time ge base))",
-                probe,
-                deck::number(self.rail(self.before))
-            )
-            .unwrap();
-            terms.push(format!(
-                "(peak ge {})",
-                deck::number((1.0 - SETTLED) * self.vdd)
-            ));
+            values.push(("old_rail", deck::number(self.rail(self.before))));
+            values.push(("peak", deck::number((1.0 - SETTLED) * self.vdd)));
         }
-
-        writeln!(out, "    let pass = {}", terms.join(" * ")).unwrap();
-        out
-    }
-
-    /// Echo lines of one run, named as `Run::read` expects.
-    pub fn deck_report(&self, quantity: &str) -> String {
-        let mut out = String::new();
-        for field in self.fields(quantity) {
-            let vector = match field.as_str() {
-                "initial" => "initial",
-                "final" => "tail",
-                "delay" => "delay",
-                "excursion" => "excursion",
-                "peak" => "peak",
-                "pass" => "pass",
-                _ => "try",
-            };
-            writeln!(
-                out,
-                "    echo \"value: p{{$&point}}_{{$label}}_{} = $&{}\"",
-                field, vector
-            )
-            .unwrap();
-        }
-        out.trim_end().to_string()
+        deck::fill(self.template(), &values)
     }
 }
 
@@ -661,14 +574,9 @@ fn output_threshold(header: &Header, edge: Edge, vdd: f64) -> f64 {
     }
 }
 
-/// Values for `compose`, each in parentheses, because ngspice reads a
-/// negative entry after another as a subtraction.
-fn list(values: &[f64]) -> String {
-    values
-        .iter()
-        .map(|value| format!("({})", deck::number(*value)))
-        .collect::<Vec<_>>()
-        .join(" ")
+/// One value of every point, as a `compose` list.
+fn column(points: &[Point], value: fn(&Point) -> f64) -> String {
+    deck::list(&points.iter().map(value).collect::<Vec<_>>())
 }
 
 fn level_before(vector: &Vector, pin: &str) -> Result<bool> {
@@ -753,7 +661,13 @@ pub struct Point {
     /// None for a pulse width, whose only slew is its pin's own.
     pub constrained_slew: Option<f64>,
     pub bracket: Bracket,
-    pub params: Vec<(&'static str, f64)>,
+    /// Full ramps in seconds of the related and the constrained edge, or
+    /// of the pulse's first and second edge.
+    pub first_ramp: f64,
+    pub second_ramp: f64,
+    /// Threshold crossing of the related edge, or the pulse's first edge,
+    /// in seconds.
+    pub edge_time: f64,
 }
 
 /// One constraint table and the ngspice job that searches it.
@@ -772,11 +686,6 @@ pub struct Search {
     pub points: Vec<Point>,
     /// Time in seconds at which the output's old level is read.
     pub base: f64,
-    /// Control lines that place the stop time and reference edge of a run
-    /// at `try`, and those that measure, decide and print it.
-    pub timing: String,
-    pub measure: String,
-    pub report: String,
     pub job: Job,
     /// Start levels and edges of the searched vector, for reports.
     pub side_state: String,
@@ -838,121 +747,26 @@ impl Search {
         header: &Header,
         spec: &Spec,
     ) -> Result<Search> {
-        let check = Check::of(arc.timing_type)?;
-        let storage = Storage::of(sequential);
-        let criterion = Criterion::new(check, storage, vector, bench.vdd)?;
-        let slews = &spec.grid.constraint_slew;
-        ensure!(!slews.is_empty(), "grid.constraint_slew is empty");
-        ensure!(spec.constraint.steps > 0, "constraint.steps is zero");
-        ensure!(
-            bench.subckt.ports.contains(&vector.output),
-            "{} is no port of {}",
-            vector.output,
-            bench.subckt.name
-        );
-        roles(sequential, check, edge, vector)?;
-        let threshold = output_threshold(header, criterion.output_edge(), bench.vdd);
-        let title = format!(
-            "{} {} {} of {} against {}",
-            bench.subckt.name,
-            arc.timing_type.liberty(),
-            edge.name(),
-            arc.pin,
-            arc.related_pin
-        );
-        let stimulus = Stimulus::new(&vector.preamble, &vector.start, bench.vdd)?;
-        let settle = deck::settle_time(header.default_max_transition * 1e-9);
-        let base = stimulus.ready(settle);
-
-        let measure = criterion.deck_lines(&vector.output, threshold);
-        let (quantity, points, timing, deck) = if check == Check::PulseWidth {
-            ensure!(
-                vector.constrained.is_none(),
-                "a pulse-width vector has no constrained pin"
-            );
-            ensure!(
-                vector.related == arc.pin,
-                "the pulse of {} is driven on {}",
-                arc.pin,
-                vector.related
-            );
-            pulse_deck(
-                &title, edge, vector, stimulus, settle, bench, header, spec, &criterion, &measure,
-                storage,
-            )?
-        } else {
-            let (pin, constrained_edge) = vector
-                .constrained
-                .clone()
-                .context("a constraint vector needs a constrained pin")?;
-            ensure!(
-                pin == arc.pin && vector.related == arc.related_pin,
-                "vector constrains {} against {}, the arc {} against {}",
-                pin,
-                vector.related,
-                arc.pin,
-                arc.related_pin
-            );
-            ensure!(
-                constrained_edge == edge,
-                "the {} table needs a {} edge on {}, the vector makes a {} edge",
-                edge.name(),
-                edge.name(),
-                pin,
-                constrained_edge.name()
-            );
-            // A latch's setup delay runs from the data edge, because the
-            // output follows data while the latch is open
-            let reference = if storage == Storage::Latch && check == Check::Setup {
-                "tcon"
-            } else {
-                "tclk"
-            };
-            constraint_deck(
-                &title,
-                check,
-                constrained_edge,
-                reference,
-                vector,
-                stimulus,
-                settle,
-                bench,
-                header,
-                spec,
-                &criterion,
-                &measure,
-            )?
-        };
-
-        let mut expect = Vec::new();
-        for index in 0..points.len() {
-            expect.extend(names(
-                &format!("p{}", index),
-                quantity,
-                spec.constraint.steps,
-                &criterion,
-            ));
-        }
+        let deck = SearchDeck::new(sequential, arc, edge, vector, bench, header, spec)?;
+        let points = deck.points(&spec.grid.constraint_slew)?;
+        let text = deck.text(&points)?;
         Ok(Search {
             side_state: crate::report::vector_text(vector),
-            storage,
+            storage: deck.storage,
             pin: arc.pin.clone(),
             related_pin: arc.related_pin.clone(),
             timing_type: arc.timing_type,
             edge,
-            criterion,
-            quantity,
-            steps: spec.constraint.steps,
-            points,
-            base,
-            timing,
-            measure,
-            report: criterion.deck_report(quantity),
+            criterion: deck.criterion,
+            quantity: deck.quantity(),
+            steps: deck.steps,
             job: Job {
-                label: title,
-                deck,
-                expect,
+                expect: deck.names(points.len()),
+                label: deck.title,
+                deck: text,
             },
+            points,
+            base: deck.base,
         })
     }
 
@@ -1007,264 +821,383 @@ impl Search {
     }
 }
 
-/// Setup, hold, recovery or removal deck over the whole slew grid.
-#[allow(clippy::too_many_arguments)]
-fn constraint_deck(
-    title: &str,
-    check: Check,
-    constrained_edge: Edge,
-    reference: &str,
-    vector: &Vector,
-    mut stimulus: Stimulus,
-    settle: f64,
-    bench: &Bench,
-    header: &Header,
-    spec: &Spec,
-    criterion: &Criterion,
-    measure: &str,
-) -> Result<(&'static str, Vec<Point>, String, String)> {
-    let (pin, _) = vector.constrained.clone().unwrap();
-    ensure!(
-        level_before(vector, &pin)? != constrained_edge.to_level(),
-        "{} is already {} before its {} edge",
-        pin,
-        u8::from(constrained_edge.to_level()),
-        constrained_edge.name()
-    );
-    ensure!(
-        level_before(vector, &vector.related)? != vector.related_edge.to_level(),
-        "{} is already {} before its {} edge",
-        vector.related,
-        u8::from(vector.related_edge.to_level()),
-        vector.related_edge.name()
-    );
-    let base = stimulus.ready(settle);
-    let sign = if check.leads() { "-" } else { "+" };
+// ---------------------------------------------------------------------------
+// Search decks
+// ---------------------------------------------------------------------------
 
-    // Both ends lie REACH beyond both full ramps, and the earliest ramp of
-    // either end starts at `base`
-    let slews = &spec.grid.constraint_slew;
-    let mut points = Vec::new();
-    let (mut related_ramps, mut constrained_ramps, mut related_times) =
-        (Vec::new(), Vec::new(), Vec::new());
-    for &related_slew in slews {
-        for &constrained_slew in slews {
-            let related_ramp = ramp(header, vector.related_edge, related_slew)?;
-            let constrained_ramp = ramp(header, constrained_edge, constrained_slew)?;
-            let reach = deck::femtoseconds(REACH + related_ramp + constrained_ramp);
-            related_ramps.push(related_ramp);
-            constrained_ramps.push(constrained_ramp);
-            let time = deck::femtoseconds(base + reach + constrained_ramp);
-            related_times.push(time);
-            points.push(Point {
-                related_slew,
-                constrained_slew: Some(constrained_slew),
-                bracket: Bracket {
-                    long: reach,
-                    short: -reach,
-                },
-                params: vec![
-                    ("rrel", related_ramp),
-                    ("rcon", constrained_ramp),
-                    ("tclk", time),
-                ],
-            });
-        }
-    }
-
-    stimulus.ramp(
-        &vector.related,
-        vector.related_edge,
-        &format!("tclk-{}*rrel", lead(header, vector.related_edge)),
-        "rrel",
-    )?;
-    stimulus.ramp(
-        &pin,
-        constrained_edge,
-        &format!("tclk{}offset-{}*rcon", sign, lead(header, constrained_edge)),
-        "rcon",
-    )?;
-
-    // Each run stops after the later ramp and the output window
-    let timing = format!(
-        "    let const.tcon = tclk {} try\n    let const.tref = {}\n    let const.tstop = window + ((tclk + rrel) + (tcon + rcon) + abs((tclk + rrel) - (tcon + rcon))) / 2",
-        sign, reference
-    );
-
-    let params = deck::params(&[
-        ("settle", settle),
-        ("cload", spec.grid.load_min * 1e-12),
-        ("rrel", related_ramps[0]),
-        ("rcon", constrained_ramps[0]),
-        ("tclk", related_times[0]),
-        ("offset", points[0].bracket.long),
-    ]);
-    let longs: Vec<f64> = points.iter().map(|point| point.bracket.long).collect();
-    let shorts: Vec<f64> = points.iter().map(|point| point.bracket.short).collect();
-    let text = deck::fill(
-        CONSTRAINT,
-        &[
-            ("title", title.to_string()),
-            ("header", bench.header()),
-            ("params", params),
-            ("stimulus", stimulus.sources()),
-            ("output", vector.output.clone()),
-            ("related_ramps", list(&related_ramps)),
-            ("constrained_ramps", list(&constrained_ramps)),
-            ("related_times", list(&related_times)),
-            ("long_ends", list(&longs)),
-            ("short_ends", list(&shorts)),
-            ("base", deck::number(base)),
-            ("window", deck::number(WINDOW)),
-            ("steps", spec.constraint.steps.to_string()),
-            ("points", points.len().to_string()),
-            ("timing", timing.clone()),
-            ("step", deck::number(STEP)),
-            ("tmax", deck::number(MAX_STEP)),
-            ("measure", measure.to_string()),
-            ("report", criterion.deck_report("offset")),
-        ],
-    )?;
-    Ok(("offset", points, timing, text))
+/// What one search deck is filled from, apart from its points.
+#[derive(Clone, Debug)]
+pub struct SearchDeck<'a> {
+    pub title: String,
+    pub bench: &'a Bench<'a>,
+    pub header: &'a Header,
+    pub vector: &'a Vector,
+    pub check: Check,
+    pub storage: Storage,
+    /// The constrained pin's edge, or the first edge of the pulse.
+    pub edge: Edge,
+    pub criterion: Criterion,
+    /// Preamble and start vector, before the measured edges are added.
+    pub stimulus: Stimulus,
+    pub settle: f64,
+    /// Time in seconds at which the output's old level is read.
+    pub base: f64,
+    /// Output load in farads.
+    pub load: f64,
+    pub steps: usize,
 }
 
-/// Pulse-width deck over the pin's own slews. The pulse source is written
-/// here rather than by `Stimulus`, because a pulse narrower than its ramps
-/// must be cut to a triangle that never reaches the far rail.
-#[allow(clippy::too_many_arguments)]
-fn pulse_deck(
-    title: &str,
-    first_edge: Edge,
-    vector: &Vector,
-    stimulus: Stimulus,
-    settle: f64,
-    bench: &Bench,
-    header: &Header,
-    spec: &Spec,
-    criterion: &Criterion,
-    measure: &str,
-    storage: Storage,
-) -> Result<(&'static str, Vec<Point>, String, String)> {
-    let pin = vector.related.clone();
-    ensure!(
-        level_before(vector, &pin)? != first_edge.to_level(),
-        "{} is already {} before its pulse",
-        pin,
-        u8::from(first_edge.to_level())
-    );
-    let second_edge = first_edge.opposite();
-    let base = stimulus.ready(settle);
+impl<'a> SearchDeck<'a> {
+    /// Checks `vector` against `arc` and its table `edge`, and gathers what
+    /// the deck needs.
+    pub fn new(
+        sequential: &Sequential,
+        arc: &Arc,
+        edge: Edge,
+        vector: &'a Vector,
+        bench: &'a Bench<'a>,
+        header: &'a Header,
+        spec: &Spec,
+    ) -> Result<SearchDeck<'a>> {
+        let check = Check::of(arc.timing_type)?;
+        let storage = Storage::of(sequential);
+        let criterion = Criterion::new(check, storage, vector, bench.vdd)?;
+        ensure!(
+            !spec.grid.constraint_slew.is_empty(),
+            "grid.constraint_slew is empty"
+        );
+        ensure!(spec.constraint.steps > 0, "constraint.steps is zero");
+        ensure!(
+            bench.subckt.ports.contains(&vector.output),
+            "{} is no port of {}",
+            vector.output,
+            bench.subckt.name
+        );
+        roles(sequential, check, edge, vector)?;
+        let title = format!(
+            "{} {} {} of {} against {}",
+            bench.subckt.name,
+            arc.timing_type.liberty(),
+            edge.name(),
+            arc.pin,
+            arc.related_pin
+        );
+        let stimulus = Stimulus::new(&vector.preamble, &vector.start, bench.vdd)?;
+        let settle = deck::settle_time(header.default_max_transition * 1e-9);
+        let base = stimulus.ready(settle);
 
-    let slews = &spec.grid.constraint_slew;
-    let mut points = Vec::new();
-    let (mut first_ramps, mut second_ramps, mut edge_times) = (Vec::new(), Vec::new(), Vec::new());
-    for &slew in slews {
-        let first_ramp = ramp(header, first_edge, slew)?;
-        let second_ramp = ramp(header, second_edge, slew)?;
-        first_ramps.push(first_ramp);
-        second_ramps.push(second_ramp);
-        let time = deck::femtoseconds(base + first_ramp);
-        edge_times.push(time);
-        let long = deck::femtoseconds(REACH + first_ramp + second_ramp);
-        points.push(Point {
-            related_slew: slew,
-            constrained_slew: None,
-            bracket: Bracket { long, short: 0.0 },
-            params: vec![
-                ("ramp1", first_ramp),
-                ("ramp2", second_ramp),
-                ("tedge", time),
-            ],
-        });
+        if check == Check::PulseWidth {
+            ensure!(
+                vector.constrained.is_none(),
+                "a pulse-width vector has no constrained pin"
+            );
+            ensure!(
+                vector.related == arc.pin,
+                "the pulse of {} is driven on {}",
+                arc.pin,
+                vector.related
+            );
+            ensure!(
+                level_before(vector, &vector.related)? != edge.to_level(),
+                "{} is already {} before its pulse",
+                vector.related,
+                u8::from(edge.to_level())
+            );
+        } else {
+            let (pin, constrained_edge) = vector
+                .constrained
+                .clone()
+                .context("a constraint vector needs a constrained pin")?;
+            ensure!(
+                pin == arc.pin && vector.related == arc.related_pin,
+                "vector constrains {} against {}, the arc {} against {}",
+                pin,
+                vector.related,
+                arc.pin,
+                arc.related_pin
+            );
+            ensure!(
+                constrained_edge == edge,
+                "the {} table needs a {} edge on {}, the vector makes a {} edge",
+                edge.name(),
+                edge.name(),
+                pin,
+                constrained_edge.name()
+            );
+            for (pin, edge) in [(&pin, edge), (&vector.related, vector.related_edge)] {
+                ensure!(
+                    level_before(vector, pin)? != edge.to_level(),
+                    "{} is already {} before its {} edge",
+                    pin,
+                    u8::from(edge.to_level()),
+                    edge.name()
+                );
+            }
+        }
+
+        Ok(SearchDeck {
+            title,
+            bench,
+            header,
+            vector,
+            check,
+            storage,
+            edge,
+            criterion,
+            stimulus,
+            settle,
+            base,
+            load: spec.grid.load_min * 1e-12,
+            steps: spec.constraint.steps,
+        })
     }
 
-    // Sources: the pulse pin's preamble points, then its cut pulse
-    let volts = |level: bool| deck::number(if level { bench.vdd } else { 0.0 });
-    let rest = volts(!first_edge.to_level());
-    let crest = if first_edge.to_level() {
-        format!("{{crest*{}}}", deck::number(bench.vdd))
-    } else {
-        format!("{{(1-crest)*{}}}", deck::number(bench.vdd))
-    };
-    let pulse = [
-        format!("{{pulse_start}} {}", rest),
-        format!("{{pulse_start+crest*ramp1}} {}", crest),
-        format!(
-            "{{max(pulse_end-crest*ramp2, pulse_start+crest*ramp1+1e-15)}} {}",
-            crest
-        ),
-        format!("{{max(pulse_end, pulse_start+crest*ramp1+2e-15)}} {}", rest),
-    ]
-    .join(" ");
-    let opening = format!("V{} {} 0 PWL(", pin, pin);
-    let mut sources = String::new();
-    let mut found = false;
-    for line in stimulus.sources().lines() {
-        match line
-            .strip_prefix(&opening)
-            .and_then(|corners| corners.strip_suffix(')'))
-        {
-            Some(corners) => {
-                writeln!(sources, "{}{} {})", opening, corners, pulse).unwrap();
-                found = true;
-            }
-            None => writeln!(sources, "{}", line).unwrap(),
+    /// Name of the searched parameter, as the deck prints it.
+    pub fn quantity(&self) -> &'static str {
+        if self.check == Check::PulseWidth {
+            "width"
+        } else {
+            "offset"
         }
     }
-    ensure!(found, "no source of {} among the stimulus", pin);
 
-    // Each run stops after the second ramp and the output window. A gated
-    // clock is timed on its return, which answers the second edge.
-    let captures_late =
-        vector.output_edge.is_some_and(|edge| edge != first_edge) && storage == Storage::ClockGate;
-    let reference_time =
-        if vector.related_edge == first_edge && criterion.rule != Rule::Follow && !captures_late {
+    /// Every name that the deck prints over `points` points.
+    pub fn names(&self, points: usize) -> Vec<String> {
+        (0..points)
+            .flat_map(|index| {
+                names(
+                    &format!("p{}", index),
+                    self.quantity(),
+                    self.steps,
+                    &self.criterion,
+                )
+            })
+            .collect()
+    }
+
+    /// The table's points over `slews`: every pair of related and
+    /// constrained slew, or each slew of the pulse pin.
+    pub fn points(&self, slews: &[f64]) -> Result<Vec<Point>> {
+        let header = self.header;
+        let mut points = Vec::new();
+        if self.check == Check::PulseWidth {
+            for &slew in slews {
+                let first_ramp = ramp(header, self.edge, slew)?;
+                let second_ramp = ramp(header, self.edge.opposite(), slew)?;
+                let long = deck::femtoseconds(REACH + first_ramp + second_ramp);
+                points.push(Point {
+                    related_slew: slew,
+                    constrained_slew: None,
+                    bracket: Bracket { long, short: 0.0 },
+                    first_ramp,
+                    second_ramp,
+                    edge_time: deck::femtoseconds(self.base + first_ramp),
+                });
+            }
+            return Ok(points);
+        }
+
+        // Both ends lie REACH beyond both full ramps, and the earliest ramp
+        // of either end starts at `base`
+        for &related_slew in slews {
+            for &constrained_slew in slews {
+                let related_ramp = ramp(header, self.vector.related_edge, related_slew)?;
+                let constrained_ramp = ramp(header, self.edge, constrained_slew)?;
+                let reach = deck::femtoseconds(REACH + related_ramp + constrained_ramp);
+                points.push(Point {
+                    related_slew,
+                    constrained_slew: Some(constrained_slew),
+                    bracket: Bracket {
+                        long: reach,
+                        short: -reach,
+                    },
+                    first_ramp: related_ramp,
+                    second_ramp: constrained_ramp,
+                    edge_time: deck::femtoseconds(self.base + reach + constrained_ramp),
+                });
+            }
+        }
+        Ok(points)
+    }
+
+    /// Deck text that searches `points`.
+    pub fn text(&self, points: &[Point]) -> Result<String> {
+        ensure!(!points.is_empty(), "{}: no point to search", self.title);
+        let threshold = output_threshold(self.header, self.criterion.output_edge(), self.bench.vdd);
+        let measure =
+            self.criterion
+                .measurement(&self.vector.output, threshold, self.quantity())?;
+        let mut values = vec![
+            ("title", self.title.clone()),
+            ("header", self.bench.header()),
+            ("output", self.vector.output.clone()),
+            ("long_ends", column(points, |point| point.bracket.long)),
+            ("short_ends", column(points, |point| point.bracket.short)),
+            ("base", deck::number(self.base)),
+            ("window", deck::number(WINDOW)),
+            ("steps", self.steps.to_string()),
+            ("points", points.len().to_string()),
+            ("step", deck::number(STEP)),
+            ("tmax", deck::number(MAX_STEP)),
+            ("measure", measure),
+        ];
+        if self.check == Check::PulseWidth {
+            values.extend(self.pulse_values(points)?);
+            deck::fill(PULSE, &values)
+        } else {
+            values.extend(self.constraint_values(points)?);
+            deck::fill(CONSTRAINT, &values)
+        }
+    }
+
+    /// `.param` lines of the first point, which `alterparam` then moves.
+    fn first_params(&self, points: &[Point], names: [&str; 4]) -> String {
+        let first = &points[0];
+        deck::params(&[
+            ("settle", self.settle),
+            ("cload", self.load),
+            (names[0], first.first_ramp),
+            (names[1], first.second_ramp),
+            (names[2], first.edge_time),
+            (names[3], first.bracket.long),
+        ])
+    }
+
+    fn constraint_values(&self, points: &[Point]) -> Result<Vec<(&'static str, String)>> {
+        // The constrained edge leads the related one by the offset in a
+        // setup or recovery search and trails it in the others
+        let sign = if self.check.leads() { "-" } else { "+" };
+        let mut stimulus = self.stimulus.clone();
+        let related_edge = self.vector.related_edge;
+        stimulus.ramp(
+            &self.vector.related,
+            related_edge,
+            &format!(
+                "related_time-{}*related_ramp",
+                lead(self.header, related_edge)
+            ),
+            "related_ramp",
+        )?;
+        stimulus.ramp(
+            &self
+                .vector
+                .constrained
+                .as_ref()
+                .context("no constrained pin")?
+                .0,
+            self.edge,
+            &format!(
+                "related_time{}offset-{}*constrained_ramp",
+                sign,
+                lead(self.header, self.edge)
+            ),
+            "constrained_ramp",
+        )?;
+
+        // A latch's setup delay runs from the data edge, because the output
+        // follows data while the latch is open
+        let reference = if self.storage == Storage::Latch && self.check == Check::Setup {
+            "constrained_time"
+        } else {
+            "related_time"
+        };
+        let names = ["related_ramp", "constrained_ramp", "related_time", "offset"];
+        Ok(vec![
+            ("params", self.first_params(points, names)),
+            ("related_ramps", column(points, |point| point.first_ramp)),
+            (
+                "constrained_ramps",
+                column(points, |point| point.second_ramp),
+            ),
+            ("related_times", column(points, |point| point.edge_time)),
+            ("stimulus", stimulus.sources()),
+            ("sign", sign.to_string()),
+            ("reference", reference.to_string()),
+        ])
+    }
+
+    fn pulse_values(&self, points: &[Point]) -> Result<Vec<(&'static str, String)>> {
+        let second_tail = 1.0 - lead(self.header, self.edge.opposite());
+        let names = ["first_ramp", "second_ramp", "tedge", "width"];
+        Ok(vec![
+            ("params", self.first_params(points, names)),
+            ("first_ramps", column(points, |point| point.first_ramp)),
+            ("second_ramps", column(points, |point| point.second_ramp)),
+            ("edge_times", column(points, |point| point.edge_time)),
+            ("stimulus", self.pulse_sources()?),
+            ("first_lead", lead(self.header, self.edge).to_string()),
+            ("second_tail", second_tail.to_string()),
+            ("reference", self.pulse_reference().to_string()),
+        ])
+    }
+
+    /// Reference time of a pulse run. A gated clock is timed on its return,
+    /// which answers the second edge, and so is a capture that answers
+    /// only at the closing edge.
+    fn pulse_reference(&self) -> &'static str {
+        let captures_late = self
+            .vector
+            .output_edge
+            .is_some_and(|edge| edge != self.edge)
+            && self.storage == Storage::ClockGate;
+        if self.vector.related_edge == self.edge
+            && self.criterion.rule != Rule::Follow
+            && !captures_late
+        {
             "tedge"
         } else {
             "tedge + try"
+        }
+    }
+
+    /// Sources with the pulse pin's preamble points followed by its cut
+    /// pulse. The pulse is written here rather than by `Stimulus`, because
+    /// a pulse narrower than its ramps must be cut to a triangle that never
+    /// reaches the far rail.
+    fn pulse_sources(&self) -> Result<String> {
+        let pin = &self.vector.related;
+        let vdd = deck::number(self.bench.vdd);
+        let rest = deck::number(if self.edge.to_level() {
+            0.0
+        } else {
+            self.bench.vdd
+        });
+        let crest = if self.edge.to_level() {
+            format!("{{crest*{}}}", vdd)
+        } else {
+            format!("{{(1-crest)*{}}}", vdd)
         };
-    let timing = format!(
-        "    let const.tref = {}\n    let const.tstop = tedge + try + {} * ramp2 + window",
-        reference_time,
-        1.0 - lead(header, second_edge)
-    );
-    let params = deck::params(&[
-        ("settle", settle),
-        ("cload", spec.grid.load_min * 1e-12),
-        ("ramp1", first_ramps[0]),
-        ("ramp2", second_ramps[0]),
-        ("tedge", edge_times[0]),
-        ("width", points[0].bracket.long),
-    ]);
-    let longs: Vec<f64> = points.iter().map(|point| point.bracket.long).collect();
-    let shorts: Vec<f64> = points.iter().map(|point| point.bracket.short).collect();
-    let text = deck::fill(
-        PULSE,
-        &[
-            ("title", title.to_string()),
-            ("header", bench.header()),
-            ("params", params),
-            ("first_lead", lead(header, first_edge).to_string()),
-            ("second_tail", (1.0 - lead(header, second_edge)).to_string()),
-            ("stimulus", sources),
-            ("output", vector.output.clone()),
-            ("first_ramps", list(&first_ramps)),
-            ("second_ramps", list(&second_ramps)),
-            ("edge_times", list(&edge_times)),
-            ("long_ends", list(&longs)),
-            ("short_ends", list(&shorts)),
-            ("base", deck::number(base)),
-            ("window", deck::number(WINDOW)),
-            ("steps", spec.constraint.steps.to_string()),
-            ("points", points.len().to_string()),
-            ("timing", timing.clone()),
-            ("step", deck::number(STEP)),
-            ("tmax", deck::number(MAX_STEP)),
-            ("measure", measure.to_string()),
-            ("report", criterion.deck_report("width")),
-        ],
-    )?;
-    Ok(("width", points, timing, text))
+        let pulse = [
+            format!("{{pulse_start}} {}", rest),
+            format!("{{pulse_start+crest*first_ramp}} {}", crest),
+            format!(
+                "{{max(pulse_end-crest*second_ramp, pulse_start+crest*first_ramp+1e-15)}} {}",
+                crest
+            ),
+            format!(
+                "{{max(pulse_end, pulse_start+crest*first_ramp+2e-15)}} {}",
+                rest
+            ),
+        ]
+        .join(" ");
+        let opening = format!("V{} {} 0 PWL(", pin, pin);
+        let mut sources = String::new();
+        let mut found = false;
+        for line in self.stimulus.sources().lines() {
+            match line
+                .strip_prefix(&opening)
+                .and_then(|corners| corners.strip_suffix(')'))
+            {
+                Some(corners) => {
+                    writeln!(sources, "{}{} {})", opening, corners, pulse).unwrap();
+                    found = true;
+                }
+                None => writeln!(sources, "{}", line).unwrap(),
+            }
+        }
+        ensure!(found, "no source of {} among the stimulus", pin);
+        Ok(sources)
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -2668,11 +2601,11 @@ mod tests {
         for search in &found {
             grid_and_counts(search, &spec);
             let reference = match search.timing_type {
-                TimingType::SetupFalling => "let const.tref = tcon\n",
-                TimingType::HoldFalling => "let const.tref = tclk\n",
+                TimingType::SetupFalling => "let const.tref = constrained_time\n",
+                TimingType::HoldFalling => "let const.tref = related_time\n",
                 _ => "let const.tref = tedge\n",
             };
-            assert!(search.timing.contains(reference), "{}", search.timing);
+            assert!(search.job.deck.contains(reference), "{}", search.job.label);
         }
 
         // Against the wrong pin, or a flop's vectors on a latch
@@ -2704,11 +2637,11 @@ mod tests {
                 .find(|line| line.starts_with("VCLK CLK 0 PWL("))
                 .unwrap();
             if search.timing_type == TimingType::MinPulseWidth {
-                assert!(search.timing.contains("let const.tref = tedge + try\n"));
-                assert!(search.measure.contains("let peak = "));
+                assert!(search.job.deck.contains("let const.tref = tedge + try\n"));
+                assert!(search.job.deck.contains("let peak = "));
             } else {
                 assert!(clock.ends_with(" 1.8e0)"), "{}", clock);
-                assert!(search.timing.contains("let const.tref = tclk\n"));
+                assert!(search.job.deck.contains("let const.tref = related_time\n"));
             }
         }
 
@@ -2818,72 +2751,26 @@ mod tests {
         (spec, subckt)
     }
 
-    const SPOT: &str = include_str!("../../tests/cases/constraints/spot.sp");
-
-    /// A deck that is not the bisection: the long end of one point, then
-    /// each of `tries`, printed as long and spot_0, spot_1 and so on.
-    fn spot_job(search: &Search, point: usize, tries: &[f64]) -> Job {
-        let netlist = search
-            .job
-            .deck
-            .split_once('\n')
-            .unwrap()
-            .1
-            .split("\n.control\n")
-            .next()
-            .unwrap();
-        let params = &search.points[point].params;
-        let mut state: Vec<&str> = params.iter().map(|(name, _)| *name).collect();
-        state.extend(["tcon", "tref", "tstop", "try", "reference"]);
-        let state: String = state
+    /// The product deck with no bisection steps, over copies of one point
+    /// whose short end is each of `tries`. Each copy runs the long end,
+    /// which sets its reference, and then its try.
+    fn spot_job(deck: &SearchDeck, point: &Point, tries: &[f64]) -> Job {
+        let mut deck = deck.clone();
+        deck.steps = 0;
+        let points: Vec<Point> = tries
             .iter()
-            .map(|name| format!("let {} = 0\n", name))
-            .collect();
-        let point_params: String = params
-            .iter()
-            .map(|(name, value)| {
-                format!(
-                    "let const.{0} = {1}\nalterparam {0} = {1}\n",
-                    name,
-                    deck::number(*value)
-                )
+            .map(|&short| Point {
+                bracket: Bracket {
+                    long: point.bracket.long,
+                    short,
+                },
+                ..point.clone()
             })
             .collect();
-        let mut all = vec![search.points[point].bracket.long];
-        all.extend_from_slice(tries);
-        let deck = deck::fill(
-            SPOT,
-            &[
-                ("title", search.job.label.clone()),
-                ("netlist", netlist.to_string()),
-                ("base", deck::number(search.base)),
-                ("window", deck::number(WINDOW)),
-                ("state", state),
-                ("point", point.to_string()),
-                ("point_params", point_params),
-                ("tries", list(&all)),
-                ("spots", tries.len().to_string()),
-                ("quantity", search.quantity.to_string()),
-                ("timing", search.timing.clone()),
-                ("step", deck::number(STEP)),
-                ("tmax", deck::number(MAX_STEP)),
-                ("measure", search.measure.clone()),
-                ("report", search.report.clone()),
-            ],
-        )
-        .unwrap();
-        let mut expect = Vec::new();
-        let labels = std::iter::once("long".to_string())
-            .chain((0..tries.len()).map(|index| format!("spot_{}", index)));
-        for label in labels {
-            for field in search.criterion.fields(search.quantity) {
-                expect.push(format!("p{}_{}_{}", point, label, field));
-            }
-        }
         Job {
-            label: format!("spot check of {}", search.job.label),
-            deck,
-            expect,
+            label: format!("spot check of {}", deck.title),
+            deck: deck.text(&points).unwrap(),
+            expect: deck.names(points.len()),
         }
     }
 
@@ -2924,7 +2811,7 @@ mod tests {
         spec.grid.constraint_slew.truncate(1);
         let header = header();
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
-        let searches: Vec<Search> = picked
+        let decks: Vec<SearchDeck> = picked
             .iter()
             .map(|(index, edge)| {
                 let arc = &arcs[*index];
@@ -2934,7 +2821,23 @@ mod tests {
                     .find(|(table, _)| table == edge)
                     .unwrap()
                     .1[0];
-                Search::new(sequential, arc, *edge, vector, &bench, &header, &spec).unwrap()
+                SearchDeck::new(sequential, arc, *edge, vector, &bench, &header, &spec).unwrap()
+            })
+            .collect();
+        let searches: Vec<Search> = picked
+            .iter()
+            .zip(&decks)
+            .map(|((index, edge), deck)| {
+                Search::new(
+                    sequential,
+                    &arcs[*index],
+                    *edge,
+                    deck.vector,
+                    &bench,
+                    &header,
+                    &spec,
+                )
+                .unwrap()
             })
             .collect();
         let folder = tempfile::tempdir().unwrap();
@@ -2962,7 +2865,7 @@ mod tests {
                 );
                 let mut tries = vec![answer.value, short];
                 tries.extend(more(index, answer));
-                spot_job(search, 0, &tries)
+                spot_job(&decks[index], &search.points[0], &tries)
             })
             .collect();
         let results = pool.run(spots);
@@ -2970,17 +2873,22 @@ mod tests {
         for ((search, answer), result) in searches.into_iter().zip(answers).zip(results) {
             let values = result.unwrap();
             let criterion = &search.criterion;
-            let long = Run::read(&values, "p0_long", search.quantity, criterion).unwrap();
-            let reference = long.delay;
             let mut runs = Vec::new();
             for spot in 0.. {
-                let label = format!("p0_spot_{}", spot);
+                let label = format!("p{}_short", spot);
                 if !values.contains_key(&format!("{}_pass", label)) {
                     break;
                 }
+                let long = format!("p{}_long", spot);
+                let long = Run::read(&values, &long, search.quantity, criterion).unwrap();
+                assert!(
+                    long.pass,
+                    "{} {}: the long end fails",
+                    search.job.label, label
+                );
                 let run = Run::read(&values, &label, search.quantity, criterion).unwrap();
                 criterion.started(&run).unwrap();
-                let pass = criterion.passes(&run, reference).unwrap();
+                let pass = criterion.passes(&run, long.delay).unwrap();
                 assert_eq!(
                     pass, run.pass,
                     "{} {}: deck and criterion differ",
@@ -3044,7 +2952,14 @@ mod tests {
         // Setup delay runs from D: the long run gives the transparent
         // delay, and the short run keeps the old value
         let (search, setup, runs) = &found[0];
-        assert_eq!(search.timing.matches("let const.tref = tcon").count(), 1);
+        assert_eq!(
+            search
+                .job
+                .deck
+                .matches("let const.tref = constrained_time")
+                .count(),
+            1
+        );
         let transparent = setup.reference.unwrap();
         assert!(transparent > 0.0 && transparent < search.points[0].bracket.long);
         assert!(runs[1].last.abs() <= SETTLED * VDD, "{:?}", runs[1]);

@@ -1,0 +1,35 @@
+* ---------------------------------------------------------------------------
+* clean_edge.sp   output edge within the push-out, then no glitch
+* ---------------------------------------------------------------------------
+    meas tran initial find v({{output}}) at=$&base
+    let tail = v({{output}})[length(time) - 1]
+
+    * Delay to the last crossing towards the final rail, or to the stop
+    * time when the output never crossed, so that no measurement can fail
+    let crossed = vecmax((v({{output}}) {{toward}} {{level}}) * (time ge base))
+    if crossed gt 0
+      meas tran arrival when v({{output}})={{level}} {{direction}}=last from=$&base
+    else
+      let arrival = tstop
+    end
+    let delay = arrival - tref
+    if run lt 0
+      let const.reference = delay
+    end
+
+    * Excursion from the rail once the edge has arrived, so that the
+    * edge's own tail is not taken for a glitch
+    let near = (abs(v({{output}}) - {{rail}}) le {{arrived}}) * (time ge base)
+    let arrived = time[length(time) - 1]
+    if vecmax(near) gt 0
+      let arrived = vecmin(time + 1 - near)
+    end
+    let excursion = vecmax(abs(v({{output}}) - {{rail}}) * (time ge arrived))
+
+    let pass = (abs(tail - {{rail}}) le {{band}}) * (delay le {{push_out}} * reference) * (excursion le {{glitch}})
+    echo "value: p{$&point}_{$label}_{{quantity}} = $&try"
+    echo "value: p{$&point}_{$label}_initial = $&initial"
+    echo "value: p{$&point}_{$label}_final = $&tail"
+    echo "value: p{$&point}_{$label}_delay = $&delay"
+    echo "value: p{$&point}_{$label}_excursion = $&excursion"
+    echo "value: p{$&point}_{$label}_pass = $&pass"
