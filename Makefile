@@ -8,9 +8,29 @@ CARGO   ?= cargo
 JOBS    ?=
 JOBFLAG := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: build characterise sample test unit pending release-plain-tt release-extracted-tt release-qcrit clean
+# ---------------------------------------------------------------------------
+# Toolchain and kit
+# ---------------------------------------------------------------------------
 
-build:
+# A login with no Rust set-up of its own uses the machine's under /root
+ifeq ($(origin RUSTUP_HOME)$(wildcard $(HOME)/.rustup),undefined)
+export RUSTUP_HOME := /root/.rustup
+endif
+ifeq ($(origin CARGO_HOME)$(wildcard $(HOME)/.cargo),undefined)
+export CARGO_HOME  := $(CURDIR)/.cargo-home
+endif
+ifeq ($(shell command -v $(CARGO)),)
+export PATH        := /root/.cargo/bin:$(PATH)
+endif
+export PDK_ROOT    ?= /opt/pdk
+
+.PHONY: setup build characterise sample test unit pending release-plain-tt release-extracted-tt release-qcrit clean
+
+# Missing Debian packages are installed; missing tools or kit stop the run
+setup:
+	@scripts/setup
+
+build: setup
 	$(CARGO) build --release --locked
 
 # Main job: characterise the sample library, plain and extracted, into build/
@@ -30,7 +50,7 @@ sample: characterise
 	cp build/hd_sample/offgrid.md reports/hd_sample_offgrid.md
 	cp build/hd_sample_extracted/offgrid.md reports/hd_sample_extracted_offgrid.md
 
-unit:
+unit: setup
 	$(CARGO) fmt --check
 	$(CARGO) test --release --locked
 
