@@ -235,6 +235,11 @@ mod tests {
         // corners 5 (0.3, 0.05), 9 (0.7, 0.05), 8 (0.3, 0.15), 15 (0.7, 0.15)
         // 0.25*0.25*5 + 0.75*0.25*9 + 0.25*0.75*8 + 0.75*0.75*15 = 11.9375
         assert_near(grid().lookup(0.6, 0.125), 11.9375);
+
+        // Equal fractions weigh 8 and 9 alike, so a mixed-up pair of corners
+        // is caught only with dx and dy apart. dx = 0.25, dy = 0.75:
+        // 0.75*0.25*5 + 0.25*0.25*9 + 0.75*0.75*8 + 0.25*0.75*15 = 8.8125
+        assert_near(grid().lookup(0.4, 0.125), 8.8125);
     }
 
     #[test]

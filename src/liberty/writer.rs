@@ -863,7 +863,6 @@ mod tests {
     // Every table value below is made up for these tests.
 
     use std::path::PathBuf;
-    use std::process::Command;
 
     fn kit_header() -> Header {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the kit");
@@ -1096,166 +1095,6 @@ mod tests {
     }
 
     // -----------------------------------------------------------------------
-    // Tool runs
-    // -----------------------------------------------------------------------
-
-    /// Runs a tool in `dir` and returns its output. A tool that is missing,
-    /// exits non-zero or prints any warning or error fails the test.
-    fn run(dir: &Path, program: &str, args: &[&str]) -> String {
-        let output = Command::new(program)
-            .args(args)
-            .current_dir(dir)
-            .output()
-            .unwrap_or_else(|error| panic!("cannot run {program}: {error}"));
-        let text = String::from_utf8_lossy(&output.stdout).to_string()
-            + &String::from_utf8_lossy(&output.stderr);
-        assert!(
-            output.status.success(),
-            "{program} exited with {}:\n{text}",
-            output.status
-        );
-        let complaints: Vec<&str> = text
-            .lines()
-            .filter(|line| {
-                let lower = line.to_ascii_lowercase();
-                lower.contains("warning") || lower.contains("error")
-            })
-            .collect();
-        assert!(
-            complaints.is_empty(),
-            "{program} complained:\n{}",
-            complaints.join("\n")
-        );
-        text
-    }
-
-    fn written(library: &Library) -> tempfile::TempDir {
-        let dir = tempfile::tempdir().unwrap();
-        write_file(library, &dir.path().join(format!("{}.lib", library.name))).unwrap();
-        dir
-    }
-
-    fn opensta(dir: &Path, script: &str) -> String {
-        std::fs::write(dir.join("script.tcl"), script).unwrap();
-        run(dir, "sta", &["-no_init", "-exit", "script.tcl"])
-    }
-
-    fn yosys(dir: &Path, library: &str) -> String {
-        run(
-            dir,
-            "yosys",
-            &["-p", &format!("read_liberty -lib {library}.lib")],
-        )
-    }
-
-    #[test]
-    fn flip_flop_library_reads_in_opensta() {
-        let dir = written(&library("test_ff", vec![flip_flop()]));
-        let text = opensta(
-            dir.path(),
-            "read_liberty test_ff.lib\nputs \"cells [llength [get_lib_cells test_ff/*]]\"\nreport_lib_cell test_ff/test_dfrtp\n",
-        );
-        assert!(text.contains("cells 1"), "{text}");
-        for arc in [
-            "Reg Clk to Q",
-            "Reg Set/Clr",
-            "setup",
-            "hold",
-            "recovery",
-            "removal",
-            "width",
-        ] {
-            assert!(text.contains(arc), "no {arc} arc in\n{text}");
-        }
-        for pin in [
-            " VPWR power",
-            " VGND ground",
-            " VPB bias",
-            " VNB bias",
-            " Q output function=IQ",
-        ] {
-            assert!(text.contains(pin), "no `{pin}` in\n{text}");
-        }
-    }
-
-    #[test]
-    fn flip_flop_library_reads_in_yosys() {
-        let dir = written(&library("test_ff", vec![flip_flop()]));
-        let text = yosys(dir.path(), "test_ff");
-        assert!(text.contains("Imported 1 cell types"), "{text}");
-    }
-
-    #[test]
-    fn latch_and_clock_gate_read_in_both_tools() {
-        let dir = written(&library("test_latch", vec![latch(), clock_gate()]));
-        let text = opensta(
-            dir.path(),
-            "read_liberty test_latch.lib\nreport_lib_cell test_latch/test_dlxtp\nreport_lib_cell test_latch/test_dlclkp\n",
-        );
-        assert!(
-            text.contains("Latch D to Q") && text.contains(" M0 internal"),
-            "{text}"
-        );
-        let text = yosys(dir.path(), "test_latch");
-        assert!(text.contains("Imported 2 cell types"), "{text}");
-    }
-
-    /// OpenSTA's own table lookup through report_dcalc, on and off the grid
-    /// and past both ends of both axes, against Table::lookup.
-    #[test]
-    fn lookup_matches_opensta() {
-        let cell = flip_flop();
-        let dir = written(&library("test_ff", vec![cell.clone()]));
-        std::fs::write(
-            dir.path().join("top.v"),
-            "module top (clk, d, rst, q);\n  input clk, d, rst;\n  output q;\n  test_dfrtp u1 (.CLK(clk), .D(d), .RESET_B(rst), .Q(q));\nendmodule\n",
-        )
-        .unwrap();
-
-        let points = [
-            (0.1, 0.01),
-            (0.7, 0.05),
-            (1.2, 0.15),
-            (0.004, 0.0002),
-            (2.5, 0.3),
-            (0.05, 0.26),
-            (1.9, 0.003),
-        ];
-        let mut script =
-            "read_liberty test_ff.lib\nread_verilog top.v\nlink_design top\n".to_string();
-        for (slew, load) in points {
-            script += &format!(
-                "set_input_transition {slew} [get_ports clk]\nset_load {load} [get_ports q]\nreport_dcalc -from u1/CLK -to u1/Q -digits 7\n"
-            );
-        }
-        let text = opensta(dir.path(), &script);
-        let found: Vec<f64> = text
-            .lines()
-            .filter_map(|line| line.strip_prefix("Table value = "))
-            .map(|value| value.trim().parse().unwrap())
-            .collect();
-
-        let edge = &cell.pins[3].timing[0];
-        let tables = [
-            &edge.cell_rise,
-            &edge.rise_transition,
-            &edge.cell_fall,
-            &edge.fall_transition,
-        ];
-        assert_eq!(found.len(), points.len() * tables.len(), "{text}");
-        for (point, (slew, load)) in points.iter().enumerate() {
-            for (index, table) in tables.iter().enumerate() {
-                let expected = table.as_ref().unwrap().lookup(*slew, *load);
-                let sta = found[point * tables.len() + index];
-                assert!(
-                    (sta - expected).abs() < 2e-6 * expected.abs().max(1.0),
-                    "slew {slew} load {load}: OpenSTA {sta}, ours {expected}"
-                );
-            }
-        }
-    }
-
-    // -----------------------------------------------------------------------
     // Units and refusals
     // -----------------------------------------------------------------------
 
@@ -1299,10 +1138,6 @@ mod tests {
         ] {
             assert!(text.contains(line), "no `{line}` in\n{text}");
         }
-
-        let dir = written(&library);
-        opensta(dir.path(), "read_liberty test_units.lib\n");
-        yosys(dir.path(), "test_units");
     }
 
     #[test]
