@@ -186,7 +186,7 @@ netlists at tt_025C_1v80). The run report is
    * - Figure
      - Value
      - Run
-   * - sign-off verdict, both planted faults caught
+   * - sign-off verdict, all four planted faults caught
      - SIGNOFF PASS
      - ``signoff run signoff/hd_sample_plain.toml``
    * - kit median error, delays and slews (limit 25%)

@@ -9,10 +9,10 @@ sunode design review
 1. Findings
 ===========
 
-The review of the plan found the faults below. Each row gives the case that
-fails, its severity, the change made to the design, and the test or run that
-covers it now. A row whose cover arrives with a later part of the release says
-so, and the part is listed in ``signoff/pending``.
+The design review found the faults below. Each row gives the case that fails,
+its severity, the change made to the design, and the test or run that covers
+it now. A row whose cover arrives with a later part of the release says so,
+and the part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -146,14 +146,14 @@ so, and the part is listed in ``signoff/pending``.
 2. Review of the recognition changes
 =====================================
 
-A separate review with no part in the design read three changes to the plan:
-every table carries all side states that sensitise it and the slowest delay or
-largest constraint among them is written; the depth-first search that breaks
-feedback edges starts from the DCCC nearest the inputs; and switch-level
-evaluation runs component by component in level order to a fixed point. The
-review ran ``sunode arcs`` on dfrtp_4, dfstp_2 and sdfxtp_1 and then on the
-68 flip-flops, latches and clock gates of the kit netlist. The table below
-gives the findings and what was done with each.
+A separate review with no part in the design read three changes to the
+recognition: every table carries all side states that sensitise it and the
+slowest delay or largest constraint among them is written; the depth-first
+search that breaks feedback edges starts from the DCCC nearest the inputs; and
+switch-level evaluation runs component by component in level order to a fixed
+point. The review ran ``sunode arcs`` on dfrtp_4, dfstp_2 and sdfxtp_1 and then
+on the 68 flip-flops, latches and clock gates of the kit netlist. The table
+below gives the findings and what was done with each.
 
 .. list-table::
    :header-rows: 1
@@ -246,10 +246,10 @@ gives the findings and what was done with each.
      - Not in the first release's cells (each has one output); named here
        only.
 
-3. Cases from the second review of the plan
-===========================================
+3. Cases from the second design review
+======================================
 
-A second review read the plan and raised the two cases below without
+A second review read the design and raised the two cases below without
 simulating them. Each was checked with the shortest run that shows it, at
 tt_025C_1v80.
 

@@ -1,6 +1,6 @@
 # sunode
 
-sunode characterises sequential standard cells from their transistor netlists. It reads a cell's SPICE subcircuit, builds the MOS graph and its direct-current-connected components (DCCC) as defined in Tuning Methods for Characterizing Complicated Functionality Circuits, section 2, finds the storage loops, pins and timing arcs by switch-level behaviour, proves every arc in ngspice and writes NLDM Liberty. The plan is kept in the team's architecture document; the review of it is in `doc/design_review.rst`.
+sunode characterises sequential standard cells from their transistor netlists. It reads a cell's SPICE subcircuit, builds the MOS graph and its direct-current-connected components (DCCC) as defined in Tuning Methods for Characterizing Complicated Functionality Circuits, section 2, finds the storage loops, pins and timing arcs by switch-level behaviour, proves every arc in ngspice and writes NLDM Liberty. The method and the measured figures are given in `doc/datasheet.rst`, and the findings of the design reviews, with the tests that cover them, in `doc/design_review.rst`.
 
 ## 1. Commands
 
@@ -11,7 +11,7 @@ make characterise
 make test
 ```
 
-The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (transparent-high latch) and __dlclkp_1 (integrated clock gate) on the kit's SPICE netlists at tt_025C_1v80. The other subcommands and targets are listed below.
+The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (transparent-high latch) and __dlclkp_1 (integrated clock gate) on the kit's SPICE netlists at tt_025C_1v80. The other subcommands and targets are listed below, the release targets with the worker counts of the runs in section 4.
 
 | Command                                              | Does                                                                                   |
 |------------------------------------------------------|----------------------------------------------------------------------------------------|
@@ -23,32 +23,41 @@ The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (tra
 | `sunode qcrit --spec SPEC [CELL ...] --check DIR`    | measures the critical charge of every storage net and compares it with the committed reports |
 | `make sample`                                        | refreshes the committed Liberty samples in `lib/` and their run reports in `reports/`   |
 | `make release-plain-tt JOBS=6`                       | characterises the six release cells at tt and signs them off, outside CI               |
-| `make release-extracted-tt JOBS=6`                   | the same on sunode's own extraction of the six cells                                   |
-| `make release-qcrit JOBS=6`                          | writes the critical-charge reports of the six cells, plain and extracted               |
+| `make release-extracted-tt JOBS=3`                   | the same on sunode's own extraction of the six cells                                   |
+| `make release-qcrit JOBS=3`                          | writes the critical-charge reports of the six cells, plain and extracted               |
 
 `sunode --help` and `sunode SUBCOMMAND --help` give the options.
 
 ## 2. Tools
 
-The tools below must be on `PATH`. They come with the machine image and no registry serves them, so `.ci/run` stops with a message naming any that is missing.
+The tools below must be on `PATH`. They come with the machine image and no registry serves them, so the Makefile stops with a message naming any that is missing.
 
-| Tool      | Use                                                          |
-|-----------|--------------------------------------------------------------|
-| `ngspice` | every simulation (version 45 here)                           |
-| `sta`     | OpenSTA, which reads the written Liberty in the tests        |
-| `yosys`   | reads the written Liberty in the tests                       |
-| `magic`   | layout extraction (with the extracted netlists)              |
-| `signoff` | the project's sign-off                                       |
+| Tool      | Use                                                                    |
+|-----------|------------------------------------------------------------------------|
+| `ngspice` | every simulation (version 45 here)                                     |
+| `sta`     | OpenSTA, which reads the written Liberty in `signoff`'s liberty check  |
+| `yosys`   | reads the written Liberty in `signoff`'s liberty check                 |
+| `magic`   | layout extraction (with the extracted netlists)                        |
+| `signoff` | the project's sign-off                                                 |
 
-`signoff` is the sign-off tool that this project needs. `signoff run signoff/hd_sample_plain.toml` simulates the written Liberty again and judges it; only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The files under `signoff/*.limits.toml` are the specification's locked limits and are never edited.
+`signoff` is the sign-off tool that this project needs. `signoff run signoff/hd_sample_plain.toml` simulates the written Liberty again and judges it; only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The files under `signoff/*.limits.toml` are the specification's locked limits and are never edited. Its liberty check requires OpenSTA to read the written Liberty with no warning and Yosys to read it, so the unit tests do not run those tools again.
 
-The process kit is read where it lies, under `$PDK_ROOT/sky130A` (models from `libs.tech/combined`, cells from `libs.ref/sky130_fd_sc_hd`). The Rust toolchain is taken from `RUSTUP_HOME` (`/root/.rustup` on this machine); `.ci/run` keeps `CARGO_HOME` inside the clone and installs `make` and `rsync` from Debian's packages where they are missing.
+The process kit is read where it lies, under `$PDK_ROOT/sky130A` (models from `libs.tech/combined`, cells from `libs.ref/sky130_fd_sc_hd`). The Makefile finds the kit and the Rust toolchain where this machine keeps them, so that a login shell with no Rust set-up of its own (CI's empty `HOME`, for example) can build. A variable that is already set is left alone, and the others take the defaults below.
+
+| Variable      | Default                     | Used when                                 |
+|---------------|-----------------------------|-------------------------------------------|
+| `PDK_ROOT`    | `/opt/pdk`                  | unset                                     |
+| `RUSTUP_HOME` | `/root/.rustup`             | unset, and `$HOME/.rustup` does not exist |
+| `CARGO_HOME`  | `.cargo-home/` in the clone | unset, and `$HOME/.cargo` does not exist  |
+| `PATH`        | `/root/.cargo/bin` in front | `cargo` is not on `PATH`                  |
+
+Every target that builds or tests runs `scripts/setup` first. It installs `rsync` from Debian's packages where it is missing, and Debian's `cargo`, `rustc` and `rustfmt` where no `cargo` is found. Debian's Rust (1.85) is the nearest served package to the rustup toolchain, which no registry serves. That install has not been run here, because this machine has the rustup toolchain. The script stops with a message naming what is missing when `cargo` does not run, a tool above is not on `PATH` or `$PDK_ROOT/sky130A` does not exist. `.ci/run` installs only `make` where it is missing and leaves the rest to the Makefile.
 
 ## 3. Continuous integration
 
-`.ci/run` is the CI entry. It checks the tools, then calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
+`.ci/run` is the CI entry. It installs `make` where it is missing and calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of one timed run: `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `edada09` of this repository, with both samples, the off-grid gate, the critical-charge check and the four planted faults. The whole run took 36.2 minutes. Its last step, the sign-off of the extracted sample, stopped with SIGNOFF ERROR because a process left over from an earlier, stopped run had written into that clone's `build/signoff/hd_sample_extracted/`; run again in the same clone after that folder was removed, it ended SIGNOFF PASS in 8.5 s, and the plain sample's sign-off ended SIGNOFF PASS with its four faults caught.
+The table below gives the steps of one timed run: `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `edada09` of this repository, with both samples, the off-grid gate, the critical-charge check and the four planted faults. The whole run took 36.2 minutes. Its last step, the sign-off of the extracted sample, stopped with SIGNOFF ERROR because a process left over from an earlier, stopped run had written into that clone's `build/signoff/hd_sample_extracted/`; run again in the same clone after that folder was removed, it ended SIGNOFF PASS in 8.5 s, and the plain sample's sign-off ended SIGNOFF PASS with its four faults caught. The table's last row is the sum of the step rows, which are rounded to a tenth of a minute, and is not the time of the whole run.
 
 | Step                                                        | Minutes |
 |-------------------------------------------------------------|---------|
@@ -60,7 +69,7 @@ The table below gives the steps of one timed run: `taskset -c 0,1 bash .ci/run` 
 | critical charge of dfrtp_4 against `reports/qcrit/`         | 3.5     |
 | `signoff run signoff/hd_sample_plain.toml`, four faults     | 6.9     |
 | `signoff run signoff/hd_sample_extracted.toml`              | 0.2     |
-| total, with tool checks and downloads                       | 36.4    |
+| sum of the rows above                                       | 36.4    |
 
 The off-grid gate prints the worst error of each table type. The figures below are those of `sunode offgrid` on the two samples at commit `305010b` (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger.
 
