@@ -2741,6 +2741,51 @@ mod tests {
         assert!(search.read(&values).is_err());
     }
 
+    /// Known misses, each standing in signoff/pending. A listed case that
+    /// starts to pass must leave this list.
+    const LISTED_MISSES: [&str; 1] = ["flip-flop low clock pulse timed from its first edge"];
+
+    /// A rising-edge flip-flop answers a low clock pulse at its closing
+    /// edge, so the push-out of that pulse must be timed from the second
+    /// edge. It is timed from the first today, where the 10% push-out of a
+    /// delay that holds the whole pulse never binds.
+    #[test]
+    fn flip_flop_low_pulse_is_timed_from_its_closing_edge() {
+        let (spec, subckt) = sample();
+        let (_, _, cell) =
+            crate::logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
+                .unwrap();
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let header = header();
+        let arc = cell
+            .arcs
+            .iter()
+            .find(|arc| arc.timing_type == TimingType::MinPulseWidth && arc.pin == "CLK")
+            .unwrap();
+        let vectors = &arc
+            .tables
+            .iter()
+            .find(|(edge, _)| *edge == Edge::Fall)
+            .unwrap()
+            .1;
+        assert!(!vectors.is_empty());
+        let listed = LISTED_MISSES.contains(&"flip-flop low clock pulse timed from its first edge");
+        for vector in vectors {
+            let deck = SearchDeck::new(
+                &cell.sequential,
+                arc,
+                Edge::Fall,
+                vector,
+                &bench,
+                &header,
+                &spec,
+            )
+            .unwrap();
+            let from_closing_edge = deck.pulse_reference() == "tedge + try";
+            assert_eq!(from_closing_edge, !listed, "{}", deck.title);
+        }
+    }
+
     fn sample() -> (Spec, Subckt) {
         sample_cell("sky130_fd_sc_hd__dfrtp_4")
     }

@@ -51,7 +51,7 @@ The process kit is read where it lies, under `$PDK_ROOT/sky130A` (models from `l
 | `CARGO_HOME`  | `.cargo-home/` in the clone | unset, and `$HOME/.cargo` does not exist  |
 | `PATH`        | `/root/.cargo/bin` in front | `cargo` is not on `PATH`                  |
 
-Every target that builds or tests runs `scripts/setup` first. It installs `rsync` from Debian's packages where it is missing, and Debian's `cargo`, `rustc` and `rustfmt` where no `cargo` is found. Debian's Rust (1.85) is the nearest served package to the rustup toolchain, which no registry serves. That install has not been run here, because this machine has the rustup toolchain. The script stops with a message naming what is missing when `cargo` does not run, a tool above is not on `PATH` or `$PDK_ROOT/sky130A` does not exist. `.ci/run` installs only `make` where it is missing and leaves the rest to the Makefile.
+Every target that builds or tests runs `scripts/setup` first. It installs Debian's `cargo`, `rustc` and `rustfmt` where no `cargo` is found. Debian's Rust (1.85) is the nearest served package to the rustup toolchain, which no registry serves. That install has not been run here, because this machine has the rustup toolchain. The script stops with a message naming what is missing when `cargo` does not run, a tool above is not on `PATH` or `$PDK_ROOT/sky130A` does not exist. `.ci/run` installs only `make` where it is missing and leaves the rest to the Makefile.
 
 ## 3. Continuous integration
 
