@@ -27,22 +27,124 @@ pub struct LeftOut {
     pub why: String,
 }
 
+// ---------------------------------------------------------------------------
+// Report rows
+// ---------------------------------------------------------------------------
+
 /// Figures of one cell for the run report.
 #[derive(Clone, Debug, Default)]
 pub struct CellReport {
     pub name: String,
-    pub proofs: Vec<(String, String, bool)>,
+    pub proofs: Vec<ProofRow>,
     pub loads: Vec<f64>,
-    pub side_states: Vec<(String, String)>,
-    pub refinement: Vec<(String, usize, usize, String, String)>,
-    pub constraints: Vec<(String, String, String)>,
-    pub capacitance: Vec<(String, f64, f64)>,
+    pub side_states: Vec<SideStateRow>,
+    pub refinement: Vec<RefinementRow>,
+    pub constraints: Vec<ConstraintRow>,
+    pub capacitance: Vec<CapacitanceRow>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct ProofRow {
+    pub proof: String,
+    pub side_state: String,
+    pub proved: bool,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct SideStateRow {
+    pub table: String,
+    pub side_state: String,
+}
+
+/// Axis lengths of a finished table and its worst off-grid misses.
+#[derive(Clone, Debug, PartialEq)]
+pub struct RefinementRow {
+    pub table: String,
+    pub slews: usize,
+    pub loads: usize,
+    pub delay_worst: String,
+    pub slew_worst: String,
+}
+
+/// Constraint values in ps, row by row, of one side state or the worst.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConstraintRow {
+    pub constraint: String,
+    pub side_state: String,
+    pub values: String,
+}
+
+/// Input pin capacitance in pF.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CapacitanceRow {
+    pub pin: String,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+impl ProofRow {
+    fn cells(&self) -> Vec<String> {
+        vec![
+            self.proof.clone(),
+            self.side_state.clone(),
+            if self.proved {
+                "yes".into()
+            } else {
+                "no".into()
+            },
+        ]
+    }
+}
+
+impl SideStateRow {
+    fn cells(&self) -> Vec<String> {
+        vec![self.table.clone(), self.side_state.clone()]
+    }
+}
+
+impl RefinementRow {
+    fn cells(&self) -> Vec<String> {
+        vec![
+            self.table.clone(),
+            self.slews.to_string(),
+            self.loads.to_string(),
+            self.delay_worst.clone(),
+            self.slew_worst.clone(),
+        ]
+    }
+}
+
+impl ConstraintRow {
+    fn cells(&self) -> Vec<String> {
+        vec![
+            self.constraint.clone(),
+            self.side_state.clone(),
+            self.values.clone(),
+        ]
+    }
+}
+
+impl CapacitanceRow {
+    fn cells(&self) -> Vec<String> {
+        vec![
+            self.pin.clone(),
+            format!("{:.3}", self.rise * 1e3),
+            format!("{:.3}", self.fall * 1e3),
+        ]
+    }
+}
+
+/// Cell reports of one corner.
+#[derive(Clone, Debug)]
+pub struct CornerReport {
+    pub corner: String,
+    pub cells: Vec<CellReport>,
 }
 
 pub struct Outcome {
     pub liberty: Vec<PathBuf>,
     pub left_out: Vec<LeftOut>,
-    pub reports: Vec<(String, Vec<CellReport>)>,
+    pub reports: Vec<CornerReport>,
 }
 
 fn library_name(spec_path: &Path) -> String {
@@ -68,173 +170,6 @@ fn arc_label(cell: &str, arc: &Arc, edge: Edge) -> String {
         arc.timing_type.liberty(),
         edge.name()
     )
-}
-
-// ---------------------------------------------------------------------------
-// Delay arcs
-// ---------------------------------------------------------------------------
-
-/// Proves every side state of every delay table. A table keeps the states
-/// that proved; a table left with none is left out with what was seen.
-fn prove(
-    pool: &Pool,
-    bench: &Bench,
-    header: &Header,
-    spec: &Spec,
-    cell: &mut Cell,
-    report: &mut CellReport,
-    left_out: &mut Vec<LeftOut>,
-) -> Result<()> {
-    let slew = measure::middle(&spec.grid.slew)?;
-    let load = spec.grid.load_min * 32.0;
-    let mut jobs = Vec::new();
-    let mut places = Vec::new();
-    for (arc_index, arc) in cell.arcs.iter().enumerate() {
-        if !arc.timing_type.is_delay() {
-            continue;
-        }
-        for (table_index, (edge, vectors)) in arc.tables.iter().enumerate() {
-            for (vector_index, vector) in vectors.iter().enumerate() {
-                let label = format!(
-                    "{} proof {}",
-                    arc_label(&cell.name, arc, *edge),
-                    vector_index
-                );
-                jobs.push(measure::proof_job(
-                    bench, header, &label, vector, slew, load,
-                )?);
-                places.push((arc_index, table_index, vector_index, label));
-            }
-        }
-    }
-    let results = pool.run(jobs);
-    let mut failed: BTreeMap<(usize, usize), Vec<usize>> = BTreeMap::new();
-    for ((arc_index, table_index, vector_index, label), result) in places.into_iter().zip(results) {
-        let vector = &cell.arcs[arc_index].tables[table_index].1[vector_index];
-        let proof =
-            measure::read_proof(&result?, vector, bench.vdd).with_context(|| label.clone())?;
-        report
-            .proofs
-            .push((label.clone(), vector_text(vector), proof.proved));
-        if !proof.proved {
-            left_out.push(LeftOut {
-                cell: cell.name.clone(),
-                what: format!("{} ({})", label, vector_text(vector)),
-                why: format!("not proved: {}", proof),
-            });
-            failed
-                .entry((arc_index, table_index))
-                .or_default()
-                .push(vector_index);
-        }
-    }
-    for ((arc_index, table_index), vectors) in failed.into_iter().rev() {
-        let table = &mut cell.arcs[arc_index].tables[table_index].1;
-        for vector_index in vectors.into_iter().rev() {
-            table.remove(vector_index);
-        }
-    }
-    for arc in cell.arcs.iter_mut() {
-        arc.tables.retain(|(_, vectors)| !vectors.is_empty());
-    }
-    cell.arcs.retain(|arc| !arc.tables.is_empty());
-    Ok(())
-}
-
-/// Picks the slowest side state of each delay table by one run at the
-/// middle of the grid.
-fn slowest(
-    pool: &Pool,
-    bench: &Bench,
-    header: &Header,
-    spec: &Spec,
-    loads: &[f64],
-    cell: &Cell,
-    report: &mut CellReport,
-) -> Result<Vec<(usize, Edge, Vector)>> {
-    let point = measure::Point {
-        slew: measure::middle(&spec.grid.slew)?,
-        load: measure::middle(loads)?,
-    };
-    let mut chosen = Vec::new();
-    let mut probes = Vec::new();
-    for (arc_index, arc) in cell
-        .arcs
-        .iter()
-        .enumerate()
-        .filter(|(_, arc)| arc.timing_type.is_delay())
-    {
-        for (edge, vectors) in &arc.tables {
-            if vectors.len() == 1 {
-                chosen.push((arc_index, *edge, vectors[0].clone()));
-                continue;
-            }
-            let label = arc_label(&cell.name, arc, *edge);
-            let jobs = vectors
-                .iter()
-                .enumerate()
-                .map(|(index, vector)| {
-                    measure::sweep_job(
-                        bench,
-                        header,
-                        &format!("{} side state {}", label, index),
-                        vector,
-                        &[point],
-                        measure::Sweep::Table,
-                    )
-                })
-                .collect::<Result<Vec<_>>>()?;
-            probes.push((arc_index, *edge, label, jobs));
-        }
-    }
-    let all: Vec<_> = probes.iter().flat_map(|(.., jobs)| jobs.clone()).collect();
-    let mut results = pool.run(all).into_iter();
-    for (arc_index, edge, label, jobs) in probes {
-        let vectors = &cell.arcs[arc_index]
-            .tables
-            .iter()
-            .find(|(found, _)| *found == edge)
-            .expect("table")
-            .1;
-        let mut delays = Vec::new();
-        for (vector, _) in vectors.iter().zip(&jobs) {
-            let values = results
-                .next()
-                .context("the pool returned too few results")??;
-            let measured =
-                measure::read_sweep(&values, vector, &[point], bench.vdd, measure::Sweep::Table)
-                    .with_context(|| label.clone())?;
-            delays.push(measured[0].delay);
-        }
-        let index = slowest_index(&delays).context("no side state")?;
-        report.side_states.push((
-            label,
-            format!(
-                "{} of {} ({:.1} ps at {:.3} ns, {:.4} pF)",
-                vector_text(&vectors[index]),
-                vectors.len(),
-                delays[index] * 1e3,
-                point.slew,
-                point.load
-            ),
-        ));
-        chosen.push((arc_index, edge, vectors[index].clone()));
-    }
-    Ok(chosen)
-}
-
-/// Index of the largest delay; the first of equal ones.
-pub fn slowest_index(delays: &[f64]) -> Option<usize> {
-    let mut best: Option<usize> = None;
-    for (index, delay) in delays.iter().enumerate() {
-        if !delay.is_finite() {
-            return None;
-        }
-        if best.is_none_or(|found| *delay > delays[found]) {
-            best = Some(index);
-        }
-    }
-    best
 }
 
 // ---------------------------------------------------------------------------
@@ -284,104 +219,123 @@ fn liberty_cell(
     measured: &Measured,
     max_transition: f64,
 ) -> Result<writer::Cell> {
-    let (power, ground) = rail_names(cell);
     let mut pins = Vec::new();
     for pin in cell
         .pins
         .iter()
         .filter(|pin| matches!(pin.role, PinRole::Input | PinRole::Output))
     {
-        let direction = if pin.role == PinRole::Input {
-            Direction::Input
-        } else {
-            Direction::Output
-        };
-        let mut out = writer::Pin::new(&pin.name, direction);
-        out.related_power_pin = power.clone();
-        out.related_ground_pin = ground.clone();
-        if pin.role == PinRole::Input {
-            let found = measured
-                .capacitance
-                .get(&pin.name)
-                .with_context(|| format!("no capacitance for {}", pin.name))?;
-            out.rise_capacitance = Some(found.rise);
-            out.fall_capacitance = Some(found.fall);
-            out.capacitance = Some(0.5 * (found.rise + found.fall));
-            out.clock = pin.function == Some(logic::InputFunction::Clock);
-            out.max_transition = Some(max_transition);
-        } else {
-            out.function = cell.functions.get(&pin.name).cloned();
-            out.max_capacitance = Some(measured.max_load);
-            out.max_transition = Some(max_transition);
-        }
-
-        // Clock-gate roles, and the gated clock as a function of the latch
-        if let Sequential::ClockGate {
-            clock,
-            enable,
-            output,
-        } = &cell.sequential
-        {
-            out.clock_gate = if pin.name == *clock {
-                Some(writer::ClockGatePin::Clock)
-            } else if pin.name == *enable {
-                Some(writer::ClockGatePin::Enable)
-            } else if pin.name == *output {
-                out.state_function = out.function.take();
-                Some(writer::ClockGatePin::Out)
-            } else {
-                None
-            };
-        }
-
-        for (arc_index, arc) in cell
-            .arcs
-            .iter()
-            .enumerate()
-            .filter(|(_, arc)| arc.pin == pin.name)
-        {
-            let mut timing = Timing::new(&arc.related_pin, arc.timing_type);
-            timing.timing_sense = arc.sense;
-            timing.when = arc.when.clone();
-            if arc.timing_type.is_delay() {
-                for (edge, _) in &arc.tables {
-                    let Some(tables) = measured.delay.get(&(arc_index, *edge)) else {
-                        continue;
-                    };
-                    match edge {
-                        Edge::Rise => {
-                            timing.cell_rise = Some(tables.delay.clone());
-                            timing.rise_transition = Some(tables.slew.clone());
-                        }
-                        Edge::Fall => {
-                            timing.cell_fall = Some(tables.delay.clone());
-                            timing.fall_transition = Some(tables.slew.clone());
-                        }
-                    }
-                }
-            } else {
-                for found in measured.constraints.iter().filter(|found| {
-                    found.pin == arc.pin
-                        && found.related_pin == arc.related_pin
-                        && found.timing_type == arc.timing_type
-                }) {
-                    let table = found.table()?;
-                    match found.edge {
-                        Edge::Rise => timing.rise_constraint = Some(table),
-                        Edge::Fall => timing.fall_constraint = Some(table),
-                    }
-                }
-            }
-            let empty = timing.cell_rise.is_none()
-                && timing.cell_fall.is_none()
-                && timing.rise_constraint.is_none()
-                && timing.fall_constraint.is_none();
-            if !empty {
-                out.timing.push(timing);
-            }
-        }
-        pins.push(out);
+        pins.push(liberty_pin(cell, pin, measured, max_transition)?);
     }
+    sequential_group(cell, area, pins)
+}
+
+fn liberty_pin(
+    cell: &Cell,
+    pin: &logic::Pin,
+    measured: &Measured,
+    max_transition: f64,
+) -> Result<writer::Pin> {
+    let (power, ground) = rail_names(cell);
+    let direction = if pin.role == PinRole::Input {
+        Direction::Input
+    } else {
+        Direction::Output
+    };
+    let mut out = writer::Pin::new(&pin.name, direction);
+    out.related_power_pin = power;
+    out.related_ground_pin = ground;
+    if pin.role == PinRole::Input {
+        let found = measured
+            .capacitance
+            .get(&pin.name)
+            .with_context(|| format!("no capacitance for {}", pin.name))?;
+        out.rise_capacitance = Some(found.rise);
+        out.fall_capacitance = Some(found.fall);
+        out.capacitance = Some(0.5 * (found.rise + found.fall));
+        out.clock = pin.function == Some(logic::InputFunction::Clock);
+        out.max_transition = Some(max_transition);
+    } else {
+        out.function = cell.functions.get(&pin.name).cloned();
+        out.max_capacitance = Some(measured.max_load);
+        out.max_transition = Some(max_transition);
+    }
+
+    // Clock-gate roles, and the gated clock as a function of the latch
+    if let Sequential::ClockGate {
+        clock,
+        enable,
+        output,
+    } = &cell.sequential
+    {
+        out.clock_gate = if pin.name == *clock {
+            Some(writer::ClockGatePin::Clock)
+        } else if pin.name == *enable {
+            Some(writer::ClockGatePin::Enable)
+        } else if pin.name == *output {
+            out.state_function = out.function.take();
+            Some(writer::ClockGatePin::Out)
+        } else {
+            None
+        };
+    }
+
+    for (arc_index, arc) in cell
+        .arcs
+        .iter()
+        .enumerate()
+        .filter(|(_, arc)| arc.pin == pin.name)
+    {
+        if let Some(timing) = arc_timing(arc_index, arc, measured)? {
+            out.timing.push(timing);
+        }
+    }
+    Ok(out)
+}
+
+/// Timing group of one arc, or none when no table of it was measured.
+fn arc_timing(arc_index: usize, arc: &Arc, measured: &Measured) -> Result<Option<Timing>> {
+    let mut timing = Timing::new(&arc.related_pin, arc.timing_type);
+    timing.timing_sense = arc.sense;
+    timing.when = arc.when.clone();
+    if arc.timing_type.is_delay() {
+        for (edge, _) in &arc.tables {
+            let Some(tables) = measured.delay.get(&(arc_index, *edge)) else {
+                continue;
+            };
+            match edge {
+                Edge::Rise => {
+                    timing.cell_rise = Some(tables.delay.clone());
+                    timing.rise_transition = Some(tables.slew.clone());
+                }
+                Edge::Fall => {
+                    timing.cell_fall = Some(tables.delay.clone());
+                    timing.fall_transition = Some(tables.slew.clone());
+                }
+            }
+        }
+    } else {
+        for found in measured.constraints.iter().filter(|found| {
+            found.pin == arc.pin
+                && found.related_pin == arc.related_pin
+                && found.timing_type == arc.timing_type
+        }) {
+            let table = found.table()?;
+            match found.edge {
+                Edge::Rise => timing.rise_constraint = Some(table),
+                Edge::Fall => timing.fall_constraint = Some(table),
+            }
+        }
+    }
+    let empty = timing.cell_rise.is_none()
+        && timing.cell_fall.is_none()
+        && timing.rise_constraint.is_none()
+        && timing.fall_constraint.is_none();
+    Ok((!empty).then_some(timing))
+}
+
+/// The written cell around its pins, with the state group of its storage.
+fn sequential_group(cell: &Cell, area: f64, mut pins: Vec<writer::Pin>) -> Result<writer::Cell> {
     if let Sequential::ClockGate { .. } = &cell.sequential {
         let mut node = writer::Pin::new("M0", Direction::Internal);
         node.internal_node = Some("M0".into());
@@ -443,6 +397,25 @@ fn liberty_cell(
 // One cell at one corner
 // ---------------------------------------------------------------------------
 
+/// What every stage of one cell at one corner works with.
+struct CellAtCorner<'a> {
+    spec: &'a Spec,
+    corner: &'a Corner,
+    header: &'a Header,
+    pool: &'a Pool,
+    name: &'a str,
+    subckt: &'a netlist::Subckt,
+    bench: Bench<'a>,
+}
+
+/// Tables on the slowest side state of each delay table, with the state
+/// and request that each was run from.
+struct DelayTables {
+    chosen: Vec<(usize, Edge, Vector)>,
+    requests: Vec<Request>,
+    tables: BTreeMap<(usize, Edge), measure::Tables>,
+}
+
 fn cell_at_corner(
     spec: &Spec,
     corner: &Corner,
@@ -456,127 +429,482 @@ fn cell_at_corner(
         logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
             .with_context(|| format!("recognising {}", name))?;
     let bench = Bench::new(spec, corner, &subckt)?;
+    let stages = CellAtCorner {
+        spec,
+        corner,
+        header,
+        pool,
+        name,
+        subckt: &subckt,
+        bench,
+    };
     let mut report = CellReport {
         name: name.to_string(),
         ..Default::default()
     };
 
-    eprintln!(
-        "sunode: {} at {}: proving {} delay tables",
-        name,
-        corner.name,
-        cell.arcs
+    stages.proof(&mut cell, &mut report, left_out)?;
+    let loads = stages.load_index(&cell)?;
+    report.loads = loads.clone();
+    let slowest = stages.slowest_tables(&cell, &loads, &mut report)?;
+    let delay = stages.other_side_states(&cell, slowest, &mut report)?;
+    let constraints = stages.constraints(&cell, &mut report)?;
+    let capacitance = stages.pin_capacitance(&cell, &mut report)?;
+    let written = stages.written_cell(&cell, &loads, delay, constraints, capacitance)?;
+    Ok((written, report))
+}
+
+impl CellAtCorner<'_> {
+    // -----------------------------------------------------------------------
+    // Proof
+    // -----------------------------------------------------------------------
+
+    fn proof(
+        &self,
+        cell: &mut Cell,
+        report: &mut CellReport,
+        left_out: &mut Vec<LeftOut>,
+    ) -> Result<()> {
+        eprintln!(
+            "sunode: {} at {}: proving {} delay tables",
+            self.name,
+            self.corner.name,
+            cell.arcs
+                .iter()
+                .filter(|arc| arc.timing_type.is_delay())
+                .map(|arc| arc.tables.len())
+                .sum::<usize>()
+        );
+        self.prove(cell, report, left_out)?;
+        if !cell.arcs.iter().any(|arc| arc.timing_type.is_delay()) {
+            bail!("{}: no delay arc was proved", self.name);
+        }
+        Ok(())
+    }
+
+    /// Proves every side state of every delay table. A table keeps the states
+    /// that proved; a table left with none is left out with what was seen.
+    fn prove(
+        &self,
+        cell: &mut Cell,
+        report: &mut CellReport,
+        left_out: &mut Vec<LeftOut>,
+    ) -> Result<()> {
+        let slew = measure::middle(&self.spec.grid.slew)?;
+        let load = self.spec.grid.load_min * 32.0;
+        let mut jobs = Vec::new();
+        let mut places = Vec::new();
+        for (arc_index, arc) in cell.arcs.iter().enumerate() {
+            if !arc.timing_type.is_delay() {
+                continue;
+            }
+            for (table_index, (edge, vectors)) in arc.tables.iter().enumerate() {
+                for (vector_index, vector) in vectors.iter().enumerate() {
+                    let label = format!(
+                        "{} proof {}",
+                        arc_label(&cell.name, arc, *edge),
+                        vector_index
+                    );
+                    jobs.push(measure::proof_job(
+                        &self.bench,
+                        self.header,
+                        &label,
+                        vector,
+                        slew,
+                        load,
+                    )?);
+                    places.push((arc_index, table_index, vector_index, label));
+                }
+            }
+        }
+        let results = self.pool.run(jobs);
+        let mut failed: BTreeMap<(usize, usize), Vec<usize>> = BTreeMap::new();
+        for ((arc_index, table_index, vector_index, label), result) in
+            places.into_iter().zip(results)
+        {
+            let vector = &cell.arcs[arc_index].tables[table_index].1[vector_index];
+            let proof = measure::read_proof(&result?, vector, self.bench.vdd)
+                .with_context(|| label.clone())?;
+            report.proofs.push(ProofRow {
+                proof: label.clone(),
+                side_state: vector_text(vector),
+                proved: proof.proved,
+            });
+            if !proof.proved {
+                left_out.push(LeftOut {
+                    cell: cell.name.clone(),
+                    what: format!("{} ({})", label, vector_text(vector)),
+                    why: format!("not proved: {}", proof),
+                });
+                failed
+                    .entry((arc_index, table_index))
+                    .or_default()
+                    .push(vector_index);
+            }
+        }
+        for ((arc_index, table_index), vectors) in failed.into_iter().rev() {
+            let table = &mut cell.arcs[arc_index].tables[table_index].1;
+            for vector_index in vectors.into_iter().rev() {
+                table.remove(vector_index);
+            }
+        }
+        for arc in cell.arcs.iter_mut() {
+            arc.tables.retain(|(_, vectors)| !vectors.is_empty());
+        }
+        cell.arcs.retain(|arc| !arc.tables.is_empty());
+        Ok(())
+    }
+
+    // -----------------------------------------------------------------------
+    // Load index
+    // -----------------------------------------------------------------------
+
+    /// Load index from the proved delay arcs.
+    fn load_index(&self, cell: &Cell) -> Result<Vec<f64>> {
+        let requests: Vec<Request> = cell
+            .arcs
             .iter()
             .filter(|arc| arc.timing_type.is_delay())
-            .map(|arc| arc.tables.len())
-            .sum::<usize>()
-    );
-    prove(pool, &bench, header, spec, &mut cell, &mut report, left_out)?;
-    if !cell.arcs.iter().any(|arc| arc.timing_type.is_delay()) {
-        bail!("{}: no delay arc was proved", name);
-    }
-
-    // Load index from the proved delay arcs
-    let requests: Vec<Request> = cell
-        .arcs
-        .iter()
-        .filter(|arc| arc.timing_type.is_delay())
-        .flat_map(|arc| {
-            arc.tables.iter().map(move |(edge, vectors)| Request {
-                label: arc_label(name, arc, *edge),
-                vector: vectors[0].clone(),
+            .flat_map(|arc| {
+                arc.tables.iter().map(move |(edge, vectors)| Request {
+                    label: arc_label(self.name, arc, *edge),
+                    vector: vectors[0].clone(),
+                })
             })
-        })
-        .collect();
-    eprintln!("sunode: {}: load pre-sweep", name);
-    let loads = measure::load_index(pool, &bench, header, &spec.grid, &requests)?;
-    report.loads = loads.clone();
-
-    // Tables on the slowest side state
-    let chosen = slowest(pool, &bench, header, spec, &loads, &cell, &mut report)?;
-    let requests: Vec<Request> = chosen
-        .iter()
-        .map(|(arc_index, edge, vector)| Request {
-            label: arc_label(name, &cell.arcs[*arc_index], *edge),
-            vector: vector.clone(),
-        })
-        .collect();
-    eprintln!("sunode: {}: {} delay and slew tables", name, requests.len());
-    let refined = measure::refined_tables(
-        pool,
-        &bench,
-        header,
-        &spec.grid,
-        &requests,
-        &spec.grid.slew,
-        &loads,
-    );
-    let mut delay = BTreeMap::new();
-    for ((arc_index, edge, _), (request, result)) in chosen.iter().zip(requests.iter().zip(refined))
-    {
-        let found = result.with_context(|| request.label.clone())?;
-        report.refinement.push((
-            request.label.clone(),
-            found.tables.delay.index_1.len(),
-            found.tables.delay.index_2.len(),
-            found.delay_worst.to_string(),
-            found.slew_worst.to_string(),
-        ));
-        delay.insert((*arc_index, *edge), found.tables);
+            .collect();
+        eprintln!("sunode: {}: load pre-sweep", self.name);
+        measure::load_index(
+            self.pool,
+            &self.bench,
+            self.header,
+            &self.spec.grid,
+            &requests,
+        )
     }
 
-    // Other side states on the final grids; each point keeps the largest
-    // delay and the largest slew
-    let mut others = Vec::new();
-    for ((arc_index, edge, chosen_vector), request) in chosen.iter().zip(&requests) {
-        let vectors = &cell.arcs[*arc_index]
-            .tables
+    // -----------------------------------------------------------------------
+    // Delay and slew tables
+    // -----------------------------------------------------------------------
+
+    /// Tables on the slowest side state of each delay table.
+    fn slowest_tables(
+        &self,
+        cell: &Cell,
+        loads: &[f64],
+        report: &mut CellReport,
+    ) -> Result<DelayTables> {
+        let chosen = self.slowest(loads, cell, report)?;
+        let requests: Vec<Request> = chosen
             .iter()
-            .find(|(found, _)| found == edge)
-            .expect("table")
-            .1;
-        let tables = &delay[&(*arc_index, *edge)];
-        let points = measure::grid_points(&tables.delay.index_1, &tables.delay.index_2);
-        for (index, vector) in vectors
+            .map(|(arc_index, edge, vector)| Request {
+                label: arc_label(self.name, &cell.arcs[*arc_index], *edge),
+                vector: vector.clone(),
+            })
+            .collect();
+        eprintln!(
+            "sunode: {}: {} delay and slew tables",
+            self.name,
+            requests.len()
+        );
+        let refined = measure::refined_tables(
+            self.pool,
+            &self.bench,
+            self.header,
+            &self.spec.grid,
+            &requests,
+            &self.spec.grid.slew,
+            loads,
+        );
+        let mut tables = BTreeMap::new();
+        for ((arc_index, edge, _), (request, result)) in
+            chosen.iter().zip(requests.iter().zip(refined))
+        {
+            let found = result.with_context(|| request.label.clone())?;
+            report.refinement.push(RefinementRow {
+                table: request.label.clone(),
+                slews: found.tables.delay.index_1.len(),
+                loads: found.tables.delay.index_2.len(),
+                delay_worst: found.delay_worst.to_string(),
+                slew_worst: found.slew_worst.to_string(),
+            });
+            tables.insert((*arc_index, *edge), found.tables);
+        }
+        Ok(DelayTables {
+            chosen,
+            requests,
+            tables,
+        })
+    }
+
+    /// Picks the slowest side state of each delay table by one run at the
+    /// middle of the grid.
+    fn slowest(
+        &self,
+        loads: &[f64],
+        cell: &Cell,
+        report: &mut CellReport,
+    ) -> Result<Vec<(usize, Edge, Vector)>> {
+        let point = measure::Point {
+            slew: measure::middle(&self.spec.grid.slew)?,
+            load: measure::middle(loads)?,
+        };
+        let mut chosen = Vec::new();
+        let mut probes = Vec::new();
+        for (arc_index, arc) in cell
+            .arcs
             .iter()
             .enumerate()
-            .filter(|(_, vector)| *vector != chosen_vector)
+            .filter(|(_, arc)| arc.timing_type.is_delay())
         {
-            let label = format!("{} side state {}", request.label, index);
-            let job = measure::sweep_job(
-                &bench,
-                header,
-                &label,
-                vector,
-                &points,
-                measure::Sweep::Table,
-            )?;
-            others.push((*arc_index, *edge, vector.clone(), points.clone(), job));
+            for (edge, vectors) in &arc.tables {
+                if vectors.len() == 1 {
+                    chosen.push((arc_index, *edge, vectors[0].clone()));
+                    continue;
+                }
+                let label = arc_label(&cell.name, arc, *edge);
+                let jobs = vectors
+                    .iter()
+                    .enumerate()
+                    .map(|(index, vector)| {
+                        measure::sweep_job(
+                            &self.bench,
+                            self.header,
+                            &format!("{} side state {}", label, index),
+                            vector,
+                            &[point],
+                            measure::Sweep::Table,
+                        )
+                    })
+                    .collect::<Result<Vec<_>>>()?;
+                probes.push((arc_index, *edge, label, jobs));
+            }
         }
+        let all: Vec<_> = probes.iter().flat_map(|(.., jobs)| jobs.clone()).collect();
+        let mut results = self.pool.run(all).into_iter();
+        for (arc_index, edge, label, jobs) in probes {
+            let vectors = &cell.arcs[arc_index]
+                .tables
+                .iter()
+                .find(|(found, _)| *found == edge)
+                .expect("table")
+                .1;
+            let mut delays = Vec::new();
+            for (vector, _) in vectors.iter().zip(&jobs) {
+                let values = results
+                    .next()
+                    .context("the pool returned too few results")??;
+                let measured = measure::read_sweep(
+                    &values,
+                    vector,
+                    &[point],
+                    self.bench.vdd,
+                    measure::Sweep::Table,
+                )
+                .with_context(|| label.clone())?;
+                delays.push(measured[0].delay);
+            }
+            let index = slowest_index(&delays).context("no side state")?;
+            report.side_states.push(SideStateRow {
+                table: label,
+                side_state: format!(
+                    "{} of {} ({:.1} ps at {:.3} ns, {:.4} pF)",
+                    vector_text(&vectors[index]),
+                    vectors.len(),
+                    delays[index] * 1e3,
+                    point.slew,
+                    point.load
+                ),
+            });
+            chosen.push((arc_index, edge, vectors[index].clone()));
+        }
+        Ok(chosen)
     }
-    let results = pool.run(others.iter().map(|other| other.4.clone()).collect());
-    let mut states: BTreeMap<(usize, Edge), Vec<Vec<measure::Measured>>> = BTreeMap::new();
-    for ((arc_index, edge, vector, points, job), result) in others.into_iter().zip(results) {
-        let measured =
-            measure::read_sweep(&result?, &vector, &points, bench.vdd, measure::Sweep::Table)
-                .with_context(|| job.label.clone())?;
-        let tables = &delay[&(arc_index, edge)];
-        let slower = measured
+
+    /// Runs every other side state on its table's final grid and merges it in.
+    fn other_side_states(
+        &self,
+        cell: &Cell,
+        slowest: DelayTables,
+        report: &mut CellReport,
+    ) -> Result<BTreeMap<(usize, Edge), measure::Tables>> {
+        let DelayTables {
+            chosen,
+            requests,
+            tables: mut delay,
+        } = slowest;
+        let mut others = Vec::new();
+        for ((arc_index, edge, chosen_vector), request) in chosen.iter().zip(&requests) {
+            let vectors = &cell.arcs[*arc_index]
+                .tables
+                .iter()
+                .find(|(found, _)| found == edge)
+                .expect("table")
+                .1;
+            let tables = &delay[&(*arc_index, *edge)];
+            let points = measure::grid_points(&tables.delay.index_1, &tables.delay.index_2);
+            for (index, vector) in vectors
+                .iter()
+                .enumerate()
+                .filter(|(_, vector)| *vector != chosen_vector)
+            {
+                let label = format!("{} side state {}", request.label, index);
+                let job = measure::sweep_job(
+                    &self.bench,
+                    self.header,
+                    &label,
+                    vector,
+                    &points,
+                    measure::Sweep::Table,
+                )?;
+                others.push((*arc_index, *edge, vector.clone(), points.clone(), job));
+            }
+        }
+
+        let results = self
+            .pool
+            .run(others.iter().map(|other| other.4.clone()).collect());
+        let mut states: BTreeMap<(usize, Edge), Vec<Vec<measure::Measured>>> = BTreeMap::new();
+        for ((arc_index, edge, vector, points, job), result) in others.into_iter().zip(results) {
+            let measured = measure::read_sweep(
+                &result?,
+                &vector,
+                &points,
+                self.bench.vdd,
+                measure::Sweep::Table,
+            )
+            .with_context(|| job.label.clone())?;
+            let tables = &delay[&(arc_index, edge)];
+            let slower = measured
+                .iter()
+                .zip(tables.delay.values.iter().flatten())
+                .filter(|(point, chosen)| point.delay > **chosen)
+                .count();
+            report.side_states.push(SideStateRow {
+                table: job.label.clone(),
+                side_state: format!(
+                    "{}: slower than the probed state at {} of {} points",
+                    vector_text(&vector),
+                    slower,
+                    points.len()
+                ),
+            });
+            states.entry((arc_index, edge)).or_default().push(measured);
+        }
+        merge_side_states(&mut delay, states)?;
+        Ok(delay)
+    }
+
+    // -----------------------------------------------------------------------
+    // Constraints and pulse widths
+    // -----------------------------------------------------------------------
+
+    fn constraints(
+        &self,
+        cell: &Cell,
+        report: &mut CellReport,
+    ) -> Result<Vec<constraint::ConstraintTable>> {
+        eprintln!("sunode: {}: constraint and pulse-width searches", self.name);
+        let constraints = constraint::measure(
+            &cell.sequential,
+            &cell.arcs,
+            self.subckt,
+            self.pool,
+            self.header,
+            self.spec,
+            self.corner,
+        )?;
+        for searched in &constraints {
+            report.constraints.extend(constraint_rows(searched));
+        }
+        Ok(constraints
+            .into_iter()
+            .map(|searched| searched.worst)
+            .collect())
+    }
+
+    // -----------------------------------------------------------------------
+    // Pin capacitance
+    // -----------------------------------------------------------------------
+
+    /// Capacitance of every input, the other inputs at the clock arc's start.
+    fn pin_capacitance(
+        &self,
+        cell: &Cell,
+        report: &mut CellReport,
+    ) -> Result<BTreeMap<String, measure::PinCapacitance>> {
+        let slew = measure::middle(&self.spec.grid.slew)?;
+        let quiet = cell
+            .arcs
             .iter()
-            .zip(tables.delay.values.iter().flatten())
-            .filter(|(point, chosen)| point.delay > **chosen)
-            .count();
-        report.side_states.push((
-            job.label.clone(),
-            format!(
-                "{}: slower than the probed state at {} of {} points",
-                vector_text(&vector),
-                slower,
-                points.len()
-            ),
-        ));
-        states.entry((arc_index, edge)).or_default().push(measured);
+            .find(|arc| arc.timing_type.is_delay())
+            .and_then(|arc| arc.tables.first())
+            .map(|(_, vectors)| vectors[0].start.clone())
+            .context("no vector")?;
+        let mut capacitance = BTreeMap::new();
+        let inputs: Vec<String> = cell
+            .pins
+            .iter()
+            .filter(|pin| pin.role == PinRole::Input)
+            .map(|pin| pin.name.clone())
+            .collect();
+        let jobs = inputs
+            .iter()
+            .map(|pin| {
+                let mut others = quiet.clone();
+                others.remove(pin);
+                measure::pincap_job(
+                    &self.bench,
+                    self.header,
+                    &format!("{} {} capacitance", self.name, pin),
+                    pin,
+                    &others,
+                    slew,
+                )
+            })
+            .collect::<Result<Vec<_>>>()?;
+        for (pin, result) in inputs.iter().zip(self.pool.run(jobs)) {
+            let found = measure::read_pincap(&result?, self.bench.vdd)
+                .with_context(|| format!("{} capacitance", pin))?;
+            report.capacitance.push(CapacitanceRow {
+                pin: pin.clone(),
+                rise: found.rise,
+                fall: found.fall,
+            });
+            capacitance.insert(pin.clone(), found);
+        }
+        Ok(capacitance)
     }
+
+    // -----------------------------------------------------------------------
+    // Written cell
+    // -----------------------------------------------------------------------
+
+    fn written_cell(
+        &self,
+        cell: &Cell,
+        loads: &[f64],
+        delay: BTreeMap<(usize, Edge), measure::Tables>,
+        constraints: Vec<constraint::ConstraintTable>,
+        capacitance: BTreeMap<String, measure::PinCapacitance>,
+    ) -> Result<writer::Cell> {
+        let area = area::cell_area(&self.spec.layout(self.name)?)?;
+        let max_load = *loads.last().context("empty load index")?;
+        let measured = Measured {
+            delay,
+            constraints,
+            capacitance,
+            max_load,
+        };
+        liberty_cell(cell, area, &measured, self.header.default_max_transition)
+    }
+}
+
+/// Folds the other side states into the chosen tables. Each point keeps the
+/// largest delay and the largest slew of all states.
+fn merge_side_states(
+    delay: &mut BTreeMap<(usize, Edge), measure::Tables>,
+    states: BTreeMap<(usize, Edge), Vec<Vec<measure::Measured>>>,
+) -> Result<()> {
     for ((arc_index, edge), mut measured) in states {
         let tables = delay.get_mut(&(arc_index, edge)).expect("chosen table");
         let chosen: Vec<measure::Measured> = tables
@@ -592,101 +920,58 @@ fn cell_at_corner(
         let (slews, loads) = (tables.delay.index_1.clone(), tables.delay.index_2.clone());
         *tables = measure::tables(&slews, &loads, &worst)?;
     }
+    Ok(())
+}
 
-    // Constraints and pulse widths
-    eprintln!("sunode: {}: constraint and pulse-width searches", name);
-    let constraints = constraint::measure(
-        &cell.sequential,
-        &cell.arcs,
-        &subckt,
-        pool,
-        header,
-        spec,
-        corner,
-    )?;
-    let text = |table: &constraint::ConstraintTable| {
-        table
-            .values()
-            .iter()
-            .map(|ns| format!("{:.1}", ns * 1e3))
-            .collect::<Vec<_>>()
-            .join(" ")
-    };
-    for searched in &constraints {
-        let found = &searched.worst;
-        let label = format!(
-            "{} {} to {} {}",
-            found.timing_type.liberty(),
-            found.related_pin,
-            found.pin,
-            found.edge.name()
-        );
-        report
-            .constraints
-            .push((label.clone(), "worst".into(), text(found)));
-        if searched.side_states.len() > 1 {
-            for (state, table) in &searched.side_states {
-                report
-                    .constraints
-                    .push((label.clone(), state.clone(), text(table)));
-            }
+/// Index of the largest delay; the first of equal ones.
+pub fn slowest_index(delays: &[f64]) -> Option<usize> {
+    let mut best: Option<usize> = None;
+    for (index, delay) in delays.iter().enumerate() {
+        if !delay.is_finite() {
+            return None;
+        }
+        if best.is_none_or(|found| *delay > delays[found]) {
+            best = Some(index);
         }
     }
-    let constraints: Vec<constraint::ConstraintTable> = constraints
-        .into_iter()
-        .map(|searched| searched.worst)
-        .collect();
+    best
+}
 
-    // Pin capacitance, other inputs at the clock arc's start
-    let slew = measure::middle(&spec.grid.slew)?;
-    let quiet = cell
-        .arcs
-        .iter()
-        .find(|arc| arc.timing_type.is_delay())
-        .and_then(|arc| arc.tables.first())
-        .map(|(_, vectors)| vectors[0].start.clone())
-        .context("no vector")?;
-    let mut capacitance = BTreeMap::new();
-    let inputs: Vec<String> = cell
-        .pins
-        .iter()
-        .filter(|pin| pin.role == PinRole::Input)
-        .map(|pin| pin.name.clone())
-        .collect();
-    let jobs = inputs
-        .iter()
-        .map(|pin| {
-            let mut others = quiet.clone();
-            others.remove(pin);
-            measure::pincap_job(
-                &bench,
-                header,
-                &format!("{} {} capacitance", name, pin),
-                pin,
-                &others,
-                slew,
-            )
-        })
-        .collect::<Result<Vec<_>>>()?;
-    for (pin, result) in inputs.iter().zip(pool.run(jobs)) {
-        let found = measure::read_pincap(&result?, bench.vdd)
-            .with_context(|| format!("{} capacitance", pin))?;
-        report
-            .capacitance
-            .push((pin.clone(), found.rise, found.fall));
-        capacitance.insert(pin.clone(), found);
+/// Report rows of one searched constraint: the worst table, then each side
+/// state where there are several.
+fn constraint_rows(searched: &constraint::Searched) -> Vec<ConstraintRow> {
+    let found = &searched.worst;
+    let label = format!(
+        "{} {} to {} {}",
+        found.timing_type.liberty(),
+        found.related_pin,
+        found.pin,
+        found.edge.name()
+    );
+    let mut rows = vec![ConstraintRow {
+        constraint: label.clone(),
+        side_state: "worst".into(),
+        values: constraint_values(found),
+    }];
+    if searched.side_states.len() > 1 {
+        for (state, table) in &searched.side_states {
+            rows.push(ConstraintRow {
+                constraint: label.clone(),
+                side_state: state.clone(),
+                values: constraint_values(table),
+            });
+        }
     }
+    rows
+}
 
-    let area = area::cell_area(&spec.layout(name)?)?;
-    let max_load = *loads.last().context("empty load index")?;
-    let measured = Measured {
-        delay,
-        constraints,
-        capacitance,
-        max_load,
-    };
-    let written = liberty_cell(&cell, area, &measured, header.default_max_transition)?;
-    Ok((written, report))
+fn constraint_values(table: &constraint::ConstraintTable) -> String {
+    table
+        .values()
+        .iter()
+        .map(|ns| format!("{:.1}", ns * 1e3))
+        .collect::<Vec<_>>()
+        .join(" ")
 }
 
 pub fn run(spec: &Spec, spec_path: &Path) -> Result<Outcome> {
@@ -734,7 +1019,10 @@ pub fn run(spec: &Spec, spec_path: &Path) -> Result<Outcome> {
         writer::write_file(&library, &path)?;
         eprintln!("sunode: wrote {}", path.display());
         outcome.liberty.push(path);
-        outcome.reports.push((corner.name.clone(), reports));
+        outcome.reports.push(CornerReport {
+            corner: corner.name.clone(),
+            cells: reports,
+        });
     }
     Ok(outcome)
 }
@@ -749,69 +1037,9 @@ pub fn report_text(spec_path: &Path, outcome: &Outcome) -> String {
         "This report is generated by `sunode characterise --spec {}`.\n",
         spec_path.display()
     ));
-    for (corner, cells) in &outcome.reports {
-        for cell in cells {
-            out.push_str(&format!("\n## {} at {}\n\n", cell.name, corner));
-            out.push_str("Every side state of every delay table was proved in ngspice at the middle slew and a load of 32 times the smallest.\n\n");
-            let mut table = TextTable::new(&["proof", "side state", "proved"]);
-            for (label, state, proved) in &cell.proofs {
-                table.row(vec![
-                    label.clone(),
-                    state.clone(),
-                    if *proved { "yes".into() } else { "no".into() },
-                ]);
-            }
-            out.push_str(&table.markdown());
-            out.push_str(&format!(
-                "\nThe load index runs over {} points from {:.4} pF to {:.4} pF.\n",
-                cell.loads.len(),
-                cell.loads.first().unwrap_or(&0.0),
-                cell.loads.last().unwrap_or(&0.0)
-            ));
-            if !cell.side_states.is_empty() {
-                out.push_str("\nA delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.\n\n");
-                let mut table = TextTable::new(&["table", "side state"]);
-                for (label, state) in &cell.side_states {
-                    table.row(vec![label.clone(), state.clone()]);
-                }
-                out.push_str(&table.markdown());
-            }
-            out.push_str("\nEach delay and slew table was checked against direct runs at interval centres; the worst misses are below.\n\n");
-            let mut table = TextTable::new(&[
-                "table",
-                "slews",
-                "loads",
-                "worst delay miss",
-                "worst slew miss",
-            ]);
-            for (label, slews, loads, delay, slew) in &cell.refinement {
-                table.row(vec![
-                    label.clone(),
-                    slews.to_string(),
-                    loads.to_string(),
-                    delay.clone(),
-                    slew.clone(),
-                ]);
-            }
-            out.push_str(&table.markdown());
-            out.push_str("\nThe constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.\n\n");
-            let mut table = TextTable::new(&["constraint", "side state", "values (ps)"]);
-            for (label, state, values) in &cell.constraints {
-                table.row(vec![label.clone(), state.clone(), values.clone()]);
-            }
-            out.push_str(&table.markdown());
-            out.push_str(
-                "\nPin capacitance is the charge drawn from the driving source over the swing.\n\n",
-            );
-            let mut table = TextTable::new(&["pin", "rise (fF)", "fall (fF)"]);
-            for (pin, rise, fall) in &cell.capacitance {
-                table.row(vec![
-                    pin.clone(),
-                    format!("{:.3}", rise * 1e3),
-                    format!("{:.3}", fall * 1e3),
-                ]);
-            }
-            out.push_str(&table.markdown());
+    for report in &outcome.reports {
+        for cell in &report.cells {
+            out.push_str(&cell_section(&report.corner, cell));
         }
     }
     if !outcome.left_out.is_empty() {
@@ -829,6 +1057,57 @@ pub fn report_text(spec_path: &Path, outcome: &Outcome) -> String {
     out
 }
 
+fn cell_section(corner: &str, cell: &CellReport) -> String {
+    let mut out = format!("\n## {} at {}\n\n", cell.name, corner);
+    out.push_str("Every side state of every delay table was proved in ngspice at the middle slew and a load of 32 times the smallest.\n\n");
+    let mut table = TextTable::new(&["proof", "side state", "proved"]);
+    for row in &cell.proofs {
+        table.row(row.cells());
+    }
+    out.push_str(&table.markdown());
+    out.push_str(&format!(
+        "\nThe load index runs over {} points from {:.4} pF to {:.4} pF.\n",
+        cell.loads.len(),
+        cell.loads.first().unwrap_or(&0.0),
+        cell.loads.last().unwrap_or(&0.0)
+    ));
+    if !cell.side_states.is_empty() {
+        out.push_str("\nA delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.\n\n");
+        let mut table = TextTable::new(&["table", "side state"]);
+        for row in &cell.side_states {
+            table.row(row.cells());
+        }
+        out.push_str(&table.markdown());
+    }
+    out.push_str("\nEach delay and slew table was checked against direct runs at interval centres; the worst misses are below.\n\n");
+    let mut table = TextTable::new(&[
+        "table",
+        "slews",
+        "loads",
+        "worst delay miss",
+        "worst slew miss",
+    ]);
+    for row in &cell.refinement {
+        table.row(row.cells());
+    }
+    out.push_str(&table.markdown());
+    out.push_str("\nThe constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.\n\n");
+    let mut table = TextTable::new(&["constraint", "side state", "values (ps)"]);
+    for row in &cell.constraints {
+        table.row(row.cells());
+    }
+    out.push_str(&table.markdown());
+    out.push_str(
+        "\nPin capacitance is the charge drawn from the driving source over the swing.\n\n",
+    );
+    let mut table = TextTable::new(&["pin", "rise (fF)", "fall (fF)"]);
+    for row in &cell.capacitance {
+        table.row(row.cells());
+    }
+    out.push_str(&table.markdown());
+    out
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -840,5 +1119,32 @@ mod tests {
         assert_eq!(slowest_index(&[0.11, 0.11]), Some(0));
         assert_eq!(slowest_index(&[]), None);
         assert_eq!(slowest_index(&[0.1, f64::NAN]), None);
+    }
+
+    #[test]
+    fn report_rows_format_their_cells() {
+        let proof = ProofRow {
+            proof: "CLK to Q rise proof 0".into(),
+            side_state: "CLK=0 D=1".into(),
+            proved: false,
+        };
+        assert_eq!(proof.cells(), ["CLK to Q rise proof 0", "CLK=0 D=1", "no"]);
+        let refinement = RefinementRow {
+            table: "CLK to Q rise".into(),
+            slews: 7,
+            loads: 9,
+            delay_worst: "1.00 ps".into(),
+            slew_worst: "0.50 ps".into(),
+        };
+        assert_eq!(
+            refinement.cells(),
+            ["CLK to Q rise", "7", "9", "1.00 ps", "0.50 ps"]
+        );
+        let capacitance = CapacitanceRow {
+            pin: "CLK".into(),
+            rise: 0.0026594,
+            fall: 0.002615,
+        };
+        assert_eq!(capacitance.cells(), ["CLK", "2.659", "2.615"]);
     }
 }

@@ -9,6 +9,7 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use crate::characterise;
 use crate::deck::Bench;
+use crate::liberty::header::Header;
 use crate::liberty::reader::{self, Library};
 use crate::liberty::table::Table;
 use crate::logic::{self, Edge, Vector};
@@ -488,19 +489,65 @@ fn find_arc<'a>(
 /// Checks every delay and slew table of `library` at `corner` with direct
 /// runs on `pool`. Whatever cannot be run is kept as the table's error.
 pub fn check(spec: &Spec, corner: &Corner, liberty: &Path, library: &Library, pool: &Pool) -> Gate {
-    let header = &library.header;
-    let mut tables: Vec<TableCheck> = Vec::new();
-    let mut groups: Vec<Group> = Vec::new();
-    let mut jobs: Vec<Job> = Vec::new();
-
+    let mut plan = Plan {
+        header: &library.header,
+        tables: Vec::new(),
+        groups: Vec::new(),
+        jobs: Vec::new(),
+    };
     for written in &library.cells {
-        let recognised = (|| -> Result<(netlist::Subckt, logic::Cell)> {
-            let subckt = netlist::read_file(&spec.cell_netlist(&written.name)?, &written.name)?;
-            let (_, _, cell) =
-                logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
-                    .with_context(|| format!("recognising {}", written.name))?;
-            Ok((subckt, cell))
-        })();
+        plan.cell(spec, corner, written);
+    }
+
+    let Plan {
+        mut tables,
+        groups,
+        jobs,
+        ..
+    } = plan;
+    let mut results: Vec<Option<Result<Values>>> = pool.run(jobs).into_iter().map(Some).collect();
+    for group in groups {
+        judge_group(&group, &mut results, &mut tables);
+    }
+
+    Gate {
+        liberty: liberty.to_path_buf(),
+        corner: corner.name.clone(),
+        tables,
+    }
+}
+
+/// Table checks, run groups and jobs of a gate, in the order they are planned.
+struct Plan<'a> {
+    header: &'a Header,
+    tables: Vec<TableCheck>,
+    groups: Vec<Group>,
+    jobs: Vec<Job>,
+}
+
+/// Tables of one timing group and output edge, with the slot of the first
+/// in `Gate::tables`.
+struct EdgeTables<'a> {
+    pin: &'a str,
+    timing: &'a reader::Timing,
+    edge: Edge,
+    kinds: Vec<Kind>,
+    first_slot: usize,
+    label: String,
+}
+
+fn recognise(spec: &Spec, name: &str) -> Result<(netlist::Subckt, logic::Cell)> {
+    let subckt = netlist::read_file(&spec.cell_netlist(name)?, name)?;
+    let (_, _, cell) =
+        logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
+            .with_context(|| format!("recognising {}", name))?;
+    Ok((subckt, cell))
+}
+
+impl Plan<'_> {
+    /// Plans every delay timing group of one written cell.
+    fn cell(&mut self, spec: &Spec, corner: &Corner, written: &reader::Cell) {
+        let recognised = recognise(spec, &written.name);
         let bench = recognised
             .as_ref()
             .map_err(|error| anyhow!("{:#}", error))
@@ -521,71 +568,35 @@ pub fn check(spec: &Spec, corner: &Corner, liberty: &Path, library: &Library, po
                     if kinds.is_empty() {
                         continue;
                     }
-                    let first_slot = tables.len();
+                    let first_slot = self.tables.len();
                     for kind in &kinds {
-                        tables.push(TableCheck {
+                        self.tables.push(TableCheck {
                             cell: written.name.clone(),
                             arc: arc.clone(),
                             kind: *kind,
                             outcome: Err("not run".into()),
                         });
                     }
-                    let label = format!("{} {} {} off-grid", written.name, arc, edge.name());
+                    let target = EdgeTables {
+                        pin: &pin.name,
+                        timing,
+                        edge,
+                        kinds,
+                        first_slot,
+                        label: format!("{} {} {} off-grid", written.name, arc, edge.name()),
+                    };
 
                     let planned = (|| -> Result<Group> {
                         let (_, cell) = recognised
                             .as_ref()
                             .map_err(|error| anyhow!("{:#}", error))?;
                         let bench = bench.as_ref().map_err(|error| anyhow!("{:#}", error))?;
-                        let found = find_arc(cell, &pin.name, timing)?;
-                        let vectors = found
-                            .tables
-                            .iter()
-                            .find(|(found, _)| *found == edge)
-                            .map(|(_, vectors)| vectors.clone())
-                            .filter(|vectors| !vectors.is_empty())
-                            .with_context(|| {
-                                format!("recognition gives the arc no {} side state", edge.name())
-                            })?;
-
-                        let mut slots = Vec::new();
-                        let mut union: Vec<Point> = Vec::new();
-                        for (offset, kind) in kinds.iter().enumerate() {
-                            let table = kind.table(timing).expect("table");
-                            let own =
-                                points(table).with_context(|| format!("{} table", kind.name()))?;
-                            for point in &own {
-                                if !union.contains(point) {
-                                    union.push(*point);
-                                }
-                            }
-                            slots.push((first_slot + offset, table.clone(), own));
-                        }
-
-                        let first_job = jobs.len();
-                        for (index, vector) in vectors.iter().enumerate() {
-                            jobs.push(measure::sweep_job(
-                                bench,
-                                header,
-                                &format!("{} side state {}", label, index),
-                                vector,
-                                &union,
-                                Sweep::Table,
-                            )?);
-                        }
-                        Ok(Group {
-                            label: label.clone(),
-                            slots,
-                            vectors,
-                            points: union,
-                            first_job,
-                            vdd: bench.vdd,
-                        })
+                        self.group(cell, bench, &target)
                     })();
                     match planned {
-                        Ok(group) => groups.push(group),
+                        Ok(group) => self.groups.push(group),
                         Err(error) => {
-                            for table in tables.iter_mut().skip(first_slot) {
+                            for table in self.tables.iter_mut().skip(first_slot) {
                                 table.outcome = Err(format!("{:#}", error));
                             }
                         }
@@ -595,50 +606,94 @@ pub fn check(spec: &Spec, corner: &Corner, liberty: &Path, library: &Library, po
         }
     }
 
-    let mut results: Vec<Option<Result<Values>>> = pool.run(jobs).into_iter().map(Some).collect();
+    /// Own points of each table, and one run of every side state over
+    /// their union.
+    fn group(&mut self, cell: &logic::Cell, bench: &Bench, target: &EdgeTables) -> Result<Group> {
+        let found = find_arc(cell, target.pin, target.timing)?;
+        let vectors = found
+            .tables
+            .iter()
+            .find(|(found, _)| *found == target.edge)
+            .map(|(_, vectors)| vectors.clone())
+            .filter(|vectors| !vectors.is_empty())
+            .with_context(|| {
+                format!(
+                    "recognition gives the arc no {} side state",
+                    target.edge.name()
+                )
+            })?;
 
-    for group in groups {
-        let measured = (|| -> Result<Vec<Measured>> {
-            let mut states = Vec::new();
-            for (index, vector) in group.vectors.iter().enumerate() {
-                let values = results
-                    .get_mut(group.first_job + index)
-                    .and_then(Option::take)
-                    .with_context(|| format!("{}: the pool returned no result", group.label))??;
-                states.push(
-                    measure::read_sweep(&values, vector, &group.points, group.vdd, Sweep::Table)
-                        .with_context(|| format!("{} side state {}", group.label, index))?,
-                );
+        let mut slots = Vec::new();
+        let mut union: Vec<Point> = Vec::new();
+        for (offset, kind) in target.kinds.iter().enumerate() {
+            let table = kind.table(target.timing).expect("table");
+            let own = points(table).with_context(|| format!("{} table", kind.name()))?;
+            for point in &own {
+                if !union.contains(point) {
+                    union.push(*point);
+                }
             }
-            crate::measure::worst_of_states(&states)
-        })();
-
-        for (slot, table, own) in &group.slots {
-            let table_check = &mut tables[*slot];
-            let outcome = measured
-                .as_ref()
-                .map_err(|error| anyhow!("{:#}", error))
-                .and_then(|measured| {
-                    let direct: Vec<Option<f64>> = own
-                        .iter()
-                        .map(|point| {
-                            group
-                                .points
-                                .iter()
-                                .position(|found| found == point)
-                                .map(|index| table_check.kind.value(&measured[index]))
-                        })
-                        .collect();
-                    Verdict::new(judge(table, own, &direct)?)
-                });
-            table_check.outcome = outcome.map_err(|error| format!("{:#}", error));
+            slots.push((target.first_slot + offset, table.clone(), own));
         }
-    }
 
-    Gate {
-        liberty: liberty.to_path_buf(),
-        corner: corner.name.clone(),
-        tables,
+        let first_job = self.jobs.len();
+        for (index, vector) in vectors.iter().enumerate() {
+            self.jobs.push(measure::sweep_job(
+                bench,
+                self.header,
+                &format!("{} side state {}", target.label, index),
+                vector,
+                &union,
+                Sweep::Table,
+            )?);
+        }
+        Ok(Group {
+            label: target.label.clone(),
+            slots,
+            vectors,
+            points: union,
+            first_job,
+            vdd: bench.vdd,
+        })
+    }
+}
+
+/// Judges every table of one group on the worst of its side states.
+fn judge_group(group: &Group, results: &mut [Option<Result<Values>>], tables: &mut [TableCheck]) {
+    let measured = (|| -> Result<Vec<Measured>> {
+        let mut states = Vec::new();
+        for (index, vector) in group.vectors.iter().enumerate() {
+            let values = results
+                .get_mut(group.first_job + index)
+                .and_then(Option::take)
+                .with_context(|| format!("{}: the pool returned no result", group.label))??;
+            states.push(
+                measure::read_sweep(&values, vector, &group.points, group.vdd, Sweep::Table)
+                    .with_context(|| format!("{} side state {}", group.label, index))?,
+            );
+        }
+        crate::measure::worst_of_states(&states)
+    })();
+
+    for (slot, table, own) in &group.slots {
+        let table_check = &mut tables[*slot];
+        let outcome = measured
+            .as_ref()
+            .map_err(|error| anyhow!("{:#}", error))
+            .and_then(|measured| {
+                let direct: Vec<Option<f64>> = own
+                    .iter()
+                    .map(|point| {
+                        group
+                            .points
+                            .iter()
+                            .position(|found| found == point)
+                            .map(|index| table_check.kind.value(&measured[index]))
+                    })
+                    .collect();
+                Verdict::new(judge(table, own, &direct)?)
+            });
+        table_check.outcome = outcome.map_err(|error| format!("{:#}", error));
     }
 }
 

@@ -474,11 +474,10 @@ pub fn read_sweep(
     Ok(measured)
 }
 
-fn run_sweeps(
-    pool: &Pool,
-    runs: Vec<(Job, &Vector, &[Point], Sweep)>,
-    vdd: f64,
-) -> Vec<Result<Vec<Measured>>> {
+/// A sweep deck with the side state and points that it is read against.
+type SweepRun<'a> = (Job, &'a Vector, &'a [Point], Sweep);
+
+fn run_sweeps(pool: &Pool, runs: Vec<SweepRun>, vdd: f64) -> Vec<Result<Vec<Measured>>> {
     let jobs: Vec<Job> = runs.iter().map(|(job, ..)| job.clone()).collect();
     let results = pool.run(jobs);
     runs.iter()
@@ -740,6 +739,21 @@ pub struct Request {
     pub vector: Vector,
 }
 
+/// Axes and outcome of one table under refinement.
+struct Refining {
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    rounds: usize,
+    result: Option<Result<Refined>>,
+}
+
+/// Points of one table's run and of its off-grid check in one round.
+struct RoundPoints {
+    grid: Vec<Point>,
+    cells: Vec<(usize, usize)>,
+    centres: Vec<Point>,
+}
+
 /// Tables of every request. Each round runs every unfinished table with
 /// its off-grid check deck; where a check misses by more than 5% or 2 ps,
 /// the interval's midpoint joins the axis and the table is run again, up
@@ -753,15 +767,9 @@ pub fn refined_tables(
     slews: &[f64],
     loads: &[f64],
 ) -> Vec<Result<Refined>> {
-    struct State {
-        slews: Vec<f64>,
-        loads: Vec<f64>,
-        rounds: usize,
-        result: Option<Result<Refined>>,
-    }
-    let mut states: Vec<State> = requests
+    let mut states: Vec<Refining> = requests
         .iter()
-        .map(|_| State {
+        .map(|_| Refining {
             slews: slews.to_vec(),
             loads: loads.to_vec(),
             rounds: 0,
@@ -781,58 +789,11 @@ pub fn refined_tables(
         }
 
         // Decks of this round
-        let mut grids = Vec::new();
-        let mut cells = Vec::new();
-        let mut centres = Vec::new();
-        for &index in &open {
-            let state = &states[index];
-            grids.push(grid_points(&state.slews, &state.loads));
-            let these = check_cells(state.slews.len(), state.loads.len());
-            centres.push(
-                these
-                    .iter()
-                    .map(|&(row, column)| Point {
-                        slew: centre(&state.slews, row),
-                        load: centre(&state.loads, column),
-                    })
-                    .collect::<Vec<_>>(),
-            );
-            cells.push(these);
-        }
-        let mut runs = Vec::new();
-        let mut built: Vec<Result<()>> = Vec::new();
-        for (slot, &index) in open.iter().enumerate() {
-            let request = &requests[index];
-            let table = sweep_job(
-                bench,
-                header,
-                &request.label,
-                &request.vector,
-                &grids[slot],
-                Sweep::Table,
-            );
-            let check = sweep_job(
-                bench,
-                header,
-                &format!("{} check", request.label),
-                &request.vector,
-                &centres[slot],
-                Sweep::Table,
-            );
-            match (table, check) {
-                (Ok(table), Ok(check)) => {
-                    runs.push((table, &request.vector, grids[slot].as_slice(), Sweep::Table));
-                    runs.push((
-                        check,
-                        &request.vector,
-                        centres[slot].as_slice(),
-                        Sweep::Table,
-                    ));
-                    built.push(Ok(()));
-                }
-                (Err(error), _) | (_, Err(error)) => built.push(Err(error)),
-            }
-        }
+        let points: Vec<RoundPoints> = open
+            .iter()
+            .map(|&index| round_points(&states[index]))
+            .collect();
+        let (runs, built) = round_runs(bench, header, requests, &open, &points);
         let mut results = run_sweeps(pool, runs, bench.vdd).into_iter();
 
         // Comparison and new points
@@ -844,36 +805,14 @@ pub fn refined_tables(
             }
             let (table_run, check_run) = (results.next().unwrap(), results.next().unwrap());
             state.rounds += 1;
-            let outcome = (|| -> Result<Option<Refined>> {
-                let tables = tables(&state.slews, &state.loads, &table_run?)?;
-                let checked = check_run?;
-                let (delay, slew) = misses(&tables, &cells[slot], &checked);
-                let (Some(delay_worst), Some(slew_worst)) = (worst(&delay), worst(&slew)) else {
-                    bail!(
-                        "{}: the table has no interval to check",
-                        requests[index].label
-                    );
-                };
-                let failing: Vec<(usize, usize)> = cells[slot]
-                    .iter()
-                    .zip(delay.iter().zip(&slew))
-                    .filter(|(_, (delay, slew))| delay.exceeds() || slew.exceeds())
-                    .map(|(cell, _)| *cell)
-                    .collect();
-                let (slew_add, load_add) =
-                    additions(&state.slews, &state.loads, &failing, grid.load_points_max);
-                if slew_add.is_empty() && load_add.is_empty() {
-                    return Ok(Some(Refined {
-                        tables,
-                        delay_worst,
-                        slew_worst,
-                        rounds: state.rounds,
-                    }));
-                }
-                state.slews = merged(&state.slews, &slew_add);
-                state.loads = merged(&state.loads, &load_add);
-                Ok(None)
-            })();
+            let outcome = refine_step(
+                state,
+                table_run,
+                check_run,
+                &points[slot].cells,
+                &requests[index].label,
+                grid.load_points_max,
+            );
             match outcome {
                 Ok(Some(refined)) => state.result = Some(Ok(refined)),
                 Ok(None) => {}
@@ -894,6 +833,110 @@ pub fn refined_tables(
             })
         })
         .collect()
+}
+
+fn round_points(state: &Refining) -> RoundPoints {
+    let grid = grid_points(&state.slews, &state.loads);
+    let cells = check_cells(state.slews.len(), state.loads.len());
+    let centres = cells
+        .iter()
+        .map(|&(row, column)| Point {
+            slew: centre(&state.slews, row),
+            load: centre(&state.loads, column),
+        })
+        .collect();
+    RoundPoints {
+        grid,
+        cells,
+        centres,
+    }
+}
+
+/// Table and check decks of every open request, in request order, and
+/// whether each pair could be built.
+fn round_runs<'a>(
+    bench: &Bench,
+    header: &Header,
+    requests: &'a [Request],
+    open: &[usize],
+    points: &'a [RoundPoints],
+) -> (Vec<SweepRun<'a>>, Vec<Result<()>>) {
+    let mut runs = Vec::new();
+    let mut built: Vec<Result<()>> = Vec::new();
+    for (slot, &index) in open.iter().enumerate() {
+        let request = &requests[index];
+        let table = sweep_job(
+            bench,
+            header,
+            &request.label,
+            &request.vector,
+            &points[slot].grid,
+            Sweep::Table,
+        );
+        let check = sweep_job(
+            bench,
+            header,
+            &format!("{} check", request.label),
+            &request.vector,
+            &points[slot].centres,
+            Sweep::Table,
+        );
+        match (table, check) {
+            (Ok(table), Ok(check)) => {
+                runs.push((
+                    table,
+                    &request.vector,
+                    points[slot].grid.as_slice(),
+                    Sweep::Table,
+                ));
+                runs.push((
+                    check,
+                    &request.vector,
+                    points[slot].centres.as_slice(),
+                    Sweep::Table,
+                ));
+                built.push(Ok(()));
+            }
+            (Err(error), _) | (_, Err(error)) => built.push(Err(error)),
+        }
+    }
+    (runs, built)
+}
+
+/// Judges one round of a table. Returns the finished table, or none after
+/// adding the midpoints of the cells that missed to its axes.
+fn refine_step(
+    state: &mut Refining,
+    table_run: Result<Vec<Measured>>,
+    check_run: Result<Vec<Measured>>,
+    cells: &[(usize, usize)],
+    label: &str,
+    most: usize,
+) -> Result<Option<Refined>> {
+    let tables = tables(&state.slews, &state.loads, &table_run?)?;
+    let checked = check_run?;
+    let (delay, slew) = misses(&tables, cells, &checked);
+    let (Some(delay_worst), Some(slew_worst)) = (worst(&delay), worst(&slew)) else {
+        bail!("{}: the table has no interval to check", label);
+    };
+    let failing: Vec<(usize, usize)> = cells
+        .iter()
+        .zip(delay.iter().zip(&slew))
+        .filter(|(_, (delay, slew))| delay.exceeds() || slew.exceeds())
+        .map(|(cell, _)| *cell)
+        .collect();
+    let (slew_add, load_add) = additions(&state.slews, &state.loads, &failing, most);
+    if slew_add.is_empty() && load_add.is_empty() {
+        return Ok(Some(Refined {
+            tables,
+            delay_worst,
+            slew_worst,
+            rounds: state.rounds,
+        }));
+    }
+    state.slews = merged(&state.slews, &slew_add);
+    state.loads = merged(&state.loads, &load_add);
+    Ok(None)
 }
 
 // ---------------------------------------------------------------------------
@@ -1605,6 +1648,40 @@ mod tests {
             merged(&loads, &[0.06, 0.015]),
             vec![0.01, 0.015, 0.02, 0.04, 0.06, 0.08]
         );
+    }
+
+    #[test]
+    fn refine_step_finishes_or_splits_the_missed_interval() {
+        let start = || Refining {
+            slews: vec![0.1, 0.3],
+            loads: vec![0.01, 0.03],
+            rounds: 1,
+            result: None,
+        };
+        let corners = || {
+            Ok([0.11, 0.13, 0.31, 0.33]
+                .iter()
+                .map(|&delay| Measured { delay, slew: delay })
+                .collect())
+        };
+        let centre = |delay: f64| Ok(vec![Measured { delay, slew: 0.22 }]);
+
+        let mut state = start();
+        let refined = refine_step(&mut state, corners(), centre(0.22), &[(0, 0)], "arc", 12)
+            .unwrap()
+            .expect("finished");
+        assert_eq!(refined.rounds, 1);
+        assert_eq!(state.slews, vec![0.1, 0.3]);
+
+        let mut state = start();
+        let refined =
+            refine_step(&mut state, corners(), centre(0.30), &[(0, 0)], "arc", 12).unwrap();
+        assert!(refined.is_none());
+        assert_eq!(state.slews, vec![0.1, 0.2, 0.3]);
+        assert_eq!(state.loads, vec![0.01, 0.02, 0.03]);
+
+        let mut state = start();
+        assert!(refine_step(&mut state, corners(), centre(0.22), &[], "arc", 12).is_err());
     }
 
     // -----------------------------------------------------------------------
