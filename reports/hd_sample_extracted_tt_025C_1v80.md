@@ -15,14 +15,14 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 2   | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors | yes    |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 3   | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors | yes    |
 
-The load index runs over 7 points from 0.0005 pF to 0.5641 pF.
+The load index runs over 7 points from 0.0005 pF to 0.5642 pF.
 
 A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.
 
 | table                                                         | side state                                                                                                             |
 |---------------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall              | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors of 4 (380.3 ps at 0.122 ns, 0.0168 pF)           |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 1 | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 22 of 49 points |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall              | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors of 4 (380.3 ps at 0.122 ns, 0.0168 pF)           |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 0 | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 16 of 49 points |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 2 | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 15 of 49 points |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 3 | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 15 of 49 points |
 
@@ -30,9 +30,9 @@ Each delay and slew table was checked against direct runs at interval centres; t
 
 | table                                              | slews | loads | worst delay miss                                    | worst slew miss                                    |
 |----------------------------------------------------|-------|-------|-----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise |     7 |     7 | 9.87 ps (1.49%) at slew 1.0754 ns, load 0.03549 pF  | 2.26 ps (0.69%) at slew 1.0754 ns, load 0.11452 pF |
-| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 13.18 ps (1.57%) at slew 1.0754 ns, load 0.11452 pF | 1.34 ps (1.28%) at slew 0.2024 ns, load 0.03549 pF |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     7 |     7 | 18.17 ps (2.11%) at slew 1.0754 ns, load 0.03549 pF | 6.45 ps (3.74%) at slew 1.0754 ns, load 0.11452 pF |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise |     7 |     7 | 9.87 ps (1.49%) at slew 1.0754 ns, load 0.03549 pF  | 2.27 ps (0.70%) at slew 1.0754 ns, load 0.11452 pF |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 13.18 ps (1.57%) at slew 1.0754 ns, load 0.11452 pF | 1.33 ps (1.28%) at slew 0.2024 ns, load 0.03549 pF |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     7 |     7 | 18.18 ps (2.12%) at slew 1.0754 ns, load 0.03549 pF | 6.45 ps (3.75%) at slew 1.0754 ns, load 0.11452 pF |
 
 The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
 
