@@ -105,29 +105,51 @@ points where the bilinear value misses by more than 5% or 2 ps. Where a table
 has several side states, each point keeps the slowest.
 
 Constraints are found by bisection with ``constraint.steps`` steps after a
-long and a short run. Every run prints its values by name, and the Rust side
-repeats each decision and fails the search on any mismatch or missing value.
-Each check has its own pass criterion, given in the table below. Every side
-state is searched (for recovery and removal also from the operating point,
-because a floating node in dfrtp_4's master changes the answer), and the
-largest value at each point is written.
+long and a short run, in one ngspice process for each table
+(``decks/constraint.sp``, and ``decks/pulse.sp`` for pulse widths). Every run
+prints its values by name, and the Rust side repeats each decision and fails
+the search on any mismatch or missing value. Every side state is searched
+(for recovery and removal also from the operating point, because a floating
+node in dfrtp_4's master changes the answer), and the largest value at each
+point is written.
+
+Each run is judged by the criterion that the check and the vector call for.
+The measurement of each criterion is a snippet under ``decks/criteria/``,
+filled with the output, its threshold and the limits of the code and placed
+in the bisection deck, which defines ``base``, ``tref``, ``tstop``, ``run``
+and ``reference`` for it. The criteria and the checks that use them are
+given in the table below. The reference delay is that of the long run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check
+   * - Snippet
      - Passes when
-   * - setup, recovery
-     - the output takes the new value and clock-to-output is at most 10% over
-       the long run's
-   * - hold
-     - the output takes the old value with no glitch beyond 10% of the swing
-       and clock-to-output at most 10% over the long run's
-   * - removal
-     - the output stays at the forced value with no glitch beyond 10%
-   * - pulse width
-     - the cell captures or clears as with a long pulse, within 10% push-out
-       and with no glitch
+     - Used for
+   * - ``edge.sp``
+     - the output ends within 10% of its new rail and its delay is at most
+       10% over the reference
+     - flip-flop setup and recovery
+   * - ``clean_edge.sp``
+     - as ``edge.sp``, and once the output is within 5% of its new rail it
+       moves no further than 10% of the swing from it
+     - flip-flop hold, latch setup (delay from the data edge), flip-flop and
+       latch pulse widths, the clock gate's enabling setup and disabling
+       hold, and its low clock pulse that takes a new enable
+   * - ``steady.sp``
+     - the output keeps its level within 10% of the swing throughout
+     - removal, latch hold, the clock gate's disabling setup and enabling
+       hold, and any setup or hold whose pass shows no output edge
+       (edfxtp_1's DE)
+   * - ``follow.sp``
+     - the gated clock swings at least 90% away from its rail and is back
+       within 10%, with the return at most 10% over the reference
+     - the clock gate's clock pulse widths
+
+Note that a flip-flop's low clock pulse is timed from its first edge,
+although the output answers at the second. Its delay then holds the whole
+pulse, so the 10% push-out does not bind; the capture itself is still
+required. This stands in ``signoff/pending`` until it is mended.
 
 Pin capacitance is the charge drawn from the driving source over the swing,
 for rise and fall, with the other inputs held at the clock arc's start.

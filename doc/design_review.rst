@@ -249,9 +249,10 @@ below gives the findings and what was done with each.
 3. Cases from the second design review
 ======================================
 
-A second review read the design and raised the two cases below without
-simulating them. Each was checked with the shortest run that shows it, at
-tt_025C_1v80.
+A second review read the design and raised the first two cases below (S1
+and S2) without simulating them. Each was checked with the shortest run that
+shows it, at tt_025C_1v80. The last two (S3 and S4) were found by
+``signoff run`` on the same cells.
 
 .. list-table::
    :header-rows: 1

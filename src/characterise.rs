@@ -954,11 +954,11 @@ fn constraint_rows(searched: &constraint::Searched) -> Vec<ConstraintRow> {
         values: constraint_values(found),
     }];
     if searched.side_states.len() > 1 {
-        for (state, table) in &searched.side_states {
+        for side in &searched.side_states {
             rows.push(ConstraintRow {
                 constraint: label.clone(),
-                side_state: state.clone(),
-                values: constraint_values(table),
+                side_state: side.state.clone(),
+                values: constraint_values(&side.table),
             });
         }
     }

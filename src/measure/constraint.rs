@@ -706,6 +706,14 @@ pub struct ConstraintTable {
 }
 
 impl ConstraintTable {
+    /// Same pin, related pin, timing type and edge.
+    pub fn same_table(&self, other: &ConstraintTable) -> bool {
+        self.pin == other.pin
+            && self.related_pin == other.related_pin
+            && self.timing_type == other.timing_type
+            && self.edge == other.edge
+    }
+
     /// Values in ns, in the order of `answers`.
     pub fn values(&self) -> Vec<f64> {
         self.answers
@@ -1233,10 +1241,7 @@ pub fn worst_of(tables: Vec<ConstraintTable>) -> Result<ConstraintTable> {
     let mut worst = tables.next().context("no side state was searched")?;
     for table in tables {
         ensure!(
-            table.pin == worst.pin
-                && table.related_pin == worst.related_pin
-                && table.timing_type == worst.timing_type
-                && table.edge == worst.edge,
+            table.same_table(&worst),
             "side states of different tables cannot be merged"
         );
         ensure!(
@@ -1300,33 +1305,42 @@ pub fn measure(
     }
 
     // One table for each arc and edge, the worst side state at each point
-    let mut groups: Vec<Vec<(String, ConstraintTable)>> = Vec::new();
+    let mut groups: Vec<Vec<SideState>> = Vec::new();
     for (search, table) in searches.iter().zip(tables) {
-        match groups.iter_mut().find(|group| {
-            let first = &group[0].1;
-            first.pin == table.pin
-                && first.related_pin == table.related_pin
-                && first.timing_type == table.timing_type
-                && first.edge == table.edge
-        }) {
-            Some(group) => group.push((search.side_state.clone(), table)),
-            None => groups.push(vec![(search.side_state.clone(), table)]),
+        let searched = SideState {
+            state: search.side_state.clone(),
+            table,
+        };
+        match groups
+            .iter_mut()
+            .find(|group| group[0].table.same_table(&searched.table))
+        {
+            Some(group) => group.push(searched),
+            None => groups.push(vec![searched]),
         }
     }
     groups
         .into_iter()
         .map(|side_states| {
-            let worst = worst_of(side_states.iter().map(|(_, table)| table.clone()).collect())?;
+            let worst = worst_of(side_states.iter().map(|side| side.table.clone()).collect())?;
             Ok(Searched { worst, side_states })
         })
         .collect()
+}
+
+/// The search of one side state: its vector, as the report gives it, and
+/// its table.
+#[derive(Clone, Debug)]
+pub struct SideState {
+    pub state: String,
+    pub table: ConstraintTable,
 }
 
 /// A table with the search of each side state that it covers.
 #[derive(Clone, Debug)]
 pub struct Searched {
     pub worst: ConstraintTable,
-    pub side_states: Vec<(String, ConstraintTable)>,
+    pub side_states: Vec<SideState>,
 }
 
 #[cfg(test)]

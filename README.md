@@ -71,7 +71,7 @@ The table below gives the steps of one timed run: `taskset -c 0,1 bash .ci/run` 
 | `signoff run signoff/hd_sample_extracted.toml`              | 0.2     |
 | sum of the rows above                                       | 36.4    |
 
-The off-grid gate prints the worst error of each table type. The figures below are those of `sunode offgrid` on the two samples at commit `305010b` (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger.
+The off-grid gate prints the worst error of each table type. The figures below are those of `sunode offgrid` on the two samples, the plain one at commit `305010b` and the extracted one at `20560b1` (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger.
 
 | Sample    | Type            | Worst table                   | Error            |
 |-----------|-----------------|-------------------------------|------------------|
@@ -80,8 +80,8 @@ The off-grid gate prints the worst error of each table type. The figures below a
 | plain     | rise_transition | dlclkp_1 CLK to GCLK          | 0.57 ps (1.69%)  |
 | plain     | fall_transition | dfrtp_4 RESET_B to Q          | 4.54 ps (3.12%)  |
 | extracted | cell_rise       | dfrtp_4 CLK to Q              | 7.39 ps (1.31%)  |
-| extracted | cell_fall       | dfrtp_4 RESET_B to Q          | 15.55 ps (2.03%) |
-| extracted | rise_transition | dfrtp_4 CLK to Q              | 0.46 ps (0.66%)  |
+| extracted | cell_fall       | dfrtp_4 RESET_B to Q          | 15.58 ps (2.04%) |
+| extracted | rise_transition | dfrtp_4 CLK to Q              | 0.45 ps (0.65%)  |
 | extracted | fall_transition | dfrtp_4 RESET_B to Q          | 3.67 ps (3.34%)  |
 
 ## 4. Release library
