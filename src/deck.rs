@@ -8,7 +8,7 @@ use std::path::PathBuf;
 
 use anyhow::{bail, Context, Result};
 
-use crate::logic::{Edge, Levels, Vector};
+use crate::logic::{Edge, PinLevels, Vector};
 use crate::netlist::Subckt;
 use crate::spec::{Corner, Spec};
 
@@ -238,12 +238,12 @@ pub struct Stimulus {
     pub vdd: f64,
     pub pins: Vec<String>,
     /// Preamble vectors followed by the start vector.
-    pub vectors: Vec<Levels>,
+    pub vectors: Vec<PinLevels>,
     pub ramps: Vec<Ramp>,
 }
 
 impl Stimulus {
-    pub fn new(preamble: &[Levels], start: &Levels, vdd: f64) -> Result<Stimulus> {
+    pub fn new(preamble: &[PinLevels], start: &PinLevels, vdd: f64) -> Result<Stimulus> {
         let pins: Vec<String> = start.keys().cloned().collect();
         if pins.is_empty() {
             bail!("start vector drives no pin");
@@ -420,7 +420,7 @@ mod tests {
         }
     }
 
-    fn levels(pairs: &[(&str, bool)]) -> Levels {
+    fn levels(pairs: &[(&str, bool)]) -> PinLevels {
         pairs
             .iter()
             .map(|(pin, level)| (pin.to_string(), *level))

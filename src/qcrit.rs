@@ -9,9 +9,9 @@ use std::path::Path;
 use anyhow::{bail, ensure, Context, Result};
 
 use crate::deck::{self, Bench, Stimulus, PREAMBLE_STEP};
-use crate::graph::levels::Levels as GraphLevels;
+use crate::graph::levels::ComponentLevels;
 use crate::graph::Graph;
-use crate::logic::{self, Cell, Edge, InputFunction, Levels, Machine, PinRole, Sequential};
+use crate::logic::{self, Cell, Edge, InputFunction, Machine, PinLevels, PinRole, Sequential};
 use crate::netlist::{self, DeviceKind, Subckt};
 use crate::report::TextTable;
 use crate::sim::{Job, Pool, Values};
@@ -106,7 +106,7 @@ fn check_plan(plan: &Qcrit) -> Result<()> {
 // ---------------------------------------------------------------------------
 
 /// Storage nets of every loop, in loop order, each once.
-pub fn storage_nets(graph: &Graph, levels: &GraphLevels) -> Vec<String> {
+pub fn storage_nets(graph: &Graph, levels: &ComponentLevels) -> Vec<String> {
     let mut nets: Vec<String> = Vec::new();
     for cycle in &levels.loops {
         for &net in &cycle.nets {
@@ -128,7 +128,7 @@ pub struct Setting {
     pub clock: String,
     /// Preamble vectors and the start vector. The clock then moves to the
     /// phase under test, where the start vector does not already hold it.
-    pub sequence: Vec<Levels>,
+    pub sequence: Vec<PinLevels>,
     pub output: String,
     /// Output level before the pulse, with the clock low and high.
     pub output_levels: [bool; 2],
@@ -172,7 +172,7 @@ fn inactive_level(cell: &Cell, pin: &str) -> Result<bool> {
 /// every storage net and the output known, with the clock at either level.
 pub fn setting(
     graph: &Graph,
-    levels: &GraphLevels,
+    levels: &ComponentLevels,
     cell: &Cell,
     net: &str,
     value: bool,
@@ -211,7 +211,7 @@ pub fn setting(
         .with_context(|| format!("{}: no output pin", cell.name))?
         .name
         .clone();
-    let mut quiet = Levels::new();
+    let mut quiet = PinLevels::new();
     let mut data = Vec::new();
     for pin in &inputs {
         match pin.function {
@@ -223,7 +223,7 @@ pub fn setting(
             None => bail!("{}: input {} has no function", cell.name, pin.name),
         }
     }
-    let vector = |clock_level: bool, row: usize| -> Levels {
+    let vector = |clock_level: bool, row: usize| -> PinLevels {
         let mut levels = quiet.clone();
         levels.insert(clock.clone(), clock_level);
         for (bit, name) in data.iter().enumerate() {
@@ -240,13 +240,13 @@ pub fn setting(
     for length in 1..=LONGEST_SEQUENCE {
         for row in 0..1usize << data.len() {
             for first in [false, true] {
-                let sequence: Vec<Levels> = (0..length)
+                let sequence: Vec<PinLevels> = (0..length)
                     .map(|index| vector(first ^ (index % 2 == 1), row))
                     .collect();
                 let mut output_levels = [false; 2];
                 let mut found = true;
                 for clock_level in [false, true] {
-                    let mut steps: Vec<&Levels> = sequence.iter().collect();
+                    let mut steps: Vec<&PinLevels> = sequence.iter().collect();
                     let phase = vector(clock_level, row);
                     steps.push(&phase);
                     let switch = machine.run(&steps);

@@ -128,7 +128,7 @@ mod tests {
 // Cell structure
 // ---------------------------------------------------------------------------
 
-use crate::graph::levels::Levels;
+use crate::graph::levels::ComponentLevels;
 use crate::graph::Graph;
 use crate::logic::{Cell, Sequential, Vector};
 
@@ -139,7 +139,7 @@ fn net_list(graph: &Graph, nets: &[usize]) -> String {
         .join(" ")
 }
 
-fn levels_text(levels: &crate::logic::Levels) -> String {
+fn levels_text(levels: &crate::logic::PinLevels) -> String {
     levels
         .iter()
         .map(|(name, level)| format!("{}={}", name, *level as u8))
@@ -178,7 +178,7 @@ pub fn vector_text(vector: &Vector) -> String {
 }
 
 /// The DCCCs, levels, loops, pins and arcs of a cell, as `sunode arcs` prints them.
-pub fn structure(graph: &Graph, levels: &Levels, cell: &Cell) -> String {
+pub fn structure(graph: &Graph, levels: &ComponentLevels, cell: &Cell) -> String {
     let mut out = format!("cell {}\n\n", cell.name);
 
     let mut table = TextTable::new(&["dccc", "level", "devices", "nets", "outputs"]);

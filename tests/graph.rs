@@ -121,7 +121,7 @@ fn dfrtp_4_reads_the_same_in_reverse_order() {
     reverse.devices.reverse();
     let (first, second) = (build(&forward), build(&reverse));
     let (a, b) = (levels::analyse(&first), levels::analyse(&second));
-    let view = |graph: &Graph, found: &levels::Levels| {
+    let view = |graph: &Graph, found: &levels::ComponentLevels| {
         let broken: Vec<Vec<String>> = found
             .broken
             .iter()

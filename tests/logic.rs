@@ -10,7 +10,7 @@ use sunode::netlist;
 
 fn dfrtp_4() -> (
     sunode::graph::Graph,
-    sunode::graph::levels::Levels,
+    sunode::graph::levels::ComponentLevels,
     logic::Cell,
 ) {
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the process kits");

@@ -6,7 +6,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use sunode::deck::Bench;
-use sunode::logic::{self, Levels};
+use sunode::logic::{self, PinLevels};
 use sunode::netlist;
 use sunode::qcrit::{self, Charges, CheckRun, Found, Key, Row, Setting, Step, Verdict, RETURN};
 use sunode::sim::{Job, Pool, Values};
@@ -47,7 +47,7 @@ fn capacitor_setting(value: bool) -> Setting {
         net: "OUT".into(),
         value,
         clock: "CLK".into(),
-        sequence: vec![Levels::from([("CLK".to_string(), false)])],
+        sequence: vec![PinLevels::from([("CLK".to_string(), false)])],
         output: "OUT".into(),
         output_levels: [value, value],
     }
@@ -334,7 +334,7 @@ fn printed(threshold: f64, setting: &Setting, plan: &Qcrit) -> Values {
 
 fn dfrtp_setting() -> Setting {
     let levels = |clock: bool| {
-        Levels::from([
+        PinLevels::from([
             ("CLK".to_string(), clock),
             ("D".to_string(), true),
             ("RESET_B".to_string(), true),
@@ -496,7 +496,7 @@ fn flip_needs_net_and_output_past_the_midpoint() {
 fn dfrtp_4() -> (
     netlist::Subckt,
     sunode::graph::Graph,
-    sunode::graph::levels::Levels,
+    sunode::graph::levels::ComponentLevels,
     logic::Cell,
 ) {
     let spec = spec();

@@ -23,7 +23,7 @@ pub struct Loop {
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
-pub struct Levels {
+pub struct ComponentLevels {
     pub edges: Vec<DriveEdge>,
     /// Strongly connected components with more than one DCCC or a self edge.
     pub components: Vec<Vec<usize>>,
@@ -49,7 +49,7 @@ pub fn input_ports(graph: &Graph) -> Vec<NetId> {
         .collect()
 }
 
-pub fn analyse(graph: &Graph) -> Levels {
+pub fn analyse(graph: &Graph) -> ComponentLevels {
     let count = graph.dcccs.len();
 
     // Drive edges
@@ -175,7 +175,7 @@ pub fn analyse(graph: &Graph) -> Levels {
         }
     }
 
-    Levels {
+    ComponentLevels {
         edges,
         components,
         broken,

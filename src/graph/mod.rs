@@ -13,13 +13,14 @@ use crate::netlist::{DeviceKind, Polarity, Subckt};
 
 pub type NetId = usize;
 
-/// One transistor as an edge between its source and drain.
+/// One transistor as an edge between its source and drain. The graph does
+/// not tell the two ends apart, so they are kept in net order.
 #[derive(Clone, Debug)]
 pub struct Channel {
     pub device: String,
     pub polarity: Polarity,
-    pub a: NetId,
-    pub b: NetId,
+    pub first: NetId,
+    pub second: NetId,
     pub gate: NetId,
     pub bulk: NetId,
 }
@@ -127,7 +128,7 @@ impl Graph {
                     ..
                 } => {
                     let (drain, source) = (intern(drain), intern(source));
-                    let (a, b) = if drain <= source {
+                    let (first, second) = if drain <= source {
                         (drain, source)
                     } else {
                         (source, drain)
@@ -135,8 +136,8 @@ impl Graph {
                     channels.push(Channel {
                         device: device.name.clone(),
                         polarity: *polarity,
-                        a,
-                        b,
+                        first,
+                        second,
                         gate: intern(gate),
                         bulk: intern(bulk),
                     });
@@ -194,7 +195,7 @@ impl Graph {
     fn split(&mut self) {
         let mut edges_at: BTreeMap<NetId, Vec<Edge>> = BTreeMap::new();
         for (index, channel) in self.channels.iter().enumerate() {
-            for net in [channel.a, channel.b] {
+            for net in [channel.first, channel.second] {
                 edges_at.entry(net).or_default().push(Edge::Channel(index));
             }
         }
@@ -220,7 +221,7 @@ impl Graph {
                 let ends = match edge {
                     Edge::Channel(index) => {
                         dccc.channels.push(index);
-                        [self.channels[index].a, self.channels[index].b]
+                        [self.channels[index].first, self.channels[index].second]
                     }
                     Edge::Resistor(index) => self.resistors[index].into(),
                 };

@@ -150,7 +150,7 @@ impl Sense {
 }
 
 /// Input levels of every signal input, by pin name.
-pub type Levels = BTreeMap<String, bool>;
+pub type PinLevels = BTreeMap<String, bool>;
 
 /// One sensitised transition of an arc, the unit that a deck simulates.
 ///
@@ -160,8 +160,8 @@ pub type Levels = BTreeMap<String, bool>;
 /// constraint the `pin` is the constrained pin and `related` the reference.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Vector {
-    pub preamble: Vec<Levels>,
-    pub start: Levels,
+    pub preamble: Vec<PinLevels>,
+    pub start: PinLevels,
     pub related: String,
     pub related_edge: Edge,
     /// Constrained pin and its edge, for constraints only.
@@ -205,7 +205,7 @@ pub mod switch;
 
 use anyhow::{bail, Context, Result};
 
-use crate::graph::levels::{self, Levels as GraphLevels};
+use crate::graph::levels::{self, ComponentLevels};
 use crate::graph::Graph;
 use crate::netlist::{Polarity, Subckt};
 use boolean::TruthTable;
@@ -280,7 +280,7 @@ pub fn classify_pins(
 /// The cell with its loops, evaluated at switch level.
 pub struct Machine<'g> {
     pub graph: &'g Graph,
-    pub levels: &'g GraphLevels,
+    pub levels: &'g ComponentLevels,
     pub inputs: Vec<String>,
     /// Nets that the broken edges carry, one state variable each. Two broken
     /// edges can carry one net (edfxtp_1's slave output feeds both its slave
@@ -289,7 +289,7 @@ pub struct Machine<'g> {
 }
 
 impl<'g> Machine<'g> {
-    pub fn new(graph: &'g Graph, levels: &'g GraphLevels, inputs: Vec<String>) -> Machine<'g> {
+    pub fn new(graph: &'g Graph, levels: &'g ComponentLevels, inputs: Vec<String>) -> Machine<'g> {
         let mut probes: Vec<String> = Vec::new();
         for edge in &levels.broken {
             let name = graph.name(edge.nets[0]).to_string();
@@ -305,7 +305,7 @@ impl<'g> Machine<'g> {
         }
     }
 
-    pub fn vector(&self, row: usize) -> Levels {
+    pub fn vector(&self, row: usize) -> PinLevels {
         self.inputs
             .iter()
             .enumerate()
@@ -314,7 +314,7 @@ impl<'g> Machine<'g> {
     }
 
     /// Settles `inputs` from `states` on the probe nets.
-    pub fn settle_from(&self, inputs: &Levels, states: &[bool]) -> Switch<'g> {
+    pub fn settle_from(&self, inputs: &PinLevels, states: &[bool]) -> Switch<'g> {
         let mut switch = Switch::new(self.graph, self.levels);
         for (name, &state) in self.probes.iter().zip(states) {
             switch.set(name, Value::from_bool(state));
@@ -324,7 +324,7 @@ impl<'g> Machine<'g> {
     }
 
     /// Runs a sequence of input vectors from an unknown state.
-    pub fn run(&self, sequence: &[&Levels]) -> Switch<'g> {
+    pub fn run(&self, sequence: &[&PinLevels]) -> Switch<'g> {
         let mut switch = Switch::new(self.graph, self.levels);
         for inputs in sequence {
             switch.apply(inputs);
@@ -343,7 +343,7 @@ impl<'g> Machine<'g> {
     }
 
     /// Loop `index` keeps its state under `inputs`, whatever the states.
-    pub fn holds(&self, index: usize, inputs: &Levels) -> bool {
+    pub fn holds(&self, index: usize, inputs: &PinLevels) -> bool {
         (0..self.state_rows()).all(|row| {
             let states = self.states(row);
             self.settle_from(inputs, &states).get(&self.probes[index])
@@ -352,7 +352,7 @@ impl<'g> Machine<'g> {
     }
 
     /// The one value loop `index` takes under `inputs` from every state.
-    pub fn forced(&self, index: usize, inputs: &Levels) -> Option<bool> {
+    pub fn forced(&self, index: usize, inputs: &PinLevels) -> Option<bool> {
         let values: Vec<Value> = (0..self.state_rows())
             .map(|row| {
                 self.settle_from(inputs, &self.states(row))
@@ -367,7 +367,7 @@ impl<'g> Machine<'g> {
     }
 
     /// Whether loop `index`, under `inputs`, follows the state of loop `other`.
-    pub fn follows(&self, index: usize, other: usize, inputs: &Levels) -> bool {
+    pub fn follows(&self, index: usize, other: usize, inputs: &PinLevels) -> bool {
         (0..self.state_rows()).any(|row| {
             let mut states = self.states(row);
             let first = self.settle_from(inputs, &states).get(&self.probes[index]);
@@ -403,7 +403,7 @@ enum Kind {
 pub fn recognise(
     subckt: &Subckt,
     graph: &Graph,
-    found: &GraphLevels,
+    found: &ComponentLevels,
     wells: &BTreeMap<String, String>,
 ) -> Result<Cell> {
     let mut pins = classify_pins(graph, subckt, wells)?;
@@ -467,7 +467,7 @@ pub fn recognise(
             bail!("{}: pin {} forces a loop at both levels", subckt.name, name);
         }
     }
-    let inactive: Levels = async_pins
+    let inactive: PinLevels = async_pins
         .iter()
         .map(|name| {
             (
@@ -533,13 +533,13 @@ pub fn recognise(
         .cloned()
         .collect();
     let data_rows = 1usize << data.len();
-    let data_vector = |row: usize| -> Levels {
+    let data_vector = |row: usize| -> PinLevels {
         data.iter()
             .enumerate()
             .map(|(bit, name)| (name.clone(), row >> bit & 1 == 1))
             .collect()
     };
-    let with = |clock_level: bool, row: usize| -> Levels {
+    let with = |clock_level: bool, row: usize| -> PinLevels {
         let mut levels = inactive.clone();
         levels.insert(clock.clone(), clock_level);
         levels.extend(data_vector(row));
@@ -598,7 +598,7 @@ pub fn recognise(
     let closed = !open_master;
 
     // Data that stores each value whatever was stored
-    let capture = |seed: usize, row: usize| -> Vec<Levels> {
+    let capture = |seed: usize, row: usize| -> Vec<PinLevels> {
         vec![
             with(closed, seed),
             with(open_master, seed),
@@ -798,7 +798,7 @@ struct Arcs<'a, 'g> {
     clock: &'a str,
     open_master: bool,
     data: &'a [String],
-    inactive: &'a Levels,
+    inactive: &'a PinLevels,
     next: &'a BTreeMap<(usize, bool), bool>,
     next_state: &'a TruthTable,
     seeds: &'a BTreeMap<bool, usize>,
@@ -815,7 +815,7 @@ fn edge_to(level: bool) -> Edge {
 }
 
 impl Arcs<'_, '_> {
-    fn levels(&self, clock: bool, row: usize, extra: &[(&str, bool)]) -> Levels {
+    fn levels(&self, clock: bool, row: usize, extra: &[(&str, bool)]) -> PinLevels {
         let mut levels = self.inactive.clone();
         levels.insert(self.clock.to_string(), clock);
         for (bit, name) in self.data.iter().enumerate() {
@@ -834,7 +834,7 @@ impl Arcs<'_, '_> {
     }
 
     /// Sequence that leaves `state` stored with the clock closed.
-    fn store(&self, state: bool) -> Result<Vec<Levels>> {
+    fn store(&self, state: bool) -> Result<Vec<PinLevels>> {
         let row = *self
             .seeds
             .get(&state)
@@ -1161,8 +1161,8 @@ impl Arcs<'_, '_> {
         let enable = &self.data[0];
         let (clock, output) = (self.clock.to_string(), self.output.to_string());
         let at = |clock: bool, enable_level: bool| self.levels(clock, enable_level as usize, &[]);
-        let vector = |preamble: Vec<Levels>,
-                      start: Levels,
+        let vector = |preamble: Vec<PinLevels>,
+                      start: PinLevels,
                       related_edge: Edge,
                       constrained: Option<Edge>,
                       output_edge: Option<Edge>,
@@ -1543,7 +1543,7 @@ pub fn read_cell(
     supply: &[String],
     ground: &[String],
     wells: &BTreeMap<String, String>,
-) -> Result<(Graph, GraphLevels, Cell)> {
+) -> Result<(Graph, ComponentLevels, Cell)> {
     let graph = Graph::build(subckt, supply, ground)?;
     let found = levels::analyse(&graph);
     let cell = recognise(subckt, &graph, &found, wells)?;

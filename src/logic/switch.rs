@@ -4,7 +4,7 @@
 
 use std::collections::BTreeMap;
 
-use crate::graph::levels::Levels;
+use crate::graph::levels::ComponentLevels;
 use crate::graph::{Graph, NetId};
 use crate::netlist::Polarity;
 
@@ -47,7 +47,7 @@ pub struct Switch<'g> {
 }
 
 impl<'g> Switch<'g> {
-    pub fn new(graph: &'g Graph, levels: &Levels) -> Switch<'g> {
+    pub fn new(graph: &'g Graph, levels: &ComponentLevels) -> Switch<'g> {
         let mut order: Vec<usize> = (0..graph.dcccs.len()).collect();
         order.sort_by_key(|&id| (levels.level[id], id));
         let mut values = vec![Value::X; graph.nets.len()];
@@ -136,7 +136,10 @@ impl<'g> Switch<'g> {
                     if on == Value::Zero || (sure_only && on == Value::X) {
                         continue;
                     }
-                    for (from, to) in [(channel.a, channel.b), (channel.b, channel.a)] {
+                    for (from, to) in [
+                        (channel.first, channel.second),
+                        (channel.second, channel.first),
+                    ] {
                         let Some(&target) = local.get(&to) else {
                             continue;
                         };
@@ -171,7 +174,7 @@ impl<'g> Switch<'g> {
             if self.conducts(channel.polarity, channel.gate) == Value::Zero {
                 continue;
             }
-            if let (Some(&a), Some(&b)) = (local.get(&channel.a), local.get(&channel.b)) {
+            if let (Some(&a), Some(&b)) = (local.get(&channel.first), local.get(&channel.second)) {
                 let (ra, rb) = (root(&mut floating_group, a), root(&mut floating_group, b));
                 floating_group[ra.max(rb)] = ra.min(rb);
             }

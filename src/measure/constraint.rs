@@ -1399,7 +1399,7 @@ pub struct Searched {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::logic::{Levels, Sense};
+    use crate::logic::{PinLevels, Sense};
     use crate::sim::Pool;
     use std::path::Path;
 
@@ -1436,7 +1436,7 @@ mod tests {
         assert!(worst_of(vec![low, answers(&[f64::NAN, 0.0])]).is_err());
     }
 
-    fn levels(clk: bool, d: bool, reset: bool) -> Levels {
+    fn levels(clk: bool, d: bool, reset: bool) -> PinLevels {
         [("CLK", clk), ("D", d), ("RESET_B", reset)]
             .iter()
             .map(|(pin, level)| (pin.to_string(), *level))
@@ -1449,8 +1449,8 @@ mod tests {
     }
 
     fn constraint_vector(
-        preamble: Vec<Levels>,
-        start: Levels,
+        preamble: Vec<PinLevels>,
+        start: PinLevels,
         pin: &str,
         edge: Edge,
         output_before: bool,
@@ -1566,8 +1566,8 @@ mod tests {
 
         // Pulses: a high clock pulse takes D on its first edge, a low one on
         // its second; the clear pulse comes with the clock high
-        let pulse = |preamble: Vec<Levels>,
-                     start: Levels,
+        let pulse = |preamble: Vec<PinLevels>,
+                     start: PinLevels,
                      related: &str,
                      related_edge: Edge,
                      output_before: bool,
@@ -1646,7 +1646,7 @@ mod tests {
         ]
     }
 
-    fn pins(pairs: &[(&str, bool)]) -> Levels {
+    fn pins(pairs: &[(&str, bool)]) -> PinLevels {
         pairs
             .iter()
             .map(|(pin, level)| (pin.to_string(), *level))

@@ -12,7 +12,7 @@ use anyhow::{bail, Context, Result};
 use crate::deck::{self, Bench, Stimulus};
 use crate::liberty::header::Header;
 use crate::liberty::table::Table;
-use crate::logic::{Edge, Levels, Vector};
+use crate::logic::{Edge, PinLevels, Vector};
 use crate::sim::{Job, Pool, Values};
 use crate::spec::Grid;
 
@@ -1034,7 +1034,7 @@ pub fn pincap_job(
     header: &Header,
     label: &str,
     pin: &str,
-    others: &Levels,
+    others: &PinLevels,
     slew: f64,
 ) -> Result<Job> {
     if others.contains_key(pin) {
@@ -1130,7 +1130,7 @@ pub fn pin_capacitance(
     header: &Header,
     label: &str,
     pin: &str,
-    others: &Levels,
+    others: &PinLevels,
     slew: f64,
 ) -> Result<PinCapacitance> {
     let job = pincap_job(bench, header, label, pin, others, slew)?;
@@ -1177,7 +1177,7 @@ mod tests {
     use crate::spec::Spec;
     use std::path::PathBuf;
 
-    fn levels(pairs: &[(&str, bool)]) -> Levels {
+    fn levels(pairs: &[(&str, bool)]) -> PinLevels {
         pairs
             .iter()
             .map(|(pin, level)| (pin.to_string(), *level))
