@@ -130,6 +130,18 @@ impl TimingType {
                 | TimingType::Preset
         )
     }
+
+    /// Setup and recovery put the constrained edge before the related one,
+    /// hold and removal after it.
+    pub fn constrained_leads(self) -> bool {
+        matches!(
+            self,
+            TimingType::SetupRising
+                | TimingType::SetupFalling
+                | TimingType::RecoveryRising
+                | TimingType::RecoveryFalling
+        )
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -1452,17 +1464,10 @@ impl Arcs<'_, '_> {
         };
 
         let related = (vector.related.clone(), vector.related_edge.to_level());
-        let leads = matches!(
-            arc.timing_type,
-            TimingType::SetupRising
-                | TimingType::SetupFalling
-                | TimingType::RecoveryRising
-                | TimingType::RecoveryFalling
-        );
         let (passing, failing) = match &vector.constrained {
             Some((pin, edge)) => {
                 let constrained = (pin.clone(), edge.to_level());
-                let (first, second) = if leads {
+                let (first, second) = if arc.timing_type.constrained_leads() {
                     (constrained, related)
                 } else {
                     (related, constrained)

@@ -64,12 +64,6 @@ impl Check {
             other => bail!("{} is not a constraint", other.liberty()),
         })
     }
-
-    /// Setup and recovery count the offset from the constrained edge
-    /// forward to the related edge; hold and removal the other way.
-    pub fn leads(self) -> bool {
-        matches!(self, Check::Setup | Check::Recovery)
-    }
 }
 
 /// Storage of the cell. Timing types alone do not tell a latch or a clock
@@ -910,7 +904,7 @@ impl Search {
             };
             constraint_deck(
                 &title,
-                check,
+                arc.timing_type,
                 constrained_edge,
                 reference,
                 vector,
@@ -1011,7 +1005,7 @@ impl Search {
 #[allow(clippy::too_many_arguments)]
 fn constraint_deck(
     title: &str,
-    check: Check,
+    timing_type: TimingType,
     constrained_edge: Edge,
     reference: &str,
     vector: &Vector,
@@ -1039,7 +1033,11 @@ fn constraint_deck(
         vector.related_edge.name()
     );
     let base = stimulus.ready(settle);
-    let sign = if check.leads() { "-" } else { "+" };
+    let sign = if timing_type.constrained_leads() {
+        "-"
+    } else {
+        "+"
+    };
 
     // Both ends lie REACH beyond both full ramps, and the earliest ramp of
     // either end starts at `base`
