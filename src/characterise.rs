@@ -10,8 +10,8 @@ use anyhow::{bail, Context, Result};
 use crate::deck::Bench;
 use crate::liberty::area;
 use crate::liberty::header::Header;
-use crate::liberty::writer::{self, Direction, PgPin, PgType, StateGroup, Timing};
-use crate::logic::{self, Arc, Cell, Edge, PinRole, Sequential, Vector};
+use crate::liberty::writer::{self, Direction, PgPin, PgType, Timing};
+use crate::logic::{self, Arc, Cell, CellKind, Edge, PinRole, Sequential, Vector};
 use crate::measure::{self, constraint, Request};
 use crate::netlist;
 use crate::report::{vector_text, TextTable};
@@ -316,17 +316,14 @@ fn liberty_cell(
         }
 
         // Clock-gate roles, and the gated clock as a function of the latch
-        if let Sequential::ClockGate {
-            clock,
-            enable,
-            output,
-        } = &cell.sequential
-        {
-            out.clock_gate = if pin.name == *clock {
+        let sequential = &cell.sequential;
+        if sequential.kind == CellKind::ClockGate {
+            let enable = &sequential.next_state;
+            out.clock_gate = if pin.name == sequential.clock {
                 Some(writer::ClockGatePin::Clock)
             } else if pin.name == *enable {
                 Some(writer::ClockGatePin::Enable)
-            } else if pin.name == *output {
+            } else if pin.name == sequential.output {
                 out.state_function = out.function.take();
                 Some(writer::ClockGatePin::Out)
             } else {
@@ -382,61 +379,63 @@ fn liberty_cell(
         }
         pins.push(out);
     }
-    if let Sequential::ClockGate { .. } = &cell.sequential {
-        let mut node = writer::Pin::new("M0", Direction::Internal);
-        node.internal_node = Some("M0".into());
-        pins.push(node);
-    }
-
-    let state = match &cell.sequential {
-        Sequential::Ff {
-            clocked_on,
-            next_state,
-            clear,
-            preset,
-        } => StateGroup::Ff(writer::Ff {
-            state: "IQ".into(),
-            state_inverted: "IQ_N".into(),
-            clocked_on: clocked_on.clone(),
-            next_state: next_state.clone(),
-            clear: clear.clone(),
-            preset: preset.clone(),
-        }),
-        Sequential::Latch {
-            enable,
-            data_in,
-            clear,
-            preset,
-        } => StateGroup::Latch(writer::Latch {
-            state: "IQ".into(),
-            state_inverted: "IQ_N".into(),
-            enable: enable.clone(),
-            data_in: data_in.clone(),
-            clear: clear.clone(),
-            preset: preset.clone(),
-        }),
-        Sequential::ClockGate { clock, enable, .. } => StateGroup::Statetable(writer::Statetable {
-            inputs: vec![clock.clone(), enable.clone()],
-            internal: vec!["M0".into()],
-            rows: vec![
-                "L L : - : L".into(),
-                "L H : - : H".into(),
-                "H - : - : N".into(),
-            ],
-        }),
-    };
-    let clock_gating = match &cell.sequential {
-        Sequential::ClockGate { .. } => Some("latch_posedge".to_string()),
-        _ => None,
-    };
-    Ok(writer::Cell {
+    let mut written = writer::Cell {
         name: cell.name.clone(),
         area,
-        clock_gating_integrated_cell: clock_gating,
+        clock_gating_integrated_cell: None,
         pg_pins: pg_pins(cell),
-        state: Some(state),
+        ff: None,
+        latch: None,
+        statetable: None,
         pins,
-    })
+    };
+    sequential_groups(&mut written, &cell.sequential);
+    Ok(written)
+}
+
+/// Puts the recognised sequential group into `cell` as Liberty holds it:
+/// the `ff`, `latch` or `statetable` group, and for a clock gate its
+/// `clock_gating_integrated_cell` and the internal pin of the latch, last.
+pub fn sequential_groups(cell: &mut writer::Cell, sequential: &Sequential) {
+    let kind = sequential.kind;
+    cell.clock_gating_integrated_cell = kind.clock_gating().map(String::from);
+    match kind {
+        CellKind::FlipFlop => {
+            cell.ff = Some(writer::Ff {
+                state: logic::STATE.into(),
+                state_inverted: logic::STATE_INVERTED.into(),
+                clocked_on: sequential.clock_condition(),
+                next_state: sequential.next_state.clone(),
+                clear: sequential.clear.clone(),
+                preset: sequential.preset.clone(),
+            });
+        }
+        CellKind::Latch => {
+            cell.latch = Some(writer::Latch {
+                state: logic::STATE.into(),
+                state_inverted: logic::STATE_INVERTED.into(),
+                enable: sequential.clock_condition(),
+                data_in: sequential.next_state.clone(),
+                clear: sequential.clear.clone(),
+                preset: sequential.preset.clone(),
+            });
+        }
+        CellKind::ClockGate => {
+            let enable = &sequential.next_state;
+            cell.statetable = Some(writer::Statetable {
+                inputs: vec![sequential.clock.clone(), enable.clone()],
+                internal: kind.states().iter().map(|name| name.to_string()).collect(),
+                rows: vec![
+                    "L L : - : L".into(),
+                    "L H : - : H".into(),
+                    "H - : - : N".into(),
+                ],
+            });
+            let mut node = writer::Pin::new(logic::LATCHED_ENABLE, Direction::Internal);
+            node.internal_node = Some(logic::LATCHED_ENABLE.into());
+            cell.pins.push(node);
+        }
+    }
 }
 
 // ---------------------------------------------------------------------------

@@ -11,7 +11,7 @@ use anyhow::{bail, ensure, Context, Result};
 use crate::deck::{self, Bench, Stimulus, PREAMBLE_STEP};
 use crate::graph::levels::ComponentLevels;
 use crate::graph::Graph;
-use crate::logic::{self, Cell, Edge, InputFunction, Machine, PinLevels, PinRole, Sequential};
+use crate::logic::{self, Cell, Edge, InputFunction, Machine, PinLevels, PinRole};
 use crate::netlist::{self, DeviceKind, Subckt};
 use crate::report::TextTable;
 use crate::sim::{Job, Pool, Values};
@@ -146,13 +146,11 @@ impl Setting {
 
 /// Inactive level of a clear or preset pin, from the sequential group.
 fn inactive_level(cell: &Cell, pin: &str) -> Result<bool> {
-    let (clear, preset) = match &cell.sequential {
-        Sequential::Ff { clear, preset, .. } | Sequential::Latch { clear, preset, .. } => {
-            (clear.clone(), preset.clone())
-        }
-        Sequential::ClockGate { .. } => (None, None),
-    };
-    for name in [clear, preset].into_iter().flatten() {
+    let sequential = &cell.sequential;
+    for name in [&sequential.clear, &sequential.preset]
+        .into_iter()
+        .flatten()
+    {
         if name == pin {
             return Ok(false);
         }

@@ -130,7 +130,7 @@ mod tests {
 
 use crate::graph::levels::ComponentLevels;
 use crate::graph::Graph;
-use crate::logic::{Cell, Sequential, Vector};
+use crate::logic::{Cell, CellKind, Vector};
 
 fn net_list(graph: &Graph, nets: &[usize]) -> String {
     nets.iter()
@@ -233,37 +233,36 @@ pub fn structure(graph: &Graph, levels: &ComponentLevels, cell: &Cell) -> String
     out.push_str(&table.render());
 
     out.push('\n');
-    match &cell.sequential {
-        Sequential::Ff {
-            clocked_on,
-            next_state,
-            clear,
-            preset,
-        } => {
+    let sequential = &cell.sequential;
+    let kind = sequential.kind;
+    let group = format!("{} ({})", kind.group(), kind.states().join(", "));
+    match kind {
+        CellKind::FlipFlop => {
             out.push_str(&format!(
-                "ff (IQ, IQ_N): clocked_on \"{}\", next_state \"{}\"",
-                clocked_on, next_state
+                "{}: clocked_on \"{}\", next_state \"{}\"",
+                group,
+                sequential.clock_condition(),
+                sequential.next_state
             ));
-            if let Some(clear) = clear {
+            if let Some(clear) = &sequential.clear {
                 out.push_str(&format!(", clear \"{}\"", clear));
             }
-            if let Some(preset) = preset {
+            if let Some(preset) = &sequential.preset {
                 out.push_str(&format!(", preset \"{}\"", preset));
             }
         }
-        Sequential::Latch {
-            enable, data_in, ..
-        } => out.push_str(&format!(
-            "latch (IQ, IQ_N): enable \"{}\", data_in \"{}\"",
-            enable, data_in
+        CellKind::Latch => out.push_str(&format!(
+            "{}: enable \"{}\", data_in \"{}\"",
+            group,
+            sequential.clock_condition(),
+            sequential.next_state
         )),
-        Sequential::ClockGate {
-            clock,
-            enable,
-            output,
-        } => out.push_str(&format!(
-            "clock gate latch_posedge: {} = {} & latched {}",
-            output, clock, enable
+        CellKind::ClockGate => out.push_str(&format!(
+            "clock gate {}: {} = {} & latched {}",
+            kind.clock_gating().unwrap_or_default(),
+            sequential.output,
+            sequential.clock,
+            sequential.next_state
         )),
     }
     out.push_str("\n\n");

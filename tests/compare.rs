@@ -142,7 +142,7 @@ fn library_from_the_writer_reads_back() {
     setup.rise_constraint = Some(constraint.clone());
     enable.timing.push(setup);
     let mut output = Pin::new("Q", Direction::Output);
-    output.function = Some("IQ".to_string());
+    output.function = Some(logic::STATE.to_string());
     let mut edge = Timing::new("CLK", TimingType::RisingEdge);
     edge.timing_sense = Some(TimingSense::NonUnate);
     edge.cell_rise = Some(delay.clone());
@@ -154,7 +154,9 @@ fn library_from_the_writer_reads_back() {
         area: 30.0,
         clock_gating_integrated_cell: None,
         pg_pins: Vec::new(),
-        state: None,
+        ff: None,
+        latch: None,
+        statetable: None,
         pins: vec![
             Pin::new("CLK", Direction::Input),
             Pin::new("D", Direction::Input),

@@ -5,8 +5,12 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use sunode::logic::{self, Edge, InputFunction, PinRole, Sense, Sequential, TimingType};
+use sunode::deck::Bench;
+use sunode::liberty::header::Header;
+use sunode::logic::{self, CellKind, Edge, InputFunction, PinRole, Sense, Sequential, TimingType};
+use sunode::measure::constraint;
 use sunode::netlist;
+use sunode::spec::Spec;
 
 fn dfrtp_4() -> (
     sunode::graph::Graph,
@@ -42,7 +46,7 @@ fn dfrtp_4_pins() {
     assert_eq!(role("CLK").function, Some(InputFunction::Clock));
     assert_eq!(role("D").function, Some(InputFunction::Data));
     assert_eq!(role("RESET_B").function, Some(InputFunction::Clear));
-    assert_eq!(cell.functions["Q"], "IQ");
+    assert_eq!(cell.functions["Q"], logic::STATE);
 }
 
 #[test]
@@ -64,11 +68,14 @@ fn dfrtp_4_is_a_flip_flop_with_clear() {
     }
     assert_eq!(
         cell.sequential,
-        Sequential::Ff {
-            clocked_on: "CLK".into(),
+        Sequential {
+            kind: CellKind::FlipFlop,
+            clock: "CLK".into(),
+            open_level: false,
             next_state: "D".into(),
             clear: Some("!RESET_B".into()),
-            preset: None
+            preset: None,
+            output: "Q".into(),
         }
     );
 }
@@ -292,11 +299,14 @@ fn sdfxtp_1_is_a_scan_flip_flop_with_two_loops() {
     let cell = kit_cell("sky130_fd_sc_hd__sdfxtp_1");
     assert_eq!(
         cell.sequential,
-        Sequential::Ff {
-            clocked_on: "CLK".into(),
+        Sequential {
+            kind: CellKind::FlipFlop,
+            clock: "CLK".into(),
+            open_level: false,
             next_state: "(D&!SCE) | (SCD&SCE)".into(),
             clear: None,
-            preset: None
+            preset: None,
+            output: "Q".into(),
         }
     );
     let keys = arc_keys(&cell);
@@ -355,11 +365,14 @@ fn edfxtp_1_feeds_its_state_back_through_the_hold_mux() {
     assert_eq!(levels.broken.len(), 3);
     assert_eq!(
         cell.sequential,
-        Sequential::Ff {
-            clocked_on: "CLK".into(),
+        Sequential {
+            kind: CellKind::FlipFlop,
+            clock: "CLK".into(),
+            open_level: false,
             next_state: "(D&DE) | (!DE&IQ)".into(),
             clear: None,
-            preset: None
+            preset: None,
+            output: "Q".into(),
         }
     );
     let keys = arc_keys(&cell);
@@ -379,11 +392,14 @@ fn dlxtp_1_is_a_transparent_high_latch() {
     let cell = kit_cell("sky130_fd_sc_hd__dlxtp_1");
     assert_eq!(
         cell.sequential,
-        Sequential::Latch {
-            enable: "GATE".into(),
-            data_in: "D".into(),
+        Sequential {
+            kind: CellKind::Latch,
+            clock: "GATE".into(),
+            open_level: true,
+            next_state: "D".into(),
             clear: None,
-            preset: None
+            preset: None,
+            output: "Q".into(),
         }
     );
     assert_eq!(arc_keys(&cell), {
@@ -422,14 +438,39 @@ fn dlxtp_1_is_a_transparent_high_latch() {
 }
 
 #[test]
+fn dlxtn_1_is_open_while_its_enable_is_low() {
+    let cell = kit_cell("sky130_fd_sc_hd__dlxtn_1");
+    let sequential = &cell.sequential;
+    assert_eq!(sequential.kind, CellKind::Latch);
+    assert_eq!(
+        (sequential.clock.as_str(), sequential.open_level),
+        ("GATE_N", false)
+    );
+    assert_eq!(sequential.clock_condition(), "!GATE_N");
+
+    // Constraint searches run against the enable pin, not its expression
+    let spec = Spec::read(Path::new("specs/hd_seq.toml")).unwrap();
+    let header = Header::read(&spec.liberty_header(&spec.corner[0]).unwrap()).unwrap();
+    let subckt = netlist::read_file(&spec.netlist().unwrap(), &cell.name).unwrap();
+    let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+    let searches = constraint::searches(sequential, &cell.arcs, &bench, &header, &spec).unwrap();
+    assert!(searches.iter().all(|search| search.related_pin == "GATE_N"));
+    assert!(!searches.is_empty());
+}
+
+#[test]
 fn dlclkp_1_is_a_latch_posedge_clock_gate() {
     let cell = kit_cell("sky130_fd_sc_hd__dlclkp_1");
     assert_eq!(
         cell.sequential,
-        Sequential::ClockGate {
+        Sequential {
+            kind: CellKind::ClockGate,
             clock: "CLK".into(),
-            enable: "GATE".into(),
-            output: "GCLK".into()
+            open_level: false,
+            next_state: "GATE".into(),
+            clear: None,
+            preset: None,
+            output: "GCLK".into(),
         }
     );
     assert_eq!(arc_keys(&cell), {

@@ -9,7 +9,7 @@ use sunode::liberty::header::Header;
 use sunode::liberty::reader::{self, Library};
 use sunode::liberty::table::Table;
 use sunode::liberty::writer::{self, Direction, PgPin, PgType, Pin, Timing};
-use sunode::logic::{Sense, TimingType};
+use sunode::logic::{Sense, TimingType, STATE, STATE_INVERTED};
 use sunode::measure::Point;
 use sunode::offgrid::{self, Check, Kind, TableCheck, Verdict};
 use sunode::sim::Pool;
@@ -294,7 +294,7 @@ fn small_library(header: Header) -> writer::Library {
     data.timing.push(setup);
 
     let mut q = Pin::new("Q", Direction::Output);
-    q.function = Some("IQ".into());
+    q.function = Some(STATE.into());
     let mut edge = Timing::new("CLK", TimingType::RisingEdge);
     edge.timing_sense = Some(Sense::NonUnate);
     edge.cell_rise = Some(delay(0.35));
@@ -317,14 +317,16 @@ fn small_library(header: Header) -> writer::Library {
             area: 20.0,
             clock_gating_integrated_cell: None,
             pg_pins,
-            state: Some(writer::StateGroup::Ff(writer::Ff {
-                state: "IQ".into(),
-                state_inverted: "IQ_N".into(),
+            ff: Some(writer::Ff {
+                state: STATE.into(),
+                state_inverted: STATE_INVERTED.into(),
                 clocked_on: "CLK".into(),
                 next_state: "D".into(),
                 clear: None,
                 preset: None,
-            })),
+            }),
+            latch: None,
+            statetable: None,
             pins: vec![clock, data, q],
         }],
     }

@@ -34,7 +34,9 @@ pub struct Cell {
     /// `latch_posedge` and the like, for an integrated clock gate.
     pub clock_gating_integrated_cell: Option<String>,
     pub pg_pins: Vec<PgPin>,
-    pub state: Option<StateGroup>,
+    pub ff: Option<Ff>,
+    pub latch: Option<Latch>,
+    pub statetable: Option<Statetable>,
     pub pins: Vec<Pin>,
 }
 
@@ -51,13 +53,6 @@ pub enum PgType {
     PrimaryGround,
     Nwell,
     Pwell,
-}
-
-#[derive(Clone, Debug)]
-pub enum StateGroup {
-    Ff(Ff),
-    Latch(Latch),
-    Statetable(Statetable),
 }
 
 /// `ff (state, state_inverted)`.
@@ -465,41 +460,38 @@ fn write_cell(out: &mut Out, cell: &Cell, units: &Units) {
         out.close();
     }
 
-    match &cell.state {
-        Some(StateGroup::Ff(ff)) => {
-            out.open(&format!(
-                "ff ({}, {})",
-                quote(&ff.state),
-                quote(&ff.state_inverted)
-            ));
-            out.attribute("clocked_on", &quote(&ff.clocked_on));
-            out.attribute("next_state", &quote(&ff.next_state));
-            optional_text(out, "clear", &ff.clear);
-            optional_text(out, "preset", &ff.preset);
-            out.close();
-        }
-        Some(StateGroup::Latch(latch)) => {
-            out.open(&format!(
-                "latch ({}, {})",
-                quote(&latch.state),
-                quote(&latch.state_inverted)
-            ));
-            out.attribute("enable", &quote(&latch.enable));
-            out.attribute("data_in", &quote(&latch.data_in));
-            optional_text(out, "clear", &latch.clear);
-            optional_text(out, "preset", &latch.preset);
-            out.close();
-        }
-        Some(StateGroup::Statetable(statetable)) => {
-            out.open(&format!(
-                "statetable ({}, {})",
-                quote(&statetable.inputs.join(" ")),
-                quote(&statetable.internal.join(" "))
-            ));
-            out.attribute("table", &quote(&statetable.rows.join(", ")));
-            out.close();
-        }
-        None => {}
+    if let Some(ff) = &cell.ff {
+        out.open(&format!(
+            "ff ({}, {})",
+            quote(&ff.state),
+            quote(&ff.state_inverted)
+        ));
+        out.attribute("clocked_on", &quote(&ff.clocked_on));
+        out.attribute("next_state", &quote(&ff.next_state));
+        optional_text(out, "clear", &ff.clear);
+        optional_text(out, "preset", &ff.preset);
+        out.close();
+    }
+    if let Some(latch) = &cell.latch {
+        out.open(&format!(
+            "latch ({}, {})",
+            quote(&latch.state),
+            quote(&latch.state_inverted)
+        ));
+        out.attribute("enable", &quote(&latch.enable));
+        out.attribute("data_in", &quote(&latch.data_in));
+        optional_text(out, "clear", &latch.clear);
+        optional_text(out, "preset", &latch.preset);
+        out.close();
+    }
+    if let Some(statetable) = &cell.statetable {
+        out.open(&format!(
+            "statetable ({}, {})",
+            quote(&statetable.inputs.join(" ")),
+            quote(&statetable.internal.join(" "))
+        ));
+        out.attribute("table", &quote(&statetable.rows.join(", ")));
+        out.close();
     }
 
     for pin in &cell.pins {
@@ -987,14 +979,16 @@ mod tests {
             area: 28.7776,
             clock_gating_integrated_cell: None,
             pg_pins: supplies(),
-            state: Some(StateGroup::Ff(Ff {
+            ff: Some(Ff {
                 state: "IQ".to_string(),
                 state_inverted: "IQ_N".to_string(),
                 clocked_on: "CLK".to_string(),
                 next_state: "D".to_string(),
                 clear: Some("!RESET_B".to_string()),
                 preset: None,
-            })),
+            }),
+            latch: None,
+            statetable: None,
             pins: vec![clock, data, reset, q],
         }
     }
@@ -1028,14 +1022,16 @@ mod tests {
             area: 15.0144,
             clock_gating_integrated_cell: None,
             pg_pins: supplies(),
-            state: Some(StateGroup::Latch(Latch {
+            ff: None,
+            latch: Some(Latch {
                 state: "IQ".to_string(),
                 state_inverted: "IQ_N".to_string(),
                 enable: "GATE".to_string(),
                 data_in: "D".to_string(),
                 clear: None,
                 preset: None,
-            })),
+            }),
+            statetable: None,
             pins: vec![gate, data, q],
         }
     }
@@ -1073,7 +1069,9 @@ mod tests {
             area: 17.5168,
             clock_gating_integrated_cell: Some("latch_posedge".to_string()),
             pg_pins: supplies(),
-            state: Some(StateGroup::Statetable(Statetable {
+            ff: None,
+            latch: None,
+            statetable: Some(Statetable {
                 inputs: vec!["CLK".to_string(), "GATE".to_string()],
                 internal: vec!["M0".to_string()],
                 rows: vec![
@@ -1081,7 +1079,7 @@ mod tests {
                     "L H : - : H".to_string(),
                     "H - : - : N".to_string(),
                 ],
-            })),
+            }),
             pins: vec![clock, enable, gated, node],
         }
     }

@@ -59,27 +59,91 @@ pub enum InputFunction {
     Data,
 }
 
-#[derive(Clone, Debug, PartialEq)]
-pub enum Sequential {
-    Ff {
-        clocked_on: String,
-        next_state: String,
-        clear: Option<String>,
-        preset: Option<String>,
-    },
-    Latch {
-        enable: String,
-        data_in: String,
-        clear: Option<String>,
-        preset: Option<String>,
-    },
-    /// Integrated clock gate whose latch is open while `clock` is low and
+/// State of a flip-flop or latch, and its complement.
+pub const STATE: &str = "IQ";
+pub const STATE_INVERTED: &str = "IQ_N";
+/// Internal node of a clock gate, the latched enable.
+pub const LATCHED_ENABLE: &str = "M0";
+
+/// What the loops make of the cell.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum CellKind {
+    FlipFlop,
+    Latch,
+    /// Integrated clock gate whose latch is open while the clock is low and
     /// whose output is the clock ANDed with the latched enable.
-    ClockGate {
-        clock: String,
-        enable: String,
-        output: String,
-    },
+    ClockGate,
+}
+
+impl CellKind {
+    /// Liberty group that holds the state.
+    pub fn group(self) -> &'static str {
+        match self {
+            CellKind::FlipFlop => "ff",
+            CellKind::Latch => "latch",
+            CellKind::ClockGate => "statetable",
+        }
+    }
+
+    /// Internal state names that the group declares.
+    pub fn states(self) -> &'static [&'static str] {
+        match self {
+            CellKind::FlipFlop | CellKind::Latch => &[STATE, STATE_INVERTED],
+            CellKind::ClockGate => &[LATCHED_ENABLE],
+        }
+    }
+
+    /// `clock_gating_integrated_cell` of the cell, if any.
+    pub fn clock_gating(self) -> Option<&'static str> {
+        match self {
+            CellKind::ClockGate => Some("latch_posedge"),
+            CellKind::FlipFlop | CellKind::Latch => None,
+        }
+    }
+
+    /// The output follows the data while the clock holds the cell open.
+    pub fn transparent(self) -> bool {
+        self == CellKind::Latch
+    }
+}
+
+/// The sequential group of a cell.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sequential {
+    pub kind: CellKind,
+    /// Clock pin, which is the enable pin of a latch.
+    pub clock: String,
+    /// Clock level at which the master loop is open.
+    pub open_level: bool,
+    /// Next state over the data pins and `IQ`, the `data_in` of a latch. A
+    /// clock gate's latch takes its one enable pin, whose name is held here.
+    pub next_state: String,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+    /// Output that the arcs answer on: the first output, or the gated clock.
+    pub output: String,
+}
+
+impl Sequential {
+    /// Edge of the clock that closes the master: the capture edge of a
+    /// flip-flop, the closing edge of a latch or clock gate.
+    pub fn closing_edge(&self) -> Edge {
+        edge_to(!self.open_level)
+    }
+
+    /// Clock as Liberty names it (`CLK`, `!GATE_N`): the level after the
+    /// capture edge for `clocked_on`, the open level for a latch's `enable`.
+    pub fn clock_condition(&self) -> String {
+        let level = match self.kind {
+            CellKind::FlipFlop => !self.open_level,
+            CellKind::Latch | CellKind::ClockGate => self.open_level,
+        };
+        if level {
+            self.clock.clone()
+        } else {
+            format!("!{}", self.clock)
+        }
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -394,20 +458,118 @@ impl<'g> Machine<'g> {
 // Recognition
 // ---------------------------------------------------------------------------
 
-#[derive(Clone, Debug)]
-struct Async {
-    pin: String,
-    active: bool,
-    /// Output value that the asserted pin forces.
-    output: bool,
+/// A level of one pin that forces one loop to one value, whatever the other
+/// inputs and the stored states.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Forcing {
+    pub pin: String,
+    pub level: bool,
+    /// Loop by the index of its probe net.
+    pub loop_index: usize,
+    /// Value that the loop takes.
+    pub value: bool,
 }
 
-/// What the loops make of the cell.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-enum Kind {
-    FlipFlop,
-    Latch,
-    ClockGate,
+/// A clear or preset pin, with the forcings of its active level.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Async {
+    pub pin: String,
+    pub active: bool,
+    pub forcings: Vec<Forcing>,
+    /// Output value that the asserted pin forces.
+    pub output: bool,
+}
+
+/// Signal inputs and outputs, in port order.
+struct Signals {
+    inputs: Vec<String>,
+    outputs: Vec<String>,
+}
+
+/// Pins that force a loop.
+struct AsyncPins {
+    /// Every forcing, in port order.
+    forcings: Vec<Forcing>,
+    /// Asynchronous pins, in port order.
+    names: Vec<String>,
+    /// Each asynchronous pin at its inactive level.
+    inactive: PinLevels,
+}
+
+/// The clock and the level at which it opens each loop.
+struct Clock {
+    pin: String,
+    /// Loop index to the clock level that opens the loop.
+    open_level: BTreeMap<usize, bool>,
+}
+
+/// Signal inputs in operation: the clock, the data pins and every
+/// asynchronous pin inactive. Bit `i` of a data row is data pin `i`.
+struct Clocking {
+    clock: String,
+    data: Vec<String>,
+    inactive: PinLevels,
+}
+
+/// What the loops make of the cell, and the clock level that opens the master.
+struct LoopOrder {
+    kind: CellKind,
+    open_level: bool,
+}
+
+/// What capturing data stores.
+struct NextState {
+    /// Data row that stores each value whatever was stored.
+    seeds: BTreeMap<bool, usize>,
+    /// First output after capturing a data row over a stored value (`IQ`).
+    table: BTreeMap<(usize, bool), bool>,
+    /// The table over the data pins, and `IQ` where the old value matters.
+    function: TruthTable,
+}
+
+impl Clocking {
+    fn new(inputs: &[String], clock: &str, async_pins: &AsyncPins) -> Clocking {
+        let data = inputs
+            .iter()
+            .filter(|pin| *pin != clock && !async_pins.names.contains(pin))
+            .cloned()
+            .collect();
+        Clocking {
+            clock: clock.to_string(),
+            data,
+            inactive: async_pins.inactive.clone(),
+        }
+    }
+
+    fn rows(&self) -> usize {
+        1usize << self.data.len()
+    }
+
+    fn levels(&self, clock_level: bool, row: usize) -> PinLevels {
+        let mut levels = self.inactive.clone();
+        levels.insert(self.clock.clone(), clock_level);
+        for (bit, name) in self.data.iter().enumerate() {
+            levels.insert(name.clone(), row >> bit & 1 == 1);
+        }
+        levels
+    }
+
+    /// Opens and closes the master on data row `row`.
+    fn store(&self, open_level: bool, row: usize) -> Vec<PinLevels> {
+        vec![
+            self.levels(!open_level, row),
+            self.levels(open_level, row),
+            self.levels(!open_level, row),
+        ]
+    }
+
+    /// Stores data row `seed`, then captures data row `row`.
+    fn capture(&self, open_level: bool, seed: usize, row: usize) -> Vec<PinLevels> {
+        let mut sequence = self.store(open_level, seed);
+        sequence.push(self.levels(open_level, row));
+        sequence.push(self.levels(!open_level, row));
+        sequence
+    }
 }
 
 /// Roles and arcs of a flip-flop, latch or clock gate, found by behaviour
@@ -419,375 +581,32 @@ pub fn recognise(
     wells: &BTreeMap<String, String>,
 ) -> Result<Cell> {
     let mut pins = classify_pins(graph, subckt, wells)?;
-    let inputs: Vec<String> = pins
-        .iter()
-        .filter(|pin| pin.role == PinRole::Input)
-        .map(|pin| pin.name.clone())
-        .collect();
-    let outputs: Vec<String> = pins
-        .iter()
-        .filter(|pin| pin.role == PinRole::Output)
-        .map(|pin| pin.name.clone())
-        .collect();
-    if inputs.is_empty() || outputs.is_empty() {
-        bail!("{}: no signal input or no output", subckt.name);
-    }
-    if inputs.len() > MAX_INPUTS {
-        bail!(
-            "{}: {} signal inputs, more than the {} that are evaluated exhaustively",
-            subckt.name,
-            inputs.len(),
-            MAX_INPUTS
-        );
-    }
+    let signals = signals(subckt, &pins)?;
     if found.loops.is_empty() {
         bail!(
             "{}: no storage loop, so the cell is combinational",
             subckt.name
         );
     }
-    let machine = Machine::new(graph, found, inputs.clone());
-    let rows = 1usize << inputs.len();
-    let loops = machine.probes.len();
+    let machine = Machine::new(graph, found, signals.inputs.clone());
+    let output = &signals.outputs[0];
 
-    // Asynchronous pins force a loop at either clock level
-    let mut asyncs: Vec<(String, bool, usize, bool)> = Vec::new();
-    for (bit, pin) in inputs.iter().enumerate() {
-        for level in [false, true] {
-            for index in 0..loops {
-                let values: Vec<Option<bool>> = (0..rows)
-                    .filter(|row| (row >> bit & 1 == 1) == level)
-                    .map(|row| machine.forced(index, &machine.vector(row)))
-                    .collect();
-                if let Some(Some(value)) = values.first() {
-                    if values.iter().all(|v| *v == Some(*value)) {
-                        asyncs.push((pin.clone(), level, index, *value));
-                    }
-                }
-            }
-        }
-    }
-    let mut async_pins: Vec<String> = asyncs.iter().map(|entry| entry.0.clone()).collect();
-    async_pins.dedup();
-    for name in &async_pins {
-        let levels: Vec<bool> = asyncs
-            .iter()
-            .filter(|entry| &entry.0 == name)
-            .map(|entry| entry.1)
-            .collect();
-        if levels.contains(&true) && levels.contains(&false) {
-            bail!("{}: pin {} forces a loop at both levels", subckt.name, name);
-        }
-    }
-    let inactive: PinLevels = async_pins
-        .iter()
-        .map(|name| {
-            (
-                name.clone(),
-                !asyncs
-                    .iter()
-                    .find(|entry| &entry.0 == name)
-                    .expect("listed")
-                    .1,
-            )
-        })
-        .collect();
-    let quiet = |row: usize| {
-        inactive
-            .iter()
-            .all(|(name, level)| machine.vector(row)[name] == *level)
-    };
-
-    // Clocks open a loop at one level and close it at the other
-    let mut open_level: BTreeMap<usize, (String, bool)> = BTreeMap::new();
-    for (bit, pin) in inputs.iter().enumerate() {
-        if async_pins.contains(pin) {
-            continue;
-        }
-        for index in 0..loops {
-            for row in (0..rows).filter(|&row| quiet(row) && row >> bit & 1 == 0) {
-                let (low, high) = (machine.vector(row), machine.vector(row | 1 << bit));
-                let (holds_low, holds_high) =
-                    (machine.holds(index, &low), machine.holds(index, &high));
-                if holds_low != holds_high {
-                    if let Some((other, _)) = open_level.get(&index) {
-                        if other != pin {
-                            bail!(
-                                "{}: loop {} is opened by both {} and {}",
-                                subckt.name,
-                                index,
-                                other,
-                                pin
-                            );
-                        }
-                    }
-                    open_level.insert(index, (pin.clone(), holds_low));
-                }
-            }
-        }
-    }
-    let mut clocks: Vec<String> = open_level.values().map(|(name, _)| name.clone()).collect();
-    clocks.sort();
-    clocks.dedup();
-    if clocks.len() != 1 || open_level.len() != loops {
-        bail!(
-            "{}: expected one clock opening every loop, found clocks {:?} for {} of {} loops",
-            subckt.name,
-            clocks,
-            open_level.len(),
-            loops
-        );
-    }
-    let clock = clocks[0].clone();
-    let data: Vec<String> = inputs
-        .iter()
-        .filter(|pin| **pin != clock && !async_pins.contains(pin))
-        .cloned()
-        .collect();
-    let data_rows = 1usize << data.len();
-    let data_vector = |row: usize| -> PinLevels {
-        data.iter()
-            .enumerate()
-            .map(|(bit, name)| (name.clone(), row >> bit & 1 == 1))
-            .collect()
-    };
-    let with = |clock_level: bool, row: usize| -> PinLevels {
-        let mut levels = inactive.clone();
-        levels.insert(clock.clone(), clock_level);
-        levels.extend(data_vector(row));
-        levels
-    };
-    let output = outputs[0].clone();
-    let read = |switch: &Switch, name: &str| -> Result<bool> {
-        switch
-            .get(name)
-            .known()
-            .with_context(|| format!("{}: output {} is X at switch level", subckt.name, name))
-    };
-
-    // Which loop opens first; the one that captures is the master
-    let (kind, open_master) = match loops {
-        2 => {
-            let follows_always = |index: usize, other: usize| {
-                (0..data_rows)
-                    .all(|row| machine.follows(index, other, &with(open_level[&index].1, row)))
-            };
-            let master = match (follows_always(0, 1), follows_always(1, 0)) {
-                (false, true) => 0,
-                (true, false) => 1,
-                _ => bail!("{}: the two loops are not in series", subckt.name),
-            };
-            let slave = 1 - master;
-            if open_level[&slave].1 == open_level[&master].1 {
-                bail!("{}: both loops open at the same clock level, which is no edge-triggered flip-flop", subckt.name);
-            }
-            (Kind::FlipFlop, open_level[&master].1)
-        }
-        1 => {
-            // A clock gate's output is low while its latch is open and
-            // follows the latch while it is closed
-            let open = open_level[&0].1;
-            let mut gated = true;
-            for row in 0..data_rows {
-                let transparent = machine.run(&[&with(open, row)]);
-                let closed = machine.run(&[&with(open, row), &with(!open, row)]);
-                gated &= transparent.get(&output) == Value::Zero
-                    && closed.get(&output).known().is_some();
-            }
-            let kind = if gated && outputs.len() == 1 && !open {
-                Kind::ClockGate
-            } else {
-                Kind::Latch
-            };
-            (kind, open)
-        }
-        count => bail!(
-            "{}: {} storage loops, which no rule reads",
-            subckt.name,
-            count
-        ),
-    };
-    let closed = !open_master;
-
-    // Data that stores each value whatever was stored
-    let capture = |seed: usize, row: usize| -> Vec<PinLevels> {
-        vec![
-            with(closed, seed),
-            with(open_master, seed),
-            with(closed, seed),
-            with(open_master, row),
-            with(closed, row),
-        ]
-    };
-    let mut seeds: BTreeMap<bool, usize> = BTreeMap::new();
-    for seed in 0..data_rows {
-        let sequence = [
-            with(closed, seed),
-            with(open_master, seed),
-            with(closed, seed),
-        ];
-        if let Some(value) = machine
-            .run(&sequence.iter().collect::<Vec<_>>())
-            .get(&output)
-            .known()
-        {
-            seeds.entry(value).or_insert(seed);
-        }
-    }
-    if seeds.len() != 2 && kind != Kind::ClockGate {
-        bail!(
-            "{}: some stored values cannot be reached by capturing data",
-            subckt.name
-        );
-    }
-
-    // Next state by IQ, the first output's value before the capture
-    let mut next: BTreeMap<(usize, bool), bool> = BTreeMap::new();
-    if kind != Kind::ClockGate {
-        for row in 0..data_rows {
-            for state in [false, true] {
-                let sequence = capture(seeds[&state], row);
-                let switch = machine.run(&sequence.iter().collect::<Vec<_>>());
-                next.insert((row, state), read(&switch, &output)?);
-            }
-        }
-    }
-    let uses_state = (0..data_rows).any(|row| next.get(&(row, false)) != next.get(&(row, true)));
-    let mut vars = data.clone();
-    if uses_state {
-        vars.push("IQ".into());
-    }
-    let next_state = TruthTable::from_fn(vars.clone(), |bits| {
-        let row = (0..data.len()).fold(0usize, |row, bit| row | (bits[bit] as usize) << bit);
-        *next
-            .get(&(row, uses_state && bits[data.len()]))
-            .unwrap_or(&false)
-    });
-
-    // Output functions, relative to the first output
-    let mut functions = BTreeMap::new();
-    if kind == Kind::ClockGate {
-        functions.insert(output.clone(), format!("{} & M0", clock));
-    } else {
-        for name in &outputs {
-            let mut same = true;
-            let mut opposite = true;
-            for state in [false, true] {
-                for row in 0..data_rows {
-                    let sequence = capture(seeds[&state], row);
-                    let switch = machine.run(&sequence.iter().collect::<Vec<_>>());
-                    let (first, this) = (read(&switch, &output)?, read(&switch, name)?);
-                    same &= first == this;
-                    opposite &= first != this;
-                }
-            }
-            let function = match (same, opposite) {
-                (true, false) => "IQ",
-                (false, true) => "IQ_N",
-                _ => bail!(
-                    "{}: output {} is not a function of the stored state",
-                    subckt.name,
-                    name
-                ),
-            };
-            functions.insert(name.clone(), function.to_string());
-        }
-    }
-
-    // Forced output of each asynchronous pin
-    let mut forcing: Vec<Async> = Vec::new();
-    for name in &async_pins {
-        let active = !inactive[name];
-        let mut levels = with(closed, 0);
-        levels.insert(name.clone(), active);
-        let value = read(&machine.run(&[&levels]), &output)?;
-        forcing.push(Async {
-            pin: name.clone(),
-            active,
-            output: value,
-        });
-    }
-    let named = |entry: &Async| {
-        if entry.active {
-            entry.pin.clone()
-        } else {
-            format!("!{}", entry.pin)
-        }
-    };
-    let clear = forcing.iter().find(|entry| !entry.output).map(named);
-    let preset = forcing.iter().find(|entry| entry.output).map(named);
-    if forcing.len() > clear.iter().count() + preset.iter().count() {
-        bail!("{}: more than one clear or preset pin", subckt.name);
-    }
-    if kind == Kind::ClockGate && !forcing.is_empty() {
-        bail!(
-            "{}: a clock gate with a clear or preset is not read",
-            subckt.name
-        );
-    }
-
-    for pin in pins.iter_mut().filter(|pin| pin.role == PinRole::Input) {
-        pin.function = Some(if pin.name == clock {
-            InputFunction::Clock
-        } else if let Some(entry) = forcing.iter().find(|entry| entry.pin == pin.name) {
-            if entry.output {
-                InputFunction::Preset
-            } else {
-                InputFunction::Clear
-            }
-        } else {
-            InputFunction::Data
-        });
-    }
-
-    let level_name = |level: bool| {
-        if level {
-            clock.clone()
-        } else {
-            format!("!{}", clock)
-        }
-    };
-    let sequential = match kind {
-        Kind::FlipFlop => Sequential::Ff {
-            clocked_on: level_name(closed),
-            next_state: next_state.expression(),
-            clear,
-            preset,
-        },
-        Kind::Latch => Sequential::Latch {
-            enable: level_name(open_master),
-            data_in: next_state.expression(),
-            clear,
-            preset,
-        },
-        Kind::ClockGate => {
-            if data.len() != 1 {
-                bail!(
-                    "{}: a clock gate with {} enable pins is not read",
-                    subckt.name,
-                    data.len()
-                );
-            }
-            Sequential::ClockGate {
-                clock: clock.clone(),
-                enable: data[0].clone(),
-                output: output.clone(),
-            }
-        }
-    };
+    let async_pins = asynchronous_pins(subckt, &machine)?;
+    let clock = clock(subckt, &machine, &async_pins)?;
+    let clocking = Clocking::new(&signals.inputs, &clock.pin, &async_pins);
+    let order = loop_order(subckt, &machine, &clock, &clocking, &signals.outputs)?;
+    let next = next_state(subckt, &machine, &clocking, &order, output)?;
+    let functions = output_functions(subckt, &machine, &clocking, &order, &next, &signals)?;
+    let asyncs = forced_outputs(subckt, &machine, &clocking, &order, &async_pins, output)?;
+    let sequential = sequential_group(subckt, &clocking, &order, &next, &asyncs, output)?;
+    assign_functions(&mut pins, &clock.pin, &asyncs);
 
     let arcs = Arcs {
         machine: &machine,
-        kind,
-        clock: &clock,
-        open_master,
-        data: &data,
-        inactive: &inactive,
+        sequential: &sequential,
+        clocking: &clocking,
         next: &next,
-        next_state: &next_state,
-        seeds: &seeds,
-        output: &output,
-        forcing: &forcing,
+        asyncs: &asyncs,
     }
     .build()?;
 
@@ -800,22 +619,466 @@ pub fn recognise(
     })
 }
 
+fn signals(subckt: &Subckt, pins: &[Pin]) -> Result<Signals> {
+    let named = |role: PinRole| -> Vec<String> {
+        pins.iter()
+            .filter(|pin| pin.role == role)
+            .map(|pin| pin.name.clone())
+            .collect()
+    };
+    let (inputs, outputs) = (named(PinRole::Input), named(PinRole::Output));
+    if inputs.is_empty() || outputs.is_empty() {
+        bail!("{}: no signal input or no output", subckt.name);
+    }
+    if inputs.len() > MAX_INPUTS {
+        bail!(
+            "{}: {} signal inputs, more than the {} that are evaluated exhaustively",
+            subckt.name,
+            inputs.len(),
+            MAX_INPUTS
+        );
+    }
+    Ok(Signals { inputs, outputs })
+}
+
+fn output_value(subckt: &Subckt, switch: &Switch, name: &str) -> Result<bool> {
+    switch
+        .get(name)
+        .known()
+        .with_context(|| format!("{}: output {} is X at switch level", subckt.name, name))
+}
+
+// ---------------------------------------------------------------------------
+// Asynchronous pins and the clock
+// ---------------------------------------------------------------------------
+
+/// Asynchronous pins force a loop at either clock level.
+fn asynchronous_pins(subckt: &Subckt, machine: &Machine) -> Result<AsyncPins> {
+    let forcings = forcings(machine);
+    let mut names: Vec<String> = forcings.iter().map(|forcing| forcing.pin.clone()).collect();
+    names.dedup();
+    for name in &names {
+        let levels: Vec<bool> = forcings
+            .iter()
+            .filter(|forcing| forcing.pin == *name)
+            .map(|forcing| forcing.level)
+            .collect();
+        if levels.contains(&true) && levels.contains(&false) {
+            bail!("{}: pin {} forces a loop at both levels", subckt.name, name);
+        }
+    }
+    let inactive = names
+        .iter()
+        .map(|name| {
+            let first = forcings
+                .iter()
+                .find(|forcing| forcing.pin == *name)
+                .expect("listed");
+            (name.clone(), !first.level)
+        })
+        .collect();
+    Ok(AsyncPins {
+        forcings,
+        names,
+        inactive,
+    })
+}
+
+/// Every pin level that forces a loop over all other inputs, in port order.
+fn forcings(machine: &Machine) -> Vec<Forcing> {
+    let rows = 1usize << machine.inputs.len();
+    let mut found = Vec::new();
+    for (bit, pin) in machine.inputs.iter().enumerate() {
+        for level in [false, true] {
+            for loop_index in 0..machine.probes.len() {
+                let values: Vec<Option<bool>> = (0..rows)
+                    .filter(|row| (row >> bit & 1 == 1) == level)
+                    .map(|row| machine.forced(loop_index, &machine.vector(row)))
+                    .collect();
+                if let Some(Some(value)) = values.first() {
+                    if values.iter().all(|v| *v == Some(*value)) {
+                        found.push(Forcing {
+                            pin: pin.clone(),
+                            level,
+                            loop_index,
+                            value: *value,
+                        });
+                    }
+                }
+            }
+        }
+    }
+    found
+}
+
+/// Clocks open a loop at one level and close it at the other.
+fn clock(subckt: &Subckt, machine: &Machine, async_pins: &AsyncPins) -> Result<Clock> {
+    let loops = machine.probes.len();
+    let rows = 1usize << machine.inputs.len();
+    let quiet = |row: usize| {
+        async_pins
+            .inactive
+            .iter()
+            .all(|(name, level)| machine.vector(row)[name] == *level)
+    };
+    let mut opened: BTreeMap<usize, (String, bool)> = BTreeMap::new();
+    for (bit, pin) in machine.inputs.iter().enumerate() {
+        if async_pins.names.contains(pin) {
+            continue;
+        }
+        for index in 0..loops {
+            for row in (0..rows).filter(|&row| quiet(row) && row >> bit & 1 == 0) {
+                let (low, high) = (machine.vector(row), machine.vector(row | 1 << bit));
+                let holds_low = machine.holds(index, &low);
+                if holds_low == machine.holds(index, &high) {
+                    continue;
+                }
+                if let Some((other, _)) = opened.get(&index) {
+                    if other != pin {
+                        bail!(
+                            "{}: loop {} is opened by both {} and {}",
+                            subckt.name,
+                            index,
+                            other,
+                            pin
+                        );
+                    }
+                }
+                opened.insert(index, (pin.clone(), holds_low));
+            }
+        }
+    }
+
+    let mut clocks: Vec<String> = opened.values().map(|(name, _)| name.clone()).collect();
+    clocks.sort();
+    clocks.dedup();
+    if clocks.len() != 1 || opened.len() != loops {
+        bail!(
+            "{}: expected one clock opening every loop, found clocks {:?} for {} of {} loops",
+            subckt.name,
+            clocks,
+            opened.len(),
+            loops
+        );
+    }
+    Ok(Clock {
+        pin: clocks[0].clone(),
+        open_level: opened
+            .into_iter()
+            .map(|(index, (_, level))| (index, level))
+            .collect(),
+    })
+}
+
+// ---------------------------------------------------------------------------
+// Loop order, next state and outputs
+// ---------------------------------------------------------------------------
+
+fn loop_order(
+    subckt: &Subckt,
+    machine: &Machine,
+    clock: &Clock,
+    clocking: &Clocking,
+    outputs: &[String],
+) -> Result<LoopOrder> {
+    match machine.probes.len() {
+        2 => master_and_slave(subckt, machine, clock, clocking),
+        1 => Ok(latch_or_clock_gate(machine, clock, clocking, outputs)),
+        count => bail!(
+            "{}: {} storage loops, which no rule reads",
+            subckt.name,
+            count
+        ),
+    }
+}
+
+/// Which loop opens first; the one that captures is the master.
+fn master_and_slave(
+    subckt: &Subckt,
+    machine: &Machine,
+    clock: &Clock,
+    clocking: &Clocking,
+) -> Result<LoopOrder> {
+    let follows_always = |index: usize, other: usize| {
+        (0..clocking.rows()).all(|row| {
+            machine.follows(
+                index,
+                other,
+                &clocking.levels(clock.open_level[&index], row),
+            )
+        })
+    };
+    let master = match (follows_always(0, 1), follows_always(1, 0)) {
+        (false, true) => 0,
+        (true, false) => 1,
+        _ => bail!("{}: the two loops are not in series", subckt.name),
+    };
+    let slave = 1 - master;
+    if clock.open_level[&slave] == clock.open_level[&master] {
+        bail!(
+            "{}: both loops open at the same clock level, which is no edge-triggered flip-flop",
+            subckt.name
+        );
+    }
+    Ok(LoopOrder {
+        kind: CellKind::FlipFlop,
+        open_level: clock.open_level[&master],
+    })
+}
+
+/// A clock gate's output is low while its latch is open and follows the
+/// latch while it is closed.
+fn latch_or_clock_gate(
+    machine: &Machine,
+    clock: &Clock,
+    clocking: &Clocking,
+    outputs: &[String],
+) -> LoopOrder {
+    let open = clock.open_level[&0];
+    let output = &outputs[0];
+    let mut gated = true;
+    for row in 0..clocking.rows() {
+        let transparent = machine.run(&[&clocking.levels(open, row)]);
+        let closed = machine.run(&[&clocking.levels(open, row), &clocking.levels(!open, row)]);
+        gated &= transparent.get(output) == Value::Zero && closed.get(output).known().is_some();
+    }
+    let kind = if gated && outputs.len() == 1 && !open {
+        CellKind::ClockGate
+    } else {
+        CellKind::Latch
+    };
+    LoopOrder {
+        kind,
+        open_level: open,
+    }
+}
+
+/// Next state by `IQ`, the first output's value before the capture.
+fn next_state(
+    subckt: &Subckt,
+    machine: &Machine,
+    clocking: &Clocking,
+    order: &LoopOrder,
+    output: &str,
+) -> Result<NextState> {
+    let seeds = seeds(machine, clocking, order.open_level, output);
+    if seeds.len() != 2 && order.kind != CellKind::ClockGate {
+        bail!(
+            "{}: some stored values cannot be reached by capturing data",
+            subckt.name
+        );
+    }
+
+    let mut table = BTreeMap::new();
+    if order.kind != CellKind::ClockGate {
+        for row in 0..clocking.rows() {
+            for state in [false, true] {
+                let sequence = clocking.capture(order.open_level, seeds[&state], row);
+                let switch = machine.run(&sequence.iter().collect::<Vec<_>>());
+                table.insert((row, state), output_value(subckt, &switch, output)?);
+            }
+        }
+    }
+
+    let data = &clocking.data;
+    let uses_state =
+        (0..clocking.rows()).any(|row| table.get(&(row, false)) != table.get(&(row, true)));
+    let mut vars = data.clone();
+    if uses_state {
+        vars.push(STATE.into());
+    }
+    let function = TruthTable::from_fn(vars, |bits| {
+        let row = (0..data.len()).fold(0usize, |row, bit| row | (bits[bit] as usize) << bit);
+        *table
+            .get(&(row, uses_state && bits[data.len()]))
+            .unwrap_or(&false)
+    });
+    Ok(NextState {
+        seeds,
+        table,
+        function,
+    })
+}
+
+/// Data that stores each value whatever was stored.
+fn seeds(
+    machine: &Machine,
+    clocking: &Clocking,
+    open_level: bool,
+    output: &str,
+) -> BTreeMap<bool, usize> {
+    let mut seeds = BTreeMap::new();
+    for seed in 0..clocking.rows() {
+        let sequence = clocking.store(open_level, seed);
+        if let Some(value) = machine
+            .run(&sequence.iter().collect::<Vec<_>>())
+            .get(output)
+            .known()
+        {
+            seeds.entry(value).or_insert(seed);
+        }
+    }
+    seeds
+}
+
+/// Output functions, relative to the first output.
+fn output_functions(
+    subckt: &Subckt,
+    machine: &Machine,
+    clocking: &Clocking,
+    order: &LoopOrder,
+    next: &NextState,
+    signals: &Signals,
+) -> Result<BTreeMap<String, String>> {
+    let first = &signals.outputs[0];
+    let mut functions = BTreeMap::new();
+    if order.kind == CellKind::ClockGate {
+        functions.insert(
+            first.clone(),
+            format!("{} & {}", clocking.clock, LATCHED_ENABLE),
+        );
+        return Ok(functions);
+    }
+    for name in &signals.outputs {
+        let mut same = true;
+        let mut opposite = true;
+        for state in [false, true] {
+            for row in 0..clocking.rows() {
+                let sequence = clocking.capture(order.open_level, next.seeds[&state], row);
+                let switch = machine.run(&sequence.iter().collect::<Vec<_>>());
+                let reference = output_value(subckt, &switch, first)?;
+                let this = output_value(subckt, &switch, name)?;
+                same &= reference == this;
+                opposite &= reference != this;
+            }
+        }
+        let function = match (same, opposite) {
+            (true, false) => STATE,
+            (false, true) => STATE_INVERTED,
+            _ => bail!(
+                "{}: output {} is not a function of the stored state",
+                subckt.name,
+                name
+            ),
+        };
+        functions.insert(name.clone(), function.to_string());
+    }
+    Ok(functions)
+}
+
+// ---------------------------------------------------------------------------
+// Clear, preset and the sequential group
+// ---------------------------------------------------------------------------
+
+/// Merges the forcings of each asynchronous pin, in port order, and reads
+/// the output value that the asserted pin forces.
+fn forced_outputs(
+    subckt: &Subckt,
+    machine: &Machine,
+    clocking: &Clocking,
+    order: &LoopOrder,
+    async_pins: &AsyncPins,
+    output: &str,
+) -> Result<Vec<Async>> {
+    let mut found = Vec::new();
+    for name in &async_pins.names {
+        let active = !async_pins.inactive[name];
+        let mut levels = clocking.levels(!order.open_level, 0);
+        levels.insert(name.clone(), active);
+        found.push(Async {
+            pin: name.clone(),
+            active,
+            forcings: async_pins
+                .forcings
+                .iter()
+                .filter(|forcing| forcing.pin == *name)
+                .cloned()
+                .collect(),
+            output: output_value(subckt, &machine.run(&[&levels]), output)?,
+        });
+    }
+    Ok(found)
+}
+
+/// The first pin that forces the output low is the clear, and the first
+/// that forces it high the preset.
+fn sequential_group(
+    subckt: &Subckt,
+    clocking: &Clocking,
+    order: &LoopOrder,
+    next: &NextState,
+    asyncs: &[Async],
+    output: &str,
+) -> Result<Sequential> {
+    let named = |entry: &Async| {
+        if entry.active {
+            entry.pin.clone()
+        } else {
+            format!("!{}", entry.pin)
+        }
+    };
+    let clear = asyncs.iter().find(|entry| !entry.output).map(named);
+    let preset = asyncs.iter().find(|entry| entry.output).map(named);
+    if asyncs.len() > clear.iter().count() + preset.iter().count() {
+        bail!("{}: more than one clear or preset pin", subckt.name);
+    }
+
+    let next_state = match order.kind {
+        CellKind::FlipFlop | CellKind::Latch => next.function.expression(),
+        CellKind::ClockGate => {
+            if !asyncs.is_empty() {
+                bail!(
+                    "{}: a clock gate with a clear or preset is not read",
+                    subckt.name
+                );
+            }
+            if clocking.data.len() != 1 {
+                bail!(
+                    "{}: a clock gate with {} enable pins is not read",
+                    subckt.name,
+                    clocking.data.len()
+                );
+            }
+            clocking.data[0].clone()
+        }
+    };
+    Ok(Sequential {
+        kind: order.kind,
+        clock: clocking.clock.clone(),
+        open_level: order.open_level,
+        next_state,
+        clear,
+        preset,
+        output: output.to_string(),
+    })
+}
+
+fn assign_functions(pins: &mut [Pin], clock: &str, asyncs: &[Async]) {
+    for pin in pins.iter_mut().filter(|pin| pin.role == PinRole::Input) {
+        pin.function = Some(if pin.name == clock {
+            InputFunction::Clock
+        } else if let Some(entry) = asyncs.iter().find(|entry| entry.pin == pin.name) {
+            if entry.output {
+                InputFunction::Preset
+            } else {
+                InputFunction::Clear
+            }
+        } else {
+            InputFunction::Data
+        });
+    }
+}
+
 // ---------------------------------------------------------------------------
 // Arcs and their vectors
 // ---------------------------------------------------------------------------
 
 struct Arcs<'a, 'g> {
     machine: &'a Machine<'g>,
-    kind: Kind,
-    clock: &'a str,
-    open_master: bool,
-    data: &'a [String],
-    inactive: &'a PinLevels,
-    next: &'a BTreeMap<(usize, bool), bool>,
-    next_state: &'a TruthTable,
-    seeds: &'a BTreeMap<bool, usize>,
-    output: &'a str,
-    forcing: &'a [Async],
+    sequential: &'a Sequential,
+    clocking: &'a Clocking,
+    next: &'a NextState,
+    asyncs: &'a [Async],
 }
 
 fn edge_to(level: bool) -> Edge {
@@ -827,36 +1090,47 @@ fn edge_to(level: bool) -> Edge {
 }
 
 impl Arcs<'_, '_> {
+    fn clock(&self) -> &str {
+        &self.sequential.clock
+    }
+
+    fn output(&self) -> &str {
+        &self.sequential.output
+    }
+
+    fn open_level(&self) -> bool {
+        self.sequential.open_level
+    }
+
+    fn data(&self) -> &[String] {
+        &self.clocking.data
+    }
+
+    fn data_rows(&self) -> usize {
+        self.clocking.rows()
+    }
+
+    /// Value that data row `row` captures over the stored value `state`.
+    fn captured(&self, row: usize, state: bool) -> bool {
+        self.next.table[&(row, state)]
+    }
+
     fn levels(&self, clock: bool, row: usize, extra: &[(&str, bool)]) -> PinLevels {
-        let mut levels = self.inactive.clone();
-        levels.insert(self.clock.to_string(), clock);
-        for (bit, name) in self.data.iter().enumerate() {
-            levels.insert(name.clone(), row >> bit & 1 == 1);
-        }
+        let mut levels = self.clocking.levels(clock, row);
         for (name, level) in extra {
             levels.insert(name.to_string(), *level);
         }
         levels
     }
 
-    /// Edge of the clock that closes the master: the capture edge of a
-    /// flip-flop, the closing edge of a latch.
-    fn closing_edge(&self) -> Edge {
-        edge_to(!self.open_master)
-    }
-
     /// Sequence that leaves `state` stored with the clock closed.
     fn store(&self, state: bool) -> Result<Vec<PinLevels>> {
         let row = *self
+            .next
             .seeds
             .get(&state)
             .context("no data stores this value")?;
-        let closed = !self.open_master;
-        Ok(vec![
-            self.levels(closed, row, &[]),
-            self.levels(self.open_master, row, &[]),
-            self.levels(closed, row, &[]),
-        ])
+        Ok(self.clocking.store(self.open_level(), row))
     }
 
     /// A clock event from `state` stored, with `row` on the data pins and the
@@ -871,21 +1145,17 @@ impl Arcs<'_, '_> {
         output_after: Option<bool>,
     ) -> Result<Vector> {
         let mut preamble = self.store(state)?;
-        preamble.push(self.levels(!self.open_master, row, &[]));
+        preamble.push(self.levels(!self.open_level(), row, &[]));
         Ok(Vector {
             preamble,
             start: self.levels(clock_level, row, &[]),
-            related: self.clock.to_string(),
+            related: self.clock().to_string(),
             related_edge,
             constrained,
-            output: self.output.to_string(),
+            output: self.output().to_string(),
             output_edge: output_after.filter(|after| *after != state).map(edge_to),
             output_before: state,
         })
-    }
-
-    fn data_rows(&self) -> usize {
-        1usize << self.data.len()
     }
 
     fn arc(
@@ -908,10 +1178,10 @@ impl Arcs<'_, '_> {
     }
 
     fn build(&self) -> Result<Vec<Arc>> {
-        let mut arcs = match self.kind {
-            Kind::FlipFlop => self.flip_flop()?,
-            Kind::Latch => self.latch()?,
-            Kind::ClockGate => self.clock_gate(),
+        let mut arcs = match self.sequential.kind {
+            CellKind::FlipFlop => self.flip_flop()?,
+            CellKind::Latch => self.latch()?,
+            CellKind::ClockGate => self.clock_gate(),
         };
         arcs.extend(self.asynchronous()?);
         for arc in &arcs {
@@ -932,23 +1202,28 @@ impl Arcs<'_, '_> {
         Ok(arcs)
     }
 
+    // -----------------------------------------------------------------------
+    // Flip-flops and latches
+    // -----------------------------------------------------------------------
+
     /// Setup and hold vectors of data pin `bit` for a `constrained` edge
     /// against the closing edge. A setup pass stores the new data and a hold
     /// pass the old; where no stored state shows that as an output edge, the
     /// vectors whose pass keeps the output are used instead.
     fn setup_and_hold(&self, bit: usize, edge: Edge) -> Result<(Vec<Vector>, Vec<Vector>)> {
-        let pin = &self.data[bit];
+        let pin = &self.data()[bit];
         let old = !edge.to_level();
+        let closing = self.sequential.closing_edge();
         let mut setup = (Vec::new(), Vec::new());
         let mut hold = (Vec::new(), Vec::new());
         for row in (0..self.data_rows()).filter(|&row| (row >> bit & 1 == 1) == old) {
             let changed = row ^ (1 << bit);
             for state in [false, true] {
-                let (before, after) = (self.next[&(row, state)], self.next[&(changed, state)]);
+                let (before, after) = (self.captured(row, state), self.captured(changed, state));
                 if before == after {
                     continue;
                 }
-                let state = if self.kind == Kind::Latch {
+                let state = if self.sequential.kind.transparent() {
                     before
                 } else {
                     state
@@ -957,16 +1232,16 @@ impl Arcs<'_, '_> {
                 let setup_vector = self.clocked(
                     state,
                     row,
-                    self.open_master,
-                    self.closing_edge(),
+                    self.open_level(),
+                    closing,
                     constrained.clone(),
                     Some(after),
                 )?;
                 let hold_vector = self.clocked(
                     state,
                     row,
-                    self.open_master,
-                    self.closing_edge(),
+                    self.open_level(),
+                    closing,
                     constrained,
                     Some(before),
                 )?;
@@ -989,8 +1264,8 @@ impl Arcs<'_, '_> {
 
     fn constraints(&self, setup_type: TimingType, hold_type: TimingType) -> Result<Vec<Arc>> {
         let mut arcs = Vec::new();
-        for (bit, pin) in self.data.iter().enumerate() {
-            let when = self.when(&self.next_state.difference(bit));
+        for (bit, pin) in self.data().iter().enumerate() {
+            let when = self.when(&self.next.function.difference(bit));
             let mut setup = Vec::new();
             let mut hold = Vec::new();
             for edge in [Edge::Rise, Edge::Fall] {
@@ -998,8 +1273,8 @@ impl Arcs<'_, '_> {
                 setup.push((edge, setup_vectors));
                 hold.push((edge, hold_vectors));
             }
-            arcs.push(self.arc(pin, self.clock, setup_type, None, when.clone(), setup));
-            arcs.push(self.arc(pin, self.clock, hold_type, None, when, hold));
+            arcs.push(self.arc(pin, self.clock(), setup_type, None, when.clone(), setup));
+            arcs.push(self.arc(pin, self.clock(), hold_type, None, when, hold));
         }
         Ok(arcs)
     }
@@ -1012,7 +1287,7 @@ impl Arcs<'_, '_> {
             let before = !edge.to_level();
             let mut vectors = Vec::new();
             for row in
-                (0..self.data_rows()).filter(|&row| self.next[&(row, before)] == edge.to_level())
+                (0..self.data_rows()).filter(|&row| self.captured(row, before) == edge.to_level())
             {
                 vectors.push(self.clocked(
                     before,
@@ -1031,8 +1306,8 @@ impl Arcs<'_, '_> {
             TimingType::FallingEdge
         };
         Ok(self.arc(
-            self.output,
-            self.clock,
+            self.output(),
+            self.clock(),
             kind,
             Some(Sense::NonUnate),
             None,
@@ -1042,42 +1317,39 @@ impl Arcs<'_, '_> {
 
     /// Setup and hold of every data pin against the closing edge.
     fn checks_on_closing_edge(&self) -> Result<Vec<Arc>> {
-        if self.closing_edge() == Edge::Rise {
+        if self.sequential.closing_edge() == Edge::Rise {
             self.constraints(TimingType::SetupRising, TimingType::HoldRising)
         } else {
             self.constraints(TimingType::SetupFalling, TimingType::HoldFalling)
         }
     }
 
-    fn flip_flop(&self) -> Result<Vec<Arc>> {
-        let capture = self.closing_edge();
-        let mut arcs = Vec::new();
+    /// Clock pulses that start at the level before `first` and capture
+    /// new data from either stored value.
+    fn capturing_pulses(&self, first: Edge) -> Result<Vec<Vector>> {
+        let start_level = !first.to_level();
+        let mut vectors = Vec::new();
+        for state in [false, true] {
+            for row in (0..self.data_rows()).filter(|&row| self.captured(row, state) != state) {
+                vectors.push(self.clocked(state, row, start_level, first, None, Some(!state))?);
+            }
+        }
+        Ok(vectors)
+    }
 
-        arcs.push(self.clock_to_output(self.open_master, capture)?);
+    fn flip_flop(&self) -> Result<Vec<Arc>> {
+        let mut arcs = Vec::new();
+        arcs.push(self.clock_to_output(self.open_level(), self.sequential.closing_edge())?);
         arcs.extend(self.checks_on_closing_edge()?);
 
         // Clock pulse widths: a pulse of either level must capture
         let mut tables = Vec::new();
         for first in [Edge::Rise, Edge::Fall] {
-            let start_level = !first.to_level();
-            let mut vectors = Vec::new();
-            for state in [false, true] {
-                for row in (0..self.data_rows()).filter(|&row| self.next[&(row, state)] != state) {
-                    vectors.push(self.clocked(
-                        state,
-                        row,
-                        start_level,
-                        first,
-                        None,
-                        Some(!state),
-                    )?);
-                }
-            }
-            tables.push((first, vectors));
+            tables.push((first, self.capturing_pulses(first)?));
         }
         arcs.push(self.arc(
-            self.clock,
-            self.clock,
+            self.clock(),
+            self.clock(),
             TimingType::MinPulseWidth,
             None,
             None,
@@ -1087,64 +1359,10 @@ impl Arcs<'_, '_> {
     }
 
     fn latch(&self) -> Result<Vec<Arc>> {
-        let open = self.open_master;
+        let open = self.open_level();
         let mut arcs = Vec::new();
-
-        // Data to output while transparent
-        for (bit, pin) in self.data.iter().enumerate() {
-            let mut rising = true;
-            let mut falling = true;
-            let mut tables = Vec::new();
-            for edge in [Edge::Rise, Edge::Fall] {
-                let mut vectors = Vec::new();
-                for row in
-                    (0..self.data_rows()).filter(|&row| (row >> bit & 1 == 1) != edge.to_level())
-                {
-                    let changed = row ^ (1 << bit);
-                    let (before, after) = (self.next[&(row, false)], self.next[&(changed, false)]);
-                    if before == after {
-                        continue;
-                    }
-                    rising &= after == edge.to_level();
-                    falling &= after != edge.to_level();
-                    vectors.push(Vector {
-                        preamble: vec![self.levels(open, row, &[])],
-                        start: self.levels(open, row, &[]),
-                        related: pin.clone(),
-                        related_edge: edge,
-                        constrained: None,
-                        output: self.output.to_string(),
-                        output_edge: Some(edge_to(after)),
-                        output_before: before,
-                    });
-                }
-                tables.push(vectors);
-            }
-            let sense = match (rising, falling) {
-                (true, false) => Sense::PositiveUnate,
-                (false, true) => Sense::NegativeUnate,
-                _ => Sense::NonUnate,
-            };
-
-            // Tables are keyed by the output edge
-            let mut by_output: Vec<(Edge, Vec<Vector>)> =
-                vec![(Edge::Rise, Vec::new()), (Edge::Fall, Vec::new())];
-            for vector in tables.into_iter().flatten() {
-                let index = if vector.output_edge == Some(Edge::Rise) {
-                    0
-                } else {
-                    1
-                };
-                by_output[index].1.push(vector);
-            }
-            arcs.push(self.arc(
-                self.output,
-                pin,
-                TimingType::Combinational,
-                Some(sense),
-                None,
-                by_output,
-            ));
+        for (bit, pin) in self.data().iter().enumerate() {
+            arcs.push(self.data_to_output(bit, pin));
         }
 
         // Enable to output on the opening edge, then the closing-edge checks
@@ -1152,48 +1370,116 @@ impl Arcs<'_, '_> {
         arcs.extend(self.checks_on_closing_edge()?);
 
         // Pulse width of the open level
-        let mut vectors = Vec::new();
-        for state in [false, true] {
-            for row in (0..self.data_rows()).filter(|&row| self.next[&(row, state)] != state) {
-                vectors.push(self.clocked(state, row, !open, edge_to(open), None, Some(!state))?);
-            }
-        }
         arcs.push(self.arc(
-            self.clock,
-            self.clock,
+            self.clock(),
+            self.clock(),
             TimingType::MinPulseWidth,
             None,
             None,
-            vec![(edge_to(open), vectors)],
+            vec![(edge_to(open), self.capturing_pulses(edge_to(open))?)],
         ));
         Ok(arcs)
     }
 
+    /// Data to output while the latch is transparent.
+    fn data_to_output(&self, bit: usize, pin: &str) -> Arc {
+        let open = self.open_level();
+        let mut rising = true;
+        let mut falling = true;
+        let mut vectors = Vec::new();
+        for edge in [Edge::Rise, Edge::Fall] {
+            for row in (0..self.data_rows()).filter(|&row| (row >> bit & 1 == 1) != edge.to_level())
+            {
+                let changed = row ^ (1 << bit);
+                let (before, after) = (self.captured(row, false), self.captured(changed, false));
+                if before == after {
+                    continue;
+                }
+                rising &= after == edge.to_level();
+                falling &= after != edge.to_level();
+                vectors.push(Vector {
+                    preamble: vec![self.levels(open, row, &[])],
+                    start: self.levels(open, row, &[]),
+                    related: pin.to_string(),
+                    related_edge: edge,
+                    constrained: None,
+                    output: self.output().to_string(),
+                    output_edge: Some(edge_to(after)),
+                    output_before: before,
+                });
+            }
+        }
+        let sense = match (rising, falling) {
+            (true, false) => Sense::PositiveUnate,
+            (false, true) => Sense::NegativeUnate,
+            _ => Sense::NonUnate,
+        };
+
+        // Tables are keyed by the output edge
+        let mut by_output: Vec<(Edge, Vec<Vector>)> =
+            vec![(Edge::Rise, Vec::new()), (Edge::Fall, Vec::new())];
+        for vector in vectors {
+            let index = if vector.output_edge == Some(Edge::Rise) {
+                0
+            } else {
+                1
+            };
+            by_output[index].1.push(vector);
+        }
+        self.arc(
+            self.output(),
+            pin,
+            TimingType::Combinational,
+            Some(sense),
+            None,
+            by_output,
+        )
+    }
+
+    // -----------------------------------------------------------------------
+    // Clock gates
+    // -----------------------------------------------------------------------
+
     fn clock_gate(&self) -> Vec<Arc> {
-        let enable = &self.data[0];
-        let (clock, output) = (self.clock.to_string(), self.output.to_string());
-        let at = |clock: bool, enable_level: bool| self.levels(clock, enable_level as usize, &[]);
-        let vector = |preamble: Vec<PinLevels>,
-                      start: PinLevels,
-                      related_edge: Edge,
-                      constrained: Option<Edge>,
-                      output_edge: Option<Edge>,
-                      output_before: bool| Vector {
+        let mut arcs = vec![self.gated_clock()];
+        arcs.extend(self.enable_checks());
+        arcs.push(self.gate_pulses());
+        arcs
+    }
+
+    /// Clock gate levels with the clock and the enable at the given levels.
+    fn at(&self, clock: bool, enable: bool) -> PinLevels {
+        self.levels(clock, enable as usize, &[])
+    }
+
+    /// A clock gate vector: the clock makes `related_edge`, and the enable
+    /// makes the `constrained` edge, if any.
+    fn gate_vector(
+        &self,
+        preamble: Vec<PinLevels>,
+        start: PinLevels,
+        related_edge: Edge,
+        constrained: Option<Edge>,
+        output_edge: Option<Edge>,
+        output_before: bool,
+    ) -> Vector {
+        Vector {
             preamble,
             start,
-            related: clock.clone(),
+            related: self.clock().to_string(),
             related_edge,
-            constrained: constrained.map(|edge| (enable.clone(), edge)),
-            output: output.clone(),
+            constrained: constrained.map(|edge| (self.data()[0].clone(), edge)),
+            output: self.output().to_string(),
             output_edge,
             output_before,
-        };
-        let mut arcs = Vec::new();
+        }
+    }
 
-        // Clock to gated clock, with the enable latched high
-        let rise = vector(
-            vec![at(false, true)],
-            at(false, true),
+    /// Clock to gated clock, with the enable latched high.
+    fn gated_clock(&self) -> Arc {
+        let rise = self.gate_vector(
+            vec![self.at(false, true)],
+            self.at(false, true),
             Edge::Rise,
             None,
             Some(Edge::Rise),
@@ -1202,9 +1488,9 @@ impl Arcs<'_, '_> {
         let fall: Vec<Vector> = [false, true]
             .iter()
             .map(|&level| {
-                vector(
-                    vec![at(false, true), at(true, true)],
-                    at(true, level),
+                self.gate_vector(
+                    vec![self.at(false, true), self.at(true, true)],
+                    self.at(true, level),
                     Edge::Fall,
                     None,
                     Some(Edge::Fall),
@@ -1212,77 +1498,76 @@ impl Arcs<'_, '_> {
                 )
             })
             .collect();
-        arcs.push(self.arc(
-            &output,
-            &clock,
+        self.arc(
+            self.output(),
+            self.clock(),
             TimingType::Combinational,
             Some(Sense::PositiveUnate),
             None,
             vec![(Edge::Rise, vec![rise]), (Edge::Fall, fall)],
-        ));
+        )
+    }
 
-        // Enable setup and hold on the rising clock
-        let enabling = vector(
-            vec![at(false, false)],
-            at(false, false),
-            Edge::Rise,
-            Some(Edge::Rise),
-            Some(Edge::Rise),
-            false,
-        );
-        let disabling = vector(
-            vec![at(false, true)],
-            at(false, true),
-            Edge::Rise,
-            Some(Edge::Fall),
-            None,
-            false,
-        );
-        arcs.push(self.arc(
-            enable,
-            &clock,
-            TimingType::SetupRising,
-            None,
-            None,
-            vec![(Edge::Rise, vec![enabling]), (Edge::Fall, vec![disabling])],
-        ));
-        let late_rise = vector(
-            vec![at(false, false)],
-            at(false, false),
-            Edge::Rise,
-            Some(Edge::Rise),
-            None,
-            false,
-        );
-        let late_fall = vector(
-            vec![at(false, true)],
-            at(false, true),
-            Edge::Rise,
-            Some(Edge::Fall),
-            Some(Edge::Rise),
-            false,
-        );
-        arcs.push(self.arc(
-            enable,
-            &clock,
-            TimingType::HoldRising,
-            None,
-            None,
-            vec![(Edge::Rise, vec![late_rise]), (Edge::Fall, vec![late_fall])],
-        ));
+    /// Enable setup and hold on the rising clock.
+    fn enable_checks(&self) -> Vec<Arc> {
+        let enable = &self.data()[0];
+        let from_low = |output_edge: Option<Edge>| {
+            self.gate_vector(
+                vec![self.at(false, false)],
+                self.at(false, false),
+                Edge::Rise,
+                Some(Edge::Rise),
+                output_edge,
+                false,
+            )
+        };
+        let from_high = |output_edge: Option<Edge>| {
+            self.gate_vector(
+                vec![self.at(false, true)],
+                self.at(false, true),
+                Edge::Rise,
+                Some(Edge::Fall),
+                output_edge,
+                false,
+            )
+        };
+        let enabling = from_low(Some(Edge::Rise));
+        let disabling = from_high(None);
+        let late_rise = from_low(None);
+        let late_fall = from_high(Some(Edge::Rise));
+        vec![
+            self.arc(
+                enable,
+                self.clock(),
+                TimingType::SetupRising,
+                None,
+                None,
+                vec![(Edge::Rise, vec![enabling]), (Edge::Fall, vec![disabling])],
+            ),
+            self.arc(
+                enable,
+                self.clock(),
+                TimingType::HoldRising,
+                None,
+                None,
+                vec![(Edge::Rise, vec![late_rise]), (Edge::Fall, vec![late_fall])],
+            ),
+        ]
+    }
 
-        // Clock pulse widths with the enable latched high
-        let high = vector(
-            vec![at(false, true)],
-            at(false, true),
+    /// Clock pulse widths with the enable latched high.
+    fn gate_pulses(&self) -> Arc {
+        let high = self.gate_vector(
+            vec![self.at(false, true)],
+            self.at(false, true),
             Edge::Rise,
             None,
             Some(Edge::Rise),
             false,
         );
-        let low = vector(
-            vec![at(false, true), at(true, true)],
-            at(true, true),
+        let low = self.gate_vector(
+            vec![self.at(false, true), self.at(true, true)],
+            self.at(true, true),
             Edge::Fall,
             None,
             Some(Edge::Fall),
@@ -1290,49 +1575,41 @@ impl Arcs<'_, '_> {
         );
         // A low pulse must also be long enough for the latch to take a new
         // enable, which shows on the gated clock at the closing edge
-        let taking = vector(
-            vec![at(false, false), at(true, false)],
-            at(true, true),
+        let taking = self.gate_vector(
+            vec![self.at(false, false), self.at(true, false)],
+            self.at(true, true),
             Edge::Fall,
             None,
             Some(Edge::Rise),
             false,
         );
-        arcs.push(self.arc(
-            &clock,
-            &clock,
+        self.arc(
+            self.clock(),
+            self.clock(),
             TimingType::MinPulseWidth,
             None,
             None,
             vec![(Edge::Rise, vec![high]), (Edge::Fall, vec![low, taking])],
-        ));
-        arcs
+        )
     }
+
+    // -----------------------------------------------------------------------
+    // Clear and preset
+    // -----------------------------------------------------------------------
 
     /// Clear and preset arcs, with recovery, removal and the active pulse.
     fn asynchronous(&self) -> Result<Vec<Arc>> {
+        let (recovery, removal) = if self.sequential.closing_edge() == Edge::Rise {
+            (TimingType::RecoveryRising, TimingType::RemovalRising)
+        } else {
+            (TimingType::RecoveryFalling, TimingType::RemovalFalling)
+        };
         let mut arcs = Vec::new();
-        let capture = self.closing_edge();
-        let rising = capture == Edge::Rise;
-        for entry in self.forcing {
+        for entry in self.asyncs {
             let edge = edge_to(entry.output);
             let assert_edge = edge_to(entry.active);
             let release = edge_to(!entry.active);
-            let mut vectors = Vec::new();
-            for clock_level in [false, true] {
-                for row in 0..self.data_rows() {
-                    vectors.push(Vector {
-                        preamble: self.store(!entry.output)?,
-                        start: self.levels(clock_level, row, &[]),
-                        related: entry.pin.clone(),
-                        related_edge: assert_edge,
-                        constrained: None,
-                        output: self.output.to_string(),
-                        output_edge: Some(edge),
-                        output_before: !entry.output,
-                    });
-                }
-            }
+            let asserts = self.asserts(entry)?;
             let kind = if entry.output {
                 TimingType::Preset
             } else {
@@ -1344,78 +1621,104 @@ impl Arcs<'_, '_> {
                 Sense::NegativeUnate
             };
             arcs.push(self.arc(
-                self.output,
+                self.output(),
                 &entry.pin,
                 kind,
                 Some(sense),
                 None,
-                vec![(edge, vectors.clone())],
+                vec![(edge, asserts.clone())],
             ));
 
-            // Two histories: from the operating point, where a floating node
-            // inside the master keeps its leakage level, and after a clock
-            // pulse under the forced state, which charges it. In dfrtp_4 the
-            // first needs the longer removal.
-            let mut releases = Vec::new();
-            for row in
-                (0..self.data_rows()).filter(|&row| self.next[&(row, entry.output)] != entry.output)
-            {
-                let asserted = [(entry.pin.as_str(), entry.active)];
-                for preamble in [
-                    Vec::new(),
-                    vec![self.levels(!self.open_master, row, &asserted)],
-                ] {
-                    releases.push(Vector {
-                        preamble,
-                        start: self.levels(self.open_master, row, &asserted),
-                        related: self.clock.to_string(),
-                        related_edge: capture,
-                        constrained: Some((entry.pin.clone(), release)),
-                        output: self.output.to_string(),
-                        output_edge: Some(edge_to(!entry.output)),
-                        output_before: entry.output,
-                    });
-                }
-            }
-            let (recovery, removal) = if rising {
-                (TimingType::RecoveryRising, TimingType::RemovalRising)
-            } else {
-                (TimingType::RecoveryFalling, TimingType::RemovalFalling)
-            };
+            let releases = self.releases(entry);
+            let kept = releases
+                .iter()
+                .map(|vector| Vector {
+                    output_edge: None,
+                    ..vector.clone()
+                })
+                .collect();
+            let pin = entry.pin.as_str();
             arcs.push(self.arc(
-                &entry.pin,
-                self.clock,
+                pin,
+                self.clock(),
                 recovery,
                 None,
                 None,
-                vec![(release, releases.clone())],
+                vec![(release, releases)],
             ));
-            let kept = releases
-                .into_iter()
-                .map(|vector| Vector {
-                    output_edge: None,
-                    ..vector
-                })
-                .collect();
             arcs.push(self.arc(
-                &entry.pin,
-                self.clock,
+                pin,
+                self.clock(),
                 removal,
                 None,
                 None,
                 vec![(release, kept)],
             ));
             arcs.push(self.arc(
-                &entry.pin,
-                &entry.pin,
+                pin,
+                pin,
                 TimingType::MinPulseWidth,
                 None,
                 None,
-                vec![(assert_edge, vectors)],
+                vec![(assert_edge, asserts)],
             ));
         }
         Ok(arcs)
     }
+
+    /// The pin asserted from the other value stored, at either clock level
+    /// and every data row.
+    fn asserts(&self, entry: &Async) -> Result<Vec<Vector>> {
+        let mut vectors = Vec::new();
+        for clock_level in [false, true] {
+            for row in 0..self.data_rows() {
+                vectors.push(Vector {
+                    preamble: self.store(!entry.output)?,
+                    start: self.levels(clock_level, row, &[]),
+                    related: entry.pin.clone(),
+                    related_edge: edge_to(entry.active),
+                    constrained: None,
+                    output: self.output().to_string(),
+                    output_edge: Some(edge_to(entry.output)),
+                    output_before: !entry.output,
+                });
+            }
+        }
+        Ok(vectors)
+    }
+
+    /// The pin released before a capture that changes the forced value.
+    ///
+    /// Two histories: from the operating point, where a floating node
+    /// inside the master keeps its leakage level, and after a clock pulse
+    /// under the forced state, which charges it. In dfrtp_4 the first needs
+    /// the longer removal.
+    fn releases(&self, entry: &Async) -> Vec<Vector> {
+        let open = self.open_level();
+        let asserted = [(entry.pin.as_str(), entry.active)];
+        let mut vectors = Vec::new();
+        for row in
+            (0..self.data_rows()).filter(|&row| self.captured(row, entry.output) != entry.output)
+        {
+            for preamble in [Vec::new(), vec![self.levels(!open, row, &asserted)]] {
+                vectors.push(Vector {
+                    preamble,
+                    start: self.levels(open, row, &asserted),
+                    related: self.clock().to_string(),
+                    related_edge: self.sequential.closing_edge(),
+                    constrained: Some((entry.pin.clone(), edge_to(!entry.active))),
+                    output: self.output().to_string(),
+                    output_edge: Some(edge_to(!entry.output)),
+                    output_before: entry.output,
+                });
+            }
+        }
+        vectors
+    }
+
+    // -----------------------------------------------------------------------
+    // Proof at switch level
+    // -----------------------------------------------------------------------
 
     /// Replays a vector at switch level: the preamble must give the stated
     /// output, and the event the stated answer.
@@ -1423,98 +1726,75 @@ impl Arcs<'_, '_> {
     /// A constraint vector is also replayed with its two edges swapped, which
     /// must give another output, so that it really sensitises the check.
     fn check(&self, arc: &Arc, vector: &Vector) -> Result<()> {
-        let label = || {
-            format!(
-                "{} to {} {}",
-                arc.related_pin,
-                arc.pin,
-                arc.timing_type.liberty()
-            )
-        };
-        let replay = |events: &[(String, bool)]| -> Result<Value> {
-            let mut switch = Switch::new(self.machine.graph, self.machine.levels);
-            for levels in vector.preamble.iter().chain([&vector.start]) {
-                if !switch.apply(levels) {
-                    bail!(
-                        "{}: the cell does not settle at switch level in the preamble",
-                        label()
-                    );
-                }
-            }
-            if switch.get(&vector.output).known() != Some(vector.output_before) {
-                bail!(
-                    "{}: the preamble leaves {} at {:?}, not {}",
-                    label(),
-                    vector.output,
-                    switch.get(&vector.output),
-                    vector.output_before as u8
-                );
-            }
-            for (pin, level) in events {
-                if !switch.apply(&BTreeMap::from([(pin.clone(), *level)])) {
-                    bail!(
-                        "{}: the cell does not settle at switch level after {} goes to {}",
-                        label(),
-                        pin,
-                        *level as u8
-                    );
-                }
-            }
-            Ok(switch.get(&vector.output))
-        };
-
-        let related = (vector.related.clone(), vector.related_edge.to_level());
-        let (passing, failing) = match &vector.constrained {
-            Some((pin, edge)) => {
-                let constrained = (pin.clone(), edge.to_level());
-                let (first, second) = if arc.timing_type.constrained_leads() {
-                    (constrained, related)
-                } else {
-                    (related, constrained)
-                };
-                (
-                    vec![first.clone(), second.clone()],
-                    Some(vec![second, first]),
-                )
-            }
-            None if arc.timing_type == TimingType::MinPulseWidth => (
-                vec![
-                    related.clone(),
-                    (vector.related.clone(), !vector.related_edge.to_level()),
-                ],
-                None,
-            ),
-            None => (vec![related], None),
-        };
+        let label = format!(
+            "{} to {} {}",
+            arc.related_pin,
+            arc.pin,
+            arc.timing_type.liberty()
+        );
+        let (passing, failing) = events(arc, vector);
 
         // A clock gate's output follows the clock back at the end of a pulse
-        let pulse_returns =
-            self.kind == Kind::ClockGate && arc.timing_type == TimingType::MinPulseWidth;
+        let pulse_returns = self.sequential.kind == CellKind::ClockGate
+            && arc.timing_type == TimingType::MinPulseWidth;
         let expected = Value::from_bool(match vector.output_edge {
             Some(edge) if pulse_returns && edge == vector.related_edge => vector.output_before,
             Some(edge) => edge.to_level(),
             None => vector.output_before,
         });
-        let seen = replay(&passing)?;
+        let seen = self.replay(&label, vector, &passing)?;
         if seen != expected {
             bail!(
                 "{}: the event leaves {} at {:?}, not {:?}",
-                label(),
+                label,
                 vector.output,
                 seen,
                 expected
             );
         }
         if let Some(failing) = failing {
-            if replay(&failing)? == expected {
+            if self.replay(&label, vector, &failing)? == expected {
                 bail!(
                     "{}: {} ends the same with the edges in either order, so the vector does not sensitise the check",
-                    label(),
+                    label,
                     vector.output
                 );
             }
         }
         Ok(())
+    }
+
+    /// Output after the preamble, the start and then each of `events`.
+    fn replay(&self, label: &str, vector: &Vector, events: &[(String, bool)]) -> Result<Value> {
+        let mut switch = Switch::new(self.machine.graph, self.machine.levels);
+        for levels in vector.preamble.iter().chain([&vector.start]) {
+            if !switch.apply(levels) {
+                bail!(
+                    "{}: the cell does not settle at switch level in the preamble",
+                    label
+                );
+            }
+        }
+        if switch.get(&vector.output).known() != Some(vector.output_before) {
+            bail!(
+                "{}: the preamble leaves {} at {:?}, not {}",
+                label,
+                vector.output,
+                switch.get(&vector.output),
+                vector.output_before as u8
+            );
+        }
+        for (pin, level) in events {
+            if !switch.apply(&BTreeMap::from([(pin.clone(), *level)])) {
+                bail!(
+                    "{}: the cell does not settle at switch level after {} goes to {}",
+                    label,
+                    pin,
+                    *level as u8
+                );
+            }
+        }
+        Ok(switch.get(&vector.output))
     }
 
     /// The `when` of a data pin's constraint: where the pin changes the next
@@ -1523,10 +1803,10 @@ impl Arcs<'_, '_> {
         let data_vars: Vec<String> = difference
             .vars
             .iter()
-            .filter(|name| *name != "IQ")
+            .filter(|name| *name != STATE)
             .cloned()
             .collect();
-        let state_bit = difference.vars.iter().position(|name| name == "IQ");
+        let state_bit = difference.vars.iter().position(|name| name == STATE);
         let reduced = TruthTable::from_fn(data_vars, |bits| match state_bit {
             None => difference.eval(bits),
             Some(at) => [false, true].iter().any(|&state| {
@@ -1539,6 +1819,34 @@ impl Arcs<'_, '_> {
             Some(true) => None,
             _ => Some(reduced.expression()),
         }
+    }
+}
+
+/// Pin events of a vector in the order that passes, and for a constraint
+/// also in the swapped order, which must fail.
+fn events(arc: &Arc, vector: &Vector) -> (Vec<(String, bool)>, Option<Vec<(String, bool)>>) {
+    let related = (vector.related.clone(), vector.related_edge.to_level());
+    match &vector.constrained {
+        Some((pin, edge)) => {
+            let constrained = (pin.clone(), edge.to_level());
+            let (first, second) = if arc.timing_type.constrained_leads() {
+                (constrained, related)
+            } else {
+                (related, constrained)
+            };
+            (
+                vec![first.clone(), second.clone()],
+                Some(vec![second, first]),
+            )
+        }
+        None if arc.timing_type == TimingType::MinPulseWidth => (
+            vec![
+                related.clone(),
+                (vector.related.clone(), !vector.related_edge.to_level()),
+            ],
+            None,
+        ),
+        None => (vec![related], None),
     }
 }
 

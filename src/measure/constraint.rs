@@ -10,7 +10,7 @@ use anyhow::{bail, ensure, Context, Result};
 use crate::deck::{self, Bench, Stimulus};
 use crate::liberty::header::Header;
 use crate::liberty::table::Table;
-use crate::logic::{Arc, Edge, Sequential, TimingType, Vector};
+use crate::logic::{Arc, CellKind, Edge, Sequential, TimingType, Vector};
 use crate::netlist::Subckt;
 use crate::sim::{Job, Pool, Values};
 use crate::spec::{Corner, Spec};
@@ -66,25 +66,6 @@ impl Check {
     }
 }
 
-/// Storage of the cell. Timing types alone do not tell a latch or a clock
-/// gate from a flip-flop, and each has its own criteria.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Storage {
-    FlipFlop,
-    Latch,
-    ClockGate,
-}
-
-impl Storage {
-    pub fn of(sequential: &Sequential) -> Storage {
-        match sequential {
-            Sequential::Ff { .. } => Storage::FlipFlop,
-            Sequential::Latch { .. } => Storage::Latch,
-            Sequential::ClockGate { .. } => Storage::ClockGate,
-        }
-    }
-}
-
 /// What a passing run does at the output.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Rule {
@@ -131,7 +112,7 @@ pub struct Criterion {
 }
 
 impl Criterion {
-    pub fn new(check: Check, storage: Storage, vector: &Vector, vdd: f64) -> Result<Criterion> {
+    pub fn new(check: Check, storage: CellKind, vector: &Vector, vdd: f64) -> Result<Criterion> {
         ensure!(vdd > 0.0, "supply {} V is not positive", vdd);
         if let Some(edge) = vector.output_edge {
             ensure!(
@@ -149,10 +130,10 @@ impl Criterion {
         let rule = match (check, storage, vector.output_edge) {
             // A low clock pulse that must let the latch take a new enable
             // answers only at its closing edge, like a capture
-            (Check::PulseWidth, Storage::ClockGate, Some(edge)) if edge != vector.related_edge => {
+            (Check::PulseWidth, CellKind::ClockGate, Some(edge)) if edge != vector.related_edge => {
                 Rule::Edge { clean: true }
             }
-            (Check::PulseWidth, Storage::ClockGate, _) => Rule::Follow,
+            (Check::PulseWidth, CellKind::ClockGate, _) => Rule::Follow,
             (Check::PulseWidth, _, None) => bail!(
                 "a pulse-width vector needs an output edge on {}",
                 vector.output
@@ -162,7 +143,7 @@ impl Criterion {
                 vector.output
             ),
             (_, _, None) => Rule::Steady,
-            (Check::Setup | Check::Recovery, Storage::FlipFlop, Some(_)) => {
+            (Check::Setup | Check::Recovery, CellKind::FlipFlop, Some(_)) => {
                 Rule::Edge { clean: false }
             }
             (_, _, Some(_)) => Rule::Edge { clean: true },
@@ -675,17 +656,18 @@ fn level_before(vector: &Vector, pin: &str) -> Result<bool> {
 
 /// Pins of a latch or clock-gate vector against the sequential group.
 fn roles(sequential: &Sequential, check: Check, edge: Edge, vector: &Vector) -> Result<()> {
-    match sequential {
-        Sequential::Ff { .. } => {}
-        Sequential::Latch { enable, .. } => {
+    let (clock, output) = (&sequential.clock, &sequential.output);
+    match sequential.kind {
+        CellKind::FlipFlop => {}
+        CellKind::Latch => {
             ensure!(
-                vector.related == *enable,
+                vector.related == *clock,
                 "a latch check runs against its enable {}, the vector against {}",
-                enable,
+                clock,
                 vector.related
             );
         }
-        Sequential::ClockGate { clock, output, .. } => {
+        CellKind::ClockGate => {
             ensure!(
                 vector.related == *clock && vector.output == *output,
                 "a clock-gate check drives {} and reads {}, the vector drives {} and reads {}",
@@ -753,7 +735,7 @@ pub struct Point {
 /// One constraint table and the ngspice job that searches it.
 #[derive(Clone, Debug)]
 pub struct Search {
-    pub storage: Storage,
+    pub storage: CellKind,
     pub pin: String,
     pub related_pin: String,
     pub timing_type: TimingType,
@@ -833,7 +815,7 @@ impl Search {
         spec: &Spec,
     ) -> Result<Search> {
         let check = Check::of(arc.timing_type)?;
-        let storage = Storage::of(sequential);
+        let storage = sequential.kind;
         let criterion = Criterion::new(check, storage, vector, bench.vdd)?;
         let slews = &spec.grid.constraint_slew;
         ensure!(!slews.is_empty(), "grid.constraint_slew is empty");
@@ -897,7 +879,7 @@ impl Search {
             );
             // A latch's setup delay runs from the data edge, because the
             // output follows data while the latch is open
-            let reference = if storage == Storage::Latch && check == Check::Setup {
+            let reference = if storage.transparent() && check == Check::Setup {
                 "tcon"
             } else {
                 "tclk"
@@ -1141,7 +1123,7 @@ fn pulse_deck(
     spec: &Spec,
     criterion: &Criterion,
     measure: &str,
-    storage: Storage,
+    storage: CellKind,
 ) -> Result<(&'static str, Vec<Point>, String, String)> {
     let pin = vector.related.clone();
     ensure!(
@@ -1214,7 +1196,7 @@ fn pulse_deck(
     // Each run stops after the second ramp and the output window. A gated
     // clock is timed on its return, which answers the second edge.
     let captures_late =
-        vector.output_edge.is_some_and(|edge| edge != first_edge) && storage == Storage::ClockGate;
+        vector.output_edge.is_some_and(|edge| edge != first_edge) && storage == CellKind::ClockGate;
     let reference_time =
         if vector.related_edge == first_edge && criterion.rule != Rule::Follow && !captures_late {
             "tedge"
@@ -1487,11 +1469,14 @@ mod tests {
     }
 
     fn dfrtp() -> Sequential {
-        Sequential::Ff {
-            clocked_on: "CLK".into(),
+        Sequential {
+            kind: CellKind::FlipFlop,
+            clock: "CLK".into(),
+            open_level: false,
             next_state: "D".into(),
             clear: Some("!RESET_B".into()),
             preset: None,
+            output: "Q".into(),
         }
     }
 
@@ -1652,11 +1637,14 @@ mod tests {
     }
 
     fn dlxtp() -> Sequential {
-        Sequential::Latch {
-            enable: "GATE".into(),
-            data_in: "D".into(),
+        Sequential {
+            kind: CellKind::Latch,
+            clock: "GATE".into(),
+            open_level: true,
+            next_state: "D".into(),
             clear: None,
             preset: None,
+            output: "Q".into(),
         }
     }
 
@@ -1717,9 +1705,13 @@ mod tests {
     }
 
     fn dlclkp() -> Sequential {
-        Sequential::ClockGate {
+        Sequential {
+            kind: CellKind::ClockGate,
             clock: "CLK".into(),
-            enable: "GATE".into(),
+            open_level: false,
+            next_state: "GATE".into(),
+            clear: None,
+            preset: None,
             output: "GCLK".into(),
         }
     }
@@ -2269,7 +2261,7 @@ mod tests {
 
     #[test]
     fn criteria_follow_the_vector() {
-        let flop = Storage::FlipFlop;
+        let flop = CellKind::FlipFlop;
         let arcs = dfrtp_arcs();
         let setup = &arcs[0].tables[0].1[0];
         let found = Criterion::new(Check::Setup, flop, setup, VDD).unwrap();
@@ -2288,7 +2280,7 @@ mod tests {
             assert!(!found.timed() && found.counts_glitch() && !found.after);
         }
         assert!(Criterion::new(Check::PulseWidth, flop, removal, VDD).is_err());
-        assert!(Criterion::new(Check::PulseWidth, Storage::Latch, removal, VDD).is_err());
+        assert!(Criterion::new(Check::PulseWidth, CellKind::Latch, removal, VDD).is_err());
 
         assert!(Criterion::new(Check::Setup, flop, setup, 0.0).is_err());
         let mut wrong = setup.clone();
@@ -2301,7 +2293,7 @@ mod tests {
     // Latch and clock-gate criteria
     // -----------------------------------------------------------------------
 
-    fn criterion_of(storage: Storage, arcs: &[Arc], index: usize, edge: Edge) -> Criterion {
+    fn criterion_of(storage: CellKind, arcs: &[Arc], index: usize, edge: Edge) -> Criterion {
         let arc = &arcs[index];
         let vector = &arc
             .tables
@@ -2313,11 +2305,11 @@ mod tests {
     }
 
     fn latch(index: usize, edge: Edge) -> Criterion {
-        criterion_of(Storage::Latch, &dlxtp_arcs(), index, edge)
+        criterion_of(CellKind::Latch, &dlxtp_arcs(), index, edge)
     }
 
     fn gate(index: usize, edge: Edge) -> Criterion {
-        criterion_of(Storage::ClockGate, &dlclkp_arcs(), index, edge)
+        criterion_of(CellKind::ClockGate, &dlclkp_arcs(), index, edge)
     }
 
     fn full(last: f64, delay: Option<f64>, excursion: Option<f64>, peak: Option<f64>) -> Run {
@@ -2329,10 +2321,6 @@ mod tests {
 
     #[test]
     fn storage_and_rule_of_each_vector() {
-        assert_eq!(Storage::of(&dfrtp()), Storage::FlipFlop);
-        assert_eq!(Storage::of(&dlxtp()), Storage::Latch);
-        assert_eq!(Storage::of(&dlclkp()), Storage::ClockGate);
-
         let clean = Rule::Edge { clean: true };
         let expected = [
             (latch(0, Edge::Rise), clean, false, true, Edge::Rise),
@@ -2360,10 +2348,10 @@ mod tests {
         // A gated-clock pulse may name no output edge; a flop or latch pulse must
         let mut pulse = dlclkp_arcs()[2].tables[0].1[0].clone();
         pulse.output_edge = None;
-        let found = Criterion::new(Check::PulseWidth, Storage::ClockGate, &pulse, VDD).unwrap();
+        let found = Criterion::new(Check::PulseWidth, CellKind::ClockGate, &pulse, VDD).unwrap();
         assert_eq!(found.rule, Rule::Follow);
-        assert!(Criterion::new(Check::PulseWidth, Storage::Latch, &pulse, VDD).is_err());
-        assert!(Criterion::new(Check::PulseWidth, Storage::FlipFlop, &pulse, VDD).is_err());
+        assert!(Criterion::new(Check::PulseWidth, CellKind::Latch, &pulse, VDD).is_err());
+        assert!(Criterion::new(Check::PulseWidth, CellKind::FlipFlop, &pulse, VDD).is_err());
     }
 
     #[test]
