@@ -1732,7 +1732,7 @@ impl Arcs<'_, '_> {
             arc.pin,
             arc.timing_type.liberty()
         );
-        let (passing, failing) = events(arc, vector);
+        let Events { passing, failing } = events(arc, vector);
 
         // A clock gate's output follows the clock back at the end of a pulse
         let pulse_returns = self.sequential.kind == CellKind::ClockGate
@@ -1824,7 +1824,12 @@ impl Arcs<'_, '_> {
 
 /// Pin events of a vector in the order that passes, and for a constraint
 /// also in the swapped order, which must fail.
-fn events(arc: &Arc, vector: &Vector) -> (Vec<(String, bool)>, Option<Vec<(String, bool)>>) {
+struct Events {
+    passing: Vec<(String, bool)>,
+    failing: Option<Vec<(String, bool)>>,
+}
+
+fn events(arc: &Arc, vector: &Vector) -> Events {
     let related = (vector.related.clone(), vector.related_edge.to_level());
     match &vector.constrained {
         Some((pin, edge)) => {
@@ -1834,19 +1839,22 @@ fn events(arc: &Arc, vector: &Vector) -> (Vec<(String, bool)>, Option<Vec<(Strin
             } else {
                 (related, constrained)
             };
-            (
-                vec![first.clone(), second.clone()],
-                Some(vec![second, first]),
-            )
+            Events {
+                passing: vec![first.clone(), second.clone()],
+                failing: Some(vec![second, first]),
+            }
         }
-        None if arc.timing_type == TimingType::MinPulseWidth => (
-            vec![
+        None if arc.timing_type == TimingType::MinPulseWidth => Events {
+            passing: vec![
                 related.clone(),
                 (vector.related.clone(), !vector.related_edge.to_level()),
             ],
-            None,
-        ),
-        None => (vec![related], None),
+            failing: None,
+        },
+        None => Events {
+            passing: vec![related],
+            failing: None,
+        },
     }
 }
 
