@@ -10,7 +10,7 @@ use anyhow::{bail, ensure, Context, Result};
 use crate::deck::{self, Bench, Stimulus};
 use crate::liberty::header::Header;
 use crate::liberty::table::Table;
-use crate::logic::{Arc, Edge, Sequential, TimingType, Vector};
+use crate::logic::{Arc, CellKind, Edge, Sequential, TimingType, Vector};
 use crate::netlist::Subckt;
 use crate::sim::{Job, Pool, Values};
 use crate::spec::{Corner, Spec};
@@ -68,31 +68,6 @@ impl Check {
             other => bail!("{} is not a constraint", other.liberty()),
         })
     }
-
-    /// Setup and recovery count the offset from the constrained edge
-    /// forward to the related edge; hold and removal the other way.
-    pub fn leads(self) -> bool {
-        matches!(self, Check::Setup | Check::Recovery)
-    }
-}
-
-/// Storage of the cell. Timing types alone do not tell a latch or a clock
-/// gate from a flip-flop, and each has its own criteria.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Storage {
-    FlipFlop,
-    Latch,
-    ClockGate,
-}
-
-impl Storage {
-    pub fn of(sequential: &Sequential) -> Storage {
-        match sequential {
-            Sequential::Ff { .. } => Storage::FlipFlop,
-            Sequential::Latch { .. } => Storage::Latch,
-            Sequential::ClockGate { .. } => Storage::ClockGate,
-        }
-    }
 }
 
 /// What a passing run does at the output.
@@ -141,7 +116,7 @@ pub struct Criterion {
 }
 
 impl Criterion {
-    pub fn new(check: Check, storage: Storage, vector: &Vector, vdd: f64) -> Result<Criterion> {
+    pub fn new(check: Check, kind: CellKind, vector: &Vector, vdd: f64) -> Result<Criterion> {
         ensure!(vdd > 0.0, "supply {} V is not positive", vdd);
         if let Some(edge) = vector.output_edge {
             ensure!(
@@ -156,13 +131,13 @@ impl Criterion {
         // A gated clock returns to its old level after a clock pulse, so
         // the vector may name the edge that answers the first clock edge
         // or none at all
-        let rule = match (check, storage, vector.output_edge) {
+        let rule = match (check, kind, vector.output_edge) {
             // A low clock pulse that must let the latch take a new enable
             // answers only at its closing edge, like a capture
-            (Check::PulseWidth, Storage::ClockGate, Some(edge)) if edge != vector.related_edge => {
+            (Check::PulseWidth, CellKind::ClockGate, Some(edge)) if edge != vector.related_edge => {
                 Rule::Edge { clean: true }
             }
-            (Check::PulseWidth, Storage::ClockGate, _) => Rule::Follow,
+            (Check::PulseWidth, CellKind::ClockGate, _) => Rule::Follow,
             (Check::PulseWidth, _, None) => bail!(
                 "a pulse-width vector needs an output edge on {}",
                 vector.output
@@ -172,7 +147,7 @@ impl Criterion {
                 vector.output
             ),
             (_, _, None) => Rule::Steady,
-            (Check::Setup | Check::Recovery, Storage::FlipFlop, Some(_)) => {
+            (Check::Setup | Check::Recovery, CellKind::FlipFlop, Some(_)) => {
                 Rule::Edge { clean: false }
             }
             (_, _, Some(_)) => Rule::Edge { clean: true },
@@ -589,17 +564,18 @@ fn level_before(vector: &Vector, pin: &str) -> Result<bool> {
 
 /// Pins of a latch or clock-gate vector against the sequential group.
 fn roles(sequential: &Sequential, check: Check, edge: Edge, vector: &Vector) -> Result<()> {
-    match sequential {
-        Sequential::Ff { .. } => {}
-        Sequential::Latch { enable, .. } => {
+    let (clock, output) = (&sequential.clock, &sequential.output);
+    match sequential.kind {
+        CellKind::FlipFlop => {}
+        CellKind::Latch => {
             ensure!(
-                vector.related == *enable,
+                vector.related == *clock,
                 "a latch check runs against its enable {}, the vector against {}",
-                enable,
+                clock,
                 vector.related
             );
         }
-        Sequential::ClockGate { clock, output, .. } => {
+        CellKind::ClockGate => {
             ensure!(
                 vector.related == *clock && vector.output == *output,
                 "a clock-gate check drives {} and reads {}, the vector drives {} and reads {}",
@@ -673,7 +649,7 @@ pub struct Point {
 /// One constraint table and the ngspice job that searches it.
 #[derive(Clone, Debug)]
 pub struct Search {
-    pub storage: Storage,
+    pub kind: CellKind,
     pub pin: String,
     pub related_pin: String,
     pub timing_type: TimingType,
@@ -760,7 +736,7 @@ impl Search {
         let text = deck.text(&points)?;
         Ok(Search {
             side_state: crate::report::vector_text(vector),
-            storage: deck.storage,
+            kind: deck.kind,
             pin: arc.pin.clone(),
             related_pin: arc.related_pin.clone(),
             timing_type: arc.timing_type,
@@ -841,7 +817,8 @@ pub struct SearchDeck<'a> {
     pub header: &'a Header,
     pub vector: &'a Vector,
     pub check: Check,
-    pub storage: Storage,
+    pub kind: CellKind,
+    pub timing_type: TimingType,
     /// The constrained pin's edge, or the first edge of the pulse.
     pub edge: Edge,
     pub criterion: Criterion,
@@ -868,8 +845,8 @@ impl<'a> SearchDeck<'a> {
         spec: &Spec,
     ) -> Result<SearchDeck<'a>> {
         let check = Check::of(arc.timing_type)?;
-        let storage = Storage::of(sequential);
-        let criterion = Criterion::new(check, storage, vector, bench.vdd)?;
+        let kind = sequential.kind;
+        let criterion = Criterion::new(check, kind, vector, bench.vdd)?;
         ensure!(
             !spec.grid.constraint_slew.is_empty(),
             "grid.constraint_slew is empty"
@@ -949,7 +926,8 @@ impl<'a> SearchDeck<'a> {
             header,
             vector,
             check,
-            storage,
+            kind,
+            timing_type: arc.timing_type,
             edge,
             criterion,
             stimulus,
@@ -1074,7 +1052,11 @@ impl<'a> SearchDeck<'a> {
     fn constraint_values(&self, points: &[Point]) -> Result<Vec<(&'static str, String)>> {
         // The constrained edge leads the related one by the offset in a
         // setup or recovery search and trails it in the others
-        let sign = if self.check.leads() { "-" } else { "+" };
+        let sign = if self.timing_type.constrained_leads() {
+            "-"
+        } else {
+            "+"
+        };
         let mut stimulus = self.stimulus.clone();
         let related_edge = self.vector.related_edge;
         stimulus.ramp(
@@ -1104,7 +1086,7 @@ impl<'a> SearchDeck<'a> {
 
         // A latch's setup delay runs from the data edge, because the output
         // follows data while the latch is open
-        let reference = if self.storage == Storage::Latch && self.check == Check::Setup {
+        let reference = if self.kind.transparent() && self.check == Check::Setup {
             "constrained_time"
         } else {
             "related_time"
@@ -1147,7 +1129,7 @@ impl<'a> SearchDeck<'a> {
             .vector
             .output_edge
             .is_some_and(|edge| edge != self.edge)
-            && self.storage == Storage::ClockGate;
+            && self.kind.returns_with_clock();
         if self.vector.related_edge == self.edge
             && self.criterion.rule != Rule::Follow
             && !captures_late
@@ -1346,7 +1328,7 @@ pub struct Searched {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::logic::{Levels, Sense};
+    use crate::logic::{PinLevels, Sense};
     use crate::sim::Pool;
     use std::path::Path;
 
@@ -1383,7 +1365,7 @@ mod tests {
         assert!(worst_of(vec![low, answers(&[f64::NAN, 0.0])]).is_err());
     }
 
-    fn levels(clk: bool, d: bool, reset: bool) -> Levels {
+    fn levels(clk: bool, d: bool, reset: bool) -> PinLevels {
         [("CLK", clk), ("D", d), ("RESET_B", reset)]
             .iter()
             .map(|(pin, level)| (pin.to_string(), *level))
@@ -1396,8 +1378,8 @@ mod tests {
     }
 
     fn constraint_vector(
-        preamble: Vec<Levels>,
-        start: Levels,
+        preamble: Vec<PinLevels>,
+        start: PinLevels,
         pin: &str,
         edge: Edge,
         output_before: bool,
@@ -1436,11 +1418,14 @@ mod tests {
     }
 
     fn dfrtp() -> Sequential {
-        Sequential::Ff {
-            clocked_on: "CLK".into(),
+        Sequential {
+            kind: CellKind::FlipFlop,
+            clock: "CLK".into(),
+            open_level: false,
             next_state: "D".into(),
             clear: Some("!RESET_B".into()),
             preset: None,
+            output: "Q".into(),
         }
     }
 
@@ -1513,8 +1498,8 @@ mod tests {
 
         // Pulses: a high clock pulse takes D on its first edge, a low one on
         // its second; the clear pulse comes with the clock high
-        let pulse = |preamble: Vec<Levels>,
-                     start: Levels,
+        let pulse = |preamble: Vec<PinLevels>,
+                     start: PinLevels,
                      related: &str,
                      related_edge: Edge,
                      output_before: bool,
@@ -1593,7 +1578,7 @@ mod tests {
         ]
     }
 
-    fn pins(pairs: &[(&str, bool)]) -> Levels {
+    fn pins(pairs: &[(&str, bool)]) -> PinLevels {
         pairs
             .iter()
             .map(|(pin, level)| (pin.to_string(), *level))
@@ -1601,11 +1586,14 @@ mod tests {
     }
 
     fn dlxtp() -> Sequential {
-        Sequential::Latch {
-            enable: "GATE".into(),
-            data_in: "D".into(),
+        Sequential {
+            kind: CellKind::Latch,
+            clock: "GATE".into(),
+            open_level: true,
+            next_state: "D".into(),
             clear: None,
             preset: None,
+            output: "Q".into(),
         }
     }
 
@@ -1666,9 +1654,13 @@ mod tests {
     }
 
     fn dlclkp() -> Sequential {
-        Sequential::ClockGate {
+        Sequential {
+            kind: CellKind::ClockGate,
             clock: "CLK".into(),
-            enable: "GATE".into(),
+            open_level: false,
+            next_state: "GATE".into(),
+            clear: None,
+            preset: None,
             output: "GCLK".into(),
         }
     }
@@ -2218,7 +2210,7 @@ mod tests {
 
     #[test]
     fn criteria_follow_the_vector() {
-        let flop = Storage::FlipFlop;
+        let flop = CellKind::FlipFlop;
         let arcs = dfrtp_arcs();
         let setup = &arcs[0].tables[0].1[0];
         let found = Criterion::new(Check::Setup, flop, setup, VDD).unwrap();
@@ -2237,7 +2229,7 @@ mod tests {
             assert!(!found.timed() && found.counts_glitch() && !found.after);
         }
         assert!(Criterion::new(Check::PulseWidth, flop, removal, VDD).is_err());
-        assert!(Criterion::new(Check::PulseWidth, Storage::Latch, removal, VDD).is_err());
+        assert!(Criterion::new(Check::PulseWidth, CellKind::Latch, removal, VDD).is_err());
 
         assert!(Criterion::new(Check::Setup, flop, setup, 0.0).is_err());
         let mut wrong = setup.clone();
@@ -2250,7 +2242,7 @@ mod tests {
     // Latch and clock-gate criteria
     // -----------------------------------------------------------------------
 
-    fn criterion_of(storage: Storage, arcs: &[Arc], index: usize, edge: Edge) -> Criterion {
+    fn criterion_of(kind: CellKind, arcs: &[Arc], index: usize, edge: Edge) -> Criterion {
         let arc = &arcs[index];
         let vector = &arc
             .tables
@@ -2258,15 +2250,15 @@ mod tests {
             .find(|(table, _)| *table == edge)
             .unwrap()
             .1[0];
-        Criterion::new(Check::of(arc.timing_type).unwrap(), storage, vector, VDD).unwrap()
+        Criterion::new(Check::of(arc.timing_type).unwrap(), kind, vector, VDD).unwrap()
     }
 
     fn latch(index: usize, edge: Edge) -> Criterion {
-        criterion_of(Storage::Latch, &dlxtp_arcs(), index, edge)
+        criterion_of(CellKind::Latch, &dlxtp_arcs(), index, edge)
     }
 
     fn gate(index: usize, edge: Edge) -> Criterion {
-        criterion_of(Storage::ClockGate, &dlclkp_arcs(), index, edge)
+        criterion_of(CellKind::ClockGate, &dlclkp_arcs(), index, edge)
     }
 
     fn full(last: f64, delay: Option<f64>, excursion: Option<f64>, peak: Option<f64>) -> Run {
@@ -2277,11 +2269,7 @@ mod tests {
     }
 
     #[test]
-    fn storage_and_rule_of_each_vector() {
-        assert_eq!(Storage::of(&dfrtp()), Storage::FlipFlop);
-        assert_eq!(Storage::of(&dlxtp()), Storage::Latch);
-        assert_eq!(Storage::of(&dlclkp()), Storage::ClockGate);
-
+    fn kind_and_rule_of_each_vector() {
         let clean = Rule::Edge { clean: true };
         let expected = [
             (latch(0, Edge::Rise), clean, false, true, Edge::Rise),
@@ -2309,10 +2297,10 @@ mod tests {
         // A gated-clock pulse may name no output edge; a flop or latch pulse must
         let mut pulse = dlclkp_arcs()[2].tables[0].1[0].clone();
         pulse.output_edge = None;
-        let found = Criterion::new(Check::PulseWidth, Storage::ClockGate, &pulse, VDD).unwrap();
+        let found = Criterion::new(Check::PulseWidth, CellKind::ClockGate, &pulse, VDD).unwrap();
         assert_eq!(found.rule, Rule::Follow);
-        assert!(Criterion::new(Check::PulseWidth, Storage::Latch, &pulse, VDD).is_err());
-        assert!(Criterion::new(Check::PulseWidth, Storage::FlipFlop, &pulse, VDD).is_err());
+        assert!(Criterion::new(Check::PulseWidth, CellKind::Latch, &pulse, VDD).is_err());
+        assert!(Criterion::new(Check::PulseWidth, CellKind::FlipFlop, &pulse, VDD).is_err());
     }
 
     #[test]
