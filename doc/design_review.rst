@@ -367,3 +367,112 @@ Each was mended at its cause and is covered as the last column says.
        dlclkp_1.
      - ``capacitors_are_written_in_one_order`` in ``src/extract.rs`` and the
        CI time in the README.
+
+5. Review of the deck snippets and the cell-kind type
+=====================================================
+
+A further review, with no part in the change, read the restructuring of the
+constraint decks, the recognition steps and the cell-kind type before it was
+built. It read the code, OpenSTA's ``Sequential`` class and Yosys's
+``dfflibmap`` pass, and ran nothing. The table below gives its findings and
+what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Snippets named by check would judge some tables by the wrong
+       criterion: edfxtp_1's DE setup and hold pass with no output edge, and
+       dlclkp_1's hold is steady on one edge and an edge on the other.
+     - medium
+     - A snippet is chosen by the criterion's rule alone and named by it
+       (``edge``, ``clean_edge``, ``steady``, ``follow``). Each prints
+       exactly the values that the replay reads for that rule.
+     - ``snippets_print_the_fields_that_the_replay_reads`` in
+       ``tests/criteria.rs``, and the datasheet table of checks by snippet.
+   * - T2
+     - Limits written into the snippets would give each limit two sources,
+       and the replay would notice only a run that falls between them.
+     - medium
+     - Every limit and band is filled in from the constants that
+       ``Criterion::passes`` uses.
+     - ``snippets_and_replay_agree_at_each_limit`` in ``tests/criteria.rs``:
+       19 drawn output waveforms in ngspice, on both sides of each limit and
+       with the larger glitch first and last. The deck's decision, the
+       replay's and the expected one must agree.
+   * - T3
+     - The renames move the context of three planted-fault patches, so a
+       fault would no longer apply.
+     - medium
+     - ``pulse_charge_unit``, ``dropped_feedback_edge`` and
+       ``inverted_clock_gate_sense`` were written again against the new
+       code, with the error text "no storage loop" kept.
+     - ``git apply --check`` on all four patches, run by hand, and the fault
+       runs of ``signoff/hd_sample_plain.toml`` in CI.
+   * - T4
+     - Renamed deck parameters change every cache key, so sameness of the
+       written figures can only be shown by running again.
+     - medium
+     - The 141 constraint, pulse-width and charge-search decks of the six
+       release cells and the sample were written by the code before and
+       after the change. They are equal apart from the new names and
+       comments, and in the charge decks the order of the printed lines.
+       The figures were then made again with an empty cache.
+     - ``make sample`` and every ``sunode qcrit`` report, run again from an
+       empty cache, reproduce ``lib/`` and ``reports/`` byte for byte.
+   * - T5
+     - A latch open while its enable is low (dlxtn_1, ``enable "!GATE_N"``)
+       failed every search with "runs against its enable", because the
+       enable expression was compared with a pin name.
+     - medium
+     - The sequential group holds the clock pin and the level at which the
+       master is open. The ``clocked_on`` and ``enable`` text is built only
+       where Liberty is written.
+     - ``dlxtn_1_is_open_while_its_enable_is_low`` in ``tests/logic.rs``.
+   * - T6
+     - Flip-flops with both clear and preset need ``clear_preset_var1`` and
+       ``clear_preset_var2``, and scan or negative-edge clock gates need
+       other gating attributes and statetable rows.
+     - medium
+     - The clock gate keeps its own pins in the group. The other groups
+       come with the cells that need them; dfbbp, sdfbb and sdlclkp fail
+       recognition today (finding R5).
+     - Not built; named here.
+   * - T7
+     - Reusing ``Async`` for the candidates of the asynchronous-pin step
+       would either file a loop's forced value as the output value or lose
+       the loop index and value that a dominance rule needs.
+     - medium
+     - The candidates have their own record (pin, level, loop and forced
+       value), checked before they are merged. ``Async`` then holds its
+       candidates and the forced output.
+     - ``sunode arcs`` on all 437 subcircuits of the kit netlist gives the
+       same output before and after the change (50 recognised, 387 refused
+       with the same text).
+   * - T8
+     - Writing the group from the cell kind could move
+       ``clock_gating_integrated_cell`` or the internal M0 pin, and would tie
+       the writer to recognition.
+     - low
+     - The writer holds the ``ff``, ``latch`` and ``statetable`` groups as
+       Liberty does. One function, ``sequential_groups`` in
+       ``src/characterise.rs``, fills them from the cell kind.
+     - ``sequential_groups_match_the_sample_library`` in
+       ``tests/liberty.rs``.
+   * - T9
+     - A flip-flop's low clock pulse is timed from its first edge, while the
+       output answers at the second. The reference delay then holds the
+       whole long pulse, so the 10% push-out never binds. This was so before
+       the change, in all four flip-flops.
+     - medium
+     - Not mended here, because the mend moves written figures. The capture
+       itself is still required.
+     - ``signoff/pending`` and the listed miss
+       ``flip_flop_low_pulse_is_timed_from_its_closing_edge`` in
+       ``src/measure/constraint.rs``.
