@@ -424,8 +424,11 @@ what was done with each.
        after the change. They are equal apart from the new names and
        comments, and in the charge decks the order of the printed lines.
        The figures were then made again with an empty cache.
-     - ``make sample`` and every ``sunode qcrit`` report, run again from an
-       empty cache, reproduce ``lib/`` and ``reports/`` byte for byte.
+     - ``make sample`` and the ``sunode qcrit`` runs of every committed
+       charge report, from an empty cache, reproduce both Liberty samples,
+       their run and off-grid reports and every report under
+       ``reports/qcrit/`` byte for byte. The release run reports
+       (``reports/hd_seq_*``) were not made again.
    * - T5
      - A latch open while its enable is low (dlxtn_1, ``enable "!GATE_N"``)
        failed every search with "runs against its enable", because the

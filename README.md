@@ -57,19 +57,21 @@ Every target that builds or tests runs `scripts/setup` first. It installs Debian
 
 `.ci/run` is the CI entry. It installs `make` where it is missing and calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of one timed run: `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `edada09` of this repository, with both samples, the off-grid gate, the critical-charge check and the four planted faults. The whole run took 36.2 minutes. Its last step, the sign-off of the extracted sample, stopped with SIGNOFF ERROR because a process left over from an earlier, stopped run had written into that clone's `build/signoff/hd_sample_extracted/`; run again in the same clone after that folder was removed, it ended SIGNOFF PASS in 8.5 s, and the plain sample's sign-off ended SIGNOFF PASS with its four faults caught. The table's last row is the sum of the step rows, which are rounded to a tenth of a minute, and is not the time of the whole run.
+The table below gives the steps of one timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome2 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `408062e` of this repository, with both samples, the off-grid gate, the critical-charge check and the four planted faults, and with no other load on the machine. The whole run took 3,263 s (54.4 minutes) and ended with both sign-offs SIGNOFF PASS. The step times are those that cargo, sunode and `signoff` printed, and the unit tests take the rest of the whole run.
 
-| Step                                                        | Minutes |
-|-------------------------------------------------------------|---------|
-| release build of the crate and its tests                    | 1.8     |
-| unit and integration tests (ngspice tests within)           | 3.0     |
-| characterisation of `specs/hd_sample.toml`                  | 11.5    |
-| Magic extraction and characterisation of the extracted sample | 7.8   |
-| off-grid gate on both samples                               | 1.7     |
-| critical charge of dfrtp_4 against `reports/qcrit/`         | 3.5     |
-| `signoff run signoff/hd_sample_plain.toml`, four faults     | 6.9     |
-| `signoff run signoff/hd_sample_extracted.toml`              | 0.2     |
-| sum of the rows above                                       | 36.4    |
+| Step                                                          | Minutes |
+|---------------------------------------------------------------|---------|
+| release build of the crate and its tests                      | 3.0     |
+| unit and integration tests (ngspice tests within)             | 4.8     |
+| characterisation of `specs/hd_sample.toml`                    | 16.9    |
+| Magic extraction and characterisation of the extracted sample | 10.1    |
+| off-grid gate on both samples                                 | 2.5     |
+| critical charge of dfrtp_4 against `reports/qcrit/`           | 4.5     |
+| `signoff run signoff/hd_sample_plain.toml`, four faults       | 12.2    |
+| `signoff run signoff/hd_sample_extracted.toml`                | 0.4     |
+| whole run                                                     | 54.4    |
+
+An earlier run of the same steps at commit `edada09` took 36.2 minutes; in this run every step took about 1.5 times as long, the crate build (3.0 against 1.8 minutes) as much as the simulations. The deck changes do not explain it: one constraint search deck of dlxtp_1, run alone on one core of the same machine, took 42.8 s as written before the deck templates changed and 40.9 s as written after, with the same printed values.
 
 The off-grid gate prints the worst error of each table type. The figures below are those of `sunode offgrid` on the two samples, the plain one at commit `305010b` and the extracted one at `20560b1` (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger.
 
