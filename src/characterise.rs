@@ -403,7 +403,6 @@ struct CellAtCorner<'a> {
     header: &'a Header,
     pool: &'a Pool,
     name: &'a str,
-    subckt: &'a netlist::Subckt,
     bench: Bench<'a>,
 }
 
@@ -434,7 +433,6 @@ fn cell_at_corner(
         header,
         pool,
         name,
-        subckt: &subckt,
         bench,
     };
     let mut report = CellReport {
@@ -806,11 +804,10 @@ impl CellAtCorner<'_> {
         let constraints = constraint::measure(
             &cell.sequential,
             &cell.arcs,
-            self.subckt,
+            &self.bench,
             self.pool,
             self.header,
             self.spec,
-            self.corner,
         )?;
         for searched in &constraints {
             report.constraints.extend(constraint_rows(searched));

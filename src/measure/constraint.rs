@@ -11,9 +11,8 @@ use crate::deck::{self, Bench, Stimulus};
 use crate::liberty::header::Header;
 use crate::liberty::table::Table;
 use crate::logic::{Arc, CellKind, Edge, Sequential, TimingType, Vector};
-use crate::netlist::Subckt;
 use crate::sim::{Job, Pool, Values};
-use crate::spec::{Corner, Spec};
+use crate::spec::Spec;
 
 pub const CONSTRAINT: &str = include_str!("../../decks/constraint.sp");
 pub const PULSE: &str = include_str!("../../decks/pulse.sp");
@@ -134,10 +133,12 @@ impl Criterion {
         let rule = match (check, kind, vector.output_edge) {
             // A low clock pulse that must let the latch take a new enable
             // answers only at its closing edge, like a capture
-            (Check::PulseWidth, CellKind::ClockGate, Some(edge)) if edge != vector.related_edge => {
+            (Check::PulseWidth, kind, Some(edge))
+                if kind.returns_with_clock() && edge != vector.related_edge =>
+            {
                 Rule::Edge { clean: true }
             }
-            (Check::PulseWidth, CellKind::ClockGate, _) => Rule::Follow,
+            (Check::PulseWidth, kind, _) if kind.returns_with_clock() => Rule::Follow,
             (Check::PulseWidth, _, None) => bail!(
                 "a pulse-width vector needs an output edge on {}",
                 vector.output
@@ -1253,14 +1254,12 @@ pub fn worst_of(tables: Vec<ConstraintTable>) -> Result<ConstraintTable> {
 pub fn measure(
     sequential: &Sequential,
     arcs: &[Arc],
-    subckt: &Subckt,
+    bench: &Bench,
     pool: &Pool,
     header: &Header,
     spec: &Spec,
-    corner: &Corner,
 ) -> Result<Vec<Searched>> {
-    let bench = Bench::new(spec, corner, subckt)?;
-    let searches = searches(sequential, arcs, &bench, header, spec)?;
+    let searches = searches(sequential, arcs, bench, header, spec)?;
 
     let results = pool.run(searches.iter().map(|search| search.job.clone()).collect());
     ensure!(
@@ -1329,6 +1328,7 @@ pub struct Searched {
 mod tests {
     use super::*;
     use crate::logic::{PinLevels, Sense};
+    use crate::netlist::Subckt;
     use crate::sim::Pool;
     use std::path::Path;
 
