@@ -284,6 +284,26 @@ fn snippets_and_replay_agree_at_each_limit() {
     let mut wrong = Vec::new();
     for (case, result) in cases.iter().zip(results) {
         let values = result.unwrap_or_else(|error| panic!("{}: {:#}", case.name, error));
+
+        // A value that the snippet printed, then missing, garbled or not a number
+        for field in case.criterion.fields("offset") {
+            let name = format!("p0_step_1_{}", field);
+            let mut missing = values.clone();
+            missing.remove(&name);
+            let mut garbled = values.clone();
+            garbled.insert(name.clone(), f64::NAN);
+            for broken in [missing, garbled] {
+                if Run::read(&broken, "p0_step_1", "offset", &case.criterion).is_ok() {
+                    wrong.push(format!("{}: read with {} broken", case.name, name));
+                }
+            }
+        }
+        let mut undecided = values.clone();
+        undecided.insert("p0_step_1_pass".into(), 0.5);
+        if Run::read(&undecided, "p0_step_1", "offset", &case.criterion).is_ok() {
+            wrong.push(format!("{}: read a pass of 0.5", case.name));
+        }
+
         let run = Run::read(&values, "p0_step_1", "offset", &case.criterion).unwrap();
         let replayed = case.criterion.passes(&run, Some(REFERENCE)).unwrap();
         if run.pass != replayed || replayed != case.pass {

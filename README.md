@@ -71,7 +71,7 @@ The table below gives the steps of one timed run: `taskset -c 0,1 env -i HOME=/t
 | `signoff run signoff/hd_sample_extracted.toml`                | 0.4     |
 | whole run                                                     | 54.4    |
 
-An earlier run of the same steps at commit `edada09` took 36.2 minutes; in this run every step took about 1.5 times as long, the crate build (3.0 against 1.8 minutes) as much as the simulations. The deck changes do not explain it: one constraint search deck of dlxtp_1, run alone on one core of the same machine, took 42.8 s as written before the deck templates changed and 40.9 s as written after, with the same printed values.
+An earlier run of the same steps at commit `edada09` took 36.2 minutes; in this run every step took about 1.5 times as long, the crate build (3.0 against 1.8 minutes) as much as the simulations. The deck changes do not explain it: the search deck of dlxtp_1's setup_falling rise table (D against GATE), written by the code at `20560b1` and at `f2311aa` and run with `ngspice -b` one after the other on one core of the same machine, took 42.8 s and 40.9 s, with the same printed values.
 
 The off-grid gate prints the worst error of each table type. The figures below are those of `sunode offgrid` on the two samples, the plain one at commit `305010b` and the extracted one at `20560b1` (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger.
 
