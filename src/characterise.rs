@@ -7,11 +7,11 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
-use crate::deck::Bench;
+use crate::deck::{Bench, Stimulus};
 use crate::liberty::area;
 use crate::liberty::header::Header;
 use crate::liberty::writer::{self, Direction, PgPin, PgType, Timing};
-use crate::logic::{self, Arc, Cell, CellKind, Edge, PinRole, Sequential, Vector};
+use crate::logic::{self, Arc, Cell, CellKind, Edge, PinLevels, PinRole, Sequential, Vector};
 use crate::measure::{self, constraint, Request};
 use crate::netlist;
 use crate::report::{vector_text, TextTable};
@@ -829,13 +829,7 @@ impl CellAtCorner<'_> {
         report: &mut CellReport,
     ) -> Result<BTreeMap<String, measure::PinCapacitance>> {
         let slew = measure::middle(&self.spec.grid.slew)?;
-        let quiet = cell
-            .arcs
-            .iter()
-            .find(|arc| arc.timing_type.is_delay())
-            .and_then(|arc| arc.tables.first())
-            .map(|(_, vectors)| vectors[0].start.clone())
-            .context("no vector")?;
+        let quiet = quiet_levels(cell)?;
         let mut capacitance = BTreeMap::new();
         let inputs: Vec<String> = cell
             .pins
@@ -893,6 +887,57 @@ impl CellAtCorner<'_> {
         };
         liberty_cell(cell, area, &measured, self.header.default_max_transition)
     }
+}
+
+/// Input levels at the start of the first delay arc, at which the other
+/// inputs are held while one pin's capacitance is measured.
+fn quiet_levels(cell: &Cell) -> Result<PinLevels> {
+    cell.arcs
+        .iter()
+        .find(|arc| arc.timing_type.is_delay())
+        .and_then(|arc| arc.tables.first())
+        .map(|(_, vectors)| vectors[0].start.clone())
+        .context("no vector")
+}
+
+/// Every kind of deck that a characterisation runs on a cell, by label,
+/// with its stimulus and the net it reads, for listing the reductions.
+pub fn measurements(
+    cell: &Cell,
+    bench: &Bench,
+    header: &Header,
+    spec: &Spec,
+) -> Result<Vec<(String, Stimulus, String)>> {
+    let mut found = Vec::new();
+    for arc in cell.arcs.iter().filter(|arc| arc.timing_type.is_delay()) {
+        for (edge, vectors) in &arc.tables {
+            for (index, vector) in vectors.iter().enumerate() {
+                found.push((
+                    format!("{} side state {}", arc_label(&cell.name, arc, *edge), index),
+                    Stimulus::from_vector(vector, bench.vdd)?,
+                    vector.output.clone(),
+                ));
+            }
+        }
+    }
+    for search in constraint::search_decks(&cell.sequential, &cell.arcs, bench, header, spec)? {
+        found.push((
+            format!("{} ({})", search.title, vector_text(search.vector)),
+            search.edges()?,
+            search.vector.output.clone(),
+        ));
+    }
+    let quiet = quiet_levels(cell)?;
+    for pin in cell.pins.iter().filter(|pin| pin.role == PinRole::Input) {
+        let mut others = quiet.clone();
+        others.remove(&pin.name);
+        found.push((
+            format!("{} {} capacitance", cell.name, pin.name),
+            measure::pincap_stimulus(&pin.name, &others, bench.vdd)?,
+            pin.name.clone(),
+        ));
+    }
+    Ok(found)
 }
 
 /// Folds the other side states into the chosen tables. Each point keeps the

@@ -5,11 +5,13 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::PathBuf;
+use std::sync::Arc;
 
 use anyhow::{bail, Context, Result};
 
 use crate::logic::{Edge, PinLevels, Vector};
 use crate::netlist::Subckt;
+use crate::reduce::{Reduced, Reducer};
 use crate::spec::{Corner, Spec};
 
 pub const PROOF: &str = include_str!("../decks/proof.sp");
@@ -111,6 +113,37 @@ pub struct Bench<'a> {
     pub temp: f64,
     /// Rail ports of the cell with their voltage, in port order.
     pub rails: Vec<(String, f64)>,
+    /// Cuts each deck down to what it measures; none runs the full cell.
+    pub reducer: Option<Arc<Reducer>>,
+}
+
+/// Header of one deck as it is run and, when that deck is reduced, the
+/// full-cell header of its twin.
+#[derive(Clone, Debug)]
+pub struct CellHeader {
+    pub run: String,
+    pub full: Option<String>,
+    pub reduced: Option<Arc<Reduced>>,
+}
+
+/// Fills `template` once with the header that is run and once with the
+/// full-cell header of a reduced deck's twin.
+pub fn fill_cell(
+    template: &str,
+    header: &CellHeader,
+    values: &[(&str, String)],
+) -> Result<(String, Option<String>)> {
+    let with = |text: &str| -> Result<String> {
+        let mut all = values.to_vec();
+        all.push(("header", text.to_string()));
+        fill(template, &all)
+    };
+    let run = with(&header.run)?;
+    let twin = match &header.full {
+        Some(full) => Some(with(full)?),
+        None => None,
+    };
+    Ok((run, twin))
 }
 
 impl<'a> Bench<'a> {
@@ -157,6 +190,34 @@ impl<'a> Bench<'a> {
             vdd: corner.vdd,
             temp: corner.temp,
             rails,
+            reducer: None,
+        })
+    }
+
+    /// The same bench with every deck on the full cell.
+    pub fn full(&self) -> Bench<'a> {
+        Bench {
+            reducer: None,
+            ..self.clone()
+        }
+    }
+
+    /// Header of a deck with `stimulus` that reads `measured`: reduced when
+    /// the bench reduces, with the full header kept for its twin.
+    pub fn cell_header(&self, stimulus: &Stimulus, measured: &[&str]) -> Result<CellHeader> {
+        let Some(reducer) = &self.reducer else {
+            return Ok(CellHeader {
+                run: self.header(),
+                full: None,
+                reduced: None,
+            });
+        };
+        let measured: Vec<String> = measured.iter().map(|name| name.to_string()).collect();
+        let reduced = reducer.reduce(stimulus, &measured)?;
+        Ok(CellHeader {
+            run: self.header_with(&reduced.text),
+            full: Some(self.header()),
+            reduced: Some(reduced),
         })
     }
 
@@ -167,6 +228,10 @@ impl<'a> Bench<'a> {
     /// Model library, options, rail sources, the cell's subcircuit and its
     /// instance, whose nets carry the port names.
     pub fn header(&self) -> String {
+        self.header_with(&self.subckt.text)
+    }
+
+    fn header_with(&self, cell: &str) -> String {
         let mut out = String::new();
         writeln!(
             out,
@@ -183,7 +248,7 @@ impl<'a> Bench<'a> {
             writeln!(out, "V{} {} 0 {}", port, port, number(*volts)).unwrap();
         }
         writeln!(out).unwrap();
-        out.push_str(self.subckt.text.trim_end());
+        out.push_str(cell.trim_end());
         out.push('\n');
         writeln!(
             out,

@@ -37,6 +37,13 @@ enum Command {
         /// Run specification (kit paths and supply names)
         #[arg(long, default_value = "specs/hd_sample.toml")]
         spec: PathBuf,
+        /// Also print what each kind of deck keeps, ties and cuts, at the
+        /// specification's first corner
+        #[arg(long)]
+        reduce: bool,
+        /// Reduction depth, in place of the specification's reduce.depth
+        #[arg(long, requires = "reduce")]
+        depth: Option<usize>,
         /// Cell names; every cell of the specification when none is given
         cells: Vec<String>,
     },
@@ -370,7 +377,7 @@ fn qcrit(
     Ok(())
 }
 
-fn arcs(spec: &PathBuf, cells: &[String]) -> Result<()> {
+fn arcs(spec: &PathBuf, cells: &[String], reduce: Option<Option<usize>>) -> Result<()> {
     let spec = Spec::read(spec)?;
     let cells = if cells.is_empty() {
         spec.cells.clone()
@@ -384,8 +391,36 @@ fn arcs(spec: &PathBuf, cells: &[String]) -> Result<()> {
                 .with_context(|| format!("recognising {}", name))?;
         print!("{}", report::structure(&graph, &levels, &cell));
         println!();
+        if let Some(depth) = reduce {
+            let depth = depth.unwrap_or(spec.reduce.depth);
+            print!("{}", reductions(&spec, &subckt, graph, levels, &cell, depth)?);
+        }
     }
     Ok(())
+}
+
+/// What each kind of deck of a cell keeps, ties and cuts.
+fn reductions(
+    spec: &Spec,
+    subckt: &netlist::Subckt,
+    graph: sunode::graph::Graph,
+    levels: sunode::graph::levels::ComponentLevels,
+    cell: &logic::Cell,
+    depth: usize,
+) -> Result<String> {
+    let corner = spec.corner.first().context("the specification has no corner")?;
+    let header = sunode::liberty::header::Header::read(&spec.liberty_header(corner)?)?;
+    let bench = sunode::deck::Bench::new(spec, corner, subckt)?;
+    let reducer =
+        sunode::reduce::Reducer::new(subckt, graph, levels, depth, Default::default())?;
+    let mut out = format!("reductions at depth {} ({})
+\n", depth, corner.name);
+    for (label, stimulus, output) in characterise::measurements(cell, &bench, &header, spec)? {
+        let plan = reducer.plan_of(&stimulus, &[output])?;
+        out.push_str(&reducer.describe(&label, &plan));
+        out.push('\n');
+    }
+    Ok(out)
 }
 
 fn extract(spec: &PathBuf, cells: &[String]) -> Result<()> {
@@ -410,7 +445,12 @@ fn extract(spec: &PathBuf, cells: &[String]) -> Result<()> {
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
-        Command::Arcs { spec, cells } => arcs(spec, cells),
+        Command::Arcs {
+            spec,
+            reduce,
+            depth,
+            cells,
+        } => arcs(spec, cells, reduce.then_some(*depth)),
         Command::Extract { spec, cells } => extract(spec, cells),
         Command::Characterise { spec, jobs, report } => characterise(spec, *jobs, report.as_ref()),
         Command::Offgrid {

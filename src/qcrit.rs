@@ -644,11 +644,7 @@ pub fn search_job(label: &str, bench: &Bench, setting: &Setting, plan: &Qcrit) -
             expect.push(format!("{}_runs", head));
         }
     }
-    Ok(Job {
-        label: label.to_string(),
-        deck: text,
-        expect,
-    })
+    Ok(Job::new(label, text, expect))
 }
 
 /// Result of one search: the critical charge in fC, or driven when the net
@@ -874,11 +870,7 @@ pub fn check_job(
             expect.push(format!("r{}_{}", run, field));
         }
     }
-    Ok(Job {
-        label: label.to_string(),
-        deck: text,
-        expect,
-    })
+    Ok(Job::new(label, text, expect))
 }
 
 /// Judges the check runs: each must start settled at its temperature, run

@@ -26,6 +26,33 @@ pub struct Job {
     pub deck: String,
     /// Every name that the deck must print as `value: name = number`.
     pub expect: Vec<String>,
+    /// Full-cell deck of a reduced deck, which the twins run.
+    pub twin: Option<String>,
+    /// What the reduced deck keeps of the cell.
+    pub reduced: Option<std::sync::Arc<crate::reduce::Reduced>>,
+}
+
+impl Job {
+    pub fn new(label: &str, deck: String, expect: Vec<String>) -> Job {
+        Job {
+            label: label.to_string(),
+            deck,
+            expect,
+            twin: None,
+            reduced: None,
+        }
+    }
+
+    /// The full-cell twin of a reduced job.
+    pub fn twin(&self) -> Option<Job> {
+        self.twin.as_ref().map(|deck| Job {
+            label: format!("{} full", self.label),
+            deck: deck.clone(),
+            expect: self.expect.clone(),
+            twin: None,
+            reduced: None,
+        })
+    }
 }
 
 /// Parsed `value: name = number` lines of one successful run.
@@ -41,6 +68,8 @@ pub struct Stats {
     pub truncated: AtomicUsize,
     /// ngspice processes started.
     pub runs: AtomicUsize,
+    /// Wall time of the ngspice processes, in ms; each runs on one thread.
+    pub busy_ms: AtomicUsize,
 }
 
 impl Stats {
@@ -60,6 +89,10 @@ pub struct Pool {
     failed: PathBuf,
     stamp: String,
     pub stats: Stats,
+    /// Folder where each reduced deck is written beside its full twin.
+    decks: Option<PathBuf>,
+    /// Transistors of each reduced deck by label: full and kept.
+    reductions: Mutex<BTreeMap<String, (usize, usize)>>,
 }
 
 const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
@@ -128,7 +161,57 @@ impl Pool {
             failed: root.join("failed"),
             stamp,
             stats: Stats::default(),
+            decks: None,
+            reductions: Mutex::new(BTreeMap::new()),
         })
+    }
+
+    /// Writes every reduced deck and its full twin under `folder`.
+    pub fn keep_decks(&mut self, folder: &Path) {
+        self.decks = Some(folder.to_path_buf());
+    }
+
+    /// Transistor counts of the reduced decks run so far, by file name
+    /// (label and reduced-cell digest): full and kept.
+    pub fn reductions(&self) -> BTreeMap<String, (usize, usize)> {
+        self.reductions.lock().expect("reductions").clone()
+    }
+
+    /// Core-seconds of the ngspice runs so far.
+    pub fn core_seconds(&self) -> f64 {
+        Stats::read(&self.stats.busy_ms) as f64 / 1e3
+    }
+
+    /// Notes and writes the reduced decks of `jobs`, the first of each label.
+    fn note_reduced(&self, jobs: &[Job]) -> Result<()> {
+        let mut noted = self.reductions.lock().expect("reductions");
+        for job in jobs {
+            let (Some(reduced), Some(twin)) = (&job.reduced, &job.twin) else {
+                continue;
+            };
+            let name = format!(
+                "{}-{}",
+                folder_name(&job.label),
+                &digest(reduced.text.as_bytes())[..8]
+            );
+            if noted.contains_key(&name) {
+                continue;
+            }
+            noted.insert(
+                name.clone(),
+                (reduced.plan.devices_full, reduced.plan.devices_kept),
+            );
+            if let Some(folder) = &self.decks {
+                fs::create_dir_all(folder)
+                    .with_context(|| format!("creating {}", folder.display()))?;
+                for (suffix, text) in [("sp", &job.deck), ("full.sp", twin)] {
+                    let path = folder.join(format!("{}.{}", name, suffix));
+                    fs::write(&path, self.stamped(text))
+                        .with_context(|| format!("writing {}", path.display()))?;
+                }
+            }
+        }
+        Ok(())
     }
 
     /// Deck text as it is run and hashed, with the pool's stamp after the title line.
@@ -539,6 +622,10 @@ enum Event {
 impl Pool {
     /// Runs every job on the workers and returns the results in job order.
     pub fn run(&self, jobs: Vec<Job>) -> Vec<Result<Values>> {
+        if let Err(error) = self.note_reduced(&jobs) {
+            let message = format!("{:#}", error);
+            return jobs.iter().map(|_| Err(anyhow!("{}", message))).collect();
+        }
         let total = jobs.len();
         let mut results: Vec<Option<Result<Values>>> = (0..total).map(|_| None).collect();
         let next = AtomicUsize::new(0);
@@ -612,7 +699,12 @@ impl Pool {
         fs::write(&deck_path, &deck)
             .with_context(|| format!("{}: writing {}", job.label, deck_path.display()))?;
         Stats::count(&self.stats.runs);
-        let (exit, lines) = self.launch(folder).with_context(|| {
+        let started = Instant::now();
+        let launched = self.launch(folder);
+        self.stats
+            .busy_ms
+            .fetch_add(started.elapsed().as_millis() as usize, Ordering::Relaxed);
+        let (exit, lines) = launched.with_context(|| {
             format!(
                 "{}: running {} in {}",
                 job.label,
@@ -895,11 +987,11 @@ mod tests {
     }
 
     fn job(label: &str, deck: String, expect: &[&str]) -> Job {
-        Job {
-            label: label.to_string(),
+        Job::new(
+            label,
             deck,
-            expect: expect.iter().map(|name| name.to_string()).collect(),
-        }
+            expect.iter().map(|name| name.to_string()).collect(),
+        )
     }
 
     fn entries(root: &Path) -> usize {

@@ -232,16 +232,15 @@ fn job(case: &Case) -> Job {
         ],
     )
     .unwrap();
-    Job {
-        label: case.name.to_string(),
-        deck: text,
-        expect: case
-            .criterion
+    Job::new(
+        case.name,
+        text,
+        case.criterion
             .fields("offset")
             .iter()
             .map(|field| format!("p0_step_1_{}", field))
             .collect(),
-    }
+    )
 }
 
 #[test]

@@ -734,7 +734,7 @@ impl Search {
     ) -> Result<Search> {
         let deck = SearchDeck::new(sequential, arc, edge, vector, bench, header, spec)?;
         let points = deck.points(&spec.grid.constraint_slew)?;
-        let text = deck.text(&points)?;
+        let job = deck.job(&points)?;
         Ok(Search {
             side_state: crate::report::vector_text(vector),
             kind: deck.kind,
@@ -745,11 +745,7 @@ impl Search {
             criterion: deck.criterion,
             quantity: deck.quantity(),
             steps: deck.steps,
-            job: Job {
-                expect: deck.names(points.len()),
-                label: deck.title,
-                deck: text,
-            },
+            job,
             points,
             base: deck.base,
         })
@@ -1007,8 +1003,13 @@ impl<'a> SearchDeck<'a> {
         Ok(points)
     }
 
-    /// Deck text that searches `points`.
+    /// Deck text that searches `points`, as it is run.
     pub fn text(&self, points: &[Point]) -> Result<String> {
+        Ok(self.job(points)?.deck)
+    }
+
+    /// Search job over `points`, with its full-cell twin when reduced.
+    pub fn job(&self, points: &[Point]) -> Result<Job> {
         ensure!(!points.is_empty(), "{}: no point to search", self.title);
         let threshold = output_threshold(self.header, self.criterion.output_edge(), self.bench.vdd);
         let measure =
@@ -1016,7 +1017,6 @@ impl<'a> SearchDeck<'a> {
                 .measurement(&self.vector.output, threshold, self.quantity())?;
         let mut values = vec![
             ("title", self.title.clone()),
-            ("header", self.bench.header()),
             ("output", self.vector.output.clone()),
             ("long_ends", column(points, |point| point.bracket.long)),
             ("short_ends", column(points, |point| point.bracket.short)),
@@ -1028,13 +1028,42 @@ impl<'a> SearchDeck<'a> {
             ("tmax", deck::number(MAX_STEP)),
             ("measure", measure),
         ];
-        if self.check == Check::PulseWidth {
+        let cell = self
+            .bench
+            .cell_header(&self.edges()?, &[&self.vector.output])?;
+        let (text, twin) = if self.check == Check::PulseWidth {
             values.extend(self.pulse_values(points)?);
-            deck::fill(PULSE, &values)
+            deck::fill_cell(PULSE, &cell, &values)?
         } else {
             values.extend(self.constraint_values(points)?);
-            deck::fill(CONSTRAINT, &values)
+            deck::fill_cell(CONSTRAINT, &cell, &values)?
+        };
+        Ok(Job {
+            twin,
+            reduced: cell.reduced,
+            ..Job::new(&self.title, text, self.names(points.len()))
+        })
+    }
+
+    /// The stimulus with the search's edges in one order, for the
+    /// reduction, which tries every order of them.
+    pub fn edges(&self) -> Result<Stimulus> {
+        let mut stimulus = self.stimulus.clone();
+        let related = &self.vector.related;
+        if self.check == Check::PulseWidth {
+            stimulus.ramp(related, self.edge, "tedge", "first_ramp")?;
+            stimulus.ramp(related, self.edge.opposite(), "tedge", "second_ramp")?;
+        } else {
+            let constrained = &self
+                .vector
+                .constrained
+                .as_ref()
+                .context("no constrained pin")?
+                .0;
+            stimulus.ramp(related, self.vector.related_edge, "related_time", "related_ramp")?;
+            stimulus.ramp(constrained, self.edge, "related_time", "constrained_ramp")?;
         }
+        Ok(stimulus)
     }
 
     /// `.param` lines of the first point, which `alterparam` then moves.
@@ -1215,6 +1244,27 @@ pub fn searches(
         }
     }
     Ok(searches)
+}
+
+/// The deck of every search that `searches` builds, in the same order.
+pub fn search_decks<'a>(
+    sequential: &Sequential,
+    arcs: &'a [Arc],
+    bench: &'a Bench<'a>,
+    header: &'a Header,
+    spec: &Spec,
+) -> Result<Vec<SearchDeck<'a>>> {
+    let mut decks = Vec::new();
+    for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
+        for (edge, vectors) in &arc.tables {
+            for vector in vectors {
+                decks.push(SearchDeck::new(
+                    sequential, arc, *edge, vector, bench, header, spec,
+                )?);
+            }
+        }
+    }
+    Ok(decks)
 }
 
 /// Merges the searches of one table's side states: at each point the largest
@@ -2814,11 +2864,11 @@ mod tests {
                 ..point.clone()
             })
             .collect();
-        Job {
-            label: format!("spot check of {}", deck.title),
-            deck: deck.text(&points).unwrap(),
-            expect: deck.names(points.len()),
-        }
+        Job::new(
+            &format!("spot check of {}", deck.title),
+            deck.text(&points).unwrap(),
+            deck.names(points.len()),
+        )
     }
 
     // -----------------------------------------------------------------------

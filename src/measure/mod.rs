@@ -206,11 +206,12 @@ pub fn proof_job(
     let ramp = thresholds.ramp(slew);
     let stop = deck::femtoseconds(edge_at + ramp + 4.0 * transition + 1e-9);
 
-    let text = deck::fill(
+    let cell = bench.cell_header(&stimulus, &[&vector.output])?;
+    let (text, twin) = deck::fill_cell(
         deck::PROOF,
+        &cell,
         &[
             ("title", label.to_string()),
-            ("header", bench.header()),
             (
                 "params",
                 deck::params(&[
@@ -233,9 +234,9 @@ pub fn proof_job(
         .map(String::from)
         .to_vec();
     Ok(Job {
-        label: label.to_string(),
-        deck: text,
-        expect,
+        twin,
+        reduced: cell.reduced,
+        ..Job::new(label, text, expect)
     })
 }
 
@@ -364,11 +365,12 @@ pub fn sweep_job(
         Sweep::Table => deck::TABLE,
         Sweep::Presweep => deck::PRESWEEP,
     };
-    let text = deck::fill(
+    let cell = bench.cell_header(&stimulus, &[&vector.output])?;
+    let (text, twin) = deck::fill_cell(
         template,
+        &cell,
         &[
             ("title", label.to_string()),
-            ("header", bench.header()),
             (
                 "params",
                 deck::params(&[
@@ -412,9 +414,9 @@ pub fn sweep_job(
         }
     }
     Ok(Job {
-        label: label.to_string(),
-        deck: text,
-        expect,
+        twin,
+        reduced: cell.reduced,
+        ..Job::new(label, text, expect)
     })
 }
 
@@ -1070,6 +1072,16 @@ pub struct PinCapacitance {
     pub fall: f64,
 }
 
+/// `pin` raised and then lowered, the other inputs held at `others`.
+pub fn pincap_stimulus(pin: &str, others: &PinLevels, vdd: f64) -> Result<Stimulus> {
+    let mut start = others.clone();
+    start.insert(pin.to_string(), false);
+    let mut stimulus = Stimulus::new(&[], &start, vdd)?;
+    stimulus.ramp(pin, Edge::Rise, "trise", "tup")?;
+    stimulus.ramp(pin, Edge::Fall, "tfall", "tdown")?;
+    Ok(stimulus)
+}
+
 /// Deck that raises and then lowers `pin` with a ramp of library slew
 /// `slew` ns, the other inputs held at `others` and the outputs open.
 pub fn pincap_job(
@@ -1087,11 +1099,7 @@ pub fn pincap_job(
             pin
         );
     }
-    let mut start = others.clone();
-    start.insert(pin.to_string(), false);
-    let mut stimulus = Stimulus::new(&[], &start, bench.vdd)?;
-    stimulus.ramp(pin, Edge::Rise, "trise", "tup")?;
-    stimulus.ramp(pin, Edge::Fall, "tfall", "tdown")?;
+    let stimulus = pincap_stimulus(pin, others, bench.vdd)?;
 
     let up = Thresholds::new(header, Edge::Rise, Edge::Rise)?.ramp(slew);
     let down = Thresholds::new(header, Edge::Fall, Edge::Fall)?.ramp(slew);
@@ -1101,11 +1109,12 @@ pub fn pincap_job(
     let fall = rise_to;
     let fall_to = deck::femtoseconds(fall + down + CHARGE_WINDOW);
 
-    let text = deck::fill(
+    let cell = bench.cell_header(&stimulus, &[pin])?;
+    let (text, twin) = deck::fill_cell(
         deck::PINCAP,
+        &cell,
         &[
             ("title", label.to_string()),
-            ("header", bench.header()),
             (
                 "params",
                 deck::params(&[
@@ -1131,9 +1140,9 @@ pub fn pincap_job(
         .map(String::from)
         .to_vec();
     Ok(Job {
-        label: label.to_string(),
-        deck: text,
-        expect,
+        twin,
+        reduced: cell.reduced,
+        ..Job::new(label, text, expect)
     })
 }
 
@@ -1734,6 +1743,7 @@ mod tests {
             vdd: 1.8,
             temp: 25.0,
             rails: vec![("VGND".into(), 0.0), ("VPWR".into(), 1.8)],
+            reducer: None,
         }
     }
 
