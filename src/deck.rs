@@ -16,6 +16,7 @@ pub const PROOF: &str = include_str!("../decks/proof.sp");
 pub const TABLE: &str = include_str!("../decks/table.sp");
 pub const PRESWEEP: &str = include_str!("../decks/presweep.sp");
 pub const PINCAP: &str = include_str!("../decks/pincap.sp");
+pub const CUTCAP: &str = include_str!("../decks/cutcap.sp");
 
 // ---------------------------------------------------------------------------
 // Template filler
@@ -423,7 +424,7 @@ mod tests {
 
     #[test]
     fn templates_open_with_a_title() {
-        for template in [PROOF, TABLE, PRESWEEP, PINCAP] {
+        for template in [PROOF, TABLE, PRESWEEP, PINCAP, CUTCAP] {
             let first = template.lines().next().unwrap();
             assert!(first.starts_with("sunode "), "{}", first);
             assert!(template.trim_end().ends_with(".end"));

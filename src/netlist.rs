@@ -131,7 +131,8 @@ pub fn parse_number(word: &str) -> Option<f64> {
     Some(value * scale)
 }
 
-fn mos_polarity(model: &str) -> Option<Polarity> {
+/// Polarity of a MOS model, or `None` for any other model.
+pub fn mos_polarity(model: &str) -> Option<Polarity> {
     let name = model.to_ascii_lowercase();
     let name = name.strip_prefix("sky130_fd_pr__").unwrap_or(&name);
     let name = name.strip_prefix("special_").unwrap_or(name);
@@ -163,7 +164,7 @@ pub fn read_file(path: &Path, cell: &str) -> Result<Subckt> {
 }
 
 /// Logical lines with their first physical line number; `+` lines are joined.
-fn logical_lines(text: &str) -> Vec<(usize, String)> {
+pub(crate) fn logical_lines(text: &str) -> Vec<(usize, String)> {
     let mut lines: Vec<(usize, String)> = Vec::new();
     for (index, raw) in text.lines().enumerate() {
         let line = raw.trim_end();
