@@ -170,11 +170,11 @@ pub fn job(bench: &Bench, geometry: &Geometry) -> Result<Job> {
             expect.push(format!("{}_{}_charge", terminal, edge));
         }
     }
-    Ok(Job {
-        label: format!("cut capacitance {}", geometry),
-        deck: text,
+    Ok(Job::new(
+        &format!("cut capacitance {}", geometry),
+        text,
         expect,
-    })
+    ))
 }
 
 /// Mean charge of both edges over the supply, for each terminal. Every

@@ -15,7 +15,7 @@ use crate::graph::levels::ComponentLevels;
 use crate::graph::{Graph, NetId};
 use crate::logic::switch::{Switch, Value};
 use crate::logic::PinLevels;
-use crate::netlist::{DeviceKind, Polarity, Subckt};
+use crate::netlist::{self, DeviceKind, Polarity, Subckt};
 
 use cutcap::{Geometry, TerminalCapacitance};
 
@@ -83,6 +83,7 @@ pub struct Reducer {
     supply: String,
     ground: String,
     lines: BTreeMap<String, Line>,
+    geometries: BTreeMap<String, Geometry>,
     capacitance: BTreeMap<Geometry, TerminalCapacitance>,
     memo: Mutex<BTreeMap<String, Arc<Reduced>>>,
 }
@@ -94,7 +95,8 @@ pub struct Reducer {
 /// Device lines of a subcircuit by device name: the node words and the rest.
 fn device_lines(subckt: &Subckt) -> Result<BTreeMap<String, Line>> {
     let mut lines = BTreeMap::new();
-    for words in logical_lines(&subckt.text) {
+    for (_, text) in netlist::logical_lines(&subckt.text) {
+        let words: Vec<String> = text.split_whitespace().map(String::from).collect();
         let Some(first) = words.first() else { continue };
         if first.starts_with('.') || first.starts_with('*') || first.starts_with(';') {
             continue;
@@ -120,44 +122,6 @@ fn device_lines(subckt: &Subckt) -> Result<BTreeMap<String, Line>> {
     Ok(lines)
 }
 
-fn logical_lines(text: &str) -> Vec<Vec<String>> {
-    let mut lines: Vec<Vec<String>> = Vec::new();
-    for raw in text.lines() {
-        let words = raw.split_whitespace().map(String::from);
-        if let Some(rest) = raw.trim_start().strip_prefix('+') {
-            if let Some(last) = lines.last_mut() {
-                last.extend(rest.split_whitespace().map(String::from));
-                continue;
-            }
-        }
-        lines.push(words.collect());
-    }
-    lines
-}
-
-/// Geometry of every transistor of a subcircuit, each once.
-pub fn geometries(subckt: &Subckt) -> Result<Vec<Geometry>> {
-    let lines = device_lines(subckt)?;
-    let mut found = BTreeSet::new();
-    for (device, polarity, _) in subckt.mos() {
-        found.insert(geometry(&lines, &device.name, polarity)?);
-    }
-    Ok(found.into_iter().collect())
-}
-
-fn geometry(lines: &BTreeMap<String, Line>, device: &str, polarity: Polarity) -> Result<Geometry> {
-    let line = lines.get(device).context("device line")?;
-    let mut words = line.rest.split_whitespace();
-    let model = words
-        .next()
-        .with_context(|| format!("{} has no model", device))?;
-    Ok(Geometry {
-        model: model.to_string(),
-        polarity,
-        params: words.collect::<Vec<_>>().join(" "),
-    })
-}
-
 impl Reducer {
     /// `capacitance` holds the measured geometries; a plan that needs a
     /// geometry not in it fails when its text is written.
@@ -179,6 +143,7 @@ impl Reducer {
         let ground = port_in(&graph.ground, "ground")?;
         Ok(Reducer {
             lines: device_lines(subckt)?,
+            geometries: cutcap::geometries(subckt)?,
             subckt: subckt.clone(),
             graph,
             levels,
@@ -549,7 +514,7 @@ impl Reducer {
                             .or_default()
                             .push((
                                 channel.device.clone(),
-                                geometry(&self.lines, &channel.device, channel.polarity)?,
+                                self.geometries[&channel.device].clone(),
                             ));
                     }
                 }
@@ -650,7 +615,8 @@ impl Reducer {
 
         let mut out = String::new();
         let mut grounded = Vec::new();
-        for words in logical_lines(&self.subckt.text) {
+        for (_, text) in netlist::logical_lines(&self.subckt.text) {
+            let words: Vec<String> = text.split_whitespace().map(String::from).collect();
             let Some(first) = words.first() else { continue };
             let lower = first.to_ascii_lowercase();
             if lower == ".subckt" {
