@@ -1,3 +1,1209 @@
 // ---------------------------------------------------------------------------
 // study.rs   reduction depth study report
 // ---------------------------------------------------------------------------
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::fs;
+use std::path::{Component, Path};
+
+use anyhow::{bail, ensure, Context, Result};
+
+use crate::report::TextTable;
+use crate::twins;
+
+// ---------------------------------------------------------------------------
+// Study data
+// ---------------------------------------------------------------------------
+
+/// One reduced value and its full-deck twin, in ns.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Twin {
+    pub reduced: f64,
+    pub full: f64,
+}
+
+impl Twin {
+    /// Reduced minus full, in ns.
+    pub fn difference(&self) -> f64 {
+        self.reduced - self.full
+    }
+
+    /// Signed error in % of the full-deck value.
+    pub fn percent(&self) -> f64 {
+        100.0 * self.difference() / self.full
+    }
+
+    pub fn passes(&self) -> bool {
+        twins::passes(self.reduced, self.full)
+    }
+
+    /// Difference over the allowed difference, used only to rank points.
+    fn excess(&self) -> f64 {
+        self.difference().abs() / twins::allowed(self.full)
+    }
+}
+
+/// One cell characterised at one depth (None: no reduction).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Variant {
+    pub cell: String,
+    pub depth: Option<usize>,
+    /// Devices of the cell's netlist.
+    pub transistors_full: usize,
+    /// One entry per distinct deck that was run. Without reduction every deck
+    /// holds the whole cell, and the list is empty or repeats the full count.
+    pub transistors_reduced: Vec<usize>,
+    /// ngspice core-seconds of the characterisation, twins not counted.
+    pub core_seconds: f64,
+    /// Every delay table point of every table, in table order.
+    pub delays: Vec<Twin>,
+    pub slews: Vec<Twin>,
+    /// Constraint label with its reduced and full value, in ns.
+    pub constraints: Vec<(String, Twin)>,
+}
+
+impl Variant {
+    pub fn twins(&self, kind: Kind) -> &[Twin] {
+        match kind {
+            Kind::Delay => &self.delays,
+            Kind::Slew => &self.slews,
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Study {
+    /// The command that made the report, e.g. "make reduction-study".
+    pub command: String,
+    /// The run that made it, e.g. "commit 1234abc, 6 workers".
+    pub run: String,
+    /// `reduce.depth` of the release specifications.
+    pub spec_depth: usize,
+    pub variants: Vec<Variant>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Kind {
+    Delay,
+    Slew,
+}
+
+impl Kind {
+    pub const ALL: [Kind; 2] = [Kind::Delay, Kind::Slew];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Delay => "delay",
+            Kind::Slew => "slew",
+        }
+    }
+}
+
+/// Bin edges of the error histograms, in %. The end bins are open, and a
+/// value on an edge is counted in the bin above it.
+pub const BIN_EDGES: [f64; 21] = [
+    -5.0, -4.5, -4.0, -3.5, -3.0, -2.5, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0,
+    3.5, 4.0, 4.5, 5.0,
+];
+
+/// Points listed for each depth that misses the bound.
+const WORST_LISTED: usize = 10;
+
+// ---------------------------------------------------------------------------
+// Checks of the study data
+// ---------------------------------------------------------------------------
+
+/// Cells in study order, reduced depths ascending, and every variant by cell
+/// and depth.
+struct Layout<'a> {
+    cells: Vec<&'a str>,
+    depths: Vec<usize>,
+    variants: BTreeMap<(&'a str, Option<usize>), &'a Variant>,
+}
+
+impl<'a> Layout<'a> {
+    fn new(study: &'a Study) -> Result<Layout<'a>> {
+        ensure!(!study.variants.is_empty(), "the study holds no variant");
+
+        let mut cells: Vec<&str> = Vec::new();
+        let mut variants = BTreeMap::new();
+        for variant in &study.variants {
+            check_variant(variant)?;
+            if !cells.contains(&variant.cell.as_str()) {
+                cells.push(&variant.cell);
+            }
+            if variants
+                .insert((variant.cell.as_str(), variant.depth), variant)
+                .is_some()
+            {
+                bail!("{} appears twice in the study", name(variant));
+            }
+        }
+
+        let depths: Vec<usize> = variants
+            .keys()
+            .filter_map(|(_, depth)| *depth)
+            .collect::<BTreeSet<_>>()
+            .into_iter()
+            .collect();
+        ensure!(!depths.is_empty(), "the study holds no reduced variant");
+
+        for cell in &cells {
+            ensure!(
+                variants.contains_key(&(*cell, None)),
+                "{} has no run without reduction, so its speed-up has no base",
+                cell
+            );
+            for depth in &depths {
+                ensure!(
+                    variants.contains_key(&(*cell, Some(*depth))),
+                    "{} was not run at depth {}, so depth {} does not cover every cell",
+                    cell,
+                    depth,
+                    depth
+                );
+            }
+        }
+
+        Ok(Layout {
+            cells,
+            depths,
+            variants,
+        })
+    }
+
+    fn variant(&self, cell: &str, depth: Option<usize>) -> &'a Variant {
+        self.variants[&(cell, depth)]
+    }
+
+    fn at(&self, depth: Option<usize>) -> Vec<&'a Variant> {
+        self.cells
+            .iter()
+            .map(|cell| self.variant(cell, depth))
+            .collect()
+    }
+
+    /// Every twin of one kind at one depth, cells in study order.
+    fn twins(&self, depth: usize, kind: Kind) -> Vec<Twin> {
+        self.at(Some(depth))
+            .iter()
+            .flat_map(|variant| variant.twins(kind).iter().copied())
+            .collect()
+    }
+
+    fn core_seconds(&self, depth: Option<usize>) -> f64 {
+        self.at(depth)
+            .iter()
+            .map(|variant| variant.core_seconds)
+            .sum()
+    }
+
+    fn speed_up(&self, depth: Option<usize>) -> f64 {
+        self.core_seconds(None) / self.core_seconds(depth)
+    }
+}
+
+fn check_variant(variant: &Variant) -> Result<()> {
+    let label = name(variant);
+    ensure!(!variant.cell.is_empty(), "a variant has no cell name");
+    ensure!(
+        variant.transistors_full > 0,
+        "{}: the netlist has no transistor",
+        label
+    );
+    ensure!(
+        variant.core_seconds.is_finite() && variant.core_seconds > 0.0,
+        "{}: core-seconds of {} cannot be compared",
+        label,
+        variant.core_seconds
+    );
+
+    if variant.depth.is_none() {
+        ensure!(
+            variant.delays.is_empty() && variant.slews.is_empty() && variant.constraints.is_empty(),
+            "{} holds twins, but a run without reduction has none",
+            label
+        );
+        if let Some(count) = variant
+            .transistors_reduced
+            .iter()
+            .find(|count| **count != variant.transistors_full)
+        {
+            bail!(
+                "{} lists a deck of {} transistors, but the netlist has {}",
+                label,
+                count,
+                variant.transistors_full
+            );
+        }
+        return Ok(());
+    }
+
+    ensure!(
+        !variant.transistors_reduced.is_empty(),
+        "{} lists no deck",
+        label
+    );
+    for kind in Kind::ALL {
+        let twins = variant.twins(kind);
+        ensure!(!twins.is_empty(), "{} has no {} twin", label, kind.name());
+        for (index, twin) in twins.iter().enumerate() {
+            ensure!(
+                twin.reduced.is_finite() && twin.full.is_finite(),
+                "{}: {} point {} is not finite ({} ns reduced, {} ns full)",
+                label,
+                kind.name(),
+                index + 1,
+                twin.reduced,
+                twin.full
+            );
+            ensure!(
+                twin.full != 0.0,
+                "{}: {} point {} is 0 ns on the full deck and has no relative error",
+                label,
+                kind.name(),
+                index + 1
+            );
+        }
+    }
+    ensure!(
+        !variant.constraints.is_empty(),
+        "{} has no constraint twin",
+        label
+    );
+    for (constraint, twin) in &variant.constraints {
+        ensure!(
+            twin.reduced.is_finite() && twin.full.is_finite(),
+            "{}: constraint {} is not finite ({} ns reduced, {} ns full)",
+            label,
+            constraint,
+            twin.reduced,
+            twin.full
+        );
+    }
+    Ok(())
+}
+
+fn name(variant: &Variant) -> String {
+    match variant.depth {
+        Some(depth) => format!("{} at depth {}", variant.cell, depth),
+        None => format!("{} without reduction", variant.cell),
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Figures
+// ---------------------------------------------------------------------------
+
+fn depth_text(depth: Option<usize>) -> String {
+    match depth {
+        Some(depth) => depth.to_string(),
+        None => "none".to_string(),
+    }
+}
+
+/// Plain decimal with at most three places.
+fn short(value: f64) -> String {
+    let text = format!("{:.3}", value);
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    if text == "-0" {
+        "0".to_string()
+    } else {
+        text.to_string()
+    }
+}
+
+fn median(values: &mut [f64]) -> f64 {
+    values.sort_by(f64::total_cmp);
+    let middle = values.len() / 2;
+    if values.len().is_multiple_of(2) {
+        (values[middle - 1] + values[middle]) / 2.0
+    } else {
+        values[middle]
+    }
+}
+
+fn within(twins: &[Twin]) -> usize {
+    twins.iter().filter(|twin| twin.passes()).count()
+}
+
+/// Median and worst absolute error in %, and the worst in ps.
+fn error_cells(twins: &[Twin]) -> [String; 3] {
+    let mut percents: Vec<f64> = twins.iter().map(|twin| twin.percent().abs()).collect();
+    let worst_percent = percents.iter().copied().fold(0.0, f64::max);
+    let worst_ps = twins
+        .iter()
+        .map(|twin| 1e3 * twin.difference().abs())
+        .fold(0.0, f64::max);
+    [
+        format!("{:.2}", median(&mut percents)),
+        format!("{:.2}", worst_percent),
+        format!("{:.2}", worst_ps),
+    ]
+}
+
+/// Largest constraint difference in ps with its label.
+fn largest_constraint<'a>(constraints: impl Iterator<Item = (String, &'a Twin)>) -> [String; 2] {
+    let mut largest: Option<(f64, String)> = None;
+    for (label, twin) in constraints {
+        let ps = 1e3 * twin.difference().abs();
+        if largest.as_ref().is_none_or(|(worst, _)| ps > *worst) {
+            largest = Some((ps, label));
+        }
+    }
+    match largest {
+        Some((ps, label)) => [format!("{:.2}", ps), label],
+        None => ["-".to_string(), "-".to_string()],
+    }
+}
+
+fn both(variant: &Variant) -> Vec<Twin> {
+    variant
+        .delays
+        .iter()
+        .chain(&variant.slews)
+        .copied()
+        .collect()
+}
+
+fn dashes(count: usize) -> impl Iterator<Item = String> {
+    std::iter::repeat_n("-".to_string(), count)
+}
+
+const CELL_HEADERS: [&str; 14] = [
+    "depth",
+    "transistors",
+    "range",
+    "core-s",
+    "speed-up",
+    "delay median (%)",
+    "delay worst (%)",
+    "delay worst (ps)",
+    "slew median (%)",
+    "slew worst (%)",
+    "slew worst (ps)",
+    "within bound",
+    "constraint (ps)",
+    "constraint",
+];
+
+fn cell_table(layout: &Layout, cell: &str) -> TextTable {
+    let base = layout.variant(cell, None);
+    let mut table = TextTable::new(&CELL_HEADERS);
+    for depth in std::iter::once(None).chain(layout.depths.iter().map(|depth| Some(*depth))) {
+        let variant = layout.variant(cell, depth);
+        let mut row = vec![depth_text(depth)];
+
+        // Transistors per deck
+        let mut decks: Vec<usize> = match depth {
+            None => vec![variant.transistors_full],
+            Some(_) => variant.transistors_reduced.clone(),
+        };
+        decks.sort_unstable();
+        let mut counts: Vec<f64> = decks.iter().map(|count| *count as f64).collect();
+        row.push(short(median(&mut counts)));
+        let (low, high) = (decks[0], decks[decks.len() - 1]);
+        row.push(if low == high {
+            low.to_string()
+        } else {
+            format!("{} to {}", low, high)
+        });
+
+        row.push(format!("{:.1}", variant.core_seconds));
+        row.push(format!("{:.2}", base.core_seconds / variant.core_seconds));
+
+        // Errors against the twins
+        if depth.is_none() {
+            row.extend(dashes(CELL_HEADERS.len() - row.len()));
+        } else {
+            row.extend(error_cells(&variant.delays));
+            row.extend(error_cells(&variant.slews));
+            let twins = both(variant);
+            row.push(format!("{} of {}", within(&twins), twins.len()));
+            row.extend(largest_constraint(
+                variant
+                    .constraints
+                    .iter()
+                    .map(|(label, twin)| (label.clone(), twin)),
+            ));
+        }
+        table.row(row);
+    }
+    table
+}
+
+const DEPTH_HEADERS: [&str; 13] = [
+    "depth",
+    "cells",
+    "core-s",
+    "speed-up",
+    "delay median (%)",
+    "delay worst (%)",
+    "delay worst (ps)",
+    "slew median (%)",
+    "slew worst (%)",
+    "slew worst (ps)",
+    "within bound",
+    "constraint (ps)",
+    "constraint",
+];
+
+fn depth_table(layout: &Layout) -> TextTable {
+    let mut table = TextTable::new(&DEPTH_HEADERS);
+    for depth in std::iter::once(None).chain(layout.depths.iter().map(|depth| Some(*depth))) {
+        let mut row = vec![
+            depth_text(depth),
+            layout.cells.len().to_string(),
+            format!("{:.1}", layout.core_seconds(depth)),
+            format!("{:.2}", layout.speed_up(depth)),
+        ];
+        match depth {
+            None => row.extend(dashes(DEPTH_HEADERS.len() - row.len())),
+            Some(depth) => {
+                let delays = layout.twins(depth, Kind::Delay);
+                let slews = layout.twins(depth, Kind::Slew);
+                row.extend(error_cells(&delays));
+                row.extend(error_cells(&slews));
+                row.push(format!(
+                    "{} of {}",
+                    within(&delays) + within(&slews),
+                    delays.len() + slews.len()
+                ));
+                row.extend(largest_constraint(layout.at(Some(depth)).iter().flat_map(
+                    |variant| {
+                        variant
+                            .constraints
+                            .iter()
+                            .map(|(label, twin)| (format!("{} {}", variant.cell, label), twin))
+                    },
+                )));
+            }
+        }
+        table.row(row);
+    }
+    table
+}
+
+// ---------------------------------------------------------------------------
+// Verdict of each depth
+// ---------------------------------------------------------------------------
+
+/// One delay or slew point, numbered from 1 in the cell's table order.
+#[derive(Clone, Copy)]
+struct Point<'a> {
+    cell: &'a str,
+    kind: Kind,
+    number: usize,
+    twin: Twin,
+}
+
+struct Verdict<'a> {
+    depth: usize,
+    points: usize,
+    /// Points outside the bound, worst first.
+    misses: Vec<Point<'a>>,
+    /// The point nearest to or furthest past the bound.
+    worst: Point<'a>,
+    speed_up: f64,
+}
+
+impl Verdict<'_> {
+    fn passes(&self) -> bool {
+        self.misses.is_empty()
+    }
+}
+
+fn verdicts<'a>(layout: &Layout<'a>) -> Vec<Verdict<'a>> {
+    let mut out = Vec::new();
+    for depth in &layout.depths {
+        let mut points: Vec<Point> = Vec::new();
+        for variant in layout.at(Some(*depth)) {
+            for kind in Kind::ALL {
+                for (index, twin) in variant.twins(kind).iter().enumerate() {
+                    points.push(Point {
+                        cell: &variant.cell,
+                        kind,
+                        number: index + 1,
+                        twin: *twin,
+                    });
+                }
+            }
+        }
+
+        // Stable sort, so equal excesses keep the study order
+        let total = points.len();
+        points.sort_by(|a, b| b.twin.excess().total_cmp(&a.twin.excess()));
+        let misses: Vec<Point> = points
+            .iter()
+            .filter(|point| !point.twin.passes())
+            .copied()
+            .collect();
+        out.push(Verdict {
+            depth: *depth,
+            points: total,
+            misses,
+            worst: points[0],
+            speed_up: layout.speed_up(Some(*depth)),
+        });
+    }
+    out
+}
+
+/// The smallest studied depth at which every delay and slew twin of every
+/// cell lies within the bound, or None when no depth does.
+pub fn chosen_depth(study: &Study) -> Result<Option<usize>> {
+    let layout = Layout::new(study)?;
+    Ok(verdicts(&layout)
+        .iter()
+        .find(|verdict| verdict.passes())
+        .map(|verdict| verdict.depth))
+}
+
+fn bound_text() -> String {
+    format!(
+        "{}% or {} ps",
+        short(100.0 * twins::SHARE),
+        short(1e3 * twins::FLOOR)
+    )
+}
+
+fn series(items: &[String]) -> String {
+    match items {
+        [] => String::new(),
+        [only] => only.clone(),
+        [first @ .., last] => format!("{} and {}", first.join(", "), last),
+    }
+}
+
+fn point_text(point: &Point) -> String {
+    format!(
+        "{} point {} of {}",
+        point.kind.name(),
+        point.number,
+        point.cell
+    )
+}
+
+fn verdict_table(verdicts: &[Verdict]) -> TextTable {
+    let mut table = TextTable::new(&[
+        "depth",
+        "points",
+        "misses",
+        "worst difference (ps)",
+        "allowed there (ps)",
+        "speed-up",
+        "meets bound",
+    ]);
+    for verdict in verdicts {
+        let twin = verdict.worst.twin;
+        table.row(vec![
+            verdict.depth.to_string(),
+            verdict.points.to_string(),
+            verdict.misses.len().to_string(),
+            format!("{:.2}", 1e3 * twin.difference().abs()),
+            format!("{:.2}", 1e3 * twins::allowed(twin.full)),
+            format!("{:.2}", verdict.speed_up),
+            if verdict.passes() { "yes" } else { "no" }.to_string(),
+        ]);
+    }
+    table
+}
+
+/// Sentences that give the chosen depth and set it against the specifications.
+fn decision(verdicts: &[Verdict], spec_depth: usize) -> String {
+    let spec = verdicts.iter().find(|verdict| verdict.depth == spec_depth);
+    let spec_figures = match spec {
+        None => format!(
+            "Depth {} was not studied, so these figures do not cover the release characterisation.",
+            spec_depth
+        ),
+        Some(verdict) if verdict.passes() => format!(
+            "Depth {} meets the bound on all {} points, at a speed-up of {:.2}.",
+            spec_depth, verdict.points, verdict.speed_up
+        ),
+        Some(verdict) => format!(
+            "Depth {} misses the bound on {} of {} points, the worst by {:.2} ps where {:.2} ps is allowed ({}), so the release characterisation is not within the bound on these cells.",
+            spec_depth,
+            verdict.misses.len(),
+            verdict.points,
+            1e3 * verdict.worst.twin.difference().abs(),
+            1e3 * twins::allowed(verdict.worst.twin.full),
+            point_text(&verdict.worst)
+        ),
+    };
+
+    let chosen = verdicts.iter().find(|verdict| verdict.passes());
+    match chosen {
+        Some(chosen) if chosen.depth == spec_depth => format!(
+            "The release specifications set `reduce.depth` to {}, which is the smallest studied depth at which every delay and slew twin of every cell lies within the bound. It meets the bound on all {} points, at a speed-up of {:.2} against no reduction.",
+            spec_depth, chosen.points, chosen.speed_up
+        ),
+        Some(chosen) => format!(
+            "The release specifications set `reduce.depth` to {}, but the study chooses depth {}, which is the smallest studied depth at which every delay and slew twin of every cell lies within the bound. Depth {} meets the bound on all {} points, at a speed-up of {:.2} against no reduction. {} The specifications and the study disagree, and one of them must be changed.",
+            spec_depth, chosen.depth, chosen.depth, chosen.points, chosen.speed_up, spec_figures
+        ),
+        None => format!(
+            "No studied depth keeps every delay and slew twin of every cell within the bound, so the study supports no reduction. The release specifications set `reduce.depth` to {}. {}",
+            spec_depth, spec_figures
+        ),
+    }
+}
+
+fn miss_table(verdict: &Verdict) -> TextTable {
+    let mut table = TextTable::new(&[
+        "cell",
+        "kind",
+        "point",
+        "full (ps)",
+        "reduced (ps)",
+        "difference (ps)",
+        "allowed (ps)",
+    ]);
+    for point in verdict.misses.iter().take(WORST_LISTED) {
+        let twin = point.twin;
+        table.row(vec![
+            point.cell.to_string(),
+            point.kind.name().to_string(),
+            point.number.to_string(),
+            format!("{:.2}", 1e3 * twin.full),
+            format!("{:.2}", 1e3 * twin.reduced),
+            format!("{:.2}", 1e3 * twin.difference()),
+            format!("{:.2}", 1e3 * twins::allowed(twin.full)),
+        ]);
+    }
+    table
+}
+
+// ---------------------------------------------------------------------------
+// Histograms
+// ---------------------------------------------------------------------------
+
+fn check_edges(edges: &[f64]) -> Result<()> {
+    ensure!(!edges.is_empty(), "a histogram needs at least one bin edge");
+    ensure!(
+        edges.iter().all(|edge| edge.is_finite()),
+        "bin edges {:?} are not all finite",
+        edges
+    );
+    ensure!(
+        edges.windows(2).all(|pair| pair[0] < pair[1]),
+        "bin edges {:?} do not rise",
+        edges
+    );
+    Ok(())
+}
+
+/// Counts of the open bin below the first edge, of each interval, and of the
+/// open bin from the last edge up. A value on an edge is counted above it.
+pub fn counts(errors_percent: &[f64], edges: &[f64]) -> Result<Vec<usize>> {
+    check_edges(edges)?;
+    ensure!(
+        !errors_percent.is_empty(),
+        "a histogram needs at least one error"
+    );
+    let mut counts = vec![0; edges.len() + 1];
+    for error in errors_percent {
+        ensure!(error.is_finite(), "error {} % cannot be binned", error);
+        counts[edges.partition_point(|edge| edge <= error)] += 1;
+    }
+    Ok(counts)
+}
+
+fn bin_names(edges: &[f64]) -> Vec<String> {
+    let mut names = vec![format!("below {}", short(edges[0]))];
+    for pair in edges.windows(2) {
+        names.push(format!("{} to {}", short(pair[0]), short(pair[1])));
+    }
+    names.push(format!("{} and above", short(edges[edges.len() - 1])));
+    names
+}
+
+fn escape(text: &str) -> String {
+    text.replace('&', "&amp;")
+        .replace('<', "&lt;")
+        .replace('>', "&gt;")
+        .replace('"', "&quot;")
+}
+
+/// Standalone SVG bar histogram of signed errors in %.
+pub fn histogram_svg(title: &str, errors_percent: &[f64], edges: &[f64]) -> Result<String> {
+    let counts = counts(errors_percent, edges)?;
+
+    // Layout in px
+    let slot = 24;
+    let left = 44;
+    let top = 36.0;
+    let plot = 160.0;
+    let bottom = top + plot;
+    let right = left + slot * counts.len();
+    let width = right + 16;
+    let height = bottom + 44.0;
+    let scale = plot / *counts.iter().max().unwrap_or(&1) as f64;
+
+    let mut out = format!(
+        "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"{width}\" height=\"{height}\" viewBox=\"0 0 {width} {height}\" font-family=\"sans-serif\">\n"
+    );
+    out.push_str(&format!(
+        "<text x=\"{}\" y=\"20\" font-size=\"13\" text-anchor=\"middle\">{}</text>\n",
+        width / 2,
+        escape(title)
+    ));
+
+    // Bars
+    out.push_str("<g fill=\"#5b7fa6\">\n");
+    for (index, count) in counts.iter().enumerate() {
+        let bar = *count as f64 * scale;
+        out.push_str(&format!(
+            "<rect x=\"{}\" y=\"{:.1}\" width=\"{}\" height=\"{:.1}\"/>\n",
+            left + index * slot + 2,
+            bottom - bar,
+            slot - 4,
+            bar
+        ));
+    }
+    out.push_str("</g>\n");
+
+    // Counts and edge labels
+    out.push_str("<g font-size=\"10\" text-anchor=\"middle\">\n");
+    for (index, count) in counts.iter().enumerate() {
+        out.push_str(&format!(
+            "<text x=\"{}\" y=\"{:.1}\">{}</text>\n",
+            left + index * slot + slot / 2,
+            bottom - *count as f64 * scale - 3.0,
+            count
+        ));
+    }
+    for (index, edge) in edges.iter().enumerate() {
+        out.push_str(&format!(
+            "<text x=\"{}\" y=\"{:.1}\" font-size=\"9\">{}</text>\n",
+            left + (index + 1) * slot,
+            bottom + 13.0,
+            short(*edge)
+        ));
+    }
+    out.push_str(&format!(
+        "<text x=\"{}\" y=\"{:.1}\" font-size=\"11\">error (%)</text>\n",
+        (left + right) / 2,
+        bottom + 32.0
+    ));
+    out.push_str(&format!(
+        "<text transform=\"translate(14 {:.1}) rotate(-90)\" font-size=\"11\">points</text>\n",
+        top + plot / 2.0
+    ));
+    out.push_str("</g>\n");
+
+    // Axes
+    out.push_str(&format!(
+        "<path d=\"M{left} {top:.1}V{bottom:.1}H{right}\" fill=\"none\" stroke=\"#333\"/>\n"
+    ));
+    out.push_str("</svg>\n");
+    Ok(out)
+}
+
+/// File name of one depth's histogram.
+pub fn svg_name(depth: usize, kind: Kind) -> String {
+    format!("depth_{}_{}.svg", depth, kind.name())
+}
+
+fn svg_title(depth: usize, kind: Kind, points: usize) -> String {
+    let kind = match kind {
+        Kind::Delay => "Delay",
+        Kind::Slew => "Slew",
+    };
+    format!("{} error at depth {} ({} points)", kind, depth, points)
+}
+
+fn signed(twins: &[Twin]) -> Vec<f64> {
+    twins.iter().map(Twin::percent).collect()
+}
+
+// ---------------------------------------------------------------------------
+// Report
+// ---------------------------------------------------------------------------
+
+/// The Markdown report. `svg_folder` holds the histograms and is written as
+/// the links give it, relative to the Markdown.
+pub fn markdown(study: &Study, svg_folder: &str) -> Result<String> {
+    let layout = Layout::new(study)?;
+    let verdicts = verdicts(&layout);
+    let depths: Vec<String> = layout.depths.iter().map(usize::to_string).collect();
+    let depths = match depths.len() {
+        1 => format!("depth {}", depths[0]),
+        _ => format!("depths {}", series(&depths)),
+    };
+
+    let mut out = String::from("# Reduction depth study\n\n");
+    out.push_str(&format!(
+        "This report is generated by `{}`. The figures come from {}.\n",
+        study.command, study.run
+    ));
+
+    out.push_str("\n## 1. Design\n\n");
+    out.push_str(&format!(
+        "Each SPICE deck is reduced to the cone of DCCCs back from its measured output, with nets that never switch tied to a rail and `depth` levels of DCCCs kept beyond the cut (at depth 0 a measured capacitor is placed at the cut). Every cell was characterised without reduction and at {}, and every reduced delay and slew table point was run again on the full deck as its twin. A reduced value passes when it lies within {} of its twin, whichever is larger.\n",
+        depths,
+        bound_text()
+    ));
+
+    out.push_str("\n## 2. Cells\n\n");
+    out.push_str("Transistors are counted per deck, as the median and range over the distinct decks that were run. Core-seconds are those of ngspice for the characterisation without its twins, and the speed-up is taken against the same cell without reduction. Errors are absolute and in % of the full deck, and the worst in % and in ps are each taken over all points. Constraints carry no bound, so only their largest difference is given.\n");
+    for (index, cell) in layout.cells.iter().enumerate() {
+        out.push_str(&format!(
+            "\n### 2.{} {}\n\nCell {} has {} transistors in its netlist, and its figures at each depth are below.\n\n",
+            index + 1,
+            cell,
+            cell,
+            layout.variant(cell, None).transistors_full
+        ));
+        out.push_str(&cell_table(&layout, cell).markdown());
+    }
+
+    out.push_str("\n## 3. Depths\n\n");
+    out.push_str(
+        "The table below sums the cells at each depth, and its speed-up is taken over the summed core-seconds.\n\n",
+    );
+    out.push_str(&depth_table(&layout).markdown());
+
+    out.push_str("\n## 4. Error histograms\n\n");
+    out.push_str(&format!(
+        "The signed error of a point is the reduced value minus the full one, in % of the full one. The bins end open below {}% and above {}%, and a value on an edge is counted in the bin above it.\n",
+        short(BIN_EDGES[0]),
+        short(BIN_EDGES[BIN_EDGES.len() - 1])
+    ));
+    let names = bin_names(&BIN_EDGES);
+    for (index, depth) in layout.depths.iter().enumerate() {
+        let links: Vec<String> = Kind::ALL
+            .iter()
+            .map(|kind| {
+                let file = svg_name(*depth, *kind);
+                let target = if svg_folder.is_empty() {
+                    file
+                } else {
+                    format!("{}/{}", svg_folder.trim_end_matches('/'), file)
+                };
+                format!("[{}s]({})", kind.name(), target)
+            })
+            .collect();
+        out.push_str(&format!(
+            "\n### 4.{} Depth {}\n\nThe errors at depth {} fall in the bins below and are drawn for {}.\n\n",
+            index + 1,
+            depth,
+            depth,
+            series(&links)
+        ));
+        let delays = counts(&signed(&layout.twins(*depth, Kind::Delay)), &BIN_EDGES)?;
+        let slews = counts(&signed(&layout.twins(*depth, Kind::Slew)), &BIN_EDGES)?;
+        let mut table = TextTable::new(&["error (%)", "delays", "slews"]);
+        for ((name, delay), slew) in names.iter().zip(&delays).zip(&slews) {
+            table.row(vec![name.clone(), delay.to_string(), slew.to_string()]);
+        }
+        out.push_str(&table.markdown());
+    }
+
+    out.push_str("\n## 5. Depth of the specifications\n\n");
+    out.push_str("The bound is met at each depth as below, where the worst point is the one with the largest difference against its allowed difference.\n\n");
+    out.push_str(&verdict_table(&verdicts).markdown());
+    out.push('\n');
+    out.push_str(&decision(&verdicts, study.spec_depth));
+    out.push('\n');
+
+    let missed: Vec<&Verdict> = verdicts
+        .iter()
+        .filter(|verdict| !verdict.passes())
+        .collect();
+    if !missed.is_empty() {
+        out.push_str("\n## 6. Points outside the bound\n\n");
+        out.push_str(
+            "Points are numbered from 1 in the order of the cell's delay or slew tables.\n",
+        );
+        for verdict in missed {
+            let count = verdict.misses.len();
+            let listed = if count > WORST_LISTED {
+                format!("the {} worst are listed below", WORST_LISTED)
+            } else if count == 1 {
+                "it is listed below".to_string()
+            } else {
+                "all are listed below, worst first".to_string()
+            };
+            out.push_str(&format!(
+                "\nAt depth {}, {} of {} delay and slew points miss the bound, and {}.\n\n",
+                verdict.depth, count, verdict.points, listed
+            ));
+            out.push_str(&miss_table(verdict).markdown());
+        }
+    }
+    Ok(out)
+}
+
+/// Folder of the histograms as a link relative to the Markdown.
+fn link_folder(markdown_path: &Path, svg_folder: &Path) -> Result<String> {
+    let base = markdown_path.parent().unwrap_or(Path::new(""));
+    let inner = svg_folder.strip_prefix(base).with_context(|| {
+        format!(
+            "{} is not under {}, so it cannot be linked from {}",
+            svg_folder.display(),
+            base.display(),
+            markdown_path.display()
+        )
+    })?;
+    let mut parts = Vec::new();
+    for component in inner.components() {
+        match component {
+            Component::Normal(part) => parts.push(
+                part.to_str()
+                    .with_context(|| format!("{} is not UTF-8", inner.display()))?,
+            ),
+            Component::CurDir => {}
+            _ => bail!("{} cannot be linked", svg_folder.display()),
+        }
+    }
+    Ok(parts.join("/"))
+}
+
+/// Writes the Markdown and one histogram per depth for delays and slews.
+/// Nothing is written unless every part can be made.
+pub fn write(study: &Study, markdown_path: &Path, svg_folder: &Path) -> Result<()> {
+    let text = markdown(study, &link_folder(markdown_path, svg_folder)?)?;
+
+    let layout = Layout::new(study)?;
+    let mut drawings = Vec::new();
+    for depth in &layout.depths {
+        for kind in Kind::ALL {
+            let twins = layout.twins(*depth, kind);
+            let title = svg_title(*depth, kind, twins.len());
+            drawings.push((
+                svg_name(*depth, kind),
+                histogram_svg(&title, &signed(&twins), &BIN_EDGES)?,
+            ));
+        }
+    }
+
+    fs::create_dir_all(svg_folder)
+        .with_context(|| format!("cannot make {}", svg_folder.display()))?;
+    for (name, drawing) in drawings {
+        let path = svg_folder.join(name);
+        fs::write(&path, drawing).with_context(|| format!("cannot write {}", path.display()))?;
+    }
+    if let Some(parent) = markdown_path.parent() {
+        if !parent.as_os_str().is_empty() {
+            fs::create_dir_all(parent)
+                .with_context(|| format!("cannot make {}", parent.display()))?;
+        }
+    }
+    fs::write(markdown_path, text)
+        .with_context(|| format!("cannot write {}", markdown_path.display()))?;
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn twin(reduced: f64, full: f64) -> Twin {
+        Twin { reduced, full }
+    }
+
+    fn unreduced(cell: &str, core_seconds: f64) -> Variant {
+        Variant {
+            cell: cell.to_string(),
+            depth: None,
+            transistors_full: 26,
+            transistors_reduced: Vec::new(),
+            core_seconds,
+            delays: Vec::new(),
+            slews: Vec::new(),
+            constraints: Vec::new(),
+        }
+    }
+
+    fn reduced(cell: &str, depth: usize, core_seconds: f64, delays: Vec<Twin>) -> Variant {
+        Variant {
+            cell: cell.to_string(),
+            depth: Some(depth),
+            transistors_full: 26,
+            transistors_reduced: vec![12, 18, 14, 9],
+            core_seconds,
+            delays,
+            slews: vec![twin(0.051, 0.050), twin(0.0995, 0.1)],
+            constraints: vec![
+                (
+                    "setup_rising CLK to D rise".to_string(),
+                    twin(0.0412, 0.0396),
+                ),
+                (
+                    "hold_rising CLK to D fall".to_string(),
+                    twin(-0.0401, -0.0396),
+                ),
+            ],
+        }
+    }
+
+    fn study(spec_depth: usize, variants: Vec<Variant>) -> Study {
+        Study {
+            command: "cargo test study (made-up test input)".to_string(),
+            run: "a made-up test input, with no ngspice run".to_string(),
+            spec_depth,
+            variants,
+        }
+    }
+
+    /// Two made-up cells, where depth 0 misses and depth 1 passes.
+    fn two_cells(spec_depth: usize) -> Study {
+        let good = vec![twin(0.303, 0.300), twin(0.2185, 0.220), twin(0.450, 0.452)];
+        let poor = vec![twin(0.330, 0.300), twin(0.2185, 0.220), twin(0.420, 0.452)];
+        study(
+            spec_depth,
+            vec![
+                unreduced("test_cell_a", 120.0),
+                reduced("test_cell_a", 0, 30.0, poor.clone()),
+                reduced("test_cell_a", 1, 40.0, good.clone()),
+                unreduced("test_cell_b", 90.0),
+                reduced("test_cell_b", 0, 20.0, good.clone()),
+                reduced("test_cell_b", 1, 36.0, good),
+            ],
+        )
+    }
+
+    #[test]
+    fn bins_hold_open_ends_and_edges() {
+        let errors = [-7.5, -5.0, -4.9, -0.5, 0.0, 0.49, 4.99, 5.0, 12.0];
+        let bins = counts(&errors, &BIN_EDGES).unwrap();
+        assert_eq!(bins.len(), BIN_EDGES.len() + 1);
+        assert_eq!(bins[0], 1, "open bin below -5");
+        assert_eq!(bins[1], 2, "-5 on its edge and -4.9");
+        assert_eq!(bins[10], 1, "-0.5 on its edge");
+        assert_eq!(bins[11], 2, "0 on its edge and 0.49");
+        assert_eq!(bins[20], 1, "4.99");
+        assert_eq!(bins[21], 2, "5 on its edge and the open bin above");
+        assert_eq!(bins.iter().sum::<usize>(), errors.len());
+
+        assert!(counts(&[f64::NAN], &BIN_EDGES).is_err());
+        assert!(counts(&[], &BIN_EDGES).is_err());
+        assert!(counts(&[1.0], &[1.0, 0.0]).is_err());
+    }
+
+    #[test]
+    fn bound_edges_in_both_orders() {
+        // Relative part at 1 ns, floor at 10 ps
+        let delays = vec![
+            twin(1.0499, 1.0),
+            twin(1.0501, 1.0),
+            twin(0.9501, 1.0),
+            twin(0.9499, 1.0),
+        ];
+        let slews = vec![
+            twin(0.0119, 0.01),
+            twin(0.0121, 0.01),
+            twin(0.0081, 0.01),
+            twin(0.0079, 0.01),
+        ];
+        assert_eq!(within(&delays), 2);
+        assert_eq!(within(&slews), 2);
+        let passed: Vec<bool> = delays.iter().chain(&slews).map(Twin::passes).collect();
+        assert_eq!(passed, [true, false, true, false, true, false, true, false]);
+
+        let mut variant = reduced("test_cell_a", 0, 30.0, delays);
+        variant.slews = slews;
+        let study = study(0, vec![unreduced("test_cell_a", 60.0), variant]);
+        assert_eq!(chosen_depth(&study).unwrap(), None);
+        let text = markdown(&study, "reduction").unwrap();
+        assert!(text.contains("| 4 of 8 "), "{}", text);
+        assert!(text.contains("At depth 0, 4 of 8 delay and slew points miss the bound"));
+        assert!(text.contains("so the study supports no reduction"));
+    }
+
+    #[test]
+    fn chosen_depth_in_both_orders() {
+        let study_one = two_cells(0);
+        assert_eq!(chosen_depth(&study_one).unwrap(), Some(1));
+        let text = markdown(&study_one, "reduction").unwrap();
+        assert!(text.contains("set `reduce.depth` to 0, but the study chooses depth 1"));
+        assert!(text.contains("Depth 0 misses the bound on 2 of 10 points"));
+
+        // Swap the depths, so depth 0 passes and depth 1 misses
+        let mut study_zero = two_cells(0);
+        for variant in &mut study_zero.variants {
+            variant.depth = variant.depth.map(|depth| 1 - depth);
+        }
+        assert_eq!(chosen_depth(&study_zero).unwrap(), Some(0));
+        let text = markdown(&study_zero, "reduction").unwrap();
+        assert!(text.contains("set `reduce.depth` to 0, which is the smallest studied depth"));
+        assert!(text.contains("At depth 1, 2 of 10 delay and slew points miss the bound"));
+    }
+
+    #[test]
+    fn unusable_studies_fail() {
+        assert!(markdown(&study(1, Vec::new()), "").is_err());
+
+        let mut broken = two_cells(1);
+        broken.variants[2].delays[1].reduced = f64::NAN;
+        assert!(markdown(&broken, "").is_err());
+
+        let mut constraint = two_cells(1);
+        constraint.variants[4].constraints[0].1.full = f64::INFINITY;
+        assert!(markdown(&constraint, "").is_err());
+
+        let mut baseless = two_cells(1);
+        baseless.variants.remove(3);
+        let error = markdown(&baseless, "").unwrap_err().to_string();
+        assert!(
+            error.contains("test_cell_b has no run without reduction"),
+            "{}",
+            error
+        );
+
+        let mut partial = two_cells(1);
+        partial.variants.remove(5);
+        assert!(markdown(&partial, "").is_err());
+
+        let mut twice = two_cells(1);
+        twice.variants.push(twice.variants[1].clone());
+        assert!(markdown(&twice, "").is_err());
+
+        let mut unreduced_only = two_cells(1);
+        unreduced_only
+            .variants
+            .retain(|variant| variant.depth.is_none());
+        assert!(markdown(&unreduced_only, "").is_err());
+    }
+
+    #[test]
+    fn histogram_is_plain_svg() {
+        let drawing = histogram_svg(
+            "Delay error at depth 1 & <test>",
+            &[-6.0, -0.2, 0.1, 0.3, 2.2],
+            &BIN_EDGES,
+        )
+        .unwrap();
+        assert!(drawing.starts_with("<svg"));
+        assert!(drawing.ends_with("</svg>\n"));
+        assert_eq!(drawing.matches("<rect").count(), BIN_EDGES.len() + 1);
+        assert!(drawing.contains("&amp; &lt;test&gt;"));
+        assert!(!drawing.contains("<script"));
+        assert!(drawing.len() < 4096, "{} bytes", drawing.len());
+        assert!(histogram_svg("nan", &[f64::NAN], &BIN_EDGES).is_err());
+    }
+
+    #[test]
+    fn write_links_histograms() {
+        let folder = tempfile::tempdir().unwrap();
+        let report = folder.path().join("reports/reduction.md");
+        let drawings = folder.path().join("reports/reduction");
+        write(&two_cells(1), &report, &drawings).unwrap();
+
+        let text = fs::read_to_string(&report).unwrap();
+        assert!(text.starts_with("# Reduction depth study\n\nThis report is generated by `cargo test study (made-up test input)`."));
+        for depth in [0, 1] {
+            for kind in Kind::ALL {
+                let name = svg_name(depth, kind);
+                assert!(text.contains(&format!("(reduction/{})", name)), "{}", name);
+                assert!(drawings.join(&name).is_file(), "{}", name);
+            }
+        }
+
+        // A folder outside the report's own folder cannot be linked
+        let outside = folder.path().join("figures");
+        assert!(write(&two_cells(1), &report, &outside).is_err());
+        assert!(!outside.exists());
+    }
+}
