@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
+use std::sync::Arc as Shared;
 use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
@@ -14,9 +15,11 @@ use crate::liberty::writer::{self, Direction, PgPin, PgType, Timing};
 use crate::logic::{self, Arc, Cell, CellKind, Edge, PinLevels, PinRole, Sequential, Vector};
 use crate::measure::{self, constraint, Request};
 use crate::netlist;
+use crate::reduce::{cutcap, Reducer};
 use crate::report::{vector_text, TextTable};
-use crate::sim::Pool;
+use crate::sim::{Job, Pool, Values};
 use crate::spec::{Corner, Spec};
+use crate::twins::{self, Quantity, Twins};
 
 /// What a cell lost on the way: an arc table whose proof failed, or a cell
 /// that could not be characterised, with what was seen.
@@ -41,6 +44,13 @@ pub struct CellReport {
     pub refinement: Vec<RefinementRow>,
     pub constraints: Vec<ConstraintRow>,
     pub capacitance: Vec<CapacitanceRow>,
+    /// Reduced decks by file name: transistors of the cell and kept.
+    pub decks: Vec<(String, usize, usize)>,
+    pub twins: Vec<twins::Row>,
+    /// Each side state's constraint table, label and values in ns.
+    pub constraint_tables: Vec<(String, Vec<f64>)>,
+    /// ngspice core-seconds of the cell, twins not counted.
+    pub core_seconds: f64,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -145,6 +155,28 @@ pub struct Outcome {
     pub liberty: Vec<PathBuf>,
     pub left_out: Vec<LeftOut>,
     pub reports: Vec<CornerReport>,
+    /// Reduced values outside the bound of their full-deck twins.
+    pub twin_failures: Vec<String>,
+}
+
+/// How a run reduces its decks and which twins it runs.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Options {
+    /// Reduction depth; none runs every deck on the full cell.
+    pub depth: Option<usize>,
+    pub twins: Twins,
+    /// Folder of the twin pool of each corner, in place of OUT/sim.
+    pub twin_root: Option<PathBuf>,
+}
+
+impl Options {
+    pub fn of(spec: &Spec) -> Options {
+        Options {
+            depth: Some(spec.reduce.depth),
+            twins: Twins::Fixed,
+            twin_root: None,
+        }
+    }
 }
 
 fn library_name(spec_path: &Path) -> String {
@@ -404,6 +436,15 @@ struct CellAtCorner<'a> {
     pool: &'a Pool,
     name: &'a str,
     bench: Bench<'a>,
+    /// Pool of the full-deck twins, when the decks are reduced.
+    twin_pool: Option<&'a Pool>,
+    twins: Twins,
+}
+
+/// The pools that one corner's cells run on.
+struct Pools<'a> {
+    main: &'a Pool,
+    twins: Option<&'a Pool>,
 }
 
 /// Tables on the slowest side state of each delay table, with the state
@@ -418,22 +459,35 @@ fn cell_at_corner(
     spec: &Spec,
     corner: &Corner,
     header: &Header,
-    pool: &Pool,
+    pools: &Pools,
+    options: &Options,
     name: &str,
     left_out: &mut Vec<LeftOut>,
 ) -> Result<(writer::Cell, CellReport)> {
     let subckt = netlist::read_file(&spec.cell_netlist(name)?, name)?;
-    let (_, _, mut cell) =
+    let (graph, levels, mut cell) =
         logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
             .with_context(|| format!("recognising {}", name))?;
-    let bench = Bench::new(spec, corner, &subckt)?;
+    let spent = pools.main.core_seconds();
+    let mut bench = Bench::new(spec, corner, &subckt)?;
+    if let Some(depth) = options.depth {
+        let mut geometries: Vec<cutcap::Geometry> =
+            cutcap::geometries(&subckt)?.into_values().collect();
+        geometries.sort();
+        geometries.dedup();
+        let capacitance = cutcap::measure(pools.main, &bench, &geometries)?;
+        let reducer = Reducer::new(&subckt, graph, levels, depth, capacitance)?;
+        bench.reducer = Some(Shared::new(reducer));
+    }
     let stages = CellAtCorner {
         spec,
         corner,
         header,
-        pool,
+        pool: pools.main,
         name,
         bench,
+        twin_pool: pools.twins,
+        twins: options.twins,
     };
     let mut report = CellReport {
         name: name.to_string(),
@@ -445,13 +499,39 @@ fn cell_at_corner(
     report.loads = loads.clone();
     let slowest = stages.slowest_tables(&cell, &loads, &mut report)?;
     let delay = stages.other_side_states(&cell, slowest, &mut report)?;
+    stages.table_twins(&cell, &delay, &loads, &mut report)?;
     let constraints = stages.constraints(&cell, &mut report)?;
     let capacitance = stages.pin_capacitance(&cell, &mut report)?;
     let written = stages.written_cell(&cell, &loads, delay, constraints, capacitance)?;
+    report.core_seconds = pools.main.core_seconds() - spent;
+    report.decks = pools
+        .main
+        .reductions()
+        .into_iter()
+        .filter(|(deck, _)| deck.starts_with(name))
+        .map(|(deck, (full, kept))| (deck, full, kept))
+        .collect();
     Ok((written, report))
 }
 
 impl CellAtCorner<'_> {
+    fn reduced(&self) -> bool {
+        self.bench.reducer.is_some()
+    }
+
+    /// Runs the full-deck twin of every reduced job on the twin pool; one
+    /// entry a job, none where the job has no twin.
+    fn run_twins(&self, jobs: &[Job]) -> Vec<Option<Result<Values>>> {
+        let Some(pool) = self.twin_pool else {
+            return jobs.iter().map(|_| None).collect();
+        };
+        let twins: Vec<Job> = jobs.iter().filter_map(Job::twin).collect();
+        let mut results = pool.run(twins).into_iter();
+        jobs.iter()
+            .map(|job| job.twin.as_ref().and_then(|_| results.next()))
+            .collect()
+    }
+
     // -----------------------------------------------------------------------
     // Proof
     // -----------------------------------------------------------------------
@@ -514,14 +594,23 @@ impl CellAtCorner<'_> {
                 }
             }
         }
+        let twin_results = self.run_twins(&jobs);
         let results = self.pool.run(jobs);
         let mut failed: BTreeMap<(usize, usize), Vec<usize>> = BTreeMap::new();
-        for ((arc_index, table_index, vector_index, label), result) in
-            places.into_iter().zip(results)
+        let mut proved = Vec::new();
+        let mut twin_proved = BTreeMap::new();
+        for ((arc_index, table_index, vector_index, label), (result, twin)) in
+            places.into_iter().zip(results.into_iter().zip(twin_results))
         {
             let vector = &cell.arcs[arc_index].tables[table_index].1[vector_index];
             let proof = measure::read_proof(&result?, vector, self.bench.vdd)
                 .with_context(|| label.clone())?;
+            proved.push((label.clone(), f64::from(u8::from(proof.proved))));
+            if let Some(twin) = twin {
+                let full = measure::read_proof(&twin?, vector, self.bench.vdd)
+                    .with_context(|| format!("{} full", label))?;
+                twin_proved.insert(label.clone(), f64::from(u8::from(full.proved)));
+            }
             report.proofs.push(ProofRow {
                 proof: label.clone(),
                 side_state: vector_text(vector),
@@ -538,6 +627,11 @@ impl CellAtCorner<'_> {
                     .or_default()
                     .push(vector_index);
             }
+        }
+        if self.reduced() {
+            report
+                .twins
+                .extend(twins::pair(Quantity::Proof, &proved, &twin_proved)?);
         }
         for ((arc_index, table_index), vectors) in failed.into_iter().rev() {
             let table = &mut cell.arcs[arc_index].tables[table_index].1;
@@ -792,6 +886,97 @@ impl CellAtCorner<'_> {
     }
 
     // -----------------------------------------------------------------------
+    // Full-deck twins of the delay and slew tables
+    // -----------------------------------------------------------------------
+
+    /// Runs every side state of each table on the full cell at the twin
+    /// point (every point with `Twins::Every`) and compares the worst of
+    /// them, as the written table takes it, with the written value.
+    fn table_twins(
+        &self,
+        cell: &Cell,
+        delay: &BTreeMap<(usize, Edge), measure::Tables>,
+        loads: &[f64],
+        report: &mut CellReport,
+    ) -> Result<()> {
+        let Some(pool) = self.twin_pool else {
+            return Ok(());
+        };
+        let full = self.bench.full();
+        let (slew_index, load_index) = twins::TABLE_POINT;
+        let fixed = measure::Point {
+            slew: *self.spec.grid.slew.get(slew_index).context("no twin slew")?,
+            load: *loads.get(load_index).context("no twin load")?,
+        };
+        let mut jobs = Vec::new();
+        let mut places = Vec::new();
+        for ((arc_index, edge), tables) in delay {
+            let arc = &cell.arcs[*arc_index];
+            let vectors = &arc
+                .tables
+                .iter()
+                .find(|(found, _)| found == edge)
+                .context("table")?
+                .1;
+            let points = match self.twins {
+                Twins::Fixed => vec![fixed],
+                Twins::Every => {
+                    measure::grid_points(&tables.delay.index_1, &tables.delay.index_2)
+                }
+            };
+            let label = arc_label(&cell.name, arc, *edge);
+            for (index, vector) in vectors.iter().enumerate() {
+                jobs.push(measure::sweep_job(
+                    &full,
+                    self.header,
+                    &format!("{} side state {} full", label, index),
+                    vector,
+                    &points,
+                    measure::Sweep::Table,
+                )?);
+            }
+            places.push((label, vectors.clone(), points, tables));
+        }
+
+        let mut results = pool.run(jobs).into_iter();
+        for (label, vectors, points, tables) in places {
+            let mut states = Vec::new();
+            for vector in &vectors {
+                let values = results.next().context("too few twin results")??;
+                states.push(
+                    measure::read_sweep(
+                        &values,
+                        vector,
+                        &points,
+                        self.bench.vdd,
+                        measure::Sweep::Table,
+                    )
+                    .with_context(|| format!("{} full", label))?,
+                );
+            }
+            let worst = measure::worst_of_states(&states)?;
+            for (point, twin) in points.iter().zip(worst) {
+                let at = format!("{} at {:.4} ns, {:.5} pF", label, point.slew, point.load);
+                let written = tables.value_at(point.slew, point.load).with_context(|| {
+                    format!("{}: the twin point is not on the written grid", at)
+                })?;
+                for (quantity, reduced, full) in [
+                    (Quantity::Delay, written.delay, twin.delay),
+                    (Quantity::Slew, written.slew, twin.slew),
+                ] {
+                    report.twins.push(twins::Row {
+                        label: at.clone(),
+                        quantity,
+                        reduced,
+                        full,
+                    });
+                }
+            }
+        }
+        Ok(())
+    }
+
+    // -----------------------------------------------------------------------
     // Constraints and pulse widths
     // -----------------------------------------------------------------------
 
@@ -811,6 +996,36 @@ impl CellAtCorner<'_> {
         )?;
         for searched in &constraints {
             report.constraints.extend(constraint_rows(searched));
+            for side in &searched.side_states {
+                let table = &side.table;
+                report.constraint_tables.push((
+                    constraint::side_label(
+                        table.timing_type,
+                        &table.related_pin,
+                        &table.pin,
+                        table.edge,
+                        &side.state,
+                    ),
+                    table.values(),
+                ));
+            }
+        }
+        if let Some(pool) = self.twin_pool {
+            let reduced =
+                constraint::twin_values(&constraints, self.spec.grid.constraint_slew.len())?;
+            let full = constraint::point_values(
+                &cell.sequential,
+                &cell.arcs,
+                &self.bench.full(),
+                pool,
+                self.header,
+                self.spec,
+            )?;
+            report.twins.extend(twins::pair(
+                Quantity::Constraint,
+                &reduced,
+                &full.into_iter().collect(),
+            )?);
         }
         Ok(constraints
             .into_iter()
@@ -852,9 +1067,26 @@ impl CellAtCorner<'_> {
                 )
             })
             .collect::<Result<Vec<_>>>()?;
-        for (pin, result) in inputs.iter().zip(self.pool.run(jobs)) {
+        let twin_results = self.run_twins(&jobs);
+        for ((pin, result), twin) in inputs
+            .iter()
+            .zip(self.pool.run(jobs))
+            .zip(twin_results)
+        {
             let found = measure::read_pincap(&result?, self.bench.vdd)
                 .with_context(|| format!("{} capacitance", pin))?;
+            if let Some(twin) = twin {
+                let full = measure::read_pincap(&twin?, self.bench.vdd)
+                    .with_context(|| format!("{} capacitance full", pin))?;
+                for (edge, reduced, full) in [("rise", found.rise, full.rise), ("fall", found.fall, full.fall)] {
+                    report.twins.push(twins::Row {
+                        label: format!("{} {} {}", self.name, pin, edge),
+                        quantity: Quantity::Capacitance,
+                        reduced,
+                        full,
+                    });
+                }
+            }
             report.capacitance.push(CapacitanceRow {
                 pin: pin.clone(),
                 rise: found.rise,
@@ -1015,21 +1247,55 @@ fn constraint_values(table: &constraint::ConstraintTable) -> String {
         .join(" ")
 }
 
-pub fn run(spec: &Spec, spec_path: &Path) -> Result<Outcome> {
+pub fn run(spec: &Spec, spec_path: &Path, options: &Options) -> Result<Outcome> {
     let mut outcome = Outcome {
         liberty: Vec::new(),
         left_out: Vec::new(),
         reports: Vec::new(),
+        twin_failures: Vec::new(),
     };
     for corner in &spec.corner {
         let header = Header::read(&spec.liberty_header(corner)?)?;
         let root = spec.out.join("sim").join(&corner.name);
-        let pool = Pool::new(&root, spec.pool.jobs, &spec.models()?, &corner.process)?;
+        let models = spec.models()?;
+        let mut pool = Pool::new(&root, spec.pool.jobs, &models, &corner.process)?;
+        pool.keep_decks(&spec.out.join("decks").join(&corner.name));
+        let twin_pool = match options.depth {
+            Some(_) => Some(Pool::new(
+                &match &options.twin_root {
+                    Some(folder) => folder.join(&corner.name),
+                    None => spec.out.join("sim").join(format!("{}-full", corner.name)),
+                },
+                spec.pool.jobs,
+                &models,
+                &corner.process,
+            )?),
+            None => None,
+        };
+        let pools = Pools {
+            main: &pool,
+            twins: twin_pool.as_ref(),
+        };
         let mut cells = Vec::new();
         let mut reports = Vec::new();
         for name in &spec.cells {
-            match cell_at_corner(spec, corner, &header, &pool, name, &mut outcome.left_out) {
+            let done = cell_at_corner(
+                spec,
+                corner,
+                &header,
+                &pools,
+                options,
+                name,
+                &mut outcome.left_out,
+            );
+            match done {
                 Ok((cell, report)) => {
+                    if let Err(error) = twins::gate(&report.twins) {
+                        eprintln!("sunode: {} at {}: {:#}", name, corner.name, error);
+                        outcome
+                            .twin_failures
+                            .push(format!("{} at {}: {:#}", name, corner.name, error));
+                    }
                     cells.push(cell);
                     reports.push(report);
                 }
@@ -1146,7 +1412,68 @@ fn cell_section(corner: &str, cell: &CellReport) -> String {
         table.row(row.cells());
     }
     out.push_str(&table.markdown());
+    if !cell.decks.is_empty() {
+        out.push_str(&reduction_section(cell));
+    }
     out
+}
+
+/// Transistor counts of the reduced decks and their full-deck twins.
+fn reduction_section(cell: &CellReport) -> String {
+    let mut out = String::from("\nEach deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).\n\n");
+    let mut table = TextTable::new(&["deck", "transistors", "kept"]);
+    for (deck, full, kept) in &cell.decks {
+        table.row(vec![deck.clone(), full.to_string(), kept.to_string()]);
+    }
+    out.push_str(&table.markdown());
+    out.push_str(&format!(
+        "\nThe values below were run again on the full cell. Proofs, delays and slews must agree within {}% or {} ps, whichever is larger; constraints and pin capacitances are reported.\n\n",
+        twins::SHARE * 100.0,
+        twins::FLOOR * 1e3
+    ));
+    let mut table = TextTable::new(&["value", "quantity", "reduced", "full", "difference", "verdict"]);
+    for row in &cell.twins {
+        let (reduced, full, difference) = match row.quantity {
+            Quantity::Proof => (
+                twin_proof(row.reduced),
+                twin_proof(row.full),
+                "-".to_string(),
+            ),
+            Quantity::Capacitance => (
+                format!("{:.3} fF", row.reduced * 1e3),
+                format!("{:.3} fF", row.full * 1e3),
+                format!("{:+.2}%", 100.0 * row.share()),
+            ),
+            _ => (
+                format!("{:.2} ps", row.reduced * 1e3),
+                format!("{:.2} ps", row.full * 1e3),
+                format!(
+                    "{:+.2} ps ({:+.2}%)",
+                    (row.reduced - row.full) * 1e3,
+                    100.0 * row.share()
+                ),
+            ),
+        };
+        let verdict = match (row.quantity.gated(), row.passes()) {
+            (false, _) => "reported",
+            (true, true) => "pass",
+            (true, false) => "FAIL",
+        };
+        table.row(vec![
+            row.label.clone(),
+            row.quantity.name().to_string(),
+            reduced,
+            full,
+            difference,
+            verdict.to_string(),
+        ]);
+    }
+    out.push_str(&table.markdown());
+    out
+}
+
+fn twin_proof(value: f64) -> String {
+    if value == 1.0 { "proved" } else { "not proved" }.to_string()
 }
 
 #[cfg(test)]

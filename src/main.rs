@@ -57,6 +57,31 @@ enum Command {
         /// Where to write the run report, in place of OUT/report.md
         #[arg(long)]
         report: Option<PathBuf>,
+        /// Reduction depth, in place of the specification's reduce.depth
+        #[arg(long, conflicts_with = "full")]
+        depth: Option<usize>,
+        /// Run every deck on the full cell, with no reduction and no twins
+        #[arg(long)]
+        full: bool,
+        /// Run the full-deck twin of every delay and slew table point, not
+        /// only of the fixed point of each table
+        #[arg(long, conflicts_with = "full")]
+        every_twin: bool,
+    },
+    /// Characterise the specification's cells with no reduction and at each
+    /// depth, run every table twin and write the depth study.
+    Study {
+        #[arg(long, default_value = "specs/hd_seq.toml")]
+        spec: PathBuf,
+        /// Depths to study
+        #[arg(long, value_delimiter = ',', default_value = "0,1,2")]
+        depths: Vec<usize>,
+        /// ngspice processes at once, in place of the specification's pool.jobs
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Study report; its histograms go to a folder of the same name
+        #[arg(long, default_value = "reports/reduction.md")]
+        write: PathBuf,
     },
     /// Compare a cell's arc set with the kit's shipped Liberty on arc metadata only.
     Compare {
@@ -116,14 +141,20 @@ enum Command {
     },
 }
 
-fn characterise(spec_path: &PathBuf, jobs: Option<usize>, report: Option<&PathBuf>) -> Result<()> {
+fn characterise(
+    spec_path: &PathBuf,
+    jobs: Option<usize>,
+    report: Option<&PathBuf>,
+    options: impl Fn(&Spec) -> characterise::Options,
+) -> Result<()> {
     let mut spec = Spec::read(spec_path)?;
     if let Some(jobs) = jobs {
         anyhow::ensure!(jobs > 0, "--jobs must be positive");
         spec.pool.jobs = jobs;
     }
     let started = std::time::Instant::now();
-    let outcome = characterise::run(&spec, spec_path)?;
+    let options = options(&spec);
+    let outcome = characterise::run(&spec, spec_path, &options)?;
     let text = characterise::report_text(spec_path, &outcome);
     let report = report
         .cloned()
@@ -142,6 +173,11 @@ fn characterise(spec_path: &PathBuf, jobs: Option<usize>, report: Option<&PathBu
     eprintln!(
         "sunode: characterised in {:.0} s",
         started.elapsed().as_secs_f64()
+    );
+    anyhow::ensure!(
+        outcome.twin_failures.is_empty(),
+        "reduced decks miss their full-deck twins:\n{}",
+        outcome.twin_failures.join("\n")
     );
     Ok(())
 }
@@ -423,6 +459,40 @@ fn reductions(
     Ok(out)
 }
 
+fn study(spec_path: &PathBuf, depths: &[usize], jobs: Option<usize>, write: &PathBuf) -> Result<()> {
+    let mut spec = Spec::read(spec_path)?;
+    if let Some(jobs) = jobs {
+        anyhow::ensure!(jobs > 0, "--jobs must be positive");
+        spec.pool.jobs = jobs;
+    }
+    let variants = sunode::study::run(&spec, spec_path, depths, &spec.out.join("reduction"))?;
+    let commit = std::process::Command::new("git")
+        .args(["rev-parse", "--short", "HEAD"])
+        .output()
+        .ok()
+        .filter(|output| output.status.success())
+        .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
+        .context("git rev-parse gave no commit for the study's run line")?;
+    let study = sunode::study::Study {
+        command: format!(
+            "sunode study --spec {} --depths {}",
+            spec_path.display(),
+            depths
+                .iter()
+                .map(|depth| depth.to_string())
+                .collect::<Vec<_>>()
+                .join(",")
+        ),
+        run: format!("commit {}, {} workers", commit, spec.pool.jobs),
+        spec_depth: spec.reduce.depth,
+        variants,
+    };
+    let folder = write.with_extension("");
+    sunode::study::write(&study, write, &folder)?;
+    eprintln!("sunode: wrote {} and {}", write.display(), folder.display());
+    Ok(())
+}
+
 fn extract(spec: &PathBuf, cells: &[String]) -> Result<()> {
     let spec = Spec::read(spec)?;
     let cells = if cells.is_empty() {
@@ -452,7 +522,34 @@ fn main() -> ExitCode {
             cells,
         } => arcs(spec, cells, reduce.then_some(*depth)),
         Command::Extract { spec, cells } => extract(spec, cells),
-        Command::Characterise { spec, jobs, report } => characterise(spec, *jobs, report.as_ref()),
+        Command::Characterise {
+            spec,
+            jobs,
+            report,
+            depth,
+            full,
+            every_twin,
+        } => characterise(spec, *jobs, report.as_ref(), |read| {
+            characterise::Options {
+                depth: match (full, depth) {
+                    (true, _) => None,
+                    (false, Some(depth)) => Some(*depth),
+                    (false, None) => Some(read.reduce.depth),
+                },
+                twins: if *every_twin {
+                    sunode::twins::Twins::Every
+                } else {
+                    sunode::twins::Twins::Fixed
+                },
+                twin_root: None,
+            }
+        }),
+        Command::Study {
+            spec,
+            depths,
+            jobs,
+            write,
+        } => study(spec, depths, *jobs, write),
         Command::Offgrid {
             spec,
             liberty,

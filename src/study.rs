@@ -1207,3 +1207,137 @@ mod tests {
         assert!(!outside.exists());
     }
 }
+
+// ---------------------------------------------------------------------------
+// Runs
+// ---------------------------------------------------------------------------
+
+/// Characterises `spec` with no reduction and at each of `depths` into
+/// folders under `root`, each with an empty simulation cache so that its
+/// core-seconds are its own. The twins of every depth run on the folder
+/// of the unreduced run, whose decks they are where the points agree.
+pub fn run(
+    spec: &crate::spec::Spec,
+    spec_path: &Path,
+    depths: &[usize],
+    root: &Path,
+) -> Result<Vec<Variant>> {
+    use crate::characterise::{self, Options};
+    use crate::twins::{Quantity, Twins};
+
+    ensure!(!depths.is_empty(), "no depth to study");
+    let mut variants = Vec::new();
+    let mut base: BTreeMap<String, Vec<(String, Vec<f64>)>> = BTreeMap::new();
+    let unreduced = root.join("none");
+    for depth in std::iter::once(None).chain(depths.iter().map(|&depth| Some(depth))) {
+        let folder = match depth {
+            None => unreduced.clone(),
+            Some(depth) => root.join(format!("depth-{}", depth)),
+        };
+        if folder.exists() {
+            fs::remove_dir_all(&folder)
+                .with_context(|| format!("clearing {}", folder.display()))?;
+        }
+        let mut variant_spec = spec.clone();
+        variant_spec.out = folder.clone();
+        let options = Options {
+            depth,
+            twins: Twins::Every,
+            twin_root: Some(unreduced.join("sim")),
+        };
+        eprintln!(
+            "sunode: study of {} at depth {}",
+            spec_path.display(),
+            depth_text(depth)
+        );
+        let outcome = characterise::run(&variant_spec, spec_path, &options)?;
+        ensure!(
+            outcome.left_out.is_empty(),
+            "at depth {} parts were left out: {}",
+            depth_text(depth),
+            outcome
+                .left_out
+                .iter()
+                .map(|entry| format!("{} ({})", entry.what, entry.why))
+                .collect::<Vec<_>>()
+                .join("; ")
+        );
+        fs::write(
+            folder.join("report.md"),
+            characterise::report_text(spec_path, &outcome),
+        )?;
+
+        for corner in &outcome.reports {
+            for cell in &corner.cells {
+                let netlist =
+                    crate::netlist::read_file(&spec.cell_netlist(&cell.name)?, &cell.name)?;
+                let mut variant = Variant {
+                    cell: cell.name.clone(),
+                    depth,
+                    transistors_full: netlist.mos().count(),
+                    transistors_reduced: cell.decks.iter().map(|deck| deck.2).collect(),
+                    core_seconds: cell.core_seconds,
+                    delays: Vec::new(),
+                    slews: Vec::new(),
+                    constraints: Vec::new(),
+                };
+                for row in &cell.twins {
+                    let twin = Twin {
+                        reduced: row.reduced,
+                        full: row.full,
+                    };
+                    match row.quantity {
+                        Quantity::Delay => variant.delays.push(twin),
+                        Quantity::Slew => variant.slews.push(twin),
+                        _ => {}
+                    }
+                }
+                match depth {
+                    None => {
+                        base.insert(cell.name.clone(), cell.constraint_tables.clone());
+                    }
+                    Some(_) => {
+                        let full = base
+                            .get(&cell.name)
+                            .with_context(|| format!("{} has no unreduced run", cell.name))?;
+                        variant.constraints = paired_constraints(&cell.constraint_tables, full)?;
+                    }
+                }
+                variants.push(variant);
+            }
+        }
+    }
+    Ok(variants)
+}
+
+/// Every constraint value of a reduced run against the same point of the
+/// unreduced run, by table label.
+fn paired_constraints(
+    reduced: &[(String, Vec<f64>)],
+    full: &[(String, Vec<f64>)],
+) -> Result<Vec<(String, Twin)>> {
+    let mut pairs = Vec::new();
+    for (label, values) in reduced {
+        let (_, twins) = full
+            .iter()
+            .find(|(name, _)| name == label)
+            .with_context(|| format!("{} has no unreduced table", label))?;
+        ensure!(
+            twins.len() == values.len(),
+            "{}: {} values reduced, {} unreduced",
+            label,
+            values.len(),
+            twins.len()
+        );
+        for (index, (&reduced, &full)) in values.iter().zip(twins).enumerate() {
+            pairs.push((format!("{} point {}", label, index), Twin { reduced, full }));
+        }
+    }
+    ensure!(
+        reduced.len() == full.len(),
+        "{} constraint tables reduced, {} unreduced",
+        reduced.len(),
+        full.len()
+    );
+    Ok(pairs)
+}

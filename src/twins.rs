@@ -14,8 +14,10 @@ pub const SHARE: f64 = 0.05;
 pub const FLOOR: f64 = 0.002;
 
 /// Point of each delay and slew table that CI runs on the full cell too:
-/// index into the grid's slews and into the cell's load index.
-pub const TABLE_POINT: (usize, usize) = (3, 0);
+/// index into the grid's slews and into the cell's load index. A load lost
+/// inside the cell adds a nearly fixed delay, which weighs most at the
+/// smallest slew and load.
+pub const TABLE_POINT: (usize, usize) = (0, 0);
 
 /// Point of each constraint table that is run on the full cell too: index
 /// into `grid.constraint_slew`, for the related and the constrained pin.

@@ -734,21 +734,36 @@ impl Search {
     ) -> Result<Search> {
         let deck = SearchDeck::new(sequential, arc, edge, vector, bench, header, spec)?;
         let points = deck.points(&spec.grid.constraint_slew)?;
-        let job = deck.job(&points)?;
+        Search::over(&deck, arc, points)
+    }
+
+    /// The search of `deck` over `points`.
+    pub fn over(deck: &SearchDeck, arc: &Arc, points: Vec<Point>) -> Result<Search> {
         Ok(Search {
-            side_state: crate::report::vector_text(vector),
+            side_state: crate::report::vector_text(deck.vector),
             kind: deck.kind,
             pin: arc.pin.clone(),
             related_pin: arc.related_pin.clone(),
             timing_type: arc.timing_type,
-            edge,
-            criterion: deck.criterion,
+            edge: deck.edge,
+            criterion: deck.criterion.clone(),
             quantity: deck.quantity(),
             steps: deck.steps,
-            job,
+            job: deck.job(&points)?,
             points,
             base: deck.base,
         })
+    }
+
+    /// Report label of one side state's table.
+    pub fn label(&self) -> String {
+        side_label(
+            self.timing_type,
+            &self.related_pin,
+            &self.pin,
+            self.edge,
+            &self.side_state,
+        )
     }
 
     /// Replays every point from the job's values.
@@ -1244,6 +1259,93 @@ pub fn searches(
         }
     }
     Ok(searches)
+}
+
+/// Label of one side state's table, as reports and twins give it.
+pub fn side_label(
+    timing_type: TimingType,
+    related_pin: &str,
+    pin: &str,
+    edge: Edge,
+    state: &str,
+) -> String {
+    format!(
+        "{} {} to {} {} ({})",
+        timing_type.liberty(),
+        related_pin,
+        pin,
+        edge.name(),
+        state
+    )
+}
+
+/// Each side state's label and value at its twin point, in ns.
+pub fn twin_values(searched: &[Searched], slews: usize) -> Result<Vec<(String, f64)>> {
+    let mut found = Vec::new();
+    for group in searched {
+        for side in &group.side_states {
+            let table = &side.table;
+            let index = twin_point(slews, !table.index_2.is_empty());
+            let answer = table.answers.get(index).context("no answer at the twin point")?;
+            found.push((
+                side_label(
+                    table.timing_type,
+                    &table.related_pin,
+                    &table.pin,
+                    table.edge,
+                    &side.state,
+                ),
+                answer.value * 1e9,
+            ));
+        }
+    }
+    Ok(found)
+}
+
+/// Index of the point that twins run in a table over `slews`: the middle
+/// slew of each pin.
+pub fn twin_point(slews: usize, two_pins: bool) -> usize {
+    let middle = crate::twins::CONSTRAINT_SLEW.min(slews.saturating_sub(1));
+    if two_pins {
+        middle * slews + middle
+    } else {
+        middle
+    }
+}
+
+/// Runs every search at its twin point alone, on the bench as given, and
+/// returns each side state's label and value in ns.
+pub fn point_values(
+    sequential: &Sequential,
+    arcs: &[Arc],
+    bench: &Bench,
+    pool: &Pool,
+    header: &Header,
+    spec: &Spec,
+) -> Result<Vec<(String, f64)>> {
+    let slews = spec.grid.constraint_slew.len();
+    let mut searches = Vec::new();
+    for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
+        for (edge, vectors) in &arc.tables {
+            for vector in vectors {
+                let deck = SearchDeck::new(sequential, arc, *edge, vector, bench, header, spec)?;
+                let points = deck.points(&spec.grid.constraint_slew)?;
+                let index = twin_point(slews, deck.check != Check::PulseWidth);
+                let point = points.get(index).context("no twin point")?.clone();
+                searches.push(Search::over(&deck, arc, vec![point])?);
+            }
+        }
+    }
+    let results = pool.run(searches.iter().map(|search| search.job.clone()).collect());
+    let mut found = Vec::new();
+    for (search, result) in searches.iter().zip(results) {
+        let table = result
+            .and_then(|values| search.read(&values))
+            .with_context(|| search.label())?;
+        let answer = table.answers.first().context("no answer")?;
+        found.push((search.label(), answer.value * 1e9));
+    }
+    Ok(found)
 }
 
 /// The deck of every search that `searches` builds, in the same order.

@@ -508,6 +508,19 @@ pub struct Tables {
 /// tables pessimistic and free of the jumps that the slew of the slowest
 /// state alone shows where that state changes (dfrtp_4's clear arc on its
 /// extracted netlist missed the off-grid bound by 12.6% that way).
+impl Tables {
+    /// Delay and slew written at a grid point of both tables; none when the
+    /// point is not on the grid.
+    pub fn value_at(&self, slew: f64, load: f64) -> Option<Measured> {
+        let row = self.delay.index_1.iter().position(|&found| found == slew)?;
+        let column = self.delay.index_2.iter().position(|&found| found == load)?;
+        Some(Measured {
+            delay: *self.delay.values.get(row)?.get(column)?,
+            slew: *self.slew.values.get(row)?.get(column)?,
+        })
+    }
+}
+
 pub fn worst_of_states(states: &[Vec<Measured>]) -> Result<Vec<Measured>> {
     let first = states.first().context("no side state was run")?;
     if let Some(other) = states.iter().find(|state| state.len() != first.len()) {

@@ -50,6 +50,8 @@ pub struct Plan {
     pub idle: Vec<String>,
     /// Kept devices whose gate is tied off.
     pub tied_off: Vec<String>,
+    /// Devices of inactive DCCCs kept for the load of their moving gate.
+    pub gate_loads: Vec<String>,
     /// Gate loads of removed devices that become capacitors, by net:
     /// device name and geometry.
     pub loads: BTreeMap<String, Vec<(String, Geometry)>>,
@@ -502,13 +504,21 @@ impl Reducer {
                     plan.idle.push(channel.device.clone());
                 }
 
-                // A removed device's gate on a kept moving net stays as load,
-                // except beyond the last kept level, which is left unloaded
-                let beyond_last = level[id] == Some(self.depth + 1) && self.depth > 0;
+                // The gate of a device in a component that never moves loads
+                // a kept net as the device itself, with its other terminals
+                // tied: its drain is static, so a capacitance measured
+                // against a swinging drain would overstate it.
                 let gate = channel.gate;
-                if !kept_dccc[id] && !beyond_last && switching[gate] && kept_net[gate] {
-                    let at_cut = !active[id] || level[id] == Some(1);
-                    if at_cut {
+                if !active[id] && switching[gate] && kept_net[gate] {
+                    kept_devices.insert(index);
+                    plan.gate_loads.push(channel.device.clone());
+                    continue;
+                }
+
+                // At depth 0 the first level beyond the cut is its gate
+                // capacitance; deeper cuts leave the last level unloaded
+                if self.depth == 0 && level[id] == Some(1) && switching[gate] && kept_net[gate] {
+                    {
                         plan.loads
                             .entry(graph.name(gate).to_string())
                             .or_default()
@@ -593,6 +603,7 @@ impl Reducer {
             .flat_map(|id| graph.dcccs[id].channels.iter())
             .map(|&index| graph.channels[index].device.as_str())
             .chain(plan.idle.iter().map(String::as_str))
+            .filter(|device| !plan.gate_loads.iter().any(|load| load == device))
             .collect();
 
         // Nets that a kept transistor touches, and the rails
@@ -780,6 +791,7 @@ impl Reducer {
                 ),
             ),
             ("gate off", names(plan.tied_off.clone())),
+            ("gate load", names(plan.gate_loads.clone())),
             ("idle", names(plan.idle.clone())),
             (
                 "cut load",
