@@ -24,7 +24,7 @@ export PATH        := /root/.cargo/bin:$(PATH)
 endif
 export PDK_ROOT    ?= /opt/pdk
 
-.PHONY: setup build characterise sample test unit pending release-plain-tt release-extracted-tt release-qcrit clean
+.PHONY: setup build characterise sample test unit pending release-plain-tt release-extracted-tt release-qcrit reduction-study clean
 
 # Missing Debian packages are installed; missing tools or kit stop the run
 setup:
@@ -56,7 +56,7 @@ unit: setup
 
 # Release library at tt, six cells, outside CI; its sign-off summary is committed
 release-plain-tt: build
-	$(SUNODE) characterise --spec specs/hd_seq.toml $(JOBFLAG) --report reports/hd_seq_tt_025C_1v80.md
+	$(SUNODE) characterise --spec specs/hd_seq.toml $(JOBFLAG) --every-twin --report reports/hd_seq_tt_025C_1v80.md
 	@status=0; signoff run signoff/hd_seq_plain.toml || status=$$?; \
 	python3 scripts/signoff_summary.py build/signoff/hd_seq_plain/report.json "signoff run signoff/hd_seq_plain.toml" \
 	    > reports/hd_seq_plain_signoff.md; exit $$status
@@ -64,7 +64,7 @@ release-plain-tt: build
 # The same six cells on sunode's own extraction
 release-extracted-tt: build
 	$(SUNODE) extract --spec specs/hd_seq_extracted.toml
-	$(SUNODE) characterise --spec specs/hd_seq_extracted.toml $(JOBFLAG) --report reports/hd_seq_extracted_tt_025C_1v80.md
+	$(SUNODE) characterise --spec specs/hd_seq_extracted.toml $(JOBFLAG) --every-twin --report reports/hd_seq_extracted_tt_025C_1v80.md
 	@status=0; signoff run signoff/hd_seq_extracted.toml || status=$$?; \
 	python3 scripts/signoff_summary.py build/signoff/hd_seq_extracted/report.json "signoff run signoff/hd_seq_extracted.toml" \
 	    > reports/hd_seq_extracted_signoff.md; exit $$status
@@ -74,6 +74,10 @@ release-qcrit: build
 	$(SUNODE) qcrit --spec specs/hd_seq.toml $(JOBFLAG) --write reports/qcrit
 	$(SUNODE) extract --spec specs/hd_seq_extracted.toml
 	$(SUNODE) qcrit --spec specs/hd_seq_extracted.toml $(JOBFLAG) --write reports/qcrit/extracted
+
+# Reduction depth study of the six release cells at tt, outside CI
+reduction-study: build
+	$(SUNODE) study --spec specs/hd_seq.toml --depths 0,1,2 $(JOBFLAG) --write reports/reduction.md
 
 pending:
 	@echo "signoff/pending:"

@@ -193,7 +193,76 @@ result is run again at 0.95 Q and 1.05 Q with the injected charge integrated
 from the source current (within 1%). The reports under ``reports/qcrit/`` are
 committed, and CI compares a fresh dfrtp_4 run with its report within 2%.
 
-7. Measured figures
+7. Reduction
+============
+
+Every proof, table sweep, constraint and pulse-width search and pin
+capacitance deck runs on a reduced copy of the cell, cut down to what that
+deck measures, as in Tuning Methods for Characterizing Complicated
+Functionality Circuits, sections 3 and 4. The reduction is found once for
+each stimulus and measured net, and the off-grid gate and the critical-charge
+searches still run the full cell.
+
+The deck's stimulus is run at switch level: each preamble vector and the
+start vector in turn, then the ramps in every order that keeps each pin's own
+edges in order, and before every change a copy of the state with the moving
+pins at X. A net that took one known value in every record is held; every
+other net moves, and so does every net joined to a moving net by a channel
+whose gate is not held off, because a node inside a conducting stack carries
+current although its switch-level value stays. The rules below are then
+applied in order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Reduced deck
+   * - Held net
+     - tied to its rail in the subcircuit
+   * - Device with no moving terminal
+     - removed
+   * - Device whose gate is held off and whose source or drain moves
+     - kept, gate tied off (design review O3)
+   * - DCCC with no moving net
+     - removed, except a device whose gate is on a kept moving net, which
+       stays with its other terminals tied
+   * - Cone
+     - the DCCCs that hold a measured net, and every DCCC that drives a
+       moving input of one of them
+   * - Beyond the cut
+     - ``reduce.depth`` levels of DCCCs driven by kept nets are kept; the
+       outputs of the last level are left unloaded, and a moving gate of a
+       kept device whose driver is cut away is held at its level at the end
+       of the stimulus (parked)
+   * - Depth 0
+     - the first level beyond the cut is replaced by a grounded capacitor
+       on each kept net, the sum of the measured gate capacitance of its
+       devices
+   * - Wiring capacitor to a removed net
+     - moved to ground
+
+The gate capacitance of each device geometry is measured once a corner in
+ngspice (``decks/cutcap.sp``), with the drain ramped against the gate as at an
+inverter input, so that the overlap counts with its Miller factor. Driving
+inv_4's inputs from inv_1, the capacitor matches the rising edge of the net
+within 2.1%, and half or twice the value misses by 35% to 87%. On the falling
+edge the capacitor is 16% slow, because most of inv_4's Miller charge arrives
+after the 50% point, so a single grounded capacitor cannot stand for a cut
+inverter on both edges (``tests/cutcap.rs``, a listed miss).
+
+Every reduced deck is written under ``OUT/decks/CORNER/`` beside its full
+twin (``.full.sp``), and the run report lists each deck's transistor count.
+``sunode arcs CELL --reduce`` prints what each kind of deck keeps, ties and
+cuts. Each characterisation also runs a fixed set of decks on the full cell:
+every proof, the smallest slew with the smallest load of every delay and slew
+table (every side state, the worst compared with the written value), the
+middle slews of every constraint search and every pin capacitance. A proof
+must agree, and a delay or slew must lie within 5% or 2 ps of its full twin,
+whichever is larger, or the characterisation fails. Constraint and
+capacitance differences are reported. The release targets run the twin of
+every table point.
+
+8. Measured figures
 ===================
 
 The figures below come from ``make test`` on the sample specification

@@ -81,7 +81,12 @@ and the part is listed in ``signoff/pending``.
        dlxtp_1's D to Q 4.9% fast at tt and 6.1% fast at ss_n40C_1v60.
      - high
      - Such devices are kept with the gate tied off.
-     - Not built yet (reduction, listed in ``signoff/pending``).
+     - ``gate_off_device_stays_on_a_moving_net_and_goes_on_a_static_one``
+       and ``dlxtp_1_transparent_latch_keeps_its_keeper_tied_off`` in
+       ``tests/reduce.rs``. ``dlxtp_1_without_its_keeper_fails_the_twins_gate``
+       runs the keeper-removed deck against its full twin; at tt it is
+       5.00% fast on the rise, on the bound, and stands in
+       ``signoff/pending`` as a listed miss.
    * - B4
      - The doubled-length fault moves both the charge search and its
        0.95 Q and 1.05 Q check, so a self-consistent new charge passes.
@@ -479,3 +484,101 @@ what was done with each.
      - ``signoff/pending`` and the listed miss
        ``flip_flop_low_pulse_is_timed_from_its_closing_edge`` in
        ``src/measure/constraint.rs``.
+
+6. Review of the reduction
+=========================
+
+A review with no part in the change read the plan of the deck reduction
+against section 7 of the architecture, finding O3 and sections 3 and 4 of
+Tuning Methods for Characterizing Complicated Functionality Circuits, before
+the reduction was wired into the stages. It ran the reduction over every deck
+of the six release cells and a few ngspice decks of its own. The table below
+gives its findings and what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - No timing deck of the six release cells reaches the cut. Each
+       preamble moves every storage net, and every DCCC of these cells
+       drives the output, so the cone is the whole cell and only side
+       inputs are tied. The delay and slew twins cannot catch a wrong
+       depth or cut-capacitance rule on these cells.
+     - high
+     - A test cell, dfrtp_4 with Q also driving two inverters inside the
+       cell, whose timing decks reach the cut at every depth. The release
+       cells are reduced as they are; the study reports what that gains.
+     - ``components_that_drive_no_needed_component_are_cut_by_depth`` in
+       ``tests/reduce.rs``, and the depth study.
+   * - R2
+     - A kept device beyond the cut can have its gate on a moving net whose
+       driver is cut away (dfrtp_4's D capacitance deck at depth 1 keeps
+       the master's X30 and X33 on a_761_289#). The plan had no rule for it.
+     - medium
+     - Such a gate is held at its level at the end of the stimulus and
+       listed as parked, in the same spirit as the unloaded outputs of the
+       last kept level. The pin capacitances it touches stayed within 1.7%
+       of the full deck in the review's run.
+     - ``sunode arcs CELL --reduce`` prints every parked net, and the pin
+       capacitance twins are reported for every pin.
+   * - R3
+     - One gate capacitance a geometry, measured with the drain swinging
+       against the gate, overstates devices whose drain is static. Every
+       device of a DCCC with no moving net has a static drain (dfrtp_4's
+       RESET_B at depth 0 read 15% high).
+     - medium
+     - A device of a DCCC with no moving net whose gate is on a kept moving
+       net stays as a transistor with its other terminals tied, so its load
+       needs no measurement. The measured capacitor is used only at depth
+       0, for the first level beyond the cut.
+     - ``gate_capacitance_stands_in_for_a_cut_inverter`` in
+       ``tests/cutcap.rs``. Its falling edge is 16% slow and is a listed
+       miss in ``signoff/pending``.
+   * - R4
+     - The twins bound of 5% or 2 ps is the same as the bound that
+       ``signoff`` puts on the written tables, so a reduction error near
+       the bound leaves nothing for interpolation.
+     - medium
+     - No change, because both bounds are the specification's. The off-grid
+       gate stays on full decks, so it measures interpolation and reduction
+       together.
+     - The off-grid gate in CI and ``signoff run`` on both samples.
+   * - R5
+     - A load lost inside the cell adds a nearly fixed delay, which weighs
+       most at the smallest slew and load, not at the middle slew.
+     - low
+     - The twin point of every delay and slew table is the smallest slew
+       with the smallest load (``twins::TABLE_POINT``).
+     - The twin rows of both samples in CI.
+   * - R6
+     - The twin of a table point is the worst of its side states, so an
+       error in one side state is hidden where another is slower.
+     - low
+     - No change in this release. Every side state runs at the twin point
+       on the full cell, and the worst is compared with the written value,
+       which is what a timer reads.
+     - Not covered. Per side state rows would need each state's reduced
+       value kept after the merge.
+   * - R7
+     - A net that switch level calls static can droop in the analog run.
+       dlxtp_1's a_193_47# sags 73 mV while a_560_47# falls at
+       ss_n40C_1v60, and tying it made D to Q fall 1.3% fast.
+     - low
+     - No change. The ties are listed by ``sunode arcs CELL --reduce``.
+     - Not covered at ss_n40C_1v60, whose corner is not built yet.
+   * - R8
+     - Architecture 7.4 has the release run run every twin, and the plan
+       ran them only in the study.
+     - low
+     - The release targets run ``sunode characterise --every-twin``.
+     - The release run reports.
+
+The review also found that a table point run in a one-point deck and in a
+49-point deck agreed within 0.01 ps, so a one-point twin is a fair
+comparison with a table entry.

@@ -3,8 +3,8 @@
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
-use std::sync::Arc as Shared;
 use std::path::{Path, PathBuf};
+use std::sync::Arc as Shared;
 
 use anyhow::{bail, Context, Result};
 
@@ -469,6 +469,7 @@ fn cell_at_corner(
         logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
             .with_context(|| format!("recognising {}", name))?;
     let spent = pools.main.core_seconds();
+    let twins_spent = pools.twins.map_or(0.0, Pool::core_seconds);
     let mut bench = Bench::new(spec, corner, &subckt)?;
     if let Some(depth) = options.depth {
         let mut geometries: Vec<cutcap::Geometry> =
@@ -504,6 +505,13 @@ fn cell_at_corner(
     let capacitance = stages.pin_capacitance(&cell, &mut report)?;
     let written = stages.written_cell(&cell, &loads, delay, constraints, capacitance)?;
     report.core_seconds = pools.main.core_seconds() - spent;
+    eprintln!(
+        "sunode: {} at {}: {:.0} core-seconds of ngspice, {:.0} more for the full-deck twins",
+        name,
+        corner.name,
+        report.core_seconds,
+        pools.twins.map_or(0.0, Pool::core_seconds) - twins_spent
+    );
     report.decks = pools
         .main
         .reductions()
@@ -599,8 +607,9 @@ impl CellAtCorner<'_> {
         let mut failed: BTreeMap<(usize, usize), Vec<usize>> = BTreeMap::new();
         let mut proved = Vec::new();
         let mut twin_proved = BTreeMap::new();
-        for ((arc_index, table_index, vector_index, label), (result, twin)) in
-            places.into_iter().zip(results.into_iter().zip(twin_results))
+        for ((arc_index, table_index, vector_index, label), (result, twin)) in places
+            .into_iter()
+            .zip(results.into_iter().zip(twin_results))
         {
             let vector = &cell.arcs[arc_index].tables[table_index].1[vector_index];
             let proof = measure::read_proof(&result?, vector, self.bench.vdd)
@@ -905,7 +914,12 @@ impl CellAtCorner<'_> {
         let full = self.bench.full();
         let (slew_index, load_index) = twins::TABLE_POINT;
         let fixed = measure::Point {
-            slew: *self.spec.grid.slew.get(slew_index).context("no twin slew")?,
+            slew: *self
+                .spec
+                .grid
+                .slew
+                .get(slew_index)
+                .context("no twin slew")?,
             load: *loads.get(load_index).context("no twin load")?,
         };
         let mut jobs = Vec::new();
@@ -920,9 +934,7 @@ impl CellAtCorner<'_> {
                 .1;
             let points = match self.twins {
                 Twins::Fixed => vec![fixed],
-                Twins::Every => {
-                    measure::grid_points(&tables.delay.index_1, &tables.delay.index_2)
-                }
+                Twins::Every => measure::grid_points(&tables.delay.index_1, &tables.delay.index_2),
             };
             let label = arc_label(&cell.name, arc, *edge);
             for (index, vector) in vectors.iter().enumerate() {
@@ -1068,17 +1080,16 @@ impl CellAtCorner<'_> {
             })
             .collect::<Result<Vec<_>>>()?;
         let twin_results = self.run_twins(&jobs);
-        for ((pin, result), twin) in inputs
-            .iter()
-            .zip(self.pool.run(jobs))
-            .zip(twin_results)
-        {
+        for ((pin, result), twin) in inputs.iter().zip(self.pool.run(jobs)).zip(twin_results) {
             let found = measure::read_pincap(&result?, self.bench.vdd)
                 .with_context(|| format!("{} capacitance", pin))?;
             if let Some(twin) = twin {
                 let full = measure::read_pincap(&twin?, self.bench.vdd)
                     .with_context(|| format!("{} capacitance full", pin))?;
-                for (edge, reduced, full) in [("rise", found.rise, full.rise), ("fall", found.fall, full.fall)] {
+                for (edge, reduced, full) in [
+                    ("rise", found.rise, full.rise),
+                    ("fall", found.fall, full.fall),
+                ] {
                     report.twins.push(twins::Row {
                         label: format!("{} {} {}", self.name, pin, edge),
                         quantity: Quantity::Capacitance,
@@ -1431,7 +1442,14 @@ fn reduction_section(cell: &CellReport) -> String {
         twins::SHARE * 100.0,
         twins::FLOOR * 1e3
     ));
-    let mut table = TextTable::new(&["value", "quantity", "reduced", "full", "difference", "verdict"]);
+    let mut table = TextTable::new(&[
+        "value",
+        "quantity",
+        "reduced",
+        "full",
+        "difference",
+        "verdict",
+    ]);
     for row in &cell.twins {
         let (reduced, full, difference) = match row.quantity {
             Quantity::Proof => (

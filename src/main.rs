@@ -429,7 +429,10 @@ fn arcs(spec: &PathBuf, cells: &[String], reduce: Option<Option<usize>>) -> Resu
         println!();
         if let Some(depth) = reduce {
             let depth = depth.unwrap_or(spec.reduce.depth);
-            print!("{}", reductions(&spec, &subckt, graph, levels, &cell, depth)?);
+            print!(
+                "{}",
+                reductions(&spec, &subckt, graph, levels, &cell, depth)?
+            );
         }
     }
     Ok(())
@@ -444,13 +447,18 @@ fn reductions(
     cell: &logic::Cell,
     depth: usize,
 ) -> Result<String> {
-    let corner = spec.corner.first().context("the specification has no corner")?;
+    let corner = spec
+        .corner
+        .first()
+        .context("the specification has no corner")?;
     let header = sunode::liberty::header::Header::read(&spec.liberty_header(corner)?)?;
     let bench = sunode::deck::Bench::new(spec, corner, subckt)?;
-    let reducer =
-        sunode::reduce::Reducer::new(subckt, graph, levels, depth, Default::default())?;
-    let mut out = format!("reductions at depth {} ({})
-\n", depth, corner.name);
+    let reducer = sunode::reduce::Reducer::new(subckt, graph, levels, depth, Default::default())?;
+    let mut out = format!(
+        "reductions at depth {} ({})
+\n",
+        depth, corner.name
+    );
     for (label, stimulus, output) in characterise::measurements(cell, &bench, &header, spec)? {
         let plan = reducer.plan_of(&stimulus, &[output])?;
         out.push_str(&reducer.describe(&label, &plan));
@@ -459,7 +467,12 @@ fn reductions(
     Ok(out)
 }
 
-fn study(spec_path: &PathBuf, depths: &[usize], jobs: Option<usize>, write: &PathBuf) -> Result<()> {
+fn study(
+    spec_path: &PathBuf,
+    depths: &[usize],
+    jobs: Option<usize>,
+    write: &PathBuf,
+) -> Result<()> {
     let mut spec = Spec::read(spec_path)?;
     if let Some(jobs) = jobs {
         anyhow::ensure!(jobs > 0, "--jobs must be positive");
@@ -529,20 +542,18 @@ fn main() -> ExitCode {
             depth,
             full,
             every_twin,
-        } => characterise(spec, *jobs, report.as_ref(), |read| {
-            characterise::Options {
-                depth: match (full, depth) {
-                    (true, _) => None,
-                    (false, Some(depth)) => Some(*depth),
-                    (false, None) => Some(read.reduce.depth),
-                },
-                twins: if *every_twin {
-                    sunode::twins::Twins::Every
-                } else {
-                    sunode::twins::Twins::Fixed
-                },
-                twin_root: None,
-            }
+        } => characterise(spec, *jobs, report.as_ref(), |read| characterise::Options {
+            depth: match (full, depth) {
+                (true, _) => None,
+                (false, Some(depth)) => Some(*depth),
+                (false, None) => Some(read.reduce.depth),
+            },
+            twins: if *every_twin {
+                sunode::twins::Twins::Every
+            } else {
+                sunode::twins::Twins::Fixed
+            },
+            twin_root: None,
         }),
         Command::Study {
             spec,

@@ -49,11 +49,7 @@ fn delay_job(bench: &Bench, title: &str, load: String) -> Job {
         ],
     )
     .unwrap();
-    Job::new(
-        title,
-        text,
-        vec!["rise_delay".into(), "fall_delay".into()],
-    )
+    Job::new(title, text, vec!["rise_delay".into(), "fall_delay".into()])
 }
 
 fn delays(title: &str, result: anyhow::Result<Values>) -> [f64; 2] {

@@ -1075,7 +1075,12 @@ impl<'a> SearchDeck<'a> {
                 .as_ref()
                 .context("no constrained pin")?
                 .0;
-            stimulus.ramp(related, self.vector.related_edge, "related_time", "related_ramp")?;
+            stimulus.ramp(
+                related,
+                self.vector.related_edge,
+                "related_time",
+                "related_ramp",
+            )?;
             stimulus.ramp(constrained, self.edge, "related_time", "constrained_ramp")?;
         }
         Ok(stimulus)
@@ -1286,7 +1291,10 @@ pub fn twin_values(searched: &[Searched], slews: usize) -> Result<Vec<(String, f
         for side in &group.side_states {
             let table = &side.table;
             let index = twin_point(slews, !table.index_2.is_empty());
-            let answer = table.answers.get(index).context("no answer at the twin point")?;
+            let answer = table
+                .answers
+                .get(index)
+                .context("no answer at the twin point")?;
             found.push((
                 side_label(
                     table.timing_type,

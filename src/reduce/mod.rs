@@ -163,16 +163,18 @@ impl Reducer {
 
     /// The reduced cell of a deck with this stimulus that reads `measured`.
     pub fn reduce(&self, stimulus: &Stimulus, measured: &[String]) -> Result<Arc<Reduced>> {
-        let key = format!("{:?} {:?} {:?}", stimulus.vectors, ramp_list(stimulus), measured);
+        let key = format!(
+            "{:?} {:?} {:?}",
+            stimulus.vectors,
+            ramp_list(stimulus),
+            measured
+        );
         if let Some(found) = self.memo.lock().expect("memo").get(&key) {
             return Ok(found.clone());
         }
         let plan = self.plan(stimulus, measured)?;
         let reduced = Arc::new(self.write(plan)?);
-        self.memo
-            .lock()
-            .expect("memo")
-            .insert(key, reduced.clone());
+        self.memo.lock().expect("memo").insert(key, reduced.clone());
         Ok(reduced)
     }
 }
@@ -237,7 +239,13 @@ fn interleavings(ramps: &[(String, bool)]) -> Result<Vec<Vec<(String, bool)>>> {
     }
     let queues: Vec<Vec<(String, bool)>> = pins
         .iter()
-        .map(|pin| ramps.iter().filter(|(name, _)| name == pin).cloned().collect())
+        .map(|pin| {
+            ramps
+                .iter()
+                .filter(|(name, _)| name == pin)
+                .cloned()
+                .collect()
+        })
         .collect();
     let mut orders = Vec::new();
     let mut taken = vec![0; queues.len()];
@@ -252,7 +260,11 @@ fn merge(
     order: &mut Vec<(String, bool)>,
     orders: &mut Vec<Vec<(String, bool)>>,
 ) {
-    if queues.iter().zip(taken.iter()).all(|(queue, &count)| count == queue.len()) {
+    if queues
+        .iter()
+        .zip(taken.iter())
+        .all(|(queue, &count)| count == queue.len())
+    {
         orders.push(order.clone());
         return;
     }
@@ -375,6 +387,69 @@ impl Reducer {
         }
     }
 
+    /// DCCCs that hold a measured net and, back to the inputs, every
+    /// active DCCC that drives a moving input of one of them.
+    fn cone(&self, measured: &[NetId], switching: &[bool], active: &[bool]) -> Vec<bool> {
+        let graph = &self.graph;
+        let mut needed = vec![false; graph.dcccs.len()];
+        let mut queue: VecDeque<usize> = VecDeque::new();
+        for net in measured {
+            if let Some(&owner) = graph.owner.get(net) {
+                if !needed[owner] {
+                    needed[owner] = true;
+                    queue.push_back(owner);
+                }
+            }
+        }
+        while let Some(id) = queue.pop_front() {
+            for net in &graph.dcccs[id].inputs {
+                if !switching[*net] {
+                    continue;
+                }
+                if let Some(&driver) = graph.owner.get(net) {
+                    if active[driver] && !needed[driver] {
+                        needed[driver] = true;
+                        queue.push_back(driver);
+                    }
+                }
+            }
+        }
+        needed
+    }
+
+    /// Level of every active DCCC outside the cone that kept nets reach,
+    /// up to one past the depth.
+    fn beyond(
+        &self,
+        kept_net: &[bool],
+        switching: &[bool],
+        active: &[bool],
+        needed: &[bool],
+    ) -> Vec<Option<usize>> {
+        let graph = &self.graph;
+        let mut level: Vec<Option<usize>> = vec![None; graph.dcccs.len()];
+        let mut frontier: Vec<bool> = kept_net.to_vec();
+        for step in 1..=self.depth + 1 {
+            let reached: Vec<usize> = (0..graph.dcccs.len())
+                .filter(|&id| active[id] && !needed[id] && level[id].is_none())
+                .filter(|&id| {
+                    graph.dcccs[id]
+                        .inputs
+                        .iter()
+                        .any(|&net| switching[net] && frontier[net])
+                })
+                .collect();
+            frontier = vec![false; graph.nets.len()];
+            for &id in &reached {
+                level[id] = Some(step);
+                for &net in &graph.dcccs[id].nets {
+                    frontier[net] = true;
+                }
+            }
+        }
+        level
+    }
+
     fn plan(&self, stimulus: &Stimulus, measured: &[String]) -> Result<Plan> {
         let graph = &self.graph;
         let activity = self.activity(stimulus)?;
@@ -412,29 +487,7 @@ impl Reducer {
             .map(|dccc| dccc.nets.iter().any(|&net| switching[net]))
             .collect();
         plan.inactive = (0..graph.dcccs.len()).filter(|&id| !active[id]).collect();
-        let mut needed = vec![false; graph.dcccs.len()];
-        let mut queue: VecDeque<usize> = VecDeque::new();
-        for net in &measured_nets {
-            if let Some(&owner) = graph.owner.get(net) {
-                if !needed[owner] {
-                    needed[owner] = true;
-                    queue.push_back(owner);
-                }
-            }
-        }
-        while let Some(id) = queue.pop_front() {
-            for net in &graph.dcccs[id].inputs {
-                if !switching[*net] {
-                    continue;
-                }
-                if let Some(&driver) = graph.owner.get(net) {
-                    if active[driver] && !needed[driver] {
-                        needed[driver] = true;
-                        queue.push_back(driver);
-                    }
-                }
-            }
-        }
+        let needed = self.cone(&measured_nets, &switching, &active);
         plan.cone = (0..graph.dcccs.len()).filter(|&id| needed[id]).collect();
 
         // Levels beyond the cut
@@ -449,26 +502,7 @@ impl Reducer {
                 kept_net[net] = true;
             }
         }
-        let mut level: Vec<Option<usize>> = vec![None; graph.dcccs.len()];
-        let mut frontier: Vec<bool> = kept_net.clone();
-        for step in 1..=self.depth + 1 {
-            let reached: Vec<usize> = (0..graph.dcccs.len())
-                .filter(|&id| active[id] && !needed[id] && level[id].is_none())
-                .filter(|&id| {
-                    graph.dcccs[id]
-                        .inputs
-                        .iter()
-                        .any(|&net| switching[net] && frontier[net])
-                })
-                .collect();
-            frontier = vec![false; graph.nets.len()];
-            for &id in &reached {
-                level[id] = Some(step);
-                for &net in &graph.dcccs[id].nets {
-                    frontier[net] = true;
-                }
-            }
-        }
+        let level = self.beyond(&kept_net, &switching, &active, &needed);
         for id in 0..graph.dcccs.len() {
             match level[id] {
                 Some(step) if step <= self.depth => {
@@ -740,7 +774,10 @@ impl Reducer {
             if ids.is_empty() {
                 "-".into()
             } else {
-                ids.iter().map(|id| format!("D{}", id)).collect::<Vec<_>>().join(" ")
+                ids.iter()
+                    .map(|id| format!("D{}", id))
+                    .collect::<Vec<_>>()
+                    .join(" ")
             }
         };
         let names = |items: Vec<String>| -> String {
