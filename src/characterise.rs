@@ -1023,8 +1023,12 @@ impl CellAtCorner<'_> {
             }
         }
         if let Some(pool) = self.twin_pool {
-            let reduced =
-                constraint::twin_values(&constraints, self.spec.grid.constraint_slew.len())?;
+            let every_state = self.twins == Twins::Every;
+            let reduced = constraint::twin_values(
+                &constraints,
+                self.spec.grid.constraint_slew.len(),
+                every_state,
+            )?;
             let full = constraint::point_values(
                 &cell.sequential,
                 &cell.arcs,
@@ -1032,6 +1036,7 @@ impl CellAtCorner<'_> {
                 pool,
                 self.header,
                 self.spec,
+                every_state,
             )?;
             report.twins.extend(twins::pair(
                 Quantity::Constraint,

@@ -37,10 +37,11 @@ pub fn passes(reduced: f64, full: f64) -> bool {
 /// Which twins a characterisation runs.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Twins {
-    /// Every proof, one point a delay and slew table, one point a
-    /// constraint table and every pin capacitance.
+    /// Every proof, one point a delay and slew table, one point of the
+    /// first side state of each constraint table and every pin capacitance.
     Fixed,
-    /// The same, with every point of every delay and slew table.
+    /// The same, with every point of every delay and slew table and the
+    /// constraint point of every side state.
     Every,
 }
 

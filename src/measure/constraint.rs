@@ -1284,11 +1284,21 @@ pub fn side_label(
     )
 }
 
-/// Each side state's label and value at its twin point, in ns.
-pub fn twin_values(searched: &[Searched], slews: usize) -> Result<Vec<(String, f64)>> {
+/// Each side state's label and value at its twin point, in ns: of every
+/// side state, or of the first of each table.
+pub fn twin_values(
+    searched: &[Searched],
+    slews: usize,
+    every_state: bool,
+) -> Result<Vec<(String, f64)>> {
     let mut found = Vec::new();
     for group in searched {
-        for side in &group.side_states {
+        let states = if every_state {
+            group.side_states.len()
+        } else {
+            1
+        };
+        for side in group.side_states.iter().take(states) {
             let table = &side.table;
             let index = twin_point(slews, !table.index_2.is_empty());
             let answer = table
@@ -1321,8 +1331,9 @@ pub fn twin_point(slews: usize, two_pins: bool) -> usize {
     }
 }
 
-/// Runs every search at its twin point alone, on the bench as given, and
-/// returns each side state's label and value in ns.
+/// Runs each search at its twin point alone, on the bench as given, and
+/// returns each side state's label and value in ns: every side state, or
+/// the first of each table.
 pub fn point_values(
     sequential: &Sequential,
     arcs: &[Arc],
@@ -1330,12 +1341,14 @@ pub fn point_values(
     pool: &Pool,
     header: &Header,
     spec: &Spec,
+    every_state: bool,
 ) -> Result<Vec<(String, f64)>> {
     let slews = spec.grid.constraint_slew.len();
     let mut searches = Vec::new();
     for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
         for (edge, vectors) in &arc.tables {
-            for vector in vectors {
+            let states = if every_state { vectors.len() } else { 1 };
+            for vector in vectors.iter().take(states) {
                 let deck = SearchDeck::new(sequential, arc, *edge, vector, bench, header, spec)?;
                 let points = deck.points(&spec.grid.constraint_slew)?;
                 let index = twin_point(slews, deck.check != Check::PulseWidth);
