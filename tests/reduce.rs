@@ -386,3 +386,27 @@ fn dlxtp_1_without_its_keeper_fails_the_twins_gate() {
 /// Known misses, each standing in signoff/pending. A listed case that
 /// passes for good must leave this list.
 const LISTED_MISSES: [&str; 1] = ["dlxtp_1 keeper removed at tt"];
+
+#[test]
+fn wiring_capacitor_to_a_cut_net_goes_to_ground() {
+    let spec = spec();
+    let path = root().join("tests/cases/reduce/coupling.spice");
+    let subckt = netlist::read_file(&path, "coupling").unwrap();
+    let graph = sunode::graph::Graph::build(&subckt, &spec.kit.supply, &spec.kit.ground).unwrap();
+    let levels = sunode::graph::levels::analyse(&graph);
+    let reducer = Reducer::new(&subckt, graph, levels, 1, BTreeMap::new()).unwrap();
+
+    let start: PinLevels = [("A".to_string(), false)].into_iter().collect();
+    let mut stimulus = Stimulus::new(&[], &start, 1.8).unwrap();
+    stimulus.ramp("A", Edge::Rise, "tedge", "tramp").unwrap();
+    let reduced = reducer.reduce(&stimulus, &["Y".to_string()]).unwrap();
+    println!("{}", reduced.text);
+
+    let lines: Vec<&str> = reduced.text.lines().collect();
+    assert!(lines.contains(&"CYZ Y Z 0.2f"));
+    assert!(lines.contains(&"CYW Y VGND 0.3f"));
+    assert!(lines.contains(&"CZW Z VGND 0.1f"));
+    assert!(!lines.iter().any(|line| line.starts_with("XP3") || line.starts_with("XN3")));
+    assert_eq!(reduced.plan.grounded, ["CYW", "CZW"]);
+    assert_eq!(reduced.plan.devices_kept, 4);
+}

@@ -4,7 +4,7 @@ sunode characterises sequential standard cells from their transistor netlists. I
 
 ## 1. Commands
 
-Two commands do all of the set-up. The first runs the main job, which characterises the sample specification `specs/hd_sample.toml` into `build/hd_sample/`, extracts dfrtp_4 with sunode's own Magic script and characterises it again from that netlist (`specs/hd_sample_extracted.toml`, into `build/hd_sample_extracted/`). The second runs the tests: unit tests, both characterisations, the off-grid gate on every table of both, dfrtp_4's critical charges against `reports/qcrit/`, both sign-offs with the four planted faults, and prints the open rows of `signoff/pending`.
+Two commands do all of the set-up. The first runs the main job, which characterises the sample specification `specs/hd_sample.toml` into `build/hd_sample/`, extracts dfrtp_4 with sunode's own Magic script and characterises it again from that netlist (`specs/hd_sample_extracted.toml`, into `build/hd_sample_extracted/`). The second runs the tests: unit tests, both characterisations with their full-deck twins gate, the off-grid gate on every table of both, dfrtp_4's critical charges against `reports/qcrit/`, both sign-offs with the four planted faults, and prints the open rows of `signoff/pending`.
 
 ```sh
 make characterise
@@ -16,6 +16,8 @@ The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (tra
 | Command                                              | Does                                                                                   |
 |------------------------------------------------------|----------------------------------------------------------------------------------------|
 | `sunode arcs CELL`                                   | prints a cell's DCCCs, levels, broken feedback edges, loops, pins and arcs; no simulation |
+| `sunode arcs CELL --reduce [--depth N]`              | also prints what each kind of deck keeps, ties and cuts at the reduction depth            |
+| `sunode characterise --spec SPEC [--depth N \| --full] [--every-twin]` | characterises on decks reduced to `reduce.depth` (or N, or the full cell), with the fixed full-deck twins or every table twin |
 | `sunode compare --spec specs/hd_seq.toml --write F`  | writes the arc-set findings against the kit Liberty, keeping the reasons already in F   |
 | `sunode compare --check reports/arc_findings.md`     | fails on any finding that the committed report does not list, or lists and is gone       |
 | `sunode extract --spec SPEC [CELL ...]`              | extracts cells from the kit's layout with Magic, capacitance only, into OUT/extract/    |
@@ -25,6 +27,7 @@ The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (tra
 | `make release-plain-tt JOBS=6`                       | characterises the six release cells at tt and signs them off, outside CI               |
 | `make release-extracted-tt JOBS=3`                   | the same on sunode's own extraction of the six cells                                   |
 | `make release-qcrit JOBS=3`                          | writes the critical-charge reports of the six cells, plain and extracted               |
+| `make reduction-study JOBS=6`                        | characterises the six cells with no reduction and at depths 0, 1 and 2 and writes `reports/reduction.md` |
 
 `sunode --help` and `sunode SUBCOMMAND --help` give the options.
 
