@@ -218,7 +218,8 @@ applied in order.
    * - Rule
      - Reduced deck
    * - Held net
-     - tied to its rail in the subcircuit
+     - tied to its rail in the subcircuit (a held input port is left to its
+       own source, which is already at the rail)
    * - Device with no moving terminal
      - removed
    * - Device whose gate is held off and whose source or drain moves
@@ -250,7 +251,9 @@ edge the capacitor is 16% slow, because most of inv_4's Miller charge arrives
 after the 50% point, so a single grounded capacitor cannot stand for a cut
 inverter on both edges (``tests/cutcap.rs``, a listed miss).
 
-Every reduced deck is written under ``OUT/decks/CORNER/`` beside its full
+A plan that changes nothing writes the cell as read, so that the deck and its
+full twin are the same text and the twin is answered from the simulation
+cache. Every reduced deck is written under ``OUT/decks/CORNER/`` beside its full
 twin (``.full.sp``), and the run report lists each deck's transistor count.
 ``sunode arcs CELL --reduce`` prints what each kind of deck keeps, ties and
 cuts. Each characterisation also runs a fixed set of decks on the full cell:

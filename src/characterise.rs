@@ -1276,17 +1276,26 @@ pub fn run(spec: &Spec, spec_path: &Path, options: &Options) -> Result<Outcome> 
         let models = spec.models()?;
         let mut pool = Pool::new(&root, spec.pool.jobs, &models, &corner.process)?;
         pool.keep_decks(&spec.out.join("decks").join(&corner.name));
-        let twin_pool = match options.depth {
-            Some(_) => Some(Pool::new(
-                &match &options.twin_root {
-                    Some(folder) => folder.join(&corner.name),
-                    None => spec.out.join("sim").join(format!("{}-full", corner.name)),
-                },
+        // A reduced deck that changes nothing is its own twin, and the
+        // shared cache answers it without a second run
+        let twin_pool = match (options.depth, &options.twin_root) {
+            (None, _) => None,
+            (Some(_), Some(folder)) => Some(Pool::new(
+                &folder.join(&corner.name),
                 spec.pool.jobs,
                 &models,
                 &corner.process,
             )?),
-            None => None,
+            (Some(_), None) => {
+                let mut twins = Pool::new(
+                    &spec.out.join("sim").join(format!("{}-full", corner.name)),
+                    spec.pool.jobs,
+                    &models,
+                    &corner.process,
+                )?;
+                twins.share_cache(&pool);
+                Some(twins)
+            }
         };
         let pools = Pools {
             main: &pool,

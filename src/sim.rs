@@ -166,6 +166,11 @@ impl Pool {
         })
     }
 
+    /// Looks decks up in, and stores them to, the cache of `other`.
+    pub fn share_cache(&mut self, other: &Pool) {
+        self.cache = other.cache.clone();
+    }
+
     /// Writes every reduced deck and its full twin under `folder`.
     pub fn keep_decks(&mut self, folder: &Path) {
         self.decks = Some(folder.to_path_buf());

@@ -220,8 +220,8 @@ fn gate_off_device_stays_on_a_moving_net_and_goes_on_a_static_one() {
 
     // Finding O3: the drain on Y keeps XHOLD, gate tied off
     assert_eq!(plan.tied_off, ["XHOLD"]);
-    assert!(plan.tied.contains(&("EN".to_string(), false)));
-    assert!(plan.tied.contains(&("S".to_string(), true)));
+    // EN is held by its own source; the internal S is tied to the supply
+    assert_eq!(plan.tied, [("S".to_string(), true)]);
 
     // XIDLE touches only static nets, and so does the inverter from B
     let graph = reducer.graph();
@@ -406,7 +406,23 @@ fn wiring_capacitor_to_a_cut_net_goes_to_ground() {
     assert!(lines.contains(&"CYZ Y Z 0.2f"));
     assert!(lines.contains(&"CYW Y VGND 0.3f"));
     assert!(lines.contains(&"CZW Z VGND 0.1f"));
-    assert!(!lines.iter().any(|line| line.starts_with("XP3") || line.starts_with("XN3")));
+    assert!(!lines
+        .iter()
+        .any(|line| line.starts_with("XP3") || line.starts_with("XN3")));
     assert_eq!(reduced.plan.grounded, ["CYW", "CZW"]);
     assert_eq!(reduced.plan.devices_kept, 4);
+}
+
+#[test]
+fn a_plan_that_changes_nothing_writes_the_cell_as_read() {
+    let spec = spec();
+    let subckt = kit_cell(&spec, "sky130_fd_sc_hd__dfrtp_4");
+    let (reducer, cell) = reducer(&spec, &subckt, 1);
+    let vector = delay_vector(&cell, "CLK", TimingType::RisingEdge, Edge::Rise);
+    let stimulus = Stimulus::from_vector(&vector, 1.8).unwrap();
+    let reduced = reducer.reduce(&stimulus, &[vector.output.clone()]).unwrap();
+    assert_eq!(reduced.text, subckt.text);
+
+    // RESET_B is held by its source, so it is not renamed inside the cell
+    assert!(reduced.plan.tied.is_empty());
 }

@@ -470,9 +470,9 @@ impl Reducer {
             ..Plan::default()
         };
 
-        // Held nets
+        // Held nets; a held input port is already a rail through its source
         for net in 0..graph.nets.len() {
-            if graph.in_chain(net) || switching[net] {
+            if graph.in_chain(net) || switching[net] || graph.is_port(net) {
                 continue;
             }
             if let Some(level) = activity.held(net) {
@@ -619,9 +619,22 @@ impl Reducer {
         }
     }
 
-    /// Writes the plan as a subcircuit with the cell's name and ports.
+    /// Writes the plan as a subcircuit with the cell's name and ports. A
+    /// plan that changes nothing writes the cell as read, so that the deck
+    /// and its full twin are one deck.
     fn write(&self, plan: Plan) -> Result<Reduced> {
         let graph = &self.graph;
+        if plan.devices_kept == plan.devices_full
+            && plan.tied.is_empty()
+            && plan.parked.is_empty()
+            && plan.loads.is_empty()
+        {
+            return Ok(Reduced {
+                plan,
+                cut: Vec::new(),
+                text: self.subckt.text.clone(),
+            });
+        }
         let mut renamed: BTreeMap<&str, &str> = BTreeMap::new();
         for (net, level) in plan.tied.iter().chain(&plan.parked) {
             renamed.insert(net.as_str(), self.rail(*level));
