@@ -1244,6 +1244,21 @@ impl<'a> SearchDeck<'a> {
 // Entry point
 // ---------------------------------------------------------------------------
 
+/// Every side state of every constraint table of `arcs`, with its index
+/// among the table's side states. Delay arcs are passed over.
+fn side_states(arcs: &[Arc]) -> impl Iterator<Item = (&Arc, Edge, usize, &Vector)> {
+    arcs.iter()
+        .filter(|arc| !arc.timing_type.is_delay())
+        .flat_map(|arc| {
+            arc.tables.iter().flat_map(move |(edge, vectors)| {
+                vectors
+                    .iter()
+                    .enumerate()
+                    .map(move |(index, vector)| (arc, *edge, index, vector))
+            })
+        })
+}
+
 /// One search for each constraint table of `arcs`. Delay arcs are passed
 /// over.
 pub fn searches(
@@ -1253,17 +1268,11 @@ pub fn searches(
     header: &Header,
     spec: &Spec,
 ) -> Result<Vec<Search>> {
-    let mut searches = Vec::new();
-    for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
-        for (edge, vectors) in &arc.tables {
-            for vector in vectors {
-                searches.push(Search::new(
-                    sequential, arc, *edge, vector, bench, header, spec,
-                )?);
-            }
-        }
-    }
-    Ok(searches)
+    side_states(arcs)
+        .map(|(arc, edge, _, vector)| {
+            Search::new(sequential, arc, edge, vector, bench, header, spec)
+        })
+        .collect()
 }
 
 /// Label of one side state's table, as reports and twins give it.
@@ -1345,17 +1354,15 @@ pub fn point_values(
 ) -> Result<Vec<(String, f64)>> {
     let slews = spec.grid.constraint_slew.len();
     let mut searches = Vec::new();
-    for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
-        for (edge, vectors) in &arc.tables {
-            let states = if every_state { vectors.len() } else { 1 };
-            for vector in vectors.iter().take(states) {
-                let deck = SearchDeck::new(sequential, arc, *edge, vector, bench, header, spec)?;
-                let points = deck.points(&spec.grid.constraint_slew)?;
-                let index = twin_point(slews, deck.check != Check::PulseWidth);
-                let point = points.get(index).context("no twin point")?.clone();
-                searches.push(Search::over(&deck, arc, vec![point])?);
-            }
+    for (arc, edge, index, vector) in side_states(arcs) {
+        if index > 0 && !every_state {
+            continue;
         }
+        let deck = SearchDeck::new(sequential, arc, edge, vector, bench, header, spec)?;
+        let points = deck.points(&spec.grid.constraint_slew)?;
+        let at = twin_point(slews, deck.check != Check::PulseWidth);
+        let point = points.get(at).context("no twin point")?.clone();
+        searches.push(Search::over(&deck, arc, vec![point])?);
     }
     let results = pool.run(searches.iter().map(|search| search.job.clone()).collect());
     let mut found = Vec::new();
@@ -1377,17 +1384,11 @@ pub fn search_decks<'a>(
     header: &'a Header,
     spec: &Spec,
 ) -> Result<Vec<SearchDeck<'a>>> {
-    let mut decks = Vec::new();
-    for arc in arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
-        for (edge, vectors) in &arc.tables {
-            for vector in vectors {
-                decks.push(SearchDeck::new(
-                    sequential, arc, *edge, vector, bench, header, spec,
-                )?);
-            }
-        }
-    }
-    Ok(decks)
+    side_states(arcs)
+        .map(|(arc, edge, _, vector)| {
+            SearchDeck::new(sequential, arc, edge, vector, bench, header, spec)
+        })
+        .collect()
 }
 
 /// Merges the searches of one table's side states: at each point the largest
