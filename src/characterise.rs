@@ -1032,7 +1032,7 @@ impl CellAtCorner<'_> {
             let full = constraint::point_values(
                 &cell.sequential,
                 &cell.arcs,
-                &self.bench.full(),
+                &self.bench,
                 pool,
                 self.header,
                 self.spec,

@@ -1340,9 +1340,11 @@ pub fn twin_point(slews: usize, two_pins: bool) -> usize {
     }
 }
 
-/// Runs each search at its twin point alone, on the bench as given, and
-/// returns each side state's label and value in ns: every side state, or
-/// the first of each table.
+/// Full-cell twin of each search of the reduced `bench` at its twin point:
+/// every side state, or the first of each table. Returns each side state's
+/// label and value in ns. Where the reduction changes nothing, the twin is
+/// the whole table's deck, which is the reduced deck itself and is answered
+/// from the shared cache; elsewhere the twin point is searched alone.
 pub fn point_values(
     sequential: &Sequential,
     arcs: &[Arc],
@@ -1353,24 +1355,39 @@ pub fn point_values(
     every_state: bool,
 ) -> Result<Vec<(String, f64)>> {
     let slews = spec.grid.constraint_slew.len();
+    let full = bench.full();
     let mut searches = Vec::new();
     for (arc, edge, index, vector) in side_states(arcs) {
         if index > 0 && !every_state {
             continue;
         }
-        let deck = SearchDeck::new(sequential, arc, edge, vector, bench, header, spec)?;
+        let reduced = SearchDeck::new(sequential, arc, edge, vector, bench, header, spec)?;
+        let deck = SearchDeck::new(sequential, arc, edge, vector, &full, header, spec)?;
         let points = deck.points(&spec.grid.constraint_slew)?;
         let at = twin_point(slews, deck.check != Check::PulseWidth);
         let point = points.get(at).context("no twin point")?.clone();
-        searches.push(Search::over(&deck, arc, vec![point])?);
+        let whole = reduced.job(&points)?;
+        if whole.twin.as_deref() == Some(whole.deck.as_str()) {
+            searches.push((Search::over(&deck, arc, points)?, at));
+        } else {
+            searches.push((Search::over(&deck, arc, vec![point])?, 0));
+        }
     }
-    let results = pool.run(searches.iter().map(|search| search.job.clone()).collect());
+    let results = pool.run(
+        searches
+            .iter()
+            .map(|(search, _)| search.job.clone())
+            .collect(),
+    );
     let mut found = Vec::new();
-    for (search, result) in searches.iter().zip(results) {
+    for ((search, at), result) in searches.iter().zip(results) {
         let table = result
             .and_then(|values| search.read(&values))
             .with_context(|| search.label())?;
-        let answer = table.answers.first().context("no answer")?;
+        let answer = table
+            .answers
+            .get(*at)
+            .context("no answer at the twin point")?;
         found.push((search.label(), answer.value * 1e9));
     }
     Ok(found)
