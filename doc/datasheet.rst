@@ -259,11 +259,12 @@ twin (``.full.sp``), and the run report lists each deck's transistor count.
 cuts. Each characterisation also runs a fixed set of decks on the full cell:
 every proof, the smallest slew with the smallest load of every delay and slew
 table (every side state, the worst compared with the written value), the
-middle slews of every constraint search and every pin capacitance. A proof
+middle slews of the first side state of every constraint table and every pin
+capacitance. A proof
 must agree, and a delay or slew must lie within 5% or 2 ps of its full twin,
 whichever is larger, or the characterisation fails. Constraint and
 capacitance differences are reported. The release targets run the twin of
-every table point.
+every table point and of every constraint side state.
 
 8. Measured figures
 ===================

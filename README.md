@@ -96,3 +96,11 @@ The off-grid gate prints the worst error of each table type. The figures below a
 `make release-extracted-tt JOBS=3` does the same on sunode's own extraction of the six cells (`specs/hd_seq_extracted.toml`). Its run report is `reports/hd_seq_extracted_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_extracted_signoff.md`: SIGNOFF OPEN, every arc of the six cells passing, only the four other corners open, and a kit median error of 5.1% (limit 10%). The characterisation took 2,134 s on three workers.
 
 `make release-qcrit JOBS=3` writes the critical-charge reports of the six cells, on the kit netlists under `reports/qcrit/` and on sunode's extraction under `reports/qcrit/extracted/`. Every found charge passed its full-netlist check at 0.95 Q and 1.05 Q and its injected-charge check.
+
+## 5. Reduction
+
+Every proof, table sweep, constraint and pulse-width search and pin-capacitance deck runs on a copy of the cell reduced to what that deck measures: the cone of DCCCs back from the measured output, nets that never switch in the deck's stimulus tied to their rail, and `reduce.depth` levels of DCCCs kept beyond the cut (both specifications use depth 1). The rules are given in `doc/datasheet.rst`, section 7, and `sunode arcs CELL --reduce` prints what each deck keeps. The reduced and full deck of each measurement are written under `build/SPEC/decks/`, so that either can be run by hand with `ngspice -b`.
+
+Each characterisation runs a fixed set of full-deck twins: every proof, the smallest slew with the smallest load of every delay and slew table, the middle slews of the first side state of every constraint table and every pin capacitance. A reduced delay or slew more than 5% or 2 ps from its twin, whichever is larger, or a proof that disagrees, fails the characterisation and so CI. Constraint and capacitance differences are reported in the run report. A deck whose reduction changes nothing is written as the cell was read, so that its twin is the same deck and comes from the simulation cache.
+
+STUDY_PLACEHOLDER
