@@ -64,6 +64,74 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin     | rise (fF) | fall (fF) |
 |---------|-----------|-----------|
-| CLK     |     2.071 |     2.071 |
-| D       |     2.162 |     2.152 |
-| RESET_B |     3.758 |     3.742 |
+| CLK     |     2.073 |     2.059 |
+| D       |     2.152 |     2.152 |
+| RESET_B |     3.787 |     3.769 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                              | transistors | kept |
+|-----------------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__dfrtp_4_CLK_capacitance-1f1ef813                                 |          34 |    2 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall-12cf56d4                       |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_check-12cf56d4                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_pre-sweep-12cf56d4             |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_proof_0-12cf56d4               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise-12cf56d4                       |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_check-12cf56d4                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_pre-sweep-12cf56d4             |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_proof_0-12cf56d4               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_D_capacitance-87a6a63b                                   |          34 |   10 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_capacitance-0599b3d2                             |          34 |    9 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall-12cf56d4                         |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_check-12cf56d4                   |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_pre-sweep-12cf56d4               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_0-12cf56d4                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_1-12cf56d4                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_2-12cf56d4                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_3-12cf56d4                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_0-12cf56d4            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_1-12cf56d4            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_2-12cf56d4            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_3-12cf56d4            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_hold_rising_fall_of_D_against_CLK-12cf56d4               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_hold_rising_rise_of_D_against_CLK-12cf56d4               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_fall_of_CLK_against_CLK-12cf56d4         |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_fall_of_RESET_B_against_RESET_B-12cf56d4 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_rise_of_CLK_against_CLK-12cf56d4         |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_recovery_rising_rise_of_RESET_B_against_CLK-12cf56d4     |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_removal_rising_rise_of_RESET_B_against_CLK-12cf56d4      |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_setup_rising_fall_of_D_against_CLK-12cf56d4              |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_setup_rising_rise_of_D_against_CLK-12cf56d4              |          34 |   34 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                                                 | quantity    | reduced    | full       | difference        | verdict  |
+|-----------------------------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise proof 0                                                            | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall proof 0                                                            | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 0                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 1                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 2                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 3                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                           | delay       | 370.74 ps  | 370.74 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                           | slew        | 40.41 ps   | 40.41 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                           | delay       | 465.31 ps  | 465.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                           | slew        | 53.35 ps   | 53.35 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00050 pF                                             | delay       | 275.94 ps  | 275.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00050 pF                                             | slew        | 55.32 ps   | 55.32 ps   | +0.00 ps (+0.00%) | pass     |
+| setup_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)                | constraint  | 110.03 ps  | 110.03 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)                | constraint  | 228.52 ps  | 228.52 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)                 | constraint  | -67.71 ps  | -67.71 ps  | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)                 | constraint  | -126.95 ps | -126.95 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 308.92 ps  | 308.92 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 495.12 ps  | 495.12 ps  | +0.00 ps (+0.00%) | reported |
+| recovery_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point) | constraint  | -203.13 ps | -203.13 ps | +0.00 ps (-0.00%) | reported |
+| removal_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point) | constraint  | 550.13 ps  | 550.13 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width RESET_B to RESET_B fall (CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 761.72 ps  | 761.72 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__dfrtp_4 CLK rise                                                                                     | capacitance | 2.073 fF   | 2.071 fF   | +0.08%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 CLK fall                                                                                     | capacitance | 2.059 fF   | 2.071 fF   | -0.60%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 D rise                                                                                       | capacitance | 2.152 fF   | 2.162 fF   | -0.45%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 D fall                                                                                       | capacitance | 2.152 fF   | 2.152 fF   | -0.02%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B rise                                                                                 | capacitance | 3.787 fF   | 3.758 fF   | +0.76%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B fall                                                                                 | capacitance | 3.769 fF   | 3.742 fF   | +0.71%            | reported |

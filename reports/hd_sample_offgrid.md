@@ -27,10 +27,10 @@ The worst point of every table is listed below.
 | sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge       | fall_transition | 0.0878 ns, 0.01103 pF |      57.49 |        58.36 |       0.87 |      1.50 |       2.92 | yes  |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear         | cell_fall       | 1.0754 ns, 0.00050 pF |     661.88 |       674.41 |      12.53 |      1.86 |      33.72 | yes  |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear         | fall_transition | 0.4665 ns, 0.11499 pF |     149.91 |       145.37 |       4.54 |      3.12 |       7.27 | yes  |
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational       | cell_rise       | 1.0754 ns, 0.00050 pF |     251.39 |       254.87 |       3.48 |      1.36 |      12.74 | yes  |
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational       | rise_transition | 0.0381 ns, 0.00229 pF |      32.27 |        32.14 |       0.14 |      0.42 |       2.00 | yes  |
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational       | cell_fall       | 1.0754 ns, 0.00050 pF |     387.84 |       392.36 |       4.51 |      1.15 |      19.62 | yes  |
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational       | fall_transition | 0.2024 ns, 0.01503 pF |      69.50 |        69.20 |       0.30 |      0.43 |       3.46 | yes  |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational       | cell_rise       | 1.0754 ns, 0.00050 pF |     250.71 |       254.87 |       4.16 |      1.63 |      12.74 | yes  |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational       | rise_transition | 0.0381 ns, 0.00229 pF |      32.27 |        32.14 |       0.13 |      0.40 |       2.00 | yes  |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational       | cell_fall       | 0.0878 ns, 0.00586 pF |     196.14 |       199.11 |       2.97 |      1.49 |       9.96 | yes  |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational       | fall_transition | 0.2024 ns, 0.01503 pF |      69.49 |        69.20 |       0.29 |      0.42 |       3.46 | yes  |
 | sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge      | cell_rise       | 1.0754 ns, 0.00050 pF |     268.60 |       273.48 |       4.88 |      1.78 |      13.67 | yes  |
 | sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge      | rise_transition | 0.0381 ns, 0.00229 pF |      32.35 |        32.21 |       0.14 |      0.42 |       2.00 | yes  |
 | sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge      | cell_fall       | 1.0754 ns, 0.00050 pF |     219.27 |       224.06 |       4.79 |      2.14 |      11.20 | yes  |

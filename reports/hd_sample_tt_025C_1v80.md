@@ -64,9 +64,77 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin     | rise (fF) | fall (fF) |
 |---------|-----------|-----------|
-| CLK     |     1.325 |     1.326 |
-| D       |     1.090 |     1.090 |
-| RESET_B |     1.904 |     1.880 |
+| CLK     |     1.331 |     1.320 |
+| D       |     1.090 |     1.100 |
+| RESET_B |     1.886 |     1.880 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                              | transistors | kept |
+|-----------------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__dfrtp_4_CLK_capacitance-51f123c8                                 |          34 |    2 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall-36d39ab8                       |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_check-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_pre-sweep-36d39ab8             |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_proof_0-36d39ab8               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise-36d39ab8                       |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_check-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_pre-sweep-36d39ab8             |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_proof_0-36d39ab8               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_D_capacitance-128c32d5                                   |          34 |   10 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_capacitance-1a8f1a27                             |          34 |    9 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall-36d39ab8                         |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_check-36d39ab8                   |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_pre-sweep-36d39ab8               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_0-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_1-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_2-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_3-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_0-36d39ab8            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_1-36d39ab8            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_2-36d39ab8            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_3-36d39ab8            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_hold_rising_fall_of_D_against_CLK-36d39ab8               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_hold_rising_rise_of_D_against_CLK-36d39ab8               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_fall_of_CLK_against_CLK-36d39ab8         |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_fall_of_RESET_B_against_RESET_B-36d39ab8 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_rise_of_CLK_against_CLK-36d39ab8         |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_recovery_rising_rise_of_RESET_B_against_CLK-36d39ab8     |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_removal_rising_rise_of_RESET_B_against_CLK-36d39ab8      |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_setup_rising_fall_of_D_against_CLK-36d39ab8              |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_setup_rising_rise_of_D_against_CLK-36d39ab8              |          34 |   34 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                                                 | quantity    | reduced    | full       | difference        | verdict  |
+|-----------------------------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise proof 0                                                            | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall proof 0                                                            | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 0                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 1                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 2                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 3                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                           | delay       | 222.57 ps  | 222.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                           | slew        | 26.69 ps   | 26.69 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                           | delay       | 287.45 ps  | 287.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                           | slew        | 37.58 ps   | 37.58 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00050 pF                                             | delay       | 210.76 ps  | 210.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00050 pF                                             | slew        | 40.61 ps   | 40.61 ps   | +0.00 ps (+0.00%) | pass     |
+| setup_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)                | constraint  | 84.64 ps   | 84.64 ps   | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)                | constraint  | 220.05 ps  | 220.05 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)                 | constraint  | -67.71 ps  | -67.71 ps  | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)                 | constraint  | -160.81 ps | -160.81 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 173.50 ps  | 173.50 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 351.24 ps  | 351.24 ps  | +0.00 ps (+0.00%) | reported |
+| recovery_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point) | constraint  | -25.39 ps  | -25.39 ps  | +0.00 ps (-0.00%) | reported |
+| removal_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point) | constraint  | 414.71 ps  | 414.71 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width RESET_B to RESET_B fall (CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 677.08 ps  | 677.08 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__dfrtp_4 CLK rise                                                                                     | capacitance | 1.331 fF   | 1.325 fF   | +0.43%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 CLK fall                                                                                     | capacitance | 1.320 fF   | 1.326 fF   | -0.49%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 D rise                                                                                       | capacitance | 1.090 fF   | 1.090 fF   | +0.00%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 D fall                                                                                       | capacitance | 1.100 fF   | 1.090 fF   | +0.94%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B rise                                                                                 | capacitance | 1.886 fF   | 1.904 fF   | -0.94%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B fall                                                                                 | capacitance | 1.880 fF   | 1.880 fF   | +0.00%            | reported |
 
 ## sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80
 
@@ -85,8 +153,8 @@ Each delay and slew table was checked against direct runs at interval centres; t
 
 | table                                               | slews | loads | worst delay miss                                   | worst slew miss                                    |
 |-----------------------------------------------------|-------|-------|----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise  |     7 |     7 | 3.62 ps (1.40%) at slew 1.0754 ns, load 0.00089 pF | 0.15 ps (0.46%) at slew 1.0754 ns, load 0.00229 pF |
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall  |     7 |     7 | 4.87 ps (1.21%) at slew 1.0754 ns, load 0.00229 pF | 0.30 ps (0.43%) at slew 0.2024 ns, load 0.01503 pF |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise  |     7 |     7 | 3.63 ps (1.41%) at slew 1.0754 ns, load 0.00089 pF | 0.14 ps (0.44%) at slew 1.0754 ns, load 0.00229 pF |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall  |     7 |     7 | 4.90 ps (1.22%) at slew 1.0754 ns, load 0.00229 pF | 0.30 ps (0.43%) at slew 0.2024 ns, load 0.01503 pF |
 | sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise |     7 |     7 | 4.62 ps (1.59%) at slew 1.0754 ns, load 0.00229 pF | 0.13 ps (0.40%) at slew 0.0381 ns, load 0.00229 pF |
 | sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall |     7 |     7 | 5.01 ps (2.21%) at slew 1.0754 ns, load 0.00089 pF | 0.31 ps (0.45%) at slew 0.2024 ns, load 0.01503 pF |
 
@@ -106,8 +174,62 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin  | rise (fF) | fall (fF) |
 |------|-----------|-----------|
-| D    |     1.331 |     1.331 |
-| GATE |     1.331 |     1.331 |
+| D    |     1.331 |     1.320 |
+| GATE |     1.331 |     1.320 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                        | transistors | kept |
+|-----------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__dlxtp_1_D_capacitance-0e0d8b10                             |          18 |    2 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall-6a2bd398                 |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_check-6a2bd398           |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_pre-sweep-6a2bd398       |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_proof_0-6a2bd398         |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise-6a2bd398                 |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_check-6a2bd398           |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_pre-sweep-6a2bd398       |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_proof_0-6a2bd398         |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_capacitance-99924a02                          |          18 |    2 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall-4cc042e8                |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_check-4cc042e8          |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_pre-sweep-4cc042e8      |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_proof_0-4cc042e8        |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise-4cc042e8                |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise_check-4cc042e8          |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise_pre-sweep-4cc042e8      |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise_proof_0-4cc042e8        |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_hold_falling_fall_of_D_against_GATE-4cc042e8       |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_hold_falling_rise_of_D_against_GATE-4cc042e8       |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_min_pulse_width_rise_of_GATE_against_GATE-4cc042e8 |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_setup_falling_fall_of_D_against_GATE-4cc042e8      |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_setup_falling_rise_of_D_against_GATE-4cc042e8      |          18 |   18 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                            | quantity    | reduced   | full      | difference        | verdict  |
+|--------------------------------------------------------------------------------------------------|-------------|-----------|-----------|-------------------|----------|
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise proof 0                                       | proof       | proved    | proved    | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall proof 0                                       | proof       | proved    | proved    | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise proof 0                                      | proof       | proved    | proved    | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall proof 0                                      | proof       | proved    | proved    | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00050 pF                      | delay       | 210.20 ps | 211.09 ps | -0.89 ps (-0.42%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00050 pF                      | slew        | 14.90 ps  | 14.90 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00050 pF                      | delay       | 137.66 ps | 139.36 ps | -1.70 ps (-1.22%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00050 pF                      | slew        | 10.47 ps  | 10.49 ps  | -0.02 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00050 pF                     | delay       | 186.22 ps | 186.22 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00050 pF                     | slew        | 14.91 ps  | 14.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00050 pF                     | delay       | 146.62 ps | 146.62 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00050 pF                     | slew        | 10.76 ps  | 10.76 ps  | +0.00 ps (+0.00%) | pass     |
+| setup_falling GATE to D rise (D=0 GATE=1, GATE fall, D rise, Q 0 to 1, after 4 preamble vectors) | constraint  | 110.03 ps | 110.03 ps | +0.00 ps (+0.00%) | reported |
+| setup_falling GATE to D fall (D=1 GATE=1, GATE fall, D fall, Q 1 to 0, after 4 preamble vectors) | constraint  | 25.39 ps  | 25.39 ps  | +0.00 ps (+0.00%) | reported |
+| hold_falling GATE to D rise (D=0 GATE=1, GATE fall, D rise, Q stays 0, after 4 preamble vectors) | constraint  | -84.64 ps | -84.64 ps | +0.00 ps (-0.00%) | reported |
+| hold_falling GATE to D fall (D=1 GATE=1, GATE fall, D fall, Q stays 1, after 4 preamble vectors) | constraint  | -16.93 ps | -16.93 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width GATE to GATE rise (D=1 GATE=0, GATE rise, Q 0 to 1, after 4 preamble vectors)    | constraint  | 165.04 ps | 165.04 ps | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__dlxtp_1 D rise                                                                  | capacitance | 1.331 fF  | 1.331 fF  | -0.00%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 D fall                                                                  | capacitance | 1.320 fF  | 1.331 fF  | -0.86%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 GATE rise                                                               | capacitance | 1.331 fF  | 1.331 fF  | +0.00%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 GATE fall                                                               | capacitance | 1.320 fF  | 1.331 fF  | -0.86%            | reported |
 
 ## sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80
 
@@ -152,5 +274,51 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin  | rise (fF) | fall (fF) |
 |------|-----------|-----------|
-| CLK  |     2.659 |     2.615 |
-| GATE |     1.285 |     1.271 |
+| CLK  |     2.614 |     2.646 |
+| GATE |     1.285 |     1.259 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                           | transistors | kept |
+|--------------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__dlclkp_1_CLK_capacitance-75e45e04                             |          20 |    6 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall-d0e1d682              |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_check-d0e1d682        |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_pre-sweep-d0e1d682    |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_proof_0-d0e1d682      |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_proof_1-d0e1d682      |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_side_state_0-d0e1d682 |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_side_state_1-d0e1d682 |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise-d0e1d682              |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_check-d0e1d682        |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_pre-sweep-d0e1d682    |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_proof_0-d0e1d682      |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_GATE_capacitance-417e9c12                            |          20 |    8 |
+| sky130_fd_sc_hd__dlclkp_1_hold_rising_fall_of_GATE_against_CLK-d0e1d682        |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_hold_rising_rise_of_GATE_against_CLK-d0e1d682        |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_min_pulse_width_fall_of_CLK_against_CLK-d0e1d682     |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_min_pulse_width_rise_of_CLK_against_CLK-d0e1d682     |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_setup_rising_fall_of_GATE_against_CLK-d0e1d682       |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_setup_rising_rise_of_GATE_against_CLK-d0e1d682       |          20 |   20 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                                    | quantity    | reduced    | full       | difference        | verdict  |
+|----------------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise proof 0                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall proof 0                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall proof 1                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00050 pF                        | delay       | 61.72 ps   | 61.72 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00050 pF                        | slew        | 16.49 ps   | 16.49 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00050 pF                        | delay       | 65.29 ps   | 65.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00050 pF                        | slew        | 11.71 ps   | 11.71 ps   | +0.00 ps (+0.00%) | pass     |
+| setup_rising CLK to GATE rise (CLK=0 GATE=0, CLK rise, GATE rise, GCLK 0 to 1, after 1 preamble vector)  | constraint  | 169.27 ps  | 169.27 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to GATE fall (CLK=0 GATE=1, CLK rise, GATE fall, GCLK stays 0, after 1 preamble vector) | constraint  | 220.05 ps  | 220.05 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to GATE rise (CLK=0 GATE=0, CLK rise, GATE rise, GCLK stays 0, after 1 preamble vector)  | constraint  | -93.10 ps  | -93.10 ps  | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to GATE fall (CLK=0 GATE=1, CLK rise, GATE fall, GCLK 0 to 1, after 1 preamble vector)   | constraint  | -186.20 ps | -186.20 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 GATE=1, CLK rise, GCLK 0 to 1, after 1 preamble vector)           | constraint  | 139.65 ps  | 139.65 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors)          | constraint  | 342.77 ps  | 342.77 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__dlclkp_1 CLK rise                                                                       | capacitance | 2.614 fF   | 2.659 fF   | -1.69%            | reported |
+| sky130_fd_sc_hd__dlclkp_1 CLK fall                                                                       | capacitance | 2.646 fF   | 2.615 fF   | +1.22%            | reported |
+| sky130_fd_sc_hd__dlclkp_1 GATE rise                                                                      | capacitance | 1.285 fF   | 1.285 fF   | -0.00%            | reported |
+| sky130_fd_sc_hd__dlclkp_1 GATE fall                                                                      | capacitance | 1.259 fF   | 1.271 fF   | -0.90%            | reported |
