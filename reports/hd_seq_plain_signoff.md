@@ -7,7 +7,7 @@ The verdict is OPEN. The figures of the run are given below.
 | Figure | Value |
 |--------|-------|
 | kit_median_error_tt_025C_1v80_constraints_pct | 32.96 |
-| kit_median_error_tt_025C_1v80_plain_pct | 20.21 |
+| kit_median_error_tt_025C_1v80_plain_pct | 20.12 |
 
 Each check's status and its items that did not pass are listed below.
 

@@ -17,14 +17,14 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 
 The load index runs over 7 points from 0.0005 pF to 0.5671 pF.
 
-A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the slowest delay with its slew.
+A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.
 
-| table                                                         | side state                                                                                                   |
-|---------------------------------------------------------------|--------------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall              | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors of 4 (315.1 ps at 0.122 ns, 0.0168 pF) |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 0 | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slowest at 12 of 49 points            |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 2 | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slowest at 18 of 49 points            |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 3 | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slowest at 3 of 49 points             |
+| table                                                         | side state                                                                                                             |
+|---------------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------|
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall              | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors of 4 (315.1 ps at 0.122 ns, 0.0168 pF)           |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 0 | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 12 of 49 points |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 2 | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 18 of 49 points |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 3 | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 18 of 49 points |
 
 Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
 
@@ -64,9 +64,372 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin     | rise (fF) | fall (fF) |
 |---------|-----------|-----------|
-| CLK     |     1.325 |     1.326 |
-| D       |     1.090 |     1.090 |
-| RESET_B |     1.904 |     1.880 |
+| CLK     |     1.331 |     1.320 |
+| D       |     1.090 |     1.100 |
+| RESET_B |     1.886 |     1.880 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                              | transistors | kept |
+|-----------------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__dfrtp_4_CLK_capacitance-51f123c8                                 |          34 |    2 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall-36d39ab8                       |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_check-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_pre-sweep-36d39ab8             |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_proof_0-36d39ab8               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise-36d39ab8                       |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_check-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_pre-sweep-36d39ab8             |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_proof_0-36d39ab8               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_D_capacitance-128c32d5                                   |          34 |   10 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_capacitance-1a8f1a27                             |          34 |    9 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall-36d39ab8                         |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_check-36d39ab8                   |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_pre-sweep-36d39ab8               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_0-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_1-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_2-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_3-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_0-36d39ab8            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_1-36d39ab8            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_2-36d39ab8            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_3-36d39ab8            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_hold_rising_fall_of_D_against_CLK-36d39ab8               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_hold_rising_rise_of_D_against_CLK-36d39ab8               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_fall_of_CLK_against_CLK-36d39ab8         |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_fall_of_RESET_B_against_RESET_B-36d39ab8 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_rise_of_CLK_against_CLK-36d39ab8         |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_recovery_rising_rise_of_RESET_B_against_CLK-36d39ab8     |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_removal_rising_rise_of_RESET_B_against_CLK-36d39ab8      |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_setup_rising_fall_of_D_against_CLK-36d39ab8              |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_setup_rising_rise_of_D_against_CLK-36d39ab8              |          34 |   34 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                                                 | quantity    | reduced    | full       | difference        | verdict  |
+|-----------------------------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise proof 0                                                            | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall proof 0                                                            | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 0                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 1                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 2                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 3                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                           | delay       | 222.57 ps  | 222.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                           | slew        | 26.69 ps   | 26.69 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00161 pF                                           | delay       | 228.65 ps  | 228.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00161 pF                                           | slew        | 30.84 ps   | 30.84 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00521 pF                                           | delay       | 243.63 ps  | 243.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00521 pF                                           | slew        | 41.83 ps   | 41.83 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.01684 pF                                           | delay       | 276.75 ps  | 276.75 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.01684 pF                                           | slew        | 71.22 ps   | 71.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.05438 pF                                           | delay       | 355.33 ps  | 355.33 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.05438 pF                                           | slew        | 162.61 ps  | 162.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.17560 pF                                           | delay       | 581.63 ps  | 581.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.17560 pF                                           | slew        | 474.27 ps  | 474.27 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.56707 pF                                           | delay       | 1302.89 ps | 1302.89 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.56707 pF                                           | slew        | 1500.50 ps | 1500.50 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                                           | delay       | 227.20 ps  | 227.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                                           | slew        | 26.60 ps   | 26.60 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.00161 pF                                           | delay       | 233.30 ps  | 233.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.00161 pF                                           | slew        | 30.85 ps   | 30.85 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.00521 pF                                           | delay       | 248.27 ps  | 248.27 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.00521 pF                                           | slew        | 41.84 ps   | 41.84 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.01684 pF                                           | delay       | 281.39 ps  | 281.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.01684 pF                                           | slew        | 71.23 ps   | 71.23 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.05438 pF                                           | delay       | 359.96 ps  | 359.96 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.05438 pF                                           | slew        | 162.61 ps  | 162.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.17560 pF                                           | delay       | 586.25 ps  | 586.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.17560 pF                                           | slew        | 474.25 ps  | 474.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.56707 pF                                           | delay       | 1307.55 ps | 1307.55 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.56707 pF                                           | slew        | 1500.09 ps | 1500.09 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                                           | delay       | 237.80 ps  | 237.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                                           | slew        | 26.70 ps   | 26.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.00161 pF                                           | delay       | 243.91 ps  | 243.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.00161 pF                                           | slew        | 30.84 ps   | 30.84 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.00521 pF                                           | delay       | 258.89 ps  | 258.89 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.00521 pF                                           | slew        | 41.84 ps   | 41.84 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.01684 pF                                           | delay       | 292.01 ps  | 292.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.01684 pF                                           | slew        | 71.23 ps   | 71.23 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.05438 pF                                           | delay       | 370.58 ps  | 370.58 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.05438 pF                                           | slew        | 162.60 ps  | 162.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.17560 pF                                           | delay       | 596.88 ps  | 596.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.17560 pF                                           | slew        | 474.26 ps  | 474.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.56707 pF                                           | delay       | 1318.16 ps | 1318.16 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.56707 pF                                           | slew        | 1500.08 ps | 1500.08 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                                           | delay       | 258.30 ps  | 258.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                                           | slew        | 26.70 ps   | 26.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.00161 pF                                           | delay       | 264.39 ps  | 264.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.00161 pF                                           | slew        | 30.85 ps   | 30.85 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.00521 pF                                           | delay       | 279.37 ps  | 279.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.00521 pF                                           | slew        | 41.84 ps   | 41.84 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.01684 pF                                           | delay       | 312.49 ps  | 312.49 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.01684 pF                                           | slew        | 71.23 ps   | 71.23 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.05438 pF                                           | delay       | 391.06 ps  | 391.06 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.05438 pF                                           | slew        | 162.63 ps  | 162.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.17560 pF                                           | delay       | 617.36 ps  | 617.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.17560 pF                                           | slew        | 474.24 ps  | 474.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.56707 pF                                           | delay       | 1338.66 ps | 1338.66 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.56707 pF                                           | slew        | 1500.01 ps | 1500.01 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                                           | delay       | 286.50 ps  | 286.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                                           | slew        | 26.70 ps   | 26.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.00161 pF                                           | delay       | 292.60 ps  | 292.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.00161 pF                                           | slew        | 30.86 ps   | 30.86 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.00521 pF                                           | delay       | 307.58 ps  | 307.58 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.00521 pF                                           | slew        | 41.84 ps   | 41.84 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.01684 pF                                           | delay       | 340.71 ps  | 340.71 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.01684 pF                                           | slew        | 71.22 ps   | 71.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.05438 pF                                           | delay       | 419.28 ps  | 419.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.05438 pF                                           | slew        | 162.63 ps  | 162.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.17560 pF                                           | delay       | 645.60 ps  | 645.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.17560 pF                                           | slew        | 474.27 ps  | 474.27 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.56707 pF                                           | delay       | 1366.81 ps | 1366.81 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.56707 pF                                           | slew        | 1500.40 ps | 1500.40 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                                           | delay       | 319.10 ps  | 319.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                                           | slew        | 26.70 ps   | 26.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.00161 pF                                           | delay       | 325.03 ps  | 325.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.00161 pF                                           | slew        | 30.85 ps   | 30.85 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.00521 pF                                           | delay       | 340.01 ps  | 340.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.00521 pF                                           | slew        | 41.85 ps   | 41.85 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.01684 pF                                           | delay       | 373.15 ps  | 373.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.01684 pF                                           | slew        | 71.24 ps   | 71.24 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.05438 pF                                           | delay       | 451.74 ps  | 451.74 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.05438 pF                                           | slew        | 162.58 ps  | 162.58 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.17560 pF                                           | delay       | 678.07 ps  | 678.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.17560 pF                                           | slew        | 474.27 ps  | 474.27 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.56707 pF                                           | delay       | 1399.49 ps | 1399.49 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.56707 pF                                           | slew        | 1500.27 ps | 1500.27 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                                           | delay       | 340.90 ps  | 340.90 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                                           | slew        | 26.70 ps   | 26.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.00161 pF                                           | delay       | 346.62 ps  | 346.62 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.00161 pF                                           | slew        | 30.89 ps   | 30.89 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.00521 pF                                           | delay       | 361.61 ps  | 361.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.00521 pF                                           | slew        | 41.88 ps   | 41.88 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.01684 pF                                           | delay       | 394.75 ps  | 394.75 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.01684 pF                                           | slew        | 71.25 ps   | 71.25 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.05438 pF                                           | delay       | 473.34 ps  | 473.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.05438 pF                                           | slew        | 162.64 ps  | 162.64 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.17560 pF                                           | delay       | 699.71 ps  | 699.71 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.17560 pF                                           | slew        | 474.24 ps  | 474.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.56707 pF                                           | delay       | 1421.16 ps | 1421.16 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.56707 pF                                           | slew        | 1500.34 ps | 1500.34 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                           | delay       | 287.45 ps  | 287.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                           | slew        | 37.58 ps   | 37.58 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00161 pF                                           | delay       | 293.63 ps  | 293.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00161 pF                                           | slew        | 40.83 ps   | 40.83 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00521 pF                                           | delay       | 308.63 ps  | 308.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00521 pF                                           | slew        | 48.92 ps   | 48.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.01684 pF                                           | delay       | 339.00 ps  | 339.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.01684 pF                                           | slew        | 66.04 ps   | 66.04 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.05438 pF                                           | delay       | 396.12 ps  | 396.12 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.05438 pF                                           | slew        | 105.79 ps  | 105.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.17560 pF                                           | delay       | 515.97 ps  | 515.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.17560 pF                                           | slew        | 221.75 ps  | 221.75 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.56707 pF                                           | delay       | 837.28 ps  | 837.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.56707 pF                                           | slew        | 617.93 ps  | 617.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                                           | delay       | 292.07 ps  | 292.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                                           | slew        | 37.62 ps   | 37.62 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.00161 pF                                           | delay       | 298.24 ps  | 298.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.00161 pF                                           | slew        | 40.82 ps   | 40.82 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.00521 pF                                           | delay       | 313.25 ps  | 313.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.00521 pF                                           | slew        | 48.93 ps   | 48.93 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.01684 pF                                           | delay       | 343.61 ps  | 343.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.01684 pF                                           | slew        | 66.04 ps   | 66.04 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.05438 pF                                           | delay       | 400.73 ps  | 400.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.05438 pF                                           | slew        | 105.79 ps  | 105.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.17560 pF                                           | delay       | 520.58 ps  | 520.58 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.17560 pF                                           | slew        | 221.77 ps  | 221.77 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.56707 pF                                           | delay       | 841.89 ps  | 841.89 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.56707 pF                                           | slew        | 617.93 ps  | 617.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                                           | delay       | 302.83 ps  | 302.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                                           | slew        | 37.60 ps   | 37.60 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.00161 pF                                           | delay       | 309.00 ps  | 309.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.00161 pF                                           | slew        | 40.83 ps   | 40.83 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.00521 pF                                           | delay       | 324.01 ps  | 324.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.00521 pF                                           | slew        | 48.92 ps   | 48.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.01684 pF                                           | delay       | 354.37 ps  | 354.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.01684 pF                                           | slew        | 66.04 ps   | 66.04 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.05438 pF                                           | delay       | 411.49 ps  | 411.49 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.05438 pF                                           | slew        | 105.79 ps  | 105.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.17560 pF                                           | delay       | 531.34 ps  | 531.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.17560 pF                                           | slew        | 221.75 ps  | 221.75 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.56707 pF                                           | delay       | 852.67 ps  | 852.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.56707 pF                                           | slew        | 617.94 ps  | 617.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                                           | delay       | 322.51 ps  | 322.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                                           | slew        | 37.60 ps   | 37.60 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.00161 pF                                           | delay       | 328.68 ps  | 328.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.00161 pF                                           | slew        | 40.82 ps   | 40.82 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.00521 pF                                           | delay       | 343.70 ps  | 343.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.00521 pF                                           | slew        | 48.92 ps   | 48.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.01684 pF                                           | delay       | 374.06 ps  | 374.06 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.01684 pF                                           | slew        | 66.06 ps   | 66.06 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.05438 pF                                           | delay       | 431.18 ps  | 431.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.05438 pF                                           | slew        | 105.80 ps  | 105.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.17560 pF                                           | delay       | 551.02 ps  | 551.02 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.17560 pF                                           | slew        | 221.77 ps  | 221.77 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.56707 pF                                           | delay       | 872.34 ps  | 872.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.56707 pF                                           | slew        | 617.94 ps  | 617.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                                           | delay       | 348.69 ps  | 348.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                                           | slew        | 37.62 ps   | 37.62 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.00161 pF                                           | delay       | 354.86 ps  | 354.86 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.00161 pF                                           | slew        | 40.83 ps   | 40.83 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.00521 pF                                           | delay       | 369.87 ps  | 369.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.00521 pF                                           | slew        | 48.92 ps   | 48.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.01684 pF                                           | delay       | 400.24 ps  | 400.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.01684 pF                                           | slew        | 66.07 ps   | 66.07 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.05438 pF                                           | delay       | 457.35 ps  | 457.35 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.05438 pF                                           | slew        | 105.79 ps  | 105.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.17560 pF                                           | delay       | 577.20 ps  | 577.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.17560 pF                                           | slew        | 221.76 ps  | 221.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.56707 pF                                           | delay       | 898.52 ps  | 898.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.56707 pF                                           | slew        | 617.93 ps  | 617.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                                           | delay       | 377.31 ps  | 377.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                                           | slew        | 37.62 ps   | 37.62 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.00161 pF                                           | delay       | 383.47 ps  | 383.47 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.00161 pF                                           | slew        | 40.83 ps   | 40.83 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.00521 pF                                           | delay       | 398.48 ps  | 398.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.00521 pF                                           | slew        | 48.92 ps   | 48.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.01684 pF                                           | delay       | 428.86 ps  | 428.86 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.01684 pF                                           | slew        | 66.06 ps   | 66.06 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.05438 pF                                           | delay       | 485.98 ps  | 485.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.05438 pF                                           | slew        | 105.79 ps  | 105.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.17560 pF                                           | delay       | 605.82 ps  | 605.82 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.17560 pF                                           | slew        | 221.76 ps  | 221.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.56707 pF                                           | delay       | 927.17 ps  | 927.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.56707 pF                                           | slew        | 617.91 ps  | 617.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                                           | delay       | 390.40 ps  | 390.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                                           | slew        | 37.60 ps   | 37.60 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.00161 pF                                           | delay       | 396.55 ps  | 396.55 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.00161 pF                                           | slew        | 40.83 ps   | 40.83 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.00521 pF                                           | delay       | 411.56 ps  | 411.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.00521 pF                                           | slew        | 48.94 ps   | 48.94 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.01684 pF                                           | delay       | 441.94 ps  | 441.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.01684 pF                                           | slew        | 66.07 ps   | 66.07 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.05438 pF                                           | delay       | 499.06 ps  | 499.06 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.05438 pF                                           | slew        | 105.78 ps  | 105.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.17560 pF                                           | delay       | 618.91 ps  | 618.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.17560 pF                                           | slew        | 221.78 ps  | 221.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.56707 pF                                           | delay       | 940.26 ps  | 940.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.56707 pF                                           | slew        | 617.91 ps  | 617.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00050 pF                                             | delay       | 210.76 ps  | 210.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00050 pF                                             | slew        | 40.61 ps   | 40.61 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00161 pF                                             | delay       | 217.22 ps  | 217.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00161 pF                                             | slew        | 43.96 ps   | 43.96 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00521 pF                                             | delay       | 232.85 ps  | 232.85 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00521 pF                                             | slew        | 52.15 ps   | 52.15 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.01684 pF                                             | delay       | 263.84 ps  | 263.84 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.01684 pF                                             | slew        | 69.40 ps   | 69.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.05438 pF                                             | delay       | 318.44 ps  | 318.44 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.05438 pF                                             | slew        | 96.63 ps   | 96.63 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.17560 pF                                             | delay       | 424.88 ps  | 424.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.17560 pF                                             | slew        | 202.63 ps  | 202.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.56707 pF                                             | delay       | 739.61 ps  | 739.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.56707 pF                                             | slew        | 608.01 ps  | 608.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.00050 pF                                             | delay       | 216.61 ps  | 216.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.00050 pF                                             | slew        | 40.63 ps   | 40.63 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.00161 pF                                             | delay       | 223.05 ps  | 223.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.00161 pF                                             | slew        | 44.00 ps   | 44.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.00521 pF                                             | delay       | 238.71 ps  | 238.71 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.00521 pF                                             | slew        | 52.08 ps   | 52.08 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.01684 pF                                             | delay       | 269.56 ps  | 269.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.01684 pF                                             | slew        | 69.39 ps   | 69.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.05438 pF                                             | delay       | 324.25 ps  | 324.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.05438 pF                                             | slew        | 96.63 ps   | 96.63 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.17560 pF                                             | delay       | 430.70 ps  | 430.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.17560 pF                                             | slew        | 202.63 ps  | 202.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.56707 pF                                             | delay       | 745.43 ps  | 745.43 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.56707 pF                                             | slew        | 608.01 ps  | 608.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.00050 pF                                             | delay       | 230.45 ps  | 230.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.00050 pF                                             | slew        | 40.66 ps   | 40.66 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.00161 pF                                             | delay       | 236.87 ps  | 236.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.00161 pF                                             | slew        | 44.07 ps   | 44.07 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.00521 pF                                             | delay       | 252.55 ps  | 252.55 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.00521 pF                                             | slew        | 51.90 ps   | 51.90 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.01684 pF                                             | delay       | 283.12 ps  | 283.12 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.01684 pF                                             | slew        | 69.40 ps   | 69.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.05438 pF                                             | delay       | 337.97 ps  | 337.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.05438 pF                                             | slew        | 96.63 ps   | 96.63 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.17560 pF                                             | delay       | 444.42 ps  | 444.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.17560 pF                                             | slew        | 202.63 ps  | 202.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.56707 pF                                             | delay       | 759.15 ps  | 759.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.56707 pF                                             | slew        | 608.00 ps  | 608.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.00050 pF                                             | delay       | 263.05 ps  | 263.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.00050 pF                                             | slew        | 40.83 ps   | 40.83 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.00161 pF                                             | delay       | 269.45 ps  | 269.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.00161 pF                                             | slew        | 44.35 ps   | 44.35 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.00521 pF                                             | delay       | 285.34 ps  | 285.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.00521 pF                                             | slew        | 51.39 ps   | 51.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.01684 pF                                             | delay       | 315.01 ps  | 315.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.01684 pF                                             | slew        | 69.39 ps   | 69.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.05438 pF                                             | delay       | 370.19 ps  | 370.19 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.05438 pF                                             | slew        | 96.65 ps   | 96.65 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.17560 pF                                             | delay       | 476.64 ps  | 476.64 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.17560 pF                                             | slew        | 202.63 ps  | 202.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.56707 pF                                             | delay       | 791.37 ps  | 791.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.56707 pF                                             | slew        | 608.01 ps  | 608.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.00050 pF                                             | delay       | 339.80 ps  | 339.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.00050 pF                                             | slew        | 40.50 ps   | 40.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.00161 pF                                             | delay       | 346.53 ps  | 346.53 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.00161 pF                                             | slew        | 42.73 ps   | 42.73 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.00521 pF                                             | delay       | 361.50 ps  | 361.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.00521 pF                                             | slew        | 51.36 ps   | 51.36 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.01684 pF                                             | delay       | 390.60 ps  | 390.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.01684 pF                                             | slew        | 69.39 ps   | 69.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.05438 pF                                             | delay       | 445.71 ps  | 445.71 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.05438 pF                                             | slew        | 96.70 ps   | 96.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.17560 pF                                             | delay       | 552.16 ps  | 552.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.17560 pF                                             | slew        | 202.64 ps  | 202.64 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.56707 pF                                             | delay       | 866.93 ps  | 866.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.56707 pF                                             | slew        | 608.00 ps  | 608.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.00050 pF                                             | delay       | 509.00 ps  | 509.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.00050 pF                                             | slew        | 44.01 ps   | 44.01 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.00161 pF                                             | delay       | 515.73 ps  | 515.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.00161 pF                                             | slew        | 47.24 ps   | 47.24 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.00521 pF                                             | delay       | 532.01 ps  | 532.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.00521 pF                                             | slew        | 55.18 ps   | 55.18 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.01684 pF                                             | delay       | 564.52 ps  | 564.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.01684 pF                                             | slew        | 71.90 ps   | 71.90 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.05438 pF                                             | delay       | 619.71 ps  | 619.71 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.05438 pF                                             | slew        | 97.55 ps   | 97.55 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.17560 pF                                             | delay       | 726.07 ps  | 726.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.17560 pF                                             | slew        | 202.74 ps  | 202.74 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.56707 pF                                             | delay       | 1040.84 ps | 1040.84 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.56707 pF                                             | slew        | 608.01 ps  | 608.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.00050 pF                                             | delay       | 814.75 ps  | 814.75 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.00050 pF                                             | slew        | 68.75 ps   | 68.75 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.00161 pF                                             | delay       | 823.08 ps  | 823.08 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.00161 pF                                             | slew        | 72.12 ps   | 72.12 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.00521 pF                                             | delay       | 843.82 ps  | 843.82 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.00521 pF                                             | slew        | 81.34 ps   | 81.34 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.01684 pF                                             | delay       | 886.01 ps  | 886.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.01684 pF                                             | slew        | 99.72 ps   | 99.72 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.05438 pF                                             | delay       | 949.80 ps  | 949.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.05438 pF                                             | slew        | 112.86 ps  | 112.86 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.17560 pF                                             | delay       | 1057.00 ps | 1057.00 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.17560 pF                                             | slew        | 206.57 ps  | 206.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.56707 pF                                             | delay       | 1371.06 ps | 1371.06 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.56707 pF                                             | slew        | 608.58 ps  | 608.58 ps  | +0.00 ps (+0.00%) | pass     |
+| setup_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)                | constraint  | 84.64 ps   | 84.64 ps   | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)                | constraint  | 220.05 ps  | 220.05 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)                 | constraint  | -67.71 ps  | -67.71 ps  | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)                 | constraint  | -160.81 ps | -160.81 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 173.50 ps  | 173.50 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 RESET_B=1, CLK rise, Q 1 to 0, after 4 preamble vectors)                   | constraint  | 143.88 ps  | 143.88 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 351.24 ps  | 351.24 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 RESET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors)                   | constraint  | 342.77 ps  | 342.77 ps  | +0.00 ps (+0.00%) | reported |
+| recovery_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point) | constraint  | -25.39 ps  | -25.39 ps  | +0.00 ps (-0.00%) | reported |
+| recovery_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, after 1 preamble vector)  | constraint  | -25.39 ps  | -25.39 ps  | +0.00 ps (-0.00%) | reported |
+| removal_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point) | constraint  | 414.71 ps  | 414.71 ps  | +0.00 ps (+0.00%) | reported |
+| removal_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, after 1 preamble vector)  | constraint  | 338.54 ps  | 338.54 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width RESET_B to RESET_B fall (CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 677.08 ps  | 677.08 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width RESET_B to RESET_B fall (CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 677.08 ps  | 677.08 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width RESET_B to RESET_B fall (CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 622.07 ps  | 622.07 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width RESET_B to RESET_B fall (CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 622.07 ps  | 622.07 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__dfrtp_4 CLK rise                                                                                     | capacitance | 1.331 fF   | 1.325 fF   | +0.43%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 CLK fall                                                                                     | capacitance | 1.320 fF   | 1.326 fF   | -0.49%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 D rise                                                                                       | capacitance | 1.090 fF   | 1.090 fF   | +0.00%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 D fall                                                                                       | capacitance | 1.100 fF   | 1.090 fF   | +0.94%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B rise                                                                                 | capacitance | 1.886 fF   | 1.904 fF   | -0.94%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B fall                                                                                 | capacitance | 1.880 fF   | 1.880 fF   | +0.00%            | reported |
 
 ## sky130_fd_sc_hd__sdfxtp_1 at tt_025C_1v80
 
@@ -85,25 +448,25 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 
 The load index runs over 7 points from 0.0005 pF to 0.1423 pF.
 
-A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the slowest delay with its slew.
+A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.
 
-| table                                                            | side state                                                                                                 |
-|------------------------------------------------------------------|------------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise              | CLK=0 D=1 SCD=1 SCE=1, CLK rise, Q 0 to 1, after 4 preamble vectors of 4 (266.3 ps at 0.122 ns, 0.0084 pF) |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall              | CLK=0 D=0 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors of 4 (220.5 ps at 0.122 ns, 0.0084 pF) |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise side state 0 | CLK=0 D=1 SCD=0 SCE=0, CLK rise, Q 0 to 1, after 4 preamble vectors: slowest at 9 of 49 points             |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise side state 1 | CLK=0 D=1 SCD=1 SCE=0, CLK rise, Q 0 to 1, after 4 preamble vectors: slowest at 4 of 49 points             |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise side state 2 | CLK=0 D=0 SCD=1 SCE=1, CLK rise, Q 0 to 1, after 4 preamble vectors: slowest at 2 of 49 points             |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall side state 0 | CLK=0 D=0 SCD=0 SCE=0, CLK rise, Q 1 to 0, after 4 preamble vectors: slowest at 7 of 49 points             |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall side state 1 | CLK=0 D=0 SCD=1 SCE=0, CLK rise, Q 1 to 0, after 4 preamble vectors: slowest at 1 of 49 points             |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall side state 3 | CLK=0 D=1 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors: slowest at 1 of 49 points             |
+| table                                                            | side state                                                                                                           |
+|------------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------|
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise              | CLK=0 D=1 SCD=1 SCE=1, CLK rise, Q 0 to 1, after 4 preamble vectors of 4 (266.3 ps at 0.122 ns, 0.0084 pF)           |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall              | CLK=0 D=0 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors of 4 (220.5 ps at 0.122 ns, 0.0084 pF)           |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise side state 0 | CLK=0 D=1 SCD=0 SCE=0, CLK rise, Q 0 to 1, after 4 preamble vectors: slower than the probed state at 10 of 49 points |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise side state 1 | CLK=0 D=1 SCD=1 SCE=0, CLK rise, Q 0 to 1, after 4 preamble vectors: slower than the probed state at 10 of 49 points |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise side state 2 | CLK=0 D=0 SCD=1 SCE=1, CLK rise, Q 0 to 1, after 4 preamble vectors: slower than the probed state at 9 of 49 points  |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall side state 0 | CLK=0 D=0 SCD=0 SCE=0, CLK rise, Q 1 to 0, after 4 preamble vectors: slower than the probed state at 8 of 49 points  |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall side state 1 | CLK=0 D=0 SCD=1 SCE=0, CLK rise, Q 1 to 0, after 4 preamble vectors: slower than the probed state at 7 of 49 points  |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall side state 3 | CLK=0 D=1 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors: slower than the probed state at 6 of 49 points  |
 
 Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
 
 | table                                               | slews | loads | worst delay miss                                   | worst slew miss                                    |
 |-----------------------------------------------------|-------|-------|----------------------------------------------------|----------------------------------------------------|
 | sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise |     7 |     7 | 5.51 ps (1.94%) at slew 1.0754 ns, load 0.00089 pF | 0.13 ps (0.40%) at slew 1.0754 ns, load 0.00229 pF |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall |     7 |     7 | 5.63 ps (2.20%) at slew 1.0754 ns, load 0.00089 pF | 0.31 ps (0.45%) at slew 1.0754 ns, load 0.01504 pF |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall |     7 |     7 | 5.63 ps (2.20%) at slew 1.0754 ns, load 0.00089 pF | 0.30 ps (0.44%) at slew 1.0754 ns, load 0.01504 pF |
 
 The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
 
@@ -155,8 +518,8 @@ The constraint tables, in ps, row by row, are below. A table that covers several
 | min_pulse_width CLK to CLK rise | CLK=0 D=0 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors           | 53.1 156.6 150.4                                             |
 | min_pulse_width CLK to CLK rise | CLK=0 D=1 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors           | 53.1 156.6 150.4                                             |
 | min_pulse_width CLK to CLK fall | worst                                                                         | 131.2 355.5 676.8                                            |
-| min_pulse_width CLK to CLK fall | CLK=1 D=1 SCD=0 SCE=0, CLK fall, Q 0 to 1, after 4 preamble vectors           | 99.0 355.5 676.8                                             |
-| min_pulse_width CLK to CLK fall | CLK=1 D=1 SCD=1 SCE=0, CLK fall, Q 0 to 1, after 4 preamble vectors           | 99.0 355.5 676.8                                             |
+| min_pulse_width CLK to CLK fall | CLK=1 D=1 SCD=0 SCE=0, CLK fall, Q 0 to 1, after 4 preamble vectors           | 100.0 355.5 676.8                                            |
+| min_pulse_width CLK to CLK fall | CLK=1 D=1 SCD=1 SCE=0, CLK fall, Q 0 to 1, after 4 preamble vectors           | 100.0 355.5 676.8                                            |
 | min_pulse_width CLK to CLK fall | CLK=1 D=0 SCD=1 SCE=1, CLK fall, Q 0 to 1, after 4 preamble vectors           | 100.0 355.5 676.8                                            |
 | min_pulse_width CLK to CLK fall | CLK=1 D=1 SCD=1 SCE=1, CLK fall, Q 0 to 1, after 4 preamble vectors           | 97.9 355.5 676.8                                             |
 | min_pulse_width CLK to CLK fall | CLK=1 D=0 SCD=0 SCE=0, CLK fall, Q 1 to 0, after 4 preamble vectors           | 131.2 347.0 655.3                                            |
@@ -168,10 +531,320 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin | rise (fF) | fall (fF) |
 |-----|-----------|-----------|
-| CLK |     1.331 |     1.331 |
-| D   |     1.326 |     1.331 |
-| SCD |     1.166 |     1.149 |
-| SCE |     2.133 |     2.173 |
+| CLK |     1.331 |     1.320 |
+| D   |     1.331 |     1.331 |
+| SCD |     1.177 |     1.158 |
+| SCE |     2.133 |     2.164 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                       | transistors | kept |
+|----------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__sdfxtp_1_CLK_capacitance-8978beb4                         |          32 |    2 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall-7655f14b               |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_check-7655f14b         |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_pre-sweep-ec3310e5     |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_proof_0-ec3310e5       |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_proof_1-bab3199e       |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_proof_2-7655f14b       |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_proof_3-7655f14b       |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_side_state_0-ec3310e5  |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_side_state_1-bab3199e  |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_side_state_2-7655f14b  |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_side_state_3-7655f14b  |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise-7655f14b               |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_check-7655f14b         |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_pre-sweep-ec3310e5     |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_proof_0-ec3310e5       |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_proof_1-bab3199e       |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_proof_2-7655f14b       |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_proof_3-7655f14b       |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_side_state_0-ec3310e5  |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_side_state_1-bab3199e  |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_side_state_2-7655f14b  |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_side_state_3-7655f14b  |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_D_capacitance-8386e805                           |          32 |   13 |
+| sky130_fd_sc_hd__sdfxtp_1_SCD_capacitance-89642dfb                         |          32 |    6 |
+| sky130_fd_sc_hd__sdfxtp_1_SCE_capacitance-37b44fe0                         |          32 |   16 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_fall_of_D_against_CLK-bab3199e       |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_fall_of_D_against_CLK-ec3310e5       |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_fall_of_SCD_against_CLK-7655f14b     |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_fall_of_SCE_against_CLK-7655f14b     |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_rise_of_D_against_CLK-bab3199e       |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_rise_of_D_against_CLK-ec3310e5       |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_rise_of_SCD_against_CLK-7655f14b     |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_rise_of_SCE_against_CLK-7655f14b     |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_min_pulse_width_fall_of_CLK_against_CLK-7655f14b |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_min_pulse_width_fall_of_CLK_against_CLK-bab3199e |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_min_pulse_width_fall_of_CLK_against_CLK-ec3310e5 |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_min_pulse_width_rise_of_CLK_against_CLK-7655f14b |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_min_pulse_width_rise_of_CLK_against_CLK-bab3199e |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_min_pulse_width_rise_of_CLK_against_CLK-ec3310e5 |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_fall_of_D_against_CLK-bab3199e      |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_fall_of_D_against_CLK-ec3310e5      |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_fall_of_SCD_against_CLK-7655f14b    |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_fall_of_SCE_against_CLK-7655f14b    |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_rise_of_D_against_CLK-bab3199e      |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_rise_of_D_against_CLK-ec3310e5      |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_rise_of_SCD_against_CLK-7655f14b    |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_rise_of_SCE_against_CLK-7655f14b    |          32 |   32 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                                        | quantity    | reduced    | full       | difference        | verdict  |
+|--------------------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise proof 0                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise proof 1                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise proof 2                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise proof 3                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall proof 0                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall proof 1                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall proof 2                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall proof 3                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                 | delay       | 167.93 ps  | 167.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                 | slew        | 14.71 ps   | 14.71 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00128 pF                                 | delay       | 175.16 ps  | 175.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00128 pF                                 | slew        | 22.23 ps   | 22.23 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00329 pF                                 | delay       | 191.34 ps  | 191.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00329 pF                                 | slew        | 42.22 ps   | 42.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00844 pF                                 | delay       | 230.48 ps  | 230.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00844 pF                                 | slew        | 95.56 ps   | 95.56 ps   | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.02164 pF                                 | delay       | 328.72 ps  | 328.72 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.02164 pF                                 | slew        | 233.82 ps  | 233.82 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.05549 pF                                 | delay       | 578.38 ps  | 578.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.05549 pF                                 | slew        | 589.02 ps  | 589.07 ps  | -0.05 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.14231 pF                                 | delay       | 1217.74 ps | 1217.74 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.14231 pF                                 | slew        | 1500.34 ps | 1500.34 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                                 | delay       | 172.50 ps  | 172.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                                 | slew        | 14.80 ps   | 14.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00128 pF                                 | delay       | 179.80 ps  | 179.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00128 pF                                 | slew        | 22.23 ps   | 22.23 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00329 pF                                 | delay       | 195.98 ps  | 195.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00329 pF                                 | slew        | 42.22 ps   | 42.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00844 pF                                 | delay       | 235.13 ps  | 235.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00844 pF                                 | slew        | 95.54 ps   | 95.56 ps   | -0.02 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.02164 pF                                 | delay       | 333.36 ps  | 333.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.02164 pF                                 | slew        | 233.82 ps  | 233.82 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.05549 pF                                 | delay       | 583.04 ps  | 583.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.05549 pF                                 | slew        | 589.04 ps  | 589.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.14231 pF                                 | delay       | 1222.32 ps | 1222.32 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.14231 pF                                 | slew        | 1500.32 ps | 1500.32 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                                 | delay       | 183.20 ps  | 183.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                                 | slew        | 14.70 ps   | 14.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00128 pF                                 | delay       | 190.45 ps  | 190.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00128 pF                                 | slew        | 22.23 ps   | 22.23 ps   | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00329 pF                                 | delay       | 206.63 ps  | 206.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00329 pF                                 | slew        | 42.22 ps   | 42.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00844 pF                                 | delay       | 245.79 ps  | 245.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00844 pF                                 | slew        | 95.56 ps   | 95.56 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.02164 pF                                 | delay       | 344.01 ps  | 344.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.02164 pF                                 | slew        | 233.83 ps  | 233.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.05549 pF                                 | delay       | 593.70 ps  | 593.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.05549 pF                                 | slew        | 589.05 ps  | 589.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.14231 pF                                 | delay       | 1232.97 ps | 1232.97 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.14231 pF                                 | slew        | 1500.34 ps | 1500.34 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                                 | delay       | 203.70 ps  | 203.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                                 | slew        | 14.70 ps   | 14.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00128 pF                                 | delay       | 210.95 ps  | 210.95 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00128 pF                                 | slew        | 22.23 ps   | 22.23 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00329 pF                                 | delay       | 227.13 ps  | 227.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00329 pF                                 | slew        | 42.22 ps   | 42.22 ps   | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00844 pF                                 | delay       | 266.28 ps  | 266.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00844 pF                                 | slew        | 95.56 ps   | 95.56 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.02164 pF                                 | delay       | 364.52 ps  | 364.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.02164 pF                                 | slew        | 233.82 ps  | 233.82 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.05549 pF                                 | delay       | 614.19 ps  | 614.19 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.05549 pF                                 | slew        | 589.06 ps  | 589.01 ps  | +0.05 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.14231 pF                                 | delay       | 1253.52 ps | 1253.50 ps | +0.02 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.14231 pF                                 | slew        | 1500.33 ps | 1500.28 ps | +0.05 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                                 | delay       | 232.00 ps  | 232.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                                 | slew        | 14.80 ps   | 14.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00128 pF                                 | delay       | 239.17 ps  | 239.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00128 pF                                 | slew        | 22.24 ps   | 22.24 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00329 pF                                 | delay       | 255.35 ps  | 255.35 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00329 pF                                 | slew        | 42.22 ps   | 42.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00844 pF                                 | delay       | 294.51 ps  | 294.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00844 pF                                 | slew        | 95.56 ps   | 95.56 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.02164 pF                                 | delay       | 392.76 ps  | 392.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.02164 pF                                 | slew        | 233.83 ps  | 233.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.05549 pF                                 | delay       | 642.51 ps  | 642.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.05549 pF                                 | slew        | 588.93 ps  | 588.98 ps  | -0.05 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.14231 pF                                 | delay       | 1281.82 ps | 1281.82 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.14231 pF                                 | slew        | 1500.30 ps | 1500.29 ps | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                                 | delay       | 264.40 ps  | 264.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                                 | slew        | 14.70 ps   | 14.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00128 pF                                 | delay       | 271.48 ps  | 271.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00128 pF                                 | slew        | 22.25 ps   | 22.24 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00329 pF                                 | delay       | 287.67 ps  | 287.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00329 pF                                 | slew        | 42.23 ps   | 42.23 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00844 pF                                 | delay       | 326.83 ps  | 326.83 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00844 pF                                 | slew        | 95.56 ps   | 95.56 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.02164 pF                                 | delay       | 425.09 ps  | 425.10 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.02164 pF                                 | slew        | 233.73 ps  | 233.77 ps  | -0.04 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.05549 pF                                 | delay       | 674.89 ps  | 674.89 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.05549 pF                                 | slew        | 589.00 ps  | 589.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.14231 pF                                 | delay       | 1314.23 ps | 1314.23 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.14231 pF                                 | slew        | 1500.21 ps | 1500.21 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                                 | delay       | 286.80 ps  | 286.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                                 | slew        | 14.80 ps   | 14.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00128 pF                                 | delay       | 293.67 ps  | 293.67 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00128 pF                                 | slew        | 22.28 ps   | 22.28 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00329 pF                                 | delay       | 309.86 ps  | 309.86 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00329 pF                                 | slew        | 42.25 ps   | 42.25 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00844 pF                                 | delay       | 349.01 ps  | 349.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00844 pF                                 | slew        | 95.56 ps   | 95.56 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.02164 pF                                 | delay       | 447.29 ps  | 447.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.02164 pF                                 | slew        | 233.79 ps  | 233.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.05549 pF                                 | delay       | 697.12 ps  | 697.12 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.05549 pF                                 | slew        | 589.02 ps  | 588.96 ps  | +0.06 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.14231 pF                                 | delay       | 1336.36 ps | 1336.36 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.14231 pF                                 | slew        | 1500.32 ps | 1500.31 ps | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                 | delay       | 150.24 ps  | 150.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                 | slew        | 10.79 ps   | 10.79 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00128 pF                                 | delay       | 155.53 ps  | 155.53 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00128 pF                                 | slew        | 14.37 ps   | 14.37 ps   | +0.00 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00329 pF                                 | delay       | 165.59 ps  | 165.59 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00329 pF                                 | slew        | 22.63 ps   | 22.63 ps   | +0.00 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00844 pF                                 | delay       | 185.28 ps  | 185.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00844 pF                                 | slew        | 42.92 ps   | 42.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.02164 pF                                 | delay       | 229.07 ps  | 229.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.02164 pF                                 | slew        | 96.29 ps   | 96.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.05549 pF                                 | delay       | 338.01 ps  | 338.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.05549 pF                                 | slew        | 238.16 ps  | 238.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.14231 pF                                 | delay       | 616.93 ps  | 616.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.14231 pF                                 | slew        | 604.88 ps  | 604.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                                 | delay       | 154.85 ps  | 154.85 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                                 | slew        | 10.79 ps   | 10.80 ps   | -0.01 ps (-0.09%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00128 pF                                 | delay       | 160.14 ps  | 160.14 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00128 pF                                 | slew        | 14.37 ps   | 14.37 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00329 pF                                 | delay       | 170.20 ps  | 170.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00329 pF                                 | slew        | 22.63 ps   | 22.63 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00844 pF                                 | delay       | 189.90 ps  | 189.90 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00844 pF                                 | slew        | 42.92 ps   | 42.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.02164 pF                                 | delay       | 233.69 ps  | 233.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.02164 pF                                 | slew        | 96.28 ps   | 96.29 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.05549 pF                                 | delay       | 342.62 ps  | 342.62 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.05549 pF                                 | slew        | 238.16 ps  | 238.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.14231 pF                                 | delay       | 621.55 ps  | 621.55 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.14231 pF                                 | slew        | 604.88 ps  | 604.89 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                                 | delay       | 165.61 ps  | 165.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                                 | slew        | 10.79 ps   | 10.79 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00128 pF                                 | delay       | 170.90 ps  | 170.90 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00128 pF                                 | slew        | 14.37 ps   | 14.37 ps   | +0.00 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00329 pF                                 | delay       | 180.97 ps  | 180.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00329 pF                                 | slew        | 22.63 ps   | 22.63 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00844 pF                                 | delay       | 200.66 ps  | 200.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00844 pF                                 | slew        | 42.92 ps   | 42.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.02164 pF                                 | delay       | 244.45 ps  | 244.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.02164 pF                                 | slew        | 96.29 ps   | 96.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.05549 pF                                 | delay       | 353.39 ps  | 353.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.05549 pF                                 | slew        | 238.16 ps  | 238.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.14231 pF                                 | delay       | 632.27 ps  | 632.27 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.14231 pF                                 | slew        | 604.87 ps  | 604.88 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                                 | delay       | 185.36 ps  | 185.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                                 | slew        | 10.80 ps   | 10.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00128 pF                                 | delay       | 190.65 ps  | 190.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00128 pF                                 | slew        | 14.37 ps   | 14.37 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00329 pF                                 | delay       | 200.71 ps  | 200.71 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00329 pF                                 | slew        | 22.63 ps   | 22.63 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00844 pF                                 | delay       | 220.41 ps  | 220.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00844 pF                                 | slew        | 42.92 ps   | 42.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.02164 pF                                 | delay       | 264.19 ps  | 264.19 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.02164 pF                                 | slew        | 96.29 ps   | 96.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.05549 pF                                 | delay       | 373.13 ps  | 373.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.05549 pF                                 | slew        | 238.15 ps  | 238.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.14231 pF                                 | delay       | 652.02 ps  | 652.02 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.14231 pF                                 | slew        | 604.89 ps  | 604.89 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                                 | delay       | 211.61 ps  | 211.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                                 | slew        | 10.79 ps   | 10.79 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00128 pF                                 | delay       | 216.91 ps  | 216.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00128 pF                                 | slew        | 14.37 ps   | 14.37 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00329 pF                                 | delay       | 226.97 ps  | 226.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00329 pF                                 | slew        | 22.64 ps   | 22.63 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00844 pF                                 | delay       | 246.67 ps  | 246.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00844 pF                                 | slew        | 42.92 ps   | 42.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.02164 pF                                 | delay       | 290.45 ps  | 290.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.02164 pF                                 | slew        | 96.29 ps   | 96.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.05549 pF                                 | delay       | 399.38 ps  | 399.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.05549 pF                                 | slew        | 238.16 ps  | 238.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.14231 pF                                 | delay       | 678.29 ps  | 678.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.14231 pF                                 | slew        | 604.90 ps  | 604.90 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                                 | delay       | 240.38 ps  | 240.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                                 | slew        | 10.80 ps   | 10.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00128 pF                                 | delay       | 245.67 ps  | 245.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00128 pF                                 | slew        | 14.37 ps   | 14.37 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00329 pF                                 | delay       | 255.73 ps  | 255.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00329 pF                                 | slew        | 22.64 ps   | 22.64 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00844 pF                                 | delay       | 275.43 ps  | 275.43 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00844 pF                                 | slew        | 42.92 ps   | 42.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.02164 pF                                 | delay       | 319.22 ps  | 319.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.02164 pF                                 | slew        | 96.29 ps   | 96.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.05549 pF                                 | delay       | 428.16 ps  | 428.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.05549 pF                                 | slew        | 238.16 ps  | 238.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.14231 pF                                 | delay       | 707.06 ps  | 707.06 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.14231 pF                                 | slew        | 604.88 ps  | 604.87 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                                 | delay       | 253.97 ps  | 253.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                                 | slew        | 10.80 ps   | 10.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00128 pF                                 | delay       | 259.24 ps  | 259.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00128 pF                                 | slew        | 14.38 ps   | 14.38 ps   | +0.00 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00329 pF                                 | delay       | 269.30 ps  | 269.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00329 pF                                 | slew        | 22.64 ps   | 22.64 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00844 pF                                 | delay       | 289.00 ps  | 289.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00844 pF                                 | slew        | 42.92 ps   | 42.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.02164 pF                                 | delay       | 332.79 ps  | 332.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.02164 pF                                 | slew        | 96.29 ps   | 96.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.05549 pF                                 | delay       | 441.73 ps  | 441.72 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.05549 pF                                 | slew        | 238.15 ps  | 238.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.14231 pF                                 | delay       | 720.65 ps  | 720.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.14231 pF                                 | slew        | 604.87 ps  | 604.88 ps  | -0.01 ps (-0.00%) | pass     |
+| setup_rising CLK to D rise (CLK=0 D=0 SCD=0 SCE=0, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)     | constraint  | 126.95 ps  | 126.95 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D rise (CLK=0 D=0 SCD=1 SCE=0, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)     | constraint  | 126.95 ps  | 126.95 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 SCD=0 SCE=0, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)     | constraint  | 253.91 ps  | 253.91 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 SCD=1 SCE=0, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)     | constraint  | 253.91 ps  | 253.91 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 SCD=0 SCE=0, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)      | constraint  | -110.03 ps | -110.03 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 SCD=1 SCE=0, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)      | constraint  | -110.03 ps | -110.03 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 SCD=0 SCE=0, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)      | constraint  | -194.66 ps | -194.66 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 SCD=1 SCE=0, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)      | constraint  | -194.66 ps | -194.66 ps | +0.00 ps (-0.00%) | reported |
+| setup_rising CLK to SCD rise (CLK=0 D=0 SCD=0 SCE=1, CLK rise, SCD rise, Q 0 to 1, after 4 preamble vectors) | constraint  | 160.81 ps  | 160.81 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to SCD rise (CLK=0 D=1 SCD=0 SCE=1, CLK rise, SCD rise, Q 0 to 1, after 4 preamble vectors) | constraint  | 160.81 ps  | 160.81 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to SCD fall (CLK=0 D=0 SCD=1 SCE=1, CLK rise, SCD fall, Q 1 to 0, after 4 preamble vectors) | constraint  | 296.22 ps  | 296.22 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to SCD fall (CLK=0 D=1 SCD=1 SCE=1, CLK rise, SCD fall, Q 1 to 0, after 4 preamble vectors) | constraint  | 296.22 ps  | 296.22 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to SCD rise (CLK=0 D=0 SCD=0 SCE=1, CLK rise, SCD rise, Q 1 to 0, after 4 preamble vectors)  | constraint  | -143.88 ps | -143.88 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to SCD rise (CLK=0 D=1 SCD=0 SCE=1, CLK rise, SCD rise, Q 1 to 0, after 4 preamble vectors)  | constraint  | -143.88 ps | -143.88 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to SCD fall (CLK=0 D=0 SCD=1 SCE=1, CLK rise, SCD fall, Q 0 to 1, after 4 preamble vectors)  | constraint  | -236.98 ps | -236.98 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to SCD fall (CLK=0 D=1 SCD=1 SCE=1, CLK rise, SCD fall, Q 0 to 1, after 4 preamble vectors)  | constraint  | -245.44 ps | -245.44 ps | +0.00 ps (-0.00%) | reported |
+| setup_rising CLK to SCE rise (CLK=0 D=1 SCD=0 SCE=0, CLK rise, SCE rise, Q 1 to 0, after 4 preamble vectors) | constraint  | 152.34 ps  | 152.34 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to SCE rise (CLK=0 D=0 SCD=1 SCE=0, CLK rise, SCE rise, Q 0 to 1, after 4 preamble vectors) | constraint  | 152.34 ps  | 152.34 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to SCE fall (CLK=0 D=1 SCD=0 SCE=1, CLK rise, SCE fall, Q 0 to 1, after 4 preamble vectors) | constraint  | 228.52 ps  | 228.52 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to SCE fall (CLK=0 D=0 SCD=1 SCE=1, CLK rise, SCE fall, Q 1 to 0, after 4 preamble vectors) | constraint  | 245.44 ps  | 245.44 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to SCE rise (CLK=0 D=1 SCD=0 SCE=0, CLK rise, SCE rise, Q 0 to 1, after 4 preamble vectors)  | constraint  | -101.56 ps | -101.56 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to SCE rise (CLK=0 D=0 SCD=1 SCE=0, CLK rise, SCE rise, Q 1 to 0, after 4 preamble vectors)  | constraint  | -135.42 ps | -135.42 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to SCE fall (CLK=0 D=1 SCD=0 SCE=1, CLK rise, SCE fall, Q 1 to 0, after 4 preamble vectors)  | constraint  | -211.59 ps | -211.59 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to SCE fall (CLK=0 D=0 SCD=1 SCE=1, CLK rise, SCE fall, Q 0 to 1, after 4 preamble vectors)  | constraint  | -186.20 ps | -186.20 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 SCD=0 SCE=0, CLK rise, Q 0 to 1, after 4 preamble vectors)        | constraint  | 186.20 ps  | 186.20 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 SCD=1 SCE=0, CLK rise, Q 0 to 1, after 4 preamble vectors)        | constraint  | 186.20 ps  | 186.20 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 SCD=1 SCE=1, CLK rise, Q 0 to 1, after 4 preamble vectors)        | constraint  | 186.20 ps  | 186.20 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 SCD=1 SCE=1, CLK rise, Q 0 to 1, after 4 preamble vectors)        | constraint  | 186.20 ps  | 186.20 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 SCD=0 SCE=0, CLK rise, Q 1 to 0, after 4 preamble vectors)        | constraint  | 156.58 ps  | 156.58 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 SCD=1 SCE=0, CLK rise, Q 1 to 0, after 4 preamble vectors)        | constraint  | 156.58 ps  | 156.58 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors)        | constraint  | 156.58 ps  | 156.58 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors)        | constraint  | 156.58 ps  | 156.58 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 SCD=0 SCE=0, CLK fall, Q 0 to 1, after 4 preamble vectors)        | constraint  | 355.47 ps  | 355.47 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 SCD=1 SCE=0, CLK fall, Q 0 to 1, after 4 preamble vectors)        | constraint  | 355.47 ps  | 355.47 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 SCD=1 SCE=1, CLK fall, Q 0 to 1, after 4 preamble vectors)        | constraint  | 355.47 ps  | 355.47 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 SCD=1 SCE=1, CLK fall, Q 0 to 1, after 4 preamble vectors)        | constraint  | 355.47 ps  | 355.47 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 SCD=0 SCE=0, CLK fall, Q 1 to 0, after 4 preamble vectors)        | constraint  | 347.01 ps  | 347.01 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 SCD=1 SCE=0, CLK fall, Q 1 to 0, after 4 preamble vectors)        | constraint  | 347.01 ps  | 347.01 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 SCD=0 SCE=1, CLK fall, Q 1 to 0, after 4 preamble vectors)        | constraint  | 347.01 ps  | 347.01 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 SCD=0 SCE=1, CLK fall, Q 1 to 0, after 4 preamble vectors)        | constraint  | 347.01 ps  | 347.01 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__sdfxtp_1 CLK rise                                                                           | capacitance | 1.331 fF   | 1.331 fF   | -0.00%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 CLK fall                                                                           | capacitance | 1.320 fF   | 1.331 fF   | -0.87%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 D rise                                                                             | capacitance | 1.331 fF   | 1.326 fF   | +0.36%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 D fall                                                                             | capacitance | 1.331 fF   | 1.331 fF   | +0.01%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 SCD rise                                                                           | capacitance | 1.177 fF   | 1.166 fF   | +1.00%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 SCD fall                                                                           | capacitance | 1.158 fF   | 1.149 fF   | +0.76%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 SCE rise                                                                           | capacitance | 2.133 fF   | 2.133 fF   | -0.01%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 SCE fall                                                                           | capacitance | 2.164 fF   | 2.173 fF   | -0.42%            | reported |
 
 ## sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80
 
@@ -188,8 +861,8 @@ Each delay and slew table was checked against direct runs at interval centres; t
 
 | table                                               | slews | loads | worst delay miss                                   | worst slew miss                                    |
 |-----------------------------------------------------|-------|-------|----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise |     7 |     7 | 5.79 ps (2.31%) at slew 1.0754 ns, load 0.00089 pF | 0.10 ps (0.42%) at slew 0.0165 ns, load 0.00089 pF |
-| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall |     7 |     7 | 7.90 ps (1.84%) at slew 1.0754 ns, load 0.01503 pF | 1.08 ps (1.54%) at slew 1.0754 ns, load 0.00586 pF |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise |     7 |     7 | 5.80 ps (2.32%) at slew 1.0754 ns, load 0.00089 pF | 0.10 ps (0.44%) at slew 0.0165 ns, load 0.00089 pF |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall |     7 |     7 | 7.92 ps (1.84%) at slew 1.0754 ns, load 0.01503 pF | 1.08 ps (1.55%) at slew 1.0754 ns, load 0.00586 pF |
 
 The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
 
@@ -214,17 +887,268 @@ The constraint tables, in ps, row by row, are below. A table that covers several
 | min_pulse_width CLK to CLK rise | worst                                                                  | 200.0 198.9 247.1                                            |
 | min_pulse_width CLK to CLK rise | CLK=0 D=1 DE=1, CLK rise, Q 0 to 1, after 4 preamble vectors           | 65.6 160.8 161.1                                             |
 | min_pulse_width CLK to CLK rise | CLK=0 D=0 DE=1, CLK rise, Q 1 to 0, after 4 preamble vectors           | 200.0 198.9 247.1                                            |
-| min_pulse_width CLK to CLK fall | worst                                                                  | 127.1 368.2 687.5                                            |
-| min_pulse_width CLK to CLK fall | CLK=1 D=1 DE=1, CLK fall, Q 0 to 1, after 4 preamble vectors           | 100.0 368.2 687.5                                            |
+| min_pulse_width CLK to CLK fall | worst                                                                  | 127.1 363.9 687.5                                            |
+| min_pulse_width CLK to CLK fall | CLK=1 D=1 DE=1, CLK fall, Q 0 to 1, after 4 preamble vectors           | 100.0 363.9 687.5                                            |
 | min_pulse_width CLK to CLK fall | CLK=1 D=0 DE=1, CLK fall, Q 1 to 0, after 4 preamble vectors           | 127.1 338.5 633.8                                            |
 
 Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin | rise (fF) | fall (fF) |
 |-----|-----------|-----------|
-| CLK |     1.331 |     1.331 |
+| CLK |     1.331 |     1.320 |
 | D   |     1.331 |     1.331 |
 | DE  |     2.617 |     2.603 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                       | transistors | kept |
+|----------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__edfxtp_1_CLK_capacitance-42093c9f                         |          34 |    2 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_fall-f80e9100               |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_fall_check-f80e9100         |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_fall_pre-sweep-f80e9100     |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_fall_proof_0-f80e9100       |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_rise-f80e9100               |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_rise_check-f80e9100         |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_rise_pre-sweep-f80e9100     |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_rise_proof_0-f80e9100       |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_DE_capacitance-47f51b7d                          |          34 |   16 |
+| sky130_fd_sc_hd__edfxtp_1_D_capacitance-f39ef2cf                           |          34 |   14 |
+| sky130_fd_sc_hd__edfxtp_1_hold_rising_fall_of_DE_against_CLK-59cd8171      |          34 |   34 |
+| sky130_fd_sc_hd__edfxtp_1_hold_rising_fall_of_D_against_CLK-f80e9100       |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_hold_rising_rise_of_DE_against_CLK-59cd8171      |          34 |   34 |
+| sky130_fd_sc_hd__edfxtp_1_hold_rising_rise_of_D_against_CLK-f80e9100       |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_min_pulse_width_fall_of_CLK_against_CLK-f80e9100 |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_min_pulse_width_rise_of_CLK_against_CLK-f80e9100 |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_setup_rising_fall_of_DE_against_CLK-59cd8171     |          34 |   34 |
+| sky130_fd_sc_hd__edfxtp_1_setup_rising_fall_of_D_against_CLK-f80e9100      |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_setup_rising_rise_of_DE_against_CLK-59cd8171     |          34 |   34 |
+| sky130_fd_sc_hd__edfxtp_1_setup_rising_rise_of_D_against_CLK-f80e9100      |          34 |   32 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                                | quantity    | reduced    | full       | difference        | verdict  |
+|------------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise proof 0                                          | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall proof 0                                          | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                         | delay       | 141.23 ps  | 141.23 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                         | slew        | 19.01 ps   | 18.99 ps   | +0.02 ps (+0.11%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00128 pF                         | delay       | 150.28 ps  | 150.28 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00128 pF                         | slew        | 27.23 ps   | 27.22 ps   | +0.01 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00329 pF                         | delay       | 168.88 ps  | 168.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00329 pF                         | slew        | 47.27 ps   | 47.28 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00843 pF                         | delay       | 210.17 ps  | 210.20 ps  | -0.03 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00843 pF                         | slew        | 99.59 ps   | 99.62 ps   | -0.02 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.02162 pF                         | delay       | 309.33 ps  | 309.32 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.02162 pF                         | slew        | 235.86 ps  | 235.74 ps  | +0.12 ps (+0.05%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.05545 pF                         | delay       | 559.03 ps  | 559.08 ps  | -0.05 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.05545 pF                         | slew        | 589.82 ps  | 589.73 ps  | +0.09 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.14218 pF                         | delay       | 1197.87 ps | 1197.80 ps | +0.07 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.14218 pF                         | slew        | 1500.10 ps | 1499.72 ps | +0.38 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                         | delay       | 145.80 ps  | 145.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                         | slew        | 19.00 ps   | 19.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00128 pF                         | delay       | 154.94 ps  | 154.94 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00128 pF                         | slew        | 27.23 ps   | 27.22 ps   | +0.01 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00329 pF                         | delay       | 173.54 ps  | 173.54 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00329 pF                         | slew        | 47.27 ps   | 47.29 ps   | -0.02 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00843 pF                         | delay       | 214.82 ps  | 214.86 ps  | -0.04 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00843 pF                         | slew        | 99.60 ps   | 99.62 ps   | -0.02 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.02162 pF                         | delay       | 313.98 ps  | 313.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.02162 pF                         | slew        | 235.78 ps  | 235.77 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.05545 pF                         | delay       | 563.70 ps  | 563.73 ps  | -0.03 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.05545 pF                         | slew        | 589.85 ps  | 589.77 ps  | +0.08 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.14218 pF                         | delay       | 1202.57 ps | 1202.60 ps | -0.03 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.14218 pF                         | slew        | 1499.24 ps | 1499.75 ps | -0.51 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                         | delay       | 156.70 ps  | 156.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                         | slew        | 19.10 ps   | 19.10 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00128 pF                         | delay       | 165.85 ps  | 165.84 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00128 pF                         | slew        | 27.22 ps   | 27.22 ps   | +0.00 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00329 pF                         | delay       | 184.44 ps  | 184.44 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00329 pF                         | slew        | 47.27 ps   | 47.29 ps   | -0.02 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00843 pF                         | delay       | 225.73 ps  | 225.76 ps  | -0.03 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00843 pF                         | slew        | 99.57 ps   | 99.62 ps   | -0.05 ps (-0.05%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.02162 pF                         | delay       | 324.88 ps  | 324.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.02162 pF                         | slew        | 235.86 ps  | 235.77 ps  | +0.09 ps (+0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.05545 pF                         | delay       | 574.63 ps  | 574.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.05545 pF                         | slew        | 589.78 ps  | 589.68 ps  | +0.10 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.14218 pF                         | delay       | 1213.42 ps | 1213.50 ps | -0.08 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.14218 pF                         | slew        | 1500.10 ps | 1499.82 ps | +0.28 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                         | delay       | 176.90 ps  | 176.80 ps  | +0.10 ps (+0.06%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                         | slew        | 19.00 ps   | 19.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00128 pF                         | delay       | 186.02 ps  | 186.02 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00128 pF                         | slew        | 27.23 ps   | 27.22 ps   | +0.01 ps (+0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00329 pF                         | delay       | 204.62 ps  | 204.62 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00329 pF                         | slew        | 47.27 ps   | 47.29 ps   | -0.02 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00843 pF                         | delay       | 245.91 ps  | 245.94 ps  | -0.03 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00843 pF                         | slew        | 99.58 ps   | 99.62 ps   | -0.03 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.02162 pF                         | delay       | 345.08 ps  | 345.08 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.02162 pF                         | slew        | 235.86 ps  | 235.76 ps  | +0.10 ps (+0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.05545 pF                         | delay       | 594.79 ps  | 594.83 ps  | -0.04 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.05545 pF                         | slew        | 589.84 ps  | 589.77 ps  | +0.07 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.14218 pF                         | delay       | 1233.65 ps | 1233.61 ps | +0.04 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.14218 pF                         | slew        | 1500.12 ps | 1500.09 ps | +0.03 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                         | delay       | 203.70 ps  | 203.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                         | slew        | 19.00 ps   | 19.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00128 pF                         | delay       | 212.79 ps  | 212.78 ps  | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00128 pF                         | slew        | 27.24 ps   | 27.22 ps   | +0.02 ps (+0.07%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00329 pF                         | delay       | 231.39 ps  | 231.38 ps  | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00329 pF                         | slew        | 47.27 ps   | 47.30 ps   | -0.03 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00843 pF                         | delay       | 272.69 ps  | 272.71 ps  | -0.02 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00843 pF                         | slew        | 99.57 ps   | 99.61 ps   | -0.04 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.02162 pF                         | delay       | 371.86 ps  | 371.88 ps  | -0.02 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.02162 pF                         | slew        | 235.80 ps  | 235.84 ps  | -0.04 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.05545 pF                         | delay       | 621.60 ps  | 621.61 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.05545 pF                         | slew        | 589.82 ps  | 589.54 ps  | +0.28 ps (+0.05%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.14218 pF                         | delay       | 1260.40 ps | 1260.42 ps | -0.02 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.14218 pF                         | slew        | 1500.02 ps | 1499.58 ps | +0.44 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                         | delay       | 233.10 ps  | 233.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                         | slew        | 19.00 ps   | 19.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00128 pF                         | delay       | 241.99 ps  | 241.98 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00128 pF                         | slew        | 27.24 ps   | 27.23 ps   | +0.00 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00329 pF                         | delay       | 260.61 ps  | 260.59 ps  | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00329 pF                         | slew        | 47.27 ps   | 47.30 ps   | -0.02 ps (-0.05%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00843 pF                         | delay       | 301.92 ps  | 301.95 ps  | -0.03 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00843 pF                         | slew        | 99.61 ps   | 99.64 ps   | -0.02 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.02162 pF                         | delay       | 401.16 ps  | 401.15 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.02162 pF                         | slew        | 235.75 ps  | 235.81 ps  | -0.06 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.05545 pF                         | delay       | 650.95 ps  | 650.96 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.05545 pF                         | slew        | 589.54 ps  | 589.84 ps  | -0.30 ps (-0.05%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.14218 pF                         | delay       | 1289.81 ps | 1289.77 ps | +0.04 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.14218 pF                         | slew        | 1499.66 ps | 1499.76 ps | -0.10 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                         | delay       | 247.40 ps  | 247.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                         | slew        | 19.10 ps   | 19.10 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00128 pF                         | delay       | 255.92 ps  | 255.90 ps  | +0.02 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00128 pF                         | slew        | 27.29 ps   | 27.28 ps   | +0.00 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00329 pF                         | delay       | 274.55 ps  | 274.54 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00329 pF                         | slew        | 47.32 ps   | 47.32 ps   | -0.00 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00843 pF                         | delay       | 315.89 ps  | 315.91 ps  | -0.02 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00843 pF                         | slew        | 99.63 ps   | 99.64 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.02162 pF                         | delay       | 415.18 ps  | 415.16 ps  | +0.02 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.02162 pF                         | slew        | 235.85 ps  | 235.72 ps  | +0.13 ps (+0.06%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.05545 pF                         | delay       | 665.05 ps  | 665.06 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.05545 pF                         | slew        | 589.86 ps  | 589.78 ps  | +0.08 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.14218 pF                         | delay       | 1303.89 ps | 1303.88 ps | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.14218 pF                         | slew        | 1499.74 ps | 1499.69 ps | +0.05 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                         | delay       | 216.06 ps  | 216.06 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                         | slew        | 35.19 ps   | 35.20 ps   | -0.01 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00128 pF                         | delay       | 229.15 ps  | 229.15 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00128 pF                         | slew        | 42.66 ps   | 42.64 ps   | +0.02 ps (+0.05%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00329 pF                         | delay       | 252.04 ps  | 252.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00329 pF                         | slew        | 56.28 ps   | 56.27 ps   | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00843 pF                         | delay       | 290.71 ps  | 290.71 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00843 pF                         | slew        | 81.48 ps   | 81.48 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.02162 pF                         | delay       | 355.37 ps  | 355.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.02162 pF                         | slew        | 132.29 ps  | 132.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.05545 pF                         | delay       | 478.43 ps  | 478.43 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.05545 pF                         | slew        | 260.70 ps  | 260.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.14218 pF                         | delay       | 760.78 ps  | 760.79 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.14218 pF                         | slew        | 613.66 ps  | 613.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                         | delay       | 220.41 ps  | 220.40 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                         | slew        | 35.21 ps   | 35.20 ps   | +0.01 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00128 pF                         | delay       | 233.62 ps  | 233.62 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00128 pF                         | slew        | 42.67 ps   | 42.63 ps   | +0.04 ps (+0.09%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00329 pF                         | delay       | 256.51 ps  | 256.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00329 pF                         | slew        | 56.27 ps   | 56.28 ps   | -0.01 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00843 pF                         | delay       | 295.17 ps  | 295.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00843 pF                         | slew        | 81.48 ps   | 81.48 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.02162 pF                         | delay       | 359.83 ps  | 359.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.02162 pF                         | slew        | 132.29 ps  | 132.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.05545 pF                         | delay       | 482.89 ps  | 482.89 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.05545 pF                         | slew        | 260.71 ps  | 260.71 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.14218 pF                         | delay       | 765.24 ps  | 765.27 ps  | -0.03 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.14218 pF                         | slew        | 613.66 ps  | 613.62 ps  | +0.04 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                         | delay       | 229.96 ps  | 229.94 ps  | +0.02 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                         | slew        | 35.20 ps   | 35.23 ps   | -0.03 ps (-0.09%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00128 pF                         | delay       | 243.17 ps  | 243.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00128 pF                         | slew        | 42.65 ps   | 42.66 ps   | -0.01 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00329 pF                         | delay       | 266.03 ps  | 266.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00329 pF                         | slew        | 56.27 ps   | 56.28 ps   | -0.01 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00843 pF                         | delay       | 304.67 ps  | 304.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00843 pF                         | slew        | 81.48 ps   | 81.48 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.02162 pF                         | delay       | 369.32 ps  | 369.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.02162 pF                         | slew        | 132.29 ps  | 132.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.05545 pF                         | delay       | 492.38 ps  | 492.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.05545 pF                         | slew        | 260.71 ps  | 260.70 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.14218 pF                         | delay       | 774.73 ps  | 774.77 ps  | -0.04 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.14218 pF                         | slew        | 613.66 ps  | 613.61 ps  | +0.05 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                         | delay       | 248.17 ps  | 248.18 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                         | slew        | 35.20 ps   | 35.23 ps   | -0.03 ps (-0.09%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00128 pF                         | delay       | 261.38 ps  | 261.38 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00128 pF                         | slew        | 42.65 ps   | 42.64 ps   | +0.02 ps (+0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00329 pF                         | delay       | 284.21 ps  | 284.21 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00329 pF                         | slew        | 56.28 ps   | 56.28 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00843 pF                         | delay       | 322.83 ps  | 322.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00843 pF                         | slew        | 81.48 ps   | 81.47 ps   | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.02162 pF                         | delay       | 387.47 ps  | 387.47 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.02162 pF                         | slew        | 132.29 ps  | 132.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.05545 pF                         | delay       | 510.52 ps  | 510.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.05545 pF                         | slew        | 260.70 ps  | 260.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.14218 pF                         | delay       | 792.90 ps  | 792.87 ps  | +0.03 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.14218 pF                         | slew        | 613.66 ps  | 613.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                         | delay       | 274.15 ps  | 274.13 ps  | +0.02 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                         | slew        | 35.22 ps   | 35.24 ps   | -0.02 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00128 pF                         | delay       | 287.35 ps  | 287.34 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00128 pF                         | slew        | 42.65 ps   | 42.68 ps   | -0.03 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00329 pF                         | delay       | 310.16 ps  | 310.17 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00329 pF                         | slew        | 56.30 ps   | 56.27 ps   | +0.03 ps (+0.06%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00843 pF                         | delay       | 348.77 ps  | 348.77 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00843 pF                         | slew        | 81.49 ps   | 81.50 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.02162 pF                         | delay       | 413.40 ps  | 413.39 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.02162 pF                         | slew        | 132.31 ps  | 132.30 ps  | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.05545 pF                         | delay       | 536.45 ps  | 536.44 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.05545 pF                         | slew        | 260.70 ps  | 260.71 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.14218 pF                         | delay       | 818.81 ps  | 818.81 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.14218 pF                         | slew        | 613.66 ps  | 613.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                         | delay       | 304.11 ps  | 304.11 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                         | slew        | 35.28 ps   | 35.27 ps   | +0.01 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00128 pF                         | delay       | 317.31 ps  | 317.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00128 pF                         | slew        | 42.75 ps   | 42.73 ps   | +0.02 ps (+0.05%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00329 pF                         | delay       | 340.15 ps  | 340.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00329 pF                         | slew        | 56.36 ps   | 56.34 ps   | +0.02 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00843 pF                         | delay       | 378.76 ps  | 378.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00843 pF                         | slew        | 81.59 ps   | 81.59 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.02162 pF                         | delay       | 443.42 ps  | 443.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.02162 pF                         | slew        | 132.38 ps  | 132.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.05545 pF                         | delay       | 566.50 ps  | 566.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.05545 pF                         | slew        | 260.77 ps  | 260.76 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.14218 pF                         | delay       | 848.93 ps  | 848.89 ps  | +0.04 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.14218 pF                         | slew        | 613.68 ps  | 613.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                         | delay       | 325.27 ps  | 325.26 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                         | slew        | 35.37 ps   | 35.36 ps   | +0.01 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00128 pF                         | delay       | 338.47 ps  | 338.47 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00128 pF                         | slew        | 42.81 ps   | 42.83 ps   | -0.01 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00329 pF                         | delay       | 361.30 ps  | 361.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00329 pF                         | slew        | 56.45 ps   | 56.48 ps   | -0.03 ps (-0.05%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00843 pF                         | delay       | 399.89 ps  | 399.89 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00843 pF                         | slew        | 81.70 ps   | 81.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.02162 pF                         | delay       | 464.55 ps  | 464.55 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.02162 pF                         | slew        | 132.46 ps  | 132.46 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.05545 pF                         | delay       | 587.69 ps  | 587.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.05545 pF                         | slew        | 260.82 ps  | 260.81 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.14218 pF                         | delay       | 870.10 ps  | 870.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.14218 pF                         | slew        | 613.70 ps  | 613.69 ps  | +0.01 ps (+0.00%) | pass     |
+| setup_rising CLK to D rise (CLK=0 D=0 DE=1, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)    | constraint  | 152.34 ps  | 152.34 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 DE=1, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)    | constraint  | 296.22 ps  | 296.22 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 DE=1, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)     | constraint  | -126.95 ps | -126.95 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 DE=1, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)     | constraint  | -236.98 ps | -236.98 ps | +0.00 ps (-0.00%) | reported |
+| setup_rising CLK to DE rise (CLK=0 D=0 DE=0, CLK rise, DE rise, Q 1 to 0, after 4 preamble vectors)  | constraint  | 177.73 ps  | 177.73 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to DE rise (CLK=0 D=1 DE=0, CLK rise, DE rise, Q 0 to 1, after 4 preamble vectors)  | constraint  | 152.34 ps  | 152.34 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to DE fall (CLK=0 D=0 DE=1, CLK rise, DE fall, Q stays 1, after 4 preamble vectors) | constraint  | 236.98 ps  | 236.98 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to DE fall (CLK=0 D=1 DE=1, CLK rise, DE fall, Q stays 0, after 4 preamble vectors) | constraint  | 253.91 ps  | 253.91 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to DE rise (CLK=0 D=0 DE=0, CLK rise, DE rise, Q stays 1, after 4 preamble vectors)  | constraint  | -143.88 ps | -143.88 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to DE rise (CLK=0 D=1 DE=0, CLK rise, DE rise, Q stays 0, after 4 preamble vectors)  | constraint  | -135.42 ps | -135.42 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to DE fall (CLK=0 D=0 DE=1, CLK rise, DE fall, Q 1 to 0, after 4 preamble vectors)   | constraint  | -220.05 ps | -220.05 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to DE fall (CLK=0 D=1 DE=1, CLK rise, DE fall, Q 0 to 1, after 4 preamble vectors)   | constraint  | -236.98 ps | -236.98 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 DE=1, CLK rise, Q 0 to 1, after 4 preamble vectors)       | constraint  | 160.81 ps  | 160.81 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 DE=1, CLK rise, Q 1 to 0, after 4 preamble vectors)       | constraint  | 198.89 ps  | 198.89 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 DE=1, CLK fall, Q 0 to 1, after 4 preamble vectors)       | constraint  | 363.93 ps  | 368.16 ps  | -4.23 ps (-1.15%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 DE=1, CLK fall, Q 1 to 0, after 4 preamble vectors)       | constraint  | 338.54 ps  | 338.54 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__edfxtp_1 CLK rise                                                                   | capacitance | 1.331 fF   | 1.331 fF   | -0.00%            | reported |
+| sky130_fd_sc_hd__edfxtp_1 CLK fall                                                                   | capacitance | 1.320 fF   | 1.331 fF   | -0.86%            | reported |
+| sky130_fd_sc_hd__edfxtp_1 D rise                                                                     | capacitance | 1.331 fF   | 1.331 fF   | -0.00%            | reported |
+| sky130_fd_sc_hd__edfxtp_1 D fall                                                                     | capacitance | 1.331 fF   | 1.331 fF   | +0.01%            | reported |
+| sky130_fd_sc_hd__edfxtp_1 DE rise                                                                    | capacitance | 2.617 fF   | 2.617 fF   | +0.00%            | reported |
+| sky130_fd_sc_hd__edfxtp_1 DE fall                                                                    | capacitance | 2.603 fF   | 2.603 fF   | +0.01%            | reported |
 
 ## sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80
 
@@ -243,8 +1167,8 @@ Each delay and slew table was checked against direct runs at interval centres; t
 
 | table                                               | slews | loads | worst delay miss                                   | worst slew miss                                    |
 |-----------------------------------------------------|-------|-------|----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise  |     7 |     7 | 3.62 ps (1.40%) at slew 1.0754 ns, load 0.00089 pF | 0.15 ps (0.46%) at slew 1.0754 ns, load 0.00229 pF |
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall  |     7 |     7 | 4.87 ps (1.21%) at slew 1.0754 ns, load 0.00229 pF | 0.30 ps (0.43%) at slew 0.2024 ns, load 0.01503 pF |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise  |     7 |     7 | 3.63 ps (1.41%) at slew 1.0754 ns, load 0.00089 pF | 0.14 ps (0.44%) at slew 1.0754 ns, load 0.00229 pF |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall  |     7 |     7 | 4.90 ps (1.22%) at slew 1.0754 ns, load 0.00229 pF | 0.30 ps (0.43%) at slew 0.2024 ns, load 0.01503 pF |
 | sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise |     7 |     7 | 4.62 ps (1.59%) at slew 1.0754 ns, load 0.00229 pF | 0.13 ps (0.40%) at slew 0.0381 ns, load 0.00229 pF |
 | sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall |     7 |     7 | 5.01 ps (2.21%) at slew 1.0754 ns, load 0.00089 pF | 0.31 ps (0.45%) at slew 0.2024 ns, load 0.01503 pF |
 
@@ -264,8 +1188,447 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin  | rise (fF) | fall (fF) |
 |------|-----------|-----------|
-| D    |     1.331 |     1.331 |
-| GATE |     1.331 |     1.331 |
+| D    |     1.331 |     1.320 |
+| GATE |     1.331 |     1.320 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                        | transistors | kept |
+|-----------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__dlxtp_1_D_capacitance-0e0d8b10                             |          18 |    2 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall-6a2bd398                 |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_check-6a2bd398           |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_pre-sweep-6a2bd398       |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_proof_0-6a2bd398         |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise-6a2bd398                 |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_check-6a2bd398           |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_pre-sweep-6a2bd398       |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_proof_0-6a2bd398         |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_capacitance-99924a02                          |          18 |    2 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall-4cc042e8                |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_check-4cc042e8          |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_pre-sweep-4cc042e8      |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_proof_0-4cc042e8        |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise-4cc042e8                |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise_check-4cc042e8          |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise_pre-sweep-4cc042e8      |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise_proof_0-4cc042e8        |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_hold_falling_fall_of_D_against_GATE-4cc042e8       |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_hold_falling_rise_of_D_against_GATE-4cc042e8       |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_min_pulse_width_rise_of_GATE_against_GATE-4cc042e8 |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_setup_falling_fall_of_D_against_GATE-4cc042e8      |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_setup_falling_rise_of_D_against_GATE-4cc042e8      |          18 |   18 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                            | quantity    | reduced    | full       | difference        | verdict  |
+|--------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise proof 0                                       | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall proof 0                                       | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise proof 0                                      | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall proof 0                                      | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00050 pF                      | delay       | 210.20 ps  | 211.09 ps  | -0.89 ps (-0.42%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00050 pF                      | slew        | 14.90 ps   | 14.90 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00128 pF                      | delay       | 217.37 ps  | 218.25 ps  | -0.89 ps (-0.41%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00128 pF                      | slew        | 22.29 ps   | 22.31 ps   | -0.03 ps (-0.12%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00329 pF                      | delay       | 233.50 ps  | 234.39 ps  | -0.89 ps (-0.38%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00329 pF                      | slew        | 42.22 ps   | 42.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00843 pF                      | delay       | 272.62 ps  | 273.51 ps  | -0.89 ps (-0.33%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00843 pF                      | slew        | 95.57 ps   | 95.58 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.02163 pF                      | delay       | 370.84 ps  | 371.72 ps  | -0.88 ps (-0.24%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.02163 pF                      | slew        | 233.85 ps  | 233.80 ps  | +0.05 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.05548 pF                      | delay       | 620.61 ps  | 621.49 ps  | -0.88 ps (-0.14%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.05548 pF                      | slew        | 588.83 ps  | 588.93 ps  | -0.10 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.14230 pF                      | delay       | 1259.76 ps | 1260.73 ps | -0.97 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.14230 pF                      | slew        | 1499.68 ps | 1499.22 ps | +0.46 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00050 pF                      | delay       | 214.41 ps  | 215.31 ps  | -0.90 ps (-0.42%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00050 pF                      | slew        | 14.90 ps   | 14.91 ps   | -0.01 ps (-0.07%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00128 pF                      | delay       | 221.58 ps  | 222.49 ps  | -0.91 ps (-0.41%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00128 pF                      | slew        | 22.30 ps   | 22.32 ps   | -0.02 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00329 pF                      | delay       | 237.71 ps  | 238.62 ps  | -0.90 ps (-0.38%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00329 pF                      | slew        | 42.24 ps   | 42.24 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00843 pF                      | delay       | 276.84 ps  | 277.74 ps  | -0.90 ps (-0.32%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00843 pF                      | slew        | 95.55 ps   | 95.55 ps   | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.02163 pF                      | delay       | 375.07 ps  | 375.97 ps  | -0.90 ps (-0.24%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.02163 pF                      | slew        | 233.81 ps  | 233.83 ps  | -0.02 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.05548 pF                      | delay       | 624.82 ps  | 625.72 ps  | -0.90 ps (-0.14%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.05548 pF                      | slew        | 588.92 ps  | 588.74 ps  | +0.18 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.14230 pF                      | delay       | 1264.06 ps | 1264.87 ps | -0.81 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.14230 pF                      | slew        | 1500.08 ps | 1499.74 ps | +0.34 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00050 pF                      | delay       | 223.21 ps  | 224.13 ps  | -0.92 ps (-0.41%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00050 pF                      | slew        | 14.90 ps   | 14.91 ps   | -0.01 ps (-0.07%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00128 pF                      | delay       | 230.39 ps  | 231.31 ps  | -0.92 ps (-0.40%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00128 pF                      | slew        | 22.29 ps   | 22.31 ps   | -0.02 ps (-0.09%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00329 pF                      | delay       | 246.52 ps  | 247.44 ps  | -0.92 ps (-0.37%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00329 pF                      | slew        | 42.24 ps   | 42.23 ps   | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00843 pF                      | delay       | 285.64 ps  | 286.56 ps  | -0.92 ps (-0.32%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00843 pF                      | slew        | 95.53 ps   | 95.56 ps   | -0.03 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.02163 pF                      | delay       | 383.85 ps  | 384.79 ps  | -0.94 ps (-0.25%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.02163 pF                      | slew        | 233.77 ps  | 233.83 ps  | -0.06 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.05548 pF                      | delay       | 633.60 ps  | 634.54 ps  | -0.94 ps (-0.15%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.05548 pF                      | slew        | 589.00 ps  | 589.01 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.14230 pF                      | delay       | 1272.87 ps | 1273.78 ps | -0.91 ps (-0.07%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.14230 pF                      | slew        | 1499.43 ps | 1499.22 ps | +0.21 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00050 pF                      | delay       | 235.57 ps  | 236.48 ps  | -0.91 ps (-0.38%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00050 pF                      | slew        | 14.89 ps   | 14.92 ps   | -0.03 ps (-0.20%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00128 pF                      | delay       | 242.74 ps  | 243.65 ps  | -0.91 ps (-0.37%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00128 pF                      | slew        | 22.30 ps   | 22.32 ps   | -0.01 ps (-0.07%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00329 pF                      | delay       | 258.88 ps  | 259.79 ps  | -0.91 ps (-0.35%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00329 pF                      | slew        | 42.24 ps   | 42.25 ps   | -0.01 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00843 pF                      | delay       | 298.00 ps  | 298.90 ps  | -0.90 ps (-0.30%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00843 pF                      | slew        | 95.58 ps   | 95.56 ps   | +0.02 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.02163 pF                      | delay       | 396.23 ps  | 397.13 ps  | -0.91 ps (-0.23%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.02163 pF                      | slew        | 233.77 ps  | 233.83 ps  | -0.06 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.05548 pF                      | delay       | 645.99 ps  | 646.89 ps  | -0.90 ps (-0.14%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.05548 pF                      | slew        | 588.91 ps  | 588.78 ps  | +0.13 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.14230 pF                      | delay       | 1285.18 ps | 1286.06 ps | -0.88 ps (-0.07%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.14230 pF                      | slew        | 1499.41 ps | 1499.65 ps | -0.24 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00050 pF                      | delay       | 249.71 ps  | 250.57 ps  | -0.86 ps (-0.34%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00050 pF                      | slew        | 14.90 ps   | 14.93 ps   | -0.03 ps (-0.20%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00128 pF                      | delay       | 256.88 ps  | 257.74 ps  | -0.86 ps (-0.33%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00128 pF                      | slew        | 22.31 ps   | 22.32 ps   | -0.01 ps (-0.05%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00329 pF                      | delay       | 273.02 ps  | 273.87 ps  | -0.86 ps (-0.31%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00329 pF                      | slew        | 42.22 ps   | 42.24 ps   | -0.02 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00843 pF                      | delay       | 312.15 ps  | 313.00 ps  | -0.85 ps (-0.27%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00843 pF                      | slew        | 95.58 ps   | 95.59 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.02163 pF                      | delay       | 410.34 ps  | 411.23 ps  | -0.88 ps (-0.21%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.02163 pF                      | slew        | 233.78 ps  | 233.81 ps  | -0.03 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.05548 pF                      | delay       | 660.12 ps  | 660.90 ps  | -0.78 ps (-0.12%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.05548 pF                      | slew        | 588.88 ps  | 588.91 ps  | -0.03 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.14230 pF                      | delay       | 1299.36 ps | 1300.18 ps | -0.82 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.14230 pF                      | slew        | 1499.29 ps | 1500.18 ps | -0.89 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00050 pF                      | delay       | 258.58 ps  | 259.33 ps  | -0.75 ps (-0.29%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00050 pF                      | slew        | 14.90 ps   | 14.91 ps   | -0.01 ps (-0.07%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00128 pF                      | delay       | 265.75 ps  | 266.50 ps  | -0.75 ps (-0.28%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00128 pF                      | slew        | 22.30 ps   | 22.32 ps   | -0.02 ps (-0.09%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00329 pF                      | delay       | 281.89 ps  | 282.63 ps  | -0.74 ps (-0.26%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00329 pF                      | slew        | 42.24 ps   | 42.23 ps   | +0.01 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00843 pF                      | delay       | 321.01 ps  | 321.75 ps  | -0.74 ps (-0.23%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00843 pF                      | slew        | 95.58 ps   | 95.56 ps   | +0.02 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.02163 pF                      | delay       | 419.21 ps  | 419.99 ps  | -0.77 ps (-0.18%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.02163 pF                      | slew        | 233.72 ps  | 233.73 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.05548 pF                      | delay       | 668.98 ps  | 669.71 ps  | -0.73 ps (-0.11%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.05548 pF                      | slew        | 588.96 ps  | 588.90 ps  | +0.06 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.14230 pF                      | delay       | 1308.07 ps | 1308.90 ps | -0.83 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.14230 pF                      | slew        | 1499.87 ps | 1499.62 ps | +0.25 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00050 pF                      | delay       | 242.85 ps  | 243.46 ps  | -0.61 ps (-0.25%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00050 pF                      | slew        | 14.90 ps   | 14.92 ps   | -0.02 ps (-0.13%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00128 pF                      | delay       | 250.02 ps  | 250.63 ps  | -0.61 ps (-0.24%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00128 pF                      | slew        | 22.31 ps   | 22.33 ps   | -0.02 ps (-0.07%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00329 pF                      | delay       | 266.16 ps  | 266.77 ps  | -0.61 ps (-0.23%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00329 pF                      | slew        | 42.23 ps   | 42.23 ps   | -0.00 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00843 pF                      | delay       | 305.28 ps  | 305.88 ps  | -0.60 ps (-0.20%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00843 pF                      | slew        | 95.56 ps   | 95.54 ps   | +0.02 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.02163 pF                      | delay       | 403.48 ps  | 404.12 ps  | -0.64 ps (-0.16%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.02163 pF                      | slew        | 233.80 ps  | 233.81 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.05548 pF                      | delay       | 653.26 ps  | 653.87 ps  | -0.61 ps (-0.09%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.05548 pF                      | slew        | 588.76 ps  | 588.93 ps  | -0.17 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.14230 pF                      | delay       | 1292.30 ps | 1292.91 ps | -0.61 ps (-0.05%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.14230 pF                      | slew        | 1500.06 ps | 1499.22 ps | +0.84 ps (+0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00050 pF                      | delay       | 137.66 ps  | 139.36 ps  | -1.70 ps (-1.22%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00050 pF                      | slew        | 10.47 ps   | 10.49 ps   | -0.02 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00128 pF                      | delay       | 142.83 ps  | 144.54 ps  | -1.71 ps (-1.18%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00128 pF                      | slew        | 14.06 ps   | 14.07 ps   | -0.01 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00329 pF                      | delay       | 152.75 ps  | 154.46 ps  | -1.72 ps (-1.11%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00329 pF                      | slew        | 22.39 ps   | 22.41 ps   | -0.02 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00843 pF                      | delay       | 172.34 ps  | 174.06 ps  | -1.72 ps (-0.99%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00843 pF                      | slew        | 42.75 ps   | 42.76 ps   | -0.01 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.02163 pF                      | delay       | 216.08 ps  | 217.81 ps  | -1.73 ps (-0.79%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.02163 pF                      | slew        | 96.22 ps   | 96.23 ps   | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.05548 pF                      | delay       | 325.01 ps  | 326.73 ps  | -1.72 ps (-0.53%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.05548 pF                      | slew        | 238.12 ps  | 238.13 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.14230 pF                      | delay       | 603.85 ps  | 605.59 ps  | -1.74 ps (-0.29%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.14230 pF                      | slew        | 604.84 ps  | 604.84 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00050 pF                      | delay       | 142.93 ps  | 144.64 ps  | -1.71 ps (-1.18%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00050 pF                      | slew        | 10.47 ps   | 10.49 ps   | -0.02 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00128 pF                      | delay       | 148.11 ps  | 149.82 ps  | -1.71 ps (-1.14%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00128 pF                      | slew        | 14.07 ps   | 14.08 ps   | -0.01 ps (-0.07%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00329 pF                      | delay       | 158.03 ps  | 159.74 ps  | -1.72 ps (-1.07%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00329 pF                      | slew        | 22.39 ps   | 22.40 ps   | -0.01 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00843 pF                      | delay       | 177.62 ps  | 179.34 ps  | -1.73 ps (-0.96%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00843 pF                      | slew        | 42.74 ps   | 42.75 ps   | -0.01 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.02163 pF                      | delay       | 221.36 ps  | 223.09 ps  | -1.73 ps (-0.77%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.02163 pF                      | slew        | 96.22 ps   | 96.23 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.05548 pF                      | delay       | 330.28 ps  | 332.01 ps  | -1.73 ps (-0.52%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.05548 pF                      | slew        | 238.13 ps  | 238.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.14230 pF                      | delay       | 609.11 ps  | 610.86 ps  | -1.75 ps (-0.29%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.14230 pF                      | slew        | 604.82 ps  | 604.82 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00050 pF                      | delay       | 156.44 ps  | 158.15 ps  | -1.71 ps (-1.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00050 pF                      | slew        | 10.47 ps   | 10.49 ps   | -0.02 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00128 pF                      | delay       | 161.62 ps  | 163.33 ps  | -1.72 ps (-1.05%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00128 pF                      | slew        | 14.06 ps   | 14.08 ps   | -0.02 ps (-0.16%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00329 pF                      | delay       | 171.54 ps  | 173.26 ps  | -1.72 ps (-0.99%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00329 pF                      | slew        | 22.39 ps   | 22.40 ps   | -0.01 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00843 pF                      | delay       | 191.13 ps  | 192.86 ps  | -1.73 ps (-0.90%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00843 pF                      | slew        | 42.74 ps   | 42.76 ps   | -0.02 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.02163 pF                      | delay       | 234.87 ps  | 236.60 ps  | -1.73 ps (-0.73%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.02163 pF                      | slew        | 96.22 ps   | 96.23 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.05548 pF                      | delay       | 343.80 ps  | 345.52 ps  | -1.73 ps (-0.50%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.05548 pF                      | slew        | 238.13 ps  | 238.13 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.14230 pF                      | delay       | 622.65 ps  | 624.38 ps  | -1.73 ps (-0.28%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.14230 pF                      | slew        | 604.82 ps  | 604.83 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00050 pF                      | delay       | 186.07 ps  | 187.63 ps  | -1.56 ps (-0.83%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00050 pF                      | slew        | 10.47 ps   | 10.48 ps   | -0.01 ps (-0.10%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00128 pF                      | delay       | 191.24 ps  | 192.81 ps  | -1.57 ps (-0.81%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00128 pF                      | slew        | 14.07 ps   | 14.07 ps   | -0.01 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00329 pF                      | delay       | 201.16 ps  | 202.73 ps  | -1.57 ps (-0.78%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00329 pF                      | slew        | 22.39 ps   | 22.40 ps   | -0.01 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00843 pF                      | delay       | 220.75 ps  | 222.33 ps  | -1.58 ps (-0.71%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00843 pF                      | slew        | 42.75 ps   | 42.76 ps   | -0.01 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.02163 pF                      | delay       | 264.49 ps  | 266.08 ps  | -1.59 ps (-0.60%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.02163 pF                      | slew        | 96.22 ps   | 96.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.05548 pF                      | delay       | 373.42 ps  | 375.00 ps  | -1.58 ps (-0.42%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.05548 pF                      | slew        | 238.13 ps  | 238.13 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.14230 pF                      | delay       | 652.28 ps  | 653.85 ps  | -1.57 ps (-0.24%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.14230 pF                      | slew        | 604.83 ps  | 604.84 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00050 pF                      | delay       | 236.03 ps  | 237.33 ps  | -1.30 ps (-0.55%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00050 pF                      | slew        | 10.49 ps   | 10.49 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00128 pF                      | delay       | 241.20 ps  | 242.50 ps  | -1.30 ps (-0.54%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00128 pF                      | slew        | 14.08 ps   | 14.09 ps   | -0.01 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00329 pF                      | delay       | 251.12 ps  | 252.43 ps  | -1.31 ps (-0.52%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00329 pF                      | slew        | 22.39 ps   | 22.41 ps   | -0.02 ps (-0.10%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00843 pF                      | delay       | 270.71 ps  | 272.03 ps  | -1.32 ps (-0.48%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00843 pF                      | slew        | 42.75 ps   | 42.77 ps   | -0.01 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.02163 pF                      | delay       | 314.46 ps  | 315.78 ps  | -1.32 ps (-0.42%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.02163 pF                      | slew        | 96.23 ps   | 96.24 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.05548 pF                      | delay       | 423.38 ps  | 424.71 ps  | -1.34 ps (-0.31%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.05548 pF                      | slew        | 238.13 ps  | 238.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.14230 pF                      | delay       | 702.22 ps  | 703.55 ps  | -1.33 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.14230 pF                      | slew        | 604.79 ps  | 604.78 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00050 pF                      | delay       | 317.65 ps  | 318.64 ps  | -0.99 ps (-0.31%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00050 pF                      | slew        | 10.50 ps   | 10.52 ps   | -0.02 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00128 pF                      | delay       | 322.82 ps  | 323.83 ps  | -1.00 ps (-0.31%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00128 pF                      | slew        | 14.09 ps   | 14.11 ps   | -0.03 ps (-0.20%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00329 pF                      | delay       | 332.75 ps  | 333.76 ps  | -1.01 ps (-0.30%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00329 pF                      | slew        | 22.41 ps   | 22.43 ps   | -0.02 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00843 pF                      | delay       | 352.35 ps  | 353.37 ps  | -1.02 ps (-0.29%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00843 pF                      | slew        | 42.76 ps   | 42.78 ps   | -0.02 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.02163 pF                      | delay       | 396.10 ps  | 397.12 ps  | -1.02 ps (-0.26%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.02163 pF                      | slew        | 96.23 ps   | 96.23 ps   | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.05548 pF                      | delay       | 505.02 ps  | 506.05 ps  | -1.03 ps (-0.20%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.05548 pF                      | slew        | 238.12 ps  | 238.13 ps  | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.14230 pF                      | delay       | 783.89 ps  | 784.91 ps  | -1.02 ps (-0.13%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.14230 pF                      | slew        | 604.80 ps  | 604.82 ps  | -0.02 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00050 pF                      | delay       | 456.36 ps  | 457.05 ps  | -0.69 ps (-0.15%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00050 pF                      | slew        | 10.57 ps   | 10.58 ps   | -0.01 ps (-0.09%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00128 pF                      | delay       | 461.54 ps  | 462.24 ps  | -0.70 ps (-0.15%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00128 pF                      | slew        | 14.15 ps   | 14.17 ps   | -0.01 ps (-0.10%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00329 pF                      | delay       | 471.48 ps  | 472.18 ps  | -0.71 ps (-0.15%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00329 pF                      | slew        | 22.46 ps   | 22.48 ps   | -0.02 ps (-0.11%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00843 pF                      | delay       | 491.10 ps  | 491.81 ps  | -0.71 ps (-0.15%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00843 pF                      | slew        | 42.79 ps   | 42.81 ps   | -0.02 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.02163 pF                      | delay       | 534.86 ps  | 535.58 ps  | -0.72 ps (-0.13%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.02163 pF                      | slew        | 96.25 ps   | 96.25 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.05548 pF                      | delay       | 643.79 ps  | 644.52 ps  | -0.73 ps (-0.11%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.05548 pF                      | slew        | 238.13 ps  | 238.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.14230 pF                      | delay       | 922.63 ps  | 923.35 ps  | -0.72 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.14230 pF                      | slew        | 604.82 ps  | 604.79 ps  | +0.03 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00050 pF                     | delay       | 186.22 ps  | 186.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00050 pF                     | slew        | 14.91 ps   | 14.91 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00128 pF                     | delay       | 194.08 ps  | 194.08 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00128 pF                     | slew        | 22.38 ps   | 22.38 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00329 pF                     | delay       | 210.22 ps  | 210.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00329 pF                     | slew        | 42.30 ps   | 42.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00843 pF                     | delay       | 249.27 ps  | 249.27 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00843 pF                     | slew        | 95.56 ps   | 95.56 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.02163 pF                     | delay       | 347.35 ps  | 347.35 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.02163 pF                     | slew        | 233.81 ps  | 233.81 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.05548 pF                     | delay       | 596.86 ps  | 596.86 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.05548 pF                     | slew        | 588.93 ps  | 588.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.14230 pF                     | delay       | 1235.81 ps | 1235.81 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.14230 pF                     | slew        | 1499.53 ps | 1499.53 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00050 pF                     | delay       | 190.10 ps  | 190.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00050 pF                     | slew        | 14.90 ps   | 14.90 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00128 pF                     | delay       | 198.41 ps  | 198.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00128 pF                     | slew        | 22.39 ps   | 22.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00329 pF                     | delay       | 214.56 ps  | 214.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00329 pF                     | slew        | 42.31 ps   | 42.31 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00843 pF                     | delay       | 253.61 ps  | 253.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00843 pF                     | slew        | 95.59 ps   | 95.59 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.02163 pF                     | delay       | 351.68 ps  | 351.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.02163 pF                     | slew        | 233.83 ps  | 233.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.05548 pF                     | delay       | 601.18 ps  | 601.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.05548 pF                     | slew        | 588.64 ps  | 588.64 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.14230 pF                     | delay       | 1240.13 ps | 1240.13 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.14230 pF                     | slew        | 1499.50 ps | 1499.50 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00050 pF                     | delay       | 199.40 ps  | 199.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00050 pF                     | slew        | 14.90 ps   | 14.90 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00128 pF                     | delay       | 207.78 ps  | 207.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00128 pF                     | slew        | 22.39 ps   | 22.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00329 pF                     | delay       | 223.93 ps  | 223.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00329 pF                     | slew        | 42.30 ps   | 42.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00843 pF                     | delay       | 262.98 ps  | 262.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00843 pF                     | slew        | 95.58 ps   | 95.58 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.02163 pF                     | delay       | 361.05 ps  | 361.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.02163 pF                     | slew        | 233.81 ps  | 233.81 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.05548 pF                     | delay       | 610.55 ps  | 610.55 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.05548 pF                     | slew        | 588.95 ps  | 588.95 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.14230 pF                     | delay       | 1249.50 ps | 1249.50 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.14230 pF                     | slew        | 1500.04 ps | 1500.04 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00050 pF                     | delay       | 216.00 ps  | 216.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00050 pF                     | slew        | 14.90 ps   | 14.90 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00128 pF                     | delay       | 224.32 ps  | 224.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00128 pF                     | slew        | 22.39 ps   | 22.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00329 pF                     | delay       | 240.46 ps  | 240.46 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00329 pF                     | slew        | 42.28 ps   | 42.28 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00843 pF                     | delay       | 279.51 ps  | 279.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00843 pF                     | slew        | 95.57 ps   | 95.57 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.02163 pF                     | delay       | 377.59 ps  | 377.59 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.02163 pF                     | slew        | 233.80 ps  | 233.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.05548 pF                     | delay       | 627.08 ps  | 627.08 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.05548 pF                     | slew        | 588.78 ps  | 588.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.14230 pF                     | delay       | 1266.06 ps | 1266.06 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.14230 pF                     | slew        | 1499.78 ps | 1499.78 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00050 pF                     | delay       | 238.30 ps  | 238.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00050 pF                     | slew        | 14.90 ps   | 14.90 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00128 pF                     | delay       | 246.67 ps  | 246.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00128 pF                     | slew        | 22.38 ps   | 22.38 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00329 pF                     | delay       | 262.81 ps  | 262.81 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00329 pF                     | slew        | 42.29 ps   | 42.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00843 pF                     | delay       | 301.87 ps  | 301.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00843 pF                     | slew        | 95.59 ps   | 95.59 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.02163 pF                     | delay       | 399.94 ps  | 399.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.02163 pF                     | slew        | 233.75 ps  | 233.75 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.05548 pF                     | delay       | 649.42 ps  | 649.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.05548 pF                     | slew        | 588.96 ps  | 588.96 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.14230 pF                     | delay       | 1288.42 ps | 1288.42 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.14230 pF                     | slew        | 1500.06 ps | 1500.06 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00050 pF                     | delay       | 262.50 ps  | 262.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00050 pF                     | slew        | 14.90 ps   | 14.90 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00128 pF                     | delay       | 270.82 ps  | 270.82 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00128 pF                     | slew        | 22.39 ps   | 22.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00329 pF                     | delay       | 286.97 ps  | 286.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00329 pF                     | slew        | 42.31 ps   | 42.31 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00843 pF                     | delay       | 326.03 ps  | 326.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00843 pF                     | slew        | 95.60 ps   | 95.60 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.02163 pF                     | delay       | 424.12 ps  | 424.12 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.02163 pF                     | slew        | 233.75 ps  | 233.75 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.05548 pF                     | delay       | 673.65 ps  | 673.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.05548 pF                     | slew        | 588.76 ps  | 588.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.14230 pF                     | delay       | 1312.54 ps | 1312.54 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.14230 pF                     | slew        | 1499.47 ps | 1499.47 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00050 pF                     | delay       | 274.70 ps  | 274.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00050 pF                     | slew        | 15.00 ps   | 15.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00128 pF                     | delay       | 282.95 ps  | 282.95 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00128 pF                     | slew        | 22.41 ps   | 22.41 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00329 pF                     | delay       | 299.10 ps  | 299.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00329 pF                     | slew        | 42.30 ps   | 42.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00843 pF                     | delay       | 338.16 ps  | 338.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00843 pF                     | slew        | 95.55 ps   | 95.55 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.02163 pF                     | delay       | 436.26 ps  | 436.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.02163 pF                     | slew        | 233.80 ps  | 233.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.05548 pF                     | delay       | 685.81 ps  | 685.81 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.05548 pF                     | slew        | 588.94 ps  | 588.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.14230 pF                     | delay       | 1324.62 ps | 1324.62 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.14230 pF                     | slew        | 1499.65 ps | 1499.65 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00050 pF                     | delay       | 146.62 ps  | 146.62 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00050 pF                     | slew        | 10.76 ps   | 10.76 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00128 pF                     | delay       | 152.09 ps  | 152.09 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00128 pF                     | slew        | 14.29 ps   | 14.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00329 pF                     | delay       | 162.06 ps  | 162.06 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00329 pF                     | slew        | 22.53 ps   | 22.53 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00843 pF                     | delay       | 181.68 ps  | 181.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00843 pF                     | slew        | 42.82 ps   | 42.82 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.02163 pF                     | delay       | 225.40 ps  | 225.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.02163 pF                     | slew        | 96.25 ps   | 96.25 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.05548 pF                     | delay       | 334.27 ps  | 334.27 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.05548 pF                     | slew        | 238.13 ps  | 238.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.14230 pF                     | delay       | 613.02 ps  | 613.02 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.14230 pF                     | slew        | 604.83 ps  | 604.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00050 pF                     | delay       | 151.16 ps  | 151.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00050 pF                     | slew        | 10.77 ps   | 10.77 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00128 pF                     | delay       | 156.67 ps  | 156.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00128 pF                     | slew        | 14.29 ps   | 14.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00329 pF                     | delay       | 166.64 ps  | 166.64 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00329 pF                     | slew        | 22.53 ps   | 22.53 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00843 pF                     | delay       | 186.26 ps  | 186.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00843 pF                     | slew        | 42.81 ps   | 42.81 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.02163 pF                     | delay       | 229.98 ps  | 229.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.02163 pF                     | slew        | 96.25 ps   | 96.25 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.05548 pF                     | delay       | 338.84 ps  | 338.84 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.05548 pF                     | slew        | 238.14 ps  | 238.14 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.14230 pF                     | delay       | 617.60 ps  | 617.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.14230 pF                     | slew        | 604.80 ps  | 604.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00050 pF                     | delay       | 161.60 ps  | 161.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00050 pF                     | slew        | 10.77 ps   | 10.77 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00128 pF                     | delay       | 167.11 ps  | 167.11 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00128 pF                     | slew        | 14.29 ps   | 14.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00329 pF                     | delay       | 177.09 ps  | 177.09 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00329 pF                     | slew        | 22.53 ps   | 22.53 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00843 pF                     | delay       | 196.70 ps  | 196.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00843 pF                     | slew        | 42.82 ps   | 42.82 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.02163 pF                     | delay       | 240.42 ps  | 240.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.02163 pF                     | slew        | 96.25 ps   | 96.25 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.05548 pF                     | delay       | 349.29 ps  | 349.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.05548 pF                     | slew        | 238.12 ps  | 238.12 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.14230 pF                     | delay       | 628.05 ps  | 628.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.14230 pF                     | slew        | 604.80 ps  | 604.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00050 pF                     | delay       | 178.41 ps  | 178.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00050 pF                     | slew        | 10.76 ps   | 10.76 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00128 pF                     | delay       | 183.90 ps  | 183.90 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00128 pF                     | slew        | 14.29 ps   | 14.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00329 pF                     | delay       | 193.88 ps  | 193.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00329 pF                     | slew        | 22.53 ps   | 22.53 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00843 pF                     | delay       | 213.49 ps  | 213.49 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00843 pF                     | slew        | 42.82 ps   | 42.82 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.02163 pF                     | delay       | 257.21 ps  | 257.21 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.02163 pF                     | slew        | 96.25 ps   | 96.25 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.05548 pF                     | delay       | 366.09 ps  | 366.09 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.05548 pF                     | slew        | 238.13 ps  | 238.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.14230 pF                     | delay       | 644.89 ps  | 644.89 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.14230 pF                     | slew        | 604.82 ps  | 604.82 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00050 pF                     | delay       | 199.66 ps  | 199.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00050 pF                     | slew        | 10.77 ps   | 10.77 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00128 pF                     | delay       | 205.09 ps  | 205.09 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00128 pF                     | slew        | 14.29 ps   | 14.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00329 pF                     | delay       | 215.06 ps  | 215.06 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00329 pF                     | slew        | 22.53 ps   | 22.53 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00843 pF                     | delay       | 234.68 ps  | 234.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00843 pF                     | slew        | 42.82 ps   | 42.82 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.02163 pF                     | delay       | 278.42 ps  | 278.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.02163 pF                     | slew        | 96.25 ps   | 96.25 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.05548 pF                     | delay       | 387.31 ps  | 387.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.05548 pF                     | slew        | 238.13 ps  | 238.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.14230 pF                     | delay       | 666.07 ps  | 666.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.14230 pF                     | slew        | 604.81 ps  | 604.81 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00050 pF                     | delay       | 219.86 ps  | 219.86 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00050 pF                     | slew        | 10.76 ps   | 10.76 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00128 pF                     | delay       | 225.15 ps  | 225.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00128 pF                     | slew        | 14.29 ps   | 14.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00329 pF                     | delay       | 235.13 ps  | 235.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00329 pF                     | slew        | 22.53 ps   | 22.53 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00843 pF                     | delay       | 254.76 ps  | 254.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00843 pF                     | slew        | 42.82 ps   | 42.82 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.02163 pF                     | delay       | 298.50 ps  | 298.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.02163 pF                     | slew        | 96.25 ps   | 96.25 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.05548 pF                     | delay       | 407.43 ps  | 407.43 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.05548 pF                     | slew        | 238.12 ps  | 238.12 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.14230 pF                     | delay       | 686.29 ps  | 686.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.14230 pF                     | slew        | 604.78 ps  | 604.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00050 pF                     | delay       | 218.68 ps  | 218.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00050 pF                     | slew        | 10.76 ps   | 10.76 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00128 pF                     | delay       | 223.77 ps  | 223.77 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00128 pF                     | slew        | 14.30 ps   | 14.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00329 pF                     | delay       | 233.76 ps  | 233.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00329 pF                     | slew        | 22.52 ps   | 22.52 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00843 pF                     | delay       | 253.40 ps  | 253.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00843 pF                     | slew        | 42.82 ps   | 42.82 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.02163 pF                     | delay       | 297.17 ps  | 297.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.02163 pF                     | slew        | 96.26 ps   | 96.26 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.05548 pF                     | delay       | 406.13 ps  | 406.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.05548 pF                     | slew        | 238.12 ps  | 238.12 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.14230 pF                     | delay       | 685.00 ps  | 685.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.14230 pF                     | slew        | 604.82 ps  | 604.82 ps  | +0.00 ps (+0.00%) | pass     |
+| setup_falling GATE to D rise (D=0 GATE=1, GATE fall, D rise, Q 0 to 1, after 4 preamble vectors) | constraint  | 110.03 ps  | 110.03 ps  | +0.00 ps (+0.00%) | reported |
+| setup_falling GATE to D fall (D=1 GATE=1, GATE fall, D fall, Q 1 to 0, after 4 preamble vectors) | constraint  | 25.39 ps   | 25.39 ps   | +0.00 ps (+0.00%) | reported |
+| hold_falling GATE to D rise (D=0 GATE=1, GATE fall, D rise, Q stays 0, after 4 preamble vectors) | constraint  | -84.64 ps  | -84.64 ps  | +0.00 ps (-0.00%) | reported |
+| hold_falling GATE to D fall (D=1 GATE=1, GATE fall, D fall, Q stays 1, after 4 preamble vectors) | constraint  | -16.93 ps  | -16.93 ps  | +0.00 ps (-0.00%) | reported |
+| min_pulse_width GATE to GATE rise (D=1 GATE=0, GATE rise, Q 0 to 1, after 4 preamble vectors)    | constraint  | 165.04 ps  | 165.04 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width GATE to GATE rise (D=0 GATE=0, GATE rise, Q 1 to 0, after 4 preamble vectors)    | constraint  | 118.49 ps  | 118.49 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__dlxtp_1 D rise                                                                  | capacitance | 1.331 fF   | 1.331 fF   | -0.00%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 D fall                                                                  | capacitance | 1.320 fF   | 1.331 fF   | -0.86%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 GATE rise                                                               | capacitance | 1.331 fF   | 1.331 fF   | +0.00%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 GATE fall                                                               | capacitance | 1.320 fF   | 1.331 fF   | -0.86%            | reported |
 
 ## sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80
 
@@ -279,12 +1642,12 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 
 The load index runs over 7 points from 0.0005 pF to 0.1422 pF.
 
-A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the slowest delay with its slew.
+A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.
 
-| table                                                                 | side state                                                                                           |
-|-----------------------------------------------------------------------|------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall              | CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors of 2 (151.8 ps at 0.122 ns, 0.0084 pF) |
-| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall side state 0 | CLK=1 GATE=0, CLK fall, GCLK 1 to 0, after 2 preamble vectors: slowest at 18 of 49 points            |
+| table                                                                 | side state                                                                                                     |
+|-----------------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------|
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall              | CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors of 2 (151.8 ps at 0.122 ns, 0.0084 pF)           |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall side state 0 | CLK=1 GATE=0, CLK fall, GCLK 1 to 0, after 2 preamble vectors: slower than the probed state at 18 of 49 points |
 
 Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
 
@@ -310,8 +1673,247 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin  | rise (fF) | fall (fF) |
 |------|-----------|-----------|
-| CLK  |     2.659 |     2.615 |
-| GATE |     1.285 |     1.271 |
+| CLK  |     2.614 |     2.646 |
+| GATE |     1.285 |     1.259 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                           | transistors | kept |
+|--------------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__dlclkp_1_CLK_capacitance-75e45e04                             |          20 |    6 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall-d0e1d682              |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_check-d0e1d682        |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_pre-sweep-d0e1d682    |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_proof_0-d0e1d682      |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_proof_1-d0e1d682      |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_side_state_0-d0e1d682 |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_side_state_1-d0e1d682 |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise-d0e1d682              |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_check-d0e1d682        |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_pre-sweep-d0e1d682    |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_proof_0-d0e1d682      |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_GATE_capacitance-417e9c12                            |          20 |    8 |
+| sky130_fd_sc_hd__dlclkp_1_hold_rising_fall_of_GATE_against_CLK-d0e1d682        |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_hold_rising_rise_of_GATE_against_CLK-d0e1d682        |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_min_pulse_width_fall_of_CLK_against_CLK-d0e1d682     |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_min_pulse_width_rise_of_CLK_against_CLK-d0e1d682     |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_setup_rising_fall_of_GATE_against_CLK-d0e1d682       |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_setup_rising_rise_of_GATE_against_CLK-d0e1d682       |          20 |   20 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                                    | quantity    | reduced    | full       | difference        | verdict  |
+|----------------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise proof 0                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall proof 0                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall proof 1                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00050 pF                        | delay       | 61.72 ps   | 61.72 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00050 pF                        | slew        | 16.49 ps   | 16.49 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00128 pF                        | delay       | 69.77 ps   | 69.77 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00128 pF                        | slew        | 24.33 ps   | 24.33 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00329 pF                        | delay       | 87.08 ps   | 87.08 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00329 pF                        | slew        | 44.21 ps   | 44.21 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00843 pF                        | delay       | 126.85 ps  | 126.85 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00843 pF                        | slew        | 96.80 ps   | 96.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.02162 pF                        | delay       | 224.93 ps  | 224.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.02162 pF                        | slew        | 234.65 ps  | 234.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.05545 pF                        | delay       | 474.29 ps  | 474.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.05545 pF                        | slew        | 589.78 ps  | 589.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.14220 pF                        | delay       | 1112.92 ps | 1112.92 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.14220 pF                        | slew        | 1499.51 ps | 1499.51 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00050 pF                        | delay       | 65.40 ps   | 65.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00050 pF                        | slew        | 16.50 ps   | 16.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00128 pF                        | delay       | 73.46 ps   | 73.46 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00128 pF                        | slew        | 24.32 ps   | 24.32 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00329 pF                        | delay       | 90.76 ps   | 90.76 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00329 pF                        | slew        | 44.20 ps   | 44.20 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00843 pF                        | delay       | 130.53 ps  | 130.53 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00843 pF                        | slew        | 96.78 ps   | 96.78 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.02162 pF                        | delay       | 228.64 ps  | 228.64 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.02162 pF                        | slew        | 234.70 ps  | 234.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.05545 pF                        | delay       | 478.00 ps  | 478.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.05545 pF                        | slew        | 589.78 ps  | 589.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.14220 pF                        | delay       | 1116.65 ps | 1116.65 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.14220 pF                        | slew        | 1499.35 ps | 1499.35 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00050 pF                        | delay       | 73.28 ps   | 73.28 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00050 pF                        | slew        | 16.52 ps   | 16.52 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00128 pF                        | delay       | 81.32 ps   | 81.32 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00128 pF                        | slew        | 24.38 ps   | 24.38 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00329 pF                        | delay       | 98.56 ps   | 98.56 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00329 pF                        | slew        | 44.22 ps   | 44.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00843 pF                        | delay       | 138.25 ps  | 138.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00843 pF                        | slew        | 96.81 ps   | 96.81 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.02162 pF                        | delay       | 236.40 ps  | 236.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.02162 pF                        | slew        | 234.72 ps  | 234.72 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.05545 pF                        | delay       | 485.90 ps  | 485.90 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.05545 pF                        | slew        | 589.58 ps  | 589.58 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.14220 pF                        | delay       | 1124.50 ps | 1124.50 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.14220 pF                        | slew        | 1500.16 ps | 1500.16 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00050 pF                        | delay       | 89.80 ps   | 89.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00050 pF                        | slew        | 17.53 ps   | 17.53 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00128 pF                        | delay       | 98.06 ps   | 98.06 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00128 pF                        | slew        | 25.30 ps   | 25.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00329 pF                        | delay       | 115.48 ps  | 115.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00329 pF                        | slew        | 44.84 ps   | 44.84 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00843 pF                        | delay       | 155.15 ps  | 155.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00843 pF                        | slew        | 96.95 ps   | 96.95 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.02162 pF                        | delay       | 253.37 ps  | 253.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.02162 pF                        | slew        | 234.76 ps  | 234.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.05545 pF                        | delay       | 502.96 ps  | 502.96 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.05545 pF                        | slew        | 589.63 ps  | 589.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.14220 pF                        | delay       | 1141.77 ps | 1141.77 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.14220 pF                        | slew        | 1500.17 ps | 1500.17 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00050 pF                        | delay       | 115.10 ps  | 115.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00050 pF                        | slew        | 20.23 ps   | 20.23 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00128 pF                        | delay       | 124.03 ps  | 124.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00128 pF                        | slew        | 27.81 ps   | 27.81 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00329 pF                        | delay       | 142.15 ps  | 142.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00329 pF                        | slew        | 46.86 ps   | 46.86 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00843 pF                        | delay       | 182.30 ps  | 182.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00843 pF                        | slew        | 98.21 ps   | 98.21 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.02162 pF                        | delay       | 280.87 ps  | 280.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.02162 pF                        | slew        | 235.18 ps  | 235.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.05545 pF                        | delay       | 530.65 ps  | 530.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.05545 pF                        | slew        | 589.65 ps  | 589.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.14220 pF                        | delay       | 1169.54 ps | 1169.54 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.14220 pF                        | slew        | 1499.39 ps | 1499.39 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00050 pF                        | delay       | 142.48 ps  | 142.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00050 pF                        | slew        | 26.98 ps   | 26.98 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00128 pF                        | delay       | 153.31 ps  | 153.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00128 pF                        | slew        | 34.23 ps   | 34.23 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00329 pF                        | delay       | 173.41 ps  | 173.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00329 pF                        | slew        | 51.82 ps   | 51.82 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00843 pF                        | delay       | 214.56 ps  | 214.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00843 pF                        | slew        | 100.58 ps  | 100.58 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.02162 pF                        | delay       | 313.08 ps  | 313.08 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.02162 pF                        | slew        | 236.05 ps  | 236.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.05545 pF                        | delay       | 563.32 ps  | 563.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.05545 pF                        | slew        | 590.23 ps  | 590.23 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.14220 pF                        | delay       | 1202.26 ps | 1202.26 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.14220 pF                        | slew        | 1499.91 ps | 1499.91 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00050 pF                        | delay       | 151.87 ps  | 151.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00050 pF                        | slew        | 38.93 ps   | 38.93 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00128 pF                        | delay       | 166.57 ps  | 166.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00128 pF                        | slew        | 47.71 ps   | 47.71 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00329 pF                        | delay       | 192.22 ps  | 192.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00329 pF                        | slew        | 64.77 ps   | 64.77 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00843 pF                        | delay       | 237.30 ps  | 237.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00843 pF                        | slew        | 108.19 ps  | 108.19 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.02162 pF                        | delay       | 336.25 ps  | 336.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.02162 pF                        | slew        | 238.04 ps  | 238.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.05545 pF                        | delay       | 586.18 ps  | 586.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.05545 pF                        | slew        | 591.20 ps  | 591.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.14220 pF                        | delay       | 1225.68 ps | 1225.68 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.14220 pF                        | slew        | 1501.02 ps | 1501.02 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00050 pF                        | delay       | 65.29 ps   | 65.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00050 pF                        | slew        | 11.71 ps   | 11.71 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00128 pF                        | delay       | 70.69 ps   | 70.69 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00128 pF                        | slew        | 15.33 ps   | 15.33 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00329 pF                        | delay       | 81.00 ps   | 81.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00329 pF                        | slew        | 23.73 ps   | 23.73 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00843 pF                        | delay       | 101.12 ps  | 101.12 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00843 pF                        | slew        | 44.11 ps   | 44.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.02162 pF                        | delay       | 145.28 ps  | 145.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.02162 pF                        | slew        | 97.72 ps   | 97.72 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.05545 pF                        | delay       | 257.51 ps  | 257.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.05545 pF                        | slew        | 241.66 ps  | 241.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.14220 pF                        | delay       | 535.79 ps  | 535.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.14220 pF                        | slew        | 605.32 ps  | 605.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00050 pF                        | delay       | 70.79 ps   | 70.79 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00050 pF                        | slew        | 11.70 ps   | 11.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00128 pF                        | delay       | 76.19 ps   | 76.19 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00128 pF                        | slew        | 15.33 ps   | 15.33 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00329 pF                        | delay       | 86.50 ps   | 86.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00329 pF                        | slew        | 23.73 ps   | 23.73 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00843 pF                        | delay       | 106.63 ps  | 106.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00843 pF                        | slew        | 44.11 ps   | 44.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.02162 pF                        | delay       | 150.80 ps  | 150.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.02162 pF                        | slew        | 97.74 ps   | 97.74 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.05545 pF                        | delay       | 263.02 ps  | 263.02 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.05545 pF                        | slew        | 241.67 ps  | 241.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.14220 pF                        | delay       | 541.31 ps  | 541.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.14220 pF                        | slew        | 605.32 ps  | 605.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00050 pF                        | delay       | 84.19 ps   | 84.19 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00050 pF                        | slew        | 11.71 ps   | 11.71 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00128 pF                        | delay       | 89.57 ps   | 89.57 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00128 pF                        | slew        | 15.34 ps   | 15.34 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00329 pF                        | delay       | 99.85 ps   | 99.85 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00329 pF                        | slew        | 23.75 ps   | 23.75 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00843 pF                        | delay       | 119.98 ps  | 119.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00843 pF                        | slew        | 44.13 ps   | 44.13 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.02162 pF                        | delay       | 164.18 ps  | 164.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.02162 pF                        | slew        | 97.74 ps   | 97.74 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.05545 pF                        | delay       | 276.41 ps  | 276.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.05545 pF                        | slew        | 241.68 ps  | 241.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.14220 pF                        | delay       | 554.72 ps  | 554.72 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.14220 pF                        | slew        | 605.32 ps  | 605.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00050 pF                        | delay       | 116.04 ps  | 116.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00050 pF                        | slew        | 11.88 ps   | 11.88 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00128 pF                        | delay       | 121.37 ps  | 121.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00128 pF                        | slew        | 15.52 ps   | 15.52 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00329 pF                        | delay       | 131.62 ps  | 131.62 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00329 pF                        | slew        | 23.91 ps   | 23.91 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00843 pF                        | delay       | 151.79 ps  | 151.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00843 pF                        | slew        | 44.21 ps   | 44.21 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.02162 pF                        | delay       | 196.07 ps  | 196.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.02162 pF                        | slew        | 97.80 ps   | 97.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.05545 pF                        | delay       | 308.36 ps  | 308.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.05545 pF                        | slew        | 241.66 ps  | 241.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.14220 pF                        | delay       | 586.65 ps  | 586.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.14220 pF                        | slew        | 605.31 ps  | 605.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00050 pF                        | delay       | 177.13 ps  | 177.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00050 pF                        | slew        | 16.22 ps   | 16.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00128 pF                        | delay       | 183.56 ps  | 183.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00128 pF                        | slew        | 19.71 ps   | 19.71 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00329 pF                        | delay       | 195.04 ps  | 195.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00329 pF                        | slew        | 27.45 ps   | 27.45 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00843 pF                        | delay       | 216.41 ps  | 216.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00843 pF                        | slew        | 46.87 ps   | 46.87 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.02162 pF                        | delay       | 261.53 ps  | 261.53 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.02162 pF                        | slew        | 99.59 ps   | 99.59 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.05545 pF                        | delay       | 373.87 ps  | 373.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.05545 pF                        | slew        | 241.73 ps  | 241.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.14220 pF                        | delay       | 652.17 ps  | 652.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.14220 pF                        | slew        | 605.36 ps  | 605.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00050 pF                        | delay       | 274.55 ps  | 274.55 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00050 pF                        | slew        | 24.49 ps   | 24.49 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00128 pF                        | delay       | 283.24 ps  | 283.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00128 pF                        | slew        | 28.66 ps   | 28.66 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00329 pF                        | delay       | 298.06 ps  | 298.06 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00329 pF                        | slew        | 36.40 ps   | 36.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00843 pF                        | delay       | 322.63 ps  | 322.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00843 pF                        | slew        | 53.91 ps   | 53.91 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.02162 pF                        | delay       | 369.87 ps  | 369.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.02162 pF                        | slew        | 105.68 ps  | 105.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.05545 pF                        | delay       | 482.93 ps  | 482.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.05545 pF                        | slew        | 243.25 ps  | 243.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.14220 pF                        | delay       | 761.17 ps  | 761.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.14220 pF                        | slew        | 606.02 ps  | 606.02 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00050 pF                        | delay       | 431.36 ps  | 431.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00050 pF                        | slew        | 37.17 ps   | 37.17 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00128 pF                        | delay       | 443.24 ps  | 443.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00128 pF                        | slew        | 42.77 ps   | 42.77 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00329 pF                        | delay       | 463.33 ps  | 463.33 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00329 pF                        | slew        | 52.11 ps   | 52.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00843 pF                        | delay       | 494.88 ps  | 494.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00843 pF                        | slew        | 69.89 ps   | 69.89 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.02162 pF                        | delay       | 549.53 ps  | 549.53 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.02162 pF                        | slew        | 115.64 ps  | 115.64 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.05545 pF                        | delay       | 660.49 ps  | 660.49 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.05545 pF                        | slew        | 244.46 ps  | 244.46 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.14220 pF                        | delay       | 938.47 ps  | 938.47 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.14220 pF                        | slew        | 607.95 ps  | 607.95 ps  | +0.00 ps (+0.00%) | pass     |
+| setup_rising CLK to GATE rise (CLK=0 GATE=0, CLK rise, GATE rise, GCLK 0 to 1, after 1 preamble vector)  | constraint  | 169.27 ps  | 169.27 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to GATE fall (CLK=0 GATE=1, CLK rise, GATE fall, GCLK stays 0, after 1 preamble vector) | constraint  | 220.05 ps  | 220.05 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to GATE rise (CLK=0 GATE=0, CLK rise, GATE rise, GCLK stays 0, after 1 preamble vector)  | constraint  | -93.10 ps  | -93.10 ps  | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to GATE fall (CLK=0 GATE=1, CLK rise, GATE fall, GCLK 0 to 1, after 1 preamble vector)   | constraint  | -186.20 ps | -186.20 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 GATE=1, CLK rise, GCLK 0 to 1, after 1 preamble vector)           | constraint  | 139.65 ps  | 139.65 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors)          | constraint  | 342.77 ps  | 342.77 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 GATE=1, CLK fall, GCLK 0 to 1, after 2 preamble vectors)          | constraint  | 355.47 ps  | 355.47 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__dlclkp_1 CLK rise                                                                       | capacitance | 2.614 fF   | 2.659 fF   | -1.69%            | reported |
+| sky130_fd_sc_hd__dlclkp_1 CLK fall                                                                       | capacitance | 2.646 fF   | 2.615 fF   | +1.22%            | reported |
+| sky130_fd_sc_hd__dlclkp_1 GATE rise                                                                      | capacitance | 1.285 fF   | 1.285 fF   | -0.00%            | reported |
+| sky130_fd_sc_hd__dlclkp_1 GATE fall                                                                      | capacitance | 1.259 fF   | 1.271 fF   | -0.90%            | reported |
 
 ## sky130_fd_sc_hd__dfstp_2 at tt_025C_1v80
 
@@ -328,14 +1930,14 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 
 The load index runs over 7 points from 0.0005 pF to 0.2845 pF.
 
-A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the slowest delay with its slew.
+A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.
 
-| table                                                        | side state                                                                                               |
-|--------------------------------------------------------------|----------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise              | CLK=1 D=0 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors of 4 (320.5 ps at 0.122 ns, 0.0119 pF) |
-| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise side state 0 | CLK=0 D=0 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors: slowest at 7 of 49 points             |
-| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise side state 1 | CLK=0 D=1 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors: slowest at 5 of 49 points             |
-| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise side state 3 | CLK=1 D=1 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors: slowest at 25 of 49 points            |
+| table                                                        | side state                                                                                                         |
+|--------------------------------------------------------------|--------------------------------------------------------------------------------------------------------------------|
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise              | CLK=1 D=0 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors of 4 (320.5 ps at 0.122 ns, 0.0119 pF)           |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise side state 0 | CLK=0 D=0 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors: slower than the probed state at 7 of 49 points  |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise side state 1 | CLK=0 D=1 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors: slower than the probed state at 7 of 49 points  |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise side state 3 | CLK=1 D=1 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors: slower than the probed state at 28 of 49 points |
 
 Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
 
@@ -375,6 +1977,369 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin   | rise (fF) | fall (fF) |
 |-------|-----------|-----------|
-| CLK   |     1.331 |     1.331 |
-| D     |     1.874 |     1.874 |
-| SET_B |     1.917 |     1.878 |
+| CLK   |     1.331 |     1.320 |
+| D     |     1.866 |     1.874 |
+| SET_B |     1.927 |     1.856 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                          | transistors | kept |
+|-------------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__dfstp_2_CLK_capacitance-f5bf4925                             |          34 |    2 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_fall-4e85c753                   |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_fall_check-4e85c753             |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_fall_pre-sweep-4e85c753         |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_fall_proof_0-4e85c753           |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_rise-4e85c753                   |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_rise_check-4e85c753             |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_rise_pre-sweep-4e85c753         |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_rise_proof_0-4e85c753           |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_D_capacitance-119eb11a                               |          34 |    8 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_capacitance-a6107b45                           |          34 |    8 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise-4e85c753                      |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_check-4e85c753                |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_pre-sweep-4e85c753            |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_proof_0-4e85c753              |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_proof_1-4e85c753              |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_proof_2-4e85c753              |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_proof_3-4e85c753              |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_side_state_0-4e85c753         |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_side_state_1-4e85c753         |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_side_state_2-4e85c753         |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_side_state_3-4e85c753         |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_hold_rising_fall_of_D_against_CLK-4e85c753           |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_hold_rising_rise_of_D_against_CLK-4e85c753           |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_min_pulse_width_fall_of_CLK_against_CLK-4e85c753     |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_min_pulse_width_fall_of_SET_B_against_SET_B-4e85c753 |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_min_pulse_width_rise_of_CLK_against_CLK-4e85c753     |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_recovery_rising_rise_of_SET_B_against_CLK-4e85c753   |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_removal_rising_rise_of_SET_B_against_CLK-4e85c753    |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_setup_rising_fall_of_D_against_CLK-4e85c753          |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_setup_rising_rise_of_D_against_CLK-4e85c753          |          34 |   34 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                                           | quantity    | reduced    | full       | difference        | verdict  |
+|-----------------------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise proof 0                                                      | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall proof 0                                                      | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise proof 0                                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise proof 1                                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise proof 2                                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise proof 3                                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                     | delay       | 317.23 ps  | 317.23 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                     | slew        | 18.02 ps   | 18.02 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.00144 pF                                     | delay       | 323.72 ps  | 323.72 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.00144 pF                                     | slew        | 21.97 ps   | 21.97 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.00414 pF                                     | delay       | 336.36 ps  | 336.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.00414 pF                                     | slew        | 33.53 ps   | 33.53 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.01193 pF                                     | delay       | 366.60 ps  | 366.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.01193 pF                                     | slew        | 71.37 ps   | 71.37 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.03433 pF                                     | delay       | 450.18 ps  | 450.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.03433 pF                                     | slew        | 187.84 ps  | 187.84 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.09884 pF                                     | delay       | 688.34 ps  | 688.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.09884 pF                                     | slew        | 525.80 ps  | 525.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.28453 pF                                     | delay       | 1371.78 ps | 1371.78 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.28453 pF                                     | slew        | 1499.66 ps | 1499.66 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                                     | delay       | 321.20 ps  | 321.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                                     | slew        | 18.00 ps   | 18.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.00144 pF                                     | delay       | 328.39 ps  | 328.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.00144 pF                                     | slew        | 21.97 ps   | 21.97 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.00414 pF                                     | delay       | 341.03 ps  | 341.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.00414 pF                                     | slew        | 33.54 ps   | 33.54 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.01193 pF                                     | delay       | 371.27 ps  | 371.27 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.01193 pF                                     | slew        | 71.37 ps   | 71.37 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.03433 pF                                     | delay       | 454.83 ps  | 454.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.03433 pF                                     | slew        | 187.78 ps  | 187.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.09884 pF                                     | delay       | 693.00 ps  | 693.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.09884 pF                                     | slew        | 525.91 ps  | 525.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.28453 pF                                     | delay       | 1376.43 ps | 1376.43 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.28453 pF                                     | slew        | 1499.41 ps | 1499.41 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                                     | delay       | 331.40 ps  | 331.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                                     | slew        | 18.00 ps   | 18.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.00144 pF                                     | delay       | 338.59 ps  | 338.59 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.00144 pF                                     | slew        | 21.97 ps   | 21.97 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.00414 pF                                     | delay       | 351.23 ps  | 351.23 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.00414 pF                                     | slew        | 33.53 ps   | 33.53 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.01193 pF                                     | delay       | 381.47 ps  | 381.47 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.01193 pF                                     | slew        | 71.35 ps   | 71.35 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.03433 pF                                     | delay       | 465.04 ps  | 465.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.03433 pF                                     | slew        | 187.83 ps  | 187.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.09884 pF                                     | delay       | 703.20 ps  | 703.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.09884 pF                                     | slew        | 525.91 ps  | 525.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.28453 pF                                     | delay       | 1386.62 ps | 1386.62 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.28453 pF                                     | slew        | 1499.49 ps | 1499.49 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                                     | delay       | 350.60 ps  | 350.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                                     | slew        | 18.00 ps   | 18.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.00144 pF                                     | delay       | 357.75 ps  | 357.75 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.00144 pF                                     | slew        | 21.96 ps   | 21.96 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.00414 pF                                     | delay       | 370.39 ps  | 370.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.00414 pF                                     | slew        | 33.54 ps   | 33.54 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.01193 pF                                     | delay       | 400.63 ps  | 400.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.01193 pF                                     | slew        | 71.38 ps   | 71.38 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.03433 pF                                     | delay       | 484.20 ps  | 484.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.03433 pF                                     | slew        | 187.78 ps  | 187.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.09884 pF                                     | delay       | 722.37 ps  | 722.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.09884 pF                                     | slew        | 525.92 ps  | 525.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.28453 pF                                     | delay       | 1405.73 ps | 1405.73 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.28453 pF                                     | slew        | 1499.98 ps | 1499.98 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                                     | delay       | 377.10 ps  | 377.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                                     | slew        | 18.00 ps   | 18.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.00144 pF                                     | delay       | 384.23 ps  | 384.23 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.00144 pF                                     | slew        | 21.96 ps   | 21.96 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.00414 pF                                     | delay       | 396.88 ps  | 396.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.00414 pF                                     | slew        | 33.54 ps   | 33.54 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.01193 pF                                     | delay       | 427.13 ps  | 427.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.01193 pF                                     | slew        | 71.34 ps   | 71.34 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.03433 pF                                     | delay       | 510.71 ps  | 510.71 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.03433 pF                                     | slew        | 187.83 ps  | 187.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.09884 pF                                     | delay       | 748.91 ps  | 748.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.09884 pF                                     | slew        | 525.91 ps  | 525.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.28453 pF                                     | delay       | 1432.35 ps | 1432.35 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.28453 pF                                     | slew        | 1499.97 ps | 1499.97 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                                     | delay       | 407.50 ps  | 407.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                                     | slew        | 18.00 ps   | 18.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.00144 pF                                     | delay       | 414.37 ps  | 414.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.00144 pF                                     | slew        | 22.00 ps   | 22.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.00414 pF                                     | delay       | 427.02 ps  | 427.02 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.00414 pF                                     | slew        | 33.55 ps   | 33.55 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.01193 pF                                     | delay       | 457.28 ps  | 457.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.01193 pF                                     | slew        | 71.37 ps   | 71.37 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.03433 pF                                     | delay       | 540.88 ps  | 540.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.03433 pF                                     | slew        | 187.78 ps  | 187.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.09884 pF                                     | delay       | 779.14 ps  | 779.14 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.09884 pF                                     | slew        | 525.83 ps  | 525.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.28453 pF                                     | delay       | 1462.57 ps | 1462.57 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.28453 pF                                     | slew        | 1499.61 ps | 1499.61 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                                     | delay       | 428.30 ps  | 428.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                                     | slew        | 18.10 ps   | 18.10 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.00144 pF                                     | delay       | 434.87 ps  | 434.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.00144 pF                                     | slew        | 21.99 ps   | 21.99 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.00414 pF                                     | delay       | 447.53 ps  | 447.53 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.00414 pF                                     | slew        | 33.55 ps   | 33.55 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.01193 pF                                     | delay       | 477.80 ps  | 477.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.01193 pF                                     | slew        | 71.37 ps   | 71.37 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.03433 pF                                     | delay       | 561.42 ps  | 561.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.03433 pF                                     | slew        | 187.83 ps  | 187.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.09884 pF                                     | delay       | 799.73 ps  | 799.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.09884 pF                                     | slew        | 525.92 ps  | 525.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.28453 pF                                     | delay       | 1483.34 ps | 1483.34 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.28453 pF                                     | slew        | 1500.03 ps | 1500.03 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                     | delay       | 204.09 ps  | 204.09 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                     | slew        | 12.28 ps   | 12.28 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.00144 pF                                     | delay       | 208.35 ps  | 208.35 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.00144 pF                                     | slew        | 14.72 ps   | 14.72 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.00414 pF                                     | delay       | 217.02 ps  | 217.02 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.00414 pF                                     | slew        | 20.54 ps   | 20.54 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.01193 pF                                     | delay       | 234.50 ps  | 234.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.01193 pF                                     | slew        | 35.88 ps   | 35.88 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.03433 pF                                     | delay       | 273.69 ps  | 273.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.03433 pF                                     | slew        | 80.13 ps   | 80.13 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.09884 pF                                     | delay       | 377.97 ps  | 377.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.09884 pF                                     | slew        | 214.01 ps  | 214.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.28453 pF                                     | delay       | 676.21 ps  | 676.21 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.28453 pF                                     | slew        | 605.91 ps  | 605.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                                     | delay       | 208.67 ps  | 208.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                                     | slew        | 12.27 ps   | 12.27 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.00144 pF                                     | delay       | 212.95 ps  | 212.95 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.00144 pF                                     | slew        | 14.72 ps   | 14.72 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.00414 pF                                     | delay       | 221.63 ps  | 221.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.00414 pF                                     | slew        | 20.55 ps   | 20.55 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.01193 pF                                     | delay       | 239.10 ps  | 239.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.01193 pF                                     | slew        | 35.88 ps   | 35.88 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.03433 pF                                     | delay       | 278.30 ps  | 278.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.03433 pF                                     | slew        | 80.13 ps   | 80.13 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.09884 pF                                     | delay       | 382.57 ps  | 382.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.09884 pF                                     | slew        | 214.00 ps  | 214.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.28453 pF                                     | delay       | 680.76 ps  | 680.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.28453 pF                                     | slew        | 605.92 ps  | 605.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                                     | delay       | 219.43 ps  | 219.43 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                                     | slew        | 12.26 ps   | 12.26 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.00144 pF                                     | delay       | 223.72 ps  | 223.72 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.00144 pF                                     | slew        | 14.72 ps   | 14.72 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.00414 pF                                     | delay       | 232.39 ps  | 232.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.00414 pF                                     | slew        | 20.55 ps   | 20.55 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.01193 pF                                     | delay       | 249.87 ps  | 249.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.01193 pF                                     | slew        | 35.88 ps   | 35.88 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.03433 pF                                     | delay       | 289.06 ps  | 289.06 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.03433 pF                                     | slew        | 80.14 ps   | 80.14 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.09884 pF                                     | delay       | 393.34 ps  | 393.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.09884 pF                                     | slew        | 213.99 ps  | 213.99 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.28453 pF                                     | delay       | 691.56 ps  | 691.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.28453 pF                                     | slew        | 605.89 ps  | 605.89 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                                     | delay       | 239.39 ps  | 239.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                                     | slew        | 12.27 ps   | 12.27 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.00144 pF                                     | delay       | 243.66 ps  | 243.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.00144 pF                                     | slew        | 14.72 ps   | 14.72 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.00414 pF                                     | delay       | 252.34 ps  | 252.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.00414 pF                                     | slew        | 20.55 ps   | 20.55 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.01193 pF                                     | delay       | 269.82 ps  | 269.82 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.01193 pF                                     | slew        | 35.88 ps   | 35.88 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.03433 pF                                     | delay       | 309.01 ps  | 309.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.03433 pF                                     | slew        | 80.14 ps   | 80.14 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.09884 pF                                     | delay       | 413.28 ps  | 413.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.09884 pF                                     | slew        | 214.00 ps  | 214.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.28453 pF                                     | delay       | 711.53 ps  | 711.53 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.28453 pF                                     | slew        | 605.92 ps  | 605.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                                     | delay       | 266.23 ps  | 266.23 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                                     | slew        | 12.28 ps   | 12.28 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.00144 pF                                     | delay       | 270.49 ps  | 270.49 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.00144 pF                                     | slew        | 14.72 ps   | 14.72 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.00414 pF                                     | delay       | 279.16 ps  | 279.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.00414 pF                                     | slew        | 20.54 ps   | 20.54 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.01193 pF                                     | delay       | 296.64 ps  | 296.64 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.01193 pF                                     | slew        | 35.88 ps   | 35.88 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.03433 pF                                     | delay       | 335.83 ps  | 335.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.03433 pF                                     | slew        | 80.13 ps   | 80.13 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.09884 pF                                     | delay       | 440.12 ps  | 440.12 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.09884 pF                                     | slew        | 214.00 ps  | 214.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.28453 pF                                     | delay       | 738.34 ps  | 738.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.28453 pF                                     | slew        | 605.88 ps  | 605.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                                     | delay       | 296.04 ps  | 296.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                                     | slew        | 12.27 ps   | 12.27 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.00144 pF                                     | delay       | 300.26 ps  | 300.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.00144 pF                                     | slew        | 14.73 ps   | 14.73 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.00414 pF                                     | delay       | 308.93 ps  | 308.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.00414 pF                                     | slew        | 20.55 ps   | 20.55 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.01193 pF                                     | delay       | 326.41 ps  | 326.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.01193 pF                                     | slew        | 35.88 ps   | 35.88 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.03433 pF                                     | delay       | 365.60 ps  | 365.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.03433 pF                                     | slew        | 80.14 ps   | 80.14 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.09884 pF                                     | delay       | 469.88 ps  | 469.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.09884 pF                                     | slew        | 213.99 ps  | 213.99 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.28453 pF                                     | delay       | 768.15 ps  | 768.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.28453 pF                                     | slew        | 605.93 ps  | 605.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                                     | delay       | 311.29 ps  | 311.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                                     | slew        | 12.29 ps   | 12.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.00144 pF                                     | delay       | 315.39 ps  | 315.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.00144 pF                                     | slew        | 14.73 ps   | 14.73 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.00414 pF                                     | delay       | 324.07 ps  | 324.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.00414 pF                                     | slew        | 20.56 ps   | 20.56 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.01193 pF                                     | delay       | 341.55 ps  | 341.55 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.01193 pF                                     | slew        | 35.88 ps   | 35.88 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.03433 pF                                     | delay       | 380.75 ps  | 380.75 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.03433 pF                                     | slew        | 80.14 ps   | 80.14 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.09884 pF                                     | delay       | 485.05 ps  | 485.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.09884 pF                                     | slew        | 214.01 ps  | 214.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.28453 pF                                     | delay       | 783.34 ps  | 783.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.28453 pF                                     | slew        | 605.93 ps  | 605.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.00050 pF                                        | delay       | 222.98 ps  | 222.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.00050 pF                                        | slew        | 13.77 ps   | 13.77 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.00144 pF                                        | delay       | 227.84 ps  | 227.84 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.00144 pF                                        | slew        | 18.02 ps   | 18.02 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.00414 pF                                        | delay       | 239.52 ps  | 239.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.00414 pF                                        | slew        | 30.79 ps   | 30.79 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.01193 pF                                        | delay       | 269.66 ps  | 269.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.01193 pF                                        | slew        | 70.29 ps   | 70.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.03433 pF                                        | delay       | 353.40 ps  | 353.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.03433 pF                                        | slew        | 187.39 ps  | 187.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.09884 pF                                        | delay       | 591.54 ps  | 591.54 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.09884 pF                                        | slew        | 525.72 ps  | 525.72 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.28453 pF                                        | delay       | 1275.21 ps | 1275.21 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.28453 pF                                        | slew        | 1499.80 ps | 1499.80 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.00050 pF                                        | delay       | 228.06 ps  | 228.06 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.00050 pF                                        | slew        | 13.78 ps   | 13.78 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.00144 pF                                        | delay       | 232.92 ps  | 232.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.00144 pF                                        | slew        | 18.02 ps   | 18.02 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.00414 pF                                        | delay       | 244.60 ps  | 244.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.00414 pF                                        | slew        | 30.78 ps   | 30.78 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.01193 pF                                        | delay       | 274.73 ps  | 274.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.01193 pF                                        | slew        | 70.30 ps   | 70.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.03433 pF                                        | delay       | 358.48 ps  | 358.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.03433 pF                                        | slew        | 187.41 ps  | 187.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.09884 pF                                        | delay       | 596.61 ps  | 596.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.09884 pF                                        | slew        | 525.72 ps  | 525.72 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.28453 pF                                        | delay       | 1280.28 ps | 1280.28 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.28453 pF                                        | slew        | 1499.94 ps | 1499.94 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.00050 pF                                        | delay       | 241.37 ps  | 241.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.00050 pF                                        | slew        | 13.78 ps   | 13.78 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.00144 pF                                        | delay       | 246.24 ps  | 246.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.00144 pF                                        | slew        | 18.01 ps   | 18.01 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.00414 pF                                        | delay       | 257.91 ps  | 257.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.00414 pF                                        | slew        | 30.79 ps   | 30.79 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.01193 pF                                        | delay       | 288.05 ps  | 288.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.01193 pF                                        | slew        | 70.29 ps   | 70.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.03433 pF                                        | delay       | 371.79 ps  | 371.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.03433 pF                                        | slew        | 187.39 ps  | 187.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.09884 pF                                        | delay       | 609.92 ps  | 609.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.09884 pF                                        | slew        | 525.70 ps  | 525.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.28453 pF                                        | delay       | 1293.58 ps | 1293.58 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.28453 pF                                        | slew        | 1500.00 ps | 1500.00 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.00050 pF                                        | delay       | 273.85 ps  | 273.85 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.00050 pF                                        | slew        | 13.78 ps   | 13.78 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.00144 pF                                        | delay       | 278.71 ps  | 278.71 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.00144 pF                                        | slew        | 18.02 ps   | 18.02 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.00414 pF                                        | delay       | 290.38 ps  | 290.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.00414 pF                                        | slew        | 30.79 ps   | 30.79 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.01193 pF                                        | delay       | 320.52 ps  | 320.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.01193 pF                                        | slew        | 70.29 ps   | 70.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.03433 pF                                        | delay       | 404.27 ps  | 404.27 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.03433 pF                                        | slew        | 187.41 ps  | 187.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.09884 pF                                        | delay       | 642.41 ps  | 642.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.09884 pF                                        | slew        | 525.75 ps  | 525.75 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.28453 pF                                        | delay       | 1326.07 ps | 1326.07 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.28453 pF                                        | slew        | 1499.95 ps | 1499.95 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.00050 pF                                        | delay       | 344.56 ps  | 344.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.00050 pF                                        | slew        | 13.79 ps   | 13.79 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.00144 pF                                        | delay       | 349.42 ps  | 349.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.00144 pF                                        | slew        | 18.02 ps   | 18.02 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.00414 pF                                        | delay       | 361.09 ps  | 361.09 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.00414 pF                                        | slew        | 30.79 ps   | 30.79 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.01193 pF                                        | delay       | 391.23 ps  | 391.23 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.01193 pF                                        | slew        | 70.29 ps   | 70.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.03433 pF                                        | delay       | 474.98 ps  | 474.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.03433 pF                                        | slew        | 187.39 ps  | 187.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.09884 pF                                        | delay       | 713.11 ps  | 713.11 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.09884 pF                                        | slew        | 525.73 ps  | 525.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.28453 pF                                        | delay       | 1396.77 ps | 1396.77 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.28453 pF                                        | slew        | 1500.00 ps | 1500.00 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.00050 pF                                        | delay       | 489.35 ps  | 489.35 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.00050 pF                                        | slew        | 14.43 ps   | 14.43 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.00144 pF                                        | delay       | 494.23 ps  | 494.23 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.00144 pF                                        | slew        | 18.54 ps   | 18.54 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.00414 pF                                        | delay       | 505.92 ps  | 505.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.00414 pF                                        | slew        | 31.11 ps   | 31.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.01193 pF                                        | delay       | 536.03 ps  | 536.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.01193 pF                                        | slew        | 70.39 ps   | 70.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.03433 pF                                        | delay       | 619.76 ps  | 619.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.03433 pF                                        | slew        | 187.36 ps  | 187.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.09884 pF                                        | delay       | 857.96 ps  | 857.96 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.09884 pF                                        | slew        | 525.66 ps  | 525.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.28453 pF                                        | delay       | 1541.52 ps | 1541.52 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.28453 pF                                        | slew        | 1499.90 ps | 1499.90 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.00050 pF                                        | delay       | 750.44 ps  | 750.44 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.00050 pF                                        | slew        | 16.16 ps   | 16.16 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.00144 pF                                        | delay       | 755.34 ps  | 755.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.00144 pF                                        | slew        | 20.03 ps   | 20.03 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.00414 pF                                        | delay       | 767.28 ps  | 767.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.00414 pF                                        | slew        | 32.03 ps   | 32.03 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.01193 pF                                        | delay       | 797.20 ps  | 797.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.01193 pF                                        | slew        | 70.72 ps   | 70.72 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.03433 pF                                        | delay       | 880.80 ps  | 880.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.03433 pF                                        | slew        | 187.50 ps  | 187.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.09884 pF                                        | delay       | 1119.28 ps | 1119.28 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.09884 pF                                        | slew        | 525.73 ps  | 525.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.28453 pF                                        | delay       | 1803.38 ps | 1803.38 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.28453 pF                                        | slew        | 1500.01 ps | 1500.01 ps | +0.00 ps (+0.00%) | pass     |
+| setup_rising CLK to D rise (CLK=0 D=0 SET_B=1, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)            | constraint  | 59.24 ps   | 59.24 ps   | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 SET_B=1, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)            | constraint  | 160.81 ps  | 160.81 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 SET_B=1, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)             | constraint  | -50.78 ps  | -50.78 ps  | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 SET_B=1, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)             | constraint  | -101.56 ps | -101.56 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 SET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors)               | constraint  | 220.05 ps  | 220.05 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 SET_B=1, CLK rise, Q 1 to 0, after 4 preamble vectors)               | constraint  | 156.58 ps  | 156.58 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 SET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors)               | constraint  | 351.24 ps  | 351.24 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 SET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors)               | constraint  | 342.77 ps  | 342.77 ps  | +0.00 ps (+0.00%) | reported |
+| recovery_rising CLK to SET_B rise (CLK=0 D=0 SET_B=0, CLK rise, SET_B rise, Q 1 to 0, from the operating point) | constraint  | -101.56 ps | -101.56 ps | +0.00 ps (-0.00%) | reported |
+| recovery_rising CLK to SET_B rise (CLK=0 D=0 SET_B=0, CLK rise, SET_B rise, Q 1 to 0, after 1 preamble vector)  | constraint  | -101.56 ps | -101.56 ps | +0.00 ps (-0.00%) | reported |
+| removal_rising CLK to SET_B rise (CLK=0 D=0 SET_B=0, CLK rise, SET_B rise, Q stays 1, from the operating point) | constraint  | 126.95 ps  | 126.95 ps  | +0.00 ps (+0.00%) | reported |
+| removal_rising CLK to SET_B rise (CLK=0 D=0 SET_B=0, CLK rise, SET_B rise, Q stays 1, after 1 preamble vector)  | constraint  | 126.95 ps  | 126.95 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width SET_B to SET_B fall (CLK=0 D=0 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors)         | constraint  | 588.22 ps  | 588.22 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width SET_B to SET_B fall (CLK=0 D=1 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors)         | constraint  | 588.22 ps  | 588.22 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width SET_B to SET_B fall (CLK=1 D=0 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors)         | constraint  | 562.83 ps  | 562.83 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width SET_B to SET_B fall (CLK=1 D=1 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors)         | constraint  | 562.83 ps  | 562.83 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__dfstp_2 CLK rise                                                                               | capacitance | 1.331 fF   | 1.331 fF   | +0.00%            | reported |
+| sky130_fd_sc_hd__dfstp_2 CLK fall                                                                               | capacitance | 1.320 fF   | 1.331 fF   | -0.86%            | reported |
+| sky130_fd_sc_hd__dfstp_2 D rise                                                                                 | capacitance | 1.866 fF   | 1.874 fF   | -0.43%            | reported |
+| sky130_fd_sc_hd__dfstp_2 D fall                                                                                 | capacitance | 1.874 fF   | 1.874 fF   | -0.01%            | reported |
+| sky130_fd_sc_hd__dfstp_2 SET_B rise                                                                             | capacitance | 1.927 fF   | 1.917 fF   | +0.51%            | reported |
+| sky130_fd_sc_hd__dfstp_2 SET_B fall                                                                             | capacitance | 1.856 fF   | 1.878 fF   | -1.15%            | reported |
