@@ -82,6 +82,10 @@ enum Command {
         /// Study report; its histograms go to a folder of the same name
         #[arg(long, default_value = "reports/reduction.md")]
         write: PathBuf,
+        /// Write the report again from the figures that a study run kept
+        /// (OUT/reduction/study.toml), with no simulation
+        #[arg(long)]
+        render: Option<PathBuf>,
     },
     /// Compare a cell's arc set with the kit's shipped Liberty on arc metadata only.
     Compare {
@@ -467,25 +471,57 @@ fn reductions(
     Ok(out)
 }
 
+/// Short commit of the working tree, marked when it holds uncommitted
+/// changes to tracked files.
+fn commit_text() -> Result<String> {
+    let run = |args: &[&str]| -> Option<String> {
+        std::process::Command::new("git")
+            .args(args)
+            .output()
+            .ok()
+            .filter(|output| output.status.success())
+            .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
+    };
+    let commit = run(&["rev-parse", "--short", "HEAD"])
+        .context("git rev-parse gave no commit for the study's run line")?;
+    let changed = run(&["status", "--porcelain", "--untracked-files=no"])
+        .context("git status did not run")?;
+    Ok(if changed.is_empty() {
+        format!("commit {}", commit)
+    } else {
+        format!("commit {} with uncommitted changes", commit)
+    })
+}
+
 fn study(
     spec_path: &PathBuf,
     depths: &[usize],
     jobs: Option<usize>,
     write: &PathBuf,
+    render: Option<&PathBuf>,
 ) -> Result<()> {
+    let folder = write.with_extension("");
+    if let Some(data) = render {
+        let study = sunode::study::read_data(data)?;
+        sunode::study::write(&study, write, &folder)?;
+        eprintln!(
+            "sunode: wrote {} and {} from {}",
+            write.display(),
+            folder.display(),
+            data.display()
+        );
+        return Ok(());
+    }
+
+    // The run line is taken before the runs, so that it names the code that ran
     let mut spec = Spec::read(spec_path)?;
     if let Some(jobs) = jobs {
         anyhow::ensure!(jobs > 0, "--jobs must be positive");
         spec.pool.jobs = jobs;
     }
-    let variants = sunode::study::run(&spec, spec_path, depths, &spec.out.join("reduction"))?;
-    let commit = std::process::Command::new("git")
-        .args(["rev-parse", "--short", "HEAD"])
-        .output()
-        .ok()
-        .filter(|output| output.status.success())
-        .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
-        .context("git rev-parse gave no commit for the study's run line")?;
+    let run = format!("{}, {} workers", commit_text()?, spec.pool.jobs);
+    let root = spec.out.join("reduction");
+    let variants = sunode::study::run(&spec, spec_path, depths, &root)?;
     let study = sunode::study::Study {
         command: format!(
             "sunode study --spec {} --depths {}",
@@ -496,13 +532,19 @@ fn study(
                 .collect::<Vec<_>>()
                 .join(",")
         ),
-        run: format!("commit {}, {} workers", commit, spec.pool.jobs),
+        run,
         spec_depth: spec.reduce.depth,
         variants,
     };
-    let folder = write.with_extension("");
+    let data = root.join("study.toml");
+    sunode::study::write_data(&study, &data)?;
     sunode::study::write(&study, write, &folder)?;
-    eprintln!("sunode: wrote {} and {}", write.display(), folder.display());
+    eprintln!(
+        "sunode: wrote {}, {} and the study's figures to {}",
+        write.display(),
+        folder.display(),
+        data.display()
+    );
     Ok(())
 }
 
@@ -560,7 +602,8 @@ fn main() -> ExitCode {
             depths,
             jobs,
             write,
-        } => study(spec, depths, *jobs, write),
+            render,
+        } => study(spec, depths, *jobs, write, render.as_ref()),
         Command::Offgrid {
             spec,
             liberty,

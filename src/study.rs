@@ -16,7 +16,7 @@ use crate::twins;
 // ---------------------------------------------------------------------------
 
 /// One reduced value and its full-deck twin, in ns.
-#[derive(Clone, Copy, Debug, PartialEq)]
+#[derive(Clone, Copy, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Twin {
     pub reduced: f64,
     pub full: f64,
@@ -44,7 +44,7 @@ impl Twin {
 }
 
 /// One cell characterised at one depth (None: no reduction).
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Variant {
     pub cell: String,
     pub depth: Option<usize>,
@@ -60,6 +60,8 @@ pub struct Variant {
     pub slews: Vec<Twin>,
     /// Constraint label with its reduced and full value, in ns.
     pub constraints: Vec<(String, Twin)>,
+    /// Pin and edge with the reduced and full capacitance, in pF.
+    pub capacitances: Vec<(String, Twin)>,
 }
 
 impl Variant {
@@ -71,7 +73,7 @@ impl Variant {
     }
 }
 
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Study {
     /// The command that made the report, e.g. "make reduction-study".
     pub command: String,
@@ -220,7 +222,10 @@ fn check_variant(variant: &Variant) -> Result<()> {
 
     if variant.depth.is_none() {
         ensure!(
-            variant.delays.is_empty() && variant.slews.is_empty() && variant.constraints.is_empty(),
+            variant.delays.is_empty()
+                && variant.slews.is_empty()
+                && variant.constraints.is_empty()
+                && variant.capacitances.is_empty(),
             "{} holds twins, but a run without reduction has none",
             label
         );
@@ -277,6 +282,21 @@ fn check_variant(variant: &Variant) -> Result<()> {
             "{}: constraint {} is not finite ({} ns reduced, {} ns full)",
             label,
             constraint,
+            twin.reduced,
+            twin.full
+        );
+    }
+    ensure!(
+        !variant.capacitances.is_empty(),
+        "{} has no pin capacitance twin",
+        label
+    );
+    for (pin, twin) in &variant.capacitances {
+        ensure!(
+            twin.reduced.is_finite() && twin.full.is_finite() && twin.full > 0.0,
+            "{}: capacitance of {} cannot be compared ({} pF reduced, {} pF full)",
+            label,
+            pin,
             twin.reduced,
             twin.full
         );
@@ -505,11 +525,15 @@ struct Verdict<'a> {
     /// The point nearest to or furthest past the bound.
     worst: Point<'a>,
     speed_up: f64,
+    /// Pin capacitance furthest from its twin: cell and pin, share.
+    capacitance: (String, f64),
 }
 
 impl Verdict<'_> {
+    /// Every delay and slew within the bound, and every pin capacitance
+    /// within the bound's share of its twin.
     fn passes(&self) -> bool {
-        self.misses.is_empty()
+        self.misses.is_empty() && self.capacitance.1.abs() <= twins::SHARE
     }
 }
 
@@ -538,19 +562,30 @@ fn verdicts<'a>(layout: &Layout<'a>) -> Vec<Verdict<'a>> {
             .filter(|point| !point.twin.passes())
             .copied()
             .collect();
+        let mut capacitance: (String, f64) = (String::from("-"), 0.0);
+        for variant in layout.at(Some(*depth)) {
+            for (pin, twin) in &variant.capacitances {
+                let share = twin.difference() / twin.full;
+                if share.abs() > capacitance.1.abs() {
+                    capacitance = (format!("{} {}", variant.cell, pin), share);
+                }
+            }
+        }
         out.push(Verdict {
             depth: *depth,
             points: total,
             misses,
             worst: points[0],
             speed_up: layout.speed_up(Some(*depth)),
+            capacitance,
         });
     }
     out
 }
 
 /// The smallest studied depth at which every delay and slew twin of every
-/// cell lies within the bound, or None when no depth does.
+/// cell lies within the bound and every pin capacitance within the bound's
+/// share of its twin, or None when no depth does.
 pub fn chosen_depth(study: &Study) -> Result<Option<usize>> {
     let layout = Layout::new(study)?;
     Ok(verdicts(&layout)
@@ -591,6 +626,8 @@ fn verdict_table(verdicts: &[Verdict]) -> TextTable {
         "misses",
         "worst difference (ps)",
         "allowed there (ps)",
+        "capacitance worst (%)",
+        "capacitance",
         "speed-up",
         "meets bound",
     ]);
@@ -602,6 +639,8 @@ fn verdict_table(verdicts: &[Verdict]) -> TextTable {
             verdict.misses.len().to_string(),
             format!("{:.2}", 1e3 * twin.difference().abs()),
             format!("{:.2}", 1e3 * twins::allowed(twin.full)),
+            format!("{:+.2}", 100.0 * verdict.capacitance.1),
+            verdict.capacitance.0.clone(),
             format!("{:.2}", verdict.speed_up),
             if verdict.passes() { "yes" } else { "no" }.to_string(),
         ]);
@@ -621,6 +660,12 @@ fn decision(verdicts: &[Verdict], spec_depth: usize) -> String {
             "Depth {} meets the bound on all {} points, at a speed-up of {:.2}.",
             spec_depth, verdict.points, verdict.speed_up
         ),
+        Some(verdict) if verdict.misses.is_empty() => format!(
+            "Depth {} keeps every delay and slew within the bound, but {} is {:+.2}% from its full deck.",
+            spec_depth,
+            verdict.capacitance.0,
+            100.0 * verdict.capacitance.1
+        ),
         Some(verdict) => format!(
             "Depth {} misses the bound on {} of {} points, the worst by {:.2} ps where {:.2} ps is allowed ({}), so the release characterisation is not within the bound on these cells.",
             spec_depth,
@@ -635,15 +680,21 @@ fn decision(verdicts: &[Verdict], spec_depth: usize) -> String {
     let chosen = verdicts.iter().find(|verdict| verdict.passes());
     match chosen {
         Some(chosen) if chosen.depth == spec_depth => format!(
-            "The release specifications set `reduce.depth` to {}, which is the smallest studied depth at which every delay and slew twin of every cell lies within the bound. It meets the bound on all {} points, at a speed-up of {:.2} against no reduction.",
-            spec_depth, chosen.points, chosen.speed_up
+            "The release specifications set `reduce.depth` to {}, which is the smallest studied depth at which every delay and slew twin of every cell lies within the bound and every pin capacitance within {}% of its twin. It meets the bound on all {} points, at a speed-up of {:.2} against no reduction.",
+            spec_depth, short(100.0 * twins::SHARE), chosen.points, chosen.speed_up
         ),
         Some(chosen) => format!(
-            "The release specifications set `reduce.depth` to {}, but the study chooses depth {}, which is the smallest studied depth at which every delay and slew twin of every cell lies within the bound. Depth {} meets the bound on all {} points, at a speed-up of {:.2} against no reduction. {} The specifications and the study disagree, and one of them must be changed.",
-            spec_depth, chosen.depth, chosen.depth, chosen.points, chosen.speed_up, spec_figures
+            "The release specifications set `reduce.depth` to {}, but the study chooses depth {}, which is the smallest studied depth at which every delay and slew twin of every cell lies within the bound and every pin capacitance within {}% of its twin. Depth {} meets the bound on all {} points, at a speed-up of {:.2} against no reduction. {} The specifications and the study disagree, and one of them must be changed.",
+            spec_depth,
+            chosen.depth,
+            short(100.0 * twins::SHARE),
+            chosen.depth,
+            chosen.points,
+            chosen.speed_up,
+            spec_figures
         ),
         None => format!(
-            "No studied depth keeps every delay and slew twin of every cell within the bound, so the study supports no reduction. The release specifications set `reduce.depth` to {}. {}",
+            "No studied depth keeps every delay and slew twin of every cell within the bound and every pin capacitance within the bound's share, so the study supports no reduction. The release specifications set `reduce.depth` to {}. {}",
             spec_depth, spec_figures
         ),
     }
@@ -1013,6 +1064,7 @@ mod tests {
             delays: Vec::new(),
             slews: Vec::new(),
             constraints: Vec::new(),
+            capacitances: Vec::new(),
         }
     }
 
@@ -1035,6 +1087,7 @@ mod tests {
                     twin(-0.0401, -0.0396),
                 ),
             ],
+            capacitances: vec![("D rise".to_string(), twin(0.00101, 0.001))],
         }
     }
 
@@ -1129,6 +1182,49 @@ mod tests {
         let text = markdown(&study_zero, "reduction").unwrap();
         assert!(text.contains("set `reduce.depth` to 0, which is the smallest studied depth"));
         assert!(text.contains("At depth 1, 2 of 10 delay and slew points miss the bound"));
+    }
+
+    #[test]
+    fn pin_capacitance_past_the_share_rules_a_depth_out_in_both_orders() {
+        // Both depths keep every delay and slew; depth 0 reads a pin 5.1% high
+        let mut study = two_cells(1);
+        for variant in &mut study.variants {
+            if variant.depth.is_some() {
+                variant.delays = vec![twin(0.300, 0.300)];
+            }
+            if variant.depth == Some(0) {
+                variant.capacitances = vec![("SCE rise".to_string(), twin(0.001051, 0.001))];
+            }
+        }
+        assert_eq!(chosen_depth(&study).unwrap(), Some(1));
+        let text = markdown(&study, "reduction").unwrap();
+        assert!(text.contains("set `reduce.depth` to 1, which is the smallest studied depth"));
+
+        // Just inside the share at depth 0 and just past it at depth 1
+        for variant in &mut study.variants {
+            variant.capacitances = match variant.depth {
+                Some(0) => vec![("SCE rise".to_string(), twin(0.000951, 0.001))],
+                Some(_) => vec![("SCE rise".to_string(), twin(0.000949, 0.001))],
+                None => Vec::new(),
+            };
+        }
+        assert_eq!(chosen_depth(&study).unwrap(), Some(0));
+        let text = markdown(&study, "reduction").unwrap();
+        assert!(text.contains("is -5.10% from its full deck"), "{}", text);
+    }
+
+    #[test]
+    fn kept_figures_read_back_and_garbled_ones_fail() {
+        let study = two_cells(1);
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("study.toml");
+        write_data(&study, &path).unwrap();
+        assert_eq!(read_data(&path).unwrap(), study);
+
+        let text = fs::read_to_string(&path).unwrap();
+        fs::write(&path, text.replace("core_seconds = ", "core_seconds = x")).unwrap();
+        assert!(read_data(&path).is_err());
+        assert!(read_data(&folder.path().join("missing.toml")).is_err());
     }
 
     #[test]
@@ -1280,6 +1376,7 @@ pub fn run(
                     delays: Vec::new(),
                     slews: Vec::new(),
                     constraints: Vec::new(),
+                    capacitances: Vec::new(),
                 };
                 for row in &cell.twins {
                     let twin = Twin {
@@ -1289,6 +1386,9 @@ pub fn run(
                     match row.quantity {
                         Quantity::Delay => variant.delays.push(twin),
                         Quantity::Slew => variant.slews.push(twin),
+                        Quantity::Capacitance => {
+                            variant.capacitances.push((row.label.clone(), twin))
+                        }
                         _ => {}
                     }
                 }
@@ -1340,4 +1440,23 @@ fn paired_constraints(
         full.len()
     );
     Ok(pairs)
+}
+
+// ---------------------------------------------------------------------------
+// Kept figures
+// ---------------------------------------------------------------------------
+
+/// Keeps a study's figures, so that its report can be written again.
+pub fn write_data(study: &Study, path: &Path) -> Result<()> {
+    let text = toml::to_string(study).context("writing the study's figures as TOML")?;
+    if let Some(parent) = path.parent() {
+        fs::create_dir_all(parent)?;
+    }
+    fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+}
+
+pub fn read_data(path: &Path) -> Result<Study> {
+    let text = fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    toml::from_str(&text)
+        .with_context(|| format!("reading the study figures of {}", path.display()))
 }
