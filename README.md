@@ -60,23 +60,23 @@ Every target that builds or tests runs `scripts/setup` first. It installs Debian
 
 `.ci/run` is the CI entry. It installs `make` where it is missing and calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of one timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome2 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `408062e` of this repository, with both samples, the off-grid gate, the critical-charge check and the four planted faults, and with no other load on the machine. The whole run took 3,263 s (54.4 minutes) and ended with both sign-offs SIGNOFF PASS. The step times are those that cargo, sunode and `signoff` printed, and the unit tests take the rest of the whole run.
+The table below gives the steps of one timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome3 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `a0d6331` of this repository, with both samples on reduced decks and their full-deck twins, the off-grid gate, the critical-charge check and the four planted faults. The reduction study ran on the six other cores throughout, so the figures include that load. The whole run took 2,887 s (48.1 minutes). Every gate passed and the extracted sign-off ended SIGNOFF PASS; the plain sign-off failed only its `rebuilt` check, because the committed Liberty samples still held the full-deck figures, and they were refreshed from this run's build in the next commit. The step times are those that cargo, sunode and `signoff` printed, and the unit tests take the rest of the whole run.
 
 | Step                                                          | Minutes |
 |---------------------------------------------------------------|---------|
-| release build of the crate and its tests                      | 3.0     |
-| unit and integration tests (ngspice tests within)             | 4.8     |
-| characterisation of `specs/hd_sample.toml`                    | 16.9    |
-| Magic extraction and characterisation of the extracted sample | 10.1    |
-| off-grid gate on both samples                                 | 2.5     |
-| critical charge of dfrtp_4 against `reports/qcrit/`           | 4.5     |
-| `signoff run signoff/hd_sample_plain.toml`, four faults       | 12.2    |
+| release build of the crate and its tests                      | 2.6     |
+| unit and integration tests (ngspice tests within)             | 3.5     |
+| characterisation of `specs/hd_sample.toml`, with its twins    | 14.0    |
+| Magic extraction and characterisation of the extracted sample | 12.1    |
+| off-grid gate on both samples                                 | 1.8     |
+| critical charge of dfrtp_4 against `reports/qcrit/`           | 4.0     |
+| `signoff run signoff/hd_sample_plain.toml`, four faults       | 9.7     |
 | `signoff run signoff/hd_sample_extracted.toml`                | 0.4     |
-| whole run                                                     | 54.4    |
+| whole run                                                     | 48.1    |
 
-An earlier run of the same steps at commit `edada09` took 36.2 minutes; in this run every step took about 1.5 times as long, the crate build (3.0 against 1.8 minutes) as much as the simulations. The deck changes do not explain it: the search deck of dlxtp_1's setup_falling rise table (D against GATE), written by the code at `20560b1` and at `f2311aa` and run with `ngspice -b` one after the other on one core of the same machine, took 42.8 s and 40.9 s, with the same printed values.
+The full-deck twins took 102, 64 and 58 core-seconds of ngspice for dfrtp_4, dlxtp_1 and dlclkp_1 in this run, against 786, 303 and 249 for their characterisation. A run of the commit before, in which every constraint twin was a one-point search of its own, spent 227, 122 and 144 core-seconds on them, and was stopped.
 
-The off-grid gate prints the worst error of each table type. The figures below are those of `sunode offgrid` on the two samples, the plain one at commit `305010b` and the extracted one at `20560b1` (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger.
+The off-grid gate prints the worst error of each table type. It runs the full cell, so it measures interpolation and reduction together. The figures below are those of `sunode offgrid` on the two samples in the timed run above (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger. The worst of each type is the same as before the reduction. Among the worst points of every table, only dlxtp_1's D to Q changed: its cell_rise error grew from 3.48 ps to 4.16 ps (bound 12.74 ps), and its cell_fall worst point moved to another point at 2.97 ps.
 
 | Sample    | Type            | Worst table                   | Error            |
 |-----------|-----------------|-------------------------------|------------------|
@@ -91,7 +91,7 @@ The off-grid gate prints the worst error of each table type. The figures below a
 
 ## 4. Release library
 
-`make release-plain-tt JOBS=6` characterises the six cells of the first release (`specs/hd_seq.toml`) at tt_025C_1v80 and runs `signoff run signoff/hd_seq_plain.toml`. Its run report is `reports/hd_seq_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_plain_signoff.md`: SIGNOFF OPEN, with every arc of the six cells passing and only the four other corners open, and a kit median error of 20.2% on delays and slews (limit 25%). The characterisation took 1,140 s on six workers.
+`make release-plain-tt JOBS=6` characterises the six cells of the first release (`specs/hd_seq.toml`) at tt_025C_1v80 on decks reduced to depth 1, runs the full-deck twin of every delay and slew table point and of every constraint side state, and runs `signoff run signoff/hd_seq_plain.toml`. Its run report is `reports/hd_seq_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_plain_signoff.md`: SIGNOFF OPEN, with every arc of the six cells passing (133 of 133 items) and only the four other corners open, and a kit median error of 20.1% on delays and slews (limit 25%). All 1,597 gated twins of that report pass. The run at commit `8a17e0c` found every deck in the simulation cache of the depth study's runs at depth 1 and without reduction (commit `b9cc49b`, whose reduced decks are the same), so it ran no deck. Those runs took 5,748 and 6,535 core-seconds of ngspice on six workers, beside a CI run on the other two cores.
 
 `make release-extracted-tt JOBS=3` does the same on sunode's own extraction of the six cells (`specs/hd_seq_extracted.toml`). Its run report is `reports/hd_seq_extracted_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_extracted_signoff.md`: SIGNOFF OPEN, every arc of the six cells passing, only the four other corners open, and a kit median error of 5.1% (limit 10%). The characterisation took 2,134 s on three workers.
 
@@ -103,4 +103,13 @@ Every proof, table sweep, constraint and pulse-width search and pin-capacitance 
 
 Each characterisation runs a fixed set of full-deck twins: every proof, the smallest slew with the smallest load of every delay and slew table, the middle slews of the first side state of every constraint table and every pin capacitance. A reduced delay or slew more than 5% or 2 ps from its twin, whichever is larger, or a proof that disagrees, fails the characterisation and so CI. Constraint and capacitance differences are reported in the run report. A deck whose reduction changes nothing is written as the cell was read, so that its twin is the same deck and comes from the simulation cache.
 
-STUDY_PLACEHOLDER
+`make reduction-study JOBS=6` (`sunode study`) characterises the six release cells on plain netlists at tt without reduction and at depths 0, 1 and 2, runs the twin of every delay and slew table point, and writes `reports/reduction.md` with SVG histograms under `reports/reduction/`. The committed report is not there yet. Its first run, at commit `b9cc49b` on six workers beside a CI run, wrote a report that named the commit current when it finished rather than the one that ran, and chose the depth from delays and slews alone, so it was not committed. The generator now takes the run line before the runs, weighs pin capacitances too and keeps its figures in `build/hd_seq/reduction/study.toml` for `sunode study --render`. The figures of that first run, read from its per-depth run reports under `build/hd_seq/reduction/` and its log, are given below.
+
+| Depth | Delay and slew points within 5% or 2 ps | Worst delay error           | Worst pin capacitance error | Core-seconds (6 cells) |
+|-------|------------------------------------------|-----------------------------|-----------------------------|------------------------|
+| none  | -                                        | -                           | -                           | 6,535                  |
+| 0     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1    | +24.7%, sdfxtp_1 SCE rise   | 5,480                  |
+| 1     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1    | -1.69%, dlclkp_1 CLK rise   | 5,748                  |
+| 2     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1    | -1.60%, dlclkp_1 CLK rise   | 6,063                  |
+
+No timing deck of the six cells reaches the cut, because every preamble moves every storage net and every DCCC drives the output, so depths 0, 1 and 2 give the same delays and slews and only side inputs and pin-capacitance decks are cut. Depth 0 replaces the first stage beyond a pin by its measured gate capacitance, which reads 13.7% to 24.7% high on RESET_B, SET_B, SCD and SCE. The capacitance is measured at an inverter input, and design review R3 found that RESET_B's first stage is not one. Depth 1 keeps every pin capacitance within 1.7%. The specifications use depth 1 for that reason. The core-seconds differ by less than the noise of this shared machine: dfrtp_4 keeps all 34 transistors in every deck but its three pin-capacitance decks, and read 1,050, 1,223, 810 and 917 core-seconds without reduction and at depths 0, 1 and 2, so the measured speed-up of 1.08 to 1.19 is not a gain that these cells can be credited with.
