@@ -266,6 +266,16 @@ whichever is larger, or the characterisation fails. Constraint and
 capacitance differences are reported. The release targets run the twin of
 every table point and of every constraint side state.
 
+On the six release cells no timing deck reaches the cut: every preamble moves
+every storage net and every DCCC drives the output, so the cone is the whole
+cell and only held side inputs are tied. In the first run of the depth study
+(``sunode study`` at commit ``b9cc49b``, figures read from its per-depth run
+reports), all 1,568 delay and slew points lay within 5% or 2 ps of their twins
+at depths 0, 1 and 2 alike, the worst 1.22% (1.75 ps) on dlxtp_1. The pin
+capacitances differ: depth 0 reads RESET_B, SET_B, SCD and SCE 13.7% to 24.7%
+high, and depth 1 keeps every pin within 1.7%, so the specifications use
+depth 1.
+
 8. Measured figures
 ===================
 
