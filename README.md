@@ -25,7 +25,7 @@ The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (tra
 | `sunode qcrit --spec SPEC [CELL ...] --check DIR`    | measures the critical charge of every storage net and compares it with the committed reports |
 | `make sample`                                        | refreshes the committed Liberty samples in `lib/` and their run reports in `reports/`   |
 | `make release-plain-tt JOBS=6`                       | characterises the six release cells at tt and signs them off, outside CI               |
-| `make release-extracted-tt JOBS=3`                   | the same on sunode's own extraction of the six cells                                   |
+| `make release-extracted-tt JOBS=6`                   | the same on sunode's own extraction of the six cells                                   |
 | `make release-qcrit JOBS=3`                          | writes the critical-charge reports of the six cells, plain and extracted               |
 | `make reduction-study JOBS=6`                        | characterises the six cells with no reduction and at depths 0, 1 and 2 and writes `reports/reduction.md` |
 
@@ -93,7 +93,7 @@ The off-grid gate prints the worst error of each table type. It runs the full ce
 
 `make release-plain-tt JOBS=6` characterises the six cells of the first release (`specs/hd_seq.toml`) at tt_025C_1v80 on decks reduced to depth 1, runs the full-deck twin of every delay and slew table point and of every constraint side state, and runs `signoff run signoff/hd_seq_plain.toml`. Its run report is `reports/hd_seq_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_plain_signoff.md`: SIGNOFF OPEN, with every arc of the six cells passing (133 of 133 items) and only the four other corners open, and a kit median error of 20.1% on delays and slews (limit 25%). All 1,597 gated twins of that report pass. The run at commit `8a17e0c` found every deck in the simulation cache of the depth study's runs at depth 1 and without reduction (commit `b9cc49b`, whose reduced decks are the same), so it ran no deck. Those runs took 5,748 and 6,535 core-seconds of ngspice on six workers, beside a CI run on the other two cores.
 
-`make release-extracted-tt JOBS=3` does the same on sunode's own extraction of the six cells (`specs/hd_seq_extracted.toml`). Its run report is `reports/hd_seq_extracted_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_extracted_signoff.md`: SIGNOFF OPEN, every arc of the six cells passing, only the four other corners open, and a kit median error of 5.1% (limit 10%). The characterisation took 2,134 s on three workers.
+`make release-extracted-tt JOBS=6` does the same on sunode's own extraction of the six cells (`specs/hd_seq_extracted.toml`). Its run report is `reports/hd_seq_extracted_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_extracted_signoff.md`: SIGNOFF OPEN, every arc of the six cells passing (133 of 133 items), only the four other corners open, and a kit median error of 5.1% (limit 10%). All 1,597 gated twins of that report pass. The run at commit `8a17e0c` took 2,216 s on six workers, beside a CI run on the other two cores; the twins took 1,956 core-seconds of ngspice against 8,229 for the characterisation.
 
 `make release-qcrit JOBS=3` writes the critical-charge reports of the six cells, on the kit netlists under `reports/qcrit/` and on sunode's extraction under `reports/qcrit/extracted/`. Every found charge passed its full-netlist check at 0.95 Q and 1.05 Q and its injected-charge check.
 

@@ -7,7 +7,7 @@ The verdict is OPEN. The figures of the run are given below.
 | Figure | Value |
 |--------|-------|
 | kit_median_error_tt_025C_1v80_constraints_pct | 15.49 |
-| kit_median_error_tt_025C_1v80_extracted_pct | 5.10 |
+| kit_median_error_tt_025C_1v80_extracted_pct | 5.08 |
 
 Each check's status and its items that did not pass are listed below.
 

@@ -21,8 +21,8 @@ A delay table with several side states was first probed at the middle of its gri
 
 | table                                                         | side state                                                                                                             |
 |---------------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall              | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors of 4 (380.3 ps at 0.122 ns, 0.0168 pF)           |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 1 | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 22 of 49 points |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall              | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors of 4 (380.3 ps at 0.122 ns, 0.0168 pF)           |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 0 | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 16 of 49 points |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 2 | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 15 of 49 points |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 3 | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 15 of 49 points |
 
@@ -30,9 +30,9 @@ Each delay and slew table was checked against direct runs at interval centres; t
 
 | table                                              | slews | loads | worst delay miss                                    | worst slew miss                                    |
 |----------------------------------------------------|-------|-------|-----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise |     7 |     7 | 9.88 ps (1.49%) at slew 1.0754 ns, load 0.03549 pF  | 2.26 ps (0.70%) at slew 1.0754 ns, load 0.11453 pF |
-| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 13.18 ps (1.57%) at slew 1.0754 ns, load 0.11453 pF | 1.33 ps (1.27%) at slew 0.2024 ns, load 0.03549 pF |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     7 |     7 | 18.19 ps (2.12%) at slew 1.0754 ns, load 0.03549 pF | 6.45 ps (3.74%) at slew 1.0754 ns, load 0.11453 pF |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise |     7 |     7 | 9.87 ps (1.49%) at slew 1.0754 ns, load 0.03549 pF  | 2.27 ps (0.70%) at slew 1.0754 ns, load 0.11452 pF |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 13.18 ps (1.57%) at slew 1.0754 ns, load 0.11452 pF | 1.33 ps (1.28%) at slew 0.2024 ns, load 0.03549 pF |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     7 |     7 | 18.18 ps (2.12%) at slew 1.0754 ns, load 0.03549 pF | 6.45 ps (3.75%) at slew 1.0754 ns, load 0.11452 pF |
 
 The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
 
@@ -64,9 +64,372 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin     | rise (fF) | fall (fF) |
 |---------|-----------|-----------|
-| CLK     |     2.071 |     2.071 |
-| D       |     2.162 |     2.152 |
-| RESET_B |     3.758 |     3.742 |
+| CLK     |     2.073 |     2.059 |
+| D       |     2.152 |     2.152 |
+| RESET_B |     3.787 |     3.769 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                              | transistors | kept |
+|-----------------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__dfrtp_4_CLK_capacitance-1f1ef813                                 |          34 |    2 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall-12cf56d4                       |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_check-12cf56d4                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_pre-sweep-12cf56d4             |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_proof_0-12cf56d4               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise-12cf56d4                       |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_check-12cf56d4                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_pre-sweep-12cf56d4             |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_proof_0-12cf56d4               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_D_capacitance-87a6a63b                                   |          34 |   10 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_capacitance-0599b3d2                             |          34 |    9 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall-12cf56d4                         |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_check-12cf56d4                   |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_pre-sweep-12cf56d4               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_0-12cf56d4                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_1-12cf56d4                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_2-12cf56d4                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_3-12cf56d4                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_0-12cf56d4            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_1-12cf56d4            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_2-12cf56d4            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_3-12cf56d4            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_hold_rising_fall_of_D_against_CLK-12cf56d4               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_hold_rising_rise_of_D_against_CLK-12cf56d4               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_fall_of_CLK_against_CLK-12cf56d4         |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_fall_of_RESET_B_against_RESET_B-12cf56d4 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_rise_of_CLK_against_CLK-12cf56d4         |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_recovery_rising_rise_of_RESET_B_against_CLK-12cf56d4     |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_removal_rising_rise_of_RESET_B_against_CLK-12cf56d4      |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_setup_rising_fall_of_D_against_CLK-12cf56d4              |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_setup_rising_rise_of_D_against_CLK-12cf56d4              |          34 |   34 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                                                 | quantity    | reduced    | full       | difference        | verdict  |
+|-----------------------------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise proof 0                                                            | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall proof 0                                                            | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 0                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 1                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 2                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall proof 3                                                              | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                           | delay       | 370.74 ps  | 370.74 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                           | slew        | 40.41 ps   | 40.41 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00161 pF                                           | delay       | 376.13 ps  | 376.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00161 pF                                           | slew        | 44.14 ps   | 44.14 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00521 pF                                           | delay       | 390.83 ps  | 390.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.00521 pF                                           | slew        | 54.81 ps   | 54.81 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.01680 pF                                           | delay       | 425.46 ps  | 425.46 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.01680 pF                                           | slew        | 84.30 ps   | 84.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.05419 pF                                           | delay       | 507.26 ps  | 507.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.05419 pF                                           | slew        | 174.45 ps  | 174.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.17485 pF                                           | delay       | 734.70 ps  | 734.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.17485 pF                                           | slew        | 480.93 ps  | 480.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.56416 pF                                           | delay       | 1452.64 ps | 1452.64 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0100 ns, 0.56416 pF                                           | slew        | 1500.08 ps | 1500.08 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                                           | delay       | 375.50 ps  | 375.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                                           | slew        | 40.30 ps   | 40.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.00161 pF                                           | delay       | 380.87 ps  | 380.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.00161 pF                                           | slew        | 44.12 ps   | 44.12 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.00521 pF                                           | delay       | 395.56 ps  | 395.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.00521 pF                                           | slew        | 54.79 ps   | 54.79 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.01680 pF                                           | delay       | 430.20 ps  | 430.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.01680 pF                                           | slew        | 84.30 ps   | 84.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.05419 pF                                           | delay       | 512.00 ps  | 512.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.05419 pF                                           | slew        | 174.45 ps  | 174.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.17485 pF                                           | delay       | 739.46 ps  | 739.46 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.17485 pF                                           | slew        | 480.97 ps  | 480.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.56416 pF                                           | delay       | 1457.17 ps | 1457.17 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0231 ns, 0.56416 pF                                           | slew        | 1499.87 ps | 1499.87 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                                           | delay       | 386.50 ps  | 386.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                                           | slew        | 40.30 ps   | 40.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.00161 pF                                           | delay       | 391.91 ps  | 391.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.00161 pF                                           | slew        | 44.11 ps   | 44.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.00521 pF                                           | delay       | 406.59 ps  | 406.59 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.00521 pF                                           | slew        | 54.79 ps   | 54.79 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.01680 pF                                           | delay       | 441.23 ps  | 441.23 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.01680 pF                                           | slew        | 84.30 ps   | 84.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.05419 pF                                           | delay       | 523.03 ps  | 523.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.05419 pF                                           | slew        | 174.43 ps  | 174.43 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.17485 pF                                           | delay       | 750.49 ps  | 750.49 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.17485 pF                                           | slew        | 480.97 ps  | 480.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.56416 pF                                           | delay       | 1468.21 ps | 1468.21 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.0531 ns, 0.56416 pF                                           | slew        | 1499.85 ps | 1499.85 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                                           | delay       | 411.80 ps  | 411.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                                           | slew        | 40.40 ps   | 40.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.00161 pF                                           | delay       | 417.24 ps  | 417.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.00161 pF                                           | slew        | 44.14 ps   | 44.14 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.00521 pF                                           | delay       | 431.93 ps  | 431.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.00521 pF                                           | slew        | 54.80 ps   | 54.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.01680 pF                                           | delay       | 466.56 ps  | 466.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.01680 pF                                           | slew        | 84.30 ps   | 84.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.05419 pF                                           | delay       | 548.36 ps  | 548.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.05419 pF                                           | slew        | 174.44 ps  | 174.44 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.17485 pF                                           | delay       | 775.80 ps  | 775.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.17485 pF                                           | slew        | 480.94 ps  | 480.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.56416 pF                                           | delay       | 1493.71 ps | 1493.71 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.1225 ns, 0.56416 pF                                           | slew        | 1499.60 ps | 1499.60 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                                           | delay       | 458.10 ps  | 458.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                                           | slew        | 40.40 ps   | 40.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.00161 pF                                           | delay       | 463.57 ps  | 463.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.00161 pF                                           | slew        | 44.12 ps   | 44.12 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.00521 pF                                           | delay       | 478.25 ps  | 478.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.00521 pF                                           | slew        | 54.80 ps   | 54.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.01680 pF                                           | delay       | 512.89 ps  | 512.89 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.01680 pF                                           | slew        | 84.30 ps   | 84.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.05419 pF                                           | delay       | 594.69 ps  | 594.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.05419 pF                                           | slew        | 174.41 ps  | 174.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.17485 pF                                           | delay       | 822.09 ps  | 822.09 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.17485 pF                                           | slew        | 480.80 ps  | 480.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.56416 pF                                           | delay       | 1540.04 ps | 1540.04 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.2823 ns, 0.56416 pF                                           | slew        | 1499.77 ps | 1499.77 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                                           | delay       | 521.50 ps  | 521.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                                           | slew        | 40.40 ps   | 40.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.00161 pF                                           | delay       | 526.88 ps  | 526.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.00161 pF                                           | slew        | 44.14 ps   | 44.14 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.00521 pF                                           | delay       | 541.57 ps  | 541.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.00521 pF                                           | slew        | 54.83 ps   | 54.83 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.01680 pF                                           | delay       | 576.21 ps  | 576.21 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.01680 pF                                           | slew        | 84.30 ps   | 84.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.05419 pF                                           | delay       | 658.00 ps  | 658.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.05419 pF                                           | slew        | 174.46 ps  | 174.46 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.17485 pF                                           | delay       | 885.44 ps  | 885.44 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.17485 pF                                           | slew        | 480.98 ps  | 480.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.56416 pF                                           | delay       | 1603.36 ps | 1603.36 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 0.6507 ns, 0.56416 pF                                           | slew        | 1500.05 ps | 1500.05 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                                           | delay       | 594.40 ps  | 594.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                                           | slew        | 40.40 ps   | 40.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.00161 pF                                           | delay       | 599.81 ps  | 599.81 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.00161 pF                                           | slew        | 44.18 ps   | 44.18 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.00521 pF                                           | delay       | 614.51 ps  | 614.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.00521 pF                                           | slew        | 54.87 ps   | 54.87 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.01680 pF                                           | delay       | 649.15 ps  | 649.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.01680 pF                                           | slew        | 84.34 ps   | 84.34 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.05419 pF                                           | delay       | 730.94 ps  | 730.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.05419 pF                                           | slew        | 174.47 ps  | 174.47 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.17485 pF                                           | delay       | 958.40 ps  | 958.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.17485 pF                                           | slew        | 480.99 ps  | 480.99 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.56416 pF                                           | delay       | 1676.23 ps | 1676.23 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise at 1.5000 ns, 0.56416 pF                                           | slew        | 1499.64 ps | 1499.64 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                           | delay       | 465.31 ps  | 465.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                           | slew        | 53.35 ps   | 53.35 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00161 pF                                           | delay       | 470.77 ps  | 470.77 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00161 pF                                           | slew        | 56.20 ps   | 56.20 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00521 pF                                           | delay       | 485.29 ps  | 485.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00521 pF                                           | slew        | 64.05 ps   | 64.05 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.01680 pF                                           | delay       | 517.53 ps  | 517.53 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.01680 pF                                           | slew        | 82.27 ps   | 82.27 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.05419 pF                                           | delay       | 580.92 ps  | 580.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.05419 pF                                           | slew        | 124.36 ps  | 124.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.17485 pF                                           | delay       | 710.44 ps  | 710.44 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.17485 pF                                           | slew        | 240.48 ps  | 240.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.56416 pF                                           | delay       | 1037.27 ps | 1037.27 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.56416 pF                                           | slew        | 627.07 ps  | 627.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                                           | delay       | 470.01 ps  | 470.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                                           | slew        | 53.36 ps   | 53.36 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.00161 pF                                           | delay       | 475.46 ps  | 475.46 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.00161 pF                                           | slew        | 56.20 ps   | 56.20 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.00521 pF                                           | delay       | 489.98 ps  | 489.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.00521 pF                                           | slew        | 64.04 ps   | 64.04 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.01680 pF                                           | delay       | 522.22 ps  | 522.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.01680 pF                                           | slew        | 82.27 ps   | 82.27 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.05419 pF                                           | delay       | 585.61 ps  | 585.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.05419 pF                                           | slew        | 124.37 ps  | 124.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.17485 pF                                           | delay       | 715.14 ps  | 715.14 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.17485 pF                                           | slew        | 240.48 ps  | 240.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.56416 pF                                           | delay       | 1041.98 ps | 1041.98 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0231 ns, 0.56416 pF                                           | slew        | 627.04 ps  | 627.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                                           | delay       | 480.87 ps  | 480.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                                           | slew        | 53.39 ps   | 53.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.00161 pF                                           | delay       | 486.32 ps  | 486.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.00161 pF                                           | slew        | 56.20 ps   | 56.20 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.00521 pF                                           | delay       | 500.83 ps  | 500.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.00521 pF                                           | slew        | 64.04 ps   | 64.04 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.01680 pF                                           | delay       | 533.08 ps  | 533.08 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.01680 pF                                           | slew        | 82.26 ps   | 82.26 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.05419 pF                                           | delay       | 596.47 ps  | 596.47 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.05419 pF                                           | slew        | 124.37 ps  | 124.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.17485 pF                                           | delay       | 725.99 ps  | 725.99 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.17485 pF                                           | slew        | 240.48 ps  | 240.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.56416 pF                                           | delay       | 1052.84 ps | 1052.84 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0531 ns, 0.56416 pF                                           | slew        | 627.03 ps  | 627.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                                           | delay       | 505.72 ps  | 505.72 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                                           | slew        | 53.37 ps   | 53.37 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.00161 pF                                           | delay       | 511.17 ps  | 511.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.00161 pF                                           | slew        | 56.20 ps   | 56.20 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.00521 pF                                           | delay       | 525.69 ps  | 525.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.00521 pF                                           | slew        | 64.05 ps   | 64.05 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.01680 pF                                           | delay       | 557.93 ps  | 557.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.01680 pF                                           | slew        | 82.27 ps   | 82.27 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.05419 pF                                           | delay       | 621.32 ps  | 621.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.05419 pF                                           | slew        | 124.36 ps  | 124.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.17485 pF                                           | delay       | 750.85 ps  | 750.85 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.17485 pF                                           | slew        | 240.48 ps  | 240.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.56416 pF                                           | delay       | 1077.70 ps | 1077.70 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.1225 ns, 0.56416 pF                                           | slew        | 627.01 ps  | 627.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                                           | delay       | 550.60 ps  | 550.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                                           | slew        | 53.34 ps   | 53.34 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.00161 pF                                           | delay       | 556.07 ps  | 556.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.00161 pF                                           | slew        | 56.20 ps   | 56.20 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.00521 pF                                           | delay       | 570.58 ps  | 570.58 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.00521 pF                                           | slew        | 64.05 ps   | 64.05 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.01680 pF                                           | delay       | 602.82 ps  | 602.82 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.01680 pF                                           | slew        | 82.27 ps   | 82.27 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.05419 pF                                           | delay       | 666.21 ps  | 666.21 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.05419 pF                                           | slew        | 124.36 ps  | 124.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.17485 pF                                           | delay       | 795.73 ps  | 795.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.17485 pF                                           | slew        | 240.47 ps  | 240.47 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.56416 pF                                           | delay       | 1122.57 ps | 1122.57 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.2823 ns, 0.56416 pF                                           | slew        | 627.08 ps  | 627.08 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                                           | delay       | 611.34 ps  | 611.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                                           | slew        | 53.34 ps   | 53.34 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.00161 pF                                           | delay       | 616.81 ps  | 616.81 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.00161 pF                                           | slew        | 56.21 ps   | 56.21 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.00521 pF                                           | delay       | 631.33 ps  | 631.33 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.00521 pF                                           | slew        | 64.06 ps   | 64.06 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.01680 pF                                           | delay       | 663.57 ps  | 663.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.01680 pF                                           | slew        | 82.28 ps   | 82.28 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.05419 pF                                           | delay       | 726.96 ps  | 726.96 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.05419 pF                                           | slew        | 124.36 ps  | 124.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.17485 pF                                           | delay       | 856.48 ps  | 856.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.17485 pF                                           | slew        | 240.48 ps  | 240.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.56416 pF                                           | delay       | 1183.32 ps | 1183.32 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.6507 ns, 0.56416 pF                                           | slew        | 627.08 ps  | 627.08 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                                           | delay       | 679.74 ps  | 679.74 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                                           | slew        | 53.38 ps   | 53.38 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.00161 pF                                           | delay       | 685.23 ps  | 685.23 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.00161 pF                                           | slew        | 56.22 ps   | 56.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.00521 pF                                           | delay       | 699.74 ps  | 699.74 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.00521 pF                                           | slew        | 64.06 ps   | 64.06 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.01680 pF                                           | delay       | 732.00 ps  | 732.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.01680 pF                                           | slew        | 82.29 ps   | 82.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.05419 pF                                           | delay       | 795.39 ps  | 795.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.05419 pF                                           | slew        | 124.36 ps  | 124.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.17485 pF                                           | delay       | 924.90 ps  | 924.90 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.17485 pF                                           | slew        | 240.46 ps  | 240.46 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.56416 pF                                           | delay       | 1251.72 ps | 1251.72 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 1.5000 ns, 0.56416 pF                                           | slew        | 627.05 ps  | 627.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00050 pF                                             | delay       | 275.94 ps  | 275.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00050 pF                                             | slew        | 55.32 ps   | 55.32 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00161 pF                                             | delay       | 281.59 ps  | 281.59 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00161 pF                                             | slew        | 58.41 ps   | 58.41 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00521 pF                                             | delay       | 296.69 ps  | 296.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00521 pF                                             | slew        | 66.84 ps   | 66.84 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.01680 pF                                             | delay       | 330.52 ps  | 330.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.01680 pF                                             | slew        | 86.97 ps   | 86.97 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.05419 pF                                             | delay       | 397.87 ps  | 397.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.05419 pF                                             | slew        | 126.99 ps  | 126.99 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.17485 pF                                             | delay       | 517.94 ps  | 517.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.17485 pF                                             | slew        | 224.17 ps  | 224.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.56416 pF                                             | delay       | 832.80 ps  | 832.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.56416 pF                                             | slew        | 610.80 ps  | 610.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.00050 pF                                             | delay       | 281.36 ps  | 281.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.00050 pF                                             | slew        | 55.35 ps   | 55.35 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.00161 pF                                             | delay       | 287.00 ps  | 287.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.00161 pF                                             | slew        | 58.40 ps   | 58.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.00521 pF                                             | delay       | 302.10 ps  | 302.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.00521 pF                                             | slew        | 66.85 ps   | 66.85 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.01680 pF                                             | delay       | 335.94 ps  | 335.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.01680 pF                                             | slew        | 86.97 ps   | 86.97 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.05419 pF                                             | delay       | 403.31 ps  | 403.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.05419 pF                                             | slew        | 126.83 ps  | 126.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.17485 pF                                             | delay       | 523.19 ps  | 523.19 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.17485 pF                                             | slew        | 223.88 ps  | 223.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.56416 pF                                             | delay       | 838.04 ps  | 838.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0231 ns, 0.56416 pF                                             | slew        | 610.76 ps  | 610.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.00050 pF                                             | delay       | 294.41 ps  | 294.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.00050 pF                                             | slew        | 55.33 ps   | 55.33 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.00161 pF                                             | delay       | 300.07 ps  | 300.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.00161 pF                                             | slew        | 58.43 ps   | 58.43 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.00521 pF                                             | delay       | 315.17 ps  | 315.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.00521 pF                                             | slew        | 66.85 ps   | 66.85 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.01680 pF                                             | delay       | 349.01 ps  | 349.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.01680 pF                                             | slew        | 86.98 ps   | 86.98 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.05419 pF                                             | delay       | 416.38 ps  | 416.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.05419 pF                                             | slew        | 126.62 ps  | 126.62 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.17485 pF                                             | delay       | 536.03 ps  | 536.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.17485 pF                                             | slew        | 223.48 ps  | 223.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.56416 pF                                             | delay       | 850.87 ps  | 850.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0531 ns, 0.56416 pF                                             | slew        | 610.74 ps  | 610.74 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.00050 pF                                             | delay       | 325.69 ps  | 325.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.00050 pF                                             | slew        | 55.36 ps   | 55.36 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.00161 pF                                             | delay       | 331.33 ps  | 331.33 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.00161 pF                                             | slew        | 58.44 ps   | 58.44 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.00521 pF                                             | delay       | 346.43 ps  | 346.43 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.00521 pF                                             | slew        | 66.87 ps   | 66.87 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.01680 pF                                             | delay       | 380.26 ps  | 380.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.01680 pF                                             | slew        | 87.00 ps   | 87.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.05419 pF                                             | delay       | 447.62 ps  | 447.62 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.05419 pF                                             | slew        | 125.96 ps  | 125.96 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.17485 pF                                             | delay       | 566.61 ps  | 566.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.17485 pF                                             | slew        | 222.41 ps  | 222.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.56416 pF                                             | delay       | 881.45 ps  | 881.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.1225 ns, 0.56416 pF                                             | slew        | 610.67 ps  | 610.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.00050 pF                                             | delay       | 400.30 ps  | 400.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.00050 pF                                             | slew        | 55.33 ps   | 55.33 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.00161 pF                                             | delay       | 405.94 ps  | 405.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.00161 pF                                             | slew        | 58.41 ps   | 58.41 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.00521 pF                                             | delay       | 421.04 ps  | 421.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.00521 pF                                             | slew        | 66.84 ps   | 66.84 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.01680 pF                                             | delay       | 454.84 ps  | 454.84 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.01680 pF                                             | slew        | 86.98 ps   | 86.98 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.05419 pF                                             | delay       | 522.13 ps  | 522.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.05419 pF                                             | slew        | 124.88 ps  | 124.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.17485 pF                                             | delay       | 639.97 ps  | 639.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.17485 pF                                             | slew        | 219.17 ps  | 219.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.56416 pF                                             | delay       | 954.32 ps  | 954.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.2823 ns, 0.56416 pF                                             | slew        | 610.50 ps  | 610.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.00050 pF                                             | delay       | 577.45 ps  | 577.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.00050 pF                                             | slew        | 56.48 ps   | 56.48 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.00161 pF                                             | delay       | 583.10 ps  | 583.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.00161 pF                                             | slew        | 59.57 ps   | 59.57 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.00521 pF                                             | delay       | 597.85 ps  | 597.85 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.00521 pF                                             | slew        | 68.39 ps   | 68.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.01680 pF                                             | delay       | 631.99 ps  | 631.99 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.01680 pF                                             | slew        | 87.39 ps   | 87.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.05419 pF                                             | delay       | 697.08 ps  | 697.08 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.05419 pF                                             | slew        | 124.99 ps  | 124.99 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.17485 pF                                             | delay       | 814.76 ps  | 814.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.17485 pF                                             | slew        | 219.11 ps  | 219.11 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.56416 pF                                             | delay       | 1129.16 ps | 1129.16 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.6507 ns, 0.56416 pF                                             | slew        | 610.46 ps  | 610.46 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.00050 pF                                             | delay       | 921.92 ps  | 921.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.00050 pF                                             | slew        | 83.31 ps   | 83.31 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.00161 pF                                             | delay       | 926.10 ps  | 926.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.00161 pF                                             | slew        | 86.37 ps   | 86.37 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.00521 pF                                             | delay       | 938.62 ps  | 938.62 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.00521 pF                                             | slew        | 95.01 ps   | 95.01 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.01680 pF                                             | delay       | 979.93 ps  | 979.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.01680 pF                                             | slew        | 116.00 ps  | 116.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.05419 pF                                             | delay       | 1058.44 ps | 1058.44 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.05419 pF                                             | slew        | 146.11 ps  | 146.11 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.17485 pF                                             | delay       | 1178.35 ps | 1178.35 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.17485 pF                                             | slew        | 224.69 ps  | 224.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.56416 pF                                             | delay       | 1492.08 ps | 1492.08 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 1.5000 ns, 0.56416 pF                                             | slew        | 611.07 ps  | 611.07 ps  | +0.00 ps (+0.00%) | pass     |
+| setup_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)                | constraint  | 110.03 ps  | 110.03 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)                | constraint  | 228.52 ps  | 228.52 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)                 | constraint  | -67.71 ps  | -67.71 ps  | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)                 | constraint  | -126.95 ps | -126.95 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 308.92 ps  | 308.92 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 RESET_B=1, CLK rise, Q 1 to 0, after 4 preamble vectors)                   | constraint  | 283.53 ps  | 283.53 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 495.12 ps  | 495.12 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 RESET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors)                   | constraint  | 512.04 ps  | 512.04 ps  | +0.00 ps (+0.00%) | reported |
+| recovery_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point) | constraint  | -203.13 ps | -203.13 ps | +0.00 ps (-0.00%) | reported |
+| recovery_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, after 1 preamble vector)  | constraint  | -203.13 ps | -203.13 ps | +0.00 ps (-0.00%) | reported |
+| removal_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point) | constraint  | 550.13 ps  | 550.13 ps  | +0.00 ps (+0.00%) | reported |
+| removal_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, after 1 preamble vector)  | constraint  | 473.96 ps  | 473.96 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width RESET_B to RESET_B fall (CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 761.72 ps  | 761.72 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width RESET_B to RESET_B fall (CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 761.72 ps  | 761.72 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width RESET_B to RESET_B fall (CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 749.02 ps  | 749.02 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width RESET_B to RESET_B fall (CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 749.02 ps  | 749.02 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__dfrtp_4 CLK rise                                                                                     | capacitance | 2.073 fF   | 2.071 fF   | +0.08%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 CLK fall                                                                                     | capacitance | 2.059 fF   | 2.071 fF   | -0.60%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 D rise                                                                                       | capacitance | 2.152 fF   | 2.162 fF   | -0.45%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 D fall                                                                                       | capacitance | 2.152 fF   | 2.152 fF   | -0.02%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B rise                                                                                 | capacitance | 3.787 fF   | 3.758 fF   | +0.76%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B fall                                                                                 | capacitance | 3.769 fF   | 3.742 fF   | +0.71%            | reported |
 
 ## sky130_fd_sc_hd__sdfxtp_1 at tt_025C_1v80
 
@@ -87,23 +450,23 @@ The load index runs over 7 points from 0.0005 pF to 0.1415 pF.
 
 A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.
 
-| table                                                            | side state                                                                                                           |
-|------------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise              | CLK=0 D=1 SCD=1 SCE=1, CLK rise, Q 0 to 1, after 4 preamble vectors of 4 (374.5 ps at 0.122 ns, 0.0084 pF)           |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall              | CLK=0 D=0 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors of 4 (363.1 ps at 0.122 ns, 0.0084 pF)           |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise side state 0 | CLK=0 D=1 SCD=0 SCE=0, CLK rise, Q 0 to 1, after 4 preamble vectors: slower than the probed state at 12 of 49 points |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise side state 1 | CLK=0 D=1 SCD=1 SCE=0, CLK rise, Q 0 to 1, after 4 preamble vectors: slower than the probed state at 12 of 49 points |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise side state 2 | CLK=0 D=0 SCD=1 SCE=1, CLK rise, Q 0 to 1, after 4 preamble vectors: slower than the probed state at 7 of 49 points  |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall side state 0 | CLK=0 D=0 SCD=0 SCE=0, CLK rise, Q 1 to 0, after 4 preamble vectors: slower than the probed state at 0 of 49 points  |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall side state 1 | CLK=0 D=0 SCD=1 SCE=0, CLK rise, Q 1 to 0, after 4 preamble vectors: slower than the probed state at 0 of 49 points  |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall side state 3 | CLK=0 D=1 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors: slower than the probed state at 0 of 49 points  |
+| table                                                            | side state                                                                                                          |
+|------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------------------|
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise              | CLK=0 D=1 SCD=1 SCE=1, CLK rise, Q 0 to 1, after 4 preamble vectors of 4 (374.5 ps at 0.122 ns, 0.0084 pF)          |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall              | CLK=0 D=0 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors of 4 (363.1 ps at 0.122 ns, 0.0084 pF)          |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise side state 0 | CLK=0 D=1 SCD=0 SCE=0, CLK rise, Q 0 to 1, after 4 preamble vectors: slower than the probed state at 2 of 49 points |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise side state 1 | CLK=0 D=1 SCD=1 SCE=0, CLK rise, Q 0 to 1, after 4 preamble vectors: slower than the probed state at 1 of 49 points |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise side state 2 | CLK=0 D=0 SCD=1 SCE=1, CLK rise, Q 0 to 1, after 4 preamble vectors: slower than the probed state at 3 of 49 points |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall side state 0 | CLK=0 D=0 SCD=0 SCE=0, CLK rise, Q 1 to 0, after 4 preamble vectors: slower than the probed state at 0 of 49 points |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall side state 1 | CLK=0 D=0 SCD=1 SCE=0, CLK rise, Q 1 to 0, after 4 preamble vectors: slower than the probed state at 0 of 49 points |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall side state 3 | CLK=0 D=1 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors: slower than the probed state at 1 of 49 points |
 
 Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
 
 | table                                               | slews | loads | worst delay miss                                   | worst slew miss                                    |
 |-----------------------------------------------------|-------|-------|----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise |     7 |     7 | 7.45 ps (1.59%) at slew 1.0754 ns, load 0.00089 pF | 0.24 ps (0.31%) at slew 1.0754 ns, load 0.00585 pF |
-| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall |     7 |     7 | 7.96 ps (1.59%) at slew 1.0754 ns, load 0.00585 pF | 0.64 ps (0.37%) at slew 1.0754 ns, load 0.03840 pF |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise |     7 |     7 | 7.46 ps (1.59%) at slew 1.0754 ns, load 0.00089 pF | 0.25 ps (0.32%) at slew 1.0754 ns, load 0.00585 pF |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall |     7 |     7 | 7.95 ps (1.59%) at slew 1.0754 ns, load 0.00585 pF | 0.66 ps (0.38%) at slew 0.4665 ns, load 0.03838 pF |
 
 The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
 
@@ -118,9 +481,9 @@ The constraint tables, in ps, row by row, are below. A table that covers several
 | hold_rising CLK to D rise       | worst                                                                         | -77.1 -200.4 -282.8 -26.4 -143.9 -224.6 -23.6 -134.8 -214.8   |
 | hold_rising CLK to D rise       | CLK=0 D=0 SCD=0 SCE=0, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors   | -77.1 -200.4 -282.8 -26.4 -143.9 -224.6 -23.6 -134.8 -214.8   |
 | hold_rising CLK to D rise       | CLK=0 D=0 SCD=1 SCE=0, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors   | -77.1 -200.4 -282.8 -26.4 -143.9 -224.6 -23.6 -134.8 -214.8   |
-| hold_rising CLK to D fall       | worst                                                                         | -91.7 -274.2 -506.7 -5.3 -194.7 -479.2 58.9 -134.8 -429.7     |
-| hold_rising CLK to D fall       | CLK=0 D=1 SCD=0 SCE=0, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors   | -91.7 -274.2 -506.7 -5.3 -194.7 -479.2 58.9 -134.8 -429.7     |
-| hold_rising CLK to D fall       | CLK=0 D=1 SCD=1 SCE=0, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors   | -91.7 -274.2 -506.7 -5.3 -194.7 -479.2 58.9 -134.8 -429.7     |
+| hold_rising CLK to D fall       | worst                                                                         | -89.6 -274.2 -506.7 -5.3 -194.7 -479.2 58.9 -134.8 -429.7     |
+| hold_rising CLK to D fall       | CLK=0 D=1 SCD=0 SCE=0, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors   | -89.6 -274.2 -506.7 -5.3 -194.7 -479.2 58.9 -134.8 -429.7     |
+| hold_rising CLK to D fall       | CLK=0 D=1 SCD=1 SCE=0, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors   | -89.6 -274.2 -506.7 -5.3 -194.7 -479.2 58.9 -134.8 -429.7     |
 | setup_rising CLK to SCD rise    | worst                                                                         | 164.6 290.0 424.2 84.4 211.6 329.4 82.5 209.6 322.3           |
 | setup_rising CLK to SCD rise    | CLK=0 D=0 SCD=0 SCE=1, CLK rise, SCD rise, Q 0 to 1, after 4 preamble vectors | 164.6 290.0 424.2 84.4 211.6 329.4 82.5 209.6 322.3           |
 | setup_rising CLK to SCD rise    | CLK=0 D=1 SCD=0 SCE=1, CLK rise, SCD rise, Q 0 to 1, after 4 preamble vectors | 162.5 284.8 412.4 84.4 203.1 314.5 82.5 209.6 322.3           |
@@ -168,10 +531,320 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin | rise (fF) | fall (fF) |
 |-----|-----------|-----------|
-| CLK |     2.037 |     2.037 |
-| D   |     1.798 |     1.798 |
-| SCD |     1.689 |     1.677 |
-| SCE |     3.529 |     3.566 |
+| CLK |     2.030 |     2.040 |
+| D   |     1.787 |     1.798 |
+| SCD |     1.703 |     1.692 |
+| SCE |     3.529 |     3.552 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                       | transistors | kept |
+|----------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__sdfxtp_1_CLK_capacitance-25b31fdb                         |          32 |    2 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall-92176ca4               |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_check-92176ca4         |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_pre-sweep-6a54354c     |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_proof_0-6a54354c       |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_proof_1-1b420068       |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_proof_2-92176ca4       |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_proof_3-92176ca4       |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_side_state_0-6a54354c  |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_side_state_1-1b420068  |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_side_state_2-92176ca4  |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_fall_side_state_3-92176ca4  |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise-92176ca4               |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_check-92176ca4         |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_pre-sweep-6a54354c     |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_proof_0-6a54354c       |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_proof_1-1b420068       |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_proof_2-92176ca4       |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_proof_3-92176ca4       |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_side_state_0-6a54354c  |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_side_state_1-1b420068  |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_side_state_2-92176ca4  |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_CLK_to_Q_rising_edge_rise_side_state_3-92176ca4  |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_D_capacitance-c6b47142                           |          32 |   13 |
+| sky130_fd_sc_hd__sdfxtp_1_SCD_capacitance-15065729                         |          32 |    6 |
+| sky130_fd_sc_hd__sdfxtp_1_SCE_capacitance-ab86629d                         |          32 |   16 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_fall_of_D_against_CLK-1b420068       |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_fall_of_D_against_CLK-6a54354c       |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_fall_of_SCD_against_CLK-92176ca4     |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_fall_of_SCE_against_CLK-92176ca4     |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_rise_of_D_against_CLK-1b420068       |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_rise_of_D_against_CLK-6a54354c       |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_rise_of_SCD_against_CLK-92176ca4     |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_hold_rising_rise_of_SCE_against_CLK-92176ca4     |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_min_pulse_width_fall_of_CLK_against_CLK-1b420068 |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_min_pulse_width_fall_of_CLK_against_CLK-6a54354c |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_min_pulse_width_fall_of_CLK_against_CLK-92176ca4 |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_min_pulse_width_rise_of_CLK_against_CLK-1b420068 |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_min_pulse_width_rise_of_CLK_against_CLK-6a54354c |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_min_pulse_width_rise_of_CLK_against_CLK-92176ca4 |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_fall_of_D_against_CLK-1b420068      |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_fall_of_D_against_CLK-6a54354c      |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_fall_of_SCD_against_CLK-92176ca4    |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_fall_of_SCE_against_CLK-92176ca4    |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_rise_of_D_against_CLK-1b420068      |          32 |   30 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_rise_of_D_against_CLK-6a54354c      |          32 |   29 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_rise_of_SCD_against_CLK-92176ca4    |          32 |   32 |
+| sky130_fd_sc_hd__sdfxtp_1_setup_rising_rise_of_SCE_against_CLK-92176ca4    |          32 |   32 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                                        | quantity    | reduced    | full       | difference        | verdict  |
+|--------------------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise proof 0                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise proof 1                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise proof 2                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise proof 3                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall proof 0                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall proof 1                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall proof 2                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall proof 3                                                  | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                 | delay       | 271.42 ps  | 271.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                 | slew        | 25.29 ps   | 25.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00128 pF                                 | delay       | 278.22 ps  | 278.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00128 pF                                 | slew        | 32.61 ps   | 32.61 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00328 pF                                 | delay       | 294.42 ps  | 294.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00328 pF                                 | slew        | 52.09 ps   | 52.09 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00841 pF                                 | delay       | 333.54 ps  | 333.54 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00841 pF                                 | slew        | 104.57 ps  | 104.57 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.02155 pF                                 | delay       | 431.63 ps  | 431.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.02155 pF                                 | slew        | 241.88 ps  | 241.92 ps  | -0.04 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.05522 pF                                 | delay       | 680.30 ps  | 680.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.05522 pF                                 | slew        | 594.80 ps  | 594.88 ps  | -0.08 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.14148 pF                                 | delay       | 1315.72 ps | 1315.72 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.14148 pF                                 | slew        | 1499.66 ps | 1499.55 ps | +0.11 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                                 | delay       | 276.20 ps  | 276.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                                 | slew        | 25.30 ps   | 25.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00128 pF                                 | delay       | 282.95 ps  | 282.95 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00128 pF                                 | slew        | 32.62 ps   | 32.62 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00328 pF                                 | delay       | 299.15 ps  | 299.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00328 pF                                 | slew        | 52.09 ps   | 52.09 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00841 pF                                 | delay       | 338.28 ps  | 338.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00841 pF                                 | slew        | 104.57 ps  | 104.57 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.02155 pF                                 | delay       | 436.36 ps  | 436.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.02155 pF                                 | slew        | 241.88 ps  | 241.92 ps  | -0.04 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.05522 pF                                 | delay       | 685.05 ps  | 685.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.05522 pF                                 | slew        | 594.84 ps  | 594.84 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.14148 pF                                 | delay       | 1320.43 ps | 1320.43 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.14148 pF                                 | slew        | 1499.59 ps | 1499.58 ps | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                                 | delay       | 287.10 ps  | 287.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                                 | slew        | 25.30 ps   | 25.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00128 pF                                 | delay       | 293.93 ps  | 293.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00128 pF                                 | slew        | 32.61 ps   | 32.61 ps   | +0.00 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00328 pF                                 | delay       | 310.13 ps  | 310.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00328 pF                                 | slew        | 52.09 ps   | 52.09 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00841 pF                                 | delay       | 349.26 ps  | 349.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00841 pF                                 | slew        | 104.57 ps  | 104.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.02155 pF                                 | delay       | 447.32 ps  | 447.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.02155 pF                                 | slew        | 241.89 ps  | 241.88 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.05522 pF                                 | delay       | 695.98 ps  | 695.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.05522 pF                                 | slew        | 594.78 ps  | 594.75 ps  | +0.03 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.14148 pF                                 | delay       | 1331.40 ps | 1331.40 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.14148 pF                                 | slew        | 1499.62 ps | 1499.55 ps | +0.07 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                                 | delay       | 312.20 ps  | 312.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                                 | slew        | 25.30 ps   | 25.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00128 pF                                 | delay       | 319.05 ps  | 319.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00128 pF                                 | slew        | 32.61 ps   | 32.61 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00328 pF                                 | delay       | 335.24 ps  | 335.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00328 pF                                 | slew        | 52.09 ps   | 52.09 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00841 pF                                 | delay       | 374.37 ps  | 374.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00841 pF                                 | slew        | 104.57 ps  | 104.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.02155 pF                                 | delay       | 472.44 ps  | 472.44 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.02155 pF                                 | slew        | 241.88 ps  | 241.89 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.05522 pF                                 | delay       | 721.09 ps  | 721.09 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.05522 pF                                 | slew        | 594.86 ps  | 594.87 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.14148 pF                                 | delay       | 1356.51 ps | 1356.51 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.14148 pF                                 | slew        | 1499.86 ps | 1500.04 ps | -0.18 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                                 | delay       | 358.00 ps  | 358.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                                 | slew        | 25.30 ps   | 25.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00128 pF                                 | delay       | 364.80 ps  | 364.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00128 pF                                 | slew        | 32.62 ps   | 32.62 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00328 pF                                 | delay       | 381.00 ps  | 381.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00328 pF                                 | slew        | 52.10 ps   | 52.10 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00841 pF                                 | delay       | 420.11 ps  | 420.11 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00841 pF                                 | slew        | 104.58 ps  | 104.58 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.02155 pF                                 | delay       | 518.16 ps  | 518.17 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.02155 pF                                 | slew        | 241.87 ps  | 241.89 ps  | -0.02 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.05522 pF                                 | delay       | 766.88 ps  | 766.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.05522 pF                                 | slew        | 594.88 ps  | 594.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.14148 pF                                 | delay       | 1402.26 ps | 1402.26 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.14148 pF                                 | slew        | 1499.79 ps | 1499.87 ps | -0.08 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                                 | delay       | 420.60 ps  | 420.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                                 | slew        | 25.30 ps   | 25.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00128 pF                                 | delay       | 427.38 ps  | 427.39 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00128 pF                                 | slew        | 32.65 ps   | 32.65 ps   | -0.01 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00328 pF                                 | delay       | 443.59 ps  | 443.59 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00328 pF                                 | slew        | 52.12 ps   | 52.12 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00841 pF                                 | delay       | 482.69 ps  | 482.71 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00841 pF                                 | slew        | 104.53 ps  | 104.54 ps  | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.02155 pF                                 | delay       | 580.75 ps  | 580.77 ps  | -0.02 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.02155 pF                                 | slew        | 241.89 ps  | 241.92 ps  | -0.03 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.05522 pF                                 | delay       | 829.48 ps  | 829.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.05522 pF                                 | slew        | 594.88 ps  | 594.86 ps  | +0.02 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.14148 pF                                 | delay       | 1464.73 ps | 1464.80 ps | -0.07 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.14148 pF                                 | slew        | 1499.97 ps | 1500.04 ps | -0.07 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                                 | delay       | 492.60 ps  | 492.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                                 | slew        | 25.50 ps   | 25.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00128 pF                                 | delay       | 499.40 ps  | 499.42 ps  | -0.02 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00128 pF                                 | slew        | 32.72 ps   | 32.73 ps   | -0.00 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00328 pF                                 | delay       | 515.60 ps  | 515.61 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00328 pF                                 | slew        | 52.17 ps   | 52.17 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00841 pF                                 | delay       | 554.70 ps  | 554.71 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00841 pF                                 | slew        | 104.59 ps  | 104.60 ps  | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.02155 pF                                 | delay       | 652.74 ps  | 652.77 ps  | -0.03 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.02155 pF                                 | slew        | 241.87 ps  | 241.88 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.05522 pF                                 | delay       | 901.47 ps  | 901.49 ps  | -0.02 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.05522 pF                                 | slew        | 594.75 ps  | 594.78 ps  | -0.03 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.14148 pF                                 | delay       | 1536.70 ps | 1536.67 ps | +0.03 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.14148 pF                                 | slew        | 1499.59 ps | 1499.61 ps | -0.02 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                 | delay       | 285.94 ps  | 285.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                 | slew        | 18.10 ps   | 18.11 ps   | -0.01 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00128 pF                                 | delay       | 291.04 ps  | 291.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00128 pF                                 | slew        | 21.64 ps   | 21.64 ps   | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00328 pF                                 | delay       | 301.58 ps  | 301.58 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00328 pF                                 | slew        | 29.95 ps   | 29.95 ps   | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00841 pF                                 | delay       | 322.65 ps  | 322.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00841 pF                                 | slew        | 50.00 ps   | 50.00 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.02155 pF                                 | delay       | 367.74 ps  | 367.74 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.02155 pF                                 | slew        | 101.87 ps  | 101.88 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.05522 pF                                 | delay       | 476.49 ps  | 476.49 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.05522 pF                                 | slew        | 241.27 ps  | 241.28 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.14148 pF                                 | delay       | 753.60 ps  | 753.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.14148 pF                                 | slew        | 605.20 ps  | 605.21 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                                 | delay       | 290.65 ps  | 290.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                                 | slew        | 18.11 ps   | 18.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00128 pF                                 | delay       | 295.74 ps  | 295.74 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00128 pF                                 | slew        | 21.65 ps   | 21.65 ps   | +0.00 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00328 pF                                 | delay       | 306.28 ps  | 306.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00328 pF                                 | slew        | 29.95 ps   | 29.95 ps   | +0.00 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00841 pF                                 | delay       | 327.35 ps  | 327.35 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00841 pF                                 | slew        | 49.99 ps   | 50.00 ps   | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.02155 pF                                 | delay       | 372.45 ps  | 372.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.02155 pF                                 | slew        | 101.87 ps  | 101.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.05522 pF                                 | delay       | 481.18 ps  | 481.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.05522 pF                                 | slew        | 241.28 ps  | 241.27 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.14148 pF                                 | delay       | 758.26 ps  | 758.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.14148 pF                                 | slew        | 605.21 ps  | 605.20 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                                 | delay       | 301.51 ps  | 301.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                                 | slew        | 18.11 ps   | 18.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00128 pF                                 | delay       | 306.61 ps  | 306.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00128 pF                                 | slew        | 21.65 ps   | 21.65 ps   | +0.00 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00328 pF                                 | delay       | 317.15 ps  | 317.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00328 pF                                 | slew        | 29.95 ps   | 29.95 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00841 pF                                 | delay       | 338.22 ps  | 338.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00841 pF                                 | slew        | 49.99 ps   | 49.99 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.02155 pF                                 | delay       | 383.31 ps  | 383.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.02155 pF                                 | slew        | 101.87 ps  | 101.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.05522 pF                                 | delay       | 492.05 ps  | 492.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.05522 pF                                 | slew        | 241.28 ps  | 241.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.14148 pF                                 | delay       | 769.17 ps  | 769.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.14148 pF                                 | slew        | 605.21 ps  | 605.21 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                                 | delay       | 326.38 ps  | 326.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                                 | slew        | 18.11 ps   | 18.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00128 pF                                 | delay       | 331.49 ps  | 331.49 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00128 pF                                 | slew        | 21.65 ps   | 21.65 ps   | +0.00 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00328 pF                                 | delay       | 342.03 ps  | 342.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00328 pF                                 | slew        | 29.95 ps   | 29.95 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00841 pF                                 | delay       | 363.10 ps  | 363.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00841 pF                                 | slew        | 49.99 ps   | 49.99 ps   | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.02155 pF                                 | delay       | 408.18 ps  | 408.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.02155 pF                                 | slew        | 101.88 ps  | 101.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.05522 pF                                 | delay       | 516.92 ps  | 516.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.05522 pF                                 | slew        | 241.28 ps  | 241.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.14148 pF                                 | delay       | 794.01 ps  | 794.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.14148 pF                                 | slew        | 605.19 ps  | 605.21 ps  | -0.02 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                                 | delay       | 371.05 ps  | 371.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                                 | slew        | 18.10 ps   | 18.11 ps   | -0.01 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00128 pF                                 | delay       | 376.17 ps  | 376.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00128 pF                                 | slew        | 21.65 ps   | 21.65 ps   | -0.00 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00328 pF                                 | delay       | 386.71 ps  | 386.71 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00328 pF                                 | slew        | 29.95 ps   | 29.95 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00841 pF                                 | delay       | 407.78 ps  | 407.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00841 pF                                 | slew        | 49.99 ps   | 49.99 ps   | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.02155 pF                                 | delay       | 452.87 ps  | 452.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.02155 pF                                 | slew        | 101.88 ps  | 101.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.05522 pF                                 | delay       | 561.59 ps  | 561.59 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.05522 pF                                 | slew        | 241.28 ps  | 241.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.14148 pF                                 | delay       | 838.69 ps  | 838.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.14148 pF                                 | slew        | 605.21 ps  | 605.20 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                                 | delay       | 431.26 ps  | 431.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                                 | slew        | 18.11 ps   | 18.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00128 pF                                 | delay       | 436.38 ps  | 436.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00128 pF                                 | slew        | 21.65 ps   | 21.65 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00328 pF                                 | delay       | 446.92 ps  | 446.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00328 pF                                 | slew        | 29.95 ps   | 29.95 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00841 pF                                 | delay       | 467.99 ps  | 467.99 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00841 pF                                 | slew        | 49.99 ps   | 50.00 ps   | -0.00 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.02155 pF                                 | delay       | 513.08 ps  | 513.08 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.02155 pF                                 | slew        | 101.88 ps  | 101.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.05522 pF                                 | delay       | 621.80 ps  | 621.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.05522 pF                                 | slew        | 241.28 ps  | 241.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.14148 pF                                 | delay       | 898.90 ps  | 898.90 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.14148 pF                                 | slew        | 605.20 ps  | 605.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                                 | delay       | 498.63 ps  | 498.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                                 | slew        | 18.12 ps   | 18.12 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00128 pF                                 | delay       | 503.75 ps  | 503.75 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00128 pF                                 | slew        | 21.66 ps   | 21.66 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00328 pF                                 | delay       | 514.31 ps  | 514.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00328 pF                                 | slew        | 29.96 ps   | 29.96 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00841 pF                                 | delay       | 535.38 ps  | 535.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00841 pF                                 | slew        | 50.00 ps   | 50.00 ps   | +0.00 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.02155 pF                                 | delay       | 580.46 ps  | 580.46 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.02155 pF                                 | slew        | 101.88 ps  | 101.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.05522 pF                                 | delay       | 689.18 ps  | 689.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.05522 pF                                 | slew        | 241.28 ps  | 241.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.14148 pF                                 | delay       | 966.29 ps  | 966.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.14148 pF                                 | slew        | 605.21 ps  | 605.21 ps  | +0.00 ps (+0.00%) | pass     |
+| setup_rising CLK to D rise (CLK=0 D=0 SCD=0 SCE=0, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)     | constraint  | 186.20 ps  | 186.20 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D rise (CLK=0 D=0 SCD=1 SCE=0, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)     | constraint  | 186.20 ps  | 186.20 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 SCD=0 SCE=0, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)     | constraint  | 304.69 ps  | 304.69 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 SCD=1 SCE=0, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)     | constraint  | 304.69 ps  | 304.69 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 SCD=0 SCE=0, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)      | constraint  | -143.88 ps | -143.88 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 SCD=1 SCE=0, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)      | constraint  | -143.88 ps | -143.88 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 SCD=0 SCE=0, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)      | constraint  | -194.66 ps | -194.66 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 SCD=1 SCE=0, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)      | constraint  | -194.66 ps | -194.66 ps | +0.00 ps (-0.00%) | reported |
+| setup_rising CLK to SCD rise (CLK=0 D=0 SCD=0 SCE=1, CLK rise, SCD rise, Q 0 to 1, after 4 preamble vectors) | constraint  | 211.59 ps  | 211.59 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to SCD rise (CLK=0 D=1 SCD=0 SCE=1, CLK rise, SCD rise, Q 0 to 1, after 4 preamble vectors) | constraint  | 203.13 ps  | 203.13 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to SCD fall (CLK=0 D=0 SCD=1 SCE=1, CLK rise, SCD fall, Q 1 to 0, after 4 preamble vectors) | constraint  | 347.01 ps  | 347.01 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to SCD fall (CLK=0 D=1 SCD=1 SCE=1, CLK rise, SCD fall, Q 1 to 0, after 4 preamble vectors) | constraint  | 347.01 ps  | 347.01 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to SCD rise (CLK=0 D=0 SCD=0 SCE=1, CLK rise, SCD rise, Q 1 to 0, after 4 preamble vectors)  | constraint  | -169.27 ps | -169.27 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to SCD rise (CLK=0 D=1 SCD=0 SCE=1, CLK rise, SCD rise, Q 1 to 0, after 4 preamble vectors)  | constraint  | -160.81 ps | -160.81 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to SCD fall (CLK=0 D=0 SCD=1 SCE=1, CLK rise, SCD fall, Q 0 to 1, after 4 preamble vectors)  | constraint  | -228.52 ps | -228.52 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to SCD fall (CLK=0 D=1 SCD=1 SCE=1, CLK rise, SCD fall, Q 0 to 1, after 4 preamble vectors)  | constraint  | -245.44 ps | -245.44 ps | +0.00 ps (-0.00%) | reported |
+| setup_rising CLK to SCE rise (CLK=0 D=1 SCD=0 SCE=0, CLK rise, SCE rise, Q 1 to 0, after 4 preamble vectors) | constraint  | 253.91 ps  | 253.91 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to SCE rise (CLK=0 D=0 SCD=1 SCE=0, CLK rise, SCE rise, Q 0 to 1, after 4 preamble vectors) | constraint  | 211.59 ps  | 211.59 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to SCE fall (CLK=0 D=1 SCD=0 SCE=1, CLK rise, SCE fall, Q 0 to 1, after 4 preamble vectors) | constraint  | 321.61 ps  | 321.61 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to SCE fall (CLK=0 D=0 SCD=1 SCE=1, CLK rise, SCE fall, Q 1 to 0, after 4 preamble vectors) | constraint  | 287.76 ps  | 287.76 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to SCE rise (CLK=0 D=1 SCD=0 SCE=0, CLK rise, SCE rise, Q 0 to 1, after 4 preamble vectors)  | constraint  | -152.34 ps | -152.34 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to SCE rise (CLK=0 D=0 SCD=1 SCE=0, CLK rise, SCE rise, Q 1 to 0, after 4 preamble vectors)  | constraint  | -169.27 ps | -169.27 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to SCE fall (CLK=0 D=1 SCD=0 SCE=1, CLK rise, SCE fall, Q 1 to 0, after 4 preamble vectors)  | constraint  | -279.30 ps | -279.30 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to SCE fall (CLK=0 D=0 SCD=1 SCE=1, CLK rise, SCE fall, Q 0 to 1, after 4 preamble vectors)  | constraint  | -186.20 ps | -186.20 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 SCD=0 SCE=0, CLK rise, Q 0 to 1, after 4 preamble vectors)        | constraint  | 313.15 ps  | 313.15 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 SCD=1 SCE=0, CLK rise, Q 0 to 1, after 4 preamble vectors)        | constraint  | 313.15 ps  | 313.15 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 SCD=1 SCE=1, CLK rise, Q 0 to 1, after 4 preamble vectors)        | constraint  | 313.15 ps  | 313.15 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 SCD=1 SCE=1, CLK rise, Q 0 to 1, after 4 preamble vectors)        | constraint  | 313.15 ps  | 313.15 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 SCD=0 SCE=0, CLK rise, Q 1 to 0, after 4 preamble vectors)        | constraint  | 291.99 ps  | 291.99 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 SCD=1 SCE=0, CLK rise, Q 1 to 0, after 4 preamble vectors)        | constraint  | 291.99 ps  | 291.99 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors)        | constraint  | 291.99 ps  | 291.99 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 SCD=0 SCE=1, CLK rise, Q 1 to 0, after 4 preamble vectors)        | constraint  | 291.99 ps  | 291.99 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 SCD=0 SCE=0, CLK fall, Q 0 to 1, after 4 preamble vectors)        | constraint  | 499.35 ps  | 499.35 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 SCD=1 SCE=0, CLK fall, Q 0 to 1, after 4 preamble vectors)        | constraint  | 499.35 ps  | 499.35 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 SCD=1 SCE=1, CLK fall, Q 0 to 1, after 4 preamble vectors)        | constraint  | 499.35 ps  | 499.35 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 SCD=1 SCE=1, CLK fall, Q 0 to 1, after 4 preamble vectors)        | constraint  | 499.35 ps  | 499.35 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 SCD=0 SCE=0, CLK fall, Q 1 to 0, after 4 preamble vectors)        | constraint  | 507.81 ps  | 507.81 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 SCD=1 SCE=0, CLK fall, Q 1 to 0, after 4 preamble vectors)        | constraint  | 507.81 ps  | 507.81 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 SCD=0 SCE=1, CLK fall, Q 1 to 0, after 4 preamble vectors)        | constraint  | 507.81 ps  | 507.81 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 SCD=0 SCE=1, CLK fall, Q 1 to 0, after 4 preamble vectors)        | constraint  | 507.81 ps  | 507.81 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__sdfxtp_1 CLK rise                                                                           | capacitance | 2.030 fF   | 2.037 fF   | -0.35%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 CLK fall                                                                           | capacitance | 2.040 fF   | 2.037 fF   | +0.12%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 D rise                                                                             | capacitance | 1.787 fF   | 1.798 fF   | -0.63%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 D fall                                                                             | capacitance | 1.798 fF   | 1.798 fF   | +0.01%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 SCD rise                                                                           | capacitance | 1.703 fF   | 1.689 fF   | +0.85%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 SCD fall                                                                           | capacitance | 1.692 fF   | 1.677 fF   | +0.93%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 SCE rise                                                                           | capacitance | 3.529 fF   | 3.529 fF   | -0.02%            | reported |
+| sky130_fd_sc_hd__sdfxtp_1 SCE fall                                                                           | capacitance | 3.552 fF   | 3.566 fF   | -0.40%            | reported |
 
 ## sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80
 
@@ -182,20 +855,20 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 | sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise proof 0 | CLK=0 D=1 DE=1, CLK rise, Q 0 to 1, after 4 preamble vectors | yes    |
 | sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall proof 0 | CLK=0 D=0 DE=1, CLK rise, Q 1 to 0, after 4 preamble vectors | yes    |
 
-The load index runs over 7 points from 0.0005 pF to 0.1414 pF.
+The load index runs over 7 points from 0.0005 pF to 0.1413 pF.
 
 Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
 
 | table                                               | slews | loads | worst delay miss                                    | worst slew miss                                    |
 |-----------------------------------------------------|-------|-------|-----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise |     7 |     7 | 7.96 ps (1.53%) at slew 1.0754 ns, load 0.00228 pF  | 0.22 ps (0.25%) at slew 0.0878 ns, load 0.00584 pF |
-| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall |     7 |     7 | 10.95 ps (1.69%) at slew 1.0754 ns, load 0.01497 pF | 2.67 ps (1.90%) at slew 0.2024 ns, load 0.01497 pF |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise |     7 |     7 | 7.96 ps (1.53%) at slew 1.0754 ns, load 0.00228 pF  | 0.24 ps (0.28%) at slew 1.0754 ns, load 0.00584 pF |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall |     7 |     7 | 10.96 ps (1.69%) at slew 1.0754 ns, load 0.01497 pF | 2.68 ps (1.91%) at slew 0.2024 ns, load 0.01497 pF |
 
 The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
 
 | constraint                      | side state                                                             | values (ps)                                                    |
 |---------------------------------|------------------------------------------------------------------------|----------------------------------------------------------------|
-| setup_rising CLK to D rise      | worst                                                                  | 120.8 268.9 400.7 63.3 211.6 329.4 58.9 209.6 322.3            |
+| setup_rising CLK to D rise      | worst                                                                  | 120.8 268.9 400.7 63.3 211.6 329.4 70.7 209.6 322.3            |
 | setup_rising CLK to D fall      | worst                                                                  | 316.7 516.8 872.0 200.4 397.8 763.7 129.6 329.4 687.5          |
 | hold_rising CLK to D rise       | worst                                                                  | -102.1 -237.3 -341.7 -47.5 -177.7 -284.5 -35.4 -179.7 -279.3   |
 | hold_rising CLK to D fall       | worst                                                                  | -200.0 -395.5 -730.6 -105.5 -296.2 -643.9 -35.4 -224.6 -580.1  |
@@ -214,17 +887,268 @@ The constraint tables, in ps, row by row, are below. A table that covers several
 | min_pulse_width CLK to CLK rise | worst                                                                  | 306.2 359.7 526.4                                              |
 | min_pulse_width CLK to CLK rise | CLK=0 D=1 DE=1, CLK rise, Q 0 to 1, after 4 preamble vectors           | 159.4 313.2 451.2                                              |
 | min_pulse_width CLK to CLK rise | CLK=0 D=0 DE=1, CLK rise, Q 1 to 0, after 4 preamble vectors           | 306.2 359.7 526.4                                              |
-| min_pulse_width CLK to CLK fall | worst                                                                  | 258.3 533.2 966.8                                              |
+| min_pulse_width CLK to CLK fall | worst                                                                  | 259.4 533.2 966.8                                              |
 | min_pulse_width CLK to CLK fall | CLK=1 D=1 DE=1, CLK fall, Q 0 to 1, after 4 preamble vectors           | 199.0 529.0 966.8                                              |
-| min_pulse_width CLK to CLK fall | CLK=1 D=0 DE=1, CLK fall, Q 1 to 0, after 4 preamble vectors           | 258.3 533.2 966.8                                              |
+| min_pulse_width CLK to CLK fall | CLK=1 D=0 DE=1, CLK fall, Q 1 to 0, after 4 preamble vectors           | 259.4 533.2 966.8                                              |
 
 Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin | rise (fF) | fall (fF) |
 |-----|-----------|-----------|
-| CLK |     2.028 |     2.046 |
-| D   |     1.989 |     1.987 |
-| DE  |     3.591 |     3.616 |
+| CLK |     2.041 |     2.028 |
+| D   |     1.989 |     1.988 |
+| DE  |     3.730 |     3.715 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                       | transistors | kept |
+|----------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__edfxtp_1_CLK_capacitance-339c04c2                         |          34 |    2 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_fall-60e7af1b               |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_fall_check-60e7af1b         |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_fall_pre-sweep-60e7af1b     |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_fall_proof_0-60e7af1b       |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_rise-60e7af1b               |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_rise_check-60e7af1b         |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_rise_pre-sweep-60e7af1b     |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_CLK_to_Q_rising_edge_rise_proof_0-60e7af1b       |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_DE_capacitance-309a68b1                          |          34 |   16 |
+| sky130_fd_sc_hd__edfxtp_1_D_capacitance-6079466d                           |          34 |   14 |
+| sky130_fd_sc_hd__edfxtp_1_hold_rising_fall_of_DE_against_CLK-c26c4cd0      |          34 |   34 |
+| sky130_fd_sc_hd__edfxtp_1_hold_rising_fall_of_D_against_CLK-60e7af1b       |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_hold_rising_rise_of_DE_against_CLK-c26c4cd0      |          34 |   34 |
+| sky130_fd_sc_hd__edfxtp_1_hold_rising_rise_of_D_against_CLK-60e7af1b       |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_min_pulse_width_fall_of_CLK_against_CLK-60e7af1b |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_min_pulse_width_rise_of_CLK_against_CLK-60e7af1b |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_setup_rising_fall_of_DE_against_CLK-c26c4cd0     |          34 |   34 |
+| sky130_fd_sc_hd__edfxtp_1_setup_rising_fall_of_D_against_CLK-60e7af1b      |          34 |   32 |
+| sky130_fd_sc_hd__edfxtp_1_setup_rising_rise_of_DE_against_CLK-c26c4cd0     |          34 |   34 |
+| sky130_fd_sc_hd__edfxtp_1_setup_rising_rise_of_D_against_CLK-60e7af1b      |          34 |   32 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                                | quantity    | reduced    | full       | difference        | verdict  |
+|------------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise proof 0                                          | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall proof 0                                          | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                         | delay       | 303.65 ps  | 303.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                         | slew        | 32.43 ps   | 32.44 ps   | -0.01 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00128 pF                         | delay       | 312.20 ps  | 312.20 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00128 pF                         | slew        | 40.45 ps   | 40.43 ps   | +0.02 ps (+0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00328 pF                         | delay       | 331.17 ps  | 331.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00328 pF                         | slew        | 60.48 ps   | 60.49 ps   | -0.01 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00841 pF                         | delay       | 373.67 ps  | 373.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.00841 pF                         | slew        | 112.42 ps  | 112.37 ps  | +0.05 ps (+0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.02153 pF                         | delay       | 474.81 ps  | 474.78 ps  | +0.03 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.02153 pF                         | slew        | 247.54 ps  | 247.54 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.05517 pF                         | delay       | 724.11 ps  | 724.11 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.05517 pF                         | slew        | 596.88 ps  | 596.98 ps  | -0.10 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.14133 pF                         | delay       | 1358.84 ps | 1358.94 ps | -0.10 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0100 ns, 0.14133 pF                         | slew        | 1499.61 ps | 1499.88 ps | -0.27 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                         | delay       | 308.40 ps  | 308.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                         | slew        | 32.40 ps   | 32.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00128 pF                         | delay       | 316.92 ps  | 316.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00128 pF                         | slew        | 40.44 ps   | 40.44 ps   | -0.00 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00328 pF                         | delay       | 335.90 ps  | 335.89 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00328 pF                         | slew        | 60.48 ps   | 60.49 ps   | -0.02 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00841 pF                         | delay       | 378.39 ps  | 378.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.00841 pF                         | slew        | 112.40 ps  | 112.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.02153 pF                         | delay       | 479.53 ps  | 479.49 ps  | +0.04 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.02153 pF                         | slew        | 247.52 ps  | 247.43 ps  | +0.09 ps (+0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.05517 pF                         | delay       | 728.83 ps  | 728.79 ps  | +0.04 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.05517 pF                         | slew        | 596.86 ps  | 596.90 ps  | -0.04 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.14133 pF                         | delay       | 1363.50 ps | 1363.66 ps | -0.16 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0231 ns, 0.14133 pF                         | slew        | 1499.96 ps | 1499.85 ps | +0.11 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                         | delay       | 319.30 ps  | 319.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                         | slew        | 32.40 ps   | 32.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00128 pF                         | delay       | 327.84 ps  | 327.84 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00128 pF                         | slew        | 40.45 ps   | 40.44 ps   | +0.01 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00328 pF                         | delay       | 346.81 ps  | 346.82 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00328 pF                         | slew        | 60.47 ps   | 60.48 ps   | -0.01 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00841 pF                         | delay       | 389.30 ps  | 389.31 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.00841 pF                         | slew        | 112.39 ps  | 112.36 ps  | +0.03 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.02153 pF                         | delay       | 490.45 ps  | 490.42 ps  | +0.03 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.02153 pF                         | slew        | 247.55 ps  | 247.53 ps  | +0.02 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.05517 pF                         | delay       | 739.75 ps  | 739.69 ps  | +0.06 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.05517 pF                         | slew        | 596.88 ps  | 596.84 ps  | +0.04 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.14133 pF                         | delay       | 1374.57 ps | 1374.52 ps | +0.05 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.0531 ns, 0.14133 pF                         | slew        | 1499.66 ps | 1500.10 ps | -0.44 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                         | delay       | 344.20 ps  | 344.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                         | slew        | 32.40 ps   | 32.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00128 pF                         | delay       | 352.83 ps  | 352.83 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00128 pF                         | slew        | 40.45 ps   | 40.43 ps   | +0.01 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00328 pF                         | delay       | 371.80 ps  | 371.81 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00328 pF                         | slew        | 60.48 ps   | 60.49 ps   | -0.02 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00841 pF                         | delay       | 414.29 ps  | 414.30 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.00841 pF                         | slew        | 112.43 ps  | 112.36 ps  | +0.07 ps (+0.06%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.02153 pF                         | delay       | 515.43 ps  | 515.41 ps  | +0.02 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.02153 pF                         | slew        | 247.48 ps  | 247.55 ps  | -0.07 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.05517 pF                         | delay       | 764.72 ps  | 764.70 ps  | +0.02 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.05517 pF                         | slew        | 596.72 ps  | 596.89 ps  | -0.17 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.14133 pF                         | delay       | 1399.56 ps | 1399.57 ps | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.1225 ns, 0.14133 pF                         | slew        | 1499.71 ps | 1499.95 ps | -0.24 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                         | delay       | 391.10 ps  | 391.20 ps  | -0.10 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                         | slew        | 32.40 ps   | 32.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00128 pF                         | delay       | 399.76 ps  | 399.77 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00128 pF                         | slew        | 40.45 ps   | 40.46 ps   | -0.01 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00328 pF                         | delay       | 418.74 ps  | 418.75 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00328 pF                         | slew        | 60.48 ps   | 60.49 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00841 pF                         | delay       | 461.23 ps  | 461.24 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.00841 pF                         | slew        | 112.42 ps  | 112.40 ps  | +0.02 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.02153 pF                         | delay       | 562.36 ps  | 562.33 ps  | +0.03 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.02153 pF                         | slew        | 247.49 ps  | 247.43 ps  | +0.06 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.05517 pF                         | delay       | 811.67 ps  | 811.61 ps  | +0.06 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.05517 pF                         | slew        | 596.95 ps  | 596.73 ps  | +0.22 ps (+0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.14133 pF                         | delay       | 1446.28 ps | 1446.45 ps | -0.17 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.2823 ns, 0.14133 pF                         | slew        | 1499.85 ps | 1500.11 ps | -0.26 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                         | delay       | 456.40 ps  | 456.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                         | slew        | 32.50 ps   | 32.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00128 pF                         | delay       | 465.02 ps  | 465.03 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00128 pF                         | slew        | 40.47 ps   | 40.47 ps   | +0.01 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00328 pF                         | delay       | 483.99 ps  | 484.01 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00328 pF                         | slew        | 60.52 ps   | 60.52 ps   | -0.00 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00841 pF                         | delay       | 526.49 ps  | 526.51 ps  | -0.02 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.00841 pF                         | slew        | 112.44 ps  | 112.41 ps  | +0.03 ps (+0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.02153 pF                         | delay       | 627.64 ps  | 627.60 ps  | +0.04 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.02153 pF                         | slew        | 247.55 ps  | 247.45 ps  | +0.10 ps (+0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.05517 pF                         | delay       | 876.94 ps  | 876.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.05517 pF                         | slew        | 596.83 ps  | 596.75 ps  | +0.08 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.14133 pF                         | delay       | 1511.77 ps | 1511.78 ps | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 0.6507 ns, 0.14133 pF                         | slew        | 1499.80 ps | 1500.04 ps | -0.24 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                         | delay       | 532.80 ps  | 532.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                         | slew        | 32.60 ps   | 32.60 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00128 pF                         | delay       | 541.36 ps  | 541.37 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00128 pF                         | slew        | 40.58 ps   | 40.55 ps   | +0.03 ps (+0.06%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00328 pF                         | delay       | 560.36 ps  | 560.37 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00328 pF                         | slew        | 60.58 ps   | 60.58 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00841 pF                         | delay       | 602.86 ps  | 602.87 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.00841 pF                         | slew        | 112.45 ps  | 112.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.02153 pF                         | delay       | 704.00 ps  | 703.98 ps  | +0.02 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.02153 pF                         | slew        | 247.54 ps  | 247.57 ps  | -0.03 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.05517 pF                         | delay       | 953.34 ps  | 953.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.05517 pF                         | slew        | 596.74 ps  | 596.86 ps  | -0.12 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.14133 pF                         | delay       | 1588.12 ps | 1588.12 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge rise at 1.5000 ns, 0.14133 pF                         | slew        | 1500.19 ps | 1499.93 ps | +0.26 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                         | delay       | 325.41 ps  | 325.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                         | slew        | 53.99 ps   | 54.00 ps   | -0.01 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00128 pF                         | delay       | 337.32 ps  | 337.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00128 pF                         | slew        | 61.48 ps   | 61.48 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00328 pF                         | delay       | 361.71 ps  | 361.70 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00328 pF                         | slew        | 77.07 ps   | 77.07 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00841 pF                         | delay       | 406.83 ps  | 406.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.00841 pF                         | slew        | 108.47 ps  | 108.46 ps  | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.02153 pF                         | delay       | 487.20 ps  | 487.19 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.02153 pF                         | slew        | 166.97 ps  | 166.95 ps  | +0.02 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.05517 pF                         | delay       | 626.25 ps  | 626.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.05517 pF                         | slew        | 289.31 ps  | 289.29 ps  | +0.02 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.14133 pF                         | delay       | 915.32 ps  | 915.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0100 ns, 0.14133 pF                         | slew        | 624.92 ps  | 624.91 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                         | delay       | 330.19 ps  | 330.19 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                         | slew        | 53.99 ps   | 53.99 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00128 pF                         | delay       | 342.08 ps  | 342.07 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00128 pF                         | slew        | 61.48 ps   | 61.49 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00328 pF                         | delay       | 366.45 ps  | 366.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00328 pF                         | slew        | 77.06 ps   | 77.08 ps   | -0.02 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00841 pF                         | delay       | 411.58 ps  | 411.57 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.00841 pF                         | slew        | 108.48 ps  | 108.46 ps  | +0.02 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.02153 pF                         | delay       | 491.94 ps  | 491.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.02153 pF                         | slew        | 166.96 ps  | 166.95 ps  | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.05517 pF                         | delay       | 630.99 ps  | 630.99 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.05517 pF                         | slew        | 289.30 ps  | 289.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.14133 pF                         | delay       | 920.07 ps  | 920.06 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0231 ns, 0.14133 pF                         | slew        | 624.87 ps  | 624.90 ps  | -0.03 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                         | delay       | 341.06 ps  | 341.07 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                         | slew        | 53.99 ps   | 53.99 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00128 pF                         | delay       | 352.93 ps  | 352.94 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00128 pF                         | slew        | 61.48 ps   | 61.49 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00328 pF                         | delay       | 377.31 ps  | 377.32 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00328 pF                         | slew        | 77.11 ps   | 77.07 ps   | +0.04 ps (+0.05%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00841 pF                         | delay       | 422.44 ps  | 422.44 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.00841 pF                         | slew        | 108.46 ps  | 108.48 ps  | -0.02 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.02153 pF                         | delay       | 502.80 ps  | 502.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.02153 pF                         | slew        | 166.96 ps  | 166.96 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.05517 pF                         | delay       | 641.85 ps  | 641.85 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.05517 pF                         | slew        | 289.31 ps  | 289.30 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.14133 pF                         | delay       | 930.92 ps  | 930.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.0531 ns, 0.14133 pF                         | slew        | 624.91 ps  | 624.90 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                         | delay       | 365.63 ps  | 365.61 ps  | +0.02 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                         | slew        | 54.00 ps   | 53.99 ps   | +0.01 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00128 pF                         | delay       | 377.51 ps  | 377.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00128 pF                         | slew        | 61.49 ps   | 61.48 ps   | +0.01 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00328 pF                         | delay       | 401.88 ps  | 401.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00328 pF                         | slew        | 77.09 ps   | 77.09 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00841 pF                         | delay       | 446.99 ps  | 446.99 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.00841 pF                         | slew        | 108.46 ps  | 108.49 ps  | -0.03 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.02153 pF                         | delay       | 527.33 ps  | 527.33 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.02153 pF                         | slew        | 166.97 ps  | 166.96 ps  | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.05517 pF                         | delay       | 666.38 ps  | 666.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.05517 pF                         | slew        | 289.31 ps  | 289.30 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.14133 pF                         | delay       | 955.44 ps  | 955.44 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.1225 ns, 0.14133 pF                         | slew        | 624.90 ps  | 624.90 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                         | delay       | 411.41 ps  | 411.43 ps  | -0.02 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                         | slew        | 53.95 ps   | 53.95 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00128 pF                         | delay       | 423.32 ps  | 423.33 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00128 pF                         | slew        | 61.42 ps   | 61.47 ps   | -0.05 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00328 pF                         | delay       | 447.67 ps  | 447.68 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00328 pF                         | slew        | 77.08 ps   | 77.05 ps   | +0.03 ps (+0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00841 pF                         | delay       | 492.76 ps  | 492.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.00841 pF                         | slew        | 108.49 ps  | 108.48 ps  | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.02153 pF                         | delay       | 573.10 ps  | 573.09 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.02153 pF                         | slew        | 166.97 ps  | 166.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.05517 pF                         | delay       | 712.13 ps  | 712.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.05517 pF                         | slew        | 289.31 ps  | 289.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.14133 pF                         | delay       | 1001.20 ps | 1001.19 ps | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.2823 ns, 0.14133 pF                         | slew        | 624.92 ps  | 624.90 ps  | +0.02 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                         | delay       | 477.00 ps  | 477.01 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                         | slew        | 54.10 ps   | 54.10 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00128 pF                         | delay       | 488.95 ps  | 488.93 ps  | +0.02 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00128 pF                         | slew        | 61.61 ps   | 61.58 ps   | +0.03 ps (+0.05%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00328 pF                         | delay       | 513.30 ps  | 513.32 ps  | -0.02 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00328 pF                         | slew        | 77.23 ps   | 77.20 ps   | +0.03 ps (+0.04%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00841 pF                         | delay       | 558.42 ps  | 558.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.00841 pF                         | slew        | 108.67 ps  | 108.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.02153 pF                         | delay       | 638.78 ps  | 638.79 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.02153 pF                         | slew        | 167.11 ps  | 167.10 ps  | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.05517 pF                         | delay       | 777.85 ps  | 777.86 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.05517 pF                         | slew        | 289.36 ps  | 289.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.14133 pF                         | delay       | 1066.93 ps | 1066.93 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 0.6507 ns, 0.14133 pF                         | slew        | 624.91 ps  | 624.88 ps  | +0.03 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                         | delay       | 556.25 ps  | 556.27 ps  | -0.02 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                         | slew        | 54.46 ps   | 54.45 ps   | +0.01 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00128 pF                         | delay       | 568.24 ps  | 568.25 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00128 pF                         | slew        | 61.93 ps   | 61.93 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00328 pF                         | delay       | 592.65 ps  | 592.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00328 pF                         | slew        | 77.51 ps   | 77.52 ps   | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00841 pF                         | delay       | 637.77 ps  | 637.77 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.00841 pF                         | slew        | 108.89 ps  | 108.91 ps  | -0.02 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.02153 pF                         | delay       | 718.13 ps  | 718.12 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.02153 pF                         | slew        | 167.24 ps  | 167.23 ps  | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.05517 pF                         | delay       | 857.25 ps  | 857.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.05517 pF                         | slew        | 289.44 ps  | 289.43 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.14133 pF                         | delay       | 1146.38 ps | 1146.37 ps | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q rising_edge fall at 1.5000 ns, 0.14133 pF                         | slew        | 624.94 ps  | 624.94 ps  | +0.00 ps (+0.00%) | pass     |
+| setup_rising CLK to D rise (CLK=0 D=0 DE=1, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)    | constraint  | 211.59 ps  | 211.59 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 DE=1, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)    | constraint  | 397.79 ps  | 397.79 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 DE=1, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)     | constraint  | -177.73 ps | -177.73 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 DE=1, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)     | constraint  | -296.22 ps | -296.22 ps | +0.00 ps (-0.00%) | reported |
+| setup_rising CLK to DE rise (CLK=0 D=0 DE=0, CLK rise, DE rise, Q 1 to 0, after 4 preamble vectors)  | constraint  | 321.61 ps  | 321.61 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to DE rise (CLK=0 D=1 DE=0, CLK rise, DE rise, Q 0 to 1, after 4 preamble vectors)  | constraint  | 186.20 ps  | 186.20 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to DE fall (CLK=0 D=0 DE=1, CLK rise, DE fall, Q stays 1, after 4 preamble vectors) | constraint  | 304.69 ps  | 304.69 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to DE fall (CLK=0 D=1 DE=1, CLK rise, DE fall, Q stays 0, after 4 preamble vectors) | constraint  | 313.15 ps  | 313.15 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to DE rise (CLK=0 D=0 DE=0, CLK rise, DE rise, Q stays 1, after 4 preamble vectors)  | constraint  | -245.44 ps | -245.44 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to DE rise (CLK=0 D=1 DE=0, CLK rise, DE rise, Q stays 0, after 4 preamble vectors)  | constraint  | -177.73 ps | -177.73 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to DE fall (CLK=0 D=0 DE=1, CLK rise, DE fall, Q 1 to 0, after 4 preamble vectors)   | constraint  | -296.22 ps | -296.22 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to DE fall (CLK=0 D=1 DE=1, CLK rise, DE fall, Q 0 to 1, after 4 preamble vectors)   | constraint  | -296.22 ps | -296.22 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 DE=1, CLK rise, Q 0 to 1, after 4 preamble vectors)       | constraint  | 313.15 ps  | 313.15 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 DE=1, CLK rise, Q 1 to 0, after 4 preamble vectors)       | constraint  | 359.70 ps  | 359.70 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 DE=1, CLK fall, Q 0 to 1, after 4 preamble vectors)       | constraint  | 528.97 ps  | 528.97 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 DE=1, CLK fall, Q 1 to 0, after 4 preamble vectors)       | constraint  | 533.20 ps  | 533.20 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__edfxtp_1 CLK rise                                                                   | capacitance | 2.041 fF   | 2.028 fF   | +0.63%            | reported |
+| sky130_fd_sc_hd__edfxtp_1 CLK fall                                                                   | capacitance | 2.028 fF   | 2.046 fF   | -0.89%            | reported |
+| sky130_fd_sc_hd__edfxtp_1 D rise                                                                     | capacitance | 1.989 fF   | 1.989 fF   | -0.00%            | reported |
+| sky130_fd_sc_hd__edfxtp_1 D fall                                                                     | capacitance | 1.988 fF   | 1.987 fF   | +0.06%            | reported |
+| sky130_fd_sc_hd__edfxtp_1 DE rise                                                                    | capacitance | 3.730 fF   | 3.591 fF   | +3.86%            | reported |
+| sky130_fd_sc_hd__edfxtp_1 DE fall                                                                    | capacitance | 3.715 fF   | 3.616 fF   | +2.72%            | reported |
 
 ## sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80
 
@@ -243,10 +1167,10 @@ Each delay and slew table was checked against direct runs at interval centres; t
 
 | table                                               | slews | loads | worst delay miss                                   | worst slew miss                                    |
 |-----------------------------------------------------|-------|-------|----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise  |     7 |     7 | 4.88 ps (1.20%) at slew 1.0754 ns, load 0.00089 pF | 0.30 ps (0.39%) at slew 1.0754 ns, load 0.00585 pF |
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall  |     7 |     7 | 7.20 ps (1.32%) at slew 1.0754 ns, load 0.00585 pF | 0.62 ps (0.36%) at slew 1.0754 ns, load 0.03839 pF |
-| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise |     7 |     7 | 5.98 ps (1.36%) at slew 1.0754 ns, load 0.00089 pF | 0.29 ps (0.38%) at slew 1.0754 ns, load 0.00585 pF |
-| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall |     7 |     7 | 7.00 ps (1.62%) at slew 1.0754 ns, load 0.00585 pF | 0.28 ps (0.38%) at slew 1.0754 ns, load 0.01498 pF |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise  |     7 |     7 | 4.89 ps (1.21%) at slew 1.0754 ns, load 0.00089 pF | 0.30 ps (0.38%) at slew 1.0754 ns, load 0.00585 pF |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall  |     7 |     7 | 7.23 ps (1.33%) at slew 1.0754 ns, load 0.00585 pF | 0.28 ps (0.37%) at slew 1.0754 ns, load 0.01498 pF |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise |     7 |     7 | 5.97 ps (1.36%) at slew 1.0754 ns, load 0.00089 pF | 0.29 ps (0.37%) at slew 1.0754 ns, load 0.00585 pF |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall |     7 |     7 | 7.00 ps (1.62%) at slew 1.0754 ns, load 0.00585 pF | 0.28 ps (0.37%) at slew 0.2024 ns, load 0.01498 pF |
 
 The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
 
@@ -264,8 +1188,447 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin  | rise (fF) | fall (fF) |
 |------|-----------|-----------|
-| D    |     2.044 |     2.044 |
-| GATE |     1.983 |     1.983 |
+| D    |     2.055 |     2.045 |
+| GATE |     1.998 |     1.985 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                        | transistors | kept |
+|-----------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__dlxtp_1_D_capacitance-ca514f33                             |          18 |    2 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall-a500256d                 |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_check-a500256d           |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_pre-sweep-a500256d       |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_proof_0-a500256d         |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise-a500256d                 |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_check-a500256d           |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_pre-sweep-a500256d       |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_proof_0-a500256d         |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_capacitance-5d6e1275                          |          18 |    2 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall-52b050e3                |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_check-52b050e3          |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_pre-sweep-52b050e3      |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_proof_0-52b050e3        |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise-52b050e3                |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise_check-52b050e3          |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise_pre-sweep-52b050e3      |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise_proof_0-52b050e3        |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_hold_falling_fall_of_D_against_GATE-52b050e3       |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_hold_falling_rise_of_D_against_GATE-52b050e3       |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_min_pulse_width_rise_of_GATE_against_GATE-52b050e3 |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_setup_falling_fall_of_D_against_GATE-52b050e3      |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_setup_falling_rise_of_D_against_GATE-52b050e3      |          18 |   18 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                            | quantity    | reduced    | full       | difference        | verdict  |
+|--------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise proof 0                                       | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall proof 0                                       | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise proof 0                                      | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall proof 0                                      | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00050 pF                      | delay       | 309.76 ps  | 310.50 ps  | -0.74 ps (-0.24%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00050 pF                      | slew        | 25.71 ps   | 25.72 ps   | -0.01 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00128 pF                      | delay       | 316.74 ps  | 317.49 ps  | -0.75 ps (-0.24%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00128 pF                      | slew        | 32.85 ps   | 32.87 ps   | -0.02 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00328 pF                      | delay       | 332.90 ps  | 333.65 ps  | -0.75 ps (-0.22%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00328 pF                      | slew        | 52.14 ps   | 52.16 ps   | -0.02 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00841 pF                      | delay       | 371.94 ps  | 372.70 ps  | -0.76 ps (-0.20%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00841 pF                      | slew        | 104.51 ps  | 104.54 ps  | -0.03 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.02155 pF                      | delay       | 469.95 ps  | 470.71 ps  | -0.76 ps (-0.16%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.02155 pF                      | slew        | 241.79 ps  | 241.81 ps  | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.05522 pF                      | delay       | 718.69 ps  | 719.42 ps  | -0.73 ps (-0.10%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.05522 pF                      | slew        | 594.61 ps  | 594.60 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.14150 pF                      | delay       | 1353.97 ps | 1354.75 ps | -0.78 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.14150 pF                      | slew        | 1499.91 ps | 1499.83 ps | +0.08 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00050 pF                      | delay       | 314.23 ps  | 314.92 ps  | -0.69 ps (-0.22%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00050 pF                      | slew        | 25.69 ps   | 25.72 ps   | -0.03 ps (-0.12%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00128 pF                      | delay       | 321.22 ps  | 321.91 ps  | -0.70 ps (-0.22%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00128 pF                      | slew        | 32.85 ps   | 32.86 ps   | -0.01 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00328 pF                      | delay       | 337.38 ps  | 338.08 ps  | -0.70 ps (-0.21%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00328 pF                      | slew        | 52.13 ps   | 52.17 ps   | -0.04 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00841 pF                      | delay       | 376.43 ps  | 377.13 ps  | -0.70 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.00841 pF                      | slew        | 104.53 ps  | 104.53 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.02155 pF                      | delay       | 474.44 ps  | 475.13 ps  | -0.68 ps (-0.14%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.02155 pF                      | slew        | 241.76 ps  | 241.79 ps  | -0.03 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.05522 pF                      | delay       | 723.18 ps  | 723.89 ps  | -0.71 ps (-0.10%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.05522 pF                      | slew        | 594.87 ps  | 594.83 ps  | +0.04 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.14150 pF                      | delay       | 1358.51 ps | 1359.17 ps | -0.66 ps (-0.05%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0231 ns, 0.14150 pF                      | slew        | 1499.74 ps | 1499.83 ps | -0.09 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00050 pF                      | delay       | 324.55 ps  | 325.17 ps  | -0.62 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00050 pF                      | slew        | 25.71 ps   | 25.73 ps   | -0.02 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00128 pF                      | delay       | 331.54 ps  | 332.16 ps  | -0.62 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00128 pF                      | slew        | 32.85 ps   | 32.86 ps   | -0.01 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00328 pF                      | delay       | 347.71 ps  | 348.33 ps  | -0.62 ps (-0.18%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00328 pF                      | slew        | 52.13 ps   | 52.16 ps   | -0.03 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00841 pF                      | delay       | 386.75 ps  | 387.37 ps  | -0.62 ps (-0.16%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.00841 pF                      | slew        | 104.55 ps  | 104.54 ps  | +0.01 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.02155 pF                      | delay       | 484.77 ps  | 485.37 ps  | -0.60 ps (-0.12%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.02155 pF                      | slew        | 241.84 ps  | 241.79 ps  | +0.05 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.05522 pF                      | delay       | 733.51 ps  | 734.13 ps  | -0.62 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.05522 pF                      | slew        | 594.88 ps  | 594.87 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.14150 pF                      | delay       | 1368.80 ps | 1369.52 ps | -0.72 ps (-0.05%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0531 ns, 0.14150 pF                      | slew        | 1499.81 ps | 1500.08 ps | -0.27 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00050 pF                      | delay       | 343.36 ps  | 343.94 ps  | -0.58 ps (-0.17%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00050 pF                      | slew        | 25.70 ps   | 25.73 ps   | -0.03 ps (-0.12%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00128 pF                      | delay       | 350.35 ps  | 350.93 ps  | -0.59 ps (-0.17%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00128 pF                      | slew        | 32.85 ps   | 32.88 ps   | -0.02 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00328 pF                      | delay       | 366.51 ps  | 367.10 ps  | -0.59 ps (-0.16%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00328 pF                      | slew        | 52.14 ps   | 52.15 ps   | -0.00 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00841 pF                      | delay       | 405.56 ps  | 406.14 ps  | -0.58 ps (-0.14%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.00841 pF                      | slew        | 104.53 ps  | 104.54 ps  | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.02155 pF                      | delay       | 503.58 ps  | 504.14 ps  | -0.56 ps (-0.11%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.02155 pF                      | slew        | 241.82 ps  | 241.79 ps  | +0.03 ps (+0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.05522 pF                      | delay       | 752.32 ps  | 752.90 ps  | -0.58 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.05522 pF                      | slew        | 594.88 ps  | 594.79 ps  | +0.09 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.14150 pF                      | delay       | 1387.76 ps | 1388.19 ps | -0.43 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.1225 ns, 0.14150 pF                      | slew        | 1499.65 ps | 1499.83 ps | -0.18 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00050 pF                      | delay       | 367.73 ps  | 368.33 ps  | -0.60 ps (-0.16%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00050 pF                      | slew        | 25.71 ps   | 25.72 ps   | -0.01 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00128 pF                      | delay       | 374.72 ps  | 375.32 ps  | -0.60 ps (-0.16%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00128 pF                      | slew        | 32.85 ps   | 32.88 ps   | -0.03 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00328 pF                      | delay       | 390.88 ps  | 391.49 ps  | -0.61 ps (-0.15%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00328 pF                      | slew        | 52.15 ps   | 52.16 ps   | -0.00 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00841 pF                      | delay       | 429.93 ps  | 430.52 ps  | -0.59 ps (-0.14%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.00841 pF                      | slew        | 104.53 ps  | 104.53 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.02155 pF                      | delay       | 527.94 ps  | 528.55 ps  | -0.61 ps (-0.11%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.02155 pF                      | slew        | 241.76 ps  | 241.82 ps  | -0.07 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.05522 pF                      | delay       | 776.69 ps  | 777.28 ps  | -0.59 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.05522 pF                      | slew        | 594.87 ps  | 594.89 ps  | -0.02 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.14150 pF                      | delay       | 1412.07 ps | 1412.61 ps | -0.54 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.2823 ns, 0.14150 pF                      | slew        | 1500.08 ps | 1499.76 ps | +0.32 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00050 pF                      | delay       | 392.44 ps  | 392.99 ps  | -0.55 ps (-0.14%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00050 pF                      | slew        | 25.71 ps   | 25.73 ps   | -0.02 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00128 pF                      | delay       | 399.42 ps  | 399.97 ps  | -0.55 ps (-0.14%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00128 pF                      | slew        | 32.85 ps   | 32.86 ps   | -0.00 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00328 pF                      | delay       | 415.59 ps  | 416.14 ps  | -0.55 ps (-0.13%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00328 pF                      | slew        | 52.16 ps   | 52.15 ps   | +0.01 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00841 pF                      | delay       | 454.63 ps  | 455.18 ps  | -0.55 ps (-0.12%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.00841 pF                      | slew        | 104.54 ps  | 104.54 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.02155 pF                      | delay       | 552.65 ps  | 553.19 ps  | -0.54 ps (-0.10%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.02155 pF                      | slew        | 241.80 ps  | 241.79 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.05522 pF                      | delay       | 801.35 ps  | 801.93 ps  | -0.58 ps (-0.07%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.05522 pF                      | slew        | 594.64 ps  | 594.68 ps  | -0.04 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.14150 pF                      | delay       | 1436.76 ps | 1437.40 ps | -0.64 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.6507 ns, 0.14150 pF                      | slew        | 1499.65 ps | 1499.90 ps | -0.25 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00050 pF                      | delay       | 400.37 ps  | 400.86 ps  | -0.49 ps (-0.12%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00050 pF                      | slew        | 25.71 ps   | 25.73 ps   | -0.02 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00128 pF                      | delay       | 407.36 ps  | 407.85 ps  | -0.49 ps (-0.12%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00128 pF                      | slew        | 32.87 ps   | 32.87 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00328 pF                      | delay       | 423.53 ps  | 424.02 ps  | -0.49 ps (-0.12%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00328 pF                      | slew        | 52.15 ps   | 52.16 ps   | -0.01 ps (-0.03%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00841 pF                      | delay       | 462.57 ps  | 463.06 ps  | -0.49 ps (-0.11%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.00841 pF                      | slew        | 104.55 ps  | 104.53 ps  | +0.02 ps (+0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.02155 pF                      | delay       | 560.58 ps  | 561.08 ps  | -0.50 ps (-0.09%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.02155 pF                      | slew        | 241.77 ps  | 241.80 ps  | -0.03 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.05522 pF                      | delay       | 809.32 ps  | 809.82 ps  | -0.50 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.05522 pF                      | slew        | 594.87 ps  | 594.86 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.14150 pF                      | delay       | 1444.71 ps | 1445.28 ps | -0.57 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 1.5000 ns, 0.14150 pF                      | slew        | 1500.15 ps | 1500.09 ps | +0.06 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00050 pF                      | delay       | 210.74 ps  | 212.40 ps  | -1.66 ps (-0.78%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00050 pF                      | slew        | 17.55 ps   | 17.57 ps   | -0.02 ps (-0.11%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00128 pF                      | delay       | 215.75 ps  | 217.42 ps  | -1.67 ps (-0.77%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00128 pF                      | slew        | 21.12 ps   | 21.14 ps   | -0.03 ps (-0.12%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00328 pF                      | delay       | 226.14 ps  | 227.82 ps  | -1.68 ps (-0.74%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00328 pF                      | slew        | 29.48 ps   | 29.50 ps   | -0.03 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00841 pF                      | delay       | 247.06 ps  | 248.75 ps  | -1.69 ps (-0.68%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00841 pF                      | slew        | 49.61 ps   | 49.62 ps   | -0.01 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.02155 pF                      | delay       | 292.03 ps  | 293.73 ps  | -1.70 ps (-0.58%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.02155 pF                      | slew        | 101.64 ps  | 101.65 ps  | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.05522 pF                      | delay       | 400.76 ps  | 402.46 ps  | -1.70 ps (-0.42%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.05522 pF                      | slew        | 241.16 ps  | 241.16 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.14150 pF                      | delay       | 677.89 ps  | 679.60 ps  | -1.71 ps (-0.25%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.14150 pF                      | slew        | 605.13 ps  | 605.15 ps  | -0.02 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00050 pF                      | delay       | 215.48 ps  | 217.15 ps  | -1.67 ps (-0.77%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00050 pF                      | slew        | 17.54 ps   | 17.56 ps   | -0.02 ps (-0.11%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00128 pF                      | delay       | 220.49 ps  | 222.17 ps  | -1.68 ps (-0.75%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00128 pF                      | slew        | 21.12 ps   | 21.14 ps   | -0.03 ps (-0.13%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00328 pF                      | delay       | 230.89 ps  | 232.57 ps  | -1.68 ps (-0.72%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00328 pF                      | slew        | 29.48 ps   | 29.50 ps   | -0.02 ps (-0.07%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00841 pF                      | delay       | 251.81 ps  | 253.50 ps  | -1.69 ps (-0.67%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.00841 pF                      | slew        | 49.60 ps   | 49.63 ps   | -0.03 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.02155 pF                      | delay       | 296.78 ps  | 298.48 ps  | -1.70 ps (-0.57%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.02155 pF                      | slew        | 101.64 ps  | 101.64 ps  | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.05522 pF                      | delay       | 405.51 ps  | 407.22 ps  | -1.71 ps (-0.42%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.05522 pF                      | slew        | 241.17 ps  | 241.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.14150 pF                      | delay       | 682.64 ps  | 684.34 ps  | -1.70 ps (-0.25%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0231 ns, 0.14150 pF                      | slew        | 605.12 ps  | 605.12 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00050 pF                      | delay       | 228.35 ps  | 230.03 ps  | -1.68 ps (-0.73%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00050 pF                      | slew        | 17.54 ps   | 17.58 ps   | -0.04 ps (-0.23%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00128 pF                      | delay       | 233.36 ps  | 235.05 ps  | -1.69 ps (-0.72%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00128 pF                      | slew        | 21.12 ps   | 21.14 ps   | -0.03 ps (-0.12%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00328 pF                      | delay       | 243.76 ps  | 245.45 ps  | -1.70 ps (-0.69%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00328 pF                      | slew        | 29.48 ps   | 29.49 ps   | -0.02 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00841 pF                      | delay       | 264.67 ps  | 266.38 ps  | -1.71 ps (-0.64%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.00841 pF                      | slew        | 49.61 ps   | 49.63 ps   | -0.02 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.02155 pF                      | delay       | 309.65 ps  | 311.36 ps  | -1.71 ps (-0.55%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.02155 pF                      | slew        | 101.64 ps  | 101.65 ps  | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.05522 pF                      | delay       | 418.38 ps  | 420.08 ps  | -1.70 ps (-0.41%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.05522 pF                      | slew        | 241.16 ps  | 241.18 ps  | -0.02 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.14150 pF                      | delay       | 695.50 ps  | 697.21 ps  | -1.71 ps (-0.25%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0531 ns, 0.14150 pF                      | slew        | 605.12 ps  | 605.13 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00050 pF                      | delay       | 260.05 ps  | 261.76 ps  | -1.71 ps (-0.65%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00050 pF                      | slew        | 17.56 ps   | 17.57 ps   | -0.01 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00128 pF                      | delay       | 265.05 ps  | 266.77 ps  | -1.72 ps (-0.65%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00128 pF                      | slew        | 21.12 ps   | 21.14 ps   | -0.02 ps (-0.11%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00328 pF                      | delay       | 275.45 ps  | 277.18 ps  | -1.73 ps (-0.63%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00328 pF                      | slew        | 29.47 ps   | 29.50 ps   | -0.03 ps (-0.10%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00841 pF                      | delay       | 296.36 ps  | 298.11 ps  | -1.74 ps (-0.58%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.00841 pF                      | slew        | 49.60 ps   | 49.63 ps   | -0.03 ps (-0.05%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.02155 pF                      | delay       | 341.34 ps  | 343.09 ps  | -1.75 ps (-0.51%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.02155 pF                      | slew        | 101.64 ps  | 101.65 ps  | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.05522 pF                      | delay       | 450.07 ps  | 451.82 ps  | -1.75 ps (-0.39%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.05522 pF                      | slew        | 241.17 ps  | 241.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.14150 pF                      | delay       | 727.18 ps  | 728.96 ps  | -1.78 ps (-0.24%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.1225 ns, 0.14150 pF                      | slew        | 605.15 ps  | 605.14 ps  | +0.01 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00050 pF                      | delay       | 322.80 ps  | 324.41 ps  | -1.61 ps (-0.50%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00050 pF                      | slew        | 17.55 ps   | 17.57 ps   | -0.02 ps (-0.11%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00128 pF                      | delay       | 327.82 ps  | 329.43 ps  | -1.61 ps (-0.49%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00128 pF                      | slew        | 21.12 ps   | 21.15 ps   | -0.02 ps (-0.11%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00328 pF                      | delay       | 338.21 ps  | 339.84 ps  | -1.62 ps (-0.48%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00328 pF                      | slew        | 29.48 ps   | 29.51 ps   | -0.03 ps (-0.10%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00841 pF                      | delay       | 359.13 ps  | 360.76 ps  | -1.63 ps (-0.45%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.00841 pF                      | slew        | 49.62 ps   | 49.63 ps   | -0.01 ps (-0.02%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.02155 pF                      | delay       | 404.11 ps  | 405.74 ps  | -1.64 ps (-0.40%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.02155 pF                      | slew        | 101.64 ps  | 101.65 ps  | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.05522 pF                      | delay       | 512.83 ps  | 514.48 ps  | -1.65 ps (-0.32%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.05522 pF                      | slew        | 241.17 ps  | 241.17 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.14150 pF                      | delay       | 789.96 ps  | 791.60 ps  | -1.64 ps (-0.21%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.2823 ns, 0.14150 pF                      | slew        | 605.13 ps  | 605.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00050 pF                      | delay       | 425.30 ps  | 426.68 ps  | -1.38 ps (-0.32%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00050 pF                      | slew        | 17.58 ps   | 17.59 ps   | -0.01 ps (-0.06%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00128 pF                      | delay       | 430.30 ps  | 431.70 ps  | -1.39 ps (-0.32%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00128 pF                      | slew        | 21.15 ps   | 21.18 ps   | -0.03 ps (-0.16%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00328 pF                      | delay       | 440.70 ps  | 442.11 ps  | -1.40 ps (-0.32%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00328 pF                      | slew        | 29.50 ps   | 29.53 ps   | -0.03 ps (-0.10%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00841 pF                      | delay       | 461.63 ps  | 463.04 ps  | -1.41 ps (-0.31%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.00841 pF                      | slew        | 49.64 ps   | 49.66 ps   | -0.02 ps (-0.04%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.02155 pF                      | delay       | 506.62 ps  | 508.03 ps  | -1.42 ps (-0.28%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.02155 pF                      | slew        | 101.65 ps  | 101.66 ps  | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.05522 pF                      | delay       | 615.35 ps  | 616.75 ps  | -1.41 ps (-0.23%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.05522 pF                      | slew        | 241.18 ps  | 241.18 ps  | -0.00 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.14150 pF                      | delay       | 892.49 ps  | 893.90 ps  | -1.41 ps (-0.16%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.6507 ns, 0.14150 pF                      | slew        | 605.13 ps  | 605.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00050 pF                      | delay       | 593.13 ps  | 594.27 ps  | -1.14 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00050 pF                      | slew        | 17.65 ps   | 17.68 ps   | -0.03 ps (-0.17%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00128 pF                      | delay       | 598.15 ps  | 599.30 ps  | -1.15 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00128 pF                      | slew        | 21.21 ps   | 21.24 ps   | -0.03 ps (-0.15%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00328 pF                      | delay       | 608.56 ps  | 609.72 ps  | -1.16 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00328 pF                      | slew        | 29.56 ps   | 29.59 ps   | -0.03 ps (-0.08%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00841 pF                      | delay       | 629.51 ps  | 630.68 ps  | -1.17 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.00841 pF                      | slew        | 49.67 ps   | 49.70 ps   | -0.03 ps (-0.05%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.02155 pF                      | delay       | 674.51 ps  | 675.69 ps  | -1.17 ps (-0.17%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.02155 pF                      | slew        | 101.67 ps  | 101.68 ps  | -0.01 ps (-0.01%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.05522 pF                      | delay       | 783.25 ps  | 784.42 ps  | -1.16 ps (-0.15%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.05522 pF                      | slew        | 241.17 ps  | 241.18 ps  | -0.01 ps (-0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.14150 pF                      | delay       | 1060.39 ps | 1061.56 ps | -1.17 ps (-0.11%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 1.5000 ns, 0.14150 pF                      | slew        | 605.17 ps  | 605.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00050 pF                     | delay       | 284.10 ps  | 284.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00050 pF                     | slew        | 25.73 ps   | 25.73 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00128 pF                     | delay       | 291.10 ps  | 291.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00128 pF                     | slew        | 32.94 ps   | 32.94 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00328 pF                     | delay       | 307.32 ps  | 307.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00328 pF                     | slew        | 52.26 ps   | 52.26 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00841 pF                     | delay       | 346.40 ps  | 346.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00841 pF                     | slew        | 104.55 ps  | 104.55 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.02155 pF                     | delay       | 444.47 ps  | 444.47 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.02155 pF                     | slew        | 241.82 ps  | 241.82 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.05522 pF                     | delay       | 693.19 ps  | 693.19 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.05522 pF                     | slew        | 594.59 ps  | 594.59 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.14150 pF                     | delay       | 1328.54 ps | 1328.54 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.14150 pF                     | slew        | 1499.57 ps | 1499.57 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00050 pF                     | delay       | 288.50 ps  | 288.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00050 pF                     | slew        | 25.80 ps   | 25.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00128 pF                     | delay       | 295.73 ps  | 295.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00128 pF                     | slew        | 32.95 ps   | 32.95 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00328 pF                     | delay       | 311.96 ps  | 311.96 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00328 pF                     | slew        | 52.25 ps   | 52.25 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00841 pF                     | delay       | 351.04 ps  | 351.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.00841 pF                     | slew        | 104.56 ps  | 104.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.02155 pF                     | delay       | 449.10 ps  | 449.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.02155 pF                     | slew        | 241.83 ps  | 241.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.05522 pF                     | delay       | 697.80 ps  | 697.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.05522 pF                     | slew        | 594.64 ps  | 594.64 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.14150 pF                     | delay       | 1333.22 ps | 1333.22 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0231 ns, 0.14150 pF                     | slew        | 1499.85 ps | 1499.85 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00050 pF                     | delay       | 299.00 ps  | 299.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00050 pF                     | slew        | 25.80 ps   | 25.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00128 pF                     | delay       | 306.27 ps  | 306.27 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00128 pF                     | slew        | 32.95 ps   | 32.95 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00328 pF                     | delay       | 322.50 ps  | 322.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00328 pF                     | slew        | 52.22 ps   | 52.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00841 pF                     | delay       | 361.58 ps  | 361.58 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.00841 pF                     | slew        | 104.57 ps  | 104.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.02155 pF                     | delay       | 459.63 ps  | 459.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.02155 pF                     | slew        | 241.80 ps  | 241.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.05522 pF                     | delay       | 708.30 ps  | 708.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.05522 pF                     | slew        | 594.76 ps  | 594.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.14150 pF                     | delay       | 1343.74 ps | 1343.74 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0531 ns, 0.14150 pF                     | slew        | 1499.93 ps | 1499.93 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00050 pF                     | delay       | 321.70 ps  | 321.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00050 pF                     | slew        | 25.70 ps   | 25.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00128 pF                     | delay       | 329.02 ps  | 329.02 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00128 pF                     | slew        | 32.95 ps   | 32.95 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00328 pF                     | delay       | 345.24 ps  | 345.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00328 pF                     | slew        | 52.22 ps   | 52.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00841 pF                     | delay       | 384.31 ps  | 384.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.00841 pF                     | slew        | 104.55 ps  | 104.55 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.02155 pF                     | delay       | 482.38 ps  | 482.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.02155 pF                     | slew        | 241.86 ps  | 241.86 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.05522 pF                     | delay       | 731.10 ps  | 731.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.05522 pF                     | slew        | 594.81 ps  | 594.81 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.14150 pF                     | delay       | 1366.44 ps | 1366.44 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.1225 ns, 0.14150 pF                     | slew        | 1499.53 ps | 1499.53 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00050 pF                     | delay       | 357.90 ps  | 357.90 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00050 pF                     | slew        | 25.70 ps   | 25.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00128 pF                     | delay       | 365.14 ps  | 365.14 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00128 pF                     | slew        | 32.95 ps   | 32.95 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00328 pF                     | delay       | 381.37 ps  | 381.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00328 pF                     | slew        | 52.26 ps   | 52.26 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00841 pF                     | delay       | 420.45 ps  | 420.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.00841 pF                     | slew        | 104.55 ps  | 104.55 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.02155 pF                     | delay       | 518.50 ps  | 518.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.02155 pF                     | slew        | 241.85 ps  | 241.85 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.05522 pF                     | delay       | 767.18 ps  | 767.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.05522 pF                     | slew        | 594.89 ps  | 594.89 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.14150 pF                     | delay       | 1402.59 ps | 1402.59 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.2823 ns, 0.14150 pF                     | slew        | 1499.75 ps | 1499.75 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00050 pF                     | delay       | 404.60 ps  | 404.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00050 pF                     | slew        | 25.70 ps   | 25.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00128 pF                     | delay       | 411.85 ps  | 411.85 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00128 pF                     | slew        | 32.97 ps   | 32.97 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00328 pF                     | delay       | 428.07 ps  | 428.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00328 pF                     | slew        | 52.26 ps   | 52.26 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00841 pF                     | delay       | 467.15 ps  | 467.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.00841 pF                     | slew        | 104.55 ps  | 104.55 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.02155 pF                     | delay       | 565.20 ps  | 565.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.02155 pF                     | slew        | 241.85 ps  | 241.85 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.05522 pF                     | delay       | 813.87 ps  | 813.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.05522 pF                     | slew        | 594.61 ps  | 594.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.14150 pF                     | delay       | 1449.08 ps | 1449.08 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.6507 ns, 0.14150 pF                     | slew        | 1499.88 ps | 1499.88 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00050 pF                     | delay       | 453.20 ps  | 453.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00050 pF                     | slew        | 25.80 ps   | 25.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00128 pF                     | delay       | 460.43 ps  | 460.43 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00128 pF                     | slew        | 32.99 ps   | 32.99 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00328 pF                     | delay       | 476.66 ps  | 476.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00328 pF                     | slew        | 52.28 ps   | 52.28 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00841 pF                     | delay       | 515.72 ps  | 515.72 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.00841 pF                     | slew        | 104.57 ps  | 104.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.02155 pF                     | delay       | 613.76 ps  | 613.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.02155 pF                     | slew        | 241.81 ps  | 241.81 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.05522 pF                     | delay       | 862.46 ps  | 862.46 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.05522 pF                     | slew        | 594.68 ps  | 594.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.14150 pF                     | delay       | 1497.84 ps | 1497.84 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 1.5000 ns, 0.14150 pF                     | slew        | 1500.08 ps | 1500.08 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00050 pF                     | delay       | 259.30 ps  | 259.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00050 pF                     | slew        | 17.86 ps   | 17.86 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00128 pF                     | delay       | 264.38 ps  | 264.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00128 pF                     | slew        | 21.35 ps   | 21.35 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00328 pF                     | delay       | 274.83 ps  | 274.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00328 pF                     | slew        | 29.65 ps   | 29.65 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00841 pF                     | delay       | 295.79 ps  | 295.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00841 pF                     | slew        | 49.71 ps   | 49.71 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.02155 pF                     | delay       | 340.79 ps  | 340.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.02155 pF                     | slew        | 101.67 ps  | 101.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.05522 pF                     | delay       | 449.51 ps  | 449.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.05522 pF                     | slew        | 241.17 ps  | 241.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.14150 pF                     | delay       | 726.66 ps  | 726.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.14150 pF                     | slew        | 605.18 ps  | 605.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00050 pF                     | delay       | 263.91 ps  | 263.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00050 pF                     | slew        | 17.86 ps   | 17.86 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00128 pF                     | delay       | 269.00 ps  | 269.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00128 pF                     | slew        | 21.36 ps   | 21.36 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00328 pF                     | delay       | 279.46 ps  | 279.46 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00328 pF                     | slew        | 29.64 ps   | 29.64 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00841 pF                     | delay       | 300.42 ps  | 300.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.00841 pF                     | slew        | 49.71 ps   | 49.71 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.02155 pF                     | delay       | 345.41 ps  | 345.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.02155 pF                     | slew        | 101.68 ps  | 101.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.05522 pF                     | delay       | 454.13 ps  | 454.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.05522 pF                     | slew        | 241.17 ps  | 241.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.14150 pF                     | delay       | 731.28 ps  | 731.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0231 ns, 0.14150 pF                     | slew        | 605.18 ps  | 605.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00050 pF                     | delay       | 274.68 ps  | 274.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00050 pF                     | slew        | 17.86 ps   | 17.86 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00128 pF                     | delay       | 279.77 ps  | 279.77 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00128 pF                     | slew        | 21.35 ps   | 21.35 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00328 pF                     | delay       | 290.23 ps  | 290.23 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00328 pF                     | slew        | 29.65 ps   | 29.65 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00841 pF                     | delay       | 311.19 ps  | 311.19 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.00841 pF                     | slew        | 49.71 ps   | 49.71 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.02155 pF                     | delay       | 356.18 ps  | 356.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.02155 pF                     | slew        | 101.68 ps  | 101.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.05522 pF                     | delay       | 464.92 ps  | 464.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.05522 pF                     | slew        | 241.17 ps  | 241.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.14150 pF                     | delay       | 742.05 ps  | 742.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0531 ns, 0.14150 pF                     | slew        | 605.16 ps  | 605.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00050 pF                     | delay       | 298.01 ps  | 298.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00050 pF                     | slew        | 17.86 ps   | 17.86 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00128 pF                     | delay       | 303.10 ps  | 303.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00128 pF                     | slew        | 21.35 ps   | 21.35 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00328 pF                     | delay       | 313.56 ps  | 313.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00328 pF                     | slew        | 29.65 ps   | 29.65 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00841 pF                     | delay       | 334.52 ps  | 334.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.00841 pF                     | slew        | 49.71 ps   | 49.71 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.02155 pF                     | delay       | 379.51 ps  | 379.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.02155 pF                     | slew        | 101.67 ps  | 101.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.05522 pF                     | delay       | 488.24 ps  | 488.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.05522 pF                     | slew        | 241.18 ps  | 241.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.14150 pF                     | delay       | 765.37 ps  | 765.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.1225 ns, 0.14150 pF                     | slew        | 605.13 ps  | 605.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00050 pF                     | delay       | 333.57 ps  | 333.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00050 pF                     | slew        | 17.85 ps   | 17.85 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00128 pF                     | delay       | 338.67 ps  | 338.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00128 pF                     | slew        | 21.35 ps   | 21.35 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00328 pF                     | delay       | 349.13 ps  | 349.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00328 pF                     | slew        | 29.64 ps   | 29.64 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00841 pF                     | delay       | 370.08 ps  | 370.08 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.00841 pF                     | slew        | 49.71 ps   | 49.71 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.02155 pF                     | delay       | 415.08 ps  | 415.08 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.02155 pF                     | slew        | 101.68 ps  | 101.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.05522 pF                     | delay       | 523.81 ps  | 523.81 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.05522 pF                     | slew        | 241.17 ps  | 241.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.14150 pF                     | delay       | 800.93 ps  | 800.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.2823 ns, 0.14150 pF                     | slew        | 605.17 ps  | 605.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00050 pF                     | delay       | 378.07 ps  | 378.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00050 pF                     | slew        | 17.85 ps   | 17.85 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00128 pF                     | delay       | 383.16 ps  | 383.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00128 pF                     | slew        | 21.36 ps   | 21.36 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00328 pF                     | delay       | 393.61 ps  | 393.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00328 pF                     | slew        | 29.65 ps   | 29.65 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00841 pF                     | delay       | 414.56 ps  | 414.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.00841 pF                     | slew        | 49.71 ps   | 49.71 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.02155 pF                     | delay       | 459.56 ps  | 459.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.02155 pF                     | slew        | 101.67 ps  | 101.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.05522 pF                     | delay       | 568.27 ps  | 568.27 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.05522 pF                     | slew        | 241.17 ps  | 241.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.14150 pF                     | delay       | 845.42 ps  | 845.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.6507 ns, 0.14150 pF                     | slew        | 605.18 ps  | 605.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00050 pF                     | delay       | 418.77 ps  | 418.77 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00050 pF                     | slew        | 17.87 ps   | 17.87 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00128 pF                     | delay       | 423.84 ps  | 423.84 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00128 pF                     | slew        | 21.36 ps   | 21.36 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00328 pF                     | delay       | 434.29 ps  | 434.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00328 pF                     | slew        | 29.65 ps   | 29.65 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00841 pF                     | delay       | 455.25 ps  | 455.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.00841 pF                     | slew        | 49.71 ps   | 49.71 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.02155 pF                     | delay       | 500.24 ps  | 500.24 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.02155 pF                     | slew        | 101.67 ps  | 101.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.05522 pF                     | delay       | 608.97 ps  | 608.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.05522 pF                     | slew        | 241.17 ps  | 241.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.14150 pF                     | delay       | 886.12 ps  | 886.12 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 1.5000 ns, 0.14150 pF                     | slew        | 605.17 ps  | 605.17 ps  | +0.00 ps (+0.00%) | pass     |
+| setup_falling GATE to D rise (D=0 GATE=1, GATE fall, D rise, Q 0 to 1, after 4 preamble vectors) | constraint  | 169.27 ps  | 169.27 ps  | +0.00 ps (+0.00%) | reported |
+| setup_falling GATE to D fall (D=1 GATE=1, GATE fall, D fall, Q 1 to 0, after 4 preamble vectors) | constraint  | 25.39 ps   | 25.39 ps   | +0.00 ps (+0.00%) | reported |
+| hold_falling GATE to D rise (D=0 GATE=1, GATE fall, D rise, Q stays 0, after 4 preamble vectors) | constraint  | -143.88 ps | -143.88 ps | +0.00 ps (-0.00%) | reported |
+| hold_falling GATE to D fall (D=1 GATE=1, GATE fall, D fall, Q stays 1, after 4 preamble vectors) | constraint  | -8.46 ps   | -8.46 ps   | +0.00 ps (-0.00%) | reported |
+| min_pulse_width GATE to GATE rise (D=1 GATE=0, GATE rise, Q 0 to 1, after 4 preamble vectors)    | constraint  | 266.60 ps  | 266.60 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width GATE to GATE rise (D=0 GATE=0, GATE rise, Q 1 to 0, after 4 preamble vectors)    | constraint  | 220.05 ps  | 220.05 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__dlxtp_1 D rise                                                                  | capacitance | 2.055 fF   | 2.044 fF   | +0.50%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 D fall                                                                  | capacitance | 2.045 fF   | 2.044 fF   | +0.01%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 GATE rise                                                               | capacitance | 1.998 fF   | 1.983 fF   | +0.78%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 GATE fall                                                               | capacitance | 1.985 fF   | 1.983 fF   | +0.09%            | reported |
 
 ## sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80
 
@@ -310,8 +1673,247 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin  | rise (fF) | fall (fF) |
 |------|-----------|-----------|
-| CLK  |     4.658 |     4.643 |
-| GATE |     1.874 |     1.857 |
+| CLK  |     4.738 |     4.722 |
+| GATE |     1.881 |     1.857 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                           | transistors | kept |
+|--------------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__dlclkp_1_CLK_capacitance-6cceb668                             |          20 |    6 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall-3e7e575a              |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_check-3e7e575a        |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_pre-sweep-3e7e575a    |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_proof_0-3e7e575a      |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_proof_1-3e7e575a      |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_side_state_0-3e7e575a |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_side_state_1-3e7e575a |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise-3e7e575a              |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_check-3e7e575a        |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_pre-sweep-3e7e575a    |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_proof_0-3e7e575a      |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_GATE_capacitance-bc091b5f                            |          20 |    8 |
+| sky130_fd_sc_hd__dlclkp_1_hold_rising_fall_of_GATE_against_CLK-3e7e575a        |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_hold_rising_rise_of_GATE_against_CLK-3e7e575a        |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_min_pulse_width_fall_of_CLK_against_CLK-3e7e575a     |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_min_pulse_width_rise_of_CLK_against_CLK-3e7e575a     |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_setup_rising_fall_of_GATE_against_CLK-3e7e575a       |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_setup_rising_rise_of_GATE_against_CLK-3e7e575a       |          20 |   20 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                                    | quantity    | reduced    | full       | difference        | verdict  |
+|----------------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise proof 0                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall proof 0                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall proof 1                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00050 pF                        | delay       | 92.96 ps   | 92.96 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00050 pF                        | slew        | 28.11 ps   | 28.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00128 pF                        | delay       | 100.73 ps  | 100.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00128 pF                        | slew        | 35.83 ps   | 35.83 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00328 pF                        | delay       | 118.26 ps  | 118.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00328 pF                        | slew        | 55.44 ps   | 55.44 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00841 pF                        | delay       | 158.52 ps  | 158.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00841 pF                        | slew        | 106.94 ps  | 106.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.02154 pF                        | delay       | 256.67 ps  | 256.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.02154 pF                        | slew        | 243.35 ps  | 243.35 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.05517 pF                        | delay       | 504.91 ps  | 504.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.05517 pF                        | slew        | 596.06 ps  | 596.06 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.14134 pF                        | delay       | 1139.27 ps | 1139.27 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.14134 pF                        | slew        | 1499.98 ps | 1499.98 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00050 pF                        | delay       | 97.02 ps   | 97.02 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00050 pF                        | slew        | 28.11 ps   | 28.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00128 pF                        | delay       | 104.78 ps  | 104.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00128 pF                        | slew        | 35.85 ps   | 35.85 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00328 pF                        | delay       | 122.32 ps  | 122.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00328 pF                        | slew        | 55.43 ps   | 55.43 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00841 pF                        | delay       | 162.58 ps  | 162.58 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.00841 pF                        | slew        | 106.95 ps  | 106.95 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.02154 pF                        | delay       | 260.72 ps  | 260.72 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.02154 pF                        | slew        | 243.26 ps  | 243.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.05517 pF                        | delay       | 509.03 ps  | 509.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.05517 pF                        | slew        | 596.04 ps  | 596.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.14134 pF                        | delay       | 1143.36 ps | 1143.36 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0231 ns, 0.14134 pF                        | slew        | 1499.99 ps | 1499.99 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00050 pF                        | delay       | 105.22 ps  | 105.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00050 pF                        | slew        | 28.11 ps   | 28.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00128 pF                        | delay       | 112.98 ps  | 112.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00128 pF                        | slew        | 35.85 ps   | 35.85 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00328 pF                        | delay       | 130.50 ps  | 130.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00328 pF                        | slew        | 55.45 ps   | 55.45 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00841 pF                        | delay       | 170.69 ps  | 170.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.00841 pF                        | slew        | 106.98 ps  | 106.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.02154 pF                        | delay       | 268.86 ps  | 268.86 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.02154 pF                        | slew        | 243.29 ps  | 243.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.05517 pF                        | delay       | 517.20 ps  | 517.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.05517 pF                        | slew        | 595.97 ps  | 595.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.14134 pF                        | delay       | 1151.68 ps | 1151.68 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0531 ns, 0.14134 pF                        | slew        | 1500.19 ps | 1500.19 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00050 pF                        | delay       | 123.51 ps  | 123.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00050 pF                        | slew        | 28.45 ps   | 28.45 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00128 pF                        | delay       | 131.26 ps  | 131.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00128 pF                        | slew        | 36.11 ps   | 36.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00328 pF                        | delay       | 148.73 ps  | 148.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00328 pF                        | slew        | 55.64 ps   | 55.64 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00841 pF                        | delay       | 188.83 ps  | 188.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.00841 pF                        | slew        | 107.03 ps  | 107.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.02154 pF                        | delay       | 287.00 ps  | 287.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.02154 pF                        | slew        | 243.35 ps  | 243.35 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.05517 pF                        | delay       | 535.48 ps  | 535.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.05517 pF                        | slew        | 595.86 ps  | 595.86 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.14134 pF                        | delay       | 1170.09 ps | 1170.09 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.1225 ns, 0.14134 pF                        | slew        | 1500.19 ps | 1500.19 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00050 pF                        | delay       | 155.79 ps  | 155.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00050 pF                        | slew        | 31.23 ps   | 31.23 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00128 pF                        | delay       | 164.01 ps  | 164.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00128 pF                        | slew        | 38.84 ps   | 38.84 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00328 pF                        | delay       | 182.14 ps  | 182.14 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00328 pF                        | slew        | 58.01 ps   | 58.01 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00841 pF                        | delay       | 222.87 ps  | 222.87 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.00841 pF                        | slew        | 108.69 ps  | 108.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.02154 pF                        | delay       | 321.29 ps  | 321.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.02154 pF                        | slew        | 243.82 ps  | 243.82 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.05517 pF                        | delay       | 569.91 ps  | 569.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.05517 pF                        | slew        | 595.91 ps  | 595.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.14134 pF                        | delay       | 1204.63 ps | 1204.63 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.2823 ns, 0.14134 pF                        | slew        | 1500.09 ps | 1500.09 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00050 pF                        | delay       | 198.68 ps  | 198.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00050 pF                        | slew        | 37.77 ps   | 37.77 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00128 pF                        | delay       | 207.95 ps  | 207.95 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00128 pF                        | slew        | 44.91 ps   | 44.91 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00328 pF                        | delay       | 227.47 ps  | 227.47 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00328 pF                        | slew        | 62.98 ps   | 62.98 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00841 pF                        | delay       | 269.18 ps  | 269.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.00841 pF                        | slew        | 111.58 ps  | 111.58 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.02154 pF                        | delay       | 367.93 ps  | 367.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.02154 pF                        | slew        | 245.45 ps  | 245.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.05517 pF                        | delay       | 617.29 ps  | 617.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.05517 pF                        | slew        | 597.03 ps  | 597.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.14134 pF                        | delay       | 1252.17 ps | 1252.17 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.6507 ns, 0.14134 pF                        | slew        | 1500.27 ps | 1500.27 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00050 pF                        | delay       | 234.30 ps  | 234.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00050 pF                        | slew        | 52.04 ps   | 52.04 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00128 pF                        | delay       | 246.28 ps  | 246.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00128 pF                        | slew        | 59.42 ps   | 59.42 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00328 pF                        | delay       | 269.90 ps  | 269.90 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00328 pF                        | slew        | 76.13 ps   | 76.13 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00841 pF                        | delay       | 315.07 ps  | 315.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.00841 pF                        | slew        | 119.97 ps  | 119.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.02154 pF                        | delay       | 414.54 ps  | 414.54 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.02154 pF                        | slew        | 248.02 ps  | 248.02 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.05517 pF                        | delay       | 663.42 ps  | 663.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.05517 pF                        | slew        | 598.03 ps  | 598.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.14134 pF                        | delay       | 1299.16 ps | 1299.16 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 1.5000 ns, 0.14134 pF                        | slew        | 1501.42 ps | 1501.42 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00050 pF                        | delay       | 95.38 ps   | 95.38 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00050 pF                        | slew        | 19.79 ps   | 19.79 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00128 pF                        | delay       | 100.70 ps  | 100.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00128 pF                        | slew        | 23.44 ps   | 23.44 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00328 pF                        | delay       | 111.69 ps  | 111.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00328 pF                        | slew        | 31.98 ps   | 31.98 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00841 pF                        | delay       | 133.51 ps  | 133.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00841 pF                        | slew        | 52.32 ps   | 52.32 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.02154 pF                        | delay       | 179.43 ps  | 179.43 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.02154 pF                        | slew        | 104.16 ps  | 104.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.05517 pF                        | delay       | 288.58 ps  | 288.58 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.05517 pF                        | slew        | 246.59 ps  | 246.59 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.14134 pF                        | delay       | 569.25 ps  | 569.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.14134 pF                        | slew        | 609.04 ps  | 609.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00050 pF                        | delay       | 100.63 ps  | 100.63 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00050 pF                        | slew        | 19.80 ps   | 19.80 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00128 pF                        | delay       | 105.95 ps  | 105.95 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00128 pF                        | slew        | 23.45 ps   | 23.45 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00328 pF                        | delay       | 116.94 ps  | 116.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00328 pF                        | slew        | 31.98 ps   | 31.98 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00841 pF                        | delay       | 138.77 ps  | 138.77 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.00841 pF                        | slew        | 52.32 ps   | 52.32 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.02154 pF                        | delay       | 184.70 ps  | 184.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.02154 pF                        | slew        | 104.16 ps  | 104.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.05517 pF                        | delay       | 293.85 ps  | 293.85 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.05517 pF                        | slew        | 246.60 ps  | 246.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.14134 pF                        | delay       | 574.51 ps  | 574.51 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0231 ns, 0.14134 pF                        | slew        | 609.03 ps  | 609.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00050 pF                        | delay       | 113.60 ps  | 113.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00050 pF                        | slew        | 19.79 ps   | 19.79 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00128 pF                        | delay       | 118.91 ps  | 118.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00128 pF                        | slew        | 23.45 ps   | 23.45 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00328 pF                        | delay       | 129.89 ps  | 129.89 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00328 pF                        | slew        | 31.99 ps   | 31.99 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00841 pF                        | delay       | 151.72 ps  | 151.72 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.00841 pF                        | slew        | 52.33 ps   | 52.33 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.02154 pF                        | delay       | 197.66 ps  | 197.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.02154 pF                        | slew        | 104.16 ps  | 104.16 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.05517 pF                        | delay       | 306.83 ps  | 306.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.05517 pF                        | slew        | 246.60 ps  | 246.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.14134 pF                        | delay       | 587.48 ps  | 587.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0531 ns, 0.14134 pF                        | slew        | 609.03 ps  | 609.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00050 pF                        | delay       | 145.10 ps  | 145.10 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00050 pF                        | slew        | 19.86 ps   | 19.86 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00128 pF                        | delay       | 150.37 ps  | 150.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00128 pF                        | slew        | 23.53 ps   | 23.53 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00328 pF                        | delay       | 161.30 ps  | 161.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00328 pF                        | slew        | 32.09 ps   | 32.09 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00841 pF                        | delay       | 183.13 ps  | 183.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.00841 pF                        | slew        | 52.39 ps   | 52.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.02154 pF                        | delay       | 229.14 ps  | 229.14 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.02154 pF                        | slew        | 104.18 ps  | 104.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.05517 pF                        | delay       | 338.35 ps  | 338.35 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.05517 pF                        | slew        | 246.61 ps  | 246.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.14134 pF                        | delay       | 619.04 ps  | 619.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.1225 ns, 0.14134 pF                        | slew        | 609.02 ps  | 609.02 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00050 pF                        | delay       | 214.36 ps  | 214.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00050 pF                        | slew        | 23.21 ps   | 23.21 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00128 pF                        | delay       | 220.09 ps  | 220.09 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00128 pF                        | slew        | 26.66 ps   | 26.66 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00328 pF                        | delay       | 231.67 ps  | 231.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00328 pF                        | slew        | 34.73 ps   | 34.73 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00841 pF                        | delay       | 254.18 ps  | 254.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.00841 pF                        | slew        | 54.11 ps   | 54.11 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.02154 pF                        | delay       | 300.59 ps  | 300.59 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.02154 pF                        | slew        | 104.86 ps  | 104.86 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.05517 pF                        | delay       | 409.94 ps  | 409.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.05517 pF                        | slew        | 246.77 ps  | 246.77 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.14134 pF                        | delay       | 690.64 ps  | 690.64 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.2823 ns, 0.14134 pF                        | slew        | 609.02 ps  | 609.02 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00050 pF                        | delay       | 329.49 ps  | 329.49 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00050 pF                        | slew        | 33.42 ps   | 33.42 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00128 pF                        | delay       | 336.93 ps  | 336.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00128 pF                        | slew        | 37.25 ps   | 37.25 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00328 pF                        | delay       | 351.47 ps  | 351.47 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00328 pF                        | slew        | 45.29 ps   | 45.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00841 pF                        | delay       | 377.61 ps  | 377.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.00841 pF                        | slew        | 63.41 ps   | 63.41 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.02154 pF                        | delay       | 427.26 ps  | 427.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.02154 pF                        | slew        | 111.32 ps  | 111.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.05517 pF                        | delay       | 538.30 ps  | 538.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.05517 pF                        | slew        | 249.60 ps  | 249.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.14134 pF                        | delay       | 818.79 ps  | 818.79 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.6507 ns, 0.14134 pF                        | slew        | 609.23 ps  | 609.23 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00050 pF                        | delay       | 512.59 ps  | 512.59 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00050 pF                        | slew        | 49.99 ps   | 49.99 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00128 pF                        | delay       | 522.69 ps  | 522.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00128 pF                        | slew        | 54.83 ps   | 54.83 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00328 pF                        | delay       | 542.18 ps  | 542.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00328 pF                        | slew        | 64.38 ps   | 64.38 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00841 pF                        | delay       | 575.83 ps  | 575.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.00841 pF                        | slew        | 82.77 ps   | 82.77 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.02154 pF                        | delay       | 632.76 ps  | 632.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.02154 pF                        | slew        | 125.91 ps  | 125.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.05517 pF                        | delay       | 747.09 ps  | 747.09 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.05517 pF                        | slew        | 256.54 ps  | 256.54 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.14134 pF                        | delay       | 1027.89 ps | 1027.89 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 1.5000 ns, 0.14134 pF                        | slew        | 611.27 ps  | 611.27 ps  | +0.00 ps (+0.00%) | pass     |
+| setup_rising CLK to GATE rise (CLK=0 GATE=0, CLK rise, GATE rise, GCLK 0 to 1, after 1 preamble vector)  | constraint  | 211.59 ps  | 211.59 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to GATE fall (CLK=0 GATE=1, CLK rise, GATE fall, GCLK stays 0, after 1 preamble vector) | constraint  | 262.37 ps  | 262.37 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to GATE rise (CLK=0 GATE=0, CLK rise, GATE rise, GCLK stays 0, after 1 preamble vector)  | constraint  | -110.03 ps | -110.03 ps | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to GATE fall (CLK=0 GATE=1, CLK rise, GATE fall, GCLK 0 to 1, after 1 preamble vector)   | constraint  | -194.66 ps | -194.66 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 GATE=1, CLK rise, GCLK 0 to 1, after 1 preamble vector)           | constraint  | 198.89 ps  | 198.89 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors)          | constraint  | 402.02 ps  | 402.02 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 GATE=1, CLK fall, GCLK 0 to 1, after 2 preamble vectors)          | constraint  | 457.03 ps  | 457.03 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__dlclkp_1 CLK rise                                                                       | capacitance | 4.738 fF   | 4.658 fF   | +1.71%            | reported |
+| sky130_fd_sc_hd__dlclkp_1 CLK fall                                                                       | capacitance | 4.722 fF   | 4.643 fF   | +1.71%            | reported |
+| sky130_fd_sc_hd__dlclkp_1 GATE rise                                                                      | capacitance | 1.881 fF   | 1.874 fF   | +0.39%            | reported |
+| sky130_fd_sc_hd__dlclkp_1 GATE fall                                                                      | capacitance | 1.857 fF   | 1.857 fF   | +0.01%            | reported |
 
 ## sky130_fd_sc_hd__dfstp_2 at tt_025C_1v80
 
@@ -335,15 +1937,15 @@ A delay table with several side states was first probed at the middle of its gri
 | sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise              | CLK=1 D=0 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors of 4 (429.9 ps at 0.122 ns, 0.0119 pF)           |
 | sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise side state 0 | CLK=0 D=0 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors: slower than the probed state at 0 of 49 points  |
 | sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise side state 1 | CLK=0 D=1 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors: slower than the probed state at 0 of 49 points  |
-| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise side state 3 | CLK=1 D=1 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors: slower than the probed state at 20 of 49 points |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise side state 3 | CLK=1 D=1 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors: slower than the probed state at 25 of 49 points |
 
 Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
 
 | table                                              | slews | loads | worst delay miss                                    | worst slew miss                                    |
 |----------------------------------------------------|-------|-------|-----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise |     7 |     7 | 7.49 ps (1.08%) at slew 1.0754 ns, load 0.00279 pF  | 0.73 ps (1.19%) at slew 0.0878 ns, load 0.00802 pF |
-| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall |     7 |     7 | 8.27 ps (1.45%) at slew 1.0754 ns, load 0.00802 pF  | 0.91 ps (0.60%) at slew 1.0754 ns, load 0.06642 pF |
-| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise    |     7 |     7 | 14.73 ps (1.89%) at slew 1.0754 ns, load 0.00097 pF | 0.35 ps (0.63%) at slew 1.0754 ns, load 0.00802 pF |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise |     7 |     7 | 7.49 ps (1.08%) at slew 1.0754 ns, load 0.00279 pF  | 0.72 ps (1.17%) at slew 0.0878 ns, load 0.00802 pF |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall |     7 |     7 | 8.27 ps (1.45%) at slew 1.0754 ns, load 0.00802 pF  | 0.90 ps (0.60%) at slew 1.0754 ns, load 0.06641 pF |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise    |     7 |     7 | 14.73 ps (1.89%) at slew 1.0754 ns, load 0.00097 pF | 0.36 ps (0.64%) at slew 1.0754 ns, load 0.00802 pF |
 
 The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
 
@@ -375,6 +1977,369 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin   | rise (fF) | fall (fF) |
 |-------|-----------|-----------|
-| CLK   |     2.062 |     2.062 |
-| D     |     2.477 |     2.477 |
-| SET_B |     3.606 |     3.572 |
+| CLK   |     2.064 |     2.053 |
+| D     |     2.485 |     2.477 |
+| SET_B |     3.602 |     3.591 |
+
+Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
+
+| deck                                                                          | transistors | kept |
+|-------------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__dfstp_2_CLK_capacitance-9317e5be                             |          34 |    2 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_fall-dbd890b3                   |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_fall_check-dbd890b3             |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_fall_pre-sweep-dbd890b3         |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_fall_proof_0-dbd890b3           |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_rise-dbd890b3                   |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_rise_check-dbd890b3             |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_rise_pre-sweep-dbd890b3         |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_CLK_to_Q_rising_edge_rise_proof_0-dbd890b3           |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_D_capacitance-7ad49afd                               |          34 |    8 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_capacitance-ba6ba4a4                           |          34 |    8 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise-dbd890b3                      |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_check-dbd890b3                |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_pre-sweep-dbd890b3            |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_proof_0-dbd890b3              |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_proof_1-dbd890b3              |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_proof_2-dbd890b3              |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_proof_3-dbd890b3              |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_side_state_0-dbd890b3         |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_side_state_1-dbd890b3         |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_side_state_2-dbd890b3         |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_SET_B_to_Q_preset_rise_side_state_3-dbd890b3         |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_hold_rising_fall_of_D_against_CLK-dbd890b3           |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_hold_rising_rise_of_D_against_CLK-dbd890b3           |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_min_pulse_width_fall_of_CLK_against_CLK-dbd890b3     |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_min_pulse_width_fall_of_SET_B_against_SET_B-dbd890b3 |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_min_pulse_width_rise_of_CLK_against_CLK-dbd890b3     |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_recovery_rising_rise_of_SET_B_against_CLK-dbd890b3   |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_removal_rising_rise_of_SET_B_against_CLK-dbd890b3    |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_setup_rising_fall_of_D_against_CLK-dbd890b3          |          34 |   34 |
+| sky130_fd_sc_hd__dfstp_2_setup_rising_rise_of_D_against_CLK-dbd890b3          |          34 |   34 |
+
+The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
+
+| value                                                                                                           | quantity    | reduced    | full       | difference        | verdict  |
+|-----------------------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise proof 0                                                      | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall proof 0                                                      | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise proof 0                                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise proof 1                                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise proof 2                                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise proof 3                                                         | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                     | delay       | 491.98 ps  | 491.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.00050 pF                                     | slew        | 29.45 ps   | 29.45 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.00144 pF                                     | delay       | 498.67 ps  | 498.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.00144 pF                                     | slew        | 33.50 ps   | 33.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.00414 pF                                     | delay       | 512.62 ps  | 512.62 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.00414 pF                                     | slew        | 44.37 ps   | 44.37 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.01191 pF                                     | delay       | 544.01 ps  | 544.01 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.01191 pF                                     | slew        | 79.27 ps   | 79.27 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.03426 pF                                     | delay       | 627.39 ps  | 627.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.03426 pF                                     | slew        | 193.12 ps  | 193.12 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.09856 pF                                     | delay       | 865.00 ps  | 865.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.09856 pF                                     | slew        | 529.65 ps  | 529.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.28357 pF                                     | delay       | 1546.12 ps | 1546.12 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0100 ns, 0.28357 pF                                     | slew        | 1499.83 ps | 1499.83 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                                     | delay       | 496.00 ps  | 496.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.00050 pF                                     | slew        | 29.40 ps   | 29.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.00144 pF                                     | delay       | 503.46 ps  | 503.46 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.00144 pF                                     | slew        | 33.50 ps   | 33.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.00414 pF                                     | delay       | 517.42 ps  | 517.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.00414 pF                                     | slew        | 44.36 ps   | 44.36 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.01191 pF                                     | delay       | 548.81 ps  | 548.81 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.01191 pF                                     | slew        | 79.29 ps   | 79.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.03426 pF                                     | delay       | 632.18 ps  | 632.18 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.03426 pF                                     | slew        | 193.13 ps  | 193.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.09856 pF                                     | delay       | 869.80 ps  | 869.80 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.09856 pF                                     | slew        | 529.67 ps  | 529.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.28357 pF                                     | delay       | 1550.75 ps | 1550.75 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0231 ns, 0.28357 pF                                     | slew        | 1500.00 ps | 1500.00 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                                     | delay       | 506.90 ps  | 506.90 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.00050 pF                                     | slew        | 29.50 ps   | 29.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.00144 pF                                     | delay       | 514.34 ps  | 514.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.00144 pF                                     | slew        | 33.50 ps   | 33.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.00414 pF                                     | delay       | 528.30 ps  | 528.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.00414 pF                                     | slew        | 44.35 ps   | 44.35 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.01191 pF                                     | delay       | 559.68 ps  | 559.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.01191 pF                                     | slew        | 79.30 ps   | 79.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.03426 pF                                     | delay       | 643.03 ps  | 643.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.03426 pF                                     | slew        | 193.09 ps  | 193.09 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.09856 pF                                     | delay       | 880.61 ps  | 880.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.09856 pF                                     | slew        | 529.68 ps  | 529.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.28357 pF                                     | delay       | 1561.67 ps | 1561.67 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.0531 ns, 0.28357 pF                                     | slew        | 1499.91 ps | 1499.91 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                                     | delay       | 531.20 ps  | 531.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.00050 pF                                     | slew        | 29.40 ps   | 29.40 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.00144 pF                                     | delay       | 538.65 ps  | 538.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.00144 pF                                     | slew        | 33.50 ps   | 33.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.00414 pF                                     | delay       | 552.60 ps  | 552.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.00414 pF                                     | slew        | 44.37 ps   | 44.37 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.01191 pF                                     | delay       | 583.98 ps  | 583.98 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.01191 pF                                     | slew        | 79.30 ps   | 79.30 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.03426 pF                                     | delay       | 667.36 ps  | 667.36 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.03426 pF                                     | slew        | 193.14 ps  | 193.14 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.09856 pF                                     | delay       | 904.97 ps  | 904.97 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.09856 pF                                     | slew        | 529.77 ps  | 529.77 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.28357 pF                                     | delay       | 1586.03 ps | 1586.03 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.1225 ns, 0.28357 pF                                     | slew        | 1499.68 ps | 1499.68 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                                     | delay       | 575.20 ps  | 575.20 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.00050 pF                                     | slew        | 29.50 ps   | 29.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.00144 pF                                     | delay       | 582.70 ps  | 582.70 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.00144 pF                                     | slew        | 33.49 ps   | 33.49 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.00414 pF                                     | delay       | 596.65 ps  | 596.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.00414 pF                                     | slew        | 44.35 ps   | 44.35 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.01191 pF                                     | delay       | 628.02 ps  | 628.02 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.01191 pF                                     | slew        | 79.28 ps   | 79.28 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.03426 pF                                     | delay       | 711.39 ps  | 711.39 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.03426 pF                                     | slew        | 193.15 ps  | 193.15 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.09856 pF                                     | delay       | 949.00 ps  | 949.00 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.09856 pF                                     | slew        | 529.68 ps  | 529.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.28357 pF                                     | delay       | 1629.91 ps | 1629.91 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.2823 ns, 0.28357 pF                                     | slew        | 1499.90 ps | 1499.90 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                                     | delay       | 636.50 ps  | 636.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.00050 pF                                     | slew        | 29.50 ps   | 29.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.00144 pF                                     | delay       | 643.93 ps  | 643.93 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.00144 pF                                     | slew        | 33.50 ps   | 33.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.00414 pF                                     | delay       | 657.88 ps  | 657.88 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.00414 pF                                     | slew        | 44.39 ps   | 44.39 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.01191 pF                                     | delay       | 689.26 ps  | 689.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.01191 pF                                     | slew        | 79.28 ps   | 79.28 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.03426 pF                                     | delay       | 772.62 ps  | 772.62 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.03426 pF                                     | slew        | 193.14 ps  | 193.14 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.09856 pF                                     | delay       | 1010.17 ps | 1010.17 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.09856 pF                                     | slew        | 529.65 ps  | 529.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.28357 pF                                     | delay       | 1691.26 ps | 1691.26 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 0.6507 ns, 0.28357 pF                                     | slew        | 1499.68 ps | 1499.68 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                                     | delay       | 707.30 ps  | 707.30 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.00050 pF                                     | slew        | 29.50 ps   | 29.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.00144 pF                                     | delay       | 714.73 ps  | 714.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.00144 pF                                     | slew        | 33.53 ps   | 33.53 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.00414 pF                                     | delay       | 728.67 ps  | 728.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.00414 pF                                     | slew        | 44.37 ps   | 44.37 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.01191 pF                                     | delay       | 760.05 ps  | 760.05 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.01191 pF                                     | slew        | 79.29 ps   | 79.29 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.03426 pF                                     | delay       | 843.42 ps  | 843.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.03426 pF                                     | slew        | 193.13 ps  | 193.13 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.09856 pF                                     | delay       | 1081.03 ps | 1081.03 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.09856 pF                                     | slew        | 529.78 ps  | 529.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.28357 pF                                     | delay       | 1762.12 ps | 1762.12 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge rise at 1.5000 ns, 0.28357 pF                                     | slew        | 1500.09 ps | 1500.09 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                     | delay       | 355.60 ps  | 355.60 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                     | slew        | 18.05 ps   | 18.05 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.00144 pF                                     | delay       | 359.65 ps  | 359.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.00144 pF                                     | slew        | 20.50 ps   | 20.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.00414 pF                                     | delay       | 368.75 ps  | 368.75 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.00414 pF                                     | slew        | 26.52 ps   | 26.52 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.01191 pF                                     | delay       | 387.65 ps  | 387.65 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.01191 pF                                     | slew        | 41.92 ps   | 41.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.03426 pF                                     | delay       | 428.72 ps  | 428.72 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.03426 pF                                     | slew        | 85.22 ps   | 85.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.09856 pF                                     | delay       | 533.52 ps  | 533.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.09856 pF                                     | slew        | 216.68 ps  | 216.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.28357 pF                                     | delay       | 830.73 ps  | 830.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0100 ns, 0.28357 pF                                     | slew        | 606.45 ps  | 606.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                                     | delay       | 360.29 ps  | 360.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.00050 pF                                     | slew        | 18.05 ps   | 18.05 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.00144 pF                                     | delay       | 364.34 ps  | 364.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.00144 pF                                     | slew        | 20.49 ps   | 20.49 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.00414 pF                                     | delay       | 373.45 ps  | 373.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.00414 pF                                     | slew        | 26.51 ps   | 26.51 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.01191 pF                                     | delay       | 392.35 ps  | 392.35 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.01191 pF                                     | slew        | 41.92 ps   | 41.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.03426 pF                                     | delay       | 433.42 ps  | 433.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.03426 pF                                     | slew        | 85.22 ps   | 85.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.09856 pF                                     | delay       | 538.21 ps  | 538.21 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.09856 pF                                     | slew        | 216.68 ps  | 216.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.28357 pF                                     | delay       | 835.43 ps  | 835.43 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0231 ns, 0.28357 pF                                     | slew        | 606.42 ps  | 606.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                                     | delay       | 371.17 ps  | 371.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.00050 pF                                     | slew        | 18.06 ps   | 18.06 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.00144 pF                                     | delay       | 375.22 ps  | 375.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.00144 pF                                     | slew        | 20.50 ps   | 20.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.00414 pF                                     | delay       | 384.33 ps  | 384.33 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.00414 pF                                     | slew        | 26.51 ps   | 26.51 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.01191 pF                                     | delay       | 403.22 ps  | 403.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.01191 pF                                     | slew        | 41.92 ps   | 41.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.03426 pF                                     | delay       | 444.29 ps  | 444.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.03426 pF                                     | slew        | 85.22 ps   | 85.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.09856 pF                                     | delay       | 549.09 ps  | 549.09 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.09856 pF                                     | slew        | 216.67 ps  | 216.67 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.28357 pF                                     | delay       | 846.26 ps  | 846.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.0531 ns, 0.28357 pF                                     | slew        | 606.44 ps  | 606.44 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                                     | delay       | 396.17 ps  | 396.17 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.00050 pF                                     | slew        | 18.05 ps   | 18.05 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.00144 pF                                     | delay       | 400.22 ps  | 400.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.00144 pF                                     | slew        | 20.50 ps   | 20.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.00414 pF                                     | delay       | 409.33 ps  | 409.33 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.00414 pF                                     | slew        | 26.52 ps   | 26.52 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.01191 pF                                     | delay       | 428.22 ps  | 428.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.01191 pF                                     | slew        | 41.92 ps   | 41.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.03426 pF                                     | delay       | 469.29 ps  | 469.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.03426 pF                                     | slew        | 85.22 ps   | 85.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.09856 pF                                     | delay       | 574.09 ps  | 574.09 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.09856 pF                                     | slew        | 216.68 ps  | 216.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.28357 pF                                     | delay       | 871.31 ps  | 871.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.1225 ns, 0.28357 pF                                     | slew        | 606.45 ps  | 606.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                                     | delay       | 441.61 ps  | 441.61 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.00050 pF                                     | slew        | 18.04 ps   | 18.04 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.00144 pF                                     | delay       | 445.68 ps  | 445.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.00144 pF                                     | slew        | 20.49 ps   | 20.49 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.00414 pF                                     | delay       | 454.78 ps  | 454.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.00414 pF                                     | slew        | 26.51 ps   | 26.51 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.01191 pF                                     | delay       | 473.68 ps  | 473.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.01191 pF                                     | slew        | 41.92 ps   | 41.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.03426 pF                                     | delay       | 514.75 ps  | 514.75 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.03426 pF                                     | slew        | 85.22 ps   | 85.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.09856 pF                                     | delay       | 619.52 ps  | 619.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.09856 pF                                     | slew        | 216.68 ps  | 216.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.28357 pF                                     | delay       | 916.76 ps  | 916.76 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.2823 ns, 0.28357 pF                                     | slew        | 606.42 ps  | 606.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                                     | delay       | 503.33 ps  | 503.33 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.00050 pF                                     | slew        | 18.06 ps   | 18.06 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.00144 pF                                     | delay       | 507.40 ps  | 507.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.00144 pF                                     | slew        | 20.50 ps   | 20.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.00414 pF                                     | delay       | 516.50 ps  | 516.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.00414 pF                                     | slew        | 26.52 ps   | 26.52 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.01191 pF                                     | delay       | 535.40 ps  | 535.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.01191 pF                                     | slew        | 41.92 ps   | 41.92 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.03426 pF                                     | delay       | 576.47 ps  | 576.47 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.03426 pF                                     | slew        | 85.23 ps   | 85.23 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.09856 pF                                     | delay       | 681.26 ps  | 681.26 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.09856 pF                                     | slew        | 216.69 ps  | 216.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.28357 pF                                     | delay       | 978.48 ps  | 978.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 0.6507 ns, 0.28357 pF                                     | slew        | 606.43 ps  | 606.43 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                                     | delay       | 572.83 ps  | 572.83 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.00050 pF                                     | slew        | 18.07 ps   | 18.07 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.00144 pF                                     | delay       | 576.91 ps  | 576.91 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.00144 pF                                     | slew        | 20.50 ps   | 20.50 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.00414 pF                                     | delay       | 586.04 ps  | 586.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.00414 pF                                     | slew        | 26.52 ps   | 26.52 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.01191 pF                                     | delay       | 604.92 ps  | 604.92 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.01191 pF                                     | slew        | 41.93 ps   | 41.93 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.03426 pF                                     | delay       | 645.99 ps  | 645.99 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.03426 pF                                     | slew        | 85.23 ps   | 85.23 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.09856 pF                                     | delay       | 750.78 ps  | 750.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.09856 pF                                     | slew        | 216.68 ps  | 216.68 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.28357 pF                                     | delay       | 1047.99 ps | 1047.99 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 CLK to Q rising_edge fall at 1.5000 ns, 0.28357 pF                                     | slew        | 606.44 ps  | 606.44 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.00050 pF                                        | delay       | 333.50 ps  | 333.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.00050 pF                                        | slew        | 22.67 ps   | 22.67 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.00144 pF                                        | delay       | 337.66 ps  | 337.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.00144 pF                                        | slew        | 26.54 ps   | 26.54 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.00414 pF                                        | delay       | 349.48 ps  | 349.48 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.00414 pF                                        | slew        | 38.42 ps   | 38.42 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.01191 pF                                        | delay       | 379.78 ps  | 379.78 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.01191 pF                                        | slew        | 76.34 ps   | 76.34 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.03426 pF                                        | delay       | 463.57 ps  | 463.57 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.03426 pF                                        | slew        | 192.32 ps  | 192.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.09856 pF                                        | delay       | 701.42 ps  | 701.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.09856 pF                                        | slew        | 529.38 ps  | 529.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.28357 pF                                        | delay       | 1382.87 ps | 1382.87 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0100 ns, 0.28357 pF                                        | slew        | 1499.96 ps | 1499.96 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.00050 pF                                        | delay       | 338.64 ps  | 338.64 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.00050 pF                                        | slew        | 22.72 ps   | 22.72 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.00144 pF                                        | delay       | 342.45 ps  | 342.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.00144 pF                                        | slew        | 26.54 ps   | 26.54 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.00414 pF                                        | delay       | 354.25 ps  | 354.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.00414 pF                                        | slew        | 38.42 ps   | 38.42 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.01191 pF                                        | delay       | 384.55 ps  | 384.55 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.01191 pF                                        | slew        | 76.34 ps   | 76.34 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.03426 pF                                        | delay       | 468.34 ps  | 468.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.03426 pF                                        | slew        | 192.27 ps  | 192.27 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.09856 pF                                        | delay       | 706.14 ps  | 706.14 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.09856 pF                                        | slew        | 529.37 ps  | 529.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.28357 pF                                        | delay       | 1387.68 ps | 1387.68 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0231 ns, 0.28357 pF                                        | slew        | 1500.08 ps | 1500.08 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.00050 pF                                        | delay       | 351.41 ps  | 351.41 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.00050 pF                                        | slew        | 22.70 ps   | 22.70 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.00144 pF                                        | delay       | 355.23 ps  | 355.23 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.00144 pF                                        | slew        | 26.54 ps   | 26.54 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.00414 pF                                        | delay       | 367.03 ps  | 367.03 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.00414 pF                                        | slew        | 38.42 ps   | 38.42 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.01191 pF                                        | delay       | 397.32 ps  | 397.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.01191 pF                                        | slew        | 76.34 ps   | 76.34 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.03426 pF                                        | delay       | 481.11 ps  | 481.11 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.03426 pF                                        | slew        | 192.31 ps  | 192.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.09856 pF                                        | delay       | 718.94 ps  | 718.94 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.09856 pF                                        | slew        | 529.40 ps  | 529.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.28357 pF                                        | delay       | 1400.39 ps | 1400.39 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.0531 ns, 0.28357 pF                                        | slew        | 1500.06 ps | 1500.06 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.00050 pF                                        | delay       | 383.52 ps  | 383.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.00050 pF                                        | slew        | 22.72 ps   | 22.72 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.00144 pF                                        | delay       | 387.34 ps  | 387.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.00144 pF                                        | slew        | 26.54 ps   | 26.54 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.00414 pF                                        | delay       | 399.14 ps  | 399.14 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.00414 pF                                        | slew        | 38.42 ps   | 38.42 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.01191 pF                                        | delay       | 429.42 ps  | 429.42 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.01191 pF                                        | slew        | 76.34 ps   | 76.34 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.03426 pF                                        | delay       | 513.22 ps  | 513.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.03426 pF                                        | slew        | 192.31 ps  | 192.31 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.09856 pF                                        | delay       | 751.04 ps  | 751.04 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.09856 pF                                        | slew        | 529.37 ps  | 529.37 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.28357 pF                                        | delay       | 1432.48 ps | 1432.48 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.1225 ns, 0.28357 pF                                        | slew        | 1499.95 ps | 1499.95 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.00050 pF                                        | delay       | 458.81 ps  | 458.81 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.00050 pF                                        | slew        | 22.71 ps   | 22.71 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.00144 pF                                        | delay       | 462.66 ps  | 462.66 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.00144 pF                                        | slew        | 26.55 ps   | 26.55 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.00414 pF                                        | delay       | 474.45 ps  | 474.45 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.00414 pF                                        | slew        | 38.42 ps   | 38.42 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.01191 pF                                        | delay       | 504.73 ps  | 504.73 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.01191 pF                                        | slew        | 76.34 ps   | 76.34 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.03426 pF                                        | delay       | 588.52 ps  | 588.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.03426 pF                                        | slew        | 192.28 ps  | 192.28 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.09856 pF                                        | delay       | 826.32 ps  | 826.32 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.09856 pF                                        | slew        | 529.34 ps  | 529.34 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.28357 pF                                        | delay       | 1507.89 ps | 1507.89 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.2823 ns, 0.28357 pF                                        | slew        | 1500.05 ps | 1500.05 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.00050 pF                                        | delay       | 618.56 ps  | 618.56 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.00050 pF                                        | slew        | 23.09 ps   | 23.09 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.00144 pF                                        | delay       | 622.47 ps  | 622.47 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.00144 pF                                        | slew        | 26.86 ps   | 26.86 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.00414 pF                                        | delay       | 634.25 ps  | 634.25 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.00414 pF                                        | slew        | 38.62 ps   | 38.62 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.01191 pF                                        | delay       | 664.52 ps  | 664.52 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.01191 pF                                        | slew        | 76.41 ps   | 76.41 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.03426 pF                                        | delay       | 748.29 ps  | 748.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.03426 pF                                        | slew        | 192.29 ps  | 192.29 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.09856 pF                                        | delay       | 986.07 ps  | 986.07 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.09856 pF                                        | slew        | 529.38 ps  | 529.38 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.28357 pF                                        | delay       | 1667.48 ps | 1667.48 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 0.6507 ns, 0.28357 pF                                        | slew        | 1500.05 ps | 1500.05 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.00050 pF                                        | delay       | 908.69 ps  | 908.69 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.00050 pF                                        | slew        | 27.22 ps   | 27.22 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.00144 pF                                        | delay       | 912.55 ps  | 912.55 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.00144 pF                                        | slew        | 30.66 ps   | 30.66 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.00414 pF                                        | delay       | 924.53 ps  | 924.53 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.00414 pF                                        | slew        | 41.31 ps   | 41.31 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.01191 pF                                        | delay       | 954.84 ps  | 954.84 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.01191 pF                                        | slew        | 77.44 ps   | 77.44 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.03426 pF                                        | delay       | 1038.60 ps | 1038.60 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.03426 pF                                        | slew        | 192.50 ps  | 192.50 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.09856 pF                                        | delay       | 1276.48 ps | 1276.48 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.09856 pF                                        | slew        | 529.40 ps  | 529.40 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.28357 pF                                        | delay       | 1958.26 ps | 1958.26 ps | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dfstp_2 SET_B to Q preset rise at 1.5000 ns, 0.28357 pF                                        | slew        | 1499.85 ps | 1499.85 ps | +0.00 ps (+0.00%) | pass     |
+| setup_rising CLK to D rise (CLK=0 D=0 SET_B=1, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)            | constraint  | 76.17 ps   | 76.17 ps   | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 SET_B=1, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)            | constraint  | 169.27 ps  | 169.27 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 SET_B=1, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)             | constraint  | -59.24 ps  | -59.24 ps  | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 SET_B=1, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)             | constraint  | -67.71 ps  | -67.71 ps  | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 SET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors)               | constraint  | 372.40 ps  | 372.40 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=0 SET_B=1, CLK rise, Q 1 to 0, after 4 preamble vectors)               | constraint  | 291.99 ps  | 291.99 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 SET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors)               | constraint  | 499.35 ps  | 499.35 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=0 SET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors)               | constraint  | 503.58 ps  | 503.58 ps  | +0.00 ps (+0.00%) | reported |
+| recovery_rising CLK to SET_B rise (CLK=0 D=0 SET_B=0, CLK rise, SET_B rise, Q 1 to 0, from the operating point) | constraint  | -220.05 ps | -220.05 ps | +0.00 ps (-0.00%) | reported |
+| recovery_rising CLK to SET_B rise (CLK=0 D=0 SET_B=0, CLK rise, SET_B rise, Q 1 to 0, after 1 preamble vector)  | constraint  | -211.59 ps | -211.59 ps | +0.00 ps (-0.00%) | reported |
+| removal_rising CLK to SET_B rise (CLK=0 D=0 SET_B=0, CLK rise, SET_B rise, Q stays 1, from the operating point) | constraint  | 245.44 ps  | 245.44 ps  | +0.00 ps (+0.00%) | reported |
+| removal_rising CLK to SET_B rise (CLK=0 D=0 SET_B=0, CLK rise, SET_B rise, Q stays 1, after 1 preamble vector)  | constraint  | 245.44 ps  | 245.44 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width SET_B to SET_B fall (CLK=0 D=0 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors)         | constraint  | 685.55 ps  | 685.55 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width SET_B to SET_B fall (CLK=0 D=1 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors)         | constraint  | 685.55 ps  | 685.55 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width SET_B to SET_B fall (CLK=1 D=0 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors)         | constraint  | 710.94 ps  | 710.94 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width SET_B to SET_B fall (CLK=1 D=1 SET_B=1, SET_B fall, Q 0 to 1, after 3 preamble vectors)         | constraint  | 710.94 ps  | 710.94 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__dfstp_2 CLK rise                                                                               | capacitance | 2.064 fF   | 2.062 fF   | +0.12%            | reported |
+| sky130_fd_sc_hd__dfstp_2 CLK fall                                                                               | capacitance | 2.053 fF   | 2.062 fF   | -0.45%            | reported |
+| sky130_fd_sc_hd__dfstp_2 D rise                                                                                 | capacitance | 2.485 fF   | 2.477 fF   | +0.32%            | reported |
+| sky130_fd_sc_hd__dfstp_2 D fall                                                                                 | capacitance | 2.477 fF   | 2.477 fF   | -0.00%            | reported |
+| sky130_fd_sc_hd__dfstp_2 SET_B rise                                                                             | capacitance | 3.602 fF   | 3.606 fF   | -0.11%            | reported |
+| sky130_fd_sc_hd__dfstp_2 SET_B fall                                                                             | capacitance | 3.591 fF   | 3.572 fF   | +0.53%            | reported |
