@@ -74,6 +74,8 @@ The table below gives the steps of one timed run: `taskset -c 0,1 env -i HOME=/t
 | `signoff run signoff/hd_sample_extracted.toml`                | 0.4     |
 | whole run                                                     | 48.1    |
 
+The same command at commit `8a17e0c`, whose Liberty samples come from that run, took 3,472 s (57.9 minutes) with the extracted release run on the six other cores, and ended with both sign-offs SIGNOFF PASS. Its steps took 2.7, 4.4, 17.8, 12.6, 2.2, 4.2, 13.6 and 0.4 minutes in the order of the table; the plain characterisation and the fault runs grew most under the heavier load. The margin to 60 minutes is small, so the next timing is to be made with no other load.
+
 The full-deck twins took 102, 64 and 58 core-seconds of ngspice for dfrtp_4, dlxtp_1 and dlclkp_1 in this run, against 786, 303 and 249 for their characterisation. A run of the commit before, in which every constraint twin was a one-point search of its own, spent 227, 122 and 144 core-seconds on them, and was stopped.
 
 The off-grid gate prints the worst error of each table type. It runs the full cell, so it measures interpolation and reduction together. The figures below are those of `sunode offgrid` on the two samples in the timed run above (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger. The worst of each type is the same as before the reduction. Among the worst points of every table, only dlxtp_1's D to Q changed: its cell_rise error grew from 3.48 ps to 4.16 ps (bound 12.74 ps), and its cell_fall worst point moved to another point at 2.97 ps.
