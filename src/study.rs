@@ -60,7 +60,7 @@ pub struct Variant {
     pub slews: Vec<Twin>,
     /// Constraint label with its reduced and full value, in ns.
     pub constraints: Vec<(String, Twin)>,
-    /// Pin and edge with the reduced and full capacitance, in pF.
+    /// Cell, pin and edge with the reduced and full capacitance, in pF.
     pub capacitances: Vec<(String, Twin)>,
 }
 
@@ -525,7 +525,7 @@ struct Verdict<'a> {
     /// The point nearest to or furthest past the bound.
     worst: Point<'a>,
     speed_up: f64,
-    /// Pin capacitance furthest from its twin: cell and pin, share.
+    /// Pin capacitance furthest from its twin: its label and share.
     capacitance: (String, f64),
 }
 
@@ -567,7 +567,7 @@ fn verdicts<'a>(layout: &Layout<'a>) -> Vec<Verdict<'a>> {
             for (pin, twin) in &variant.capacitances {
                 let share = twin.difference() / twin.full;
                 if share.abs() > capacitance.1.abs() {
-                    capacitance = (format!("{} {}", variant.cell, pin), share);
+                    capacitance = (pin.clone(), share);
                 }
             }
         }
