@@ -584,18 +584,17 @@ fn main() -> ExitCode {
             depth,
             full,
             every_twin,
-        } => characterise(spec, *jobs, report.as_ref(), |read| characterise::Options {
-            depth: match (full, depth) {
-                (true, _) => None,
-                (false, Some(depth)) => Some(*depth),
-                (false, None) => Some(read.reduce.depth),
-            },
-            twins: if *every_twin {
-                sunode::twins::Twins::Every
-            } else {
-                sunode::twins::Twins::Fixed
-            },
-            twin_root: None,
+        } => characterise(spec, *jobs, report.as_ref(), |read| {
+            let mut options = characterise::Options::of(read);
+            if *full {
+                options.depth = None;
+            } else if let Some(depth) = depth {
+                options.depth = Some(*depth);
+            }
+            if *every_twin {
+                options.twins = sunode::twins::Twins::Every;
+            }
+            options
         }),
         Command::Study {
             spec,

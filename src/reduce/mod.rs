@@ -552,15 +552,13 @@ impl Reducer {
                 // At depth 0 the first level beyond the cut is its gate
                 // capacitance; deeper cuts leave the last level unloaded
                 if self.depth == 0 && level[id] == Some(1) && switching[gate] && kept_net[gate] {
-                    {
-                        plan.loads
-                            .entry(graph.name(gate).to_string())
-                            .or_default()
-                            .push((
-                                channel.device.clone(),
-                                self.geometries[&channel.device].clone(),
-                            ));
-                    }
+                    plan.loads
+                        .entry(graph.name(gate).to_string())
+                        .or_default()
+                        .push((
+                            channel.device.clone(),
+                            self.geometries[&channel.device].clone(),
+                        ));
                 }
             }
         }
