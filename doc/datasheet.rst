@@ -266,15 +266,36 @@ whichever is larger, or the characterisation fails. Constraint and
 capacitance differences are reported. The release targets run the twin of
 every table point and of every constraint side state.
 
-On the six release cells no timing deck reaches the cut: every preamble moves
-every storage net and every DCCC drives the output, so the cone is the whole
-cell and only held side inputs are tied. In the first run of the depth study
-(``sunode study`` at commit ``b9cc49b``, figures read from its per-depth run
-reports), all 1,568 delay and slew points lay within 5% or 2 ps of their twins
-at depths 0, 1 and 2 alike, the worst 1.22% (1.75 ps) on dlxtp_1. The pin
-capacitances differ: depth 0 reads RESET_B, SET_B, SCD and SCE 13.7% to 24.7%
-high, and depth 1 keeps every pin within 1.7%, so the specifications use
-depth 1.
+The depth study (``make reduction-study JOBS=6``, ``sunode study`` at commit
+``e534e6c`` on six workers with nothing else running; report
+``reports/reduction.md``) characterised the six release cells without
+reduction and at depths 0, 1 and 2. Its findings are these.
+
+* No timing deck of the six cells reaches the cut: every preamble moves every
+  storage net and every DCCC drives the output, so the cone is the whole cell.
+  Only held side inputs are cut away: GATE's two inverters in dlxtp_1's D to Q
+  decks (14 of 18 transistors kept), the DE inverter in edfxtp_1's CLK to Q
+  and constraint decks (32 of 34) and the SCE inverter and one SCD device in
+  sdfxtp_1's (29 or 30 of 32). These decks are the same at every depth, and
+  so are their delays, slews and constraints.
+* All 1,568 delay and slew points lie within 5% or 2 ps of their full twins
+  at every depth; the worst is 1.22% (1.75 ps) on dlxtp_1, and the largest
+  constraint difference is 4.23 ps, edfxtp_1's CLK fall pulse width.
+* Depth 0 reads eight pin capacitances 13.7% to 24.7% high (RESET_B, SET_B,
+  SCD and SCE, both edges). Each cut device's gate capacitance is measured
+  with its drain swinging against the gate, as at an inverter input, but most
+  devices behind those pins sit in stacks (RESET_B's four devices all do),
+  whose inner drains swing little, so the Miller share counted is not there.
+  Depth 1
+  keeps every pin capacitance within 1.69% of its twin, so the specifications
+  use depth 1, the smallest studied depth that meets both bounds.
+* The study measured no speed-up: the summed core-seconds were 6,840 without
+  reduction and 6,793, 7,319 and 7,375 at depths 0, 1 and 2 (1.01, 0.93 and
+  0.93 times as fast). With at most four transistors of a timing deck cut
+  away, the differences are those of run-to-run spread on this machine: the
+  same dlxtp_1 decks took 420 and 523 core-seconds at depths 0 and 2. The
+  paper's gains of 1.14 to 16.6 times come from memories, where most of the
+  array is outside each measurement's cone.
 
 8. Measured figures
 ===================

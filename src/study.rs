@@ -372,6 +372,7 @@ fn largest_constraint<'a>(constraints: impl Iterator<Item = (String, &'a Twin)>)
         }
     }
     match largest {
+        Some((0.0, _)) => ["0.00".to_string(), "all equal".to_string()],
         Some((ps, label)) => [format!("{:.2}", ps), label],
         None => ["-".to_string(), "-".to_string()],
     }
@@ -700,6 +701,100 @@ fn decision(verdicts: &[Verdict], spec_depth: usize) -> String {
     }
 }
 
+/// Pin capacitances at `depth` further than the bound's share from their
+/// twins, furthest first.
+fn capacitance_misses<'a>(layout: &Layout<'a>, depth: usize) -> Vec<(&'a str, Twin)> {
+    let mut misses: Vec<(&str, Twin)> = layout
+        .at(Some(depth))
+        .into_iter()
+        .flat_map(|variant| variant.capacitances.iter())
+        .filter(|(_, twin)| (twin.difference() / twin.full).abs() > twins::SHARE)
+        .map(|(label, twin)| (label.as_str(), *twin))
+        .collect();
+    let share = |twin: &Twin| (twin.difference() / twin.full).abs();
+    misses.sort_by(|a, b| share(&b.1).total_cmp(&share(&a.1)));
+    misses
+}
+
+fn capacitance_table(misses: &[(&str, Twin)]) -> TextTable {
+    let mut table = TextTable::new(&[
+        "pin capacitance",
+        "full (fF)",
+        "reduced (fF)",
+        "difference (%)",
+    ]);
+    for (label, twin) in misses {
+        table.row(vec![
+            label.to_string(),
+            format!("{:.3}", 1e3 * twin.full),
+            format!("{:.3}", 1e3 * twin.reduced),
+            format!("{:+.2}", 100.0 * twin.difference() / twin.full),
+        ]);
+    }
+    table
+}
+
+/// Section 6: the delay and slew points and pin capacitances of each depth
+/// that fails, or nothing when every depth passes.
+fn misses_section(layout: &Layout, verdicts: &[Verdict]) -> String {
+    let mut out = String::new();
+    let missed: Vec<&Verdict> = verdicts
+        .iter()
+        .filter(|verdict| !verdict.passes())
+        .collect();
+    if !missed.is_empty() {
+        out.push_str("\n## 6. Misses\n\n");
+        out.push_str(&format!(
+            "Each depth that fails is listed below with the delay and slew points outside {} and the pin capacitances more than {}% from their twins. Points are numbered from 1 in the order of the cell's delay or slew tables.\n",
+            bound_text(),
+            short(100.0 * twins::SHARE)
+        ));
+        for verdict in missed {
+            let count = verdict.misses.len();
+            if count == 0 {
+                out.push_str(&format!(
+                    "\nAt depth {}, every one of the {} delay and slew points lies within the bound.\n",
+                    verdict.depth, verdict.points
+                ));
+            } else {
+                let listed = if count > WORST_LISTED {
+                    format!("the {} worst are listed below", WORST_LISTED)
+                } else if count == 1 {
+                    "it is listed below".to_string()
+                } else {
+                    "all are listed below, worst first".to_string()
+                };
+                out.push_str(&format!(
+                    "\nAt depth {}, {} of {} delay and slew points miss the bound, and {}.\n\n",
+                    verdict.depth, count, verdict.points, listed
+                ));
+                out.push_str(&miss_table(verdict).markdown());
+            }
+            let capacitances = capacitance_misses(layout, verdict.depth);
+            if !capacitances.is_empty() {
+                let count = match capacitances.len() {
+                    1 => "1 pin capacitance lies".to_string(),
+                    many => format!("{} pin capacitances lie", many),
+                };
+                let twin = if capacitances.len() == 1 {
+                    "its twin"
+                } else {
+                    "their twins"
+                };
+                out.push_str(&format!(
+                    "\nAt depth {}, {} more than {}% from {}, furthest first.\n\n",
+                    verdict.depth,
+                    count,
+                    short(100.0 * twins::SHARE),
+                    twin
+                ));
+                out.push_str(&capacitance_table(&capacitances).markdown());
+            }
+        }
+    }
+    out
+}
+
 fn miss_table(verdict: &Verdict) -> TextTable {
     let mut table = TextTable::new(&[
         "cell",
@@ -958,31 +1053,7 @@ pub fn markdown(study: &Study, svg_folder: &str) -> Result<String> {
     out.push_str(&decision(&verdicts, study.spec_depth));
     out.push('\n');
 
-    let missed: Vec<&Verdict> = verdicts
-        .iter()
-        .filter(|verdict| !verdict.passes())
-        .collect();
-    if !missed.is_empty() {
-        out.push_str("\n## 6. Points outside the bound\n\n");
-        out.push_str(
-            "Points are numbered from 1 in the order of the cell's delay or slew tables.\n",
-        );
-        for verdict in missed {
-            let count = verdict.misses.len();
-            let listed = if count > WORST_LISTED {
-                format!("the {} worst are listed below", WORST_LISTED)
-            } else if count == 1 {
-                "it is listed below".to_string()
-            } else {
-                "all are listed below, worst first".to_string()
-            };
-            out.push_str(&format!(
-                "\nAt depth {}, {} of {} delay and slew points miss the bound, and {}.\n\n",
-                verdict.depth, count, verdict.points, listed
-            ));
-            out.push_str(&miss_table(verdict).markdown());
-        }
-    }
+    out.push_str(&misses_section(&layout, &verdicts));
     Ok(out)
 }
 
@@ -1199,6 +1270,18 @@ mod tests {
         assert_eq!(chosen_depth(&study).unwrap(), Some(1));
         let text = markdown(&study, "reduction").unwrap();
         assert!(text.contains("set `reduce.depth` to 1, which is the smallest studied depth"));
+        assert!(text.contains("At depth 0, every one of the"), "{}", text);
+        assert!(
+            text.contains("At depth 0, 2 pin capacitances lie more than 5%"),
+            "{}",
+            text
+        );
+        assert!(
+            text.contains("| SCE rise        |     1.000 |        1.051 |          +5.10 |"),
+            "{}",
+            text
+        );
+        assert!(!text.contains("| cell | kind | point |"), "{}", text);
 
         // Just inside the share at depth 0 and just past it at depth 1
         for variant in &mut study.variants {
@@ -1211,6 +1294,24 @@ mod tests {
         assert_eq!(chosen_depth(&study).unwrap(), Some(0));
         let text = markdown(&study, "reduction").unwrap();
         assert!(text.contains("is -5.10% from its full deck"), "{}", text);
+    }
+
+    #[test]
+    fn largest_constraint_in_both_orders_and_all_equal() {
+        let small = twin(0.100, 0.101);
+        let large = twin(0.100, 0.104);
+        for pair in [[("a", small), ("b", large)], [("b", large), ("a", small)]] {
+            let cells =
+                largest_constraint(pair.iter().map(|(label, twin)| (label.to_string(), twin)));
+            assert_eq!(cells, ["4.00".to_string(), "b".to_string()]);
+        }
+        let equal = twin(0.100, 0.100);
+        let cells = largest_constraint([("a".to_string(), &equal)].into_iter());
+        assert_eq!(cells, ["0.00".to_string(), "all equal".to_string()]);
+        assert_eq!(
+            largest_constraint(std::iter::empty()),
+            ["-".to_string(), "-".to_string()]
+        );
     }
 
     #[test]

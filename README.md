@@ -105,13 +105,13 @@ Every proof, table sweep, constraint and pulse-width search and pin-capacitance 
 
 Each characterisation runs a fixed set of full-deck twins: every proof, the smallest slew with the smallest load of every delay and slew table, the middle slews of the first side state of every constraint table and every pin capacitance. A reduced delay or slew more than 5% or 2 ps from its twin, whichever is larger, or a proof that disagrees, fails the characterisation and so CI. Constraint and capacitance differences are reported in the run report. A deck whose reduction changes nothing is written as the cell was read, so that its twin is the same deck and comes from the simulation cache.
 
-`make reduction-study JOBS=6` (`sunode study`) characterises the six release cells on plain netlists at tt without reduction and at depths 0, 1 and 2, runs the twin of every delay and slew table point, and writes `reports/reduction.md` with SVG histograms under `reports/reduction/`. The committed report is not there yet. Its first run, at commit `b9cc49b` on six workers beside a CI run, wrote a report that named the commit current when it finished rather than the one that ran, and chose the depth from delays and slews alone, so it was not committed. The generator now takes the run line before the runs, weighs pin capacitances too and keeps its figures in `build/hd_seq/reduction/study.toml` for `sunode study --render`. The figures of that first run, read from its per-depth run reports under `build/hd_seq/reduction/` and its log, are given below.
+`make reduction-study JOBS=6` (`sunode study`) characterises the six release cells on plain netlists at tt without reduction and at depths 0, 1 and 2, runs the twin of every delay and slew table point, and writes `reports/reduction.md` with SVG histograms of the errors under `reports/reduction/`. It keeps its figures in `build/hd_seq/reduction/study.toml`, from which `sunode study --render` writes the report again without running a deck. The committed report comes from the run at commit `e534e6c` on six workers with nothing else running (about 110 minutes); its text was then rendered again from the same figures by the generator of the next commit, which lists the pin capacitances that rule a depth out. The table below gives its summed figures.
 
-| Depth | Delay and slew points within 5% or 2 ps | Worst delay error           | Worst pin capacitance error | Core-seconds (6 cells) |
-|-------|------------------------------------------|-----------------------------|-----------------------------|------------------------|
-| none  | -                                        | -                           | -                           | 6,535                  |
-| 0     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1    | +24.7%, sdfxtp_1 SCE rise   | 5,480                  |
-| 1     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1    | -1.69%, dlclkp_1 CLK rise   | 5,748                  |
-| 2     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1    | -1.60%, dlclkp_1 CLK rise   | 6,063                  |
+| Depth | Delay and slew points within 5% or 2 ps | Worst delay error        | Worst pin capacitance error | Core-seconds (6 cells) |
+|-------|------------------------------------------|--------------------------|-----------------------------|------------------------|
+| none  | -                                        | -                        | -                           | 6,840                  |
+| 0     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1 | +24.74%, sdfxtp_1 SCE rise  | 6,793                  |
+| 1     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1 | -1.69%, dlclkp_1 CLK rise   | 7,319                  |
+| 2     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1 | -1.60%, dlclkp_1 CLK rise   | 7,375                  |
 
-No timing deck of the six cells reaches the cut, because every preamble moves every storage net and every DCCC drives the output, so depths 0, 1 and 2 give the same delays and slews and only side inputs and pin-capacitance decks are cut. Depth 0 replaces the first stage beyond a pin by its measured gate capacitance, which reads 13.7% to 24.7% high on RESET_B, SET_B, SCD and SCE. The capacitance is measured at an inverter input, and design review R3 found that RESET_B's first stage is not one. Depth 1 keeps every pin capacitance within 1.7%. The specifications use depth 1 for that reason. The core-seconds differ by less than the noise of this shared machine: dfrtp_4 keeps all 34 transistors in every deck but its three pin-capacitance decks, and read 1,050, 1,223, 810 and 917 core-seconds without reduction and at depths 0, 1 and 2, so the measured speed-up of 1.08 to 1.19 is not a gain that these cells can be credited with.
+No timing deck of the six cells reaches the cut, because every preamble moves every storage net and every DCCC drives the output; only held side inputs are cut away (GATE's inverters in dlxtp_1's D to Q decks, DE's in edfxtp_1's, the SCE inverter and one SCD device in sdfxtp_1's), the same at every depth. Depth 0 replaces the first stage beyond a pin by its measured gate capacitance, which reads eight pin capacitances 13.7% to 24.7% high on RESET_B, SET_B, SCD and SCE: each device's gate capacitance is measured with its drain swinging as at an inverter input, but most devices behind those pins sit in stacks whose inner drains swing little. Depth 1 keeps every pin capacitance within 1.7%, and the specifications use depth 1 for that reason, as the report's section 5 concludes from its own figures. The study measured no speed-up: the core-seconds differ by the run-to-run spread of this machine (the same dlxtp_1 decks took 420 and 523 core-seconds at depths 0 and 2), because at most four transistors of a timing deck are cut away. The paper's gains of 1.14 to 16.6 times are for memories, whose arrays lie mostly outside each measurement's cone.
