@@ -154,6 +154,19 @@ required. This stands in ``signoff/pending`` until it is mended.
 Pin capacitance is the charge drawn from the driving source over the swing,
 for rise and fall, with the other inputs held at the clock arc's start.
 
+Every deck reads the corner's models through ``OUT/models/``, where sunode
+writes the corner's section of the kit's model library alone
+(``src/models.rs``): the section's own lines, with each file path made
+absolute, so that the kit's files are still read where they lie. ngspice
+parses every section of a ``.lib`` file and the files that each includes
+before it keeps the one named, and on this machine starting a dfrtp_4
+constraint deck took 9.2 s with the kit's library against 0.5 s with the
+section alone (one ngspice process on an idle core, the deck stopped before
+its first run). The same nine-point setup table printed the same values both
+ways, and the plain sample's Liberty written through the section library at
+commit ``7c7fac3`` plus this change was the same as ``lib/`` but for its
+first comment line.
+
 4. Extraction
 =============
 

@@ -149,7 +149,13 @@ pub fn fill_cell(
 
 impl<'a> Bench<'a> {
     pub fn new(spec: &Spec, corner: &Corner, subckt: &'a Subckt) -> Result<Bench<'a>> {
-        let models = spec.models()?;
+        // The corner's section alone, which ngspice starts from in a
+        // fraction of the time that it needs for the kit's whole library
+        let models = crate::models::section_library(
+            &spec.models()?,
+            &corner.process,
+            &spec.out.join("models"),
+        )?;
         let level = |net: &str| -> Option<f64> {
             if spec.kit.supply.iter().any(|name| name == net) {
                 Some(corner.vdd)

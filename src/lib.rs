@@ -10,6 +10,7 @@ pub mod graph;
 pub mod liberty;
 pub mod logic;
 pub mod measure;
+pub mod models;
 pub mod netlist;
 pub mod offgrid;
 pub mod qcrit;
