@@ -154,18 +154,20 @@ required. This stands in ``signoff/pending`` until it is mended.
 Pin capacitance is the charge drawn from the driving source over the swing,
 for rise and fall, with the other inputs held at the clock arc's start.
 
-Every deck reads the corner's models through ``OUT/models/``, where sunode
-writes the corner's section of the kit's model library alone
-(``src/models.rs``): the section's own lines, with each file path made
-absolute, so that the kit's files are still read where they lie. ngspice
+Every deck reads the corner's models through a library that sunode writes
+under ``/tmp/sunode-models/``, in a folder named by the hash of its text
+(``src/models.rs``): the corner's section of the kit's model library alone,
+with each file path made absolute, so that the kit's files are still read
+where they lie and a deck reads the same in every copy of the project. ngspice
 parses every section of a ``.lib`` file and the files that each includes
 before it keeps the one named, and on this machine starting a dfrtp_4
 constraint deck took 9.2 s with the kit's library against 0.5 s with the
 section alone (one ngspice process on an idle core, the deck stopped before
 its first run). The same nine-point setup table printed the same values both
-ways, and the plain sample's Liberty written through the section library at
-commit ``7c7fac3`` plus this change was the same as ``lib/`` but for its
-first comment line.
+ways, and the plain sample's Liberty written through the section library
+(six workers, at ``e0cd59d`` and again with the library under
+``/tmp/sunode-models/``) was the same as ``lib/`` but for its first comment
+line.
 
 4. Extraction
 =============
@@ -308,7 +310,10 @@ reduction and at depths 0, 1 and 2. Its findings are these.
   away, the differences are those of run-to-run spread on this machine: the
   same dlxtp_1 decks took 420 and 523 core-seconds at depths 0 and 2. The
   paper's gains of 1.14 to 16.6 times come from memories, where most of the
-  array is outside each measurement's cone.
+  array is outside each measurement's cone. These core-seconds include the
+  model parsing that every deck paid at its start before the section library
+  of section 3 (commit ``e0cd59d``), the same at every depth; the study has
+  not been run again since.
 
 8. Measured figures
 ===================

@@ -4,7 +4,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::sync::Arc;
 
 use anyhow::{bail, Context, Result};
@@ -154,7 +154,7 @@ impl<'a> Bench<'a> {
         let models = crate::models::section_library(
             &spec.models()?,
             &corner.process,
-            &spec.out.join("models"),
+            Path::new(crate::models::SHARED),
         )?;
         let level = |net: &str| -> Option<f64> {
             if spec.kit.supply.iter().any(|name| name == net) {

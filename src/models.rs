@@ -7,6 +7,8 @@
 //! deck spent about 8 s of its start on corners that it never used. sunode
 //! therefore writes the named section alone into a library of its own,
 //! with every file path made absolute, and the decks name that library.
+//! The library lies under a fixed folder, named by the hash of its text,
+//! so that a deck reads the same in every copy of the project.
 //! The kit's files are still read where they lie: the section's lines and
 //! the files they include are the kit's, unchanged.
 
@@ -14,6 +16,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use anyhow::{bail, ensure, Context, Result};
+use sha2::{Digest, Sha256};
 
 /// Text of a library that holds only `section` of `models`, with each
 /// `.include` and `.lib FILE SECTION` path made absolute against the
@@ -130,13 +133,26 @@ pub fn section_text(models: &Path, section: &str) -> Result<String> {
     Ok(out)
 }
 
-/// Writes `section` of `models` alone under `folder` and returns its
-/// absolute path. The file is replaced only when its text changes, and
-/// through a rename, so runs that share the folder see a whole file.
-pub fn section_library(models: &Path, section: &str, folder: &Path) -> Result<PathBuf> {
+/// Folder that the decks' section libraries are written under. It lies
+/// outside the project so that a deck's text, and with it its cache key,
+/// is the same wherever the project is copied (sign-off reruns the cell in
+/// copies that keep the simulation cache).
+pub const SHARED: &str = "/tmp/sunode-models";
+
+/// Writes `section` of `models` alone under `root`, in a folder named by
+/// the hash of its text, and returns its absolute path. The file is
+/// replaced only when its text differs, and through a rename, so runs that
+/// share the folder see a whole file.
+pub fn section_library(models: &Path, section: &str, root: &Path) -> Result<PathBuf> {
     let text = section_text(models, section)?;
-    fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
-    let folder = fs::canonicalize(folder)
+    let hash = Sha256::digest(text.as_bytes());
+    let name: String = hash[..8]
+        .iter()
+        .map(|byte| format!("{:02x}", byte))
+        .collect();
+    let folder = root.join(name);
+    fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+    let folder = fs::canonicalize(&folder)
         .with_context(|| format!("the folder {} cannot be read", folder.display()))?;
     let stem = models
         .file_stem()
@@ -209,7 +225,12 @@ mod tests {
             section_text(&models, "tt").unwrap()
         );
         assert_eq!(section_library(&models, "tt", &out).unwrap(), path);
-        assert_eq!(fs::read_dir(&out).unwrap().count(), 1);
+        let folder_of = |path: &Path| path.parent().unwrap().to_path_buf();
+        assert_eq!(fs::read_dir(folder_of(&path)).unwrap().count(), 1);
+
+        // Another section's text goes to a folder of its own
+        let other = section_library(&models, "ff", &out).unwrap();
+        assert_ne!(folder_of(&other), folder_of(&path));
     }
 
     #[test]
@@ -222,30 +243,20 @@ mod tests {
             .contains("no section ss"));
         assert!(section_text(&folder.path().join("none.lib"), "tt").is_err());
 
-        let open = library(folder.path(), ".lib tt\n.include inc/a.spice\n");
-        assert!(section_text(&open, "tt")
-            .unwrap_err()
-            .to_string()
-            .contains("no .endl"));
-        let missing = library(folder.path(), ".lib tt\n.include inc/c.spice\n.endl tt\n");
-        assert!(section_text(&missing, "tt")
-            .unwrap_err()
-            .to_string()
-            .contains("does not exist"));
-        let nested = library(folder.path(), ".lib tt\n.lib ss\n.endl ss\n.endl tt\n");
-        assert!(section_text(&nested, "tt")
-            .unwrap_err()
-            .to_string()
-            .contains("opens inside"));
-        let twice = library(folder.path(), ".lib tt\n.endl tt\n.lib tt\n.endl tt\n");
-        assert!(section_text(&twice, "tt")
-            .unwrap_err()
-            .to_string()
-            .contains("defined twice"));
-        let garbled = library(folder.path(), ".lib tt\n.include\n.endl tt\n");
-        assert!(section_text(&garbled, "tt")
-            .unwrap_err()
-            .to_string()
-            .contains("cannot read"));
+        let cases = [
+            (".lib tt\n.include inc/a.spice\n", "no .endl"),
+            (
+                ".lib tt\n.include inc/c.spice\n.endl tt\n",
+                "does not exist",
+            ),
+            (".lib tt\n.lib ss\n.endl ss\n.endl tt\n", "opens inside"),
+            (".lib tt\n.endl tt\n.lib tt\n.endl tt\n", "defined twice"),
+            (".lib tt\n.include\n.endl tt\n", "cannot read"),
+        ];
+        for (text, expected) in cases {
+            let models = library(folder.path(), text);
+            let error = section_text(&models, "tt").unwrap_err().to_string();
+            assert!(error.contains(expected), "{}: {}", text, error);
+        }
     }
 }

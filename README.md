@@ -60,23 +60,25 @@ Every target that builds or tests runs `scripts/setup` first. It installs Debian
 
 `.ci/run` is the CI entry. It installs `make` where it is missing and calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of one timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome3 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `a0d6331` of this repository, with both samples on reduced decks and their full-deck twins, the off-grid gate, the critical-charge check and the four planted faults. The reduction study ran on the six other cores throughout, so the figures include that load. The whole run took 2,887 s (48.1 minutes). Every gate passed and the extracted sign-off ended SIGNOFF PASS; the plain sign-off failed only its `rebuilt` check, because the committed Liberty samples still held the full-deck figures, and they were refreshed from this run's build in the next commit. The step times are those that cargo, sunode and `signoff` printed, and the unit tests take the rest of the whole run.
+The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome_f PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `e0cd59d`, with nothing else running on the machine but a six-worker characterisation of the plain sample on the other cores in its last six minutes. The run ended green with both sign-offs SIGNOFF PASS in 3,353 s (55.9 minutes). The step times are those of the log, read every five seconds.
 
 | Step                                                          | Minutes |
 |---------------------------------------------------------------|---------|
-| release build of the crate and its tests                      | 2.6     |
-| unit and integration tests (ngspice tests within)             | 3.5     |
-| characterisation of `specs/hd_sample.toml`, with its twins    | 14.0    |
-| Magic extraction and characterisation of the extracted sample | 12.1    |
-| off-grid gate on both samples                                 | 1.8     |
-| critical charge of dfrtp_4 against `reports/qcrit/`           | 4.0     |
-| `signoff run signoff/hd_sample_plain.toml`, four faults       | 9.7     |
-| `signoff run signoff/hd_sample_extracted.toml`                | 0.4     |
-| whole run                                                     | 48.1    |
+| release build of the crate and its tests                      | 3.4     |
+| unit and integration tests (ngspice tests within)             | 1.4     |
+| characterisation of `specs/hd_sample.toml`, with its twins    | 11.4    |
+| Magic extraction and characterisation of the extracted sample | 8.8     |
+| off-grid gate on both samples                                 | 1.4     |
+| critical charge of dfrtp_4 against `reports/qcrit/`           | 3.8     |
+| `signoff run signoff/hd_sample_plain.toml`, four faults       | 25.3    |
+| `signoff run signoff/hd_sample_extracted.toml`                | 0.3     |
+| whole run                                                     | 55.9    |
 
-The same command at commit `8a17e0c`, whose Liberty samples come from that run, took 3,472 s (57.9 minutes) with the extracted release run on the six other cores, and ended with both sign-offs SIGNOFF PASS. Its steps took 2.7, 4.4, 17.8, 12.6, 2.2, 4.2, 13.6 and 0.4 minutes in the order of the table; the plain characterisation and the fault runs grew most under the heavier load. The margin to 60 minutes is small, so the next timing is to be made with no other load.
+The run before it, at `7c7fac3` under the same conditions but with nothing else running, took 4,241 s (70.7 minutes), over the limit, and ended green with both sign-offs SIGNOFF PASS: its crate build alone took 3.9 minutes against 2.6 at `a0d6331`, so the machine was slower that day, and every ngspice deck spent about 8 s parsing every corner of the kit's model library (datasheet section 3). Commit `e0cd59d` made the decks read the tt section alone, which halved the characterisation (1,338 s to 686 s for the plain sample, 943 s to 520 s for the extracted one) and left the Liberty samples and reports as they were. Its decks named the section library by its place in the project, however, and `signoff` reruns the cell for its planted faults in copies of the project that keep the simulation cache, so in those copies no deck was found in the cache and the plain sign-off took 25.3 minutes against about 13 before. The next commit writes the section library under `/tmp/sunode-models/`, in a folder named by the hash of its text, so that a deck reads the same in every copy; that commit was checked by the unit tests and by a six-worker characterisation of the plain sample, whose decks no longer name the project's folder and whose Liberty is the committed one but for its first comment line, and was not timed through CI in this session.
 
-The full-deck twins took 102, 64 and 58 core-seconds of ngspice for dfrtp_4, dlxtp_1 and dlclkp_1 in this run, against 786, 303 and 249 for their characterisation. A run of the commit before, in which every constraint twin was a one-point search of its own, spent 227, 122 and 144 core-seconds on them, and was stopped.
+Earlier timings: at `a0d6331`, 2,887 s (48.1 minutes) with the reduction study on the six other cores, every gate passing but the plain sign-off's `rebuilt` check, because `lib/` still held full-deck figures; at `8a17e0c`, 3,472 s (57.9 minutes) with the extracted release run on the six other cores, both sign-offs SIGNOFF PASS.
+
+The full-deck twins took 14, 7 and 6 core-seconds of ngspice for dfrtp_4, dlxtp_1 and dlclkp_1 in the run at `e0cd59d`, against 875, 264 and 141 for their characterisation; at `a0d6331`, before the section library, they took 102, 64 and 58 against 786, 303 and 249. A run of the commit before, in which every constraint twin was a one-point search of its own, spent 227, 122 and 144 core-seconds on them, and was stopped.
 
 The off-grid gate prints the worst error of each table type. It runs the full cell, so it measures interpolation and reduction together. The figures below are those of `sunode offgrid` on the two samples in the timed run above (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger. The worst of each type is the same as before the reduction. Among the worst points of every table, only dlxtp_1's D to Q changed: its cell_rise error grew from 3.48 ps to 4.16 ps (bound 12.74 ps), and its cell_fall worst point moved to another point at 2.97 ps.
 
@@ -114,4 +116,4 @@ Each characterisation runs a fixed set of full-deck twins: every proof, the smal
 | 1     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1 | -1.69%, dlclkp_1 CLK rise   | 7,319                  |
 | 2     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1 | -1.60%, dlclkp_1 CLK rise   | 7,375                  |
 
-No timing deck of the six cells reaches the cut, because every preamble moves every storage net and every DCCC drives the output; only held side inputs are cut away (GATE's inverters in dlxtp_1's D to Q decks, DE's in edfxtp_1's, the SCE inverter and one SCD device in sdfxtp_1's), the same at every depth. Depth 0 replaces the first stage beyond a pin by its measured gate capacitance, which reads eight pin capacitances 13.7% to 24.7% high on RESET_B, SET_B, SCD and SCE: each device's gate capacitance is measured with its drain swinging as at an inverter input, but most devices behind those pins sit in stacks whose inner drains swing little. Depth 1 keeps every pin capacitance within 1.7%, and the specifications use depth 1 for that reason, as the report's section 5 concludes from its own figures. The study measured no speed-up: the core-seconds differ by the run-to-run spread of this machine (the same dlxtp_1 decks took 420 and 523 core-seconds at depths 0 and 2), because at most four transistors of a timing deck are cut away. The paper's gains of 1.14 to 16.6 times are for memories, whose arrays lie mostly outside each measurement's cone.
+No timing deck of the six cells reaches the cut, because every preamble moves every storage net and every DCCC drives the output; only held side inputs are cut away (GATE's inverters in dlxtp_1's D to Q decks, DE's in edfxtp_1's, the SCE inverter and one SCD device in sdfxtp_1's), the same at every depth. Depth 0 replaces the first stage beyond a pin by its measured gate capacitance, which reads eight pin capacitances 13.7% to 24.7% high on RESET_B, SET_B, SCD and SCE: each device's gate capacitance is measured with its drain swinging as at an inverter input, but most devices behind those pins sit in stacks whose inner drains swing little. Depth 1 keeps every pin capacitance within 1.7%, and the specifications use depth 1 for that reason, as the report's section 5 concludes from its own figures. The study measured no speed-up: the core-seconds differ by the run-to-run spread of this machine (the same dlxtp_1 decks took 420 and 523 core-seconds at depths 0 and 2), because at most four transistors of a timing deck are cut away. The paper's gains of 1.14 to 16.6 times are for memories, whose arrays lie mostly outside each measurement's cone. The study's core-seconds include the model parsing that each deck paid at its start before commit `e0cd59d` (about 8 s a deck, the same at every depth; section 3); the study has not been run again since.
