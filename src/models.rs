@@ -16,7 +16,6 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use anyhow::{bail, ensure, Context, Result};
-use sha2::{Digest, Sha256};
 
 /// Text of a library that holds only `section` of `models`, with each
 /// `.include` and `.lib FILE SECTION` path made absolute against the
@@ -36,7 +35,8 @@ pub fn section_text(models: &Path, section: &str) -> Result<String> {
     let mut found = false;
     let mut closed = false;
     for (number, line) in text.lines().enumerate() {
-        let words: Vec<&str> = line.split_whitespace().collect();
+        // Read as the model closure's hash reads it (src/sim.rs)
+        let words = crate::sim::words(line);
         let command = words
             .first()
             .map(|word| word.to_ascii_lowercase())
@@ -76,7 +76,7 @@ pub fn section_text(models: &Path, section: &str) -> Result<String> {
                 place(),
                 line.trim()
             );
-            let named = words[1].trim_matches(|c| c == '"' || c == '\'');
+            let named = words[1].as_str();
             ensure!(
                 !named.is_empty(),
                 "{}: no file named in '{}'",
@@ -102,7 +102,7 @@ pub fn section_text(models: &Path, section: &str) -> Result<String> {
             let mut rewritten = format!("{} {}", words[0], path);
             if is_library {
                 rewritten.push(' ');
-                rewritten.push_str(words[2]);
+                rewritten.push_str(&words[2]);
             }
             body.push(rewritten);
         } else {
@@ -145,12 +145,7 @@ pub const SHARED: &str = "/tmp/sunode-models";
 /// share the folder see a whole file.
 pub fn section_library(models: &Path, section: &str, root: &Path) -> Result<PathBuf> {
     let text = section_text(models, section)?;
-    let hash = Sha256::digest(text.as_bytes());
-    let name: String = hash[..8]
-        .iter()
-        .map(|byte| format!("{:02x}", byte))
-        .collect();
-    let folder = root.join(name);
+    let folder = root.join(&crate::sim::digest(text.as_bytes())[..16]);
     fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
     let folder = fs::canonicalize(&folder)
         .with_context(|| format!("the folder {} cannot be read", folder.display()))?;

@@ -270,7 +270,7 @@ fn ngspice_version(program: &Path) -> Result<(String, String)> {
     Ok((version.to_string(), digest(&output.stdout)))
 }
 
-fn digest(bytes: &[u8]) -> String {
+pub(crate) fn digest(bytes: &[u8]) -> String {
     hex(&Sha256::digest(bytes))
 }
 
@@ -408,7 +408,7 @@ fn references(text: &str, path: &Path, section: Option<&str>) -> Result<Vec<Refe
 }
 
 /// Whitespace-separated words of a SPICE line, quotes removed, up to an inline comment.
-fn words(line: &str) -> Vec<String> {
+pub(crate) fn words(line: &str) -> Vec<String> {
     let mut words = Vec::new();
     let mut rest = line.trim_start();
     while !rest.is_empty() {

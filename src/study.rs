@@ -704,14 +704,14 @@ fn decision(verdicts: &[Verdict], spec_depth: usize) -> String {
 /// Pin capacitances at `depth` further than the bound's share from their
 /// twins, furthest first.
 fn capacitance_misses<'a>(layout: &Layout<'a>, depth: usize) -> Vec<(&'a str, Twin)> {
+    let share = |twin: &Twin| (twin.difference() / twin.full).abs();
     let mut misses: Vec<(&str, Twin)> = layout
         .at(Some(depth))
         .into_iter()
         .flat_map(|variant| variant.capacitances.iter())
-        .filter(|(_, twin)| (twin.difference() / twin.full).abs() > twins::SHARE)
+        .filter(|(_, twin)| share(twin) > twins::SHARE)
         .map(|(label, twin)| (label.as_str(), *twin))
         .collect();
-    let share = |twin: &Twin| (twin.difference() / twin.full).abs();
     misses.sort_by(|a, b| share(&b.1).total_cmp(&share(&a.1)));
     misses
 }
@@ -1294,6 +1294,32 @@ mod tests {
         assert_eq!(chosen_depth(&study).unwrap(), Some(0));
         let text = markdown(&study, "reduction").unwrap();
         assert!(text.contains("is -5.10% from its full deck"), "{}", text);
+    }
+
+    #[test]
+    fn capacitance_misses_furthest_first_in_both_orders() {
+        let near = ("A rise".to_string(), twin(0.00106, 0.001));
+        let far = ("B fall".to_string(), twin(0.00092, 0.001));
+        for pins in [
+            vec![near.clone(), far.clone()],
+            vec![far.clone(), near.clone()],
+        ] {
+            let mut study = two_cells(1);
+            for variant in &mut study.variants {
+                if variant.depth == Some(0) {
+                    variant.capacitances = pins.clone();
+                }
+            }
+            let layout = Layout::new(&study).unwrap();
+            let labels: Vec<&str> = capacitance_misses(&layout, 0)
+                .iter()
+                .map(|(label, _)| *label)
+                .collect();
+            assert_eq!(labels, ["B fall", "B fall", "A rise", "A rise"]);
+            let depth_0 = &verdicts(&layout)[0];
+            assert_eq!(depth_0.capacitance.0, "B fall");
+            assert!(!depth_0.passes());
+        }
     }
 
     #[test]

@@ -60,7 +60,7 @@ Every target that builds or tests runs `scripts/setup` first. It installs Debian
 
 `.ci/run` is the CI entry. It installs `make` where it is missing and calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome_f PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `e0cd59d`, with nothing else running on the machine but a six-worker characterisation of the plain sample on the other cores in its last six minutes. The run ended green with both sign-offs SIGNOFF PASS in 3,353 s (55.9 minutes). The step times are those of the log, read every five seconds.
+The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome_f PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `e0cd59d`, with nothing else running on the machine but two crate builds of about a minute each and, in its last six minutes, a six-worker characterisation of the plain sample, all on the other cores. The run ended green with both sign-offs SIGNOFF PASS in 3,353 s (55.9 minutes). The step times are those of the log, read every five seconds.
 
 | Step                                                          | Minutes |
 |---------------------------------------------------------------|---------|
