@@ -75,19 +75,22 @@ release-qcrit: build
 	$(SUNODE) extract --spec specs/hd_seq_extracted.toml
 	$(SUNODE) qcrit --spec specs/hd_seq_extracted.toml $(JOBFLAG) --write reports/qcrit/extracted
 
-# Reduction depth study of the six release cells at tt, outside CI
+# Reduction depth study of the six release cells, dfrbp_1 and dfxbp_1 at tt,
+# outside CI
 reduction-study: build
-	$(SUNODE) study --spec specs/hd_seq.toml --depths 0,1,2 $(JOBFLAG) --write reports/reduction.md
+	$(SUNODE) study --spec specs/hd_study.toml --depths 0,1,2 $(JOBFLAG) --write reports/reduction.md
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Test command: unit tests, the sample, the off-grid gate, dfrtp_4's critical
-# charges against the committed report and both sign-offs;
-# the open rows are printed whatever the verdicts
+# Test command: unit tests, the sample, the main job again in a moved copy
+# from the cache alone, the off-grid gate, dfrtp_4's critical charges against
+# the committed report and both sign-offs; the open rows are printed
+# whatever the verdicts
 test: unit characterise
 	@status=0; \
+	scripts/cache_copy || status=1; \
 	$(SUNODE) offgrid --spec $(SPEC) $(JOBFLAG) || status=1; \
 	$(SUNODE) offgrid --spec specs/hd_sample_extracted.toml $(JOBFLAG) || status=1; \
 	$(SUNODE) qcrit --spec $(SPEC) sky130_fd_sc_hd__dfrtp_4 $(JOBFLAG) --check reports/qcrit || status=1; \

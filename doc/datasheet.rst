@@ -146,28 +146,36 @@ given in the table below. The reference delay is that of the long run.
        within 10%, with the return at most 10% over the reference
      - the clock gate's clock pulse widths
 
-Note that a flip-flop's low clock pulse is timed from its first edge,
-although the output answers at the second. Its delay then holds the whole
-pulse, so the 10% push-out does not bind; the capture itself is still
-required. This stands in ``signoff/pending`` until it is mended.
+A pulse run is timed from the edge at which the output answers. A
+flip-flop captures on its closing edge, so its pulse of the other level
+(dfrtp_4's low clock pulse) is timed from the pulse's second edge; timed from
+the first, its reference delay would hold the whole long pulse and the 10%
+push-out would never bind (design review T9).
 
 Pin capacitance is the charge drawn from the driving source over the swing,
 for rise and fall, with the other inputs held at the clock arc's start.
 
 Every deck reads the corner's models through a library that sunode writes
-under ``/tmp/sunode-models/``, in a folder named by the hash of its text
-(``src/models.rs``): the corner's section of the kit's model library alone,
-with each file path made absolute, so that the kit's files are still read
-where they lie and a deck reads the same in every copy of the project. ngspice
-parses every section of a ``.lib`` file and the files that each includes
-before it keeps the one named, and on this machine starting a dfrtp_4
-constraint deck took 9.2 s with the kit's library against 0.5 s with the
-section alone (one ngspice process on an idle core, the deck stopped before
-its first run). The same nine-point setup table printed the same values both
-ways, and the plain sample's Liberty written through the section library
-(six workers, at ``e0cd59d`` and again with the library under
-``/tmp/sunode-models/``) was the same as ``lib/`` but for its first comment
-line.
+into the out folder (``OUT/models/``, in a folder named by the hash of its
+text, ``src/models.rs``): the corner's section of the kit's model library
+alone, with each file path made absolute, so that the kit's files are still
+read where they lie. ngspice parses every section of a ``.lib`` file and the
+files that each includes before it keeps the one named, and on this machine
+starting a dfrtp_4 constraint deck took 9.2 s with the kit's library against
+0.5 s with the section alone (one ngspice process on an idle core, the deck
+stopped before its first run). The same nine-point setup table printed the
+same values both ways.
+
+A deck names the library by its absolute path, so that the decks under
+``OUT/decks/`` run with ``ngspice -b`` from any folder. Before the cache key is
+taken, the path of each ``.lib`` line is replaced by the SHA-256 of that
+file's content, and the files it includes are covered by the hash of the
+model closure in the deck's stamp (design review K5). A copy of the project
+at another path, such as the copies in which ``signoff`` reruns the cell for
+its planted faults, therefore finds every deck in the cache. ``make test``
+checks this on every run: ``scripts/cache_copy`` copies the project and the
+out folders of the main job to ``build/copy/sunode`` and runs
+``make characterise`` there with the same binary, which must run no deck.
 
 4. Extraction
 =============
@@ -246,14 +254,14 @@ applied in order.
      - the DCCCs that hold a measured net, and every DCCC that drives a
        moving input of one of them
    * - Beyond the cut
-     - ``reduce.depth`` levels of DCCCs driven by kept nets are kept; the
-       outputs of the last level are left unloaded, and a moving gate of a
-       kept device whose driver is cut away is held at its level at the end
-       of the stimulus (parked)
-   * - Depth 0
-     - the first level beyond the cut is replaced by a grounded capacitor
-       on each kept net, the sum of the measured gate capacitance of its
-       devices
+     - ``reduce.depth`` levels of DCCCs driven by kept nets are kept, and a
+       moving gate of a kept device whose driver is cut away is held at its
+       level at the end of the stimulus (parked)
+   * - Cut load, at every depth
+     - each kept net that gates a device cut away carries a grounded
+       capacitor, the sum of the measured gate capacitance of those devices
+       (at depth 0 the first level beyond the cone, deeper the level after
+       the last kept one)
    * - Wiring capacitor to a removed net
      - moved to ground
 
@@ -265,6 +273,15 @@ within 2.1%, and half or twice the value misses by 35% to 87%. On the falling
 edge the capacitor is 16% slow, because most of inv_4's Miller charge arrives
 after the 50% point, so a single grounded capacitor cannot stand for a cut
 inverter on both edges (``tests/cutcap.rs``, a listed miss).
+
+An output of the last kept level needs that load too. At depth 1,
+dfrbp_1's CLK to Q fall deck cuts the Q_N inverter (X3, X29) away behind its
+driver, whose output a_1847_47# drives nothing else, and that driver's input
+is the net that drives Q's output stage. The reduced deck of
+``dfrbp_1_clock_to_q_fall_at_depth_1_keeps_the_cut_load`` (``tests/reduce.rs``)
+reads Q's fall slew at 0.01 ns and 0.5 fF as 22.80 ps with the measured gates
+of X3 and X29 at the cut (2.06 fF) and 22.91 ps on the full deck; the same
+reduced deck run by hand without that capacitor read 25.08 ps (+9.5%).
 
 A plan that changes nothing writes the cell as read, so that the deck and its
 full twin are the same text and the twin is answered from the simulation

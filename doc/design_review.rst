@@ -479,10 +479,11 @@ what was done with each.
        whole long pulse, so the 10% push-out never binds. This was so before
        the change, in all four flip-flops.
      - medium
-     - Not mended here, because the mend moves written figures. The capture
-       itself is still required.
-     - ``signoff/pending`` and the listed miss
-       ``flip_flop_low_pulse_is_timed_from_its_closing_edge`` in
+     - Mended in section 7: a pulse on a flip-flop's clock is timed from
+       the edge on which it captures, so the low pulse is timed from its
+       second edge. The written low pulses moved (``make sample``).
+     - ``flip_flop_pulses_are_timed_from_the_edge_that_answers`` and
+       ``flip_flop_low_pulse_binds_at_the_written_value`` in
        ``src/measure/constraint.rs``.
 
 6. Review of the reduction
@@ -535,8 +536,9 @@ gives its findings and what was done with each.
      - medium
      - A device of a DCCC with no moving net whose gate is on a kept moving
        net stays as a transistor with its other terminals tied, so its load
-       needs no measurement. The measured capacitor is used only at depth
-       0, for the first level beyond the cut.
+       needs no measurement. The measured capacitor stands only for the
+       level cut away, at depth 0 the first beyond the cone and at every
+       depth since the cut-load repair of section 7.
      - ``gate_capacitance_stands_in_for_a_cut_inverter`` in
        ``tests/cutcap.rs``. Its falling edge is 16% slow and is a listed
        miss in ``signoff/pending``.

@@ -4,6 +4,7 @@
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::atomic::Ordering;
 use std::sync::Arc as Shared;
 
 use anyhow::{bail, Context, Result};
@@ -13,9 +14,9 @@ use crate::liberty::area;
 use crate::liberty::header::Header;
 use crate::liberty::writer::{self, Direction, PgPin, PgType, Timing};
 use crate::logic::{self, Arc, Cell, CellKind, Edge, PinLevels, PinRole, Sequential, Vector};
-use crate::measure::{self, constraint, Request};
+use crate::measure::{self, constraint, cutcap, Request};
 use crate::netlist;
-use crate::reduce::{cutcap, Reducer};
+use crate::reduce::{geometry, Reducer};
 use crate::report::{vector_text, TextTable};
 use crate::sim::{Job, Pool, Values};
 use crate::spec::{Corner, Spec};
@@ -157,6 +158,10 @@ pub struct Outcome {
     pub reports: Vec<CornerReport>,
     /// Reduced values outside the bound of their full-deck twins.
     pub twin_failures: Vec<String>,
+    /// ngspice processes started and decks answered from the cache, over
+    /// every pool of the run.
+    pub decks_run: usize,
+    pub decks_cached: usize,
 }
 
 /// How a run reduces its decks and which twins it runs.
@@ -472,13 +477,14 @@ fn cell_at_corner(
     let twins_spent = pools.twins.map_or(0.0, Pool::core_seconds);
     let mut bench = Bench::new(spec, corner, &subckt)?;
     if let Some(depth) = options.depth {
-        let mut geometries: Vec<cutcap::Geometry> =
-            cutcap::geometries(&subckt)?.into_values().collect();
+        let mut geometries: Vec<geometry::Geometry> =
+            geometry::geometries(&subckt)?.into_values().collect();
         geometries.sort();
         geometries.dedup();
         let capacitance = cutcap::measure(pools.main, &bench, &geometries)?;
         let reducer = Reducer::new(&subckt, graph, levels, depth, capacitance)?;
         bench.reducer = Some(Shared::new(reducer));
+        bench.decks = Some(spec.out.join("decks").join(&corner.name));
     }
     let stages = CellAtCorner {
         spec,
@@ -512,11 +518,10 @@ fn cell_at_corner(
         report.core_seconds,
         pools.twins.map_or(0.0, Pool::core_seconds) - twins_spent
     );
-    report.decks = pools
-        .main
+    report.decks = stages
+        .bench
         .reductions()
         .into_iter()
-        .filter(|(deck, _)| deck.starts_with(name))
         .map(|(deck, (full, kept))| (deck, full, kept))
         .collect();
     Ok((written, report))
@@ -1269,13 +1274,14 @@ pub fn run(spec: &Spec, spec_path: &Path, options: &Options) -> Result<Outcome> 
         left_out: Vec::new(),
         reports: Vec::new(),
         twin_failures: Vec::new(),
+        decks_run: 0,
+        decks_cached: 0,
     };
     for corner in &spec.corner {
         let header = Header::read(&spec.liberty_header(corner)?)?;
         let root = spec.out.join("sim").join(&corner.name);
         let models = spec.models()?;
-        let mut pool = Pool::new(&root, spec.pool.jobs, &models, &corner.process)?;
-        pool.keep_decks(&spec.out.join("decks").join(&corner.name));
+        let pool = Pool::new(&root, spec.pool.jobs, &models, &corner.process)?;
         // A reduced deck that changes nothing is its own twin, and the
         // shared cache answers it without a second run
         let twin_pool = match (options.depth, &options.twin_root) {
@@ -1350,6 +1356,10 @@ pub fn run(spec: &Spec, spec_path: &Path, options: &Options) -> Result<Outcome> 
         std::fs::create_dir_all(path.parent().expect("lib folder"))?;
         writer::write_file(&library, &path)?;
         eprintln!("sunode: wrote {}", path.display());
+        for pool in std::iter::once(&pool).chain(twin_pool.as_ref()) {
+            outcome.decks_run += pool.stats.runs.load(Ordering::Relaxed);
+            outcome.decks_cached += pool.stats.hits.load(Ordering::Relaxed);
+        }
         outcome.liberty.push(path);
         outcome.reports.push(CornerReport {
             corner: corner.name.clone(),

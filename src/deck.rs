@@ -4,14 +4,15 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
-use std::path::{Path, PathBuf};
-use std::sync::Arc;
+use std::path::PathBuf;
+use std::sync::{Arc, Mutex};
 
 use anyhow::{bail, Context, Result};
 
 use crate::logic::{Edge, PinLevels, Vector};
 use crate::netlist::Subckt;
-use crate::reduce::{Reduced, Reducer};
+use crate::reduce::{Drive, Reduced, Reducer};
+use crate::sim::{self, Job};
 use crate::spec::{Corner, Spec};
 
 pub const PROOF: &str = include_str!("../decks/proof.sp");
@@ -68,12 +69,7 @@ pub fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
     Ok(out)
 }
 
-/// A number as ngspice reads it, in plain SI units, to 12 significant
-/// digits so that sums print as written.
-pub fn number(value: f64) -> String {
-    let rounded: f64 = format!("{:.11e}", value).parse().unwrap_or(value);
-    format!("{:e}", rounded)
-}
+pub use crate::netlist::number;
 
 /// Rounds a time in seconds to whole femtoseconds, so that sums of
 /// settling times print as written.
@@ -116,6 +112,11 @@ pub struct Bench<'a> {
     pub rails: Vec<(String, f64)>,
     /// Cuts each deck down to what it measures; none runs the full cell.
     pub reducer: Option<Arc<Reducer>>,
+    /// Transistors of each reduced deck made on this bench, by file name
+    /// (label and reduced-cell digest): full and kept.
+    pub record: Arc<Mutex<BTreeMap<String, (usize, usize)>>>,
+    /// Folder where each reduced deck is written beside its full twin.
+    pub decks: Option<PathBuf>,
 }
 
 /// Header of one deck as it is run and, when that deck is reduced, the
@@ -154,7 +155,7 @@ impl<'a> Bench<'a> {
         let models = crate::models::section_library(
             &spec.models()?,
             &corner.process,
-            Path::new(crate::models::SHARED),
+            &spec.out.join("models"),
         )?;
         let level = |net: &str| -> Option<f64> {
             if spec.kit.supply.iter().any(|name| name == net) {
@@ -198,6 +199,8 @@ impl<'a> Bench<'a> {
             temp: corner.temp,
             rails,
             reducer: None,
+            record: Arc::default(),
+            decks: None,
         })
     }
 
@@ -226,6 +229,48 @@ impl<'a> Bench<'a> {
             full: Some(self.header()),
             reduced: Some(reduced),
         })
+    }
+
+    /// Job of a deck filled for `header`. A reduced deck is noted in the
+    /// bench's record, the first of each label and reduction, and written
+    /// beside its full twin when the bench keeps decks.
+    pub fn job(
+        &self,
+        label: &str,
+        header: &CellHeader,
+        deck: String,
+        twin: Option<String>,
+        expect: Vec<String>,
+    ) -> Result<Job> {
+        if let (Some(reduced), Some(full)) = (&header.reduced, &twin) {
+            let name = format!(
+                "{}-{}",
+                sim::folder_name(label),
+                &sim::digest(reduced.text.as_bytes())[..8]
+            );
+            let mut record = self.record.lock().expect("deck record");
+            if !record.contains_key(&name) {
+                if let Some(folder) = &self.decks {
+                    std::fs::create_dir_all(folder)
+                        .with_context(|| format!("creating {}", folder.display()))?;
+                    for (suffix, text) in [("sp", &deck), ("full.sp", full)] {
+                        let path = folder.join(format!("{}.{}", name, suffix));
+                        std::fs::write(&path, text)
+                            .with_context(|| format!("writing {}", path.display()))?;
+                    }
+                }
+                record.insert(name, (reduced.plan.devices_full, reduced.plan.devices_kept));
+            }
+        }
+        Ok(Job {
+            twin,
+            ..Job::new(label, deck, expect)
+        })
+    }
+
+    /// Transistor counts of the reduced decks made so far, by file name.
+    pub fn reductions(&self) -> BTreeMap<String, (usize, usize)> {
+        self.record.lock().expect("deck record").clone()
     }
 
     pub fn is_rail(&self, port: &str) -> bool {
@@ -271,6 +316,19 @@ impl<'a> Bench<'a> {
 // ---------------------------------------------------------------------------
 // Stimulus
 // ---------------------------------------------------------------------------
+
+impl Drive for Stimulus {
+    fn vectors(&self) -> &[PinLevels] {
+        &self.vectors
+    }
+
+    fn ramps(&self) -> Vec<(String, bool)> {
+        self.ramps
+            .iter()
+            .map(|ramp| (ramp.pin.clone(), ramp.edge.to_level()))
+            .collect()
+    }
+}
 
 /// Ramp of every preamble change, in seconds.
 pub const PREAMBLE_STEP: f64 = 20e-12;

@@ -175,8 +175,10 @@ fn characterise(
         );
     }
     eprintln!(
-        "sunode: characterised in {:.0} s",
-        started.elapsed().as_secs_f64()
+        "sunode: characterised in {:.0} s, {} decks run, {} from cache",
+        started.elapsed().as_secs_f64(),
+        outcome.decks_run,
+        outcome.decks_cached
     );
     anyhow::ensure!(
         outcome.twin_failures.is_empty(),

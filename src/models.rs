@@ -5,12 +5,12 @@
 //! and every file that each of them includes, and only then keeps the one
 //! that is named. The sky130 library holds every process corner, so each
 //! deck spent about 8 s of its start on corners that it never used. sunode
-//! therefore writes the named section alone into a library of its own,
-//! with every file path made absolute, and the decks name that library.
-//! The library lies under a fixed folder, named by the hash of its text,
-//! so that a deck reads the same in every copy of the project.
-//! The kit's files are still read where they lie: the section's lines and
-//! the files they include are the kit's, unchanged.
+//! therefore writes the named section alone into a library of its own in
+//! the out folder, with every file path made absolute, and the decks name
+//! that library. The cache key reads the library's content in place of its
+//! path (src/sim.rs), so a copy of the project elsewhere finds the same
+//! entries. The kit's files are still read where they lie: the section's
+//! lines and the files they include are the kit's, unchanged.
 
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -132,12 +132,6 @@ pub fn section_text(models: &Path, section: &str) -> Result<String> {
     out.push_str(&format!(".endl {}\n", section));
     Ok(out)
 }
-
-/// Folder that the decks' section libraries are written under. It lies
-/// outside the project so that a deck's text, and with it its cache key,
-/// is the same wherever the project is copied (sign-off reruns the cell in
-/// copies that keep the simulation cache).
-pub const SHARED: &str = "/tmp/sunode-models";
 
 /// Writes `section` of `models` alone under `root`, in a folder named by
 /// the hash of its text, and returns its absolute path. The file is

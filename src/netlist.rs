@@ -131,6 +131,13 @@ pub fn parse_number(word: &str) -> Option<f64> {
     Some(value * scale)
 }
 
+/// A number as ngspice reads it, in plain SI units, to 12 significant
+/// digits so that sums print as written.
+pub fn number(value: f64) -> String {
+    let rounded: f64 = format!("{:.11e}", value).parse().unwrap_or(value);
+    format!("{:e}", rounded)
+}
+
 /// Polarity of a MOS model, or `None` for any other model.
 pub fn mos_polarity(model: &str) -> Option<Polarity> {
     let name = model.to_ascii_lowercase();

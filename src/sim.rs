@@ -28,8 +28,6 @@ pub struct Job {
     pub expect: Vec<String>,
     /// Full-cell deck of a reduced deck, which the twins run.
     pub twin: Option<String>,
-    /// What the reduced deck keeps of the cell.
-    pub reduced: Option<std::sync::Arc<crate::reduce::Reduced>>,
 }
 
 impl Job {
@@ -39,7 +37,6 @@ impl Job {
             deck,
             expect,
             twin: None,
-            reduced: None,
         }
     }
 
@@ -50,7 +47,6 @@ impl Job {
             deck: deck.clone(),
             expect: self.expect.clone(),
             twin: None,
-            reduced: None,
         })
     }
 }
@@ -89,10 +85,6 @@ pub struct Pool {
     failed: PathBuf,
     stamp: String,
     pub stats: Stats,
-    /// Folder where each reduced deck is written beside its full twin.
-    decks: Option<PathBuf>,
-    /// Transistors of each reduced deck by label: full and kept.
-    reductions: Mutex<BTreeMap<String, (usize, usize)>>,
 }
 
 const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
@@ -161,8 +153,6 @@ impl Pool {
             failed: root.join("failed"),
             stamp,
             stats: Stats::default(),
-            decks: None,
-            reductions: Mutex::new(BTreeMap::new()),
         })
     }
 
@@ -171,70 +161,52 @@ impl Pool {
         self.cache = other.cache.clone();
     }
 
-    /// Writes every reduced deck and its full twin under `folder`.
-    pub fn keep_decks(&mut self, folder: &Path) {
-        self.decks = Some(folder.to_path_buf());
-    }
-
-    /// Transistor counts of the reduced decks run so far, by file name
-    /// (label and reduced-cell digest): full and kept.
-    pub fn reductions(&self) -> BTreeMap<String, (usize, usize)> {
-        self.reductions.lock().expect("reductions").clone()
-    }
-
     /// Core-seconds of the ngspice runs so far.
     pub fn core_seconds(&self) -> f64 {
         Stats::read(&self.stats.busy_ms) as f64 / 1e3
     }
 
-    /// Notes and writes the reduced decks of `jobs`, the first of each label.
-    fn note_reduced(&self, jobs: &[Job]) -> Result<()> {
-        let mut noted = self.reductions.lock().expect("reductions");
-        for job in jobs {
-            let (Some(reduced), Some(twin)) = (&job.reduced, &job.twin) else {
-                continue;
-            };
-            let name = format!(
-                "{}-{}",
-                folder_name(&job.label),
-                &digest(reduced.text.as_bytes())[..8]
-            );
-            if noted.contains_key(&name) {
-                continue;
-            }
-            noted.insert(
-                name.clone(),
-                (reduced.plan.devices_full, reduced.plan.devices_kept),
-            );
-            if let Some(folder) = &self.decks {
-                fs::create_dir_all(folder)
-                    .with_context(|| format!("creating {}", folder.display()))?;
-                for (suffix, text) in [("sp", &job.deck), ("full.sp", twin)] {
-                    let path = folder.join(format!("{}.{}", name, suffix));
-                    fs::write(&path, self.stamped(text))
-                        .with_context(|| format!("writing {}", path.display()))?;
-                }
-            }
-        }
-        Ok(())
-    }
-
     /// Deck text as it is run and hashed, with the pool's stamp after the title line.
-    fn stamped(&self, deck: &str) -> String {
+    pub fn stamped(&self, deck: &str) -> String {
         match deck.split_once('\n') {
             Some((title, rest)) => format!("{}\n{}{}", title, self.stamp, rest),
             None => format!("{}\n{}", deck, self.stamp),
         }
     }
 
-    /// Cache key of a deck: SHA-256 of its stamped text.
-    pub fn key(&self, deck: &str) -> String {
-        digest(self.stamped(deck).as_bytes())
+    /// Cache key of a deck: SHA-256 of its stamped text, with each model
+    /// library that it loads named by the hash of its content.
+    pub fn key(&self, deck: &str) -> Result<String> {
+        Ok(digest(self.stamped(&keyed(deck)?).as_bytes()))
     }
 
     fn entry(&self, key: &str) -> PathBuf {
         self.cache.join(key)
     }
+}
+
+/// Deck text as the cache key reads it. The file of each `.lib FILE
+/// SECTION` line is named by the SHA-256 of its content, because the
+/// section library lies in the out folder, and a copy of the project at
+/// another place (sign-off's fault copies) must find the same entries.
+/// The files that it includes are covered by the pool's stamp.
+pub fn keyed(deck: &str) -> Result<String> {
+    let mut out = String::with_capacity(deck.len());
+    for line in deck.split_inclusive('\n') {
+        let words = words(line);
+        let library = words
+            .first()
+            .is_some_and(|word| word.eq_ignore_ascii_case(".lib"))
+            && words.len() == 3;
+        if !library {
+            out.push_str(line);
+            continue;
+        }
+        let bytes = fs::read(&words[1])
+            .with_context(|| format!("reading the model library {}", words[1]))?;
+        out.push_str(&format!(".lib sha256:{} {}\n", digest(&bytes), words[2]));
+    }
+    Ok(out)
 }
 
 fn locate(program: &str, search: &OsStr) -> Option<PathBuf> {
@@ -627,10 +599,6 @@ enum Event {
 impl Pool {
     /// Runs every job on the workers and returns the results in job order.
     pub fn run(&self, jobs: Vec<Job>) -> Vec<Result<Values>> {
-        if let Err(error) = self.note_reduced(&jobs) {
-            let message = format!("{:#}", error);
-            return jobs.iter().map(|_| Err(anyhow!("{}", message))).collect();
-        }
         let total = jobs.len();
         let mut results: Vec<Option<Result<Values>>> = (0..total).map(|_| None).collect();
         let next = AtomicUsize::new(0);
@@ -677,7 +645,9 @@ impl Pool {
 
     fn job(&self, folder: &Path, job: &Job, events: &mpsc::Sender<Event>) -> Result<Values> {
         let deck = self.stamped(&job.deck);
-        let key = digest(deck.as_bytes());
+        let key = self
+            .key(&job.deck)
+            .with_context(|| format!("{}: cache key", job.label))?;
         let entry = self.entry(&key);
 
         // Cache look-up
@@ -848,7 +818,7 @@ fn copy_lines(stream: impl Read, shared: &Mutex<Output>) {
     }
 }
 
-fn folder_name(label: &str) -> String {
+pub fn folder_name(label: &str) -> String {
     label
         .chars()
         .map(|c| {
@@ -1065,7 +1035,7 @@ mod tests {
         let deck = rc_deck(&models, "0.9");
         let changed = deck.replace("tran 10p 5n", "tran 10p 6n");
         assert_eq!(deck.len(), changed.len());
-        assert_ne!(pool.key(&deck), pool.key(&changed));
+        assert_ne!(pool.key(&deck).unwrap(), pool.key(&changed).unwrap());
 
         let results = pool.run(vec![
             job("rc", deck, &["d_0_0"]),
@@ -1089,7 +1059,7 @@ mod tests {
         let slow = folder.path().join("lib/corners/ss.spice");
         fs::write(&slow, fs::read_to_string(&slow).unwrap() + "* edited\n").unwrap();
         let same = Pool::new(&root, 1, &models, "tt").unwrap();
-        assert_eq!(same.key(&deck), first.key(&deck));
+        assert_eq!(same.key(&deck).unwrap(), first.key(&deck).unwrap());
         assert!(same.run(vec![job("rc", deck.clone(), &["d_0_0"])])[0].is_ok());
         assert_eq!(count(&same.stats.hits), 1);
 
@@ -1097,12 +1067,64 @@ mod tests {
         let stage = folder.path().join("lib/parts/rc.spice");
         fs::write(&stage, fs::read_to_string(&stage).unwrap() + "* edited\n").unwrap();
         let changed = Pool::new(&root, 1, &models, "tt").unwrap();
-        assert_ne!(changed.key(&deck), first.key(&deck));
+        assert_ne!(changed.key(&deck).unwrap(), first.key(&deck).unwrap());
         assert!(changed.run(vec![job("rc", deck, &["d_0_0"])])[0].is_ok());
         assert_eq!(
             (count(&changed.stats.hits), count(&changed.stats.runs)),
             (0, 1)
         );
+    }
+
+    /// A copy of the project writes the section library into its own out
+    /// folder, so its decks name the library at another path.
+    #[test]
+    fn section_library_is_keyed_by_its_content() {
+        let folder = tempfile::tempdir().unwrap();
+        let models = library(folder.path());
+        let copy = |name: &str| folder.path().join(name);
+        let first_library =
+            crate::models::section_library(&models, "tt", &copy("first/build/models")).unwrap();
+        let second_library =
+            crate::models::section_library(&models, "tt", &copy("second/build/models")).unwrap();
+        assert_ne!(first_library, second_library);
+        let first_deck = rc_deck(&first_library, "0.9");
+        let second_deck = rc_deck(&second_library, "0.9");
+        assert_ne!(first_deck, second_deck);
+
+        let first = Pool::new(&copy("first/build/sim"), 1, &models, "tt").unwrap();
+        assert!(first.run(vec![job("rc", first_deck.clone(), &["d_0_0"])])[0].is_ok());
+
+        // The second copy starts with the first copy's cache
+        let cache = copy("second/build/sim/cache");
+        fs::create_dir_all(&cache).unwrap();
+        for entry in fs::read_dir(copy("first/build/sim/cache")).unwrap() {
+            let entry = entry.unwrap();
+            fs::copy(entry.path(), cache.join(entry.file_name())).unwrap();
+        }
+        let second = Pool::new(&copy("second/build/sim"), 1, &models, "tt").unwrap();
+        let key = second.key(&second_deck).unwrap();
+        assert_eq!(key, first.key(&first_deck).unwrap());
+        assert!(second.run(vec![job("rc", second_deck.clone(), &["d_0_0"])])[0].is_ok());
+        assert_eq!(
+            (count(&second.stats.hits), count(&second.stats.runs)),
+            (1, 0)
+        );
+
+        // One byte of the section library
+        let text = fs::read_to_string(&second_library).unwrap();
+        let at = text.find("sunode").unwrap();
+        let mut bytes = text.into_bytes();
+        bytes[at] = b'S';
+        fs::write(&second_library, &bytes).unwrap();
+        assert_ne!(second.key(&second_deck).unwrap(), key);
+
+        // A library that cannot be read fails the job
+        fs::remove_file(&second_library).unwrap();
+        assert!(second.key(&second_deck).is_err());
+        let results = second.run(vec![job("rc", second_deck, &["d_0_0"])]);
+        let error = format!("{:#}", results[0].as_ref().unwrap_err());
+        assert!(error.contains("model library"), "{}", error);
+        assert_eq!(count(&second.stats.runs), 0);
     }
 
     #[test]
@@ -1117,7 +1139,7 @@ mod tests {
             .remove(0)
             .unwrap();
 
-        let entry = pool.entry(&pool.key(&deck));
+        let entry = pool.entry(&pool.key(&deck).unwrap());
         let text = fs::read_to_string(&entry).unwrap();
         assert!(text.ends_with("end 1\n"), "{}", text);
         fs::write(&entry, &text[..text.len() - 3]).unwrap();

@@ -5,8 +5,9 @@
 use std::path::Path;
 
 use sunode::deck::{self, Bench};
+use sunode::measure::cutcap;
 use sunode::netlist::{self, Subckt};
-use sunode::reduce::cutcap::{self, Geometry};
+use sunode::reduce::geometry::{self, Geometry};
 use sunode::sim::{Job, Pool, Values};
 use sunode::spec::Spec;
 use sunode::twins;
@@ -87,7 +88,7 @@ fn gate_capacitance_stands_in_for_a_cut_inverter() {
     let pool = Pool::new(folder.path(), 2, &bench.models, &bench.section).unwrap();
 
     // Measured geometries
-    let devices = cutcap::geometries(&cut).unwrap();
+    let devices = geometry::geometries(&cut).unwrap();
     assert_eq!(devices.len(), 8);
     let geometries: Vec<Geometry> = devices.values().cloned().collect();
     let measured = cutcap::measure(&pool, &bench, &geometries).unwrap();

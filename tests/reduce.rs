@@ -182,17 +182,116 @@ fn components_that_drive_no_needed_component_are_cut_by_depth() {
         );
         assert_eq!(plan.devices_kept, 34 + 2 * depth.min(2), "depth {}", depth);
 
-        // At depth 0 the first inverter's gates become Q's cut load
-        let loads: Vec<&str> = plan
+        // The first level cut away becomes the load of the net before it
+        let loads: Vec<(&str, Vec<&str>)> = plan
             .loads
-            .get("Q")
-            .map(|devices| devices.iter().map(|(name, _)| name.as_str()).collect())
-            .unwrap_or_default();
-        if depth == 0 {
-            assert_eq!(loads, ["XCN0", "XCP0"]);
-        } else {
-            assert!(loads.is_empty(), "depth {}: {:?}", depth, loads);
+            .iter()
+            .map(|(net, devices)| {
+                let names = devices.iter().map(|(name, _)| name.as_str()).collect();
+                (net.as_str(), names)
+            })
+            .collect();
+        let expected: Vec<(&str, Vec<&str>)> = match depth {
+            0 => vec![("Q", vec!["XCN0", "XCP0"])],
+            1 => vec![("chain1", vec!["XCN1", "XCP1"])],
+            _ => Vec::new(),
+        };
+        assert_eq!(loads, expected, "depth {}", depth);
+    }
+}
+
+/// Cut loads that a plan must carry: every kept net, other than a rail or
+/// a tied net, that gates a device of a component cut away, with those
+/// devices.
+fn expected_loads(reducer: &Reducer, plan: &Plan) -> BTreeMap<String, Vec<String>> {
+    let graph = reducer.graph();
+    let mut kept_nets = std::collections::BTreeSet::new();
+    for &id in plan.cone.iter().chain(plan.beyond.iter().map(|(id, _)| id)) {
+        kept_nets.extend(graph.dcccs[id].nets.iter().copied());
+    }
+    kept_nets.extend(graph.ports.iter().copied());
+    let mut loads: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    for &id in &plan.dropped {
+        for &index in &graph.dcccs[id].channels {
+            let channel = &graph.channels[index];
+            let gate = channel.gate;
+            let tied = plan.tied.iter().any(|(net, _)| net == graph.name(gate));
+            if kept_nets.contains(&gate) && !graph.in_chain(gate) && !tied {
+                loads
+                    .entry(graph.name(gate).to_string())
+                    .or_default()
+                    .push(channel.device.clone());
+            }
         }
+    }
+    for devices in loads.values_mut() {
+        devices.sort_by(|left, right| sunode::graph::natural_order(left, right));
+    }
+    loads
+}
+
+fn loads_of(plan: &Plan) -> BTreeMap<String, Vec<String>> {
+    plan.loads
+        .iter()
+        .map(|(net, devices)| {
+            let mut names: Vec<String> = devices.iter().map(|(name, _)| name.clone()).collect();
+            names.sort_by(|left, right| sunode::graph::natural_order(left, right));
+            (net.clone(), names)
+        })
+        .collect()
+}
+
+#[test]
+fn every_cut_net_carries_a_load_at_every_depth() {
+    let spec = spec();
+    let cells = [
+        kit_cell(&spec, "sky130_fd_sc_hd__dfrbp_1"),
+        kit_cell(&spec, "sky130_fd_sc_hd__dfxbp_1"),
+        chained(&spec),
+    ];
+    let mut cut_plans = 0;
+    for subckt in &cells {
+        for depth in 0..=2 {
+            let (reducer, cell) = reducer(&spec, subckt, depth);
+            for arc in cell.arcs.iter().filter(|arc| arc.timing_type.is_delay()) {
+                for (edge, vectors) in &arc.tables {
+                    let plan = plan_of(&reducer, &vectors[0]);
+                    let label = format!(
+                        "{} {} to {} {} at depth {}",
+                        subckt.name,
+                        arc.related_pin,
+                        arc.pin,
+                        edge.name(),
+                        depth
+                    );
+                    let expected = expected_loads(&reducer, &plan);
+                    assert_eq!(loads_of(&plan), expected, "{}", label);
+                    if plan.dropped.is_empty() {
+                        assert!(plan.loads.is_empty(), "{}", label);
+                    } else if !expected.is_empty() {
+                        cut_plans += 1;
+                    }
+                }
+            }
+        }
+    }
+
+    // Both cells' Q decks cut the Q_N inverter at depths 0 and 1
+    assert!(cut_plans >= 4, "{} plans reach a cut", cut_plans);
+}
+
+#[test]
+fn a_plan_with_no_cut_carries_no_load() {
+    let spec = spec();
+    let subckt = kit_cell(&spec, "sky130_fd_sc_hd__dfrtp_4");
+    for depth in 0..=2 {
+        let (reducer, cell) = reducer(&spec, &subckt, depth);
+        let plan = plan_of(
+            &reducer,
+            &delay_vector(&cell, "CLK", TimingType::RisingEdge, Edge::Rise),
+        );
+        assert!(plan.dropped.is_empty(), "depth {}", depth);
+        assert!(plan.loads.is_empty(), "depth {}: {:?}", depth, plan.loads);
     }
 }
 
@@ -383,6 +482,99 @@ fn dlxtp_1_without_its_keeper_fails_the_twins_gate() {
     }
 }
 
+// ---------------------------------------------------------------------------
+// Load at the cut: dfrbp_1 in ngspice
+// ---------------------------------------------------------------------------
+
+/// dfrbp_1 CLK to Q fall at depth 1 cuts the Q_N inverter (X3, X29) away
+/// behind its driver, whose output a_1847_47# must carry their gates. With
+/// that net unloaded, Q's fall slew at 0.01 ns and 0.5 fF read 9.4% slow
+/// through the driver's Miller coupling to the net that drives Q.
+#[test]
+fn dfrbp_1_clock_to_q_fall_at_depth_1_keeps_the_cut_load() {
+    let spec = spec();
+    let subckt = kit_cell(&spec, "sky130_fd_sc_hd__dfrbp_1");
+    let corner = &spec.corner[0];
+    let header =
+        sunode::liberty::header::Header::read(&spec.liberty_header(corner).unwrap()).unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    let models = spec.models().unwrap();
+    let pool = sunode::sim::Pool::new(folder.path(), 2, &models, "tt").unwrap();
+
+    // Measured gate capacitance of each geometry, then the reducer
+    let mut bench = sunode::deck::Bench::new(&spec, corner, &subckt).unwrap();
+    let geometries: Vec<_> = sunode::reduce::geometry::geometries(&subckt)
+        .unwrap()
+        .into_values()
+        .collect();
+    let capacitance = sunode::measure::cutcap::measure(&pool, &bench, &geometries).unwrap();
+    let (graph, levels, cell) =
+        logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells).unwrap();
+    let reducer = Reducer::new(&subckt, graph, levels, 1, capacitance).unwrap();
+    bench.reducer = Some(std::sync::Arc::new(reducer));
+
+    let arc = cell
+        .arcs
+        .iter()
+        .find(|arc| arc.timing_type == TimingType::RisingEdge && arc.pin == "Q")
+        .unwrap();
+    let vector = &arc
+        .tables
+        .iter()
+        .find(|(edge, _)| *edge == Edge::Fall)
+        .unwrap()
+        .1[0];
+    let point = sunode::measure::Point {
+        slew: 0.01,
+        load: 0.0005,
+    };
+    let job = sunode::measure::sweep_job(
+        &bench,
+        &header,
+        "dfrbp_1 CLK to Q fall",
+        vector,
+        &[point],
+        sunode::measure::Sweep::Table,
+    )
+    .unwrap();
+    assert!(
+        job.deck.contains("\nCcut0 a_1847_47# VGND "),
+        "the Q_N driver carries no cut load:\n{}",
+        job.deck
+    );
+    let full = job.twin().expect("a reduced deck has a twin");
+    assert_ne!(full.deck, job.deck);
+
+    let results = pool.run(vec![job.clone(), full]);
+    let read = |index: usize| {
+        sunode::measure::read_sweep(
+            results[index].as_ref().unwrap(),
+            vector,
+            &[point],
+            1.8,
+            sunode::measure::Sweep::Table,
+        )
+        .unwrap()[0]
+    };
+    let (reduced, full) = (read(0), read(1));
+    let rows: Vec<sunode::twins::Row> = [
+        (sunode::twins::Quantity::Delay, reduced.delay, full.delay),
+        (sunode::twins::Quantity::Slew, reduced.slew, full.slew),
+    ]
+    .into_iter()
+    .map(|(quantity, reduced, full)| sunode::twins::Row {
+        label: job.label.clone(),
+        quantity,
+        reduced,
+        full,
+    })
+    .collect();
+    for row in &rows {
+        println!("{}", row);
+    }
+    sunode::twins::gate(&rows).unwrap();
+}
+
 /// Known misses, each standing in signoff/pending. A listed case that
 /// passes for good must leave this list.
 const LISTED_MISSES: [&str; 1] = ["dlxtp_1 keeper removed at tt"];
@@ -394,7 +586,20 @@ fn wiring_capacitor_to_a_cut_net_goes_to_ground() {
     let subckt = netlist::read_file(&path, "coupling").unwrap();
     let graph = sunode::graph::Graph::build(&subckt, &spec.kit.supply, &spec.kit.ground).unwrap();
     let levels = sunode::graph::levels::analyse(&graph);
-    let reducer = Reducer::new(&subckt, graph, levels, 1, BTreeMap::new()).unwrap();
+
+    // Made-up gate capacitances, unequal so that a swap or a lost device shows
+    let geometries = sunode::reduce::geometry::geometries(&subckt).unwrap();
+    let capacitance: BTreeMap<_, _> = [("XN3", 1.1e-15), ("XP3", 1.7e-15)]
+        .into_iter()
+        .map(|(device, gate)| {
+            let terminal = sunode::reduce::geometry::TerminalCapacitance {
+                gate,
+                diffusion: 0.4e-15,
+            };
+            (geometries[device].clone(), terminal)
+        })
+        .collect();
+    let reducer = Reducer::new(&subckt, graph, levels, 1, capacitance).unwrap();
 
     let start: PinLevels = [("A".to_string(), false)].into_iter().collect();
     let mut stimulus = Stimulus::new(&[], &start, 1.8).unwrap();
@@ -411,6 +616,12 @@ fn wiring_capacitor_to_a_cut_net_goes_to_ground() {
         .any(|line| line.starts_with("XP3") || line.starts_with("XN3")));
     assert_eq!(reduced.plan.grounded, ["CYW", "CZW"]);
     assert_eq!(reduced.plan.devices_kept, 4);
+
+    // The inverter cut away behind Z loads it with both gates, 2.8 fF
+    assert!(lines.contains(&"Ccut0 Z VGND 2.8e-15"), "{}", reduced.text);
+    assert_eq!(reduced.cut.len(), 1);
+    assert_eq!(reduced.cut[0].0, "Z");
+    assert!((reduced.cut[0].1 - 2.8e-15).abs() < 1e-27);
 }
 
 #[test]

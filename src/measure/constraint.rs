@@ -842,6 +842,8 @@ pub struct SearchDeck<'a> {
     /// Output load in farads.
     pub load: f64,
     pub steps: usize,
+    /// Edge on which a flip-flop captures, for a pulse on its clock.
+    pub capture_edge: Option<Edge>,
 }
 
 impl<'a> SearchDeck<'a> {
@@ -947,6 +949,10 @@ impl<'a> SearchDeck<'a> {
             base,
             load: spec.grid.load_min * 1e-12,
             steps: spec.constraint.steps,
+            capture_edge: (check == Check::PulseWidth
+                && kind == CellKind::FlipFlop
+                && vector.related == sequential.clock)
+                .then(|| sequential.closing_edge()),
         })
     }
 
@@ -1053,11 +1059,8 @@ impl<'a> SearchDeck<'a> {
             values.extend(self.constraint_values(points)?);
             deck::fill_cell(CONSTRAINT, &cell, &values)?
         };
-        Ok(Job {
-            twin,
-            reduced: cell.reduced,
-            ..Job::new(&self.title, text, self.names(points.len()))
-        })
+        self.bench
+            .job(&self.title, &cell, text, twin, self.names(points.len()))
     }
 
     /// The stimulus with the search's edges in one order, for the
@@ -1171,18 +1174,23 @@ impl<'a> SearchDeck<'a> {
         ])
     }
 
-    /// Reference time of a pulse run. A gated clock is timed on its return,
-    /// which answers the second edge, and so is a capture that answers
-    /// only at the closing edge.
+    /// Reference time of a pulse run: the edge at which the output answers.
+    /// A gated clock is timed on its return, which answers the second edge,
+    /// and so is a capture that answers only at the closing edge. A
+    /// flip-flop answers a pulse that starts on its other edge at the
+    /// second edge, so timing it from the first would hold the whole pulse
+    /// in the reference delay, and the push-out would never bind.
     fn pulse_reference(&self) -> &'static str {
-        let captures_late = self
+        let gate_answers_late = self
             .vector
             .output_edge
             .is_some_and(|edge| edge != self.edge)
             && self.kind.returns_with_clock();
+        let flip_flop_answers_late = self.capture_edge.is_some_and(|edge| edge != self.edge);
         if self.vector.related_edge == self.edge
             && self.criterion.rule != Rule::Follow
-            && !captures_late
+            && !gate_answers_late
+            && !flip_flop_answers_late
         {
             "tedge"
         } else {
@@ -2934,26 +2942,109 @@ mod tests {
         assert!(search.read(&values).is_err());
     }
 
-    /// Known misses, each standing in signoff/pending. A listed case that
-    /// starts to pass must leave this list.
-    const LISTED_MISSES: [&str; 1] = ["flip-flop low clock pulse timed from its first edge"];
-
     /// A rising-edge flip-flop answers a low clock pulse at its closing
-    /// edge, so the push-out of that pulse must be timed from the second
-    /// edge. It is timed from the first today, where the 10% push-out of a
-    /// delay that holds the whole pulse never binds.
+    /// edge, so the push-out of that pulse is timed from the second edge.
+    /// The high pulse and the clear pulse answer at their first edge.
     #[test]
-    fn flip_flop_low_pulse_is_timed_from_its_closing_edge() {
+    fn flip_flop_pulses_are_timed_from_the_edge_that_answers() {
         let (spec, subckt) = sample();
         let (_, _, cell) =
             crate::logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
                 .unwrap();
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
         let header = header();
+        let mut checked = 0;
+        for arc in cell
+            .arcs
+            .iter()
+            .filter(|arc| arc.timing_type == TimingType::MinPulseWidth)
+        {
+            for (edge, vectors) in &arc.tables {
+                assert!(!vectors.is_empty());
+                let expected = match (arc.pin.as_str(), edge) {
+                    ("CLK", Edge::Fall) => "tedge + try",
+                    ("CLK", Edge::Rise) | ("RESET_B", Edge::Fall) => "tedge",
+                    other => panic!("unexpected pulse table {:?}", other),
+                };
+                for vector in vectors {
+                    let deck = SearchDeck::new(
+                        &cell.sequential,
+                        arc,
+                        *edge,
+                        vector,
+                        &bench,
+                        &header,
+                        &spec,
+                    )
+                    .unwrap();
+                    assert_eq!(deck.pulse_reference(), expected, "{}", deck.title);
+                    checked += 1;
+                }
+            }
+        }
+        assert!(checked >= 5, "{} pulse side states", checked);
+    }
+
+    /// Values of one constraint table of a Liberty file written by sunode,
+    /// in ns: the first `timing_type` group of `pin` in `cell`.
+    fn written_constraint(
+        path: &Path,
+        cell: &str,
+        pin: &str,
+        timing_type: &str,
+        table: &str,
+    ) -> Vec<f64> {
+        let text = std::fs::read_to_string(path).unwrap();
+        assert!(text.contains("time_unit : \"1ns\";"), "{}", path.display());
+        let start = text
+            .find(&format!("cell (\"{}\")", cell))
+            .unwrap_or_else(|| panic!("no cell {} in {}", cell, path.display()));
+        let body = &text[start..];
+        let body = &body[body.find(&format!("pin (\"{}\")", pin)).unwrap()..];
+        let body = &body[body
+            .find(&format!("timing_type : {};", timing_type))
+            .unwrap()..];
+        let body = &body[body.find(&format!("{} (", table)).unwrap()..];
+        let body = &body[body.find("values (\"").unwrap() + 9..];
+        body[..body.find('"').unwrap()]
+            .split(',')
+            .map(|value| value.trim().parse::<f64>().unwrap())
+            .collect()
+    }
+
+    /// For each flip-flop of the sample, the written low clock pulse passes
+    /// in every side state, and one final bisection step shorter fails in
+    /// the side state that sets it, at every slew of the table. Every side
+    /// state runs in one pool run.
+    #[test]
+    fn flip_flop_low_pulse_binds_at_the_written_value() {
+        let _turn = NGSPICE
+            .lock()
+            .unwrap_or_else(|poisoned| poisoned.into_inner());
+        let library =
+            Path::new(env!("CARGO_MANIFEST_DIR")).join("lib/sunode_hd_sample__tt_025C_1v80.lib");
+        let (spec, subckt) = sample();
+        let (_, _, cell) =
+            crate::logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
+                .unwrap();
+        assert_eq!(cell.sequential.kind, CellKind::FlipFlop);
+        let written = written_constraint(
+            &library,
+            &subckt.name,
+            &cell.sequential.clock,
+            "min_pulse_width",
+            "fall_constraint",
+        );
+        assert_eq!(written.len(), spec.grid.constraint_slew.len());
+
+        let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
+        let header = header();
         let arc = cell
             .arcs
             .iter()
-            .find(|arc| arc.timing_type == TimingType::MinPulseWidth && arc.pin == "CLK")
+            .find(|arc| {
+                arc.timing_type == TimingType::MinPulseWidth && arc.pin == cell.sequential.clock
+            })
             .unwrap();
         let vectors = &arc
             .tables
@@ -2961,10 +3052,13 @@ mod tests {
             .find(|(edge, _)| *edge == Edge::Fall)
             .unwrap()
             .1;
-        assert!(!vectors.is_empty());
-        let listed = LISTED_MISSES.contains(&"flip-flop low clock pulse timed from its first edge");
+
+        // Each point at the written width, then one final step shorter
+        let mut decks = Vec::new();
+        let mut jobs = Vec::new();
+        let mut steps = Vec::new();
         for vector in vectors {
-            let deck = SearchDeck::new(
+            let mut deck = SearchDeck::new(
                 &cell.sequential,
                 arc,
                 Edge::Fall,
@@ -2974,8 +3068,73 @@ mod tests {
                 &spec,
             )
             .unwrap();
-            let from_closing_edge = deck.pulse_reference() == "tedge + try";
-            assert_eq!(from_closing_edge, !listed, "{}", deck.title);
+            let points = deck.points(&spec.grid.constraint_slew).unwrap();
+            let mut spots = Vec::new();
+            steps.clear();
+            for (point, &width) in points.iter().zip(&written) {
+                let span = point.bracket.long - point.bracket.short;
+                let step = span / 2f64.powi(deck.steps as i32);
+                steps.push(step);
+                for short in [width * 1e-9, width * 1e-9 - step] {
+                    spots.push(Point {
+                        bracket: Bracket {
+                            long: point.bracket.long,
+                            short,
+                        },
+                        ..point.clone()
+                    });
+                }
+            }
+            deck.steps = 0;
+            jobs.push(Job::new(
+                &format!("written low pulse of {}", deck.title),
+                deck.text(&spots).unwrap(),
+                deck.names(spots.len()),
+            ));
+            decks.push(deck);
+        }
+        let folder = tempfile::tempdir().unwrap();
+        let results = pool(&spec, folder.path()).run(jobs);
+
+        for (index, &width) in written.iter().enumerate() {
+            let mut fails_short = false;
+            for (deck, result) in decks.iter().zip(&results) {
+                let values = result.as_ref().unwrap();
+                let run = |spot: usize| -> Run {
+                    let long = format!("p{}_long", spot);
+                    let long = Run::read(values, &long, "width", &deck.criterion).unwrap();
+                    assert!(long.pass, "{}: the long pulse fails", deck.title);
+                    let short = format!("p{}_short", spot);
+                    let run = Run::read(values, &short, "width", &deck.criterion).unwrap();
+                    deck.criterion.started(&run).unwrap();
+                    let pass = deck.criterion.passes(&run, long.delay).unwrap();
+                    assert_eq!(pass, run.pass, "{}: deck and criterion differ", deck.title);
+                    run
+                };
+                let (at, short) = (run(2 * index), run(2 * index + 1));
+                println!(
+                    "{} at {:.4} ns: {:.2} ps passes {}, {:.2} ps passes {}",
+                    deck.title,
+                    spec.grid.constraint_slew[index],
+                    at.quantity * 1e12,
+                    at.pass,
+                    short.quantity * 1e12,
+                    short.pass
+                );
+                assert!(
+                    at.pass,
+                    "{}: the written {} ns fails at slew {} ns",
+                    deck.title, width, spec.grid.constraint_slew[index]
+                );
+                fails_short |= !short.pass;
+            }
+            assert!(
+                fails_short,
+                "{} ns less {:.3} ps passes in every side state at slew {} ns",
+                width,
+                steps[index] * 1e12,
+                spec.grid.constraint_slew[index]
+            );
         }
     }
 

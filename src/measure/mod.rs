@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod constraint;
+pub mod cutcap;
 
 use std::collections::BTreeSet;
 use std::fmt;
@@ -233,11 +234,7 @@ pub fn proof_job(
     let expect = ["before", "after", "lowest", "highest"]
         .map(String::from)
         .to_vec();
-    Ok(Job {
-        twin,
-        reduced: cell.reduced,
-        ..Job::new(label, text, expect)
-    })
+    bench.job(label, &cell, text, twin, expect)
 }
 
 pub fn read_proof(values: &Values, vector: &Vector, vdd: f64) -> Result<Proof> {
@@ -413,11 +410,7 @@ pub fn sweep_job(
             expect.push(format!("{}_{}", name, index));
         }
     }
-    Ok(Job {
-        twin,
-        reduced: cell.reduced,
-        ..Job::new(label, text, expect)
-    })
+    bench.job(label, &cell, text, twin, expect)
 }
 
 /// Checks every point of a sweep run and returns its delays and slews in
@@ -1152,11 +1145,7 @@ pub fn pincap_job(
     let expect = ["rise_charge", "rise_swing", "fall_charge", "fall_swing"]
         .map(String::from)
         .to_vec();
-    Ok(Job {
-        twin,
-        reduced: cell.reduced,
-        ..Job::new(label, text, expect)
-    })
+    bench.job(label, &cell, text, twin, expect)
 }
 
 /// Charge over swing for each edge. Both swings must cover the supply to
@@ -1757,6 +1746,8 @@ mod tests {
             temp: 25.0,
             rails: vec![("VGND".into(), 0.0), ("VPWR".into(), 1.8)],
             reducer: None,
+            record: Default::default(),
+            decks: None,
         }
     }
 

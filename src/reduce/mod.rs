@@ -2,7 +2,7 @@
 // reduce/mod.rs   cone, inactive parts and cut of a deck
 // ---------------------------------------------------------------------------
 
-pub mod cutcap;
+pub mod geometry;
 
 use std::collections::{BTreeMap, BTreeSet, VecDeque};
 use std::fmt::Write as _;
@@ -10,17 +10,28 @@ use std::sync::{Arc, Mutex};
 
 use anyhow::{bail, Context, Result};
 
-use crate::deck::Stimulus;
 use crate::graph::levels::ComponentLevels;
 use crate::graph::{Graph, NetId};
 use crate::logic::switch::{Switch, Value};
 use crate::logic::PinLevels;
 use crate::netlist::{self, DeviceKind, Polarity, Subckt};
 
-use cutcap::{Geometry, TerminalCapacitance};
+use geometry::{Geometry, TerminalCapacitance};
 
 /// Interleavings of more ramps than this are not enumerated.
 const MAX_RAMPS: usize = 6;
+
+// ---------------------------------------------------------------------------
+// Stimulus at switch level
+// ---------------------------------------------------------------------------
+
+/// What the switch-level run of a deck reads of its stimulus.
+pub trait Drive {
+    /// Held vectors in time order, the last being the start vector.
+    fn vectors(&self) -> &[PinLevels];
+    /// Pin and final level of each ramp after the start vector.
+    fn ramps(&self) -> Vec<(String, bool)>;
+}
 
 // ---------------------------------------------------------------------------
 // Plan
@@ -52,8 +63,8 @@ pub struct Plan {
     pub tied_off: Vec<String>,
     /// Devices of inactive DCCCs kept for the load of their moving gate.
     pub gate_loads: Vec<String>,
-    /// Gate loads of removed devices that become capacitors, by net:
-    /// device name and geometry.
+    /// Gate loads of devices cut away, which become capacitors on the kept
+    /// net that drives them, by net: device name and geometry.
     pub loads: BTreeMap<String, Vec<(String, Geometry)>>,
     /// Wiring capacitors to a removed net, moved to ground.
     pub grounded: Vec<String>,
@@ -145,7 +156,7 @@ impl Reducer {
         let ground = port_in(&graph.ground, "ground")?;
         Ok(Reducer {
             lines: device_lines(subckt)?,
-            geometries: cutcap::geometries(subckt)?,
+            geometries: geometry::geometries(subckt)?,
             subckt: subckt.clone(),
             graph,
             levels,
@@ -162,11 +173,11 @@ impl Reducer {
     }
 
     /// The reduced cell of a deck with this stimulus that reads `measured`.
-    pub fn reduce(&self, stimulus: &Stimulus, measured: &[String]) -> Result<Arc<Reduced>> {
+    pub fn reduce(&self, stimulus: &impl Drive, measured: &[String]) -> Result<Arc<Reduced>> {
         let key = format!(
             "{:?} {:?} {:?}",
-            stimulus.vectors,
-            ramp_list(stimulus),
+            stimulus.vectors(),
+            stimulus.ramps(),
             measured
         );
         if let Some(found) = self.memo.lock().expect("memo").get(&key) {
@@ -177,14 +188,6 @@ impl Reducer {
         self.memo.lock().expect("memo").insert(key, reduced.clone());
         Ok(reduced)
     }
-}
-
-fn ramp_list(stimulus: &Stimulus) -> Vec<(String, bool)> {
-    stimulus
-        .ramps
-        .iter()
-        .map(|ramp| (ramp.pin.clone(), ramp.edge.to_level()))
-        .collect()
 }
 
 // ---------------------------------------------------------------------------
@@ -283,7 +286,7 @@ impl Reducer {
     /// Runs the stimulus at switch level. Before every change a copy of the
     /// state is settled with the moving pins at X, so that a net that could
     /// move while an input is between rails counts as moving.
-    fn activity(&self, stimulus: &Stimulus) -> Result<Activity> {
+    fn activity(&self, stimulus: &impl Drive) -> Result<Activity> {
         let count = self.graph.nets.len();
         let mut activity = Activity {
             seen: vec![0; count],
@@ -291,7 +294,7 @@ impl Reducer {
         };
         let mut state = Switch::new(&self.graph, &self.levels);
         let mut previous: Option<&PinLevels> = None;
-        for vector in &stimulus.vectors {
+        for vector in stimulus.vectors() {
             if let Some(before) = previous {
                 let moving: Vec<&String> = vector
                     .iter()
@@ -312,7 +315,8 @@ impl Reducer {
             previous = Some(vector);
         }
 
-        for order in interleavings(&ramp_list(stimulus))? {
+        let ramps = stimulus.ramps();
+        for order in interleavings(&ramps)? {
             let mut moved = state.clone();
             for (pin, level) in order {
                 let mut probe = moved.clone();
@@ -324,7 +328,7 @@ impl Reducer {
             }
             activity.last = moved.values.clone();
         }
-        if stimulus.ramps.is_empty() {
+        if ramps.is_empty() {
             activity.last = state.values.clone();
         }
         Ok(activity)
@@ -450,7 +454,7 @@ impl Reducer {
         level
     }
 
-    fn plan(&self, stimulus: &Stimulus, measured: &[String]) -> Result<Plan> {
+    fn plan(&self, stimulus: &impl Drive, measured: &[String]) -> Result<Plan> {
         let graph = &self.graph;
         let activity = self.activity(stimulus)?;
         let mut switching = self.switching(&activity);
@@ -520,6 +524,12 @@ impl Reducer {
             .collect();
 
         // Devices
+        let mut at_rail: Vec<bool> = (0..graph.nets.len())
+            .map(|net| graph.in_chain(net))
+            .collect();
+        for net in plan.tied.iter().filter_map(|(name, _)| graph.net(name)) {
+            at_rail[net] = true;
+        }
         let mut kept_devices = BTreeSet::new();
         for (id, dccc) in graph.dcccs.iter().enumerate() {
             for &index in &dccc.channels {
@@ -549,9 +559,12 @@ impl Reducer {
                     continue;
                 }
 
-                // At depth 0 the first level beyond the cut is its gate
-                // capacitance; deeper cuts leave the last level unloaded
-                if self.depth == 0 && level[id] == Some(1) && switching[gate] && kept_net[gate] {
+                // A device cut away leaves its gate capacitance on the kept
+                // net that drives it, at every depth. An unloaded last level
+                // is not enough: in dfrbp_1 the Q_N inverter cut away behind
+                // its driver made Q's fall 9% slow through that driver's
+                // Miller coupling to the net that drives Q.
+                if !kept_dccc[id] && active[id] && kept_net[gate] && !at_rail[gate] {
                     plan.loads
                         .entry(graph.name(gate).to_string())
                         .or_default()
@@ -752,7 +765,7 @@ impl Reducer {
                 index,
                 net,
                 self.ground,
-                crate::deck::number(farads)
+                netlist::number(farads)
             )
             .unwrap();
             cut.push((net.clone(), farads));
@@ -775,7 +788,7 @@ impl Reducer {
 
 impl Reducer {
     /// The plan of a deck without its capacitances, for listing.
-    pub fn plan_of(&self, stimulus: &Stimulus, measured: &[String]) -> Result<Plan> {
+    pub fn plan_of(&self, stimulus: &impl Drive, measured: &[String]) -> Result<Plan> {
         self.plan(stimulus, measured)
     }
 
