@@ -3,9 +3,10 @@ sunode constraint: {{title}}
 * constraint.sp   offset bisection over one constraint table
 * ---------------------------------------------------------------------------
 * The pass criterion of each run reads base, tref, tstop, run,
-* reference, try, point and label, and defines pass with the values that
-* it prints. run is -1 for the long end, 0 for the short end and the step
-* number after that; the long end's delay becomes reference.
+* reference, try, point, label and the limit vectors, and defines pass
+* with the values that it prints. run is -1 for the long end, 0 for the
+* short end and the step number after that; the long end's delay becomes
+* reference.
 {{header}}
 {{params}}
 {{stimulus}}
@@ -13,6 +14,7 @@ Cload {{output}} 0 {cload}
 .save v({{output}})
 
 .control
+set numdgt=17
 setplot const
 
 * Table points. Each list ends in an unused 0, because ngspice cannot
@@ -25,6 +27,9 @@ compose short_ends values {{short_ends}} 0
 let base = {{base}}
 let window = {{window}}
 let steps = {{steps}}
+
+* Limits that every run's decision reads, printed once for the replay
+{{limits}}
 
 * Loop state lives in the const plot, which destroy all keeps
 let related_ramp = 0

@@ -19,6 +19,7 @@ Voff off 0 {off}
 Xdiffusion diffusion off rail rail {{model}} {{geometry}}
 
 .control
+set numdgt=17
 save i(Vgate) i(Vdiffusion)
 tran {{step}} {{end}} 0 {{tmax}}
 
@@ -28,11 +29,13 @@ meas tran gate_rise integ i(Vgate) from={{rise_from}} to={{rise_to}}
 meas tran gate_fall integ i(Vgate) from={{fall_from}} to={{fall_to}}
 meas tran diffusion_rise integ i(Vdiffusion) from={{rise_from}} to={{rise_to}}
 meas tran diffusion_fall integ i(Vdiffusion) from={{fall_from}} to={{fall_to}}
-let gate_rise_drawn = -gate_rise
-let diffusion_rise_drawn = -diffusion_rise
-echo "value: gate_rise_charge = $&gate_rise_drawn"
-echo "value: gate_fall_charge = $&gate_fall"
-echo "value: diffusion_rise_charge = $&diffusion_rise_drawn"
-echo "value: diffusion_fall_charge = $&diffusion_fall"
+let gate_rise_charge = -gate_rise
+let gate_fall_charge = gate_fall
+let diffusion_rise_charge = -diffusion_rise
+let diffusion_fall_charge = diffusion_fall
+foreach field gate_rise_charge gate_fall_charge diffusion_rise_charge diffusion_fall_charge
+  echo -n "value: "
+  print $field
+end
 .endc
 .end

@@ -8,6 +8,7 @@ sunode load pre-sweep: {{title}}
 Cload {{output}} 0 {cload}
 
 .control
+set numdgt=17
 save v({{related}}) v({{output}})
 compose ramps values {{ramps}}
 compose loads values {{loads}}
@@ -65,10 +66,16 @@ while k < points
   let delay = output_cross - input_cross
   let swing = abs(upper_cross - lower_cross)
   let slew = swing / {{derate}}
-  echo "value: slew_{$&k} = $&slew"
-  echo "value: start_{$&k} = $&start_level"
-  echo "value: end_{$&k} = $&end_level"
-  echo "value: stop_{$&k} = $&tstop"
+
+  * Values under their printed names, in the transient's plot
+  let slew_{$&k} = slew
+  let start_{$&k} = start_level
+  let end_{$&k} = end_level
+  let stop_{$&k} = tstop
+  foreach field slew start end stop
+    echo -n "value: "
+    print {$field}_{$&k}
+  end
 
   * expectations for the next point
   let expect_delay = delay

@@ -8,6 +8,7 @@ sunode arc proof: {{title}}
 Cload {{output}} 0 {cload}
 
 .control
+set numdgt=17
 save v({{output}})
 * The analysis runs 1 ps past the stop time, so that a level can be read at it.
 tran {{step}} {{end}} 0 {{tmax}}
@@ -15,9 +16,9 @@ meas tran before find v({{output}}) at={{before}}
 meas tran after find v({{output}}) at={{stop}}
 meas tran lowest min v({{output}}) from={{before}} to={{stop}}
 meas tran highest max v({{output}}) from={{before}} to={{stop}}
-echo "value: before = $&before"
-echo "value: after = $&after"
-echo "value: lowest = $&lowest"
-echo "value: highest = $&highest"
+foreach field before after lowest highest
+  echo -n "value: "
+  print $field
+end
 .endc
 .end

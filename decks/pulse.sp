@@ -3,9 +3,10 @@ sunode pulse width: {{title}}
 * pulse.sp   pulse-width bisection over one table
 * ---------------------------------------------------------------------------
 * The pass criterion of each run reads base, tref, tstop, run,
-* reference, try, point and label, and defines pass with the values that
-* it prints. run is -1 for the long end, 0 for the short end and the step
-* number after that; the long end's delay becomes reference.
+* reference, try, point, label and the limit vectors, and defines pass
+* with the values that it prints. run is -1 for the long end, 0 for the
+* short end and the step number after that; the long end's delay becomes
+* reference.
 {{header}}
 {{params}}
 .param pulse_start = {tedge - {{first_lead}}*first_ramp}
@@ -16,6 +17,7 @@ Cload {{output}} 0 {cload}
 .save v({{output}})
 
 .control
+set numdgt=17
 setplot const
 
 * Table points. Each list ends in an unused 0, because ngspice cannot
@@ -28,6 +30,9 @@ compose short_ends values {{short_ends}} 0
 let base = {{base}}
 let window = {{window}}
 let steps = {{steps}}
+
+* Limits that every run's decision reads, printed once for the replay
+{{limits}}
 
 * Loop state lives in the const plot, which destroy all keeps
 let first_ramp = 0

@@ -10,6 +10,7 @@ Vqcrit_return {{return}} 0 0
 Bqcrit_temper qcrit_temper 0 V=temper
 
 .control
+set numdgt=17
 save v({{net}}) v({{output}}) v(qcrit_temper)
 setplot const
 
@@ -26,6 +27,10 @@ let qmax = {{q_max}}
 let last = {{steps}} + 1
 let tpulse = {{tpulse}}
 let tsample = {{tsample}}
+
+* The flip decision reads half, printed once for the replay
+echo -n "value: "
+print half
 
 * Loop state lives in the const plot, which destroy all keeps
 let temperature = 0
@@ -69,8 +74,12 @@ while temperature_index lt {{temperature_count}}
 
 {{measure}}
       let flip = (net_sign * (net_after - half) gt 0) * (output_sign * (output_after - half) gt 0)
-      echo "value: t{$&temperature_index}_p{$&phase}_s{$&run}_charge = $&try"
-      echo "value: t{$&temperature_index}_p{$&phase}_s{$&run}_flip = $&flip"
+      let t{$&temperature_index}_p{$&phase}_s{$&run}_charge = try
+      let t{$&temperature_index}_p{$&phase}_s{$&run}_flip = flip
+      foreach field charge flip
+        echo -n "value: "
+        print t{$&temperature_index}_p{$&phase}_s{$&run}_$field
+      end
 
       * A flip at q_min or none at q_max ends this phase
       if run eq 0
@@ -93,7 +102,13 @@ while temperature_index lt {{temperature_count}}
       let const.run = run + 1
       destroy all
     end
-    echo "value: t{$&temperature_index}_p{$&phase}_runs = $&run"
+
+    * destroy all has left the const plot current, so the run count's
+    * vector is removed once printed to keep const to the loop state
+    let t{$&temperature_index}_p{$&phase}_runs = run
+    echo -n "value: "
+    print t{$&temperature_index}_p{$&phase}_runs
+    unlet t{$&temperature_index}_p{$&phase}_runs
     let const.phase = phase + 1
   end
   let const.temperature_index = temperature_index + 1

@@ -10,6 +10,7 @@ Vqcrit_return {{return}} 0 0
 Bqcrit_temper qcrit_temper 0 V=temper
 
 .control
+set numdgt=17
 save v({{net}}) v({{output}}) v(qcrit_temper) i(Vqcrit_return)
 setplot const
 
@@ -39,8 +40,12 @@ while run lt {{runs}}
 
 {{measure}}
   meas tran injected integ i(Vqcrit_return) from=0 to=$&tsample
-  echo "value: r{$&run}_charge = $&try"
-  echo "value: r{$&run}_injected = $&injected"
+  let r{$&run}_charge = try
+  let r{$&run}_injected = injected
+  foreach field charge injected
+    echo -n "value: "
+    print r{$&run}_$field
+  end
   let const.run = run + 1
   destroy all
 end

@@ -6,8 +6,12 @@
       meas tran net_after find v({{net}}) at=$&tsample
       meas tran output_after find v({{output}}) at=$&tsample
       meas tran temperature_now find v(qcrit_temper) at=$&tpulse
-      echo "value: {{prefix}}_net_before = $&net_before"
-      echo "value: {{prefix}}_output_before = $&output_before"
-      echo "value: {{prefix}}_net_after = $&net_after"
-      echo "value: {{prefix}}_output_after = $&output_after"
-      echo "value: {{prefix}}_temperature = $&temperature_now"
+      let {{prefix}}_net_before = net_before
+      let {{prefix}}_output_before = output_before
+      let {{prefix}}_net_after = net_after
+      let {{prefix}}_output_after = output_after
+      let {{prefix}}_temperature = temperature_now
+      foreach field net_before output_before net_after output_after temperature
+        echo -n "value: "
+        print {{prefix}}_$field
+      end

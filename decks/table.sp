@@ -8,6 +8,7 @@ sunode delay and slew table: {{title}}
 Cload {{output}} 0 {cload}
 
 .control
+set numdgt=17
 save v({{related}}) v({{output}})
 * A trailing 0 keeps a one-point sweep a vector; ngspice will not index a scalar
 compose ramps values {{ramps}} 0
@@ -66,11 +67,17 @@ while k < points
   let delay = output_cross - input_cross
   let swing = abs(upper_cross - lower_cross)
   let slew = swing / {{derate}}
-  echo "value: delay_{$&k} = $&delay"
-  echo "value: slew_{$&k} = $&slew"
-  echo "value: start_{$&k} = $&start_level"
-  echo "value: end_{$&k} = $&end_level"
-  echo "value: stop_{$&k} = $&tstop"
+
+  * Values under their printed names, in the transient's plot
+  let delay_{$&k} = delay
+  let slew_{$&k} = slew
+  let start_{$&k} = start_level
+  let end_{$&k} = end_level
+  let stop_{$&k} = tstop
+  foreach field delay slew start end stop
+    echo -n "value: "
+    print {$field}_{$&k}
+  end
 
   * expectations for the next point
   let expect_delay = delay

@@ -43,6 +43,7 @@ const LONGEST_SEQUENCE: usize = 4;
 const SETTLED: f64 = 0.1;
 const CHARGE_MATCH: f64 = 1e-5;
 const TEMPERATURE_MATCH: f64 = 1e-3;
+const HALF_MATCH: f64 = 1e-12;
 
 // ---------------------------------------------------------------------------
 // Pulse
@@ -551,7 +552,11 @@ impl Step {
 /// and the output both lie past the midpoint on the side opposite to their
 /// levels before the pulse.
 pub fn flipped(step: &Step, value: bool, output: bool, vdd: f64) -> bool {
-    let half = vdd / 2.0;
+    flipped_across(step, value, output, vdd / 2.0)
+}
+
+/// `flipped` about the midpoint `half` as a deck printed it.
+pub fn flipped_across(step: &Step, value: bool, output: bool, half: f64) -> bool {
     let past = |volts: f64, before: bool| {
         if before {
             volts < half
@@ -634,7 +639,7 @@ pub fn search_job(label: &str, bench: &Bench, setting: &Setting, plan: &Qcrit) -
     )?;
 
     // Each phase prints its first step and its run count whatever happens
-    let mut expect = Vec::new();
+    let mut expect = vec!["half".to_string()];
     for index in 0..plan.temps.len() {
         for phase in 0..2 {
             let head = format!("t{}_p{}", index, phase);
@@ -682,6 +687,16 @@ fn run_count(values: &Values, name: &str) -> Result<usize> {
 pub fn replay(values: &Values, setting: &Setting, plan: &Qcrit, vdd: f64) -> Result<Vec<Found>> {
     check_plan(plan)?;
     let (q_min, q_max) = (plan.q_min / FEMTO, plan.q_max / FEMTO);
+
+    // ngspice's number reader is not correctly rounded, so the flip is
+    // decided about the midpoint as the deck read it
+    let half = value(values, "half")?;
+    ensure!(
+        (half - vdd / 2.0).abs() <= HALF_MATCH * vdd,
+        "half is {:e}, the supply's midpoint {:e}",
+        half,
+        vdd / 2.0
+    );
     let mut found = Vec::new();
     for (index, &temp) in plan.temps.iter().enumerate() {
         for clock in [false, true] {
@@ -706,7 +721,7 @@ pub fn replay(values: &Values, setting: &Setting, plan: &Qcrit, vdd: f64) -> Res
                             at
                         );
                         step.started(setting.value, output, temp, vdd)?;
-                        let flip = flipped(&step, setting.value, output, vdd);
+                        let flip = flipped_across(&step, setting.value, output, half);
                         let printed = value(values, &format!("{}_flip", label))?;
                         ensure!(
                             printed == 0.0 || printed == 1.0,

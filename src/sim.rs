@@ -981,9 +981,12 @@ mod tests {
              v1 in 0 pwl 0 0 1n 0 1.1n 1.8\n\
              x1 in out rc\n\
              .control\n\
+             set numdgt=17\n\
              tran 10p 5n\n\
              meas tran tdel trig v(in) val=0.9 rise=1 targ v(out) val={} rise=1\n\
-             echo \"value: d_0_0 = $&tdel\"\n\
+             let d_0_0 = tdel\n\
+             echo -n \"value: \"\n\
+             print d_0_0\n\
              .endc\n\
              .end\n",
             models.display(),
@@ -1152,7 +1155,7 @@ mod tests {
 
         let good = rc_deck(&models, "0.9");
         let unreached = rc_deck(&models, "5");
-        let garbled = good.replace("$&tdel", "oops");
+        let garbled = good.replace("print d_0_0", "echo oops");
         let exit = good.replace(".endc", "quit 3\n.endc");
         let jobs = vec![
             job("failed meas", unreached, &["d_0_0"]),
@@ -1175,7 +1178,11 @@ mod tests {
             "{}",
             errors[0]
         );
-        assert!(errors[0].contains("no such variable"), "{}", errors[0]);
+        assert!(
+            errors[0].contains("is not available or has zero length"),
+            "{}",
+            errors[0]
+        );
         assert!(
             errors[1].starts_with("missing value: ") && errors[1].contains("no value for d_0_1"),
             "{}",

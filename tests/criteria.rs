@@ -5,7 +5,7 @@
 use std::path::Path;
 
 use sunode::deck;
-use sunode::measure::constraint::{Check, Criterion, Rule, Run};
+use sunode::measure::constraint::{Check, Criterion, Limits, Rule, Run};
 use sunode::sim::{Job, Pool};
 use sunode::spec::Spec;
 
@@ -228,19 +228,19 @@ fn job(case: &Case) -> Job {
             ("tstop", deck::number(TSTOP)),
             ("reference", deck::number(REFERENCE)),
             ("try", deck::number(100.0 * PICO)),
+            ("limits", case.criterion.limit_lines()),
             ("measure", measure),
         ],
     )
     .unwrap();
-    Job::new(
-        case.name,
-        text,
+    let mut expect = case.criterion.limit_names();
+    expect.extend(
         case.criterion
             .fields("offset")
             .iter()
-            .map(|field| format!("p0_step_1_{}", field))
-            .collect(),
-    )
+            .map(|field| format!("p0_step_1_{}", field)),
+    );
+    Job::new(case.name, text, expect)
 }
 
 #[test]
@@ -250,16 +250,41 @@ fn snippets_print_the_fields_that_the_replay_reads() {
             .criterion
             .measurement("Q", THRESHOLD, "offset")
             .unwrap();
-        let printed: Vec<String> = text
+        let made: Vec<String> = text
             .lines()
-            .filter_map(|line| {
-                line.trim()
-                    .strip_prefix("echo \"value: p{$&point}_{$label}_")
-            })
+            .filter_map(|line| line.trim().strip_prefix("let p{$&point}_{$label}_"))
             .map(|rest| rest.split(' ').next().unwrap().to_string())
             .collect();
-        assert_eq!(printed, case.criterion.fields("offset"), "{}", case.name);
+        let printed: Vec<String> = text
+            .lines()
+            .find_map(|line| line.trim().strip_prefix("foreach field "))
+            .unwrap_or_else(|| panic!("{}: no print loop", case.name))
+            .split_whitespace()
+            .map(str::to_string)
+            .collect();
+        assert_eq!(made, case.criterion.fields("offset"), "{}", case.name);
+        assert_eq!(printed, made, "{}", case.name);
         assert!(!text.contains("{{"), "{}", case.name);
+        assert!(!text.contains("$&try\""), "{}", case.name);
+
+        // Every limit vector that the snippet reads is made and printed
+        let limits = case.criterion.limit_lines();
+        for word in text.split(|c: char| !c.is_alphanumeric() && c != '_') {
+            if word.starts_with("limit_") {
+                assert!(
+                    limits.contains(&format!("let {} = ", word)),
+                    "{}: {}",
+                    case.name,
+                    word
+                );
+                assert!(
+                    case.criterion.limit_names().contains(&word.to_string()),
+                    "{}: {}",
+                    case.name,
+                    word
+                );
+            }
+        }
     }
 }
 
@@ -304,7 +329,11 @@ fn snippets_and_replay_agree_at_each_limit() {
         }
 
         let run = Run::read(&values, "p0_step_1", "offset", &case.criterion).unwrap();
-        let replayed = case.criterion.passes(&run, Some(REFERENCE)).unwrap();
+        let limits = Limits::read(&values, &case.criterion).unwrap();
+        let replayed = case
+            .criterion
+            .decides(&run, Some(REFERENCE), &limits)
+            .unwrap();
         if run.pass != replayed || replayed != case.pass {
             wrong.push(format!(
                 "{}: deck {}, replay {}, expected {}: {:?}",
@@ -313,4 +342,112 @@ fn snippets_and_replay_agree_at_each_limit() {
         }
     }
     assert!(wrong.is_empty(), "{}", wrong.join("\n"));
+}
+
+// ---------------------------------------------------------------------------
+// Limits as ngspice reads them
+// ---------------------------------------------------------------------------
+
+/// Supplies of the hd library's corners in the kit.
+const SUPPLIES: [f64; 10] = [1.28, 1.35, 1.40, 1.44, 1.56, 1.60, 1.65, 1.76, 1.80, 1.95];
+
+/// ngspice reads a number with its own parser, which is not correctly
+/// rounded, so a limit written as text can read one unit in the last place
+/// away from the double that Rust holds. At every supply of the kit the
+/// printed limits must be accepted by the replay, and a value on a limit
+/// as ngspice read it must be decided as the deck decides it.
+#[test]
+fn printed_limits_decide_at_every_supply() {
+    let folder = tempfile::tempdir().unwrap();
+    let models = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/decks/empty.lib");
+    let pool = Pool::new(folder.path(), 1, &models, "tt").unwrap();
+    let rules = [
+        (Rule::Edge { clean: true }, false, true),
+        (Rule::Follow, false, false),
+    ];
+    let mut jobs = Vec::new();
+    let mut criteria = Vec::new();
+    for vdd in SUPPLIES {
+        for (rule, before, after) in rules {
+            let criterion = Criterion {
+                vdd,
+                ..criterion(rule, before, after)
+            };
+            let deck = format!(
+                "sunode limit check\nVload load 0 1\nRload load 0 1k\n.control\nset numdgt=17\nop\n{}\n.endc\n.end\n",
+                criterion.limit_lines()
+            );
+            jobs.push(Job::new(
+                &format!("{} V {:?}", vdd, rule),
+                deck,
+                criterion.limit_names(),
+            ));
+            criteria.push(criterion);
+        }
+    }
+
+    let mut apart = Vec::new();
+    for (criterion, result) in criteria.iter().zip(pool.run(jobs)) {
+        let values = result.unwrap();
+        let printed = Limits::read(&values, criterion).unwrap();
+        let inside = Run {
+            quantity: 0.0,
+            initial: 0.0,
+            last: printed.rail,
+            delay: Some(200.0 * PICO),
+            excursion: Some(0.0),
+            peak: Some(criterion.vdd),
+            pass: true,
+        };
+
+        // Each value on its limit as ngspice read it passes, as in the deck
+        let mut on_limits = vec![
+            (
+                "push-out",
+                Run {
+                    delay: Some(printed.push_out * REFERENCE),
+                    ..inside
+                },
+            ),
+            (
+                "glitch",
+                Run {
+                    excursion: Some(printed.glitch),
+                    ..inside
+                },
+            ),
+            (
+                "peak",
+                Run {
+                    peak: Some(printed.peak),
+                    ..inside
+                },
+            ),
+        ];
+        if printed.rail == 0.0 {
+            on_limits.push((
+                "band",
+                Run {
+                    last: printed.band,
+                    ..inside
+                },
+            ));
+        }
+        for (limit, run) in &on_limits {
+            let name = format!("{:.2} V {:?} {}", criterion.vdd, criterion.rule, limit);
+            assert!(
+                criterion.decides(run, Some(REFERENCE), &printed).unwrap(),
+                "{}: {:?}",
+                name,
+                run
+            );
+            if !criterion.passes(run, Some(REFERENCE)).unwrap() {
+                apart.push(name);
+            }
+        }
+    }
+
+    // Some of them fail on Rust's own limits
+    eprintln!("decided apart on Rust's own limits: {}", apart.join(", "));
+    assert!(!apart.is_empty());
 }

@@ -247,10 +247,11 @@ fn failed_or_missing_step_fails() {
     // Step 5 prints no charge
     let mut missing = job.clone();
     missing.label = "missing step".into();
-    let line = "      echo \"value: t{$&temperature_index}_p{$&phase}_s{$&run}_charge = $&try\"\n";
     missing.deck = job.deck.replacen(
-        line,
-        &format!("      if run ne 5\n  {}      end\n", line),
+        "      foreach field charge flip\n",
+        "      if run ne 5\n        echo -n \"value: \"\n        \
+         print t{$&temperature_index}_p{$&phase}_s{$&run}_charge\n      end\n      \
+         foreach field flip\n",
         1,
     );
     assert_ne!(missing.deck, job.deck);
@@ -283,12 +284,12 @@ fn failed_or_missing_step_fails() {
 // ---------------------------------------------------------------------------
 
 /// Values that the search deck would print for a net that flips from
-/// `threshold` fC up, rounded to six digits as ngspice echoes them.
+/// `threshold` fC up.
 fn printed(threshold: f64, setting: &Setting, plan: &Qcrit) -> Values {
-    let six = |value: f64| -> f64 { format!("{:.5e}", value).parse().unwrap() };
     let rail = |level: bool| if level { 1.8 } else { 0.0 };
     let (q_min, q_max) = (plan.q_min * 1e15, plan.q_max * 1e15);
     let mut values = Values::new();
+    values.insert("half".into(), 0.9);
     for (index, temp) in plan.temps.iter().enumerate() {
         for phase in 0..2usize {
             let output = setting.output_levels[phase];
@@ -303,7 +304,7 @@ fn printed(threshold: f64, setting: &Setting, plan: &Qcrit) -> Values {
                 let flip = at >= threshold;
                 let head = format!("t{}_p{}_s{}", index, phase, run);
                 for (field, value) in [
-                    ("charge", six(at)),
+                    ("charge", at),
                     ("net_before", rail(setting.value)),
                     ("output_before", rail(output)),
                     ("net_after", rail(setting.value ^ flip)),
@@ -450,9 +451,17 @@ fn replay_rejects_tampered_output() {
     unsettled.insert("t1_p1_s0_net_before".into(), 1.5);
     fails(&unsettled, "not settled at 1");
 
-    let mut nan = good;
+    let mut nan = good.clone();
     nan.insert("t1_p1_s2_output_after".into(), f64::NAN);
     fails(&nan, "is NaN");
+
+    let mut no_half = good.clone();
+    no_half.remove("half");
+    fails(&no_half, "half was not printed");
+
+    let mut other_supply = good;
+    other_supply.insert("half".into(), 0.975);
+    fails(&other_supply, "half is 9.75e-1, the supply's midpoint 9e-1");
 }
 
 // ---------------------------------------------------------------------------
@@ -487,6 +496,21 @@ fn flip_needs_net_and_output_past_the_midpoint() {
     };
     assert!(qcrit::flipped(&rising, false, true, 1.8));
     assert!(!qcrit::flipped(&rising, false, false, 1.8));
+}
+
+/// ngspice reads the midpoint 9.75e-1 of a 1.95 V supply one unit in the
+/// last place high. A net that samples exactly there has not flipped in the
+/// deck, so the replay must decide about the printed midpoint.
+#[test]
+fn flip_is_decided_about_the_printed_midpoint() {
+    let printed = 0.975f64.next_up();
+    let rising = Step {
+        net_before: 0.0,
+        output_before: 0.0,
+        ..step(printed, 1.9)
+    };
+    assert!(qcrit::flipped(&rising, false, false, 1.95));
+    assert!(!qcrit::flipped_across(&rising, false, false, printed));
 }
 
 // ---------------------------------------------------------------------------
@@ -582,7 +606,8 @@ fn search_deck_is_complete() {
         .contains("compose temperatures values (-4e1) (2.5e1) (1.25e2) 0\n"));
     assert!(job.deck.contains("let last = 14 + 1\n"));
     assert!(!job.deck.contains("{{"));
-    assert_eq!(job.expect.len(), 3 * 2 * 8);
+    assert_eq!(job.expect.len(), 1 + 3 * 2 * 8);
+    assert!(job.expect.contains(&"half".to_string()));
     assert!(job.expect.contains(&"t2_p1_runs".to_string()));
     assert!(job.expect.contains(&"t0_p0_s0_flip".to_string()));
 }

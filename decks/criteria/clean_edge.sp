@@ -19,17 +19,23 @@
 
     * Excursion from the rail once the edge has arrived, so that the
     * edge's own tail is not taken for a glitch
-    let near = (abs(v({{output}}) - {{rail}}) le {{arrived}}) * (time ge base)
+    let near = (abs(v({{output}}) - limit_rail) le {{arrived}}) * (time ge base)
     let arrived = time[length(time) - 1]
     if vecmax(near) gt 0
       let arrived = vecmin(time + 1 - near)
     end
-    let excursion = vecmax(abs(v({{output}}) - {{rail}}) * (time ge arrived))
+    let excursion = vecmax(abs(v({{output}}) - limit_rail) * (time ge arrived))
 
-    let pass = (abs(tail - {{rail}}) le {{band}}) * (delay le {{push_out}} * reference) * (excursion le {{glitch}})
-    echo "value: p{$&point}_{$label}_{{quantity}} = $&try"
-    echo "value: p{$&point}_{$label}_initial = $&initial"
-    echo "value: p{$&point}_{$label}_final = $&tail"
-    echo "value: p{$&point}_{$label}_delay = $&delay"
-    echo "value: p{$&point}_{$label}_excursion = $&excursion"
-    echo "value: p{$&point}_{$label}_pass = $&pass"
+    let pass = (abs(tail - limit_rail) le limit_band) * (delay le limit_push_out * reference) * (excursion le limit_glitch)
+
+    * Values under their printed names, in the transient's plot
+    let p{$&point}_{$label}_{{quantity}} = try
+    let p{$&point}_{$label}_initial = initial
+    let p{$&point}_{$label}_final = tail
+    let p{$&point}_{$label}_delay = delay
+    let p{$&point}_{$label}_excursion = excursion
+    let p{$&point}_{$label}_pass = pass
+    foreach field {{quantity}} initial final delay excursion pass
+      echo -n "value: "
+      print p{$&point}_{$label}_$field
+    end

@@ -17,9 +17,15 @@
       let const.reference = delay
     end
 
-    let pass = (abs(tail - {{rail}}) le {{band}}) * (delay le {{push_out}} * reference)
-    echo "value: p{$&point}_{$label}_{{quantity}} = $&try"
-    echo "value: p{$&point}_{$label}_initial = $&initial"
-    echo "value: p{$&point}_{$label}_final = $&tail"
-    echo "value: p{$&point}_{$label}_delay = $&delay"
-    echo "value: p{$&point}_{$label}_pass = $&pass"
+    let pass = (abs(tail - limit_rail) le limit_band) * (delay le limit_push_out * reference)
+
+    * Values under their printed names, in the transient's plot
+    let p{$&point}_{$label}_{{quantity}} = try
+    let p{$&point}_{$label}_initial = initial
+    let p{$&point}_{$label}_final = tail
+    let p{$&point}_{$label}_delay = delay
+    let p{$&point}_{$label}_pass = pass
+    foreach field {{quantity}} initial final delay pass
+      echo -n "value: "
+      print p{$&point}_{$label}_$field
+    end

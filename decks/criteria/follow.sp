@@ -22,10 +22,16 @@
     * Swing away from the old rail
     let peak = vecmax(abs(v({{output}}) - {{old_rail}}) * (time ge base))
 
-    let pass = (abs(tail - {{rail}}) le {{band}}) * (delay le {{push_out}} * reference) * (peak ge {{peak}})
-    echo "value: p{$&point}_{$label}_{{quantity}} = $&try"
-    echo "value: p{$&point}_{$label}_initial = $&initial"
-    echo "value: p{$&point}_{$label}_final = $&tail"
-    echo "value: p{$&point}_{$label}_delay = $&delay"
-    echo "value: p{$&point}_{$label}_peak = $&peak"
-    echo "value: p{$&point}_{$label}_pass = $&pass"
+    let pass = (abs(tail - limit_rail) le limit_band) * (delay le limit_push_out * reference) * (peak ge limit_peak)
+
+    * Values under their printed names, in the transient's plot
+    let p{$&point}_{$label}_{{quantity}} = try
+    let p{$&point}_{$label}_initial = initial
+    let p{$&point}_{$label}_final = tail
+    let p{$&point}_{$label}_delay = delay
+    let p{$&point}_{$label}_peak = peak
+    let p{$&point}_{$label}_pass = pass
+    foreach field {{quantity}} initial final delay peak pass
+      echo -n "value: "
+      print p{$&point}_{$label}_$field
+    end

@@ -102,6 +102,23 @@ pub struct Run {
     pub pass: bool,
 }
 
+/// What a run's decision compares against: levels in volts and the
+/// push-out as a factor of the reference delay.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Limits {
+    /// Rail that a passing run ends at.
+    pub rail: f64,
+    /// Largest distance of the final level from that rail.
+    pub band: f64,
+    pub push_out: f64,
+    pub glitch: f64,
+    /// Smallest swing of a pulse away from the old rail.
+    pub peak: f64,
+}
+
+/// Relative distance of a printed limit from the criterion's own.
+const LIMIT_MATCH: f64 = 1e-12;
+
 /// Pass criterion of one check and one vector.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Criterion {
@@ -214,8 +231,63 @@ impl Criterion {
         Ok(())
     }
 
+    /// The criterion's own limits.
+    pub fn limits(&self) -> Limits {
+        Limits {
+            rail: self.rail(self.after),
+            band: SETTLED * self.vdd,
+            push_out: 1.0 + PUSH_OUT,
+            glitch: GLITCH * self.vdd,
+            peak: (1.0 - SETTLED) * self.vdd,
+        }
+    }
+
+    /// Limits that the decision reads, by the name that the deck prints
+    /// after `limit_`.
+    pub fn limit_fields(&self) -> Vec<(&'static str, f64)> {
+        let limits = self.limits();
+        let mut fields = vec![("rail", limits.rail), ("band", limits.band)];
+        if self.timed() {
+            fields.push(("push_out", limits.push_out));
+        }
+        if self.counts_glitch() {
+            fields.push(("glitch", limits.glitch));
+        }
+        if self.counts_peak() {
+            fields.push(("peak", limits.peak));
+        }
+        fields
+    }
+
+    pub fn limit_names(&self) -> Vec<String> {
+        self.limit_fields()
+            .iter()
+            .map(|(field, _)| format!("limit_{}", field))
+            .collect()
+    }
+
+    /// Control lines that make and print the limit vectors once, before the
+    /// first run.
+    pub fn limit_lines(&self) -> String {
+        let fields = self.limit_fields();
+        let mut out = String::new();
+        for (field, value) in &fields {
+            writeln!(out, "let limit_{} = {}", field, deck::number(*value)).unwrap();
+        }
+        let names: Vec<&str> = fields.iter().map(|(field, _)| *field).collect();
+        writeln!(out, "foreach field {}", names.join(" ")).unwrap();
+        out.push_str("  echo -n \"value: \"\n  print limit_$field\nend");
+        out
+    }
+
+    /// Decides a run against the criterion's own limits.
     pub fn passes(&self, run: &Run, reference: Option<f64>) -> Result<bool> {
-        let mut pass = (run.last - self.rail(self.after)).abs() <= SETTLED * self.vdd;
+        self.decides(run, reference, &self.limits())
+    }
+
+    /// Decides a run against `limits`, as the deck's pass line does.
+    pub fn decides(&self, run: &Run, reference: Option<f64>, limits: &Limits) -> Result<bool> {
+        let mut pass = (run.last - limits.rail).abs() <= limits.band;
         if self.timed() {
             let delay = run.delay.context("no delay printed")?;
             let reference = reference.context("no reference delay")?;
@@ -224,15 +296,15 @@ impl Criterion {
                 "reference delay {:e} s is not positive",
                 reference
             );
-            pass &= delay <= (1.0 + PUSH_OUT) * reference;
+            pass &= delay <= limits.push_out * reference;
         }
         if self.counts_glitch() {
             let excursion = run.excursion.context("no excursion printed")?;
-            pass &= excursion <= GLITCH * self.vdd;
+            pass &= excursion <= limits.glitch;
         }
         if self.counts_peak() {
             let peak = run.peak.context("no peak printed")?;
-            pass &= peak >= (1.0 - SETTLED) * self.vdd;
+            pass &= peak >= limits.peak;
         }
         Ok(pass)
     }
@@ -263,13 +335,12 @@ impl Criterion {
         }
     }
 
-    /// Control lines that measure one run, decide it as `passes` does and
-    /// print it as `Run::read` expects.
+    /// Control lines that measure one run, decide it against the vectors
+    /// of `limit_lines` as `decides` does and print it as `Run::read`
+    /// expects.
     pub fn measurement(&self, output: &str, threshold: f64, quantity: &str) -> Result<String> {
         let mut values = vec![
             ("output", output.to_string()),
-            ("rail", deck::number(self.rail(self.after))),
-            ("band", deck::number(SETTLED * self.vdd)),
             ("quantity", quantity.to_string()),
         ];
 
@@ -283,22 +354,17 @@ impl Criterion {
             values.push(("toward", toward.to_string()));
             values.push(("level", deck::number(threshold)));
             values.push(("direction", direction.to_string()));
-            values.push(("push_out", deck::number(1.0 + PUSH_OUT)));
             if self.counts_peak() {
                 values.push(("away", away.to_string()));
             }
         }
 
-        // Glitch and swing limits
-        if self.counts_glitch() {
-            values.push(("glitch", deck::number(GLITCH * self.vdd)));
-            if self.timed() {
-                values.push(("arrived", deck::number(ARRIVED * self.vdd)));
-            }
+        // Glitch window and pulse swing
+        if self.counts_glitch() && self.timed() {
+            values.push(("arrived", deck::number(ARRIVED * self.vdd)));
         }
         if self.counts_peak() {
             values.push(("old_rail", deck::number(self.rail(self.before))));
-            values.push(("peak", deck::number((1.0 - SETTLED) * self.vdd)));
         }
         deck::fill(self.template(), &values)
     }
@@ -343,6 +409,38 @@ impl Run {
             peak: optional(criterion.counts_peak(), "peak")?,
             pass: pass == 1.0,
         })
+    }
+}
+
+impl Limits {
+    /// Reads the limits that a search deck printed. ngspice's number reader
+    /// is not correctly rounded (1.95e0 reads one unit in the last place
+    /// high), so the replay compares against these rather than its own,
+    /// which each must lie within LIMIT_MATCH of.
+    pub fn read(values: &Values, criterion: &Criterion) -> Result<Limits> {
+        let mut limits = criterion.limits();
+        for (field, own) in criterion.limit_fields() {
+            let name = format!("limit_{}", field);
+            let printed = *values
+                .get(&name)
+                .with_context(|| format!("{} was not printed", name))?;
+            ensure!(
+                (printed - own).abs() <= LIMIT_MATCH * own.abs().max(1.0),
+                "{} is {:e}, the criterion's is {:e}",
+                name,
+                printed,
+                own
+            );
+            match field {
+                "rail" => limits.rail = printed,
+                "band" => limits.band = printed,
+                "push_out" => limits.push_out = printed,
+                "glitch" => limits.glitch = printed,
+                "peak" => limits.peak = printed,
+                other => bail!("no limit is named {}", other),
+            }
+        }
+        Ok(limits)
     }
 }
 
@@ -396,8 +494,8 @@ pub fn names(point: &str, quantity: &str, steps: usize, criterion: &Criterion) -
 /// be present, start from the old output level, sit at the offset that the
 /// decisions before it give and carry the decision that the criterion
 /// gives. The answer is the replay's, never the deck's. Values are printed
-/// to six digits, so a run within that of a limit can be decided apart,
-/// which fails the table.
+/// with 17 digits after the point, which carries every double exactly, so
+/// the replay compares the numbers that the deck compared.
 pub fn replay(
     values: &Values,
     point: &str,
@@ -430,25 +528,28 @@ pub fn replay(
         criterion.started(&run).with_context(|| label.to_string())?;
         Ok(run)
     };
-    let decide = |label: &str, run: &Run, reference: Option<f64>| -> Result<bool> {
-        let pass = criterion
-            .passes(run, reference)
-            .with_context(|| label.to_string())?;
-        ensure!(
-            pass == run.pass,
-            "{}: the deck decided {} and the replay {}",
-            label,
-            verdict(run.pass),
-            verdict(pass)
-        );
-        Ok(pass)
-    };
+    let decide =
+        |label: &str, run: &Run, reference: Option<f64>, limits: &Limits| -> Result<bool> {
+            let pass = criterion
+                .decides(run, reference, limits)
+                .with_context(|| label.to_string())?;
+            ensure!(
+                pass == run.pass,
+                "{}: the deck decided {} and the replay {}",
+                label,
+                verdict(run.pass),
+                verdict(pass)
+            );
+            Ok(pass)
+        };
 
     let result = (|| -> Result<Answer> {
+        let limits = Limits::read(values, criterion)?;
+
         // Bracket ends
         let long = read("long", bracket.long)?;
         let reference = if criterion.timed() { long.delay } else { None };
-        if !decide("long", &long, reference)? {
+        if !decide("long", &long, reference, &limits)? {
             bail!(
                 "the bracket does not bracket: the long {} {:e} s fails",
                 quantity,
@@ -456,7 +557,7 @@ pub fn replay(
             );
         }
         let short = read("short", bracket.short)?;
-        if decide("short", &short, reference)? {
+        if decide("short", &short, reference, &limits)? {
             bail!(
                 "the bracket does not bracket: the short {} {:e} s passes",
                 quantity,
@@ -470,7 +571,7 @@ pub fn replay(
             let label = format!("step_{}", step);
             let at = (good + bad) / 2.0;
             let run = read(&label, at)?;
-            if decide(&label, &run, reference)? {
+            if decide(&label, &run, reference, &limits)? {
                 good = at;
             } else {
                 bad = at;
@@ -961,16 +1062,16 @@ impl<'a> SearchDeck<'a> {
 
     /// Every name that the deck prints over `points` points.
     pub fn names(&self, points: usize) -> Vec<String> {
-        (0..points)
-            .flat_map(|index| {
-                names(
-                    &format!("p{}", index),
-                    self.quantity(),
-                    self.steps,
-                    &self.criterion,
-                )
-            })
-            .collect()
+        let mut names = self.criterion.limit_names();
+        names.extend((0..points).flat_map(|index| {
+            self::names(
+                &format!("p{}", index),
+                self.quantity(),
+                self.steps,
+                &self.criterion,
+            )
+        }));
+        names
     }
 
     /// The table's points over `slews`: every pair of related and
@@ -1041,6 +1142,7 @@ impl<'a> SearchDeck<'a> {
             ("points", points.len().to_string()),
             ("step", deck::number(STEP)),
             ("tmax", deck::number(MAX_STEP)),
+            ("limits", self.criterion.limit_lines()),
             ("measure", measure),
         ];
         let cell = self
@@ -1997,6 +2099,9 @@ mod tests {
         model: impl Fn(f64) -> Run,
     ) -> Values {
         let mut values = Values::new();
+        for (field, value) in criterion.limit_fields() {
+            values.insert(format!("limit_{}", field), value);
+        }
         let long = model(bracket.long);
         let reference = long.delay;
         put(
@@ -2116,6 +2221,36 @@ mod tests {
                 error
             );
         }
+    }
+
+    #[test]
+    fn replay_reads_the_printed_limits() {
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        values.remove("limit_band");
+        assert!(error_of(&values, 9).contains("limit_band was not printed"));
+
+        // A deck written for another supply
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        values.insert("limit_rail".into(), 1.95);
+        assert!(
+            error_of(&values, 9).contains("limit_rail is 1.95e0, the criterion's is 1.8e0"),
+            "{}",
+            error_of(&values, 9)
+        );
+
+        // A step on the push-out passes, and fails once the printed factor
+        // is one unit in the last place lower
+        let mut values = synthetic(&setup_criterion(), BRACKET, 9, cell_model(101.0 * PICO));
+        let reference = values["p0_long_delay"];
+        values.insert("p0_step_2_delay".into(), (1.0 + PUSH_OUT) * reference);
+        assert_eq!(values["p0_step_2_pass"], 1.0);
+        assert!(replay(&values, "p0", "offset", BRACKET, 9, &setup_criterion()).is_ok());
+        values.insert("limit_push_out".into(), (1.0 + PUSH_OUT).next_down());
+        assert!(
+            error_of(&values, 9).contains("step_2: the deck decided pass and the replay fail"),
+            "{}",
+            error_of(&values, 9)
+        );
     }
 
     #[test]
@@ -2759,7 +2894,8 @@ mod tests {
             let runs = points * (spec.constraint.steps + 2);
             assert_eq!(
                 search.job.expect.len(),
-                runs * search.criterion.fields(search.quantity).len()
+                search.criterion.limit_names().len()
+                    + runs * search.criterion.fields(search.quantity).len()
             );
             assert!(search.job.deck.starts_with("sunode "));
             assert!(!search.job.deck.contains("{{"));
@@ -2780,7 +2916,8 @@ mod tests {
         let runs = points * (spec.constraint.steps + 2);
         assert_eq!(
             search.job.expect.len(),
-            runs * search.criterion.fields(search.quantity).len()
+            search.criterion.limit_names().len()
+                + runs * search.criterion.fields(search.quantity).len()
         );
         assert!(!search.job.deck.contains("{{"));
     }
@@ -3126,7 +3263,8 @@ mod tests {
                 );
                 let run = Run::read(&values, &label, search.quantity, criterion).unwrap();
                 criterion.started(&run).unwrap();
-                let pass = criterion.passes(&run, long.delay).unwrap();
+                let limits = Limits::read(&values, criterion).unwrap();
+                let pass = criterion.decides(&run, long.delay, &limits).unwrap();
                 assert_eq!(
                     pass, run.pass,
                     "{} {}: deck and criterion differ",

@@ -5,6 +5,7 @@ sunode criterion check: {{title}}
 VQ Q 0 PWL({{waveform}})
 
 .control
+set numdgt=17
 setplot const
 let base = {{base}}
 let tref = {{tref}}
@@ -14,6 +15,7 @@ let reference = {{reference}}
 let try = {{try}}
 let point = 0
 set label = step_1
+{{limits}}
 tran 1e-12 $&tstop 0 5e-12
 
 {{measure}}
