@@ -113,12 +113,22 @@ the search on any mismatch or missing value. Every side state is searched
 node in dfrtp_4's master changes the answer), and the largest value at each
 point is written.
 
+Every deck prints its values with ``print`` under ``set numdgt=17``, which
+gives 17 digits after the point and carries every double exactly. ``$&``
+echoes only six significant digits, so a run within that of a limit was
+decided apart by the replay. A search deck also makes its limits once and
+prints them, and the replay compares against the printed limits, because
+ngspice's number reader is not correctly rounded (``1.95e0`` reads one unit
+in the last place high).
+
 Each run is judged by the criterion that the check and the vector call for.
 The measurement of each criterion is a snippet under ``decks/criteria/``,
-filled with the output, its threshold and the limits of the code and placed
-in the bisection deck, which defines ``base``, ``tref``, ``tstop``, ``run``
-and ``reference`` for it. The criteria and the checks that use them are
-given in the table below. The reference delay is that of the long run.
+filled with the output and its threshold and placed in the bisection deck,
+which defines ``base``, ``tref``, ``tstop``, ``run``, ``reference`` and the
+limit vectors (``limit_rail``, ``limit_band``, ``limit_push_out``,
+``limit_glitch``, ``limit_peak``) for it. The criteria and the checks that
+use them are given in the table below. The reference delay is that of the
+long run.
 
 .. list-table::
    :header-rows: 1
@@ -203,10 +213,11 @@ tau_fall 150 ps) at each storage net of each loop, for both stored values,
 both clock levels and at -40, 25 and 125 C, and finds the charge that flips
 the net and the output by a logarithmic bisection of 14 steps between 0.1 fC
 and 200 fC. A net that does not flip at 200 fC is reported as driven in that
-phase. Every decision is repeated in Rust from the printed voltages, and every
-result is run again at 0.95 Q and 1.05 Q with the injected charge integrated
-from the source current (within 1%). The reports under ``reports/qcrit/`` are
-committed, and CI compares a fresh dfrtp_4 run with its report within 2%.
+phase. Every decision is repeated in Rust from the printed voltages, about the
+midpoint that the deck printed, and every result is run again at 0.95 Q and
+1.05 Q with the injected charge integrated from the source current (within
+1%). The reports under ``reports/qcrit/`` are committed, and CI compares a
+fresh dfrtp_4 run with its report within 2%.
 
 7. Reduction
 ============

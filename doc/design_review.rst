@@ -372,6 +372,21 @@ Each was mended at its cause and is covered as the last column says.
        dlclkp_1.
      - ``capacitors_are_written_in_one_order`` in ``src/extract.rs`` and the
        CI time in the README.
+   * - G4
+     - The replay read each search decision from values that ``$&`` echoed
+       to six significant digits. In sdfrtp_1's hold of SCD against CLK
+       (fall table, CLK and SCD slews 0.5 ns, tt_025C_1v80) step 8 printed a
+       delay of 2.5355E-10 against a reference of 2.305E-10, on the 10%
+       push-out. The deck decided fail and the replay pass, so the cell was
+       left out of the Liberty.
+     - high
+     - Every deck prints its values with ``print`` under ``set numdgt=17``
+       (that delay is 2.53550000000005602e-10 against a limit of
+       2.53550000000003638e-10), and each search deck prints the limits
+       that its decisions read, which the replay compares against.
+     - ``tests/ties.rs`` on a recording of that search and at each limit,
+       and ``printed_limits_decide_at_every_supply`` in
+       ``tests/criteria.rs``.
 
 5. Review of the deck snippets and the cell-kind type
 =====================================================
