@@ -4,7 +4,7 @@ sunode characterises sequential standard cells from their transistor netlists. I
 
 ## 1. Commands
 
-Two commands do all of the set-up. The first runs the main job, which characterises the sample specification `specs/hd_sample.toml` into `build/hd_sample/`, extracts dfrtp_4 with sunode's own Magic script and characterises it again from that netlist (`specs/hd_sample_extracted.toml`, into `build/hd_sample_extracted/`). The second runs the tests: unit tests, both characterisations with their full-deck twins gate, the off-grid gate on every table of both, dfrtp_4's critical charges against `reports/qcrit/`, both sign-offs with the four planted faults, and prints the open rows of `signoff/pending`.
+Two commands do all of the set-up. The first runs the main job, which characterises the sample specification `specs/hd_sample.toml` into `build/hd_sample/`, extracts dfrtp_4 with sunode's own Magic script and characterises it again from that netlist (`specs/hd_sample_extracted.toml`, into `build/hd_sample_extracted/`). The second runs the tests: unit tests, both characterisations with their full-deck twins gate, the main job again in a copy of the project at another path from the simulation cache alone (`scripts/cache_copy`, which fails if that copy runs a single deck), the off-grid gate on every table of both, dfrtp_4's critical charges against `reports/qcrit/`, both sign-offs with the four planted faults, and prints the open rows of `signoff/pending`.
 
 ```sh
 make characterise
@@ -27,7 +27,7 @@ The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (tra
 | `make release-plain-tt JOBS=6`                       | characterises the six release cells at tt and signs them off, outside CI               |
 | `make release-extracted-tt JOBS=6`                   | the same on sunode's own extraction of the six cells                                   |
 | `make release-qcrit JOBS=3`                          | writes the critical-charge reports of the six cells, plain and extracted               |
-| `make reduction-study JOBS=6`                        | characterises the six cells with no reduction and at depths 0, 1 and 2 and writes `reports/reduction.md` |
+| `make reduction-study JOBS=6`                        | characterises the six cells, dfrbp_1 and dfxbp_1 (`specs/hd_study.toml`) with no reduction and at depths 0, 1 and 2 and writes `reports/reduction.md` |
 
 `sunode --help` and `sunode SUBCOMMAND --help` give the options.
 
@@ -103,7 +103,7 @@ The off-grid gate prints the worst error of each table type. It runs the full ce
 
 ## 5. Reduction
 
-Every proof, table sweep, constraint and pulse-width search and pin-capacitance deck runs on a copy of the cell reduced to what that deck measures: the cone of DCCCs back from the measured output, nets that never switch in the deck's stimulus tied to their rail, and `reduce.depth` levels of DCCCs kept beyond the cut (both specifications use depth 1). The rules are given in `doc/datasheet.rst`, section 7, and `sunode arcs CELL --reduce` prints what each deck keeps. The reduced and full deck of each measurement are written under `build/SPEC/decks/`, so that either can be run by hand with `ngspice -b`.
+Every proof, table sweep, constraint and pulse-width search and pin-capacitance deck runs on a copy of the cell reduced to what that deck measures: the cone of DCCCs back from the measured output, nets that never switch in the deck's stimulus tied to their rail, and `reduce.depth` levels of DCCCs kept beyond the cut (both specifications use depth 1), with the measured gate capacitance of the devices cut away left on each kept net that drives them, at every depth. The rules are given in `doc/datasheet.rst`, section 7, and `sunode arcs CELL --reduce` prints what each deck keeps. The reduced and full deck of each measurement are written under `build/SPEC/decks/`, so that either can be run by hand with `ngspice -b`.
 
 Each characterisation runs a fixed set of full-deck twins: every proof, the smallest slew with the smallest load of every delay and slew table, the middle slews of the first side state of every constraint table and every pin capacitance. A reduced delay or slew more than 5% or 2 ps from its twin, whichever is larger, or a proof that disagrees, fails the characterisation and so CI. Constraint and capacitance differences are reported in the run report. A deck whose reduction changes nothing is written as the cell was read, so that its twin is the same deck and comes from the simulation cache.
 
