@@ -599,3 +599,69 @@ gives its findings and what was done with each.
 The review also found that a table point run in a one-point deck and in a
 49-point deck agreed within 0.01 ps, so a one-point twin is a fair
 comparison with a table entry.
+
+7. Repairs before the charge searches
+=====================================
+
+A characterisation of cells outside the release and a read of the reduction
+and the simulation pool found the faults below, besides the tie of G4 and the
+low pulse of T9. Rows K5 and C5 carry the IDs of the architecture's review.
+Each was mended at its cause and is covered as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CL1
+     - Beyond depth 0 the outputs of the last kept level were left
+       unloaded. dfrbp_1's CLK to Q fall deck at depth 1 cuts the Q_N
+       inverter (X3, X29) away behind its driver, whose input is the net
+       that drives Q's output stage, and Q's fall slew at 0.01 ns and
+       0.5 fF read 25.08 ps against 22.91 ps on the full deck (+9.5%), so
+       the twins gate left the cell out.
+     - high
+     - Every kept net that gates a device cut away, at every depth, carries
+       the measured gate capacitance of those devices (22.80 ps with it).
+     - ``dfrbp_1_clock_to_q_fall_at_depth_1_keeps_the_cut_load``,
+       ``every_cut_net_carries_a_load_at_every_depth`` and
+       ``a_plan_with_no_cut_carries_no_load`` in ``tests/reduce.rs``, and
+       the depth study on dfrbp_1 and dfxbp_1.
+   * - K5
+     - The corner's section library lay in a fixed folder under the
+       system's temporary folder, which another user can own and a reboot
+       can empty. Naming it in the project instead puts the project's path
+       into every cache key, so ``signoff``'s fault copies ran every deck
+       again (25.3 minutes for the plain sign-off in the CI run at
+       ``e0cd59d``, against about 13 before).
+     - medium
+     - The library is written to ``OUT/models/``. Before the key is taken,
+       the path of each ``.lib`` line is replaced by the SHA-256 of that
+       file's content.
+     - ``section_library_is_keyed_by_its_content`` in ``src/sim.rs``, and
+       ``scripts/cache_copy`` in ``make test``, which runs
+       ``make characterise`` in a copy at another path and fails unless it
+       runs no deck.
+   * - C5
+     - The six release cells cut nothing from their timing decks, so the
+       depth study passed whatever load the cut carried.
+     - medium
+     - dfrbp_1 and dfxbp_1, whose Q decks cut the Q_N inverter, join the
+       study (``specs/hd_study.toml``) with every table twin at depths 1
+       and 2.
+     - ``reports/reduction.md``.
+   * - IM1
+     - ``src/sim.rs`` named the reducer's record in every job, and
+       ``src/deck.rs`` and ``src/reduce/`` imported each other, so the pool
+       at the ground floor of the crate knew the reduction.
+     - low
+     - A job is deck text and its expected values. The bench that reduces
+       a deck notes what it kept and writes it beside its twin. The reducer
+       reads a stimulus through its own ``Drive`` trait, and the
+       cut-capacitance runs moved to ``src/measure/cutcap.rs``.
+     - ``farm-studio look`` on the merged repairs showed no circle and no
+       import running back up. It is not run in CI.

@@ -24,6 +24,6 @@ The worst point of every table is listed below.
 | sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge | cell_rise       | 1.0754 ns, 0.00050 pF |     557.95 |       565.34 |       7.39 |      1.31 |      28.27 | yes  |
 | sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge | rise_transition | 0.0878 ns, 0.01100 pF |      69.55 |        70.00 |       0.45 |      0.65 |       3.50 | yes  |
 | sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge | cell_fall       | 0.4665 ns, 0.11452 pF |     761.34 |       771.57 |      10.23 |      1.33 |      38.58 | yes  |
-| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge | fall_transition | 0.2024 ns, 0.03549 pF |     103.31 |       104.65 |       1.34 |      1.28 |       5.23 | yes  |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge | fall_transition | 0.2024 ns, 0.03549 pF |     103.31 |       104.65 |       1.33 |      1.28 |       5.23 | yes  |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear   | cell_fall       | 1.0754 ns, 0.00050 pF |     749.68 |       765.26 |      15.58 |      2.04 |      38.26 | yes  |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear   | fall_transition | 0.2024 ns, 0.03549 pF |     106.20 |       109.87 |       3.67 |      3.34 |       5.49 | yes  |

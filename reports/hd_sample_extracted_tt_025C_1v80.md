@@ -31,7 +31,7 @@ Each delay and slew table was checked against direct runs at interval centres; t
 | table                                              | slews | loads | worst delay miss                                    | worst slew miss                                    |
 |----------------------------------------------------|-------|-------|-----------------------------------------------------|----------------------------------------------------|
 | sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise |     7 |     7 | 9.87 ps (1.49%) at slew 1.0754 ns, load 0.03549 pF  | 2.27 ps (0.70%) at slew 1.0754 ns, load 0.11452 pF |
-| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 13.18 ps (1.57%) at slew 1.0754 ns, load 0.11452 pF | 1.33 ps (1.28%) at slew 0.2024 ns, load 0.03549 pF |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 13.18 ps (1.57%) at slew 1.0754 ns, load 0.11452 pF | 1.34 ps (1.28%) at slew 0.2024 ns, load 0.03549 pF |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     7 |     7 | 18.18 ps (2.12%) at slew 1.0754 ns, load 0.03549 pF | 6.45 ps (3.75%) at slew 1.0754 ns, load 0.11452 pF |
 
 The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
@@ -45,9 +45,9 @@ The constraint tables, in ps, row by row, are below. A table that covers several
 | min_pulse_width CLK to CLK rise         | worst                                                                            | 194.8 308.9 440.4                                         |
 | min_pulse_width CLK to CLK rise         | CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors                | 194.8 308.9 440.4                                         |
 | min_pulse_width CLK to CLK rise         | CLK=0 D=0 RESET_B=1, CLK rise, Q 1 to 0, after 4 preamble vectors                | 155.2 283.5 376.0                                         |
-| min_pulse_width CLK to CLK fall         | worst                                                                            | 221.9 512.0 934.6                                         |
-| min_pulse_width CLK to CLK fall         | CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors                | 176.0 495.1 902.3                                         |
-| min_pulse_width CLK to CLK fall         | CLK=1 D=0 RESET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors                | 221.9 512.0 934.6                                         |
+| min_pulse_width CLK to CLK fall         | worst                                                                            | 234.4 512.0 934.6                                         |
+| min_pulse_width CLK to CLK fall         | CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors                | 196.9 495.1 902.3                                         |
+| min_pulse_width CLK to CLK fall         | CLK=1 D=0 RESET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors                | 234.4 512.0 934.6                                         |
 | recovery_rising CLK to RESET_B rise     | worst                                                                            | -177.1 -47.5 365.3 -311.1 -203.1 164.7 -400.7 -314.5 43.0 |
 | recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point  | -206.2 -52.7 365.3 -342.8 -203.1 164.7 -447.8 -314.5 43.0 |
 | recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, after 1 preamble vector   | -177.1 -47.5 365.3 -311.1 -203.1 164.7 -400.7 -314.5 43.0 |
@@ -64,7 +64,7 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin     | rise (fF) | fall (fF) |
 |---------|-----------|-----------|
-| CLK     |     2.073 |     2.059 |
+| CLK     |     2.073 |     2.073 |
 | D       |     2.152 |     2.152 |
 | RESET_B |     3.787 |     3.769 |
 
@@ -72,7 +72,7 @@ Each deck was reduced to the part of the cell that it measures. The decks below 
 
 | deck                                                                              | transistors | kept |
 |-----------------------------------------------------------------------------------|-------------|------|
-| sky130_fd_sc_hd__dfrtp_4_CLK_capacitance-1f1ef813                                 |          34 |    2 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_capacitance-bc9be0b0                                 |          34 |    2 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall-12cf56d4                       |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_check-12cf56d4                 |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_pre-sweep-12cf56d4             |          34 |   34 |
@@ -81,7 +81,7 @@ Each deck was reduced to the part of the cell that it measures. The decks below 
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_check-12cf56d4                 |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_pre-sweep-12cf56d4             |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_proof_0-12cf56d4               |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_D_capacitance-87a6a63b                                   |          34 |   10 |
+| sky130_fd_sc_hd__dfrtp_4_D_capacitance-b2b85496                                   |          34 |   10 |
 | sky130_fd_sc_hd__dfrtp_4_RESET_B_capacitance-0599b3d2                             |          34 |    9 |
 | sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall-12cf56d4                         |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_check-12cf56d4                   |          34 |   34 |
@@ -130,8 +130,8 @@ The values below were run again on the full cell. Proofs, delays and slews must 
 | removal_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point) | constraint  | 550.13 ps  | 550.13 ps  | +0.00 ps (+0.00%) | reported |
 | min_pulse_width RESET_B to RESET_B fall (CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 761.72 ps  | 761.72 ps  | +0.00 ps (+0.00%) | reported |
 | sky130_fd_sc_hd__dfrtp_4 CLK rise                                                                                     | capacitance | 2.073 fF   | 2.071 fF   | +0.08%            | reported |
-| sky130_fd_sc_hd__dfrtp_4 CLK fall                                                                                     | capacitance | 2.059 fF   | 2.071 fF   | -0.60%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 CLK fall                                                                                     | capacitance | 2.073 fF   | 2.071 fF   | +0.08%            | reported |
 | sky130_fd_sc_hd__dfrtp_4 D rise                                                                                       | capacitance | 2.152 fF   | 2.162 fF   | -0.45%            | reported |
-| sky130_fd_sc_hd__dfrtp_4 D fall                                                                                       | capacitance | 2.152 fF   | 2.152 fF   | -0.02%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 D fall                                                                                       | capacitance | 2.152 fF   | 2.152 fF   | -0.01%            | reported |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B rise                                                                                 | capacitance | 3.787 fF   | 3.758 fF   | +0.76%            | reported |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B fall                                                                                 | capacitance | 3.769 fF   | 3.742 fF   | +0.71%            | reported |

@@ -12,7 +12,7 @@ The worst error of each table type is listed below.
 
 | type            | table                                               | worst point           | error (ps) | error (%) | bound (ps) | pass |
 |-----------------|-----------------------------------------------------|-----------------------|------------|-----------|------------|------|
-| cell_rise       | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational | 1.0754 ns, 0.00050 pF |       5.17 |      3.40 |       7.62 | yes  |
+| cell_rise       | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational | 1.0754 ns, 0.00050 pF |       5.18 |      3.40 |       7.62 | yes  |
 | cell_fall       | sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge      | 1.0754 ns, 0.00050 pF |       4.79 |      2.14 |      11.20 | yes  |
 | rise_transition | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational | 1.0754 ns, 0.00050 pF |       0.57 |      1.69 |       2.00 | yes  |
 | fall_transition | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear         | 0.4665 ns, 0.11499 pF |       4.54 |      3.12 |       7.27 | yes  |
@@ -35,7 +35,7 @@ The worst point of every table is listed below.
 | sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge      | rise_transition | 0.0381 ns, 0.00229 pF |      32.35 |        32.21 |       0.14 |      0.42 |       2.00 | yes  |
 | sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge      | cell_fall       | 1.0754 ns, 0.00050 pF |     219.27 |       224.06 |       4.79 |      2.14 |      11.20 | yes  |
 | sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge      | fall_transition | 0.2024 ns, 0.01503 pF |      69.53 |        69.23 |       0.30 |      0.44 |       3.46 | yes  |
-| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational | cell_rise       | 1.0754 ns, 0.00050 pF |     147.18 |       152.35 |       5.17 |      3.40 |       7.62 | yes  |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational | cell_rise       | 1.0754 ns, 0.00050 pF |     147.18 |       152.35 |       5.18 |      3.40 |       7.62 | yes  |
 | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational | rise_transition | 1.0754 ns, 0.00050 pF |      32.95 |        33.52 |       0.57 |      1.69 |       2.00 | yes  |
-| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational | cell_fall       | 1.0754 ns, 0.00050 pF |     352.96 |       359.32 |       6.37 |      1.77 |      17.97 | yes  |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational | cell_fall       | 1.0754 ns, 0.00050 pF |     352.96 |       359.32 |       6.36 |      1.77 |      17.97 | yes  |
 | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational | fall_transition | 1.0754 ns, 0.00050 pF |      30.83 |        31.56 |       0.73 |      2.31 |       2.00 | yes  |

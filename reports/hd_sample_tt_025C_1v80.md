@@ -45,9 +45,9 @@ The constraint tables, in ps, row by row, are below. A table that covers several
 | min_pulse_width CLK to CLK rise         | worst                                                                            | 120.8 173.5 193.4                                         |
 | min_pulse_width CLK to CLK rise         | CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors                | 113.5 173.5 193.4                                         |
 | min_pulse_width CLK to CLK rise         | CLK=0 D=0 RESET_B=1, CLK rise, Q 1 to 0, after 4 preamble vectors                | 120.8 143.9 128.9                                         |
-| min_pulse_width CLK to CLK fall         | worst                                                                            | 118.7 351.2 666.0                                         |
-| min_pulse_width CLK to CLK fall         | CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors                | 89.6 351.2 666.0                                          |
-| min_pulse_width CLK to CLK fall         | CLK=1 D=0 RESET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors                | 118.7 342.8 655.3                                         |
+| min_pulse_width CLK to CLK fall         | worst                                                                            | 127.1 351.2 666.0                                         |
+| min_pulse_width CLK to CLK fall         | CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors                | 95.8 351.2 666.0                                          |
+| min_pulse_width CLK to CLK fall         | CLK=1 D=0 RESET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors                | 127.1 347.0 655.3                                         |
 | recovery_rising CLK to RESET_B rise     | worst                                                                            | -81.2 84.4 553.8 -174.0 -25.4 389.3 -200.3 -59.9 343.8    |
 | recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point  | -100.0 84.4 553.8 -195.1 -25.4 389.3 -223.9 -59.9 343.8   |
 | recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, after 1 preamble vector   | -81.2 84.4 553.8 -174.0 -25.4 389.3 -200.3 -59.9 343.8    |
@@ -64,15 +64,15 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin     | rise (fF) | fall (fF) |
 |---------|-----------|-----------|
-| CLK     |     1.331 |     1.320 |
-| D       |     1.090 |     1.100 |
+| CLK     |     1.335 |     1.321 |
+| D       |     1.090 |     1.097 |
 | RESET_B |     1.886 |     1.880 |
 
 Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
 
 | deck                                                                              | transistors | kept |
 |-----------------------------------------------------------------------------------|-------------|------|
-| sky130_fd_sc_hd__dfrtp_4_CLK_capacitance-51f123c8                                 |          34 |    2 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_capacitance-3ba5fdf0                                 |          34 |    2 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall-36d39ab8                       |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_check-36d39ab8                 |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_pre-sweep-36d39ab8             |          34 |   34 |
@@ -81,7 +81,7 @@ Each deck was reduced to the part of the cell that it measures. The decks below 
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_check-36d39ab8                 |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_pre-sweep-36d39ab8             |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_proof_0-36d39ab8               |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_D_capacitance-128c32d5                                   |          34 |   10 |
+| sky130_fd_sc_hd__dfrtp_4_D_capacitance-8bb17b8e                                   |          34 |   10 |
 | sky130_fd_sc_hd__dfrtp_4_RESET_B_capacitance-1a8f1a27                             |          34 |    9 |
 | sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall-36d39ab8                         |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_check-36d39ab8                   |          34 |   34 |
@@ -129,10 +129,10 @@ The values below were run again on the full cell. Proofs, delays and slews must 
 | recovery_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point) | constraint  | -25.39 ps  | -25.39 ps  | +0.00 ps (-0.00%) | reported |
 | removal_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point) | constraint  | 414.71 ps  | 414.71 ps  | +0.00 ps (+0.00%) | reported |
 | min_pulse_width RESET_B to RESET_B fall (CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 677.08 ps  | 677.08 ps  | +0.00 ps (+0.00%) | reported |
-| sky130_fd_sc_hd__dfrtp_4 CLK rise                                                                                     | capacitance | 1.331 fF   | 1.325 fF   | +0.43%            | reported |
-| sky130_fd_sc_hd__dfrtp_4 CLK fall                                                                                     | capacitance | 1.320 fF   | 1.326 fF   | -0.49%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 CLK rise                                                                                     | capacitance | 1.335 fF   | 1.325 fF   | +0.72%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 CLK fall                                                                                     | capacitance | 1.321 fF   | 1.326 fF   | -0.40%            | reported |
 | sky130_fd_sc_hd__dfrtp_4 D rise                                                                                       | capacitance | 1.090 fF   | 1.090 fF   | +0.00%            | reported |
-| sky130_fd_sc_hd__dfrtp_4 D fall                                                                                       | capacitance | 1.100 fF   | 1.090 fF   | +0.94%            | reported |
+| sky130_fd_sc_hd__dfrtp_4 D fall                                                                                       | capacitance | 1.097 fF   | 1.090 fF   | +0.66%            | reported |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B rise                                                                                 | capacitance | 1.886 fF   | 1.904 fF   | -0.94%            | reported |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B fall                                                                                 | capacitance | 1.880 fF   | 1.880 fF   | +0.00%            | reported |
 
@@ -174,14 +174,14 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin  | rise (fF) | fall (fF) |
 |------|-----------|-----------|
-| D    |     1.331 |     1.320 |
-| GATE |     1.331 |     1.320 |
+| D    |     1.331 |     1.331 |
+| GATE |     1.334 |     1.331 |
 
 Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
 
 | deck                                                                        | transistors | kept |
 |-----------------------------------------------------------------------------|-------------|------|
-| sky130_fd_sc_hd__dlxtp_1_D_capacitance-0e0d8b10                             |          18 |    2 |
+| sky130_fd_sc_hd__dlxtp_1_D_capacitance-b71855f9                             |          18 |    2 |
 | sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall-6a2bd398                 |          18 |   14 |
 | sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_check-6a2bd398           |          18 |   14 |
 | sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_pre-sweep-6a2bd398       |          18 |   14 |
@@ -190,7 +190,7 @@ Each deck was reduced to the part of the cell that it measures. The decks below 
 | sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_check-6a2bd398           |          18 |   14 |
 | sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_pre-sweep-6a2bd398       |          18 |   14 |
 | sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_proof_0-6a2bd398         |          18 |   14 |
-| sky130_fd_sc_hd__dlxtp_1_GATE_capacitance-99924a02                          |          18 |    2 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_capacitance-7da2c09f                          |          18 |    2 |
 | sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall-4cc042e8                |          18 |   18 |
 | sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_check-4cc042e8          |          18 |   18 |
 | sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_pre-sweep-4cc042e8      |          18 |   18 |
@@ -227,9 +227,9 @@ The values below were run again on the full cell. Proofs, delays and slews must 
 | hold_falling GATE to D fall (D=1 GATE=1, GATE fall, D fall, Q stays 1, after 4 preamble vectors) | constraint  | -16.93 ps | -16.93 ps | +0.00 ps (-0.00%) | reported |
 | min_pulse_width GATE to GATE rise (D=1 GATE=0, GATE rise, Q 0 to 1, after 4 preamble vectors)    | constraint  | 165.04 ps | 165.04 ps | +0.00 ps (+0.00%) | reported |
 | sky130_fd_sc_hd__dlxtp_1 D rise                                                                  | capacitance | 1.331 fF  | 1.331 fF  | -0.00%            | reported |
-| sky130_fd_sc_hd__dlxtp_1 D fall                                                                  | capacitance | 1.320 fF  | 1.331 fF  | -0.86%            | reported |
-| sky130_fd_sc_hd__dlxtp_1 GATE rise                                                               | capacitance | 1.331 fF  | 1.331 fF  | +0.00%            | reported |
-| sky130_fd_sc_hd__dlxtp_1 GATE fall                                                               | capacitance | 1.320 fF  | 1.331 fF  | -0.86%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 D fall                                                                  | capacitance | 1.331 fF  | 1.331 fF  | -0.02%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 GATE rise                                                               | capacitance | 1.334 fF  | 1.331 fF  | +0.21%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 GATE fall                                                               | capacitance | 1.331 fF  | 1.331 fF  | +0.01%            | reported |
 
 ## sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80
 
@@ -248,14 +248,14 @@ A delay table with several side states was first probed at the middle of its gri
 | table                                                                 | side state                                                                                                     |
 |-----------------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------|
 | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall              | CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors of 2 (151.8 ps at 0.122 ns, 0.0084 pF)           |
-| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall side state 0 | CLK=1 GATE=0, CLK fall, GCLK 1 to 0, after 2 preamble vectors: slower than the probed state at 18 of 49 points |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall side state 0 | CLK=1 GATE=0, CLK fall, GCLK 1 to 0, after 2 preamble vectors: slower than the probed state at 20 of 49 points |
 
 Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
 
 | table                                                    | slews | loads | worst delay miss                                   | worst slew miss                                    |
 |----------------------------------------------------------|-------|-------|----------------------------------------------------|----------------------------------------------------|
 | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise |     7 |     7 | 5.79 ps (3.63%) at slew 1.0754 ns, load 0.00089 pF | 0.78 ps (2.06%) at slew 1.0754 ns, load 0.00089 pF |
-| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall |     7 |     7 | 8.70 ps (2.16%) at slew 1.0754 ns, load 0.00586 pF | 1.19 ps (2.88%) at slew 1.0754 ns, load 0.00229 pF |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall |     7 |     7 | 8.69 ps (2.16%) at slew 1.0754 ns, load 0.00586 pF | 1.19 ps (2.88%) at slew 1.0754 ns, load 0.00229 pF |
 
 The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
 
@@ -274,14 +274,14 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 | pin  | rise (fF) | fall (fF) |
 |------|-----------|-----------|
-| CLK  |     2.614 |     2.646 |
-| GATE |     1.285 |     1.259 |
+| CLK  |     2.637 |     2.611 |
+| GATE |     1.291 |     1.281 |
 
 Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
 
 | deck                                                                           | transistors | kept |
 |--------------------------------------------------------------------------------|-------------|------|
-| sky130_fd_sc_hd__dlclkp_1_CLK_capacitance-75e45e04                             |          20 |    6 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_capacitance-d8b1e455                             |          20 |    6 |
 | sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall-d0e1d682              |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_check-d0e1d682        |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_pre-sweep-d0e1d682    |          20 |   20 |
@@ -293,7 +293,7 @@ Each deck was reduced to the part of the cell that it measures. The decks below 
 | sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_check-d0e1d682        |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_pre-sweep-d0e1d682    |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_proof_0-d0e1d682      |          20 |   20 |
-| sky130_fd_sc_hd__dlclkp_1_GATE_capacitance-417e9c12                            |          20 |    8 |
+| sky130_fd_sc_hd__dlclkp_1_GATE_capacitance-c7021281                            |          20 |    8 |
 | sky130_fd_sc_hd__dlclkp_1_hold_rising_fall_of_GATE_against_CLK-d0e1d682        |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_hold_rising_rise_of_GATE_against_CLK-d0e1d682        |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_min_pulse_width_fall_of_CLK_against_CLK-d0e1d682     |          20 |   20 |
@@ -318,7 +318,7 @@ The values below were run again on the full cell. Proofs, delays and slews must 
 | hold_rising CLK to GATE fall (CLK=0 GATE=1, CLK rise, GATE fall, GCLK 0 to 1, after 1 preamble vector)   | constraint  | -186.20 ps | -186.20 ps | +0.00 ps (-0.00%) | reported |
 | min_pulse_width CLK to CLK rise (CLK=0 GATE=1, CLK rise, GCLK 0 to 1, after 1 preamble vector)           | constraint  | 139.65 ps  | 139.65 ps  | +0.00 ps (+0.00%) | reported |
 | min_pulse_width CLK to CLK fall (CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors)          | constraint  | 342.77 ps  | 342.77 ps  | +0.00 ps (+0.00%) | reported |
-| sky130_fd_sc_hd__dlclkp_1 CLK rise                                                                       | capacitance | 2.614 fF   | 2.659 fF   | -1.69%            | reported |
-| sky130_fd_sc_hd__dlclkp_1 CLK fall                                                                       | capacitance | 2.646 fF   | 2.615 fF   | +1.22%            | reported |
-| sky130_fd_sc_hd__dlclkp_1 GATE rise                                                                      | capacitance | 1.285 fF   | 1.285 fF   | -0.00%            | reported |
-| sky130_fd_sc_hd__dlclkp_1 GATE fall                                                                      | capacitance | 1.259 fF   | 1.271 fF   | -0.90%            | reported |
+| sky130_fd_sc_hd__dlclkp_1 CLK rise                                                                       | capacitance | 2.637 fF   | 2.659 fF   | -0.82%            | reported |
+| sky130_fd_sc_hd__dlclkp_1 CLK fall                                                                       | capacitance | 2.611 fF   | 2.615 fF   | -0.15%            | reported |
+| sky130_fd_sc_hd__dlclkp_1 GATE rise                                                                      | capacitance | 1.291 fF   | 1.285 fF   | +0.42%            | reported |
+| sky130_fd_sc_hd__dlclkp_1 GATE fall                                                                      | capacitance | 1.281 fF   | 1.271 fF   | +0.83%            | reported |
