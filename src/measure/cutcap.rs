@@ -162,15 +162,8 @@ pub fn measure(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::reduce::geometry::tests::nfet;
     use crate::spec::Spec;
-
-    fn nfet() -> Geometry {
-        Geometry {
-            model: "sky130_fd_pr__nfet_01v8".into(),
-            polarity: Polarity::N,
-            params: "w=650000u l=150000u".into(),
-        }
-    }
 
     fn charges(gate: [f64; 2], diffusion: [f64; 2]) -> Values {
         [

@@ -91,10 +91,10 @@ pub fn geometries(subckt: &Subckt) -> Result<BTreeMap<String, Geometry>> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
-    fn nfet() -> Geometry {
+    pub(crate) fn nfet() -> Geometry {
         Geometry {
             model: "sky130_fd_pr__nfet_01v8".into(),
             polarity: Polarity::N,

@@ -74,7 +74,7 @@ The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HO
 | `signoff run signoff/hd_sample_extracted.toml`                | 0.3     |
 | whole run                                                     | 55.9    |
 
-The run before it, at `7c7fac3` under the same conditions but with nothing else running, took 4,241 s (70.7 minutes), over the limit, and ended green with both sign-offs SIGNOFF PASS: its crate build alone took 3.9 minutes against 2.6 at `a0d6331`, so the machine was slower that day, and every ngspice deck spent about 8 s parsing every corner of the kit's model library (datasheet section 3). Commit `e0cd59d` made the decks read the tt section alone, which halved the characterisation (1,338 s to 686 s for the plain sample, 943 s to 520 s for the extracted one) and left the Liberty samples and reports as they were. Its decks named the section library by its place in the project, however, and `signoff` reruns the cell for its planted faults in copies of the project that keep the simulation cache, so in those copies no deck was found in the cache and the plain sign-off took 25.3 minutes against about 13 before. The next commit writes the section library under `/tmp/sunode-models/`, in a folder named by the hash of its text, so that a deck reads the same in every copy; that commit was checked by the unit tests and by a six-worker characterisation of the plain sample, whose decks no longer name the project's folder and whose Liberty is the committed one but for its first comment line, and was not timed through CI in this session.
+The run before it, at `7c7fac3` under the same conditions but with nothing else running, took 4,241 s (70.7 minutes), over the limit, and ended green with both sign-offs SIGNOFF PASS: its crate build alone took 3.9 minutes against 2.6 at `a0d6331`, so the machine was slower that day, and every ngspice deck spent about 8 s parsing every corner of the kit's model library (datasheet section 3). Commit `e0cd59d` made the decks read the tt section alone, which halved the characterisation (1,338 s to 686 s for the plain sample, 943 s to 520 s for the extracted one) and left the Liberty samples and reports as they were. Its decks named the section library by its place in the project, and `signoff` reruns the cell for its planted faults in copies of the project that keep the simulation cache, so in those copies no deck was found in the cache and the plain sign-off took 25.3 minutes against about 13 before. The section library now lies in the out folder, and the cache key reads each `.lib` file by the hash of its content instead of its path (datasheet section 3), so a copy at another path finds every deck; `scripts/cache_copy` checks that in every test run.
 
 Earlier timings: at `a0d6331`, 2,887 s (48.1 minutes) with the reduction study on the six other cores, every gate passing but the plain sign-off's `rebuilt` check, because `lib/` still held full-deck figures; at `8a17e0c`, 3,472 s (57.9 minutes) with the extracted release run on the six other cores, both sign-offs SIGNOFF PASS.
 
