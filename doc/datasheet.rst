@@ -291,8 +291,9 @@ driver, whose output a_1847_47# drives nothing else, and that driver's input
 is the net that drives Q's output stage. The reduced deck of
 ``dfrbp_1_clock_to_q_fall_at_depth_1_keeps_the_cut_load`` (``tests/reduce.rs``)
 reads Q's fall slew at 0.01 ns and 0.5 fF as 22.80 ps with the measured gates
-of X3 and X29 at the cut (2.06 fF) and 22.91 ps on the full deck; the same
-reduced deck run by hand without that capacitor read 25.08 ps (+9.5%).
+of X3 and X29 at the cut (2.06 fF) and 22.91 ps on the full deck. The same
+reduced deck with that capacitor deleted, run once with ``ngspice -b`` outside
+the tests at commit ``7e02b29``, read 25.08 ps (+9.5%).
 
 A plan that changes nothing writes the cell as read, so that the deck and its
 full twin are the same text and the twin is answered from the simulation

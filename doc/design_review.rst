@@ -622,8 +622,9 @@ Each was mended at its cause and is covered as the last column says.
        unloaded. dfrbp_1's CLK to Q fall deck at depth 1 cuts the Q_N
        inverter (X3, X29) away behind its driver, whose input is the net
        that drives Q's output stage, and Q's fall slew at 0.01 ns and
-       0.5 fF read 25.08 ps against 22.91 ps on the full deck (+9.5%), so
-       the twins gate left the cell out.
+       0.5 fF read 25.08 ps against 22.91 ps on the full deck (+9.5%,
+       datasheet section 7), so the twins gate failed a characterisation
+       of the cell at tt.
      - high
      - Every kept net that gates a device cut away, at every depth, carries
        the measured gate capacitance of those devices (22.80 ps with it).
