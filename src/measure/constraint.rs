@@ -3237,6 +3237,7 @@ mod tests {
             let mut fails_short = false;
             for (deck, result) in decks.iter().zip(&results) {
                 let values = result.as_ref().unwrap();
+                let limits = Limits::read(values, &deck.criterion).unwrap();
                 let run = |spot: usize| -> Run {
                     let long = format!("p{}_long", spot);
                     let long = Run::read(values, &long, "width", &deck.criterion).unwrap();
@@ -3244,7 +3245,7 @@ mod tests {
                     let short = format!("p{}_short", spot);
                     let run = Run::read(values, &short, "width", &deck.criterion).unwrap();
                     deck.criterion.started(&run).unwrap();
-                    let pass = deck.criterion.passes(&run, long.delay).unwrap();
+                    let pass = deck.criterion.decides(&run, long.delay, &limits).unwrap();
                     assert_eq!(pass, run.pass, "{}: deck and criterion differ", deck.title);
                     run
                 };
