@@ -310,39 +310,40 @@ whichever is larger, or the characterisation fails. Constraint and
 capacitance differences are reported. The release targets run the twin of
 every table point and of every constraint side state.
 
-The depth study (``make reduction-study JOBS=6``, ``sunode study`` at commit
-``e534e6c`` on six workers with nothing else running; report
-``reports/reduction.md``) characterised the six release cells without
-reduction and at depths 0, 1 and 2. Its findings are these.
+The depth study (``make reduction-study JOBS=4``, ``sunode study`` on
+``specs/hd_study.toml`` at commit ``a810d8e``, four workers on cores 4 to 7,
+67 minutes; report ``reports/reduction.md``) characterised the six release
+cells, dfrbp_1 and dfxbp_1 without reduction and at depths 0, 1 and 2, with
+the full twin of every delay and slew table point. dfrbp_1 and dfxbp_1 join
+the six because their Q decks cut the Q_N inverter away, which no deck of the
+six does (design review C5). Its findings are these.
 
-* No timing deck of the six cells reaches the cut: every preamble moves every
-  storage net and every DCCC drives the output, so the cone is the whole cell.
-  Only held side inputs are cut away: GATE's two inverters in dlxtp_1's D to Q
-  decks (14 of 18 transistors kept), the DE inverter in edfxtp_1's CLK to Q
-  and constraint decks (32 of 34) and the SCE inverter and one SCD device in
-  sdfxtp_1's (29 or 30 of 32). These decks are the same at every depth, and
-  so are their delays, slews and constraints.
-* All 1,568 delay and slew points lie within 5% or 2 ps of their full twins
-  at every depth; the worst is 1.22% (1.75 ps) on dlxtp_1, and the largest
-  constraint difference is 4.23 ps, edfxtp_1's CLK fall pulse width.
-* Depth 0 reads eight pin capacitances 13.7% to 24.7% high (RESET_B, SET_B,
-  SCD and SCE, both edges). Each cut device's gate capacitance is measured
-  with its drain swinging against the gate, as at an inverter input, but most
-  devices behind those pins sit in stacks (RESET_B's four devices all do),
-  whose inner drains swing little, so the Miller share counted is not there.
-  Depth 1
-  keeps every pin capacitance within 1.69% of its twin, so the specifications
-  use depth 1, the smallest studied depth that meets both bounds.
-* The study measured no speed-up: the summed core-seconds were 6,840 without
-  reduction and 6,793, 7,319 and 7,375 at depths 0, 1 and 2 (1.01, 0.93 and
-  0.93 times as fast). With at most four transistors of a timing deck cut
-  away, the differences are those of run-to-run spread on this machine: the
-  same dlxtp_1 decks took 420 and 523 core-seconds at depths 0 and 2. The
-  paper's gains of 1.14 to 16.6 times come from memories, where most of the
-  array is outside each measurement's cone. These core-seconds include the
-  model parsing that every deck paid at its start before the section library
-  of section 3 (commit ``e0cd59d``), the same at every depth; the study has
-  not been run again since.
+* The six release cells cut nothing from their timing decks but held side
+  inputs: GATE's two inverters in dlxtp_1's D to Q decks, the DE inverter in
+  edfxtp_1's, the SCE inverter and one SCD device in sdfxtp_1's. Their delays
+  and slews are the same at every depth.
+* All 2,058 delay and slew points lie within 5% or 2 ps of their full twins
+  at every depth. At depth 1 the worst is 1.22% (1.75 ps) on dlxtp_1, and
+  dfrbp_1's worst is 0.21% (0.83 ps) on delay and 0.81% (0.78 ps) on slew,
+  with the Q_N inverter's gates at the cut. At depth 0, which also cuts
+  the inverter's driver away and leaves its gates at the cut, dfrbp_1's
+  worst slew is 4.93% (3.73 ps), within the specification's bound but
+  close to it.
+* Depth 0 reads ten pin capacitances 13.7% to 24.7% high (RESET_B, SET_B,
+  SCD and SCE). Each cut device's gate capacitance is measured with its drain
+  swinging against the gate, as at an inverter input, but most devices behind
+  those pins sit in stacks, whose inner drains swing little, so the Miller
+  share counted is not there. Depth 1 keeps every pin capacitance within
+  1.15% of its twin, so the specifications use depth 1, the smallest studied
+  depth that meets both bounds.
+* The summed core-seconds were 3,551 without reduction and 3,338, 3,126 and
+  2,984 at depths 0, 1 and 2. These do not measure the reduction alone. The
+  unreduced pass and depth 0 ran while other runs held the other four cores,
+  and depths 1 and 2 on a quieter machine, so dfrtp_4, whose timing decks are
+  the same at every depth, took 424, 419, 386 and 380 core-seconds. Only
+  dfrbp_1 and dfxbp_1 at depth 0 (1.30 and 1.22 times) stand clear of that
+  11% spread. The paper's gains of 1.14 to 16.6 times come from memories,
+  where most of the array lies outside each measurement's cone.
 
 8. Measured figures
 ===================

@@ -986,7 +986,7 @@ pub fn markdown(study: &Study, svg_folder: &str) -> Result<String> {
 
     out.push_str("\n## 1. Design\n\n");
     out.push_str(&format!(
-        "Each SPICE deck is reduced to the cone of DCCCs back from its measured output, with nets that never switch tied to a rail and `depth` levels of DCCCs kept beyond the cut (at depth 0 a measured capacitor is placed at the cut). Every cell was characterised without reduction and at {}, and every reduced delay and slew table point was run again on the full deck as its twin. A reduced value passes when it lies within {} of its twin, whichever is larger.\n",
+        "Each SPICE deck is reduced to the cone of DCCCs back from its measured output, with nets that never switch tied to a rail and `depth` levels of DCCCs kept beyond the cut, and on each kept net that drives a device cut away a capacitor of that device's measured gate capacitance. Every cell was characterised without reduction and at {}, and every reduced delay and slew table point was run again on the full deck as its twin. A reduced value passes when it lies within {} of its twin, whichever is larger.\n",
         depths,
         bound_text()
     ));

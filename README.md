@@ -112,13 +112,13 @@ Every proof, table sweep, constraint and pulse-width search and pin-capacitance 
 
 Each characterisation runs a fixed set of full-deck twins: every proof, the smallest slew with the smallest load of every delay and slew table, the middle slews of the first side state of every constraint table and every pin capacitance. A reduced delay or slew more than 5% or 2 ps from its twin, whichever is larger, or a proof that disagrees, fails the characterisation and so CI. Constraint and capacitance differences are reported in the run report. A deck whose reduction changes nothing is written as the cell was read, so that its twin is the same deck and comes from the simulation cache.
 
-`make reduction-study JOBS=6` (`sunode study`) characterises the six release cells on plain netlists at tt without reduction and at depths 0, 1 and 2, runs the twin of every delay and slew table point, and writes `reports/reduction.md` with SVG histograms of the errors under `reports/reduction/`. It keeps its figures in `build/hd_seq/reduction/study.toml`, from which `sunode study --render` writes the report again without running a deck. The committed report comes from the run at commit `e534e6c` on six workers with nothing else running (about 110 minutes); its text was then rendered again from the same figures by the generator of the next commit, which lists the pin capacitances that rule a depth out. The table below gives its summed figures.
+`make reduction-study JOBS=6` (`sunode study`) characterises the six release cells, dfrbp_1 and dfxbp_1 (`specs/hd_study.toml`) on plain netlists at tt without reduction and at depths 0, 1 and 2, runs the twin of every delay and slew table point, and writes `reports/reduction.md` with SVG histograms of the errors under `reports/reduction/`. dfrbp_1 and dfxbp_1 are there because their Q decks cut the Q_N inverter away, so the load at the cut is tested on them; no timing deck of the six release cells reaches the cut. The study keeps its figures in `build/hd_study/reduction/study.toml`, from which `sunode study --render` writes the report again without running a deck. The committed report comes from `make reduction-study JOBS=4` at commit `a810d8e` on cores 4 to 7 (67 minutes), rendered again from the same figures by the generator of the next commit, whose design paragraph names the load at every cut. The table below gives its summed figures.
 
-| Depth | Delay and slew points within 5% or 2 ps | Worst delay error        | Worst pin capacitance error | Core-seconds (6 cells) |
+| Depth | Delay and slew points within 5% or 2 ps | Worst delay error        | Worst pin capacitance error | Core-seconds (8 cells) |
 |-------|------------------------------------------|--------------------------|-----------------------------|------------------------|
-| none  | -                                        | -                        | -                           | 6,840                  |
-| 0     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1 | +24.74%, sdfxtp_1 SCE rise  | 6,793                  |
-| 1     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1 | -1.69%, dlclkp_1 CLK rise   | 7,319                  |
-| 2     | 1,568 of 1,568                           | 1.22% (1.75 ps), dlxtp_1 | -1.60%, dlclkp_1 CLK rise   | 7,375                  |
+| none  | -                                        | -                        | -                           | 3,551                  |
+| 0     | 2,058 of 2,058                           | 1.64% (3.00 ps), dfrbp_1 | +24.74%, sdfxtp_1 SCE rise  | 3,338                  |
+| 1     | 2,058 of 2,058                           | 1.22% (1.75 ps), dlxtp_1 | -1.15%, dfstp_2 SET_B fall  | 3,126                  |
+| 2     | 2,058 of 2,058                           | 1.22% (1.75 ps), dlxtp_1 | -1.15%, dfstp_2 SET_B fall  | 2,984                  |
 
-No timing deck of the six cells reaches the cut, because every preamble moves every storage net and every DCCC drives the output; only held side inputs are cut away (GATE's inverters in dlxtp_1's D to Q decks, DE's in edfxtp_1's, the SCE inverter and one SCD device in sdfxtp_1's), the same at every depth. Depth 0 replaces the first stage beyond a pin by its measured gate capacitance, which reads eight pin capacitances 13.7% to 24.7% high on RESET_B, SET_B, SCD and SCE: each device's gate capacitance is measured with its drain swinging as at an inverter input, but most devices behind those pins sit in stacks whose inner drains swing little. Depth 1 keeps every pin capacitance within 1.7%, and the specifications use depth 1 for that reason, as the report's section 5 concludes from its own figures. The study measured no speed-up: the core-seconds differ by the run-to-run spread of this machine (the same dlxtp_1 decks took 420 and 523 core-seconds at depths 0 and 2), because at most four transistors of a timing deck are cut away. The paper's gains of 1.14 to 16.6 times are for memories, whose arrays lie mostly outside each measurement's cone. The study's core-seconds include the model parsing that each deck paid at its start before commit `e0cd59d` (about 8 s a deck, the same at every depth; section 3); the study has not been run again since.
+With the measured gates of the Q_N inverter at the cut, dfrbp_1's worst slew error at depth 1 is 0.81% (0.78 ps); without them its Q fall slew read 9.5% slow (`doc/datasheet.rst`, section 7). Depth 0 reads ten pin capacitances 13.7% to 24.7% high on RESET_B, SET_B, SCD and SCE, because each device's gate capacitance is measured with its drain swinging as at an inverter input, while most devices behind those pins sit in stacks whose inner drains swing little. Depth 1 keeps every pin capacitance within 1.15%, and the specifications use depth 1 for that reason, as the report's section 5 concludes from its own figures. The core-seconds do not measure the reduction alone: the unreduced pass and depth 0 ran beside other runs on the other four cores and depths 1 and 2 on a quieter machine, so dfrtp_4, whose timing decks are the same at every depth, took 424, 419, 386 and 380 core-seconds. Only dfrbp_1 and dfxbp_1 at depth 0 (1.30 and 1.22 times as fast) stand clear of that spread. The paper's gains of 1.14 to 16.6 times are for memories, whose arrays lie mostly outside each measurement's cone.
