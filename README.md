@@ -60,24 +60,24 @@ Every target that builds or tests runs `scripts/setup` first. It installs Debian
 
 `.ci/run` is the CI entry. It installs `make` where it is missing and calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome1 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `635b65a`, while the depth study ran four workers on cores 4 to 7 and a characterisation of two cells outside the release ran two workers on cores 2 and 3. The run ended green with both sign-offs SIGNOFF PASS in 1,219 s (20.3 minutes). The step times are the durations that the log prints, and the times of the files that each step writes.
+The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome2 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `5393df9`, with nothing else running on the machine. The run ended green with both sign-offs SIGNOFF PASS in 1,031 s (17.2 minutes). The step times are the durations that the log prints, and the times of the files that each step writes.
 
 | Step                                                          | Minutes |
 |---------------------------------------------------------------|---------|
-| release build of the crate and its tests                      | 1.9     |
-| unit and integration tests (ngspice tests within)             | 0.9     |
-| characterisation of `specs/hd_sample.toml`, with its twins    | 5.7     |
-| Magic extraction and characterisation of the extracted sample | 4.4     |
+| release build of the crate and its tests                      | 1.4     |
+| unit and integration tests (ngspice tests within)             | 0.7     |
+| characterisation of `specs/hd_sample.toml`, with its twins    | 5.0     |
+| Magic extraction and characterisation of the extracted sample | 3.9     |
 | the main job again in a moved copy, from the cache            | 0.0     |
-| off-grid gate on both samples                                 | 0.7     |
-| critical charge of dfrtp_4 against `reports/qcrit/`           | 1.9     |
-| `signoff run signoff/hd_sample_plain.toml`, four faults       | 4.7     |
+| off-grid gate on both samples                                 | 0.6     |
+| critical charge of dfrtp_4 against `reports/qcrit/`           | 1.6     |
+| `signoff run signoff/hd_sample_plain.toml`, four faults       | 4.0     |
 | `signoff run signoff/hd_sample_extracted.toml`                | 0.1     |
-| whole run                                                     | 20.3    |
+| whole run                                                     | 17.2    |
 
-The four planted faults took 273 s, against 25.3 minutes in the run at `e0cd59d` below, because `signoff`'s copies of the project now find every deck of the unchanged cells in the simulation cache. The run at `e0cd59d`, under the same conditions with little else running, took 3,353 s (55.9 minutes): 11.4 minutes for the plain characterisation, 8.8 for the extracted one, 1.4 for the off-grid gate and 3.8 for the critical charge.
+The run before it, at `635b65a` under the same conditions but beside the depth study on four other cores and a characterisation of two cells outside the release on two more, took 1,219 s (20.3 minutes) and ended green with both sign-offs SIGNOFF PASS. Its four planted faults took 273 s and those of the run at `5393df9` 234 s, against 25.3 minutes in the run at `e0cd59d`, because `signoff`'s copies of the project now find every deck of the unchanged cells in the simulation cache. The run at `e0cd59d`, under the same conditions with little else running, took 3,353 s (55.9 minutes): 11.4 minutes for the plain characterisation, 8.8 for the extracted one, 1.4 for the off-grid gate and 3.8 for the critical charge.
 
-The run before it, at `7c7fac3` under the same conditions but with nothing else running, took 4,241 s (70.7 minutes), over the limit, and ended green with both sign-offs SIGNOFF PASS: its crate build alone took 3.9 minutes against 2.6 at `a0d6331`, so the machine was slower that day, and every ngspice deck spent about 8 s parsing every corner of the kit's model library (datasheet section 3). Commit `e0cd59d` made the decks read the tt section alone, which halved the characterisation (1,338 s to 686 s for the plain sample, 943 s to 520 s for the extracted one) and left the Liberty samples and reports as they were. Its decks named the section library by its place in the project, and `signoff` reruns the cell for its planted faults in copies of the project that keep the simulation cache, so in those copies no deck was found in the cache and the plain sign-off took 25.3 minutes against about 13 before. The section library now lies in the out folder, and the cache key reads each `.lib` file by the hash of its content instead of its path (datasheet section 3), so a copy at another path finds every deck; `scripts/cache_copy` checks that in every test run.
+The run before `e0cd59d`, at `7c7fac3` under the same conditions but with nothing else running, took 4,241 s (70.7 minutes), over the limit, and ended green with both sign-offs SIGNOFF PASS: its crate build alone took 3.9 minutes against 2.6 at `a0d6331`, so the machine was slower that day, and every ngspice deck spent about 8 s parsing every corner of the kit's model library (datasheet section 3). Commit `e0cd59d` made the decks read the tt section alone, which halved the characterisation (1,338 s to 686 s for the plain sample, 943 s to 520 s for the extracted one) and left the Liberty samples and reports as they were. Its decks named the section library by its place in the project, and `signoff` reruns the cell for its planted faults in copies of the project that keep the simulation cache, so in those copies no deck was found in the cache and the plain sign-off took 25.3 minutes against about 13 before. The section library now lies in the out folder, and the cache key reads each `.lib` file by the hash of its content instead of its path (datasheet section 3), so a copy at another path finds every deck; `scripts/cache_copy` checks that in every test run.
 
 Earlier timings: at `a0d6331`, 2,887 s (48.1 minutes) with the reduction study on the six other cores, every gate passing but the plain sign-off's `rebuilt` check, because `lib/` still held full-deck figures; at `8a17e0c`, 3,472 s (57.9 minutes) with the extracted release run on the six other cores, both sign-offs SIGNOFF PASS.
 
