@@ -14,7 +14,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::{mpsc, Mutex};
 use std::time::{Duration, Instant};
 
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, bail, ensure, Context, Result};
 use indicatif::{ProgressBar, ProgressStyle};
 use sha2::{Digest, Sha256};
 
@@ -167,7 +167,7 @@ impl Pool {
     }
 
     /// Deck text as it is run and hashed, with the pool's stamp after the title line.
-    pub fn stamped(&self, deck: &str) -> String {
+    fn stamped(&self, deck: &str) -> String {
         match deck.split_once('\n') {
             Some((title, rest)) => format!("{}\n{}{}", title, self.stamp, rest),
             None => format!("{}\n{}", deck, self.stamp),
@@ -189,7 +189,9 @@ impl Pool {
 /// SECTION` line is named by the SHA-256 of its content, because the
 /// section library lies in the out folder, and a copy of the project at
 /// another place (sign-off's fault copies) must find the same entries.
-/// The files that it includes are covered by the pool's stamp.
+/// The files that it includes are covered by the pool's stamp. A relative
+/// path is refused, because ngspice reads it from the worker's folder and
+/// the key would describe another file.
 pub fn keyed(deck: &str) -> Result<String> {
     let mut out = String::with_capacity(deck.len());
     for line in deck.split_inclusive('\n') {
@@ -202,6 +204,11 @@ pub fn keyed(deck: &str) -> Result<String> {
             out.push_str(line);
             continue;
         }
+        ensure!(
+            Path::new(&words[1]).is_absolute(),
+            "the model library {} is not named by an absolute path",
+            words[1]
+        );
         let bytes = fs::read(&words[1])
             .with_context(|| format!("reading the model library {}", words[1]))?;
         out.push_str(&format!(".lib sha256:{} {}\n", digest(&bytes), words[2]));
@@ -1121,7 +1128,13 @@ mod tests {
         fs::write(&second_library, &bytes).unwrap();
         assert_ne!(second.key(&second_deck).unwrap(), key);
 
-        // A library that cannot be read fails the job
+        // A relative path, and a library that cannot be read, fail the job
+        let relative = second_deck.replace(
+            second_library.to_str().unwrap(),
+            "build/models/sky130__tt.lib",
+        );
+        let error = format!("{:#}", second.key(&relative).unwrap_err());
+        assert!(error.contains("not named by an absolute path"), "{}", error);
         fs::remove_file(&second_library).unwrap();
         assert!(second.key(&second_deck).is_err());
         let results = second.run(vec![job("rc", second_deck, &["d_0_0"])]);
