@@ -646,7 +646,9 @@ Each was mended at its cause and is covered as the last column says.
      - ``section_library_is_keyed_by_its_content`` in ``src/sim.rs``, and
        ``scripts/cache_copy`` in ``make test``, which runs
        ``make characterise`` in a copy at another path and fails unless it
-       runs no deck.
+       runs no deck; its judgement of the log is tested in
+       ``tests/cache_copy.rs`` (one deck run in either characterisation,
+       a missing, extra or garbled count and a missing log all fail).
    * - C5
      - The six release cells cut nothing from their timing decks, so the
        depth study passed whatever load the cut carried.

@@ -102,7 +102,7 @@ The off-grid gate prints the worst error of each table type. It runs the full ce
 
 `make release-extracted-tt JOBS=6` does the same on sunode's own extraction of the six cells (`specs/hd_seq_extracted.toml`). Its run report is `reports/hd_seq_extracted_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_extracted_signoff.md`: SIGNOFF OPEN, every arc of the six cells passing (133 of 133 items), only the four other corners open, and a kit median error of 5.1% (limit 10%). All 1,597 gated twins of that report pass. The run at commit `8a17e0c` took 2,216 s on six workers, beside a CI run on the other two cores; the twins took 1,956 core-seconds of ngspice against 8,229 for the characterisation.
 
-The two release runs above predate the load at every cut, the decks' 17-digit values and the flip-flops' low clock pulse timed from the capturing edge, and have not been run again since. On the sample those repairs moved dfrtp_4's low clock pulse at the smallest slew by 7.0% (plain) and 5.6% (extracted) and the pin capacitances by at most 1.75%, and left every delay and slew table as it was, so the release's low clock pulses and pin capacitances are expected to move when it is run again.
+The two release runs above predate the load at every cut, the decks' 17-digit values and the flip-flops' low clock pulse timed from the capturing edge, and have not been run again since. On the sample (`make sample JOBS=4` at `a810d8e`, committed in `635b65a`) those repairs moved dfrtp_4's low clock pulse at the smallest slew by 7.0% (plain) and 5.6% (extracted) and the pin capacitances by at most 1.75%, and left every delay and slew table as it was, so the release's low clock pulses and pin capacitances are expected to move when it is run again.
 
 `make release-qcrit JOBS=3` writes the critical-charge reports of the six cells, on the kit netlists under `reports/qcrit/` and on sunode's extraction under `reports/qcrit/extracted/`. Every found charge passed its full-netlist check at 0.95 Q and 1.05 Q and its injected-charge check.
 
