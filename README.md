@@ -75,7 +75,7 @@ The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HO
 | `signoff run signoff/hd_sample_extracted.toml`                | 0.1     |
 | whole run                                                     | 17.2    |
 
-The run before it, at `635b65a` under the same conditions but beside the depth study on four other cores and a characterisation of two cells outside the release on two more, took 1,219 s (20.3 minutes) and ended green with both sign-offs SIGNOFF PASS. Its four planted faults took 273 s and those of the run at `5393df9` 234 s, against 25.3 minutes in the run at `e0cd59d`, because `signoff`'s copies of the project now find every deck of the unchanged cells in the simulation cache. The run at `e0cd59d`, under the same conditions with little else running, took 3,353 s (55.9 minutes): 11.4 minutes for the plain characterisation, 8.8 for the extracted one, 1.4 for the off-grid gate and 3.8 for the critical charge.
+A later run of the same command at `249efa5`, which adds the relative-path refusal of the cache key and the tests of `scripts/cache_copy`, also with nothing else running, ended green with both sign-offs SIGNOFF PASS in 1,242 s (20.7 minutes); its step times were not read. The run before the table's, at `635b65a` under the same conditions but beside the depth study on four other cores and a characterisation of two cells outside the release on two more, took 1,219 s (20.3 minutes) and ended green with both sign-offs SIGNOFF PASS. Its four planted faults took 273 s and those of the run at `5393df9` 234 s, against 25.3 minutes in the run at `e0cd59d`, because `signoff`'s copies of the project now find every deck of the unchanged cells in the simulation cache. The run at `e0cd59d`, under the same conditions with little else running, took 3,353 s (55.9 minutes): 11.4 minutes for the plain characterisation, 8.8 for the extracted one, 1.4 for the off-grid gate and 3.8 for the critical charge.
 
 The run before `e0cd59d`, at `7c7fac3` under the same conditions but with nothing else running, took 4,241 s (70.7 minutes), over the limit, and ended green with both sign-offs SIGNOFF PASS: its crate build alone took 3.9 minutes against 2.6 at `a0d6331`, so the machine was slower that day, and every ngspice deck spent about 8 s parsing every corner of the kit's model library (datasheet section 3). Commit `e0cd59d` made the decks read the tt section alone, which halved the characterisation (1,338 s to 686 s for the plain sample, 943 s to 520 s for the extracted one) and left the Liberty samples and reports as they were. Its decks named the section library by its place in the project, and `signoff` reruns the cell for its planted faults in copies of the project that keep the simulation cache, so in those copies no deck was found in the cache and the plain sign-off took 25.3 minutes against about 13 before. The section library now lies in the out folder, and the cache key reads each `.lib` file by the hash of its content instead of its path (datasheet section 3), so a copy at another path finds every deck; `scripts/cache_copy` checks that in every test run.
 
