@@ -1,12 +1,12 @@
 sunode constraint: {{title}}
 * ---------------------------------------------------------------------------
-* constraint.sp   offset bisection over one constraint table
+* constraint.sp   offset runs over one constraint table
 * ---------------------------------------------------------------------------
 * The pass criterion of each run reads base, tref, tstop, run,
 * reference, try, point, label and the limit vectors, and defines pass
-* with the values that it prints. run is -1 for the long end, 0 for the
-* short end and the step number after that; the long end's delay becomes
-* reference.
+* with the values that it prints. run is -1 for the long end, whose delay
+* becomes reference, and counts up to the point's last run after that;
+* the tries block picks each run's offset and label.
 {{header}}
 {{params}}
 {{stimulus}}
@@ -22,11 +22,10 @@ setplot const
 compose related_ramps values {{related_ramps}} 0
 compose constrained_ramps values {{constrained_ramps}} 0
 compose related_times values {{related_times}} 0
-compose long_ends values {{long_ends}} 0
-compose short_ends values {{short_ends}} 0
+{{ends}}
+compose last_runs values {{last_runs}} 0
 let base = {{base}}
 let window = {{window}}
-let steps = {{steps}}
 
 * Limits that every run's decision reads, printed once for the replay
 {{limits}}
@@ -43,6 +42,7 @@ let bad = 0
 let try = 0
 let reference = 0
 let run = 0
+let last_run = 0
 let point = 0
 
 while point lt {{points}}
@@ -54,23 +54,12 @@ while point lt {{points}}
   alterparam related_time = $&related_time
   let const.good = long_ends[point]
   let const.bad = short_ends[point]
+  let const.last_run = last_runs[point]
   let const.reference = 0
 
-  * Long end, short end, then the bisection steps
   let const.run = -1
-  while run le steps
-    if run lt 0
-      let const.try = good
-      set label = long
-    else
-      if run eq 0
-        let const.try = bad
-        set label = short
-      else
-        let const.try = (good + bad) / 2
-        set label = step_{$&run}
-      end
-    end
+  while run le last_run
+{{tries}}
     alterparam offset = $&try
     reset
 
@@ -82,6 +71,7 @@ while point lt {{points}}
 
 {{measure}}
 
+    * A bisection step moves the bracket; no other run reads it
     if run gt 0
       if pass
         let const.good = try

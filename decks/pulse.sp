@@ -1,12 +1,12 @@
 sunode pulse width: {{title}}
 * ---------------------------------------------------------------------------
-* pulse.sp   pulse-width bisection over one table
+* pulse.sp   pulse-width runs over one table
 * ---------------------------------------------------------------------------
 * The pass criterion of each run reads base, tref, tstop, run,
 * reference, try, point, label and the limit vectors, and defines pass
-* with the values that it prints. run is -1 for the long end, 0 for the
-* short end and the step number after that; the long end's delay becomes
-* reference.
+* with the values that it prints. run is -1 for the long end, whose delay
+* becomes reference, and counts up to the point's last run after that;
+* the tries block picks each run's offset and label.
 {{header}}
 {{params}}
 .param pulse_start = {tedge - {{first_lead}}*first_ramp}
@@ -25,11 +25,10 @@ setplot const
 compose first_ramps values {{first_ramps}} 0
 compose second_ramps values {{second_ramps}} 0
 compose edge_times values {{edge_times}} 0
-compose long_ends values {{long_ends}} 0
-compose short_ends values {{short_ends}} 0
+{{ends}}
+compose last_runs values {{last_runs}} 0
 let base = {{base}}
 let window = {{window}}
-let steps = {{steps}}
 
 * Limits that every run's decision reads, printed once for the replay
 {{limits}}
@@ -45,6 +44,7 @@ let bad = 0
 let try = 0
 let reference = 0
 let run = 0
+let last_run = 0
 let point = 0
 
 while point lt {{points}}
@@ -56,23 +56,12 @@ while point lt {{points}}
   alterparam tedge = $&tedge
   let const.good = long_ends[point]
   let const.bad = short_ends[point]
+  let const.last_run = last_runs[point]
   let const.reference = 0
 
-  * Long end, short end, then the bisection steps
   let const.run = -1
-  while run le steps
-    if run lt 0
-      let const.try = good
-      set label = long
-    else
-      if run eq 0
-        let const.try = bad
-        set label = short
-      else
-        let const.try = (good + bad) / 2
-        set label = step_{$&run}
-      end
-    end
+  while run le last_run
+{{tries}}
     alterparam width = $&try
     reset
 
@@ -83,6 +72,7 @@ while point lt {{points}}
 
 {{measure}}
 
+    * A bisection step moves the bracket; no other run reads it
     if run gt 0
       if pass
         let const.good = try

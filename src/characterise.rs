@@ -83,6 +83,10 @@ pub struct ConstraintRow {
     pub constraint: String,
     pub side_state: String,
     pub values: String,
+    /// Widest last bracket of the searches, in ps.
+    pub widest_bracket: f64,
+    /// Transients of the searches.
+    pub runs: usize,
 }
 
 /// Input pin capacitance in pF.
@@ -131,6 +135,8 @@ impl ConstraintRow {
             self.constraint.clone(),
             self.side_state.clone(),
             self.values.clone(),
+            format!("{:.2}", self.widest_bracket),
+            self.runs.to_string(),
         ]
     }
 }
@@ -1246,6 +1252,8 @@ fn constraint_rows(searched: &constraint::Searched) -> Vec<ConstraintRow> {
         constraint: label.clone(),
         side_state: "worst".into(),
         values: constraint_values(found),
+        widest_bracket: found.widest_bracket() * 1e3,
+        runs: found.runs,
     }];
     if searched.side_states.len() > 1 {
         for side in &searched.side_states {
@@ -1253,6 +1261,8 @@ fn constraint_rows(searched: &constraint::Searched) -> Vec<ConstraintRow> {
                 constraint: label.clone(),
                 side_state: side.state.clone(),
                 values: constraint_values(&side.table),
+                widest_bracket: side.table.widest_bracket() * 1e3,
+                runs: side.table.runs,
             });
         }
     }
@@ -1433,8 +1443,14 @@ fn cell_section(corner: &str, cell: &CellReport) -> String {
         table.row(row.cells());
     }
     out.push_str(&table.markdown());
-    out.push_str("\nThe constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.\n\n");
-    let mut table = TextTable::new(&["constraint", "side state", "values (ps)"]);
+    out.push_str("\nThe constraint tables, in ps, row by row, are below, with the widest last bracket of their searches and the transients that the searches ran. A table that covers several side states was searched in each, and the worst at each point was written; its row counts the runs of all of them.\n\n");
+    let mut table = TextTable::new(&[
+        "constraint",
+        "side state",
+        "values (ps)",
+        "widest last bracket (ps)",
+        "runs",
+    ]);
     for row in &cell.constraints {
         table.row(row.cells());
     }

@@ -107,8 +107,8 @@ enum Command {
         /// Cell names; every cell of the specification when none is given
         cells: Vec<String>,
     },
-    /// Check every delay and slew table of a written Liberty against direct
-    /// ngspice runs at points off its grid.
+    /// Check every delay, slew and constraint table of a written Liberty
+    /// against direct ngspice runs at points off its grid.
     Offgrid {
         #[arg(long, default_value = "specs/hd_sample.toml")]
         spec: PathBuf,
@@ -118,6 +118,13 @@ enum Command {
         /// ngspice processes at once, in place of the specification's pool.jobs
         #[arg(long)]
         jobs: Option<usize>,
+        /// Search every constraint gate point in full rather than decide it
+        /// by three runs, as the constraint grid study does
+        #[arg(long)]
+        search_every_point: bool,
+        /// Write the report here rather than to OUT/offgrid.md
+        #[arg(long)]
+        report: Option<PathBuf>,
     },
     /// Extract cells from the kit's layout with Magic, capacitance only, into OUT/extract/.
     Extract {
@@ -268,18 +275,30 @@ fn check_findings(path: &PathBuf) -> Result<()> {
     Ok(())
 }
 
-fn offgrid(spec_path: &PathBuf, liberty: Option<&PathBuf>, jobs: Option<usize>) -> Result<()> {
+fn offgrid(
+    spec_path: &PathBuf,
+    liberty: Option<&PathBuf>,
+    jobs: Option<usize>,
+    depth: offgrid::constraint::Depth,
+    report: Option<&PathBuf>,
+) -> Result<()> {
     let mut spec = Spec::read(spec_path)?;
     if let Some(jobs) = jobs {
         anyhow::ensure!(jobs > 0, "--jobs must be positive");
         spec.pool.jobs = jobs;
     }
     let started = std::time::Instant::now();
-    let gates = offgrid::run(&spec, spec_path, liberty.map(PathBuf::as_path))?;
+    let gates = offgrid::run(&spec, spec_path, liberty.map(PathBuf::as_path), depth)?;
 
     let mut command = format!("sunode offgrid --spec {}", spec_path.display());
     if let Some(path) = liberty {
         command.push_str(&format!(" --liberty {}", path.display()));
+    }
+    if depth == offgrid::constraint::Depth::SearchEvery {
+        command.push_str(" --search-every-point");
+    }
+    if let Some(path) = report {
+        command.push_str(&format!(" --report {}", path.display()));
     }
     for gate in &gates {
         println!("{} at {}\n", gate.liberty.display(), gate.corner);
@@ -290,9 +309,26 @@ fn offgrid(spec_path: &PathBuf, liberty: Option<&PathBuf>, jobs: Option<usize>) 
         for (table, error) in gate.failed_runs() {
             println!("{} {}: {}", table.label(), table.kind.name(), error);
         }
+        print!("{}", gate.constraints.table().render());
+        println!();
+        print!("{}", gate.constraints.named().render());
+        println!();
+        for (table, error) in gate.constraints.failed_runs() {
+            println!("{}: {}", table.label(), error);
+        }
+        for name in &gate.constraints.unmatched {
+            println!("named point of no table: {}", name);
+        }
     }
-    let report = spec.out.join("offgrid.md");
-    std::fs::create_dir_all(&spec.out)?;
+    let report = report
+        .cloned()
+        .unwrap_or_else(|| spec.out.join("offgrid.md"));
+    if let Some(folder) = report
+        .parent()
+        .filter(|folder| !folder.as_os_str().is_empty())
+    {
+        std::fs::create_dir_all(folder)?;
+    }
     std::fs::write(&report, offgrid::markdown(&command, &gates))
         .with_context(|| format!("writing {}", report.display()))?;
     eprintln!(
@@ -307,12 +343,29 @@ fn offgrid(spec_path: &PathBuf, liberty: Option<&PathBuf>, jobs: Option<usize>) 
         .filter(|table| matches!(&table.outcome, Ok(verdict) if !verdict.passed()))
         .count();
     let failed = tables.iter().filter(|table| table.outcome.is_err()).count();
+    let checks: Vec<&offgrid::constraint::TableGate> = gates
+        .iter()
+        .flat_map(|gate| &gate.constraints.tables)
+        .collect();
+    let checks_missed = checks
+        .iter()
+        .filter(|table| table.outcome.is_ok() && !table.passed())
+        .count();
+    let checks_failed = checks.iter().filter(|table| table.outcome.is_err()).count();
+    let unmatched: usize = gates
+        .iter()
+        .map(|gate| gate.constraints.unmatched.len())
+        .sum();
     anyhow::ensure!(
         gates.iter().all(offgrid::Gate::passed),
-        "off-grid check fails: {} of {} tables miss the bound and {} could not be run",
+        "off-grid check fails: {} of {} delay and slew tables miss the bound and {} could not be run; {} of {} constraint tables miss it and {} could not be run; {} named points name no table",
         missed,
         tables.len(),
-        failed
+        failed,
+        checks_missed,
+        checks.len(),
+        checks_failed,
+        unmatched
     );
     Ok(())
 }
@@ -609,7 +662,19 @@ fn main() -> ExitCode {
             spec,
             liberty,
             jobs,
-        } => offgrid(spec, liberty.as_ref(), *jobs),
+            search_every_point,
+            report,
+        } => offgrid(
+            spec,
+            liberty.as_ref(),
+            *jobs,
+            if *search_every_point {
+                offgrid::constraint::Depth::SearchEvery
+            } else {
+                offgrid::constraint::Depth::ThreeRuns
+            },
+            report.as_ref(),
+        ),
         Command::Qcrit {
             spec,
             cells,

@@ -74,7 +74,25 @@ pub struct Qcrit {
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Constraint {
-    pub steps: usize,
+    /// Widest last bracket of every search, in seconds; each search takes
+    /// the step count that its own window needs for it.
+    pub resolution: f64,
+    /// Points that the off-grid gate searches in full at every run.
+    #[serde(default)]
+    pub point: Vec<NamedPoint>,
+}
+
+/// A point of one constraint table that the off-grid gate searches in full.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct NamedPoint {
+    /// The table as the gate's report names it: cell, timing type, related
+    /// pin, `to`, pin and edge.
+    pub table: String,
+    /// Related and constrained slew in ns, or the one slew of a pulse width.
+    pub slews: Vec<f64>,
+    /// Where the point comes from.
+    pub source: String,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -147,8 +165,29 @@ impl Spec {
         if self.grid.load_points < 2 || self.grid.load_points > self.grid.load_points_max {
             bail!("grid.load_points must lie between 2 and grid.load_points_max");
         }
-        if self.constraint.steps == 0 || self.pool.jobs == 0 {
-            bail!("constraint.steps and pool.jobs must be positive");
+        if !(self.constraint.resolution.is_finite() && self.constraint.resolution > 0.0) {
+            bail!(
+                "constraint.resolution must be a positive number of seconds, not {}",
+                self.constraint.resolution
+            );
+        }
+        if self.pool.jobs == 0 {
+            bail!("pool.jobs must be positive");
+        }
+        for point in &self.constraint.point {
+            if point.slews.is_empty()
+                || point.slews.len() > 2
+                || point
+                    .slews
+                    .iter()
+                    .any(|slew| !(slew.is_finite() && *slew > 0.0))
+            {
+                bail!(
+                    "constraint.point of {} needs one or two positive slews, not {:?}",
+                    point.table,
+                    point.slews
+                );
+            }
         }
         self.netlist_variant()?;
         Ok(())

@@ -235,6 +235,7 @@ fn worst_table_of_a_type_in_both_orders() {
             liberty: "test.lib".into(),
             corner: "tt_025C_1v80".into(),
             tables,
+            constraints: Default::default(),
         };
         let (table, worst) = gate.worst_of(Kind::CellRise).unwrap();
         assert_eq!(table.arc, "RESET_B to Q");
@@ -373,7 +374,16 @@ fn written_library_reads_back() {
 
         let setup = &cell.pins[1].timing[0];
         assert_eq!(setup.timing_type, TimingType::SetupRising);
-        assert!(setup.cell_rise.is_none());
+        assert!(setup.cell_rise.is_none() && setup.fall_constraint.is_none());
+        let constraint = setup.rise_constraint.as_ref().unwrap();
+        assert_eq!(
+            constraint.variables,
+            vec![reader::CheckVariable::RelatedPinTransition]
+        );
+        same_table(
+            &Some(constraint.table.clone()),
+            &written.cells[0].pins[1].timing[0].rise_constraint,
+        );
 
         let source = &written.cells[0].pins[2].timing;
         let timing = &cell.pins[2].timing;
@@ -444,6 +454,26 @@ fn garbled_files_fail_with_the_line() {
         (
             "garbled_header.lib",
             "line 10: capacitive_load_unit needs a factor and a unit",
+        ),
+        (
+            "check_unknown_template.lib",
+            "line 67: rise_constraint names no template constraint_9",
+        ),
+        (
+            "check_wrong_variable.lib",
+            "template constraint_2 of rise_constraint has the variable total_output_net_capacitance",
+        ),
+        (
+            "check_extra_index.lib",
+            "line 69: rise_constraint table has an index_2 that its template does not name",
+        ),
+        (
+            "check_no_table.lib",
+            "line 64: setup_rising timing group holds no constraint table",
+        ),
+        (
+            "check_in_delay_group.lib",
+            "line 79: a rising_edge timing group cannot hold rise_constraint",
         ),
     ] {
         let error = format!("{:#}", reader::read_file(&case(name)).unwrap_err());

@@ -1,7 +1,8 @@
 // ---------------------------------------------------------------------------
-// reader.rs   delay tables of a Liberty that sunode wrote
+// reader.rs   timing tables of a Liberty that sunode wrote
 // ---------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
 use std::path::Path;
 
 use anyhow::{anyhow, bail, Context, Result};
@@ -16,8 +17,9 @@ use crate::logic::{Sense, TimingType};
 // ---------------------------------------------------------------------------
 //
 // Only the layout that writer.rs produces is accepted: every simple
-// attribute ends in `;`, and every table holds index_1, index_2 and values
-// once. Times are returned in ns and loads in pF.
+// attribute ends in `;`, and every table holds index_1, index_2 (unless
+// its template has one variable) and values once. Times are returned in
+// ns and loads in pF.
 
 #[derive(Clone, Debug)]
 pub struct Library {
@@ -40,7 +42,8 @@ pub struct Pin {
     pub timing: Vec<Timing>,
 }
 
-/// One `timing` group. Constraint tables are not read.
+/// One `timing` group: delay and transition tables in a delay group,
+/// constraint tables in a constraint group.
 #[derive(Clone, Debug)]
 pub struct Timing {
     pub line: usize,
@@ -52,7 +55,55 @@ pub struct Timing {
     pub cell_fall: Option<Table>,
     pub rise_transition: Option<Table>,
     pub fall_transition: Option<Table>,
+    pub rise_constraint: Option<CheckTable>,
+    pub fall_constraint: Option<CheckTable>,
 }
+
+/// Template variable of a constraint table's axis.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum CheckVariable {
+    RelatedPinTransition,
+    ConstrainedPinTransition,
+}
+
+impl CheckVariable {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            CheckVariable::RelatedPinTransition => "related_pin_transition",
+            CheckVariable::ConstrainedPinTransition => "constrained_pin_transition",
+        }
+    }
+}
+
+/// A constraint table with the variable of each axis, as its
+/// `lu_table_template` names them; index and values in ns.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CheckTable {
+    pub table: Table,
+    /// variable_1, then variable_2 where the table has two axes.
+    pub variables: Vec<CheckVariable>,
+}
+
+impl CheckTable {
+    /// Value at `related` and `constrained` slews in ns. Each axis is
+    /// given the slew that its variable names, as OpenSTA's check tables
+    /// do, and the table is interpolated by `Table::lookup`.
+    pub fn lookup(&self, related: f64, constrained: f64) -> f64 {
+        let slew = |variable: CheckVariable| match variable {
+            CheckVariable::RelatedPinTransition => related,
+            CheckVariable::ConstrainedPinTransition => constrained,
+        };
+        let x = slew(self.variables[0]);
+        let y = self
+            .variables
+            .get(1)
+            .map_or(0.0, |variable| slew(*variable));
+        self.table.lookup(x, y)
+    }
+}
+
+/// Variables of each `lu_table_template` of the library, by name.
+type Templates = BTreeMap<String, Vec<String>>;
 
 const TIMING_TYPES: [TimingType; 14] = [
     TimingType::Combinational,
@@ -79,6 +130,8 @@ const DELAY_TABLES: [&str; 4] = [
     "rise_transition",
     "fall_transition",
 ];
+
+const CHECK_TABLES: [&str; 2] = ["rise_constraint", "fall_constraint"];
 
 // ---------------------------------------------------------------------------
 // Reader
@@ -131,9 +184,10 @@ pub fn read(text: &str, header: Header) -> Result<Library> {
         );
     }
 
+    let templates = read_templates(&library)?;
     let mut cells: Vec<Cell> = Vec::new();
     for group in library.groups.iter().filter(|group| group.kind == "cell") {
-        let cell = read_cell(group, &units)?;
+        let cell = read_cell(group, &units, &templates)?;
         if let Some(first) = cells.iter().find(|found| found.name == cell.name) {
             bail!(
                 "line {}: cell {} is given a second time, first at line {}",
@@ -173,11 +227,48 @@ fn group_name(group: &Group) -> Result<String> {
     }
 }
 
-fn read_cell(group: &Group, units: &Units) -> Result<Cell> {
+/// Every `lu_table_template` of the library and its variables, in order.
+fn read_templates(library: &Group) -> Result<Templates> {
+    let mut templates = Templates::new();
+    for group in library
+        .groups
+        .iter()
+        .filter(|group| group.kind == "lu_table_template")
+    {
+        let name = group_name(group)?;
+        let mut variables = Vec::new();
+        for (number, key) in ["variable_1", "variable_2"].iter().enumerate() {
+            let mut found = group.simple.iter().filter(|simple| simple.name == *key);
+            match (found.next(), found.next()) {
+                (Some(one), None) if variables.len() == number => variables.push(one.value.clone()),
+                (None, _) => {}
+                _ => bail!(
+                    "line {}: template {} gives {} twice or without variable_1",
+                    group.line,
+                    name,
+                    key
+                ),
+            }
+        }
+        if variables.is_empty() {
+            bail!("line {}: template {} has no variable_1", group.line, name);
+        }
+        if templates.insert(name.clone(), variables).is_some() {
+            bail!(
+                "line {}: template {} is given a second time",
+                group.line,
+                name
+            );
+        }
+    }
+    Ok(templates)
+}
+
+fn read_cell(group: &Group, units: &Units, templates: &Templates) -> Result<Cell> {
     let name = group_name(group)?;
     let mut pins: Vec<Pin> = Vec::new();
     for inner in group.groups.iter().filter(|inner| inner.kind == "pin") {
-        let pin = read_pin(inner, units)?;
+        let pin = read_pin(inner, units, templates)?;
         if let Some(first) = pins.iter().find(|found| found.name == pin.name) {
             bail!(
                 "line {}: pin {} of cell {} is given a second time, first at line {}",
@@ -196,13 +287,13 @@ fn read_cell(group: &Group, units: &Units) -> Result<Cell> {
     })
 }
 
-fn read_pin(group: &Group, units: &Units) -> Result<Pin> {
+fn read_pin(group: &Group, units: &Units, templates: &Templates) -> Result<Pin> {
     let name = group_name(group)?;
     let timing = group
         .groups
         .iter()
         .filter(|inner| inner.kind == "timing")
-        .map(|inner| read_timing(inner, units))
+        .map(|inner| read_timing(inner, units, templates))
         .collect::<Result<Vec<_>>>()?;
     Ok(Pin {
         name,
@@ -211,7 +302,7 @@ fn read_pin(group: &Group, units: &Units) -> Result<Pin> {
     })
 }
 
-fn read_timing(group: &Group, units: &Units) -> Result<Timing> {
+fn read_timing(group: &Group, units: &Units, templates: &Templates) -> Result<Timing> {
     let line = group.line;
     let single = |name: &str| -> Result<Option<&Simple>> {
         let mut found = group.simple.iter().filter(|simple| simple.name == name);
@@ -289,7 +380,36 @@ fn read_timing(group: &Group, units: &Units) -> Result<Timing> {
         );
     }
 
+    let mut checks: [Option<CheckTable>; 2] = Default::default();
+    for (slot, name) in CHECK_TABLES.iter().enumerate() {
+        let mut found = group.groups.iter().filter(|inner| inner.kind == *name);
+        let Some(first) = found.next() else {
+            continue;
+        };
+        if let Some(second) = found.next() {
+            bail!(
+                "line {}: second {name} table in the timing group of line {line}",
+                second.line
+            );
+        }
+        if timing_type.is_delay() {
+            bail!(
+                "line {}: a {} timing group cannot hold {name}",
+                first.line,
+                timing_type.liberty()
+            );
+        }
+        checks[slot] = Some(read_check_table(first, units, templates)?);
+    }
+    if !timing_type.is_delay() && checks.iter().all(Option::is_none) {
+        bail!(
+            "line {line}: {} timing group holds no constraint table",
+            timing_type.liberty()
+        );
+    }
+
     let [cell_rise, cell_fall, rise_transition, fall_transition] = tables;
+    let [rise_constraint, fall_constraint] = checks;
     Ok(Timing {
         line,
         related_pin,
@@ -300,11 +420,67 @@ fn read_timing(group: &Group, units: &Units) -> Result<Timing> {
         cell_fall,
         rise_transition,
         fall_transition,
+        rise_constraint,
+        fall_constraint,
     })
+}
+
+/// A constraint table: both indexes and the values in time units, mapped
+/// by the variables of the template that the group names.
+fn read_check_table(group: &Group, units: &Units, templates: &Templates) -> Result<CheckTable> {
+    let line = group.line;
+    let template = group_name(group)?;
+    let names = templates
+        .get(&template)
+        .ok_or_else(|| anyhow!("line {line}: {} names no template {}", group.kind, template))?;
+    let variables = names
+        .iter()
+        .map(|name| {
+            [
+                CheckVariable::RelatedPinTransition,
+                CheckVariable::ConstrainedPinTransition,
+            ]
+            .into_iter()
+            .find(|variable| variable.liberty() == name)
+            .ok_or_else(|| {
+                anyhow!(
+                    "line {line}: template {} of {} has the variable {}, not a pin transition",
+                    template,
+                    group.kind,
+                    name
+                )
+            })
+        })
+        .collect::<Result<Vec<_>>>()?;
+    if variables.len() == 2 && variables[0] == variables[1] {
+        bail!(
+            "line {line}: template {} names one variable twice",
+            template
+        );
+    }
+    let table = read_axes(
+        group,
+        units.time,
+        (variables.len() == 2).then_some(units.time),
+        units.time,
+    )?;
+    Ok(CheckTable { table, variables })
 }
 
 /// index_1 in time units, index_2 in capacitance units and values in time units.
 fn read_table(group: &Group, units: &Units) -> Result<Table> {
+    read_axes(group, units.time, Some(units.capacitance), units.time)
+}
+
+/// A table whose index_1 is scaled by `scale_1` and index_2 by `scale_2`,
+/// or which has no index_2 when `scale_2` is None, and whose values are
+/// scaled by `scale_values`.
+fn read_axes(
+    group: &Group,
+    scale_1: f64,
+    scale_2: Option<f64>,
+    scale_values: f64,
+) -> Result<Table> {
     let line = group.line;
     if !group.simple.is_empty() || !group.groups.is_empty() {
         bail!(
@@ -346,13 +522,35 @@ fn read_table(group: &Group, units: &Units) -> Result<Table> {
             _ => bail!("line {}: {name} needs one quoted list", found.line),
         }
     };
-    let index_1 = index("index_1", units.time)?;
-    let index_2 = index("index_2", units.capacitance)?;
+    let index_1 = index("index_1", scale_1)?;
     let values = complex("values")?;
+    let Some(scale_2) = scale_2 else {
+        if let Some(extra) = group
+            .complex
+            .iter()
+            .find(|complex| complex.name == "index_2")
+        {
+            bail!(
+                "line {}: {} table has an index_2 that its template does not name",
+                extra.line,
+                group.kind
+            );
+        }
+        let row = match values.args.as_slice() {
+            [row] => numbers(&row.text, row.line, scale_values)?,
+            _ => bail!(
+                "line {}: a one-axis table needs one quoted list",
+                values.line
+            ),
+        };
+        return Table::new_1d(index_1, row)
+            .with_context(|| format!("line {line}: {} table", group.kind));
+    };
+    let index_2 = index("index_2", scale_2)?;
     let rows = values
         .args
         .iter()
-        .map(|row| numbers(&row.text, row.line, units.time))
+        .map(|row| numbers(&row.text, row.line, scale_values))
         .collect::<Result<Vec<_>>>()?;
     Table::new(index_1, index_2, rows).with_context(|| format!("line {line}: {} table", group.kind))
 }

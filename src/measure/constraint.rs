@@ -20,6 +20,8 @@ pub const EDGE: &str = include_str!("../../decks/criteria/edge.sp");
 pub const CLEAN_EDGE: &str = include_str!("../../decks/criteria/clean_edge.sp");
 pub const STEADY: &str = include_str!("../../decks/criteria/steady.sp");
 pub const FOLLOW: &str = include_str!("../../decks/criteria/follow.sp");
+pub const BISECT: &str = include_str!("../../decks/tries/bisect.sp");
+pub const CHECK: &str = include_str!("../../decks/tries/check.sp");
 
 // ---------------------------------------------------------------------------
 // Limits
@@ -471,7 +473,36 @@ pub struct Answer {
     /// Set when every step failed (the answer is the long end) or every
     /// step passed (the answer lies one step from the short end).
     pub edge: Option<BracketEnd>,
+    /// Width of the last bracket, between the answer and the last failing
+    /// offset or width, in seconds.
+    pub last_bracket: f64,
 }
+
+/// Bisection steps that a window of `window` seconds needs for a last
+/// bracket of at most `resolution` seconds. The count halves the window
+/// exactly as the search does, so no rounding of a logarithm enters it.
+pub fn step_count(window: f64, resolution: f64) -> Result<usize> {
+    ensure!(
+        resolution.is_finite() && resolution > 0.0,
+        "resolution {:e} s is not a positive number",
+        resolution
+    );
+    ensure!(
+        window.is_finite() && window > 0.0,
+        "search window {:e} s is not a positive number",
+        window
+    );
+    let mut steps = 0;
+    let mut bracket = window;
+    while bracket > resolution {
+        bracket /= 2.0;
+        steps += 1;
+    }
+    Ok(steps)
+}
+
+/// Labels of the three runs of a gate point.
+pub const CHECK_LABELS: [&str; 3] = ["long", "above", "below"];
 
 pub fn labels(steps: usize) -> Vec<String> {
     let mut labels = vec!["long".to_string(), "short".to_string()];
@@ -511,7 +542,6 @@ pub fn replay(
         bracket.long,
         bracket.short
     );
-    ensure!(steps > 0, "{}: no bisection steps", point);
     let span = bracket.long - bracket.short;
     let tolerance = 1e-5 * span;
 
@@ -596,6 +626,7 @@ pub fn replay(
             value: good,
             reference,
             edge,
+            last_bracket: good - bad,
         })
     })();
     result.with_context(|| format!("search {}", point))
@@ -746,6 +777,8 @@ pub struct Point {
     /// Threshold crossing of the related edge, or the pulse's first edge,
     /// in seconds.
     pub edge_time: f64,
+    /// Bisection steps that the bracket needs for the resolution.
+    pub steps: usize,
 }
 
 /// One constraint table and the ngspice job that searches it.
@@ -760,7 +793,6 @@ pub struct Search {
     pub edge: Edge,
     pub criterion: Criterion,
     pub quantity: &'static str,
-    pub steps: usize,
     pub points: Vec<Point>,
     /// Time in seconds at which the output's old level is read.
     pub base: f64,
@@ -781,6 +813,8 @@ pub struct ConstraintTable {
     pub index_2: Vec<f64>,
     /// Row-major over index_1, then index_2.
     pub answers: Vec<Answer>,
+    /// Transients of the searches behind the table.
+    pub runs: usize,
 }
 
 impl ConstraintTable {
@@ -790,6 +824,14 @@ impl ConstraintTable {
             && self.related_pin == other.related_pin
             && self.timing_type == other.timing_type
             && self.edge == other.edge
+    }
+
+    /// Widest last bracket of the table's answers, in ns.
+    pub fn widest_bracket(&self) -> f64 {
+        self.answers
+            .iter()
+            .map(|answer| answer.last_bracket * 1e9)
+            .fold(0.0, f64::max)
     }
 
     /// Values in ns, in the order of `answers`.
@@ -849,7 +891,6 @@ impl Search {
             edge: deck.edge,
             criterion: deck.criterion.clone(),
             quantity: deck.quantity(),
-            steps: deck.steps,
             job: deck.job(&points)?,
             points,
             base: deck.base,
@@ -881,7 +922,7 @@ impl Search {
                 &format!("p{}", index),
                 self.quantity,
                 point.bracket,
-                self.steps,
+                point.steps,
                 &self.criterion,
             )
             .with_context(|| {
@@ -914,6 +955,7 @@ impl Search {
             index_1,
             index_2,
             answers,
+            runs: self.points.iter().map(|point| point.steps + 2).sum(),
         })
     }
 }
@@ -942,7 +984,8 @@ pub struct SearchDeck<'a> {
     pub base: f64,
     /// Output load in farads.
     pub load: f64,
-    pub steps: usize,
+    /// Widest last bracket of a search, in seconds.
+    pub resolution: f64,
     /// Edge on which a flip-flop captures, for a pulse on its clock.
     pub capture_edge: Option<Edge>,
 }
@@ -966,7 +1009,6 @@ impl<'a> SearchDeck<'a> {
             !spec.grid.constraint_slew.is_empty(),
             "grid.constraint_slew is empty"
         );
-        ensure!(spec.constraint.steps > 0, "constraint.steps is zero");
         ensure!(
             bench.subckt.ports.contains(&vector.output),
             "{} is no port of {}",
@@ -1049,7 +1091,7 @@ impl<'a> SearchDeck<'a> {
             settle,
             base,
             load: spec.grid.load_min * 1e-12,
-            steps: spec.constraint.steps,
+            resolution: spec.constraint.resolution,
             capture_edge: (check == Check::PulseWidth
                 && kind == CellKind::FlipFlop
                 && vector.related == sequential.clock)
@@ -1066,63 +1108,92 @@ impl<'a> SearchDeck<'a> {
         }
     }
 
-    /// Every name that the deck prints over `points` points.
-    pub fn names(&self, points: usize) -> Vec<String> {
+    /// Every name that the search deck prints over `points`.
+    pub fn names(&self, points: &[Point]) -> Vec<String> {
         let mut names = self.criterion.limit_names();
-        names.extend((0..points).flat_map(|index| {
+        names.extend(points.iter().enumerate().flat_map(|(index, point)| {
             self::names(
                 &format!("p{}", index),
                 self.quantity(),
-                self.steps,
+                point.steps,
                 &self.criterion,
             )
         }));
         names
     }
 
+    /// Every name that the check deck prints over `count` points.
+    pub fn check_names(&self, count: usize) -> Vec<String> {
+        let mut names = self.criterion.limit_names();
+        for index in 0..count {
+            for label in CHECK_LABELS {
+                for field in self.criterion.fields(self.quantity()) {
+                    names.push(format!("p{}_{}_{}", index, label, field));
+                }
+            }
+        }
+        names
+    }
+
     /// The table's points over `slews`: every pair of related and
     /// constrained slew, or each slew of the pulse pin.
     pub fn points(&self, slews: &[f64]) -> Result<Vec<Point>> {
-        let header = self.header;
-        let mut points = Vec::new();
         if self.check == Check::PulseWidth {
-            for &slew in slews {
-                let first_ramp = ramp(header, self.edge, slew)?;
-                let second_ramp = ramp(header, self.edge.opposite(), slew)?;
-                let long = deck::femtoseconds(REACH + first_ramp + second_ramp);
-                points.push(Point {
-                    related_slew: slew,
-                    constrained_slew: None,
-                    bracket: Bracket { long, short: 0.0 },
-                    first_ramp,
-                    second_ramp,
-                    edge_time: deck::femtoseconds(self.base + first_ramp),
-                });
+            return slews.iter().map(|&slew| self.point(slew, None)).collect();
+        }
+        let mut points = Vec::new();
+        for &related_slew in slews {
+            for &constrained_slew in slews {
+                points.push(self.point(related_slew, Some(constrained_slew))?);
             }
-            return Ok(points);
+        }
+        Ok(points)
+    }
+
+    /// One point at `related_slew` and `constrained_slew` ns; a pulse
+    /// width has only its pin's slew, given as `related_slew`.
+    pub fn point(&self, related_slew: f64, constrained_slew: Option<f64>) -> Result<Point> {
+        let header = self.header;
+        if self.check == Check::PulseWidth {
+            ensure!(
+                constrained_slew.is_none(),
+                "{}: a pulse width has one slew",
+                self.title
+            );
+            let slew = related_slew;
+            let first_ramp = ramp(header, self.edge, slew)?;
+            let second_ramp = ramp(header, self.edge.opposite(), slew)?;
+            let long = deck::femtoseconds(REACH + first_ramp + second_ramp);
+            return Ok(Point {
+                related_slew: slew,
+                constrained_slew: None,
+                bracket: Bracket { long, short: 0.0 },
+                first_ramp,
+                second_ramp,
+                edge_time: deck::femtoseconds(self.base + first_ramp),
+                steps: step_count(long, self.resolution)?,
+            });
         }
 
         // Both ends lie REACH beyond both full ramps, and the earliest ramp
         // of either end starts at `base`
-        for &related_slew in slews {
-            for &constrained_slew in slews {
-                let related_ramp = ramp(header, self.vector.related_edge, related_slew)?;
-                let constrained_ramp = ramp(header, self.edge, constrained_slew)?;
-                let reach = deck::femtoseconds(REACH + related_ramp + constrained_ramp);
-                points.push(Point {
-                    related_slew,
-                    constrained_slew: Some(constrained_slew),
-                    bracket: Bracket {
-                        long: reach,
-                        short: -reach,
-                    },
-                    first_ramp: related_ramp,
-                    second_ramp: constrained_ramp,
-                    edge_time: deck::femtoseconds(self.base + reach + constrained_ramp),
-                });
-            }
-        }
-        Ok(points)
+        let constrained_slew =
+            constrained_slew.with_context(|| format!("{}: no constrained slew", self.title))?;
+        let related_ramp = ramp(header, self.vector.related_edge, related_slew)?;
+        let constrained_ramp = ramp(header, self.edge, constrained_slew)?;
+        let reach = deck::femtoseconds(REACH + related_ramp + constrained_ramp);
+        Ok(Point {
+            related_slew,
+            constrained_slew: Some(constrained_slew),
+            bracket: Bracket {
+                long: reach,
+                short: -reach,
+            },
+            first_ramp: related_ramp,
+            second_ramp: constrained_ramp,
+            edge_time: deck::femtoseconds(self.base + reach + constrained_ramp),
+            steps: step_count(2.0 * reach, self.resolution)?,
+        })
     }
 
     /// Deck text that searches `points`, as it is run.
@@ -1133,18 +1204,103 @@ impl<'a> SearchDeck<'a> {
     /// Search job over `points`, with its full-cell twin when reduced.
     pub fn job(&self, points: &[Point]) -> Result<Job> {
         ensure!(!points.is_empty(), "{}: no point to search", self.title);
+        let ends = [
+            ("long_ends", column(points, |point| point.bracket.long)),
+            ("short_ends", column(points, |point| point.bracket.short)),
+        ];
+        let last_runs = deck::list(
+            &points
+                .iter()
+                .map(|point| point.steps as f64)
+                .collect::<Vec<_>>(),
+        );
+        self.fill(
+            &self.title,
+            points,
+            &ends,
+            last_runs,
+            BISECT,
+            self.names(points),
+        )
+    }
+
+    /// Gate job over `points`: at each, the long end, then `tries[i].0`,
+    /// which is above the interpolated value, then `tries[i].1` below it.
+    /// Labels are long, above and below.
+    pub fn check_job(&self, points: &[Point], tries: &[(f64, f64)]) -> Result<Job> {
+        ensure!(!points.is_empty(), "{}: no point to check", self.title);
+        ensure!(
+            points.len() == tries.len(),
+            "{}: {} tries for {} points",
+            self.title,
+            tries.len(),
+            points.len()
+        );
+        for (point, (above, below)) in points.iter().zip(tries) {
+            ensure!(
+                above.is_finite() && below.is_finite() && above > below,
+                "{}: the run above, {:e} s, is not above the run below, {:e} s",
+                self.title,
+                above,
+                below
+            );
+            ensure!(
+                *above <= point.bracket.long,
+                "{}: the run above, {:e} s, lies beyond the long end {:e} s",
+                self.title,
+                above,
+                point.bracket.long
+            );
+        }
+        let ends = [
+            ("long_ends", column(points, |point| point.bracket.long)),
+            (
+                "short_ends",
+                deck::list(&tries.iter().map(|tries| tries.1).collect::<Vec<_>>()),
+            ),
+            (
+                "above_ends",
+                deck::list(&tries.iter().map(|tries| tries.0).collect::<Vec<_>>()),
+            ),
+        ];
+        let last_runs = deck::list(&vec![1.0; points.len()]);
+        self.fill(
+            &format!("{} check", self.title),
+            points,
+            &ends,
+            last_runs,
+            CHECK,
+            self.check_names(points.len()),
+        )
+    }
+
+    /// Deck and job of either kind over `points`.
+    fn fill(
+        &self,
+        title: &str,
+        points: &[Point],
+        ends: &[(&str, String)],
+        last_runs: String,
+        tries: &str,
+        names: Vec<String>,
+    ) -> Result<Job> {
+        let ends = ends
+            .iter()
+            .map(|(name, list)| format!("compose {} values {} 0", name, list))
+            .collect::<Vec<_>>()
+            .join("\n");
         let threshold = output_threshold(self.header, self.criterion.output_edge(), self.bench.vdd);
         let measure =
             self.criterion
                 .measurement(&self.vector.output, threshold, self.quantity())?;
         let mut values = vec![
-            ("title", self.title.clone()),
+            ("title", title.to_string()),
             ("output", self.vector.output.clone()),
-            ("long_ends", column(points, |point| point.bracket.long)),
-            ("short_ends", column(points, |point| point.bracket.short)),
+            ("ends", ends),
+            ("last_runs", last_runs),
+            ("tries", tries.trim_end().to_string()),
             ("base", deck::number(self.base)),
             ("window", deck::number(WINDOW)),
-            ("steps", self.steps.to_string()),
             ("points", points.len().to_string()),
             ("step", deck::number(STEP)),
             ("tmax", deck::number(MAX_STEP)),
@@ -1161,8 +1317,7 @@ impl<'a> SearchDeck<'a> {
             values.extend(self.constraint_values(points)?);
             deck::fill_cell(CONSTRAINT, &cell, &values)?
         };
-        self.bench
-            .job(&self.title, &cell, text, twin, self.names(points.len()))
+        self.bench.job(title, &cell, text, twin, names)
     }
 
     /// The stimulus with the search's edges in one order, for the
@@ -1536,6 +1691,7 @@ pub fn worst_of(tables: Vec<ConstraintTable>) -> Result<ConstraintTable> {
             table.answers.len() == worst.answers.len(),
             "side states have different point counts"
         );
+        worst.runs += table.runs;
         for (kept, answer) in worst.answers.iter_mut().zip(table.answers) {
             ensure!(
                 kept.value.is_finite() && answer.value.is_finite(),
@@ -1647,8 +1803,44 @@ mod tests {
                     value,
                     reference: None,
                     edge: None,
+                    last_bracket: 1e-12,
                 })
                 .collect(),
+            runs: 0,
+        }
+    }
+
+    #[test]
+    fn step_count_follows_the_window() {
+        // The window of the fall setup at CLK 1.5 ns and D 0.01 ns
+        let window = 6.033e-9;
+        let steps = step_count(window, PICO).unwrap();
+        assert_eq!(steps, 13);
+        assert!(window / 2f64.powi(steps as i32) <= PICO);
+        assert!(window / 2f64.powi(steps as i32 - 1) > PICO);
+
+        // A window of the resolution or less takes no step; just over it
+        // takes one
+        assert_eq!(step_count(PICO, PICO).unwrap(), 0);
+        assert_eq!(step_count(0.4 * PICO, PICO).unwrap(), 0);
+        assert_eq!(step_count(1.001 * PICO, PICO).unwrap(), 1);
+
+        // A negative, zero or garbled window or resolution fails
+        for (window, resolution) in [
+            (0.0, PICO),
+            (-6.033e-9, PICO),
+            (f64::NAN, PICO),
+            (f64::INFINITY, PICO),
+            (window, 0.0),
+            (window, -PICO),
+            (window, f64::NAN),
+        ] {
+            assert!(
+                step_count(window, resolution).is_err(),
+                "window {:e}, resolution {:e}",
+                window,
+                resolution
+            );
         }
     }
 
@@ -2899,7 +3091,7 @@ mod tests {
                 slews * slews
             };
             assert_eq!(search.points.len(), points, "{}", search.job.label);
-            let runs = points * (spec.constraint.steps + 2);
+            let runs: usize = search.points.iter().map(|point| point.steps + 2).sum();
             assert_eq!(
                 search.job.expect.len(),
                 search.criterion.limit_names().len()
@@ -2921,7 +3113,7 @@ mod tests {
             slews * slews
         };
         assert_eq!(search.points.len(), points, "{}", search.job.label);
-        let runs = points * (spec.constraint.steps + 2);
+        let runs: usize = search.points.iter().map(|point| point.steps + 2).sum();
         assert_eq!(
             search.job.expect.len(),
             search.criterion.limit_names().len()
@@ -3063,7 +3255,7 @@ mod tests {
         let mut values = synthetic(
             &search.criterion,
             search.points[0].bracket,
-            spec.constraint.steps,
+            search.points[0].steps,
             model,
         );
         let table = search.read(&values).unwrap();
@@ -3195,7 +3387,7 @@ mod tests {
         let mut jobs = Vec::new();
         let mut steps = Vec::new();
         for vector in vectors {
-            let mut deck = SearchDeck::new(
+            let deck = SearchDeck::new(
                 &cell.sequential,
                 arc,
                 Edge::Fall,
@@ -3210,7 +3402,7 @@ mod tests {
             steps.clear();
             for (point, &width) in points.iter().zip(&written) {
                 let span = point.bracket.long - point.bracket.short;
-                let step = span / 2f64.powi(deck.steps as i32);
+                let step = span / 2f64.powi(point.steps as i32);
                 steps.push(step);
                 for short in [width * 1e-9, width * 1e-9 - step] {
                     spots.push(Point {
@@ -3218,15 +3410,15 @@ mod tests {
                             long: point.bracket.long,
                             short,
                         },
+                        steps: 0,
                         ..point.clone()
                     });
                 }
             }
-            deck.steps = 0;
             jobs.push(Job::new(
                 &format!("written low pulse of {}", deck.title),
                 deck.text(&spots).unwrap(),
-                deck.names(spots.len()),
+                deck.names(&spots),
             ));
             decks.push(deck);
         }
@@ -3290,8 +3482,6 @@ mod tests {
     /// whose short end is each of `tries`. Each copy runs the long end,
     /// which sets its reference, and then its try.
     fn spot_job(deck: &SearchDeck, point: &Point, tries: &[f64]) -> Job {
-        let mut deck = deck.clone();
-        deck.steps = 0;
         let points: Vec<Point> = tries
             .iter()
             .map(|&short| Point {
@@ -3299,13 +3489,14 @@ mod tests {
                     long: point.bracket.long,
                     short,
                 },
+                steps: 0,
                 ..point.clone()
             })
             .collect();
         Job::new(
             &format!("spot check of {}", deck.title),
             deck.text(&points).unwrap(),
-            deck.names(points.len()),
+            deck.names(&points),
         )
     }
 

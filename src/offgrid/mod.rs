@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// offgrid.rs   off-grid accuracy gate of written delay tables
+// mod.rs   off-grid accuracy gate of written timing tables
 // ---------------------------------------------------------------------------
 
 use std::fmt;
@@ -8,13 +8,16 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::characterise;
+use written::{arc_text, find_arc, recognise};
+
+pub mod constraint;
+mod written;
 use crate::deck::Bench;
 use crate::liberty::header::Header;
 use crate::liberty::reader::{self, Library};
 use crate::liberty::table::Table;
 use crate::logic::{self, Edge, Vector};
 use crate::measure::{self, Measured, Point, Sweep, ALLOWED_FRACTION, ALLOWED_NS};
-use crate::netlist;
 use crate::report::TextTable;
 use crate::sim::{Job, Pool, Values};
 use crate::spec::{Corner, Spec};
@@ -276,12 +279,16 @@ pub struct Gate {
     pub liberty: PathBuf,
     pub corner: String,
     pub tables: Vec<TableCheck>,
+    pub constraints: constraint::ConstraintGate,
 }
 
 impl Gate {
-    /// Passes when there is a table and every table passed.
+    /// Passes when there is a delay table, every delay table passed and
+    /// the constraint gate passed.
     pub fn passed(&self) -> bool {
-        !self.tables.is_empty() && self.tables.iter().all(TableCheck::passed)
+        !self.tables.is_empty()
+            && self.tables.iter().all(TableCheck::passed)
+            && self.constraints.passed()
     }
 
     pub fn failed_runs(&self) -> impl Iterator<Item = (&TableCheck, &String)> {
@@ -389,13 +396,24 @@ pub fn markdown(command: &str, gates: &[Gate]) -> String {
         ALLOWED_FRACTION * 100.0,
         ALLOWED_NS * 1e3
     ));
+    out.push_str(&format!(
+        "\nEach setup, hold, recovery and removal table is checked at the centre of every interval of each axis at every grid point of the other and at every cell centre, and each pulse-width table at the centre of each interval of its axis, with the characterisation's side states and criteria on the full cell. The table is interpolated as OpenSTA does, each axis taking the slew that its template variable names. A point is decided by three runs of each side state: the long end, which gives the reference delay, a run above the interpolated value, which must pass in every side state, and a run below it, which must fail in at least one. The runs lie {}% of the interpolated value divided by {}, or {} ps, whichever is larger, from it, so that a point that passes them is within {}% of the direct value or {} ps. A point that misses them, and each point that the specification names, is searched in full in every side state to a last bracket of at most the specification's resolution; the largest answer of the side states is its direct value, and the point passes when the table is within {}% of it or {} ps.\n",
+        ALLOWED_FRACTION * 100.0,
+        1.0 + ALLOWED_FRACTION,
+        ALLOWED_NS * 1e3,
+        ALLOWED_FRACTION * 100.0,
+        ALLOWED_NS * 1e3,
+        ALLOWED_FRACTION * 100.0,
+        ALLOWED_NS * 1e3
+    ));
     for gate in gates {
         out.push_str(&format!(
-            "\n## {} at {}\n\nThe gate {} on {} tables.\n\n",
+            "\n## {} at {}\n\nThe gate {} on {} delay and slew tables and {} constraint tables.\n\n### Delay and slew tables\n\n",
             gate.liberty.display(),
             gate.corner,
             if gate.passed() { "passes" } else { "fails" },
-            gate.tables.len()
+            gate.tables.len(),
+            gate.constraints.tables.len()
         ));
         out.push_str("The worst error of each table type is listed below.\n\n");
         out.push_str(&gate.summary().markdown());
@@ -414,6 +432,8 @@ pub fn markdown(command: &str, gates: &[Gate]) -> String {
             }
             out.push_str(&list.markdown());
         }
+        out.push_str("\n### Constraint tables\n\n");
+        out.push_str(&gate.constraints.markdown());
     }
     out
 }
@@ -431,59 +451,6 @@ struct Group {
     points: Vec<Point>,
     first_job: usize,
     vdd: f64,
-}
-
-fn arc_text(pin: &str, timing: &reader::Timing) -> String {
-    let mut text = format!(
-        "{} to {} {}",
-        timing.related_pin,
-        pin,
-        timing.timing_type.liberty()
-    );
-    if let Some(when) = &timing.when {
-        text.push_str(&format!(" when {}", when));
-    }
-    text
-}
-
-/// The recognised arc that a written timing group belongs to.
-fn find_arc<'a>(
-    cell: &'a logic::Cell,
-    pin: &str,
-    timing: &reader::Timing,
-) -> Result<&'a logic::Arc> {
-    let found: Vec<&logic::Arc> = cell
-        .arcs
-        .iter()
-        .filter(|arc| {
-            arc.pin == pin
-                && arc.related_pin == timing.related_pin
-                && arc.timing_type == timing.timing_type
-                && arc.when == timing.when
-        })
-        .collect();
-    let arc = match found.as_slice() {
-        [arc] => *arc,
-        [] => bail!(
-            "recognition of {} gives no such arc (timing group of line {})",
-            cell.name,
-            timing.line
-        ),
-        _ => bail!(
-            "recognition of {} gives {} such arcs",
-            cell.name,
-            found.len()
-        ),
-    };
-    if arc.sense != timing.timing_sense {
-        bail!(
-            "recognition gives timing_sense {}, the Liberty {} (line {})",
-            arc.sense.map_or("none", |sense| sense.liberty()),
-            timing.timing_sense.map_or("none", |sense| sense.liberty()),
-            timing.line
-        );
-    }
-    Ok(arc)
 }
 
 /// Checks every delay and slew table of `library` at `corner` with direct
@@ -514,6 +481,7 @@ pub fn check(spec: &Spec, corner: &Corner, liberty: &Path, library: &Library, po
         liberty: liberty.to_path_buf(),
         corner: corner.name.clone(),
         tables,
+        constraints: constraint::ConstraintGate::default(),
     }
 }
 
@@ -534,14 +502,6 @@ struct EdgeTables<'a> {
     kinds: Vec<Kind>,
     first_slot: usize,
     label: String,
-}
-
-fn recognise(spec: &Spec, name: &str) -> Result<(netlist::Subckt, logic::Cell)> {
-    let subckt = netlist::read_file(&spec.cell_netlist(name)?, name)?;
-    let (_, _, cell) =
-        logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
-            .with_context(|| format!("recognising {}", name))?;
-    Ok((subckt, cell))
 }
 
 impl Plan<'_> {
@@ -737,7 +697,12 @@ pub fn corner_of<'a>(spec: &'a Spec, library: &Library) -> Result<&'a Corner> {
 
 /// Gates `liberty`, or else the written Liberty of every corner of the spec.
 /// Each corner's runs are cached under OUT/offgrid/sim/CORNER.
-pub fn run(spec: &Spec, spec_path: &Path, liberty: Option<&Path>) -> Result<Vec<Gate>> {
+pub fn run(
+    spec: &Spec,
+    spec_path: &Path,
+    liberty: Option<&Path>,
+    depth: constraint::Depth,
+) -> Result<Vec<Gate>> {
     let paths: Vec<PathBuf> = match liberty {
         Some(path) => vec![path.to_path_buf()],
         None => spec
@@ -753,7 +718,9 @@ pub fn run(spec: &Spec, spec_path: &Path, liberty: Option<&Path>) -> Result<Vec<
             .with_context(|| format!("Liberty file {}", path.display()))?;
         let root = spec.out.join("offgrid").join("sim").join(&corner.name);
         let pool = Pool::new(&root, spec.pool.jobs, &spec.models()?, &corner.process)?;
-        gates.push(check(spec, corner, &path, &library, &pool));
+        let mut gate = check(spec, corner, &path, &library, &pool);
+        gate.constraints = constraint::check(spec, corner, &library, &pool, depth);
+        gates.push(gate);
     }
     Ok(gates)
 }
