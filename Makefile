@@ -24,7 +24,7 @@ export PATH        := /root/.cargo/bin:$(PATH)
 endif
 export PDK_ROOT    ?= /opt/pdk
 
-.PHONY: setup build characterise sample test unit pending release-plain-tt release-extracted-tt release-qcrit reduction-study clean
+.PHONY: setup build characterise sample test unit pending release-plain-tt release-extracted-tt release-qcrit reduction-study constraint-grid-study clean
 
 # Missing Debian packages are installed; missing tools or kit stop the run
 setup:
@@ -54,10 +54,13 @@ unit: setup
 	$(CARGO) fmt --check
 	$(CARGO) test --release --locked
 
-# Release library at tt, six cells, outside CI; its sign-off summary is committed
+# Release library at tt, six cells, outside CI; its off-grid report and
+# sign-off summary are committed, and a miss of either fails the target
 release-plain-tt: build
 	$(SUNODE) characterise --spec specs/hd_seq.toml $(JOBFLAG) --every-twin --report reports/hd_seq_tt_025C_1v80.md
-	@status=0; signoff run signoff/hd_seq_plain.toml || status=$$?; \
+	@status=0; \
+	$(SUNODE) offgrid --spec specs/hd_seq.toml $(JOBFLAG) --report reports/hd_seq_offgrid.md || status=1; \
+	signoff run signoff/hd_seq_plain.toml || status=1; \
 	python3 scripts/signoff_summary.py build/signoff/hd_seq_plain/report.json "signoff run signoff/hd_seq_plain.toml" \
 	    > reports/hd_seq_plain_signoff.md; exit $$status
 
@@ -65,7 +68,9 @@ release-plain-tt: build
 release-extracted-tt: build
 	$(SUNODE) extract --spec specs/hd_seq_extracted.toml
 	$(SUNODE) characterise --spec specs/hd_seq_extracted.toml $(JOBFLAG) --every-twin --report reports/hd_seq_extracted_tt_025C_1v80.md
-	@status=0; signoff run signoff/hd_seq_extracted.toml || status=$$?; \
+	@status=0; \
+	$(SUNODE) offgrid --spec specs/hd_seq_extracted.toml $(JOBFLAG) --report reports/hd_seq_extracted_offgrid.md || status=1; \
+	signoff run signoff/hd_seq_extracted.toml || status=1; \
 	python3 scripts/signoff_summary.py build/signoff/hd_seq_extracted/report.json "signoff run signoff/hd_seq_extracted.toml" \
 	    > reports/hd_seq_extracted_signoff.md; exit $$status
 
@@ -79,6 +84,11 @@ release-qcrit: build
 # outside CI
 reduction-study: build
 	$(SUNODE) study --spec specs/hd_study.toml --depths 0,1,2 $(JOBFLAG) --write reports/reduction.md
+
+# Constraint grid study of the sample at tt, outside CI: the 3-point axis
+# against the specification's, every gate point searched in full
+constraint-grid-study: build
+	$(SUNODE) grid-study --spec specs/hd_sample.toml $(JOBFLAG) --write reports/constraint_grid.md
 
 pending:
 	@echo "signoff/pending:"

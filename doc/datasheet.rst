@@ -104,14 +104,49 @@ intervals and of the last intervals of both axes, and given extra index
 points where the bilinear value misses by more than 5% or 2 ps. Where a table
 has several side states, each point keeps the slowest.
 
-Constraints are found by bisection with ``constraint.steps`` steps after a
-long and a short run, in one ngspice process for each table
-(``decks/constraint.sp``, and ``decks/pulse.sp`` for pulse widths). Every run
-prints its values by name, and the Rust side repeats each decision and fails
-the search on any mismatch or missing value. Every side state is searched
-(for recovery and removal also from the operating point, because a floating
-node in dfrtp_4's master changes the answer), and the largest value at each
-point is written.
+Constraints are found by bisection after a long and a short run, in one
+ngspice process for each table and side state (``decks/constraint.sp``, and
+``decks/pulse.sp`` for pulse widths; the runs of each point are picked by
+``decks/tries/bisect.sp``). Each point takes as many steps as its own window
+needs for a last bracket of at most ``constraint.resolution`` (1 ps in every
+specification): the count halves the window, from the long end to the short,
+until it is no wider than the resolution, so a window of 6.033 ns takes 13
+steps and leaves 0.74 ps, and a window of 1 ps or less takes none. At
+tt_025C_1v80 the windows of setup, hold, recovery and removal run from
+1.07 ns at the smallest slews to 11 ns at the largest, and those of pulse
+widths from 0.53 ns to 5.5 ns, so a point takes 10 to 14 steps. Every run prints its values by name, and the Rust
+side repeats each decision and fails the search on any mismatch or missing
+value. Every side state is searched (for recovery and removal also from the
+operating point, because a floating node in dfrtp_4's master changes the
+answer), and the largest value at each point is written. The run report
+gives, for every table and side state, the widest last bracket of its points
+and the transients that its searches ran.
+
+Each constraint table starts from the specification's axis,
+``grid.constraint_slew``, on each of its slews: five log-spaced slews over
+the specification's range, 0.01, 0.0349964, 0.122474, 0.428627 and 1.5 ns.
+After the grid is searched, the table is checked as the off-grid gate of
+section 5 checks it, every gate point by three runs of each side state on the
+full cell. Where a point misses them, each axis on which it lies between grid
+points gains that interval's centre, the new rows and columns are searched,
+and the table is checked again. A table whose misses can gain no slew,
+because their axes hold ``constraint.points_max`` points, stops: up to four
+of its misses are searched in full, and unless every miss was searched and
+lies within the bound, the table's arc is left out of the Liberty and the
+run report's list of left-out parts gives the worst error found, with its
+table value, direct value and bound. Slews and values are held as the
+Liberty writes them (ten significant digits), so the gate that reads the
+Liberty back finds the same grid and the same interpolated values; the check
+decks of the last round are the gate's own, and the gate finds them in the
+characterisation's cache. The run report lists each table's axes, the slews
+it gained and the runs of its checks.
+
+The release specifications allow 12 points an axis. The two sample
+specifications, which CI characterises, allow 5, so their tables keep the
+start axis: on two cores a round of refinement of the sample does not fit in
+CI's 60 minutes. At five slews a table of most constraint arcs of the sample
+misses the gate, and those arcs are left out of the sample Liberty and listed
+in ``signoff/pending`` with their measured error (section 8).
 
 Every deck prints its values with ``print`` under ``set numdgt=17``, which
 gives 17 digits after the point and carries every double exactly. ``$&``
@@ -212,6 +247,33 @@ fails CI when a table misses. Where a table has several side states, the
 characterisation keeps the largest delay and, apart from it, the largest slew
 at each point; taking the slew of the slowest state alone made dfrtp_4's
 extracted clear arc miss the gate by 12.6% where the slowest state changes.
+
+The same command checks every setup, hold, recovery and removal table at the
+centre of every interval of each axis at every grid point of the other axis
+and at every cell centre, and every pulse-width table at the centre of each
+interval of its one axis. Each axis is read by the variable that its
+``lu_table_template`` names, related or constrained pin transition, and the
+table is interpolated as OpenSTA's check tables are. A point is decided by
+three runs of every side state with the characterisation's criterion on the
+full cell (``decks/tries/check.sp``): the long end, which gives the reference
+delay, a run above the interpolated value, which must pass in every side
+state, and a run below it, which must fail in at least one. The two runs lie
+5% of the interpolated value divided by 1.05, or 2 ps, whichever is larger,
+from it, so that a point that passes them lies within 5% of the direct value
+or 2 ps. A point that misses them is searched in full in every side state to
+the resolution of section 3; the largest answer is its direct value, and the
+point passes when the table lies within 5% of it or 2 ps. The specification
+can name points that are searched in full at every run
+(``[[constraint.point]]``); ``specs/hd_sample.toml`` names the nine points of
+dfrtp_4 that were measured on the 3-point sample. A run that fails, a value
+that is missing or garbled, a decision of the deck that the replay does not
+repeat, a long end that fails and a named point of no written table all fail
+the gate.
+
+``sunode offgrid --search-every-point`` searches every gate point in full
+instead, which ``sunode grid-study`` (``make constraint-grid-study``) uses to
+give each table's worst error with the 3-point axis and with the
+specification's.
 
 6. Critical charge
 ==================

@@ -668,3 +668,68 @@ Each was mended at its cause and is covered as the last column says.
        cut-capacitance runs moved to ``src/measure/cutcap.rs``.
      - ``farm-studio look`` on the merged repairs showed no circle and no
        import running back up. It is not run in CI.
+
+8. Constraint tables to the specification's bound
+=================================================
+
+The review of architecture 5.3, 7.3 and 10.2 (findings C1 to C3 of the
+architecture's review) found that the 3-point constraint tables could not be
+held to the specification's bound of 5% or 2 ps between their points, and
+that nine fixed bisection steps left last brackets of up to 21 ps. The table
+below gives each finding, what was built and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A finer search does not make a 3-point constraint grid accurate:
+       dfrtp_4's fall setup of D at CLK 1.0 ns, D 0.01 ns interpolated to
+       10.90 ps against 3.13 ps direct, and the rise hold of D along the
+       CLK slew is not monotone.
+     - high
+     - Each search takes the step count that its own window needs for a
+       last bracket of at most ``constraint.resolution`` (1 ps). Each
+       constraint table starts from five log-spaced slews on each axis and
+       gains the centre of every interval where the gate misses, up to
+       ``constraint.points_max`` points; a table that still misses has its
+       arc left out of the Liberty and listed with its measured error.
+     - ``step_count_follows_the_window`` in ``src/measure/constraint.rs``;
+       ``an_axis_gains_a_centre_in_order_as_the_liberty_writes_it`` and
+       ``a_full_axis_or_a_garbled_slew_fails`` in
+       ``src/measure/refine.rs``; the widest last bracket of every table in
+       the run reports; ``reports/constraint_grid.md``.
+   * - C2
+     - The gate's points miss the worst error: the rise hold of D at CLK
+       0.255 ns, D 0.01 ns interpolated to -14.41 ps against -4.68 ps
+       direct, a point that the diagonal and last-interval pattern of the
+       delay gate never visits.
+     - medium
+     - ``sunode offgrid`` checks every constraint table at the centre of
+       every interval of each axis at every grid point of the other and at
+       every cell centre (pulse widths at the centre of each interval), and
+       searches the points that ``[[constraint.point]]`` names in full.
+     - ``gate_points_cover_every_interval_at_every_grid_point_and_every_cell_centre``,
+       ``constraint_table_off_the_grid_in_both_axes_and_the_last_interval``
+       and ``the_sample_names_the_measured_points_of_the_three_point_grid``
+       in ``tests/offgrid_constraint.rs``; the gate on both samples in
+       ``make test``, whose reports are ``reports/hd_sample_offgrid.md`` and
+       ``reports/hd_sample_extracted_offgrid.md``.
+   * - C3
+     - Full searches at every gate point do not fit CI.
+     - medium
+     - Each gate point is decided by three runs of every side state (the
+       long end, the interpolated value plus 5%/1.05 or 2 ps, which must
+       pass in every side state, and minus it, which must fail in one);
+       only a point that misses is searched in full. The characterisation
+       runs the same three-run decks in the last round of each table's
+       refinement, and the gate finds them in the characterisation's cache.
+     - ``recorded_setup_and_hold_points_pass_above_and_fail_below`` and
+       ``missing_garbled_or_contradicted_runs_fail`` in
+       ``tests/offgrid_constraint.rs`` (setup and hold runs recorded from
+       dfrtp_4's gate); CI timing in the README.

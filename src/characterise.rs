@@ -14,7 +14,7 @@ use crate::liberty::area;
 use crate::liberty::header::Header;
 use crate::liberty::writer::{self, Direction, PgPin, PgType, Timing};
 use crate::logic::{self, Arc, Cell, CellKind, Edge, PinLevels, PinRole, Sequential, Vector};
-use crate::measure::{self, constraint, cutcap, Request};
+use crate::measure::{self, constraint, cutcap, refine, Request};
 use crate::netlist;
 use crate::reduce::{geometry, Reducer};
 use crate::report::{vector_text, TextTable};
@@ -44,6 +44,7 @@ pub struct CellReport {
     pub side_states: Vec<SideStateRow>,
     pub refinement: Vec<RefinementRow>,
     pub constraints: Vec<ConstraintRow>,
+    pub constraint_grids: Vec<ConstraintGridRow>,
     pub capacitance: Vec<CapacitanceRow>,
     /// Reduced decks by file name: transistors of the cell and kept.
     pub decks: Vec<(String, usize, usize)>,
@@ -87,6 +88,38 @@ pub struct ConstraintRow {
     pub widest_bracket: f64,
     /// Transients of the searches.
     pub runs: usize,
+}
+
+/// Axes of one constraint table and what its grid refinement did.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConstraintGridRow {
+    pub constraint: String,
+    pub related: usize,
+    /// 0 for a pulse width.
+    pub constrained: usize,
+    /// Slews gained beyond the specification's axis, in ns.
+    pub gained: String,
+    pub refinement: constraint::Refinement,
+}
+
+impl ConstraintGridRow {
+    fn cells(&self) -> Vec<String> {
+        let refinement = &self.refinement;
+        vec![
+            self.constraint.clone(),
+            if self.constrained == 0 {
+                self.related.to_string()
+            } else {
+                format!("{} by {}", self.related, self.constrained)
+            },
+            self.gained.clone(),
+            refinement.checked.to_string(),
+            refinement.missed.to_string(),
+            refinement.searched.to_string(),
+            refinement.outside.to_string(),
+            refinement.gate_runs.to_string(),
+        ]
+    }
 }
 
 /// Input pin capacitance in pF.
@@ -178,6 +211,10 @@ pub struct Options {
     pub twins: Twins,
     /// Folder of the twin pool of each corner, in place of OUT/sim.
     pub twin_root: Option<PathBuf>,
+    /// Write a constraint table that misses the gate with its axes full
+    /// instead of leaving its arc out; only the constraint grid study,
+    /// which measures such tables, sets it.
+    pub keep_unmet: bool,
 }
 
 impl Options {
@@ -186,6 +223,7 @@ impl Options {
             depth: Some(spec.reduce.depth),
             twins: Twins::Fixed,
             twin_root: None,
+            keep_unmet: false,
         }
     }
 }
@@ -450,6 +488,7 @@ struct CellAtCorner<'a> {
     /// Pool of the full-deck twins, when the decks are reduced.
     twin_pool: Option<&'a Pool>,
     twins: Twins,
+    keep_unmet: bool,
 }
 
 /// The pools that one corner's cells run on.
@@ -501,6 +540,7 @@ fn cell_at_corner(
         bench,
         twin_pool: pools.twins,
         twins: options.twins,
+        keep_unmet: options.keep_unmet,
     };
     let mut report = CellReport {
         name: name.to_string(),
@@ -513,7 +553,7 @@ fn cell_at_corner(
     let slowest = stages.slowest_tables(&cell, &loads, &mut report)?;
     let delay = stages.other_side_states(&cell, slowest, &mut report)?;
     stages.table_twins(&cell, &delay, &loads, &mut report)?;
-    let constraints = stages.constraints(&cell, &mut report)?;
+    let constraints = stages.constraints(&cell, &mut report, left_out)?;
     let capacitance = stages.pin_capacitance(&cell, &mut report)?;
     let written = stages.written_cell(&cell, &loads, delay, constraints, capacitance)?;
     report.core_seconds = pools.main.core_seconds() - spent;
@@ -1007,9 +1047,10 @@ impl CellAtCorner<'_> {
         &self,
         cell: &Cell,
         report: &mut CellReport,
+        left_out: &mut Vec<LeftOut>,
     ) -> Result<Vec<constraint::ConstraintTable>> {
         eprintln!("sunode: {}: constraint and pulse-width searches", self.name);
-        let constraints = constraint::measure(
+        let constraints = refine::measure(
             &cell.sequential,
             &cell.arcs,
             &self.bench,
@@ -1019,6 +1060,7 @@ impl CellAtCorner<'_> {
         )?;
         for searched in &constraints {
             report.constraints.extend(constraint_rows(searched));
+            report.constraint_grids.push(grid_row(searched));
             for side in &searched.side_states {
                 let table = &side.table;
                 report.constraint_tables.push((
@@ -1037,7 +1079,7 @@ impl CellAtCorner<'_> {
             let every_state = self.twins == Twins::Every;
             let reduced = constraint::twin_values(
                 &constraints,
-                self.spec.grid.constraint_slew.len(),
+                &self.spec.grid.constraint_slew,
                 every_state,
             )?;
             let full = constraint::point_values(
@@ -1055,9 +1097,48 @@ impl CellAtCorner<'_> {
                 &full.into_iter().collect(),
             )?);
         }
+        // An arc with a table that misses the gate with its axes full is
+        // left out whole
+        let mut dropped = Vec::new();
+        for searched in constraints.iter().filter(|_| !self.keep_unmet) {
+            if let Some(why) = &searched.unmet {
+                let found = &searched.worst;
+                left_out.push(LeftOut {
+                    cell: cell.name.clone(),
+                    what: format!(
+                        "{} {} to {} (its {} table)",
+                        found.timing_type.liberty(),
+                        found.related_pin,
+                        found.pin,
+                        found.edge.name()
+                    ),
+                    why: why.clone(),
+                });
+                eprintln!(
+                    "sunode: {}: {} {} to {} is left out: {}",
+                    cell.name,
+                    found.timing_type.liberty(),
+                    found.related_pin,
+                    found.pin,
+                    why
+                );
+                dropped.push((
+                    found.pin.clone(),
+                    found.related_pin.clone(),
+                    found.timing_type,
+                ));
+            }
+        }
         Ok(constraints
             .into_iter()
             .map(|searched| searched.worst)
+            .filter(|found| {
+                !dropped.contains(&(
+                    found.pin.clone(),
+                    found.related_pin.clone(),
+                    found.timing_type,
+                ))
+            })
             .collect())
     }
 
@@ -1269,6 +1350,46 @@ fn constraint_rows(searched: &constraint::Searched) -> Vec<ConstraintRow> {
     rows
 }
 
+fn grid_row(searched: &constraint::Searched) -> ConstraintGridRow {
+    let found = &searched.worst;
+    let refinement = &searched.refinement;
+    let list = |slews: &[f64]| {
+        slews
+            .iter()
+            .map(|slew| format!("{}", slew))
+            .collect::<Vec<_>>()
+            .join(", ")
+    };
+    let gained = match (
+        refinement.related_gained.is_empty(),
+        refinement.constrained_gained.is_empty(),
+    ) {
+        (true, true) => "none".to_string(),
+        (false, true) => format!("{} {}", found.related_pin, list(&refinement.related_gained)),
+        (true, false) => format!("{} {}", found.pin, list(&refinement.constrained_gained)),
+        (false, false) => format!(
+            "{} {}; {} {}",
+            found.related_pin,
+            list(&refinement.related_gained),
+            found.pin,
+            list(&refinement.constrained_gained)
+        ),
+    };
+    ConstraintGridRow {
+        constraint: format!(
+            "{} {} to {} {}",
+            found.timing_type.liberty(),
+            found.related_pin,
+            found.pin,
+            found.edge.name()
+        ),
+        related: found.index_1.len(),
+        constrained: found.index_2.len(),
+        gained,
+        refinement: refinement.clone(),
+    }
+}
+
 fn constraint_values(table: &constraint::ConstraintTable) -> String {
     table
         .values()
@@ -1452,6 +1573,21 @@ fn cell_section(corner: &str, cell: &CellReport) -> String {
         "runs",
     ]);
     for row in &cell.constraints {
+        table.row(row.cells());
+    }
+    out.push_str(&table.markdown());
+    out.push_str("\nEach constraint table started from the specification's axis on each slew and was checked as the off-grid gate checks it: every gate point by three runs of each side state on the full cell. Where a point missed them, each axis on which it lies between grid points gained that interval's centre, and the table was searched and checked again. A table whose misses could gain no slew, its axes at constraint.points_max, stopped, and up to four of its misses were searched in full; unless every miss was searched and lay within the bound, its arc is left out (see the left-out parts). The axes, the slews gained in ns, the gate points checked and missed over every round, the misses searched in full and found outside the bound, and the transients of those runs are below.\n\n");
+    let mut table = TextTable::new(&[
+        "constraint",
+        "points",
+        "gained slews (ns)",
+        "checked",
+        "missed",
+        "searched",
+        "outside",
+        "gate runs",
+    ]);
+    for row in &cell.constraint_grids {
         table.row(row.cells());
     }
     out.push_str(&table.markdown());

@@ -7,6 +7,7 @@ pub mod compare;
 pub mod deck;
 pub mod extract;
 pub mod graph;
+pub mod gridstudy;
 pub mod liberty;
 pub mod logic;
 pub mod measure;

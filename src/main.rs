@@ -87,6 +87,21 @@ enum Command {
         #[arg(long)]
         render: Option<PathBuf>,
     },
+    /// Characterise a specification with the 3-point constraint axis and
+    /// with its own, search every constraint gate point in full and write
+    /// the worst error and the runs of each table on each.
+    GridStudy {
+        #[arg(long, default_value = "specs/hd_sample.toml")]
+        spec: PathBuf,
+        /// The axis to compare with the specification's, in ns
+        #[arg(long, value_delimiter = ',', default_value = "0.01,0.5,1.5")]
+        old: Vec<f64>,
+        /// ngspice processes at once, in place of the specification's pool.jobs
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "reports/constraint_grid.md")]
+        write: PathBuf,
+    },
     /// Compare a cell's arc set with the kit's shipped Liberty on arc metadata only.
     Compare {
         #[arg(long, default_value = "specs/hd_sample.toml")]
@@ -176,10 +191,17 @@ fn characterise(
     std::fs::write(&report, text).with_context(|| format!("writing {}", report.display()))?;
     eprintln!("sunode: wrote {}", report.display());
     for entry in &outcome.left_out {
-        eprintln!(
-            "sunode: left out of the Liberty: {}: {}",
-            entry.what, entry.why
-        );
+        if entry.what.starts_with(&entry.cell) {
+            eprintln!(
+                "sunode: left out of the Liberty: {}: {}",
+                entry.what, entry.why
+            );
+        } else {
+            eprintln!(
+                "sunode: left out of the Liberty: {} {}: {}",
+                entry.cell, entry.what, entry.why
+            );
+        }
     }
     eprintln!(
         "sunode: characterised in {:.0} s, {} decks run, {} from cache",
@@ -528,6 +550,52 @@ fn reductions(
 
 /// Short commit of the working tree, marked when it holds uncommitted
 /// changes to tracked files.
+fn grid_study(
+    spec_path: &PathBuf,
+    old: &[f64],
+    jobs: Option<usize>,
+    write: &PathBuf,
+) -> Result<()> {
+    let mut spec = Spec::read(spec_path)?;
+    if let Some(jobs) = jobs {
+        anyhow::ensure!(jobs > 0, "--jobs must be positive");
+        spec.pool.jobs = jobs;
+    }
+    // The run line is taken before the runs, so that it names the code that ran
+    let run = format!("{}, {} workers", commit_text()?, spec.pool.jobs);
+    let command = format!(
+        "sunode grid-study --spec {} --old {}",
+        spec_path.display(),
+        old.iter()
+            .map(|slew| slew.to_string())
+            .collect::<Vec<_>>()
+            .join(",")
+    );
+    let axes = vec![
+        (format!("{}-point", old.len()), old.to_vec()),
+        ("chosen".to_string(), spec.grid.constraint_slew.clone()),
+    ];
+    let started = std::time::Instant::now();
+    let variants = sunode::gridstudy::run(&spec, spec_path, &axes)?;
+    if let Some(folder) = write
+        .parent()
+        .filter(|folder| !folder.as_os_str().is_empty())
+    {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(
+        write,
+        sunode::gridstudy::markdown(&command, &run, &variants),
+    )
+    .with_context(|| format!("writing {}", write.display()))?;
+    eprintln!(
+        "sunode: wrote {} in {:.0} s",
+        write.display(),
+        started.elapsed().as_secs_f64()
+    );
+    Ok(())
+}
+
 fn commit_text() -> Result<String> {
     let run = |args: &[&str]| -> Option<String> {
         std::process::Command::new("git")
@@ -658,6 +726,12 @@ fn main() -> ExitCode {
             write,
             render,
         } => study(spec, depths, *jobs, write, render.as_ref()),
+        Command::GridStudy {
+            spec,
+            old,
+            jobs,
+            write,
+        } => grid_study(spec, old, *jobs, write),
         Command::Offgrid {
             spec,
             liberty,

@@ -77,6 +77,9 @@ pub struct Constraint {
     /// Widest last bracket of every search, in seconds; each search takes
     /// the step count that its own window needs for it.
     pub resolution: f64,
+    /// Most slews that a constraint axis may gain up to, where the gate
+    /// misses between its points.
+    pub points_max: usize,
     /// Points that the off-grid gate searches in full at every run.
     #[serde(default)]
     pub point: Vec<NamedPoint>,
@@ -173,6 +176,22 @@ impl Spec {
         }
         if self.pool.jobs == 0 {
             bail!("pool.jobs must be positive");
+        }
+        if self.grid.constraint_slew.len() < 2
+            || self
+                .grid
+                .constraint_slew
+                .windows(2)
+                .any(|pair| pair[1] <= pair[0])
+        {
+            bail!("grid.constraint_slew must rise and hold two points or more");
+        }
+        if self.constraint.points_max < self.grid.constraint_slew.len() {
+            bail!(
+                "constraint.points_max {} is below the {} points of grid.constraint_slew",
+                self.constraint.points_max,
+                self.grid.constraint_slew.len()
+            );
         }
         for point in &self.constraint.point {
             if point.slews.is_empty()

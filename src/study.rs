@@ -1467,6 +1467,9 @@ pub fn run(
             depth,
             twins: Twins::Every,
             twin_root: Some(unreduced.join("sim")),
+            // The study compares reduced decks with full ones, whatever
+            // the constraint gate says of a table
+            keep_unmet: true,
         };
         eprintln!(
             "sunode: study of {} at depth {}",

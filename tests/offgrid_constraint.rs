@@ -381,20 +381,19 @@ fn missing_garbled_or_contradicted_runs_fail() {
 // Gate runs that fail
 // ---------------------------------------------------------------------------
 
-/// The committed sample Liberty cut down to dfrtp_4's setup of D against
-/// CLK.
-fn setup_of_d() -> Library {
+/// The committed sample Liberty cut down to dfrtp_4's removal of RESET_B
+/// against CLK, a constraint table that it holds.
+fn removal_of_reset() -> Library {
     let mut library =
         reader::read_file(&root().join("lib/sunode_hd_sample__tt_025C_1v80.lib")).unwrap();
     library
         .cells
         .retain(|cell| cell.name == "sky130_fd_sc_hd__dfrtp_4");
     let cell = &mut library.cells[0];
-    cell.pins.retain(|pin| pin.name == "D");
+    cell.pins.retain(|pin| pin.name == "RESET_B");
     let timing = &mut cell.pins[0].timing;
-    timing.retain(|timing| timing.timing_type == TimingType::SetupRising);
+    timing.retain(|timing| timing.timing_type == TimingType::RemovalRising);
     assert_eq!(timing.len(), 1);
-    timing[0].fall_constraint = None;
     assert!(timing[0].rise_constraint.is_some());
     library
 }
@@ -426,13 +425,13 @@ fn failed_runs_and_stray_named_points_fail_the_gate() {
     spec.constraint.point.clear();
     let folder = tempfile::tempdir().unwrap();
     let pool = silent_pool(folder.path(), &spec);
-    let library = setup_of_d();
+    let library = removal_of_reset();
     for depth in [Depth::ThreeRuns, Depth::SearchEvery] {
         let gate = constraint::check(&spec, &spec.corner[0], &library, &pool, depth);
         assert_eq!(gate.tables.len(), 1);
         assert_eq!(
             gate.tables[0].label(),
-            "sky130_fd_sc_hd__dfrtp_4 setup_rising CLK to D rise"
+            "sky130_fd_sc_hd__dfrtp_4 removal_rising CLK to RESET_B rise"
         );
         assert_eq!(gate.tables[0].edge, Edge::Rise);
         let error = gate.tables[0].outcome.as_ref().unwrap_err();
@@ -441,19 +440,50 @@ fn failed_runs_and_stray_named_points_fail_the_gate() {
         assert!(gate.table().render().contains("run failed"));
     }
 
-    // A named point of a table that the Liberty does not hold
+    // A named point of a recognised table that the Liberty does not hold
+    // is listed as left out; one of no recognised table fails the gate
     spec.constraint.point.push(NamedPoint {
         table: "sky130_fd_sc_hd__dfrtp_4 setup_rising CLK to D fall".into(),
         slews: vec![1.0, 0.01],
         source: "a test".into(),
     });
     let gate = constraint::check(&spec, &spec.corner[0], &library, &pool, Depth::ThreeRuns);
-    assert_eq!(gate.unmatched.len(), 1);
-    assert!(gate.markdown().contains("name no table of the Liberty"));
+    assert_eq!((gate.left_out.len(), gate.unmatched.len()), (1, 0));
+    assert!(gate
+        .markdown()
+        .contains("arcs the characterisation left out"));
+    spec.constraint.point.push(NamedPoint {
+        table: "sky130_fd_sc_hd__dfrtp_4 setup_rising CLK to Q fall".into(),
+        slews: vec![1.0, 0.01],
+        source: "a test".into(),
+    });
+    let gate = constraint::check(&spec, &spec.corner[0], &library, &pool, Depth::ThreeRuns);
+    assert_eq!((gate.left_out.len(), gate.unmatched.len()), (1, 1));
+    assert!(gate
+        .markdown()
+        .contains("name no constraint table of a recognised cell"));
 
     // A cell that recognition does not know
-    let mut library = setup_of_d();
+    let mut library = removal_of_reset();
     library.cells[0].name = "sky130_fd_sc_hd__nocell".into();
     let gate = constraint::check(&spec, &spec.corner[0], &library, &pool, Depth::ThreeRuns);
     assert!(gate.tables[0].outcome.is_err() && !gate.passed());
+}
+
+#[test]
+fn the_sample_names_the_measured_points_of_the_three_point_grid() {
+    let spec = Spec::read(&root().join("specs/hd_sample.toml")).unwrap();
+    let setup = "sky130_fd_sc_hd__dfrtp_4 setup_rising CLK to D fall";
+    let hold = "sky130_fd_sc_hd__dfrtp_4 hold_rising CLK to D rise";
+    let mut expected = vec![(setup, vec![1.5, 0.01]), (setup, vec![1.0, 0.01])];
+    for clock in [0.01, 0.255, 0.5, 0.75, 1.0, 1.25, 1.5] {
+        expected.push((hold, vec![clock, 0.01]));
+    }
+    let named: Vec<(&str, Vec<f64>)> = spec
+        .constraint
+        .point
+        .iter()
+        .map(|point| (point.table.as_str(), point.slews.clone()))
+        .collect();
+    assert_eq!(named, expected);
 }

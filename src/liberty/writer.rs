@@ -614,6 +614,14 @@ fn quote(text: &str) -> String {
 }
 
 /// Ten significant digits, written without an exponent.
+/// A time of `ns` ns as a Liberty whose time unit is `ns_per_unit` ns
+/// holds it, read back in ns.
+pub fn as_written(ns: f64, ns_per_unit: f64) -> f64 {
+    number(ns / ns_per_unit)
+        .parse::<f64>()
+        .map_or(ns, |written| written * ns_per_unit)
+}
+
 fn number(value: f64) -> String {
     let rounded: f64 = format!("{value:.9e}").parse().unwrap_or(value);
     let text = format!("{rounded}");

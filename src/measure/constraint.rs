@@ -1559,12 +1559,17 @@ pub fn side_label(
 }
 
 /// Each side state's label and value at its twin point, in ns: of every
-/// side state, or of the first of each table.
+/// side state, or of the first of each table. The twin point lies at the
+/// slews that `twin_point` picks from `slews`, the specification's axis,
+/// which a refined table keeps among its own.
 pub fn twin_values(
     searched: &[Searched],
-    slews: usize,
+    slews: &[f64],
     every_state: bool,
 ) -> Result<Vec<(String, f64)>> {
+    let slew = *slews
+        .get(crate::twins::CONSTRAINT_SLEW.min(slews.len().saturating_sub(1)))
+        .context("no constraint slew")?;
     let mut found = Vec::new();
     for group in searched {
         let states = if every_state {
@@ -1574,7 +1579,21 @@ pub fn twin_values(
         };
         for side in group.side_states.iter().take(states) {
             let table = &side.table;
-            let index = twin_point(slews, !table.index_2.is_empty());
+            let row = table
+                .index_1
+                .iter()
+                .position(|&at| at == slew)
+                .context("the twin slew is no point of index_1")?;
+            let index = if table.index_2.is_empty() {
+                row
+            } else {
+                let column = table
+                    .index_2
+                    .iter()
+                    .position(|&at| at == slew)
+                    .context("the twin slew is no point of index_2")?;
+                row * table.index_2.len() + column
+            };
             let answer = table
                 .answers
                 .get(index)
@@ -1705,67 +1724,6 @@ pub fn worst_of(tables: Vec<ConstraintTable>) -> Result<ConstraintTable> {
     Ok(worst)
 }
 
-/// Searches every constraint table of `arcs` (delay arcs are passed over)
-/// in one batch on the pool. Any failed search fails the call, and the
-/// error lists each failure.
-pub fn measure(
-    sequential: &Sequential,
-    arcs: &[Arc],
-    bench: &Bench,
-    pool: &Pool,
-    header: &Header,
-    spec: &Spec,
-) -> Result<Vec<Searched>> {
-    let searches = searches(sequential, arcs, bench, header, spec)?;
-
-    let results = pool.run(searches.iter().map(|search| search.job.clone()).collect());
-    ensure!(
-        results.len() == searches.len(),
-        "the pool returned {} results for {} jobs",
-        results.len(),
-        searches.len()
-    );
-    let mut tables = Vec::new();
-    let mut failures = Vec::new();
-    for (search, result) in searches.iter().zip(results) {
-        match result.and_then(|values| search.read(&values)) {
-            Ok(table) => tables.push(table),
-            Err(error) => failures.push(format!("{}: {:#}", search.job.label, error)),
-        }
-    }
-    if !failures.is_empty() {
-        bail!(
-            "{} of {} constraint searches failed:\n{}",
-            failures.len(),
-            searches.len(),
-            failures.join("\n")
-        );
-    }
-
-    // One table for each arc and edge, the worst side state at each point
-    let mut groups: Vec<Vec<SideState>> = Vec::new();
-    for (search, table) in searches.iter().zip(tables) {
-        let searched = SideState {
-            state: search.side_state.clone(),
-            table,
-        };
-        match groups
-            .iter_mut()
-            .find(|group| group[0].table.same_table(&searched.table))
-        {
-            Some(group) => group.push(searched),
-            None => groups.push(vec![searched]),
-        }
-    }
-    groups
-        .into_iter()
-        .map(|side_states| {
-            let worst = worst_of(side_states.iter().map(|side| side.table.clone()).collect())?;
-            Ok(Searched { worst, side_states })
-        })
-        .collect()
-}
-
 /// The search of one side state: its vector, as the report gives it, and
 /// its table.
 #[derive(Clone, Debug)]
@@ -1774,11 +1732,36 @@ pub struct SideState {
     pub table: ConstraintTable,
 }
 
-/// A table with the search of each side state that it covers.
+/// A table with the search of each side state that it covers, and what
+/// its grid refinement did.
 #[derive(Clone, Debug)]
 pub struct Searched {
     pub worst: ConstraintTable,
     pub side_states: Vec<SideState>,
+    pub refinement: Refinement,
+    /// Why the table missed the bound with its axes full, with the
+    /// measured error; such a table's arc is left out of the Liberty.
+    pub unmet: Option<String>,
+}
+
+/// What the grid refinement of one table did, for the run report.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Refinement {
+    /// Slews that each axis gained beyond the specification's, in ns.
+    pub related_gained: Vec<f64>,
+    pub constrained_gained: Vec<f64>,
+    /// Gate points checked by three runs, over every round.
+    pub checked: usize,
+    /// Of those, the points that missed their three runs, which made the
+    /// grid grow where their axes had room.
+    pub missed: usize,
+    /// Misses of a table that could grow no further, searched in full for
+    /// the error that its left-out entry gives.
+    pub searched: usize,
+    /// Of those, the points outside the bound.
+    pub outside: usize,
+    /// Transients of the three-run checks and the searches of missed points.
+    pub gate_runs: usize,
 }
 
 #[cfg(test)]
@@ -3322,7 +3305,7 @@ mod tests {
         pin: &str,
         timing_type: &str,
         table: &str,
-    ) -> Vec<f64> {
+    ) -> Option<(Vec<f64>, Vec<f64>)> {
         let text = std::fs::read_to_string(path).unwrap();
         assert!(text.contains("time_unit : \"1ns\";"), "{}", path.display());
         let start = text
@@ -3330,15 +3313,20 @@ mod tests {
             .unwrap_or_else(|| panic!("no cell {} in {}", cell, path.display()));
         let body = &text[start..];
         let body = &body[body.find(&format!("pin (\"{}\")", pin)).unwrap()..];
-        let body = &body[body
-            .find(&format!("timing_type : {};", timing_type))
-            .unwrap()..];
-        let body = &body[body.find(&format!("{} (", table)).unwrap()..];
-        let body = &body[body.find("values (\"").unwrap() + 9..];
-        body[..body.find('"').unwrap()]
-            .split(',')
-            .map(|value| value.trim().parse::<f64>().unwrap())
-            .collect()
+        let end = body[1..]
+            .find("\n        pin (")
+            .map_or(body.len(), |at| at + 1);
+        let body = &body[..end];
+        let body = &body[body.find(&format!("timing_type : {};", timing_type))?..];
+        let body = &body[body.find(&format!("{} (", table))?..];
+        let list = |name: &str| -> Vec<f64> {
+            let at = body.find(&format!("{} (\"", name)).unwrap() + name.len() + 3;
+            body[at..at + body[at..].find('"').unwrap()]
+                .split(',')
+                .map(|value| value.trim().parse::<f64>().unwrap())
+                .collect()
+        };
+        Some((list("index_1"), list("values")))
     }
 
     /// For each flip-flop of the sample, the written low clock pulse passes
@@ -3357,14 +3345,35 @@ mod tests {
             crate::logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
                 .unwrap();
         assert_eq!(cell.sequential.kind, CellKind::FlipFlop);
-        let written = written_constraint(
+        let Some((slews, written)) = written_constraint(
             &library,
             &subckt.name,
             &cell.sequential.clock,
             "min_pulse_width",
             "fall_constraint",
-        );
-        assert_eq!(written.len(), spec.grid.constraint_slew.len());
+        ) else {
+            // An arc that the gate left out must be listed with its error
+            let report = std::fs::read_to_string(
+                Path::new(env!("CARGO_MANIFEST_DIR")).join("reports/hd_sample_tt_025C_1v80.md"),
+            )
+            .unwrap();
+            let left_out = &report[report.find("## Left out").expect("no left-out parts")..];
+            let listed = format!("{} min_pulse_width CLK to CLK", subckt.name);
+            assert!(
+                left_out
+                    .lines()
+                    .any(|line| line.starts_with(&format!("| {} ", subckt.name))
+                        && line.contains("| min_pulse_width CLK to CLK (its ")),
+                "{} is neither written nor left out",
+                listed
+            );
+            eprintln!(
+                "{} is left out of the committed sample; nothing to run",
+                listed
+            );
+            return;
+        };
+        assert_eq!(written.len(), slews.len());
 
         let bench = Bench::new(&spec, &spec.corner[0], &subckt).unwrap();
         let header = header();
@@ -3397,7 +3406,7 @@ mod tests {
                 &spec,
             )
             .unwrap();
-            let points = deck.points(&spec.grid.constraint_slew).unwrap();
+            let points = deck.points(&slews).unwrap();
             let mut spots = Vec::new();
             steps.clear();
             for (point, &width) in points.iter().zip(&written) {
@@ -3445,7 +3454,7 @@ mod tests {
                 println!(
                     "{} at {:.4} ns: {:.2} ps passes {}, {:.2} ps passes {}",
                     deck.title,
-                    spec.grid.constraint_slew[index],
+                    slews[index],
                     at.quantity * 1e12,
                     at.pass,
                     short.quantity * 1e12,
@@ -3454,7 +3463,7 @@ mod tests {
                 assert!(
                     at.pass,
                     "{}: the written {} ns fails at slew {} ns",
-                    deck.title, width, spec.grid.constraint_slew[index]
+                    deck.title, width, slews[index]
                 );
                 fails_short |= !short.pass;
             }
@@ -3463,7 +3472,7 @@ mod tests {
                 "{} ns less {:.3} ps passes in every side state at slew {} ns",
                 width,
                 steps[index] * 1e12,
-                spec.grid.constraint_slew[index]
+                slews[index]
             );
         }
     }

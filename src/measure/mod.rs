@@ -4,6 +4,8 @@
 
 pub mod constraint;
 pub mod cutcap;
+pub mod gate;
+pub mod refine;
 
 use std::collections::BTreeSet;
 use std::fmt;

@@ -21,15 +21,13 @@ use std::fmt::Write;
 use anyhow::{anyhow, bail, ensure, Context, Result};
 
 use super::written::{find_arc, recognise};
-use crate::deck::{self, Bench};
+use crate::deck::Bench;
 use crate::liberty::header::Header;
 use crate::liberty::reader::{self, CheckTable, CheckVariable, Library};
-use crate::liberty::table::Table;
 use crate::logic::{self, Edge, TimingType};
-use crate::measure::constraint::{
-    self as search, Check, Criterion, Limits, Point, Run, SearchDeck, CHECK_LABELS,
-};
-use crate::measure::{ALLOWED_FRACTION, ALLOWED_NS};
+use crate::measure::constraint::{self as search, Check, Point, SearchDeck};
+use crate::measure::gate;
+pub use crate::measure::gate::{allowed, bound, points, read_decisions, three_runs, Decisions};
 use crate::report::TextTable;
 use crate::sim::{Job, Pool, Values};
 use crate::spec::{Corner, NamedPoint, Spec};
@@ -38,70 +36,9 @@ use crate::spec::{Corner, NamedPoint, Spec};
 // Bounds
 // ---------------------------------------------------------------------------
 
-/// The specification's bound on a direct value of `direct` ns.
-pub fn bound(direct: f64) -> f64 {
-    (ALLOWED_FRACTION * direct.abs()).max(ALLOWED_NS)
-}
-
-/// Half width in ns of the three-run check around an interpolated value of
-/// `table` ns. A direct value d within it of `table` has |d| of at least
-/// |table| / 1.05, so the distance is also within 5% of |d|, or within
-/// 2 ps.
-pub fn allowed(table: f64) -> f64 {
-    (ALLOWED_FRACTION * table.abs() / (1.0 + ALLOWED_FRACTION)).max(ALLOWED_NS)
-}
-
 // ---------------------------------------------------------------------------
 // Points
 // ---------------------------------------------------------------------------
-
-fn centre(index: &[f64], interval: usize) -> f64 {
-    0.5 * (index[interval] + index[interval + 1])
-}
-
-/// Gate points of `table` on its own axes (index_1, index_2): for two axes
-/// the centre of every interval of each axis at every grid point of the
-/// other, then every cell centre; for one axis the centre of each interval.
-/// A one-axis table gives None as its second coordinate.
-pub fn points(table: &Table) -> Result<Vec<(f64, Option<f64>)>> {
-    let first = &table.index_1;
-    ensure!(
-        first.len() >= 2,
-        "index_1 of {} points has no interval",
-        first.len()
-    );
-    let intervals = |index: &[f64]| {
-        (0..index.len() - 1)
-            .map(|at| centre(index, at))
-            .collect::<Vec<_>>()
-    };
-    if table.is_1d() {
-        return Ok(intervals(first).into_iter().map(|x| (x, None)).collect());
-    }
-    let second = &table.index_2;
-    ensure!(
-        second.len() >= 2,
-        "index_2 of {} points has no interval",
-        second.len()
-    );
-    let mut found = Vec::new();
-    for x in intervals(first) {
-        for &y in second {
-            found.push((x, Some(y)));
-        }
-    }
-    for &x in first {
-        for y in intervals(second) {
-            found.push((x, Some(y)));
-        }
-    }
-    for x in intervals(first) {
-        for y in intervals(second) {
-            found.push((x, Some(y)));
-        }
-    }
-    Ok(found)
-}
 
 /// Related and constrained slew of a point on the table's own axes, by the
 /// variables of its template. A pulse width's one slew is its pin's own.
@@ -140,89 +77,15 @@ pub fn slews(
 // Three-run verdict
 // ---------------------------------------------------------------------------
 
-/// Decisions of one side state at one gate point.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub struct Decisions {
-    pub above: bool,
-    pub below: bool,
-}
-
-/// Reads the three runs of point `point` of a check deck, which ran at
-/// `long`, `above` and `below` seconds. Each run must be printed, start
-/// from the old output level, sit at its offset and carry the decision
-/// that the criterion gives on the printed limits; the long end must pass.
-pub fn read_decisions(
-    values: &Values,
-    point: &str,
-    quantity: &str,
-    at: [f64; 3],
-    criterion: &Criterion,
-) -> Result<Decisions> {
-    let result = (|| -> Result<Decisions> {
-        let limits = Limits::read(values, criterion)?;
-        let tolerance = 1e-5 * (at[0] - at[2]).abs().max(1e-12);
-        let mut runs: Vec<Run> = Vec::new();
-        for (label, offset) in CHECK_LABELS.iter().zip(at) {
-            let run = Run::read(values, &format!("{}_{}", point, label), quantity, criterion)?;
-            ensure!(
-                (run.quantity - offset).abs() <= tolerance,
-                "{} {} ran at {:e} s, the gate gives {:e} s",
-                label,
-                quantity,
-                run.quantity,
-                offset
-            );
-            criterion.started(&run).with_context(|| label.to_string())?;
-            runs.push(run);
-        }
-        let reference = if criterion.timed() {
-            runs[0].delay
-        } else {
-            None
-        };
-        let mut decided = Vec::new();
-        for (label, run) in CHECK_LABELS.iter().zip(&runs) {
-            let pass = criterion
-                .decides(run, reference, &limits)
-                .with_context(|| label.to_string())?;
-            ensure!(
-                pass == run.pass,
-                "{}: the deck decided {} and the gate {}",
-                label,
-                verdict(run.pass),
-                verdict(pass)
-            );
-            decided.push(pass);
-        }
-        ensure!(decided[0], "the long end {:e} s fails", at[0]);
-        Ok(Decisions {
-            above: decided[1],
-            below: decided[2],
-        })
-    })();
-    result.with_context(|| format!("gate point {}", point))
-}
-
-fn verdict(pass: bool) -> &'static str {
-    if pass {
-        "pass"
-    } else {
-        "fail"
-    }
-}
-
-/// A point passes its three runs when every side state passes above the
-/// interpolated value and at least one fails below it: the largest
-/// requirement of the side states, which the table holds, then lies
-/// between the two.
-pub fn three_runs(states: &[Decisions]) -> Result<bool> {
-    ensure!(!states.is_empty(), "no side state was run");
-    Ok(states.iter().all(|state| state.above) && states.iter().any(|state| !state.below))
-}
-
 // ---------------------------------------------------------------------------
 // Results
 // ---------------------------------------------------------------------------
+
+/// Offsets in seconds of a probe's runs above and below its interpolated
+/// value, within the point's search window.
+pub fn tries(probe: &Probe, point: &Point) -> (f64, f64) {
+    gate::tries(probe.table, probe.allowed, point)
+}
 
 /// One gate point and what became of it; slews and values in ns.
 #[derive(Clone, Debug, PartialEq)]
@@ -299,6 +162,8 @@ pub struct TableGate {
     /// Transients that the characterisation's searches of the table's
     /// grid take in all its side states, from their step counts.
     pub search_runs: usize,
+    /// Side states that the table covers.
+    pub states: usize,
     pub outcome: std::result::Result<Vec<Probe>, String>,
 }
 
@@ -343,8 +208,11 @@ pub fn table_label(
 pub struct ConstraintGate {
     pub tables: Vec<TableGate>,
     /// Named points of the specification that no table of the Liberty
-    /// holds.
+    /// and no constraint table of a recognised cell holds: misnamed.
     pub unmatched: Vec<String>,
+    /// Named points of a recognised table that the Liberty does not hold,
+    /// because the characterisation left its arc out.
+    pub left_out: Vec<String>,
 }
 
 impl ConstraintGate {
@@ -535,6 +403,12 @@ impl ConstraintGate {
             .flatten()
             .filter(|probe| probe.source.is_some())
             .count();
+        if !self.left_out.is_empty() {
+            out.push_str("\nThese named points lie in tables whose arcs the characterisation left out, so the Liberty holds no value to check there; the characterisation's report and signoff/pending give each such arc's measured error.\n\n");
+            for name in &self.left_out {
+                writeln!(out, "- {}", name).unwrap();
+            }
+        }
         if named_points == 0 && self.unmatched.is_empty() {
             out.push_str("\nThe specification names no point to search in full.\n");
         } else {
@@ -543,7 +417,7 @@ impl ConstraintGate {
         }
         if !self.unmatched.is_empty() {
             out.push_str(
-                "\nThese named points name no table of the Liberty, which fails the gate.\n\n",
+                "\nThese named points name no constraint table of a recognised cell, which fails the gate.\n\n",
             );
             for name in &self.unmatched {
                 writeln!(out, "- {}", name).unwrap();
@@ -684,6 +558,7 @@ pub fn check(
                         edge,
                         runs: 0,
                         search_runs: 0,
+                        states: 0,
                         outcome: Err("not run".into()),
                     });
                     let label = gate.tables[slot].label();
@@ -718,6 +593,7 @@ pub fn check(
                         Ok(mut planned) => {
                             planned.slot = slot;
                             gate.tables[slot].search_runs = planned.search_runs;
+                            gate.tables[slot].states = planned.decks.len();
                             plans.push(planned);
                         }
                         Err(error) => gate.tables[slot].outcome = Err(format!("{:#}", error)),
@@ -726,14 +602,38 @@ pub fn check(
             }
         }
     }
-    gate.unmatched = spec
+    // A named point of no written table must name a table of a recognised
+    // cell, whose arc the characterisation left out
+    let mut recognised: Vec<String> = Vec::new();
+    for name in &spec.cells {
+        if let Ok((_, cell)) = recognise(spec, name) {
+            for arc in cell.arcs.iter().filter(|arc| !arc.timing_type.is_delay()) {
+                for (edge, _) in &arc.tables {
+                    recognised.push(table_label(
+                        name,
+                        arc.timing_type,
+                        &arc.related_pin,
+                        &arc.pin,
+                        *edge,
+                    ));
+                }
+            }
+        }
+    }
+    for (point, _) in spec
         .constraint
         .point
         .iter()
         .zip(&matched)
         .filter(|(_, found)| !**found)
-        .map(|(point, _)| format!("{} at {:?} ns ({})", point.table, point.slews, point.source))
-        .collect();
+    {
+        let text = format!("{} at {:?} ns ({})", point.table, point.slews, point.source);
+        if recognised.contains(&point.table) {
+            gate.left_out.push(text);
+        } else {
+            gate.unmatched.push(text);
+        }
+    }
 
     // First round: three runs at every gate point and full searches of the
     // named points; second round: full searches of the points that missed
@@ -923,15 +823,6 @@ fn plan<'a>(
         searched,
         search_jobs,
     })
-}
-
-/// Offsets in seconds of the runs above and below a probe's interpolated
-/// value, kept within the point's search window: above it the long end
-/// passes, and below it the short end fails, as the search's window holds.
-pub fn tries(probe: &Probe, point: &Point) -> (f64, f64) {
-    let above = deck::femtoseconds((probe.table + probe.allowed) * 1e-9).min(point.bracket.long);
-    let below = deck::femtoseconds((probe.table - probe.allowed) * 1e-9).max(point.bracket.short);
-    (above, below)
 }
 
 /// Verdicts of the first round; returns the gate points that missed their

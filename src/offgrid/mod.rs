@@ -696,7 +696,9 @@ pub fn corner_of<'a>(spec: &'a Spec, library: &Library) -> Result<&'a Corner> {
 }
 
 /// Gates `liberty`, or else the written Liberty of every corner of the spec.
-/// Each corner's runs are cached under OUT/offgrid/sim/CORNER.
+/// Each corner's runs go to the characterisation's cache under
+/// OUT/sim/CORNER/cache, so that a deck that the characterisation ran is
+/// not run again; the workers' folders are under OUT/offgrid/sim/CORNER.
 pub fn run(
     spec: &Spec,
     spec_path: &Path,
@@ -717,7 +719,16 @@ pub fn run(
         let corner = corner_of(spec, &library)
             .with_context(|| format!("Liberty file {}", path.display()))?;
         let root = spec.out.join("offgrid").join("sim").join(&corner.name);
-        let pool = Pool::new(&root, spec.pool.jobs, &spec.models()?, &corner.process)?;
+        let mut pool = Pool::new(&root, spec.pool.jobs, &spec.models()?, &corner.process)?;
+        // Decks that the characterisation ran already, such as the three
+        // runs of the last round of its constraint grids, come from its cache
+        let characterised = Pool::new(
+            &spec.out.join("sim").join(&corner.name),
+            1,
+            &spec.models()?,
+            &corner.process,
+        )?;
+        pool.share_cache(&characterised);
         let mut gate = check(spec, corner, &path, &library, &pool);
         gate.constraints = constraint::check(spec, corner, &library, &pool, depth);
         gates.push(gate);

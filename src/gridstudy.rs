@@ -1,0 +1,244 @@
+// ---------------------------------------------------------------------------
+// gridstudy.rs   constraint grid study: gate errors and runs per axis
+// ---------------------------------------------------------------------------
+//
+// The study characterises a specification once with each constraint axis,
+// then searches every gate point of every constraint table in full, so that
+// each table's worst error is known on each axis and not only whether it
+// passes. Both runs keep their own out folder under OUT/constraint_grid/.
+
+use std::fmt::Write;
+use std::path::Path;
+
+use anyhow::{ensure, Context, Result};
+
+use crate::characterise::{self, Options};
+use crate::liberty::reader;
+use crate::offgrid::constraint::{self, bound, worst, ConstraintGate, Depth, TableGate};
+use crate::report::TextTable;
+use crate::sim::Pool;
+use crate::spec::Spec;
+
+/// One constraint axis and its gate with every point searched.
+pub struct Variant {
+    pub name: String,
+    pub slews: Vec<f64>,
+    pub gate: ConstraintGate,
+}
+
+/// Characterises `spec` with each axis of `axes` (name and slews) and
+/// searches every gate point of its constraint tables.
+pub fn run(spec: &Spec, spec_path: &Path, axes: &[(String, Vec<f64>)]) -> Result<Vec<Variant>> {
+    ensure!(
+        spec.corner.len() == 1,
+        "the grid study reads one corner, the specification has {}",
+        spec.corner.len()
+    );
+    let corner = &spec.corner[0];
+    let mut variants = Vec::new();
+    for (name, slews) in axes {
+        ensure!(
+            slews.len() >= 2 && slews.windows(2).all(|pair| pair[1] > pair[0]),
+            "the {} axis {:?} must rise and hold two points or more",
+            name,
+            slews
+        );
+        let mut own = spec.clone();
+        own.grid.constraint_slew = slews.clone();
+        if *slews != spec.grid.constraint_slew {
+            // The axis compared with the specification's is not refined
+            own.constraint.points_max = slews.len();
+        }
+        own.out = spec.out.join("constraint_grid").join(name);
+        eprintln!("sunode: grid study, {} axis {:?}", name, slews);
+        let options = Options {
+            keep_unmet: true,
+            ..Options::of(&own)
+        };
+        let outcome = characterise::run(&own, spec_path, &options)
+            .with_context(|| format!("characterising with the {} axis", name))?;
+        ensure!(
+            outcome.left_out.is_empty(),
+            "the {} axis leaves {} arcs or cells out of the Liberty",
+            name,
+            outcome.left_out.len()
+        );
+        let path = characterise::liberty_path(&own, spec_path, corner);
+        let library = reader::read_file(&path)?;
+        let pool = Pool::new(
+            &own.out.join("offgrid").join("sim").join(&corner.name),
+            own.pool.jobs,
+            &own.models()?,
+            &corner.process,
+        )?;
+        let gate = constraint::check(&own, corner, &library, &pool, Depth::SearchEvery);
+        variants.push(Variant {
+            name: name.clone(),
+            slews: slews.clone(),
+            gate,
+        });
+    }
+    Ok(variants)
+}
+
+fn slew_list(slews: &[f64]) -> String {
+    slews
+        .iter()
+        .map(|slew| format!("{}", slew))
+        .collect::<Vec<_>>()
+        .join(", ")
+}
+
+/// Gate points a table takes on this axis, and the transients of deciding
+/// them by three runs in every side state.
+fn three_run_cost(table: &TableGate) -> usize {
+    let points = table.outcome.as_ref().map_or(0, |probes| {
+        probes.iter().filter(|probe| probe.source.is_none()).count()
+    });
+    3 * points * table.states
+}
+
+/// Worst searched error of a table in ps with its point and bound, or the
+/// reason that the table has none.
+fn worst_cells(table: Option<&TableGate>) -> [String; 4] {
+    let Some(table) = table else {
+        return [
+            "not written".into(),
+            String::new(),
+            String::new(),
+            String::new(),
+        ];
+    };
+    match &table.outcome {
+        Ok(probes) => match worst(probes) {
+            Some(probe) => [
+                format!("{:.2}", probe.error().unwrap_or(f64::NAN) * 1e3),
+                probe.point(),
+                format!("{:.2}", probe.direct.map_or(f64::NAN, bound) * 1e3),
+                if table.passed() { "yes" } else { "no" }.into(),
+            ],
+            None => [
+                "none searched".into(),
+                String::new(),
+                String::new(),
+                "no".into(),
+            ],
+        },
+        Err(error) => [
+            format!("failed: {}", error.replace('\n', " ").replace('|', "/")),
+            String::new(),
+            String::new(),
+            "no".into(),
+        ],
+    }
+}
+
+/// The study's report: the axes, then each table's worst error and runs on
+/// each axis.
+pub fn markdown(command: &str, run: &str, variants: &[Variant]) -> String {
+    let mut out = String::from("# Constraint grid study\n\n");
+    writeln!(
+        out,
+        "This report is generated by `{}` ({}). Each axis below was used for both slews of every setup, hold, recovery and removal table and for the one slew of every pulse-width table, and the sample was characterised with it. Every gate point of every constraint table (the centre of every interval of each axis at every grid point of the other, and every cell centre; the centre of each interval of a pulse width's axis) was then searched in full in every side state on the full cell, to a last bracket of at most the specification's resolution, and compared with the table interpolated as OpenSTA does. The bound is the specification's: 5% of the direct value or 2 ps, whichever is larger.\n",
+        command, run
+    )
+    .unwrap();
+
+    out.push_str("The axes, the transients that the characterisation's searches take, the transients that deciding every gate point by three runs would take, and the tables that pass are below.\n\n");
+    let mut axes = TextTable::new(&[
+        "axis",
+        "slews (ns)",
+        "search runs",
+        "three-run gate runs",
+        "gate transients of this study",
+        "tables passing",
+    ]);
+    for variant in variants {
+        let tables = &variant.gate.tables;
+        axes.row(vec![
+            variant.name.clone(),
+            slew_list(&variant.slews),
+            tables
+                .iter()
+                .map(|table| table.search_runs)
+                .sum::<usize>()
+                .to_string(),
+            tables.iter().map(three_run_cost).sum::<usize>().to_string(),
+            variant.gate.runs().to_string(),
+            format!(
+                "{} of {}",
+                tables.iter().filter(|table| table.passed()).count(),
+                tables.len()
+            ),
+        ]);
+    }
+    out.push_str(&axes.markdown());
+
+    // One row per table, in the order of the first axis
+    let mut labels: Vec<String> = Vec::new();
+    for variant in variants {
+        for table in &variant.gate.tables {
+            if !labels.contains(&table.label()) {
+                labels.push(table.label());
+            }
+        }
+    }
+    for variant in variants {
+        writeln!(
+            out,
+            "\nThe worst error of each table on the {} axis is below, with its point (related slew, then constrained slew), its bound and the transients of the table's searches.\n",
+            variant.name
+        )
+        .unwrap();
+        let mut rows = TextTable::new(&[
+            "table",
+            "worst error (ps)",
+            "point",
+            "bound (ps)",
+            "pass",
+            "search runs",
+        ]);
+        for label in &labels {
+            let table = variant
+                .gate
+                .tables
+                .iter()
+                .find(|table| table.label() == *label);
+            let mut row = vec![label.clone()];
+            row.extend(worst_cells(table));
+            row.push(table.map_or(String::new(), |table| table.search_runs.to_string()));
+            rows.row(row);
+        }
+        out.push_str(&rows.markdown());
+        let named = variant
+            .gate
+            .tables
+            .iter()
+            .filter_map(|table| table.outcome.as_ref().ok())
+            .flatten()
+            .filter(|probe| probe.source.is_some())
+            .count();
+        if named > 0 {
+            writeln!(
+                out,
+                "\nThe points that the specification names, on the {} axis, are below.\n",
+                variant.name
+            )
+            .unwrap();
+            out.push_str(&variant.gate.named().markdown());
+        }
+        let failed: Vec<_> = variant.gate.failed_runs().collect();
+        if !failed.is_empty() {
+            out.push_str("\nThe tables below could not be checked.\n\n");
+            let mut list = TextTable::new(&["table", "reason"]);
+            for (table, error) in failed {
+                list.row(vec![
+                    table.label(),
+                    error.replace('\n', " ").replace('|', "/"),
+                ]);
+            }
+            out.push_str(&list.markdown());
+        }
+    }
+    out
+}

@@ -21,13 +21,15 @@ The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (tra
 | `sunode compare --spec specs/hd_seq.toml --write F`  | writes the arc-set findings against the kit Liberty, keeping the reasons already in F   |
 | `sunode compare --check reports/arc_findings.md`     | fails on any finding that the committed report does not list, or lists and is gone       |
 | `sunode extract --spec SPEC [CELL ...]`              | extracts cells from the kit's layout with Magic, capacitance only, into OUT/extract/    |
-| `sunode offgrid --spec SPEC`                         | the off-grid gate: direct ngspice runs at interval centres and last intervals of every table, within 5% or 2 ps |
+| `sunode offgrid --spec SPEC [--search-every-point]`  | the off-grid gate: direct ngspice runs at interval centres and last intervals of every delay and slew table, and three runs (or a full search) at every interval and cell centre of every constraint table, within 5% or 2 ps |
+| `sunode grid-study --spec SPEC [--old SLEWS]`        | characterises with the 3-point constraint axis and with the specification's, searches every constraint gate point in full and writes each table's worst error and runs |
 | `sunode qcrit --spec SPEC [CELL ...] --check DIR`    | measures the critical charge of every storage net and compares it with the committed reports |
 | `make sample`                                        | refreshes the committed Liberty samples in `lib/` and their run reports in `reports/`   |
-| `make release-plain-tt JOBS=6`                       | characterises the six release cells at tt and signs them off, outside CI               |
+| `make release-plain-tt JOBS=6`                       | characterises the six release cells at tt, runs the off-grid gate and signs them off, outside CI |
 | `make release-extracted-tt JOBS=6`                   | the same on sunode's own extraction of the six cells                                   |
 | `make release-qcrit JOBS=3`                          | writes the critical-charge reports of the six cells, plain and extracted               |
 | `make reduction-study JOBS=6`                        | characterises the six cells, dfrbp_1 and dfxbp_1 (`specs/hd_study.toml`) with no reduction and at depths 0, 1 and 2 and writes `reports/reduction.md` |
+| `make constraint-grid-study JOBS=6`                  | runs `sunode grid-study` on the sample and writes `reports/constraint_grid.md` |
 
 `sunode --help` and `sunode SUBCOMMAND --help` give the options.
 

@@ -34,31 +34,45 @@ Each delay and slew table was checked against direct runs at interval centres; t
 | sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 13.18 ps (1.57%) at slew 1.0754 ns, load 0.11452 pF | 1.34 ps (1.28%) at slew 0.2024 ns, load 0.03549 pF |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     7 |     7 | 18.18 ps (2.12%) at slew 1.0754 ns, load 0.03549 pF | 6.45 ps (3.75%) at slew 1.0754 ns, load 0.11452 pF |
 
-The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
+The constraint tables, in ps, row by row, are below, with the widest last bracket of their searches and the transients that the searches ran. A table that covers several side states was searched in each, and the worst at each point was written; its row counts the runs of all of them.
 
-| constraint                              | side state                                                                       | values (ps)                                               |
-|-----------------------------------------|----------------------------------------------------------------------------------|-----------------------------------------------------------|
-| setup_rising CLK to D rise              | worst                                                                            | 72.9 189.8 271.0 5.3 110.0 179.7 0.0 104.8 150.4          |
-| setup_rising CLK to D fall              | worst                                                                            | 110.4 332.2 671.7 10.5 228.5 554.0 -47.1 164.7 494.1      |
-| hold_rising CLK to D rise               | worst                                                                            | -37.5 -137.1 -188.5 21.1 -67.7 -119.8 35.4 -59.9 -107.4   |
-| hold_rising CLK to D fall               | worst                                                                            | -29.2 -226.8 -471.4 79.1 -127.0 -389.3 141.4 -59.9 -322.3 |
-| min_pulse_width CLK to CLK rise         | worst                                                                            | 194.8 308.9 440.4                                         |
-| min_pulse_width CLK to CLK rise         | CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors                | 194.8 308.9 440.4                                         |
-| min_pulse_width CLK to CLK rise         | CLK=0 D=0 RESET_B=1, CLK rise, Q 1 to 0, after 4 preamble vectors                | 155.2 283.5 376.0                                         |
-| min_pulse_width CLK to CLK fall         | worst                                                                            | 234.4 512.0 934.6                                         |
-| min_pulse_width CLK to CLK fall         | CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors                | 196.9 495.1 902.3                                         |
-| min_pulse_width CLK to CLK fall         | CLK=1 D=0 RESET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors                | 234.4 512.0 934.6                                         |
-| recovery_rising CLK to RESET_B rise     | worst                                                                            | -177.1 -47.5 365.3 -311.1 -203.1 164.7 -400.7 -314.5 43.0 |
-| recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point  | -206.2 -52.7 365.3 -342.8 -203.1 164.7 -447.8 -314.5 43.0 |
-| recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, after 1 preamble vector   | -177.1 -47.5 365.3 -311.1 -203.1 164.7 -400.7 -314.5 43.0 |
-| removal_rising CLK to RESET_B rise      | worst                                                                            | 277.1 421.9 707.0 406.1 550.1 823.6 506.7 643.9 902.3     |
-| removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point | 277.1 421.9 707.0 406.1 550.1 823.6 506.7 643.9 902.3     |
-| removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, after 1 preamble vector  | 212.5 348.0 577.4 342.8 474.0 688.8 436.0 554.0 773.4     |
-| min_pulse_width RESET_B to RESET_B fall | worst                                                                            | 344.8 761.7 1428.7                                        |
-| min_pulse_width RESET_B to RESET_B fall | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 344.8 761.7 1428.7                                        |
-| min_pulse_width RESET_B to RESET_B fall | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 344.8 761.7 1428.7                                        |
-| min_pulse_width RESET_B to RESET_B fall | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 322.9 749.0 1321.3                                        |
-| min_pulse_width RESET_B to RESET_B fall | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 322.9 749.0 1321.3                                        |
+| constraint                              | side state                                                                       | values (ps)                                                                                                                                                            | widest last bracket (ps) | runs |
+|-----------------------------------------|----------------------------------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------------------|------|
+| setup_rising CLK to D rise              | worst                                                                            | 72.4 81.4 109.8 175.5 262.9 62.3 71.7 99.8 165.9 253.1 36.6 46.2 74.5 137.1 220.6 4.8 13.7 41.6 99.8 172.3 -5.2 3.7 28.9 85.2 150.4                                    |                     0.94 |  351 |
+| setup_rising CLK to D fall              | worst                                                                            | 110.4 120.2 159.8 301.1 665.1 101.1 110.8 151.1 292.1 655.6 75.3 84.9 125.1 265.3 625.0 17.4 27.3 67.2 203.4 560.4 -58.2 -47.8 -7.0 125.1 474.7                        |                     0.94 |  351 |
+| hold_rising CLK to D rise               | worst                                                                            | -38.0 -47.2 -75.3 -131.0 -190.0 -29.8 -39.1 -67.0 -122.4 -181.4 -10.6 -19.4 -47.9 -101.1 -157.2 16.8 8.1 -18.7 -70.6 -125.1 25.0 16.4 -8.6 -60.8 -114.8                |                     0.94 |  351 |
+| hold_rising CLK to D fall               | worst                                                                            | -29.7 -39.3 -78.8 -205.0 -478.7 -21.3 -31.3 -70.0 -196.4 -471.9 4.9 -5.2 -43.5 -169.7 -456.8 65.5 54.1 13.9 -112.1 -410.8 136.3 126.2 86.8 -37.2 -340.4                |                     0.94 |  351 |
+| min_pulse_width CLK to CLK rise         | worst                                                                            | 194.3 195.1 203.1 291.0 433.7                                                                                                                                          |                     0.94 |  128 |
+| min_pulse_width CLK to CLK rise         | CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors                | 194.3 195.1 203.1 291.0 433.7                                                                                                                                          |                     0.94 |   64 |
+| min_pulse_width CLK to CLK rise         | CLK=0 D=0 RESET_B=1, CLK rise, Q 1 to 0, after 4 preamble vectors                | 154.7 155.4 174.7 265.6 374.0                                                                                                                                          |                     0.94 |   64 |
+| min_pulse_width CLK to CLK fall         | worst                                                                            | 234.4 237.3 268.7 469.9 927.9                                                                                                                                          |                     0.94 |  128 |
+| min_pulse_width CLK to CLK fall         | CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors                | 196.4 199.3 246.6 453.9 901.7                                                                                                                                          |                     0.94 |   64 |
+| min_pulse_width CLK to CLK fall         | CLK=1 D=0 RESET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors                | 234.4 237.3 268.7 469.9 927.9                                                                                                                                          |                     0.94 |   64 |
+| recovery_rising CLK to RESET_B rise     | worst                                                                            | -177.6 -174.1 -168.2 -77.5 360.9 -187.5 -184.3 -178.7 -88.2 345.7 -220.3 -217.4 -212.9 -127.4 294.1 -299.3 -296.4 -295.1 -216.6 176.8 -410.2 -406.9 -406.8 -341.0 23.5 |                     0.94 |  702 |
+| recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point  | -206.8 -199.3 -180.2 -83.6 360.9 -216.7 -209.6 -189.9 -94.5 345.7 -251.3 -244.2 -225.3 -133.0 294.1 -333.0 -326.9 -309.6 -222.3 176.8 -447.8 -442.0 -427.1 -344.6 23.5 |                     0.94 |  351 |
+| recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, after 1 preamble vector   | -177.6 -174.1 -168.2 -77.5 360.9 -187.5 -184.3 -178.7 -88.2 345.7 -220.3 -217.4 -212.9 -127.4 294.1 -299.3 -296.4 -295.1 -216.6 176.8 -410.2 -406.9 -406.8 -341.0 23.5 |                     0.94 |  351 |
+| removal_rising CLK to RESET_B rise      | worst                                                                            | 276.0 276.3 296.3 397.9 698.9 285.3 285.4 305.3 406.4 708.6 316.0 316.4 336.2 437.7 737.7 390.1 390.3 410.0 510.4 805.3 498.6 498.8 518.6 614.8 899.7                  |                     0.94 |  702 |
+| removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point | 276.0 276.3 296.3 397.9 698.9 285.3 285.4 305.3 406.4 708.6 316.0 316.4 336.2 437.7 737.7 390.1 390.3 410.0 510.4 805.3 498.6 498.8 518.6 614.8 899.7                  |                     0.94 |  351 |
+| removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, after 1 preamble vector  | 212.5 213.4 234.4 327.0 573.0 221.8 222.2 243.5 336.2 581.6 252.7 253.2 274.1 366.4 610.2 326.4 326.9 347.7 437.0 674.7 433.8 433.8 452.9 535.0 763.4                  |                     0.94 |  351 |
+| min_pulse_width RESET_B to RESET_B fall | worst                                                                            | 344.8 358.3 424.0 696.9 1418.6                                                                                                                                         |                     0.94 |  256 |
+| min_pulse_width RESET_B to RESET_B fall | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 344.8 358.3 424.0 696.9 1418.6                                                                                                                                         |                     0.94 |   64 |
+| min_pulse_width RESET_B to RESET_B fall | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 344.8 358.3 424.0 696.9 1418.6                                                                                                                                         |                     0.94 |   64 |
+| min_pulse_width RESET_B to RESET_B fall | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 322.9 333.0 375.2 678.1 1315.2                                                                                                                                         |                     0.94 |   64 |
+| min_pulse_width RESET_B to RESET_B fall | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 322.9 333.0 375.2 678.1 1315.2                                                                                                                                         |                     0.94 |   64 |
+
+Each constraint table started from the specification's axis on each slew and was checked as the off-grid gate checks it: every gate point by three runs of each side state on the full cell. Where a point missed them, each axis on which it lies between grid points gained that interval's centre, and the table was searched and checked again. A table whose misses could gain no slew, its axes at constraint.points_max, stopped, and up to four of its misses were searched in full; unless every miss was searched and lay within the bound, its arc is left out (see the left-out parts). The axes, the slews gained in ns, the gate points checked and missed over every round, the misses searched in full and found outside the bound, and the transients of those runs are below.
+
+| constraint                              | points | gained slews (ns) | checked | missed | searched | outside | gate runs |
+|-----------------------------------------|--------|-------------------|---------|--------|----------|---------|-----------|
+| setup_rising CLK to D rise              | 5 by 5 | none              |      56 |     23 |        4 |       4 |       226 |
+| setup_rising CLK to D fall              | 5 by 5 | none              |      56 |     13 |        4 |       4 |       224 |
+| hold_rising CLK to D rise               | 5 by 5 | none              |      56 |     27 |        4 |       4 |       225 |
+| hold_rising CLK to D fall               | 5 by 5 | none              |      56 |     21 |        4 |       4 |       227 |
+| min_pulse_width CLK to CLK rise         |      5 | none              |       4 |      1 |        1 |       1 |        52 |
+| min_pulse_width CLK to CLK fall         |      5 | none              |       4 |      0 |        0 |       0 |        24 |
+| recovery_rising CLK to RESET_B rise     | 5 by 5 | none              |      56 |     19 |        4 |       3 |       450 |
+| removal_rising CLK to RESET_B rise      | 5 by 5 | none              |      56 |      0 |        0 |       0 |       336 |
+| min_pulse_width RESET_B to RESET_B fall |      5 | none              |       4 |      0 |        0 |       0 |        48 |
 
 Pin capacitance is the charge drawn from the driving source over the swing.
 
@@ -120,18 +134,31 @@ The values below were run again on the full cell. Proofs, delays and slews must 
 | sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                           | slew        | 53.35 ps   | 53.35 ps   | +0.00 ps (+0.00%) | pass     |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00050 pF                                             | delay       | 275.94 ps  | 275.94 ps  | +0.00 ps (+0.00%) | pass     |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00050 pF                                             | slew        | 55.32 ps   | 55.32 ps   | +0.00 ps (+0.00%) | pass     |
-| setup_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)                | constraint  | 110.03 ps  | 110.03 ps  | +0.00 ps (+0.00%) | reported |
-| setup_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)                | constraint  | 228.52 ps  | 228.52 ps  | +0.00 ps (+0.00%) | reported |
-| hold_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)                 | constraint  | -67.71 ps  | -67.71 ps  | +0.00 ps (-0.00%) | reported |
-| hold_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)                 | constraint  | -126.95 ps | -126.95 ps | +0.00 ps (-0.00%) | reported |
-| min_pulse_width CLK to CLK rise (CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 308.92 ps  | 308.92 ps  | +0.00 ps (+0.00%) | reported |
-| min_pulse_width CLK to CLK fall (CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 495.12 ps  | 495.12 ps  | +0.00 ps (+0.00%) | reported |
-| recovery_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point) | constraint  | -203.13 ps | -203.13 ps | +0.00 ps (-0.00%) | reported |
-| removal_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point) | constraint  | 550.13 ps  | 550.13 ps  | +0.00 ps (+0.00%) | reported |
-| min_pulse_width RESET_B to RESET_B fall (CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 761.72 ps  | 761.72 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)                | constraint  | 71.66 ps   | 71.66 ps   | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)                | constraint  | 110.81 ps  | 110.81 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)                 | constraint  | -39.14 ps  | -39.14 ps  | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)                 | constraint  | -31.31 ps  | -31.31 ps  | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 195.11 ps  | 195.11 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 199.33 ps  | 199.33 ps  | +0.00 ps (+0.00%) | reported |
+| recovery_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point) | constraint  | -209.57 ps | -209.57 ps | +0.00 ps (-0.00%) | reported |
+| removal_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point) | constraint  | 285.44 ps  | 285.44 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width RESET_B to RESET_B fall (CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 358.31 ps  | 358.31 ps  | +0.00 ps (+0.00%) | reported |
 | sky130_fd_sc_hd__dfrtp_4 CLK rise                                                                                     | capacitance | 2.073 fF   | 2.071 fF   | +0.08%            | reported |
 | sky130_fd_sc_hd__dfrtp_4 CLK fall                                                                                     | capacitance | 2.073 fF   | 2.071 fF   | +0.08%            | reported |
 | sky130_fd_sc_hd__dfrtp_4 D rise                                                                                       | capacitance | 2.152 fF   | 2.162 fF   | -0.45%            | reported |
 | sky130_fd_sc_hd__dfrtp_4 D fall                                                                                       | capacitance | 2.152 fF   | 2.152 fF   | -0.01%            | reported |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B rise                                                                                 | capacitance | 3.787 fF   | 3.758 fF   | +0.76%            | reported |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B fall                                                                                 | capacitance | 3.769 fF   | 3.742 fF   | +0.71%            | reported |
+
+## Left out
+
+The parts below are not in the written Liberty.
+
+| cell                     | part                                            | reason                                                                                                                                                                                                                                                                 |
+|--------------------------|-------------------------------------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| sky130_fd_sc_hd__dfrtp_4 | setup_rising CLK to D (its rise table)          | 23 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.2756 ns, 0.0100 ns, reads 20.71 ps in the table against 16.20 ps direct, an error of 4.50 ps against a bound of 2.00 ps     |
+| sky130_fd_sc_hd__dfrtp_4 | setup_rising CLK to D (its fall table)          | 13 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.9643 ns, 0.0350 ns, reads -10.22 ps in the table against -22.73 ps direct, an error of 12.51 ps against a bound of 2.00 ps  |
+| sky130_fd_sc_hd__dfrtp_4 | hold_rising CLK to D (its rise table)           | 27 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 1.5000 ns, 0.9643 ns, reads -87.78 ps in the table against -100.11 ps direct, an error of 12.32 ps against a bound of 5.01 ps |
+| sky130_fd_sc_hd__dfrtp_4 | hold_rising CLK to D (its fall table)           | 21 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.9643 ns, 0.2756 ns, reads -12.14 ps in the table against -3.13 ps direct, an error of 9.01 ps against a bound of 2.00 ps    |
+| sky130_fd_sc_hd__dfrtp_4 | min_pulse_width CLK to CLK (its rise table)     | 1 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 1 searched in full the worst, at 0.9643 ns, reads 362.36 ps in the table against 386.31 ps direct, an error of 23.95 ps against a bound of 19.32 ps             |
+| sky130_fd_sc_hd__dfrtp_4 | recovery_rising CLK to RESET_B (its rise table) | 19 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.9643 ns, 0.9643 ns, reads -89.31 ps in the table against -113.35 ps direct, an error of 24.04 ps against a bound of 5.67 ps |

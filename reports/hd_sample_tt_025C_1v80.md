@@ -34,31 +34,45 @@ Each delay and slew table was checked against direct runs at interval centres; t
 | sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 8.97 ps (1.90%) at slew 1.0754 ns, load 0.03561 pF  | 0.90 ps (1.55%) at slew 0.0878 ns, load 0.01103 pF |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     7 |     7 | 20.52 ps (2.65%) at slew 1.0754 ns, load 0.03561 pF | 6.35 ps (4.27%) at slew 1.0754 ns, load 0.11499 pF |
 
-The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
+The constraint tables, in ps, row by row, are below, with the widest last bracket of their searches and the transients that the searches ran. A table that covers several side states was searched in each, and the worst at each point was written; its row counts the runs of all of them.
 
-| constraint                              | side state                                                                       | values (ps)                                               |
-|-----------------------------------------|----------------------------------------------------------------------------------|-----------------------------------------------------------|
-| setup_rising CLK to D rise              | worst                                                                            | 39.6 126.6 153.2 15.8 84.6 104.8 47.1 119.8 128.9         |
-| setup_rising CLK to D fall              | worst                                                                            | 83.3 290.0 553.8 21.1 220.1 494.1 11.8 209.6 494.1        |
-| hold_rising CLK to D rise               | worst                                                                            | -22.9 -89.6 -94.3 -5.3 -67.7 -59.9 -35.4 -89.8 -107.4     |
-| hold_rising CLK to D fall               | worst                                                                            | -39.6 -226.8 -447.8 26.4 -160.8 -404.3 35.4 -149.7 -386.7 |
-| min_pulse_width CLK to CLK rise         | worst                                                                            | 120.8 173.5 193.4                                         |
-| min_pulse_width CLK to CLK rise         | CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors                | 113.5 173.5 193.4                                         |
-| min_pulse_width CLK to CLK rise         | CLK=0 D=0 RESET_B=1, CLK rise, Q 1 to 0, after 4 preamble vectors                | 120.8 143.9 128.9                                         |
-| min_pulse_width CLK to CLK fall         | worst                                                                            | 127.1 351.2 666.0                                         |
-| min_pulse_width CLK to CLK fall         | CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors                | 95.8 351.2 666.0                                          |
-| min_pulse_width CLK to CLK fall         | CLK=1 D=0 RESET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors                | 127.1 347.0 655.3                                         |
-| recovery_rising CLK to RESET_B rise     | worst                                                                            | -81.2 84.4 553.8 -174.0 -25.4 389.3 -200.3 -59.9 343.8    |
-| recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point  | -100.0 84.4 553.8 -195.1 -25.4 389.3 -223.9 -59.9 343.8   |
-| recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, after 1 preamble vector   | -81.2 84.4 553.8 -174.0 -25.4 389.3 -200.3 -59.9 343.8    |
-| removal_rising CLK to RESET_B rise      | worst                                                                            | 172.9 332.2 589.2 258.4 414.7 658.9 294.6 449.2 687.5     |
-| removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point | 172.9 332.2 589.2 258.4 414.7 658.9 294.6 449.2 687.5     |
-| removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, after 1 preamble vector  | 120.8 268.9 483.1 205.7 338.5 554.0 247.5 374.3 580.1     |
-| min_pulse_width RESET_B to RESET_B fall | worst                                                                            | 253.1 677.1 1289.1                                        |
-| min_pulse_width RESET_B to RESET_B fall | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 253.1 677.1 1289.1                                        |
-| min_pulse_width RESET_B to RESET_B fall | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 253.1 677.1 1289.1                                        |
-| min_pulse_width RESET_B to RESET_B fall | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 205.2 622.1 1052.7                                        |
-| min_pulse_width RESET_B to RESET_B fall | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 205.2 622.1 1052.7                                        |
+| constraint                              | side state                                                                       | values (ps)                                                                                                                                                   | widest last bracket (ps) | runs |
+|-----------------------------------------|----------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------------------|------|
+| setup_rising CLK to D rise              | worst                                                                            | 38.0 46.6 71.8 117.2 151.7 29.8 38.5 63.3 108.1 141.9 18.3 26.8 50.6 89.3 117.3 10.2 18.6 40.2 75.3 94.3 44.2 52.3 72.0 103.4 116.8                           |                     0.94 |  351 |
+| setup_rising CLK to D fall              | worst                                                                            | 82.3 92.7 133.0 262.1 551.6 72.4 83.1 123.6 252.9 542.1 52.1 62.5 102.9 231.3 521.0 20.4 31.1 72.0 197.8 489.7 5.9 17.2 57.9 181.4 473.3                      |                     0.94 |  351 |
+| hold_rising CLK to D rise               | worst                                                                            | -22.9 -31.4 -54.9 -90.2 -100.9 -16.8 -25.9 -47.7 -82.7 -92.6 -8.4 -17.1 -38.1 -70.6 -79.8 -4.2 -12.4 -33.2 -63.1 -71.6 -44.9 -53.0 -72.0 -100.7 -108.8        |                     0.94 |  351 |
+| hold_rising CLK to D fall               | worst                                                                            | -40.1 -50.5 -91.5 -207.4 -451.5 -32.0 -42.8 -83.4 -200.1 -448.0 -12.7 -23.1 -63.0 -180.8 -439.6 20.4 9.3 -31.9 -148.8 -414.4 35.4 24.6 -16.4 -131.5 -400.8    |                     0.94 |  351 |
+| min_pulse_width CLK to CLK rise         | worst                                                                            | 120.3 118.0 117.1 166.7 186.6                                                                                                                                 |                     0.94 |  128 |
+| min_pulse_width CLK to CLK rise         | CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors                | 113.5 112.6 117.1 166.7 186.6                                                                                                                                 |                     0.94 |   64 |
+| min_pulse_width CLK to CLK rise         | CLK=0 D=0 RESET_B=1, CLK rise, Q 1 to 0, after 4 preamble vectors                | 120.3 118.0 110.9 140.3 122.2                                                                                                                                 |                     0.94 |   64 |
+| min_pulse_width CLK to CLK fall         | worst                                                                            | 126.6 128.3 172.1 320.2 657.3                                                                                                                                 |                     0.94 |  128 |
+| min_pulse_width CLK to CLK fall         | CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors                | 95.3 103.0 165.9 320.2 657.3                                                                                                                                  |                     0.94 |   64 |
+| min_pulse_width CLK to CLK fall         | CLK=1 D=0 RESET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors                | 126.6 128.3 172.1 316.4 647.9                                                                                                                                 |                     0.94 |   64 |
+| recovery_rising CLK to RESET_B rise     | worst                                                                            | -81.2 -78.6 -66.9 52.3 553.1 -91.0 -88.5 -77.4 40.4 534.6 -120.4 -118.4 -107.3 5.5 480.3 -168.3 -165.9 -156.5 -49.9 397.2 -207.0 -204.6 -196.3 -96.1 326.3    |                     0.94 |  702 |
+| recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point  | -100.5 -93.8 -73.9 51.7 552.4 -110.6 -104.2 -84.1 39.8 533.9 -140.1 -134.0 -113.5 4.2 480.3 -188.7 -182.7 -163.5 -52.7 397.2 -229.8 -223.3 -205.0 -99.8 326.3 |                     0.94 |  351 |
+| recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, after 1 preamble vector   | -81.2 -78.6 -66.9 52.3 553.1 -91.0 -88.5 -77.4 40.4 534.6 -120.4 -118.4 -107.3 5.5 480.3 -168.3 -165.9 -156.5 -49.9 397.2 -207.0 -204.6 -196.3 -96.1 326.3    |                     0.94 |  351 |
+| removal_rising CLK to RESET_B rise      | worst                                                                            | 171.9 174.6 199.9 305.4 581.1 180.2 183.1 208.5 313.8 589.1 205.5 208.5 234.2 338.0 610.2 249.5 252.3 277.7 379.5 646.6 292.4 294.9 319.9 416.2 674.1         |                     0.94 |  702 |
+| removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point | 171.9 174.6 199.9 305.4 581.1 180.2 183.1 208.5 313.8 589.1 205.5 208.5 234.2 338.0 610.2 249.5 252.3 277.7 379.5 646.6 292.4 294.9 319.9 416.2 674.1         |                     0.94 |  351 |
+| removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, after 1 preamble vector  | 119.8 124.1 150.6 245.2 478.7 128.6 132.5 159.3 253.5 486.8 154.2 158.6 185.4 276.4 504.6 198.4 202.6 229.3 315.5 537.8 238.6 242.7 266.7 345.5 559.3         |                     0.94 |  351 |
+| min_pulse_width RESET_B to RESET_B fall | worst                                                                            | 252.6 269.2 341.5 615.0 1285.0                                                                                                                                |                     0.94 |  256 |
+| min_pulse_width RESET_B to RESET_B fall | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 252.6 269.2 341.5 615.0 1284.4                                                                                                                                |                     0.94 |   64 |
+| min_pulse_width RESET_B to RESET_B fall | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 252.6 269.2 341.5 615.0 1285.0                                                                                                                                |                     0.94 |   64 |
+| min_pulse_width RESET_B to RESET_B fall | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 205.2 221.0 306.9 582.0 1043.3                                                                                                                                |                     0.94 |   64 |
+| min_pulse_width RESET_B to RESET_B fall | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 205.2 221.0 306.9 582.0 1043.3                                                                                                                                |                     0.94 |   64 |
+
+Each constraint table started from the specification's axis on each slew and was checked as the off-grid gate checks it: every gate point by three runs of each side state on the full cell. Where a point missed them, each axis on which it lies between grid points gained that interval's centre, and the table was searched and checked again. A table whose misses could gain no slew, its axes at constraint.points_max, stopped, and up to four of its misses were searched in full; unless every miss was searched and lay within the bound, its arc is left out (see the left-out parts). The axes, the slews gained in ns, the gate points checked and missed over every round, the misses searched in full and found outside the bound, and the transients of those runs are below.
+
+| constraint                              | points | gained slews (ns) | checked | missed | searched | outside | gate runs |
+|-----------------------------------------|--------|-------------------|---------|--------|----------|---------|-----------|
+| setup_rising CLK to D rise              | 5 by 5 | none              |      56 |     26 |        4 |       3 |       225 |
+| setup_rising CLK to D fall              | 5 by 5 | none              |      56 |     11 |        4 |       4 |       226 |
+| hold_rising CLK to D rise               | 5 by 5 | none              |      56 |     24 |        4 |       3 |       227 |
+| hold_rising CLK to D fall               | 5 by 5 | none              |      56 |     18 |        4 |       3 |       226 |
+| min_pulse_width CLK to CLK rise         |      5 | none              |       4 |      2 |        2 |       2 |        76 |
+| min_pulse_width CLK to CLK fall         |      5 | none              |       4 |      0 |        0 |       0 |        24 |
+| recovery_rising CLK to RESET_B rise     | 5 by 5 | none              |      56 |     19 |        4 |       3 |       454 |
+| removal_rising CLK to RESET_B rise      | 5 by 5 | none              |      56 |      0 |        0 |       0 |       336 |
+| min_pulse_width RESET_B to RESET_B fall |      5 | none              |       4 |      0 |        0 |       0 |        48 |
 
 Pin capacitance is the charge drawn from the driving source over the swing.
 
@@ -120,15 +134,15 @@ The values below were run again on the full cell. Proofs, delays and slews must 
 | sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall at 0.0100 ns, 0.00050 pF                                           | slew        | 37.58 ps   | 37.58 ps   | +0.00 ps (+0.00%) | pass     |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00050 pF                                             | delay       | 210.76 ps  | 210.76 ps  | +0.00 ps (+0.00%) | pass     |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall at 0.0100 ns, 0.00050 pF                                             | slew        | 40.61 ps   | 40.61 ps   | +0.00 ps (+0.00%) | pass     |
-| setup_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)                | constraint  | 84.64 ps   | 84.64 ps   | +0.00 ps (+0.00%) | reported |
-| setup_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)                | constraint  | 220.05 ps  | 220.05 ps  | +0.00 ps (+0.00%) | reported |
-| hold_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)                 | constraint  | -67.71 ps  | -67.71 ps  | +0.00 ps (-0.00%) | reported |
-| hold_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)                 | constraint  | -160.81 ps | -160.81 ps | +0.00 ps (-0.00%) | reported |
-| min_pulse_width CLK to CLK rise (CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 173.50 ps  | 173.50 ps  | +0.00 ps (+0.00%) | reported |
-| min_pulse_width CLK to CLK fall (CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 351.24 ps  | 351.24 ps  | +0.00 ps (+0.00%) | reported |
-| recovery_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point) | constraint  | -25.39 ps  | -25.39 ps  | +0.00 ps (-0.00%) | reported |
-| removal_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point) | constraint  | 414.71 ps  | 414.71 ps  | +0.00 ps (+0.00%) | reported |
-| min_pulse_width RESET_B to RESET_B fall (CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 677.08 ps  | 677.08 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 0 to 1, after 4 preamble vectors)                | constraint  | 38.54 ps   | 38.54 ps   | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 1 to 0, after 4 preamble vectors)                | constraint  | 83.10 ps   | 83.10 ps   | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to D rise (CLK=0 D=0 RESET_B=1, CLK rise, D rise, Q 1 to 0, after 4 preamble vectors)                 | constraint  | -25.89 ps  | -25.89 ps  | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to D fall (CLK=0 D=1 RESET_B=1, CLK rise, D fall, Q 0 to 1, after 4 preamble vectors)                 | constraint  | -42.76 ps  | -42.76 ps  | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 D=1 RESET_B=1, CLK rise, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 112.61 ps  | 112.61 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors)                   | constraint  | 102.98 ps  | 102.98 ps  | +0.00 ps (+0.00%) | reported |
+| recovery_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point) | constraint  | -104.18 ps | -104.18 ps | +0.00 ps (-0.00%) | reported |
+| removal_rising CLK to RESET_B rise (CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point) | constraint  | 183.07 ps  | 183.07 ps  | +0.00 ps (+0.00%) | reported |
+| min_pulse_width RESET_B to RESET_B fall (CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors)       | constraint  | 269.18 ps  | 269.18 ps  | +0.00 ps (+0.00%) | reported |
 | sky130_fd_sc_hd__dfrtp_4 CLK rise                                                                                     | capacitance | 1.335 fF   | 1.325 fF   | +0.72%            | reported |
 | sky130_fd_sc_hd__dfrtp_4 CLK fall                                                                                     | capacitance | 1.321 fF   | 1.326 fF   | -0.40%            | reported |
 | sky130_fd_sc_hd__dfrtp_4 D rise                                                                                       | capacitance | 1.090 fF   | 1.090 fF   | +0.00%            | reported |
@@ -158,17 +172,27 @@ Each delay and slew table was checked against direct runs at interval centres; t
 | sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise |     7 |     7 | 4.62 ps (1.59%) at slew 1.0754 ns, load 0.00229 pF | 0.13 ps (0.40%) at slew 0.0381 ns, load 0.00229 pF |
 | sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall |     7 |     7 | 5.01 ps (2.21%) at slew 1.0754 ns, load 0.00089 pF | 0.31 ps (0.45%) at slew 0.2024 ns, load 0.01503 pF |
 
-The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
+The constraint tables, in ps, row by row, are below, with the widest last bracket of their searches and the transients that the searches ran. A table that covers several side states was searched in each, and the worst at each point was written; its row counts the runs of all of them.
 
-| constraint                        | side state                                                | values (ps)                                            |
-|-----------------------------------|-----------------------------------------------------------|--------------------------------------------------------|
-| setup_falling GATE to D rise      | worst                                                     | 143.7 189.8 176.8 68.6 110.0 104.8 35.4 74.9 64.5      |
-| setup_falling GATE to D fall      | worst                                                     | 39.6 189.8 365.3 -116.0 25.4 194.7 -282.8 -134.8 21.5  |
-| hold_falling GATE to D rise       | worst                                                     | -135.4 -179.3 -165.0 -42.2 -84.6 -59.9 47.1 15.0 21.5  |
-| hold_falling GATE to D fall       | worst                                                     | -31.2 -179.3 -341.7 126.6 -16.9 -179.7 294.6 164.7 0.0 |
-| min_pulse_width GATE to GATE rise | worst                                                     | 118.7 165.0 182.6                                      |
-| min_pulse_width GATE to GATE rise | D=1 GATE=0, GATE rise, Q 0 to 1, after 4 preamble vectors | 118.7 165.0 182.6                                      |
-| min_pulse_width GATE to GATE rise | D=0 GATE=0, GATE rise, Q 1 to 0, after 4 preamble vectors | 52.1 118.5 85.9                                        |
+| constraint                        | side state                                                | values (ps)                                                                                                                                                   | widest last bracket (ps) | runs |
+|-----------------------------------|-----------------------------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------------------|------|
+| setup_falling GATE to D rise      | worst                                                     | 142.2 149.9 166.8 186.3 173.1 132.0 139.7 157.1 175.9 162.8 105.6 113.2 130.4 149.6 136.9 72.7 80.2 95.6 114.0 99.8 32.4 38.8 51.6 64.4 45.7                  |                     0.94 |  351 |
+| setup_falling GATE to D fall      | worst                                                     | 39.6 50.0 86.6 170.7 354.3 29.8 39.7 76.7 160.3 343.5 -8.4 1.5 38.1 121.2 302.7 -102.8 -92.6 -56.1 26.4 205.9 -288.0 -277.8 -241.7 -161.4 13.4                |                     0.94 |  351 |
+| hold_falling GATE to D rise       | worst                                                     | -137.0 -144.9 -161.9 -182.1 -168.7 -126.9 -134.9 -151.9 -171.5 -158.3 -99.2 -107.2 -124.2 -144.1 -130.6 -52.9 -60.9 -78.3 -97.0 -82.5 47.1 38.8 21.9 2.7 20.1 |                     0.94 |  351 |
+| hold_falling GATE to D fall       | worst                                                     | -31.2 -42.1 -79.5 -165.9 -350.6 -21.3 -31.9 -69.2 -155.4 -339.7 16.9 6.7 -31.0 -115.7 -299.6 108.8 98.2 61.0 -22.6 -203.1 293.9 283.7 246.4 165.0 -11.4       |                     0.94 |  351 |
+| min_pulse_width GATE to GATE rise | worst                                                     | 118.2 116.2 117.1 158.2 181.9                                                                                                                                 |                     0.94 |  128 |
+| min_pulse_width GATE to GATE rise | D=1 GATE=0, GATE rise, Q 0 to 1, after 4 preamble vectors | 118.2 116.2 117.1 158.2 181.9                                                                                                                                 |                     0.94 |   64 |
+| min_pulse_width GATE to GATE rise | D=0 GATE=0, GATE rise, Q 1 to 0, after 4 preamble vectors | 51.6 55.4 81.6 115.8 79.2                                                                                                                                     |                     0.94 |   64 |
+
+Each constraint table started from the specification's axis on each slew and was checked as the off-grid gate checks it: every gate point by three runs of each side state on the full cell. Where a point missed them, each axis on which it lies between grid points gained that interval's centre, and the table was searched and checked again. A table whose misses could gain no slew, its axes at constraint.points_max, stopped, and up to four of its misses were searched in full; unless every miss was searched and lay within the bound, its arc is left out (see the left-out parts). The axes, the slews gained in ns, the gate points checked and missed over every round, the misses searched in full and found outside the bound, and the transients of those runs are below.
+
+| constraint                        | points | gained slews (ns) | checked | missed | searched | outside | gate runs |
+|-----------------------------------|--------|-------------------|---------|--------|----------|---------|-----------|
+| setup_falling GATE to D rise      | 5 by 5 | none              |      56 |     10 |        4 |       4 |       226 |
+| setup_falling GATE to D fall      | 5 by 5 | none              |      56 |     19 |        4 |       4 |       227 |
+| hold_falling GATE to D rise       | 5 by 5 | none              |      56 |     12 |        4 |       3 |       226 |
+| hold_falling GATE to D fall       | 5 by 5 | none              |      56 |     22 |        4 |       3 |       224 |
+| min_pulse_width GATE to GATE rise |      5 | none              |       4 |      1 |        1 |       1 |        52 |
 
 Pin capacitance is the charge drawn from the driving source over the swing.
 
@@ -207,29 +231,29 @@ Each deck was reduced to the part of the cell that it measures. The decks below 
 
 The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
 
-| value                                                                                            | quantity    | reduced   | full      | difference        | verdict  |
-|--------------------------------------------------------------------------------------------------|-------------|-----------|-----------|-------------------|----------|
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise proof 0                                       | proof       | proved    | proved    | -                 | pass     |
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall proof 0                                       | proof       | proved    | proved    | -                 | pass     |
-| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise proof 0                                      | proof       | proved    | proved    | -                 | pass     |
-| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall proof 0                                      | proof       | proved    | proved    | -                 | pass     |
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00050 pF                      | delay       | 210.20 ps | 211.09 ps | -0.89 ps (-0.42%) | pass     |
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00050 pF                      | slew        | 14.90 ps  | 14.90 ps  | +0.00 ps (+0.00%) | pass     |
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00050 pF                      | delay       | 137.66 ps | 139.36 ps | -1.70 ps (-1.22%) | pass     |
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00050 pF                      | slew        | 10.47 ps  | 10.49 ps  | -0.02 ps (-0.19%) | pass     |
-| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00050 pF                     | delay       | 186.22 ps | 186.22 ps | +0.00 ps (+0.00%) | pass     |
-| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00050 pF                     | slew        | 14.91 ps  | 14.91 ps  | +0.00 ps (+0.00%) | pass     |
-| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00050 pF                     | delay       | 146.62 ps | 146.62 ps | +0.00 ps (+0.00%) | pass     |
-| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00050 pF                     | slew        | 10.76 ps  | 10.76 ps  | +0.00 ps (+0.00%) | pass     |
-| setup_falling GATE to D rise (D=0 GATE=1, GATE fall, D rise, Q 0 to 1, after 4 preamble vectors) | constraint  | 110.03 ps | 110.03 ps | +0.00 ps (+0.00%) | reported |
-| setup_falling GATE to D fall (D=1 GATE=1, GATE fall, D fall, Q 1 to 0, after 4 preamble vectors) | constraint  | 25.39 ps  | 25.39 ps  | +0.00 ps (+0.00%) | reported |
-| hold_falling GATE to D rise (D=0 GATE=1, GATE fall, D rise, Q stays 0, after 4 preamble vectors) | constraint  | -84.64 ps | -84.64 ps | +0.00 ps (-0.00%) | reported |
-| hold_falling GATE to D fall (D=1 GATE=1, GATE fall, D fall, Q stays 1, after 4 preamble vectors) | constraint  | -16.93 ps | -16.93 ps | +0.00 ps (-0.00%) | reported |
-| min_pulse_width GATE to GATE rise (D=1 GATE=0, GATE rise, Q 0 to 1, after 4 preamble vectors)    | constraint  | 165.04 ps | 165.04 ps | +0.00 ps (+0.00%) | reported |
-| sky130_fd_sc_hd__dlxtp_1 D rise                                                                  | capacitance | 1.331 fF  | 1.331 fF  | -0.00%            | reported |
-| sky130_fd_sc_hd__dlxtp_1 D fall                                                                  | capacitance | 1.331 fF  | 1.331 fF  | -0.02%            | reported |
-| sky130_fd_sc_hd__dlxtp_1 GATE rise                                                               | capacitance | 1.334 fF  | 1.331 fF  | +0.21%            | reported |
-| sky130_fd_sc_hd__dlxtp_1 GATE fall                                                               | capacitance | 1.331 fF  | 1.331 fF  | +0.01%            | reported |
+| value                                                                                            | quantity    | reduced    | full       | difference        | verdict  |
+|--------------------------------------------------------------------------------------------------|-------------|------------|------------|-------------------|----------|
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise proof 0                                       | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall proof 0                                       | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise proof 0                                      | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall proof 0                                      | proof       | proved     | proved     | -                 | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00050 pF                      | delay       | 210.20 ps  | 211.09 ps  | -0.89 ps (-0.42%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise at 0.0100 ns, 0.00050 pF                      | slew        | 14.90 ps   | 14.90 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00050 pF                      | delay       | 137.66 ps  | 139.36 ps  | -1.70 ps (-1.22%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall at 0.0100 ns, 0.00050 pF                      | slew        | 10.47 ps   | 10.49 ps   | -0.02 ps (-0.19%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00050 pF                     | delay       | 186.22 ps  | 186.22 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise at 0.0100 ns, 0.00050 pF                     | slew        | 14.91 ps   | 14.91 ps   | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00050 pF                     | delay       | 146.62 ps  | 146.62 ps  | +0.00 ps (+0.00%) | pass     |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall at 0.0100 ns, 0.00050 pF                     | slew        | 10.76 ps   | 10.76 ps   | +0.00 ps (+0.00%) | pass     |
+| setup_falling GATE to D rise (D=0 GATE=1, GATE fall, D rise, Q 0 to 1, after 4 preamble vectors) | constraint  | 139.71 ps  | 139.71 ps  | +0.00 ps (+0.00%) | reported |
+| setup_falling GATE to D fall (D=1 GATE=1, GATE fall, D fall, Q 1 to 0, after 4 preamble vectors) | constraint  | 39.75 ps   | 39.75 ps   | +0.00 ps (+0.00%) | reported |
+| hold_falling GATE to D rise (D=0 GATE=1, GATE fall, D rise, Q stays 0, after 4 preamble vectors) | constraint  | -134.89 ps | -134.89 ps | +0.00 ps (-0.00%) | reported |
+| hold_falling GATE to D fall (D=1 GATE=1, GATE fall, D fall, Q stays 1, after 4 preamble vectors) | constraint  | -31.92 ps  | -31.92 ps  | +0.00 ps (-0.00%) | reported |
+| min_pulse_width GATE to GATE rise (D=1 GATE=0, GATE rise, Q 0 to 1, after 4 preamble vectors)    | constraint  | 116.23 ps  | 116.23 ps  | +0.00 ps (+0.00%) | reported |
+| sky130_fd_sc_hd__dlxtp_1 D rise                                                                  | capacitance | 1.331 fF   | 1.331 fF   | -0.00%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 D fall                                                                  | capacitance | 1.331 fF   | 1.331 fF   | -0.02%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 GATE rise                                                               | capacitance | 1.334 fF   | 1.331 fF   | +0.21%            | reported |
+| sky130_fd_sc_hd__dlxtp_1 GATE fall                                                               | capacitance | 1.331 fF   | 1.331 fF   | +0.01%            | reported |
 
 ## sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80
 
@@ -257,18 +281,29 @@ Each delay and slew table was checked against direct runs at interval centres; t
 | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise |     7 |     7 | 5.79 ps (3.63%) at slew 1.0754 ns, load 0.00089 pF | 0.78 ps (2.06%) at slew 1.0754 ns, load 0.00089 pF |
 | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall |     7 |     7 | 8.69 ps (2.16%) at slew 1.0754 ns, load 0.00586 pF | 1.19 ps (2.88%) at slew 1.0754 ns, load 0.00229 pF |
 
-The constraint tables, in ps, row by row, are below. A table that covers several side states was searched in each, and the worst at each point was written.
+The constraint tables, in ps, row by row, are below, with the widest last bracket of their searches and the transients that the searches ran. A table that covers several side states was searched in each, and the worst at each point was written; its row counts the runs of all of them.
 
-| constraint                      | side state                                                    | values (ps)                                                  |
-|---------------------------------|---------------------------------------------------------------|--------------------------------------------------------------|
-| setup_rising CLK to GATE rise   | worst                                                         | 93.7 179.3 223.9 89.6 169.3 209.6 212.1 284.5 322.3          |
-| setup_rising CLK to GATE fall   | worst                                                         | 116.7 268.9 483.1 63.3 220.1 434.2 58.9 224.6 429.7          |
-| hold_rising CLK to GATE rise    | worst                                                         | -37.5 -116.0 -141.4 -36.9 -93.1 -119.8 -94.3 -149.7 -150.4   |
-| hold_rising CLK to GATE fall    | worst                                                         | -102.1 -247.9 -447.8 -36.9 -186.2 -404.3 -23.6 -179.7 -386.7 |
-| min_pulse_width CLK to CLK rise | worst                                                         | 53.1 139.6 118.2                                             |
-| min_pulse_width CLK to CLK fall | worst                                                         | 136.5 355.5 687.5                                            |
-| min_pulse_width CLK to CLK fall | CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors | 62.5 342.8 666.0                                             |
-| min_pulse_width CLK to CLK fall | CLK=1 GATE=1, CLK fall, GCLK 0 to 1, after 2 preamble vectors | 136.5 355.5 687.5                                            |
+| constraint                      | side state                                                    | values (ps)                                                                                                                                                           | widest last bracket (ps) | runs |
+|---------------------------------|---------------------------------------------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------------------|------|
+| setup_rising CLK to GATE rise   | worst                                                         | 93.2 100.0 123.2 171.9 220.9 84.2 91.5 113.9 162.8 212.1 65.5 72.2 94.9 143.4 189.3 79.9 86.4 107.4 151.6 192.2 208.4 215.0 234.7 276.6 315.6                         |                     0.94 |  351 |
+| setup_rising CLK to GATE fall   | worst                                                         | 115.1 124.7 154.9 247.1 475.8 108.9 118.0 148.2 240.5 467.4 92.9 102.0 132.2 224.4 449.8 66.1 75.8 106.0 199.7 427.1 56.7 67.9 99.3 195.0 424.3                       |                     0.94 |  351 |
+| hold_rising CLK to GATE rise    | worst                                                         | -38.5 -45.5 -68.3 -114.2 -151.7 -32.0 -39.1 -61.8 -106.3 -142.6 -28.2 -35.0 -55.0 -94.2 -126.7 -35.5 -42.3 -60.3 -92.3 -119.7 -98.7 -104.5 -121.2 -150.5 -167.8       |                     0.94 |  351 |
+| hold_rising CLK to GATE fall    | worst                                                         | -103.6 -113.4 -143.6 -233.8 -448.5 -97.7 -107.2 -137.7 -228.1 -443.5 -76.7 -86.4 -116.2 -211.3 -434.9 -41.5 -51.6 -81.7 -178.0 -414.4 -29.5 -40.3 -72.7 -169.6 -405.5 |                     0.94 |  351 |
+| min_pulse_width CLK to CLK rise | worst                                                         | 53.1 62.0 94.0 134.7 114.1                                                                                                                                            |                     0.94 |   64 |
+| min_pulse_width CLK to CLK fall | worst                                                         | 136.5 137.9 172.1 323.0 678.1                                                                                                                                         |                     0.94 |  128 |
+| min_pulse_width CLK to CLK fall | CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors | 62.0 81.3 153.4 310.8 658.0                                                                                                                                           |                     0.94 |   64 |
+| min_pulse_width CLK to CLK fall | CLK=1 GATE=1, CLK fall, GCLK 0 to 1, after 2 preamble vectors | 136.5 137.9 172.1 323.0 678.1                                                                                                                                         |                     0.94 |   64 |
+
+Each constraint table started from the specification's axis on each slew and was checked as the off-grid gate checks it: every gate point by three runs of each side state on the full cell. Where a point missed them, each axis on which it lies between grid points gained that interval's centre, and the table was searched and checked again. A table whose misses could gain no slew, its axes at constraint.points_max, stopped, and up to four of its misses were searched in full; unless every miss was searched and lay within the bound, its arc is left out (see the left-out parts). The axes, the slews gained in ns, the gate points checked and missed over every round, the misses searched in full and found outside the bound, and the transients of those runs are below.
+
+| constraint                      | points | gained slews (ns) | checked | missed | searched | outside | gate runs |
+|---------------------------------|--------|-------------------|---------|--------|----------|---------|-----------|
+| setup_rising CLK to GATE rise   | 5 by 5 | none              |      56 |     14 |        4 |       4 |       224 |
+| setup_rising CLK to GATE fall   | 5 by 5 | none              |      56 |      5 |        4 |       4 |       228 |
+| hold_rising CLK to GATE rise    | 5 by 5 | none              |      56 |     13 |        4 |       3 |       226 |
+| hold_rising CLK to GATE fall    | 5 by 5 | none              |      56 |     10 |        4 |       4 |       224 |
+| min_pulse_width CLK to CLK rise |      5 | none              |       4 |      2 |        2 |       2 |        39 |
+| min_pulse_width CLK to CLK fall |      5 | none              |       4 |      1 |        1 |       1 |        48 |
 
 Pin capacitance is the charge drawn from the driving source over the swing.
 
@@ -312,13 +347,37 @@ The values below were run again on the full cell. Proofs, delays and slews must 
 | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise at 0.0100 ns, 0.00050 pF                        | slew        | 16.49 ps   | 16.49 ps   | +0.00 ps (+0.00%) | pass     |
 | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00050 pF                        | delay       | 65.29 ps   | 65.29 ps   | +0.00 ps (+0.00%) | pass     |
 | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall at 0.0100 ns, 0.00050 pF                        | slew        | 11.71 ps   | 11.71 ps   | +0.00 ps (+0.00%) | pass     |
-| setup_rising CLK to GATE rise (CLK=0 GATE=0, CLK rise, GATE rise, GCLK 0 to 1, after 1 preamble vector)  | constraint  | 169.27 ps  | 169.27 ps  | +0.00 ps (+0.00%) | reported |
-| setup_rising CLK to GATE fall (CLK=0 GATE=1, CLK rise, GATE fall, GCLK stays 0, after 1 preamble vector) | constraint  | 220.05 ps  | 220.05 ps  | +0.00 ps (+0.00%) | reported |
-| hold_rising CLK to GATE rise (CLK=0 GATE=0, CLK rise, GATE rise, GCLK stays 0, after 1 preamble vector)  | constraint  | -93.10 ps  | -93.10 ps  | +0.00 ps (-0.00%) | reported |
-| hold_rising CLK to GATE fall (CLK=0 GATE=1, CLK rise, GATE fall, GCLK 0 to 1, after 1 preamble vector)   | constraint  | -186.20 ps | -186.20 ps | +0.00 ps (-0.00%) | reported |
-| min_pulse_width CLK to CLK rise (CLK=0 GATE=1, CLK rise, GCLK 0 to 1, after 1 preamble vector)           | constraint  | 139.65 ps  | 139.65 ps  | +0.00 ps (+0.00%) | reported |
-| min_pulse_width CLK to CLK fall (CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors)          | constraint  | 342.77 ps  | 342.77 ps  | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to GATE rise (CLK=0 GATE=0, CLK rise, GATE rise, GCLK 0 to 1, after 1 preamble vector)  | constraint  | 91.53 ps   | 91.53 ps   | +0.00 ps (+0.00%) | reported |
+| setup_rising CLK to GATE fall (CLK=0 GATE=1, CLK rise, GATE fall, GCLK stays 0, after 1 preamble vector) | constraint  | 118.03 ps  | 118.03 ps  | +0.00 ps (+0.00%) | reported |
+| hold_rising CLK to GATE rise (CLK=0 GATE=0, CLK rise, GATE rise, GCLK stays 0, after 1 preamble vector)  | constraint  | -39.14 ps  | -39.14 ps  | +0.00 ps (-0.00%) | reported |
+| hold_rising CLK to GATE fall (CLK=0 GATE=1, CLK rise, GATE fall, GCLK 0 to 1, after 1 preamble vector)   | constraint  | -107.19 ps | -107.19 ps | +0.00 ps (-0.00%) | reported |
+| min_pulse_width CLK to CLK rise (CLK=0 GATE=1, CLK rise, GCLK 0 to 1, after 1 preamble vector)           | constraint  | 62.03 ps   | 62.03 ps   | +0.00 ps (+0.00%) | reported |
+| min_pulse_width CLK to CLK fall (CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors)          | constraint  | 81.30 ps   | 81.30 ps   | +0.00 ps (+0.00%) | reported |
 | sky130_fd_sc_hd__dlclkp_1 CLK rise                                                                       | capacitance | 2.637 fF   | 2.659 fF   | -0.82%            | reported |
 | sky130_fd_sc_hd__dlclkp_1 CLK fall                                                                       | capacitance | 2.611 fF   | 2.615 fF   | -0.15%            | reported |
 | sky130_fd_sc_hd__dlclkp_1 GATE rise                                                                      | capacitance | 1.291 fF   | 1.285 fF   | +0.42%            | reported |
 | sky130_fd_sc_hd__dlclkp_1 GATE fall                                                                      | capacitance | 1.281 fF   | 1.271 fF   | +0.83%            | reported |
+
+## Left out
+
+The parts below are not in the written Liberty.
+
+| cell                      | part                                            | reason                                                                                                                                                                                                                                                                 |
+|---------------------------|-------------------------------------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| sky130_fd_sc_hd__dfrtp_4  | setup_rising CLK to D (its rise table)          | 26 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.9643 ns, 0.0787 ns, reads 45.76 ps in the table against 40.99 ps direct, an error of 4.78 ps against a bound of 2.05 ps     |
+| sky130_fd_sc_hd__dfrtp_4  | setup_rising CLK to D (its fall table)          | 11 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.9643 ns, 0.0100 ns, reads 13.16 ps in the table against 3.63 ps direct, an error of 9.53 ps against a bound of 2.00 ps      |
+| sky130_fd_sc_hd__dfrtp_4  | hold_rising CLK to D (its rise table)           | 24 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.0100 ns, 0.9643 ns, reads -95.53 ps in the table against -106.30 ps direct, an error of 10.76 ps against a bound of 5.31 ps |
+| sky130_fd_sc_hd__dfrtp_4  | hold_rising CLK to D (its fall table)           | 18 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.9643 ns, 0.0787 ns, reads -3.58 ps in the table against 6.01 ps direct, an error of 9.59 ps against a bound of 2.00 ps      |
+| sky130_fd_sc_hd__dfrtp_4  | min_pulse_width CLK to CLK (its rise table)     | 2 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 2 searched in full the worst, at 0.9643 ns, reads 176.67 ps in the table against 193.15 ps direct, an error of 16.48 ps against a bound of 9.66 ps              |
+| sky130_fd_sc_hd__dfrtp_4  | recovery_rising CLK to RESET_B (its rise table) | 19 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.9643 ns, 0.9643 ns, reads 144.36 ps in the table against 125.14 ps direct, an error of 19.22 ps against a bound of 6.26 ps  |
+| sky130_fd_sc_hd__dlxtp_1  | setup_falling GATE to D (its rise table)        | 10 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.9643 ns, 0.0100 ns, reads 52.57 ps in the table against 49.26 ps direct, an error of 3.31 ps against a bound of 2.46 ps     |
+| sky130_fd_sc_hd__dlxtp_1  | setup_falling GATE to D (its fall table)        | 19 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 1.5000 ns, 0.9643 ns, reads -73.99 ps in the table against -65.80 ps direct, an error of 8.19 ps against a bound of 3.29 ps   |
+| sky130_fd_sc_hd__dlxtp_1  | hold_falling GATE to D (its rise table)         | 12 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.9643 ns, 0.9643 ns, reads -39.17 ps in the table against -43.53 ps direct, an error of 4.36 ps against a bound of 2.18 ps   |
+| sky130_fd_sc_hd__dlxtp_1  | hold_falling GATE to D (its fall table)         | 22 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.9643 ns, 0.4286 ns, reads 71.22 ps in the table against 81.97 ps direct, an error of 10.75 ps against a bound of 4.10 ps    |
+| sky130_fd_sc_hd__dlxtp_1  | min_pulse_width GATE to GATE (its rise table)   | 1 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 1 searched in full the worst, at 0.9643 ns, reads 170.08 ps in the table against 184.99 ps direct, an error of 14.91 ps against a bound of 9.25 ps              |
+| sky130_fd_sc_hd__dlclkp_1 | setup_rising CLK to GATE (its rise table)       | 14 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.4286 ns, 0.9643 ns, reads 171.94 ps in the table against 183.24 ps direct, an error of 11.30 ps against a bound of 9.16 ps  |
+| sky130_fd_sc_hd__dlclkp_1 | setup_rising CLK to GATE (its fall table)       | 5 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.9643 ns, 0.0100 ns, reads 61.42 ps in the table against 52.89 ps direct, an error of 8.53 ps against a bound of 2.64 ps      |
+| sky130_fd_sc_hd__dlclkp_1 | hold_rising CLK to GATE (its rise table)        | 13 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.2756 ns, 0.9643 ns, reads -108.23 ps in the table against -114.66 ps direct, an error of 6.43 ps against a bound of 5.73 ps |
+| sky130_fd_sc_hd__dlclkp_1 | hold_rising CLK to GATE (its fall table)        | 10 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 4 searched in full the worst, at 0.9643 ns, 0.0350 ns, reads -45.95 ps in the table against -35.95 ps direct, an error of 10.00 ps against a bound of 2.00 ps  |
+| sky130_fd_sc_hd__dlclkp_1 | min_pulse_width CLK to CLK (its rise table)     | 2 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 2 searched in full the worst, at 0.9643 ns, reads 124.40 ps in the table against 138.75 ps direct, an error of 14.34 ps against a bound of 6.94 ps              |
+| sky130_fd_sc_hd__dlclkp_1 | min_pulse_width CLK to CLK (its fall table)     | 1 of its gate points miss their three runs with the axes that they need at constraint.points_max 5; of 1 searched in full the worst, at 0.0787 ns, reads 154.99 ps in the table against 147.43 ps direct, an error of 7.56 ps against a bound of 7.37 ps               |
