@@ -452,6 +452,29 @@ netlists at tt_025C_1v80). The run report is
    * - worst off-grid error, extracted dfrtp_4
      - 3.34%, RESET_B to Q fall_transition (bound 5.49 ps)
      - ``sunode offgrid --spec specs/hd_sample_extracted.toml``
+   * - constraint tables written and passing the off-grid gate, plain and
+       extracted
+     - 2 of 2 each: dfrtp_4 removal of RESET_B and RESET_B pulse width
+     - ``make sample`` at ``177c2f5``, ``reports/hd_sample_offgrid.md`` and
+       ``reports/hd_sample_extracted_offgrid.md``
+   * - constraint arcs left out, plain sample
+     - 10 arcs, the smallest miss 3.31 ps against a bound of 2.46 ps
+       (dlxtp_1 rise setup), the largest 19.22 ps against 6.26 ps (dfrtp_4
+       recovery)
+     - same, ``reports/hd_sample_tt_025C_1v80.md``, left-out parts
+   * - constraint arcs left out, extracted dfrtp_4
+     - 4 arcs, the largest miss 24.04 ps against 5.67 ps (recovery)
+     - same, ``reports/hd_sample_extracted_tt_025C_1v80.md``
+   * - widest last bracket of a constraint search
+     - 0.94 ps
+     - same, run reports
+   * - worst constraint error between points, 3-point and five-slew axes,
+       every gate point searched
+     - 3-point: 23.72 ps against a bound of 5.97 ps (dlclkp_1 high clock
+       pulse); five slews: 16.48 ps against 9.66 ps (dfrtp_4 high clock
+       pulse); 3 of 20 tables pass on each
+     - ``make constraint-grid-study`` at ``177c2f5``,
+       ``reports/constraint_grid.md``
    * - dfrtp_4 critical charge, lowest and highest found
      - 9.62 fC (a_543_47# at 1, clock high, -40 C), 133.1 fC (a_1108_47# at
        0, clock high, 125 C); 20 of 48 cases driven

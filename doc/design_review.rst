@@ -697,13 +697,20 @@ below gives each finding, what was built and the test or run that covers it.
        last bracket of at most ``constraint.resolution`` (1 ps). Each
        constraint table starts from five log-spaced slews on each axis and
        gains the centre of every interval where the gate misses, up to
-       ``constraint.points_max`` points; a table that still misses has its
-       arc left out of the Liberty and listed with its measured error.
+       ``constraint.points_max`` points (12 in the release specifications,
+       5 in the CI samples, where a round of refinement does not fit); a
+       table that still misses has its arc left out of the Liberty and
+       listed with its measured error. At five slews 10 constraint arcs of
+       the plain sample and 4 of the extracted dfrtp_4 are left out and
+       stand in ``signoff/pending``; this finding is therefore covered for
+       the arcs written, not met for the others.
      - ``step_count_follows_the_window`` in ``src/measure/constraint.rs``;
        ``an_axis_gains_a_centre_in_order_as_the_liberty_writes_it`` and
        ``a_full_axis_or_a_garbled_slew_fails`` in
        ``src/measure/refine.rs``; the widest last bracket of every table in
-       the run reports; ``reports/constraint_grid.md``.
+       the run reports (0.94 ps at most); ``reports/constraint_grid.md``
+       (3 of 20 tables within the bound on the 3-point axis and on five
+       slews, every gate point searched).
    * - C2
      - The gate's points miss the worst error: the rise hold of D at CLK
        0.255 ns, D 0.01 ns interpolated to -14.41 ps against -4.68 ps

@@ -210,15 +210,7 @@ pub fn markdown(command: &str, run: &str, variants: &[Variant]) -> String {
             rows.row(row);
         }
         out.push_str(&rows.markdown());
-        let named = variant
-            .gate
-            .tables
-            .iter()
-            .filter_map(|table| table.outcome.as_ref().ok())
-            .flatten()
-            .filter(|probe| probe.source.is_some())
-            .count();
-        if named > 0 {
+        if variant.gate.named_count() > 0 {
             writeln!(
                 out,
                 "\nThe points that the specification names, on the {} axis, are below.\n",
@@ -227,18 +219,7 @@ pub fn markdown(command: &str, run: &str, variants: &[Variant]) -> String {
             .unwrap();
             out.push_str(&variant.gate.named().markdown());
         }
-        let failed: Vec<_> = variant.gate.failed_runs().collect();
-        if !failed.is_empty() {
-            out.push_str("\nThe tables below could not be checked.\n\n");
-            let mut list = TextTable::new(&["table", "reason"]);
-            for (table, error) in failed {
-                list.row(vec![
-                    table.label(),
-                    error.replace('\n', " ").replace('|', "/"),
-                ]);
-            }
-            out.push_str(&list.markdown());
-        }
+        out.push_str(&variant.gate.failed_markdown());
     }
     out
 }

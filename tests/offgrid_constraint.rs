@@ -57,7 +57,7 @@ fn setup_table(variables: Vec<CheckVariable>) -> CheckTable {
 /// Bilinear value inside the cell whose corners are `x0 x1` and `y0 y1`,
 /// written out apart from the product's interpolation.
 #[allow(clippy::too_many_arguments)]
-fn by_hand(x: f64, y: f64, x0: f64, x1: f64, y0: f64, y1: f64, corners: [f64; 4]) -> f64 {
+fn by_formula(x: f64, y: f64, x0: f64, x1: f64, y0: f64, y1: f64, corners: [f64; 4]) -> f64 {
     let [v00, v01, v10, v11] = corners;
     let along_y0 = v00 + (v10 - v00) * (x - x0) / (x1 - x0);
     let along_y1 = v01 + (v11 - v01) * (x - x0) / (x1 - x0);
@@ -71,18 +71,18 @@ fn constraint_table_off_the_grid_in_both_axes_and_the_last_interval() {
         CheckVariable::ConstrainedPinTransition,
     ]);
     // Off the grid in both axes, first cell
-    let expected = by_hand(0.2, 0.3, 0.01, 0.5, 0.02, 0.4, [0.040, 0.127, 0.016, 0.085]);
+    let expected = by_formula(0.2, 0.3, 0.01, 0.5, 0.02, 0.4, [0.040, 0.127, 0.016, 0.085]);
     assert!(close(table.lookup(0.2, 0.3), expected));
     // Last interval of the related axis, first of the constrained
-    let expected = by_hand(1.1, 0.1, 0.5, 1.5, 0.02, 0.4, [0.016, 0.085, 0.047, 0.120]);
+    let expected = by_formula(1.1, 0.1, 0.5, 1.5, 0.02, 0.4, [0.016, 0.085, 0.047, 0.120]);
     assert!(close(table.lookup(1.1, 0.1), expected));
     // First interval of the related axis, last of the constrained
-    let expected = by_hand(0.3, 0.9, 0.01, 0.5, 0.4, 1.2, [0.127, 0.153, 0.085, 0.105]);
+    let expected = by_formula(0.3, 0.9, 0.01, 0.5, 0.4, 1.2, [0.127, 0.153, 0.085, 0.105]);
     assert!(close(table.lookup(0.3, 0.9), expected));
     // Last cell in both axes
-    let expected = by_hand(1.2, 1.0, 0.5, 1.5, 0.4, 1.2, [0.085, 0.105, 0.120, 0.129]);
+    let expected = by_formula(1.2, 1.0, 0.5, 1.5, 0.4, 1.2, [0.085, 0.105, 0.120, 0.129]);
     assert!(close(table.lookup(1.2, 1.0), expected));
-    // A number worked by hand: at the centre of the last cell, the mean of
+    // At the centre of the last cell the bilinear value is the mean of
     // its four corners
     assert!(close(
         table.lookup(1.0, 0.8),

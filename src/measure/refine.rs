@@ -197,8 +197,9 @@ pub fn gain_slew(axis: &mut Vec<f64>, slew: f64, unit: f64, most: usize) -> Resu
 }
 
 /// Searches every constraint table of `arcs` (delay arcs are passed over)
-/// and refines its grid until every gate point passes. Any failed run or a
-/// table that fills its axes while a point misses fails the call.
+/// and refines its grid until every gate point passes or its misses can
+/// gain no slew; such a table comes back with `unmet` set. Any failed run
+/// fails the call.
 pub fn measure(
     sequential: &Sequential,
     arcs: &[Arc],

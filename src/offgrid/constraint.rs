@@ -396,13 +396,7 @@ impl ConstraintGate {
         out.push_str(&self.summary().markdown());
         out.push_str("\nEach table's points, three-run misses and worst searched point are listed below, with the transients that the gate ran and those that the characterisation's searches of its grid take.\n\n");
         out.push_str(&self.table().markdown());
-        let named_points = self
-            .tables
-            .iter()
-            .filter_map(|table| table.outcome.as_ref().ok())
-            .flatten()
-            .filter(|probe| probe.source.is_some())
-            .count();
+        let named_points = self.named_count();
         if !self.left_out.is_empty() {
             out.push_str("\nThese named points lie in tables whose arcs the characterisation left out, so the Liberty holds no value to check there; the characterisation's report and signoff/pending give each such arc's measured error.\n\n");
             for name in &self.left_out {
@@ -423,19 +417,38 @@ impl ConstraintGate {
                 writeln!(out, "- {}", name).unwrap();
             }
         }
-        let failed: Vec<_> = self.failed_runs().collect();
-        if !failed.is_empty() {
-            out.push_str("\nThe tables below could not be checked.\n\n");
-            let mut list = TextTable::new(&["table", "reason"]);
-            for (table, error) in failed {
-                list.row(vec![
-                    table.label(),
-                    error.replace('\n', " ").replace('|', "/"),
-                ]);
-            }
-            out.push_str(&list.markdown());
-        }
+        out.push_str(&self.failed_markdown());
         out
+    }
+
+    /// Named points that were searched in full.
+    pub fn named_count(&self) -> usize {
+        self.tables
+            .iter()
+            .filter_map(|table| table.outcome.as_ref().ok())
+            .flatten()
+            .filter(|probe| probe.source.is_some())
+            .count()
+    }
+
+    /// The tables that could not be checked, with their reasons, or
+    /// nothing when every table ran.
+    pub fn failed_markdown(&self) -> String {
+        let failed: Vec<_> = self.failed_runs().collect();
+        if failed.is_empty() {
+            return String::new();
+        }
+        let mut list = TextTable::new(&["table", "reason"]);
+        for (table, error) in failed {
+            list.row(vec![
+                table.label(),
+                error.replace('\n', " ").replace('|', "/"),
+            ]);
+        }
+        format!(
+            "\nThe tables below could not be checked.\n\n{}",
+            list.markdown()
+        )
     }
 }
 

@@ -11,7 +11,7 @@ make characterise
 make test
 ```
 
-The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (transparent-high latch) and __dlclkp_1 (integrated clock gate) on the kit's SPICE netlists at tt_025C_1v80. The other subcommands and targets are listed below, the release targets with the worker counts of the runs in section 4.
+The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (transparent-high latch) and __dlclkp_1 (integrated clock gate) on the kit's SPICE netlists at tt_025C_1v80. The other subcommands and targets are listed below, the release targets with the worker counts of the runs in section 5.
 
 | Command                                              | Does                                                                                   |
 |------------------------------------------------------|----------------------------------------------------------------------------------------|
@@ -98,17 +98,27 @@ The off-grid gate prints the worst error of each table type. It runs the full ce
 | extracted | rise_transition | dfrtp_4 CLK to Q              | 0.45 ps (0.65%)  |
 | extracted | fall_transition | dfrtp_4 RESET_B to Q          | 3.67 ps (3.34%)  |
 
-## 4. Release library
+The same command checks every constraint table of the written Liberty (datasheet section 5). Each setup, hold, recovery and removal table is checked at the centre of every interval of each axis at every grid point of the other and at every cell centre, and each pulse width at the centre of each interval, by three runs of every side state; a point that misses them is searched in full. In `make sample` at `177c2f5` every constraint table that the two sample Liberties hold passed: dfrtp_4's removal of RESET_B and its RESET_B pulse width, on both netlists. The other constraint arcs of the samples missed and are left out (section 4).
+
+## 4. Constraint tables
+
+Every constraint search takes the step count that its own window needs for a last bracket of at most `constraint.resolution` (1 ps): 10 to 14 steps at tt against the nine of before. Each table starts from five log-spaced slews on each axis (`grid.constraint_slew`) and gains the centre of every interval in which the off-grid gate misses, up to `constraint.points_max` slews an axis; a table that still misses has its arc left out of the Liberty, and the run report lists it with the worst error of four of its misses searched in full. The release specifications allow 12 slews. The two sample specifications allow 5, so the samples keep the start axis: on two cores a round of refinement of the sample does not fit in CI's 60 minutes (a refinement of the plain sample to 8 slews an axis on five workers spent 1,598 core-seconds on dfrtp_4 alone with its first round already in the cache, and still left out its setup, hold and recovery arcs).
+
+At five slews most constraint arcs of the sample miss the specification's bound of 5% or 2 ps between their points. Left out of the plain sample are dfrtp_4's setup and hold of D, its recovery of RESET_B and its CLK pulse width, dlxtp_1's setup and hold of D and its GATE pulse width, and dlclkp_1's setup and hold of GATE and its CLK pulse width; of the extracted dfrtp_4 the same four arcs. Each stands in `signoff/pending` with its measured error, from 3.31 ps against a bound of 2.46 ps (dlxtp_1's rise setup) to 24.04 ps against 5.67 ps (the extracted dfrtp_4's recovery). The sample Liberties keep dfrtp_4's removal of RESET_B and its RESET_B pulse width.
+
+`make constraint-grid-study` (`sunode grid-study`) characterises the plain sample with the old 3-point axis and with the specification's five slews, both without refinement, and searches every gate point of every table in full. Its report, `reports/constraint_grid.md`, comes from the run at `177c2f5` on eight workers. On the 3-point axis 3 of 20 tables pass, with worst errors up to 23.7 ps; on five slews also 3 of 20, with worst errors of 5.0 to 10.9 ps in the setup and hold tables. The search runs of the sample's constraint tables grow from 2,645 to 6,448 transients, and deciding every gate point by three runs takes 846 and 2,844. The nine points of dfrtp_4 measured on the 3-point sample (the fall setup at CLK 1.0 and 1.5 ns and the rise hold along the CLK slew, D at 0.01 ns) are named in `specs/hd_sample.toml` and searched in full at every run of the study; the worst of them, the fall setup at CLK 1.0 ns, reads 12.68 ps on five slews against 3.20 ps direct.
+
+## 5. Release library
 
 `make release-plain-tt JOBS=6` characterises the six cells of the first release (`specs/hd_seq.toml`) at tt_025C_1v80 on decks reduced to depth 1, runs the full-deck twin of every delay and slew table point and of every constraint side state, and runs `signoff run signoff/hd_seq_plain.toml`. Its run report is `reports/hd_seq_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_plain_signoff.md`: SIGNOFF OPEN, with every arc of the six cells passing (133 of 133 items) and only the four other corners open, and a kit median error of 20.1% on delays and slews (limit 25%). All 1,597 gated twins of that report pass. The run at commit `8a17e0c` found every deck in the simulation cache of the depth study's runs at depth 1 and without reduction (commit `b9cc49b`, whose reduced decks are the same), so it ran no deck. Those runs took 5,748 and 6,535 core-seconds of ngspice on six workers, beside a CI run on the other two cores.
 
 `make release-extracted-tt JOBS=6` does the same on sunode's own extraction of the six cells (`specs/hd_seq_extracted.toml`). Its run report is `reports/hd_seq_extracted_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_extracted_signoff.md`: SIGNOFF OPEN, every arc of the six cells passing (133 of 133 items), only the four other corners open, and a kit median error of 5.1% (limit 10%). All 1,597 gated twins of that report pass. The run at commit `8a17e0c` took 2,216 s on six workers, beside a CI run on the other two cores; the twins took 1,956 core-seconds of ngspice against 8,229 for the characterisation.
 
-The two release runs above predate the load at every cut, the decks' 17-digit values and the flip-flops' low clock pulse timed from the capturing edge, and have not been run again since. On the sample (`make sample JOBS=4` at `a810d8e`, committed in `635b65a`) those repairs moved dfrtp_4's low clock pulse at the smallest slew by 7.0% (plain) and 5.6% (extracted) and the pin capacitances by at most 1.75%, and left every delay and slew table as it was, so the release's low clock pulses and pin capacitances are expected to move when it is run again.
+The release targets now also run `sunode offgrid` on their Liberty and write its report to `reports/hd_seq_offgrid.md` and `reports/hd_seq_extracted_offgrid.md`, and their specifications refine each constraint axis up to 12 slews; neither has been run with the finer searches, the refinement or the constraint gate, which are expected to take several hours on eight cores. The two release runs above predate the load at every cut, the decks' 17-digit values and the flip-flops' low clock pulse timed from the capturing edge, and have not been run again since. On the sample (`make sample JOBS=4` at `a810d8e`, committed in `635b65a`) those repairs moved dfrtp_4's low clock pulse at the smallest slew by 7.0% (plain) and 5.6% (extracted) and the pin capacitances by at most 1.75%, and left every delay and slew table as it was, so the release's low clock pulses and pin capacitances are expected to move when it is run again.
 
 `make release-qcrit JOBS=3` writes the critical-charge reports of the six cells, on the kit netlists under `reports/qcrit/` and on sunode's extraction under `reports/qcrit/extracted/`. Every found charge passed its full-netlist check at 0.95 Q and 1.05 Q and its injected-charge check.
 
-## 5. Reduction
+## 6. Reduction
 
 Every proof, table sweep, constraint and pulse-width search and pin-capacitance deck runs on a copy of the cell reduced to what that deck measures: the cone of DCCCs back from the measured output, nets that never switch in the deck's stimulus tied to their rail, and `reduce.depth` levels of DCCCs kept beyond the cut (both specifications use depth 1), with the measured gate capacitance of the devices cut away left on each kept net that drives them, at every depth. The rules are given in `doc/datasheet.rst`, section 7, and `sunode arcs CELL --reduce` prints what each deck keeps. The reduced and full deck of each measurement are written under `build/SPEC/decks/`, so that either can be run by hand with `ngspice -b`.
 
