@@ -62,20 +62,22 @@ Every target that builds or tests runs `scripts/setup` first. It installs Debian
 
 `.ci/run` is the CI entry. It installs `make` where it is missing and calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome2 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `5393df9`, with nothing else running on the machine. The run ended green with both sign-offs SIGNOFF PASS in 1,031 s (17.2 minutes). The step times are the durations that the log prints, and the times of the files that each step writes.
+The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome20 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `ae33c83`, with nothing else running on the machine. The run ended green with both sign-offs SIGNOFF PASS in 2,147 s (35.8 minutes); the clone has no `../shared`, so `signoff`'s lock check was not applicable there. The step times are read from the times of the files that each step writes, beside the figures of the run at `5393df9` (17.2 minutes), the last before the constraint searches to 1 ps, the five-slew grids and the constraint gate.
 
-| Step                                                          | Minutes |
-|---------------------------------------------------------------|---------|
-| release build of the crate and its tests                      | 1.4     |
-| unit and integration tests (ngspice tests within)             | 0.7     |
-| characterisation of `specs/hd_sample.toml`, with its twins    | 5.0     |
-| Magic extraction and characterisation of the extracted sample | 3.9     |
-| the main job again in a moved copy, from the cache            | 0.0     |
-| off-grid gate on both samples                                 | 0.6     |
-| critical charge of dfrtp_4 against `reports/qcrit/`           | 1.6     |
-| `signoff run signoff/hd_sample_plain.toml`, four faults       | 4.0     |
-| `signoff run signoff/hd_sample_extracted.toml`                | 0.1     |
-| whole run                                                     | 17.2    |
+| Step                                                          | Minutes at `ae33c83` | at `5393df9` |
+|---------------------------------------------------------------|----------------------|--------------|
+| release build of the crate and its tests                      | 1.3                  | 1.4          |
+| unit and integration tests (ngspice tests within)             | 0.6                  | 0.7          |
+| characterisation of `specs/hd_sample.toml`, with its twins    | 16.1                 | 5.0          |
+| Magic extraction and characterisation of the extracted sample | 11.9                 | 3.9          |
+| the main job again in a moved copy, from the cache            | 0.0                  | 0.0          |
+| off-grid gate on both samples                                 | 0.5                  | 0.6          |
+| critical charge of dfrtp_4 against `reports/qcrit/`           | 1.6                  | 1.6          |
+| `signoff run signoff/hd_sample_plain.toml`, four faults       | 3.7                  | 4.0          |
+| `signoff run signoff/hd_sample_extracted.toml`                | 0.1                  | 0.1          |
+| whole run                                                     | 35.8                 | 17.2         |
+
+The constraint work adds 19.1 minutes, all of it inside the two characterisations, because the characterisation runs the constraint gate's three-run checks itself and the gate then finds them in its cache. The run does not time the finer searches, the larger grids and the checks apart; by transients, from `reports/constraint_grid.md` for the plain sample, the searches of the 3-point grid take 2,645 transients at 1 ps, the five-slew grid 6,448, and the three-run checks of its gate points 2,844, besides four misses of each failing table searched in full. dfrtp_4 took 1,260 core-seconds of ngspice on the plain netlist and 1,367 on the extracted one; in the run at `0b73ebf` it took 771 on the plain one.
 
 A later run of the same command at `249efa5`, which adds the relative-path refusal of the cache key and the tests of `scripts/cache_copy`, also with nothing else running, ended green with both sign-offs SIGNOFF PASS in 1,242 s (20.7 minutes); its step times were not read. The run before the table's, at `635b65a` under the same conditions but beside the depth study on four other cores and a characterisation of two cells outside the release on two more, took 1,219 s (20.3 minutes) and ended green with both sign-offs SIGNOFF PASS. Its four planted faults took 273 s and those of the run at `5393df9` 234 s, against 25.3 minutes in the run at `e0cd59d`, because `signoff`'s copies of the project now find every deck of the unchanged cells in the simulation cache. The run at `e0cd59d`, under the same conditions with little else running, took 3,353 s (55.9 minutes): 11.4 minutes for the plain characterisation, 8.8 for the extracted one, 1.4 for the off-grid gate and 3.8 for the critical charge.
 
