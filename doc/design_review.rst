@@ -706,7 +706,8 @@ below gives each finding, what was built and the test or run that covers it.
        the arcs written, not met for the others.
      - ``step_count_follows_the_window`` in ``src/measure/constraint.rs``;
        ``an_axis_gains_a_centre_in_order_as_the_liberty_writes_it`` and
-       ``a_full_axis_or_a_garbled_slew_fails`` in
+       ``a_full_axis_or_a_garbled_slew_fails`` and
+       ``worst_searched_miss_by_its_share_in_both_orders`` in
        ``src/measure/refine.rs``; the widest last bracket of every table in
        the run reports (0.94 ps at most); ``reports/constraint_grid.md``
        (3 of 20 tables within the bound on the 3-point axis and on five
@@ -736,7 +737,10 @@ below gives each finding, what was built and the test or run that covers it.
        only a point that misses is searched in full. The characterisation
        runs the same three-run decks in the last round of each table's
        refinement, and the gate finds them in the characterisation's cache.
-     - ``recorded_setup_and_hold_points_pass_above_and_fail_below`` and
-       ``missing_garbled_or_contradicted_runs_fail`` in
+     - ``recorded_setup_and_hold_points_pass_above_and_fail_below``,
+       ``missing_garbled_or_contradicted_runs_fail``,
+       ``half_width_and_bound_just_past_each_limit``,
+       ``worst_searched_point_in_both_orders`` and
+       ``worst_table_of_a_check_in_both_orders`` in
        ``tests/offgrid_constraint.rs`` (setup and hold runs recorded from
        dfrtp_4's gate); CI timing in the README.

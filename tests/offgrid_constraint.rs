@@ -487,3 +487,48 @@ fn the_sample_names_the_measured_points_of_the_three_point_grid() {
         .collect();
     assert_eq!(named, expected);
 }
+
+#[test]
+fn worst_table_of_a_check_in_both_orders() {
+    let probe = |table: f64, direct: f64| Probe {
+        related: 0.5,
+        constrained: Some(0.5),
+        table,
+        allowed: allowed(table),
+        source: None,
+        three_runs: Some(false),
+        direct: Some(direct),
+        last_bracket: Some(0.0009),
+    };
+    let table = |pin: &str, probes: Vec<Probe>| constraint::TableGate {
+        cell: "sky130_fd_sc_hd__dfrtp_4".into(),
+        timing_type: TimingType::SetupRising,
+        related_pin: "CLK".into(),
+        pin: pin.into(),
+        edge: Edge::Rise,
+        runs: 0,
+        search_runs: 0,
+        states: 1,
+        outcome: Ok(probes),
+    };
+    // 3 ps over 20 ps is the larger share; 8 ps over 400 ps the larger error
+    let harsher = table("D", vec![probe(0.023, 0.020)]);
+    let milder = table("SCD", vec![probe(0.408, 0.400)]);
+    for tables in [
+        vec![milder.clone(), harsher.clone()],
+        vec![harsher.clone(), milder.clone()],
+    ] {
+        let gate = constraint::ConstraintGate {
+            tables,
+            ..Default::default()
+        };
+        let summary = gate.summary().render();
+        let row = summary
+            .lines()
+            .find(|line| line.starts_with("setup"))
+            .unwrap();
+        assert!(row.contains("CLK to D rise"), "{row}");
+        assert!(row.contains("3.00"), "{row}");
+        assert!(!gate.passed());
+    }
+}

@@ -308,17 +308,13 @@ pub fn measure(
         let searched = search_missed(&mut tables, pool, measured)?;
         for (index, misses) in stopped {
             let table = &mut tables[index];
-            let mine: Vec<&(usize, (f64, Option<f64>), f64, f64)> =
-                searched.iter().filter(|found| found.0 == index).collect();
-            let share = |found: &&(usize, (f64, Option<f64>), f64, f64)| {
-                (found.2 - found.3).abs() / bound(found.3)
-            };
-            let worst = *mine
+            let mine: Vec<SearchedMiss> = searched
                 .iter()
+                .filter(|found| found.0 == index)
                 .copied()
-                .max_by(|a, b| share(a).total_cmp(&share(b)))
-                .context("a stopped table has no searched miss")?;
-            if misses == mine.len() && share(&&worst) <= 1.0 {
+                .collect();
+            let worst = worst_miss(&mine).context("a stopped table has no searched miss")?;
+            if misses == mine.len() && miss_share(&worst) <= 1.0 {
                 // Every miss was searched and lies within the bound
                 continue;
             }
@@ -352,6 +348,27 @@ pub fn measure(
 
 /// Misses of a stopped table that are searched in full for its error.
 const MEASURED: usize = 4;
+
+/// A miss searched in full: its table's index, its slews, and the table's
+/// and the direct value in ns.
+pub type SearchedMiss = (usize, (f64, Option<f64>), f64, f64);
+
+/// Error of a searched miss as a share of the bound on its direct value.
+pub fn miss_share(found: &SearchedMiss) -> f64 {
+    (found.2 - found.3).abs() / bound(found.3)
+}
+
+/// The searched miss with the largest share of its bound; the first of
+/// equal ones.
+pub fn worst_miss(found: &[SearchedMiss]) -> Option<SearchedMiss> {
+    let mut worst: Option<SearchedMiss> = None;
+    for miss in found {
+        if worst.is_none_or(|best| miss_share(miss) > miss_share(&best)) {
+            worst = Some(*miss);
+        }
+    }
+    worst
+}
 
 /// Searches every grid point that a side state has no answer at.
 fn search_grids(tables: &mut [Growing], pool: &Pool, round: usize) -> Result<()> {
@@ -493,7 +510,7 @@ fn search_missed(
     tables: &mut [Growing],
     pool: &Pool,
     missed: Vec<Pending>,
-) -> Result<Vec<(usize, (f64, Option<f64>), f64, f64)>> {
+) -> Result<Vec<SearchedMiss>> {
     let mut jobs: Vec<(usize, Search, Vec<usize>)> = Vec::new();
     for (index, table) in tables.iter().enumerate() {
         let mine: Vec<usize> = (0..missed.len())
@@ -564,6 +581,24 @@ mod tests {
         let mut ps = vec![0.01, 1.5];
         assert!(gain_slew(&mut ps, 0.7550000000004, 1e-3, 12).unwrap());
         assert_eq!(ps[1], 0.755);
+    }
+
+    #[test]
+    fn worst_searched_miss_by_its_share_in_both_orders() {
+        // 4 ps over 20 ps (bound 2 ps) is the larger share; 10 ps over
+        // 400 ps (bound 20 ps) the larger error
+        let small = (0, (0.2756, Some(0.01)), 0.024, 0.020);
+        let large = (0, (0.9643, Some(0.9643)), 0.410, 0.400);
+        assert_eq!(worst_miss(&[small, large]), Some(small));
+        assert_eq!(worst_miss(&[large, small]), Some(small));
+        // The first of equal shares
+        let twin = (1, (0.0787, None), -0.024, -0.020);
+        assert_eq!(worst_miss(&[small, twin]), Some(small));
+        assert_eq!(worst_miss(&[twin, small]), Some(twin));
+        assert_eq!(worst_miss(&[]), None);
+        // Just inside and just past the bound
+        assert!(miss_share(&(0, (0.5, None), 0.1049, 0.1)) <= 1.0);
+        assert!(miss_share(&(0, (0.5, None), 0.1051, 0.1)) > 1.0);
     }
 
     #[test]
