@@ -62,22 +62,22 @@ Every target that builds or tests runs `scripts/setup` first. It installs Debian
 
 `.ci/run` is the CI entry. It installs `make` where it is missing and calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome20 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `ae33c83`, with nothing else running on the machine. The run ended green with both sign-offs SIGNOFF PASS in 2,147 s (35.8 minutes); the clone has no `../shared`, so `signoff`'s lock check was not applicable there. The step times are read from the times of the files that each step writes, beside the figures of the run at `5393df9` (17.2 minutes), the last before the constraint searches to 1 ps, the five-slew grids and the constraint gate.
+The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome21 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `267fa22`, with nothing else running on the machine. The run ended green with both sign-offs SIGNOFF PASS in 2,149 s (35.8 minutes), as did the same command at `ae33c83` in 2,147 s; the clone has no `../shared`, so `signoff`'s lock check was not applicable there. The step times are read from the times of the files that each step writes, beside the figures of the run at `5393df9` (17.2 minutes), the last before the constraint searches to 1 ps, the five-slew grids and the constraint gate.
 
-| Step                                                          | Minutes at `ae33c83` | at `5393df9` |
+| Step                                                          | Minutes at `267fa22` | at `5393df9` |
 |---------------------------------------------------------------|----------------------|--------------|
-| release build of the crate and its tests                      | 1.3                  | 1.4          |
+| release build of the crate and its tests                      | 1.4                  | 1.4          |
 | unit and integration tests (ngspice tests within)             | 0.6                  | 0.7          |
 | characterisation of `specs/hd_sample.toml`, with its twins    | 16.1                 | 5.0          |
-| Magic extraction and characterisation of the extracted sample | 11.9                 | 3.9          |
+| Magic extraction and characterisation of the extracted sample | 11.8                 | 3.9          |
 | the main job again in a moved copy, from the cache            | 0.0                  | 0.0          |
 | off-grid gate on both samples                                 | 0.5                  | 0.6          |
 | critical charge of dfrtp_4 against `reports/qcrit/`           | 1.6                  | 1.6          |
-| `signoff run signoff/hd_sample_plain.toml`, four faults       | 3.7                  | 4.0          |
+| `signoff run signoff/hd_sample_plain.toml`, four faults       | 3.8                  | 4.0          |
 | `signoff run signoff/hd_sample_extracted.toml`                | 0.1                  | 0.1          |
 | whole run                                                     | 35.8                 | 17.2         |
 
-The constraint work adds 19.1 minutes, all of it inside the two characterisations, because the characterisation runs the constraint gate's three-run checks itself and the gate then finds them in its cache. The run does not time the finer searches, the larger grids and the checks apart; by transients, from `reports/constraint_grid.md` for the plain sample, the searches of the 3-point grid take 2,645 transients at 1 ps, the five-slew grid 6,448, and the three-run checks of its gate points 2,844, besides four misses of each failing table searched in full. dfrtp_4 took 1,260 core-seconds of ngspice on the plain netlist and 1,367 on the extracted one; in the run at `0b73ebf` it took 771 on the plain one.
+The constraint work adds 19.0 minutes to the two characterisations and nothing to the gate, because the characterisation runs the constraint gate's three-run checks itself and the gate then finds them in its cache. The run does not time the finer searches, the larger grids and the checks apart; by transients, from `reports/constraint_grid.md` for the plain sample, the searches of the 3-point grid take 2,645 transients at 1 ps, the five-slew grid 6,448, and the three-run checks of its gate points 2,844, besides four misses of each failing table searched in full. dfrtp_4 took 1,258 core-seconds of ngspice on the plain netlist and 1,366 on the extracted one; in the run at `0b73ebf` it took 771 on the plain one.
 
 A later run of the same command at `249efa5`, which adds the relative-path refusal of the cache key and the tests of `scripts/cache_copy`, also with nothing else running, ended green with both sign-offs SIGNOFF PASS in 1,242 s (20.7 minutes); its step times were not read. The run before the table's, at `635b65a` under the same conditions but beside the depth study on four other cores and a characterisation of two cells outside the release on two more, took 1,219 s (20.3 minutes) and ended green with both sign-offs SIGNOFF PASS. Its four planted faults took 273 s and those of the run at `5393df9` 234 s, against 25.3 minutes in the run at `e0cd59d`, because `signoff`'s copies of the project now find every deck of the unchanged cells in the simulation cache. The run at `e0cd59d`, under the same conditions with little else running, took 3,353 s (55.9 minutes): 11.4 minutes for the plain characterisation, 8.8 for the extracted one, 1.4 for the off-grid gate and 3.8 for the critical charge.
 
@@ -104,7 +104,7 @@ The same command checks every constraint table of the written Liberty (datasheet
 
 ## 4. Constraint tables
 
-Every constraint search takes the step count that its own window needs for a last bracket of at most `constraint.resolution` (1 ps): 10 to 14 steps at tt against the nine of before. Each table starts from five log-spaced slews on each axis (`grid.constraint_slew`) and gains the centre of every interval in which the off-grid gate misses, up to `constraint.points_max` slews an axis; a table that still misses has its arc left out of the Liberty, and the run report lists it with the worst error of four of its misses searched in full. The release specifications allow 12 slews. The two sample specifications allow 5, so the samples keep the start axis: on two cores a round of refinement of the sample does not fit in CI's 60 minutes (a refinement of the plain sample to 8 slews an axis on five workers spent 1,598 core-seconds on dfrtp_4 alone with its first round already in the cache, and still left out its setup, hold and recovery arcs).
+Every constraint search takes the step count that its own window needs for a last bracket of at most `constraint.resolution` (1 ps): 10 to 14 steps at tt against the nine of before. Each table starts from five log-spaced slews on each axis (`grid.constraint_slew`) and gains the centre of every interval in which the off-grid gate misses, up to `constraint.points_max` slews an axis; a table that still misses has its arc left out of the Liberty, and the run report lists it with the worst error of four of its misses searched in full. The release specifications allow 12 slews. The two sample specifications allow 5, so the samples keep the start axis: on two cores a round of refinement of the sample does not fit in CI's 60 minutes (a scratch run of the working tree between `93868f9` and `177c2f5`, which refined the plain sample to 8 slews an axis on five workers and still searched every miss in full, spent 1,598 core-seconds on dfrtp_4 alone with its first round already in the cache, and still left out its setup, hold and recovery arcs, missing by 4.17, 4.13 and 8.13 ps against bounds of 3.22, 2.62 and 2.00 ps).
 
 At five slews most constraint arcs of the sample miss the specification's bound of 5% or 2 ps between their points. Left out of the plain sample are dfrtp_4's setup and hold of D, its recovery of RESET_B and its CLK pulse width, dlxtp_1's setup and hold of D and its GATE pulse width, and dlclkp_1's setup and hold of GATE and its CLK pulse width; of the extracted dfrtp_4 the same four arcs. Each stands in `signoff/pending` with its measured error, from 3.31 ps against a bound of 2.46 ps (dlxtp_1's rise setup) to 24.04 ps against 5.67 ps (the extracted dfrtp_4's recovery). The sample Liberties keep dfrtp_4's removal of RESET_B and its RESET_B pulse width.
 
