@@ -352,11 +352,11 @@ fn read_timing(group: &Group, units: &Units, templates: &Templates) -> Result<Ti
         bail!("line {line}: timing group has an empty related_pin or when");
     }
 
-    let mut tables: [Option<Table>; 4] = Default::default();
-    for (slot, name) in DELAY_TABLES.iter().enumerate() {
-        let mut found = group.groups.iter().filter(|inner| inner.kind == *name);
+    // A table may appear once, and only in a group of its own class
+    let table_group = |name: &str, allowed: bool| -> Result<Option<&Group>> {
+        let mut found = group.groups.iter().filter(|inner| inner.kind == name);
         let Some(first) = found.next() else {
-            continue;
+            return Ok(None);
         };
         if let Some(second) = found.next() {
             bail!(
@@ -364,14 +364,21 @@ fn read_timing(group: &Group, units: &Units, templates: &Templates) -> Result<Ti
                 second.line
             );
         }
-        if !timing_type.is_delay() {
+        if !allowed {
             bail!(
                 "line {}: a {} timing group cannot hold {name}",
                 first.line,
                 timing_type.liberty()
             );
         }
-        tables[slot] = Some(read_table(first, units)?);
+        Ok(Some(first))
+    };
+
+    let mut tables: [Option<Table>; 4] = Default::default();
+    for (slot, name) in DELAY_TABLES.iter().enumerate() {
+        if let Some(found) = table_group(name, timing_type.is_delay())? {
+            tables[slot] = Some(read_table(found, units)?);
+        }
     }
     if timing_type.is_delay() && tables.iter().all(Option::is_none) {
         bail!(
@@ -382,24 +389,9 @@ fn read_timing(group: &Group, units: &Units, templates: &Templates) -> Result<Ti
 
     let mut checks: [Option<CheckTable>; 2] = Default::default();
     for (slot, name) in CHECK_TABLES.iter().enumerate() {
-        let mut found = group.groups.iter().filter(|inner| inner.kind == *name);
-        let Some(first) = found.next() else {
-            continue;
-        };
-        if let Some(second) = found.next() {
-            bail!(
-                "line {}: second {name} table in the timing group of line {line}",
-                second.line
-            );
+        if let Some(found) = table_group(name, !timing_type.is_delay())? {
+            checks[slot] = Some(read_check_table(found, units, templates)?);
         }
-        if timing_type.is_delay() {
-            bail!(
-                "line {}: a {} timing group cannot hold {name}",
-                first.line,
-                timing_type.liberty()
-            );
-        }
-        checks[slot] = Some(read_check_table(first, units, templates)?);
     }
     if !timing_type.is_delay() && checks.iter().all(Option::is_none) {
         bail!(
