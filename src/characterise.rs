@@ -1322,13 +1322,7 @@ pub fn slowest_index(delays: &[f64]) -> Option<usize> {
 /// state where there are several.
 fn constraint_rows(searched: &constraint::Searched) -> Vec<ConstraintRow> {
     let found = &searched.worst;
-    let label = format!(
-        "{} {} to {} {}",
-        found.timing_type.liberty(),
-        found.related_pin,
-        found.pin,
-        found.edge.name()
-    );
+    let label = found.name();
     let mut rows = vec![ConstraintRow {
         constraint: label.clone(),
         side_state: "worst".into(),
@@ -1376,13 +1370,7 @@ fn grid_row(searched: &constraint::Searched) -> ConstraintGridRow {
         ),
     };
     ConstraintGridRow {
-        constraint: format!(
-            "{} {} to {} {}",
-            found.timing_type.liberty(),
-            found.related_pin,
-            found.pin,
-            found.edge.name()
-        ),
+        constraint: found.name(),
         related: found.index_1.len(),
         constrained: found.index_2.len(),
         gained,

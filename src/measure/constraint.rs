@@ -826,6 +826,11 @@ impl ConstraintTable {
             && self.edge == other.edge
     }
 
+    /// The table's name, as `table_name` gives it.
+    pub fn name(&self) -> String {
+        table_name(self.timing_type, &self.related_pin, &self.pin, self.edge)
+    }
+
     /// Widest last bracket of the table's answers, in ns.
     pub fn widest_bracket(&self) -> f64 {
         self.answers
@@ -1540,6 +1545,18 @@ pub fn searches(
         .collect()
 }
 
+/// Name of one constraint table: timing type, related pin, `to`, pin and
+/// edge, as reports, the gate and named points give it.
+pub fn table_name(timing_type: TimingType, related_pin: &str, pin: &str, edge: Edge) -> String {
+    format!(
+        "{} {} to {} {}",
+        timing_type.liberty(),
+        related_pin,
+        pin,
+        edge.name()
+    )
+}
+
 /// Label of one side state's table, as reports and twins give it.
 pub fn side_label(
     timing_type: TimingType,
@@ -1549,11 +1566,8 @@ pub fn side_label(
     state: &str,
 ) -> String {
     format!(
-        "{} {} to {} {} ({})",
-        timing_type.liberty(),
-        related_pin,
-        pin,
-        edge.name(),
+        "{} ({})",
+        table_name(timing_type, related_pin, pin, edge),
         state
     )
 }

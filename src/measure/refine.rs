@@ -65,12 +65,11 @@ struct Growing<'a> {
 
 impl Growing<'_> {
     fn label(&self) -> String {
-        format!(
-            "{} {} to {} {}",
-            self.arc.timing_type.liberty(),
-            self.arc.related_pin,
-            self.arc.pin,
-            self.edge.name()
+        search::table_name(
+            self.arc.timing_type,
+            &self.arc.related_pin,
+            &self.arc.pin,
+            self.edge,
         )
     }
 

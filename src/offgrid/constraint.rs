@@ -194,12 +194,9 @@ pub fn table_label(
     edge: Edge,
 ) -> String {
     format!(
-        "{} {} {} to {} {}",
+        "{} {}",
         cell,
-        timing_type.liberty(),
-        related_pin,
-        pin,
-        edge.name()
+        search::table_name(timing_type, related_pin, pin, edge)
     )
 }
 
