@@ -2,7 +2,6 @@
 // offgrid.rs   off-grid gate and written Liberty reader
 // ---------------------------------------------------------------------------
 
-use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
 
 use sunode::liberty::header::Header;
@@ -14,6 +13,9 @@ use sunode::measure::Point;
 use sunode::offgrid::{self, Check, Kind, TableCheck, Verdict};
 use sunode::sim::Pool;
 use sunode::spec::Spec;
+
+mod common;
+use common::silent_pool;
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -508,27 +510,6 @@ fn clock_to_q_rise() -> Library {
 
 fn sample_spec() -> Spec {
     Spec::read(&root().join("specs/hd_sample.toml")).unwrap()
-}
-
-/// A pool whose ngspice answers its version and then prints nothing.
-fn silent_pool(folder: &Path, spec: &Spec) -> Pool {
-    let bin = folder.join("bin");
-    std::fs::create_dir_all(&bin).unwrap();
-    let program = bin.join("ngspice");
-    std::fs::write(
-        &program,
-        "#!/bin/sh\nif [ \"$1\" = \"-v\" ]; then echo \"ngspice-45 silent\"; fi\nexit 0\n",
-    )
-    .unwrap();
-    std::fs::set_permissions(&program, std::fs::Permissions::from_mode(0o755)).unwrap();
-    Pool::with_search_path(
-        &folder.join("sim"),
-        1,
-        &spec.models().unwrap(),
-        &spec.corner[0].process,
-        bin.as_os_str(),
-    )
-    .unwrap()
 }
 
 #[test]

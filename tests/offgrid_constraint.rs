@@ -2,7 +2,6 @@
 // offgrid_constraint.rs   off-grid gate of constraint tables
 // ---------------------------------------------------------------------------
 
-use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
 
 use sunode::liberty::reader::{self, CheckTable, CheckVariable, Library};
@@ -12,8 +11,11 @@ use sunode::measure::constraint::{Check, Criterion, Rule};
 use sunode::offgrid::constraint::{
     self, allowed, bound, points, read_decisions, three_runs, worst, Decisions, Depth, Probe,
 };
-use sunode::sim::{Pool, Values};
+use sunode::sim::Values;
 use sunode::spec::{NamedPoint, Spec};
+
+mod common;
+use common::silent_pool;
 
 const VDD: f64 = 1.8;
 
@@ -396,27 +398,6 @@ fn removal_of_reset() -> Library {
     assert_eq!(timing.len(), 1);
     assert!(timing[0].rise_constraint.is_some());
     library
-}
-
-/// A pool whose ngspice answers its version and then prints nothing.
-fn silent_pool(folder: &Path, spec: &Spec) -> Pool {
-    let bin = folder.join("bin");
-    std::fs::create_dir_all(&bin).unwrap();
-    let program = bin.join("ngspice");
-    std::fs::write(
-        &program,
-        "#!/bin/sh\nif [ \"$1\" = \"-v\" ]; then echo \"ngspice-45 silent\"; fi\nexit 0\n",
-    )
-    .unwrap();
-    std::fs::set_permissions(&program, std::fs::Permissions::from_mode(0o755)).unwrap();
-    Pool::with_search_path(
-        &folder.join("sim"),
-        1,
-        &spec.models().unwrap(),
-        &spec.corner[0].process,
-        bin.as_os_str(),
-    )
-    .unwrap()
 }
 
 #[test]
