@@ -40,6 +40,7 @@ pub fn allowed(table: f64) -> f64 {
 // Points
 // ---------------------------------------------------------------------------
 
+/// Centre of interval `interval` of `index`.
 pub fn centre(index: &[f64], interval: usize) -> f64 {
     0.5 * (index[interval] + index[interval + 1])
 }

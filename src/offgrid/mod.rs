@@ -8,19 +8,20 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::characterise;
-use written::{arc_text, find_arc, recognise};
-
-pub mod constraint;
-mod written;
 use crate::deck::Bench;
 use crate::liberty::header::Header;
 use crate::liberty::reader::{self, Library};
 use crate::liberty::table::Table;
 use crate::logic::{self, Edge, Vector};
+use crate::measure::gate::centre;
 use crate::measure::{self, Measured, Point, Sweep, ALLOWED_FRACTION, ALLOWED_NS};
 use crate::report::TextTable;
 use crate::sim::{Job, Pool, Values};
 use crate::spec::{Corner, Spec};
+use written::{arc_text, find_arc, recognise};
+
+pub mod constraint;
+mod written;
 
 // ---------------------------------------------------------------------------
 // Table types
@@ -84,10 +85,6 @@ impl Kind {
 // ---------------------------------------------------------------------------
 // Points
 // ---------------------------------------------------------------------------
-
-fn centre(index: &[f64], interval: usize) -> f64 {
-    0.5 * (index[interval] + index[interval + 1])
-}
 
 /// Points of `table` that it does not hold, slew on index_1 and load on
 /// index_2: the centre of each diagonal interval, the centre of the last
