@@ -62,7 +62,7 @@ Every target that builds or tests runs `scripts/setup` first. It installs Debian
 
 `.ci/run` is the CI entry. It installs `make` where it is missing and calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome21 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `267fa22`, with nothing else running on the machine. The run ended green with both sign-offs SIGNOFF PASS in 2,149 s (35.8 minutes), as did the same command at `ae33c83` in 2,147 s; the clone has no `../shared`, so `signoff`'s lock check was not applicable there. The step times are read from the times of the files that each step writes, beside the figures of the run at `5393df9` (17.2 minutes), the last before the constraint searches to 1 ps, the five-slew grids and the constraint gate.
+The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome21 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `267fa22`, with nothing else running on the machine. The run ended green with both sign-offs SIGNOFF PASS in 2,149 s (35.8 minutes), as did the same command at `ae33c83` in 2,147 s and, after the review's refactors, at `909bd3c` in 2,302 s (38.4 minutes, its two characterisations 1,041 s and 761 s by their own counts, the four faults 240 s); the clone has no `../shared`, so `signoff`'s lock check was not applicable there. The step times are read from the times of the files that each step writes, beside the figures of the run at `5393df9` (17.2 minutes), the last before the constraint searches to 1 ps, the five-slew grids and the constraint gate.
 
 | Step                                                          | Minutes at `267fa22` | at `5393df9` |
 |---------------------------------------------------------------|----------------------|--------------|
