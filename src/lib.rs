@@ -8,6 +8,7 @@ pub mod deck;
 pub mod extract;
 pub mod graph;
 pub mod gridstudy;
+pub mod histogram;
 pub mod liberty;
 pub mod logic;
 pub mod measure;

@@ -164,6 +164,10 @@ enum Command {
         /// Compare every charge with the reports in this folder
         #[arg(long)]
         check: Option<PathBuf>,
+        /// Run every search on the whole cell too, not only the first of
+        /// each storage net; --write always does
+        #[arg(long)]
+        every_twin: bool,
     },
 }
 
@@ -396,6 +400,7 @@ fn qcrit(
     spec_path: &PathBuf,
     cells: &[String],
     jobs: Option<usize>,
+    every_twin: bool,
     write: Option<&PathBuf>,
     check: Option<&PathBuf>,
 ) -> Result<()> {
@@ -410,20 +415,27 @@ fn qcrit(
     } else {
         cells.to_vec()
     };
+    // A written report gives every case's error against the whole cell
+    let twins = if every_twin || write.is_some() {
+        sunode::twins::Twins::Every
+    } else {
+        sunode::twins::Twins::Fixed
+    };
     let corner = qcrit::corner(&spec)?;
     let started = std::time::Instant::now();
     let root = spec.out.join("qcrit").join("sim").join(&corner.name);
     let pool = Pool::new(&root, spec.pool.jobs, &spec.models()?, &corner.process)?;
     println!(
-        "critical charge at {} ({} V): {}",
+        "critical charge at {} ({} V), reduced at depth {}: {}",
         corner.name,
         corner.vdd,
+        spec.reduce.depth,
         qcrit::constants_line(&spec.qcrit)
     );
-    let results = qcrit::measure(&spec, corner, &cells, &pool);
+    let results = qcrit::measure(&spec, corner, &cells, &pool, twins);
     let seconds = started.elapsed().as_secs_f64();
 
-    // Per cell: summary, then the report written or compared
+    // Per cell: summary, twins and misses, then the report written or compared
     let mut failed = Vec::new();
     for (cell, result) in &results {
         println!();
@@ -440,14 +452,43 @@ fn qcrit(
             .iter()
             .filter(|row| row.verdict == qcrit::Verdict::Driven)
             .count();
+        let misses = charges.misses();
         println!(
-            "{}: {} cases, {} held, {} driven, every full-netlist check passed",
+            "{}: {} cases, {} held, {} driven, {} missed the full-netlist check",
             cell,
             charges.rows.len(),
             charges.rows.len() - driven,
-            driven
+            driven,
+            misses.len()
         );
         print!("{}", qcrit::summary(charges, &spec.qcrit.temps));
+        for row in &misses {
+            println!(
+                "{}: miss: {}: full-netlist check {}",
+                cell,
+                row.key.text(),
+                row.miss.as_deref().unwrap_or_default()
+            );
+        }
+        let twin_misses = charges.twin_misses(spec.qcrit.tolerance);
+        let worst = match charges.worst_twin_error() {
+            Some((error, key)) => format!(
+                ", largest charge error {:+.3}% ({})",
+                100.0 * error,
+                key.text()
+            ),
+            None => String::new(),
+        };
+        println!(
+            "{}: {} cases run on the whole cell too, {} of them beyond qcrit.tolerance{}",
+            cell,
+            charges.twinned(),
+            twin_misses.len(),
+            worst
+        );
+        for miss in &twin_misses {
+            println!("{}: twin: {}", cell, miss);
+        }
 
         if let Some(folder) = write {
             let mut command = format!("sunode qcrit --spec {}", spec_path.display());
@@ -457,10 +498,29 @@ fn qcrit(
             }
             command.push_str(&format!(" --write {}", folder.display()));
             std::fs::create_dir_all(folder)?;
-            let path = folder.join(format!("{}.md", cell));
-            std::fs::write(&path, qcrit::report_text(&command, &spec, corner, charges))
-                .with_context(|| format!("writing {}", path.display()))?;
-            println!("wrote {}", path.display());
+            let written = qcrit::report_text(&command, &spec, corner, charges).and_then(|text| {
+                let path = folder.join(format!("{}.md", cell));
+                std::fs::write(&path, text)
+                    .with_context(|| format!("writing {}", path.display()))?;
+                let drawing = folder.join(qcrit::svg_name(cell));
+                std::fs::write(&drawing, qcrit::reduction_svg(charges, &spec.qcrit)?)
+                    .with_context(|| format!("writing {}", drawing.display()))?;
+                Ok((path, drawing))
+            });
+            match written {
+                Ok((path, drawing)) => {
+                    println!("wrote {} and {}", path.display(), drawing.display())
+                }
+                Err(error) => {
+                    println!("{}: no report: {:#}", cell, error);
+                    failed.push(cell.clone());
+                    continue;
+                }
+            }
+            if !misses.is_empty() {
+                failed.push(cell.clone());
+                continue;
+            }
         }
         if let Some(folder) = check {
             let path = folder.join(format!("{}.md", cell));
@@ -476,7 +536,11 @@ fn qcrit(
                     println!("{}: {}", cell, problem);
                 }
                 failed.push(cell.clone());
+                continue;
             }
+        }
+        if !twin_misses.is_empty() {
+            failed.push(cell.clone());
         }
     }
     eprintln!(
@@ -755,7 +819,15 @@ fn main() -> ExitCode {
             jobs,
             write,
             check,
-        } => qcrit(spec, cells, *jobs, write.as_ref(), check.as_ref()),
+            every_twin,
+        } => qcrit(
+            spec,
+            cells,
+            *jobs,
+            *every_twin,
+            write.as_ref(),
+            check.as_ref(),
+        ),
         Command::Compare {
             spec,
             corner,

@@ -2,20 +2,25 @@
 // qcrit.rs   critical charge of every storage net
 // ---------------------------------------------------------------------------
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::Path;
+use std::sync::Arc;
 
 use anyhow::{bail, ensure, Context, Result};
 
 use crate::deck::{self, Bench, Stimulus, PREAMBLE_STEP};
 use crate::graph::levels::ComponentLevels;
 use crate::graph::Graph;
+use crate::histogram::{bin_names, counts, histogram_svg};
 use crate::logic::{self, Cell, Edge, InputFunction, Machine, PinLevels, PinRole};
+use crate::measure::cutcap;
 use crate::netlist::{self, DeviceKind, Subckt};
+use crate::reduce::{geometry, Drive, Reduced, Reducer};
 use crate::report::TextTable;
 use crate::sim::{Job, Pool, Values};
 use crate::spec::{Corner, Qcrit, Spec};
+use crate::twins::Twins;
 
 pub const SEARCH: &str = include_str!("../decks/qcrit.sp");
 pub const CHECK: &str = include_str!("../decks/qcrit_check.sp");
@@ -888,22 +893,51 @@ pub fn check_job(
     Ok(Job::new(label, text, expect))
 }
 
-/// Judges the check runs: each must start settled at its temperature, run
-/// at its charge, flip as its case demands and inject its charge within
-/// 1%. Returns the runs of each case in `found` order.
+/// What the whole cell did at the check runs of one found case.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Checked {
+    pub runs: Vec<CheckRun>,
+    /// The runs that flipped where the search says the net holds, or held
+    /// where it flips, with their charges.
+    pub miss: Option<String>,
+}
+
+/// Share of the found charge that a check run carries, as the report
+/// names it.
+fn share_name(verdict: Verdict, charge: f64) -> &'static str {
+    match verdict {
+        Verdict::Charge(found) if charge < found => "0.95 Q",
+        Verdict::Charge(_) => "1.05 Q",
+        Verdict::Driven => "q_max",
+    }
+}
+
+fn outcome_word(flipped: bool) -> &'static str {
+    if flipped {
+        "flipped"
+    } else {
+        "held"
+    }
+}
+
+/// Judges the check runs. Each must start settled at its temperature, run
+/// at its charge and inject its charge within 1%, or the check fails. A
+/// run that flips where its case must hold, or holds where it must flip,
+/// makes that case a miss. Returns the cases in `found` order.
 pub fn confirm(
     values: &Values,
     setting: &Setting,
     plan: &Qcrit,
     vdd: f64,
     found: &[Found],
-) -> Result<Vec<Vec<CheckRun>>> {
+) -> Result<Vec<Checked>> {
     let mut problems = Vec::new();
     let mut checked = Vec::new();
     let mut run = 0;
     for case in found {
         let output = setting.output_level(case.clock);
         let mut runs = Vec::new();
+        let mut wrong = Vec::new();
         for (charge, flip) in check_charges(case, plan) {
             let label = format!("r{}", run);
             run += 1;
@@ -930,17 +964,20 @@ pub fn confirm(
                     charge,
                     100.0 * INJECTED_LIMIT
                 );
-                ensure!(
-                    checked.flipped == flip,
-                    "{} at {:.4} fC where the search found {}",
-                    flip_word(checked.flipped),
-                    charge,
-                    verdict_text(case.verdict)
-                );
                 Ok(checked)
             })();
             match result {
-                Ok(checked) => runs.push(checked),
+                Ok(one) => {
+                    if one.flipped != flip {
+                        wrong.push(format!(
+                            "{} at {} ({:.4} fC)",
+                            outcome_word(one.flipped),
+                            share_name(case.verdict, charge),
+                            charge
+                        ));
+                    }
+                    runs.push(one);
+                }
                 Err(error) => problems.push(format!(
                     "{} at {}, clock {}, {} C: full-netlist check: {:#}",
                     setting.net,
@@ -951,7 +988,10 @@ pub fn confirm(
                 )),
             }
         }
-        checked.push(runs);
+        checked.push(Checked {
+            runs,
+            miss: (!wrong.is_empty()).then(|| wrong.join(", ")),
+        });
     }
     let extra = format!("r{}_charge", run);
     if values.contains_key(&extra) {
@@ -961,13 +1001,6 @@ pub fn confirm(
         bail!("{}", problems.join("\n"));
     }
     Ok(checked)
-}
-
-fn verdict_text(verdict: Verdict) -> String {
-    match verdict {
-        Verdict::Charge(charge) => format!("{:.4} fC", charge),
-        Verdict::Driven => "driven".to_string(),
-    }
 }
 
 // ---------------------------------------------------------------------------
@@ -995,18 +1028,118 @@ impl Key {
     }
 }
 
+/// One case as found on the reduced deck and checked on the whole cell.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Row {
     pub key: Key,
     pub verdict: Verdict,
     pub checks: Vec<CheckRun>,
+    /// Check runs that disagree with the verdict, when any does.
+    pub miss: Option<String>,
+    /// The same search on the whole cell, where its twin ran.
+    pub full: Option<Verdict>,
+}
+
+/// One search deck, a storage net and value: the transistors of the cell
+/// and of its reduced deck, and the ngspice seconds of the reduced search
+/// and of its full-deck twin.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Deck {
+    pub net: String,
+    pub value: bool,
+    pub transistors: usize,
+    pub kept: usize,
+    pub reduced_seconds: Option<f64>,
+    pub full_seconds: Option<f64>,
 }
 
 /// Every case of one cell, in net, value, temperature and clock order.
 #[derive(Clone, Debug)]
 pub struct Charges {
     pub cell: String,
+    /// Reduction depth of the search decks.
+    pub depth: usize,
     pub rows: Vec<Row>,
+    pub decks: Vec<Deck>,
+}
+
+/// Signed error of a reduced charge against its full-deck twin, as a share
+/// of the full one.
+pub fn twin_error(reduced: f64, full: f64) -> f64 {
+    (reduced - full) / full
+}
+
+/// A reduced verdict agrees with its twin when both are driven, or when
+/// the reduced charge lies within `tolerance` of the full one.
+pub fn twin_agrees(reduced: Verdict, full: Verdict, tolerance: f64) -> bool {
+    match (reduced, full) {
+        (Verdict::Driven, Verdict::Driven) => true,
+        (Verdict::Charge(reduced), Verdict::Charge(full)) => within(full, reduced, tolerance),
+        _ => false,
+    }
+}
+
+impl Charges {
+    /// Rows whose reduced charge missed its full-netlist check.
+    pub fn misses(&self) -> Vec<&Row> {
+        self.rows.iter().filter(|row| row.miss.is_some()).collect()
+    }
+
+    /// Cases whose reduced verdict disagrees with its full-deck twin.
+    pub fn twin_misses(&self, tolerance: f64) -> Vec<String> {
+        self.rows
+            .iter()
+            .filter_map(|row| {
+                let full = row.full?;
+                if twin_agrees(row.verdict, full, tolerance) {
+                    return None;
+                }
+                let error = match (row.verdict, full) {
+                    (Verdict::Charge(reduced), Verdict::Charge(full)) => format!(
+                        ", {:+.2}%, beyond qcrit.tolerance of {}%",
+                        100.0 * twin_error(reduced, full),
+                        short(100.0 * tolerance)
+                    ),
+                    _ => String::new(),
+                };
+                Some(format!(
+                    "{}: {} on the reduced deck against {} on the whole cell{}",
+                    row.key.text(),
+                    verdict_text(row.verdict),
+                    verdict_text(full),
+                    error
+                ))
+            })
+            .collect()
+    }
+
+    /// The signed error, reduced against full, of largest size over the
+    /// cases whose twin found a charge too, with its case.
+    pub fn worst_twin_error(&self) -> Option<(f64, &Key)> {
+        let mut worst: Option<(f64, &Key)> = None;
+        for row in &self.rows {
+            if let (Verdict::Charge(reduced), Some(Verdict::Charge(full))) = (row.verdict, row.full)
+            {
+                let error = twin_error(reduced, full);
+                if worst.is_none_or(|(largest, _)| error.abs() > largest.abs()) {
+                    worst = Some((error, &row.key));
+                }
+            }
+        }
+        worst
+    }
+
+    /// Rows that have a full-deck twin.
+    pub fn twinned(&self) -> usize {
+        self.rows.iter().filter(|row| row.full.is_some()).count()
+    }
+}
+
+fn verdict_text(verdict: Verdict) -> String {
+    match verdict {
+        Verdict::Charge(charge) => format!("{:.4} fC", charge),
+        Verdict::Driven => "driven".to_string(),
+    }
 }
 
 /// The corner of the charge search: the first at the tt process.
@@ -1019,25 +1152,95 @@ pub fn corner(spec: &Spec) -> Result<&Corner> {
         )
 }
 
-struct Prepared {
-    cell: usize,
-    setting: Setting,
-    copy: Subckt,
+/// The search deck's stimulus as the reduction reads it: the pulse moves
+/// the storage net whatever drives it, in either clock phase.
+struct Pulsed<'a> {
+    stimulus: &'a Stimulus,
+    net: &'a str,
 }
 
-fn prepare(spec: &Spec, name: &str) -> Result<Vec<(Setting, Subckt)>> {
-    let subckt = netlist::read_file(&spec.netlist()?, name)?;
+impl Drive for Pulsed<'_> {
+    fn vectors(&self) -> &[PinLevels] {
+        Drive::vectors(self.stimulus)
+    }
+
+    fn ramps(&self) -> Vec<(String, bool)> {
+        Drive::ramps(self.stimulus)
+    }
+
+    fn upsets(&self) -> Vec<String> {
+        vec![self.net.to_string()]
+    }
+}
+
+/// The reduced cell of a net's search, cut for the storage net and the
+/// output that the flip reads.
+pub fn reduced(reducer: &Reducer, setting: &Setting, vdd: f64) -> Result<Arc<Reduced>> {
+    let stimulus = stimulus(setting, vdd)?;
+    let pulsed = Pulsed {
+        stimulus: &stimulus,
+        net: &setting.net,
+    };
+    reducer.reduce(&pulsed, &[setting.net.clone(), setting.output.clone()])
+}
+
+/// Search decks that are run on the whole cell too: every one where
+/// `twins` asks for all, otherwise the first of each storage net, the one
+/// that stores 0.
+pub fn twinned(twins: Twins, setting: &Setting) -> bool {
+    twins == Twins::Every || !setting.value
+}
+
+/// A storage net and value, with the cell copies that its decks run.
+struct Case {
+    cell: usize,
+    setting: Setting,
+    full: Subckt,
+    reduced: Subckt,
+    transistors: usize,
+    kept: usize,
+}
+
+fn prepare(
+    spec: &Spec,
+    corner: &Corner,
+    pool: &Pool,
+    index: usize,
+    name: &str,
+) -> Result<Vec<Case>> {
+    let subckt = netlist::read_file(&spec.cell_netlist(name)?, name)?;
     let (graph, levels, cell) =
         logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells)
             .with_context(|| format!("recognising {}", name))?;
     let nets = storage_nets(&graph, &levels);
     ensure!(!nets.is_empty(), "{} has no storage net", name);
-    let mut cases = Vec::new();
+    let mut settings = Vec::new();
     for net in &nets {
         for value in [false, true] {
-            let setting = setting(&graph, &levels, &cell, net, value)?;
-            cases.push((setting, injected(&subckt, net, value)?));
+            settings.push(setting(&graph, &levels, &cell, net, value)?);
         }
+    }
+
+    // Reduction, with the cut loads of the cell's own devices
+    let bench = Bench::new(spec, corner, &subckt)?;
+    let geometries: Vec<geometry::Geometry> =
+        geometry::geometries(&subckt)?.into_values().collect();
+    let capacitance = cutcap::measure(pool, &bench, &geometries)?;
+    let reducer = Reducer::new(&subckt, graph, levels, spec.reduce.depth, capacitance)?;
+
+    let mut cases = Vec::new();
+    for setting in settings {
+        let cut = reduced(&reducer, &setting, corner.vdd)?;
+        let text = netlist::parse(&cut.text, &subckt.file, name)
+            .with_context(|| format!("{}: the reduced cell of {}", name, setting.net))?;
+        cases.push(Case {
+            cell: index,
+            full: injected(&subckt, &setting.net, setting.value)?,
+            reduced: injected(&text, &setting.net, setting.value)?,
+            transistors: cut.plan.devices_full,
+            kept: cut.plan.devices_kept,
+            setting,
+        });
     }
     Ok(cases)
 }
@@ -1052,14 +1255,17 @@ fn label(cell: &str, setting: &Setting, what: &str) -> String {
     )
 }
 
-/// Searches and checks every storage net of `cells` at `corner`, two
-/// batches on the pool. Each cell's result is an error when any of its
-/// runs, replays or checks fails.
+/// Searches every storage net of `cells` at `corner` on its reduced deck,
+/// runs the twins that `twins` asks for on the whole cell, and checks
+/// every found charge on the whole cell. Each cell's result is an error
+/// when any of its runs, replays or checks fails; a check that disagrees
+/// with its search is a miss in its row.
 pub fn measure(
     spec: &Spec,
     corner: &Corner,
     cells: &[String],
     pool: &Pool,
+    twins: Twins,
 ) -> Vec<(String, Result<Charges>)> {
     let plan = &spec.qcrit;
     let mut failed: Vec<Vec<String>> = vec![Vec::new(); cells.len()];
@@ -1070,88 +1276,128 @@ pub fn measure(
             .collect();
     }
 
-    // Settings and searches
-    let mut prepared = Vec::new();
+    // Settings and reduced copies
+    let mut cases = Vec::new();
     for (index, name) in cells.iter().enumerate() {
-        match prepare(spec, name) {
-            Ok(cases) => prepared.extend(cases.into_iter().map(|(setting, copy)| Prepared {
-                cell: index,
-                setting,
-                copy,
-            })),
+        match prepare(spec, corner, pool, index, name) {
+            Ok(found) => cases.extend(found),
             Err(error) => failed[index].push(format!("{:#}", error)),
         }
     }
+
+    // Searches on the reduced decks and their twins
     let mut searches = Vec::new();
-    let mut searched = Vec::new();
-    for (index, case) in prepared.iter().enumerate() {
-        let label = label(&cells[case.cell], &case.setting, "qcrit");
-        match Bench::new(spec, corner, &case.copy)
-            .and_then(|bench| search_job(&label, &bench, &case.setting, plan))
+    let mut slots = Vec::new();
+    for (position, case) in cases.iter().enumerate() {
+        let reduced = label(&cells[case.cell], &case.setting, "qcrit");
+        let mut copies = vec![(false, &case.reduced, reduced.clone())];
+        if twinned(twins, &case.setting) {
+            copies.push((true, &case.full, format!("{} full", reduced)));
+        }
+        for (full, copy, label) in copies {
+            match Bench::new(spec, corner, copy)
+                .and_then(|bench| search_job(&label, &bench, &case.setting, plan))
+            {
+                Ok(job) => {
+                    searches.push(job);
+                    slots.push((position, full));
+                }
+                Err(error) => failed[case.cell].push(format!("{}: {:#}", label, error)),
+            }
+        }
+    }
+    let results = pool.run_timed(searches);
+
+    let mut found: BTreeMap<(usize, bool), Vec<Found>> = BTreeMap::new();
+    let mut seconds: BTreeMap<(usize, bool), Option<f64>> = BTreeMap::new();
+    for ((position, full), result) in slots.into_iter().zip(results) {
+        let case = &cases[position];
+        let what = if full {
+            "full-deck twin of the search"
+        } else {
+            "search"
+        };
+        let replayed = result
+            .and_then(|(values, time)| {
+                seconds.insert((position, full), time);
+                replay(&values, &case.setting, plan, corner.vdd)
+            })
+            .with_context(|| label(&cells[case.cell], &case.setting, what));
+        match replayed {
+            Ok(one) => {
+                found.insert((position, full), one);
+            }
+            Err(error) => failed[case.cell].push(format!("{:#}", error)),
+        }
+    }
+
+    // Full-netlist checks of the reduced decks' charges
+    let mut checks = Vec::new();
+    let mut checked = Vec::new();
+    for (&(position, full), one) in &found {
+        if full {
+            continue;
+        }
+        let case = &cases[position];
+        let label = label(&cells[case.cell], &case.setting, "qcrit check");
+        match Bench::new(spec, corner, &case.full)
+            .and_then(|bench| check_job(&label, &bench, &case.setting, plan, one))
         {
             Ok(job) => {
-                searches.push(job);
-                searched.push(index);
+                checks.push(job);
+                checked.push(position);
             }
             Err(error) => failed[case.cell].push(format!("{}: {:#}", label, error)),
         }
     }
-    let results = pool.run(searches);
+    let results = pool.run(checks);
 
-    // Replays and checks
-    let mut found: BTreeMap<usize, Vec<Found>> = BTreeMap::new();
-    let mut checks = Vec::new();
-    let mut checked = Vec::new();
-    for (index, result) in searched.into_iter().zip(results) {
-        let case = &prepared[index];
-        let replayed = result
-            .and_then(|values| replay(&values, &case.setting, plan, corner.vdd))
-            .with_context(|| label(&cells[case.cell], &case.setting, "search"));
-        let cases = match replayed {
-            Ok(cases) => cases,
+    let mut rows: Vec<Vec<Row>> = vec![Vec::new(); cells.len()];
+    for (position, result) in checked.into_iter().zip(results) {
+        let case = &cases[position];
+        let one = &found[&(position, false)];
+        let twin = found.get(&(position, true));
+        let confirmed = result
+            .and_then(|values| confirm(&values, &case.setting, plan, corner.vdd, one))
+            .with_context(|| label(&cells[case.cell], &case.setting, "check"));
+        let checks = match confirmed {
+            Ok(checks) => checks,
             Err(error) => {
                 failed[case.cell].push(format!("{:#}", error));
                 continue;
             }
         };
-        let label = label(&cells[case.cell], &case.setting, "qcrit check");
-        match Bench::new(spec, corner, &case.copy)
-            .and_then(|bench| check_job(&label, &bench, &case.setting, plan, &cases))
-        {
-            Ok(job) => {
-                checks.push(job);
-                checked.push(index);
-            }
-            Err(error) => failed[case.cell].push(format!("{}: {:#}", label, error)),
+        for (reduced, check) in one.iter().zip(checks) {
+            let full = twin.and_then(|twin| {
+                twin.iter()
+                    .find(|full| full.temp == reduced.temp && full.clock == reduced.clock)
+                    .map(|full| full.verdict)
+            });
+            rows[case.cell].push(Row {
+                key: Key {
+                    net: case.setting.net.clone(),
+                    value: case.setting.value,
+                    clock: reduced.clock,
+                    temp: temperature_name(reduced.temp),
+                },
+                verdict: reduced.verdict,
+                checks: check.runs,
+                miss: check.miss,
+                full,
+            });
         }
-        found.insert(index, cases);
     }
-    let results = pool.run(checks);
 
-    let mut rows: Vec<Vec<Row>> = vec![Vec::new(); cells.len()];
-    for (index, result) in checked.into_iter().zip(results) {
-        let case = &prepared[index];
-        let cases = &found[&index];
-        let confirmed = result
-            .and_then(|values| confirm(&values, &case.setting, plan, corner.vdd, cases))
-            .with_context(|| label(&cells[case.cell], &case.setting, "check"));
-        match confirmed {
-            Ok(runs) => {
-                for (one, checks) in cases.iter().zip(runs) {
-                    rows[case.cell].push(Row {
-                        key: Key {
-                            net: case.setting.net.clone(),
-                            value: case.setting.value,
-                            clock: one.clock,
-                            temp: temperature_name(one.temp),
-                        },
-                        verdict: one.verdict,
-                        checks,
-                    });
-                }
-            }
-            Err(error) => failed[case.cell].push(format!("{:#}", error)),
-        }
+    let mut decks: Vec<Vec<Deck>> = vec![Vec::new(); cells.len()];
+    for (position, case) in cases.iter().enumerate() {
+        decks[case.cell].push(Deck {
+            net: case.setting.net.clone(),
+            value: case.setting.value,
+            transistors: case.transistors,
+            kept: case.kept,
+            reduced_seconds: seconds.get(&(position, false)).copied().flatten(),
+            full_seconds: seconds.get(&(position, true)).copied().flatten(),
+        });
     }
 
     cells
@@ -1161,7 +1407,9 @@ pub fn measure(
             let result = if failed[index].is_empty() {
                 Ok(Charges {
                     cell: name.clone(),
+                    depth: spec.reduce.depth,
                     rows: std::mem::take(&mut rows[index]),
+                    decks: std::mem::take(&mut decks[index]),
                 })
             } else {
                 Err(anyhow::anyhow!("{}", failed[index].join("\n")))
@@ -1185,7 +1433,40 @@ const CHARGE_HEADERS: [&str; 7] = [
     "Injected error (%)",
 ];
 const CONSTANT_HEADERS: [&str; 2] = ["Constant", "Value"];
+const DECK_HEADERS: [&str; 6] = [
+    "Net",
+    "Stored",
+    "Transistors",
+    "Kept",
+    "Reduced (core-s)",
+    "Full (core-s)",
+];
+const ERROR_HEADERS: [&str; 7] = [
+    "Net",
+    "Stored",
+    "Clock",
+    "Temp (C)",
+    "Reduced (fC)",
+    "Full (fC)",
+    "Error (%)",
+];
+const BIN_HEADERS: [&str; 2] = ["Error (%)", "Cases"];
+const MISS_HEADERS: [&str; 7] = [
+    "Net",
+    "Stored",
+    "Clock",
+    "Temp (C)",
+    "Qcrit (fC)",
+    "Full (fC)",
+    "Miss",
+];
 const DRIVEN: &str = "driven";
+const MISSED: &str = "missed: ";
+/// Bins of the error histogram between minus and plus `qcrit.tolerance`.
+const ERROR_BINS: usize = 16;
+/// A deck that keeps this share of the transistors or more is named in the
+/// report as keeping most of the cell.
+const MOST: f64 = 0.9;
 
 /// Number to nine significant digits, without trailing zeros.
 fn short(value: f64) -> String {
@@ -1213,32 +1494,21 @@ pub fn constants_line(plan: &Qcrit) -> String {
 }
 
 fn check_text(row: &Row) -> String {
-    match row.verdict {
-        Verdict::Charge(_) => {
-            let word = |flip: bool| if flip { "flipped" } else { "held" };
-            let parts: Vec<String> = row
-                .checks
-                .iter()
-                .map(|run| {
-                    let share = if run.charge < charge_of(row) {
-                        "0.95 Q"
-                    } else {
-                        "1.05 Q"
-                    };
-                    format!("{} at {}", word(run.flipped), share)
-                })
-                .collect();
-            parts.join(", ")
-        }
-        Verdict::Driven => "held at q_max".to_string(),
+    if let Some(miss) = &row.miss {
+        return format!("{}{}", MISSED, miss);
     }
-}
-
-fn charge_of(row: &Row) -> f64 {
-    match row.verdict {
-        Verdict::Charge(charge) => charge,
-        Verdict::Driven => f64::INFINITY,
-    }
+    let parts: Vec<String> = row
+        .checks
+        .iter()
+        .map(|run| {
+            format!(
+                "{} at {}",
+                outcome_word(run.flipped),
+                share_name(row.verdict, run.charge)
+            )
+        })
+        .collect();
+    parts.join(", ")
 }
 
 fn worst_injected(row: &Row) -> f64 {
@@ -1255,8 +1525,266 @@ pub fn charge_text(verdict: Verdict) -> String {
     }
 }
 
-/// The committed report of one cell.
-pub fn report_text(command: &str, spec: &Spec, corner: &Corner, charges: &Charges) -> String {
+fn key_cells(key: &Key) -> Vec<String> {
+    vec![
+        key.net.clone(),
+        u8::from(key.value).to_string(),
+        clock_name(key.clock).to_string(),
+        key.temp.clone(),
+    ]
+}
+
+/// Bin edges of the error histogram in %, from minus to plus the tolerance.
+pub fn error_edges(tolerance: f64) -> Vec<f64> {
+    let half = ERROR_BINS as i64 / 2;
+    (-half..=half)
+        .map(|index| index as f64 * 100.0 * tolerance / half as f64)
+        .collect()
+}
+
+/// Signed errors in % of every reduced charge whose twin found a charge too.
+pub fn twin_errors(charges: &Charges) -> Vec<f64> {
+    charges
+        .rows
+        .iter()
+        .filter_map(|row| match (row.verdict, row.full) {
+            (Verdict::Charge(reduced), Some(Verdict::Charge(full))) => {
+                Some(100.0 * twin_error(reduced, full))
+            }
+            _ => None,
+        })
+        .collect()
+}
+
+/// File of a cell's error histogram, beside its report.
+pub fn svg_name(cell: &str) -> String {
+    format!("{}_reduction.svg", cell)
+}
+
+/// The error histogram of a cell's reduced charges against their twins.
+pub fn reduction_svg(charges: &Charges, plan: &Qcrit) -> Result<String> {
+    let errors = twin_errors(charges);
+    histogram_svg(
+        &format!(
+            "{}: reduced against full charge ({} cases)",
+            charges.cell,
+            errors.len()
+        ),
+        &errors,
+        &error_edges(plan.tolerance),
+        "cases",
+    )
+}
+
+fn seconds_text(seconds: Option<f64>, what: &str, deck: &Deck) -> Result<String> {
+    let seconds = seconds.with_context(|| {
+        format!(
+            "the {} search of {} at {} kept no ngspice seconds in its cache entry; run it again in a fresh out folder",
+            what,
+            deck.net,
+            u8::from(deck.value)
+        )
+    })?;
+    Ok(format!("{:.1}", seconds))
+}
+
+/// The reduction section: every deck, every twin's error and their bins.
+/// Every case needs its full-deck twin.
+fn reduction_section(out: &mut String, charges: &Charges, plan: &Qcrit) -> Result<()> {
+    for row in &charges.rows {
+        ensure!(
+            row.full.is_some(),
+            "{}: the full-deck twin of the search is missing, so the reduction cannot be reported",
+            row.key.text()
+        );
+    }
+    ensure!(
+        !charges.decks.is_empty(),
+        "{} has no search deck",
+        charges.cell
+    );
+
+    out.push_str("\n## 4. Reduction\n\n");
+    writeln!(
+        out,
+        "Each storage net and value is searched on a copy of the cell reduced at depth {} for the storage net and the output, in which the pulse may move the storage net in either clock phase. The same search was run on the whole cell as its full-deck twin. The transistors that each search deck keeps and the ngspice core-seconds of the run that made it are listed below.\n",
+        charges.depth
+    )
+    .unwrap();
+    let mut table = TextTable::new(&DECK_HEADERS);
+    let (mut reduced_total, mut full_total) = (0.0, 0.0);
+    let (mut most, mut whole) = (0, 0);
+    for deck in &charges.decks {
+        let reduced = seconds_text(deck.reduced_seconds, "reduced", deck)?;
+        let full = seconds_text(deck.full_seconds, "full-deck", deck)?;
+        reduced_total += deck.reduced_seconds.unwrap_or_default();
+        full_total += deck.full_seconds.unwrap_or_default();
+        if deck.kept as f64 >= MOST * deck.transistors as f64 {
+            most += 1;
+        }
+        if deck.kept == deck.transistors {
+            whole += 1;
+        }
+        table.row(vec![
+            deck.net.clone(),
+            u8::from(deck.value).to_string(),
+            deck.transistors.to_string(),
+            deck.kept.to_string(),
+            reduced,
+            full,
+        ]);
+    }
+    table.row(vec![
+        "all".to_string(),
+        String::new(),
+        String::new(),
+        String::new(),
+        format!("{:.1}", reduced_total),
+        format!("{:.1}", full_total),
+    ]);
+    out.push_str(&table.markdown());
+    let count = charges.decks.len();
+    let cause = "The clocked preamble that sets the state moves most of the cell, and the pulse can move the rest of the storage loop and the output, so the reduction can cut only what neither moves.";
+    if whole == count {
+        writeln!(
+            out,
+            "\nEvery deck keeps every transistor, so each reduced deck is the whole cell and its twin differs only in its title. {}",
+            cause
+        )
+        .unwrap();
+    } else if most > 0 {
+        writeln!(
+            out,
+            "\n{} of the {} decks keep {}% or more of the transistors. {}",
+            most,
+            count,
+            short(100.0 * MOST),
+            cause
+        )
+        .unwrap();
+    }
+
+    out.push_str("\n### 4.1 Error against the whole cell\n\n");
+    out.push_str("The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none.\n\n");
+    let mut table = TextTable::new(&ERROR_HEADERS);
+    for row in &charges.rows {
+        let full = row.full.expect("every twin is present");
+        let error = match (row.verdict, full) {
+            (Verdict::Charge(reduced), Verdict::Charge(full)) => {
+                format!("{:+.3}", 100.0 * twin_error(reduced, full))
+            }
+            _ => "-".to_string(),
+        };
+        let mut cells = key_cells(&row.key);
+        cells.extend([charge_text(row.verdict), charge_text(full), error]);
+        table.row(cells);
+    }
+    out.push_str(&table.markdown());
+
+    out.push_str("\n### 4.2 Histogram\n\n");
+    let edges = error_edges(plan.tolerance);
+    let errors = twin_errors(charges);
+    let counts = counts(&errors, &edges)?;
+    let (low, high) = (edges[0], edges[edges.len() - 1]);
+    writeln!(
+        out,
+        "The errors fall in the bins below, which are drawn in [{}]({}). The bins are {}% wide between {}% and {}%, the end bins are open, and a value on an edge is counted in the bin above it.",
+        svg_name(&charges.cell),
+        svg_name(&charges.cell),
+        short(edges[1] - edges[0]),
+        short(low),
+        short(high)
+    )
+    .unwrap();
+    let outside = errors
+        .iter()
+        .filter(|error| **error < low || **error >= high)
+        .count();
+    if outside > 0 {
+        writeln!(
+            out,
+            "{} of the {} errors lie at or beyond {}% and are counted in the end bins.",
+            outside,
+            errors.len(),
+            short(high)
+        )
+        .unwrap();
+    }
+    out.push('\n');
+    let mut table = TextTable::new(&BIN_HEADERS);
+    for (name, count) in bin_names(&edges).into_iter().zip(counts) {
+        table.row(vec![name, count.to_string()]);
+    }
+    out.push_str(&table.markdown());
+    Ok(())
+}
+
+fn misses_section(out: &mut String, charges: &Charges, plan: &Qcrit) {
+    out.push_str("\n## 5. Misses\n\n");
+    let twin_missed = |row: &Row| {
+        row.full
+            .is_some_and(|full| !twin_agrees(row.verdict, full, plan.tolerance))
+    };
+    let missed: Vec<&Row> = charges
+        .rows
+        .iter()
+        .filter(|row| row.miss.is_some() || twin_missed(row))
+        .collect();
+    if missed.is_empty() {
+        writeln!(
+            out,
+            "Every reduced charge passed its full-netlist check and lies within qcrit.tolerance ({}%) of its full-deck twin.",
+            short(100.0 * plan.tolerance)
+        )
+        .unwrap();
+        return;
+    }
+    writeln!(
+        out,
+        "The cases below failed their full-netlist check or lie beyond qcrit.tolerance ({}%) of their full-deck twin. Their charges above are those of the reduced deck.\n",
+        short(100.0 * plan.tolerance)
+    )
+    .unwrap();
+    let mut table = TextTable::new(&MISS_HEADERS);
+    for row in missed {
+        let mut reasons = Vec::new();
+        if let Some(miss) = &row.miss {
+            reasons.push(format!("full-netlist check {}", miss));
+        }
+        if twin_missed(row) {
+            reasons.push("beyond the tolerance of its twin".to_string());
+        }
+        let mut cells = key_cells(&row.key);
+        cells.extend([
+            charge_text(row.verdict),
+            row.full.map(charge_text).unwrap_or_default(),
+            reasons.join(", "),
+        ]);
+        table.row(cells);
+    }
+    out.push_str(&table.markdown());
+}
+
+/// Where the cell's netlist is read from, as the specification names it.
+fn netlist_text(spec: &Spec, cell: &str) -> String {
+    match spec.netlist_variant() {
+        Ok(crate::spec::Variant::Extracted) => {
+            format!(
+                "{} (sunode's extraction)",
+                spec.extracted_netlist(cell).display()
+            )
+        }
+        _ => spec.kit.netlist.display().to_string(),
+    }
+}
+
+/// The committed report of one cell. Every case needs its full-deck twin.
+pub fn report_text(
+    command: &str,
+    spec: &Spec,
+    corner: &Corner,
+    charges: &Charges,
+) -> Result<String> {
     let plan = &spec.qcrit;
     let mut out = format!("# Critical charge of {}\n\n", charges.cell);
     writeln!(
@@ -1280,8 +1808,8 @@ pub fn report_text(command: &str, spec: &Spec, corner: &Corner, charges: &Charge
     out.push_str("\n## 2. Conditions\n\n");
     writeln!(
         out,
-        "The cell is read from `{}` and simulated whole, at {} ({} process, {} V). Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least {} ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past {} V on the far side {} ns after the pulse starts. A net that does not flip at q_max is driven in that phase.",
-        spec.kit.netlist.display(),
+        "The cell is read from `{}` and simulated at {} ({} process, {} V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least {} ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past {} V on the far side {} ns after the pulse starts. A net that does not flip at q_max is driven in that phase.",
+        netlist_text(spec, &charges.cell),
         corner.name,
         corner.process,
         short(corner.vdd),
@@ -1293,22 +1821,23 @@ pub fn report_text(command: &str, spec: &Spec, corner: &Corner, charges: &Charge
 
     out.push_str("\n## 3. Critical charge\n\n");
     out.push_str(
-        "The table below gives the critical charge of each case with its full-netlist check. Every found charge was run again at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.\n\n",
+        "The table below gives the critical charge of each case found on the reduced deck, with its full-netlist check. Every found charge was run again on the whole cell at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.\n\n",
     );
     let mut table = TextTable::new(&CHARGE_HEADERS);
     for row in &charges.rows {
-        table.row(vec![
-            row.key.net.clone(),
-            u8::from(row.key.value).to_string(),
-            clock_name(row.key.clock).to_string(),
-            row.key.temp.clone(),
+        let mut cells = key_cells(&row.key);
+        cells.extend([
             charge_text(row.verdict),
             check_text(row),
             format!("{:.3}", 100.0 * worst_injected(row)),
         ]);
+        table.row(cells);
     }
     out.push_str(&table.markdown());
-    out
+
+    reduction_section(&mut out, charges, plan)?;
+    misses_section(&mut out, charges, plan);
+    Ok(out)
 }
 
 /// Terminal summary of one cell: charge by case, temperatures across.
@@ -1358,6 +1887,10 @@ pub struct Committed {
     pub cell: String,
     pub constants: BTreeMap<String, String>,
     pub rows: BTreeMap<Key, Verdict>,
+    /// Cases that missed their full-netlist check.
+    pub missed: BTreeSet<Key>,
+    /// Full-deck twin of every case.
+    pub full: BTreeMap<Key, Verdict>,
 }
 
 fn cells_of(line: &str) -> Option<Vec<String>> {
@@ -1385,7 +1918,7 @@ fn table_rows(text: &str, headers: &[&str]) -> Result<Vec<(usize, Vec<String>)>>
                 .all(|cell| !cell.is_empty() && cell.chars().all(|c| c == '-'))),
         "line {}: the table headed {} has no rule under its header",
         start + 2,
-        headers[0]
+        headers.join(" | ")
     );
     let mut rows = Vec::new();
     for (offset, line) in lines[start + 2..].iter().enumerate() {
@@ -1404,8 +1937,50 @@ fn table_rows(text: &str, headers: &[&str]) -> Result<Vec<(usize, Vec<String>)>>
         );
         rows.push((number, cells));
     }
-    ensure!(!rows.is_empty(), "the table headed {} is empty", headers[0]);
+    ensure!(
+        !rows.is_empty(),
+        "the table headed {} is empty",
+        headers.join(" | ")
+    );
     Ok(rows)
+}
+
+/// Net, stored value, clock and temperature from the first four cells.
+fn read_key(cells: &[String]) -> Result<Key> {
+    ensure!(!cells[0].is_empty(), "no net");
+    let value = match cells[1].as_str() {
+        "0" => false,
+        "1" => true,
+        other => bail!("stored value '{}' is neither 0 nor 1", other),
+    };
+    let clock = match cells[2].as_str() {
+        "low" => false,
+        "high" => true,
+        other => bail!("clock '{}' is neither low nor high", other),
+    };
+    let temp: f64 = cells[3]
+        .parse()
+        .ok()
+        .filter(|temp: &f64| temp.is_finite())
+        .with_context(|| format!("temperature '{}' is not a number", cells[3]))?;
+    Ok(Key {
+        net: cells[0].clone(),
+        value,
+        clock,
+        temp: temperature_name(temp),
+    })
+}
+
+fn read_verdict(cell: &str) -> Result<Verdict> {
+    if cell == DRIVEN {
+        return Ok(Verdict::Driven);
+    }
+    let charge: f64 = cell
+        .parse()
+        .ok()
+        .filter(|charge: &f64| charge.is_finite() && *charge > 0.0)
+        .with_context(|| format!("charge '{}' is neither a positive number nor driven", cell))?;
+    Ok(Verdict::Charge(charge))
 }
 
 pub fn parse_report(text: &str) -> Result<Committed> {
@@ -1431,50 +2006,14 @@ pub fn parse_report(text: &str) -> Result<Committed> {
     }
 
     let mut rows = BTreeMap::new();
+    let mut missed = BTreeSet::new();
     for (number, cells) in table_rows(text, &CHARGE_HEADERS)? {
-        let result = (|| -> Result<(Key, Verdict)> {
-            ensure!(!cells[0].is_empty(), "no net");
-            let value = match cells[1].as_str() {
-                "0" => false,
-                "1" => true,
-                other => bail!("stored value '{}' is neither 0 nor 1", other),
-            };
-            let clock = match cells[2].as_str() {
-                "low" => false,
-                "high" => true,
-                other => bail!("clock '{}' is neither low nor high", other),
-            };
-            let temp: f64 = cells[3]
-                .parse()
-                .ok()
-                .filter(|temp: &f64| temp.is_finite())
-                .with_context(|| format!("temperature '{}' is not a number", cells[3]))?;
-            let verdict = if cells[4] == DRIVEN {
-                Verdict::Driven
-            } else {
-                let charge: f64 = cells[4]
-                    .parse()
-                    .ok()
-                    .filter(|charge: &f64| charge.is_finite() && *charge > 0.0)
-                    .with_context(|| {
-                        format!(
-                            "charge '{}' is neither a positive number nor driven",
-                            cells[4]
-                        )
-                    })?;
-                Verdict::Charge(charge)
-            };
-            Ok((
-                Key {
-                    net: cells[0].clone(),
-                    value,
-                    clock,
-                    temp: temperature_name(temp),
-                },
-                verdict,
-            ))
-        })();
-        let (key, verdict) = result.with_context(|| format!("line {}", number))?;
+        let (key, verdict) = read_key(&cells)
+            .and_then(|key| Ok((key, read_verdict(&cells[4])?)))
+            .with_context(|| format!("line {}", number))?;
+        if cells[5].starts_with(MISSED) {
+            missed.insert(key.clone());
+        }
         let text = key.text();
         ensure!(
             rows.insert(key, verdict).is_none(),
@@ -1483,10 +2022,43 @@ pub fn parse_report(text: &str) -> Result<Committed> {
             text
         );
     }
+
+    let mut full = BTreeMap::new();
+    for (number, cells) in table_rows(text, &ERROR_HEADERS)? {
+        let (key, reduced, twin) = read_key(&cells)
+            .and_then(|key| Ok((key, read_verdict(&cells[4])?, read_verdict(&cells[5])?)))
+            .with_context(|| format!("line {}", number))?;
+        ensure!(
+            rows.get(&key) == Some(&reduced),
+            "line {}: {} is {} in the reduction section and not in the charge table",
+            number,
+            key.text(),
+            charge_text(reduced)
+        );
+        let text = key.text();
+        ensure!(
+            full.insert(key, twin).is_none(),
+            "line {}: {} is given twice",
+            number,
+            text
+        );
+    }
+    for key in rows.keys() {
+        ensure!(
+            full.contains_key(key),
+            "{} has no full-deck twin in the reduction section",
+            key.text()
+        );
+    }
+    table_rows(text, &DECK_HEADERS)?;
+    table_rows(text, &BIN_HEADERS)?;
+
     Ok(Committed {
         cell,
         constants,
         rows,
+        missed,
+        full,
     })
 }
 
@@ -1497,8 +2069,9 @@ pub fn within(reference: f64, fresh: f64, tolerance: f64) -> bool {
 }
 
 /// Differences between a fresh run and the committed report: pulse
-/// constants, cases on one side only, driven verdicts that differ and
-/// charges beyond `qcrit.tolerance`. Empty when the run matches.
+/// constants, cases on one side only, driven verdicts that differ, charges
+/// beyond `qcrit.tolerance` and misses of the full-netlist check on one
+/// side only. Empty when the run matches.
 pub fn compare(committed: &Committed, fresh: &Charges, plan: &Qcrit) -> Vec<String> {
     let mut problems = Vec::new();
     if committed.cell != fresh.cell {
@@ -1544,6 +2117,19 @@ pub fn compare(committed: &Committed, fresh: &Charges, plan: &Qcrit) -> Vec<Stri
                         short(100.0 * plan.tolerance)
                     ));
                 }
+            }
+        }
+        if committed.rows.contains_key(&row.key) {
+            match (&row.miss, committed.missed.contains(&row.key)) {
+                (Some(miss), false) => problems.push(format!(
+                    "{}: full-netlist check {}, where the committed report has it passing",
+                    case, miss
+                )),
+                (None, true) => problems.push(format!(
+                    "{}: passes its full-netlist check, where the committed report lists a miss",
+                    case
+                )),
+                _ => {}
             }
         }
     }

@@ -54,6 +54,10 @@ impl Job {
 /// Parsed `value: name = number` lines of one successful run.
 pub type Values = BTreeMap<String, f64>;
 
+/// Name under which a cache entry keeps the seconds of the ngspice run
+/// that made it; no deck can print a name with a dot.
+const SECONDS: &str = "sunode.seconds";
+
 /// Counts over the life of a pool.
 #[derive(Debug, Default)]
 pub struct Stats {
@@ -600,14 +604,25 @@ fn judge(
 
 enum Event {
     Warning(String),
-    Done(usize, Result<Values>),
+    Done(usize, Result<(Values, Option<f64>)>),
 }
 
 impl Pool {
     /// Runs every job on the workers and returns the results in job order.
     pub fn run(&self, jobs: Vec<Job>) -> Vec<Result<Values>> {
+        self.run_timed(jobs)
+            .into_iter()
+            .map(|result| result.map(|(values, _)| values))
+            .collect()
+    }
+
+    /// `run`, with the seconds of the ngspice run that made each result,
+    /// whether it ran now or was stored in the cache by an earlier run.
+    /// Entries stored before the seconds were kept give none.
+    pub fn run_timed(&self, jobs: Vec<Job>) -> Vec<Result<(Values, Option<f64>)>> {
         let total = jobs.len();
-        let mut results: Vec<Option<Result<Values>>> = (0..total).map(|_| None).collect();
+        let mut results: Vec<Option<Result<(Values, Option<f64>)>>> =
+            (0..total).map(|_| None).collect();
         let next = AtomicUsize::new(0);
         let mut progress = Progress::new(total, &self.stats);
         let (sender, receiver) = mpsc::channel();
@@ -650,7 +665,12 @@ impl Pool {
             .collect()
     }
 
-    fn job(&self, folder: &Path, job: &Job, events: &mpsc::Sender<Event>) -> Result<Values> {
+    fn job(
+        &self,
+        folder: &Path,
+        job: &Job,
+        events: &mpsc::Sender<Event>,
+    ) -> Result<(Values, Option<f64>)> {
         let deck = self.stamped(&job.deck);
         let key = self
             .key(&job.deck)
@@ -659,9 +679,10 @@ impl Pool {
 
         // Cache look-up
         match read_entry(&entry) {
-            Entry::Found(values) if job.expect.iter().all(|name| values.contains_key(name)) => {
+            Entry::Found(mut values) if job.expect.iter().all(|name| values.contains_key(name)) => {
                 Stats::count(&self.stats.hits);
-                return Ok(values);
+                let seconds = values.remove(SECONDS);
+                return Ok((values, seconds));
             }
             Entry::Found(_) | Entry::Missing => {}
             Entry::Damaged(reason) => {
@@ -683,9 +704,10 @@ impl Pool {
         Stats::count(&self.stats.runs);
         let started = Instant::now();
         let launched = self.launch(folder);
+        let elapsed = started.elapsed();
         self.stats
             .busy_ms
-            .fetch_add(started.elapsed().as_millis() as usize, Ordering::Relaxed);
+            .fetch_add(elapsed.as_millis() as usize, Ordering::Relaxed);
         let (exit, lines) = launched.with_context(|| {
             format!(
                 "{}: running {} in {}",
@@ -697,9 +719,12 @@ impl Pool {
 
         match judge(exit, &lines, &job.expect) {
             Ok(values) => {
-                store_entry(&entry, &values)
+                let seconds = elapsed.as_secs_f64();
+                let mut stored = values.clone();
+                stored.insert(SECONDS.to_string(), seconds);
+                store_entry(&entry, &stored)
                     .with_context(|| format!("{}: storing its cache entry", job.label))?;
-                Ok(values)
+                Ok((values, Some(seconds)))
             }
             Err(reason) => Err(self.failure(job, &key, &deck, &lines, &reason)),
         }
@@ -1144,6 +1169,31 @@ mod tests {
     }
 
     #[test]
+    fn seconds_of_a_run_come_back_from_the_cache() {
+        let folder = tempfile::tempdir().unwrap();
+        let models = library(folder.path());
+        let pool = Pool::new(&folder.path().join("sim"), 1, &models, "tt").unwrap();
+        let deck = rc_deck(&models, "0.9");
+        let run = || {
+            pool.run_timed(vec![job("rc", deck.clone(), &["d_0_0"])])
+                .remove(0)
+                .unwrap()
+        };
+        let (values, seconds) = run();
+        let (cached, again) = run();
+        assert_eq!(values, cached);
+        assert!(!values.contains_key(SECONDS));
+        assert!(seconds.is_some_and(|seconds| seconds > 0.0));
+        assert_eq!(seconds, again);
+        assert_eq!((count(&pool.stats.runs), count(&pool.stats.hits)), (1, 1));
+
+        // An entry stored before the seconds were kept gives none
+        let entry = pool.entry(&pool.key(&deck).unwrap());
+        fs::write(&entry, format_entry(&values)).unwrap();
+        assert_eq!(run(), (values, None));
+    }
+
+    #[test]
     fn truncated_entry_is_reported_and_rewritten() {
         let folder = tempfile::tempdir().unwrap();
         let models = library(folder.path());
@@ -1157,7 +1207,7 @@ mod tests {
 
         let entry = pool.entry(&pool.key(&deck).unwrap());
         let text = fs::read_to_string(&entry).unwrap();
-        assert!(text.ends_with("end 1\n"), "{}", text);
+        assert!(text.ends_with("end 2\n"), "{}", text);
         fs::write(&entry, &text[..text.len() - 3]).unwrap();
 
         let again = pool
@@ -1169,7 +1219,9 @@ mod tests {
             (count(&pool.stats.truncated), count(&pool.stats.runs)),
             (1, 2)
         );
-        assert_eq!(fs::read_to_string(&entry).unwrap(), text);
+        let rewritten = parse_entry(&fs::read_to_string(&entry).unwrap()).unwrap();
+        assert_eq!(rewritten["d_0_0"], expected["d_0_0"]);
+        assert!(rewritten[SECONDS] > 0.0);
 
         pool.run(vec![job("rc", deck, &["d_0_0"])])
             .remove(0)

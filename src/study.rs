@@ -8,6 +8,7 @@ use std::path::{Component, Path};
 
 use anyhow::{bail, ensure, Context, Result};
 
+use crate::histogram::{bin_names, counts, histogram_svg};
 use crate::report::TextTable;
 use crate::twins;
 
@@ -820,132 +821,6 @@ fn miss_table(verdict: &Verdict) -> TextTable {
     table
 }
 
-// ---------------------------------------------------------------------------
-// Histograms
-// ---------------------------------------------------------------------------
-
-fn check_edges(edges: &[f64]) -> Result<()> {
-    ensure!(!edges.is_empty(), "a histogram needs at least one bin edge");
-    ensure!(
-        edges.iter().all(|edge| edge.is_finite()),
-        "bin edges {:?} are not all finite",
-        edges
-    );
-    ensure!(
-        edges.windows(2).all(|pair| pair[0] < pair[1]),
-        "bin edges {:?} do not rise",
-        edges
-    );
-    Ok(())
-}
-
-/// Counts of the open bin below the first edge, of each interval, and of the
-/// open bin from the last edge up. A value on an edge is counted above it.
-pub fn counts(errors_percent: &[f64], edges: &[f64]) -> Result<Vec<usize>> {
-    check_edges(edges)?;
-    ensure!(
-        !errors_percent.is_empty(),
-        "a histogram needs at least one error"
-    );
-    let mut counts = vec![0; edges.len() + 1];
-    for error in errors_percent {
-        ensure!(error.is_finite(), "error {} % cannot be binned", error);
-        counts[edges.partition_point(|edge| edge <= error)] += 1;
-    }
-    Ok(counts)
-}
-
-fn bin_names(edges: &[f64]) -> Vec<String> {
-    let mut names = vec![format!("below {}", short(edges[0]))];
-    for pair in edges.windows(2) {
-        names.push(format!("{} to {}", short(pair[0]), short(pair[1])));
-    }
-    names.push(format!("{} and above", short(edges[edges.len() - 1])));
-    names
-}
-
-fn escape(text: &str) -> String {
-    text.replace('&', "&amp;")
-        .replace('<', "&lt;")
-        .replace('>', "&gt;")
-        .replace('"', "&quot;")
-}
-
-/// Standalone SVG bar histogram of signed errors in %.
-pub fn histogram_svg(title: &str, errors_percent: &[f64], edges: &[f64]) -> Result<String> {
-    let counts = counts(errors_percent, edges)?;
-
-    // Layout in px
-    let slot = 24;
-    let left = 44;
-    let top = 36.0;
-    let plot = 160.0;
-    let bottom = top + plot;
-    let right = left + slot * counts.len();
-    let width = right + 16;
-    let height = bottom + 44.0;
-    let scale = plot / *counts.iter().max().unwrap_or(&1) as f64;
-
-    let mut out = format!(
-        "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"{width}\" height=\"{height}\" viewBox=\"0 0 {width} {height}\" font-family=\"sans-serif\">\n"
-    );
-    out.push_str(&format!(
-        "<text x=\"{}\" y=\"20\" font-size=\"13\" text-anchor=\"middle\">{}</text>\n",
-        width / 2,
-        escape(title)
-    ));
-
-    // Bars
-    out.push_str("<g fill=\"#5b7fa6\">\n");
-    for (index, count) in counts.iter().enumerate() {
-        let bar = *count as f64 * scale;
-        out.push_str(&format!(
-            "<rect x=\"{}\" y=\"{:.1}\" width=\"{}\" height=\"{:.1}\"/>\n",
-            left + index * slot + 2,
-            bottom - bar,
-            slot - 4,
-            bar
-        ));
-    }
-    out.push_str("</g>\n");
-
-    // Counts and edge labels
-    out.push_str("<g font-size=\"10\" text-anchor=\"middle\">\n");
-    for (index, count) in counts.iter().enumerate() {
-        out.push_str(&format!(
-            "<text x=\"{}\" y=\"{:.1}\">{}</text>\n",
-            left + index * slot + slot / 2,
-            bottom - *count as f64 * scale - 3.0,
-            count
-        ));
-    }
-    for (index, edge) in edges.iter().enumerate() {
-        out.push_str(&format!(
-            "<text x=\"{}\" y=\"{:.1}\" font-size=\"9\">{}</text>\n",
-            left + (index + 1) * slot,
-            bottom + 13.0,
-            short(*edge)
-        ));
-    }
-    out.push_str(&format!(
-        "<text x=\"{}\" y=\"{:.1}\" font-size=\"11\">error (%)</text>\n",
-        (left + right) / 2,
-        bottom + 32.0
-    ));
-    out.push_str(&format!(
-        "<text transform=\"translate(14 {:.1}) rotate(-90)\" font-size=\"11\">points</text>\n",
-        top + plot / 2.0
-    ));
-    out.push_str("</g>\n");
-
-    // Axes
-    out.push_str(&format!(
-        "<path d=\"M{left} {top:.1}V{bottom:.1}H{right}\" fill=\"none\" stroke=\"#333\"/>\n"
-    ));
-    out.push_str("</svg>\n");
-    Ok(out)
-}
-
 /// File name of one depth's histogram.
 pub fn svg_name(depth: usize, kind: Kind) -> String {
     format!("depth_{}_{}.svg", depth, kind.name())
@@ -1095,7 +970,7 @@ pub fn write(study: &Study, markdown_path: &Path, svg_folder: &Path) -> Result<(
             let title = svg_title(*depth, kind, twins.len());
             drawings.push((
                 svg_name(*depth, kind),
-                histogram_svg(&title, &signed(&twins), &BIN_EDGES)?,
+                histogram_svg(&title, &signed(&twins), &BIN_EDGES, "points")?,
             ));
         }
     }
@@ -1186,24 +1061,6 @@ mod tests {
                 reduced("test_cell_b", 1, 36.0, good),
             ],
         )
-    }
-
-    #[test]
-    fn bins_hold_open_ends_and_edges() {
-        let errors = [-7.5, -5.0, -4.9, -0.5, 0.0, 0.49, 4.99, 5.0, 12.0];
-        let bins = counts(&errors, &BIN_EDGES).unwrap();
-        assert_eq!(bins.len(), BIN_EDGES.len() + 1);
-        assert_eq!(bins[0], 1, "open bin below -5");
-        assert_eq!(bins[1], 2, "-5 on its edge and -4.9");
-        assert_eq!(bins[10], 1, "-0.5 on its edge");
-        assert_eq!(bins[11], 2, "0 on its edge and 0.49");
-        assert_eq!(bins[20], 1, "4.99");
-        assert_eq!(bins[21], 2, "5 on its edge and the open bin above");
-        assert_eq!(bins.iter().sum::<usize>(), errors.len());
-
-        assert!(counts(&[f64::NAN], &BIN_EDGES).is_err());
-        assert!(counts(&[], &BIN_EDGES).is_err());
-        assert!(counts(&[1.0], &[1.0, 0.0]).is_err());
     }
 
     #[test]
@@ -1388,23 +1245,6 @@ mod tests {
             .variants
             .retain(|variant| variant.depth.is_none());
         assert!(markdown(&unreduced_only, "").is_err());
-    }
-
-    #[test]
-    fn histogram_is_plain_svg() {
-        let drawing = histogram_svg(
-            "Delay error at depth 1 & <test>",
-            &[-6.0, -0.2, 0.1, 0.3, 2.2],
-            &BIN_EDGES,
-        )
-        .unwrap();
-        assert!(drawing.starts_with("<svg"));
-        assert!(drawing.ends_with("</svg>\n"));
-        assert_eq!(drawing.matches("<rect").count(), BIN_EDGES.len() + 1);
-        assert!(drawing.contains("&amp; &lt;test&gt;"));
-        assert!(!drawing.contains("<script"));
-        assert!(drawing.len() < 4096, "{} bytes", drawing.len());
-        assert!(histogram_svg("nan", &[f64::NAN], &BIN_EDGES).is_err());
     }
 
     #[test]

@@ -8,7 +8,9 @@ use std::path::{Path, PathBuf};
 use sunode::deck::Bench;
 use sunode::logic::{self, PinLevels};
 use sunode::netlist;
-use sunode::qcrit::{self, Charges, CheckRun, Found, Key, Row, Setting, Step, Verdict, RETURN};
+use sunode::qcrit::{
+    self, Charges, CheckRun, Deck, Found, Key, Row, Setting, Step, Verdict, RETURN,
+};
 use sunode::sim::{Job, Pool, Values};
 use sunode::spec::{Qcrit, Spec};
 
@@ -208,10 +210,12 @@ fn searches_on_capacitors() {
     )
     .unwrap();
     assert_eq!(confirmed.len(), 2);
-    for runs in &confirmed {
+    for checked in &confirmed {
+        let runs = &checked.runs;
         assert_eq!(runs.len(), 2);
         assert!(!runs[0].flipped && runs[1].flipped);
         assert!(runs.iter().all(|run| run.injected_error() < 0.01));
+        assert_eq!(checked.miss, None);
     }
     let confirmed = qcrit::confirm(
         checks[1].as_ref().unwrap(),
@@ -223,7 +227,33 @@ fn searches_on_capacitors() {
     .unwrap();
     assert!(confirmed
         .iter()
-        .all(|runs| runs.len() == 1 && !runs[0].flipped));
+        .all(|checked| checked.runs.len() == 1 && !checked.runs[0].flipped));
+
+    // A charge found too low holds at 1.05 Q on the whole cell: a miss
+    // with its figures, not a failed check
+    let low_found = vec![Found {
+        temp: 25.0,
+        clock: false,
+        verdict: Verdict::Charge(5.0),
+    }];
+    let result = pool.run(vec![capacitor_job(
+        "qcrit_low",
+        &capacitor_setting(false),
+        &plan,
+        Some(&low_found),
+    )]);
+    let confirmed = qcrit::confirm(
+        result[0].as_ref().unwrap(),
+        &capacitor_setting(false),
+        &plan,
+        1.8,
+        &low_found,
+    )
+    .unwrap();
+    assert_eq!(
+        confirmed[0].miss.as_deref(),
+        Some("held at 1.05 Q (5.2500 fC)")
+    );
 }
 
 #[test]
@@ -661,32 +691,56 @@ fn row(key: Key, verdict: Verdict) -> Row {
         key,
         verdict,
         checks,
+        miss: None,
+        full: Some(verdict),
+    }
+}
+
+fn deck(net: &str, value: bool, kept: usize, seconds: [f64; 2]) -> Deck {
+    Deck {
+        net: net.into(),
+        value,
+        transistors: 34,
+        kept,
+        reduced_seconds: Some(seconds[0]),
+        full_seconds: Some(seconds[1]),
     }
 }
 
 fn charges() -> Charges {
+    let mut twin = row(key("a_543_47#", true, true, "-40"), Verdict::Charge(21.5));
+    twin.full = Some(Verdict::Charge(21.4));
     Charges {
         cell: "sky130_fd_sc_hd__dfrtp_4".into(),
+        depth: 1,
         rows: vec![
             row(key("a_543_47#", true, false, "-40"), Verdict::Driven),
-            row(key("a_543_47#", true, true, "-40"), Verdict::Charge(21.5)),
+            twin,
             row(
                 key("a_1108_47#", false, false, "125"),
                 Verdict::Charge(0.1234),
             ),
             row(key("a_1108_47#", false, true, "125"), Verdict::Driven),
         ],
+        decks: vec![
+            deck("a_543_47#", true, 34, [20.25, 20.5]),
+            deck("a_1108_47#", false, 28, [12.0, 19.75]),
+        ],
     }
 }
 
-fn report() -> String {
+fn report_of(charges: &Charges) -> anyhow::Result<String> {
     let spec = spec();
     qcrit::report_text(
         "sunode qcrit --spec specs/hd_sample.toml sky130_fd_sc_hd__dfrtp_4 --write reports/qcrit",
         &spec,
         &spec.corner[0],
-        &charges(),
+        charges,
     )
+}
+
+fn report() -> String {
+    report_of(&charges()).unwrap()
 }
 
 #[test]
@@ -761,11 +815,11 @@ fn comparison_with_the_committed_report() {
 #[test]
 fn committed_charge_in_the_other_order() {
     // the fresh run is the lower charge here: 21.5 committed as 21.93 fails
-    let text = report().replace("|    21.5000 |", "|    21.9400 |");
+    let text = report().replace("21.5000", "21.9400");
     let committed = qcrit::parse_report(&text).unwrap();
     let problems = qcrit::compare(&committed, &charges(), &spec().qcrit);
     assert_eq!(problems.len(), 1, "{:?}", problems);
-    let text = report().replace("|    21.5000 |", "|    21.9000 |");
+    let text = report().replace("21.5000", "21.9000");
     let committed = qcrit::parse_report(&text).unwrap();
     assert!(qcrit::compare(&committed, &charges(), &spec().qcrit).is_empty());
 }
@@ -866,5 +920,260 @@ fn constants_on_the_terminal() {
     assert_eq!(
         qcrit::constants_line(&spec().qcrit),
         "tau_rise 5 ps, tau_fall 150 ps, q_min 0.1 fC, q_max 200 fC, steps 14"
+    );
+}
+
+// ---------------------------------------------------------------------------
+// Reduced charges against their full-deck twins
+// ---------------------------------------------------------------------------
+
+#[test]
+fn twin_error_by_hand_in_both_orders() {
+    // 10 fC on the whole cell: qcrit.tolerance of 2% allows 9.8 to 10.2 fC
+    let tolerance = spec().qcrit.tolerance;
+    assert_eq!(tolerance, 0.02);
+    assert!((qcrit::twin_error(10.199, 10.0) - 0.0199).abs() < 1e-12);
+    assert!((qcrit::twin_error(9.801, 10.0) + 0.0199).abs() < 1e-12);
+    let agrees = |reduced: f64, full: f64| {
+        qcrit::twin_agrees(Verdict::Charge(reduced), Verdict::Charge(full), tolerance)
+    };
+    assert!(agrees(10.199, 10.0));
+    assert!(!agrees(10.201, 10.0));
+    assert!(agrees(9.801, 10.0));
+    assert!(!agrees(9.799, 10.0));
+
+    // The full charge sets the scale: 10 fC reduced against 10.2041 fC is
+    // -2.0002%, against 10.204 fC -1.9992%
+    assert!(!agrees(10.0, 10.2041));
+    assert!(agrees(10.0, 10.204));
+
+    // Driven agrees only with driven
+    let driven = |reduced: Verdict, full: Verdict| qcrit::twin_agrees(reduced, full, tolerance);
+    assert!(driven(Verdict::Driven, Verdict::Driven));
+    assert!(!driven(Verdict::Driven, Verdict::Charge(150.0)));
+    assert!(!driven(Verdict::Charge(150.0), Verdict::Driven));
+}
+
+fn with_twin(index: usize, reduced: f64, full: f64) -> Charges {
+    let mut fresh = charges();
+    fresh.rows[index].verdict = Verdict::Charge(reduced);
+    fresh.rows[index].checks = row(fresh.rows[index].key.clone(), Verdict::Charge(reduced)).checks;
+    fresh.rows[index].full = Some(Verdict::Charge(full));
+    fresh
+}
+
+#[test]
+fn worst_twin_error_in_both_orders() {
+    // +0.5% on row 1 and -1.2% on row 2, then the sizes swapped
+    let mut fresh = with_twin(1, 10.05, 10.0);
+    let other = with_twin(2, 9.88, 10.0);
+    fresh.rows[2] = other.rows[2].clone();
+    let (error, key) = fresh.worst_twin_error().unwrap();
+    assert!((error + 0.012).abs() < 1e-12, "{}", error);
+    assert_eq!(key.net, "a_1108_47#");
+
+    fresh.rows[1] = with_twin(1, 10.12, 10.0).rows[1].clone();
+    fresh.rows[2] = with_twin(2, 9.95, 10.0).rows[2].clone();
+    let (error, key) = fresh.worst_twin_error().unwrap();
+    assert!((error - 0.012).abs() < 1e-12, "{}", error);
+    assert_eq!(key.net, "a_543_47#");
+
+    // Driven twins give no error
+    let mut driven = charges();
+    driven.rows.retain(|row| row.verdict == Verdict::Driven);
+    assert!(driven.worst_twin_error().is_none());
+
+    // A twin beyond the tolerance is named with its figures
+    let beyond = with_twin(1, 10.3, 10.0).twin_misses(0.02);
+    assert_eq!(beyond.len(), 1);
+    assert!(
+        beyond[0].contains(
+            "10.3000 fC on the reduced deck against 10.0000 fC on the whole cell, +3.00%"
+        ),
+        "{}",
+        beyond[0]
+    );
+    let flipped = {
+        let mut fresh = charges();
+        fresh.rows[0].full = Some(Verdict::Charge(150.0));
+        fresh.twin_misses(0.02)
+    };
+    assert!(flipped[0].contains("driven on the reduced deck against 150.0000 fC"));
+}
+
+#[test]
+fn histogram_bins_count_edges_and_outliers() {
+    let edges = qcrit::error_edges(0.02);
+    assert_eq!(edges.len(), 17);
+    assert_eq!((edges[0], edges[8], edges[16]), (-2.0, 0.0, 2.0));
+    assert_eq!(edges[9], 0.25);
+
+    let errors = [-2.6, -0.3, 0.0, 0.25, 0.1, 1.99, 2.0, 7.0];
+    let bins = sunode::histogram::counts(&errors, &edges).unwrap();
+    let names = sunode::histogram::bin_names(&edges);
+    let count = |name: &str| bins[names.iter().position(|found| found == name).unwrap()];
+    assert_eq!(count("below -2"), 1, "-2.6 in the open end bin");
+    assert_eq!(count("-0.5 to -0.25"), 1);
+    assert_eq!(count("0 to 0.25"), 2, "0 on its edge and 0.1");
+    assert_eq!(count("0.25 to 0.5"), 1, "0.25 on its edge");
+    assert_eq!(count("1.75 to 2"), 1);
+    assert_eq!(
+        count("2 and above"),
+        2,
+        "2 on its edge and 7 in the open end bin"
+    );
+    assert_eq!(bins.iter().sum::<usize>(), errors.len());
+
+    // The report counts an error beyond the range in an end bin and says so
+    let text = report_of(&with_twin(2, 10.3, 10.0)).unwrap();
+    assert!(
+        text.contains("1 of the 2 errors lie at or beyond 2% and are counted in the end bins."),
+        "{}",
+        text
+    );
+    assert!(text.contains("| 2 and above   |     1 |"), "{}", text);
+    assert!(
+        text.contains("beyond the tolerance of its twin"),
+        "{}",
+        text
+    );
+    assert!(!report().contains("counted in the end bins"));
+
+    // The drawing holds one bar a bin
+    let drawing = qcrit::reduction_svg(&charges(), &spec().qcrit).unwrap();
+    assert_eq!(drawing.matches("<rect").count(), edges.len() + 1);
+    assert!(drawing.contains("(2 cases)"), "{}", drawing);
+}
+
+#[test]
+fn report_needs_every_twin_and_its_seconds() {
+    let mut fresh = charges();
+    fresh.rows[3].full = None;
+    let error = format!("{:#}", report_of(&fresh).unwrap_err());
+    assert!(
+        error.contains(
+            "a_1108_47# at 0, clock high, 125 C: the full-deck twin of the search is missing"
+        ),
+        "{}",
+        error
+    );
+
+    let mut fresh = charges();
+    fresh.decks[1].full_seconds = None;
+    let error = format!("{:#}", report_of(&fresh).unwrap_err());
+    assert!(error.contains("kept no ngspice seconds"), "{}", error);
+
+    let mut fresh = charges();
+    fresh.decks.clear();
+    assert!(report_of(&fresh).is_err());
+}
+
+#[test]
+fn garbled_missing_or_empty_reduction_section_fails() {
+    let good = report();
+    let parse = |text: &str| format!("{:#}", qcrit::parse_report(text).unwrap_err());
+
+    // A garbled full-deck charge
+    let line = good
+        .lines()
+        .find(|line| line.contains("21.4000"))
+        .unwrap()
+        .to_string();
+    let error = parse(&good.replacen(&line, &line.replace("21.4000", "21.4x00"), 1));
+    assert!(
+        error.contains("neither a positive number nor driven"),
+        "{}",
+        error
+    );
+
+    // A case with no twin row
+    let error = parse(&good.replacen(&format!("{}\n", line), "", 1));
+    assert!(error.contains("has no full-deck twin"), "{}", error);
+
+    // A twin row whose reduced charge is not the charge table's
+    let error = parse(&good.replacen(&line, &line.replacen("21.5000", "21.6000", 1), 1));
+    assert!(error.contains("not in the charge table"), "{}", error);
+
+    // Each section's table with no rows
+    for (header, first) in [
+        ("| Net        | Stored | Transistors |", "| a_543_47#  |"),
+        ("| Error (%)     | Cases |", "| below -2"),
+    ] {
+        let start = good.find(header).unwrap_or_else(|| panic!("{}", header));
+        let rows_start = start + good[start..].find(first).unwrap();
+        let rows_end = rows_start + good[rows_start..].find("\n\n").unwrap() + 1;
+        let text = format!("{}{}", &good[..rows_start], &good[rows_end..]);
+        let error = parse(&text);
+        assert!(error.contains("is empty"), "{}: {}", header, error);
+    }
+    let error = parse(
+        &good
+            .replacen("### 4.1 Error", "### 4.1 Errors", 1)
+            .replacen("| Full (fC) | Error (%) |", "| Full (fC) | Err (%)   |", 1),
+    );
+    assert!(
+        error.contains("no table headed Net | Stored | Clock | Temp (C) | Reduced (fC)"),
+        "{}",
+        error
+    );
+}
+
+#[test]
+fn misses_of_the_full_netlist_check_on_either_side() {
+    let mut missed = charges();
+    missed.rows[2].miss = Some("held at 1.05 Q (0.1296 fC)".into());
+    let text = report_of(&missed).unwrap();
+    assert!(
+        text.contains("| missed: held at 1.05 Q (0.1296 fC) |"),
+        "{}",
+        text
+    );
+    assert!(
+        text.contains("full-netlist check held at 1.05 Q (0.1296 fC)"),
+        "{}",
+        text
+    );
+    assert!(report().contains("Every reduced charge passed its full-netlist check"));
+    let with_miss = qcrit::parse_report(&text).unwrap();
+    assert_eq!(with_miss.missed.len(), 1);
+    let plan = spec().qcrit;
+
+    // The same miss on both sides is the listed case
+    assert!(qcrit::compare(&with_miss, &missed, &plan).is_empty());
+    let problems = qcrit::compare(&with_miss, &charges(), &plan);
+    assert_eq!(problems.len(), 1, "{:?}", problems);
+    assert!(problems[0].contains("where the committed report lists a miss"));
+    let clean = qcrit::parse_report(&report()).unwrap();
+    let problems = qcrit::compare(&clean, &missed, &plan);
+    assert_eq!(problems.len(), 1, "{:?}", problems);
+    assert!(problems[0].contains("where the committed report has it passing"));
+}
+
+#[test]
+fn reduction_section_lists_decks_and_seconds() {
+    let text = report();
+    assert!(
+        text.contains(
+            "| a_1108_47# |      0 |          34 |   28 |             12.0 |          19.8 |"
+        ),
+        "{}",
+        text
+    );
+    assert!(
+        text.contains(
+            "| all        |        |             |      |             32.2 |          40.2 |"
+        ),
+        "{}",
+        text
+    );
+    assert!(
+        text.contains("1 of the 2 decks keep 90% or more of the transistors."),
+        "{}",
+        text
+    );
+    assert!(
+        text.contains("|      21.5000 |   21.4000 |    +0.467 |"),
+        "{}",
+        text
     );
 }

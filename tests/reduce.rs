@@ -8,7 +8,7 @@ use std::path::PathBuf;
 use sunode::deck::Stimulus;
 use sunode::logic::{self, Cell, Edge, PinLevels, TimingType, Vector};
 use sunode::netlist::{self, Subckt};
-use sunode::reduce::{Plan, Reducer};
+use sunode::reduce::{Drive, Plan, Reducer};
 use sunode::spec::Spec;
 
 fn root() -> PathBuf {
@@ -329,6 +329,94 @@ fn gate_off_device_stays_on_a_moving_net_and_goes_on_a_static_one() {
     let kept = kept(&reducer, &plan);
     assert_eq!(kept, ["XHOLD", "XN1", "XP1"]);
     assert_eq!(plan.devices_kept, 3);
+}
+
+/// Held vectors and no ramp, with a source in the deck that moves `upsets`.
+struct Held {
+    vectors: Vec<PinLevels>,
+    upsets: Vec<String>,
+}
+
+impl Drive for Held {
+    fn vectors(&self) -> &[PinLevels] {
+        &self.vectors
+    }
+
+    fn ramps(&self) -> Vec<(String, bool)> {
+        Vec::new()
+    }
+
+    fn upsets(&self) -> Vec<String> {
+        self.upsets.clone()
+    }
+}
+
+#[test]
+fn a_pulsed_net_keeps_the_loop_that_held_inputs_would_tie() {
+    let spec = spec();
+    let path = root().join("tests/cases/reduce/upset.spice");
+    let subckt = netlist::read_file(&path, "upset").unwrap();
+    let graph = sunode::graph::Graph::build(&subckt, &spec.kit.supply, &spec.kit.ground).unwrap();
+    let levels = sunode::graph::levels::analyse(&graph);
+    let reducer = Reducer::new(&subckt, graph, levels, 1, BTreeMap::new()).unwrap();
+
+    // D written in with EN high, then held with ENB high
+    let vector = |en: bool| -> PinLevels {
+        [("D", true), ("EN", en), ("ENB", !en)]
+            .iter()
+            .map(|(pin, level)| (pin.to_string(), *level))
+            .collect()
+    };
+    let measured = ["S".to_string(), "Q".to_string()];
+    let stimulus = |upsets: &[&str]| Held {
+        vectors: vec![vector(true), vector(true)],
+        upsets: upsets.iter().map(|net| net.to_string()).collect(),
+    };
+
+    // Held inputs leave the loop static: T and U are tied, the inverter
+    // from S stays only as the load of its gate and the one from T goes
+    let quiet = reducer.plan_of(&stimulus(&[]), &measured).unwrap();
+    println!("{}", reducer.describe("held", &quiet));
+    assert!(
+        quiet.tied.contains(&("T".to_string(), true)),
+        "{:?}",
+        quiet.tied
+    );
+    assert!(
+        quiet.tied.contains(&("U".to_string(), false)),
+        "{:?}",
+        quiet.tied
+    );
+    assert_eq!(quiet.gate_loads, ["XNT", "XPT"]);
+    assert!(!kept(&reducer, &quiet).contains(&"XNU".to_string()));
+
+    // A pulse on S can move T and U, so the whole loop and Q stay
+    let pulsed = reducer.plan_of(&stimulus(&["S"]), &measured).unwrap();
+    println!("{}", reducer.describe("pulsed", &pulsed));
+    assert_eq!(pulsed.upsets, ["S"]);
+    assert!(
+        pulsed.tied.iter().all(|(net, _)| net == "DN"),
+        "{:?}",
+        pulsed.tied
+    );
+    let kept = kept(&reducer, &pulsed);
+    for device in ["XK", "XNQ", "XNT", "XNU", "XPQ", "XPT", "XPU", "XW"] {
+        assert!(
+            kept.contains(&device.to_string()),
+            "{} not in {:?}",
+            device,
+            kept
+        );
+    }
+
+    // An upset net that the cell lacks fails
+    let error = format!(
+        "{:#}",
+        reducer
+            .plan_of(&stimulus(&["NOWHERE"]), &measured)
+            .unwrap_err()
+    );
+    assert!(error.contains("NOWHERE is no net of upset"), "{}", error);
 }
 
 #[test]

@@ -44,6 +44,8 @@ pub struct Switch<'g> {
     graph: &'g Graph,
     order: Vec<usize>,
     pub values: Vec<Value>,
+    /// Nets held at their value whatever drives them.
+    forced: Vec<bool>,
 }
 
 impl<'g> Switch<'g> {
@@ -60,6 +62,7 @@ impl<'g> Switch<'g> {
         Switch {
             graph,
             order,
+            forced: vec![false; values.len()],
             values,
         }
     }
@@ -83,6 +86,28 @@ impl<'g> Switch<'g> {
         for (name, level) in inputs {
             self.set(name, Value::from_bool(*level));
         }
+        self.settle()
+    }
+
+    /// Settles with every net of `nets` held at X, as a charge injected
+    /// there can hold it whatever drives it. The nets that the upset
+    /// reaches are X until `release`. Returns false when the cell did not
+    /// settle.
+    pub fn upset(&mut self, nets: &[NetId]) -> bool {
+        for &net in nets {
+            self.values[net] = Value::X;
+            self.forced[net] = true;
+        }
+        self.settle()
+    }
+
+    /// Lets every upset net go and settles again.
+    pub fn release(&mut self) -> bool {
+        self.forced.iter_mut().for_each(|forced| *forced = false);
+        self.settle()
+    }
+
+    fn settle(&mut self) -> bool {
         for _ in 0..MAX_PASSES {
             let before = self.values.clone();
             for index in 0..self.order.len() {
@@ -116,10 +141,12 @@ impl<'g> Switch<'g> {
     /// known value; the component's own nets take their value from them.
     fn evaluate(&mut self, id: usize) {
         let dccc = &self.graph.dcccs[id];
+        // A forced net drives its neighbours like a net outside
         let local: BTreeMap<NetId, usize> = dccc
             .nets
             .iter()
             .enumerate()
+            .filter(|(_, &net)| !self.forced[net])
             .map(|(index, &net)| (net, index))
             .collect();
         let count = dccc.nets.len();
@@ -209,7 +236,10 @@ impl<'g> Switch<'g> {
             next.push(value);
         }
         for (index, value) in next.into_iter().enumerate() {
-            self.values[dccc.nets[index]] = value;
+            let net = dccc.nets[index];
+            if !self.forced[net] {
+                self.values[net] = value;
+            }
         }
     }
 }
@@ -253,5 +283,58 @@ mod tests {
         assert_eq!(switch.get("n2"), Value::One);
         assert!(!switch.apply(&BTreeMap::from([("EN".to_string(), true)])));
         assert_eq!(switch.get("n2"), Value::X);
+    }
+    #[test]
+    fn upset_reaches_the_loop_and_its_output_only() {
+        // A loop of two inverters closed by a pass gate on ENB, written by a
+        // pass gate on EN, an output inverter and an inverter on the input
+        let mut text = String::from(".subckt keep D EN ENB VGND VPWR\n");
+        let inverters = [("D", "dn"), ("s", "t"), ("t", "u"), ("s", "q")];
+        for (index, (input, output)) in inverters.iter().enumerate() {
+            text.push_str(&format!(
+                "XP{} {} {} VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15\n",
+                index, output, input
+            ));
+            text.push_str(&format!(
+                "XN{} {} {} VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n",
+                index, output, input
+            ));
+        }
+        text.push_str("XG dn EN s VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n");
+        text.push_str("XF u ENB s VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n");
+        let subckt = netlist::parse(&text, std::path::Path::new("keep.spice"), "keep").unwrap();
+        let graph = Graph::build(&subckt, &["VPWR".into()], &["VGND".into()]).unwrap();
+        let found = levels::analyse(&graph);
+        let mut switch = Switch::new(&graph, &found);
+        let levels = |en: bool| {
+            BTreeMap::from([
+                ("D".to_string(), true),
+                ("EN".to_string(), en),
+                ("ENB".to_string(), !en),
+            ])
+        };
+        assert!(switch.apply(&levels(true)));
+        assert!(switch.apply(&levels(false)));
+        assert_eq!(switch.get("s"), Value::Zero);
+        assert_eq!(switch.get("q"), Value::One);
+
+        // Held by the loop, the upset stays
+        let storage = graph.net("s").unwrap();
+        let mut probe = switch.clone();
+        assert!(probe.upset(&[storage]));
+        for name in ["s", "t", "u", "q"] {
+            assert_eq!(probe.get(name), Value::X, "{}", name);
+        }
+        assert_eq!(probe.get("dn"), Value::Zero);
+        assert!(probe.release());
+        assert_eq!(probe.get("s"), Value::X);
+
+        // Written through the pass gate, the input drives the net back
+        assert!(switch.apply(&levels(true)));
+        assert!(switch.upset(&[storage]));
+        assert_eq!(switch.get("t"), Value::X);
+        assert!(switch.release());
+        assert_eq!(switch.get("s"), Value::Zero);
+        assert_eq!(switch.get("q"), Value::One);
     }
 }

@@ -31,6 +31,11 @@ pub trait Drive {
     fn vectors(&self) -> &[PinLevels];
     /// Pin and final level of each ramp after the start vector.
     fn ramps(&self) -> Vec<(String, bool)>;
+    /// Internal nets that a source in the deck can move against their
+    /// drivers, before and after the ramps.
+    fn upsets(&self) -> Vec<String> {
+        Vec::new()
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -42,6 +47,8 @@ pub trait Drive {
 pub struct Plan {
     pub depth: usize,
     pub measured: Vec<String>,
+    /// Nets that the deck's own source moves.
+    pub upsets: Vec<String>,
     pub devices_full: usize,
     pub devices_kept: usize,
     /// Nets held at one rail through the whole stimulus, with the rail.
@@ -175,9 +182,10 @@ impl Reducer {
     /// The reduced cell of a deck with this stimulus that reads `measured`.
     pub fn reduce(&self, stimulus: &impl Drive, measured: &[String]) -> Result<Arc<Reduced>> {
         let key = format!(
-            "{:?} {:?} {:?}",
+            "{:?} {:?} {:?} {:?}",
             stimulus.vectors(),
             stimulus.ramps(),
+            stimulus.upsets(),
             measured
         );
         if let Some(found) = self.memo.lock().expect("memo").get(&key) {
@@ -315,6 +323,26 @@ impl Reducer {
             previous = Some(vector);
         }
 
+        let mut upsets = Vec::new();
+        for name in stimulus.upsets() {
+            let net = self
+                .graph
+                .net(&name)
+                .with_context(|| format!("{} is no net of {}", name, self.graph.cell))?;
+            upsets.push(net);
+        }
+        let upset = |activity: &mut Activity, state: &Switch| {
+            if upsets.is_empty() {
+                return;
+            }
+            let mut probe = state.clone();
+            probe.upset(&upsets);
+            activity.record(&probe.values);
+            probe.release();
+            activity.record(&probe.values);
+        };
+        upset(&mut activity, &state);
+
         let ramps = stimulus.ramps();
         for order in interleavings(&ramps)? {
             let mut moved = state.clone();
@@ -326,6 +354,7 @@ impl Reducer {
                 moved.apply(&PinLevels::from([(pin, level)]));
                 activity.record(&moved.values);
             }
+            upset(&mut activity, &moved);
             activity.last = moved.values.clone();
         }
         if ramps.is_empty() {
@@ -470,6 +499,7 @@ impl Reducer {
         let mut plan = Plan {
             depth: self.depth,
             measured: measured.to_vec(),
+            upsets: stimulus.upsets(),
             devices_full: graph.channels.len(),
             ..Plan::default()
         };
@@ -812,7 +842,11 @@ impl Reducer {
             }
         };
         let mut out = String::new();
-        writeln!(out, "{} (reads {})", label, plan.measured.join(" ")).unwrap();
+        write!(out, "{} (reads {}", label, plan.measured.join(" ")).unwrap();
+        if !plan.upsets.is_empty() {
+            write!(out, ", upsets {}", plan.upsets.join(" ")).unwrap();
+        }
+        writeln!(out, ")").unwrap();
         let rows = [
             (
                 "transistors",

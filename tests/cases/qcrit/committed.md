@@ -16,11 +16,11 @@ A double-exponential current pulse, I(t) = Q / (tau_fall - tau_rise) * (exp(-t/t
 
 ## 2. Conditions
 
-The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated whole, at tt_025C_1v80 (tt process, 1.8 V). Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least 2 ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
+The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated at tt_025C_1v80 (tt process, 1.8 V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least 2 ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
 
 ## 3. Critical charge
 
-The table below gives the critical charge of each case with its full-netlist check. Every found charge was run again at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
+The table below gives the critical charge of each case found on the reduced deck, with its full-netlist check. Every found charge was run again on the whole cell at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
 
 | Net        | Stored | Clock | Temp (C) | Qcrit (fC) | Full-netlist check                | Injected error (%) |
 |------------|--------|-------|----------|------------|-----------------------------------|--------------------|
@@ -28,3 +28,55 @@ The table below gives the critical charge of each case with its full-netlist che
 | a_543_47#  |      1 | high  |      -40 |    21.5000 | held at 0.95 Q, flipped at 1.05 Q |              0.020 |
 | a_1108_47# |      0 | low   |      125 |     0.1234 | held at 0.95 Q, flipped at 1.05 Q |              0.020 |
 | a_1108_47# |      0 | high  |      125 | driven     | held at q_max                     |              0.005 |
+
+## 4. Reduction
+
+Each storage net and value is searched on a copy of the cell reduced at depth 1 for the storage net and the output, in which the pulse may move the storage net in either clock phase. The same search was run on the whole cell as its full-deck twin. The transistors that each search deck keeps and the ngspice core-seconds of the run that made it are listed below.
+
+| Net        | Stored | Transistors | Kept | Reduced (core-s) | Full (core-s) |
+|------------|--------|-------------|------|------------------|---------------|
+| a_543_47#  |      1 |          34 |   34 |             20.2 |          20.5 |
+| a_1108_47# |      0 |          34 |   28 |             12.0 |          19.8 |
+| all        |        |             |      |             32.2 |          40.2 |
+
+1 of the 2 decks keep 90% or more of the transistors. The clocked preamble that sets the state moves most of the cell, and the pulse can move the rest of the storage loop and the output, so the reduction can cut only what neither moves.
+
+### 4.1 Error against the whole cell
+
+The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none.
+
+| Net        | Stored | Clock | Temp (C) | Reduced (fC) | Full (fC) | Error (%) |
+|------------|--------|-------|----------|--------------|-----------|-----------|
+| a_543_47#  |      1 | low   |      -40 | driven       | driven    | -         |
+| a_543_47#  |      1 | high  |      -40 |      21.5000 |   21.4000 |    +0.467 |
+| a_1108_47# |      0 | low   |      125 |       0.1234 |    0.1234 |    +0.000 |
+| a_1108_47# |      0 | high  |      125 | driven       | driven    | -         |
+
+### 4.2 Histogram
+
+The errors fall in the bins below, which are drawn in [sky130_fd_sc_hd__dfrtp_4_reduction.svg](sky130_fd_sc_hd__dfrtp_4_reduction.svg). The bins are 0.25% wide between -2% and 2%, the end bins are open, and a value on an edge is counted in the bin above it.
+
+| Error (%)     | Cases |
+|---------------|-------|
+| below -2      |     0 |
+| -2 to -1.75   |     0 |
+| -1.75 to -1.5 |     0 |
+| -1.5 to -1.25 |     0 |
+| -1.25 to -1   |     0 |
+| -1 to -0.75   |     0 |
+| -0.75 to -0.5 |     0 |
+| -0.5 to -0.25 |     0 |
+| -0.25 to 0    |     0 |
+| 0 to 0.25     |     1 |
+| 0.25 to 0.5   |     1 |
+| 0.5 to 0.75   |     0 |
+| 0.75 to 1     |     0 |
+| 1 to 1.25     |     0 |
+| 1.25 to 1.5   |     0 |
+| 1.5 to 1.75   |     0 |
+| 1.75 to 2     |     0 |
+| 2 and above   |     0 |
+
+## 5. Misses
+
+Every reduced charge passed its full-netlist check and lies within qcrit.tolerance (2%) of its full-deck twin.
