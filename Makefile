@@ -74,11 +74,14 @@ release-extracted-tt: build
 	python3 scripts/signoff_summary.py build/signoff/hd_seq_extracted/report.json "signoff run signoff/hd_seq_extracted.toml" \
 	    > reports/hd_seq_extracted_signoff.md; exit $$status
 
-# Critical charge of the six cells, plain and extracted, outside CI
+# Critical charge of the six cells, plain and extracted, on reduced decks
+# with every full-deck twin, outside CI
 release-qcrit: build
-	$(SUNODE) qcrit --spec specs/hd_seq.toml $(JOBFLAG) --write reports/qcrit
 	$(SUNODE) extract --spec specs/hd_seq_extracted.toml
-	$(SUNODE) qcrit --spec specs/hd_seq_extracted.toml $(JOBFLAG) --write reports/qcrit/extracted
+	@status=0; \
+	$(SUNODE) qcrit --spec specs/hd_seq.toml $(JOBFLAG) --write reports/qcrit || status=1; \
+	$(SUNODE) qcrit --spec specs/hd_seq_extracted.toml $(JOBFLAG) --write reports/qcrit/extracted || status=1; \
+	exit $$status
 
 # Reduction depth study of the six release cells, dfrbp_1 and dfxbp_1 at tt,
 # outside CI
@@ -95,15 +98,16 @@ pending:
 	@cat signoff/pending
 
 # Test command: unit tests, the sample, the main job again in a moved copy
-# from the cache alone, the off-grid gate, dfrtp_4's critical charges against
-# the committed report and both sign-offs; the open rows are printed
-# whatever the verdicts
+# from the cache alone, the off-grid gate, the critical charges of dfrtp_4
+# and dlxtp_1 against the committed reports with one full-deck twin of each
+# storage net that the reduction cuts, and both sign-offs; the open rows are
+# printed whatever the verdicts
 test: unit characterise
 	@status=0; \
 	scripts/cache_copy || status=1; \
 	$(SUNODE) offgrid --spec $(SPEC) $(JOBFLAG) || status=1; \
 	$(SUNODE) offgrid --spec specs/hd_sample_extracted.toml $(JOBFLAG) || status=1; \
-	$(SUNODE) qcrit --spec $(SPEC) sky130_fd_sc_hd__dfrtp_4 $(JOBFLAG) --check reports/qcrit || status=1; \
+	$(SUNODE) qcrit --spec $(SPEC) sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1 $(JOBFLAG) --check reports/qcrit || status=1; \
 	signoff run signoff/hd_sample_plain.toml || status=1; \
 	signoff run signoff/hd_sample_extracted.toml || status=1; \
 	$(MAKE) -s pending; exit $$status

@@ -470,22 +470,8 @@ fn qcrit(
                 row.miss.as_deref().unwrap_or_default()
             );
         }
-        let twin_misses = charges.twin_misses(spec.qcrit.tolerance);
-        let worst = match charges.worst_twin_error() {
-            Some((error, key)) => format!(
-                ", largest charge error {:+.3}% ({})",
-                100.0 * error,
-                key.text()
-            ),
-            None => String::new(),
-        };
-        println!(
-            "{}: {} cases run on the whole cell too, {} of them beyond qcrit.tolerance{}",
-            cell,
-            charges.twinned(),
-            twin_misses.len(),
-            worst
-        );
+        let twin_misses = charges.twin_misses(&spec.qcrit);
+        println!("{}", qcrit::twin_line(charges, &spec.qcrit));
         for miss in &twin_misses {
             println!("{}: twin: {}", cell, miss);
         }
@@ -517,9 +503,13 @@ fn qcrit(
                     continue;
                 }
             }
-            if !misses.is_empty() {
-                failed.push(cell.clone());
-                continue;
+            // A miss is written in the report and stands on the pending list
+            for row in &misses {
+                println!(
+                    "{}: add to signoff/pending: {}",
+                    cell,
+                    qcrit::pending_row(cell, row)
+                );
             }
         }
         if let Some(folder) = check {

@@ -19,7 +19,7 @@ use crate::netlist::{self, DeviceKind, Subckt};
 use crate::reduce::{geometry, Drive, Reduced, Reducer};
 use crate::report::TextTable;
 use crate::sim::{Job, Pool, Values};
-use crate::spec::{Corner, Qcrit, Spec};
+use crate::spec::{Corner, Qcrit, Spec, Variant};
 use crate::twins::Twins;
 
 pub const SEARCH: &str = include_str!("../decks/qcrit.sp");
@@ -1038,6 +1038,8 @@ pub struct Row {
     pub miss: Option<String>,
     /// The same search on the whole cell, where its twin ran.
     pub full: Option<Verdict>,
+    /// The reduced deck is the whole cell, so the search is its own twin.
+    pub same: bool,
 }
 
 /// One search deck, a storage net and value: the transistors of the cell
@@ -1049,6 +1051,8 @@ pub struct Deck {
     pub value: bool,
     pub transistors: usize,
     pub kept: usize,
+    /// The reduction keeps the whole cell, so no twin is run.
+    pub same: bool,
     pub reduced_seconds: Option<f64>,
     pub full_seconds: Option<f64>,
 }
@@ -1069,13 +1073,18 @@ pub fn twin_error(reduced: f64, full: f64) -> f64 {
     (reduced - full) / full
 }
 
-/// A reduced verdict agrees with its twin when both are driven, or when
-/// the reduced charge lies within `tolerance` of the full one.
-pub fn twin_agrees(reduced: Verdict, full: Verdict, tolerance: f64) -> bool {
+/// A reduced verdict agrees with its twin when both are driven, when the
+/// reduced charge lies within `tolerance` of the full one, or when one is
+/// driven and the other's charge lies within `tolerance` of `q_max`, where
+/// the driven one may lie just beyond the bracket.
+pub fn twin_agrees(reduced: Verdict, full: Verdict, tolerance: f64, q_max: f64) -> bool {
+    let near_top = |charge: f64| charge * (1.0 + tolerance) >= q_max;
     match (reduced, full) {
         (Verdict::Driven, Verdict::Driven) => true,
         (Verdict::Charge(reduced), Verdict::Charge(full)) => within(full, reduced, tolerance),
-        _ => false,
+        (Verdict::Charge(charge), Verdict::Driven) | (Verdict::Driven, Verdict::Charge(charge)) => {
+            near_top(charge)
+        }
     }
 }
 
@@ -1086,19 +1095,19 @@ impl Charges {
     }
 
     /// Cases whose reduced verdict disagrees with its full-deck twin.
-    pub fn twin_misses(&self, tolerance: f64) -> Vec<String> {
+    pub fn twin_misses(&self, plan: &Qcrit) -> Vec<String> {
         self.rows
             .iter()
             .filter_map(|row| {
                 let full = row.full?;
-                if twin_agrees(row.verdict, full, tolerance) {
+                if twin_agrees(row.verdict, full, plan.tolerance, plan.q_max / FEMTO) {
                     return None;
                 }
                 let error = match (row.verdict, full) {
                     (Verdict::Charge(reduced), Verdict::Charge(full)) => format!(
-                        ", {:+.2}%, beyond qcrit.tolerance of {}%",
+                        ", {:+.2}%, more than the {}% of qcrit.tolerance",
                         100.0 * twin_error(reduced, full),
-                        short(100.0 * tolerance)
+                        short(100.0 * plan.tolerance)
                     ),
                     _ => String::new(),
                 };
@@ -1129,9 +1138,17 @@ impl Charges {
         worst
     }
 
-    /// Rows that have a full-deck twin.
+    /// Rows whose search ran on the whole cell too, in a deck of its own.
     pub fn twinned(&self) -> usize {
-        self.rows.iter().filter(|row| row.full.is_some()).count()
+        self.rows
+            .iter()
+            .filter(|row| row.full.is_some() && !row.same)
+            .count()
+    }
+
+    /// Rows whose reduced deck is the whole cell.
+    pub fn same(&self) -> usize {
+        self.rows.iter().filter(|row| row.same).count()
     }
 }
 
@@ -1184,11 +1201,38 @@ pub fn reduced(reducer: &Reducer, setting: &Setting, vdd: f64) -> Result<Arc<Red
     reducer.reduce(&pulsed, &[setting.net.clone(), setting.output.clone()])
 }
 
-/// Search decks that are run on the whole cell too: every one where
-/// `twins` asks for all, otherwise the first of each storage net, the one
-/// that stores 0.
-pub fn twinned(twins: Twins, setting: &Setting) -> bool {
-    twins == Twins::Every || !setting.value
+/// Decks of one cell, in net and value order, that run on the whole cell
+/// too. A deck that keeps the whole cell is its own twin and never runs
+/// again. Every other deck runs where `twins` asks for all; otherwise one
+/// deck of each storage net does, stored 0 on the first net, 1 on the
+/// second and so on, or the other value where that deck cuts nothing.
+/// Each deck is its net, stored value and whether it keeps the whole cell.
+pub fn twinned(twins: Twins, decks: &[(&str, bool, bool)]) -> Vec<bool> {
+    let mut chosen = vec![false; decks.len()];
+    if twins == Twins::Every {
+        for (index, (_, _, whole)) in decks.iter().enumerate() {
+            chosen[index] = !whole;
+        }
+        return chosen;
+    }
+    let mut nets: Vec<&str> = Vec::new();
+    for (net, _, _) in decks {
+        if !nets.contains(net) {
+            nets.push(net);
+        }
+    }
+    for (order, net) in nets.iter().enumerate() {
+        let preferred = order % 2 == 1;
+        let find = |value: bool| {
+            decks
+                .iter()
+                .position(|(name, stored, whole)| name == net && *stored == value && !whole)
+        };
+        if let Some(index) = find(preferred).or_else(|| find(!preferred)) {
+            chosen[index] = true;
+        }
+    }
+    chosen
 }
 
 /// A storage net and value, with the cell copies that its decks run.
@@ -1199,6 +1243,7 @@ struct Case {
     reduced: Subckt,
     transistors: usize,
     kept: usize,
+    whole: bool,
 }
 
 fn prepare(
@@ -1239,6 +1284,7 @@ fn prepare(
             reduced: injected(&text, &setting.net, setting.value)?,
             transistors: cut.plan.devices_full,
             kept: cut.plan.devices_kept,
+            whole: cut.text == subckt.text,
             setting,
         });
     }
@@ -1286,12 +1332,28 @@ pub fn measure(
     }
 
     // Searches on the reduced decks and their twins
+    let mut chosen = vec![false; cases.len()];
+    for index in 0..cells.len() {
+        let positions: Vec<usize> = (0..cases.len())
+            .filter(|&position| cases[position].cell == index)
+            .collect();
+        let decks: Vec<(&str, bool, bool)> = positions
+            .iter()
+            .map(|&position| {
+                let case = &cases[position];
+                (case.setting.net.as_str(), case.setting.value, case.whole)
+            })
+            .collect();
+        for (position, twin) in positions.into_iter().zip(twinned(twins, &decks)) {
+            chosen[position] = twin;
+        }
+    }
     let mut searches = Vec::new();
     let mut slots = Vec::new();
     for (position, case) in cases.iter().enumerate() {
         let reduced = label(&cells[case.cell], &case.setting, "qcrit");
         let mut copies = vec![(false, &case.reduced, reduced.clone())];
-        if twinned(twins, &case.setting) {
+        if chosen[position] {
             copies.push((true, &case.full, format!("{} full", reduced)));
         }
         for (full, copy, label) in copies {
@@ -1368,11 +1430,15 @@ pub fn measure(
             }
         };
         for (reduced, check) in one.iter().zip(checks) {
-            let full = twin.and_then(|twin| {
-                twin.iter()
-                    .find(|full| full.temp == reduced.temp && full.clock == reduced.clock)
-                    .map(|full| full.verdict)
-            });
+            let full = if case.whole {
+                Some(reduced.verdict)
+            } else {
+                twin.and_then(|twin| {
+                    twin.iter()
+                        .find(|full| full.temp == reduced.temp && full.clock == reduced.clock)
+                        .map(|full| full.verdict)
+                })
+            };
             rows[case.cell].push(Row {
                 key: Key {
                     net: case.setting.net.clone(),
@@ -1384,6 +1450,7 @@ pub fn measure(
                 checks: check.runs,
                 miss: check.miss,
                 full,
+                same: case.whole,
             });
         }
     }
@@ -1395,6 +1462,7 @@ pub fn measure(
             value: case.setting.value,
             transistors: case.transistors,
             kept: case.kept,
+            same: case.whole,
             reduced_seconds: seconds.get(&(position, false)).copied().flatten(),
             full_seconds: seconds.get(&(position, true)).copied().flatten(),
         });
@@ -1462,6 +1530,12 @@ const MISS_HEADERS: [&str; 7] = [
 ];
 const DRIVEN: &str = "driven";
 const MISSED: &str = "missed: ";
+const SAME: &str = "same deck";
+const TOTAL: &str = "all";
+const CHECK_MISS: &str = "full-netlist check ";
+const TWIN_MISS: &str = "outside the tolerance of its twin";
+const NO_MISS: &str =
+    "Every reduced charge passed its full-netlist check and lies within qcrit.tolerance";
 /// Bins of the error histogram between minus and plus `qcrit.tolerance`.
 const ERROR_BINS: usize = 16;
 /// A deck that keeps this share of the transistors or more is named in the
@@ -1588,6 +1662,17 @@ fn seconds_text(seconds: Option<f64>, what: &str, deck: &Deck) -> Result<String>
     Ok(format!("{:.1}", seconds))
 }
 
+/// Error cell of a row in the reduction section.
+fn error_text(row: &Row, full: Verdict) -> String {
+    match (row.verdict, full) {
+        _ if row.same => SAME.to_string(),
+        (Verdict::Charge(reduced), Verdict::Charge(full)) => {
+            format!("{:+.3}", 100.0 * twin_error(reduced, full))
+        }
+        _ => "-".to_string(),
+    }
+}
+
 /// The reduction section: every deck, every twin's error and their bins.
 /// Every case needs its full-deck twin.
 fn reduction_section(out: &mut String, charges: &Charges, plan: &Qcrit) -> Result<()> {
@@ -1607,7 +1692,7 @@ fn reduction_section(out: &mut String, charges: &Charges, plan: &Qcrit) -> Resul
     out.push_str("\n## 4. Reduction\n\n");
     writeln!(
         out,
-        "Each storage net and value is searched on a copy of the cell reduced at depth {} for the storage net and the output, in which the pulse may move the storage net in either clock phase. The same search was run on the whole cell as its full-deck twin. The transistors that each search deck keeps and the ngspice core-seconds of the run that made it are listed below.\n",
+        "Each storage net and value is searched on a copy of the cell reduced at depth {} for the storage net and the output, in which the pulse may move the storage net in either clock phase. Each search whose deck cuts something was run again on the whole cell as its full-deck twin, and a deck that keeps the whole cell is its own twin. The transistors that each deck keeps and the core-seconds of its ngspice run, a single thread timed when it ran, are listed below.\n",
         charges.depth
     )
     .unwrap();
@@ -1616,14 +1701,16 @@ fn reduction_section(out: &mut String, charges: &Charges, plan: &Qcrit) -> Resul
     let (mut most, mut whole) = (0, 0);
     for deck in &charges.decks {
         let reduced = seconds_text(deck.reduced_seconds, "reduced", deck)?;
-        let full = seconds_text(deck.full_seconds, "full-deck", deck)?;
         reduced_total += deck.reduced_seconds.unwrap_or_default();
-        full_total += deck.full_seconds.unwrap_or_default();
+        let full = if deck.same {
+            whole += 1;
+            SAME.to_string()
+        } else {
+            full_total += deck.full_seconds.unwrap_or_default();
+            seconds_text(deck.full_seconds, "full-deck", deck)?
+        };
         if deck.kept as f64 >= MOST * deck.transistors as f64 {
             most += 1;
-        }
-        if deck.kept == deck.transistors {
-            whole += 1;
         }
         table.row(vec![
             deck.net.clone(),
@@ -1635,7 +1722,7 @@ fn reduction_section(out: &mut String, charges: &Charges, plan: &Qcrit) -> Resul
         ]);
     }
     table.row(vec![
-        "all".to_string(),
+        TOTAL.to_string(),
         String::new(),
         String::new(),
         String::new(),
@@ -1644,39 +1731,43 @@ fn reduction_section(out: &mut String, charges: &Charges, plan: &Qcrit) -> Resul
     ]);
     out.push_str(&table.markdown());
     let count = charges.decks.len();
-    let cause = "The clocked preamble that sets the state moves most of the cell, and the pulse can move the rest of the storage loop and the output, so the reduction can cut only what neither moves.";
+    let cause = "The clocked preamble that sets the state and the clock's move to the phase under test make every net of the storage loops move at switch level, so the reduction can cut only parts that no input reaches.";
     if whole == count {
         writeln!(
             out,
-            "\nEvery deck keeps every transistor, so each reduced deck is the whole cell and its twin differs only in its title. {}",
+            "\nEvery deck keeps the whole cell, so no search needs a twin and every error below is zero by construction. {}",
             cause
         )
         .unwrap();
     } else if most > 0 {
+        let whole_text = if whole > 0 {
+            format!(", {} of them the whole cell", whole)
+        } else {
+            String::new()
+        };
         writeln!(
             out,
-            "\n{} of the {} decks keep {}% or more of the transistors. {}",
+            "\n{} of the {} decks keep {}% or more of the transistors{}. {}",
             most,
             count,
             short(100.0 * MOST),
+            whole_text,
             cause
         )
         .unwrap();
     }
 
     out.push_str("\n### 4.1 Error against the whole cell\n\n");
-    out.push_str("The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none.\n\n");
+    out.push_str("The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none, and a deck that keeps the whole cell has none to give.\n\n");
     let mut table = TextTable::new(&ERROR_HEADERS);
     for row in &charges.rows {
         let full = row.full.expect("every twin is present");
-        let error = match (row.verdict, full) {
-            (Verdict::Charge(reduced), Verdict::Charge(full)) => {
-                format!("{:+.3}", 100.0 * twin_error(reduced, full))
-            }
-            _ => "-".to_string(),
-        };
         let mut cells = key_cells(&row.key);
-        cells.extend([charge_text(row.verdict), charge_text(full), error]);
+        cells.extend([
+            charge_text(row.verdict),
+            charge_text(full),
+            error_text(row, full),
+        ]);
         table.row(cells);
     }
     out.push_str(&table.markdown());
@@ -1688,7 +1779,7 @@ fn reduction_section(out: &mut String, charges: &Charges, plan: &Qcrit) -> Resul
     let (low, high) = (edges[0], edges[edges.len() - 1]);
     writeln!(
         out,
-        "The errors fall in the bins below, which are drawn in [{}]({}). The bins are {}% wide between {}% and {}%, the end bins are open, and a value on an edge is counted in the bin above it.",
+        "The errors fall in the bins below, which are drawn in [{}]({}). The bins are {}% wide between {}% and {}%, the end bins are open, and a value on an edge is counted in the bin above it. Each case of a deck that keeps the whole cell is counted as an error of zero.",
         svg_name(&charges.cell),
         svg_name(&charges.cell),
         short(edges[1] - edges[0]),
@@ -1719,21 +1810,23 @@ fn reduction_section(out: &mut String, charges: &Charges, plan: &Qcrit) -> Resul
     Ok(())
 }
 
+fn twin_missed(row: &Row, plan: &Qcrit) -> bool {
+    row.full
+        .is_some_and(|full| !twin_agrees(row.verdict, full, plan.tolerance, plan.q_max / FEMTO))
+}
+
 fn misses_section(out: &mut String, charges: &Charges, plan: &Qcrit) {
     out.push_str("\n## 5. Misses\n\n");
-    let twin_missed = |row: &Row| {
-        row.full
-            .is_some_and(|full| !twin_agrees(row.verdict, full, plan.tolerance))
-    };
     let missed: Vec<&Row> = charges
         .rows
         .iter()
-        .filter(|row| row.miss.is_some() || twin_missed(row))
+        .filter(|row| row.miss.is_some() || twin_missed(row, plan))
         .collect();
     if missed.is_empty() {
         writeln!(
             out,
-            "Every reduced charge passed its full-netlist check and lies within qcrit.tolerance ({}%) of its full-deck twin.",
+            "{} ({}%) of its full-deck twin.",
+            NO_MISS,
             short(100.0 * plan.tolerance)
         )
         .unwrap();
@@ -1741,7 +1834,7 @@ fn misses_section(out: &mut String, charges: &Charges, plan: &Qcrit) {
     }
     writeln!(
         out,
-        "The cases below failed their full-netlist check or lie beyond qcrit.tolerance ({}%) of their full-deck twin. Their charges above are those of the reduced deck.\n",
+        "The cases below failed their full-netlist check or lie outside qcrit.tolerance ({}%) of their full-deck twin. Their charges above are those of the reduced deck.\n",
         short(100.0 * plan.tolerance)
     )
     .unwrap();
@@ -1749,10 +1842,10 @@ fn misses_section(out: &mut String, charges: &Charges, plan: &Qcrit) {
     for row in missed {
         let mut reasons = Vec::new();
         if let Some(miss) = &row.miss {
-            reasons.push(format!("full-netlist check {}", miss));
+            reasons.push(format!("{}{}", CHECK_MISS, miss));
         }
-        if twin_missed(row) {
-            reasons.push("beyond the tolerance of its twin".to_string());
+        if twin_missed(row, plan) {
+            reasons.push(TWIN_MISS.to_string());
         }
         let mut cells = key_cells(&row.key);
         cells.extend([
@@ -1766,16 +1859,24 @@ fn misses_section(out: &mut String, charges: &Charges, plan: &Qcrit) {
 }
 
 /// Where the cell's netlist is read from, as the specification names it.
-fn netlist_text(spec: &Spec, cell: &str) -> String {
-    match spec.netlist_variant() {
-        Ok(crate::spec::Variant::Extracted) => {
-            format!(
-                "{} (sunode's extraction)",
-                spec.extracted_netlist(cell).display()
-            )
-        }
-        _ => spec.kit.netlist.display().to_string(),
-    }
+fn netlist_text(spec: &Spec, cell: &str) -> Result<String> {
+    Ok(match spec.netlist_variant()? {
+        Variant::Extracted => format!(
+            "{} (sunode's extraction)",
+            spec.extracted_netlist(cell).display()
+        ),
+        Variant::Plain => spec.kit.netlist.display().to_string(),
+    })
+}
+
+/// How each state is set, pulsed and judged.
+fn conditions_text(vdd: f64) -> String {
+    format!(
+        "Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least {} ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past {} V on the far side {} ns after the pulse starts. A net that does not flip at q_max is driven in that phase.",
+        short(SETTLE * 1e9),
+        short(vdd / 2.0),
+        short(SAMPLE_DELAY * 1e9)
+    )
 }
 
 /// The committed report of one cell. Every case needs its full-deck twin.
@@ -1808,14 +1909,12 @@ pub fn report_text(
     out.push_str("\n## 2. Conditions\n\n");
     writeln!(
         out,
-        "The cell is read from `{}` and simulated at {} ({} process, {} V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least {} ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past {} V on the far side {} ns after the pulse starts. A net that does not flip at q_max is driven in that phase.",
-        netlist_text(spec, &charges.cell),
+        "The cell is read from `{}` and simulated at {} ({} process, {} V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. {}",
+        netlist_text(spec, &charges.cell)?,
         corner.name,
         corner.process,
         short(corner.vdd),
-        short(SETTLE * 1e9),
-        short(corner.vdd / 2.0),
-        short(SAMPLE_DELAY * 1e9)
+        conditions_text(corner.vdd)
     )
     .unwrap();
 
@@ -1881,16 +1980,54 @@ pub fn summary(charges: &Charges, temps: &[f64]) -> String {
     table.render()
 }
 
+/// One line on the twins of a cell for the terminal.
+pub fn twin_line(charges: &Charges, plan: &Qcrit) -> String {
+    let worst = match charges.worst_twin_error() {
+        Some((error, key)) => format!(
+            ", largest charge error {:+.3}% ({})",
+            100.0 * error,
+            key.text()
+        ),
+        None => String::new(),
+    };
+    format!(
+        "{}: {} cases run on the whole cell too and {} on decks that keep it whole, {} outside the {}% of qcrit.tolerance{}",
+        charges.cell,
+        charges.twinned(),
+        charges.same(),
+        charges.twin_misses(plan).len(),
+        short(100.0 * plan.tolerance),
+        worst
+    )
+}
+
+/// The row to add to signoff/pending for a case that missed its
+/// full-netlist check.
+pub fn pending_row(cell: &str, row: &Row) -> String {
+    format!(
+        "{}:qcrit:{}={}/{}/{}C    not met: the reduced-deck charge {} fC missed its full-netlist check: {}",
+        cell,
+        row.key.net,
+        u8::from(row.key.value),
+        clock_name(row.key.clock),
+        row.key.temp,
+        charge_text(row.verdict),
+        row.miss.as_deref().unwrap_or_default()
+    )
+}
+
 /// A committed report as read back.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Committed {
     pub cell: String,
     pub constants: BTreeMap<String, String>,
     pub rows: BTreeMap<Key, Verdict>,
-    /// Cases that missed their full-netlist check.
-    pub missed: BTreeSet<Key>,
+    /// Cases that missed their full-netlist check, with the runs that did.
+    pub missed: BTreeMap<Key, String>,
     /// Full-deck twin of every case.
     pub full: BTreeMap<Key, Verdict>,
+    /// Cases of decks that keep the whole cell.
+    pub same: BTreeSet<Key>,
 }
 
 fn cells_of(line: &str) -> Option<Vec<String>> {
@@ -1945,14 +2082,18 @@ fn table_rows(text: &str, headers: &[&str]) -> Result<Vec<(usize, Vec<String>)>>
     Ok(rows)
 }
 
+fn read_value(cell: &str) -> Result<bool> {
+    match cell {
+        "0" => Ok(false),
+        "1" => Ok(true),
+        other => bail!("stored value '{}' is neither 0 nor 1", other),
+    }
+}
+
 /// Net, stored value, clock and temperature from the first four cells.
 fn read_key(cells: &[String]) -> Result<Key> {
     ensure!(!cells[0].is_empty(), "no net");
-    let value = match cells[1].as_str() {
-        "0" => false,
-        "1" => true,
-        other => bail!("stored value '{}' is neither 0 nor 1", other),
-    };
+    let value = read_value(&cells[1])?;
     let clock = match cells[2].as_str() {
         "low" => false,
         "high" => true,
@@ -1983,6 +2124,94 @@ fn read_verdict(cell: &str) -> Result<Verdict> {
     Ok(Verdict::Charge(charge))
 }
 
+fn read_number(cell: &str, what: &str) -> Result<f64> {
+    cell.parse()
+        .ok()
+        .filter(|number: &f64| number.is_finite() && *number >= 0.0)
+        .with_context(|| format!("{} '{}' is not a number", what, cell))
+}
+
+fn read_count(cell: &str, what: &str) -> Result<usize> {
+    cell.parse()
+        .ok()
+        .with_context(|| format!("{} '{}' is not a count", what, cell))
+}
+
+/// The check cell of a case: the runs that its verdict demands, or a miss
+/// whose runs each name an outcome, a share and a charge.
+fn read_check(cell: &str, verdict: Verdict) -> Result<Option<String>> {
+    if let Some(miss) = cell.strip_prefix(MISSED) {
+        for part in miss.split(", ") {
+            let (words, charge) = part
+                .strip_suffix(" fC)")
+                .and_then(|rest| rest.split_once(" ("))
+                .with_context(|| format!("missed run '{}' gives no charge in fC", part))?;
+            read_verdict(charge).with_context(|| format!("missed run '{}'", part))?;
+            ensure!(
+                ["held", "flipped"].iter().any(|outcome| {
+                    ["0.95 Q", "1.05 Q", "q_max"]
+                        .iter()
+                        .any(|share| words == format!("{} at {}", outcome, share))
+                }),
+                "missed run '{}' names no outcome and share",
+                part
+            );
+        }
+        return Ok(Some(miss.to_string()));
+    }
+    let passing = match verdict {
+        Verdict::Charge(_) => "held at 0.95 Q, flipped at 1.05 Q",
+        Verdict::Driven => "held at q_max",
+    };
+    ensure!(
+        cell == passing,
+        "check '{}' is neither '{}' nor a miss",
+        cell,
+        passing
+    );
+    Ok(None)
+}
+
+/// Bin edges from the names that `bin_names` gives.
+fn read_edges(names: &[String]) -> Result<Vec<f64>> {
+    let number = |text: &str| -> Result<f64> {
+        text.parse()
+            .ok()
+            .filter(|value: &f64| value.is_finite())
+            .with_context(|| format!("bin edge '{}' is not a number", text))
+    };
+    let mut edges = Vec::new();
+    for (index, name) in names.iter().enumerate() {
+        if index == 0 {
+            let first = name
+                .strip_prefix("below ")
+                .with_context(|| format!("first bin '{}' is not 'below X'", name))?;
+            edges.push(number(first)?);
+        } else if index == names.len() - 1 {
+            let last = name
+                .strip_suffix(" and above")
+                .with_context(|| format!("last bin '{}' is not 'X and above'", name))?;
+            ensure!(
+                edges.last() == Some(&number(last)?),
+                "last bin '{}' does not start where the one before ends",
+                name
+            );
+        } else {
+            let (low, high) = name
+                .split_once(" to ")
+                .with_context(|| format!("bin '{}' is not 'X to Y'", name))?;
+            ensure!(
+                edges.last() == Some(&number(low)?),
+                "bin '{}' does not start where the one before ends",
+                name
+            );
+            edges.push(number(high)?);
+        }
+    }
+    ensure!(names.len() >= 2, "the histogram has fewer than two bins");
+    Ok(edges)
+}
+
 pub fn parse_report(text: &str) -> Result<Committed> {
     let cell = text
         .lines()
@@ -2005,15 +2234,20 @@ pub fn parse_report(text: &str) -> Result<Committed> {
         );
     }
 
+    // Charges and their checks
     let mut rows = BTreeMap::new();
-    let mut missed = BTreeSet::new();
+    let mut missed = BTreeMap::new();
     for (number, cells) in table_rows(text, &CHARGE_HEADERS)? {
-        let (key, verdict) = read_key(&cells)
-            .and_then(|key| Ok((key, read_verdict(&cells[4])?)))
-            .with_context(|| format!("line {}", number))?;
-        if cells[5].starts_with(MISSED) {
-            missed.insert(key.clone());
-        }
+        let result = (|| -> Result<(Key, Verdict)> {
+            let key = read_key(&cells)?;
+            let verdict = read_verdict(&cells[4])?;
+            if let Some(miss) = read_check(&cells[5], verdict)? {
+                missed.insert(key.clone(), miss);
+            }
+            read_number(&cells[6], "injected error")?;
+            Ok((key, verdict))
+        })();
+        let (key, verdict) = result.with_context(|| format!("line {}", number))?;
         let text = key.text();
         ensure!(
             rows.insert(key, verdict).is_none(),
@@ -2023,21 +2257,129 @@ pub fn parse_report(text: &str) -> Result<Committed> {
         );
     }
 
-    let mut full = BTreeMap::new();
-    for (number, cells) in table_rows(text, &ERROR_HEADERS)? {
-        let (key, reduced, twin) = read_key(&cells)
-            .and_then(|key| Ok((key, read_verdict(&cells[4])?, read_verdict(&cells[5])?)))
-            .with_context(|| format!("line {}", number))?;
-        ensure!(
-            rows.get(&key) == Some(&reduced),
-            "line {}: {} is {} in the reduction section and not in the charge table",
-            number,
-            key.text(),
-            charge_text(reduced)
+    // Decks
+    let decks: BTreeSet<(String, bool)> = rows
+        .keys()
+        .map(|key| (key.net.clone(), key.value))
+        .collect();
+    let mut seen = BTreeSet::new();
+    let mut whole = BTreeSet::new();
+    let (mut reduced_total, mut full_total) = (0.0, 0.0);
+    let mut totals = None;
+    for (number, cells) in table_rows(text, &DECK_HEADERS)? {
+        let result = (|| -> Result<()> {
+            if cells[0] == TOTAL {
+                ensure!(totals.is_none(), "a second total");
+                totals = Some((
+                    read_number(&cells[4], "total")?,
+                    read_number(&cells[5], "total")?,
+                ));
+                return Ok(());
+            }
+            ensure!(totals.is_none(), "a deck after the total");
+            let deck = (cells[0].clone(), read_value(&cells[1])?);
+            ensure!(
+                decks.contains(&deck),
+                "{} at {} has no case in the charge table",
+                deck.0,
+                u8::from(deck.1)
+            );
+            ensure!(
+                seen.insert(deck.clone()),
+                "{} at {} is given twice",
+                deck.0,
+                u8::from(deck.1)
+            );
+            let transistors = read_count(&cells[2], "transistor count")?;
+            let kept = read_count(&cells[3], "kept count")?;
+            ensure!(
+                kept <= transistors,
+                "keeps {} of {} transistors",
+                kept,
+                transistors
+            );
+            reduced_total += read_number(&cells[4], "core-seconds")?;
+            if cells[5] == SAME {
+                ensure!(
+                    kept == transistors,
+                    "keeps {} of {} transistors, so it is not the same deck",
+                    kept,
+                    transistors
+                );
+                whole.insert(deck);
+            } else {
+                full_total += read_number(&cells[5], "core-seconds")?;
+            }
+            Ok(())
+        })();
+        result.with_context(|| format!("line {}", number))?;
+    }
+    if let Some((net, value)) = decks.difference(&seen).next() {
+        bail!(
+            "{} at {} has no row in the deck table",
+            net,
+            u8::from(*value)
         );
+    }
+    // Each row and the total are rounded to 0.1 s
+    let (reduced, full) = totals.context("the deck table has no total")?;
+    let slack = 0.05 * (seen.len() + 1) as f64 + 1e-9;
+    ensure!(
+        (reduced - reduced_total).abs() <= slack && (full - full_total).abs() <= slack,
+        "the deck table's totals {:.1} and {:.1} are not the sums of its rows, {:.1} and {:.1}",
+        reduced,
+        full,
+        reduced_total,
+        full_total
+    );
+
+    // Twins and their errors
+    let mut twins = BTreeMap::new();
+    let mut same = BTreeSet::new();
+    let mut errors = Vec::new();
+    for (number, cells) in table_rows(text, &ERROR_HEADERS)? {
+        let result = (|| -> Result<(Key, Verdict)> {
+            let key = read_key(&cells)?;
+            let reduced = read_verdict(&cells[4])?;
+            let full = read_verdict(&cells[5])?;
+            ensure!(
+                rows.get(&key) == Some(&reduced),
+                "{} is {} here and not in the charge table",
+                key.text(),
+                charge_text(reduced)
+            );
+            let deck = (key.net.clone(), key.value);
+            let row = Row {
+                key: key.clone(),
+                verdict: reduced,
+                checks: Vec::new(),
+                miss: None,
+                full: Some(full),
+                same: whole.contains(&deck),
+            };
+            if row.same {
+                ensure!(
+                    reduced == full,
+                    "a deck that keeps the whole cell differs from itself"
+                );
+                same.insert(key.clone());
+            }
+            let expected = error_text(&row, full);
+            ensure!(
+                cells[6] == expected,
+                "error '{}' where the charges give '{}'",
+                cells[6],
+                expected
+            );
+            if let (Verdict::Charge(reduced), Verdict::Charge(full)) = (reduced, full) {
+                errors.push(100.0 * twin_error(reduced, full));
+            }
+            Ok((key, full))
+        })();
+        let (key, full) = result.with_context(|| format!("line {}", number))?;
         let text = key.text();
         ensure!(
-            full.insert(key, twin).is_none(),
+            twins.insert(key, full).is_none(),
             "line {}: {} is given twice",
             number,
             text
@@ -2045,20 +2387,72 @@ pub fn parse_report(text: &str) -> Result<Committed> {
     }
     for key in rows.keys() {
         ensure!(
-            full.contains_key(key),
+            twins.contains_key(key),
             "{} has no full-deck twin in the reduction section",
             key.text()
         );
     }
-    table_rows(text, &DECK_HEADERS)?;
-    table_rows(text, &BIN_HEADERS)?;
+
+    // Histogram
+    let bins = table_rows(text, &BIN_HEADERS)?;
+    let names: Vec<String> = bins.iter().map(|(_, cells)| cells[0].clone()).collect();
+    let edges = read_edges(&names).context("the histogram")?;
+    let recounted = counts(&errors, &edges).context("the histogram")?;
+    for ((number, cells), count) in bins.iter().zip(recounted) {
+        let given =
+            read_count(&cells[1], "case count").with_context(|| format!("line {}", number))?;
+        ensure!(
+            given == count,
+            "line {}: bin {} counts {} cases where the errors give {}",
+            number,
+            cells[0],
+            given,
+            count
+        );
+    }
+
+    // Misses
+    match table_rows(text, &MISS_HEADERS) {
+        Ok(listed) => {
+            let mut listed_missed = BTreeSet::new();
+            for (number, cells) in listed {
+                let key = read_key(&cells).with_context(|| format!("line {}", number))?;
+                ensure!(
+                    rows.contains_key(&key),
+                    "line {}: {} has no case in the charge table",
+                    number,
+                    key.text()
+                );
+                if cells[6].contains(CHECK_MISS) {
+                    listed_missed.insert(key);
+                }
+            }
+            let marked: BTreeSet<Key> = missed.keys().cloned().collect();
+            ensure!(
+                listed_missed == marked,
+                "the misses listed in section 5 are not those of the charge table"
+            );
+        }
+        Err(_) => {
+            ensure!(
+                text.contains(NO_MISS),
+                "section 5 neither lists misses nor says that there are none"
+            );
+            ensure!(
+                missed.is_empty(),
+                "section 5 says that there are no misses, and the charge table has {}",
+                missed.len()
+            );
+        }
+    }
 
     Ok(Committed {
         cell,
         constants,
         rows,
         missed,
-        full,
+        full: twins,
+        same,
     })
 }
 
@@ -2068,10 +2462,51 @@ pub fn within(reference: f64, fresh: f64, tolerance: f64) -> bool {
     reference > 0.0 && (fresh - reference).abs() <= tolerance * reference
 }
 
+/// Outcomes and shares of the runs of a miss, without their charges.
+fn miss_kind(miss: &str) -> Vec<&str> {
+    miss.split(", ")
+        .map(|part| part.split(" (").next().unwrap_or(part))
+        .collect()
+}
+
+fn verdict_problem(
+    case: &str,
+    what: &str,
+    committed: Verdict,
+    fresh: Verdict,
+    plan: &Qcrit,
+) -> Option<String> {
+    match (committed, fresh) {
+        (Verdict::Driven, Verdict::Driven) => None,
+        (Verdict::Driven, Verdict::Charge(charge)) => Some(format!(
+            "{}: {}flips at {:.4} fC where the committed report has it driven",
+            case, what, charge
+        )),
+        (Verdict::Charge(reference), Verdict::Driven) => Some(format!(
+            "{}: {}driven where the committed report has {:.4} fC",
+            case, what, reference
+        )),
+        (Verdict::Charge(reference), Verdict::Charge(charge)) => {
+            (!within(reference, charge, plan.tolerance)).then(|| {
+                format!(
+                    "{}: {}{:.4} fC against {:.4} fC committed, {:.2}% off, beyond qcrit.tolerance of {}%",
+                    case,
+                    what,
+                    charge,
+                    reference,
+                    100.0 * (charge - reference).abs() / reference,
+                    short(100.0 * plan.tolerance)
+                )
+            })
+        }
+    }
+}
+
 /// Differences between a fresh run and the committed report: pulse
 /// constants, cases on one side only, driven verdicts that differ, charges
-/// beyond `qcrit.tolerance` and misses of the full-netlist check on one
-/// side only. Empty when the run matches.
+/// and full-deck twins beyond `qcrit.tolerance`, and misses of the
+/// full-netlist check that are not the committed ones. Empty when the run
+/// matches.
 pub fn compare(committed: &Committed, fresh: &Charges, plan: &Qcrit) -> Vec<String> {
     let mut problems = Vec::new();
     if committed.cell != fresh.cell {
@@ -2095,42 +2530,38 @@ pub fn compare(committed: &Committed, fresh: &Charges, plan: &Qcrit) -> Vec<Stri
     for row in &fresh.rows {
         seen.push(&row.key);
         let case = row.key.text();
-        match (committed.rows.get(&row.key), row.verdict) {
-            (None, _) => problems.push(format!("{}: missing from the committed report", case)),
-            (Some(Verdict::Driven), Verdict::Driven) => {}
-            (Some(Verdict::Driven), Verdict::Charge(charge)) => problems.push(format!(
-                "{}: flips at {:.4} fC where the committed report has it driven",
-                case, charge
-            )),
-            (Some(Verdict::Charge(reference)), Verdict::Driven) => problems.push(format!(
-                "{}: driven where the committed report has {:.4} fC",
-                case, reference
-            )),
-            (Some(Verdict::Charge(reference)), Verdict::Charge(charge)) => {
-                if !within(*reference, charge, plan.tolerance) {
-                    problems.push(format!(
-                        "{}: {:.4} fC against {:.4} fC committed, {:.2}% off, beyond qcrit.tolerance of {}%",
-                        case,
-                        charge,
-                        reference,
-                        100.0 * (charge - reference).abs() / reference,
-                        short(100.0 * plan.tolerance)
-                    ));
-                }
-            }
+        let Some(reference) = committed.rows.get(&row.key) else {
+            problems.push(format!("{}: missing from the committed report", case));
+            continue;
+        };
+        problems.extend(verdict_problem(&case, "", *reference, row.verdict, plan));
+        if let (Some(full), Some(reference), false) =
+            (row.full, committed.full.get(&row.key), row.same)
+        {
+            problems.extend(verdict_problem(
+                &case,
+                "the whole cell ",
+                *reference,
+                full,
+                plan,
+            ));
         }
-        if committed.rows.contains_key(&row.key) {
-            match (&row.miss, committed.missed.contains(&row.key)) {
-                (Some(miss), false) => problems.push(format!(
-                    "{}: full-netlist check {}, where the committed report has it passing",
-                    case, miss
-                )),
-                (None, true) => problems.push(format!(
-                    "{}: passes its full-netlist check, where the committed report lists a miss",
-                    case
-                )),
-                _ => {}
+        match (&row.miss, committed.missed.get(&row.key)) {
+            (Some(miss), None) => problems.push(format!(
+                "{}: full-netlist check {}, where the committed report has it passing",
+                case, miss
+            )),
+            (None, Some(_)) => problems.push(format!(
+                "{}: passes its full-netlist check, where the committed report lists a miss",
+                case
+            )),
+            (Some(miss), Some(listed)) if miss_kind(miss) != miss_kind(listed) => {
+                problems.push(format!(
+                    "{}: full-netlist check {}, where the committed report lists {}",
+                    case, miss, listed
+                ))
             }
+            _ => {}
         }
     }
     for key in committed.rows.keys() {

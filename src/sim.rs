@@ -564,6 +564,12 @@ fn judge(
     for line in lines {
         match value_line(line) {
             Some(Ok((name, number))) => {
+                if name == SECONDS {
+                    problems.push(format!(
+                        "the deck printed {}, a name that the cache keeps for itself",
+                        SECONDS
+                    ));
+                }
                 if !number.is_finite() {
                     problems.push(format!("{} = {} is not a finite number", name, number));
                 }
@@ -1186,6 +1192,17 @@ mod tests {
         assert!(seconds.is_some_and(|seconds| seconds > 0.0));
         assert_eq!(seconds, again);
         assert_eq!((count(&pool.stats.runs), count(&pool.stats.hits)), (1, 1));
+
+        // A deck may not print the cache's own name
+        let printing = deck.replace("print", "echo \"value: sunode.seconds = 1\"\nprint");
+        assert_ne!(printing, deck);
+        let error = format!(
+            "{:#}",
+            pool.run(vec![job("rc", printing, &["d_0_0"])])[0]
+                .as_ref()
+                .unwrap_err()
+        );
+        assert!(error.contains("keeps for itself"), "{}", error);
 
         // An entry stored before the seconds were kept gives none
         let entry = pool.entry(&pool.key(&deck).unwrap());

@@ -693,6 +693,7 @@ fn row(key: Key, verdict: Verdict) -> Row {
         checks,
         miss: None,
         full: Some(verdict),
+        same: false,
     }
 }
 
@@ -702,6 +703,7 @@ fn deck(net: &str, value: bool, kept: usize, seconds: [f64; 2]) -> Deck {
         value,
         transistors: 34,
         kept,
+        same: false,
         reduced_seconds: Some(seconds[0]),
         full_seconds: Some(seconds[1]),
     }
@@ -815,11 +817,11 @@ fn comparison_with_the_committed_report() {
 #[test]
 fn committed_charge_in_the_other_order() {
     // the fresh run is the lower charge here: 21.5 committed as 21.93 fails
-    let text = report().replace("21.5000", "21.9400");
+    let text = report_of(&with_charge(1, Verdict::Charge(21.94))).unwrap();
     let committed = qcrit::parse_report(&text).unwrap();
     let problems = qcrit::compare(&committed, &charges(), &spec().qcrit);
     assert_eq!(problems.len(), 1, "{:?}", problems);
-    let text = report().replace("21.5000", "21.9000");
+    let text = report_of(&with_charge(1, Verdict::Charge(21.9))).unwrap();
     let committed = qcrit::parse_report(&text).unwrap();
     assert!(qcrit::compare(&committed, &charges(), &spec().qcrit).is_empty());
 }
@@ -935,7 +937,12 @@ fn twin_error_by_hand_in_both_orders() {
     assert!((qcrit::twin_error(10.199, 10.0) - 0.0199).abs() < 1e-12);
     assert!((qcrit::twin_error(9.801, 10.0) + 0.0199).abs() < 1e-12);
     let agrees = |reduced: f64, full: f64| {
-        qcrit::twin_agrees(Verdict::Charge(reduced), Verdict::Charge(full), tolerance)
+        qcrit::twin_agrees(
+            Verdict::Charge(reduced),
+            Verdict::Charge(full),
+            tolerance,
+            200.0,
+        )
     };
     assert!(agrees(10.199, 10.0));
     assert!(!agrees(10.201, 10.0));
@@ -947,11 +954,17 @@ fn twin_error_by_hand_in_both_orders() {
     assert!(!agrees(10.0, 10.2041));
     assert!(agrees(10.0, 10.204));
 
-    // Driven agrees only with driven
-    let driven = |reduced: Verdict, full: Verdict| qcrit::twin_agrees(reduced, full, tolerance);
+    // Driven agrees with driven, and with a charge within the tolerance of
+    // q_max (200 fC / 1.02 = 196.08 fC), in either order
+    let driven =
+        |reduced: Verdict, full: Verdict| qcrit::twin_agrees(reduced, full, tolerance, 200.0);
     assert!(driven(Verdict::Driven, Verdict::Driven));
     assert!(!driven(Verdict::Driven, Verdict::Charge(150.0)));
     assert!(!driven(Verdict::Charge(150.0), Verdict::Driven));
+    assert!(driven(Verdict::Driven, Verdict::Charge(196.1)));
+    assert!(driven(Verdict::Charge(196.1), Verdict::Driven));
+    assert!(!driven(Verdict::Driven, Verdict::Charge(196.0)));
+    assert!(!driven(Verdict::Charge(196.0), Verdict::Driven));
 }
 
 fn with_twin(index: usize, reduced: f64, full: f64) -> Charges {
@@ -984,11 +997,11 @@ fn worst_twin_error_in_both_orders() {
     assert!(driven.worst_twin_error().is_none());
 
     // A twin beyond the tolerance is named with its figures
-    let beyond = with_twin(1, 10.3, 10.0).twin_misses(0.02);
+    let beyond = with_twin(1, 10.3, 10.0).twin_misses(&spec().qcrit);
     assert_eq!(beyond.len(), 1);
     assert!(
         beyond[0].contains(
-            "10.3000 fC on the reduced deck against 10.0000 fC on the whole cell, +3.00%"
+            "10.3000 fC on the reduced deck against 10.0000 fC on the whole cell, +3.00%, more than the 2% of qcrit.tolerance"
         ),
         "{}",
         beyond[0]
@@ -996,7 +1009,7 @@ fn worst_twin_error_in_both_orders() {
     let flipped = {
         let mut fresh = charges();
         fresh.rows[0].full = Some(Verdict::Charge(150.0));
-        fresh.twin_misses(0.02)
+        fresh.twin_misses(&spec().qcrit)
     };
     assert!(flipped[0].contains("driven on the reduced deck against 150.0000 fC"));
 }
@@ -1033,7 +1046,7 @@ fn histogram_bins_count_edges_and_outliers() {
     );
     assert!(text.contains("| 2 and above   |     1 |"), "{}", text);
     assert!(
-        text.contains("beyond the tolerance of its twin"),
+        text.contains("outside the tolerance of its twin"),
         "{}",
         text
     );
@@ -1175,5 +1188,216 @@ fn reduction_section_lists_decks_and_seconds() {
         text.contains("|      21.5000 |   21.4000 |    +0.467 |"),
         "{}",
         text
+    );
+}
+
+#[test]
+fn edits_that_contradict_the_report_fail() {
+    let good = report();
+    let parse = |text: &str| format!("{:#}", qcrit::parse_report(text).unwrap_err());
+    for (from, to, wanted) in [
+        (
+            "| 0.25 to 0.5   |     1 |",
+            "| 0.25 to 0.5   |     x |",
+            "is not a count",
+        ),
+        (
+            "| 0.25 to 0.5   |     1 |",
+            "| 0.25 to 0.5   |     7 |",
+            "where the errors give 1",
+        ),
+        (
+            "| 0.25 to 0.5   |",
+            "| 0.3 to 0.5    |",
+            "does not start where",
+        ),
+        (
+            "|          34 |   28 |",
+            "|          34 |   99 |",
+            "keeps 99 of 34",
+        ),
+        (
+            "|    +0.467 |",
+            "|    +9.999 |",
+            "where the charges give '+0.467'",
+        ),
+        (
+            "| a_1108_47# |      0 |          34 |",
+            "| a_1109_47# |      0 |          34 |",
+            "has no case in the charge table",
+        ),
+        (
+            "|             32.2 |",
+            "|             52.2 |",
+            "not the sums of its rows",
+        ),
+        (
+            "| held at 0.95 Q, flipped at 1.05 Q |              0.020 |",
+            "| flipped at 0.95 Q, held at 1.05 Q |              0.020 |",
+            "neither 'held at 0.95 Q, flipped at 1.05 Q' nor a miss",
+        ),
+        (
+            "| held at q_max                     |              0.005 |",
+            "| held at q_max                     |              lots  |",
+            "injected error",
+        ),
+        (
+            "Every reduced charge passed its full-netlist check",
+            "Every charge passed",
+            "neither lists misses nor says",
+        ),
+    ] {
+        assert!(good.contains(from), "{}", from);
+        let error = parse(&good.replacen(from, to, 1));
+        assert!(error.contains(wanted), "{} lacks {}", error, wanted);
+    }
+
+    // A miss in the charge table that section 5 does not list
+    let mut missed = charges();
+    missed.rows[2].miss = Some("held at 1.05 Q (0.1296 fC)".into());
+    let text = report_of(&missed).unwrap();
+    let line = text
+        .lines()
+        .find(|line| line.contains("| full-netlist check held"))
+        .unwrap()
+        .to_string();
+    let error = parse(&text.replacen(
+        &line,
+        &line.replace(
+            "full-netlist check held at 1.05 Q (0.1296 fC)",
+            "outside the tolerance of its twin",
+        ),
+        1,
+    ));
+    assert!(error.contains("not those of the charge table"), "{}", error);
+    let error = parse(&text.replacen(
+        "missed: held at 1.05 Q (0.1296 fC)",
+        "missed: wobbled at 1.05 Q (0.1296 fC)",
+        1,
+    ));
+    assert!(error.contains("names no outcome and share"), "{}", error);
+}
+
+#[test]
+fn misses_of_another_kind_and_whole_cell_twins_are_compared() {
+    let plan = spec().qcrit;
+    let mut held = charges();
+    held.rows[2].miss = Some("held at 1.05 Q (0.1296 fC)".into());
+    let committed = qcrit::parse_report(&report_of(&held).unwrap()).unwrap();
+
+    // The same kind at another charge is the listed miss; another kind is not
+    let mut again = held.clone();
+    again.rows[2].miss = Some("held at 1.05 Q (0.1300 fC)".into());
+    assert!(qcrit::compare(&committed, &again, &plan).is_empty());
+    let mut flipped = held.clone();
+    flipped.rows[2].miss = Some("flipped at 0.95 Q (0.1172 fC)".into());
+    let problems = qcrit::compare(&committed, &flipped, &plan);
+    assert_eq!(problems.len(), 1, "{:?}", problems);
+    assert!(problems[0].contains("where the committed report lists held at 1.05 Q"));
+
+    // A fresh twin is held to the committed one: 21.4 fC committed
+    let committed = qcrit::parse_report(&report()).unwrap();
+    let twin = |full: f64| {
+        let mut fresh = charges();
+        fresh.rows[1].full = Some(Verdict::Charge(full));
+        qcrit::compare(&committed, &fresh, &plan)
+    };
+    assert!(twin(21.4 * 1.0199).is_empty());
+    let problems = twin(21.4 * 1.0201);
+    assert_eq!(problems.len(), 1, "{:?}", problems);
+    assert!(problems[0].contains("the whole cell"), "{}", problems[0]);
+    assert_eq!(twin(21.4 * 0.9799).len(), 1);
+}
+
+#[test]
+fn twins_of_ci_take_one_cutting_deck_of_each_net() {
+    use sunode::twins::Twins;
+    // Net, stored value and whether the deck keeps the whole cell
+    let decks = [
+        ("a", false, false),
+        ("a", true, false),
+        ("b", false, false),
+        ("b", true, false),
+        ("c", false, false),
+        ("c", true, true),
+        ("d", false, true),
+        ("d", true, true),
+    ];
+    // 0 on the first net, 1 on the second, the other value where the
+    // preferred deck cuts nothing, none where neither cuts
+    assert_eq!(
+        qcrit::twinned(Twins::Fixed, &decks),
+        [true, false, false, true, true, false, false, false]
+    );
+    assert_eq!(
+        qcrit::twinned(Twins::Every, &decks),
+        [true, true, true, true, true, false, false, false]
+    );
+    let swapped = [("a", false, true), ("a", true, false)];
+    assert_eq!(qcrit::twinned(Twins::Fixed, &swapped), [false, true]);
+}
+
+#[test]
+fn decks_that_keep_the_whole_cell_are_their_own_twins() {
+    let mut fresh = charges();
+    fresh.decks[0].same = true;
+    fresh.decks[0].full_seconds = None;
+    for row in fresh.rows.iter_mut().take(2) {
+        row.same = true;
+        row.full = Some(row.verdict);
+    }
+    let text = report_of(&fresh).unwrap();
+    assert!(
+        text.contains("|             20.2 | same deck     |"),
+        "{}",
+        text
+    );
+    assert!(
+        text.contains("|      21.5000 |   21.5000 | same deck |"),
+        "{}",
+        text
+    );
+    assert!(
+        text.contains(
+            "1 of the 2 decks keep 90% or more of the transistors, 1 of them the whole cell."
+        ),
+        "{}",
+        text
+    );
+    let committed = qcrit::parse_report(&text).unwrap();
+    assert_eq!(committed.same.len(), 2);
+    assert_eq!(fresh.twinned(), 2);
+    assert_eq!(fresh.same(), 2);
+
+    // A same deck that differs from itself, or keeps fewer transistors
+    let line = text
+        .lines()
+        .find(|line| line.contains("| same deck |") && line.contains("21.5000"))
+        .unwrap()
+        .to_string();
+    let error = format!(
+        "{:#}",
+        qcrit::parse_report(&text.replacen(
+            &line,
+            &line.replacen("|   21.5000 |", "|   21.4000 |", 1),
+            1
+        ))
+        .unwrap_err()
+    );
+    assert!(error.contains("differs from itself"), "{}", error);
+    let error = format!(
+        "{:#}",
+        qcrit::parse_report(&text.replacen("|          34 |   34 |", "|          34 |   33 |", 1))
+            .unwrap_err()
+    );
+    assert!(error.contains("not the same deck"), "{}", error);
+
+    // The terminal line never says what a fault's catch looks for
+    let line = qcrit::twin_line(&fresh, &spec().qcrit);
+    assert!(!line.contains("beyond qcrit.tolerance"), "{}", line);
+    assert!(
+        line.contains("2 cases run on the whole cell too and 2 on decks that keep it whole"),
+        "{}",
+        line
     );
 }

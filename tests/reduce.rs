@@ -390,15 +390,14 @@ fn a_pulsed_net_keeps_the_loop_that_held_inputs_would_tie() {
     assert_eq!(quiet.gate_loads, ["XNT", "XPT"]);
     assert!(!kept(&reducer, &quiet).contains(&"XNU".to_string()));
 
-    // A pulse on S can move T and U, so the whole loop and Q stay
+    // A pulse on S in this transparent phase, where XK is held off, can
+    // move T and U, and DN through the open XW, so nothing is tied and
+    // the whole loop and Q stay
     let pulsed = reducer.plan_of(&stimulus(&["S"]), &measured).unwrap();
     println!("{}", reducer.describe("pulsed", &pulsed));
     assert_eq!(pulsed.upsets, ["S"]);
-    assert!(
-        pulsed.tied.iter().all(|(net, _)| net == "DN"),
-        "{:?}",
-        pulsed.tied
-    );
+    assert!(pulsed.tied.is_empty(), "{:?}", pulsed.tied);
+    assert_eq!(pulsed.tied_off, ["XK", "XPD"]);
     let kept = kept(&reducer, &pulsed);
     for device in ["XK", "XNQ", "XNT", "XNU", "XPQ", "XPT", "XPU", "XW"] {
         assert!(

@@ -31,7 +31,7 @@ The table below gives the critical charge of each case found on the reduced deck
 
 ## 4. Reduction
 
-Each storage net and value is searched on a copy of the cell reduced at depth 1 for the storage net and the output, in which the pulse may move the storage net in either clock phase. The same search was run on the whole cell as its full-deck twin. The transistors that each search deck keeps and the ngspice core-seconds of the run that made it are listed below.
+Each storage net and value is searched on a copy of the cell reduced at depth 1 for the storage net and the output, in which the pulse may move the storage net in either clock phase. Each search whose deck cuts something was run again on the whole cell as its full-deck twin, and a deck that keeps the whole cell is its own twin. The transistors that each deck keeps and the core-seconds of its ngspice run, a single thread timed when it ran, are listed below.
 
 | Net        | Stored | Transistors | Kept | Reduced (core-s) | Full (core-s) |
 |------------|--------|-------------|------|------------------|---------------|
@@ -39,11 +39,11 @@ Each storage net and value is searched on a copy of the cell reduced at depth 1 
 | a_1108_47# |      0 |          34 |   28 |             12.0 |          19.8 |
 | all        |        |             |      |             32.2 |          40.2 |
 
-1 of the 2 decks keep 90% or more of the transistors. The clocked preamble that sets the state moves most of the cell, and the pulse can move the rest of the storage loop and the output, so the reduction can cut only what neither moves.
+1 of the 2 decks keep 90% or more of the transistors. The clocked preamble that sets the state and the clock's move to the phase under test make every net of the storage loops move at switch level, so the reduction can cut only parts that no input reaches.
 
 ### 4.1 Error against the whole cell
 
-The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none.
+The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none, and a deck that keeps the whole cell has none to give.
 
 | Net        | Stored | Clock | Temp (C) | Reduced (fC) | Full (fC) | Error (%) |
 |------------|--------|-------|----------|--------------|-----------|-----------|
@@ -54,7 +54,7 @@ The error of each reduced charge is taken against the charge that its full-deck 
 
 ### 4.2 Histogram
 
-The errors fall in the bins below, which are drawn in [sky130_fd_sc_hd__dfrtp_4_reduction.svg](sky130_fd_sc_hd__dfrtp_4_reduction.svg). The bins are 0.25% wide between -2% and 2%, the end bins are open, and a value on an edge is counted in the bin above it.
+The errors fall in the bins below, which are drawn in [sky130_fd_sc_hd__dfrtp_4_reduction.svg](sky130_fd_sc_hd__dfrtp_4_reduction.svg). The bins are 0.25% wide between -2% and 2%, the end bins are open, and a value on an edge is counted in the bin above it. Each case of a deck that keeps the whole cell is counted as an error of zero.
 
 | Error (%)     | Cases |
 |---------------|-------|
