@@ -38,12 +38,21 @@ pub const RETURN: &str = "qcrit_return";
 
 const FEMTO: f64 = 1e-15;
 const SETTLE: f64 = 2e-9;
-const MAX_STEP: f64 = 10e-12;
+/// The pulse starts this long after the clock reaches the phase under
+/// test. Nets that float in a held phase reach their leakage balance only
+/// after microseconds: dlxtp_1's a_659_47# is at 1.17 V 2 ns after GATE
+/// falls and at 1.39 V when settled, and a_560_47#'s charge at 1 rises 1.1%
+/// between the two. Doubling the hold moves no charge of dfrtp_4 or
+/// dlxtp_1 by more than 0.1%.
+pub const HOLD: f64 = 10e-6;
+/// The step is left to ngspice's error control, and the breakpoints over
+/// the pulse's rising edge resolve the pulse.
+const MAX_STEP: f64 = 500e-9;
 const BREAKPOINTS: usize = 40;
 const BREAKPOINTS_PER_TAU: f64 = 5.0;
 const PRINT_STEP: f64 = 10e-12;
 const STOP_MARGIN: f64 = 10e-12;
-const FAR: f64 = 1e-6;
+const FAR: f64 = 1.0;
 const LONGEST_SEQUENCE: usize = 4;
 const SETTLED: f64 = 0.1;
 const CHARGE_MATCH: f64 = 1e-5;
@@ -396,7 +405,7 @@ struct Timing {
 
 fn timing(setting: &Setting) -> Timing {
     let ready = deck::femtoseconds(setting.sequence.len() as f64 * SETTLE);
-    let pulse = deck::femtoseconds(ready + SETTLE);
+    let pulse = deck::femtoseconds(ready + HOLD);
     let sample = deck::femtoseconds(pulse + SAMPLE_DELAY);
     Timing {
         ready,
@@ -1872,8 +1881,8 @@ fn netlist_text(spec: &Spec, cell: &str) -> Result<String> {
 /// How each state is set, pulsed and judged.
 fn conditions_text(vdd: f64) -> String {
     format!(
-        "Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least {} ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past {} V on the far side {} ns after the pulse starts. A net that does not flip at q_max is driven in that phase.",
-        short(SETTLE * 1e9),
+        "Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts {} us after the clock reaches the phase under test, because nets that float in a held phase reach their leakage balance only after microseconds. A case flips when the storage net and the output (left unloaded) both lie past {} V on the far side {} ns after the pulse starts. A net that does not flip at q_max is driven in that phase.",
+        short(HOLD * 1e6),
         short(vdd / 2.0),
         short(SAMPLE_DELAY * 1e9)
     )
@@ -1917,6 +1926,9 @@ pub fn report_text(
         conditions_text(corner.vdd)
     )
     .unwrap();
+    for note in plan.note.iter().filter(|note| note.cell == charges.cell) {
+        writeln!(out, "\n{}", note.text.trim()).unwrap();
+    }
 
     out.push_str("\n## 3. Critical charge\n\n");
     out.push_str(

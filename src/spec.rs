@@ -69,6 +69,16 @@ pub struct Qcrit {
     pub q_max: f64,
     pub steps: usize,
     pub tolerance: f64,
+    /// Findings on one cell's conditions, printed in its report.
+    #[serde(default)]
+    pub note: Vec<QcritNote>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct QcritNote {
+    pub cell: String,
+    pub text: String,
 }
 
 #[derive(Clone, Debug, Deserialize)]

@@ -36,6 +36,7 @@ fn plan() -> Qcrit {
         q_max: 200e-15,
         steps: 14,
         tolerance: 0.02,
+        note: Vec::new(),
     }
 }
 
