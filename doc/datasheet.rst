@@ -283,29 +283,53 @@ tau_fall 150 ps) at each storage net of each loop, for both stored values,
 both clock levels and at -40, 25 and 125 C, and finds the charge that flips
 the net and the output by a logarithmic bisection of 14 steps between 0.1 fC
 and 200 fC. A net that does not flip at 200 fC is reported as driven in that
-phase. Every decision is repeated in Rust from the printed voltages, about the
-midpoint that the deck printed, and every result is run again at 0.95 Q and
-1.05 Q with the injected charge integrated from the source current (within
-1%). The reports under ``reports/qcrit/`` are committed, and CI compares a
-fresh dfrtp_4 run with its report within 2%.
+phase. The state is clocked in, and the pulse comes 10 us after the clock
+reaches the phase under test, because a net that floats in the held phase
+reaches its leakage balance only after microseconds (dlxtp_1's a_659_47#
+rises from 1.17 V to 1.39 V at 25 C, and the latch's charge at 1 by 1.1%).
+ngspice chooses its own step, with breakpoints over the pulse's rising edge.
+
+Every search runs on the cell reduced for its storage net and output
+(section 7), with the storage net free to move in either phase. Every
+decision is repeated in Rust from the printed voltages, about the midpoint
+that the deck printed, and every result is run again on the whole cell at
+0.95 Q and 1.05 Q with the injected charge integrated from the source
+current (within 1%). A case that flips or holds against its search on the
+whole cell is a miss: it is written in the report with its figures and
+stands in ``signoff/pending``. An injected charge beyond 1% fails the run.
+
+A deck whose reduction keeps the whole cell is its own full-deck twin. The
+others are run again on the whole cell, every one by ``make release-qcrit``
+and in CI one of each storage net of dfrtp_4 and dlxtp_1, with the stored
+value alternating from net to net. A reduced charge more than 2%
+(``qcrit.tolerance``) from its twin, or a driven verdict against a charge
+below 200 fC / 1.02, fails the command. Each report gives the transistors
+and core-seconds of every deck, the error of every case against its twin and
+a histogram of those errors in 0.25% bins between -2% and 2% with open end
+bins, as a table and as an SVG file beside it. The reports under
+``reports/qcrit/`` are committed, and CI compares fresh dfrtp_4 and dlxtp_1
+runs with them within 2%.
 
 7. Reduction
 ============
 
-Every proof, table sweep, constraint and pulse-width search and pin
-capacitance deck runs on a reduced copy of the cell, cut down to what that
-deck measures, as in Tuning Methods for Characterizing Complicated
-Functionality Circuits, sections 3 and 4. The reduction is found once for
-each stimulus and measured net, and the off-grid gate and the critical-charge
-searches still run the full cell.
+Every proof, table sweep, constraint and pulse-width search, pin
+capacitance deck and critical-charge search runs on a reduced copy of the
+cell, cut down to what that deck measures, as in Tuning Methods for
+Characterizing Complicated Functionality Circuits, sections 3 and 4. The
+reduction is found once for each stimulus and measured net, and the off-grid
+gate and the full-netlist checks of the critical charge still run the full
+cell.
 
 The deck's stimulus is run at switch level: each preamble vector and the
 start vector in turn, then the ramps in every order that keeps each pin's own
 edges in order, and before every change a copy of the state with the moving
-pins at X. A net that took one known value in every record is held; every
-other net moves, and so does every net joined to a moving net by a channel
-whose gate is not held off, because a node inside a conducting stack carries
-current although its switch-level value stays. The rules below are then
+pins at X. A charge search also settles a copy of the state before and
+after the clock's ramp with its storage net held at X, as the pulse can hold
+it whatever drives it. A net that took one known value in every record is
+held; every other net moves, and so does every net joined to a moving net by
+a channel whose gate is not held off, because a node inside a conducting
+stack carries current although its switch-level value stays. The rules below are then
 applied in order.
 
 .. list-table::
@@ -476,12 +500,16 @@ netlists at tt_025C_1v80). The run report is
      - ``make constraint-grid-study`` at ``177c2f5``,
        ``reports/constraint_grid.md``
    * - dfrtp_4 critical charge, lowest and highest found
-     - 9.62 fC (a_543_47# at 1, clock high, -40 C), 133.1 fC (a_1108_47# at
+     - 9.70 fC (a_543_47# at 1, clock high, -40 C), 139.9 fC (a_1108_47# at
        0, clock high, 125 C); 20 of 48 cases driven
-     - ``sunode qcrit --spec specs/hd_sample.toml --write reports/qcrit``
-   * - largest injected-charge error
-     - 0.008%
+     - ``make release-qcrit JOBS=6`` at ``ea5cf47``,
+       ``reports/qcrit/sky130_fd_sc_hd__dfrtp_4.md``
+   * - largest injected-charge error of dfrtp_4
+     - 0.167%, against 0.008% with the step held to 10 ps before
      - same
+   * - largest reduced-deck charge error against the full-deck twin
+     - +0.418% (plain edfxtp_1, a_791_264# at 1, clock low, 25 C)
+     - same, ``reports/qcrit/``
 
 The capacitances are below the kit's, because the kit's SPICE netlist has no
 wiring or junction parasitics.

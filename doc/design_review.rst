@@ -744,3 +744,134 @@ below gives each finding, what was built and the test or run that covers it.
        ``worst_table_of_a_check_in_both_orders`` in
        ``tests/offgrid_constraint.rs`` (setup and hold runs recorded from
        dfrtp_4's gate); CI timing in the README.
+
+9. Critical charge on the reduced deck
+======================================
+
+The charge searches of architecture 6 now run on the reduced deck of
+architecture 7. A review of that change (commit ``1c72225`` against
+``b001bc4``) by a reader who had not written it, and a second simulation of
+one latch case written apart from sunode's decks, found the cases below.
+The review read the whole change and the plan's sections 6, 7, 10.2 and 11,
+ran the unit tests, a probe of every committed report and of every plain
+deck's plan with and without the upset rule, and one ``--check`` of
+dfrtp_4; it ran no extracted netlist, no ``--write`` and no sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The twelve committed reports predated the reduction section, so the
+       new reader refused every one and CI's charge check and sign-off's
+       two charge faults failed on a clean tree.
+     - high
+     - ``make release-qcrit`` rewrote the twelve reports with their
+       histograms in the same change.
+     - The CI charge check of dfrtp_4 and dlxtp_1 against
+       ``reports/qcrit/``.
+   * - Q2
+     - Every run printed "beyond qcrit.tolerance" in its twin summary, the
+       text by which sign-off recognises the doubled-length fault, so any
+       failure of the command counted as that fault's catch.
+     - medium
+     - The summary says "outside the 2% of qcrit.tolerance"; only a charge
+       compared with the committed report says "beyond".
+     - ``decks_that_keep_the_whole_cell_are_their_own_twins`` in
+       ``tests/qcrit.rs``.
+   * - Q3
+     - dfrtp_4 keeps 34 of 34 transistors in every deck, so its twins were
+       the same deck under another title and could never disagree, at a
+       third of the check's run time.
+     - medium
+     - A deck whose reduction writes the cell as read is its own twin and
+       runs once. CI twins one deck that cuts something on each storage
+       net, and checks dlxtp_1 (16 of 18 transistors) beside dfrtp_4.
+     - ``twins_of_ci_take_one_cutting_deck_of_each_net`` and
+       ``decks_that_keep_the_whole_cell_are_their_own_twins``.
+   * - Q4
+     - The upset rule changed no plan of the 40 plain release decks: the
+       clock's ramp, probed at X, already moves every loop net, and the
+       report blamed the pulse for what is kept.
+     - low
+     - The report names the preamble and the clock's move as the cause.
+       The rule stays for a phase that no input moves, and what lies
+       beyond switch level is left to the twins.
+     - ``a_pulsed_net_keeps_the_loop_that_held_inputs_would_tie`` in
+       ``tests/reduce.rs`` and ``upset_reaches_the_loop_and_its_output_only``
+       in ``src/logic/switch.rs``.
+   * - Q5
+     - The reduction test of the upset asserted on an empty list of tied
+       nets with a condition that any list of DN alone would pass.
+     - medium
+     - The test states its transparent phase and asserts exactly no tied
+       net and the two devices tied off. A held loop that the pulse alone
+       moves cannot arise in a search deck, whose clock always ramps, so
+       none is tested.
+     - The test itself.
+   * - Q6
+     - The reader accepted a bin count of "x" or 7, a deck keeping 99 of 34
+       transistors, an error column that the charges contradict, a deck of
+       an unknown net, a section 5 that contradicts the charge table and a
+       check cell "flipped at 0.95 Q, held at 1.05 Q" read as passing; the
+       comparison never read the committed twins.
+     - medium
+     - The reader checks each of these against the rest of the report, and
+       the comparison holds fresh twins to the committed ones.
+     - ``edits_that_contradict_the_report_fail`` and
+       ``misses_of_another_kind_and_whole_cell_twins_are_compared``.
+   * - Q7
+     - ``--write`` failed on a miss of the full-netlist check, so the
+       extracted reports of ``make release-qcrit`` were never written after
+       a plain miss; a miss of another kind matched a listed one.
+     - medium
+     - ``--write`` writes the miss and prints its ``signoff/pending`` row;
+       the release target runs both netlists whatever the first gives; a
+       miss matches a listed one only with the same runs missed.
+     - ``misses_of_another_kind_and_whole_cell_twins_are_compared``.
+   * - Q8
+     - The CI twins were all stored-0 decks, which never meet a pull-up
+       restorer such as dfrtp_4's X0; a reduced charge of 199 fC against a
+       driven twin failed outright.
+     - low
+     - The CI twins alternate the stored value from net to net, and a
+       charge within qcrit.tolerance of q_max agrees with a driven twin.
+       The bar of reduced against full is qcrit.tolerance (2%), tighter
+       than architecture 7.4, which asks only for the full-netlist check.
+     - ``twin_error_by_hand_in_both_orders`` and
+       ``twins_of_ci_take_one_cutting_deck_of_each_net``.
+   * - Q9
+     - A deck could print the cache's own name for its run time.
+     - low
+     - ``sim`` fails a deck that prints it. The time is the single-thread
+       wall time of the run, which the reports call core-seconds as the
+       run reports do; a report needs every time and fails without one.
+     - ``seconds_of_a_run_come_back_from_the_cache`` in ``src/sim.rs``.
+   * - Q10
+     - ``sunode qcrit`` read every cell from the kit netlist even with an
+       extracted specification, so the committed reports under
+       ``reports/qcrit/extracted/`` held the kit netlist's charges.
+     - high
+     - It reads each cell as the characterisation does, and the report
+       names the extracted netlist; an unreadable variant fails the report.
+     - The rewritten reports under ``reports/qcrit/extracted/``.
+   * - Q11
+     - A deck written apart from sunode's gave 9.79 fC for dlxtp_1's
+       a_560_47# at 1 with GATE low at 25 C, against sunode's 9.6845 fC.
+       The pulse came 2 ns after GATE fell, while the floating node
+       a_659_47# between X2 and X10 was still rising by subthreshold
+       current from 1.17 V toward its leakage balance of 1.39 V, which the
+       other deck's operating point starts from.
+     - medium
+     - The pulse comes 10 us after the phase edge, and the step is left to
+       ngspice's error control with breakpoints over the pulse's edge; with
+       the hold at 2 ns the relaxed step moved no dfrtp_4 or dlxtp_1 charge
+       by more than 0.05%, and doubling the hold moves none by more than
+       0.1%.
+     - ``dlxtp_1_latch_charge_is_taken_at_the_leakage_balance`` in
+       ``tests/qcrit.rs`` (9.79 fC within 0.3%).

@@ -1549,7 +1549,7 @@ const NO_MISS: &str =
 const ERROR_BINS: usize = 16;
 /// A deck that keeps this share of the transistors or more is named in the
 /// report as keeping most of the cell.
-const MOST: f64 = 0.9;
+const MOST: f64 = 0.75;
 
 /// Number to nine significant digits, without trailing zeros.
 fn short(value: f64) -> String {
@@ -1788,7 +1788,7 @@ fn reduction_section(out: &mut String, charges: &Charges, plan: &Qcrit) -> Resul
     let (low, high) = (edges[0], edges[edges.len() - 1]);
     writeln!(
         out,
-        "The errors fall in the bins below, which are drawn in [{}]({}). The bins are {}% wide between {}% and {}%, the end bins are open, and a value on an edge is counted in the bin above it. Each case of a deck that keeps the whole cell is counted as an error of zero.",
+        "The errors fall in the bins below, which are drawn in [{}]({}). The bins are {}% wide between {}% and {}%, the end bins are open, and a value on an edge is counted in the bin above it.",
         svg_name(&charges.cell),
         svg_name(&charges.cell),
         short(edges[1] - edges[0]),
@@ -1796,6 +1796,13 @@ fn reduction_section(out: &mut String, charges: &Charges, plan: &Qcrit) -> Resul
         short(high)
     )
     .unwrap();
+    if charges.same() > 0 {
+        writeln!(
+            out,
+            "Each case of a deck that keeps the whole cell is counted as an error of zero."
+        )
+        .unwrap();
+    }
     let outside = errors
         .iter()
         .filter(|error| **error < low || **error >= high)
@@ -1995,6 +2002,7 @@ pub fn summary(charges: &Charges, temps: &[f64]) -> String {
 /// One line on the twins of a cell for the terminal.
 pub fn twin_line(charges: &Charges, plan: &Qcrit) -> String {
     let worst = match charges.worst_twin_error() {
+        Some((error, _)) if error == 0.0 => ", every charge equal to its twin's".to_string(),
         Some((error, key)) => format!(
             ", largest charge error {:+.3}% ({})",
             100.0 * error,

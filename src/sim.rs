@@ -1194,7 +1194,7 @@ mod tests {
         assert_eq!((count(&pool.stats.runs), count(&pool.stats.hits)), (1, 1));
 
         // A deck may not print the cache's own name
-        let printing = deck.replace("print", "echo \"value: sunode.seconds = 1\"\nprint");
+        let printing = deck.replace("echo -n", "echo \"value: sunode.seconds = 1\"\necho -n");
         assert_ne!(printing, deck);
         let error = format!(
             "{:#}",

@@ -727,7 +727,7 @@ fn charges() -> Charges {
         ],
         decks: vec![
             deck("a_543_47#", true, 34, [20.25, 20.5]),
-            deck("a_1108_47#", false, 28, [12.0, 19.75]),
+            deck("a_1108_47#", false, 24, [12.0, 19.75]),
         ],
     }
 }
@@ -1168,7 +1168,7 @@ fn reduction_section_lists_decks_and_seconds() {
     let text = report();
     assert!(
         text.contains(
-            "| a_1108_47# |      0 |          34 |   28 |             12.0 |          19.8 |"
+            "| a_1108_47# |      0 |          34 |   24 |             12.0 |          19.8 |"
         ),
         "{}",
         text
@@ -1181,7 +1181,7 @@ fn reduction_section_lists_decks_and_seconds() {
         text
     );
     assert!(
-        text.contains("1 of the 2 decks keep 90% or more of the transistors."),
+        text.contains("1 of the 2 decks keep 75% or more of the transistors."),
         "{}",
         text
     );
@@ -1213,7 +1213,7 @@ fn edits_that_contradict_the_report_fail() {
             "does not start where",
         ),
         (
-            "|          34 |   28 |",
+            "|          34 |   24 |",
             "|          34 |   99 |",
             "keeps 99 of 34",
         ),
@@ -1360,7 +1360,7 @@ fn decks_that_keep_the_whole_cell_are_their_own_twins() {
     );
     assert!(
         text.contains(
-            "1 of the 2 decks keep 90% or more of the transistors, 1 of them the whole cell."
+            "1 of the 2 decks keep 75% or more of the transistors, 1 of them the whole cell."
         ),
         "{}",
         text
@@ -1401,4 +1401,33 @@ fn decks_that_keep_the_whole_cell_are_their_own_twins() {
         "{}",
         line
     );
+}
+
+// ---------------------------------------------------------------------------
+// A second simulation of one latch case
+// ---------------------------------------------------------------------------
+
+#[test]
+fn dlxtp_1_latch_charge_is_taken_at_the_leakage_balance() {
+    // A deck written apart from sunode's, starting with GATE low at its
+    // operating point, gives 9.79 fC for a_560_47# at 1 with GATE low at
+    // 25 C. A pulse 2 ns after GATE falls, before the floating a_659_47#
+    // reaches its leakage balance, gave 9.6845 fC, 1.1% lower.
+    let spec = spec();
+    let subckt = netlist::read_file(&spec.netlist().unwrap(), "sky130_fd_sc_hd__dlxtp_1").unwrap();
+    let (graph, levels, cell) =
+        logic::read_cell(&subckt, &spec.kit.supply, &spec.kit.ground, &spec.kit.wells).unwrap();
+    let setting = qcrit::setting(&graph, &levels, &cell, "a_560_47#", true).unwrap();
+    let copy = qcrit::injected(&subckt, &setting.net, setting.value).unwrap();
+    let bench = Bench::new(&spec, &spec.corner[0], &copy).unwrap();
+    let job = qcrit::search_job("dlxtp_1 a_560_47#=1", &bench, &setting, &plan()).unwrap();
+
+    let folder = tempfile::tempdir().unwrap();
+    let values = pool(folder.path()).run(vec![job]).remove(0).unwrap();
+    let found = qcrit::replay(&values, &setting, &plan(), 1.8).unwrap();
+    let low = found.iter().find(|case| !case.clock).unwrap();
+    let Verdict::Charge(charge) = low.verdict else {
+        panic!("{:?}", low)
+    };
+    assert!((charge / 9.79 - 1.0).abs() < 0.003, "{} fC", charge);
 }

@@ -4,7 +4,7 @@ sunode characterises sequential standard cells from their transistor netlists. I
 
 ## 1. Commands
 
-Two commands do all of the set-up. The first runs the main job, which characterises the sample specification `specs/hd_sample.toml` into `build/hd_sample/`, extracts dfrtp_4 with sunode's own Magic script and characterises it again from that netlist (`specs/hd_sample_extracted.toml`, into `build/hd_sample_extracted/`). The second runs the tests: unit tests, both characterisations with their full-deck twins gate, the main job again in a copy of the project at another path from the simulation cache alone (`scripts/cache_copy`, which fails if that copy runs a single deck), the off-grid gate on every table of both, dfrtp_4's critical charges against `reports/qcrit/`, both sign-offs with the four planted faults, and prints the open rows of `signoff/pending`.
+Two commands do all of the set-up. The first runs the main job, which characterises the sample specification `specs/hd_sample.toml` into `build/hd_sample/`, extracts dfrtp_4 with sunode's own Magic script and characterises it again from that netlist (`specs/hd_sample_extracted.toml`, into `build/hd_sample_extracted/`). The second runs the tests: unit tests, both characterisations with their full-deck twins gate, the main job again in a copy of the project at another path from the simulation cache alone (`scripts/cache_copy`, which fails if that copy runs a single deck), the off-grid gate on every table of both, the critical charges of dfrtp_4 and dlxtp_1 against `reports/qcrit/` with one full-deck twin of each storage net whose deck the reduction cuts, both sign-offs with the four planted faults, and prints the open rows of `signoff/pending`.
 
 ```sh
 make characterise
@@ -23,11 +23,12 @@ The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (tra
 | `sunode extract --spec SPEC [CELL ...]`              | extracts cells from the kit's layout with Magic, capacitance only, into OUT/extract/    |
 | `sunode offgrid --spec SPEC [--search-every-point]`  | the off-grid gate: direct ngspice runs at interval centres and last intervals of every delay and slew table, and three runs (or a full search) at every interval and cell centre of every constraint table, within 5% or 2 ps |
 | `sunode grid-study --spec SPEC [--old SLEWS]`        | characterises with the 3-point constraint axis and with the specification's, searches every constraint gate point in full and writes each table's worst error and runs |
-| `sunode qcrit --spec SPEC [CELL ...] --check DIR`    | measures the critical charge of every storage net and compares it with the committed reports |
+| `sunode qcrit --spec SPEC [CELL ...] --check DIR`    | measures the critical charge of every storage net on reduced decks, checks each on the whole cell and compares it with the committed reports |
+| `sunode qcrit --spec SPEC [CELL ...] --write DIR`    | the same with every full-deck twin, writing one report and one error histogram (SVG) a cell |
 | `make sample`                                        | refreshes the committed Liberty samples in `lib/` and their run reports in `reports/`   |
 | `make release-plain-tt JOBS=6`                       | characterises the six release cells at tt, runs the off-grid gate and signs them off, outside CI |
 | `make release-extracted-tt JOBS=6`                   | the same on sunode's own extraction of the six cells                                   |
-| `make release-qcrit JOBS=3`                          | writes the critical-charge reports of the six cells, plain and extracted               |
+| `make release-qcrit JOBS=8`                          | writes the critical-charge reports of the six cells, plain and extracted               |
 | `make reduction-study JOBS=6`                        | characterises the six cells, dfrbp_1 and dfxbp_1 (`specs/hd_study.toml`) with no reduction and at depths 0, 1 and 2 and writes `reports/reduction.md` |
 | `make constraint-grid-study JOBS=6`                  | runs `sunode grid-study` on the sample and writes `reports/constraint_grid.md` |
 
@@ -118,7 +119,9 @@ At five slews most constraint arcs of the sample miss the specification's bound 
 
 The release targets now also run `sunode offgrid` on their Liberty and write its report to `reports/hd_seq_offgrid.md` and `reports/hd_seq_extracted_offgrid.md`, and their specifications refine each constraint axis up to 12 slews; neither has been run with the finer searches, the refinement or the constraint gate, which are expected to take several hours on eight cores. The two release runs above predate the load at every cut, the decks' 17-digit values and the flip-flops' low clock pulse timed from the capturing edge, and have not been run again since. On the sample (`make sample JOBS=4` at `a810d8e`, committed in `635b65a`) those repairs moved dfrtp_4's low clock pulse at the smallest slew by 7.0% (plain) and 5.6% (extracted) and the pin capacitances by at most 1.75%, and left every delay and slew table as it was, so the release's low clock pulses and pin capacitances are expected to move when it is run again.
 
-`make release-qcrit JOBS=3` writes the critical-charge reports of the six cells, on the kit netlists under `reports/qcrit/` and on sunode's extraction under `reports/qcrit/extracted/`. Every found charge passed its full-netlist check at 0.95 Q and 1.05 Q and its injected-charge check.
+`make release-qcrit JOBS=8` writes the critical-charge reports of the six cells, on the kit netlists under `reports/qcrit/` and on sunode's extraction under `reports/qcrit/extracted/`, each with an SVG histogram of its reduced charges' errors beside it. Each search runs on the cell reduced for its storage net and output, every deck that cuts something is searched again on the whole cell, and every found charge is checked on the whole cell at 0.95 Q and 1.05 Q. The committed reports come from `make release-qcrit JOBS=6` at commit `ea5cf47` (cores 0 to 5, 136 s for the plain cells and 153 s for the extracted ones, every twin included), written again from the simulation cache, with no deck run, by the same target at the commit that adds them, after two changes of wording. Every found charge passed its full-netlist check and its injected-charge check, and every reduced charge lies within 2% of its twin: the largest difference is +0.418% on the plain edfxtp_1 (a_791_264# at 1, clock low, 25 C) and +0.093% on the extracted one. The reduction keeps the whole cell in every deck of dfrtp_4, dfstp_2 and dlclkp_1, and cuts 2 to 4 transistors in those of dlxtp_1, sdfxtp_1 and edfxtp_1, because the clocked preamble and the clock's move to the phase under test move every net of the storage loops.
+
+The pulse now comes 10 us after the clock reaches the phase under test instead of 2 ns, because a net that floats in a held phase settles by leakage for microseconds (dlxtp_1's reports give the case), and ngspice now chooses its own step with breakpoints over the pulse. On the plain netlists this moved the committed charges by up to 5.1% (dfrtp_4's a_1108_47# at 0, clock high, 125 C: 133.12 to 139.89 fC). The reports under `reports/qcrit/extracted/` committed before were made from the kit netlist, because `sunode qcrit` read every cell from it whatever the specification's variant; on sunode's extraction the charges are 26% to 38% higher at their largest difference, and two cases at 125 C that flipped below 200 fC on the kit netlist are now driven.
 
 ## 6. Reduction
 

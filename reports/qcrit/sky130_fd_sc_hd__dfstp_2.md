@@ -16,59 +16,162 @@ A double-exponential current pulse, I(t) = Q / (tau_fall - tau_rise) * (exp(-t/t
 
 ## 2. Conditions
 
-The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated whole, at tt_025C_1v80 (tt process, 1.8 V). Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least 2 ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
+The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated at tt_025C_1v80 (tt process, 1.8 V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts 10 us after the clock reaches the phase under test, because nets that float in a held phase reach their leakage balance only after microseconds. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
 
 ## 3. Critical charge
 
-The table below gives the critical charge of each case with its full-netlist check. Every found charge was run again at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
+The table below gives the critical charge of each case found on the reduced deck, with its full-netlist check. Every found charge was run again on the whole cell at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
 
 | Net         | Stored | Clock | Temp (C) | Qcrit (fC) | Full-netlist check                | Injected error (%) |
 |-------------|--------|-------|----------|------------|-----------------------------------|--------------------|
-| a_1028_413# |      0 | low   |      -40 |    22.8886 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1028_413# |      0 | high  |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1028_413# |      0 | low   |       25 |    20.7062 | held at 0.95 Q, flipped at 1.05 Q |              0.008 |
-| a_1028_413# |      0 | high  |       25 | driven     | held at q_max                     |              0.003 |
-| a_1028_413# |      0 | low   |      125 |    18.9065 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_1028_413# |      0 | high  |      125 | driven     | held at q_max                     |              0.004 |
-| a_1028_413# |      1 | low   |      -40 |    11.5515 | held at 0.95 Q, flipped at 1.05 Q |              0.008 |
-| a_1028_413# |      1 | high  |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1028_413# |      1 | low   |       25 |    11.6106 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_1028_413# |      1 | high  |       25 | driven     | held at q_max                     |              0.004 |
-| a_1028_413# |      1 | low   |      125 |    12.1001 | held at 0.95 Q, flipped at 1.05 Q |              0.009 |
-| a_1028_413# |      1 | high  |      125 | driven     | held at q_max                     |              0.002 |
-| a_1178_261# |      0 | low   |      -40 |    50.9295 | held at 0.95 Q, flipped at 1.05 Q |              0.001 |
-| a_1178_261# |      0 | high  |      -40 | driven     | held at q_max                     |              0.001 |
-| a_1178_261# |      0 | low   |       25 |    46.1161 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_1178_261# |      0 | high  |       25 | driven     | held at q_max                     |              0.002 |
-| a_1178_261# |      0 | low   |      125 |    40.7057 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_1178_261# |      0 | high  |      125 | driven     | held at q_max                     |              0.002 |
-| a_1178_261# |      1 | low   |      -40 |    25.4423 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_1178_261# |      1 | high  |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1178_261# |      1 | low   |       25 |    27.0867 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1178_261# |      1 | high  |       25 | driven     | held at q_max                     |              0.004 |
-| a_1178_261# |      1 | low   |      125 |    28.8642 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_1178_261# |      1 | high  |      125 | driven     | held at q_max                     |              0.006 |
-| a_652_21#   |      0 | low   |      -40 | driven     | held at q_max                     |              0.006 |
-| a_652_21#   |      0 | high  |      -40 |    26.0636 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_652_21#   |      0 | low   |       25 | driven     | held at q_max                     |              0.005 |
-| a_652_21#   |      0 | high  |       25 |    23.1342 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_652_21#   |      0 | low   |      125 | driven     | held at q_max                     |              0.003 |
-| a_652_21#   |      0 | high  |      125 |    19.9796 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_652_21#   |      1 | low   |      -40 | driven     | held at q_max                     |              0.001 |
-| a_652_21#   |      1 | high  |      -40 |    13.8041 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_652_21#   |      1 | low   |       25 | driven     | held at q_max                     |              0.003 |
-| a_652_21#   |      1 | high  |       25 |    13.9651 | held at 0.95 Q, flipped at 1.05 Q |              0.008 |
-| a_652_21#   |      1 | low   |      125 | driven     | held at q_max                     |              0.003 |
-| a_652_21#   |      1 | high  |      125 |    14.1806 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_476_47#   |      0 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_476_47#   |      0 | high  |      -40 |    26.7620 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_476_47#   |      0 | low   |       25 | driven     | held at q_max                     |              0.004 |
-| a_476_47#   |      0 | high  |       25 |    24.0647 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_476_47#   |      0 | low   |      125 | driven     | held at q_max                     |              0.003 |
-| a_476_47#   |      0 | high  |      125 |    21.4891 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_476_47#   |      1 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_476_47#   |      1 | high  |      -40 |     9.9210 | held at 0.95 Q, flipped at 1.05 Q |              0.008 |
-| a_476_47#   |      1 | low   |       25 | driven     | held at q_max                     |              0.004 |
-| a_476_47#   |      1 | high  |       25 |    10.0414 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_476_47#   |      1 | low   |      125 | driven     | held at q_max                     |              0.004 |
-| a_476_47#   |      1 | high  |      125 |    10.4404 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
+| a_1028_413# |      0 | low   |      -40 |    22.8993 | held at 0.95 Q, flipped at 1.05 Q |              0.055 |
+| a_1028_413# |      0 | high  |      -40 | driven     | held at q_max                     |              0.073 |
+| a_1028_413# |      0 | low   |       25 |    20.7254 | held at 0.95 Q, flipped at 1.05 Q |              0.052 |
+| a_1028_413# |      0 | high  |       25 | driven     | held at q_max                     |              0.072 |
+| a_1028_413# |      0 | low   |      125 |    18.9240 | held at 0.95 Q, flipped at 1.05 Q |              0.044 |
+| a_1028_413# |      0 | high  |      125 | driven     | held at q_max                     |              0.063 |
+| a_1028_413# |      1 | low   |      -40 |    11.6484 | held at 0.95 Q, flipped at 1.05 Q |              0.053 |
+| a_1028_413# |      1 | high  |      -40 | driven     | held at q_max                     |              0.118 |
+| a_1028_413# |      1 | low   |       25 |    11.7298 | held at 0.95 Q, flipped at 1.05 Q |              0.051 |
+| a_1028_413# |      1 | high  |       25 | driven     | held at q_max                     |              0.109 |
+| a_1028_413# |      1 | low   |      125 |    12.1001 | held at 0.95 Q, flipped at 1.05 Q |              0.044 |
+| a_1028_413# |      1 | high  |      125 | driven     | held at q_max                     |              0.053 |
+| a_1178_261# |      0 | low   |      -40 |    51.2138 | held at 0.95 Q, flipped at 1.05 Q |              0.173 |
+| a_1178_261# |      0 | high  |      -40 | driven     | held at q_max                     |              0.089 |
+| a_1178_261# |      0 | low   |       25 |    46.4597 | held at 0.95 Q, flipped at 1.05 Q |              0.153 |
+| a_1178_261# |      0 | high  |       25 | driven     | held at q_max                     |              0.081 |
+| a_1178_261# |      0 | low   |      125 |    40.7057 | held at 0.95 Q, flipped at 1.05 Q |              0.134 |
+| a_1178_261# |      0 | high  |      125 | driven     | held at q_max                     |              0.065 |
+| a_1178_261# |      1 | low   |      -40 |    25.6200 | held at 0.95 Q, flipped at 1.05 Q |              0.084 |
+| a_1178_261# |      1 | high  |      -40 | driven     | held at q_max                     |              0.126 |
+| a_1178_261# |      1 | low   |       25 |    27.2759 | held at 0.95 Q, flipped at 1.05 Q |              0.080 |
+| a_1178_261# |      1 | high  |       25 | driven     | held at q_max                     |              0.091 |
+| a_1178_261# |      1 | low   |      125 |    29.0523 | held at 0.95 Q, flipped at 1.05 Q |              0.073 |
+| a_1178_261# |      1 | high  |      125 | driven     | held at q_max                     |              0.051 |
+| a_652_21#   |      0 | low   |      -40 | driven     | held at q_max                     |              0.088 |
+| a_652_21#   |      0 | high  |      -40 |    26.1848 | held at 0.95 Q, flipped at 1.05 Q |              0.140 |
+| a_652_21#   |      0 | low   |       25 | driven     | held at q_max                     |              0.084 |
+| a_652_21#   |      0 | high  |       25 |    23.2849 | held at 0.95 Q, flipped at 1.05 Q |              0.128 |
+| a_652_21#   |      0 | low   |      125 | driven     | held at q_max                     |              0.076 |
+| a_652_21#   |      0 | high  |      125 |    20.1378 | held at 0.95 Q, flipped at 1.05 Q |              0.112 |
+| a_652_21#   |      1 | low   |      -40 | driven     | held at q_max                     |              0.195 |
+| a_652_21#   |      1 | high  |      -40 |    13.8940 | held at 0.95 Q, flipped at 1.05 Q |              0.075 |
+| a_652_21#   |      1 | low   |       25 | driven     | held at q_max                     |              0.164 |
+| a_652_21#   |      1 | high  |       25 |    14.0692 | held at 0.95 Q, flipped at 1.05 Q |              0.075 |
+| a_652_21#   |      1 | low   |      125 | driven     | held at q_max                     |              0.119 |
+| a_652_21#   |      1 | high  |      125 |    14.2796 | held at 0.95 Q, flipped at 1.05 Q |              0.075 |
+| a_476_47#   |      0 | low   |      -40 | driven     | held at q_max                     |              0.056 |
+| a_476_47#   |      0 | high  |      -40 |    26.7993 | held at 0.95 Q, flipped at 1.05 Q |              0.122 |
+| a_476_47#   |      0 | low   |       25 | driven     | held at q_max                     |              0.049 |
+| a_476_47#   |      0 | high  |       25 |    24.0982 | held at 0.95 Q, flipped at 1.05 Q |              0.115 |
+| a_476_47#   |      0 | low   |      125 | driven     | held at q_max                     |              0.048 |
+| a_476_47#   |      0 | high  |      125 |    21.5490 | held at 0.95 Q, flipped at 1.05 Q |              0.095 |
+| a_476_47#   |      1 | low   |      -40 | driven     | held at q_max                     |              0.094 |
+| a_476_47#   |      1 | high  |      -40 |    10.0181 | held at 0.95 Q, flipped at 1.05 Q |              0.036 |
+| a_476_47#   |      1 | low   |       25 | driven     | held at q_max                     |              0.068 |
+| a_476_47#   |      1 | high  |       25 |    10.1585 | held at 0.95 Q, flipped at 1.05 Q |              0.038 |
+| a_476_47#   |      1 | low   |      125 | driven     | held at q_max                     |              0.039 |
+| a_476_47#   |      1 | high  |      125 |    10.5671 | held at 0.95 Q, flipped at 1.05 Q |              0.044 |
+
+## 4. Reduction
+
+Each storage net and value is searched on a copy of the cell reduced at depth 1 for the storage net and the output, in which the pulse may move the storage net in either clock phase. Each search whose deck cuts something was run again on the whole cell as its full-deck twin, and a deck that keeps the whole cell is its own twin. The transistors that each deck keeps and the core-seconds of its ngspice run, a single thread timed when it ran, are listed below.
+
+| Net         | Stored | Transistors | Kept | Reduced (core-s) | Full (core-s) |
+|-------------|--------|-------------|------|------------------|---------------|
+| a_1028_413# |      0 |          34 |   34 |             16.3 | same deck     |
+| a_1028_413# |      1 |          34 |   34 |             13.3 | same deck     |
+| a_1178_261# |      0 |          34 |   34 |             13.4 | same deck     |
+| a_1178_261# |      1 |          34 |   34 |             13.5 | same deck     |
+| a_652_21#   |      0 |          34 |   34 |             12.0 | same deck     |
+| a_652_21#   |      1 |          34 |   34 |             11.6 | same deck     |
+| a_476_47#   |      0 |          34 |   34 |             10.8 | same deck     |
+| a_476_47#   |      1 |          34 |   34 |             11.5 | same deck     |
+| all         |        |             |      |            102.3 |           0.0 |
+
+Every deck keeps the whole cell, so no search needs a twin and every error below is zero by construction. The clocked preamble that sets the state and the clock's move to the phase under test make every net of the storage loops move at switch level, so the reduction can cut only parts that no input reaches.
+
+### 4.1 Error against the whole cell
+
+The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none, and a deck that keeps the whole cell has none to give.
+
+| Net         | Stored | Clock | Temp (C) | Reduced (fC) | Full (fC) | Error (%) |
+|-------------|--------|-------|----------|--------------|-----------|-----------|
+| a_1028_413# |      0 | low   |      -40 |      22.8993 |   22.8993 | same deck |
+| a_1028_413# |      0 | high  |      -40 | driven       | driven    | same deck |
+| a_1028_413# |      0 | low   |       25 |      20.7254 |   20.7254 | same deck |
+| a_1028_413# |      0 | high  |       25 | driven       | driven    | same deck |
+| a_1028_413# |      0 | low   |      125 |      18.9240 |   18.9240 | same deck |
+| a_1028_413# |      0 | high  |      125 | driven       | driven    | same deck |
+| a_1028_413# |      1 | low   |      -40 |      11.6484 |   11.6484 | same deck |
+| a_1028_413# |      1 | high  |      -40 | driven       | driven    | same deck |
+| a_1028_413# |      1 | low   |       25 |      11.7298 |   11.7298 | same deck |
+| a_1028_413# |      1 | high  |       25 | driven       | driven    | same deck |
+| a_1028_413# |      1 | low   |      125 |      12.1001 |   12.1001 | same deck |
+| a_1028_413# |      1 | high  |      125 | driven       | driven    | same deck |
+| a_1178_261# |      0 | low   |      -40 |      51.2138 |   51.2138 | same deck |
+| a_1178_261# |      0 | high  |      -40 | driven       | driven    | same deck |
+| a_1178_261# |      0 | low   |       25 |      46.4597 |   46.4597 | same deck |
+| a_1178_261# |      0 | high  |       25 | driven       | driven    | same deck |
+| a_1178_261# |      0 | low   |      125 |      40.7057 |   40.7057 | same deck |
+| a_1178_261# |      0 | high  |      125 | driven       | driven    | same deck |
+| a_1178_261# |      1 | low   |      -40 |      25.6200 |   25.6200 | same deck |
+| a_1178_261# |      1 | high  |      -40 | driven       | driven    | same deck |
+| a_1178_261# |      1 | low   |       25 |      27.2759 |   27.2759 | same deck |
+| a_1178_261# |      1 | high  |       25 | driven       | driven    | same deck |
+| a_1178_261# |      1 | low   |      125 |      29.0523 |   29.0523 | same deck |
+| a_1178_261# |      1 | high  |      125 | driven       | driven    | same deck |
+| a_652_21#   |      0 | low   |      -40 | driven       | driven    | same deck |
+| a_652_21#   |      0 | high  |      -40 |      26.1848 |   26.1848 | same deck |
+| a_652_21#   |      0 | low   |       25 | driven       | driven    | same deck |
+| a_652_21#   |      0 | high  |       25 |      23.2849 |   23.2849 | same deck |
+| a_652_21#   |      0 | low   |      125 | driven       | driven    | same deck |
+| a_652_21#   |      0 | high  |      125 |      20.1378 |   20.1378 | same deck |
+| a_652_21#   |      1 | low   |      -40 | driven       | driven    | same deck |
+| a_652_21#   |      1 | high  |      -40 |      13.8940 |   13.8940 | same deck |
+| a_652_21#   |      1 | low   |       25 | driven       | driven    | same deck |
+| a_652_21#   |      1 | high  |       25 |      14.0692 |   14.0692 | same deck |
+| a_652_21#   |      1 | low   |      125 | driven       | driven    | same deck |
+| a_652_21#   |      1 | high  |      125 |      14.2796 |   14.2796 | same deck |
+| a_476_47#   |      0 | low   |      -40 | driven       | driven    | same deck |
+| a_476_47#   |      0 | high  |      -40 |      26.7993 |   26.7993 | same deck |
+| a_476_47#   |      0 | low   |       25 | driven       | driven    | same deck |
+| a_476_47#   |      0 | high  |       25 |      24.0982 |   24.0982 | same deck |
+| a_476_47#   |      0 | low   |      125 | driven       | driven    | same deck |
+| a_476_47#   |      0 | high  |      125 |      21.5490 |   21.5490 | same deck |
+| a_476_47#   |      1 | low   |      -40 | driven       | driven    | same deck |
+| a_476_47#   |      1 | high  |      -40 |      10.0181 |   10.0181 | same deck |
+| a_476_47#   |      1 | low   |       25 | driven       | driven    | same deck |
+| a_476_47#   |      1 | high  |       25 |      10.1585 |   10.1585 | same deck |
+| a_476_47#   |      1 | low   |      125 | driven       | driven    | same deck |
+| a_476_47#   |      1 | high  |      125 |      10.5671 |   10.5671 | same deck |
+
+### 4.2 Histogram
+
+The errors fall in the bins below, which are drawn in [sky130_fd_sc_hd__dfstp_2_reduction.svg](sky130_fd_sc_hd__dfstp_2_reduction.svg). The bins are 0.25% wide between -2% and 2%, the end bins are open, and a value on an edge is counted in the bin above it.
+Each case of a deck that keeps the whole cell is counted as an error of zero.
+
+| Error (%)     | Cases |
+|---------------|-------|
+| below -2      |     0 |
+| -2 to -1.75   |     0 |
+| -1.75 to -1.5 |     0 |
+| -1.5 to -1.25 |     0 |
+| -1.25 to -1   |     0 |
+| -1 to -0.75   |     0 |
+| -0.75 to -0.5 |     0 |
+| -0.5 to -0.25 |     0 |
+| -0.25 to 0    |     0 |
+| 0 to 0.25     |    24 |
+| 0.25 to 0.5   |     0 |
+| 0.5 to 0.75   |     0 |
+| 0.75 to 1     |     0 |
+| 1 to 1.25     |     0 |
+| 1.25 to 1.5   |     0 |
+| 1.5 to 1.75   |     0 |
+| 1.75 to 2     |     0 |
+| 2 and above   |     0 |
+
+## 5. Misses
+
+Every reduced charge passed its full-netlist check and lies within qcrit.tolerance (2%) of its full-deck twin.

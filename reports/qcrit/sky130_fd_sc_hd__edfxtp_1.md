@@ -16,59 +16,161 @@ A double-exponential current pulse, I(t) = Q / (tau_fall - tau_rise) * (exp(-t/t
 
 ## 2. Conditions
 
-The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated whole, at tt_025C_1v80 (tt process, 1.8 V). Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least 2 ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
+The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated at tt_025C_1v80 (tt process, 1.8 V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts 10 us after the clock reaches the phase under test, because nets that float in a held phase reach their leakage balance only after microseconds. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
 
 ## 3. Critical charge
 
-The table below gives the critical charge of each case with its full-netlist check. Every found charge was run again at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
+The table below gives the critical charge of each case found on the reduced deck, with its full-netlist check. Every found charge was run again on the whole cell at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
 
 | Net         | Stored | Clock | Temp (C) | Qcrit (fC) | Full-netlist check                | Injected error (%) |
 |-------------|--------|-------|----------|------------|-----------------------------------|--------------------|
-| a_986_413#  |      0 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_986_413#  |      0 | high  |      -40 |    25.9309 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_986_413#  |      0 | low   |       25 | driven     | held at q_max                     |              0.004 |
-| a_986_413#  |      0 | high  |       25 |    23.3173 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_986_413#  |      0 | low   |      125 | driven     | held at q_max                     |              0.004 |
-| a_986_413#  |      0 | high  |      125 |    20.8218 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_986_413#  |      1 | low   |      -40 | driven     | held at q_max                     |              0.002 |
-| a_986_413#  |      1 | high  |      -40 |     9.3101 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_986_413#  |      1 | low   |       25 | driven     | held at q_max                     |              0.002 |
-| a_986_413#  |      1 | high  |       25 |     9.3968 | held at 0.95 Q, flipped at 1.05 Q |              0.009 |
-| a_986_413#  |      1 | low   |      125 | driven     | held at q_max                     |              0.003 |
-| a_986_413#  |      1 | high  |      125 |     9.7657 | held at 0.95 Q, flipped at 1.05 Q |              0.008 |
-| a_1150_159# |      0 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1150_159# |      0 | high  |      -40 |    65.8856 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_1150_159# |      0 | low   |       25 | driven     | held at q_max                     |              0.004 |
-| a_1150_159# |      0 | high  |       25 |    58.9161 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_1150_159# |      0 | low   |      125 | driven     | held at q_max                     |              0.005 |
-| a_1150_159# |      0 | high  |      125 |    50.4357 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1150_159# |      1 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1150_159# |      1 | high  |      -40 |    24.3454 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1150_159# |      1 | low   |       25 | driven     | held at q_max                     |              0.005 |
-| a_1150_159# |      1 | high  |       25 |    25.2308 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1150_159# |      1 | low   |      125 | driven     | held at q_max                     |              0.005 |
-| a_1150_159# |      1 | high  |      125 |    25.8588 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_791_264#  |      0 | low   |      -40 |    41.8353 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_791_264#  |      0 | high  |      -40 | driven     | held at q_max                     |              0.006 |
-| a_791_264#  |      0 | low   |       25 |    38.2168 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_791_264#  |      0 | high  |       25 | driven     | held at q_max                     |              0.007 |
-| a_791_264#  |      0 | low   |      125 |    33.8271 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_791_264#  |      0 | high  |      125 | driven     | held at q_max                     |              0.006 |
-| a_791_264#  |      1 | low   |      -40 |    21.3104 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_791_264#  |      1 | high  |      -40 | driven     | held at q_max                     |              0.004 |
-| a_791_264#  |      1 | low   |       25 |    22.0650 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_791_264#  |      1 | high  |       25 | driven     | held at q_max                     |              0.004 |
-| a_791_264#  |      1 | low   |      125 |    23.1342 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_791_264#  |      1 | high  |      125 | driven     | held at q_max                     |              0.004 |
-| a_1591_413# |      0 | low   |      -40 |    29.9834 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1591_413# |      0 | high  |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1591_413# |      0 | low   |       25 |    27.1748 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1591_413# |      0 | high  |       25 | driven     | held at q_max                     |              0.005 |
-| a_1591_413# |      0 | low   |      125 |    24.5040 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_1591_413# |      0 | high  |      125 | driven     | held at q_max                     |              0.004 |
-| a_1591_413# |      1 | low   |      -40 |    11.7298 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1591_413# |      1 | high  |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1591_413# |      1 | low   |       25 |    11.7570 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1591_413# |      1 | high  |       25 | driven     | held at q_max                     |              0.003 |
-| a_1591_413# |      1 | low   |      125 |    12.1057 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1591_413# |      1 | high  |      125 | driven     | held at q_max                     |              0.004 |
+| a_986_413#  |      0 | low   |      -40 | driven     | held at q_max                     |              0.056 |
+| a_986_413#  |      0 | high  |      -40 |    25.9429 | held at 0.95 Q, flipped at 1.05 Q |              0.095 |
+| a_986_413#  |      0 | low   |       25 | driven     | held at q_max                     |              0.065 |
+| a_986_413#  |      0 | high  |       25 |    23.3282 | held at 0.95 Q, flipped at 1.05 Q |              0.088 |
+| a_986_413#  |      0 | low   |      125 | driven     | held at q_max                     |              0.065 |
+| a_986_413#  |      0 | high  |      125 |    20.8411 | held at 0.95 Q, flipped at 1.05 Q |              0.077 |
+| a_986_413#  |      1 | low   |      -40 | driven     | held at q_max                     |              0.179 |
+| a_986_413#  |      1 | high  |      -40 |     9.3968 | held at 0.95 Q, flipped at 1.05 Q |              0.058 |
+| a_986_413#  |      1 | low   |       25 | driven     | held at q_max                     |              0.144 |
+| a_986_413#  |      1 | high  |       25 |     9.5021 | held at 0.95 Q, flipped at 1.05 Q |              0.058 |
+| a_986_413#  |      1 | low   |      125 | driven     | held at q_max                     |              0.066 |
+| a_986_413#  |      1 | high  |      125 |     9.8797 | held at 0.95 Q, flipped at 1.05 Q |              0.054 |
+| a_1150_159# |      0 | low   |      -40 | driven     | held at q_max                     |              0.070 |
+| a_1150_159# |      0 | high  |      -40 |    66.2227 | held at 0.95 Q, flipped at 1.05 Q |              0.155 |
+| a_1150_159# |      0 | low   |       25 | driven     | held at q_max                     |              0.065 |
+| a_1150_159# |      0 | high  |       25 |    59.3275 | held at 0.95 Q, flipped at 1.05 Q |              0.142 |
+| a_1150_159# |      0 | low   |      125 | driven     | held at q_max                     |              0.054 |
+| a_1150_159# |      0 | high  |      125 |    50.8587 | held at 0.95 Q, flipped at 1.05 Q |              0.129 |
+| a_1150_159# |      1 | low   |      -40 | driven     | held at q_max                     |              0.141 |
+| a_1150_159# |      1 | high  |      -40 |    24.5381 | held at 0.95 Q, flipped at 1.05 Q |              0.071 |
+| a_1150_159# |      1 | low   |       25 | driven     | held at q_max                     |              0.092 |
+| a_1150_159# |      1 | high  |       25 |    25.4305 | held at 0.95 Q, flipped at 1.05 Q |              0.070 |
+| a_1150_159# |      1 | low   |      125 | driven     | held at q_max                     |              0.057 |
+| a_1150_159# |      1 | high  |      125 |    26.0515 | held at 0.95 Q, flipped at 1.05 Q |              0.073 |
+| a_791_264#  |      0 | low   |      -40 |    41.7965 | held at 0.95 Q, flipped at 1.05 Q |              0.116 |
+| a_791_264#  |      0 | high  |      -40 | driven     | held at q_max                     |              0.063 |
+| a_791_264#  |      0 | low   |       25 |    38.1636 | held at 0.95 Q, flipped at 1.05 Q |              0.108 |
+| a_791_264#  |      0 | high  |       25 | driven     | held at q_max                     |              0.060 |
+| a_791_264#  |      0 | low   |      125 |    33.8114 | held at 0.95 Q, flipped at 1.05 Q |              0.097 |
+| a_791_264#  |      0 | high  |      125 | driven     | held at q_max                     |              0.048 |
+| a_791_264#  |      1 | low   |      -40 |    21.3104 | held at 0.95 Q, flipped at 1.05 Q |              0.064 |
+| a_791_264#  |      1 | high  |      -40 | driven     | held at q_max                     |              0.124 |
+| a_791_264#  |      1 | low   |       25 |    22.3017 | held at 0.95 Q, flipped at 1.05 Q |              0.064 |
+| a_791_264#  |      1 | high  |       25 | driven     | held at q_max                     |              0.098 |
+| a_791_264#  |      1 | low   |      125 |    23.1342 | held at 0.95 Q, flipped at 1.05 Q |              0.063 |
+| a_791_264#  |      1 | high  |      125 | driven     | held at q_max                     |              0.066 |
+| a_1591_413# |      0 | low   |      -40 |    29.9834 | held at 0.95 Q, flipped at 1.05 Q |              0.063 |
+| a_1591_413# |      0 | high  |      -40 | driven     | held at q_max                     |              0.064 |
+| a_1591_413# |      0 | low   |       25 |    27.1875 | held at 0.95 Q, flipped at 1.05 Q |              0.058 |
+| a_1591_413# |      0 | high  |       25 | driven     | held at q_max                     |              0.067 |
+| a_1591_413# |      0 | low   |      125 |    24.5040 | held at 0.95 Q, flipped at 1.05 Q |              0.050 |
+| a_1591_413# |      0 | high  |      125 | driven     | held at q_max                     |              0.059 |
+| a_1591_413# |      1 | low   |      -40 |    11.7298 | held at 0.95 Q, flipped at 1.05 Q |              0.060 |
+| a_1591_413# |      1 | high  |      -40 | driven     | held at q_max                     |              0.187 |
+| a_1591_413# |      1 | low   |       25 |    11.7515 | held at 0.95 Q, flipped at 1.05 Q |              0.056 |
+| a_1591_413# |      1 | high  |       25 | driven     | held at q_max                     |              0.158 |
+| a_1591_413# |      1 | low   |      125 |    12.1057 | held at 0.95 Q, flipped at 1.05 Q |              0.055 |
+| a_1591_413# |      1 | high  |      125 | driven     | held at q_max                     |              0.063 |
+
+## 4. Reduction
+
+Each storage net and value is searched on a copy of the cell reduced at depth 1 for the storage net and the output, in which the pulse may move the storage net in either clock phase. Each search whose deck cuts something was run again on the whole cell as its full-deck twin, and a deck that keeps the whole cell is its own twin. The transistors that each deck keeps and the core-seconds of its ngspice run, a single thread timed when it ran, are listed below.
+
+| Net         | Stored | Transistors | Kept | Reduced (core-s) | Full (core-s) |
+|-------------|--------|-------------|------|------------------|---------------|
+| a_986_413#  |      0 |          34 |   31 |              8.8 |          14.6 |
+| a_986_413#  |      1 |          34 |   31 |             11.2 |          10.6 |
+| a_1150_159# |      0 |          34 |   31 |              9.8 |          12.8 |
+| a_1150_159# |      1 |          34 |   31 |             10.2 |           9.9 |
+| a_791_264#  |      0 |          34 |   31 |             13.5 |          11.2 |
+| a_791_264#  |      1 |          34 |   31 |             12.0 |          13.0 |
+| a_1591_413# |      0 |          34 |   31 |             14.0 |          13.4 |
+| a_1591_413# |      1 |          34 |   31 |             11.8 |          11.6 |
+| all         |        |             |      |             91.2 |          97.2 |
+
+8 of the 8 decks keep 75% or more of the transistors. The clocked preamble that sets the state and the clock's move to the phase under test make every net of the storage loops move at switch level, so the reduction can cut only parts that no input reaches.
+
+### 4.1 Error against the whole cell
+
+The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none, and a deck that keeps the whole cell has none to give.
+
+| Net         | Stored | Clock | Temp (C) | Reduced (fC) | Full (fC) | Error (%) |
+|-------------|--------|-------|----------|--------------|-----------|-----------|
+| a_986_413#  |      0 | low   |      -40 | driven       | driven    | -         |
+| a_986_413#  |      0 | high  |      -40 |      25.9429 |   25.9429 |    +0.000 |
+| a_986_413#  |      0 | low   |       25 | driven       | driven    | -         |
+| a_986_413#  |      0 | high  |       25 |      23.3282 |   23.3390 |    -0.046 |
+| a_986_413#  |      0 | low   |      125 | driven       | driven    | -         |
+| a_986_413#  |      0 | high  |      125 |      20.8411 |   20.8411 |    +0.000 |
+| a_986_413#  |      1 | low   |      -40 | driven       | driven    | -         |
+| a_986_413#  |      1 | high  |      -40 |       9.3968 |    9.3968 |    +0.000 |
+| a_986_413#  |      1 | low   |       25 | driven       | driven    | -         |
+| a_986_413#  |      1 | high  |       25 |       9.5021 |    9.5021 |    +0.000 |
+| a_986_413#  |      1 | low   |      125 | driven       | driven    | -         |
+| a_986_413#  |      1 | high  |      125 |       9.8797 |    9.8797 |    +0.000 |
+| a_1150_159# |      0 | low   |      -40 | driven       | driven    | -         |
+| a_1150_159# |      0 | high  |      -40 |      66.2227 |   66.2227 |    +0.000 |
+| a_1150_159# |      0 | low   |       25 | driven       | driven    | -         |
+| a_1150_159# |      0 | high  |       25 |      59.3275 |   59.3275 |    +0.000 |
+| a_1150_159# |      0 | low   |      125 | driven       | driven    | -         |
+| a_1150_159# |      0 | high  |      125 |      50.8587 |   50.8587 |    +0.000 |
+| a_1150_159# |      1 | low   |      -40 | driven       | driven    | -         |
+| a_1150_159# |      1 | high  |      -40 |      24.5381 |   24.5381 |    +0.000 |
+| a_1150_159# |      1 | low   |       25 | driven       | driven    | -         |
+| a_1150_159# |      1 | high  |       25 |      25.4305 |   25.4305 |    +0.000 |
+| a_1150_159# |      1 | low   |      125 | driven       | driven    | -         |
+| a_1150_159# |      1 | high  |      125 |      26.0515 |   26.0515 |    +0.000 |
+| a_791_264#  |      0 | low   |      -40 |      41.7965 |   41.8353 |    -0.093 |
+| a_791_264#  |      0 | high  |      -40 | driven       | driven    | -         |
+| a_791_264#  |      0 | low   |       25 |      38.1636 |   38.2168 |    -0.139 |
+| a_791_264#  |      0 | high  |       25 | driven       | driven    | -         |
+| a_791_264#  |      0 | low   |      125 |      33.8114 |   33.8271 |    -0.046 |
+| a_791_264#  |      0 | high  |      125 | driven       | driven    | -         |
+| a_791_264#  |      1 | low   |      -40 |      21.3104 |   21.3104 |    +0.000 |
+| a_791_264#  |      1 | high  |      -40 | driven       | driven    | -         |
+| a_791_264#  |      1 | low   |       25 |      22.3017 |   22.2087 |    +0.418 |
+| a_791_264#  |      1 | high  |       25 | driven       | driven    | -         |
+| a_791_264#  |      1 | low   |      125 |      23.1342 |   23.1342 |    +0.000 |
+| a_791_264#  |      1 | high  |      125 | driven       | driven    | -         |
+| a_1591_413# |      0 | low   |      -40 |      29.9834 |   29.9834 |    +0.000 |
+| a_1591_413# |      0 | high  |      -40 | driven       | driven    | -         |
+| a_1591_413# |      0 | low   |       25 |      27.1875 |   27.1875 |    +0.000 |
+| a_1591_413# |      0 | high  |       25 | driven       | driven    | -         |
+| a_1591_413# |      0 | low   |      125 |      24.5040 |   24.5040 |    +0.000 |
+| a_1591_413# |      0 | high  |      125 | driven       | driven    | -         |
+| a_1591_413# |      1 | low   |      -40 |      11.7298 |   11.7298 |    +0.000 |
+| a_1591_413# |      1 | high  |      -40 | driven       | driven    | -         |
+| a_1591_413# |      1 | low   |       25 |      11.7515 |   11.7570 |    -0.046 |
+| a_1591_413# |      1 | high  |       25 | driven       | driven    | -         |
+| a_1591_413# |      1 | low   |      125 |      12.1057 |   12.1057 |    +0.000 |
+| a_1591_413# |      1 | high  |      125 | driven       | driven    | -         |
+
+### 4.2 Histogram
+
+The errors fall in the bins below, which are drawn in [sky130_fd_sc_hd__edfxtp_1_reduction.svg](sky130_fd_sc_hd__edfxtp_1_reduction.svg). The bins are 0.25% wide between -2% and 2%, the end bins are open, and a value on an edge is counted in the bin above it.
+
+| Error (%)     | Cases |
+|---------------|-------|
+| below -2      |     0 |
+| -2 to -1.75   |     0 |
+| -1.75 to -1.5 |     0 |
+| -1.5 to -1.25 |     0 |
+| -1.25 to -1   |     0 |
+| -1 to -0.75   |     0 |
+| -0.75 to -0.5 |     0 |
+| -0.5 to -0.25 |     0 |
+| -0.25 to 0    |     5 |
+| 0 to 0.25     |    18 |
+| 0.25 to 0.5   |     1 |
+| 0.5 to 0.75   |     0 |
+| 0.75 to 1     |     0 |
+| 1 to 1.25     |     0 |
+| 1.25 to 1.5   |     0 |
+| 1.5 to 1.75   |     0 |
+| 1.75 to 2     |     0 |
+| 2 and above   |     0 |
+
+## 5. Misses
+
+Every reduced charge passed its full-netlist check and lies within qcrit.tolerance (2%) of its full-deck twin.

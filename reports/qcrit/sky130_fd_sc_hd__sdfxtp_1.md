@@ -16,59 +16,161 @@ A double-exponential current pulse, I(t) = Q / (tau_fall - tau_rise) * (exp(-t/t
 
 ## 2. Conditions
 
-The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated whole, at tt_025C_1v80 (tt process, 1.8 V). Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least 2 ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
+The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated at tt_025C_1v80 (tt process, 1.8 V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts 10 us after the clock reaches the phase under test, because nets that float in a held phase reach their leakage balance only after microseconds. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
 
 ## 3. Critical charge
 
-The table below gives the critical charge of each case with its full-netlist check. Every found charge was run again at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
+The table below gives the critical charge of each case found on the reduced deck, with its full-netlist check. Every found charge was run again on the whole cell at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
 
 | Net         | Stored | Clock | Temp (C) | Qcrit (fC) | Full-netlist check                | Injected error (%) |
 |-------------|--------|-------|----------|------------|-----------------------------------|--------------------|
-| a_1092_183# |      0 | low   |      -40 | driven     | held at q_max                     |              0.003 |
-| a_1092_183# |      0 | high  |      -40 |    70.0139 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1092_183# |      0 | low   |       25 | driven     | held at q_max                     |              0.005 |
-| a_1092_183# |      0 | high  |       25 |    63.2499 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1092_183# |      0 | low   |      125 | driven     | held at q_max                     |              0.005 |
-| a_1092_183# |      0 | high  |      125 |    54.8537 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_1092_183# |      1 | low   |      -40 | driven     | held at q_max                     |              0.007 |
-| a_1092_183# |      1 | high  |      -40 |    29.5690 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1092_183# |      1 | low   |       25 | driven     | held at q_max                     |              0.004 |
-| a_1092_183# |      1 | high  |       25 |    29.8723 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1092_183# |      1 | low   |      125 | driven     | held at q_max                     |              0.004 |
-| a_1092_183# |      1 | high  |      125 |    30.1088 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_933_413#  |      0 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_933_413#  |      0 | high  |      -40 |    26.0515 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_933_413#  |      0 | low   |       25 | driven     | held at q_max                     |              0.004 |
-| a_933_413#  |      0 | high  |       25 |    23.5238 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_933_413#  |      0 | low   |      125 | driven     | held at q_max                     |              0.004 |
-| a_933_413#  |      0 | high  |      125 |    21.1430 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_933_413#  |      1 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_933_413#  |      1 | high  |      -40 |     9.6755 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_933_413#  |      1 | low   |       25 | driven     | held at q_max                     |              0.005 |
-| a_933_413#  |      1 | high  |       25 |     9.7657 | held at 0.95 Q, flipped at 1.05 Q |              0.009 |
-| a_933_413#  |      1 | low   |      125 | driven     | held at q_max                     |              0.004 |
-| a_933_413#  |      1 | high  |      125 |    10.0928 | held at 0.95 Q, flipped at 1.05 Q |              0.009 |
-| a_1520_315# |      0 | low   |      -40 |    70.7978 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_1520_315# |      0 | high  |      -40 | driven     | held at q_max                     |              0.005 |
-| a_1520_315# |      0 | low   |       25 |    63.1620 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_1520_315# |      0 | high  |       25 | driven     | held at q_max                     |              0.007 |
-| a_1520_315# |      0 | low   |      125 |    54.1961 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1520_315# |      0 | high  |      125 | driven     | held at q_max                     |              0.008 |
-| a_1520_315# |      1 | low   |      -40 |    33.5458 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1520_315# |      1 | high  |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1520_315# |      1 | low   |       25 |    34.9923 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1520_315# |      1 | high  |       25 | driven     | held at q_max                     |              0.004 |
-| a_1520_315# |      1 | low   |      125 |    36.1809 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1520_315# |      1 | high  |      125 | driven     | held at q_max                     |              0.005 |
-| a_1349_413# |      0 | low   |      -40 |    26.7496 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1349_413# |      0 | high  |      -40 | driven     | held at q_max                     |              0.002 |
-| a_1349_413# |      0 | low   |       25 |    24.1541 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1349_413# |      0 | high  |       25 | driven     | held at q_max                     |              0.004 |
-| a_1349_413# |      0 | low   |      125 |    21.7499 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1349_413# |      0 | high  |      125 |   113.9559 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1349_413# |      1 | low   |      -40 |     9.7703 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_1349_413# |      1 | high  |      -40 |    27.7353 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1349_413# |      1 | low   |       25 |     9.7160 | held at 0.95 Q, flipped at 1.05 Q |              0.008 |
-| a_1349_413# |      1 | high  |       25 |    28.9178 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1349_413# |      1 | low   |      125 |    10.0135 | held at 0.95 Q, flipped at 1.05 Q |              0.009 |
-| a_1349_413# |      1 | high  |      125 |    30.0949 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
+| a_1092_183# |      0 | low   |      -40 | driven     | held at q_max                     |              0.068 |
+| a_1092_183# |      0 | high  |      -40 |    70.3068 | held at 0.95 Q, flipped at 1.05 Q |              0.087 |
+| a_1092_183# |      0 | low   |       25 | driven     | held at q_max                     |              0.064 |
+| a_1092_183# |      0 | high  |       25 |    63.5735 | held at 0.95 Q, flipped at 1.05 Q |              0.076 |
+| a_1092_183# |      0 | low   |      125 | driven     | held at q_max                     |              0.050 |
+| a_1092_183# |      0 | high  |      125 |    55.2112 | held at 0.95 Q, flipped at 1.05 Q |              0.069 |
+| a_1092_183# |      1 | low   |      -40 | driven     | held at q_max                     |              0.056 |
+| a_1092_183# |      1 | high  |      -40 |    29.8308 | held at 0.95 Q, flipped at 1.05 Q |              0.046 |
+| a_1092_183# |      1 | low   |       25 | driven     | held at q_max                     |              0.015 |
+| a_1092_183# |      1 | high  |       25 |    30.1228 | held at 0.95 Q, flipped at 1.05 Q |              0.043 |
+| a_1092_183# |      1 | low   |      125 | driven     | held at q_max                     |              0.017 |
+| a_1092_183# |      1 | high  |      125 |    30.3050 | held at 0.95 Q, flipped at 1.05 Q |              0.042 |
+| a_933_413#  |      0 | low   |      -40 | driven     | held at q_max                     |              0.073 |
+| a_933_413#  |      0 | high  |      -40 |    26.0636 | held at 0.95 Q, flipped at 1.05 Q |              0.095 |
+| a_933_413#  |      0 | low   |       25 | driven     | held at q_max                     |              0.071 |
+| a_933_413#  |      0 | high  |       25 |    23.5347 | held at 0.95 Q, flipped at 1.05 Q |              0.088 |
+| a_933_413#  |      0 | low   |      125 | driven     | held at q_max                     |              0.068 |
+| a_933_413#  |      0 | high  |      125 |    21.1626 | held at 0.95 Q, flipped at 1.05 Q |              0.067 |
+| a_933_413#  |      1 | low   |      -40 | driven     | held at q_max                     |              0.216 |
+| a_933_413#  |      1 | high  |      -40 |     9.7567 | held at 0.95 Q, flipped at 1.05 Q |              0.046 |
+| a_933_413#  |      1 | low   |       25 | driven     | held at q_max                     |              0.149 |
+| a_933_413#  |      1 | high  |       25 |     9.8705 | held at 0.95 Q, flipped at 1.05 Q |              0.046 |
+| a_933_413#  |      1 | low   |      125 | driven     | held at q_max                     |              0.066 |
+| a_933_413#  |      1 | high  |      125 |    10.2058 | held at 0.95 Q, flipped at 1.05 Q |              0.046 |
+| a_1520_315# |      0 | low   |      -40 |    70.7978 | held at 0.95 Q, flipped at 1.05 Q |              0.088 |
+| a_1520_315# |      0 | high  |      -40 | driven     | held at q_max                     |              0.048 |
+| a_1520_315# |      0 | low   |       25 |    63.6030 | held at 0.95 Q, flipped at 1.05 Q |              0.082 |
+| a_1520_315# |      0 | high  |       25 | driven     | held at q_max                     |              0.042 |
+| a_1520_315# |      0 | low   |      125 |    54.6252 | held at 0.95 Q, flipped at 1.05 Q |              0.074 |
+| a_1520_315# |      0 | high  |      125 | driven     | held at q_max                     |              0.035 |
+| a_1520_315# |      1 | low   |      -40 |    33.8428 | held at 0.95 Q, flipped at 1.05 Q |              0.050 |
+| a_1520_315# |      1 | high  |      -40 | driven     | held at q_max                     |              0.102 |
+| a_1520_315# |      1 | low   |       25 |    35.3022 | held at 0.95 Q, flipped at 1.05 Q |              0.050 |
+| a_1520_315# |      1 | high  |       25 | driven     | held at q_max                     |              0.075 |
+| a_1520_315# |      1 | low   |      125 |    36.4843 | held at 0.95 Q, flipped at 1.05 Q |              0.050 |
+| a_1520_315# |      1 | high  |      125 | driven     | held at q_max                     |              0.042 |
+| a_1349_413# |      0 | low   |      -40 |    26.7744 | held at 0.95 Q, flipped at 1.05 Q |              0.077 |
+| a_1349_413# |      0 | high  |      -40 | driven     | held at q_max                     |              0.047 |
+| a_1349_413# |      0 | low   |       25 |    24.1766 | held at 0.95 Q, flipped at 1.05 Q |              0.073 |
+| a_1349_413# |      0 | high  |       25 | driven     | held at q_max                     |              0.045 |
+| a_1349_413# |      0 | low   |      125 |    21.7903 | held at 0.95 Q, flipped at 1.05 Q |              0.062 |
+| a_1349_413# |      0 | high  |      125 |   118.8146 | held at 0.95 Q, flipped at 1.05 Q |              0.020 |
+| a_1349_413# |      1 | low   |      -40 |     9.7703 | held at 0.95 Q, flipped at 1.05 Q |              0.088 |
+| a_1349_413# |      1 | high  |      -40 |    27.9160 | held at 0.95 Q, flipped at 1.05 Q |              0.040 |
+| a_1349_413# |      1 | low   |       25 |     9.8339 | held at 0.95 Q, flipped at 1.05 Q |              0.082 |
+| a_1349_413# |      1 | high  |       25 |    29.1062 | held at 0.95 Q, flipped at 1.05 Q |              0.037 |
+| a_1349_413# |      1 | low   |      125 |    10.1444 | held at 0.95 Q, flipped at 1.05 Q |              0.077 |
+| a_1349_413# |      1 | high  |      125 |    30.2629 | held at 0.95 Q, flipped at 1.05 Q |              0.035 |
+
+## 4. Reduction
+
+Each storage net and value is searched on a copy of the cell reduced at depth 1 for the storage net and the output, in which the pulse may move the storage net in either clock phase. Each search whose deck cuts something was run again on the whole cell as its full-deck twin, and a deck that keeps the whole cell is its own twin. The transistors that each deck keeps and the core-seconds of its ngspice run, a single thread timed when it ran, are listed below.
+
+| Net         | Stored | Transistors | Kept | Reduced (core-s) | Full (core-s) |
+|-------------|--------|-------------|------|------------------|---------------|
+| a_1092_183# |      0 |          32 |   28 |              9.0 |          10.6 |
+| a_1092_183# |      1 |          32 |   28 |              8.9 |          10.1 |
+| a_933_413#  |      0 |          32 |   28 |              8.9 |           9.6 |
+| a_933_413#  |      1 |          32 |   28 |              9.7 |          11.0 |
+| a_1520_315# |      0 |          32 |   28 |              9.8 |          11.6 |
+| a_1520_315# |      1 |          32 |   28 |             10.5 |          12.2 |
+| a_1349_413# |      0 |          32 |   28 |             15.0 |          15.8 |
+| a_1349_413# |      1 |          32 |   28 |             19.0 |          21.4 |
+| all         |        |             |      |             90.8 |         102.4 |
+
+8 of the 8 decks keep 75% or more of the transistors. The clocked preamble that sets the state and the clock's move to the phase under test make every net of the storage loops move at switch level, so the reduction can cut only parts that no input reaches.
+
+### 4.1 Error against the whole cell
+
+The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none, and a deck that keeps the whole cell has none to give.
+
+| Net         | Stored | Clock | Temp (C) | Reduced (fC) | Full (fC) | Error (%) |
+|-------------|--------|-------|----------|--------------|-----------|-----------|
+| a_1092_183# |      0 | low   |      -40 | driven       | driven    | -         |
+| a_1092_183# |      0 | high  |      -40 |      70.3068 |   70.3068 |    +0.000 |
+| a_1092_183# |      0 | low   |       25 | driven       | driven    | -         |
+| a_1092_183# |      0 | high  |       25 |      63.5735 |   63.5735 |    +0.000 |
+| a_1092_183# |      0 | low   |      125 | driven       | driven    | -         |
+| a_1092_183# |      0 | high  |      125 |      55.2112 |   55.2112 |    +0.000 |
+| a_1092_183# |      1 | low   |      -40 | driven       | driven    | -         |
+| a_1092_183# |      1 | high  |      -40 |      29.8308 |   29.8308 |    +0.000 |
+| a_1092_183# |      1 | low   |       25 | driven       | driven    | -         |
+| a_1092_183# |      1 | high  |       25 |      30.1228 |   30.1228 |    +0.000 |
+| a_1092_183# |      1 | low   |      125 | driven       | driven    | -         |
+| a_1092_183# |      1 | high  |      125 |      30.3050 |   30.3050 |    +0.000 |
+| a_933_413#  |      0 | low   |      -40 | driven       | driven    | -         |
+| a_933_413#  |      0 | high  |      -40 |      26.0636 |   26.0636 |    +0.000 |
+| a_933_413#  |      0 | low   |       25 | driven       | driven    | -         |
+| a_933_413#  |      0 | high  |       25 |      23.5347 |   23.5347 |    +0.000 |
+| a_933_413#  |      0 | low   |      125 | driven       | driven    | -         |
+| a_933_413#  |      0 | high  |      125 |      21.1626 |   21.1626 |    +0.000 |
+| a_933_413#  |      1 | low   |      -40 | driven       | driven    | -         |
+| a_933_413#  |      1 | high  |      -40 |       9.7567 |    9.7567 |    +0.000 |
+| a_933_413#  |      1 | low   |       25 | driven       | driven    | -         |
+| a_933_413#  |      1 | high  |       25 |       9.8705 |    9.8705 |    +0.000 |
+| a_933_413#  |      1 | low   |      125 | driven       | driven    | -         |
+| a_933_413#  |      1 | high  |      125 |      10.2058 |   10.2058 |    +0.000 |
+| a_1520_315# |      0 | low   |      -40 |      70.7978 |   70.7978 |    +0.000 |
+| a_1520_315# |      0 | high  |      -40 | driven       | driven    | -         |
+| a_1520_315# |      0 | low   |       25 |      63.6030 |   63.6030 |    +0.000 |
+| a_1520_315# |      0 | high  |       25 | driven       | driven    | -         |
+| a_1520_315# |      0 | low   |      125 |      54.6252 |   54.6252 |    +0.000 |
+| a_1520_315# |      0 | high  |      125 | driven       | driven    | -         |
+| a_1520_315# |      1 | low   |      -40 |      33.8428 |   33.8428 |    +0.000 |
+| a_1520_315# |      1 | high  |      -40 | driven       | driven    | -         |
+| a_1520_315# |      1 | low   |       25 |      35.3022 |   35.3022 |    +0.000 |
+| a_1520_315# |      1 | high  |       25 | driven       | driven    | -         |
+| a_1520_315# |      1 | low   |      125 |      36.4843 |   36.4843 |    +0.000 |
+| a_1520_315# |      1 | high  |      125 | driven       | driven    | -         |
+| a_1349_413# |      0 | low   |      -40 |      26.7744 |   26.7744 |    +0.000 |
+| a_1349_413# |      0 | high  |      -40 | driven       | driven    | -         |
+| a_1349_413# |      0 | low   |       25 |      24.1766 |   24.1766 |    +0.000 |
+| a_1349_413# |      0 | high  |       25 | driven       | driven    | -         |
+| a_1349_413# |      0 | low   |      125 |      21.7903 |   21.7903 |    +0.000 |
+| a_1349_413# |      0 | high  |      125 |     118.8146 |  118.8146 |    +0.000 |
+| a_1349_413# |      1 | low   |      -40 |       9.7703 |    9.7703 |    +0.000 |
+| a_1349_413# |      1 | high  |      -40 |      27.9160 |   27.9160 |    +0.000 |
+| a_1349_413# |      1 | low   |       25 |       9.8339 |    9.8339 |    +0.000 |
+| a_1349_413# |      1 | high  |       25 |      29.1062 |   29.1062 |    +0.000 |
+| a_1349_413# |      1 | low   |      125 |      10.1444 |   10.1444 |    +0.000 |
+| a_1349_413# |      1 | high  |      125 |      30.2629 |   30.2629 |    +0.000 |
+
+### 4.2 Histogram
+
+The errors fall in the bins below, which are drawn in [sky130_fd_sc_hd__sdfxtp_1_reduction.svg](sky130_fd_sc_hd__sdfxtp_1_reduction.svg). The bins are 0.25% wide between -2% and 2%, the end bins are open, and a value on an edge is counted in the bin above it.
+
+| Error (%)     | Cases |
+|---------------|-------|
+| below -2      |     0 |
+| -2 to -1.75   |     0 |
+| -1.75 to -1.5 |     0 |
+| -1.5 to -1.25 |     0 |
+| -1.25 to -1   |     0 |
+| -1 to -0.75   |     0 |
+| -0.75 to -0.5 |     0 |
+| -0.5 to -0.25 |     0 |
+| -0.25 to 0    |     0 |
+| 0 to 0.25     |    28 |
+| 0.25 to 0.5   |     0 |
+| 0.5 to 0.75   |     0 |
+| 0.75 to 1     |     0 |
+| 1 to 1.25     |     0 |
+| 1.25 to 1.5   |     0 |
+| 1.5 to 1.75   |     0 |
+| 1.75 to 2     |     0 |
+| 2 and above   |     0 |
+
+## 5. Misses
+
+Every reduced charge passed its full-netlist check and lies within qcrit.tolerance (2%) of its full-deck twin.

@@ -16,59 +16,162 @@ A double-exponential current pulse, I(t) = Q / (tau_fall - tau_rise) * (exp(-t/t
 
 ## 2. Conditions
 
-The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated whole, at tt_025C_1v80 (tt process, 1.8 V). Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least 2 ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
+The cell is read from `build/hd_seq_extracted/extract/sky130_fd_sc_hd__dfrtp_4.spice (sunode's extraction)` and simulated at tt_025C_1v80 (tt process, 1.8 V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts 10 us after the clock reaches the phase under test, because nets that float in a held phase reach their leakage balance only after microseconds. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
 
 ## 3. Critical charge
 
-The table below gives the critical charge of each case with its full-netlist check. Every found charge was run again at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
+The table below gives the critical charge of each case found on the reduced deck, with its full-netlist check. Every found charge was run again on the whole cell at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
 
 | Net        | Stored | Clock | Temp (C) | Qcrit (fC) | Full-netlist check                | Injected error (%) |
 |------------|--------|-------|----------|------------|-----------------------------------|--------------------|
-| a_761_289# |      0 | low   |      -40 | driven     | held at q_max                     |              0.007 |
-| a_761_289# |      0 | high  |      -40 |    69.0142 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_761_289# |      0 | low   |       25 | driven     | held at q_max                     |              0.005 |
-| a_761_289# |      0 | high  |       25 |    62.4337 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_761_289# |      0 | low   |      125 | driven     | held at q_max                     |              0.007 |
-| a_761_289# |      0 | high  |      125 |    54.3723 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_761_289# |      1 | low   |      -40 | driven     | held at q_max                     |              0.006 |
-| a_761_289# |      1 | high  |      -40 |    31.5239 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_761_289# |      1 | low   |       25 | driven     | held at q_max                     |              0.007 |
-| a_761_289# |      1 | high  |       25 |    32.0846 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_761_289# |      1 | low   |      125 | driven     | held at q_max                     |              0.004 |
-| a_761_289# |      1 | high  |      125 |    32.4739 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_543_47#  |      0 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_543_47#  |      0 | high  |      -40 |    20.4390 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_543_47#  |      0 | low   |       25 | driven     | held at q_max                     |              0.006 |
-| a_543_47#  |      0 | high  |       25 |    18.3960 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_543_47#  |      0 | low   |      125 | driven     | held at q_max                     |              0.004 |
-| a_543_47#  |      0 | high  |      125 |    16.5880 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_543_47#  |      1 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_543_47#  |      1 | high  |      -40 |     9.6174 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_543_47#  |      1 | low   |       25 | driven     | held at q_max                     |              0.002 |
-| a_543_47#  |      1 | high  |       25 |     9.6890 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_543_47#  |      1 | low   |      125 | driven     | held at q_max                     |              0.002 |
-| a_543_47#  |      1 | high  |      125 |    10.0181 | held at 0.95 Q, flipped at 1.05 Q |              0.008 |
-| a_1283_21# |      0 | low   |      -40 |    41.4681 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_1283_21# |      0 | high  |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1283_21# |      0 | low   |       25 |    37.1160 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_1283_21# |      0 | high  |       25 | driven     | held at q_max                     |              0.004 |
-| a_1283_21# |      0 | low   |      125 |    32.2188 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1283_21# |      0 | high  |      125 | driven     | held at q_max                     |              0.005 |
-| a_1283_21# |      1 | low   |      -40 |    27.1371 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1283_21# |      1 | high  |      -40 | driven     | held at q_max                     |              0.000 |
-| a_1283_21# |      1 | low   |       25 |    26.7000 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1283_21# |      1 | high  |       25 | driven     | held at q_max                     |              0.000 |
-| a_1283_21# |      1 | low   |      125 |    26.7496 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1283_21# |      1 | high  |      125 | driven     | held at q_max                     |              0.001 |
-| a_1108_47# |      0 | low   |      -40 |    26.7000 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1108_47# |      0 | high  |      -40 | driven     | held at q_max                     |              0.006 |
-| a_1108_47# |      0 | low   |       25 |    24.6751 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1108_47# |      0 | high  |       25 | driven     | held at q_max                     |              0.005 |
-| a_1108_47# |      0 | low   |      125 |    22.7088 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1108_47# |      0 | high  |      125 |   133.1166 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1108_47# |      1 | low   |      -40 |     9.7205 | held at 0.95 Q, flipped at 1.05 Q |              0.008 |
-| a_1108_47# |      1 | high  |      -40 |    29.0658 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_1108_47# |      1 | low   |       25 |    10.0881 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_1108_47# |      1 | high  |       25 |    30.3895 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_1108_47# |      1 | low   |      125 |    10.6656 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1108_47# |      1 | high  |      125 |    31.6118 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
+| a_543_47#  |      0 | low   |      -40 | driven     | held at q_max                     |              0.042 |
+| a_543_47#  |      0 | high  |      -40 |    23.8756 | held at 0.95 Q, flipped at 1.05 Q |              0.057 |
+| a_543_47#  |      0 | low   |       25 | driven     | held at q_max                     |              0.045 |
+| a_543_47#  |      0 | high  |       25 |    21.7196 | held at 0.95 Q, flipped at 1.05 Q |              0.053 |
+| a_543_47#  |      0 | low   |      125 | driven     | held at q_max                     |              0.042 |
+| a_543_47#  |      0 | high  |      125 |    19.9148 | held at 0.95 Q, flipped at 1.05 Q |              0.045 |
+| a_543_47#  |      1 | low   |      -40 | driven     | held at q_max                     |              0.043 |
+| a_543_47#  |      1 | high  |      -40 |    13.0687 | held at 0.95 Q, flipped at 1.05 Q |              0.032 |
+| a_543_47#  |      1 | low   |       25 | driven     | held at q_max                     |              0.061 |
+| a_543_47#  |      1 | high  |       25 |    13.1234 | held at 0.95 Q, flipped at 1.05 Q |              0.032 |
+| a_543_47#  |      1 | low   |      125 | driven     | held at q_max                     |              0.070 |
+| a_543_47#  |      1 | high  |      125 |    13.3630 | held at 0.95 Q, flipped at 1.05 Q |              0.032 |
+| a_761_289# |      0 | low   |      -40 | driven     | held at q_max                     |              0.052 |
+| a_761_289# |      0 | high  |      -40 |    77.6090 | held at 0.95 Q, flipped at 1.05 Q |              0.100 |
+| a_761_289# |      0 | low   |       25 | driven     | held at q_max                     |              0.051 |
+| a_761_289# |      0 | high  |       25 |    71.3914 | held at 0.95 Q, flipped at 1.05 Q |              0.085 |
+| a_761_289# |      0 | low   |      125 | driven     | held at q_max                     |              0.048 |
+| a_761_289# |      0 | high  |      125 |    63.5735 | held at 0.95 Q, flipped at 1.05 Q |              0.070 |
+| a_761_289# |      1 | low   |      -40 | driven     | held at q_max                     |              0.012 |
+| a_761_289# |      1 | high  |      -40 |    41.3720 | held at 0.95 Q, flipped at 1.05 Q |              0.027 |
+| a_761_289# |      1 | low   |       25 | driven     | held at q_max                     |              0.015 |
+| a_761_289# |      1 | high  |       25 |    42.6188 | held at 0.95 Q, flipped at 1.05 Q |              0.028 |
+| a_761_289# |      1 | low   |      125 | driven     | held at q_max                     |              0.026 |
+| a_761_289# |      1 | high  |      125 |    43.3567 | held at 0.95 Q, flipped at 1.05 Q |              0.032 |
+| a_1108_47# |      0 | low   |      -40 |    31.4655 | held at 0.95 Q, flipped at 1.05 Q |              0.077 |
+| a_1108_47# |      0 | high  |      -40 | driven     | held at q_max                     |              0.008 |
+| a_1108_47# |      0 | low   |       25 |    29.3367 | held at 0.95 Q, flipped at 1.05 Q |              0.064 |
+| a_1108_47# |      0 | high  |       25 | driven     | held at q_max                     |              0.008 |
+| a_1108_47# |      0 | low   |      125 |    27.3012 | held at 0.95 Q, flipped at 1.05 Q |              0.050 |
+| a_1108_47# |      0 | high  |      125 | driven     | held at q_max                     |              0.009 |
+| a_1108_47# |      1 | low   |      -40 |    13.4003 | held at 0.95 Q, flipped at 1.05 Q |              0.040 |
+| a_1108_47# |      1 | high  |      -40 |    38.5551 | held at 0.95 Q, flipped at 1.05 Q |              0.017 |
+| a_1108_47# |      1 | low   |       25 |    13.8041 | held at 0.95 Q, flipped at 1.05 Q |              0.038 |
+| a_1108_47# |      1 | high  |       25 |    40.4234 | held at 0.95 Q, flipped at 1.05 Q |              0.016 |
+| a_1108_47# |      1 | low   |      125 |    14.3660 | held at 0.95 Q, flipped at 1.05 Q |              0.036 |
+| a_1108_47# |      1 | high  |      125 |    42.3233 | held at 0.95 Q, flipped at 1.05 Q |              0.017 |
+| a_1283_21# |      0 | low   |      -40 |    47.0017 | held at 0.95 Q, flipped at 1.05 Q |              0.028 |
+| a_1283_21# |      0 | high  |      -40 | driven     | held at q_max                     |              0.053 |
+| a_1283_21# |      0 | low   |       25 |    42.9165 | held at 0.95 Q, flipped at 1.05 Q |              0.030 |
+| a_1283_21# |      0 | high  |       25 | driven     | held at q_max                     |              0.058 |
+| a_1283_21# |      0 | low   |      125 |    38.1105 | held at 0.95 Q, flipped at 1.05 Q |              0.028 |
+| a_1283_21# |      0 | high  |      125 | driven     | held at q_max                     |              0.063 |
+| a_1283_21# |      1 | low   |      -40 |    33.0822 | held at 0.95 Q, flipped at 1.05 Q |              0.023 |
+| a_1283_21# |      1 | high  |      -40 | driven     | held at q_max                     |              0.085 |
+| a_1283_21# |      1 | low   |       25 |    32.7767 | held at 0.95 Q, flipped at 1.05 Q |              0.025 |
+| a_1283_21# |      1 | high  |       25 | driven     | held at q_max                     |              0.087 |
+| a_1283_21# |      1 | low   |      125 |    32.5494 | held at 0.95 Q, flipped at 1.05 Q |              0.023 |
+| a_1283_21# |      1 | high  |      125 | driven     | held at q_max                     |              0.090 |
+
+## 4. Reduction
+
+Each storage net and value is searched on a copy of the cell reduced at depth 1 for the storage net and the output, in which the pulse may move the storage net in either clock phase. Each search whose deck cuts something was run again on the whole cell as its full-deck twin, and a deck that keeps the whole cell is its own twin. The transistors that each deck keeps and the core-seconds of its ngspice run, a single thread timed when it ran, are listed below.
+
+| Net        | Stored | Transistors | Kept | Reduced (core-s) | Full (core-s) |
+|------------|--------|-------------|------|------------------|---------------|
+| a_543_47#  |      0 |          34 |   34 |             11.0 | same deck     |
+| a_543_47#  |      1 |          34 |   34 |             12.7 | same deck     |
+| a_761_289# |      0 |          34 |   34 |             13.8 | same deck     |
+| a_761_289# |      1 |          34 |   34 |             11.2 | same deck     |
+| a_1108_47# |      0 |          34 |   34 |             13.3 | same deck     |
+| a_1108_47# |      1 |          34 |   34 |             23.0 | same deck     |
+| a_1283_21# |      0 |          34 |   34 |             14.0 | same deck     |
+| a_1283_21# |      1 |          34 |   34 |             13.8 | same deck     |
+| all        |        |             |      |            112.7 |           0.0 |
+
+Every deck keeps the whole cell, so no search needs a twin and every error below is zero by construction. The clocked preamble that sets the state and the clock's move to the phase under test make every net of the storage loops move at switch level, so the reduction can cut only parts that no input reaches.
+
+### 4.1 Error against the whole cell
+
+The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none, and a deck that keeps the whole cell has none to give.
+
+| Net        | Stored | Clock | Temp (C) | Reduced (fC) | Full (fC) | Error (%) |
+|------------|--------|-------|----------|--------------|-----------|-----------|
+| a_543_47#  |      0 | low   |      -40 | driven       | driven    | same deck |
+| a_543_47#  |      0 | high  |      -40 |      23.8756 |   23.8756 | same deck |
+| a_543_47#  |      0 | low   |       25 | driven       | driven    | same deck |
+| a_543_47#  |      0 | high  |       25 |      21.7196 |   21.7196 | same deck |
+| a_543_47#  |      0 | low   |      125 | driven       | driven    | same deck |
+| a_543_47#  |      0 | high  |      125 |      19.9148 |   19.9148 | same deck |
+| a_543_47#  |      1 | low   |      -40 | driven       | driven    | same deck |
+| a_543_47#  |      1 | high  |      -40 |      13.0687 |   13.0687 | same deck |
+| a_543_47#  |      1 | low   |       25 | driven       | driven    | same deck |
+| a_543_47#  |      1 | high  |       25 |      13.1234 |   13.1234 | same deck |
+| a_543_47#  |      1 | low   |      125 | driven       | driven    | same deck |
+| a_543_47#  |      1 | high  |      125 |      13.3630 |   13.3630 | same deck |
+| a_761_289# |      0 | low   |      -40 | driven       | driven    | same deck |
+| a_761_289# |      0 | high  |      -40 |      77.6090 |   77.6090 | same deck |
+| a_761_289# |      0 | low   |       25 | driven       | driven    | same deck |
+| a_761_289# |      0 | high  |       25 |      71.3914 |   71.3914 | same deck |
+| a_761_289# |      0 | low   |      125 | driven       | driven    | same deck |
+| a_761_289# |      0 | high  |      125 |      63.5735 |   63.5735 | same deck |
+| a_761_289# |      1 | low   |      -40 | driven       | driven    | same deck |
+| a_761_289# |      1 | high  |      -40 |      41.3720 |   41.3720 | same deck |
+| a_761_289# |      1 | low   |       25 | driven       | driven    | same deck |
+| a_761_289# |      1 | high  |       25 |      42.6188 |   42.6188 | same deck |
+| a_761_289# |      1 | low   |      125 | driven       | driven    | same deck |
+| a_761_289# |      1 | high  |      125 |      43.3567 |   43.3567 | same deck |
+| a_1108_47# |      0 | low   |      -40 |      31.4655 |   31.4655 | same deck |
+| a_1108_47# |      0 | high  |      -40 | driven       | driven    | same deck |
+| a_1108_47# |      0 | low   |       25 |      29.3367 |   29.3367 | same deck |
+| a_1108_47# |      0 | high  |       25 | driven       | driven    | same deck |
+| a_1108_47# |      0 | low   |      125 |      27.3012 |   27.3012 | same deck |
+| a_1108_47# |      0 | high  |      125 | driven       | driven    | same deck |
+| a_1108_47# |      1 | low   |      -40 |      13.4003 |   13.4003 | same deck |
+| a_1108_47# |      1 | high  |      -40 |      38.5551 |   38.5551 | same deck |
+| a_1108_47# |      1 | low   |       25 |      13.8041 |   13.8041 | same deck |
+| a_1108_47# |      1 | high  |       25 |      40.4234 |   40.4234 | same deck |
+| a_1108_47# |      1 | low   |      125 |      14.3660 |   14.3660 | same deck |
+| a_1108_47# |      1 | high  |      125 |      42.3233 |   42.3233 | same deck |
+| a_1283_21# |      0 | low   |      -40 |      47.0017 |   47.0017 | same deck |
+| a_1283_21# |      0 | high  |      -40 | driven       | driven    | same deck |
+| a_1283_21# |      0 | low   |       25 |      42.9165 |   42.9165 | same deck |
+| a_1283_21# |      0 | high  |       25 | driven       | driven    | same deck |
+| a_1283_21# |      0 | low   |      125 |      38.1105 |   38.1105 | same deck |
+| a_1283_21# |      0 | high  |      125 | driven       | driven    | same deck |
+| a_1283_21# |      1 | low   |      -40 |      33.0822 |   33.0822 | same deck |
+| a_1283_21# |      1 | high  |      -40 | driven       | driven    | same deck |
+| a_1283_21# |      1 | low   |       25 |      32.7767 |   32.7767 | same deck |
+| a_1283_21# |      1 | high  |       25 | driven       | driven    | same deck |
+| a_1283_21# |      1 | low   |      125 |      32.5494 |   32.5494 | same deck |
+| a_1283_21# |      1 | high  |      125 | driven       | driven    | same deck |
+
+### 4.2 Histogram
+
+The errors fall in the bins below, which are drawn in [sky130_fd_sc_hd__dfrtp_4_reduction.svg](sky130_fd_sc_hd__dfrtp_4_reduction.svg). The bins are 0.25% wide between -2% and 2%, the end bins are open, and a value on an edge is counted in the bin above it.
+Each case of a deck that keeps the whole cell is counted as an error of zero.
+
+| Error (%)     | Cases |
+|---------------|-------|
+| below -2      |     0 |
+| -2 to -1.75   |     0 |
+| -1.75 to -1.5 |     0 |
+| -1.5 to -1.25 |     0 |
+| -1.25 to -1   |     0 |
+| -1 to -0.75   |     0 |
+| -0.75 to -0.5 |     0 |
+| -0.5 to -0.25 |     0 |
+| -0.25 to 0    |     0 |
+| 0 to 0.25     |    27 |
+| 0.25 to 0.5   |     0 |
+| 0.5 to 0.75   |     0 |
+| 0.75 to 1     |     0 |
+| 1 to 1.25     |     0 |
+| 1.25 to 1.5   |     0 |
+| 1.5 to 1.75   |     0 |
+| 1.75 to 2     |     0 |
+| 2 and above   |     0 |
+
+## 5. Misses
+
+Every reduced charge passed its full-netlist check and lies within qcrit.tolerance (2%) of its full-deck twin.

@@ -16,35 +16,110 @@ A double-exponential current pulse, I(t) = Q / (tau_fall - tau_rise) * (exp(-t/t
 
 ## 2. Conditions
 
-The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated whole, at tt_025C_1v80 (tt process, 1.8 V). Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least 2 ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
+The cell is read from `build/hd_seq_extracted/extract/sky130_fd_sc_hd__dlclkp_1.spice (sunode's extraction)` and simulated at tt_025C_1v80 (tt process, 1.8 V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts 10 us after the clock reaches the phase under test, because nets that float in a held phase reach their leakage balance only after microseconds. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
 
 ## 3. Critical charge
 
-The table below gives the critical charge of each case with its full-netlist check. Every found charge was run again at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
+The table below gives the critical charge of each case found on the reduced deck, with its full-netlist check. Every found charge was run again on the whole cell at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
 
 | Net        | Stored | Clock | Temp (C) | Qcrit (fC) | Full-netlist check                | Injected error (%) |
 |------------|--------|-------|----------|------------|-----------------------------------|--------------------|
-| a_642_307# |      0 | low   |      -40 | driven     | held at q_max                     |              0.003 |
-| a_642_307# |      0 | high  |      -40 |    67.4943 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_642_307# |      0 | low   |       25 | driven     | held at q_max                     |              0.007 |
-| a_642_307# |      0 | high  |       25 |    60.5229 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_642_307# |      0 | low   |      125 | driven     | held at q_max                     |              0.007 |
-| a_642_307# |      0 | high  |      125 |    51.9557 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_642_307# |      1 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_642_307# |      1 | high  |      -40 |    31.5239 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_642_307# |      1 | low   |       25 | driven     | held at q_max                     |              0.004 |
-| a_642_307# |      1 | high  |       25 |    33.0668 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_642_307# |      1 | low   |      125 | driven     | held at q_max                     |              0.005 |
-| a_642_307# |      1 | high  |      125 |    34.5087 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_476_413# |      0 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_476_413# |      0 | high  |      -40 |    27.6197 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_476_413# |      0 | low   |       25 | driven     | held at q_max                     |              0.004 |
-| a_476_413# |      0 | high  |       25 |    24.8014 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_476_413# |      0 | low   |      125 | driven     | held at q_max                     |              0.004 |
-| a_476_413# |      0 | high  |      125 |    22.1778 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_476_413# |      1 | low   |      -40 | driven     | held at q_max                     |              0.001 |
-| a_476_413# |      1 | high  |      -40 |     9.6442 | held at 0.95 Q, flipped at 1.05 Q |              0.009 |
-| a_476_413# |      1 | low   |       25 | driven     | held at q_max                     |              0.001 |
-| a_476_413# |      1 | high  |       25 |     9.6845 | held at 0.95 Q, flipped at 1.05 Q |              0.009 |
-| a_476_413# |      1 | low   |      125 | driven     | held at q_max                     |              0.003 |
-| a_476_413# |      1 | high  |      125 |     9.9903 | held at 0.95 Q, flipped at 1.05 Q |              0.009 |
+| a_476_413# |      0 | low   |      -40 | driven     | held at q_max                     |              0.052 |
+| a_476_413# |      0 | high  |      -40 |    31.2183 | held at 0.95 Q, flipped at 1.05 Q |              0.064 |
+| a_476_413# |      0 | low   |       25 | driven     | held at q_max                     |              0.056 |
+| a_476_413# |      0 | high  |       25 |    28.2679 | held at 0.95 Q, flipped at 1.05 Q |              0.060 |
+| a_476_413# |      0 | low   |      125 | driven     | held at q_max                     |              0.054 |
+| a_476_413# |      0 | high  |      125 |    25.5844 | held at 0.95 Q, flipped at 1.05 Q |              0.052 |
+| a_476_413# |      1 | low   |      -40 | driven     | held at q_max                     |              0.056 |
+| a_476_413# |      1 | high  |      -40 |    12.4705 | held at 0.95 Q, flipped at 1.05 Q |              0.052 |
+| a_476_413# |      1 | low   |       25 | driven     | held at q_max                     |              0.083 |
+| a_476_413# |      1 | high  |       25 |    12.4416 | held at 0.95 Q, flipped at 1.05 Q |              0.049 |
+| a_476_413# |      1 | low   |      125 | driven     | held at q_max                     |              0.127 |
+| a_476_413# |      1 | high  |      125 |    12.6629 | held at 0.95 Q, flipped at 1.05 Q |              0.040 |
+| a_642_307# |      0 | low   |      -40 | driven     | held at q_max                     |              0.042 |
+| a_642_307# |      0 | high  |      -40 |    73.7479 | held at 0.95 Q, flipped at 1.05 Q |              0.102 |
+| a_642_307# |      0 | low   |       25 | driven     | held at q_max                     |              0.044 |
+| a_642_307# |      0 | high  |       25 |    66.7470 | held at 0.95 Q, flipped at 1.05 Q |              0.089 |
+| a_642_307# |      0 | low   |      125 | driven     | held at q_max                     |              0.043 |
+| a_642_307# |      0 | high  |      125 |    57.9672 | held at 0.95 Q, flipped at 1.05 Q |              0.079 |
+| a_642_307# |      1 | low   |      -40 | driven     | held at q_max                     |              0.052 |
+| a_642_307# |      1 | high  |      -40 |    38.3233 | held at 0.95 Q, flipped at 1.05 Q |              0.050 |
+| a_642_307# |      1 | low   |       25 | driven     | held at q_max                     |              0.050 |
+| a_642_307# |      1 | high  |       25 |    40.1617 | held at 0.95 Q, flipped at 1.05 Q |              0.045 |
+| a_642_307# |      1 | low   |      125 | driven     | held at q_max                     |              0.050 |
+| a_642_307# |      1 | high  |      125 |    41.9519 | held at 0.95 Q, flipped at 1.05 Q |              0.040 |
+
+## 4. Reduction
+
+Each storage net and value is searched on a copy of the cell reduced at depth 1 for the storage net and the output, in which the pulse may move the storage net in either clock phase. Each search whose deck cuts something was run again on the whole cell as its full-deck twin, and a deck that keeps the whole cell is its own twin. The transistors that each deck keeps and the core-seconds of its ngspice run, a single thread timed when it ran, are listed below.
+
+| Net        | Stored | Transistors | Kept | Reduced (core-s) | Full (core-s) |
+|------------|--------|-------------|------|------------------|---------------|
+| a_476_413# |      0 |          20 |   20 |              7.4 | same deck     |
+| a_476_413# |      1 |          20 |   20 |              6.5 | same deck     |
+| a_642_307# |      0 |          20 |   20 |              8.2 | same deck     |
+| a_642_307# |      1 |          20 |   20 |              9.4 | same deck     |
+| all        |        |             |      |             31.5 |           0.0 |
+
+Every deck keeps the whole cell, so no search needs a twin and every error below is zero by construction. The clocked preamble that sets the state and the clock's move to the phase under test make every net of the storage loops move at switch level, so the reduction can cut only parts that no input reaches.
+
+### 4.1 Error against the whole cell
+
+The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none, and a deck that keeps the whole cell has none to give.
+
+| Net        | Stored | Clock | Temp (C) | Reduced (fC) | Full (fC) | Error (%) |
+|------------|--------|-------|----------|--------------|-----------|-----------|
+| a_476_413# |      0 | low   |      -40 | driven       | driven    | same deck |
+| a_476_413# |      0 | high  |      -40 |      31.2183 |   31.2183 | same deck |
+| a_476_413# |      0 | low   |       25 | driven       | driven    | same deck |
+| a_476_413# |      0 | high  |       25 |      28.2679 |   28.2679 | same deck |
+| a_476_413# |      0 | low   |      125 | driven       | driven    | same deck |
+| a_476_413# |      0 | high  |      125 |      25.5844 |   25.5844 | same deck |
+| a_476_413# |      1 | low   |      -40 | driven       | driven    | same deck |
+| a_476_413# |      1 | high  |      -40 |      12.4705 |   12.4705 | same deck |
+| a_476_413# |      1 | low   |       25 | driven       | driven    | same deck |
+| a_476_413# |      1 | high  |       25 |      12.4416 |   12.4416 | same deck |
+| a_476_413# |      1 | low   |      125 | driven       | driven    | same deck |
+| a_476_413# |      1 | high  |      125 |      12.6629 |   12.6629 | same deck |
+| a_642_307# |      0 | low   |      -40 | driven       | driven    | same deck |
+| a_642_307# |      0 | high  |      -40 |      73.7479 |   73.7479 | same deck |
+| a_642_307# |      0 | low   |       25 | driven       | driven    | same deck |
+| a_642_307# |      0 | high  |       25 |      66.7470 |   66.7470 | same deck |
+| a_642_307# |      0 | low   |      125 | driven       | driven    | same deck |
+| a_642_307# |      0 | high  |      125 |      57.9672 |   57.9672 | same deck |
+| a_642_307# |      1 | low   |      -40 | driven       | driven    | same deck |
+| a_642_307# |      1 | high  |      -40 |      38.3233 |   38.3233 | same deck |
+| a_642_307# |      1 | low   |       25 | driven       | driven    | same deck |
+| a_642_307# |      1 | high  |       25 |      40.1617 |   40.1617 | same deck |
+| a_642_307# |      1 | low   |      125 | driven       | driven    | same deck |
+| a_642_307# |      1 | high  |      125 |      41.9519 |   41.9519 | same deck |
+
+### 4.2 Histogram
+
+The errors fall in the bins below, which are drawn in [sky130_fd_sc_hd__dlclkp_1_reduction.svg](sky130_fd_sc_hd__dlclkp_1_reduction.svg). The bins are 0.25% wide between -2% and 2%, the end bins are open, and a value on an edge is counted in the bin above it.
+Each case of a deck that keeps the whole cell is counted as an error of zero.
+
+| Error (%)     | Cases |
+|---------------|-------|
+| below -2      |     0 |
+| -2 to -1.75   |     0 |
+| -1.75 to -1.5 |     0 |
+| -1.5 to -1.25 |     0 |
+| -1.25 to -1   |     0 |
+| -1 to -0.75   |     0 |
+| -0.75 to -0.5 |     0 |
+| -0.5 to -0.25 |     0 |
+| -0.25 to 0    |     0 |
+| 0 to 0.25     |    12 |
+| 0.25 to 0.5   |     0 |
+| 0.5 to 0.75   |     0 |
+| 0.75 to 1     |     0 |
+| 1 to 1.25     |     0 |
+| 1.25 to 1.5   |     0 |
+| 1.5 to 1.75   |     0 |
+| 1.75 to 2     |     0 |
+| 2 and above   |     0 |
+
+## 5. Misses
+
+Every reduced charge passed its full-netlist check and lies within qcrit.tolerance (2%) of its full-deck twin.

@@ -16,35 +16,109 @@ A double-exponential current pulse, I(t) = Q / (tau_fall - tau_rise) * (exp(-t/t
 
 ## 2. Conditions
 
-The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated whole, at tt_025C_1v80 (tt process, 1.8 V). Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least 2 ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
+The cell is read from `build/hd_seq_extracted/extract/sky130_fd_sc_hd__dlxtp_1.spice (sunode's extraction)` and simulated at tt_025C_1v80 (tt process, 1.8 V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts 10 us after the clock reaches the phase under test, because nets that float in a held phase reach their leakage balance only after microseconds. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
 
 ## 3. Critical charge
 
-The table below gives the critical charge of each case with its full-netlist check. Every found charge was run again at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
+The table below gives the critical charge of each case found on the reduced deck, with its full-netlist check. Every found charge was run again on the whole cell at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
 
 | Net       | Stored | Clock | Temp (C) | Qcrit (fC) | Full-netlist check                | Injected error (%) |
 |-----------|--------|-------|----------|------------|-----------------------------------|--------------------|
-| a_560_47# |      0 | low   |      -40 |    27.9419 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_560_47# |      0 | high  |      -40 | driven     | held at q_max                     |              0.002 |
-| a_560_47# |      0 | low   |       25 |    25.1023 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_560_47# |      0 | high  |       25 | driven     | held at q_max                     |              0.002 |
-| a_560_47# |      0 | low   |      125 |    22.4887 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_560_47# |      0 | high  |      125 | driven     | held at q_max                     |              0.004 |
-| a_560_47# |      1 | low   |      -40 |     9.6442 | held at 0.95 Q, flipped at 1.05 Q |              0.008 |
-| a_560_47# |      1 | high  |      -40 | driven     | held at q_max                     |              0.002 |
-| a_560_47# |      1 | low   |       25 |     9.6845 | held at 0.95 Q, flipped at 1.05 Q |              0.008 |
-| a_560_47# |      1 | high  |       25 | driven     | held at q_max                     |              0.002 |
-| a_560_47# |      1 | low   |      125 |     9.9764 | held at 0.95 Q, flipped at 1.05 Q |              0.009 |
-| a_560_47# |      1 | high  |      125 | driven     | held at q_max                     |              0.004 |
-| a_713_21# |      0 | low   |      -40 |    69.2386 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_713_21# |      0 | high  |      -40 | driven     | held at q_max                     |              0.006 |
-| a_713_21# |      0 | low   |       25 |    61.9432 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_713_21# |      0 | high  |       25 | driven     | held at q_max                     |              0.007 |
-| a_713_21# |      0 | low   |      125 |    52.9288 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_713_21# |      0 | high  |      125 | driven     | held at q_max                     |              0.008 |
-| a_713_21# |      1 | low   |      -40 |    32.8680 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_713_21# |      1 | high  |      -40 | driven     | held at q_max                     |              0.004 |
-| a_713_21# |      1 | low   |       25 |    34.3331 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_713_21# |      1 | high  |       25 | driven     | held at q_max                     |              0.004 |
-| a_713_21# |      1 | low   |      125 |    35.6643 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_713_21# |      1 | high  |      125 | driven     | held at q_max                     |              0.005 |
+| a_560_47# |      0 | low   |      -40 |    30.9587 | held at 0.95 Q, flipped at 1.05 Q |              0.067 |
+| a_560_47# |      0 | high  |      -40 | driven     | held at q_max                     |              0.046 |
+| a_560_47# |      0 | low   |       25 |    28.0458 | held at 0.95 Q, flipped at 1.05 Q |              0.060 |
+| a_560_47# |      0 | high  |       25 | driven     | held at q_max                     |              0.048 |
+| a_560_47# |      0 | low   |      125 |    25.4187 | held at 0.95 Q, flipped at 1.05 Q |              0.054 |
+| a_560_47# |      0 | high  |      125 | driven     | held at q_max                     |              0.048 |
+| a_560_47# |      1 | low   |      -40 |    12.1282 | held at 0.95 Q, flipped at 1.05 Q |              0.059 |
+| a_560_47# |      1 | high  |      -40 | driven     | held at q_max                     |              0.037 |
+| a_560_47# |      1 | low   |       25 |    12.1169 | held at 0.95 Q, flipped at 1.05 Q |              0.056 |
+| a_560_47# |      1 | high  |       25 | driven     | held at q_max                     |              0.060 |
+| a_560_47# |      1 | low   |      125 |    12.3267 | held at 0.95 Q, flipped at 1.05 Q |              0.054 |
+| a_560_47# |      1 | high  |      125 | driven     | held at q_max                     |              0.101 |
+| a_713_21# |      0 | low   |      -40 |    74.5736 | held at 0.95 Q, flipped at 1.05 Q |              0.080 |
+| a_713_21# |      0 | high  |      -40 | driven     | held at q_max                     |              0.038 |
+| a_713_21# |      0 | low   |       25 |    67.3692 | held at 0.95 Q, flipped at 1.05 Q |              0.074 |
+| a_713_21# |      0 | high  |       25 | driven     | held at q_max                     |              0.038 |
+| a_713_21# |      0 | low   |      125 |    58.3178 | held at 0.95 Q, flipped at 1.05 Q |              0.064 |
+| a_713_21# |      0 | high  |      125 | driven     | held at q_max                     |              0.038 |
+| a_713_21# |      1 | low   |      -40 |    39.0411 | held at 0.95 Q, flipped at 1.05 Q |              0.038 |
+| a_713_21# |      1 | high  |      -40 | driven     | held at q_max                     |              0.047 |
+| a_713_21# |      1 | low   |       25 |    40.7813 | held at 0.95 Q, flipped at 1.05 Q |              0.037 |
+| a_713_21# |      1 | high  |       25 | driven     | held at q_max                     |              0.050 |
+| a_713_21# |      1 | low   |      125 |    42.3822 | held at 0.95 Q, flipped at 1.05 Q |              0.037 |
+| a_713_21# |      1 | high  |      125 | driven     | held at q_max                     |              0.043 |
+
+## 4. Reduction
+
+Each storage net and value is searched on a copy of the cell reduced at depth 1 for the storage net and the output, in which the pulse may move the storage net in either clock phase. Each search whose deck cuts something was run again on the whole cell as its full-deck twin, and a deck that keeps the whole cell is its own twin. The transistors that each deck keeps and the core-seconds of its ngspice run, a single thread timed when it ran, are listed below.
+
+| Net       | Stored | Transistors | Kept | Reduced (core-s) | Full (core-s) |
+|-----------|--------|-------------|------|------------------|---------------|
+| a_560_47# |      0 |          18 |   16 |              5.4 |           5.7 |
+| a_560_47# |      1 |          18 |   16 |              6.0 |           5.9 |
+| a_713_21# |      0 |          18 |   16 |              5.2 |           6.1 |
+| a_713_21# |      1 |          18 |   16 |              5.5 |           7.5 |
+| all       |        |             |      |             22.1 |          25.2 |
+
+4 of the 4 decks keep 75% or more of the transistors. The clocked preamble that sets the state and the clock's move to the phase under test make every net of the storage loops move at switch level, so the reduction can cut only parts that no input reaches.
+
+### 4.1 Error against the whole cell
+
+The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none, and a deck that keeps the whole cell has none to give.
+
+| Net       | Stored | Clock | Temp (C) | Reduced (fC) | Full (fC) | Error (%) |
+|-----------|--------|-------|----------|--------------|-----------|-----------|
+| a_560_47# |      0 | low   |      -40 |      30.9587 |   30.9587 |    +0.000 |
+| a_560_47# |      0 | high  |      -40 | driven       | driven    | -         |
+| a_560_47# |      0 | low   |       25 |      28.0458 |   28.0458 |    +0.000 |
+| a_560_47# |      0 | high  |       25 | driven       | driven    | -         |
+| a_560_47# |      0 | low   |      125 |      25.4187 |   25.4187 |    +0.000 |
+| a_560_47# |      0 | high  |      125 | driven       | driven    | -         |
+| a_560_47# |      1 | low   |      -40 |      12.1282 |   12.1282 |    +0.000 |
+| a_560_47# |      1 | high  |      -40 | driven       | driven    | -         |
+| a_560_47# |      1 | low   |       25 |      12.1169 |   12.1169 |    +0.000 |
+| a_560_47# |      1 | high  |       25 | driven       | driven    | -         |
+| a_560_47# |      1 | low   |      125 |      12.3267 |   12.3267 |    +0.000 |
+| a_560_47# |      1 | high  |      125 | driven       | driven    | -         |
+| a_713_21# |      0 | low   |      -40 |      74.5736 |   74.5736 |    +0.000 |
+| a_713_21# |      0 | high  |      -40 | driven       | driven    | -         |
+| a_713_21# |      0 | low   |       25 |      67.3692 |   67.3692 |    +0.000 |
+| a_713_21# |      0 | high  |       25 | driven       | driven    | -         |
+| a_713_21# |      0 | low   |      125 |      58.3178 |   58.3178 |    +0.000 |
+| a_713_21# |      0 | high  |      125 | driven       | driven    | -         |
+| a_713_21# |      1 | low   |      -40 |      39.0411 |   39.0411 |    +0.000 |
+| a_713_21# |      1 | high  |      -40 | driven       | driven    | -         |
+| a_713_21# |      1 | low   |       25 |      40.7813 |   40.7813 |    +0.000 |
+| a_713_21# |      1 | high  |       25 | driven       | driven    | -         |
+| a_713_21# |      1 | low   |      125 |      42.3822 |   42.3822 |    +0.000 |
+| a_713_21# |      1 | high  |      125 | driven       | driven    | -         |
+
+### 4.2 Histogram
+
+The errors fall in the bins below, which are drawn in [sky130_fd_sc_hd__dlxtp_1_reduction.svg](sky130_fd_sc_hd__dlxtp_1_reduction.svg). The bins are 0.25% wide between -2% and 2%, the end bins are open, and a value on an edge is counted in the bin above it.
+
+| Error (%)     | Cases |
+|---------------|-------|
+| below -2      |     0 |
+| -2 to -1.75   |     0 |
+| -1.75 to -1.5 |     0 |
+| -1.5 to -1.25 |     0 |
+| -1.25 to -1   |     0 |
+| -1 to -0.75   |     0 |
+| -0.75 to -0.5 |     0 |
+| -0.5 to -0.25 |     0 |
+| -0.25 to 0    |     0 |
+| 0 to 0.25     |    12 |
+| 0.25 to 0.5   |     0 |
+| 0.5 to 0.75   |     0 |
+| 0.75 to 1     |     0 |
+| 1 to 1.25     |     0 |
+| 1.25 to 1.5   |     0 |
+| 1.5 to 1.75   |     0 |
+| 1.75 to 2     |     0 |
+| 2 and above   |     0 |
+
+## 5. Misses
+
+Every reduced charge passed its full-netlist check and lies within qcrit.tolerance (2%) of its full-deck twin.

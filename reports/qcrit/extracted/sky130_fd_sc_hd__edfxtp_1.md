@@ -16,59 +16,161 @@ A double-exponential current pulse, I(t) = Q / (tau_fall - tau_rise) * (exp(-t/t
 
 ## 2. Conditions
 
-The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated whole, at tt_025C_1v80 (tt process, 1.8 V). Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least 2 ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
+The cell is read from `build/hd_seq_extracted/extract/sky130_fd_sc_hd__edfxtp_1.spice (sunode's extraction)` and simulated at tt_025C_1v80 (tt process, 1.8 V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts 10 us after the clock reaches the phase under test, because nets that float in a held phase reach their leakage balance only after microseconds. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
 
 ## 3. Critical charge
 
-The table below gives the critical charge of each case with its full-netlist check. Every found charge was run again at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
+The table below gives the critical charge of each case found on the reduced deck, with its full-netlist check. Every found charge was run again on the whole cell at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
 
 | Net         | Stored | Clock | Temp (C) | Qcrit (fC) | Full-netlist check                | Injected error (%) |
 |-------------|--------|-------|----------|------------|-----------------------------------|--------------------|
-| a_986_413#  |      0 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_986_413#  |      0 | high  |      -40 |    25.9309 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_986_413#  |      0 | low   |       25 | driven     | held at q_max                     |              0.004 |
-| a_986_413#  |      0 | high  |       25 |    23.3173 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_986_413#  |      0 | low   |      125 | driven     | held at q_max                     |              0.004 |
-| a_986_413#  |      0 | high  |      125 |    20.8218 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_986_413#  |      1 | low   |      -40 | driven     | held at q_max                     |              0.002 |
-| a_986_413#  |      1 | high  |      -40 |     9.3101 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_986_413#  |      1 | low   |       25 | driven     | held at q_max                     |              0.002 |
-| a_986_413#  |      1 | high  |       25 |     9.3968 | held at 0.95 Q, flipped at 1.05 Q |              0.009 |
-| a_986_413#  |      1 | low   |      125 | driven     | held at q_max                     |              0.003 |
-| a_986_413#  |      1 | high  |      125 |     9.7657 | held at 0.95 Q, flipped at 1.05 Q |              0.008 |
-| a_1150_159# |      0 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1150_159# |      0 | high  |      -40 |    65.8856 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_1150_159# |      0 | low   |       25 | driven     | held at q_max                     |              0.004 |
-| a_1150_159# |      0 | high  |       25 |    58.9161 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_1150_159# |      0 | low   |      125 | driven     | held at q_max                     |              0.005 |
-| a_1150_159# |      0 | high  |      125 |    50.4357 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1150_159# |      1 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1150_159# |      1 | high  |      -40 |    24.3454 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1150_159# |      1 | low   |       25 | driven     | held at q_max                     |              0.005 |
-| a_1150_159# |      1 | high  |       25 |    25.2308 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1150_159# |      1 | low   |      125 | driven     | held at q_max                     |              0.005 |
-| a_1150_159# |      1 | high  |      125 |    25.8588 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_791_264#  |      0 | low   |      -40 |    41.8353 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_791_264#  |      0 | high  |      -40 | driven     | held at q_max                     |              0.006 |
-| a_791_264#  |      0 | low   |       25 |    38.2168 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_791_264#  |      0 | high  |       25 | driven     | held at q_max                     |              0.007 |
-| a_791_264#  |      0 | low   |      125 |    33.8271 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_791_264#  |      0 | high  |      125 | driven     | held at q_max                     |              0.006 |
-| a_791_264#  |      1 | low   |      -40 |    21.3104 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_791_264#  |      1 | high  |      -40 | driven     | held at q_max                     |              0.004 |
-| a_791_264#  |      1 | low   |       25 |    22.0650 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_791_264#  |      1 | high  |       25 | driven     | held at q_max                     |              0.004 |
-| a_791_264#  |      1 | low   |      125 |    23.1342 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_791_264#  |      1 | high  |      125 | driven     | held at q_max                     |              0.004 |
-| a_1591_413# |      0 | low   |      -40 |    29.9834 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1591_413# |      0 | high  |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1591_413# |      0 | low   |       25 |    27.1748 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1591_413# |      0 | high  |       25 | driven     | held at q_max                     |              0.005 |
-| a_1591_413# |      0 | low   |      125 |    24.5040 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_1591_413# |      0 | high  |      125 | driven     | held at q_max                     |              0.004 |
-| a_1591_413# |      1 | low   |      -40 |    11.7298 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1591_413# |      1 | high  |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1591_413# |      1 | low   |       25 |    11.7570 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1591_413# |      1 | high  |       25 | driven     | held at q_max                     |              0.003 |
-| a_1591_413# |      1 | low   |      125 |    12.1057 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1591_413# |      1 | high  |      125 | driven     | held at q_max                     |              0.004 |
+| a_1150_159# |      0 | low   |      -40 | driven     | held at q_max                     |              0.043 |
+| a_1150_159# |      0 | high  |      -40 |    71.8900 | held at 0.95 Q, flipped at 1.05 Q |              0.115 |
+| a_1150_159# |      0 | low   |       25 | driven     | held at q_max                     |              0.042 |
+| a_1150_159# |      0 | high  |       25 |    64.9448 | held at 0.95 Q, flipped at 1.05 Q |              0.101 |
+| a_1150_159# |      0 | low   |      125 | driven     | held at q_max                     |              0.039 |
+| a_1150_159# |      0 | high  |      125 |    56.3236 | held at 0.95 Q, flipped at 1.05 Q |              0.087 |
+| a_1150_159# |      1 | low   |      -40 | driven     | held at q_max                     |              0.062 |
+| a_1150_159# |      1 | high  |      -40 |    30.2488 | held at 0.95 Q, flipped at 1.05 Q |              0.041 |
+| a_1150_159# |      1 | low   |       25 | driven     | held at q_max                     |              0.061 |
+| a_1150_159# |      1 | high  |       25 |    31.3053 | held at 0.95 Q, flipped at 1.05 Q |              0.039 |
+| a_1150_159# |      1 | low   |      125 | driven     | held at q_max                     |              0.071 |
+| a_1150_159# |      1 | high  |      125 |    32.0697 | held at 0.95 Q, flipped at 1.05 Q |              0.040 |
+| a_986_413#  |      0 | low   |      -40 | driven     | held at q_max                     |              0.040 |
+| a_986_413#  |      0 | high  |      -40 |    29.2687 | held at 0.95 Q, flipped at 1.05 Q |              0.077 |
+| a_986_413#  |      0 | low   |       25 | driven     | held at q_max                     |              0.042 |
+| a_986_413#  |      0 | high  |       25 |    26.5641 | held at 0.95 Q, flipped at 1.05 Q |              0.072 |
+| a_986_413#  |      0 | low   |      125 | driven     | held at q_max                     |              0.041 |
+| a_986_413#  |      0 | high  |      125 |    24.0423 | held at 0.95 Q, flipped at 1.05 Q |              0.061 |
+| a_986_413#  |      1 | low   |      -40 | driven     | held at q_max                     |              0.035 |
+| a_986_413#  |      1 | high  |      -40 |    12.1733 | held at 0.95 Q, flipped at 1.05 Q |              0.030 |
+| a_986_413#  |      1 | low   |       25 | driven     | held at q_max                     |              0.059 |
+| a_986_413#  |      1 | high  |       25 |    12.2072 | held at 0.95 Q, flipped at 1.05 Q |              0.031 |
+| a_986_413#  |      1 | low   |      125 | driven     | held at q_max                     |              0.079 |
+| a_986_413#  |      1 | high  |      125 |    12.4879 | held at 0.95 Q, flipped at 1.05 Q |              0.033 |
+| a_791_264#  |      0 | low   |      -40 |    49.5084 | held at 0.95 Q, flipped at 1.05 Q |              0.087 |
+| a_791_264#  |      0 | high  |      -40 | driven     | held at q_max                     |              0.042 |
+| a_791_264#  |      0 | low   |       25 |    45.5210 | held at 0.95 Q, flipped at 1.05 Q |              0.077 |
+| a_791_264#  |      0 | high  |       25 | driven     | held at q_max                     |              0.045 |
+| a_791_264#  |      0 | low   |      125 |    40.7057 | held at 0.95 Q, flipped at 1.05 Q |              0.069 |
+| a_791_264#  |      0 | high  |      125 | driven     | held at q_max                     |              0.042 |
+| a_791_264#  |      1 | low   |      -40 |    29.1197 | held at 0.95 Q, flipped at 1.05 Q |              0.038 |
+| a_791_264#  |      1 | high  |      -40 | driven     | held at q_max                     |              0.062 |
+| a_791_264#  |      1 | low   |       25 |    30.1228 | held at 0.95 Q, flipped at 1.05 Q |              0.037 |
+| a_791_264#  |      1 | high  |       25 | driven     | held at q_max                     |              0.067 |
+| a_791_264#  |      1 | low   |      125 |    30.8583 | held at 0.95 Q, flipped at 1.05 Q |              0.036 |
+| a_791_264#  |      1 | high  |      125 | driven     | held at q_max                     |              0.068 |
+| a_1591_413# |      0 | low   |      -40 |    34.0318 | held at 0.95 Q, flipped at 1.05 Q |              0.047 |
+| a_1591_413# |      0 | high  |      -40 | driven     | held at q_max                     |              0.048 |
+| a_1591_413# |      0 | low   |       25 |    31.3053 | held at 0.95 Q, flipped at 1.05 Q |              0.044 |
+| a_1591_413# |      0 | high  |       25 | driven     | held at q_max                     |              0.050 |
+| a_1591_413# |      0 | low   |      125 |    28.7573 | held at 0.95 Q, flipped at 1.05 Q |              0.036 |
+| a_1591_413# |      0 | high  |      125 | driven     | held at q_max                     |              0.049 |
+| a_1591_413# |      1 | low   |      -40 |    15.1462 | held at 0.95 Q, flipped at 1.05 Q |              0.024 |
+| a_1591_413# |      1 | high  |      -40 | driven     | held at q_max                     |              0.036 |
+| a_1591_413# |      1 | low   |       25 |    15.1462 | held at 0.95 Q, flipped at 1.05 Q |              0.024 |
+| a_1591_413# |      1 | high  |       25 | driven     | held at q_max                     |              0.050 |
+| a_1591_413# |      1 | low   |      125 |    15.3514 | held at 0.95 Q, flipped at 1.05 Q |              0.030 |
+| a_1591_413# |      1 | high  |      125 | driven     | held at q_max                     |              0.087 |
+
+## 4. Reduction
+
+Each storage net and value is searched on a copy of the cell reduced at depth 1 for the storage net and the output, in which the pulse may move the storage net in either clock phase. Each search whose deck cuts something was run again on the whole cell as its full-deck twin, and a deck that keeps the whole cell is its own twin. The transistors that each deck keeps and the core-seconds of its ngspice run, a single thread timed when it ran, are listed below.
+
+| Net         | Stored | Transistors | Kept | Reduced (core-s) | Full (core-s) |
+|-------------|--------|-------------|------|------------------|---------------|
+| a_1150_159# |      0 |          34 |   31 |              9.1 |          11.1 |
+| a_1150_159# |      1 |          34 |   31 |              9.7 |          11.5 |
+| a_986_413#  |      0 |          34 |   31 |             10.2 |          11.1 |
+| a_986_413#  |      1 |          34 |   31 |             10.1 |          13.2 |
+| a_791_264#  |      0 |          34 |   31 |             12.1 |          13.5 |
+| a_791_264#  |      1 |          34 |   31 |             12.0 |          13.8 |
+| a_1591_413# |      0 |          34 |   31 |             14.7 |          14.0 |
+| a_1591_413# |      1 |          34 |   31 |             13.9 |          18.2 |
+| all         |        |             |      |             91.8 |         106.5 |
+
+8 of the 8 decks keep 75% or more of the transistors. The clocked preamble that sets the state and the clock's move to the phase under test make every net of the storage loops move at switch level, so the reduction can cut only parts that no input reaches.
+
+### 4.1 Error against the whole cell
+
+The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none, and a deck that keeps the whole cell has none to give.
+
+| Net         | Stored | Clock | Temp (C) | Reduced (fC) | Full (fC) | Error (%) |
+|-------------|--------|-------|----------|--------------|-----------|-----------|
+| a_1150_159# |      0 | low   |      -40 | driven       | driven    | -         |
+| a_1150_159# |      0 | high  |      -40 |      71.8900 |   71.8900 |    +0.000 |
+| a_1150_159# |      0 | low   |       25 | driven       | driven    | -         |
+| a_1150_159# |      0 | high  |       25 |      64.9448 |   64.9448 |    +0.000 |
+| a_1150_159# |      0 | low   |      125 | driven       | driven    | -         |
+| a_1150_159# |      0 | high  |      125 |      56.3236 |   56.3236 |    +0.000 |
+| a_1150_159# |      1 | low   |      -40 | driven       | driven    | -         |
+| a_1150_159# |      1 | high  |      -40 |      30.2488 |   30.2488 |    +0.000 |
+| a_1150_159# |      1 | low   |       25 | driven       | driven    | -         |
+| a_1150_159# |      1 | high  |       25 |      31.3053 |   31.3053 |    +0.000 |
+| a_1150_159# |      1 | low   |      125 | driven       | driven    | -         |
+| a_1150_159# |      1 | high  |      125 |      32.0697 |   32.0697 |    +0.000 |
+| a_986_413#  |      0 | low   |      -40 | driven       | driven    | -         |
+| a_986_413#  |      0 | high  |      -40 |      29.2687 |   29.2687 |    +0.000 |
+| a_986_413#  |      0 | low   |       25 | driven       | driven    | -         |
+| a_986_413#  |      0 | high  |       25 |      26.5641 |   26.5641 |    +0.000 |
+| a_986_413#  |      0 | low   |      125 | driven       | driven    | -         |
+| a_986_413#  |      0 | high  |      125 |      24.0423 |   24.0423 |    +0.000 |
+| a_986_413#  |      1 | low   |      -40 | driven       | driven    | -         |
+| a_986_413#  |      1 | high  |      -40 |      12.1733 |   12.1733 |    +0.000 |
+| a_986_413#  |      1 | low   |       25 | driven       | driven    | -         |
+| a_986_413#  |      1 | high  |       25 |      12.2072 |   12.2072 |    +0.000 |
+| a_986_413#  |      1 | low   |      125 | driven       | driven    | -         |
+| a_986_413#  |      1 | high  |      125 |      12.4879 |   12.4879 |    +0.000 |
+| a_791_264#  |      0 | low   |      -40 |      49.5084 |   49.4625 |    +0.093 |
+| a_791_264#  |      0 | high  |      -40 | driven       | driven    | -         |
+| a_791_264#  |      0 | low   |       25 |      45.5210 |   45.4788 |    +0.093 |
+| a_791_264#  |      0 | high  |       25 | driven       | driven    | -         |
+| a_791_264#  |      0 | low   |      125 |      40.7057 |   40.7057 |    +0.000 |
+| a_791_264#  |      0 | high  |      125 | driven       | driven    | -         |
+| a_791_264#  |      1 | low   |      -40 |      29.1197 |   29.1197 |    +0.000 |
+| a_791_264#  |      1 | high  |      -40 | driven       | driven    | -         |
+| a_791_264#  |      1 | low   |       25 |      30.1228 |   30.1228 |    +0.000 |
+| a_791_264#  |      1 | high  |       25 | driven       | driven    | -         |
+| a_791_264#  |      1 | low   |      125 |      30.8583 |   30.8583 |    +0.000 |
+| a_791_264#  |      1 | high  |      125 | driven       | driven    | -         |
+| a_1591_413# |      0 | low   |      -40 |      34.0318 |   34.0318 |    +0.000 |
+| a_1591_413# |      0 | high  |      -40 | driven       | driven    | -         |
+| a_1591_413# |      0 | low   |       25 |      31.3053 |   31.3053 |    +0.000 |
+| a_1591_413# |      0 | high  |       25 | driven       | driven    | -         |
+| a_1591_413# |      0 | low   |      125 |      28.7573 |   28.7573 |    +0.000 |
+| a_1591_413# |      0 | high  |      125 | driven       | driven    | -         |
+| a_1591_413# |      1 | low   |      -40 |      15.1462 |   15.1392 |    +0.046 |
+| a_1591_413# |      1 | high  |      -40 | driven       | driven    | -         |
+| a_1591_413# |      1 | low   |       25 |      15.1462 |   15.1392 |    +0.046 |
+| a_1591_413# |      1 | high  |       25 | driven       | driven    | -         |
+| a_1591_413# |      1 | low   |      125 |      15.3514 |   15.3514 |    +0.000 |
+| a_1591_413# |      1 | high  |      125 | driven       | driven    | -         |
+
+### 4.2 Histogram
+
+The errors fall in the bins below, which are drawn in [sky130_fd_sc_hd__edfxtp_1_reduction.svg](sky130_fd_sc_hd__edfxtp_1_reduction.svg). The bins are 0.25% wide between -2% and 2%, the end bins are open, and a value on an edge is counted in the bin above it.
+
+| Error (%)     | Cases |
+|---------------|-------|
+| below -2      |     0 |
+| -2 to -1.75   |     0 |
+| -1.75 to -1.5 |     0 |
+| -1.5 to -1.25 |     0 |
+| -1.25 to -1   |     0 |
+| -1 to -0.75   |     0 |
+| -0.75 to -0.5 |     0 |
+| -0.5 to -0.25 |     0 |
+| -0.25 to 0    |     0 |
+| 0 to 0.25     |    24 |
+| 0.25 to 0.5   |     0 |
+| 0.5 to 0.75   |     0 |
+| 0.75 to 1     |     0 |
+| 1 to 1.25     |     0 |
+| 1.25 to 1.5   |     0 |
+| 1.5 to 1.75   |     0 |
+| 1.75 to 2     |     0 |
+| 2 and above   |     0 |
+
+## 5. Misses
+
+Every reduced charge passed its full-netlist check and lies within qcrit.tolerance (2%) of its full-deck twin.

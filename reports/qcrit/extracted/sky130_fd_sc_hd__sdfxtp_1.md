@@ -16,59 +16,161 @@ A double-exponential current pulse, I(t) = Q / (tau_fall - tau_rise) * (exp(-t/t
 
 ## 2. Conditions
 
-The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated whole, at tt_025C_1v80 (tt process, 1.8 V). Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least 2 ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
+The cell is read from `build/hd_seq_extracted/extract/sky130_fd_sc_hd__sdfxtp_1.spice (sunode's extraction)` and simulated at tt_025C_1v80 (tt process, 1.8 V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts 10 us after the clock reaches the phase under test, because nets that float in a held phase reach their leakage balance only after microseconds. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
 
 ## 3. Critical charge
 
-The table below gives the critical charge of each case with its full-netlist check. Every found charge was run again at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
+The table below gives the critical charge of each case found on the reduced deck, with its full-netlist check. Every found charge was run again on the whole cell at 0.95 Q, where the net must hold, and at 1.05 Q, where it must flip, and every driven case again at q_max. The injected error is the largest difference between the charge integrated from the source current and the pulse's charge over those runs.
 
 | Net         | Stored | Clock | Temp (C) | Qcrit (fC) | Full-netlist check                | Injected error (%) |
 |-------------|--------|-------|----------|------------|-----------------------------------|--------------------|
-| a_1092_183# |      0 | low   |      -40 | driven     | held at q_max                     |              0.003 |
-| a_1092_183# |      0 | high  |      -40 |    70.0139 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1092_183# |      0 | low   |       25 | driven     | held at q_max                     |              0.005 |
-| a_1092_183# |      0 | high  |       25 |    63.2499 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1092_183# |      0 | low   |      125 | driven     | held at q_max                     |              0.005 |
-| a_1092_183# |      0 | high  |      125 |    54.8537 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_1092_183# |      1 | low   |      -40 | driven     | held at q_max                     |              0.007 |
-| a_1092_183# |      1 | high  |      -40 |    29.5690 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1092_183# |      1 | low   |       25 | driven     | held at q_max                     |              0.004 |
-| a_1092_183# |      1 | high  |       25 |    29.8723 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1092_183# |      1 | low   |      125 | driven     | held at q_max                     |              0.004 |
-| a_1092_183# |      1 | high  |      125 |    30.1088 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_933_413#  |      0 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_933_413#  |      0 | high  |      -40 |    26.0515 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_933_413#  |      0 | low   |       25 | driven     | held at q_max                     |              0.004 |
-| a_933_413#  |      0 | high  |       25 |    23.5238 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_933_413#  |      0 | low   |      125 | driven     | held at q_max                     |              0.004 |
-| a_933_413#  |      0 | high  |      125 |    21.1430 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_933_413#  |      1 | low   |      -40 | driven     | held at q_max                     |              0.004 |
-| a_933_413#  |      1 | high  |      -40 |     9.6755 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_933_413#  |      1 | low   |       25 | driven     | held at q_max                     |              0.005 |
-| a_933_413#  |      1 | high  |       25 |     9.7657 | held at 0.95 Q, flipped at 1.05 Q |              0.009 |
-| a_933_413#  |      1 | low   |      125 | driven     | held at q_max                     |              0.004 |
-| a_933_413#  |      1 | high  |      125 |    10.0928 | held at 0.95 Q, flipped at 1.05 Q |              0.009 |
-| a_1520_315# |      0 | low   |      -40 |    70.7978 | held at 0.95 Q, flipped at 1.05 Q |              0.002 |
-| a_1520_315# |      0 | high  |      -40 | driven     | held at q_max                     |              0.005 |
-| a_1520_315# |      0 | low   |       25 |    63.1620 | held at 0.95 Q, flipped at 1.05 Q |              0.003 |
-| a_1520_315# |      0 | high  |       25 | driven     | held at q_max                     |              0.007 |
-| a_1520_315# |      0 | low   |      125 |    54.1961 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1520_315# |      0 | high  |      125 | driven     | held at q_max                     |              0.008 |
-| a_1520_315# |      1 | low   |      -40 |    33.5458 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1520_315# |      1 | high  |      -40 | driven     | held at q_max                     |              0.004 |
-| a_1520_315# |      1 | low   |       25 |    34.9923 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1520_315# |      1 | high  |       25 | driven     | held at q_max                     |              0.004 |
-| a_1520_315# |      1 | low   |      125 |    36.1809 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1520_315# |      1 | high  |      125 | driven     | held at q_max                     |              0.005 |
-| a_1349_413# |      0 | low   |      -40 |    26.7496 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1349_413# |      0 | high  |      -40 | driven     | held at q_max                     |              0.002 |
-| a_1349_413# |      0 | low   |       25 |    24.1541 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1349_413# |      0 | high  |       25 | driven     | held at q_max                     |              0.004 |
-| a_1349_413# |      0 | low   |      125 |    21.7499 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1349_413# |      0 | high  |      125 |   113.9559 | held at 0.95 Q, flipped at 1.05 Q |              0.006 |
-| a_1349_413# |      1 | low   |      -40 |     9.7703 | held at 0.95 Q, flipped at 1.05 Q |              0.007 |
-| a_1349_413# |      1 | high  |      -40 |    27.7353 | held at 0.95 Q, flipped at 1.05 Q |              0.004 |
-| a_1349_413# |      1 | low   |       25 |     9.7160 | held at 0.95 Q, flipped at 1.05 Q |              0.008 |
-| a_1349_413# |      1 | high  |       25 |    28.9178 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
-| a_1349_413# |      1 | low   |      125 |    10.0135 | held at 0.95 Q, flipped at 1.05 Q |              0.009 |
-| a_1349_413# |      1 | high  |      125 |    30.0949 | held at 0.95 Q, flipped at 1.05 Q |              0.005 |
+| a_1092_183# |      0 | low   |      -40 | driven     | held at q_max                     |              0.050 |
+| a_1092_183# |      0 | high  |      -40 |    76.7497 | held at 0.95 Q, flipped at 1.05 Q |              0.071 |
+| a_1092_183# |      0 | low   |       25 | driven     | held at q_max                     |              0.050 |
+| a_1092_183# |      0 | high  |       25 |    69.9814 | held at 0.95 Q, flipped at 1.05 Q |              0.065 |
+| a_1092_183# |      0 | low   |      125 | driven     | held at q_max                     |              0.053 |
+| a_1092_183# |      0 | high  |      125 |    61.5422 | held at 0.95 Q, flipped at 1.05 Q |              0.056 |
+| a_1092_183# |      1 | low   |      -40 | driven     | held at q_max                     |              0.011 |
+| a_1092_183# |      1 | high  |      -40 |    36.6030 | held at 0.95 Q, flipped at 1.05 Q |              0.019 |
+| a_1092_183# |      1 | low   |       25 | driven     | held at q_max                     |              0.011 |
+| a_1092_183# |      1 | high  |       25 |    37.2194 | held at 0.95 Q, flipped at 1.05 Q |              0.020 |
+| a_1092_183# |      1 | low   |      125 | driven     | held at q_max                     |              0.016 |
+| a_1092_183# |      1 | high  |      125 |    37.3925 | held at 0.95 Q, flipped at 1.05 Q |              0.021 |
+| a_933_413#  |      0 | low   |      -40 | driven     | held at q_max                     |              0.053 |
+| a_933_413#  |      0 | high  |      -40 |    29.4458 | held at 0.95 Q, flipped at 1.05 Q |              0.076 |
+| a_933_413#  |      0 | low   |       25 | driven     | held at q_max                     |              0.052 |
+| a_933_413#  |      0 | high  |       25 |    26.7993 | held at 0.95 Q, flipped at 1.05 Q |              0.068 |
+| a_933_413#  |      0 | low   |      125 | driven     | held at q_max                     |              0.053 |
+| a_933_413#  |      0 | high  |      125 |    24.3793 | held at 0.95 Q, flipped at 1.05 Q |              0.059 |
+| a_933_413#  |      1 | low   |      -40 | driven     | held at q_max                     |              0.051 |
+| a_933_413#  |      1 | high  |      -40 |    12.5576 | held at 0.95 Q, flipped at 1.05 Q |              0.028 |
+| a_933_413#  |      1 | low   |       25 | driven     | held at q_max                     |              0.076 |
+| a_933_413#  |      1 | high  |       25 |    12.6277 | held at 0.95 Q, flipped at 1.05 Q |              0.026 |
+| a_933_413#  |      1 | low   |      125 | driven     | held at q_max                     |              0.091 |
+| a_933_413#  |      1 | high  |      125 |    12.8762 | held at 0.95 Q, flipped at 1.05 Q |              0.024 |
+| a_1520_315# |      0 | low   |      -40 |    76.0056 | held at 0.95 Q, flipped at 1.05 Q |              0.079 |
+| a_1520_315# |      0 | high  |      -40 | driven     | held at q_max                     |              0.038 |
+| a_1520_315# |      0 | low   |       25 |    68.8223 | held at 0.95 Q, flipped at 1.05 Q |              0.070 |
+| a_1520_315# |      0 | high  |       25 | driven     | held at q_max                     |              0.038 |
+| a_1520_315# |      0 | low   |      125 |    59.8528 | held at 0.95 Q, flipped at 1.05 Q |              0.063 |
+| a_1520_315# |      0 | high  |      125 | driven     | held at q_max                     |              0.038 |
+| a_1520_315# |      1 | low   |      -40 |    39.9388 | held at 0.95 Q, flipped at 1.05 Q |              0.036 |
+| a_1520_315# |      1 | high  |      -40 | driven     | held at q_max                     |              0.053 |
+| a_1520_315# |      1 | low   |       25 |    41.7190 | held at 0.95 Q, flipped at 1.05 Q |              0.036 |
+| a_1520_315# |      1 | high  |       25 | driven     | held at q_max                     |              0.056 |
+| a_1520_315# |      1 | low   |      125 |    43.3165 | held at 0.95 Q, flipped at 1.05 Q |              0.036 |
+| a_1520_315# |      1 | high  |      125 | driven     | held at q_max                     |              0.048 |
+| a_1349_413# |      0 | low   |      -40 |    29.7065 | held at 0.95 Q, flipped at 1.05 Q |              0.064 |
+| a_1349_413# |      0 | high  |      -40 | driven     | held at q_max                     |              0.024 |
+| a_1349_413# |      0 | low   |       25 |    27.0491 | held at 0.95 Q, flipped at 1.05 Q |              0.059 |
+| a_1349_413# |      0 | high  |       25 | driven     | held at q_max                     |              0.025 |
+| a_1349_413# |      0 | low   |      125 |    24.6522 | held at 0.95 Q, flipped at 1.05 Q |              0.051 |
+| a_1349_413# |      0 | high  |      125 | driven     | held at q_max                     |              0.030 |
+| a_1349_413# |      1 | low   |      -40 |    12.2129 | held at 0.95 Q, flipped at 1.05 Q |              0.055 |
+| a_1349_413# |      1 | high  |      -40 |    35.1551 | held at 0.95 Q, flipped at 1.05 Q |              0.022 |
+| a_1349_413# |      1 | low   |       25 |    12.2072 | held at 0.95 Q, flipped at 1.05 Q |              0.054 |
+| a_1349_413# |      1 | high  |       25 |    36.5690 | held at 0.95 Q, flipped at 1.05 Q |              0.025 |
+| a_1349_413# |      1 | low   |      125 |    12.4358 | held at 0.95 Q, flipped at 1.05 Q |              0.051 |
+| a_1349_413# |      1 | high  |      125 |    37.8287 | held at 0.95 Q, flipped at 1.05 Q |              0.022 |
+
+## 4. Reduction
+
+Each storage net and value is searched on a copy of the cell reduced at depth 1 for the storage net and the output, in which the pulse may move the storage net in either clock phase. Each search whose deck cuts something was run again on the whole cell as its full-deck twin, and a deck that keeps the whole cell is its own twin. The transistors that each deck keeps and the core-seconds of its ngspice run, a single thread timed when it ran, are listed below.
+
+| Net         | Stored | Transistors | Kept | Reduced (core-s) | Full (core-s) |
+|-------------|--------|-------------|------|------------------|---------------|
+| a_1092_183# |      0 |          32 |   28 |              9.8 |          10.6 |
+| a_1092_183# |      1 |          32 |   28 |              9.9 |          12.9 |
+| a_933_413#  |      0 |          32 |   28 |              8.9 |          10.6 |
+| a_933_413#  |      1 |          32 |   28 |              9.3 |          10.6 |
+| a_1520_315# |      0 |          32 |   28 |             10.6 |          12.4 |
+| a_1520_315# |      1 |          32 |   28 |             10.8 |          13.1 |
+| a_1349_413# |      0 |          32 |   28 |             13.8 |          12.2 |
+| a_1349_413# |      1 |          32 |   28 |             18.9 |          23.1 |
+| all         |        |             |      |             92.1 |         105.5 |
+
+8 of the 8 decks keep 75% or more of the transistors. The clocked preamble that sets the state and the clock's move to the phase under test make every net of the storage loops move at switch level, so the reduction can cut only parts that no input reaches.
+
+### 4.1 Error against the whole cell
+
+The error of each reduced charge is taken against the charge that its full-deck twin found, in % of the latter. Driven cases have none, and a deck that keeps the whole cell has none to give.
+
+| Net         | Stored | Clock | Temp (C) | Reduced (fC) | Full (fC) | Error (%) |
+|-------------|--------|-------|----------|--------------|-----------|-----------|
+| a_1092_183# |      0 | low   |      -40 | driven       | driven    | -         |
+| a_1092_183# |      0 | high  |      -40 |      76.7497 |   76.7497 |    +0.000 |
+| a_1092_183# |      0 | low   |       25 | driven       | driven    | -         |
+| a_1092_183# |      0 | high  |       25 |      69.9814 |   69.9814 |    +0.000 |
+| a_1092_183# |      0 | low   |      125 | driven       | driven    | -         |
+| a_1092_183# |      0 | high  |      125 |      61.5422 |   61.5422 |    +0.000 |
+| a_1092_183# |      1 | low   |      -40 | driven       | driven    | -         |
+| a_1092_183# |      1 | high  |      -40 |      36.6030 |   36.6030 |    +0.000 |
+| a_1092_183# |      1 | low   |       25 | driven       | driven    | -         |
+| a_1092_183# |      1 | high  |       25 |      37.2194 |   37.2194 |    +0.000 |
+| a_1092_183# |      1 | low   |      125 | driven       | driven    | -         |
+| a_1092_183# |      1 | high  |      125 |      37.3925 |   37.3925 |    +0.000 |
+| a_933_413#  |      0 | low   |      -40 | driven       | driven    | -         |
+| a_933_413#  |      0 | high  |      -40 |      29.4458 |   29.4458 |    +0.000 |
+| a_933_413#  |      0 | low   |       25 | driven       | driven    | -         |
+| a_933_413#  |      0 | high  |       25 |      26.7993 |   26.7993 |    +0.000 |
+| a_933_413#  |      0 | low   |      125 | driven       | driven    | -         |
+| a_933_413#  |      0 | high  |      125 |      24.3793 |   24.3793 |    +0.000 |
+| a_933_413#  |      1 | low   |      -40 | driven       | driven    | -         |
+| a_933_413#  |      1 | high  |      -40 |      12.5576 |   12.5576 |    +0.000 |
+| a_933_413#  |      1 | low   |       25 | driven       | driven    | -         |
+| a_933_413#  |      1 | high  |       25 |      12.6277 |   12.6277 |    +0.000 |
+| a_933_413#  |      1 | low   |      125 | driven       | driven    | -         |
+| a_933_413#  |      1 | high  |      125 |      12.8762 |   12.8762 |    +0.000 |
+| a_1520_315# |      0 | low   |      -40 |      76.0056 |   76.0056 |    +0.000 |
+| a_1520_315# |      0 | high  |      -40 | driven       | driven    | -         |
+| a_1520_315# |      0 | low   |       25 |      68.8223 |   68.8223 |    +0.000 |
+| a_1520_315# |      0 | high  |       25 | driven       | driven    | -         |
+| a_1520_315# |      0 | low   |      125 |      59.8528 |   59.8528 |    +0.000 |
+| a_1520_315# |      0 | high  |      125 | driven       | driven    | -         |
+| a_1520_315# |      1 | low   |      -40 |      39.9388 |   39.9388 |    +0.000 |
+| a_1520_315# |      1 | high  |      -40 | driven       | driven    | -         |
+| a_1520_315# |      1 | low   |       25 |      41.7190 |   41.7190 |    +0.000 |
+| a_1520_315# |      1 | high  |       25 | driven       | driven    | -         |
+| a_1520_315# |      1 | low   |      125 |      43.3165 |   43.3165 |    +0.000 |
+| a_1520_315# |      1 | high  |      125 | driven       | driven    | -         |
+| a_1349_413# |      0 | low   |      -40 |      29.7065 |   29.7065 |    +0.000 |
+| a_1349_413# |      0 | high  |      -40 | driven       | driven    | -         |
+| a_1349_413# |      0 | low   |       25 |      27.0491 |   27.0491 |    +0.000 |
+| a_1349_413# |      0 | high  |       25 | driven       | driven    | -         |
+| a_1349_413# |      0 | low   |      125 |      24.6522 |   24.6522 |    +0.000 |
+| a_1349_413# |      0 | high  |      125 | driven       | driven    | -         |
+| a_1349_413# |      1 | low   |      -40 |      12.2129 |   12.2129 |    +0.000 |
+| a_1349_413# |      1 | high  |      -40 |      35.1551 |   35.1551 |    +0.000 |
+| a_1349_413# |      1 | low   |       25 |      12.2072 |   12.2072 |    +0.000 |
+| a_1349_413# |      1 | high  |       25 |      36.5690 |   36.5690 |    +0.000 |
+| a_1349_413# |      1 | low   |      125 |      12.4358 |   12.4301 |    +0.046 |
+| a_1349_413# |      1 | high  |      125 |      37.8287 |   37.8287 |    +0.000 |
+
+### 4.2 Histogram
+
+The errors fall in the bins below, which are drawn in [sky130_fd_sc_hd__sdfxtp_1_reduction.svg](sky130_fd_sc_hd__sdfxtp_1_reduction.svg). The bins are 0.25% wide between -2% and 2%, the end bins are open, and a value on an edge is counted in the bin above it.
+
+| Error (%)     | Cases |
+|---------------|-------|
+| below -2      |     0 |
+| -2 to -1.75   |     0 |
+| -1.75 to -1.5 |     0 |
+| -1.5 to -1.25 |     0 |
+| -1.25 to -1   |     0 |
+| -1 to -0.75   |     0 |
+| -0.75 to -0.5 |     0 |
+| -0.5 to -0.25 |     0 |
+| -0.25 to 0    |     0 |
+| 0 to 0.25     |    27 |
+| 0.25 to 0.5   |     0 |
+| 0.5 to 0.75   |     0 |
+| 0.75 to 1     |     0 |
+| 1 to 1.25     |     0 |
+| 1.25 to 1.5   |     0 |
+| 1.5 to 1.75   |     0 |
+| 1.75 to 2     |     0 |
+| 2 and above   |     0 |
+
+## 5. Misses
+
+Every reduced charge passed its full-netlist check and lies within qcrit.tolerance (2%) of its full-deck twin.

@@ -16,7 +16,7 @@ A double-exponential current pulse, I(t) = Q / (tau_fall - tau_rise) * (exp(-t/t
 
 ## 2. Conditions
 
-The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated at tt_025C_1v80 (tt process, 1.8 V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts at least 2 ns after the last input change. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
+The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated at tt_025C_1v80 (tt process, 1.8 V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts 10 us after the clock reaches the phase under test, because nets that float in a held phase reach their leakage balance only after microseconds. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
 
 ## 3. Critical charge
 
@@ -36,10 +36,10 @@ Each storage net and value is searched on a copy of the cell reduced at depth 1 
 | Net        | Stored | Transistors | Kept | Reduced (core-s) | Full (core-s) |
 |------------|--------|-------------|------|------------------|---------------|
 | a_543_47#  |      1 |          34 |   34 |             20.2 |          20.5 |
-| a_1108_47# |      0 |          34 |   28 |             12.0 |          19.8 |
+| a_1108_47# |      0 |          34 |   24 |             12.0 |          19.8 |
 | all        |        |             |      |             32.2 |          40.2 |
 
-1 of the 2 decks keep 90% or more of the transistors. The clocked preamble that sets the state and the clock's move to the phase under test make every net of the storage loops move at switch level, so the reduction can cut only parts that no input reaches.
+1 of the 2 decks keep 75% or more of the transistors. The clocked preamble that sets the state and the clock's move to the phase under test make every net of the storage loops move at switch level, so the reduction can cut only parts that no input reaches.
 
 ### 4.1 Error against the whole cell
 
@@ -54,7 +54,7 @@ The error of each reduced charge is taken against the charge that its full-deck 
 
 ### 4.2 Histogram
 
-The errors fall in the bins below, which are drawn in [sky130_fd_sc_hd__dfrtp_4_reduction.svg](sky130_fd_sc_hd__dfrtp_4_reduction.svg). The bins are 0.25% wide between -2% and 2%, the end bins are open, and a value on an edge is counted in the bin above it. Each case of a deck that keeps the whole cell is counted as an error of zero.
+The errors fall in the bins below, which are drawn in [sky130_fd_sc_hd__dfrtp_4_reduction.svg](sky130_fd_sc_hd__dfrtp_4_reduction.svg). The bins are 0.25% wide between -2% and 2%, the end bins are open, and a value on an edge is counted in the bin above it.
 
 | Error (%)     | Cases |
 |---------------|-------|
