@@ -4,16 +4,7 @@
 
 use anyhow::{ensure, Result};
 
-/// Number to three decimals, without trailing zeros.
-fn short(value: f64) -> String {
-    let text = format!("{:.3}", value);
-    let text = text.trim_end_matches('0').trim_end_matches('.');
-    if text == "-0" {
-        "0".to_string()
-    } else {
-        text.to_string()
-    }
-}
+use crate::report::three_decimals as short;
 
 fn check_edges(edges: &[f64]) -> Result<()> {
     ensure!(!edges.is_empty(), "a histogram needs at least one bin edge");

@@ -2,6 +2,17 @@
 // report.rs   aligned tables for the terminal and reports
 // ---------------------------------------------------------------------------
 
+/// Number to three decimals, without trailing zeros.
+pub fn three_decimals(value: f64) -> String {
+    let text = format!("{:.3}", value);
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    if text == "-0" {
+        "0".to_string()
+    } else {
+        text.to_string()
+    }
+}
+
 /// A plain table: left-aligned text columns, right-aligned numbers.
 pub struct TextTable {
     headers: Vec<String>,

@@ -9,7 +9,7 @@ use std::path::{Component, Path};
 use anyhow::{bail, ensure, Context, Result};
 
 use crate::histogram::{bin_names, counts, histogram_svg};
-use crate::report::TextTable;
+use crate::report::{three_decimals as short, TextTable};
 use crate::twins;
 
 // ---------------------------------------------------------------------------
@@ -320,17 +320,6 @@ fn depth_text(depth: Option<usize>) -> String {
     match depth {
         Some(depth) => depth.to_string(),
         None => "none".to_string(),
-    }
-}
-
-/// Plain decimal with at most three places.
-fn short(value: f64) -> String {
-    let text = format!("{:.3}", value);
-    let text = text.trim_end_matches('0').trim_end_matches('.');
-    if text == "-0" {
-        "0".to_string()
-    } else {
-        text.to_string()
     }
 }
 
