@@ -91,6 +91,8 @@ pub struct Pool {
     pub stats: Stats,
 }
 
+/// Starts of a busy ngspice before the pool gives up.
+const BUSY_TRIES: usize = 50;
 const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
 const DECK: &str = "deck.sp";
 const LOG: &str = "ngspice.log";
@@ -240,11 +242,25 @@ fn describe_search(search: &OsStr) -> String {
 
 /// Version word of `ngspice -v` and a hash of its whole banner, which names the build options.
 fn ngspice_version(program: &Path) -> Result<(String, String)> {
-    let output = Command::new(program)
-        .arg("-v")
-        .stdin(Stdio::null())
-        .output()
-        .with_context(|| format!("running {} -v", program.display()))?;
+    // A program that this process has just written can be busy for an
+    // instant: a child that another thread forked while the file was open
+    // holds it until that child execs
+    let mut tries = 0;
+    let output = loop {
+        let result = Command::new(program)
+            .arg("-v")
+            .stdin(Stdio::null())
+            .output();
+        match result {
+            Err(error)
+                if error.kind() == std::io::ErrorKind::ExecutableFileBusy && tries < BUSY_TRIES =>
+            {
+                tries += 1;
+                std::thread::sleep(Duration::from_millis(10));
+            }
+            other => break other.with_context(|| format!("running {} -v", program.display()))?,
+        }
+    };
     let banner = String::from_utf8_lossy(&output.stdout);
     let version = banner
         .split_whitespace()

@@ -18,7 +18,7 @@ A double-exponential current pulse, I(t) = Q / (tau_fall - tau_rise) * (exp(-t/t
 
 The cell is read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and simulated at tt_025C_1v80 (tt process, 1.8 V). Each search runs on the cell reduced for its storage net (section 4), and each found charge is checked on the whole cell. Each state is stored by clocking it in, and the clock is then held low or high. The pulse starts 10 us after the clock reaches the phase under test, because nets that float in a held phase reach their leakage balance only after microseconds. A case flips when the storage net and the output (left unloaded) both lie past 0.9 V on the far side 5 ns after the pulse starts. A net that does not flip at q_max is driven in that phase.
 
-A deck written apart from sunode's, which starts with GATE low at its operating point, gave 9.79 fC for a_560_47# at 1 with GATE low at 25 C, where sunode gave 9.6845 fC while its pulse came 2 ns after GATE fell. The cause is a_659_47#, the node between the feedback devices X2 and X10, which floats while GATE is low. X2 charges it to about 1.17 V as GATE falls, and subthreshold current then raises it for some microseconds to its leakage balance of 1.39 V at 25 C, where the operating point starts. The pulse now comes 10 us after the edge, when the node is at that balance, and the two decks agree within 0.05%.
+A deck written apart from sunode's, which starts with GATE low at its operating point, gave 9.79 fC for a_560_47# at 1 with GATE low at 25 C, where sunode gave 9.6845 fC while its pulse came 2 ns after GATE fell. The cause is a_659_47#, the node between the feedback devices X2 and X10, which floats while GATE is low. X2 charges it to about 1.17 V as GATE falls, and subthreshold current then raises it for some microseconds to its leakage balance of 1.39 V at 25 C, where the operating point starts. The pulse now comes 10 us after the edge, when the node is at that balance, and the two decks agree within 0.05% at 25 C and -40 C. At 125 C the other deck's operating point holds 0, so its 1 is written 3 ns before the pulse as in sunode's old deck; started from 1 it gives 10.0909 fC against sunode's 10.0881 fC.
 
 ## 3. Critical charge
 
