@@ -63,22 +63,22 @@ Every target that builds or tests runs `scripts/setup` first. It installs Debian
 
 `.ci/run` is the CI entry. It installs `make` where it is missing and calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome21 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `267fa22`, with nothing else running on the machine. The run ended green with both sign-offs SIGNOFF PASS in 2,149 s (35.8 minutes), as did the same command at `ae33c83` in 2,147 s and, after the review's refactors, at `909bd3c` in 2,302 s (38.4 minutes, its two characterisations 1,041 s and 761 s by their own counts, the four faults 240 s); the clone has no `../shared`, so `signoff`'s lock check was not applicable there. The step times are read from the times of the files that each step writes, beside the figures of the run at `5393df9` (17.2 minutes), the last before the constraint searches to 1 ps, the five-slew grids and the constraint gate.
+The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome12 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `7957be2`, with nothing else running on the machine. The run ended green with both sign-offs SIGNOFF PASS in 3,045 s (50.8 minutes); the clone has no `../shared`, so `signoff`'s lock check was not applicable there. The step times are read from the times of the files that each step writes, beside the figures of the run at `267fa22` (35.8 minutes), the last before the charge searches on reduced decks. This issue changed none of the characterisations' decks, yet they took 41.0 minutes against 27.9: the machine ran slower that day, and dfrtp_4 alone took 1,877 core-seconds of ngspice on the plain netlist against 1,258 at `267fa22`. The charge check of dfrtp_4 and dlxtp_1 took 78 s by its own count. The run before it, at `c6e3777`, failed in the unit tests: `tests/ties.rs` could not start its stand-in ngspice ("Text file busy"), because another test thread had forked while the script was open, and the pool now starts a busy program again.
 
-| Step                                                          | Minutes at `267fa22` | at `5393df9` |
+| Step                                                          | Minutes at `7957be2` | at `267fa22` |
 |---------------------------------------------------------------|----------------------|--------------|
-| release build of the crate and its tests                      | 1.4                  | 1.4          |
-| unit and integration tests (ngspice tests within)             | 0.6                  | 0.7          |
-| characterisation of `specs/hd_sample.toml`, with its twins    | 16.1                 | 5.0          |
-| Magic extraction and characterisation of the extracted sample | 11.8                 | 3.9          |
+| release build of the crate and its tests                      | 2.0                  | 1.4          |
+| unit and integration tests (ngspice tests within)             | 1.2                  | 0.6          |
+| characterisation of `specs/hd_sample.toml`, with its twins    | 24.7                 | 16.1         |
+| Magic extraction and characterisation of the extracted sample | 16.3                 | 11.8         |
 | the main job again in a moved copy, from the cache            | 0.0                  | 0.0          |
-| off-grid gate on both samples                                 | 0.5                  | 0.6          |
-| critical charge of dfrtp_4 against `reports/qcrit/`           | 1.6                  | 1.6          |
-| `signoff run signoff/hd_sample_plain.toml`, four faults       | 3.8                  | 4.0          |
+| off-grid gate on both samples                                 | 0.7                  | 0.5          |
+| critical charge against `reports/qcrit/` (dfrtp_4 and dlxtp_1 at `7957be2`, dfrtp_4 at `267fa22`) | 1.3 | 1.6 |
+| `signoff run signoff/hd_sample_plain.toml`, four faults       | 4.6                  | 3.8          |
 | `signoff run signoff/hd_sample_extracted.toml`                | 0.1                  | 0.1          |
-| whole run                                                     | 35.8                 | 17.2         |
+| whole run                                                     | 50.8                 | 35.8         |
 
-The constraint work adds 19.0 minutes to the two characterisations and nothing to the gate, because the characterisation runs the constraint gate's three-run checks itself and the gate then finds them in its cache. The run does not time the finer searches, the larger grids and the checks apart; by transients, from `reports/constraint_grid.md` for the plain sample, the searches of the 3-point grid take 2,645 transients at 1 ps, the five-slew grid 6,448, and the three-run checks of its gate points 2,844, besides four misses of each failing table searched in full. dfrtp_4 took 1,258 core-seconds of ngspice on the plain netlist and 1,366 on the extracted one; in the run at `0b73ebf` it took 771 on the plain one.
+At `267fa22` the constraint work had added 19.0 minutes to the two characterisations against the run at `5393df9` (17.2 minutes in all) and nothing to the gate, because the characterisation runs the constraint gate's three-run checks itself and the gate then finds them in its cache. The run does not time the finer searches, the larger grids and the checks apart; by transients, from `reports/constraint_grid.md` for the plain sample, the searches of the 3-point grid take 2,645 transients at 1 ps, the five-slew grid 6,448, and the three-run checks of its gate points 2,844, besides four misses of each failing table searched in full. dfrtp_4 took 1,258 core-seconds of ngspice on the plain netlist and 1,366 on the extracted one; in the run at `0b73ebf` it took 771 on the plain one.
 
 A later run of the same command at `249efa5`, which adds the relative-path refusal of the cache key and the tests of `scripts/cache_copy`, also with nothing else running, ended green with both sign-offs SIGNOFF PASS in 1,242 s (20.7 minutes); its step times were not read. The run before the table's, at `635b65a` under the same conditions but beside the depth study on four other cores and a characterisation of two cells outside the release on two more, took 1,219 s (20.3 minutes) and ended green with both sign-offs SIGNOFF PASS. Its four planted faults took 273 s and those of the run at `5393df9` 234 s, against 25.3 minutes in the run at `e0cd59d`, because `signoff`'s copies of the project now find every deck of the unchanged cells in the simulation cache. The run at `e0cd59d`, under the same conditions with little else running, took 3,353 s (55.9 minutes): 11.4 minutes for the plain characterisation, 8.8 for the extracted one, 1.4 for the off-grid gate and 3.8 for the critical charge.
 
@@ -125,7 +125,7 @@ The pulse now comes 10 us after the clock reaches the phase under test instead o
 
 ## 6. Reduction
 
-Every proof, table sweep, constraint and pulse-width search and pin-capacitance deck runs on a copy of the cell reduced to what that deck measures: the cone of DCCCs back from the measured output, nets that never switch in the deck's stimulus tied to their rail, and `reduce.depth` levels of DCCCs kept beyond the cut (both specifications use depth 1), with the measured gate capacitance of the devices cut away left on each kept net that drives them, at every depth. The rules are given in `doc/datasheet.rst`, section 7, and `sunode arcs CELL --reduce` prints what each deck keeps. The reduced and full deck of each measurement are written under `build/SPEC/decks/`, so that either can be run by hand with `ngspice -b`.
+Every proof, table sweep, constraint and pulse-width search, pin-capacitance deck and critical-charge search runs on a copy of the cell reduced to what that deck measures: the cone of DCCCs back from the measured output, nets that never switch in the deck's stimulus tied to their rail, and `reduce.depth` levels of DCCCs kept beyond the cut (both specifications use depth 1), with the measured gate capacitance of the devices cut away left on each kept net that drives them, at every depth. The rules are given in `doc/datasheet.rst`, section 7, and `sunode arcs CELL --reduce` prints what each deck keeps. The reduced and full deck of each measurement are written under `build/SPEC/decks/`, so that either can be run by hand with `ngspice -b`.
 
 Each characterisation runs a fixed set of full-deck twins: every proof, the smallest slew with the smallest load of every delay and slew table, the middle slews of the first side state of every constraint table and every pin capacitance. A reduced delay or slew more than 5% or 2 ps from its twin, whichever is larger, or a proof that disagrees, fails the characterisation and so CI. Constraint and capacitance differences are reported in the run report. A deck whose reduction changes nothing is written as the cell was read, so that its twin is the same deck and comes from the simulation cache.
 
