@@ -875,3 +875,19 @@ dfrtp_4; it ran no extracted netlist, no ``--write`` and no sign-off.
        0.1%.
      - ``dlxtp_1_latch_charge_is_taken_at_the_leakage_balance`` in
        ``tests/qcrit.rs`` (9.79 fC within 0.3%).
+
+The figures of Q11 come from runs that are not committed, named here. The
+second deck is a script of its own that runs one transient a charge on the
+kit's tt section and bisects the charge to 1e-5 of the bracket; it reproduced
+9.79 fC, and with ``save all`` it read every net of the cell at the pulse in
+both decks (a_659_47# at 1.1748 V in sunode's deck and 1.3924 V in its own,
+at 25 C). Setting that one net to the other deck's level until 10 ps before
+the pulse swapped the two answers (9.6879 and 9.7932 fC). The effect of the
+step was taken with ``sunode qcrit --spec specs/hd_sample.toml
+sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1`` built from ``ea5cf47``
+with the hold set back to 2 ns, against the committed reports of
+``b001bc4``; the effect of the hold length with the same command built with
+the hold at 20 us, against the run at 10 us. The figures of Q3 and Q4 are
+the review's own runs: one ``--check`` of dfrtp_4 on one worker (330 s, of
+which about 99 s were its four twins) and a probe of every plain deck's plan
+with and without the upset.

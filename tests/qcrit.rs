@@ -1431,3 +1431,26 @@ fn dlxtp_1_latch_charge_is_taken_at_the_leakage_balance() {
     };
     assert!((charge / 9.79 - 1.0).abs() < 0.003, "{} fC", charge);
 }
+
+#[test]
+fn share_that_keeps_most_of_the_cell_and_deck_totals_at_their_limits() {
+    // 26 of 34 transistors is 76.5%, past 75%; 25 of 34 is 73.5%
+    let kept = |count: usize| {
+        let mut fresh = charges();
+        fresh.decks[1].kept = count;
+        report_of(&fresh).unwrap()
+    };
+    assert!(kept(26).contains("2 of the 2 decks keep 75% or more of the transistors."));
+    assert!(kept(25).contains("1 of the 2 decks keep 75% or more of the transistors."));
+
+    // Two rows of 0.1 s and the total allow 0.15 s of rounding: a total
+    // 0.1 s from the rows' 32.2 s reads, 0.2 s does not
+    let good = report();
+    let total = "|             32.2 |          40.2 |";
+    assert!(good.contains(total));
+    let near = good.replacen(total, "|             32.3 |          40.2 |", 1);
+    assert!(qcrit::parse_report(&near).is_ok());
+    let far = good.replacen(total, "|             32.4 |          40.2 |", 1);
+    let error = format!("{:#}", qcrit::parse_report(&far).unwrap_err());
+    assert!(error.contains("not the sums of its rows"), "{}", error);
+}
