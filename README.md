@@ -63,7 +63,7 @@ Every target that builds or tests runs `scripts/setup` first. It installs Debian
 
 `.ci/run` is the CI entry. It installs `make` where it is missing and calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome12 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `7957be2`, with nothing else running on the machine. The run ended green with both sign-offs SIGNOFF PASS in 3,045 s (50.8 minutes); the clone has no `../shared`, so `signoff`'s lock check was not applicable there. The step times are read from the times of the files that each step writes, beside the figures of the run at `267fa22` (35.8 minutes), the last before the charge searches on reduced decks. This issue changed none of the characterisations' decks, yet they took 41.0 minutes against 27.9: the machine ran slower that day, and dfrtp_4 alone took 1,877 core-seconds of ngspice on the plain netlist against 1,258 at `267fa22`. The charge check of dfrtp_4 and dlxtp_1 took 78 s by its own count. The run before it, at `c6e3777`, failed in the unit tests: `tests/ties.rs` could not start its stand-in ngspice ("Text file busy"), because another test thread had forked while the script was open, and the pool now starts a busy program again.
+The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome12 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `7957be2`, with nothing else running on the machine. The run ended green with both sign-offs SIGNOFF PASS in 3,045 s (50.8 minutes); the clone has no `../shared`, so `signoff`'s lock check was not applicable there. The step times are read from the times of the files that each step writes, beside the figures of the run at `267fa22` (35.8 minutes), the last before the charge searches on reduced decks. This issue changed none of the characterisations' decks, yet they took 41.0 minutes against 27.9: the machine ran slower that day, and dfrtp_4 alone took 1,877 core-seconds of ngspice on the plain netlist against 1,258 at `267fa22`. The charge check of dfrtp_4 and dlxtp_1 took 78 s by its own count. The same command at `b1d6e5c`, which adds two tests and a paragraph of the design review, also ended green with both sign-offs SIGNOFF PASS, in 2,817 s (47.0 minutes); its step times were not read. The run before it, at `c6e3777`, failed in the unit tests: `tests/ties.rs` could not start its stand-in ngspice ("Text file busy"), because another test thread had forked while the script was open, and the pool now starts a busy program again.
 
 | Step                                                          | Minutes at `7957be2` | at `267fa22` |
 |---------------------------------------------------------------|----------------------|--------------|
