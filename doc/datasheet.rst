@@ -116,11 +116,39 @@ tt_025C_1v80 the windows of setup, hold, recovery and removal run from
 1.07 ns at the smallest slews to 11 ns at the largest, and those of pulse
 widths from 0.53 ns to 5.5 ns, so a point takes 10 to 14 steps. Every run prints its values by name, and the Rust
 side repeats each decision and fails the search on any mismatch or missing
-value. Every side state is searched (for recovery and removal also from the
-operating point, because a floating node in dfrtp_4's master changes the
-answer), and the largest value at each point is written. The run report
-gives, for every table and side state, the widest last bracket of its points
-and the transients that its searches ran.
+value. Every side state is searched, and the largest value at each point is
+written. The run report gives, for every table and side state, the widest
+last bracket of its points and the transients that its searches ran.
+
+Recovery and removal are searched from three histories, because a node in
+dfrtp_4's master (between X33 and X16) floats while RESET_B is low, and its
+level moves the answer. The histories are given in the table below. Each
+vector of a preamble is held for 1 ns plus four times the header's
+``default_max_transition`` (7 ns at tt_025C_1v80). The clock crosses its
+threshold 0.5 ns after the start vector's hold plus its own full ramp and
+twice that of the constrained pin, so the start vector asserts the pin
+7.55 ns (both slews 0.01 ns) to 15 ns (both 1.5 ns) before the clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - History
+     - Preamble
+     - Floating node
+   * - operating point
+     - none; the pin is asserted from the start
+     - at its leakage level
+   * - clock pulse under the pin
+     - one vector with the clock closed and the pin asserted
+     - charged by the pulse
+   * - the pin asserted from the other value stored
+     - the other value stored, then the clock at its open level; the start
+       vector asserts the pin
+     - kicked below ground by the pin's edge, relaxing over microseconds
+
+In dfrtp_4 the last history needs the longest removal (181.8 ps against
+171.9 ps from the operating point, both slews 0.01 ns), and the clock pulse
+the longest recovery.
 
 Each constraint table starts from the specification's axis,
 ``grid.constraint_slew``, on each of its slews: five log-spaced slews over

@@ -309,7 +309,7 @@ shows it, at tt_025C_1v80. The last two (S3 and S4) were found by
      - Recovery and removal are searched from both histories and the worst
        is written (332.2 ps at that point).
      - ``signoff run signoff/hd_sample_plain.toml`` (arcs check) and
-       ``tests/logic.rs`` (``dfrtp_4_removal_is_searched_from_both_histories``).
+       ``tests/logic.rs`` (``dfrtp_4_removal_is_searched_from_every_history``).
    * - S4
      - dlclkp_1's CLK low pulse was searched only with the enable already
        latched high, where GCLK just follows CLK and 62.5 ps sufficed (CLK
@@ -387,6 +387,12 @@ Each was mended at its cause and is covered as the last column says.
      - ``tests/ties.rs`` on a recording of that search and at each limit,
        and ``printed_limits_decide_at_every_supply`` in
        ``tests/criteria.rs``.
+   * - G5
+     - dfrtp_4's removal missed by 11.8 ps (bound 9.2 ps) after Q held 1
+       and RESET_B fell 3 ns before CLK.
+     - high
+     - Recovery and removal also start from the other value stored.
+     - ``tests/clear_history.rs``.
 
 5. Review of the deck snippets and the cell-kind type
 =====================================================

@@ -62,12 +62,9 @@ fn written_removal(slews: (f64, f64)) -> f64 {
     table.lookup(slews.0, slews.1)
 }
 
-#[test]
-fn removal_holds_after_a_clear_asserted_3_ns_before_the_clock() {
-    // RESET_B falls 3 ns before CLK's threshold crossing, with both slews
-    // at 0.01 ns on the kit netlist. The floating node between X33 and X16
-    // is then kicked below ground, and the cell needs a later release than
-    // from the operating point or after a clock pulse under the clear.
+/// Removal searched on the kit netlist at `slews` ns with RESET_B's fall
+/// 3 ns before CLK's threshold crossing, in ns.
+fn removal_after_clear(slews: (f64, f64)) -> f64 {
     let spec = Spec::read(&root().join("specs/hd_sample.toml")).unwrap();
     let corner = &spec.corner[0];
     let subckt = netlist::read_file(&spec.netlist().unwrap(), CELL).unwrap();
@@ -92,9 +89,8 @@ fn removal_holds_after_a_clear_asserted_3_ns_before_the_clock() {
     )
     .unwrap();
 
-    // Every vector held long enough that the clock edge lies 3 ns after
-    // the middle of RESET_B's 20 ps fall
-    let slews = (0.01, 0.01);
+    // Every vector held so that the clock edge lies 3 ns after the middle
+    // of RESET_B's 20 ps fall
     let lead = deck.point(slews.0, Some(slews.1)).unwrap().edge_time - deck.base;
     deck.settle = 3e-9 - lead + 10e-12;
     deck.base = deck.stimulus.ready(deck.settle);
@@ -106,14 +102,33 @@ fn removal_holds_after_a_clear_asserted_3_ns_before_the_clock() {
     let folder = tempfile::tempdir().unwrap();
     let pool = Pool::new(folder.path(), 1, &spec.models().unwrap(), &corner.process).unwrap();
     let values = pool.run(vec![search.job.clone()]).remove(0).unwrap();
-    let direct = search.read(&values).unwrap().values()[0];
+    search.read(&values).unwrap().values()[0]
+}
 
+fn within_bound(slews: (f64, f64)) {
+    let direct = removal_after_clear(slews);
     let written = written_removal(slews);
     assert!(
         (written - direct).abs() <= bound(direct),
-        "written {:.2} ps, direct {:.2} ps, bound {:.2} ps",
+        "at {:?} ns: written {:.2} ps, direct {:.2} ps, bound {:.2} ps",
+        slews,
         written * 1e3,
         direct * 1e3,
         bound(direct) * 1e3
     );
+}
+
+#[test]
+fn removal_holds_after_a_clear_asserted_3_ns_before_the_clock() {
+    // The floating node between X33 and X16 is kicked below ground by
+    // RESET_B's fall, and the cell then needs a later release than from
+    // the operating point or after a clock pulse under the clear
+    within_bound((0.01, 0.01));
+}
+
+#[test]
+fn removal_holds_after_a_clear_at_a_cell_centre() {
+    // CLK 0.9643 ns between 0.4286 and 1.5 ns, RESET_B 0.0225 ns between
+    // 0.01 and 0.035 ns
+    within_bound((0.5 * (0.428627 + 1.5), 0.5 * (0.01 + 0.0349964)));
 }

@@ -227,7 +227,7 @@ fn unbiased_well_pin_fails() {
 }
 
 #[test]
-fn dfrtp_4_removal_is_searched_from_both_histories() {
+fn dfrtp_4_removal_is_searched_from_every_history() {
     let (_, _, cell) = dfrtp_4();
     for kind in [TimingType::RemovalRising, TimingType::RecoveryRising] {
         let arc = cell
@@ -240,7 +240,14 @@ fn dfrtp_4_removal_is_searched_from_both_histories() {
             .iter()
             .map(|vector| vector.preamble.len())
             .collect();
-        assert_eq!(preambles, vec![0, 1], "{:?}", kind);
+        assert_eq!(preambles, vec![0, 1, 4], "{:?}", kind);
+
+        // Q stored at 1, CLK back low, then RESET_B asserted at the start
+        let cleared = &arc.tables[0].1[2];
+        assert!(cleared.preamble[..3].iter().all(|levels| levels["D"]));
+        assert!(cleared.preamble.iter().all(|levels| levels["RESET_B"]));
+        assert!(!cleared.preamble[3]["CLK"] && !cleared.start["CLK"]);
+        assert!(!cleared.start["RESET_B"] && !cleared.output_before);
     }
 }
 

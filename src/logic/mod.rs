@@ -1635,7 +1635,7 @@ impl Arcs<'_, '_> {
                 vec![(edge, asserts.clone())],
             ));
 
-            let releases = self.releases(entry);
+            let releases = self.releases(entry)?;
             let kept = releases
                 .iter()
                 .map(|vector| Vector {
@@ -1695,18 +1695,21 @@ impl Arcs<'_, '_> {
 
     /// The pin released before a capture that changes the forced value.
     ///
-    /// Two histories: from the operating point, where a floating node
-    /// inside the master keeps its leakage level, and after a clock pulse
-    /// under the forced state, which charges it. In dfrtp_4 the first needs
-    /// the longer removal.
-    fn releases(&self, entry: &Async) -> Vec<Vector> {
+    /// Three histories of a floating node inside the master: the operating
+    /// point, where it keeps its leakage level; a clock pulse under the
+    /// forced state, which charges it; and the other value stored, then the
+    /// pin asserted one settling time before the edge, which kicks it past
+    /// the rail. In dfrtp_4 the last needs the longest removal.
+    fn releases(&self, entry: &Async) -> Result<Vec<Vector>> {
         let open = self.open_level();
         let asserted = [(entry.pin.as_str(), entry.active)];
         let mut vectors = Vec::new();
         for row in
             (0..self.data_rows()).filter(|&row| self.captured(row, entry.output) != entry.output)
         {
-            for preamble in [Vec::new(), vec![self.levels(!open, row, &asserted)]] {
+            let mut stored = self.store(!entry.output)?;
+            stored.push(self.levels(open, row, &[]));
+            for preamble in [Vec::new(), vec![self.levels(!open, row, &asserted)], stored] {
                 vectors.push(Vector {
                     preamble,
                     start: self.levels(open, row, &asserted),
@@ -1719,7 +1722,7 @@ impl Arcs<'_, '_> {
                 });
             }
         }
-        vectors
+        Ok(vectors)
     }
 
     // -----------------------------------------------------------------------

@@ -34,7 +34,7 @@ The worst point of every table is listed below.
 
 ### Constraint tables
 
-The constraint gate passes on 2 tables: 2 pass, in 384 transients.
+The constraint gate passes on 2 tables: 2 pass, in 552 transients.
 
 The worst searched point of each check is listed below.
 
@@ -47,7 +47,7 @@ Each table's points, three-run misses and worst searched point are listed below,
 
 | table                                                            | points | three-run misses | searched | worst searched point | table (ps) | direct (ps) | error (ps) | bound (ps) | widest last bracket (ps) | runs | search runs | pass |
 |------------------------------------------------------------------|--------|------------------|----------|----------------------|------------|-------------|------------|------------|--------------------------|------|-------------|------|
-| sky130_fd_sc_hd__dfrtp_4 removal_rising CLK to RESET_B rise      |     56 |                0 |        0 | none searched        |            |             |            |            |                          |  336 |         702 | yes  |
+| sky130_fd_sc_hd__dfrtp_4 removal_rising CLK to RESET_B rise      |     56 |                0 |        0 | none searched        |            |             |            |            |                          |  504 |        1053 | yes  |
 | sky130_fd_sc_hd__dfrtp_4 min_pulse_width RESET_B to RESET_B fall |      4 |                0 |        0 | none searched        |            |             |            |            |                          |   48 |         256 | yes  |
 
 The specification names no point to search in full.

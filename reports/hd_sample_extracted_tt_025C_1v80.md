@@ -48,12 +48,14 @@ The constraint tables, in ps, row by row, are below, with the widest last bracke
 | min_pulse_width CLK to CLK fall         | worst                                                                            | 234.4 237.3 268.7 469.9 927.9                                                                                                                                          |                     0.94 |  128 |
 | min_pulse_width CLK to CLK fall         | CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors                | 196.4 199.3 246.6 453.9 901.7                                                                                                                                          |                     0.94 |   64 |
 | min_pulse_width CLK to CLK fall         | CLK=1 D=0 RESET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors                | 234.4 237.3 268.7 469.9 927.9                                                                                                                                          |                     0.94 |   64 |
-| recovery_rising CLK to RESET_B rise     | worst                                                                            | -177.6 -174.1 -168.2 -77.5 360.9 -187.5 -184.3 -178.7 -88.2 345.7 -220.3 -217.4 -212.9 -127.4 294.1 -299.3 -296.4 -295.1 -216.6 176.8 -410.2 -406.9 -406.8 -341.0 23.5 |                     0.94 |  702 |
+| recovery_rising CLK to RESET_B rise     | worst                                                                            | -177.6 -174.1 -168.2 -77.5 360.9 -187.5 -184.3 -178.7 -88.2 345.7 -220.3 -217.4 -212.9 -127.4 294.1 -299.3 -296.4 -295.1 -216.6 176.8 -410.2 -406.9 -406.8 -341.0 23.5 |                     0.94 | 1053 |
 | recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point  | -206.8 -199.3 -180.2 -83.6 360.9 -216.7 -209.6 -189.9 -94.5 345.7 -251.3 -244.2 -225.3 -133.0 294.1 -333.0 -326.9 -309.6 -222.3 176.8 -447.8 -442.0 -427.1 -344.6 23.5 |                     0.94 |  351 |
 | recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, after 1 preamble vector   | -177.6 -174.1 -168.2 -77.5 360.9 -187.5 -184.3 -178.7 -88.2 345.7 -220.3 -217.4 -212.9 -127.4 294.1 -299.3 -296.4 -295.1 -216.6 176.8 -410.2 -406.9 -406.8 -341.0 23.5 |                     0.94 |  351 |
-| removal_rising CLK to RESET_B rise      | worst                                                                            | 276.0 276.3 296.3 397.9 698.9 285.3 285.4 305.3 406.4 708.6 316.0 316.4 336.2 437.7 737.7 390.1 390.3 410.0 510.4 805.3 498.6 498.8 518.6 614.8 899.7                  |                     0.94 |  702 |
+| recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, after 4 preamble vectors  | -207.8 -199.3 -178.1 -82.4 360.9 -217.9 -209.6 -188.4 -93.8 345.7 -252.7 -245.0 -224.4 -131.6 294.1 -336.0 -328.7 -308.9 -221.3 176.8 -451.5 -445.0 -426.3 -343.7 23.5 |                     0.94 |  351 |
+| removal_rising CLK to RESET_B rise      | worst                                                                            | 288.0 288.6 308.3 409.3 717.3 297.0 297.5 317.2 418.8 725.8 328.0 328.4 347.7 449.5 755.7 402.1 402.7 421.8 522.7 823.4 511.1 511.5 530.4 627.5 919.1                  |                     0.94 | 1053 |
 | removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point | 276.0 276.3 296.3 397.9 698.9 285.3 285.4 305.3 406.4 708.6 316.0 316.4 336.2 437.7 737.7 390.1 390.3 410.0 510.4 805.3 498.6 498.8 518.6 614.8 899.7                  |                     0.94 |  351 |
 | removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, after 1 preamble vector  | 212.5 213.4 234.4 327.0 573.0 221.8 222.2 243.5 336.2 581.6 252.7 253.2 274.1 366.4 610.2 326.4 326.9 347.7 437.0 674.7 433.8 433.8 452.9 535.0 763.4                  |                     0.94 |  351 |
+| removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, after 4 preamble vectors | 288.0 288.6 308.3 409.3 717.3 297.0 297.5 317.2 418.8 725.8 328.0 328.4 347.7 449.5 755.7 402.1 402.7 421.8 522.7 823.4 511.1 511.5 530.4 627.5 919.1                  |                     0.94 |  351 |
 | min_pulse_width RESET_B to RESET_B fall | worst                                                                            | 344.8 358.3 424.0 696.9 1418.6                                                                                                                                         |                     0.94 |  256 |
 | min_pulse_width RESET_B to RESET_B fall | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 344.8 358.3 424.0 696.9 1418.6                                                                                                                                         |                     0.94 |   64 |
 | min_pulse_width RESET_B to RESET_B fall | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 344.8 358.3 424.0 696.9 1418.6                                                                                                                                         |                     0.94 |   64 |
@@ -70,8 +72,8 @@ Each constraint table started from the specification's axis on each slew and was
 | hold_rising CLK to D fall               | 5 by 5 | none              |      56 |     21 |        4 |       4 |       227 |
 | min_pulse_width CLK to CLK rise         |      5 | none              |       4 |      1 |        1 |       1 |        52 |
 | min_pulse_width CLK to CLK fall         |      5 | none              |       4 |      0 |        0 |       0 |        24 |
-| recovery_rising CLK to RESET_B rise     | 5 by 5 | none              |      56 |     19 |        4 |       3 |       450 |
-| removal_rising CLK to RESET_B rise      | 5 by 5 | none              |      56 |      0 |        0 |       0 |       336 |
+| recovery_rising CLK to RESET_B rise     | 5 by 5 | none              |      56 |     19 |        4 |       3 |       675 |
+| removal_rising CLK to RESET_B rise      | 5 by 5 | none              |      56 |      0 |        0 |       0 |       504 |
 | min_pulse_width RESET_B to RESET_B fall |      5 | none              |       4 |      0 |        0 |       0 |        48 |
 
 Pin capacitance is the charge drawn from the driving source over the swing.

@@ -48,12 +48,14 @@ The constraint tables, in ps, row by row, are below, with the widest last bracke
 | min_pulse_width CLK to CLK fall         | worst                                                                            | 126.6 128.3 172.1 320.2 657.3                                                                                                                                 |                     0.94 |  128 |
 | min_pulse_width CLK to CLK fall         | CLK=1 D=1 RESET_B=1, CLK fall, Q 0 to 1, after 4 preamble vectors                | 95.3 103.0 165.9 320.2 657.3                                                                                                                                  |                     0.94 |   64 |
 | min_pulse_width CLK to CLK fall         | CLK=1 D=0 RESET_B=1, CLK fall, Q 1 to 0, after 4 preamble vectors                | 126.6 128.3 172.1 316.4 647.9                                                                                                                                 |                     0.94 |   64 |
-| recovery_rising CLK to RESET_B rise     | worst                                                                            | -81.2 -78.6 -66.9 52.3 553.1 -91.0 -88.5 -77.4 40.4 534.6 -120.4 -118.4 -107.3 5.5 480.3 -168.3 -165.9 -156.5 -49.9 397.2 -207.0 -204.6 -196.3 -96.1 326.3    |                     0.94 |  702 |
+| recovery_rising CLK to RESET_B rise     | worst                                                                            | -81.2 -78.6 -66.9 52.3 553.1 -91.0 -88.5 -77.4 40.4 534.6 -120.4 -118.4 -107.3 5.5 480.3 -168.3 -165.9 -156.5 -49.9 397.2 -207.0 -204.6 -196.3 -96.1 326.3    |                     0.94 | 1053 |
 | recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, from the operating point  | -100.5 -93.8 -73.9 51.7 552.4 -110.6 -104.2 -84.1 39.8 533.9 -140.1 -134.0 -113.5 4.2 480.3 -188.7 -182.7 -163.5 -52.7 397.2 -229.8 -223.3 -205.0 -99.8 326.3 |                     0.94 |  351 |
 | recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, after 1 preamble vector   | -81.2 -78.6 -66.9 52.3 553.1 -91.0 -88.5 -77.4 40.4 534.6 -120.4 -118.4 -107.3 5.5 480.3 -168.3 -165.9 -156.5 -49.9 397.2 -207.0 -204.6 -196.3 -96.1 326.3    |                     0.94 |  351 |
-| removal_rising CLK to RESET_B rise      | worst                                                                            | 171.9 174.6 199.9 305.4 581.1 180.2 183.1 208.5 313.8 589.1 205.5 208.5 234.2 338.0 610.2 249.5 252.3 277.7 379.5 646.6 292.4 294.9 319.9 416.2 674.1         |                     0.94 |  702 |
+| recovery_rising CLK to RESET_B rise     | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q 0 to 1, after 4 preamble vectors  | -100.5 -94.3 -73.2 51.7 553.1 -110.6 -104.2 -83.4 39.8 534.6 -140.8 -134.0 -113.5 4.2 480.3 -189.3 -183.3 -162.8 -52.7 397.2 -230.5 -224.0 -204.2 -99.8 326.3 |                     0.94 |  351 |
+| removal_rising CLK to RESET_B rise      | worst                                                                            | 181.8 184.7 209.8 316.2 598.0 190.4 193.3 218.9 325.0 606.3 215.4 218.2 243.9 349.1 627.4 259.7 262.2 288.1 391.8 664.7 302.7 305.4 330.1 428.9 693.5         |                     0.94 | 1053 |
 | removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, from the operating point | 171.9 174.6 199.9 305.4 581.1 180.2 183.1 208.5 313.8 589.1 205.5 208.5 234.2 338.0 610.2 249.5 252.3 277.7 379.5 646.6 292.4 294.9 319.9 416.2 674.1         |                     0.94 |  351 |
 | removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, after 1 preamble vector  | 119.8 124.1 150.6 245.2 478.7 128.6 132.5 159.3 253.5 486.8 154.2 158.6 185.4 276.4 504.6 198.4 202.6 229.3 315.5 537.8 238.6 242.7 266.7 345.5 559.3         |                     0.94 |  351 |
+| removal_rising CLK to RESET_B rise      | CLK=0 D=1 RESET_B=0, CLK rise, RESET_B rise, Q stays 0, after 4 preamble vectors | 181.8 184.7 209.8 316.2 598.0 190.4 193.3 218.9 325.0 606.3 215.4 218.2 243.9 349.1 627.4 259.7 262.2 288.1 391.8 664.7 302.7 305.4 330.1 428.9 693.5         |                     0.94 |  351 |
 | min_pulse_width RESET_B to RESET_B fall | worst                                                                            | 252.6 269.2 341.5 615.0 1285.0                                                                                                                                |                     0.94 |  256 |
 | min_pulse_width RESET_B to RESET_B fall | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 252.6 269.2 341.5 615.0 1284.4                                                                                                                                |                     0.94 |   64 |
 | min_pulse_width RESET_B to RESET_B fall | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors            | 252.6 269.2 341.5 615.0 1285.0                                                                                                                                |                     0.94 |   64 |
@@ -70,8 +72,8 @@ Each constraint table started from the specification's axis on each slew and was
 | hold_rising CLK to D fall               | 5 by 5 | none              |      56 |     18 |        4 |       3 |       226 |
 | min_pulse_width CLK to CLK rise         |      5 | none              |       4 |      2 |        2 |       2 |        76 |
 | min_pulse_width CLK to CLK fall         |      5 | none              |       4 |      0 |        0 |       0 |        24 |
-| recovery_rising CLK to RESET_B rise     | 5 by 5 | none              |      56 |     19 |        4 |       3 |       454 |
-| removal_rising CLK to RESET_B rise      | 5 by 5 | none              |      56 |      0 |        0 |       0 |       336 |
+| recovery_rising CLK to RESET_B rise     | 5 by 5 | none              |      56 |     19 |        4 |       3 |       681 |
+| removal_rising CLK to RESET_B rise      | 5 by 5 | none              |      56 |      0 |        0 |       0 |       504 |
 | min_pulse_width RESET_B to RESET_B fall |      5 | none              |       4 |      0 |        0 |       0 |        48 |
 
 Pin capacitance is the charge drawn from the driving source over the swing.
