@@ -148,7 +148,10 @@ twice that of the constrained pin, so the start vector asserts the pin
 
 In dfrtp_4 the last history needs the longest removal (181.8 ps against
 171.9 ps from the operating point, both slews 0.01 ns), and the clock pulse
-the longest recovery.
+the longest recovery. In a scratch deck of that history on the kit netlist
+at 25 C (not committed), RESET_B's 20 ps fall took the node (a_805_47#) from
+4 mV to -0.21 V, and it stood at -0.19 V 3 ns later, -0.18 V after 1 us and
+-0.15 V after 3 us.
 
 Each constraint table starts from the specification's axis,
 ``grid.constraint_slew``, on each of its slews: five log-spaced slews over
@@ -507,8 +510,17 @@ netlists at tt_025C_1v80). The run report is
    * - constraint tables written and passing the off-grid gate, plain and
        extracted
      - 2 of 2 each: dfrtp_4 removal of RESET_B and RESET_B pulse width
-     - ``make sample`` at ``177c2f5``, ``reports/hd_sample_offgrid.md`` and
-       ``reports/hd_sample_extracted_offgrid.md``
+     - ``make sample JOBS=6`` at ``45d5714``, ``reports/hd_sample_offgrid.md``
+       and ``reports/hd_sample_extracted_offgrid.md``
+   * - dfrtp_4 removal of RESET_B at both slews 0.01 ns, plain and extracted
+     - 181.8 ps and 288.0 ps, both from the pin asserted with 1 stored
+       (171.9 ps and 276.0 ps from the operating point)
+     - same, run reports
+   * - dfrtp_4 removal after RESET_B falls 3 ns before CLK, kit netlist,
+       searched apart from the table
+     - 181.77 ps at both slews 0.01 ns (table 181.77 ps); 291.65 ps at CLK
+       0.9643 ns, RESET_B 0.0225 ns (table 282.50 ps, bound 14.58 ps)
+     - ``tests/clear_history.rs``
    * - constraint arcs left out, plain sample
      - 10 arcs, the smallest miss 3.31 ps against a bound of 2.46 ps
        (dlxtp_1 rise setup), the largest 19.22 ps against 6.26 ps (dfrtp_4

@@ -63,32 +63,23 @@ Every target that builds or tests runs `scripts/setup` first. It installs Debian
 
 `.ci/run` is the CI entry. It installs `make` where it is missing and calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The table below gives the steps of the last timed run: `taskset -c 0,1 env -i HOME=/tmp/cihome12 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run` in a fresh clone with an empty `HOME` and an empty cache, at commit `7957be2`, with nothing else running on the machine. The run ended green with both sign-offs SIGNOFF PASS in 3,045 s (50.8 minutes); the clone has no `../shared`, so `signoff`'s lock check was not applicable there. The step times are read from the times of the files that each step writes, beside the figures of the run at `267fa22` (35.8 minutes), the last before the charge searches on reduced decks. This issue changed none of the characterisations' decks, yet they took 41.0 minutes against 27.9: the machine ran slower that day, and dfrtp_4 alone took 1,877 core-seconds of ngspice on the plain netlist against 1,258 at `267fa22`. The charge check of dfrtp_4 and dlxtp_1 took 78 s by its own count. The same command at `b1d6e5c`, which adds two tests and a paragraph of the design review, also ended green with both sign-offs SIGNOFF PASS, in 2,817 s (47.0 minutes); its step times were not read. The run before it, at `c6e3777`, failed in the unit tests: `tests/ties.rs` could not start its stand-in ngspice ("Text file busy"), because another test thread had forked while the script was open, and the pool now starts a busy program again.
+The command was timed twice at commit `45d5714`, each time in a fresh clone with an empty `HOME` and an empty cache: `taskset -c CORES env -i HOME=/tmp/cihomeN PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run`, once on cores 6 and 7 with a busy shell loop on each of the other six cores, and once on cores 0 and 1 with nothing else running. Both ended green with both sign-offs SIGNOFF PASS, in 2,732 s (45.5 minutes) with the other cores busy and 2,842 s (47.4 minutes) with the machine idle. The clones have no `../shared`, so `signoff`'s lock check was not applicable there. The table below gives the step times, read from the times of the files that each step writes.
 
-| Step                                                          | Minutes at `7957be2` | at `267fa22` |
-|---------------------------------------------------------------|----------------------|--------------|
-| release build of the crate and its tests                      | 2.0                  | 1.4          |
-| unit and integration tests (ngspice tests within)             | 1.2                  | 0.6          |
-| characterisation of `specs/hd_sample.toml`, with its twins    | 24.7                 | 16.1         |
-| Magic extraction and characterisation of the extracted sample | 16.3                 | 11.8         |
-| the main job again in a moved copy, from the cache            | 0.0                  | 0.0          |
-| off-grid gate on both samples                                 | 0.7                  | 0.5          |
-| critical charge against `reports/qcrit/` (dfrtp_4 and dlxtp_1 at `7957be2`, dfrtp_4 at `267fa22`) | 1.3 | 1.6 |
-| `signoff run signoff/hd_sample_plain.toml`, four faults       | 4.6                  | 3.8          |
-| `signoff run signoff/hd_sample_extracted.toml`                | 0.1                  | 0.1          |
-| whole run                                                     | 50.8                 | 35.8         |
+| Step                                                                   | Minutes, other cores busy | Minutes, machine idle |
+|------------------------------------------------------------------------|---------------------------|-----------------------|
+| release build of the crate and its tests, unit and integration tests   | 2.7                       | 2.5                   |
+| characterisation of `specs/hd_sample.toml`, with its twins             | 20.9                      | 21.1                  |
+| Magic extraction and characterisation of the extracted sample          | 16.7                      | 18.2                  |
+| the main job again in a moved copy, from the cache                     | 0.0                       | 0.0                   |
+| off-grid gate on both samples                                          | 0.6                       | 0.6                   |
+| critical charge of dfrtp_4 and dlxtp_1 against `reports/qcrit/`        | 1.1                       | 1.1                   |
+| `signoff run signoff/hd_sample_plain.toml`, four faults                | 3.5                       | 3.8                   |
+| `signoff run signoff/hd_sample_extracted.toml`                         | 0.1                       | 0.1                   |
+| whole run                                                              | 45.5                      | 47.4                  |
 
-At `267fa22` the constraint work had added 19.0 minutes to the two characterisations against the run at `5393df9` (17.2 minutes in all) and nothing to the gate, because the characterisation runs the constraint gate's three-run checks itself and the gate then finds them in its cache. The run does not time the finer searches, the larger grids and the checks apart; by transients, from `reports/constraint_grid.md` for the plain sample, the searches of the 3-point grid take 2,645 transients at 1 ps, the five-slew grid 6,448, and the three-run checks of its gate points 2,844, besides four misses of each failing table searched in full. dfrtp_4 took 1,258 core-seconds of ngspice on the plain netlist and 1,366 on the extracted one; in the run at `0b73ebf` it took 771 on the plain one.
+In the idle run dfrtp_4 took 1,756 core-seconds of ngspice on the plain netlist and 2,024 on the extracted one, dlxtp_1 424 and dlclkp_1 234, and their full-deck twins 8, 8, 3 and 2 more. Most of dfrtp_4's time goes to its constraint searches and to the three-run checks of their gate points, which the characterisation runs itself so that the off-grid gate finds them in its cache. Its recovery and removal tables are searched from three histories (datasheet section 3), in 1,053 search transients each, and checked in 681 and 504 transients on the plain netlist; the run report of each sample gives the transients of every table. Both runs wrote run reports and off-grid reports equal to the committed ones.
 
-A later run of the same command at `249efa5`, which adds the relative-path refusal of the cache key and the tests of `scripts/cache_copy`, also with nothing else running, ended green with both sign-offs SIGNOFF PASS in 1,242 s (20.7 minutes); its step times were not read. The run before the table's, at `635b65a` under the same conditions but beside the depth study on four other cores and a characterisation of two cells outside the release on two more, took 1,219 s (20.3 minutes) and ended green with both sign-offs SIGNOFF PASS. Its four planted faults took 273 s and those of the run at `5393df9` 234 s, against 25.3 minutes in the run at `e0cd59d`, because `signoff`'s copies of the project now find every deck of the unchanged cells in the simulation cache. The run at `e0cd59d`, under the same conditions with little else running, took 3,353 s (55.9 minutes): 11.4 minutes for the plain characterisation, 8.8 for the extracted one, 1.4 for the off-grid gate and 3.8 for the critical charge.
-
-The run before `e0cd59d`, at `7c7fac3` under the same conditions but with nothing else running, took 4,241 s (70.7 minutes), over the limit, and ended green with both sign-offs SIGNOFF PASS: its crate build alone took 3.9 minutes against 2.6 at `a0d6331`, so the machine was slower that day, and every ngspice deck spent about 8 s parsing every corner of the kit's model library (datasheet section 3). Commit `e0cd59d` made the decks read the tt section alone, which halved the characterisation (1,338 s to 686 s for the plain sample, 943 s to 520 s for the extracted one) and left the Liberty samples and reports as they were. Its decks named the section library by its place in the project, and `signoff` reruns the cell for its planted faults in copies of the project that keep the simulation cache, so in those copies no deck was found in the cache and the plain sign-off took 25.3 minutes against about 13 before. The section library now lies in the out folder, and the cache key reads each `.lib` file by the hash of its content instead of its path (datasheet section 3), so a copy at another path finds every deck; `scripts/cache_copy` checks that in every test run.
-
-Earlier timings: at `a0d6331`, 2,887 s (48.1 minutes) with the reduction study on the six other cores, every gate passing but the plain sign-off's `rebuilt` check, because `lib/` still held full-deck figures; at `8a17e0c`, 3,472 s (57.9 minutes) with the extracted release run on the six other cores, both sign-offs SIGNOFF PASS.
-
-The full-deck twins took 14, 7 and 6 core-seconds of ngspice for dfrtp_4, dlxtp_1 and dlclkp_1 in the run at `e0cd59d`, against 875, 264 and 141 for their characterisation; at `a0d6331`, before the section library, they took 102, 64 and 58 against 786, 303 and 249. A run of the commit before, in which every constraint twin was a one-point search of its own, spent 227, 122 and 144 core-seconds on them, and was stopped.
-
-The off-grid gate prints the worst error of each table type. It runs the full cell, so it measures interpolation and reduction together. The figures below are those of `sunode offgrid` on the two samples in the timed run above (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger. The worst of each type is the same as before the reduction. Among the worst points of every table, only dlxtp_1's D to Q changed: its cell_rise error grew from 3.48 ps to 4.16 ps (bound 12.74 ps), and its cell_fall worst point moved to another point at 2.97 ps.
+The off-grid gate prints the worst error of each table type. It runs the full cell, so it measures interpolation and reduction together. The figures below are those of `sunode offgrid` on the two samples in the timed runs above (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger.
 
 | Sample    | Type            | Worst table                   | Error            |
 |-----------|-----------------|-------------------------------|------------------|
@@ -101,7 +92,7 @@ The off-grid gate prints the worst error of each table type. It runs the full ce
 | extracted | rise_transition | dfrtp_4 CLK to Q              | 0.45 ps (0.65%)  |
 | extracted | fall_transition | dfrtp_4 RESET_B to Q          | 3.67 ps (3.34%)  |
 
-The same command checks every constraint table of the written Liberty (datasheet section 5). Each setup, hold, recovery and removal table is checked at the centre of every interval of each axis at every grid point of the other and at every cell centre, and each pulse width at the centre of each interval, by three runs of every side state; a point that misses them is searched in full. In `make sample` at `177c2f5` every constraint table that the two sample Liberties hold passed: dfrtp_4's removal of RESET_B and its RESET_B pulse width, on both netlists. The other constraint arcs of the samples missed and are left out (section 4).
+The same command checks every constraint table of the written Liberty (datasheet section 5). Each setup, hold, recovery and removal table is checked at the centre of every interval of each axis at every grid point of the other and at every cell centre, and each pulse width at the centre of each interval, by three runs of every side state; a point that misses them is searched in full. In `make sample JOBS=6` at `45d5714` every constraint table that the two sample Liberties hold passed: dfrtp_4's removal of RESET_B and its RESET_B pulse width, on both netlists. The other constraint arcs of the samples missed and are left out (section 4).
 
 ## 4. Constraint tables
 
@@ -117,7 +108,7 @@ At five slews most constraint arcs of the sample miss the specification's bound 
 
 `make release-extracted-tt JOBS=6` does the same on sunode's own extraction of the six cells (`specs/hd_seq_extracted.toml`). Its run report is `reports/hd_seq_extracted_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_extracted_signoff.md`: SIGNOFF OPEN, every arc of the six cells passing (133 of 133 items), only the four other corners open, and a kit median error of 5.1% (limit 10%). All 1,597 gated twins of that report pass. The run at commit `8a17e0c` took 2,216 s on six workers, beside a CI run on the other two cores; the twins took 1,956 core-seconds of ngspice against 8,229 for the characterisation.
 
-The release targets now also run `sunode offgrid` on their Liberty and write its report to `reports/hd_seq_offgrid.md` and `reports/hd_seq_extracted_offgrid.md`, and their specifications refine each constraint axis up to 12 slews; neither has been run with the finer searches, the refinement or the constraint gate, which are expected to take several hours on eight cores. The two release runs above predate the load at every cut, the decks' 17-digit values and the flip-flops' low clock pulse timed from the capturing edge, and have not been run again since. On the sample (`make sample JOBS=4` at `a810d8e`, committed in `635b65a`) those repairs moved dfrtp_4's low clock pulse at the smallest slew by 7.0% (plain) and 5.6% (extracted) and the pin capacitances by at most 1.75%, and left every delay and slew table as it was, so the release's low clock pulses and pin capacitances are expected to move when it is run again.
+The release targets now also run `sunode offgrid` on their Liberty and write its report to `reports/hd_seq_offgrid.md` and `reports/hd_seq_extracted_offgrid.md`, and their specifications refine each constraint axis up to 12 slews; neither has been run with the finer searches, the refinement or the constraint gate, which are expected to take several hours on eight cores. The two release runs above predate the load at every cut, the decks' 17-digit values, the flip-flops' low clock pulse timed from the capturing edge and the third history of recovery and removal (datasheet section 3), and have not been run again since. On the sample (`make sample JOBS=4` at `a810d8e`, committed in `635b65a`) those repairs moved dfrtp_4's low clock pulse at the smallest slew by 7.0% (plain) and 5.6% (extracted) and the pin capacitances by at most 1.75%, and left every delay and slew table as it was, so the release's low clock pulses and pin capacitances are expected to move when it is run again.
 
 `make release-qcrit JOBS=8` writes the critical-charge reports of the six cells, on the kit netlists under `reports/qcrit/` and on sunode's extraction under `reports/qcrit/extracted/`, each with an SVG histogram of its reduced charges' errors beside it. Each search runs on the cell reduced for its storage net and output, every deck that cuts something is searched again on the whole cell, and every found charge is checked on the whole cell at 0.95 Q and 1.05 Q. The committed reports come from `make release-qcrit JOBS=6` at commit `ea5cf47` (cores 0 to 5, 136 s for the plain cells and 153 s for the extracted ones, every twin included), written again from the simulation cache, with no deck run, by the same target at the commit that adds them, after two changes of wording. Every found charge passed its full-netlist check and its injected-charge check, and every reduced charge lies within 2% of its twin: the largest difference is +0.418% on the plain edfxtp_1 (a_791_264# at 1, clock low, 25 C) and +0.093% on the extracted one. The reduction keeps the whole cell in every deck of dfrtp_4, dfstp_2 and dlclkp_1, and cuts 2 to 4 transistors in those of dlxtp_1, sdfxtp_1 and edfxtp_1, because the clocked preamble and the clock's move to the phase under test move every net of the storage loops.
 
