@@ -148,7 +148,8 @@ twice that of the constrained pin, so the start vector asserts the pin
 
 In dfrtp_4 the last history needs the longest removal (181.8 ps against
 171.9 ps from the operating point, both slews 0.01 ns), and the clock pulse
-the longest recovery. In a scratch deck of that history on the kit netlist
+the longest recovery (``make sample JOBS=6`` at ``45d5714``, plain run
+report). In a scratch deck of that history on the kit netlist
 at 25 C (not committed), RESET_B's 20 ps fall took the node (a_805_47#) from
 4 mV to -0.21 V, and it stood at -0.19 V 3 ns later, -0.18 V after 1 us and
 -0.15 V after 3 us.

@@ -4,7 +4,7 @@
 
 use std::path::Path;
 
-use sunode::deck::Bench;
+use sunode::deck::{Bench, PREAMBLE_STEP};
 use sunode::liberty::header::Header;
 use sunode::liberty::reader;
 use sunode::logic::{self, Edge, PinLevels, TimingType, Vector};
@@ -90,12 +90,12 @@ fn removal_after_clear(slews: (f64, f64)) -> f64 {
     .unwrap();
 
     // Every vector held so that the clock edge lies 3 ns after the middle
-    // of RESET_B's 20 ps fall
+    // of RESET_B's fall
     let lead = deck.point(slews.0, Some(slews.1)).unwrap().edge_time - deck.base;
-    deck.settle = 3e-9 - lead + 10e-12;
+    deck.settle = 3e-9 - lead + 0.5 * PREAMBLE_STEP;
     deck.base = deck.stimulus.ready(deck.settle);
     let point = deck.point(slews.0, Some(slews.1)).unwrap();
-    let fall = vector.preamble.len() as f64 * deck.settle + 10e-12;
+    let fall = vector.preamble.len() as f64 * deck.settle + 0.5 * PREAMBLE_STEP;
     assert!((point.edge_time - fall - 3e-9).abs() < 1e-15);
 
     let search = Search::over(&deck, arc, vec![point]).unwrap();

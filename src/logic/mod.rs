@@ -1698,8 +1698,8 @@ impl Arcs<'_, '_> {
     /// Three histories of a floating node inside the master: the operating
     /// point, where it keeps its leakage level; a clock pulse under the
     /// forced state, which charges it; and the other value stored, then the
-    /// pin asserted one settling time before the edge, which kicks it past
-    /// the rail. In dfrtp_4 the last needs the longest removal.
+    /// pin asserted in the start vector, whose edge kicks it below ground.
+    /// In dfrtp_4 the last needs the longest removal.
     fn releases(&self, entry: &Async) -> Result<Vec<Vector>> {
         let open = self.open_level();
         let asserted = [(entry.pin.as_str(), entry.active)];
