@@ -393,6 +393,13 @@ Each was mended at its cause and is covered as the last column says.
      - high
      - Recovery and removal also start from the other value stored.
      - ``tests/clear_history.rs``.
+   * - G6
+     - dfrtp_4's clear fall_transition missed by 3.0 ps (bound 2.0 ps) at
+       0.4665 ns, 0.5 fF, where the side states' largest slew bends between
+       checked points.
+     - high
+     - Every side state is checked at every interval and cell centre.
+     - ``tests/clear_slew.rs``.
 
 5. Review of the deck snippets and the cell-kind type
 =====================================================

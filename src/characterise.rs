@@ -14,7 +14,7 @@ use crate::liberty::area;
 use crate::liberty::header::Header;
 use crate::liberty::writer::{self, Direction, PgPin, PgType, Timing};
 use crate::logic::{self, Arc, Cell, CellKind, Edge, PinLevels, PinRole, Sequential, Vector};
-use crate::measure::{self, constraint, cutcap, refine, Request};
+use crate::measure::{self, constraint, cutcap, refine, Request, TableRequest};
 use crate::netlist;
 use crate::reduce::{geometry, Reducer};
 use crate::report::{vector_text, TextTable};
@@ -497,14 +497,6 @@ struct Pools<'a> {
     twins: Option<&'a Pool>,
 }
 
-/// Tables on the slowest side state of each delay table, with the state
-/// and request that each was run from.
-struct DelayTables {
-    chosen: Vec<(usize, Edge, Vector)>,
-    requests: Vec<Request>,
-    tables: BTreeMap<(usize, Edge), measure::Tables>,
-}
-
 fn cell_at_corner(
     spec: &Spec,
     corner: &Corner,
@@ -550,8 +542,7 @@ fn cell_at_corner(
     stages.proof(&mut cell, &mut report, left_out)?;
     let loads = stages.load_index(&cell)?;
     report.loads = loads.clone();
-    let slowest = stages.slowest_tables(&cell, &loads, &mut report)?;
-    let delay = stages.other_side_states(&cell, slowest, &mut report)?;
+    let delay = stages.delay_tables(&cell, &loads, &mut report, left_out)?;
     stages.table_twins(&cell, &delay, &loads, &mut report)?;
     let constraints = stages.constraints(&cell, &mut report, left_out)?;
     let capacitance = stages.pin_capacitance(&cell, &mut report)?;
@@ -737,21 +728,35 @@ impl CellAtCorner<'_> {
     // Delay and slew tables
     // -----------------------------------------------------------------------
 
-    /// Tables on the slowest side state of each delay table.
-    fn slowest_tables(
+    /// Delay and slew tables of every delay arc, each over all of its side
+    /// states. An arc with a table that still misses its off-grid points
+    /// with its axes full is left out whole.
+    fn delay_tables(
         &self,
         cell: &Cell,
         loads: &[f64],
         report: &mut CellReport,
-    ) -> Result<DelayTables> {
-        let chosen = self.slowest(loads, cell, report)?;
-        let requests: Vec<Request> = chosen
+        left_out: &mut Vec<LeftOut>,
+    ) -> Result<BTreeMap<(usize, Edge), measure::Tables>> {
+        let mut places = Vec::new();
+        let mut requests = Vec::new();
+        for (arc_index, arc) in cell
+            .arcs
             .iter()
-            .map(|(arc_index, edge, vector)| Request {
-                label: arc_label(self.name, &cell.arcs[*arc_index], *edge),
-                vector: vector.clone(),
-            })
-            .collect();
+            .enumerate()
+            .filter(|(_, arc)| arc.timing_type.is_delay())
+        {
+            for (edge, vectors) in &arc.tables {
+                places.push((arc_index, *edge));
+                requests.push(TableRequest {
+                    label: arc_label(self.name, arc, *edge),
+                    vectors: vectors.clone(),
+                    checks: (0..vectors.len())
+                        .map(|state| measure::check_label(self.name, arc, *edge, state))
+                        .collect(),
+                });
+            }
+        }
         eprintln!(
             "sunode: {}: {} delay and slew tables",
             self.name,
@@ -766,9 +771,11 @@ impl CellAtCorner<'_> {
             &self.spec.grid.slew,
             loads,
         );
+
         let mut tables = BTreeMap::new();
-        for ((arc_index, edge, _), (request, result)) in
-            chosen.iter().zip(requests.iter().zip(refined))
+        let mut dropped = Vec::new();
+        for ((arc_index, edge), (request, result)) in
+            places.into_iter().zip(requests.iter().zip(refined))
         {
             let found = result.with_context(|| request.label.clone())?;
             report.refinement.push(RefinementRow {
@@ -778,171 +785,33 @@ impl CellAtCorner<'_> {
                 delay_worst: found.delay_worst.to_string(),
                 slew_worst: found.slew_worst.to_string(),
             });
-            tables.insert((*arc_index, *edge), found.tables);
-        }
-        Ok(DelayTables {
-            chosen,
-            requests,
-            tables,
-        })
-    }
-
-    /// Picks the slowest side state of each delay table by one run at the
-    /// middle of the grid.
-    fn slowest(
-        &self,
-        loads: &[f64],
-        cell: &Cell,
-        report: &mut CellReport,
-    ) -> Result<Vec<(usize, Edge, Vector)>> {
-        let point = measure::Point {
-            slew: measure::middle(&self.spec.grid.slew)?,
-            load: measure::middle(loads)?,
-        };
-        let mut chosen = Vec::new();
-        let mut probes = Vec::new();
-        for (arc_index, arc) in cell
-            .arcs
-            .iter()
-            .enumerate()
-            .filter(|(_, arc)| arc.timing_type.is_delay())
-        {
-            for (edge, vectors) in &arc.tables {
-                if vectors.len() == 1 {
-                    chosen.push((arc_index, *edge, vectors[0].clone()));
-                    continue;
-                }
-                let label = arc_label(&cell.name, arc, *edge);
-                let jobs = vectors
-                    .iter()
-                    .enumerate()
-                    .map(|(index, vector)| {
-                        measure::sweep_job(
-                            &self.bench,
-                            self.header,
-                            &format!("{} side state {}", label, index),
-                            vector,
-                            &[point],
-                            measure::Sweep::Table,
-                        )
-                    })
-                    .collect::<Result<Vec<_>>>()?;
-                probes.push((arc_index, *edge, label, jobs));
+            if found.states.len() > 1 {
+                report.side_states.extend(side_state_rows(
+                    &request.label,
+                    &request.vectors,
+                    &found,
+                ));
             }
-        }
-        let all: Vec<_> = probes.iter().flat_map(|(.., jobs)| jobs.clone()).collect();
-        let mut results = self.pool.run(all).into_iter();
-        for (arc_index, edge, label, jobs) in probes {
-            let vectors = &cell.arcs[arc_index]
-                .tables
-                .iter()
-                .find(|(found, _)| *found == edge)
-                .expect("table")
-                .1;
-            let mut delays = Vec::new();
-            for (vector, _) in vectors.iter().zip(&jobs) {
-                let values = results
-                    .next()
-                    .context("the pool returned too few results")??;
-                let measured = measure::read_sweep(
-                    &values,
-                    vector,
-                    &[point],
-                    self.bench.vdd,
-                    measure::Sweep::Table,
-                )
-                .with_context(|| label.clone())?;
-                delays.push(measured[0].delay);
+            if let (Some(why), false) = (&found.unmet, self.keep_unmet) {
+                let arc = &cell.arcs[arc_index];
+                left_out.push(LeftOut {
+                    cell: cell.name.clone(),
+                    what: format!(
+                        "{} {} to {} (its {} delay and slew tables)",
+                        arc.timing_type.liberty(),
+                        arc.related_pin,
+                        arc.pin,
+                        edge.name()
+                    ),
+                    why: why.clone(),
+                });
+                eprintln!("sunode: {} is left out: {}", request.label, why);
+                dropped.push(arc_index);
             }
-            let index = slowest_index(&delays).context("no side state")?;
-            report.side_states.push(SideStateRow {
-                table: label,
-                side_state: format!(
-                    "{} of {} ({:.1} ps at {:.3} ns, {:.4} pF)",
-                    vector_text(&vectors[index]),
-                    vectors.len(),
-                    delays[index] * 1e3,
-                    point.slew,
-                    point.load
-                ),
-            });
-            chosen.push((arc_index, edge, vectors[index].clone()));
+            tables.insert((arc_index, edge), found.tables);
         }
-        Ok(chosen)
-    }
-
-    /// Runs every other side state on its table's final grid and merges it in.
-    fn other_side_states(
-        &self,
-        cell: &Cell,
-        slowest: DelayTables,
-        report: &mut CellReport,
-    ) -> Result<BTreeMap<(usize, Edge), measure::Tables>> {
-        let DelayTables {
-            chosen,
-            requests,
-            tables: mut delay,
-        } = slowest;
-        let mut others = Vec::new();
-        for ((arc_index, edge, chosen_vector), request) in chosen.iter().zip(&requests) {
-            let vectors = &cell.arcs[*arc_index]
-                .tables
-                .iter()
-                .find(|(found, _)| found == edge)
-                .expect("table")
-                .1;
-            let tables = &delay[&(*arc_index, *edge)];
-            let points = measure::grid_points(&tables.delay.index_1, &tables.delay.index_2);
-            for (index, vector) in vectors
-                .iter()
-                .enumerate()
-                .filter(|(_, vector)| *vector != chosen_vector)
-            {
-                let label = format!("{} side state {}", request.label, index);
-                let job = measure::sweep_job(
-                    &self.bench,
-                    self.header,
-                    &label,
-                    vector,
-                    &points,
-                    measure::Sweep::Table,
-                )?;
-                others.push((*arc_index, *edge, vector.clone(), points.clone(), job));
-            }
-        }
-
-        let results = self
-            .pool
-            .run(others.iter().map(|other| other.4.clone()).collect());
-        let mut states: BTreeMap<(usize, Edge), Vec<Vec<measure::Measured>>> = BTreeMap::new();
-        for ((arc_index, edge, vector, points, job), result) in others.into_iter().zip(results) {
-            let measured = measure::read_sweep(
-                &result?,
-                &vector,
-                &points,
-                self.bench.vdd,
-                measure::Sweep::Table,
-            )
-            .with_context(|| job.label.clone())?;
-            let tables = &delay[&(arc_index, edge)];
-            let slower = measured
-                .iter()
-                .zip(tables.delay.values.iter().flatten())
-                .filter(|(point, chosen)| point.delay > **chosen)
-                .count();
-            report.side_states.push(SideStateRow {
-                table: job.label.clone(),
-                side_state: format!(
-                    "{}: slower than the probed state at {} of {} points",
-                    vector_text(&vector),
-                    slower,
-                    points.len()
-                ),
-            });
-            states.entry((arc_index, edge)).or_default().push(measured);
-        }
-        merge_side_states(&mut delay, states)?;
-        Ok(delay)
+        tables.retain(|(arc_index, _), _| !dropped.contains(arc_index));
+        Ok(tables)
     }
 
     // -----------------------------------------------------------------------
@@ -1280,42 +1149,42 @@ pub fn measurements(
     Ok(found)
 }
 
-/// Folds the other side states into the chosen tables. Each point keeps the
-/// largest delay and the largest slew of all states.
-fn merge_side_states(
-    delay: &mut BTreeMap<(usize, Edge), measure::Tables>,
-    states: BTreeMap<(usize, Edge), Vec<Vec<measure::Measured>>>,
-) -> Result<()> {
-    for ((arc_index, edge), mut measured) in states {
-        let tables = delay.get_mut(&(arc_index, edge)).expect("chosen table");
-        let chosen: Vec<measure::Measured> = tables
-            .delay
-            .values
-            .iter()
-            .flatten()
-            .zip(tables.slew.values.iter().flatten())
-            .map(|(&delay, &slew)| measure::Measured { delay, slew })
-            .collect();
-        measured.push(chosen);
-        let worst = measure::worst_of_states(&measured)?;
-        let (slews, loads) = (tables.delay.index_1.clone(), tables.delay.index_2.clone());
-        *tables = measure::tables(&slews, &loads, &worst)?;
-    }
-    Ok(())
-}
-
-/// Index of the largest delay; the first of equal ones.
-pub fn slowest_index(delays: &[f64]) -> Option<usize> {
-    let mut best: Option<usize> = None;
-    for (index, delay) in delays.iter().enumerate() {
-        if !delay.is_finite() {
-            return None;
-        }
-        if best.is_none_or(|found| *delay > delays[found]) {
-            best = Some(index);
-        }
-    }
-    best
+/// Report rows of a table over several side states: at how many grid
+/// points each gives the largest delay and the largest slew.
+fn side_state_rows(
+    label: &str,
+    vectors: &[Vector],
+    refined: &measure::Refined,
+) -> Vec<SideStateRow> {
+    let worst = refined.tables.measured();
+    vectors
+        .iter()
+        .zip(&refined.states)
+        .enumerate()
+        .map(|(index, (vector, tables))| {
+            let own = tables.measured();
+            let delay = own
+                .iter()
+                .zip(&worst)
+                .filter(|(own, worst)| own.delay >= worst.delay)
+                .count();
+            let slew = own
+                .iter()
+                .zip(&worst)
+                .filter(|(own, worst)| own.slew >= worst.slew)
+                .count();
+            SideStateRow {
+                table: format!("{} side state {}", label, index),
+                side_state: format!(
+                    "{}: the largest delay at {} and the largest slew at {} of {} points",
+                    vector_text(vector),
+                    delay,
+                    slew,
+                    worst.len()
+                ),
+            }
+        })
+        .collect()
 }
 
 /// Report rows of one searched constraint: the worst table, then each side
@@ -1533,14 +1402,14 @@ fn cell_section(corner: &str, cell: &CellReport) -> String {
         cell.loads.last().unwrap_or(&0.0)
     ));
     if !cell.side_states.is_empty() {
-        out.push_str("\nA delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.\n\n");
+        out.push_str("\nA delay table with several side states was simulated in each of them, and each point keeps the largest delay and the largest slew of all side states. The grid points at which each side state gives the largest values are counted below.\n\n");
         let mut table = TextTable::new(&["table", "side state"]);
         for row in &cell.side_states {
             table.row(row.cells());
         }
         out.push_str(&table.markdown());
     }
-    out.push_str("\nEach delay and slew table was checked against direct runs at interval centres; the worst misses are below.\n\n");
+    out.push_str("\nEach delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at the centre of every interval of each axis at every grid point of the other and at every cell centre. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.\n\n");
     let mut table = TextTable::new(&[
         "table",
         "slews",
@@ -1661,14 +1530,65 @@ fn twin_proof(value: f64) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::table::Table;
 
     #[test]
-    fn slowest_picks_the_largest_in_either_order() {
-        assert_eq!(slowest_index(&[0.10, 0.12]), Some(1));
-        assert_eq!(slowest_index(&[0.12, 0.10]), Some(0));
-        assert_eq!(slowest_index(&[0.11, 0.11]), Some(0));
-        assert_eq!(slowest_index(&[]), None);
-        assert_eq!(slowest_index(&[0.1, f64::NAN]), None);
+    fn side_states_are_counted_where_they_are_largest() {
+        let table = |values: [f64; 2]| measure::Tables {
+            delay: Table::new(vec![0.1], vec![0.01, 0.02], vec![values.to_vec()]).unwrap(),
+            slew: Table::new(vec![0.1], vec![0.01, 0.02], vec![vec![0.05, 0.07]]).unwrap(),
+        };
+        let miss = measure::Miss {
+            slew: 0.1,
+            load: 0.015,
+            simulated: 0.3,
+            interpolated: 0.3,
+        };
+        let vector = Vector {
+            preamble: Vec::new(),
+            start: [("A".to_string(), false)].into_iter().collect(),
+            related: "A".into(),
+            related_edge: Edge::Rise,
+            constrained: None,
+            output: "Y".into(),
+            output_edge: Some(Edge::Rise),
+            output_before: false,
+        };
+        // The slower state holds both points, in either order; equal ones both count
+        let (fast, slow) = (table([0.30, 0.41]), table([0.32, 0.42]));
+        for (states, counts) in [
+            (vec![fast.clone(), slow.clone()], ["0", "2"]),
+            (vec![slow.clone(), fast.clone()], ["2", "0"]),
+            (vec![fast.clone(), fast], ["2", "2"]),
+        ] {
+            let worst = measure::worst_of_states(
+                &states
+                    .iter()
+                    .map(measure::Tables::measured)
+                    .collect::<Vec<_>>(),
+            )
+            .unwrap();
+            let refined = measure::Refined {
+                tables: measure::tables(&[0.1], &[0.01, 0.02], &worst).unwrap(),
+                states,
+                delay_worst: miss,
+                slew_worst: miss,
+                rounds: 1,
+                unmet: None,
+            };
+            let rows = side_state_rows("A to Y rise", &[vector.clone(), vector.clone()], &refined);
+            assert_eq!(rows.len(), 2);
+            for (row, count) in rows.iter().zip(counts) {
+                assert!(
+                    row.side_state.contains(&format!(
+                        "the largest delay at {} and the largest slew at 2 of 2",
+                        count
+                    )),
+                    "{}",
+                    row.side_state
+                );
+            }
+        }
     }
 
     #[test]

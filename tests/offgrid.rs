@@ -62,17 +62,25 @@ fn close(found: f64, expected: f64) -> bool {
 // ---------------------------------------------------------------------------
 
 #[test]
-fn points_are_diagonal_centres_and_last_intervals() {
+fn points_are_interval_centres_on_grid_lines_and_cell_centres() {
     let found = offgrid::points(&grid(1.0)).unwrap();
     let expected = [
-        point(0.2, 0.03),
-        point(0.5, 0.1),
+        point(0.2, 0.01),
+        point(0.2, 0.05),
+        point(0.2, 0.15),
         point(0.5, 0.01),
         point(0.5, 0.05),
         point(0.5, 0.15),
+        point(0.1, 0.03),
         point(0.1, 0.1),
+        point(0.3, 0.03),
         point(0.3, 0.1),
+        point(0.7, 0.03),
         point(0.7, 0.1),
+        point(0.2, 0.03),
+        point(0.2, 0.1),
+        point(0.5, 0.03),
+        point(0.5, 0.1),
     ];
     assert_eq!(found.len(), expected.len(), "{found:?}");
     for (found, expected) in found.iter().zip(expected) {
@@ -89,9 +97,8 @@ fn points_of_other_shapes() {
         let index: Vec<f64> = (1..=size).map(|step| 0.01 * step as f64).collect();
         Table::new(index.clone(), index, vec![vec![1.0; size]; size]).unwrap()
     };
-    // 6 on the diagonal, 3 and 3 in the last intervals
-    assert_eq!(offgrid::points(&square(7)).unwrap().len(), 12);
-    // The middle and last points coincide on a two-point axis.
+    // 6 centres on each of 7 lines of each axis, and 36 cell centres
+    assert_eq!(offgrid::points(&square(7)).unwrap().len(), 120);
     assert_eq!(offgrid::points(&square(2)).unwrap().len(), 5);
 
     let row = Table::new(vec![0.1], vec![0.01, 0.02], vec![vec![1.0, 2.0]]).unwrap();
@@ -121,10 +128,10 @@ fn planted(table: &Table, planted: Point, value: impl Fn(f64) -> f64) -> Verdict
 }
 
 #[test]
-fn five_percent_bound_at_an_inner_and_a_last_interval_point() {
+fn five_percent_bound_at_a_cell_centre_and_a_last_interval_point() {
     let table = grid(1.0);
-    let inner = offgrid::points(&table).unwrap()[0];
-    let last = offgrid::points(&table).unwrap()[2];
+    let inner = offgrid::points(&table).unwrap()[12];
+    let last = offgrid::points(&table).unwrap()[3];
     assert!(close(inner.slew, 0.2) && close(inner.load, 0.03));
     assert!(close(last.slew, 0.5) && close(last.load, 0.01));
 
@@ -146,11 +153,11 @@ fn five_percent_bound_at_an_inner_and_a_last_interval_point() {
 }
 
 #[test]
-fn two_picosecond_bound_at_an_inner_and_a_last_interval_point() {
+fn two_picosecond_bound_at_a_cell_centre_and_a_last_interval_point() {
     // Values near 20 ps, whose 5% is below 2 ps
     let table = grid(0.1);
     let points = offgrid::points(&table).unwrap();
-    for place in [points[0], points[2]] {
+    for place in [points[12], points[3]] {
         for (error, passes) in [(0.00201, false), (0.00199, true)] {
             for sign in [1.0, -1.0] {
                 let verdict = planted(&table, place, |value| value + sign * error);
@@ -581,7 +588,11 @@ fn clock_to_q_rise_of_dfrtp_4_in_ngspice() {
 
     let gate = offgrid::check(&spec, corner, Path::new("sample.lib"), &library, &pool);
     let verdict = gate.tables[0].outcome.as_ref().unwrap();
-    assert_eq!(verdict.checks.len(), 12);
+    let table = library.cells[0].pins[0].timing[0]
+        .cell_rise
+        .as_ref()
+        .unwrap();
+    assert_eq!(verdict.checks.len(), offgrid::points(table).unwrap().len());
     for check in &verdict.checks {
         assert!(check.ngspice > 0.2 && check.ngspice < 1.6, "{check}");
     }

@@ -46,9 +46,8 @@ pub fn centre(index: &[f64], interval: usize) -> f64 {
 }
 
 /// Gate points of `table` on its own axes (index_1, index_2): for two axes
-/// the centre of every interval of each axis at every grid point of the
-/// other, then every cell centre; for one axis the centre of each interval.
-/// A one-axis table gives None as its second coordinate.
+/// those of `off_grid`, for one axis the centre of each interval. A
+/// one-axis table gives None as its second coordinate.
 pub fn points(table: &Table) -> Result<Vec<(f64, Option<f64>)>> {
     let first = &table.index_1;
     ensure!(
@@ -56,37 +55,48 @@ pub fn points(table: &Table) -> Result<Vec<(f64, Option<f64>)>> {
         "index_1 of {} points has no interval",
         first.len()
     );
-    let intervals = |index: &[f64]| {
-        (0..index.len() - 1)
-            .map(|at| centre(index, at))
-            .collect::<Vec<_>>()
-    };
     if table.is_1d() {
         return Ok(intervals(first).into_iter().map(|x| (x, None)).collect());
     }
-    let second = &table.index_2;
-    ensure!(
-        second.len() >= 2,
-        "index_2 of {} points has no interval",
-        second.len()
-    );
+    Ok(off_grid(first, &table.index_2)?
+        .into_iter()
+        .map(|(x, y)| (x, Some(y)))
+        .collect())
+}
+
+/// Points that a two-axis grid does not hold: the centre of every
+/// interval of `first` at every point of `second`, then the centre of every
+/// interval of `second` at every point of `first`, then every cell centre.
+pub fn off_grid(first: &[f64], second: &[f64]) -> Result<Vec<(f64, f64)>> {
+    for (name, index) in [("index_1", first), ("index_2", second)] {
+        ensure!(
+            index.len() >= 2,
+            "{} of {} points has no interval",
+            name,
+            index.len()
+        );
+    }
     let mut found = Vec::new();
     for x in intervals(first) {
         for &y in second {
-            found.push((x, Some(y)));
+            found.push((x, y));
         }
     }
     for &x in first {
         for y in intervals(second) {
-            found.push((x, Some(y)));
+            found.push((x, y));
         }
     }
     for x in intervals(first) {
         for y in intervals(second) {
-            found.push((x, Some(y)));
+            found.push((x, y));
         }
     }
     Ok(found)
+}
+
+fn intervals(index: &[f64]) -> Vec<f64> {
+    (0..index.len() - 1).map(|at| centre(index, at)).collect()
 }
 
 // ---------------------------------------------------------------------------

@@ -7,7 +7,7 @@ pub mod cutcap;
 pub mod gate;
 pub mod refine;
 
-use std::collections::BTreeSet;
+use std::collections::BTreeMap;
 use std::fmt;
 
 use anyhow::{bail, Context, Result};
@@ -15,7 +15,8 @@ use anyhow::{bail, Context, Result};
 use crate::deck::{self, Bench, Stimulus};
 use crate::liberty::header::Header;
 use crate::liberty::table::Table;
-use crate::logic::{Edge, PinLevels, Vector};
+use crate::liberty::writer::as_written;
+use crate::logic::{Arc, Edge, PinLevels, Vector};
 use crate::sim::{Job, Pool, Values};
 use crate::spec::Grid;
 
@@ -498,12 +499,18 @@ pub struct Tables {
     pub slew: Table,
 }
 
-/// The worst of several side states at each point: the largest delay and,
-/// apart from it, the largest slew. Taking each maximum on its own keeps both
-/// tables pessimistic and free of the jumps that the slew of the slowest
-/// state alone shows where that state changes (dfrtp_4's clear arc on its
-/// extracted netlist missed the off-grid bound by 12.6% that way).
 impl Tables {
+    /// Delay and slew at every grid point, rows of slew in order.
+    pub fn measured(&self) -> Vec<Measured> {
+        self.delay
+            .values
+            .iter()
+            .flatten()
+            .zip(self.slew.values.iter().flatten())
+            .map(|(&delay, &slew)| Measured { delay, slew })
+            .collect()
+    }
+
     /// Delay and slew written at a grid point of both tables; none when the
     /// point is not on the grid.
     pub fn value_at(&self, slew: f64, load: f64) -> Option<Measured> {
@@ -516,6 +523,11 @@ impl Tables {
     }
 }
 
+/// The worst of several side states at each point: the largest delay and,
+/// apart from it, the largest slew. Taking each maximum on its own keeps both
+/// tables pessimistic and free of the jumps that the slew of the slowest
+/// state alone shows where that state changes (dfrtp_4's clear arc on its
+/// extracted netlist missed the off-grid bound by 12.6% that way).
 pub fn worst_of_states(states: &[Vec<Measured>]) -> Result<Vec<Measured>> {
     let first = states.first().context("no side state was run")?;
     if let Some(other) = states.iter().find(|state| state.len() != first.len()) {
@@ -647,92 +659,143 @@ pub fn worst(misses: &[Miss]) -> Option<Miss> {
         })
 }
 
-/// Grid intervals to check, as (slew interval, load interval): the
-/// diagonal and every interval of the last slew row and last load column.
-pub fn check_cells(slews: usize, loads: usize) -> Vec<(usize, usize)> {
-    if slews < 2 || loads < 2 {
-        return Vec::new();
-    }
-    let mut cells = BTreeSet::new();
-    for step in 0..(slews - 1).min(loads - 1) {
-        cells.insert((step, step));
-    }
-    for load in 0..loads - 1 {
-        cells.insert((slews - 2, load));
-    }
-    for slew in 0..slews - 1 {
-        cells.insert((slew, loads - 2));
-    }
-    cells.into_iter().collect()
+/// Points of a slew by load grid that the off-grid gate checks, those of
+/// `gate::off_grid` with the slew on the first axis.
+pub fn check_points(slews: &[f64], loads: &[f64]) -> Result<Vec<Point>> {
+    Ok(gate::off_grid(slews, loads)?
+        .into_iter()
+        .map(|(slew, load)| Point { slew, load })
+        .collect())
 }
 
-fn centre(index: &[f64], interval: usize) -> f64 {
-    0.5 * (index[interval] + index[interval + 1])
+/// Label of one side state's run of a delay table's off-grid points. The
+/// characterisation's last check and the off-grid gate give their decks
+/// this label, so that the gate finds the same deck text in the cache.
+pub fn check_label(cell: &str, arc: &Arc, edge: Edge, state: usize) -> String {
+    let mut text = format!(
+        "{} {} to {} {}",
+        cell,
+        arc.related_pin,
+        arc.pin,
+        arc.timing_type.liberty()
+    );
+    if let Some(when) = &arc.when {
+        text.push_str(&format!(" when {}", when));
+    }
+    format!("{} {} off-grid side state {}", text, edge.name(), state)
 }
 
 /// Tables with points added where interpolation misses, and the worst miss
 /// of each at the last check.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Refined {
+    /// The largest delay and slew of the side states at each point.
     pub tables: Tables,
+    /// Each side state's own tables on the same grid.
+    pub states: Vec<Tables>,
     pub delay_worst: Miss,
     pub slew_worst: Miss,
-    /// Table runs made, the first included.
+    /// Rounds of table and check runs.
     pub rounds: usize,
+    /// Set when points still miss with no room on the axes they need.
+    pub unmet: Option<String>,
 }
 
-/// Off-grid misses of both tables at the centres of `cells`.
+/// Off-grid misses of both tables at `points`, against the largest delay
+/// and slew of the side states there.
 pub fn misses(
     tables: &Tables,
-    cells: &[(usize, usize)],
+    points: &[Point],
     measured: &[Measured],
-) -> (Vec<Miss>, Vec<Miss>) {
+) -> Result<(Vec<Miss>, Vec<Miss>)> {
+    if points.is_empty() || points.len() != measured.len() {
+        bail!(
+            "{} direct values for {} off-grid points",
+            measured.len(),
+            points.len()
+        );
+    }
     let mut delay = Vec::new();
     let mut slew = Vec::new();
-    for (&(row, column), found) in cells.iter().zip(measured) {
-        let x = centre(&tables.delay.index_1, row);
-        let y = centre(&tables.delay.index_2, column);
+    for (point, found) in points.iter().zip(measured) {
         delay.push(Miss {
-            slew: x,
-            load: y,
+            slew: point.slew,
+            load: point.load,
             simulated: found.delay,
-            interpolated: tables.delay.lookup(x, y),
+            interpolated: tables.delay.lookup(point.slew, point.load),
         });
         slew.push(Miss {
-            slew: x,
-            load: y,
+            slew: point.slew,
+            load: point.load,
             simulated: found.slew,
-            interpolated: tables.slew.lookup(x, y),
+            interpolated: tables.slew.lookup(point.slew, point.load),
         });
     }
-    (delay, slew)
+    Ok((delay, slew))
 }
 
-/// Midpoints to add to each axis for the cells that miss, keeping each
-/// axis within `most` points.
+/// Slews and loads to add for the points that miss, each given with its
+/// error as a share of the bound: every coordinate that is no grid point
+/// joins its axis. A missed cell centre adds nothing of its own when a
+/// missed point on a grid line shares its slew or its load, because that
+/// split may serve it and a side-state kink along one axis then costs no
+/// row or column on the other. Where an axis has room for fewer than
+/// `most` points, the coordinates of the largest shares are kept.
+/// `written` rounds a slew and a load as the Liberty writes them.
 pub fn additions(
     slews: &[f64],
     loads: &[f64],
-    failing: &[(usize, usize)],
+    failing: &[(Point, f64)],
     most: usize,
+    written: impl Fn(f64, f64) -> (f64, f64),
 ) -> (Vec<f64>, Vec<f64>) {
-    let mut rows = BTreeSet::new();
-    let mut columns = BTreeSet::new();
-    for &(row, column) in failing {
-        rows.insert(row);
-        columns.insert(column);
+    let rounded: Vec<(f64, f64, f64)> = failing
+        .iter()
+        .map(|(point, share)| {
+            let (slew, load) = written(point.slew, point.load);
+            (slew, load, *share)
+        })
+        .collect();
+    let on_slews = |slew: f64| slews.contains(&slew);
+    let on_loads = |load: f64| loads.contains(&load);
+
+    let mut slew_add: Vec<(f64, f64)> = Vec::new();
+    let mut load_add: Vec<(f64, f64)> = Vec::new();
+    let keep = |list: &mut Vec<(f64, f64)>, coordinate: f64, share: f64| match list
+        .iter_mut()
+        .find(|(found, _)| *found == coordinate)
+    {
+        Some(found) => found.1 = found.1.max(share),
+        None => list.push((coordinate, share)),
+    };
+    for &(slew, load, share) in &rounded {
+        if !on_slews(slew) && !on_loads(load) {
+            let served = rounded.iter().any(|&(other_slew, other_load, _)| {
+                (other_slew == slew && on_loads(other_load))
+                    || (other_load == load && on_slews(other_slew))
+            });
+            if served {
+                continue;
+            }
+        }
+        if !on_slews(slew) {
+            keep(&mut slew_add, slew, share);
+        }
+        if !on_loads(load) {
+            keep(&mut load_add, load, share);
+        }
     }
-    let room = |length: usize| most.saturating_sub(length);
-    let slew_add = rows
-        .into_iter()
-        .take(room(slews.len()))
-        .map(|row| centre(slews, row))
-        .collect();
-    let load_add = columns
-        .into_iter()
-        .take(room(loads.len()))
-        .map(|column| centre(loads, column))
-        .collect();
+
+    let mut picked = Vec::new();
+    for (mut add, axis) in [(slew_add, slews), (load_add, loads)] {
+        add.sort_by(|first, second| second.1.total_cmp(&first.1));
+        add.truncate(most.saturating_sub(axis.len()));
+        let mut coordinates: Vec<f64> = add.into_iter().map(|(coordinate, _)| coordinate).collect();
+        coordinates.sort_by(f64::total_cmp);
+        picked.push(coordinates);
+    }
+    let load_add = picked.pop().unwrap_or_default();
+    let slew_add = picked.pop().unwrap_or_default();
     (slew_add, load_add)
 }
 
@@ -742,46 +805,100 @@ fn merged(index: &[f64], extra: &[f64]) -> Vec<f64> {
     all
 }
 
-/// One arc and output edge to tabulate.
+/// One arc and output edge for the load pre-sweep.
 #[derive(Clone, Debug)]
 pub struct Request {
     pub label: String,
     pub vector: Vector,
 }
 
-/// Axes and outcome of one table under refinement.
+/// One delay table to tabulate, with every side state that it covers and
+/// the label of each state's off-grid check deck.
+#[derive(Clone, Debug)]
+pub struct TableRequest {
+    pub label: String,
+    pub vectors: Vec<Vector>,
+    pub checks: Vec<String>,
+}
+
+/// Key of a grid point: the bits of its slew and load.
+type Key = (u64, u64);
+
+fn key(point: &Point) -> Key {
+    (point.slew.to_bits(), point.load.to_bits())
+}
+
+/// Axes, side-state values and outcome of one table under refinement.
 struct Refining {
     slews: Vec<f64>,
     loads: Vec<f64>,
+    /// Delay and slew of each side state by grid point.
+    known: Vec<BTreeMap<Key, Measured>>,
     rounds: usize,
     result: Option<Result<Refined>>,
 }
 
-/// Points of one table's run and of its off-grid check in one round.
-struct RoundPoints {
-    grid: Vec<Point>,
-    cells: Vec<(usize, usize)>,
-    centres: Vec<Point>,
+impl Refining {
+    /// Each side state's tables on the current grid.
+    fn state_tables(&self) -> Result<Vec<Tables>> {
+        let grid = grid_points(&self.slews, &self.loads);
+        self.known
+            .iter()
+            .map(|known| {
+                let measured = grid
+                    .iter()
+                    .map(|point| known.get(&key(point)).copied())
+                    .collect::<Option<Vec<Measured>>>()
+                    .context("a side state has no value at a grid point")?;
+                tables(&self.slews, &self.loads, &measured)
+            })
+            .collect()
+    }
 }
 
-/// Tables of every request. Each round runs every unfinished table with
-/// its off-grid check deck; where a check misses by more than 5% or 2 ps,
-/// the interval's midpoint joins the axis and the table is run again, up
-/// to `grid.load_points_max` points an axis.
+/// Runs of one table in one round: each side state's missing grid points
+/// and its check of every off-grid point.
+struct RoundRuns {
+    missing: Vec<Vec<Point>>,
+    checks: Vec<Point>,
+}
+
+/// Tables of every request. Each round runs, in every side state, the grid
+/// points that it has no value at on the characterisation's bench and every
+/// off-grid point on the full cell. The largest delay and slew of the side
+/// states are judged at the off-grid points; where one misses by more than
+/// 5% or 2 ps, each of its coordinates that is no grid point joins its
+/// axis, up to `grid.load_points_max` points an axis, and the round
+/// repeats. A table whose misses can add no point stops with `unmet` set.
 pub fn refined_tables(
     pool: &Pool,
     bench: &Bench,
     header: &Header,
     grid: &Grid,
-    requests: &[Request],
+    requests: &[TableRequest],
     slews: &[f64],
     loads: &[f64],
 ) -> Vec<Result<Refined>> {
+    let units = header
+        .ns_per_time_unit()
+        .and_then(|time| Ok((time, header.pf_per_capacitive_unit()?)));
+    let (time, capacitance) = match units {
+        Ok(units) => units,
+        Err(error) => {
+            return requests
+                .iter()
+                .map(|_| Err(anyhow::anyhow!("{:#}", error)))
+                .collect()
+        }
+    };
+    let written = |slew: f64, load: f64| (as_written(slew, time), as_written(load, capacitance));
+    let full = bench.full();
     let mut states: Vec<Refining> = requests
         .iter()
-        .map(|_| Refining {
+        .map(|request| Refining {
             slews: slews.to_vec(),
             loads: loads.to_vec(),
+            known: vec![BTreeMap::new(); request.vectors.len()],
             rounds: 0,
             result: None,
         })
@@ -799,34 +916,118 @@ pub fn refined_tables(
         }
 
         // Decks of this round
-        let points: Vec<RoundPoints> = open
-            .iter()
-            .map(|&index| round_points(&states[index]))
-            .collect();
-        let (runs, built) = round_runs(bench, header, requests, &open, &points);
+        let mut planned: Vec<(usize, RoundRuns)> = Vec::new();
+        for &index in &open {
+            let state = &states[index];
+            let grid = grid_points(&state.slews, &state.loads);
+            let runs = check_points(&state.slews, &state.loads).map(|checks| RoundRuns {
+                missing: state
+                    .known
+                    .iter()
+                    .map(|known| {
+                        grid.iter()
+                            .filter(|point| !known.contains_key(&key(point)))
+                            .copied()
+                            .collect()
+                    })
+                    .collect(),
+                checks,
+            });
+            match runs {
+                Ok(runs) => planned.push((index, runs)),
+                Err(error) => states[index].result = Some(Err(error)),
+            }
+        }
+        let mut runs: Vec<SweepRun> = Vec::new();
+        let mut built: Vec<Result<()>> = Vec::new();
+        for (index, round) in &planned {
+            let request = &requests[*index];
+            let rounds = states[*index].rounds;
+            let jobs = (|| -> Result<Vec<SweepRun>> {
+                let mut jobs = Vec::new();
+                for (state, vector) in request.vectors.iter().enumerate() {
+                    let missing = &round.missing[state];
+                    if !missing.is_empty() {
+                        let label = match rounds {
+                            0 => format!("{} side state {}", request.label, state),
+                            _ => format!("{} side state {} added points", request.label, state),
+                        };
+                        let job = sweep_job(bench, header, &label, vector, missing, Sweep::Table)?;
+                        jobs.push((job, vector, missing.as_slice(), Sweep::Table));
+                    }
+                    let label = request.checks.get(state).context("no check label")?;
+                    let job = sweep_job(&full, header, label, vector, &round.checks, Sweep::Table)?;
+                    jobs.push((job, vector, round.checks.as_slice(), Sweep::Table));
+                }
+                Ok(jobs)
+            })();
+            match jobs {
+                Ok(jobs) => {
+                    runs.extend(jobs);
+                    built.push(Ok(()));
+                }
+                Err(error) => built.push(Err(error)),
+            }
+        }
         let mut results = run_sweeps(pool, runs, bench.vdd).into_iter();
 
         // Comparison and new points
-        for (slot, &index) in open.iter().enumerate() {
-            let state = &mut states[index];
-            if let Err(error) = &built[slot] {
-                state.result = Some(Err(anyhow::anyhow!("{:#}", error)));
+        for ((index, round), built) in planned.iter().zip(built) {
+            let state = &mut states[*index];
+            let request = &requests[*index];
+            if let Err(error) = built {
+                state.result = Some(Err(error.context(request.label.clone())));
                 continue;
             }
-            let (table_run, check_run) = (results.next().unwrap(), results.next().unwrap());
+            let mut checked = Vec::new();
+            let mut failed = None;
+            for (side, missing) in round.missing.iter().enumerate() {
+                if !missing.is_empty() {
+                    match results.next().expect("table run") {
+                        Ok(measured) => {
+                            for (point, value) in missing.iter().zip(measured) {
+                                state.known[side].insert(key(point), value);
+                            }
+                        }
+                        Err(error) => failed = failed.or(Some(error)),
+                    }
+                }
+                match results.next().expect("check run") {
+                    Ok(measured) => checked.push(measured),
+                    Err(error) => failed = failed.or(Some(error)),
+                }
+            }
             state.rounds += 1;
-            let outcome = refine_step(
-                state,
-                table_run,
-                check_run,
-                &points[slot].cells,
-                &requests[index].label,
-                grid.load_points_max,
-            );
+            let before = (state.slews.clone(), state.loads.clone());
+            let outcome = match failed {
+                Some(error) => Err(error),
+                None => refine_step(
+                    state,
+                    &checked,
+                    &round.checks,
+                    grid.load_points_max,
+                    written,
+                ),
+            };
             match outcome {
                 Ok(Some(refined)) => state.result = Some(Ok(refined)),
-                Ok(None) => {}
-                Err(error) => state.result = Some(Err(error)),
+                Ok(None) => {
+                    let gained = |now: &[f64], old: &[f64]| {
+                        now.iter()
+                            .filter(|value| !old.contains(value))
+                            .map(|value| format!("{}", value))
+                            .collect::<Vec<_>>()
+                            .join(" ")
+                    };
+                    eprintln!(
+                        "sunode: {}: round {} missed off-grid points; slews gained [{}] ns, loads gained [{}] pF",
+                        request.label,
+                        state.rounds,
+                        gained(&state.slews, &before.0),
+                        gained(&state.loads, &before.1)
+                    );
+                }
+                Err(error) => state.result = Some(Err(error.context(request.label.clone()))),
             }
         }
     }
@@ -845,103 +1046,59 @@ pub fn refined_tables(
         .collect()
 }
 
-fn round_points(state: &Refining) -> RoundPoints {
-    let grid = grid_points(&state.slews, &state.loads);
-    let cells = check_cells(state.slews.len(), state.loads.len());
-    let centres = cells
-        .iter()
-        .map(|&(row, column)| Point {
-            slew: centre(&state.slews, row),
-            load: centre(&state.loads, column),
-        })
-        .collect();
-    RoundPoints {
-        grid,
-        cells,
-        centres,
-    }
-}
-
-/// Table and check decks of every open request, in request order, and
-/// whether each pair could be built.
-fn round_runs<'a>(
-    bench: &Bench,
-    header: &Header,
-    requests: &'a [Request],
-    open: &[usize],
-    points: &'a [RoundPoints],
-) -> (Vec<SweepRun<'a>>, Vec<Result<()>>) {
-    let mut runs = Vec::new();
-    let mut built: Vec<Result<()>> = Vec::new();
-    for (slot, &index) in open.iter().enumerate() {
-        let request = &requests[index];
-        let table = sweep_job(
-            bench,
-            header,
-            &request.label,
-            &request.vector,
-            &points[slot].grid,
-            Sweep::Table,
-        );
-        let check = sweep_job(
-            bench,
-            header,
-            &format!("{} check", request.label),
-            &request.vector,
-            &points[slot].centres,
-            Sweep::Table,
-        );
-        match (table, check) {
-            (Ok(table), Ok(check)) => {
-                runs.push((
-                    table,
-                    &request.vector,
-                    points[slot].grid.as_slice(),
-                    Sweep::Table,
-                ));
-                runs.push((
-                    check,
-                    &request.vector,
-                    points[slot].centres.as_slice(),
-                    Sweep::Table,
-                ));
-                built.push(Ok(()));
-            }
-            (Err(error), _) | (_, Err(error)) => built.push(Err(error)),
-        }
-    }
-    (runs, built)
-}
-
-/// Judges one round of a table. Returns the finished table, or none after
-/// adding the midpoints of the cells that missed to its axes.
+/// Judges one round of a table on its side states' check runs at
+/// `points`. Returns the finished table, or none after adding the
+/// coordinates of the points that missed to the axes.
 fn refine_step(
     state: &mut Refining,
-    table_run: Result<Vec<Measured>>,
-    check_run: Result<Vec<Measured>>,
-    cells: &[(usize, usize)],
-    label: &str,
+    checked: &[Vec<Measured>],
+    points: &[Point],
     most: usize,
+    written: impl Fn(f64, f64) -> (f64, f64),
 ) -> Result<Option<Refined>> {
-    let tables = tables(&state.slews, &state.loads, &table_run?)?;
-    let checked = check_run?;
-    let (delay, slew) = misses(&tables, cells, &checked);
+    let states = state.state_tables()?;
+    let per_state: Vec<Vec<Measured>> = states.iter().map(Tables::measured).collect();
+    let tables = tables(&state.slews, &state.loads, &worst_of_states(&per_state)?)?;
+    let direct = worst_of_states(checked)?;
+    let (delay, slew) = misses(&tables, points, &direct)?;
     let (Some(delay_worst), Some(slew_worst)) = (worst(&delay), worst(&slew)) else {
-        bail!("{}: the table has no interval to check", label);
+        bail!("the table has no off-grid point");
     };
-    let failing: Vec<(usize, usize)> = cells
+    let failing: Vec<(Point, f64)> = points
         .iter()
         .zip(delay.iter().zip(&slew))
         .filter(|(_, (delay, slew))| delay.exceeds() || slew.exceeds())
-        .map(|(cell, _)| *cell)
+        .map(|(point, (delay, slew))| (*point, delay.share().max(slew.share())))
         .collect();
-    let (slew_add, load_add) = additions(&state.slews, &state.loads, &failing, most);
+    let (slew_add, load_add) = additions(&state.slews, &state.loads, &failing, most, written);
     if slew_add.is_empty() && load_add.is_empty() {
+        let unmet = (!failing.is_empty()).then(|| {
+            let (quantity, found) = if slew_worst.share() > delay_worst.share() {
+                ("slew", slew_worst)
+            } else {
+                ("delay", delay_worst)
+            };
+            format!(
+                "{} of its {} off-grid points miss with the axes that they need at grid.load_points_max {}; the worst, a {} at {:.4} ns and {:.5} pF, reads {:.2} ps in the table against {:.2} ps direct, an error of {:.2} ps against a bound of {:.2} ps",
+                failing.len(),
+                points.len(),
+                most,
+                quantity,
+                found.slew,
+                found.load,
+                found.interpolated * 1e3,
+                found.simulated * 1e3,
+                found.error() * 1e3,
+                found.allowed() * 1e3
+            )
+        });
         return Ok(Some(Refined {
             tables,
+            states,
             delay_worst,
             slew_worst,
             rounds: state.rounds,
+            unmet,
         }));
     }
     state.slews = merged(&state.slews, &slew_add);
@@ -1598,19 +1755,23 @@ mod tests {
     }
 
     #[test]
-    fn check_cells_cover_diagonal_and_last_intervals() {
-        let cells = check_cells(7, 7);
-        assert_eq!(cells.len(), 16);
-        assert!(
-            cells.contains(&(2, 2))
-                && cells.contains(&(5, 0))
-                && cells.contains(&(0, 5))
-                && cells.contains(&(5, 5))
-        );
-        assert!(!cells.contains(&(1, 2)));
-        assert_eq!(check_cells(2, 2), vec![(0, 0)]);
-        assert_eq!(check_cells(3, 2), vec![(0, 0), (1, 0)]);
-        assert!(check_cells(1, 5).is_empty());
+    fn check_points_cover_every_interval_and_cell() {
+        let points = check_points(&[0.1, 0.3, 0.7], &[0.01, 0.05, 0.15]).unwrap();
+        assert_eq!(points.len(), 16);
+        let near = |slew: f64, load: f64| {
+            points
+                .iter()
+                .any(|point| (point.slew - slew).abs() < 1e-12 && (point.load - load).abs() < 1e-12)
+        };
+        // Interval centres on grid lines of either axis, and cell centres
+        assert!(near(0.5, 0.01) && near(0.2, 0.15) && near(0.7, 0.03) && near(0.1, 0.1));
+        assert!(near(0.2, 0.03) && near(0.5, 0.03) && near(0.2, 0.1) && near(0.5, 0.1));
+        assert!(!near(0.3, 0.05));
+
+        let index: Vec<f64> = (1..=7).map(|step| 0.01 * step as f64).collect();
+        assert_eq!(check_points(&index, &index).unwrap().len(), 6 * 7 * 2 + 36);
+        assert!(check_points(&[0.1], &[0.01, 0.02]).is_err());
+        assert!(check_points(&[0.1, 0.2], &[0.01]).is_err());
     }
 
     #[test]
@@ -1647,15 +1808,54 @@ mod tests {
         assert_eq!(worst(&[]), None);
     }
 
+    fn at(slew: f64, load: f64) -> Point {
+        Point { slew, load }
+    }
+
     #[test]
     fn additions_keep_within_the_limit() {
         let slews = [0.1, 0.2, 0.4];
         let loads = [0.01, 0.02, 0.04, 0.08];
-        let (slew_add, load_add) = additions(&slews, &loads, &[(1, 2), (0, 0)], 12);
-        assert_eq!(slew_add, vec![0.15000000000000002, 0.30000000000000004]);
+        let same = |slew: f64, load: f64| (slew, load);
+        // A slew centre on a load line, a cell centre, a load centre on a slew line
+        let failing = [
+            (at(0.3, 0.02), 1.5),
+            (at(0.15, 0.06), 1.2),
+            (at(0.2, 0.015), 1.1),
+            (at(0.3, 0.04), 1.3),
+        ];
+        let (slew_add, load_add) = additions(&slews, &loads, &failing, 12, same);
+        assert_eq!(slew_add, vec![0.15, 0.3]);
         assert_eq!(load_add, vec![0.015, 0.06]);
-        let (slew_add, load_add) = additions(&slews, &loads, &[(1, 2), (0, 0)], 4);
-        assert_eq!(slew_add.len(), 1);
+
+        // Room for one slew keeps the larger share, in either order
+        for (first, second) in [(1.2, 1.5), (1.5, 1.2)] {
+            let failing = [(at(0.15, 0.02), first), (at(0.3, 0.02), second)];
+            let (slew_add, load_add) = additions(&slews, &loads, &failing, 4, same);
+            assert_eq!(slew_add, vec![if first > second { 0.15 } else { 0.3 }]);
+            assert!(load_add.is_empty());
+        }
+        let (_, load_add) = additions(&slews, &loads, &failing, 4, same);
+        assert!(load_add.is_empty());
+
+        // A cell centre in a slew interval that a grid-line miss splits adds no load
+        let failing = [(at(0.3, 0.02), 1.5), (at(0.3, 0.03), 1.4)];
+        assert_eq!(
+            additions(&slews, &loads, &failing, 12, same),
+            (vec![0.3], Vec::new())
+        );
+        let failing = [(at(0.15, 0.03), 1.4), (at(0.1, 0.03), 1.1)];
+        assert_eq!(
+            additions(&slews, &loads, &failing, 12, same),
+            (Vec::new(), vec![0.03])
+        );
+
+        // Coordinates are rounded as written before they are compared
+        let written =
+            |slew: f64, load: f64| ((slew * 1e6).round() / 1e6, (load * 1e7).round() / 1e7);
+        let failing = [(at(0.1 + 0.2, 0.020000000001), 1.1)];
+        let (slew_add, load_add) = additions(&slews, &loads, &failing, 12, written);
+        assert_eq!(slew_add, vec![0.3]);
         assert!(load_add.is_empty());
         assert_eq!(
             merged(&loads, &[0.06, 0.015]),
@@ -1663,38 +1863,107 @@ mod tests {
         );
     }
 
-    #[test]
-    fn refine_step_finishes_or_splits_the_missed_interval() {
-        let start = || Refining {
-            slews: vec![0.1, 0.3],
-            loads: vec![0.01, 0.03],
+    /// Two side states on a 2 by 2 grid, each linear on its own, and
+    /// their direct values at the off-grid points.
+    fn two_states(rising: [f64; 4], falling: [f64; 4]) -> (Refining, Vec<Vec<Measured>>) {
+        let (slews, loads) = (vec![0.1, 0.3], vec![0.01, 0.03]);
+        let grid = grid_points(&slews, &loads);
+        let points = check_points(&slews, &loads).unwrap();
+        let mut known = Vec::new();
+        let mut checked = Vec::new();
+        for corners in [rising, falling] {
+            let measured: Vec<Measured> = corners
+                .iter()
+                .map(|&delay| Measured { delay, slew: 0.05 })
+                .collect();
+            let own = tables(&slews, &loads, &measured).unwrap();
+            known.push(
+                grid.iter()
+                    .zip(&measured)
+                    .map(|(point, value)| (key(point), *value))
+                    .collect(),
+            );
+            checked.push(
+                points
+                    .iter()
+                    .map(|point| Measured {
+                        delay: own.delay.lookup(point.slew, point.load),
+                        slew: 0.05,
+                    })
+                    .collect(),
+            );
+        }
+        let state = Refining {
+            slews,
+            loads,
+            known,
             rounds: 1,
             result: None,
         };
-        let corners = || {
-            Ok([0.11, 0.13, 0.31, 0.33]
-                .iter()
-                .map(|&delay| Measured { delay, slew: delay })
-                .collect())
-        };
-        let centre = |delay: f64| Ok(vec![Measured { delay, slew: 0.22 }]);
+        (state, checked)
+    }
 
-        let mut state = start();
-        let refined = refine_step(&mut state, corners(), centre(0.22), &[(0, 0)], "arc", 12)
+    #[test]
+    fn refine_step_splits_where_the_largest_state_bends() {
+        let same = |slew: f64, load: f64| (slew, load);
+        let rising = [0.11, 0.13, 0.31, 0.33];
+        let falling = [0.31, 0.33, 0.11, 0.13];
+
+        // Each state is exact alone; their largest reads 0.31 ns at slew
+        // 0.2 ns against 0.21 ns direct, so that slew joins the axis, and
+        // the missed cell centre beside it adds no load
+        for order in [[rising, falling], [falling, rising]] {
+            let (mut state, checked) = two_states(order[0], order[1]);
+            let points = check_points(&state.slews, &state.loads).unwrap();
+            let refined = refine_step(&mut state, &checked, &points, 12, same).unwrap();
+            assert!(refined.is_none());
+            assert_eq!(state.slews, vec![0.1, 0.2, 0.3]);
+            assert_eq!(state.loads, vec![0.01, 0.03]);
+        }
+
+        // Two equal states pass
+        let (mut state, checked) = two_states(rising, rising);
+        let points = check_points(&state.slews, &state.loads).unwrap();
+        let refined = refine_step(&mut state, &checked, &points, 12, same)
             .unwrap()
             .expect("finished");
-        assert_eq!(refined.rounds, 1);
-        assert_eq!(state.slews, vec![0.1, 0.3]);
+        assert!(refined.unmet.is_none());
+        assert_eq!(refined.states.len(), 2);
+        assert_eq!(
+            refined.tables.delay.values,
+            vec![vec![0.11, 0.13], vec![0.31, 0.33]]
+        );
 
-        let mut state = start();
-        let refined =
-            refine_step(&mut state, corners(), centre(0.30), &[(0, 0)], "arc", 12).unwrap();
-        assert!(refined.is_none());
-        assert_eq!(state.slews, vec![0.1, 0.2, 0.3]);
-        assert_eq!(state.loads, vec![0.01, 0.02, 0.03]);
+        // With the axes full the table stops and names its worst miss
+        let (mut state, checked) = two_states(rising, falling);
+        let refined = refine_step(&mut state, &checked, &points, 2, same)
+            .unwrap()
+            .expect("finished");
+        let unmet = refined.unmet.expect("unmet");
+        assert!(
+            unmet.contains("3 of its 5 off-grid points miss")
+                && unmet.contains("a delay at 0.2000 ns and 0.01000 pF")
+                && unmet.contains("310.00 ps in the table against 210.00 ps direct"),
+            "{unmet}"
+        );
+    }
 
-        let mut state = start();
-        assert!(refine_step(&mut state, corners(), centre(0.22), &[], "arc", 12).is_err());
+    #[test]
+    fn refine_step_with_missing_or_garbled_runs_fails() {
+        let same = |slew: f64, load: f64| (slew, load);
+        let corners = [0.11, 0.13, 0.31, 0.33];
+        let (mut state, mut checked) = two_states(corners, corners);
+        let points = check_points(&state.slews, &state.loads).unwrap();
+        checked[1].pop();
+        assert!(refine_step(&mut state, &checked, &points, 12, same).is_err());
+
+        let (mut state, checked) = two_states(corners, corners);
+        assert!(refine_step(&mut state, &checked, &points[..4], 12, same).is_err());
+        assert!(refine_step(&mut state, &[], &points, 12, same).is_err());
+
+        let (mut state, checked) = two_states(corners, corners);
+        state.known[0].clear();
+        assert!(refine_step(&mut state, &checked, &points, 12, same).is_err());
     }
 
     // -----------------------------------------------------------------------

@@ -17,22 +17,22 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 
 The load index runs over 7 points from 0.0005 pF to 0.5642 pF.
 
-A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.
+A delay table with several side states was simulated in each of them, and each point keeps the largest delay and the largest slew of all side states. The grid points at which each side state gives the largest values are counted below.
 
-| table                                                         | side state                                                                                                             |
-|---------------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall              | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors of 4 (380.3 ps at 0.122 ns, 0.0168 pF)           |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 0 | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 16 of 49 points |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 2 | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 15 of 49 points |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 3 | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 15 of 49 points |
+| table                                                         | side state                                                                                                                             |
+|---------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------|
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 0 | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: the largest delay at 19 and the largest slew at 15 of 49 points |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 1 | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: the largest delay at 22 and the largest slew at 20 of 49 points |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 2 | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: the largest delay at 11 and the largest slew at 7 of 49 points  |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 3 | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: the largest delay at 8 and the largest slew at 14 of 49 points  |
 
-Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
+Each delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at the centre of every interval of each axis at every grid point of the other and at every cell centre. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.
 
 | table                                              | slews | loads | worst delay miss                                    | worst slew miss                                    |
 |----------------------------------------------------|-------|-------|-----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise |     7 |     7 | 9.87 ps (1.49%) at slew 1.0754 ns, load 0.03549 pF  | 2.27 ps (0.70%) at slew 1.0754 ns, load 0.11452 pF |
-| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 13.18 ps (1.57%) at slew 1.0754 ns, load 0.11452 pF | 1.34 ps (1.28%) at slew 0.2024 ns, load 0.03549 pF |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     7 |     7 | 18.18 ps (2.12%) at slew 1.0754 ns, load 0.03549 pF | 6.45 ps (3.75%) at slew 1.0754 ns, load 0.11452 pF |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise |     7 |     7 | 9.87 ps (1.49%) at slew 1.0754 ns, load 0.03549 pF  | 2.28 ps (0.70%) at slew 1.5000 ns, load 0.11452 pF |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 13.18 ps (1.57%) at slew 1.0754 ns, load 0.11452 pF | 1.33 ps (1.27%) at slew 0.0381 ns, load 0.03549 pF |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     7 |     7 | 19.74 ps (2.50%) at slew 1.0754 ns, load 0.00521 pF | 6.45 ps (3.74%) at slew 1.0754 ns, load 0.11452 pF |
 
 The constraint tables, in ps, row by row, are below, with the widest last bracket of their searches and the transients that the searches ran. A table that covers several side states was searched in each, and the worst at each point was written; its row counts the runs of all of them.
 
@@ -89,18 +89,14 @@ Each deck was reduced to the part of the cell that it measures. The decks below 
 | deck                                                                              | transistors | kept |
 |-----------------------------------------------------------------------------------|-------------|------|
 | sky130_fd_sc_hd__dfrtp_4_CLK_capacitance-bc9be0b0                                 |          34 |    2 |
-| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall-12cf56d4                       |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_check-12cf56d4                 |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_pre-sweep-12cf56d4             |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_proof_0-12cf56d4               |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise-12cf56d4                       |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_check-12cf56d4                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_side_state_0-12cf56d4          |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_pre-sweep-12cf56d4             |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_proof_0-12cf56d4               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_side_state_0-12cf56d4          |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_D_capacitance-b2b85496                                   |          34 |   10 |
 | sky130_fd_sc_hd__dfrtp_4_RESET_B_capacitance-0599b3d2                             |          34 |    9 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall-12cf56d4                         |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_check-12cf56d4                   |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_pre-sweep-12cf56d4               |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_0-12cf56d4                 |          34 |   34 |
 | sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_1-12cf56d4                 |          34 |   34 |

@@ -17,22 +17,22 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 
 The load index runs over 7 points from 0.0005 pF to 0.5671 pF.
 
-A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.
+A delay table with several side states was simulated in each of them, and each point keeps the largest delay and the largest slew of all side states. The grid points at which each side state gives the largest values are counted below.
 
-| table                                                         | side state                                                                                                             |
-|---------------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall              | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors of 4 (315.1 ps at 0.122 ns, 0.0168 pF)           |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 0 | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 12 of 49 points |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 2 | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 18 of 49 points |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 3 | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: slower than the probed state at 18 of 49 points |
+| table                                                         | side state                                                                                                                             |
+|---------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------|
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 0 | CLK=0 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: the largest delay at 10 and the largest slew at 33 of 64 points |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 1 | CLK=0 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: the largest delay at 38 and the largest slew at 28 of 64 points |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 2 | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: the largest delay at 14 and the largest slew at 9 of 64 points  |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 3 | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: the largest delay at 12 and the largest slew at 5 of 64 points  |
 
-Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
+Each delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at the centre of every interval of each axis at every grid point of the other and at every cell centre. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.
 
 | table                                              | slews | loads | worst delay miss                                    | worst slew miss                                    |
 |----------------------------------------------------|-------|-------|-----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise |     7 |     7 | 6.91 ps (1.85%) at slew 1.0754 ns, load 0.01103 pF  | 0.48 ps (0.85%) at slew 0.0878 ns, load 0.01103 pF |
-| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 8.97 ps (1.90%) at slew 1.0754 ns, load 0.03561 pF  | 0.90 ps (1.55%) at slew 0.0878 ns, load 0.01103 pF |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     7 |     7 | 20.52 ps (2.65%) at slew 1.0754 ns, load 0.03561 pF | 6.35 ps (4.27%) at slew 1.0754 ns, load 0.11499 pF |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise |     7 |     7 | 6.91 ps (1.85%) at slew 1.0754 ns, load 0.01103 pF  | 0.46 ps (0.81%) at slew 0.2024 ns, load 0.01103 pF |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 8.97 ps (1.90%) at slew 1.0754 ns, load 0.03561 pF  | 0.89 ps (1.52%) at slew 0.0531 ns, load 0.01103 pF |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     8 |     8 | 20.52 ps (2.65%) at slew 1.0754 ns, load 0.03561 pF | 2.76 ps (3.46%) at slew 1.0754 ns, load 0.01103 pF |
 
 The constraint tables, in ps, row by row, are below, with the widest last bracket of their searches and the transients that the searches ran. A table that covers several side states was searched in each, and the worst at each point was written; its row counts the runs of all of them.
 
@@ -86,39 +86,39 @@ Pin capacitance is the charge drawn from the driving source over the swing.
 
 Each deck was reduced to the part of the cell that it measures. The decks below are named as written under OUT/decks/, each beside its full twin (`.full.sp`).
 
-| deck                                                                              | transistors | kept |
-|-----------------------------------------------------------------------------------|-------------|------|
-| sky130_fd_sc_hd__dfrtp_4_CLK_capacitance-3ba5fdf0                                 |          34 |    2 |
-| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall-36d39ab8                       |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_check-36d39ab8                 |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_pre-sweep-36d39ab8             |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_proof_0-36d39ab8               |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise-36d39ab8                       |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_check-36d39ab8                 |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_pre-sweep-36d39ab8             |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_proof_0-36d39ab8               |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_D_capacitance-8bb17b8e                                   |          34 |   10 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_capacitance-1a8f1a27                             |          34 |    9 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall-36d39ab8                         |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_check-36d39ab8                   |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_pre-sweep-36d39ab8               |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_0-36d39ab8                 |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_1-36d39ab8                 |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_2-36d39ab8                 |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_3-36d39ab8                 |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_0-36d39ab8            |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_1-36d39ab8            |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_2-36d39ab8            |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_3-36d39ab8            |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_hold_rising_fall_of_D_against_CLK-36d39ab8               |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_hold_rising_rise_of_D_against_CLK-36d39ab8               |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_fall_of_CLK_against_CLK-36d39ab8         |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_fall_of_RESET_B_against_RESET_B-36d39ab8 |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_rise_of_CLK_against_CLK-36d39ab8         |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_recovery_rising_rise_of_RESET_B_against_CLK-36d39ab8     |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_removal_rising_rise_of_RESET_B_against_CLK-36d39ab8      |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_setup_rising_fall_of_D_against_CLK-36d39ab8              |          34 |   34 |
-| sky130_fd_sc_hd__dfrtp_4_setup_rising_rise_of_D_against_CLK-36d39ab8              |          34 |   34 |
+| deck                                                                                | transistors | kept |
+|-------------------------------------------------------------------------------------|-------------|------|
+| sky130_fd_sc_hd__dfrtp_4_CLK_capacitance-3ba5fdf0                                   |          34 |    2 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_pre-sweep-36d39ab8               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_proof_0-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_fall_side_state_0-36d39ab8            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_pre-sweep-36d39ab8               |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_proof_0-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_CLK_to_Q_rising_edge_rise_side_state_0-36d39ab8            |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_D_capacitance-8bb17b8e                                     |          34 |   10 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_capacitance-1a8f1a27                               |          34 |    9 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_pre-sweep-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_0-36d39ab8                   |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_1-36d39ab8                   |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_2-36d39ab8                   |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_proof_3-36d39ab8                   |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_0-36d39ab8              |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_0_added_points-36d39ab8 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_1-36d39ab8              |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_1_added_points-36d39ab8 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_2-36d39ab8              |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_2_added_points-36d39ab8 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_3-36d39ab8              |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_RESET_B_to_Q_clear_fall_side_state_3_added_points-36d39ab8 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_hold_rising_fall_of_D_against_CLK-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_hold_rising_rise_of_D_against_CLK-36d39ab8                 |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_fall_of_CLK_against_CLK-36d39ab8           |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_fall_of_RESET_B_against_RESET_B-36d39ab8   |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_min_pulse_width_rise_of_CLK_against_CLK-36d39ab8           |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_recovery_rising_rise_of_RESET_B_against_CLK-36d39ab8       |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_removal_rising_rise_of_RESET_B_against_CLK-36d39ab8        |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_setup_rising_fall_of_D_against_CLK-36d39ab8                |          34 |   34 |
+| sky130_fd_sc_hd__dfrtp_4_setup_rising_rise_of_D_against_CLK-36d39ab8                |          34 |   34 |
 
 The values below were run again on the full cell. Proofs, delays and slews must agree within 5% or 2 ps, whichever is larger; constraints and pin capacitances are reported.
 
@@ -165,14 +165,14 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 
 The load index runs over 7 points from 0.0005 pF to 0.1423 pF.
 
-Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
+Each delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at the centre of every interval of each axis at every grid point of the other and at every cell centre. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.
 
 | table                                               | slews | loads | worst delay miss                                   | worst slew miss                                    |
 |-----------------------------------------------------|-------|-------|----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise  |     7 |     7 | 3.63 ps (1.41%) at slew 1.0754 ns, load 0.00089 pF | 0.14 ps (0.44%) at slew 1.0754 ns, load 0.00229 pF |
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall  |     7 |     7 | 4.90 ps (1.22%) at slew 1.0754 ns, load 0.00229 pF | 0.30 ps (0.43%) at slew 0.2024 ns, load 0.01503 pF |
-| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise |     7 |     7 | 4.62 ps (1.59%) at slew 1.0754 ns, load 0.00229 pF | 0.13 ps (0.40%) at slew 0.0381 ns, load 0.00229 pF |
-| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall |     7 |     7 | 5.01 ps (2.21%) at slew 1.0754 ns, load 0.00089 pF | 0.31 ps (0.45%) at slew 0.2024 ns, load 0.01503 pF |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise  |     7 |     7 | 4.29 ps (1.66%) at slew 1.0754 ns, load 0.00089 pF | 0.14 ps (0.45%) at slew 0.6507 ns, load 0.00229 pF |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall  |     7 |     7 | 3.93 ps (1.74%) at slew 0.2024 ns, load 0.00229 pF | 0.29 ps (0.42%) at slew 0.0100 ns, load 0.01503 pF |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise |     7 |     7 | 4.50 ps (1.65%) at slew 1.0754 ns, load 0.00050 pF | 0.15 ps (0.46%) at slew 0.0231 ns, load 0.00229 pF |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall |     7 |     7 | 5.01 ps (2.21%) at slew 1.0754 ns, load 0.00089 pF | 0.31 ps (0.45%) at slew 1.5000 ns, load 0.01503 pF |
 
 The constraint tables, in ps, row by row, are below, with the widest last bracket of their searches and the transients that the searches ran. A table that covers several side states was searched in each, and the worst at each point was written; its row counts the runs of all of them.
 
@@ -208,23 +208,19 @@ Each deck was reduced to the part of the cell that it measures. The decks below 
 | deck                                                                        | transistors | kept |
 |-----------------------------------------------------------------------------|-------------|------|
 | sky130_fd_sc_hd__dlxtp_1_D_capacitance-b71855f9                             |          18 |    2 |
-| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall-6a2bd398                 |          18 |   14 |
-| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_check-6a2bd398           |          18 |   14 |
 | sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_pre-sweep-6a2bd398       |          18 |   14 |
 | sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_proof_0-6a2bd398         |          18 |   14 |
-| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise-6a2bd398                 |          18 |   14 |
-| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_check-6a2bd398           |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_fall_side_state_0-6a2bd398    |          18 |   14 |
 | sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_pre-sweep-6a2bd398       |          18 |   14 |
 | sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_proof_0-6a2bd398         |          18 |   14 |
+| sky130_fd_sc_hd__dlxtp_1_D_to_Q_combinational_rise_side_state_0-6a2bd398    |          18 |   14 |
 | sky130_fd_sc_hd__dlxtp_1_GATE_capacitance-7da2c09f                          |          18 |    2 |
-| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall-4cc042e8                |          18 |   18 |
-| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_check-4cc042e8          |          18 |   18 |
 | sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_pre-sweep-4cc042e8      |          18 |   18 |
 | sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_proof_0-4cc042e8        |          18 |   18 |
-| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise-4cc042e8                |          18 |   18 |
-| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise_check-4cc042e8          |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_fall_side_state_0-4cc042e8   |          18 |   18 |
 | sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise_pre-sweep-4cc042e8      |          18 |   18 |
 | sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise_proof_0-4cc042e8        |          18 |   18 |
+| sky130_fd_sc_hd__dlxtp_1_GATE_to_Q_rising_edge_rise_side_state_0-4cc042e8   |          18 |   18 |
 | sky130_fd_sc_hd__dlxtp_1_hold_falling_fall_of_D_against_GATE-4cc042e8       |          18 |   18 |
 | sky130_fd_sc_hd__dlxtp_1_hold_falling_rise_of_D_against_GATE-4cc042e8       |          18 |   18 |
 | sky130_fd_sc_hd__dlxtp_1_min_pulse_width_rise_of_GATE_against_GATE-4cc042e8 |          18 |   18 |
@@ -269,14 +265,14 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 
 The load index runs over 7 points from 0.0005 pF to 0.1422 pF.
 
-A delay table with several side states was first probed at the middle of its grid, and the slowest there set the grid. Every other side state was then simulated on that grid, and each point keeps the largest delay and the largest slew of all side states.
+A delay table with several side states was simulated in each of them, and each point keeps the largest delay and the largest slew of all side states. The grid points at which each side state gives the largest values are counted below.
 
-| table                                                                 | side state                                                                                                     |
-|-----------------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------|
-| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall              | CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors of 2 (151.8 ps at 0.122 ns, 0.0084 pF)           |
-| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall side state 0 | CLK=1 GATE=0, CLK fall, GCLK 1 to 0, after 2 preamble vectors: slower than the probed state at 20 of 49 points |
+| table                                                                 | side state                                                                                                                     |
+|-----------------------------------------------------------------------|--------------------------------------------------------------------------------------------------------------------------------|
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall side state 0 | CLK=1 GATE=0, CLK fall, GCLK 1 to 0, after 2 preamble vectors: the largest delay at 21 and the largest slew at 17 of 49 points |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall side state 1 | CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors: the largest delay at 29 and the largest slew at 32 of 49 points |
 
-Each delay and slew table was checked against direct runs at interval centres; the worst misses are below.
+Each delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at the centre of every interval of each axis at every grid point of the other and at every cell centre. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.
 
 | table                                                    | slews | loads | worst delay miss                                   | worst slew miss                                    |
 |----------------------------------------------------------|-------|-------|----------------------------------------------------|----------------------------------------------------|
@@ -319,17 +315,14 @@ Each deck was reduced to the part of the cell that it measures. The decks below 
 | deck                                                                           | transistors | kept |
 |--------------------------------------------------------------------------------|-------------|------|
 | sky130_fd_sc_hd__dlclkp_1_CLK_capacitance-d8b1e455                             |          20 |    6 |
-| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall-d0e1d682              |          20 |   20 |
-| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_check-d0e1d682        |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_pre-sweep-d0e1d682    |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_proof_0-d0e1d682      |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_proof_1-d0e1d682      |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_side_state_0-d0e1d682 |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_fall_side_state_1-d0e1d682 |          20 |   20 |
-| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise-d0e1d682              |          20 |   20 |
-| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_check-d0e1d682        |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_pre-sweep-d0e1d682    |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_proof_0-d0e1d682      |          20 |   20 |
+| sky130_fd_sc_hd__dlclkp_1_CLK_to_GCLK_combinational_rise_side_state_0-d0e1d682 |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_GATE_capacitance-c7021281                            |          20 |    8 |
 | sky130_fd_sc_hd__dlclkp_1_hold_rising_fall_of_GATE_against_CLK-d0e1d682        |          20 |   20 |
 | sky130_fd_sc_hd__dlclkp_1_hold_rising_rise_of_GATE_against_CLK-d0e1d682        |          20 |   20 |
