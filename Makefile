@@ -33,11 +33,16 @@ setup:
 build: setup
 	$(CARGO) build --release --locked
 
-# Main job: characterise the sample library, plain and extracted, into build/
+# Main job: characterise the sample library, plain and extracted, into build/.
+# The two run side by side, so that each fills the cores that the other
+# leaves idle while its last decks of a stage finish.
 characterise: build
-	$(SUNODE) characterise --spec $(SPEC) $(JOBFLAG)
 	$(SUNODE) extract --spec specs/hd_sample_extracted.toml
-	$(SUNODE) characterise --spec specs/hd_sample_extracted.toml $(JOBFLAG)
+	@status=0; \
+	$(SUNODE) characterise --spec $(SPEC) $(JOBFLAG) & plain=$$!; \
+	$(SUNODE) characterise --spec specs/hd_sample_extracted.toml $(JOBFLAG) || status=1; \
+	wait $$plain || status=1; \
+	exit $$status
 
 # Refresh the committed Liberty samples, run reports and off-grid reports
 sample: characterise

@@ -98,11 +98,39 @@ Every side state of every delay table is proved in ngspice: the output must
 move from within 10% of one rail to within 10% of the other. The load index
 of each cell runs from 0.5 fF to the load at which the output transition
 reaches the header's ``default_max_transition``, found by a pre-sweep at the
-smallest slew. A table is then swept over the slew and load index in one
-ngspice process, checked by direct runs at the centres of the diagonal
-intervals and of the last intervals of both axes, and given extra index
-points where the bilinear value misses by more than 5% or 2 ps. Where a table
-has several side states, each point keeps the slowest.
+smallest slew. A table is then swept over the slew and load index in each of
+its side states, one ngspice process for each, and every point keeps the
+largest delay and, apart from it, the largest slew of the states.
+
+The table is checked as the off-grid gate of section 5 checks it. Every side
+state is run on the full cell at every cell centre and at the centre of every
+interval on the table's first and last slew and load (60 points on a 7 by 7
+table), and the bilinear value must lie within 5% or 2 ps of the largest. An
+interval inside the grid lies between two cells whose centres are run, so its
+own centre is not; on an outer line it has a cell on one side only. Running
+every interval centre on every grid line as well (120 points on a 7 by 7
+table) took ``.ci/run`` at ``30473b3`` to 62 minutes on two cores with a busy
+loop on each of the other six.
+Where a point misses, each of its coordinates that is no grid point joins its
+axis as the Liberty writes it, the new points are run in every side state,
+and the table is checked again, up to ``grid.load_points_max`` points an axis
+(12). A missed cell centre adds nothing of its own when a missed point on a
+grid line shares its slew or its load, so that a bend along one axis costs no
+row or column on the other, and an axis short of room keeps the coordinates
+of the largest errors. A table whose misses can gain no point has its arc left
+out of the Liberty, and the run report lists it with its worst miss. The check
+decks carry the gate's names and points, so the gate finds them in the
+characterisation's cache.
+
+The largest of several side states need not be smooth where the states
+cross. In dfrtp_4's clear arc the fall slew of Q falls with RESET_B's slew
+while CLK is high and rises while CLK is low, so the largest bends between
+the slews 0.2823 and 0.6507 ns. With grid values from different states on
+either side, the table read 42.26 ps at 0.4665 ns and 0.5 fF against 39.25 ps
+direct, a point that the earlier check on the diagonal and the last intervals
+did not reach (``tests/clear_slew.rs``). The check on the first load line
+found it, and the table gained the slew 0.466527 ns, and the load
+0.1149883 pF for a miss at the last slew, in one round.
 
 Constraints are found by bisection after a long and a short run, in one
 ngspice process for each table and side state (``decks/constraint.sp``, and
@@ -270,12 +298,13 @@ difference being rounding (``tests/extract.rs``, limit 1%).
 ================
 
 ``sunode offgrid`` checks every delay and slew table of a written Liberty at
-points the table does not hold: the centre of each interval on the diagonal,
-and the centre of the last interval of each axis with the other axis at its
-first, middle and last point. Each point is simulated directly in every side
-state of the table, and the table value, interpolated as OpenSTA does, must lie
-within 5% or 2 ps of the largest. The gate runs in CI on both samples and
-fails CI when a table misses. Where a table has several side states, the
+points the table does not hold: every cell centre, and the centre of every
+interval on the table's first and last slew and load. Each point is simulated
+directly on the full cell in every side state of the table, and the table
+value, interpolated as OpenSTA does, must lie within 5% or 2 ps of the
+largest. The characterisation's last check runs the same decks, so in CI the
+gate finds its delay runs in the cache. The gate runs in CI on both samples
+and fails CI when a table misses. Where a table has several side states, the
 characterisation keeps the largest delay and, apart from it, the largest slew
 at each point; taking the slew of the slowest state alone made dfrtp_4's
 extracted clear arc miss the gate by 12.6% where the slowest state changes.
@@ -484,12 +513,18 @@ netlists at tt_025C_1v80). The run report is
    * - kit median error, delays and slews (limit 25%)
      - 19.2%
      - same, figure ``kit_median_error_tt_025C_1v80_plain_pct``
-   * - worst interpolation miss of a delay
+   * - worst interpolation miss of a delay, 60 points a 7 by 7 table
      - 20.52 ps (2.65%), dfrtp_4 RESET_B to Q
-     - ``make characterise``, run report
+     - ``make test`` at ``30473b3``, run report
    * - worst interpolation miss of a slew
-     - 6.35 ps (4.27%), dfrtp_4 RESET_B to Q
+     - 2.77 ps (3.47%, bound 3.99 ps), dfrtp_4 RESET_B to Q, on an 8 by 8
+       grid after one round
      - same
+   * - dfrtp_4 RESET_B to Q fall_transition at 0.4665 ns, kit netlist, the
+       largest of four side states
+     - 39.25 ps direct at 0.5 fF (table 39.25 ps, 42.26 ps before the
+       refinement); 41.10 ps at 1.06 fF (table 41.01 ps, 43.62 ps before)
+     - ``tests/clear_slew.rs``
    * - pin capacitance, dfrtp_4 CLK, D, RESET_B
      - 1.33, 1.09, 1.89 fF
      - same
@@ -503,11 +538,12 @@ netlists at tt_025C_1v80). The run report is
      - 2.8%
      - ``signoff run signoff/hd_sample_extracted.toml``
    * - worst off-grid error, plain sample
-     - 3.40%, dlclkp_1 CLK to GCLK cell_rise (bound 7.62 ps)
-     - ``sunode offgrid --spec specs/hd_sample.toml``
+     - 5.80 ps (3.64%), dlclkp_1 CLK to GCLK cell_rise (bound 7.97 ps)
+     - ``sunode offgrid --spec specs/hd_sample.toml`` in ``make test`` at
+       ``30473b3``
    * - worst off-grid error, extracted dfrtp_4
-     - 3.34%, RESET_B to Q fall_transition (bound 5.49 ps)
-     - ``sunode offgrid --spec specs/hd_sample_extracted.toml``
+     - 6.45 ps (3.74%), RESET_B to Q fall_transition (bound 8.61 ps)
+     - ``sunode offgrid --spec specs/hd_sample_extracted.toml``, same
    * - constraint tables written and passing the off-grid gate, plain and
        extracted
      - 2 of 2 each: dfrtp_4 removal of RESET_B and RESET_B pulse width

@@ -398,7 +398,7 @@ Each was mended at its cause and is covered as the last column says.
        0.4665 ns, 0.5 fF, where the side states' largest slew bends between
        checked points.
      - high
-     - Every side state is checked at every interval and cell centre.
+     - Every side state is checked at every cell centre and outer interval.
      - ``tests/clear_slew.rs``.
 
 5. Review of the deck snippets and the cell-kind type

@@ -1409,7 +1409,7 @@ fn cell_section(corner: &str, cell: &CellReport) -> String {
         }
         out.push_str(&table.markdown());
     }
-    out.push_str("\nEach delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at the centre of every interval of each axis at every grid point of the other and at every cell centre. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.\n\n");
+    out.push_str("\nEach delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at every cell centre and at the centre of every interval on the table's first and last slew and load. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.\n\n");
     let mut table = TextTable::new(&[
         "table",
         "slews",

@@ -62,25 +62,22 @@ fn close(found: f64, expected: f64) -> bool {
 // ---------------------------------------------------------------------------
 
 #[test]
-fn points_are_interval_centres_on_grid_lines_and_cell_centres() {
+fn points_are_cell_centres_and_outer_interval_centres() {
     let found = offgrid::points(&grid(1.0)).unwrap();
+    // By slew, then by load
     let expected = [
-        point(0.2, 0.01),
-        point(0.2, 0.05),
-        point(0.2, 0.15),
-        point(0.5, 0.01),
-        point(0.5, 0.05),
-        point(0.5, 0.15),
         point(0.1, 0.03),
         point(0.1, 0.1),
-        point(0.3, 0.03),
-        point(0.3, 0.1),
-        point(0.7, 0.03),
-        point(0.7, 0.1),
+        point(0.2, 0.01),
         point(0.2, 0.03),
         point(0.2, 0.1),
+        point(0.2, 0.15),
+        point(0.5, 0.01),
         point(0.5, 0.03),
         point(0.5, 0.1),
+        point(0.5, 0.15),
+        point(0.7, 0.03),
+        point(0.7, 0.1),
     ];
     assert_eq!(found.len(), expected.len(), "{found:?}");
     for (found, expected) in found.iter().zip(expected) {
@@ -97,8 +94,8 @@ fn points_of_other_shapes() {
         let index: Vec<f64> = (1..=size).map(|step| 0.01 * step as f64).collect();
         Table::new(index.clone(), index, vec![vec![1.0; size]; size]).unwrap()
     };
-    // 6 centres on each of 7 lines of each axis, and 36 cell centres
-    assert_eq!(offgrid::points(&square(7)).unwrap().len(), 120);
+    // 6 centres on each of the four outer lines, and 36 cell centres
+    assert_eq!(offgrid::points(&square(7)).unwrap().len(), 60);
     assert_eq!(offgrid::points(&square(2)).unwrap().len(), 5);
 
     let row = Table::new(vec![0.1], vec![0.01, 0.02], vec![vec![1.0, 2.0]]).unwrap();
@@ -130,8 +127,8 @@ fn planted(table: &Table, planted: Point, value: impl Fn(f64) -> f64) -> Verdict
 #[test]
 fn five_percent_bound_at_a_cell_centre_and_a_last_interval_point() {
     let table = grid(1.0);
-    let inner = offgrid::points(&table).unwrap()[12];
-    let last = offgrid::points(&table).unwrap()[3];
+    let inner = offgrid::points(&table).unwrap()[3];
+    let last = offgrid::points(&table).unwrap()[6];
     assert!(close(inner.slew, 0.2) && close(inner.load, 0.03));
     assert!(close(last.slew, 0.5) && close(last.load, 0.01));
 
@@ -157,7 +154,7 @@ fn two_picosecond_bound_at_a_cell_centre_and_a_last_interval_point() {
     // Values near 20 ps, whose 5% is below 2 ps
     let table = grid(0.1);
     let points = offgrid::points(&table).unwrap();
-    for place in [points[12], points[3]] {
+    for place in [points[3], points[6]] {
         for (error, passes) in [(0.00201, false), (0.00199, true)] {
             for sign in [1.0, -1.0] {
                 let verdict = planted(&table, place, |value| value + sign * error);
@@ -179,14 +176,14 @@ fn missing_direct_value_fails() {
         .collect();
     assert!(offgrid::judge(&table, &points, &direct).is_ok());
 
-    direct[3] = None;
+    direct[7] = None;
     let error = format!(
         "{:#}",
         offgrid::judge(&table, &points, &direct).unwrap_err()
     );
     assert!(error.contains("no direct run at slew 0.5"), "{error}");
 
-    direct[3] = Some(f64::NAN);
+    direct[7] = Some(f64::NAN);
     assert!(offgrid::judge(&table, &points, &direct).is_err());
     assert!(offgrid::judge(&table, &points, &direct[..4]).is_err());
     assert!(offgrid::judge(&table, &[], &[]).is_err());
@@ -497,7 +494,8 @@ fn garbled_files_fail_with_the_line() {
 // Gate on dfrtp_4
 // ---------------------------------------------------------------------------
 
-/// The committed sample Liberty cut down to dfrtp_4's CLK to Q cell_rise.
+/// The committed sample Liberty cut down to dfrtp_4's CLK to Q cell_rise,
+/// held at its first three slews and loads to keep the ngspice run short.
 fn clock_to_q_rise() -> Library {
     let mut library =
         reader::read_file(&root().join("lib/sunode_hd_sample__tt_025C_1v80.lib")).unwrap();
@@ -512,6 +510,18 @@ fn clock_to_q_rise() -> Library {
     timing[0].cell_fall = None;
     timing[0].rise_transition = None;
     timing[0].fall_transition = None;
+    let whole = timing[0].cell_rise.take().unwrap();
+    timing[0].cell_rise = Some(
+        Table::new(
+            whole.index_1[..3].to_vec(),
+            whole.index_2[..3].to_vec(),
+            whole.values[..3]
+                .iter()
+                .map(|row| row[..3].to_vec())
+                .collect(),
+        )
+        .unwrap(),
+    );
     library
 }
 

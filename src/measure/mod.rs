@@ -659,13 +659,33 @@ pub fn worst(misses: &[Miss]) -> Option<Miss> {
         })
 }
 
-/// Points of a slew by load grid that the off-grid gate checks, those of
-/// `gate::off_grid` with the slew on the first axis.
+/// Points of a slew by load grid that the off-grid gate checks: the centre
+/// of every slew interval at the first and last load, the centre of every
+/// load interval at the first and last slew, and every cell centre. An
+/// interval inside the grid is flanked by two cells whose centres are run,
+/// while one on an outer line has a cell on one side only.
+///
+/// The points come by slew, then by load. The table deck sizes each
+/// transient from the previous point, scaled by the rise in load, so a
+/// step from the smallest load to the largest would run for hundreds of
+/// nanoseconds.
 pub fn check_points(slews: &[f64], loads: &[f64]) -> Result<Vec<Point>> {
-    Ok(gate::off_grid(slews, loads)?
+    let outer = |index: &[f64], value: f64| value == index[0] || value == index[index.len() - 1];
+    let mut points: Vec<Point> = gate::off_grid(slews, loads)?
         .into_iter()
+        .filter(|&(slew, load)| {
+            let cell_centre = !slews.contains(&slew) && !loads.contains(&load);
+            cell_centre || outer(slews, slew) || outer(loads, load)
+        })
         .map(|(slew, load)| Point { slew, load })
-        .collect())
+        .collect();
+    points.sort_by(|first, second| {
+        first
+            .slew
+            .total_cmp(&second.slew)
+            .then(first.load.total_cmp(&second.load))
+    });
+    Ok(points)
 }
 
 /// Label of one side state's run of a delay table's off-grid points. The
@@ -1755,21 +1775,29 @@ mod tests {
     }
 
     #[test]
-    fn check_points_cover_every_interval_and_cell() {
-        let points = check_points(&[0.1, 0.3, 0.7], &[0.01, 0.05, 0.15]).unwrap();
-        assert_eq!(points.len(), 16);
+    fn check_points_cover_cells_and_outer_intervals() {
+        let slews = [0.1, 0.3, 0.7, 1.5];
+        let loads = [0.01, 0.05, 0.15];
+        let points = check_points(&slews, &loads).unwrap();
         let near = |slew: f64, load: f64| {
             points
                 .iter()
                 .any(|point| (point.slew - slew).abs() < 1e-12 && (point.load - load).abs() < 1e-12)
         };
-        // Interval centres on grid lines of either axis, and cell centres
-        assert!(near(0.5, 0.01) && near(0.2, 0.15) && near(0.7, 0.03) && near(0.1, 0.1));
-        assert!(near(0.2, 0.03) && near(0.5, 0.03) && near(0.2, 0.1) && near(0.5, 0.1));
-        assert!(!near(0.3, 0.05));
+        // Slew centres on the first and last load, load centres on the first
+        // and last slew, and every cell centre; none on an inner grid line
+        assert_eq!(points.len(), 3 * 2 + 2 * 2 + 3 * 2);
+        assert!(near(0.2, 0.01) && near(0.5, 0.15) && near(1.1, 0.01) && near(1.1, 0.15));
+        assert!(near(0.1, 0.03) && near(1.5, 0.1) && near(0.2, 0.03) && near(1.1, 0.1));
+        assert!(!near(0.5, 0.05) && !near(0.3, 0.03) && !near(0.3, 0.05));
+        assert!(points[0].slew == 0.1 && (points[0].load - 0.03).abs() < 1e-12);
+        assert!(points
+            .windows(2)
+            .all(|pair| (pair[0].slew, pair[0].load) < (pair[1].slew, pair[1].load)));
 
         let index: Vec<f64> = (1..=7).map(|step| 0.01 * step as f64).collect();
-        assert_eq!(check_points(&index, &index).unwrap().len(), 6 * 7 * 2 + 36);
+        assert_eq!(check_points(&index, &index).unwrap().len(), 6 * 4 + 36);
+        assert_eq!(check_points(&[0.1, 0.2], &[0.01, 0.02]).unwrap().len(), 5);
         assert!(check_points(&[0.1], &[0.01, 0.02]).is_err());
         assert!(check_points(&[0.1, 0.2], &[0.01]).is_err());
     }

@@ -4,7 +4,7 @@ sunode characterises sequential standard cells from their transistor netlists. I
 
 ## 1. Commands
 
-Two commands do all of the set-up. The first runs the main job, which characterises the sample specification `specs/hd_sample.toml` into `build/hd_sample/`, extracts dfrtp_4 with sunode's own Magic script and characterises it again from that netlist (`specs/hd_sample_extracted.toml`, into `build/hd_sample_extracted/`). The second runs the tests: unit tests, both characterisations with their full-deck twins gate, the main job again in a copy of the project at another path from the simulation cache alone (`scripts/cache_copy`, which fails if that copy runs a single deck), the off-grid gate on every table of both, the critical charges of dfrtp_4 and dlxtp_1 against `reports/qcrit/` with one full-deck twin of each storage net whose deck the reduction cuts, both sign-offs with the four planted faults, and prints the open rows of `signoff/pending`.
+Two commands do all of the set-up. The first runs the main job, which extracts dfrtp_4 with sunode's own Magic script and then characterises the sample specification `specs/hd_sample.toml` into `build/hd_sample/` and, side by side with it, dfrtp_4 again from the extracted netlist (`specs/hd_sample_extracted.toml`, into `build/hd_sample_extracted/`). The second runs the tests: unit tests, both characterisations with their full-deck twins gate, the main job again in a copy of the project at another path from the simulation cache alone (`scripts/cache_copy`, which fails if that copy runs a single deck), the off-grid gate on every table of both, the critical charges of dfrtp_4 and dlxtp_1 against `reports/qcrit/` with one full-deck twin of each storage net whose deck the reduction cuts, both sign-offs with the four planted faults, and prints the open rows of `signoff/pending`.
 
 ```sh
 make characterise
@@ -21,7 +21,7 @@ The sample holds sky130_fd_sc_hd__dfrtp_4 (flip-flop with clear), __dlxtp_1 (tra
 | `sunode compare --spec specs/hd_seq.toml --write F`  | writes the arc-set findings against the kit Liberty, keeping the reasons already in F   |
 | `sunode compare --check reports/arc_findings.md`     | fails on any finding that the committed report does not list, or lists and is gone       |
 | `sunode extract --spec SPEC [CELL ...]`              | extracts cells from the kit's layout with Magic, capacitance only, into OUT/extract/    |
-| `sunode offgrid --spec SPEC [--search-every-point]`  | the off-grid gate: direct ngspice runs at interval centres and last intervals of every delay and slew table, and three runs (or a full search) at every interval and cell centre of every constraint table, within 5% or 2 ps |
+| `sunode offgrid --spec SPEC [--search-every-point]`  | the off-grid gate: direct ngspice runs at every cell centre and outer-line interval centre of every delay and slew table, and three runs (or a full search) at every interval and cell centre of every constraint table, within 5% or 2 ps |
 | `sunode grid-study --spec SPEC [--old SLEWS]`        | characterises with the 3-point constraint axis and with the specification's, searches every constraint gate point in full and writes each table's worst error and runs |
 | `sunode qcrit --spec SPEC [CELL ...] --check DIR`    | measures the critical charge of every storage net on reduced decks, checks each on the whole cell and compares it with the committed reports |
 | `sunode qcrit --spec SPEC [CELL ...] --write DIR`    | the same with every full-deck twin, writing one report and one error histogram (SVG) a cell |
@@ -108,7 +108,7 @@ At five slews most constraint arcs of the sample miss the specification's bound 
 
 `make release-extracted-tt JOBS=6` does the same on sunode's own extraction of the six cells (`specs/hd_seq_extracted.toml`). Its run report is `reports/hd_seq_extracted_tt_025C_1v80.md` and its sign-off summary `reports/hd_seq_extracted_signoff.md`: SIGNOFF OPEN, every arc of the six cells passing (133 of 133 items), only the four other corners open, and a kit median error of 5.1% (limit 10%). All 1,597 gated twins of that report pass. The run at commit `8a17e0c` took 2,216 s on six workers, beside a CI run on the other two cores; the twins took 1,956 core-seconds of ngspice against 8,229 for the characterisation.
 
-The release targets now also run `sunode offgrid` on their Liberty and write its report to `reports/hd_seq_offgrid.md` and `reports/hd_seq_extracted_offgrid.md`, and their specifications refine each constraint axis up to 12 slews; neither has been run with the finer searches, the refinement or the constraint gate, which are expected to take several hours on eight cores. The two release runs above predate the load at every cut, the decks' 17-digit values, the flip-flops' low clock pulse timed from the capturing edge and the third history of recovery and removal (datasheet section 3), and have not been run again since. On the sample (`make sample JOBS=4` at `a810d8e`, committed in `635b65a`) those repairs moved dfrtp_4's low clock pulse at the smallest slew by 7.0% (plain) and 5.6% (extracted) and the pin capacitances by at most 1.75%, and left every delay and slew table as it was, so the release's low clock pulses and pin capacitances are expected to move when it is run again.
+The release targets now also run `sunode offgrid` on their Liberty and write its report to `reports/hd_seq_offgrid.md` and `reports/hd_seq_extracted_offgrid.md`, and their specifications refine each constraint axis up to 12 slews; neither has been run with the finer searches, the refinement or the constraint gate, which are expected to take several hours on eight cores. The two release runs above predate the load at every cut, the decks' 17-digit values, the flip-flops' low clock pulse timed from the capturing edge, the third history of recovery and removal and the delay checks at cell centres over every side state (datasheet section 3), and have not been run again since. On the sample (`make sample JOBS=4` at `a810d8e`, committed in `635b65a`) those repairs moved dfrtp_4's low clock pulse at the smallest slew by 7.0% (plain) and 5.6% (extracted) and the pin capacitances by at most 1.75%, and left every delay and slew table as it was, so the release's low clock pulses and pin capacitances are expected to move when it is run again.
 
 `make release-qcrit JOBS=8` writes the critical-charge reports of the six cells, on the kit netlists under `reports/qcrit/` and on sunode's extraction under `reports/qcrit/extracted/`, each with an SVG histogram of its reduced charges' errors beside it. Each search runs on the cell reduced for its storage net and output, every deck that cuts something is searched again on the whole cell, and every found charge is checked on the whole cell at 0.95 Q and 1.05 Q. The committed reports come from `make release-qcrit JOBS=6` at commit `ea5cf47` (cores 0 to 5, 136 s for the plain cells and 153 s for the extracted ones, every twin included), written again from the simulation cache, with no deck run, by the same target at the commit that adds them, after two changes of wording. Every found charge passed its full-netlist check and its injected-charge check, and every reduced charge lies within 2% of its twin: the largest difference is +0.418% on the plain edfxtp_1 (a_791_264# at 1, clock low, 25 C) and +0.093% on the extracted one. The reduction keeps the whole cell in every deck of dfrtp_4, dfstp_2 and dlclkp_1, and cuts 2 to 4 transistors in those of dlxtp_1, sdfxtp_1 and edfxtp_1, because the clocked preamble and the clock's move to the phase under test move every net of the storage loops.
 

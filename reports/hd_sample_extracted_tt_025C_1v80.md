@@ -26,13 +26,13 @@ A delay table with several side states was simulated in each of them, and each p
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 2 | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: the largest delay at 11 and the largest slew at 7 of 49 points  |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 3 | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: the largest delay at 8 and the largest slew at 14 of 49 points  |
 
-Each delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at the centre of every interval of each axis at every grid point of the other and at every cell centre. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.
+Each delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at every cell centre and at the centre of every interval on the table's first and last slew and load. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.
 
 | table                                              | slews | loads | worst delay miss                                    | worst slew miss                                    |
 |----------------------------------------------------|-------|-------|-----------------------------------------------------|----------------------------------------------------|
 | sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise |     7 |     7 | 9.87 ps (1.49%) at slew 1.0754 ns, load 0.03549 pF  | 2.28 ps (0.70%) at slew 1.5000 ns, load 0.11452 pF |
-| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 13.18 ps (1.57%) at slew 1.0754 ns, load 0.11452 pF | 1.33 ps (1.27%) at slew 0.0381 ns, load 0.03549 pF |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     7 |     7 | 19.74 ps (2.50%) at slew 1.0754 ns, load 0.00521 pF | 6.45 ps (3.74%) at slew 1.0754 ns, load 0.11452 pF |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 13.18 ps (1.57%) at slew 1.0754 ns, load 0.11452 pF | 1.33 ps (1.27%) at slew 1.0754 ns, load 0.03549 pF |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     7 |     7 | 19.33 ps (2.48%) at slew 1.0754 ns, load 0.00341 pF | 6.45 ps (3.74%) at slew 1.0754 ns, load 0.11452 pF |
 
 The constraint tables, in ps, row by row, are below, with the widest last bracket of their searches and the transients that the searches ran. A table that covers several side states was searched in each, and the worst at each point was written; its row counts the runs of all of them.
 

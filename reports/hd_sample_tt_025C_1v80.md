@@ -26,13 +26,13 @@ A delay table with several side states was simulated in each of them, and each p
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 2 | CLK=1 D=0 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: the largest delay at 14 and the largest slew at 9 of 64 points  |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall side state 3 | CLK=1 D=1 RESET_B=1, RESET_B fall, Q 1 to 0, after 3 preamble vectors: the largest delay at 12 and the largest slew at 5 of 64 points  |
 
-Each delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at the centre of every interval of each axis at every grid point of the other and at every cell centre. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.
+Each delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at every cell centre and at the centre of every interval on the table's first and last slew and load. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.
 
 | table                                              | slews | loads | worst delay miss                                    | worst slew miss                                    |
 |----------------------------------------------------|-------|-------|-----------------------------------------------------|----------------------------------------------------|
 | sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge rise |     7 |     7 | 6.91 ps (1.85%) at slew 1.0754 ns, load 0.01103 pF  | 0.46 ps (0.81%) at slew 0.2024 ns, load 0.01103 pF |
-| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 8.97 ps (1.90%) at slew 1.0754 ns, load 0.03561 pF  | 0.89 ps (1.52%) at slew 0.0531 ns, load 0.01103 pF |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     8 |     8 | 20.52 ps (2.65%) at slew 1.0754 ns, load 0.03561 pF | 2.76 ps (3.46%) at slew 1.0754 ns, load 0.01103 pF |
+| sky130_fd_sc_hd__dfrtp_4 CLK to Q rising_edge fall |     7 |     7 | 8.97 ps (1.90%) at slew 1.0754 ns, load 0.03561 pF  | 0.88 ps (1.51%) at slew 0.0878 ns, load 0.01103 pF |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B to Q clear fall   |     8 |     8 | 20.52 ps (2.65%) at slew 1.0754 ns, load 0.03561 pF | 2.77 ps (3.47%) at slew 1.0754 ns, load 0.01103 pF |
 
 The constraint tables, in ps, row by row, are below, with the widest last bracket of their searches and the transients that the searches ran. A table that covers several side states was searched in each, and the worst at each point was written; its row counts the runs of all of them.
 
@@ -165,14 +165,14 @@ Every side state of every delay table was proved in ngspice at the middle slew a
 
 The load index runs over 7 points from 0.0005 pF to 0.1423 pF.
 
-Each delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at the centre of every interval of each axis at every grid point of the other and at every cell centre. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.
+Each delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at every cell centre and at the centre of every interval on the table's first and last slew and load. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.
 
 | table                                               | slews | loads | worst delay miss                                   | worst slew miss                                    |
 |-----------------------------------------------------|-------|-------|----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise  |     7 |     7 | 4.29 ps (1.66%) at slew 1.0754 ns, load 0.00089 pF | 0.14 ps (0.45%) at slew 0.6507 ns, load 0.00229 pF |
+| sky130_fd_sc_hd__dlxtp_1 D to Q combinational rise  |     7 |     7 | 4.30 ps (1.66%) at slew 1.0754 ns, load 0.00089 pF | 0.15 ps (0.47%) at slew 0.0878 ns, load 0.00229 pF |
 | sky130_fd_sc_hd__dlxtp_1 D to Q combinational fall  |     7 |     7 | 3.93 ps (1.74%) at slew 0.2024 ns, load 0.00229 pF | 0.29 ps (0.42%) at slew 0.0100 ns, load 0.01503 pF |
-| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise |     7 |     7 | 4.50 ps (1.65%) at slew 1.0754 ns, load 0.00050 pF | 0.15 ps (0.46%) at slew 0.0231 ns, load 0.00229 pF |
-| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall |     7 |     7 | 5.01 ps (2.21%) at slew 1.0754 ns, load 0.00089 pF | 0.31 ps (0.45%) at slew 1.5000 ns, load 0.01503 pF |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge rise |     7 |     7 | 5.12 ps (1.84%) at slew 1.0754 ns, load 0.00089 pF | 0.15 ps (0.46%) at slew 0.0165 ns, load 0.00229 pF |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q rising_edge fall |     7 |     7 | 5.16 ps (2.20%) at slew 1.0754 ns, load 0.00229 pF | 0.31 ps (0.45%) at slew 1.5000 ns, load 0.01503 pF |
 
 The constraint tables, in ps, row by row, are below, with the widest last bracket of their searches and the transients that the searches ran. A table that covers several side states was searched in each, and the worst at each point was written; its row counts the runs of all of them.
 
@@ -272,12 +272,12 @@ A delay table with several side states was simulated in each of them, and each p
 | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall side state 0 | CLK=1 GATE=0, CLK fall, GCLK 1 to 0, after 2 preamble vectors: the largest delay at 21 and the largest slew at 17 of 49 points |
 | sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall side state 1 | CLK=1 GATE=1, CLK fall, GCLK 1 to 0, after 2 preamble vectors: the largest delay at 29 and the largest slew at 32 of 49 points |
 
-Each delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at the centre of every interval of each axis at every grid point of the other and at every cell centre. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.
+Each delay and slew table was checked as the off-grid gate checks it, against direct runs of every side state on the full cell at every cell centre and at the centre of every interval on the table's first and last slew and load. Where a point missed by more than 5% or 2 ps, each of its coordinates that is no grid point joined its axis, up to grid.load_points_max points, and the table was run and checked again. A table whose misses could gain no point leaves its arc out (see the left-out parts). The axes and the worst misses of the last check are below.
 
 | table                                                    | slews | loads | worst delay miss                                   | worst slew miss                                    |
 |----------------------------------------------------------|-------|-------|----------------------------------------------------|----------------------------------------------------|
-| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise |     7 |     7 | 5.79 ps (3.63%) at slew 1.0754 ns, load 0.00089 pF | 0.78 ps (2.06%) at slew 1.0754 ns, load 0.00089 pF |
-| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall |     7 |     7 | 8.69 ps (2.16%) at slew 1.0754 ns, load 0.00586 pF | 1.19 ps (2.88%) at slew 1.0754 ns, load 0.00229 pF |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational rise |     7 |     7 | 5.80 ps (3.64%) at slew 1.0754 ns, load 0.00089 pF | 0.77 ps (2.04%) at slew 1.0754 ns, load 0.00089 pF |
+| sky130_fd_sc_hd__dlclkp_1 CLK to GCLK combinational fall |     7 |     7 | 8.69 ps (2.16%) at slew 1.0754 ns, load 0.00586 pF | 1.19 ps (2.89%) at slew 1.0754 ns, load 0.00229 pF |
 
 The constraint tables, in ps, row by row, are below, with the widest last bracket of their searches and the transients that the searches ran. A table that covers several side states was searched in each, and the worst at each point was written; its row counts the runs of all of them.
 
