@@ -515,16 +515,11 @@ netlists at tt_025C_1v80). The run report is
      - same, figure ``kit_median_error_tt_025C_1v80_plain_pct``
    * - worst interpolation miss of a delay, 60 points a 7 by 7 table
      - 20.52 ps (2.65%), dfrtp_4 RESET_B to Q
-     - ``make test`` at ``30473b3``, run report
+     - ``make test`` at ``32a2b54``, run report
    * - worst interpolation miss of a slew
      - 2.77 ps (3.47%, bound 3.99 ps), dfrtp_4 RESET_B to Q, on an 8 by 8
        grid after one round
      - same
-   * - dfrtp_4 RESET_B to Q fall_transition at 0.4665 ns, kit netlist, the
-       largest of four side states
-     - 39.25 ps direct at 0.5 fF (table 39.25 ps, 42.26 ps before the
-       refinement); 41.10 ps at 1.06 fF (table 41.01 ps, 43.62 ps before)
-     - ``tests/clear_slew.rs``
    * - pin capacitance, dfrtp_4 CLK, D, RESET_B
      - 1.33, 1.09, 1.89 fF
      - same
@@ -540,10 +535,15 @@ netlists at tt_025C_1v80). The run report is
    * - worst off-grid error, plain sample
      - 5.80 ps (3.64%), dlclkp_1 CLK to GCLK cell_rise (bound 7.97 ps)
      - ``sunode offgrid --spec specs/hd_sample.toml`` in ``make test`` at
-       ``30473b3``
+       ``32a2b54``
    * - worst off-grid error, extracted dfrtp_4
      - 6.45 ps (3.74%), RESET_B to Q fall_transition (bound 8.61 ps)
      - ``sunode offgrid --spec specs/hd_sample_extracted.toml``, same
+   * - dfrtp_4 RESET_B to Q fall_transition at 0.4665 ns, kit netlist, the
+       largest of four side states
+     - 39.25 ps direct at 0.5 fF (table 39.25 ps, 42.26 ps before the
+       refinement); 41.10 ps at 1.06 fF (table 41.01 ps, 43.62 ps before)
+     - ``tests/clear_slew.rs``
    * - constraint tables written and passing the off-grid gate, plain and
        extracted
      - 2 of 2 each: dfrtp_4 removal of RESET_B and RESET_B pulse width
