@@ -111,6 +111,7 @@ own centre is not; on an outer line it has a cell on one side only. Running
 every interval centre on every grid line as well (120 points on a 7 by 7
 table) took ``.ci/run`` at ``30473b3`` to 62 minutes on two cores with a busy
 loop on each of the other six.
+
 Where a point misses, each of its coordinates that is no grid point joins its
 axis as the Liberty writes it, the new points are run in every side state,
 and the table is checked again, up to ``grid.load_points_max`` points an axis

@@ -63,23 +63,23 @@ Every target that builds or tests runs `scripts/setup` first. It installs Debian
 
 `.ci/run` is the CI entry. It installs `make` where it is missing and calls `make test`, and must end within 60 minutes on two cores. The simulation cache starts empty in CI, so every deck is run.
 
-The command was timed at commit `32a2b54` in a fresh clone with an empty `HOME` and an empty cache: `taskset -c 6,7 env -i HOME=/tmp/cihome2 PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run`, on cores 6 and 7 with a busy shell loop on each of the other six cores. It ended green with both sign-offs SIGNOFF PASS in 3,325 s (55.4 minutes). The clone has no `../shared`, so `signoff`'s lock check was not applicable there. The table below gives the step times, read from the times of the files that each step writes. The main job extracts dfrtp_4 and then runs the two characterisations side by side, so their steps overlap.
+The command was timed twice, each time in a fresh clone with an empty `HOME` and an empty cache: `taskset -c CORES env -i HOME=/tmp/cihomeN PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin bash .ci/run`, at commit `32a2b54` on cores 6 and 7 with a busy shell loop on each of the other six cores, and at `8edcbe7`, which changes only this file and the datasheet, on cores 0 and 1 with nothing else running. Both ended green with both sign-offs SIGNOFF PASS, in 3,325 s (55.4 minutes) with the other cores busy and 2,725 s (45.4 minutes) with the machine idle. The clones have no `../shared`, so `signoff`'s lock check was not applicable there. The table below gives the step times, read from the times of the files that each step writes. The main job extracts dfrtp_4 and then runs the two characterisations side by side, so their steps overlap.
 
-| Step                                                                   | Minutes, other cores busy |
-|------------------------------------------------------------------------|---------------------------|
-| release build of the crate and its tests, unit and integration tests   | 3.3                       |
-| characterisation of the extracted sample, from the end of the tests    | 42.2                      |
-| characterisation of `specs/hd_sample.toml`, from the end of the tests  | 47.3                      |
-| the main job again in a moved copy, from the cache                     | 0.0                       |
-| off-grid gate on both samples                                          | 0.0                       |
-| critical charge of dfrtp_4 and dlxtp_1 against `reports/qcrit/`        | 1.1                       |
-| `signoff run signoff/hd_sample_plain.toml`, four faults                | 3.7                       |
-| `signoff run signoff/hd_sample_extracted.toml`                         | 0.1                       |
-| whole run                                                              | 55.4                      |
+| Step                                                                   | Minutes, other cores busy | Minutes, machine idle |
+|------------------------------------------------------------------------|---------------------------|-----------------------|
+| release build of the crate and its tests, unit and integration tests   | 3.3                       | 2.7                   |
+| characterisation of the extracted sample, from the end of the tests    | 42.2                      | 33.1                  |
+| characterisation of `specs/hd_sample.toml`, from the end of the tests  | 47.3                      | 38.4                  |
+| the main job again in a moved copy, from the cache                     | 0.0                       | 0.0                   |
+| off-grid gate on both samples                                          | 0.0                       | 0.0                   |
+| critical charge of dfrtp_4 and dlxtp_1 against `reports/qcrit/`        | 1.1                       | 1.1                   |
+| `signoff run signoff/hd_sample_plain.toml`, four faults                | 3.7                       | 3.2                   |
+| `signoff run signoff/hd_sample_extracted.toml`                         | 0.1                       | 0.1                   |
+| whole run                                                              | 55.4                      | 45.4                  |
 
-Most of dfrtp_4's time goes to its constraint searches and to the three-run checks of their gate points, which the characterisation runs itself so that the off-grid gate finds them in its cache. Its recovery and removal tables are searched from three histories (datasheet section 3), in 1,053 search transients each, and checked in 681 and 504 transients on the plain netlist; the run report of each sample gives the transients of every table. The delay and slew tables took 1,785 transients on the plain sample (637 on the grids and 780 at the off-grid points in the first round, and 368 for the second round of dfrtp_4's clear table) and 654 on the extracted one, and the off-grid gate ran none of its own. With two characterisations side by side each sunode counts the seconds of its ngspice runs while they share the cores with the other's, so the counts that it prints (dfrtp_4 4,600 and 4,831 s, dlxtp_1 589 s, dlclkp_1 254 s) are about twice the core time. Both runs wrote run reports, off-grid reports and Liberty samples equal to the committed ones.
+Most of dfrtp_4's time goes to its constraint searches and to the three-run checks of their gate points, which the characterisation runs itself so that the off-grid gate finds them in its cache. Its recovery and removal tables are searched from three histories (datasheet section 3), in 1,053 search transients each, and checked in 681 and 504 transients on the plain netlist; the run report of each sample gives the transients of every table. The delay and slew tables took 1,785 transients on the plain sample (637 on the grids and 780 at the off-grid points in the first round, and 368 for the second round of dfrtp_4's clear table) and 654 on the extracted one, and the off-grid gate ran none of its own. With two characterisations side by side each sunode counts the seconds of its ngspice runs while they share the cores with the other's, so the counts that it prints are about twice the core time (in the idle run dfrtp_4 3,665 s plain and 3,810 s extracted, dlxtp_1 480 s and dlclkp_1 273 s). Both runs wrote run reports, off-grid reports and Liberty samples equal to the committed ones.
 
-The off-grid gate prints the worst error of each table type. It runs the full cell, so it measures interpolation and reduction together. Each delay and slew table is checked at every cell centre and at the centre of every interval on its first and last slew and load, 60 points on a 7 by 7 table (datasheet section 5). The figures below are those of `sunode offgrid` on the two samples in the timed run above (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger.
+The off-grid gate prints the worst error of each table type. It runs the full cell, so it measures interpolation and reduction together. Each delay and slew table is checked at every cell centre and at the centre of every interval on its first and last slew and load, 60 points on a 7 by 7 table (datasheet section 5). The figures below are those of `sunode offgrid` on the two samples in the timed runs above (reports `reports/hd_sample_offgrid.md` and `reports/hd_sample_extracted_offgrid.md`); the bound is 5% or 2 ps, whichever is larger.
 
 | Sample    | Type            | Worst table                   | Error            |
 |-----------|-----------------|-------------------------------|------------------|
@@ -92,7 +92,7 @@ The off-grid gate prints the worst error of each table type. It runs the full ce
 | extracted | rise_transition | dfrtp_4 CLK to Q              | 2.28 ps (0.70%)  |
 | extracted | fall_transition | dfrtp_4 RESET_B to Q          | 6.45 ps (3.74%)  |
 
-The same command checks every constraint table of the written Liberty (datasheet section 5). Each setup, hold, recovery and removal table is checked at the centre of every interval of each axis at every grid point of the other and at every cell centre, and each pulse width at the centre of each interval, by three runs of every side state; a point that misses them is searched in full. In the timed run above every constraint table that the two sample Liberties hold passed: dfrtp_4's removal of RESET_B and its RESET_B pulse width, on both netlists. The other constraint arcs of the samples missed and are left out (section 4).
+The same command checks every constraint table of the written Liberty (datasheet section 5). Each setup, hold, recovery and removal table is checked at the centre of every interval of each axis at every grid point of the other and at every cell centre, and each pulse width at the centre of each interval, by three runs of every side state; a point that misses them is searched in full. In the timed runs above every constraint table that the two sample Liberties hold passed: dfrtp_4's removal of RESET_B and its RESET_B pulse width, on both netlists. The other constraint arcs of the samples missed and are left out (section 4).
 
 ## 4. Constraint tables
 
